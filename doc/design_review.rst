@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was read against the specification before any design work, by reviewers who had no part in it and who reported only faults they could show with a concrete case. A second reading of the plan added three cases. Each finding below is stated in our own words, with the fix now in the design and the test or run that covers it. A finding whose covering part is not built yet names that part, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The logic was clocked from a divider of the gated receive clock. In STOP that clock is off, so the state machine could never see LP-01, release the divider or load a code. Keeping the clock path running in STOP would break the 5% LP-power row.
+     - serious
+     - The logic runs on the host's free-running 500 MHz word clock and takes bytes through an asynchronous FIFO. The byte-clock divider only makes ``bclk`` and is released while the clock gate is closed.
+     - Lane bench (starts in STOP with every receive clock stopped). The logic bench with bursts separated by STOP is pending (``logic``).
+   * - 2
+     - A delay line of 190 ps only holds two transitions one UI apart when the first lies below 65 ps. At ff_cold a lane whose first transition sits at 100 ps finds no second one and fails, and a trained pair near an end of the line cannot move.
+     - serious
+     - The line covers at least 300 ps at ff_cold with 9-bit codes. Near an end both edge codes move by one UI in STOP and the next sync byte realigns the bytes.
+     - The lane bench prints the data tap's range from its code-table run at every corner (``line_range_ps``). The full sweep is pending (``bench-delayline``), and so is the model bench with the clock-to-data phase swept over one UI (``bench-model``).
+   * - 3
+     - Sixteen deskew codes of 4 ps at ss shrink to about 2.3 ps at ff_cold and span about ±18 ps, while lane skews of 0, +18, -25 and +30 ps need -31 to +24 ps around their mean. One lane sits 12 to 14 ps early before any other error.
+     - serious
+     - The deskew has 64 codes of at most 2 ps at ss_hot and at least 70 ps at ff_cold. Each lane takes its transitions modulo one UI.
+     - Deskew block deck (``benches/blocks/deskew.sp``). The delayline bench and the model bench with the four lane skews are pending.
+   * - 4
+     - The sampling-point budget left out the midpoint rounding and the deskew loop's own dither. With 4 ps steps it sums to 17 ps against the 12.5 ps limit.
+     - serious
+     - Delay-line and deskew steps are at most 2 ps at ss_hot, and the data tap has a half-step load so the midpoint is applied exactly. The budget sums to 12 ps.
+     - ``sampling_point`` row on the model, pending (``bench-model``).
+   * - 5
+     - The sync byte has three transitions after runs of different length. Residual ISI moves their crossings, so a lock on them alone sits 4 to 15 ps off the eye centre.
+     - serious
+     - Training sweeps the data tap over a PRBS7 payload to find both eye edges and stores per lane the offset from their midpoint to the sync-byte lock point. Tracking adds it.
+     - Model bench case with a slow CTLE tail, pending (``bench-model``).
+   * - 6
+     - Alternating E1 and E2 bursts with three votes each moved the data code one step per 80 µs, while a 1 ms supply ramp at ss_hot moves the clock path by 9 to 16 steps per ms. The lag grows past the limit.
+     - serious
+     - The summed votes of all trained lanes move E1 and E2 together every burst, and the alternating checks adjust only their difference. The loop slews one step per burst.
+     - Model bench drift run, pending (``bench-model``).
+   * - 7
+     - A lane whose trim saturates keeps its reset codes and still enters the mean, so every healthy lane samples up to 27 ps early. A lane that never leaves LP-11 never reaches its burst time-out.
+     - serious
+     - The mean counts only trained lanes that have not failed. The 256-burst time-out counts clock-lane bursts.
+     - Logic bench case with one failed calibration and one silent lane, pending (``bench-logic``).
+   * - 8
+     - REQUEST enabled BIAS, CLKRX and CLKGATE together. While the bias settles, CLKRX passes runts of any width to the delay line and the dividers.
+     - serious
+     - CLKGATE opens 40 ns after BIAS and CLKRX.
+     - Lane bench. It runs the entry from STOP on transistors with that timing and prints the narrowest byte-clock pulse.
+   * - 9
+     - The two lines of a lane switch through separate LP receivers, so LP-01 to LP-10 passes through LP-00 or LP-11 and reads as an aborted entry.
+     - minor
+     - An LP state counts only after 10 ns stable.
+     - Logic bench case with 2 ns of skew between the LP lines, pending (``bench-logic``). The lane bench applies every enable 10 ns after its LP state starts.
+   * - 10
+     - The CI budget counted 25 CPU minutes for faults, but a circuit fault that moves a model row reruns the model at five corners.
+     - minor
+     - Faults are budgeted at 35 CPU minutes, and both the 8-core and the 2-core wall time are given.
+     - CI wall time, recorded with each landing.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The DESERs, each with its own ÷4, were enabled in SYNC by a word-clock signal that is asynchronous to the running 4 GHz clock. The data DESER could start in any of four phases against DIV's byte clock, and an enable arriving between the data and edge clock edges starts the two DESERs one cycle apart, so edge samples meet the wrong data bits.
+     - serious
+     - Every divider (DIV and the two DESERs) shares one reset, which the logic releases while the clock gate is closed, so all of them count from the first gated edge. A DESER's enable gates only its capture registers and never its divider.
+     - DESER block deck (``benches/blocks/deser.sp``) with the enable at an arbitrary time, and the lane bench, which releases the reset in REQUEST before the gate opens and prints the edge votes.
+   * - S2
+     - With the lane deck starting on an already settled analog path, nothing shows that BIAS and the CTLEs settle within the 40 ns before the clock gate opens.
+     - serious
+     - The lane deck starts in STOP with LP levels on the pads, applies the enables with the logic's timing and compares the bits of that burst.
+     - Lane bench at every corner.
+   * - S3
+     - With 40 ps end guards and a 300 ps line at ff_cold, E1 has only 95 ps of legal positions, less than one UI, so the pair can jump by one UI in every STOP and the alternating checks see only some transitions.
+     - serious
+     - The end guard is 15 ps, which leaves E1 145 ps of legal positions, one UI plus 20 ps of hysteresis.
+     - Training and tracking sequencer in the logic, pending (``delay-line-end-guard``).
