@@ -19,9 +19,10 @@ channel: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# The eye plot is drawn even when a stretch run fails, and the target still fails then.
 lane: venv
-	PATH=$(CURDIR)/build/venv/bin:$$PATH signoff sim signoff/ermin.toml lane --corner $(CORNER)
-	$(PYTHON) benches/plot_eye.py $(LANE_RUN)/eye.npz doc/plots/eye_$(CORNER).png
+	PATH=$(CURDIR)/build/venv/bin:$$PATH signoff sim signoff/ermin.toml lane --corner $(CORNER); \
+	status=$$?; $(PYTHON) benches/plot_eye.py $(LANE_RUN)/eye.npz doc/plots/eye_$(CORNER).png && exit $$status
 
 signoff: venv
 	PATH=$(CURDIR)/build/venv/bin:$$PATH signoff run signoff/ermin.toml

@@ -80,7 +80,7 @@ class Setup:
                           f".include {self.netlist}",
                           f".include {ROOT / 'analog' / 'ermin_lane.sp'}",
                           f".include {ROOT / 'channel' / 'ermin_channel.sp'}",
-                          ".option method=gear",
+                          ".option method=gear itl4=100",
                           f"vip vdd 0 pwl(0 0 {POWER_RAMP} {{vdd}})", ""])
 
 
@@ -409,7 +409,7 @@ def main():
 
     payload = transmitter.payload(burst)
     (setup.folder / "lane.sp").write_text(lane_deck(setup, burst, coded, codee))
-    spice.run(setup.folder / "lane.sp", setup.folder, timeout=3600)
+    spice.run(setup.folder / "lane.sp", setup.folder, timeout=5400)
     waves = measure.read_waveforms(setup.folder / "lane.txt", lane_vectors())
     results, eye_data = figures(waves, burst, payload, setup.vdd, edge_leads)
     for name, value in results.items():

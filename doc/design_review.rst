@@ -93,3 +93,43 @@ Second review
      - serious
      - The end guard is 15 ps, which leaves E1 145 ps of legal positions, one UI plus 20 ps of hysteresis.
      - Training and tracking sequencer in the logic, pending (``delay-line-end-guard``).
+
+Review of the first lane
+------------------------
+
+Building the first lane changed the plan in a few places: every divider shares one reset, the DESERs use our own flip-flops, CLKRX takes a bias input, each lane has its own termination, and the lane bench chooses its own codes and starts without an operating point. A reviewer who had no part in the design read these changes and reported the cases below, two of them shown by short block decks at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The bench set the data code so that the clock's mid-swing crossing landed on the eye centre. A StrongARM takes its input about 14 ps after that crossing at ss_hot, and a centre found from a 1010 pattern misses the PRBS eye centre by the pattern's ISI. With an eye at the 0.40 UI limit the sampling point can fall outside it.
+     - serious
+     - The bench measures the sampler's aperture delay at the corner with a one-sampler run whose input steps a little later each cycle, finds the crossings from a PRBS7 pattern, and aims the clock crossing at the centre less that delay.
+     - Lane bench at every corner (``sampler_aperture_ps``, ``errors``). A margin scan over data codes is pending (``lane-margin-scan``).
+   * - L2
+     - The divider reset fell together with the clock gate's enable, while pulses already in the delay line kept arriving for another nanosecond, so an asynchronous reset could cut a byte-clock pulse to a runt.
+     - minor
+     - The reset is asserted 4 ns after the gate closes, and the narrowest byte-clock pulse is measured to the end of the deck.
+     - Lane bench goals on ``bclk_high_min_ps`` and ``bclk_low_min_ps``.
+   * - L3
+     - The LP-power figure took the worse of a window before the burst and one just after STOP, and the second one still held the clock draining out of the delay line.
+     - minor
+     - The LP power is read in the last nanosecond of STOP before LP-01, when every node is driven or held in reset.
+     - Lane bench ``lp_power_pct`` at every corner.
+   * - L4
+     - Nothing gates ckd or cke after the delay line, so all four samplers and the DESER dividers clock from gate open to STOP, more than the pending list said.
+     - minor
+     - The pending entry now names all of it.
+     - Pending (``sampler-clock-gating``).
+   * - L5
+     - The edge DESER launches its bytes on its own byte clock, which follows the edge tap. With the data code at 0 and the edge code at 511 at ss_hot, edge bytes change about half a byte-clock period after DIV's byte clock rises, where they would be taken.
+     - minor
+     - The edge DESER's byte clock is a lane output (``bclke``), and the bench samples edge bytes on it. The gearbox must write edge bytes on it too.
+     - Lane bench (edge votes). The gearbox is pending (``logic``).
