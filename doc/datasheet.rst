@@ -6,7 +6,107 @@ ERMIN receives one data lane and the forwarded clock lane of a source-synchronou
 Lane
 ----
 
-LANE_TABLE
+.. list-table:: Lane bench at each corner, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Specification
+   * - PRBS7 errors after sync (bits)
+     - 0
+     - no figure
+     - 0
+     - 0
+     - no figure
+     - at most 0
+   * - bits compared after sync
+     - 160
+     - no figure
+     - 160
+     - 160
+     - no figure
+     - at least 127
+   * - eye height at the sampler input (mV)
+     - 188.1
+     - no figure
+     - 113.5
+     - 228.1
+     - no figure
+     - at least 40 at ss
+   * - eye width at the sampler input (UI)
+     - 0.891
+     - no figure
+     - 0.922
+     - 0.906
+     - no figure
+     - at least 0.40 at ss
+   * - energy per bit, data state (pJ/bit)
+     - 0.455
+     - no figure
+     - 0.369
+     - 0.548
+     - no figure
+     - at most 1.7 at tt
+   * - lane power, data state (mW)
+     - 3.64
+     - no figure
+     - 2.95
+     - 4.38
+     - no figure
+     - 
+   * - STOP power against data state (%)
+     - 0.155
+     - no figure
+     - 0.298
+     - 0.084
+     - no figure
+     - at most 5
+   * - sampler aperture delay (ps)
+     - 9.1
+     - no figure
+     - 14.3
+     - 8.4
+     - 7.8
+     - 
+   * - delay line range from the code table (ps)
+     - 438
+     - no figure
+     - 478
+     - 423
+     - 448
+     - 
+   * - early votes in the sync window
+     - 2
+     - no figure
+     - 2
+     - 2
+     - no figure
+     - 
+   * - late votes in the sync window
+     - 1
+     - no figure
+     - 1
+     - 1
+     - no figure
+     - 
+   * - narrowest byte-clock high pulse (ps)
+     - 500
+     - no figure
+     - 499
+     - 500
+     - no figure
+     - 
+   * - narrowest byte-clock low pulse (ps)
+     - 500
+     - no figure
+     - 500
+     - 500
+     - no figure
+     - 
 
 Ports of the lane top
 ---------------------

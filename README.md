@@ -19,7 +19,27 @@ This tree holds one data lane and the clock lane as hand-written SPICE on ASAP7,
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the lane bench (`benches/lane.py`, bench `lane` of `signoff/ermin.toml`) run by `signoff run signoff/ermin.toml` at each locked corner, on the schematic netlists of the blocks in `analog/`. Nothing is extracted, because nothing analog is drawn on ASAP7. One burst carries the sync byte and 160 bits of PRBS7, so a zero error count here shows that the lane carries data at that corner and proves no low error rate.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Specification |
+|---|---|---|---|---|---|---|
+| PRBS7 errors after sync (bits) | 0 | no figure | 0 | 0 | no figure | at most 0 |
+| bits compared after sync | 160 | no figure | 160 | 160 | no figure | at least 127 |
+| eye height at the sampler input (mV) | 188.1 | no figure | 113.5 | 228.1 | no figure | at least 40 at ss |
+| eye width at the sampler input (UI) | 0.891 | no figure | 0.922 | 0.906 | no figure | at least 0.40 at ss |
+| energy per bit, data state (pJ/bit) | 0.455 | no figure | 0.369 | 0.548 | no figure | at most 1.7 at tt |
+| lane power, data state (mW) | 3.64 | no figure | 2.95 | 4.38 | no figure |  |
+| STOP power against data state (%) | 0.155 | no figure | 0.298 | 0.084 | no figure | at most 5 |
+| sampler aperture delay (ps) | 9.1 | no figure | 14.3 | 8.4 | 7.8 |  |
+| delay line range from the code table (ps) | 438 | no figure | 478 | 423 | 448 |  |
+| early votes in the sync window | 2 | no figure | 2 | 2 | no figure |  |
+| late votes in the sync window | 1 | no figure | 1 | 1 | no figure |  |
+| narrowest byte-clock high pulse (ps) | 500 | no figure | 499 | 500 | no figure |  |
+| narrowest byte-clock low pulse (ps) | 500 | no figure | 500 | 500 | no figure |  |
+
+At tt the same bench at 10 Gb/s (a stretch row) and the slow corners with doubled wire loads (stretch rows) are also run by sign-off and printed there. The delay, deskew and trim codes come from the bench's own timing run and code-table run at each corner, not yet from the logic trained on the model. Block figures from the design decks are in `doc/datasheet.rst`, the eye at tt is `doc/plots/eye_tt.png` (from `make lane`), and the channel's loss is `doc/plots/channel_loss.png`.
+
+What is not built yet, and every row not yet met, is listed in `signoff/pending`: the logic, the C++ model and IBIS-AMI library, the sampler, delayline, offset, model, logic, reset and flow benches, and the four planted faults.
 
 ## Setting up and running
 
