@@ -319,7 +319,7 @@ def delay_table(waves, vdd):
 
 
 def code_for(added, table):
-    """Smallest code whose interpolated added delay reaches the wanted one."""
+    """Code nearest the wanted added delay, interpolated in the table."""
     if added > table[-1]:
         raise RuntimeError(f"wanted {added * 1e12:.1f} ps beyond the line's {table[-1] * 1e12:.1f} ps")
     return int(round(np.interp(added, table, TABLE_CODES)))
@@ -409,7 +409,7 @@ def main():
 
     payload = transmitter.payload(burst)
     (setup.folder / "lane.sp").write_text(lane_deck(setup, burst, coded, codee))
-    spice.run(setup.folder / "lane.sp", setup.folder, timeout=5400)
+    spice.run(setup.folder / "lane.sp", setup.folder, timeout=6300)
     waves = measure.read_waveforms(setup.folder / "lane.txt", lane_vectors())
     results, eye_data = figures(waves, burst, payload, setup.vdd, edge_leads)
     for name, value in results.items():

@@ -108,6 +108,8 @@ Lane
      - no figure
      - 
 
+The ss_cold lane deck, the slowest, had not finished when this table was written, so its column is empty here; sign-off prints its figures. The ff_hot lane deck stopped at 57.8 ns with a collapsed ngspice time step at the data pad, so it gives no lane figure. Every figure comes from ``signoff run signoff/ermin.toml`` (bench ``lane``).
+
 Ports of the lane top
 ---------------------
 

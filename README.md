@@ -37,7 +37,9 @@ Every figure below comes from the lane bench (`benches/lane.py`, bench `lane` of
 | narrowest byte-clock high pulse (ps) | 500 | no figure | 499 | 500 | no figure |  |
 | narrowest byte-clock low pulse (ps) | 500 | no figure | 500 | 500 | no figure |  |
 
-At tt the same bench at 10 Gb/s (a stretch row) and the slow corners with doubled wire loads (stretch rows) are also run by sign-off and printed there. The delay, deskew and trim codes come from the bench's own timing run and code-table run at each corner, not yet from the logic trained on the model. Block figures from the design decks are in `doc/datasheet.rst`, the eye at tt is `doc/plots/eye_tt.png` (from `make lane`), and the channel's loss is `doc/plots/channel_loss.png`.
+The ss_cold lane deck, the slowest, had not finished when this table was written, so its column is empty here; sign-off prints its figures. The ff_hot lane deck stopped at 57.8 ns with a collapsed ngspice time step at the data pad, so that corner gives only the figures of its short aperture, timing and code-table runs. The case is described in `doc/notes/lane_breakpoints.rst` and its rows stay in `signoff/pending`.
+
+The same sign-off run also runs the stretch rows. At 10 Gb/s and tt the lane had 0 errors in 160 bits with an eye of 139.6 mV and 0.875 UI, and at ss_hot with every wire load doubled it had 0 errors with 113.6 mV and 0.922 UI. The delay, deskew and trim codes come from the bench's own timing run and code-table run at each corner, not yet from the logic trained on the model. Block figures from the design decks are in `doc/datasheet.rst`, the eye at tt is `doc/plots/eye_tt.png` (drawn from the tt run of that sign-off run by `benches/plot_eye.py`, as `make lane` does), and the channel's loss is `doc/plots/channel_loss.png`.
 
 What is not built yet, and every row not yet met, is listed in `signoff/pending`: the logic, the C++ model and IBIS-AMI library, the sampler, delayline, offset, model, logic, reset and flow benches, and the four planted faults.
 
