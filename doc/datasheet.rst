@@ -18,97 +18,97 @@ Lane
      - Specification
    * - PRBS7 errors after sync (bits)
      - 0
-     - no figure
+     - 0
      - 0
      - 0
      - no figure
      - at most 0
    * - bits compared after sync
      - 160
-     - no figure
+     - 160
      - 160
      - 160
      - no figure
      - at least 127
    * - eye height at the sampler input (mV)
      - 188.1
-     - no figure
+     - 172.3
      - 113.5
      - 228.1
      - no figure
      - at least 40 at ss
    * - eye width at the sampler input (UI)
      - 0.891
-     - no figure
+     - 0.844
      - 0.922
      - 0.906
      - no figure
      - at least 0.40 at ss
    * - energy per bit, data state (pJ/bit)
      - 0.455
-     - no figure
+     - 0.315
      - 0.369
      - 0.548
      - no figure
      - at most 1.7 at tt
    * - lane power, data state (mW)
      - 3.64
-     - no figure
+     - 2.52
      - 2.95
      - 4.38
      - no figure
      - 
    * - STOP power against data state (%)
      - 0.155
-     - no figure
+     - 0.253
      - 0.298
      - 0.084
      - no figure
      - at most 5
    * - sampler aperture delay (ps)
      - 9.1
-     - no figure
+     - 12.7
      - 14.3
      - 8.4
      - 7.8
      - 
    * - delay line range from the code table (ps)
      - 438
-     - no figure
+     - 447
      - 478
      - 423
      - 448
      - 
    * - early votes in the sync window
      - 2
-     - no figure
+     - 2
      - 2
      - 2
      - no figure
      - 
    * - late votes in the sync window
      - 1
-     - no figure
+     - 1
      - 1
      - 1
      - no figure
      - 
    * - narrowest byte-clock high pulse (ps)
      - 500
-     - no figure
+     - 500
      - 499
      - 500
      - no figure
      - 
    * - narrowest byte-clock low pulse (ps)
      - 500
-     - no figure
+     - 500
      - 500
      - 500
      - no figure
      - 
 
-The ss_cold lane deck, the slowest, had not finished when this table was written, so its column is empty here; sign-off prints its figures. The ff_hot lane deck stopped at 57.8 ns with a collapsed ngspice time step at the data pad, so it gives no lane figure. Every figure comes from ``signoff run signoff/ermin.toml`` (bench ``lane``).
+The ff_hot lane deck stopped at 57.8 ns with a collapsed ngspice time step at the data pad, so it gives no lane figure. Every figure comes from ``signoff run signoff/ermin.toml`` (bench ``lane``).
 
 Ports of the lane top
 ---------------------

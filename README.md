@@ -23,21 +23,21 @@ Every figure below comes from the lane bench (`benches/lane.py`, bench `lane` of
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Specification |
 |---|---|---|---|---|---|---|
-| PRBS7 errors after sync (bits) | 0 | no figure | 0 | 0 | no figure | at most 0 |
-| bits compared after sync | 160 | no figure | 160 | 160 | no figure | at least 127 |
-| eye height at the sampler input (mV) | 188.1 | no figure | 113.5 | 228.1 | no figure | at least 40 at ss |
-| eye width at the sampler input (UI) | 0.891 | no figure | 0.922 | 0.906 | no figure | at least 0.40 at ss |
-| energy per bit, data state (pJ/bit) | 0.455 | no figure | 0.369 | 0.548 | no figure | at most 1.7 at tt |
-| lane power, data state (mW) | 3.64 | no figure | 2.95 | 4.38 | no figure |  |
-| STOP power against data state (%) | 0.155 | no figure | 0.298 | 0.084 | no figure | at most 5 |
-| sampler aperture delay (ps) | 9.1 | no figure | 14.3 | 8.4 | 7.8 |  |
-| delay line range from the code table (ps) | 438 | no figure | 478 | 423 | 448 |  |
-| early votes in the sync window | 2 | no figure | 2 | 2 | no figure |  |
-| late votes in the sync window | 1 | no figure | 1 | 1 | no figure |  |
-| narrowest byte-clock high pulse (ps) | 500 | no figure | 499 | 500 | no figure |  |
-| narrowest byte-clock low pulse (ps) | 500 | no figure | 500 | 500 | no figure |  |
+| PRBS7 errors after sync (bits) | 0 | 0 | 0 | 0 | no figure | at most 0 |
+| bits compared after sync | 160 | 160 | 160 | 160 | no figure | at least 127 |
+| eye height at the sampler input (mV) | 188.1 | 172.3 | 113.5 | 228.1 | no figure | at least 40 at ss |
+| eye width at the sampler input (UI) | 0.891 | 0.844 | 0.922 | 0.906 | no figure | at least 0.40 at ss |
+| energy per bit, data state (pJ/bit) | 0.455 | 0.315 | 0.369 | 0.548 | no figure | at most 1.7 at tt |
+| lane power, data state (mW) | 3.64 | 2.52 | 2.95 | 4.38 | no figure |  |
+| STOP power against data state (%) | 0.155 | 0.253 | 0.298 | 0.084 | no figure | at most 5 |
+| sampler aperture delay (ps) | 9.1 | 12.7 | 14.3 | 8.4 | 7.8 |  |
+| delay line range from the code table (ps) | 438 | 447 | 478 | 423 | 448 |  |
+| early votes in the sync window | 2 | 2 | 2 | 2 | no figure |  |
+| late votes in the sync window | 1 | 1 | 1 | 1 | no figure |  |
+| narrowest byte-clock high pulse (ps) | 500 | 500 | 499 | 500 | no figure |  |
+| narrowest byte-clock low pulse (ps) | 500 | 500 | 500 | 500 | no figure |  |
 
-The ss_cold lane deck, the slowest, had not finished when this table was written, so its column is empty here; sign-off prints its figures. The ff_hot lane deck stopped at 57.8 ns with a collapsed ngspice time step at the data pad, so that corner gives only the figures of its short aperture, timing and code-table runs. The case is described in `doc/notes/lane_breakpoints.rst` and its rows stay in `signoff/pending`.
+The ff_hot lane deck stopped at 57.8 ns with a collapsed ngspice time step at the data pad, so that corner gives only the figures of its short aperture, timing and code-table runs. The case is described in `doc/notes/lane_breakpoints.rst` and its rows stay in `signoff/pending`.
 
 The same sign-off run also runs the stretch rows. At 10 Gb/s and tt the lane had 0 errors in 160 bits with an eye of 139.6 mV and 0.875 UI, and at ss_hot with every wire load doubled it had 0 errors with 113.6 mV and 0.922 UI. The delay, deskew and trim codes come from the bench's own timing run and code-table run at each corner, not yet from the logic trained on the model. Block figures from the design decks are in `doc/datasheet.rst`, the eye at tt is `doc/plots/eye_tt.png` (drawn from the tt run of that sign-off run by `benches/plot_eye.py`, as `make lane` does), and the channel's loss is `doc/plots/channel_loss.png`.
 
