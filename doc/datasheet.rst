@@ -319,6 +319,10 @@ Power at tt
      - 1.10
      - 2.4
      - ctle_ac.sp
+   * - clock CTLE (same cell as the data CTLE)
+     - 1.10
+     - 3.0 with CLKRX
+     - ctle_ac.sp
    * - CLKRX
      - 0.50
      - 3.0 with the clock CTLE
