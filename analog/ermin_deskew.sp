@@ -1,7 +1,8 @@
 * ERMIN deskew: per-lane fine delay, a pair of 8-stage varactor-loaded inverter chains
 * Monotonic by construction: every bit switches whole varactor unit cells on two-stage slots, top bit and lower slots alternate so both sides of a carry see the same neighbours, and a carry adds one cell more than it removes.
 
-.subckt ermin_deskew ck ckb code5 code4 code3 code2 code1 code0 cko ckob vdd vss
+.subckt ermin_deskew ck ckb code5 code4 code3 code2 code1 code0
++ trimck4 trimck3 trimck2 trimck1 trimck0 trimckb4 trimckb3 trimckb2 trimckb1 trimckb0 cko ckob vdd vss
 
 * tune lines
 * A varactor is on while its tune line is low, and each driver scales with the fins on its line.

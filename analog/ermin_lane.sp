@@ -2,7 +2,7 @@
 
 .subckt ermin_lane
 + dp dn cp cn
-+ bias_en ctle_en clkrx_en clkterm_en term_en gate_en ddes_en edes_en div_rstb cal
++ bias_en ctle_en clkrx_en clkterm_en term_en gate_en dtap_en etap_en ddes_en edes_en div_rstb cal
 + coded9 coded8 coded7 coded6 coded5 coded4 coded3 coded2 coded1 coded0
 + codee8 codee7 codee6 codee5 codee4 codee3 codee2 codee1 codee0
 + dskd5 dskd4 dskd3 dskd2 dskd1 dskd0
@@ -11,6 +11,10 @@
 + trdo4 trdo3 trdo2 trdo1 trdo0
 + tree4 tree3 tree2 tree1 tree0
 + treo4 treo3 treo2 treo1 treo0
++ ptde4 ptde3 ptde2 ptde1 ptde0
++ ptdo4 ptdo3 ptdo2 ptdo1 ptdo0
++ ptee4 ptee3 ptee2 ptee1 ptee0
++ pteo4 pteo3 pteo2 pteo1 pteo0
 + d7 d6 d5 d4 d3 d2 d1 d0
 + e7 e6 e5 e4 e3 e2 e1 e0
 + bclk bclke vdd vss
@@ -30,8 +34,8 @@ xgate ck ckb gate_en gck gckb vdd vss ermin_clkgate
 
 * delay line and deskew
 xdelay gck gckb coded9 coded8 coded7 coded6 coded5 coded4 coded3 coded2 coded1 coded0 codee8 codee7 codee6 codee5 codee4 codee3 codee2 codee1 codee0 ckd0 ckdb0 cke0 ckeb0 vdd vss ermin_delayline
-xdskd ckd0 ckdb0 dskd5 dskd4 dskd3 dskd2 dskd1 dskd0 ckd ckdb vdd vss ermin_deskew
-xdske cke0 ckeb0 dske5 dske4 dske3 dske2 dske1 dske0 cke ckeb vdd vss ermin_deskew
+xdskd ckd0 ckdb0 dskd5 dskd4 dskd3 dskd2 dskd1 dskd0 ptde4 ptde3 ptde2 ptde1 ptde0 ptdo4 ptdo3 ptdo2 ptdo1 ptdo0 ckd ckdb vdd vss ermin_deskew
+xdske cke0 ckeb0 dske5 dske4 dske3 dske2 dske1 dske0 ptee4 ptee3 ptee2 ptee1 ptee0 pteo4 pteo3 pteo2 pteo1 pteo0 cke ckeb vdd vss ermin_deskew
 
 * samplers
 xsde sp sn ckd trde4 trde3 trde2 trde1 trde0 cal qde qdeb vdd vss ermin_sampler

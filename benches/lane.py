@@ -20,6 +20,7 @@ ROOT = spice.ROOT
 CELLS = ["ermin_bias", "ermin_term", "ermin_ctle", "ermin_clkrx", "ermin_clkgate", "ermin_delayline",
          "ermin_deskew", "ermin_sampler", "ermin_deser", "ermin_div"]
 DESKEW_MID = 32
+PHASE_TRIM_MID = 16
 TABLE_CODES = [0, 64, 128, 192, 256, 320, 384, 448, 511]
 ENABLE_EDGE = 20e-12
 ENABLE_SOURCE_OHMS = 100
@@ -40,10 +41,11 @@ def bus(name, msb):
 
 
 LANE_PORTS = (["dp", "dn", "cp", "cn",
-               "bias_en", "ctle_en", "clkrx_en", "clkterm_en", "term_en", "gate_en", "ddes_en", "edes_en",
-               "div_rstb", "cal"]
+               "bias_en", "ctle_en", "clkrx_en", "clkterm_en", "term_en", "gate_en", "dtap_en", "etap_en",
+               "ddes_en", "edes_en", "div_rstb", "cal"]
               + bus("coded", 9) + bus("codee", 8) + bus("dskd", 5) + bus("dske", 5)
               + bus("trde", 4) + bus("trdo", 4) + bus("tree", 4) + bus("treo", 4)
+               + bus("ptde", 4) + bus("ptdo", 4) + bus("ptee", 4) + bus("pteo", 4)
               + bus("d", 7) + bus("e", 7) + ["bclk", "bclke", "vdd", "vss"])
 
 
@@ -100,6 +102,9 @@ def static_levels(vdd, coded=0, codee=0, deskew=DESKEW_MID):
     for group in ("trde", "trdo", "tree", "treo"):
         for name in bus(group, 4):
             levels[name] = 0.0
+    for group in ("ptde", "ptdo", "ptee", "pteo"):
+        for name, bit in zip(bus(group, 4), code_bits(PHASE_TRIM_MID, 5)):
+            levels[name] = bit * vdd
     levels["cal"] = 0.0
     return levels
 
@@ -192,8 +197,8 @@ def timing_deck(setup, burst):
     lines += channel_lines()
     lines += transmitter.source_lines("txd", "txdp", "txdn", pattern_points(burst, TIMING_STOP))
     lines += transmitter.source_lines("txc", "txcp", "txcn", transmitter.clock_points(burst))
-    for name in ("bias_en", "ctle_en", "clkrx_en", "clkterm_en", "term_en", "gate_en", "ddes_en", "edes_en",
-                 "div_rstb"):
+    for name in ("bias_en", "ctle_en", "clkrx_en", "clkterm_en", "term_en", "gate_en", "dtap_en", "etap_en",
+                 "ddes_en", "edes_en", "div_rstb"):
         lines += static_lines(name, setup.vdd)
     for name, level in static_levels(setup.vdd).items():
         lines += static_lines(name, level)
@@ -219,7 +224,7 @@ def table_deck(setup):
     for index, code in enumerate(TABLE_CODES):
         data = " ".join("vdd" if bit else "0" for bit in code_bits(2 * code, 10))
         edge = " ".join("vdd" if bit else "0" for bit in code_bits(code, 9))
-        deskew = " ".join("vdd" if bit else "0" for bit in code_bits(DESKEW_MID, 6))
+        deskew = " ".join("vdd" if bit else "0" for bit in code_bits(DESKEW_MID, 6) + 2 * code_bits(PHASE_TRIM_MID, 5))
         lines.append(f"xdl{index} ck ckb {data} {edge} d{index} db{index} e{index} eb{index} vdd 0 ermin_delayline")
         lines.append(f"xdd{index} d{index} db{index} {deskew} cd{index} cdb{index} vdd 0 ermin_deskew")
         lines.append(f"xde{index} e{index} eb{index} {deskew} ce{index} ceb{index} vdd 0 ermin_deskew")
@@ -248,6 +253,8 @@ def lane_deck(setup, burst, coded, codee):
         "div_rstb": [(0, 0), (burst.request + 20e-9, 1), (burst.stop + RESET_AFTER_GATE, 0)],
         "ddes_en": [(0, 0), (burst.sync_state, 1), (burst.stop, 0)],
         "edes_en": [(0, 0), (burst.sync_state, 1), (sync_found, 0)],
+        "dtap_en": [(0, 1)],
+        "etap_en": [(0, 1)],
     }
     for name, changes in schedule.items():
         lines += enable_lines(name, changes, setup.vdd)

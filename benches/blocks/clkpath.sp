@@ -80,8 +80,8 @@ rskew0 skew0_source skew0 200
 xrx inp inn ib rx_en ck ckb vdd_rx 0 ermin_clkrx
 xgate ck ckb gate_en gck gckb vdd_gate 0 ermin_clkgate
 xline gck gckb coded9 coded8 coded7 coded6 coded5 coded4 coded3 coded2 coded1 coded0 codee8 codee7 codee6 codee5 codee4 codee3 codee2 codee1 codee0 ckd0 ckdb0 cke0 ckeb0 vdd_line 0 ermin_delayline
-xskewd ckd0 ckdb0 skew5 skew4 skew3 skew2 skew1 skew0 ckd ckdb vdd_skew 0 ermin_deskew
-xskewe cke0 ckeb0 skew5 skew4 skew3 skew2 skew1 skew0 cke ckeb vdd_skew 0 ermin_deskew
+xskewd ckd0 ckdb0 skew5 skew4 skew3 skew2 skew1 skew0 vdd_skew 0 0 0 0 vdd_skew 0 0 0 0 ckd ckdb vdd_skew 0 ermin_deskew
+xskewe cke0 ckeb0 skew5 skew4 skew3 skew2 skew1 skew0 vdd_skew 0 0 0 0 vdd_skew 0 0 0 0 cke ckeb vdd_skew 0 ermin_deskew
 
 * a second gate whose enable toggles every 517 ps from 0.6 ns, so its edges fall at many clock phases
 vsweep_en sweep_en 0 pwl(0 0 0.6000n 0 0.6200n {vdd} 1.1170n {vdd} 1.1370n 0 1.6340n 0 1.6540n {vdd} 2.1510n {vdd} 2.1710n 0 2.6680n 0 2.6880n {vdd} 3.1850n {vdd} 3.2050n 0 3.7020n 0 3.7220n {vdd} 4.2190n {vdd} 4.2390n 0 4.7360n 0 4.7560n {vdd} 5.2530n {vdd} 5.2730n 0)

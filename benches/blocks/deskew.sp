@@ -30,7 +30,7 @@ rcode1 code1_source code1 200
 vcode0 code0_source 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 rcode0 code0_source code0 200
 
-xskew ck ckb code5 code4 code3 code2 code1 code0 cko ckob vdd 0 ermin_deskew
+xskew ck ckb code5 code4 code3 code2 code1 code0 vdd 0 0 0 0 vdd 0 0 0 0 cko ckob vdd 0 ermin_deskew
 
 * loads: the clock input inverters of a sampler and a deserialiser on each output
 Nload_p_cko_sampler cko_sampler cko vdd vdd pmos_lvt l=20n nfin=4
