@@ -2,9 +2,11 @@ PYTHON := build/venv/bin/python
 CORNER ?= tt
 LANE_RUN := build/signoff/ermin.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all venv test lane channel signoff clean
+.PHONY: all venv test lane channel model lint signoff clean
 
-all: venv channel
+RTL := rtl/ermin_pkg.sv $(filter-out rtl/ermin_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+
+all: venv channel model lint
 
 venv: build/venv/ready
 
@@ -16,8 +18,17 @@ build/venv/ready: requirements.txt
 channel: venv
 	$(PYTHON) channel/rlgc.py --write
 
-test: venv
-	$(PYTHON) -m pytest -q tests
+model:
+	$(MAKE) -C model BUILD=$(CURDIR)/build/model
+
+# Yosys fails the check on any latch that synthesis infers.
+lint:
+	verilator --lint-only -Wall $(RTL) --top-module ermin_logic
+	yosys -q -p "read_slang $(RTL) --top ermin_logic; synth -top ermin_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH_* t:\$$_DLATCH*_ t:\$$sr"
+
+test: venv model
+	$(MAKE) -C model BUILD=$(CURDIR)/build/model test
+	$(PYTHON) -m pytest -q tests benches/reset/test_run_reset.py
 
 # The eye plot is drawn even when a stretch run fails, and the target still fails then.
 lane: venv

@@ -1,0 +1,652 @@
+// Logic bench cases and the model bench's drift run
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "bench.h"
+#include "registers.h"
+
+using namespace bench;
+
+namespace {
+
+struct Verdict {
+  bool pass = true;
+  std::string why;
+  void fail(const std::string& reason) {
+    if (pass) why = reason;
+    pass = false;
+  }
+};
+
+struct Options {
+  std::string package;
+  std::string parameters;
+  std::string parameters_ff_cold;
+  std::vector<std::string> cases;
+  std::string mode = "cases";
+  // drift run
+  double duration_ms = 10;
+  int burst_bytes = 4096;
+  double burst_period_us = 20;
+  double supply_low = 0.665, supply_high = 0.735, supply_sweep_ms = 1;
+  double temperature_low = -20, temperature_high = 85, temperature_sweep_ms = 10;
+  double start_vdd = 0.7, start_temperature = 25;
+  std::string csv, codes;
+  uint64_t seed = 1;
+  std::vector<std::pair<int, uint32_t>> writes;
+};
+
+constexpr double sampling_limit_ui = 0.1;
+constexpr int training_burst_limit = 300;
+bool verbose = false;
+
+// one line a burst for debugging: training phase, codes, and each lane's sync and payload errors
+void trace(Bench& bench, const BurstResult& result, int burst) {
+  if (!verbose) return;
+  uint32_t status = bench.read_register(register_status);
+  Codes codes = bench.codes();
+  std::printf("  burst %d at %.1f us: phase %u coded %d codee %d", burst, result.start_ps * 1e-6, status & 0x7,
+              codes.coded, codes.codee);
+  for (int lane = 0; lane < lanes; ++lane) {
+    const LaneResult& outcome = result.lane[lane];
+    std::printf(" | %d%s%s sync %d err %lld data %d dsk %d", lane, bench.trained(lane) ? "T" : "", bench.failed(lane) ? "F" : "",
+                outcome.payload.sync_found, outcome.payload.errors, outcome.reached_data, codes.lane[lane].deskew_data);
+  }
+  std::printf("\n");
+}
+
+BurstPlan training_plan() {
+  BurstPlan plan;
+  plan.payload_bytes = 256;
+  return plan;
+}
+
+// a setup with the tt parameters and the register writes asked for
+Setup base(const Options& options) {
+  Setup setup;
+  setup.parameters = options.parameters;
+  setup.writes = options.writes;
+  return setup;
+}
+
+// Training starts by itself after reset. Bursts run until every lane has trained or failed, and the
+// count is returned, or -1.
+int train(Bench& bench, const BurstPlan& plan, int limit = training_burst_limit) {
+  bench.reset();
+  for (int count = 1; count <= limit; ++count) {
+    BurstResult result = bench.burst(plan);
+    trace(bench, result, count);
+    if (bench.settled()) return count;
+  }
+  return -1;
+}
+
+struct Tally {
+  long long bits = 0, errors = 0, bursts = 0, missed_sync = 0, missed_data = 0, stop_violations = 0;
+  Worst sampling;
+  std::string first_problem;
+  void add(const BurstResult& result, int burst) {
+    ++bursts;
+    for (int lane = 0; lane < lanes; ++lane) {
+      const LaneResult& outcome = result.lane[lane];
+      if (!outcome.expected) continue;
+      std::string where = "lane " + std::to_string(lane) + " burst " + std::to_string(burst);
+      bits += outcome.payload.compared;
+      errors += outcome.payload.errors;
+      sampling.add_magnitude(outcome.sampling_error_ui, where);
+      if (!outcome.payload.sync_found) {
+        ++missed_sync;
+        note("no sync byte in the bytes delivered, " + where);
+      } else if (outcome.payload.errors) {
+        note(std::to_string(outcome.payload.errors) + " payload errors, " + where);
+      }
+      if (!outcome.reached_data) {
+        ++missed_data;
+        note("the logic never reached DATA, " + where);
+      }
+    }
+    if (result.stop_violations) {
+      stop_violations += result.stop_violations;
+      note("in STOP " + result.first_stop_violation);
+    }
+  }
+  void note(const std::string& text) {
+    if (first_problem.empty()) first_problem = text;
+  }
+};
+
+// The checks every case shares once training is over.
+void judge(Verdict& verdict, const Bench& bench, const Tally& tally, const std::vector<int>& healthy) {
+  for (int lane : healthy) {
+    if (bench.failed(lane)) verdict.fail("lane " + std::to_string(lane) + " marked failed");
+    else if (!bench.trained(lane)) verdict.fail("lane " + std::to_string(lane) + " not trained");
+  }
+  if (!tally.first_problem.empty()) verdict.fail(tally.first_problem);
+  if (tally.bits == 0) verdict.fail("no payload bit compared");
+  double worst = tally.sampling.value();
+  if (std::isnan(worst)) verdict.fail("no sampling error measured");
+  else if (worst > sampling_limit_ui) {
+    std::ostringstream text;
+    text << "sampling error " << worst << " UI at " << tally.sampling.at;
+    verdict.fail(text.str());
+  }
+  if (bench.code_changes_while_clocked) verdict.fail("code changed with the clock running, first " + bench.first_clocked_change);
+}
+
+std::string figures(const Tally& tally) {
+  std::ostringstream text;
+  text.precision(4);
+  text << "bits " << tally.bits << ", errors " << tally.errors << ", worst sampling error " << tally.sampling.value() << " UI";
+  return text.str();
+}
+
+// Lane status register: flags in bits 7:0, failed in bit 13, trained in bit 14
+std::string lane_status(Bench& bench) {
+  std::string text = "flags";
+  for (int lane = 0; lane < lanes; ++lane) {
+    uint32_t status = bench.read_register(register_lane_base + 8 * lane);
+    char part[32];
+    std::snprintf(part, sizeof part, " %d:%02x", lane, status & 0xFF);
+    text += part;
+  }
+  return text;
+}
+
+struct CaseRun {
+  Verdict verdict;
+  std::string detail;
+};
+
+// False, with the reason in the run, when training did not settle or a healthy lane failed in it.
+bool training_done(Bench& bench, int used, const std::vector<int>& healthy, CaseRun& run) {
+  if (used < 0) run.verdict.fail("lanes not settled after " + std::to_string(training_burst_limit) + " training bursts");
+  for (int lane : healthy)
+    if (bench.failed(lane)) run.verdict.fail("lane " + std::to_string(lane) + " failed in training");
+  if (run.verdict.pass) return true;
+  run.detail = lane_status(bench);
+  return false;
+}
+
+// Train with the given setup, then run bursts and judge the healthy lanes.
+CaseRun train_and_run(Setup setup, const std::vector<int>& healthy, int bursts, const BurstPlan& plan = BurstPlan()) {
+  CaseRun run;
+  Bench bench(setup);
+  int used = train(bench, training_plan());
+  if (!training_done(bench, used, healthy, run)) return run;
+  Tally tally;
+  for (int burst = 0; burst < bursts; ++burst) tally.add(bench.burst(plan), burst);
+  judge(run.verdict, bench, tally, healthy);
+  char eye[48];
+  std::snprintf(eye, sizeof eye, ", model eye %.1f mV", bench.receiver().eye_height_mv());
+  run.detail = "trained in " + std::to_string(used) + " bursts, " + figures(tally) + eye + ", " + lane_status(bench);
+  return run;
+}
+
+const std::vector<int> every_lane = {0, 1, 2, 3};
+
+// cases
+
+CaseRun case_bursts_in_stop(const Options& options) {
+  Setup setup = base(options);
+  setup.lane_skew_ps = {0, 0, 0, 0};
+  BurstPlan plan;
+  plan.gap_ps = 2e6;
+  return train_and_run(setup, every_lane, 8, plan);
+}
+
+CaseRun case_lane_skews(const Options& options) {
+  Setup setup = base(options);
+  return train_and_run(setup, every_lane, 8);
+}
+
+CaseRun case_phase_sweep(const Options& options) {
+  CaseRun total;
+  int points = 8;
+  for (int point = 0; point < points; ++point) {
+    Setup setup = base(options);
+    setup.phase_ps = 125.0 * point / points;
+    setup.seed = 100 + point;
+    CaseRun run = train_and_run(setup, every_lane, 3);
+    if (!run.verdict.pass) {
+      std::ostringstream text;
+      text << "phase " << setup.phase_ps << " ps: " << run.verdict.why;
+      total.verdict.fail(text.str());
+    }
+  }
+  total.detail = std::to_string(points) + " phases over one UI";
+  return total;
+}
+
+CaseRun case_ctle_tail(const Options& options) {
+  Setup setup = base(options);
+  // A low doublet (zero at 800 MHz, pole at 600 MHz) adds a tail of a quarter of the step that settles
+  // over about two UI.
+  setup.adjust = [](ermin::Parameters& parameters) {
+    parameters.ctle_zeros_hz.push_back(0.8e9);
+    parameters.ctle_poles_hz.push_back(0.6e9);
+  };
+  return train_and_run(setup, every_lane, 8);
+}
+
+ermin::Conditions supply_ramp(double time_ps, double low, double high, double sweep_ms, double start, double temperature) {
+  double span = high - low;
+  double position = (start - low) + span * (time_ps * 1e-9) / sweep_ms;
+  double folded = std::fmod(position, 2 * span);
+  double vdd = folded <= span ? low + folded : high - (folded - span);
+  return {vdd, temperature};
+}
+
+// The supply sweeps 0.665 to 0.735 V and back at the specification's fastest rate, 70 mV in 1 ms.
+CaseRun case_fast_drift(const Options& options) {
+  Setup setup = base(options);
+  double drift_from = -1;
+  setup.conditions = [&](double time_ps) {
+    if (drift_from < 0) return ermin::Conditions{0.665, 25};
+    return supply_ramp(time_ps - drift_from, 0.665, 0.735, 1.0, 0.665, 25);
+  };
+  setup.conditions_step_ps = 2e5;
+  CaseRun run;
+  Bench bench(setup);
+  int used = train(bench, training_plan());
+  if (!training_done(bench, used, every_lane, run)) return run;
+  drift_from = bench.now_ps();
+  BurstPlan plan;
+  plan.payload_bytes = 1024;
+  Tally tally;
+  for (int burst = 0; burst < 100; ++burst) {
+    tally.add(bench.burst(plan), burst);
+    double next = drift_from + (burst + 1) * 20e6;
+    if (bench.now_ps() < next) bench.idle(next - bench.now_ps());
+  }
+  judge(run.verdict, bench, tally, every_lane);
+  run.detail = "2 ms, supply up and down its range, " + figures(tally);
+  return run;
+}
+
+CaseRun case_failed_lanes(const Options& options) {
+  Setup setup = base(options);
+  setup.lane[1].stuck_sampler = true;
+  setup.lane[3].enters_hs = false;
+  CaseRun run;
+  Bench bench(setup);
+  int used = train(bench, training_plan());
+  if (!training_done(bench, used, {0, 2}, run)) return run;
+  if (!bench.failed(1)) run.verdict.fail("lane 1, whose calibration cannot succeed, is not marked failed");
+  if (!bench.failed(3)) run.verdict.fail("lane 3, which never enters HS, is not marked failed");
+  Tally tally;
+  for (int burst = 0; burst < 8; ++burst) tally.add(bench.burst(BurstPlan()), burst);
+  judge(run.verdict, bench, tally, {0, 2});
+  run.detail = "settled in " + std::to_string(used) + " bursts, " + figures(tally);
+  return run;
+}
+
+CaseRun case_lp_skew(const Options& options) {
+  Setup setup = base(options);
+  for (auto& lane : setup.lane) lane.lp_skew_ps = 2000;
+  setup.lane[2].lp_skew_ps = -2000;
+  return train_and_run(setup, every_lane, 8);
+}
+
+CaseRun case_aborted_entry(const Options& options) {
+  Setup setup = base(options);
+  CaseRun run;
+  Bench bench(setup);
+  int used = train(bench, training_plan());
+  if (!training_done(bench, used, every_lane, run)) return run;
+  BurstPlan abort;
+  abort.abort[0] = true;
+  Tally tally;
+  tally.add(bench.burst(abort), 0);
+  for (int burst = 1; burst < 4; ++burst) tally.add(bench.burst(BurstPlan()), burst);
+  judge(run.verdict, bench, tally, every_lane);
+  run.detail = "lane 0 aborted after LP-01, " + figures(tally);
+  return run;
+}
+
+CaseRun case_phase_skew(const Options& options) {
+  Setup setup = base(options);
+  setup.adjust = [](ermin::Parameters& parameters) { parameters.phase_skew_sigma_ps = 0; };
+  setup.data_phase_skew_ps = {15, 15, 15, 15};
+  setup.edge_phase_skew_ps = {-5, -5, -5, -5};
+  return train_and_run(setup, every_lane, 8);
+}
+
+const std::string& ff_cold(const Options& options) {
+  if (options.parameters_ff_cold.empty()) throw std::runtime_error("no ff_cold model parameters given");
+  return options.parameters_ff_cold;
+}
+
+CaseRun case_ff_cold_failed_lane(const Options& options) {
+  Setup setup = base(options);
+  setup.parameters = ff_cold(options);
+  setup.lane[0].stuck_sampler = true;
+  setup.data_phase_skew_ps = {0, 0, 15, 0};
+  setup.edge_phase_skew_ps = {0, 0, 15, 0};
+  return train_and_run(setup, {1, 2, 3}, 8);
+}
+
+// shared E1 from the edges register, bits 8:0
+int edge_first(Bench& bench) { return int(bench.read_register(register_edges) & 0x1FF); }
+
+// After training the clock path gets shorter at 100 ps/ms, with bursts every 2 us so the loop gets a
+// step in every burst. That walks E1 and E2 up the line until E2 enters the top guard. The drift turns
+// 0.3 ms after the first move (or after 2.5 ms without one) and comes back for as long as it went, so
+// the pair may move back once but must not move to and fro.
+CaseRun case_end_guard(const Options& options) {
+  Setup setup = base(options);
+  setup.parameters = ff_cold(options);
+  double drift_from = -1, turn = 2.5e9, rate = -100.0 / 1e9;
+  setup.clock_drift_ps = [&](double time_ps) {
+    if (drift_from < 0) return 0.0;
+    double elapsed = time_ps - drift_from;
+    double going = std::min(elapsed, turn), coming = std::max(0.0, elapsed - turn);
+    return rate * (going - coming);
+  };
+  CaseRun run;
+  Bench bench(setup);
+  if (!training_done(bench, train(bench, training_plan()), every_lane, run)) return run;
+  int first = edge_first(bench);
+  drift_from = bench.now_ps();
+  BurstPlan plan;
+  plan.gap_ps = 600000;
+  MoveCounter moves(40);
+  moves.code(bench.codes().coded);
+  Tally tally;
+  while (bench.now_ps() < drift_from + 2 * turn) {
+    tally.add(bench.burst(plan), int(tally.bursts));
+    moves.code(bench.codes().coded);
+    if (moves.moves == 1 && bench.now_ps() - drift_from < turn - 0.3e9) turn = bench.now_ps() - drift_from + 0.3e9;
+  }
+  judge(run.verdict, bench, tally, every_lane);
+  if (moves.moves < 1) run.verdict.fail("the pair never reached a guard");
+  if (moves.returns > 1) run.verdict.fail(std::to_string(moves.returns) + " moves back");
+  char drift[64];
+  std::snprintf(drift, sizeof drift, ", drift turned at %.0f ps", rate * turn);
+  run.detail = "E1 " + std::to_string(first) + " to " + std::to_string(edge_first(bench)) + drift + ", " +
+               std::to_string(moves.moves) + " moves, " + std::to_string(moves.returns) + " back, " + figures(tally);
+  return run;
+}
+
+// Timing localparams of rtl/ermin_pkg.sv, the numbers the lane bench also reads
+std::map<std::string, int> package_timing(const Options& options) {
+  if (options.package.empty()) throw std::runtime_error("no package file given (--package)");
+  std::ifstream file(options.package);
+  if (!file) throw std::runtime_error("cannot read " + options.package);
+  std::map<std::string, int> values;
+  std::regex pattern(R"(localparam\s+int\s+unsigned\s+(\w+)\s*=\s*(\d+)\s*;)");
+  std::string line;
+  std::smatch match;
+  while (std::getline(file, line))
+    if (std::regex_search(line, match, pattern)) values[match[1]] = std::stoi(match[2]);
+  for (const char* name : {"LP_SYNC_STAGES", "LP_FILTER_WORDS_RESET", "GATE_DELAY_WORDS_RESET", "DIV_RESET_AFTER_GATE_WORDS"})
+    if (!values.count(name)) throw std::runtime_error(std::string("no ") + name + " in " + options.package);
+  return values;
+}
+
+// Enable changes of one burst after training, in words after lane 0's REQUEST entry (its ctle_en
+// rise), against the timing table. Each LP state change is checked within one word, because it
+// arrives between word edges.
+CaseRun case_enable_timing(const Options& options) {
+  auto timing = package_timing(options);
+  Setup setup = base(options);
+  CaseRun run;
+  Bench bench(setup);
+  train(bench, training_plan());
+  bench.start_enable_log();
+  bench.burst(BurstPlan());
+  double word = setup.wclk_period_ps;
+  std::map<std::string, double> first;
+  for (const auto& change : bench.enable_log) {
+    if (verbose) std::printf("  %.3f ns %s %d\n", change.time_ps * 1e-3, change.name.c_str(), change.value);
+    std::string key = change.name + (change.value ? "_rise" : "_fall");
+    if (!first.count(key)) first[key] = change.time_ps;
+  }
+  auto words = [&](const std::string& from, const std::string& to) {
+    if (!first.count(from) || !first.count(to)) {
+      run.verdict.fail("no " + (first.count(from) ? to : from) + " in the burst");
+      return -1000L;
+    }
+    return std::lround((first[to] - first[from]) / word);
+  };
+  auto expect = [&](const std::string& what, long measured, long wanted) {
+    if (measured != wanted && measured != -1000L)
+      run.verdict.fail(what + " after " + std::to_string(measured) + " words, not " + std::to_string(wanted));
+  };
+  expect("gate_en rise", words("ctle_en_rise", "gate_en_rise"), timing["GATE_DELAY_WORDS_RESET"]);
+  expect("div_rstb rise", words("ctle_en_rise", "div_rstb_rise"), 1);
+  expect("bias_en rise", words("ctle_en_rise", "bias_en_rise"), 0);
+  expect("clkrx_en rise", words("ctle_en_rise", "clkrx_en_rise"), 0);
+  expect("div_rstb fall", words("gate_en_fall", "div_rstb_fall"), timing["DIV_RESET_AFTER_GATE_WORDS"]);
+  expect("dtap_en rise", words("div_rstb_fall", "dtap_en_rise"), 1);
+  expect("etap_en rise", words("div_rstb_fall", "etap_en_rise"), 1);
+  expect("gate_en fall", words("ctle_en_fall", "gate_en_fall"), 0);
+  // each LP state is accepted LP_SYNC_STAGES - 1 + LP_FILTER_WORDS_RESET words after the first word
+  // edge that follows its arrival
+  auto lp = bench.lane0_lp_ps();
+  double least = timing["LP_SYNC_STAGES"] - 1 + timing["LP_FILTER_WORDS_RESET"];
+  const char* states[4] = {"ctle_en_rise", "term_en_rise", "ddes_en_rise", "ctle_en_fall"};
+  const char* lines[4] = {"LP-01", "LP-10", "LP-00", "LP-11"};
+  for (int index = 0; index < 4 && lp.size() == 4; ++index) {
+    if (!first.count(states[index])) {
+      run.verdict.fail(std::string("no ") + states[index] + " in the burst");
+      continue;
+    }
+    double accepted = (first[states[index]] - lp[index]) / word;
+    if (accepted < least - 0.01 || accepted > least + 1.01) {
+      char text[120];
+      std::snprintf(text, sizeof text, "%s taken %.2f words after it arrived, not %g to %g", lines[index], accepted, least,
+                    least + 1);
+      run.verdict.fail(text);
+    }
+  }
+  if (lp.size() != 4) run.verdict.fail("lane 0 did not run a whole burst");
+  run.detail = "gate " + std::to_string(words("ctle_en_rise", "gate_en_rise")) + " words after REQUEST, div_rstb falls " +
+               std::to_string(words("gate_en_fall", "div_rstb_fall")) + " words after the gate";
+  return run;
+}
+
+struct Case {
+  const char* name;
+  CaseRun (*run)(const Options&);
+};
+
+const Case cases[] = {
+    {"bursts_in_stop", case_bursts_in_stop},
+    {"lane_skews", case_lane_skews},
+    {"phase_sweep", case_phase_sweep},
+    {"ctle_tail", case_ctle_tail},
+    {"fast_drift", case_fast_drift},
+    {"failed_lanes", case_failed_lanes},
+    {"lp_skew", case_lp_skew},
+    {"aborted_entry", case_aborted_entry},
+    {"phase_skew", case_phase_skew},
+    {"ff_cold_failed_lane", case_ff_cold_failed_lane},
+    {"end_guard", case_end_guard},
+    {"enable_timing", case_enable_timing},
+};
+
+int run_cases(const Options& options) {
+  int count = 0, failures = 0;
+  for (const Case& item : cases) {
+    bool wanted = options.cases.empty();
+    for (const auto& name : options.cases) wanted |= name == item.name;
+    if (!wanted) continue;
+    ++count;
+    CaseRun run;
+    try {
+      run = item.run(options);
+    } catch (const std::exception& error) {
+      run.verdict.fail(std::string("stopped: ") + error.what());
+    }
+    if (run.verdict.pass) std::printf("case %s: pass (%s)\n", item.name, run.detail.c_str());
+    else {
+      ++failures;
+      std::printf("case %s: FAIL (%s%s%s)\n", item.name, run.verdict.why.c_str(), run.detail.empty() ? "" : "; ",
+                  run.detail.c_str());
+    }
+    std::fflush(stdout);
+  }
+  if (count == 0) throw std::runtime_error("no case selected");
+  std::printf("cases = %d\nfailures = %d\n", count, failures);
+  return 0;
+}
+
+// Training at the ramps' starting point, then bursts at a fixed period while supply and temperature move.
+int run_drift(const Options& options) {
+  Setup setup = base(options);
+  setup.seed = options.seed;
+  double drift_from = -1;
+  double temperature_span = options.temperature_high - options.temperature_low;
+  bool temperature_falls = options.start_temperature > options.temperature_low + temperature_span / 2;
+  setup.conditions = [&](double time_ps) {
+    if (drift_from < 0) return ermin::Conditions{options.start_vdd, options.start_temperature};
+    double elapsed_ms = (time_ps - drift_from) * 1e-9;
+    double vdd = supply_ramp(time_ps - drift_from, options.supply_low, options.supply_high, options.supply_sweep_ms,
+                             options.start_vdd, 0).vdd;
+    double moved = std::min(temperature_span, temperature_span * elapsed_ms / options.temperature_sweep_ms);
+    double temperature = temperature_falls ? options.start_temperature - moved : options.start_temperature + moved;
+    temperature = std::max(options.temperature_low, std::min(options.temperature_high, temperature));
+    return ermin::Conditions{vdd, temperature};
+  };
+
+  std::ofstream csv;
+  if (!options.csv.empty()) {
+    csv.open(options.csv);
+    if (!csv) throw std::runtime_error("cannot write " + options.csv);
+    csv << "time_us,phase,vdd_v,temperature_c,coded,codee,deskew_data_0,deskew_data_1,deskew_data_2,deskew_data_3,"
+           "sampling_error_ui,errors\n";
+  }
+  // worst lane that carried HS and has not failed
+  auto row = [&](Bench& bench, const BurstResult& result, const char* phase, long long errors) {
+    if (!csv) return;
+    double worst = 0;
+    for (int lane = 0; lane < lanes; ++lane)
+      if (!bench.failed(lane) && result.lane[lane].payload.compared)
+        worst = std::max(worst, std::fabs(result.lane[lane].sampling_error_ui));
+    Codes codes = bench.codes();
+    ermin::Conditions conditions = bench.conditions();
+    csv << result.start_ps * 1e-6 << "," << phase << "," << conditions.vdd << "," << conditions.temperature << ","
+        << codes.coded << "," << codes.codee;
+    for (int lane = 0; lane < lanes; ++lane) csv << "," << codes.lane[lane].deskew_data;
+    csv << "," << worst << "," << errors << "\n";
+  };
+
+  Bench bench(setup);
+  bench.reset();
+  int used = -1;
+  BurstPlan training = training_plan();
+  for (int count = 1; count <= training_burst_limit && used < 0; ++count) {
+    BurstResult result = bench.burst(training);
+    long long errors = 0;
+    for (const LaneResult& lane : result.lane) errors += lane.payload.errors;
+    row(bench, result, "training", errors);
+    if (bench.settled()) used = count;
+  }
+  int trained_lanes = 0, failed_lanes = 0;
+  for (int lane = 0; lane < lanes; ++lane) {
+    trained_lanes += bench.trained(lane) && !bench.failed(lane);
+    failed_lanes += bench.failed(lane);
+  }
+  std::printf("training_bursts = %d\ntrained_lanes = %d\nfailed_lanes = %d\n", used, trained_lanes, failed_lanes);
+  if (used < 0 || trained_lanes == 0) {
+    std::printf("no trained lane, so no sampling error is measured\n");
+    return 0;
+  }
+
+  BurstPlan plan;
+  plan.payload_bytes = options.burst_bytes;
+  drift_from = bench.now_ps();
+  double period_ps = options.burst_period_us * 1e6;
+  int bursts = int(std::lround(options.duration_ms * 1e9 / period_ps));
+  Tally tally;
+  for (int burst = 0; burst < bursts; ++burst) {
+    if (burst == bursts - 1) bench.start_enable_log();
+    long long errors_before = tally.errors;
+    BurstResult result = bench.burst(plan);
+    tally.add(result, burst);
+    row(bench, result, "tracking", tally.errors - errors_before);
+    double next = drift_from + (burst + 1) * period_ps;
+    if (bench.now_ps() < next) bench.idle(next - bench.now_ps());
+  }
+
+  Codes codes = bench.codes();
+  const ermin::Parameters& parameters = bench.parameters();
+  double estimate = tally.bits ? double(tally.errors ? tally.errors : 3) / double(tally.bits) : NAN;
+  std::printf("drift_bursts = %lld\n", tally.bursts);
+  if (tally.bits && !std::isnan(tally.sampling.value()))
+    std::printf("sampling_error_ui = %.4f\n", tally.sampling.value());
+  std::printf("bits = %lld\nmodel_bits = %lld\nerrors = %lld\n", tally.bits, bench.receiver().bits(), tally.errors);
+  std::printf("jitter_ps_rms = %g\nnoise_mv_rms = %g\n", parameters.jitter_ps, parameters.sampler_noise_mv);
+  if (!std::isnan(estimate)) std::printf("error_rate_estimate = %.3g\n", estimate);
+  std::printf("missed_sync = %lld\nmissed_data = %lld\nstop_violations = %lld\ncode_changes_while_clocked = %d\n",
+              tally.missed_sync, tally.missed_data, tally.stop_violations, bench.code_changes_while_clocked);
+  std::printf("codes_coded = %d\ncodes_codee = %d\n", codes.coded, codes.codee);
+  if (!tally.first_problem.empty()) std::printf("first problem: %s\n", tally.first_problem.c_str());
+
+  if (!options.codes.empty()) {
+    std::ofstream file(options.codes);
+    if (!file) throw std::runtime_error("cannot write " + options.codes);
+    const ermin::LaneCodes& lane = codes.lane[0];
+    file << "coded = " << codes.coded << "\ncodee = " << codes.codee << "\n";
+    file << "deskew_data = " << lane.deskew_data << "\ndeskew_edge = " << lane.deskew_edge << "\n";
+    const char* phases[4] = {"data_even", "data_odd", "edge_even", "edge_odd"};
+    for (int phase = 0; phase < 4; ++phase) file << "phase_trim_" << phases[phase] << " = " << lane.phase_trim[phase] << "\n";
+    for (int phase = 0; phase < 4; ++phase) file << "sampler_trim_" << phases[phase] << " = " << lane.sampler_trim[phase] << "\n";
+    double origin = bench.lane0_lp01_ps();
+    for (const auto& change : bench.enable_log)
+      file << change.name << (change.value ? "_rise" : "_fall") << "_ns = " << (change.time_ps - origin) * 1e-3 << "\n";
+  }
+  return 0;
+}
+}  // namespace
+
+int main(int argc, char** argv) {
+  Options options;
+  try {
+    for (int index = 1; index < argc; ++index) {
+      std::string argument = argv[index];
+      auto value = [&]() -> std::string {
+        if (index + 1 >= argc) throw std::runtime_error(argument + " needs a value");
+        return argv[++index];
+      };
+      if (argument == "--parameters") options.parameters = value();
+      else if (argument == "--package") options.package = value();
+      else if (argument == "--parameters-ff-cold") options.parameters_ff_cold = value();
+      else if (argument == "--case") options.cases.push_back(value());
+      else if (argument == "--drift") options.mode = "drift";
+      else if (argument == "--duration-ms") options.duration_ms = std::stod(value());
+      else if (argument == "--burst-bytes") options.burst_bytes = std::stoi(value());
+      else if (argument == "--start-vdd") options.start_vdd = std::stod(value());
+      else if (argument == "--start-temperature") options.start_temperature = std::stod(value());
+      else if (argument == "--csv") options.csv = value();
+      else if (argument == "--codes") options.codes = value();
+      else if (argument == "--seed") options.seed = std::stoull(value());
+      else if (argument == "--verbose") verbose = true;
+      else if (argument == "--write") {
+        // ADDRESS=VALUE, both as C literals (0x.. for hex)
+        std::string text = value();
+        auto equal = text.find('=');
+        if (equal == std::string::npos) throw std::runtime_error("--write needs ADDRESS=VALUE, not " + text);
+        options.writes.push_back({int(std::stoul(text.substr(0, equal), nullptr, 0)),
+                                  uint32_t(std::stoul(text.substr(equal + 1), nullptr, 0))});
+      }
+      else throw std::runtime_error("unknown argument " + argument);
+    }
+    if (options.parameters.empty()) throw std::runtime_error("--parameters is required");
+    // a missing or garbled parameter file stops the bench before any case
+    ermin::load_parameters(options.parameters);
+    if (!options.parameters_ff_cold.empty()) ermin::load_parameters(options.parameters_ff_cold);
+    if (options.mode == "drift") return run_drift(options);
+    return run_cases(options);
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "ermin_logic_bench: %s\n", error.what());
+    return 2;
+  }
+}

@@ -1,0 +1,456 @@
+Receive logic
+=============
+
+The logic runs four data lanes and the clock lane on the host's free-running 500 MHz word clock
+``wclk``, so it keeps control of every lane while the receive clocks are gated. It is
+SystemVerilog in ``rtl/``, one module a file, and every flop is on ``wclk`` except the write side
+of the byte gearboxes. The top is ``ermin_logic`` with parameter ``LANES`` (4).
+
+.. list-table:: Modules
+   :header-rows: 1
+
+   * - Module
+     - Function
+   * - ``ermin_logic``
+     - top, shared clock path, update strobe, lanes and sequencer
+   * - ``ermin_reset_sync``
+     - ``rst_n`` asserted asynchronously, released on ``wclk``
+   * - ``ermin_lp_filter``
+     - two-flop synchroniser and stability filter of one lane's LP lines
+   * - ``ermin_lane_fsm``
+     - burst state machine and the lane's enables
+   * - ``ermin_clock_control``
+     - enables of the shared clock path and the clock gate
+   * - ``ermin_gearbox``
+     - eight-word asynchronous FIFO from a byte clock to ``wclk``
+   * - ``ermin_aligner``
+     - sync-byte search at any bit offset
+   * - ``ermin_prbs_check``
+     - PRBS7 checker, one self-synchronising predictor per sampler phase
+   * - ``ermin_vote_counter``
+     - early and late votes of the even and odd edge samplers, edge-to-data agreement
+   * - ``ermin_trim_search``
+     - offset trim search of one sampler
+   * - ``ermin_lane_logic``
+     - one data lane: the modules above and its four trim searches
+   * - ``ermin_sequencer``
+     - training and tracking of the shared and per-lane codes
+   * - ``ermin_registers``
+     - register bus
+
+Burst states
+------------
+
+Each lane synchronises its LP lines with ``LP_SYNC_STAGES`` flops and accepts a line state once
+the synchronised value has been the same at ``LP_FILTER_WORDS`` successive ``wclk`` edges. If the
+lines change between edge *k* − 1 and edge *k*, the state machine changes state at edge
+*k* + ``LP_SYNC_STAGES`` + ``LP_FILTER_WORDS`` − 1. The exit from DATA takes the first
+synchronised LP-11 sample unfiltered, at edge *k* + ``LP_SYNC_STAGES``. All enables are registered
+from the next state and change on the same edge as the state. The timing constants are the
+localparams of ``rtl/ermin_pkg.sv`` and the reset values of the timing registers.
+
+.. list-table:: Lane states
+   :header-rows: 1
+
+   * - State
+     - Entered on
+     - Enables changed on entry (entry at edge *k*)
+   * - STOP
+     - reset, LP-11 accepted in TRAIL, an aborted entry, or no sync byte in ``SYNC_TIMEOUT`` words
+     - ``term_en``, ``ctle_en``, ``ddes_en``, ``edes_en`` fall. ``div_rstb`` falls ``DIV_RESET`` words after the clock gate closes, and ``dtap_en`` and ``etap_en`` rise one word after that
+   * - REQUEST
+     - LP-01 accepted in STOP
+     - ``ctle_en`` rises. ``div_rstb`` rises at *k* + 1
+   * - ENTRY
+     - LP-10 accepted in REQUEST
+     - ``term_en`` rises
+   * - SYNC
+     - LP-00 accepted in ENTRY
+     - ``ddes_en`` and ``edes_en`` rise
+   * - DATA
+     - sync byte found
+     - ``etap_en`` and ``edes_en`` fall
+   * - TRAIL
+     - first synchronised LP-11 sample in DATA
+     - ``dtap_en`` and ``ddes_en`` fall
+
+Any other accepted state in REQUEST, ENTRY or SYNC is an aborted entry. The shared path
+(``bias_en``, ``clkterm_en``, ``clkctle_en``, ``clkrx_en``) turns on at the edge at which the
+first lane enters REQUEST and off at the edge at which the last lane enters STOP, and ``gate_en``
+rises ``GATE_DELAY`` words after it turns on and falls with it. With one lane this is the timing of
+the shared table exactly.
+
+A lane's taps close only while the clock runs and reopen only in STOP, with the gate closed and
+``div_rstb`` low, so both deserialisers of a burst start from the same clock pulse. A lane that
+enters STOP while other lanes hold the gate open closes its taps at once and reopens them after
+the gate closes. ``div_rstb`` is released only while the gate is closed and not about to open, so
+a lane that enters REQUEST after the gate has opened sits out that burst and sets its late-entry
+flag. For the same reason ``GATE_DELAY`` must be at least 2.
+
+During training the sequencer holds the lanes in SYNC for the whole burst (calibration and the edge
+sweep), and the lane then returns to STOP on LP-11 without the abort flag.
+
+Bytes, words and bits
+---------------------
+
+``ermin_deser`` delivers the oldest bit in ``d0``. Bits 0, 2, 4 and 6 come from the even sampler
+(rising edge of ``ckd`` or ``cke``) and bits 1, 3, 5 and 7 from the odd sampler (rising edge of
+``ckdb`` or ``ckeb``). The bytes change just after ``bclk`` rises, so the gearbox takes them on the
+falling edge. It pairs them into a 16-bit word with the first byte in bits 7:0, so bit 0 of a word
+is the oldest and even word bits come from the even sampler. The gearbox's write side is reset
+while ``div_rstb`` is low, so each burst starts with an empty FIFO and a fresh pair.
+
+The data and edge deserialisers of a lane start on the same clock pulse, so data bit *i* and edge
+bit *i* come from the same pulse. While the edge tap checks E1 it runs half a UI ahead of the data
+tap, and edge bit *i* lies between data bits *i* − 1 and *i*. While it checks E2 it runs half a UI
+behind, and edge bit *i* lies between data bits *i* and *i* + 1. The lane reads its data and edge
+FIFOs in pairs while ``etap_en`` is high and the data FIFO alone afterwards.
+
+The sync byte 0xB8 is sent least significant bit first, so the line carries 0, 0, 0, 1, 1, 1, 0,
+1. The aligner tries all 16 bit offsets of the last two words and locks to the lowest that matches.
+The PRBS7 payload (x\ :sup:`7` + x\ :sup:`6` + 1) is checked per sampler phase, since every second
+bit of a PRBS7 stream is again a PRBS7 stream. A line error therefore counts up to three times, and
+always on its own phase. A 16-bit constant word ends the count for the burst, because the payload
+never holds one and the HS trail does, and the two words before it are dropped.
+
+Training
+--------
+
+Training starts once after reset (``AUTO_TRAIN``) or on a write of ``START``. It advances at the end
+of each burst, on the word after the clock gate has closed, and every code is loaded in that one
+cycle, so codes change only in STOP. Sampler trims are the exception, since they move no clock.
+
+.. list-table:: Training phases
+   :header-rows: 1
+
+   * - Phase
+     - Operation
+   * - CAL
+     - Lanes held in SYNC with ``cal`` high while the gate is open. Each of the four samplers of each lane runs its own ``ermin_trim_search``. A saturated trim fails the lane.
+   * - EDGE
+     - Lanes held in SYNC, data tap at code 512. ``codee`` moves up from 256 in steps of ``SWEEP_STEP`` until every lane's edge bits disagree with its data bits (E2), then down from 256 until they disagree again (E1 lies one step above). A lane is inside while the mismatches over ``SWEEP_WORDS`` words stay at or below ``MISMATCH_LIMIT``.
+   * - FINE
+     - A binary search inside each lane's coarse windows gives E1 (first code inside the data bit) and E2 (first code past it). If a lane's E2 − E1 is under 3/4 of the widest lane's, its data sample sat on a crossing. EDGE and FINE then run once more with the data tap half a bit later, and each lane keeps its wider result. A lane still short, or with no pair, fails.
+   * - LOCK
+     - ``LOCK_BURSTS`` bursts of tracking on the sync-byte votes from the shared E1 and E2 (the mean of the lanes' codes taken modulo one UI) and deskews set from each lane's difference to that mean.
+   * - EYE
+     - The data tap sweeps outward from E1 + E2 over the PRBS payload in steps of (E2 − E1)/2\ :sup:`EYE_SHIFT` half-steps, alternating sides, and each lane records the last clean position of its even and of its odd bits. The aligner accepts either phase's four sync bits here, so one phase can pass its edge while the other still finds the payload.
+   * - TRACK
+     - Lanes left are marked trained, and the error counters restart.
+
+The end of EYE sets the data code to E1 + E2 plus the mean over lanes of each lane's common eye
+offset. Each lane's residual goes to its data deskew and its even to odd difference to its two
+data phase trims. Lanes that are failed or untrained are left out of every mean. A lane is failed
+when training has not finished within 256 clock-lane bursts, counted from the clock lane's own
+LP-11 exits, so a lane that never enters HS is failed too.
+
+Tracking moves E1 and E2 together by one code when the summed votes of the trained lanes reach
+±``VOTE_THRESHOLD``, late votes moving them earlier. Even bursts put the edge tap on E1 and odd
+bursts on E2, and a separate count over the alternating checks moves E2 alone, which changes only
+the difference. Each lane's deskew follows its own votes against the mean of the trained lanes,
+taken as (count × own − sum), so that the deviations of all lanes add up to exactly zero. The mean deskew is
+held at code 32, because a common deskew move and an opposite move of E1 and E2 cancel and would
+let every lane drift to an end. The edge phase trims follow the difference between the even and odd
+edge samplers' votes.
+
+We take the 15 ps end guard from the code range that one UI spans, E2 − E1, as 31/256 of it
+(125 ps × 31/256 = 15.1 ps). That needs no register for the step size, and it follows the step as
+supply and temperature move. When E1 falls below the guard or E2 rises above 511 less the guard,
+both move by E2 − E1 in that STOP update, and the next sync byte realigns the bytes.
+
+``DESKEW_RATIO`` and ``PHASE_RATIO`` convert delay-line codes to deskew and phase-trim codes, each
+as 16 × line step / element step. Their reset values suit the fast corner, where the line's step is
+smallest. The loops correct what the ratio leaves.
+
+``ermin_trim_search`` counts ones among ``STEP_SAMPLES`` outputs and moves a signed trim by halving
+steps from ``FIRST_STEP``, then by single steps until the imbalance changes sign, ``LINEAR_STEPS``
+single steps are done, or the counts balance within ``BALANCE_MARGIN``. It discards
+``SETTLE_OBSERVATIONS`` observations after each code change and reports saturation at
+``TRIM_LIMIT``. Its ports are ``start``, ``observe``, ``ones``, ``samples``, ``trim``,
+``trim_value``, ``busy``, ``done`` and ``saturated``, so a transistor bench can drive it around a
+SPICE sampler.
+
+Ports
+-----
+
+.. list-table:: Ports of ``ermin_logic``
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Function
+   * - ``wclk``
+     - 1
+     - in
+     - 500 MHz word clock, free-running
+   * - ``rst_n``
+     - 1
+     - in
+     - reset, asynchronous assert, released on ``wclk``
+   * - ``lp_p``, ``lp_n``
+     - LANES
+     - in
+     - data lanes' LP receiver outputs, asynchronous
+   * - ``clk_lp_p``, ``clk_lp_n``
+     - 1
+     - in
+     - clock lane's LP receiver outputs, asynchronous
+   * - ``bclk``, ``bclke``
+     - LANES
+     - in
+     - byte clocks of the data and edge deserialisers
+   * - ``data_byte``, ``edge_byte``
+     - LANES × 8
+     - in
+     - bytes, bit 0 oldest, stable around the falling edge of their byte clock
+   * - ``bias_en``, ``clkterm_en``, ``clkctle_en``, ``clkrx_en``
+     - 1
+     - out
+     - shared clock path
+   * - ``gate_en``
+     - 1
+     - out
+     - clock gate
+   * - ``coded``
+     - 10
+     - out
+     - data tap code in half steps
+   * - ``codee``
+     - 9
+     - out
+     - edge tap code
+   * - ``term_en``, ``ctle_en``, ``dtap_en``, ``etap_en``, ``ddes_en``, ``edes_en``, ``div_rstb``, ``cal``
+     - LANES
+     - out
+     - per-lane enables, divider reset and sampler calibration
+   * - ``deskew_data``, ``deskew_edge``
+     - LANES × 6
+     - out
+     - deskew codes, 32 nominal
+   * - ``phase_trim``
+     - LANES × 4 × 5
+     - out
+     - data even, data odd, edge even, edge odd, unsigned, 16 nominal
+   * - ``sampler_trim``
+     - LANES × 4 × 5
+     - out
+     - same order, sign and magnitude: bit 4 high lowers the threshold, bits 3:0 the magnitude
+   * - ``reg_addr``, ``reg_write``, ``reg_wdata``, ``reg_read``
+     - 8, 1, 32, 1
+     - in
+     - register bus
+   * - ``reg_rdata``
+     - 32
+     - out
+     - read data
+   * - ``lane_failed``, ``lane_trained``
+     - LANES
+     - out
+     - lane status
+
+``clkctle_en`` drives the clock lane's CTLE, which the lane top ties to ``ctle_en``.
+
+Registers
+---------
+
+A write takes effect on the edge at which ``reg_write`` is high. A read loads ``reg_rdata`` on the
+edge at which ``reg_read`` is high, and it holds until the next read. Unused bits read as zero.
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - CONTROL
+     - rw
+     - 0x6
+     - bit 0 START (write 1 to start training), bit 1 TRACK_EN, bit 2 AUTO_TRAIN, bit 3 CLEAR_ERRORS (write 1)
+   * - 0x01
+     - STATUS
+     - r
+     - 0
+     - 2:0 training phase (0 idle, 1 CAL, 2 EDGE, 3 FINE, 4 LOCK, 5 EYE, 6 TRACK), 4:3 clock lane LP state, 15:8 trained lanes, 31:16 failed lanes
+   * - 0x02
+     - LP_FILTER
+     - rw
+     - ``LP_FILTER_WORDS_RESET``
+     - 7:0 words an LP state must be stable
+   * - 0x03
+     - GATE_DELAY
+     - rw
+     - ``GATE_DELAY_WORDS_RESET``
+     - 7:0 words from REQUEST to ``gate_en``, at least 2
+   * - 0x04
+     - DIV_RESET
+     - rw
+     - ``DIV_RESET_AFTER_GATE_WORDS``
+     - 7:0 words from gate close to ``div_rstb`` low
+   * - 0x05
+     - SYNC_TIMEOUT
+     - rw
+     - 64
+     - 7:0 words in SYNC without a sync byte
+   * - 0x06
+     - VOTE_THRESHOLD
+     - rw
+     - 4
+     - 7:0 votes for one step
+   * - 0x07
+     - SWEEP_STEP
+     - rw
+     - 8
+     - 7:0 coarse edge sweep step in codes
+   * - 0x08
+     - SWEEP_WORDS
+     - rw
+     - 16
+     - 7:0 words compared in a sweep burst
+   * - 0x09
+     - MISMATCH_LIMIT
+     - rw
+     - 4
+     - 7:0 mismatching bits still counted inside
+   * - 0x0A
+     - LOCK_BURSTS
+     - rw
+     - 32
+     - 7:0 bursts of LOCK
+   * - 0x0B
+     - EYE_SHIFT
+     - rw
+     - 5
+     - 7:0 eye sweep step is one UI over 2\ :sup:`EYE_SHIFT`
+   * - 0x0C
+     - EYE_MIN_WORDS
+     - rw
+     - 32
+     - 7:0 checked payload words for a clean eye position
+   * - 0x0D
+     - DESKEW_RATIO
+     - rw
+     - 9
+     - 4:0 16 × line step / deskew step
+   * - 0x0E
+     - PHASE_RATIO
+     - rw
+     - 8
+     - 4:0 16 × line step / phase-trim step
+   * - 0x0F
+     - CODES
+     - r
+     - 
+     - 9:0 ``coded``, 24:16 ``codee``
+   * - 0x10
+     - EDGES
+     - r
+     - 
+     - 8:0 E1, 24:16 E2
+   * - 0x11
+     - OFFSET_MEAN
+     - r
+     - 0
+     - signed mean eye offset in half steps
+   * - 0x12
+     - CLOCK_BURSTS
+     - r
+     - 0
+     - clock-lane bursts since reset
+   * - 0x20 + 8 *n*
+     - LANE_STATUS
+     - r, w1c
+     - 0
+     - 7:0 flags, 10:8 lane state, 12 failed, 13 trained. Writing ones clears flags 3 to 5
+   * - 0x21 + 8 *n*
+     - LANE_ERRORS
+     - r, w clears
+     - 0
+     - PRBS error count since reset, clear or the start of tracking
+   * - 0x22 + 8 *n*
+     - LANE_DESKEW
+     - r
+     - 
+     - 5:0 ``deskew_data``, 13:8 ``deskew_edge``
+   * - 0x23 + 8 *n*
+     - LANE_PHASE_TRIM
+     - r
+     - 
+     - 4:0, 12:8, 20:16, 28:24 ``phase_trim`` 0 to 3
+   * - 0x24 + 8 *n*
+     - LANE_SAMPLER_TRIM
+     - r
+     - 
+     - same packing, ``sampler_trim``
+   * - 0x25 + 8 *n*
+     - LANE_EDGES
+     - r
+     - 
+     - 8:0 lane's E1, 24:16 lane's E2 from the sweep
+   * - 0x26 + 8 *n*
+     - LANE_EYE_EVEN
+     - r
+     - 
+     - 9:0 left edge, 25:16 right edge of the even bits
+   * - 0x27 + 8 *n*
+     - LANE_EYE_ODD
+     - r
+     - 
+     - same for the odd bits
+
+.. list-table:: Lane flags
+   :header-rows: 1
+
+   * - Bit
+     - Flag
+     - Fails the lane
+   * - 0
+     - no transition pair in the edge sweep
+     - yes
+   * - 1
+     - sampler trim saturated
+     - yes
+   * - 2
+     - not trained within 256 clock-lane bursts
+     - yes
+   * - 3
+     - no sync byte within ``SYNC_TIMEOUT`` words (sticky)
+     - no
+   * - 4
+     - aborted entry (sticky)
+     - no
+   * - 5
+     - entered REQUEST after the gate opened (sticky)
+     - no
+   * - 6
+     - a deskew or phase trim reached an end
+     - no
+   * - 7
+     - no eye found for one phase
+     - yes
+
+Checks
+------
+
+The lint run and the synthesis check are these two commands, from the project's root.
+
+.. code-block:: sh
+
+   verilator --lint-only -Wall rtl/ermin_pkg.sv $(ls rtl/*.sv | grep -v ermin_pkg) --top-module ermin_logic
+   yosys -q -p "read_slang rtl/ermin_pkg.sv $(ls rtl/*.sv | grep -v ermin_pkg | tr '\n' ' ') --top ermin_logic; synth -top ermin_logic; select -assert-none t:\$dlatch t:\$_DLATCH_* t:\$_DLATCH*_ t:\$sr"
+
+Each waiver of the lint run is written beside the signal it covers. The synthesis check fails if a
+latch is inferred.
+
+The reset bench, ``python3 benches/reset/run_reset.py``, compiles the RTL and
+``benches/reset/reset_tb.sv`` with Icarus. It drives every input through reset and one burst on
+every lane, reads every register address, and checks each output bit for x or z on every falling
+edge of ``wclk`` from reset on. It prints ``outputs_checked`` and ``unknown_outputs`` (bits of the
+outputs) and exits non-zero when the compile or the run fails or a bit is unknown. The testbench
+connects the top with ``.*``, so a new output port stops it compiling until the port is added. Its
+tests, ``python3 -m unittest benches/reset/test_run_reset.py``, run it on copies of the RTL with one
+and two outputs undriven and with a flop's reset removed in every lane, and on a missing and a
+garbled RTL folder.

@@ -1,0 +1,198 @@
+Logic and model verification
+============================
+
+The logic is verified in closed loop. Verilator compiles ``ermin_logic`` (four data lanes and the
+clock lane) and a C++ harness in ``benches/logic/`` links it with the receive-path model of
+``model/``. The harness plays the transmitter and the analog. It drives each lane's LP lines through
+the burst sequence, and while a lane's gate and tap enables are open it toggles that lane's ``bclk``
+and ``bclke`` at 1 GHz and presents the data and edge bytes that ``Receiver::byte`` returns for the
+line's bits, with the codes, trims and ``cal`` that the logic drives at that moment. The logic's
+loops (trim search, edge sweep, eye sweep, tracking and the end guard) therefore close through the
+model exactly as they would through the lane.
+
+Harness
+-------
+
+Time runs in femtoseconds. ``wclk`` has a period of 2000.5 ps, 250 ppm slower than half the byte rate,
+so the gearbox write side gains about half a word in a 4 kB burst. The byte clocks lie on a fixed
+500 ps grid that is unrelated to ``wclk``, and a lane's byte clock starts on the grid's next rising
+edge after ``gate_en``, its tap enable and its ``div_rstb`` are all high. The bytes change just after
+``bclk`` rises, as the DESER's byte register does, each holding the eight bits of the byte period that
+has just ended (oldest bit in bit 0). A DESER whose enable is low delivers zeros, and the model is
+called only while one of the lane's DESERs or its ``cal`` is on.
+
+Each burst follows the same plan. The clock lane goes LP-01, LP-10 and HS, 40 ns apart, then every
+data lane does the same, and its HS part carries 24 bytes of HS-zero, the sync byte 0xB8, the PRBS7
+payload (a new seed each burst) and four bytes of trail before LP-11. The clock lane returns to LP-11
+40 ns after the last data lane, and STOP follows. Every burst start has a random offset of up to 1 ns,
+so the sync byte lands at every bit offset of the byte clock over a run.
+
+The pass criteria come from outside the logic. Its registers are read only for E1 in ``end_guard``
+and for the lane flags printed with a case. For every lane the harness keeps the data
+bytes delivered while ``ddes_en`` was high, searches the sync pattern at every bit offset, and compares
+the payload behind it with what was sent. A payload bit that never arrived counts as an error. The
+sampling error is the size of ``Receiver::sampling_error_ui`` (the worse phase of the data pair, in UI)
+with the logic's codes at the first, middle and last payload bit of each burst. Every word clock it also checks that ``coded``, ``codee``, a lane's deskew
+codes and its phase trims change only while that clock is gated, and from 200 ns after the clock
+lane's LP-11 until the next burst it checks that every enable except the tap enables is low and that
+no byte clock runs.
+
+Lanes are healthy when they are expected to train. A case passes when every healthy lane has trained
+and not failed, every burst after training finds the sync byte, reaches DATA and carries its payload
+without error, the worst sampling error stays within ±0.1 UI, and no code moved with its clock
+running. Training starts by itself after reset. Its bursts carry 256 payload bytes and 400 ns of STOP,
+and a case fails if a lane has neither trained nor failed after 300 of them.
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it drives
+     - What it checks beyond the common checks
+   * - ``bursts_in_stop``
+     - zero lane skew, eight bursts of 128 bytes with 2 µs of STOP between them
+     - enables low and byte clocks stopped in every STOP
+   * - ``lane_skews``
+     - lane skews of 0, +18, -25 and +30 ps against the clock lane
+     - all four lanes centred
+   * - ``phase_sweep``
+     - eight clock-to-data phases over one UI, added to the lane skews, each trained from reset
+     - every phase trains and centres
+   * - ``ctle_tail``
+     - a low CTLE doublet (zero at 800 MHz, pole at 600 MHz) added to the model, a tail of a quarter of the step over about two UI
+     - the stored sync-byte offset brings the sampling point within ±0.1 UI
+   * - ``fast_drift``
+     - after training, supply swept from 0.665 to 0.735 V in 1 ms and back in the next, the specification's fastest rate, bursts of 1 kB every 20 µs
+     - tracking holds every lane error-free and centred
+   * - ``failed_lanes``
+     - lane 1 samplers stuck at one (its trim search cannot balance), lane 3 held in LP-11
+     - lanes 1 and 3 marked failed, lanes 0 and 2 trained and error-free
+   * - ``lp_skew``
+     - 2 ns between the two LP lines of every lane (lane 2 the other way round)
+     - no aborted entry
+   * - ``aborted_entry``
+     - after training, lane 0 goes LP-01 and back to LP-11
+     - lane 0 back in STOP and error-free in the next bursts
+   * - ``phase_skew``
+     - +15 ps from even to odd on every data pair and -5 ps on every edge pair, the model's own phase skew set to zero
+     - each phase centred on its own eye
+   * - ``ff_cold_failed_lane``
+     - ff_cold model parameters, lane 0 samplers stuck, +15 ps phase skew on both pairs of lane 2
+     - lanes 1 to 3 centred with lane 0 left out of the mean
+   * - ``end_guard``
+     - ff_cold parameters, after training the clock path gets shorter at 100 ps/ms with bursts every 2 µs, turns 0.3 ms after the first move and comes back as far
+     - the pair moves by one UI in STOP at least once and moves back at most once
+   * - ``enable_timing``
+     - one burst after training, with every enable change logged
+     - each LP state taken ``LP_SYNC_STAGES`` − 1 + ``LP_FILTER_WORDS_RESET`` words after the first word edge behind it, ``gate_en`` ``GATE_DELAY_WORDS_RESET`` words after REQUEST, ``div_rstb`` one word after it, ``div_rstb`` falling ``DIV_RESET_AFTER_GATE_WORDS`` words after the gate closes and the tap enables one word after that, all read from ``rtl/ermin_pkg.sv``
+
+A stated phase skew is played by the harness as a shift of the odd trim code that the model sees,
+so it is a whole number of the model's odd trim steps. A clock path drift is played the same way, as
+a shift of both delay-line codes that the model sees by the line's mean step. A stuck sampler reads
+one on every data and edge bit, with ``cal`` or without.
+
+A move of the pair is counted as a jump of ``coded`` by more than 40 half steps between two loads, and
+a move back as a move against the direction of the one before.
+
+Tests of the bench
+------------------
+
+The bench's own measurements are product code and have their tests in ``tests/test_logic_bench.py``.
+The payload checker, the move counter and the worst-value tracking are held to known answers by
+``benches/logic/checks_test.cpp`` (a clean burst at every bit offset, one flipped payload bit, a
+damaged sync byte, bytes read newest bit first, a payload cut short, signed errors in both orders,
+and a value never measured). The whole harness is also built around a fixture logic in
+``tests/cases/logic_fixture/``, which holds only the burst state machine, takes its codes over the
+bus and can plant two faults. With a hand-written parameter file in the same folder the fixture gives
+these answers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fixture setting
+     - Expected result of ``bursts_in_stop``
+   * - ``coded`` 363, the code that centres the model's eye
+     - pass, 32768 bits without error, sampling error under 0.01 UI
+   * - ``coded`` 300 or 426
+     - fail, sampling error of 63 half steps (0.216 UI) within 0.01 UI
+   * - ``bias_en`` left high in STOP
+     - fail in the STOP check
+   * - ``coded`` stepped while the gate is open
+     - fail in the code check
+   * - a garbled or missing parameter file
+     - the bench stops with a non-zero exit
+
+Model bench
+-----------
+
+The model bench (``benches/model.py``, bench ``model``) runs at every corner. It characterises the
+blocks at the corner with ``benches/characterise.py``, builds the bench binary beside the corners'
+run folders (the first corner builds it and the others take it, since it holds no corner data), and
+runs the logic on the model. It trains at the ramps'
+starting point and then runs 500 bursts of 4 kB, one every 20 µs, for 10 ms. The supply starts at the
+corner's value and sweeps across 0.665 to 0.735 V in 1 ms each way. The temperature sweeps once
+across -20 to 85 °C in the 10 ms, starting from the corner's own end (down from 85 °C at the hot
+corners, up from -20 °C at the others).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``sampling_error_ui``
+     - worst distance of any trained lane's data sampling instants from its eye centre, over the three probes of every burst after training
+   * - ``bits``
+     - payload bits compared by the harness after training, all lanes
+   * - ``model_bits``
+     - bits the model sampled, training included
+   * - ``jitter_ps_rms``, ``noise_mv_rms``
+     - random jitter and input-referred noise that the model applied (from the parameter file)
+   * - ``error_rate_estimate``
+     - errors over bits, or 3 over bits (the 95% upper bound) when no error was seen
+   * - ``codes_coded``, ``codes_codee``
+     - shared codes at the end of the run
+
+The run folder also holds ``training.csv`` with one row a burst, training and tracking (time, phase,
+supply, temperature, shared codes, the lanes' data deskew codes, the worst sampling error of the lanes
+that have not failed, and the burst's payload errors) and ``codes.txt`` with
+the trained codes of lane 0 and the enable changes of the last burst in ns from lane 0's LP-01.
+
+Cost
+----
+
+The logic bench characterises the model itself, at tt and at ff_cold, into its own run folder, so
+no parameter file is shared between benches or kept between runs. One run of
+``python3 benches/logic/run.py`` cost 528 CPU seconds: 415 for the two characterisations (197 and 212
+by their own count), 45 for the Verilator and model build, and 68 for the twelve cases. The cases'
+share grows with the number of lanes that train, and an earlier run with most lanes training took
+165 seconds for eleven cases.
+
+The model bench at tt, run with the sign-off environment set by hand, cost 345 CPU seconds, of which
+203 were characterisation and the rest the build and the 10 ms drift run. In the first drift runs
+about 93% of the drift's time was spent in the model's ``Receiver::byte`` (``perf`` on the tt run), and
+the Verilator logic and the harness took the rest.
+
+Running
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``python3 benches/logic/run.py``
+     - characterises at tt and ff_cold, builds the bench and runs every case (``--case NAME`` for one)
+   * - ``python3 benches/model.py --corner tt``
+     - the model bench at one corner outside sign-off
+   * - ``python3 benches/logic/build.py``
+     - builds the binary alone into ``build/logic``
+   * - ``ermin_logic_bench --parameters FILE --case NAME --verbose``
+     - one case with a line for every training burst
+   * - ``ermin_logic_bench ... --write 0x03=8``
+     - writes a register after every reset, here the gate delay
+
+The bench exits non-zero only when characterisation, the build or the simulation itself fails. A
+failed case is a figure (``failures``), and it stays in the list.

@@ -1,0 +1,103 @@
+// Prints the model's figures for a parameter file, as "name = value" lines
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <string>
+
+#include "ermin_model.h"
+
+namespace {
+
+constexpr long long bits_per_lane = 1 << 18;
+constexpr uint64_t seed = 1;
+
+ermin::LaneCodes codes_at(int coded, int deskew) {
+  return {coded, 0, deskew, ermin::deskew_mid, {16, 16, 16, 16}, {0, 0, 0, 0}, false};
+}
+
+// One data code for every lane, centred on lane 0, and each lane's deskew centred on its own skew
+std::array<ermin::LaneCodes, ermin::lanes> centred_codes(const ermin::Receiver& receiver) {
+  int coded = 0;
+  for (int code = 0; code <= 1023; ++code)
+    if (std::abs(receiver.sampling_error_ui(0, codes_at(code, ermin::deskew_mid))) <
+        std::abs(receiver.sampling_error_ui(0, codes_at(coded, ermin::deskew_mid))))
+      coded = code;
+  std::array<ermin::LaneCodes, ermin::lanes> codes;
+  for (int lane = 0; lane < ermin::lanes; ++lane) {
+    int best = ermin::deskew_mid;
+    for (int deskew = 0; deskew <= 63; ++deskew)
+      if (std::abs(receiver.sampling_error_ui(lane, codes_at(coded, deskew))) <
+          std::abs(receiver.sampling_error_ui(lane, codes_at(coded, best))))
+        best = deskew;
+    codes[lane] = codes_at(coded, best);
+  }
+  return codes;
+}
+
+// PRBS7 through every lane, errors counted at the bit offset that fits best
+long long count_errors(ermin::Receiver& receiver, const std::array<ermin::LaneCodes, ermin::lanes>& codes, int lane) {
+  const auto pattern = ermin::prbs7(127 * 8);
+  std::vector<int> received;
+  const long long bytes = bits_per_lane / 8 + receiver.latency_bytes() + 1;
+  for (long long n = 0; n < bytes; ++n) {
+    uint8_t sent = 0, data = 0, edge = 0;
+    for (int bit = 0; bit < 8; ++bit) sent |= pattern[(8 * n + bit) % pattern.size()] << bit;
+    receiver.byte(lane, codes[lane], sent, &data, &edge);
+    for (int bit = 0; bit < 8; ++bit) received.push_back((data >> bit) & 1);
+  }
+  long long best = -1;
+  for (int offset = 0; offset < 8 * (receiver.latency_bytes() + 1); ++offset) {
+    long long errors = 0;
+    for (long long k = 0; k < bits_per_lane; ++k)
+      errors += received[offset + k] != pattern[k % pattern.size()];
+    if (best < 0 || errors < best) best = errors;
+  }
+  return best;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc < 2) {
+    std::fprintf(stderr, "usage: ermin_eye PARAMETERS [--errors] [FREQUENCY_HZ ...]\n");
+    return 2;
+  }
+  try {
+    const auto parameters = ermin::load_parameters(argv[1]);
+    ermin::Receiver receiver(parameters, {0.0, 18.0, -25.0, 30.0}, seed);
+    const ermin::Link link(parameters);
+    std::printf("eye_height_mv = %.3f\n", receiver.eye_height_mv());
+    std::printf("eye_centre_ps = %.3f\n", receiver.eye_centre_s() * 1e12);
+    std::printf("clock_delay_ps = %.3f\n", link.clock_delay_s() * 1e12);
+    std::printf("pulse_peak_mv = %.3f\n", 1e3 * parameters.transmitter_swing_v *
+                                              *std::max_element(link.pulse().begin(), link.pulse().end()));
+    std::printf("latency_bytes = %d\n", receiver.latency_bytes());
+    for (int k = 2; k < argc; ++k) {
+      if (std::string(argv[k]) == "--errors") {
+        const auto codes = centred_codes(receiver);
+        long long errors = 0;
+        std::printf("centred_coded = %d\n", codes[0].coded);
+        for (int lane = 0; lane < ermin::lanes; ++lane) {
+          std::printf("deskew_lane%d = %d\n", lane, codes[lane].deskew_data);
+          std::printf("data_phase_skew_ps_lane%d = %.2f\n", lane, receiver.phase_skew_ps(lane, false));
+          std::printf("sampling_error_ui_lane%d = %.4f\n", lane, receiver.sampling_error_ui(lane, codes[lane]));
+          errors += count_errors(receiver, codes, lane);
+        }
+        std::printf("model_bits_decided = %lld\n", receiver.bits());
+        std::printf("model_bits_compared = %lld\n", ermin::lanes * bits_per_lane);
+        std::printf("model_errors = %lld\n", errors);
+        std::printf("model_jitter_ps = %.3g\n", parameters.jitter_ps);
+        std::printf("model_noise_mv = %.3g\n", parameters.sampler_noise_mv);
+        continue;
+      }
+      const double frequency = std::atof(argv[k]);
+      std::printf("loss_db_at_%.0fmhz = %.5f\n", frequency / 1e6, ermin::channel_loss_db(frequency));
+    }
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "ermin_eye: %s\n", error.what());
+    return 1;
+  }
+  return 0;
+}

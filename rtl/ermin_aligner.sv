@@ -1,0 +1,82 @@
+// Sync-byte aligner
+//
+// The aligner looks for the sync byte at every bit offset of the last two raw words, bit 0 being
+// the oldest, and locks to the lowest offset at which it is found. From then on each raw word
+// gives one aligned word, and the first aligned word carries the sync byte in its low byte. With
+// relaxed set, the four sync bits of either sampler phase are enough, so that the eye sweep can
+// take one phase past its eye edge while the other still finds the payload.
+module ermin_aligner
+  import ermin_pkg::*;
+(
+  input  logic        wclk,
+  input  logic        rst_n,
+  input  logic        clear,
+  input  logic        search,
+  input  logic        relaxed,
+  input  logic [15:0] word,
+  input  logic        word_valid,
+  output logic        found,
+  output logic        locked,
+  output logic [3:0]  offset,
+  output logic [15:0] aligned,
+  output logic        aligned_valid,
+  output logic        aligned_first
+);
+
+  logic [15:0] previous;
+  logic [31:0] window;
+  logic        match;
+  logic [3:0]  match_offset;
+
+  assign window = {word, previous};
+
+  always_comb begin
+    match        = 1'b0;
+    match_offset = 4'd0;
+    for (int position = 15; position >= 0; position--) begin
+      logic [7:0] same;
+      same = ~(window[position +: 8] ^ SYNC_BYTE);
+      if ((&same) || (relaxed && ((&(same | 8'hAA)) || (&(same | 8'h55))))) begin
+        match        = 1'b1;
+        match_offset = 4'(position);
+      end
+    end
+  end
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      previous      <= 16'd0;
+      found         <= 1'b0;
+      locked        <= 1'b0;
+      offset        <= 4'd0;
+      aligned       <= 16'd0;
+      aligned_valid <= 1'b0;
+      aligned_first <= 1'b0;
+    end else if (clear) begin
+      previous      <= 16'd0;
+      found         <= 1'b0;
+      locked        <= 1'b0;
+      aligned_valid <= 1'b0;
+      aligned_first <= 1'b0;
+    end else begin
+      found         <= 1'b0;
+      aligned_valid <= 1'b0;
+      aligned_first <= 1'b0;
+      if (word_valid) begin
+        previous <= word;
+        if (locked) begin
+          aligned       <= window[5'(offset) +: 16];
+          aligned_valid <= 1'b1;
+        end else if (search && match) begin
+          found         <= 1'b1;
+          locked        <= 1'b1;
+          offset        <= match_offset;
+          aligned       <= window[5'(match_offset) +: 16];
+          aligned_valid <= 1'b1;
+          aligned_first <= 1'b1;
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,157 @@
+// Burst state machine of one data lane
+//
+// The lane walks STOP, REQUEST, ENTRY, SYNC, DATA and TRAIL on the filtered LP states and turns on
+// only the blocks each state uses. Every enable is registered from the next state, so it changes
+// on the same wclk edge as the state. A tap gate closes only while the clock runs and reopens in
+// STOP once the shared gate has been closed for div_reset_words + 1 words, after div_rstb has
+// fallen, so both deserialisers of a burst start from the same clock pulse.
+module ermin_lane_fsm
+  import ermin_pkg::*;
+(
+  input  logic        wclk,
+  input  logic        rst_n,
+
+  input  logic [1:0]  lp_sampled,
+  input  logic [1:0]  lp_accepted_next,
+  input  logic        lp_accept_event,
+  input  logic        sync_found,
+  input  logic        hold_sync,
+  input  logic [7:0]  sync_timeout_words,
+  input  logic [7:0]  div_reset_words,
+
+  input  logic        gate_en,
+  input  logic        gate_en_next,
+  input  logic [7:0]  closed_words_next,
+
+  output lane_state_t state,
+  output logic        active_next,
+  output logic        term_en,
+  output logic        ctle_en,
+  output logic        dtap_en,
+  output logic        etap_en,
+  output logic        ddes_en,
+  output logic        edes_en,
+  output logic        div_rstb,
+
+  output logic        sync_timeout,
+  output logic        aborted,
+  output logic        late_entry
+);
+
+  lane_state_t state_next;
+  logic [7:0]  sync_words;
+  logic        request_first;
+  logic        abort_next;
+  logic        timeout_next;
+  logic        ready;
+  logic        hold_dividers;
+  logic        open_taps;
+
+  // next state
+  always_comb begin
+    state_next   = state;
+    abort_next   = 1'b0;
+    timeout_next = 1'b0;
+    case (state)
+      LANE_STOP: begin
+        if (lp_accept_event && lp_accepted_next == LP_01) state_next = LANE_REQUEST;
+      end
+      LANE_REQUEST: begin
+        if (lp_accept_event) begin
+          if (lp_accepted_next == LP_10) state_next = LANE_ENTRY;
+          else begin
+            state_next = LANE_STOP;
+            abort_next = 1'b1;
+          end
+        end
+      end
+      LANE_ENTRY: begin
+        if (lp_accept_event) begin
+          if (lp_accepted_next == LP_00) state_next = LANE_SYNC;
+          else begin
+            state_next = LANE_STOP;
+            abort_next = 1'b1;
+          end
+        end
+      end
+      LANE_SYNC: begin
+        if (lp_accept_event) begin
+          state_next = LANE_STOP;
+          abort_next = !hold_sync || (lp_accepted_next != LP_11);
+        end else if (!hold_sync && sync_found) begin
+          state_next = LANE_DATA;
+        end else if (!hold_sync && sync_words >= sync_timeout_words) begin
+          state_next   = LANE_STOP;
+          timeout_next = 1'b1;
+        end
+      end
+      LANE_DATA: begin
+        if (lp_sampled == LP_11) state_next = LANE_TRAIL;
+      end
+      LANE_TRAIL: begin
+        if (lp_accept_event && lp_accepted_next == LP_11) state_next = LANE_STOP;
+      end
+      default: state_next = LANE_STOP;
+    endcase
+  end
+
+  assign active_next = (state_next != LANE_STOP);
+
+  // divider hold and tap reopening in STOP
+  assign hold_dividers = !gate_en_next && (closed_words_next >= div_reset_words);
+  assign open_taps     = !gate_en_next && (closed_words_next > div_reset_words) && !div_rstb;
+  assign ready         = dtap_en && etap_en && !div_rstb && !gate_en && !gate_en_next;
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= LANE_STOP;
+      term_en       <= 1'b0;
+      ctle_en       <= 1'b0;
+      dtap_en       <= 1'b1;
+      etap_en       <= 1'b1;
+      ddes_en       <= 1'b0;
+      edes_en       <= 1'b0;
+      div_rstb      <= 1'b0;
+      sync_words    <= 8'd0;
+      request_first <= 1'b0;
+      sync_timeout  <= 1'b0;
+      aborted         <= 1'b0;
+      late_entry    <= 1'b0;
+    end else begin
+      state         <= state_next;
+      term_en       <= (state_next == LANE_ENTRY) || (state_next == LANE_SYNC)
+                    || (state_next == LANE_DATA) || (state_next == LANE_TRAIL);
+      ctle_en       <= (state_next != LANE_STOP);
+      ddes_en       <= (state_next == LANE_SYNC) || (state_next == LANE_DATA);
+      edes_en       <= (state_next == LANE_SYNC);
+      request_first <= (state_next == LANE_REQUEST) && (state != LANE_REQUEST);
+      sync_timeout  <= timeout_next;
+      aborted         <= abort_next;
+      late_entry    <= 1'b0;
+
+      if (state_next == LANE_SYNC && state != LANE_SYNC) sync_words <= 8'd0;
+      else if (sync_words != 8'hFF)                      sync_words <= sync_words + 8'd1;
+
+      // taps
+      if (state_next == LANE_DATA) etap_en <= 1'b0;
+      if (state_next == LANE_TRAIL) dtap_en <= 1'b0;
+      if (state_next == LANE_STOP) begin
+        if (gate_en_next) begin
+          dtap_en <= 1'b0;
+          etap_en <= 1'b0;
+        end else if (open_taps) begin
+          dtap_en <= 1'b1;
+          etap_en <= 1'b1;
+        end
+      end
+
+      // dividers
+      if (state_next == LANE_STOP && hold_dividers) div_rstb <= 1'b0;
+      if (state == LANE_REQUEST && request_first) begin
+        if (ready) div_rstb <= 1'b1;
+        else       late_entry <= 1'b1;
+      end
+    end
+  end
+
+endmodule

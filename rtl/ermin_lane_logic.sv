@@ -1,0 +1,238 @@
+// Logic of one data lane
+//
+// The lane's LP filter and state machine drive its enables, and its two gearboxes bring the data
+// and edge words into wclk. The words are read in pairs of the same index while the edge tap is
+// open, so the aligner, vote counter, PRBS checker and trim searches all see edge and data bits
+// of the same clock pulses. The burst results are held from the end of a burst until the next
+// REQUEST, for the sequencer to read when the clock gate has closed.
+module ermin_lane_logic
+  import ermin_pkg::*;
+(
+  input  logic        wclk,
+  input  logic        rst_n,
+
+  input  logic        lp_p,
+  input  logic        lp_n,
+  input  logic        bclk,
+  input  logic [7:0]  data_byte,
+  input  logic        bclke,
+  input  logic [7:0]  edge_byte,
+
+  // settings
+  input  logic [7:0]  filter_words,
+  input  logic [7:0]  sync_timeout_words,
+  input  logic [7:0]  div_reset_words,
+  input  logic [7:0]  window_words,
+
+  // shared clock path and sequencer
+  input  logic        gate_en,
+  input  logic        gate_en_next,
+  input  logic [7:0]  closed_words_next,
+  input  logic        hold_sync,
+  input  logic        relaxed_sync,
+  input  logic        check_e2,
+  input  logic        cal_request,
+  input  logic        trim_start,
+  input  logic        error_clear,
+
+  // enables
+  output logic [2:0]  state,
+  output logic        active_next,
+  output logic        term_en,
+  output logic        ctle_en,
+  output logic        dtap_en,
+  output logic        etap_en,
+  output logic        ddes_en,
+  output logic        edes_en,
+  // div_rstb is a registered level that also resets the gearboxes' byte-clock side asynchronously
+  /* verilator lint_off SYNCASYNCNET */
+  output logic        div_rstb,
+  /* verilator lint_on SYNCASYNCNET */
+  output logic        cal,
+  output logic [3:0][4:0] sampler_trim,
+
+  // events
+  output logic        sync_timeout,
+  output logic        aborted,
+  output logic        late_entry,
+
+  // burst results
+  output logic        participated,
+  output logic        synced,
+  output logic [7:0]  late_even,
+  output logic [7:0]  early_even,
+  output logic [7:0]  late_odd,
+  output logic [7:0]  early_odd,
+  output logic [15:0] mismatches,
+  output logic [7:0]  agree_words,
+  output logic [15:0] errors_even,
+  output logic [15:0] errors_odd,
+  output logic [15:0] payload_words,
+  output logic [31:0] error_total,
+  output logic        trim_done,
+  output logic        trim_saturated
+);
+
+  localparam int CAL_SKIP_WORDS = 8;
+
+  logic [1:0]  lp_sampled;
+  // the accepted state itself is only needed by the state machine, through its next value
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [1:0]  lp_accepted;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [1:0]  lp_accepted_next;
+  logic        lp_accept_event;
+  logic        sync_found;
+  logic        burst_clear;
+  lane_state_t lane_state;
+  lane_state_t state_previous;
+
+  logic        data_not_empty;
+  logic        edge_not_empty;
+  logic        data_read;
+  logic        edge_read;
+  logic [15:0] data_word;
+  logic        data_valid;
+  logic [15:0] edge_word;
+  logic        edge_valid;
+  logic        paired;
+
+  // the checker needs only the parity of the bit offset, the rest is kept for debug reads
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic        locked;
+  logic [3:0]  offset;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [15:0] aligned;
+  logic        aligned_valid;
+  logic        aligned_first;
+
+  logic [3:0]  cal_words;
+  logic        in_sync;
+  logic        search;
+  logic        observe;
+  logic [3:0][4:0] ones;
+  logic [3:0]  search_done;
+  logic [3:0]  search_saturated;
+  // busy and the signed value are for a bench that drives the search alone
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [3:0]  search_busy;
+  logic [3:0][5:0] search_value;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  // LP states and burst state
+  ermin_lp_filter lp_filter (
+    .wclk, .rst_n, .lp_p, .lp_n, .filter_words,
+    .sampled(lp_sampled), .accepted(lp_accepted), .accepted_next(lp_accepted_next),
+    .accept_event(lp_accept_event)
+  );
+
+  ermin_lane_fsm fsm (
+    .wclk, .rst_n, .lp_sampled, .lp_accepted_next, .lp_accept_event, .sync_found, .hold_sync,
+    .sync_timeout_words, .div_reset_words, .gate_en, .gate_en_next, .closed_words_next,
+    .state(lane_state), .active_next, .term_en, .ctle_en, .dtap_en, .etap_en, .ddes_en, .edes_en, .div_rstb,
+    .sync_timeout, .aborted, .late_entry
+  );
+
+  // Compare with package constants here, not in port expressions, where Icarus takes them for implicit nets.
+  assign state   = lane_state;
+  assign in_sync = (lane_state == LANE_SYNC);
+  assign search  = in_sync && !hold_sync;
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) state_previous <= LANE_STOP;
+    else        state_previous <= lane_state;
+  end
+
+  assign burst_clear = (lane_state == LANE_REQUEST) && (state_previous == LANE_STOP);
+
+  // gearboxes, read in pairs while the edge tap is open
+  assign paired    = etap_en;
+  assign data_read = data_not_empty && (!paired || edge_not_empty);
+  assign edge_read = edge_not_empty && (!paired || data_not_empty);
+
+  ermin_gearbox data_gearbox (
+    .byte_clock(bclk), .write_rst_n(div_rstb), .byte_in(data_byte),
+    .wclk, .rst_n, .flush(!div_rstb), .read_enable(data_read),
+    .not_empty(data_not_empty), .word(data_word), .word_valid(data_valid)
+  );
+
+  ermin_gearbox edge_gearbox (
+    .byte_clock(bclke), .write_rst_n(div_rstb), .byte_in(edge_byte),
+    .wclk, .rst_n, .flush(!div_rstb), .read_enable(edge_read),
+    .not_empty(edge_not_empty), .word(edge_word), .word_valid(edge_valid)
+  );
+
+  // alignment and payload check
+  ermin_aligner aligner (
+    .wclk, .rst_n, .clear(burst_clear), .search, .relaxed(relaxed_sync),
+    .word(data_word), .word_valid(data_valid), .found(sync_found), .locked, .offset,
+    .aligned, .aligned_valid, .aligned_first
+  );
+
+  ermin_prbs_check prbs_check (
+    .wclk, .rst_n, .burst_clear, .total_clear(error_clear), .aligned, .aligned_valid,
+    .aligned_first, .offset_odd(offset[0]), .error_total, .burst_errors_even(errors_even),
+    .burst_errors_odd(errors_odd), .burst_words(payload_words)
+  );
+
+  ermin_vote_counter votes (
+    .wclk, .rst_n, .burst_clear, .in_sync, .check_e2, .sync_found,
+    .window_words, .data_word, .data_valid, .edge_word, .edge_valid,
+    .late_even, .early_even, .late_odd, .early_odd, .mismatches, .agree_words
+  );
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      participated <= 1'b0;
+      synced       <= 1'b0;
+    end else if (burst_clear) begin
+      participated <= 1'b0;
+      synced       <= 1'b0;
+    end else begin
+      if (lane_state == LANE_SYNC) participated <= 1'b1;
+      if (sync_found)         synced <= 1'b1;
+    end
+  end
+
+  // sampler trim, observed once cal has been on for CAL_SKIP_WORDS words of this burst
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal       <= 1'b0;
+      cal_words <= 4'd0;
+    end else begin
+      cal <= cal_request && in_sync && gate_en && gate_en_next;
+      if (!cal)                                    cal_words <= 4'd0;
+      else if (cal_words != 4'(CAL_SKIP_WORDS))    cal_words <= cal_words + 4'd1;
+    end
+  end
+
+  assign observe = cal && (cal_words == 4'(CAL_SKIP_WORDS)) && data_valid && edge_valid;
+
+  function automatic logic [4:0] count_ones(input logic [7:0] bits);
+    logic [4:0] total;
+    total = 5'd0;
+    for (int bit_index = 0; bit_index < 8; bit_index++) total = total + 5'(bits[bit_index]);
+    return total;
+  endfunction
+
+  assign ones[0] = count_ones({data_word[14], data_word[12], data_word[10], data_word[8],
+                               data_word[6], data_word[4], data_word[2], data_word[0]});
+  assign ones[1] = count_ones({data_word[15], data_word[13], data_word[11], data_word[9],
+                               data_word[7], data_word[5], data_word[3], data_word[1]});
+  assign ones[2] = count_ones({edge_word[14], edge_word[12], edge_word[10], edge_word[8],
+                               edge_word[6], edge_word[4], edge_word[2], edge_word[0]});
+  assign ones[3] = count_ones({edge_word[15], edge_word[13], edge_word[11], edge_word[9],
+                               edge_word[7], edge_word[5], edge_word[3], edge_word[1]});
+
+  for (genvar sampler = 0; sampler < 4; sampler++) begin : trim_searches
+    ermin_trim_search trim_search (
+      .wclk, .rst_n, .start(trim_start), .observe, .ones(ones[sampler]), .samples(5'd8),
+      .trim(sampler_trim[sampler]), .trim_value(search_value[sampler]), .busy(search_busy[sampler]),
+      .done(search_done[sampler]), .saturated(search_saturated[sampler])
+    );
+  end
+
+  assign trim_done      = &search_done;
+  assign trim_saturated = |search_saturated;
+
+endmodule

@@ -1,0 +1,232 @@
+// Register bus on wclk
+//
+// A write takes effect on the wclk edge at which reg_write is high, and a read returns its data on
+// reg_rdata from the edge at which reg_read is high until the next read. Start and clear bits read
+// back as zero, and the sticky lane status bits are cleared by writing ones to them.
+module ermin_registers
+  import ermin_pkg::*;
+#(
+  parameter int LANES = 4
+) (
+  input  logic                   wclk,
+  input  logic                   rst_n,
+
+  input  logic [7:0]             reg_addr,
+  input  logic                   reg_write,
+  // every register fits in the low byte or less
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [31:0]            reg_wdata,
+  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic                   reg_read,
+  output logic [31:0]            reg_rdata,
+
+  // settings and commands
+  output logic                   train_start,
+  output logic                   tracking_en,
+  output logic [LANES-1:0]       error_clear,
+  output logic [7:0]             filter_words,
+  output logic [7:0]             gate_delay,
+  output logic [7:0]             div_reset_words,
+  output logic [7:0]             sync_timeout_words,
+  output logic [7:0]             vote_threshold,
+  output logic [7:0]             sweep_step,
+  output logic [7:0]             window_words,
+  output logic [7:0]             mismatch_limit,
+  output logic [7:0]             lock_bursts,
+  output logic [7:0]             eye_shift,
+  output logic [7:0]             eye_min_words,
+  output logic [4:0]             deskew_ratio,
+  output logic [4:0]             phase_ratio,
+  output logic [7:0]             track_votes_per_step,
+  output logic [3:0]             track_steps_max,
+
+  // status
+  input  train_phase_t           phase,
+  input  logic [9:0]             coded,
+  input  logic [8:0]             codee,
+  input  logic [8:0]             edge_first,
+  input  logic [8:0]             edge_second,
+  input  logic signed [11:0]     offset_mean,
+  input  logic [1:0]             clock_lp,
+  input  logic                   clock_burst,
+  input  logic [LANES-1:0][2:0] lane_state,
+  input  logic [LANES-1:0]       failed,
+  input  logic [LANES-1:0]       trained,
+  input  logic [LANES-1:0][7:0]  flags,
+  input  logic [LANES-1:0]       sync_timeout,
+  input  logic [LANES-1:0]       aborted,
+  input  logic [LANES-1:0]       late_entry,
+  input  logic [LANES-1:0][31:0] error_total,
+  input  logic [LANES-1:0][5:0]  deskew_data,
+  input  logic [LANES-1:0][5:0]  deskew_edge,
+  input  logic [LANES-1:0][3:0][4:0] phase_trim,
+  input  logic [LANES-1:0][3:0][4:0] sampler_trim,
+  input  logic [LANES-1:0][8:0]  lane_first,
+  input  logic [LANES-1:0][8:0]  lane_second,
+  input  logic [LANES-1:0][1:0][9:0] eye_left,
+  input  logic [LANES-1:0][1:0][9:0] eye_right
+);
+
+  // addresses
+  localparam logic [7:0] ADDR_CONTROL        = 8'h00;
+  localparam logic [7:0] ADDR_STATUS         = 8'h01;
+  localparam logic [7:0] ADDR_LP_FILTER      = 8'h02;
+  localparam logic [7:0] ADDR_GATE_DELAY     = 8'h03;
+  localparam logic [7:0] ADDR_DIV_RESET      = 8'h04;
+  localparam logic [7:0] ADDR_SYNC_TIMEOUT   = 8'h05;
+  localparam logic [7:0] ADDR_VOTE_THRESHOLD = 8'h06;
+  localparam logic [7:0] ADDR_SWEEP_STEP     = 8'h07;
+  localparam logic [7:0] ADDR_SWEEP_WORDS    = 8'h08;
+  localparam logic [7:0] ADDR_MISMATCH_LIMIT = 8'h09;
+  localparam logic [7:0] ADDR_LOCK_BURSTS    = 8'h0A;
+  localparam logic [7:0] ADDR_EYE_SHIFT      = 8'h0B;
+  localparam logic [7:0] ADDR_EYE_MIN_WORDS  = 8'h0C;
+  localparam logic [7:0] ADDR_DESKEW_RATIO   = 8'h0D;
+  localparam logic [7:0] ADDR_PHASE_RATIO    = 8'h0E;
+  localparam logic [7:0] ADDR_CODES          = 8'h0F;
+  localparam logic [7:0] ADDR_EDGES          = 8'h10;
+  localparam logic [7:0] ADDR_OFFSET_MEAN    = 8'h11;
+  localparam logic [7:0] ADDR_CLOCK_BURSTS   = 8'h12;
+  localparam logic [7:0] ADDR_TRACK_VOTES    = 8'h13;
+  localparam logic [7:0] ADDR_TRACK_STEPS    = 8'h14;
+  localparam logic [7:0] ADDR_LANE_BASE      = 8'h20;
+
+  logic              auto_train;
+  logic              auto_pending;
+  logic [LANES-1:0][7:0] sticky;
+  logic [31:0]       clock_bursts;
+  logic [31:0]       read_value;
+  logic              lane_window;
+  int                lane_index;
+  logic [2:0]        lane_register;
+  logic [1:0][9:0]   lane_eye_left;
+  logic [1:0][9:0]   lane_eye_right;
+
+  function automatic logic [31:0] pack_trims(input logic [3:0][4:0] trims);
+    return {3'd0, trims[3], 3'd0, trims[2], 3'd0, trims[1], 3'd0, trims[0]};
+  endfunction
+
+  // writes
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      train_start        <= 1'b0;
+      tracking_en        <= 1'b1;
+      auto_train         <= 1'b1;
+      auto_pending       <= 1'b1;
+      error_clear        <= '0;
+      filter_words       <= 8'(LP_FILTER_WORDS_RESET);
+      gate_delay         <= 8'(GATE_DELAY_WORDS_RESET);
+      div_reset_words    <= 8'(DIV_RESET_AFTER_GATE_WORDS);
+      sync_timeout_words <= 8'(SYNC_TIMEOUT_WORDS_RESET);
+      vote_threshold     <= 8'(VOTE_THRESHOLD_RESET);
+      sweep_step         <= 8'(SWEEP_STEP_RESET);
+      window_words       <= 8'(SWEEP_WORDS_RESET);
+      mismatch_limit     <= 8'(MISMATCH_LIMIT_RESET);
+      lock_bursts        <= 8'(LOCK_BURSTS_RESET);
+      eye_shift          <= 8'(EYE_SHIFT_RESET);
+      eye_min_words      <= 8'(EYE_MIN_WORDS_RESET);
+      deskew_ratio       <= 5'(DESKEW_RATIO_RESET);
+      phase_ratio        <= 5'(PHASE_RATIO_RESET);
+      track_votes_per_step <= 8'(TRACK_VOTES_PER_STEP_RESET);
+      track_steps_max    <= 4'(TRACK_STEPS_MAX_RESET);
+      sticky             <= '0;
+      clock_bursts       <= 32'd0;
+    end else begin
+      // training starts once after reset when auto_train is set
+      train_start  <= auto_pending && auto_train;
+      auto_pending <= 1'b0;
+      error_clear  <= '0;
+
+      for (int lane = 0; lane < LANES; lane++) begin
+        sticky[lane] <= sticky[lane] | (8'(sync_timeout[lane]) << FLAG_SYNC_TIMEOUT)
+                      | (8'(aborted[lane]) << FLAG_ABORT) | (8'(late_entry[lane]) << FLAG_LATE_ENTRY);
+      end
+      if (clock_burst && clock_bursts != 32'hFFFF_FFFF) clock_bursts <= clock_bursts + 32'd1;
+
+      if (reg_write) begin
+        case (reg_addr)
+          ADDR_CONTROL: begin
+            if (reg_wdata[0]) train_start <= 1'b1;
+            tracking_en <= reg_wdata[1];
+            auto_train  <= reg_wdata[2];
+            if (reg_wdata[3]) error_clear <= '1;
+          end
+          ADDR_LP_FILTER:      filter_words       <= reg_wdata[7:0];
+          ADDR_GATE_DELAY:     gate_delay         <= reg_wdata[7:0];
+          ADDR_DIV_RESET:      div_reset_words    <= reg_wdata[7:0];
+          ADDR_SYNC_TIMEOUT:   sync_timeout_words <= reg_wdata[7:0];
+          ADDR_VOTE_THRESHOLD: vote_threshold     <= reg_wdata[7:0];
+          ADDR_SWEEP_STEP:     sweep_step         <= reg_wdata[7:0];
+          ADDR_SWEEP_WORDS:    window_words       <= reg_wdata[7:0];
+          ADDR_MISMATCH_LIMIT: mismatch_limit     <= reg_wdata[7:0];
+          ADDR_LOCK_BURSTS:    lock_bursts        <= reg_wdata[7:0];
+          ADDR_EYE_SHIFT:      eye_shift          <= reg_wdata[7:0];
+          ADDR_EYE_MIN_WORDS:  eye_min_words      <= reg_wdata[7:0];
+          ADDR_DESKEW_RATIO:   deskew_ratio       <= reg_wdata[4:0];
+          ADDR_PHASE_RATIO:    phase_ratio        <= reg_wdata[4:0];
+          ADDR_TRACK_VOTES:    track_votes_per_step <= reg_wdata[7:0];
+          ADDR_TRACK_STEPS:    track_steps_max    <= reg_wdata[3:0];
+          default: begin
+            if (lane_window && lane_register == 3'd0) sticky[lane_index] <= sticky[lane_index] & ~reg_wdata[7:0];
+            if (lane_window && lane_register == 3'd1) error_clear[lane_index] <= 1'b1;
+          end
+        endcase
+      end
+    end
+  end
+
+  // reads
+  assign lane_window   = (reg_addr >= ADDR_LANE_BASE) && (reg_addr < ADDR_LANE_BASE + 8'(8 * LANES));
+  assign lane_index    = int'(reg_addr[7:3]) - int'(ADDR_LANE_BASE[7:3]);
+  assign lane_register = reg_addr[2:0];
+
+  always_comb begin
+    lane_eye_left  = eye_left[lane_index];
+    lane_eye_right = eye_right[lane_index];
+    read_value = 32'd0;
+    case (reg_addr)
+      ADDR_CONTROL:        read_value = {29'd0, auto_train, tracking_en, 1'b0};
+      ADDR_STATUS:         read_value = {16'(failed), 8'(trained), 3'd0, clock_lp, phase};
+      ADDR_LP_FILTER:      read_value = {24'd0, filter_words};
+      ADDR_GATE_DELAY:     read_value = {24'd0, gate_delay};
+      ADDR_DIV_RESET:      read_value = {24'd0, div_reset_words};
+      ADDR_SYNC_TIMEOUT:   read_value = {24'd0, sync_timeout_words};
+      ADDR_VOTE_THRESHOLD: read_value = {24'd0, vote_threshold};
+      ADDR_SWEEP_STEP:     read_value = {24'd0, sweep_step};
+      ADDR_SWEEP_WORDS:    read_value = {24'd0, window_words};
+      ADDR_MISMATCH_LIMIT: read_value = {24'd0, mismatch_limit};
+      ADDR_LOCK_BURSTS:    read_value = {24'd0, lock_bursts};
+      ADDR_EYE_SHIFT:      read_value = {24'd0, eye_shift};
+      ADDR_EYE_MIN_WORDS:  read_value = {24'd0, eye_min_words};
+      ADDR_DESKEW_RATIO:   read_value = {27'd0, deskew_ratio};
+      ADDR_PHASE_RATIO:    read_value = {27'd0, phase_ratio};
+      ADDR_TRACK_VOTES:    read_value = {24'd0, track_votes_per_step};
+      ADDR_TRACK_STEPS:    read_value = {28'd0, track_steps_max};
+      ADDR_CODES:          read_value = {7'd0, codee, 6'd0, coded};
+      ADDR_EDGES:          read_value = {7'd0, edge_second, 7'd0, edge_first};
+      ADDR_OFFSET_MEAN:    read_value = 32'(offset_mean);
+      ADDR_CLOCK_BURSTS:   read_value = clock_bursts;
+      default: begin
+        if (lane_window) begin
+          case (lane_register)
+            3'd0: read_value = {18'd0, trained[lane_index], failed[lane_index], 1'b0, lane_state[lane_index],
+                                flags[lane_index] | sticky[lane_index]};
+            3'd1: read_value = error_total[lane_index];
+            3'd2: read_value = {18'd0, deskew_edge[lane_index], 2'd0, deskew_data[lane_index]};
+            3'd3: read_value = pack_trims(phase_trim[lane_index]);
+            3'd4: read_value = pack_trims(sampler_trim[lane_index]);
+            3'd5: read_value = {7'd0, lane_second[lane_index], 7'd0, lane_first[lane_index]};
+            3'd6: read_value = {6'd0, lane_eye_right[0], 6'd0, lane_eye_left[0]};
+            default: read_value = {6'd0, lane_eye_right[1], 6'd0, lane_eye_left[1]};
+          endcase
+        end
+      end
+    endcase
+  end
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n)        reg_rdata <= 32'd0;
+    else if (reg_read) reg_rdata <= read_value;
+  end
+
+endmodule

@@ -1,0 +1,145 @@
+// Edge votes and edge-to-data agreement of one lane
+//
+// Raw data and edge words of the same index come from the same clock pulses, so edge bit i lies
+// half a UI before data bit i when the edge tap checks E1 and half a UI after it when it checks E2.
+// A data transition across the edge sample gives a late vote when the edge bit already equals the
+// new data bit and an early vote otherwise, counted separately for the even (raw even bits) and
+// odd edge samplers. Votes are taken from the first all-zero data word of SYNC (the HS leader)
+// up to the word that holds the sync byte. In sweep bursts the lane stays in SYNC and the
+// mismatches between edge and data bits of the same index are counted over window_words words
+// from the first non-zero word after the leader.
+module ermin_vote_counter (
+  input  logic        wclk,
+  input  logic        rst_n,
+  input  logic        burst_clear,
+  input  logic        in_sync,
+  input  logic        check_e2,
+  input  logic        sync_found,
+  input  logic [7:0]  window_words,
+  input  logic [15:0] data_word,
+  input  logic        data_valid,
+  input  logic [15:0] edge_word,
+  input  logic        edge_valid,
+  output logic [7:0]  late_even,
+  output logic [7:0]  early_even,
+  output logic [7:0]  late_odd,
+  output logic [7:0]  early_odd,
+  output logic [15:0] mismatches,
+  output logic [7:0]  agree_words
+);
+
+  logic        armed;
+  logic        closed;
+  logic        agreeing;
+  logic [15:0] staged_data;
+  logic [15:0] staged_edge;
+  logic        staged_prior;
+  logic        staged_counts;
+  logic [16:0] data_ahead;
+  logic [15:0] late_bits;
+  logic [15:0] early_bits;
+  logic [4:0]  mismatch_count;
+  logic [3:0]  add_late_even;
+  logic [3:0]  add_early_even;
+  logic [3:0]  add_late_odd;
+  logic [3:0]  add_early_odd;
+
+  assign data_ahead = {data_word[0], staged_data};
+
+  // votes on the staged word, with the next data word as look-ahead
+  always_comb begin
+    for (int bit_index = 0; bit_index < 16; bit_index++) begin
+      logic bit_before;
+      logic bit_after;
+      if (check_e2) begin
+        bit_before = staged_data[bit_index];
+        bit_after  = data_ahead[bit_index + 1];
+      end else begin
+        bit_before = (bit_index == 0) ? staged_prior : staged_data[bit_index - 1];
+        bit_after  = staged_data[bit_index];
+      end
+      late_bits[bit_index]  = (bit_before != bit_after) && (staged_edge[bit_index] == bit_after);
+      early_bits[bit_index] = (bit_before != bit_after) && (staged_edge[bit_index] != bit_after);
+    end
+
+    add_late_even  = 4'd0;
+    add_early_even = 4'd0;
+    add_late_odd   = 4'd0;
+    add_early_odd  = 4'd0;
+    for (int bit_index = 0; bit_index < 16; bit_index += 2) begin
+      add_late_even  = add_late_even + 4'(late_bits[bit_index]);
+      add_early_even = add_early_even + 4'(early_bits[bit_index]);
+      add_late_odd   = add_late_odd + 4'(late_bits[bit_index + 1]);
+      add_early_odd  = add_early_odd + 4'(early_bits[bit_index + 1]);
+    end
+
+    mismatch_count = 5'd0;
+    for (int bit_index = 0; bit_index < 16; bit_index++)
+      mismatch_count = mismatch_count + 5'(data_word[bit_index] ^ edge_word[bit_index]);
+  end
+
+  function automatic logic [7:0] add_saturate8(input logic [7:0] value, input logic [3:0] step);
+    logic [8:0] sum;
+    sum = {1'b0, value} + {5'd0, step};
+    return sum[8] ? 8'hFF : sum[7:0];
+  endfunction
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      armed         <= 1'b0;
+      closed        <= 1'b0;
+      agreeing      <= 1'b0;
+      staged_data   <= 16'd0;
+      staged_edge   <= 16'd0;
+      staged_prior  <= 1'b0;
+      staged_counts <= 1'b0;
+      late_even     <= 8'd0;
+      early_even    <= 8'd0;
+      late_odd      <= 8'd0;
+      early_odd     <= 8'd0;
+      mismatches    <= 16'd0;
+      agree_words   <= 8'd0;
+    end else if (burst_clear) begin
+      armed         <= 1'b0;
+      closed        <= 1'b0;
+      agreeing      <= 1'b0;
+      staged_data   <= 16'd0;
+      staged_edge   <= 16'd0;
+      staged_prior  <= 1'b0;
+      staged_counts <= 1'b0;
+      late_even     <= 8'd0;
+      early_even    <= 8'd0;
+      late_odd      <= 8'd0;
+      early_odd     <= 8'd0;
+      mismatches    <= 16'd0;
+      agree_words   <= 8'd0;
+    end else begin
+      if (sync_found) closed <= 1'b1;
+
+      if (data_valid) begin
+        if (staged_counts) begin
+          late_even  <= add_saturate8(late_even, add_late_even);
+          early_even <= add_saturate8(early_even, add_early_even);
+          late_odd   <= add_saturate8(late_odd, add_late_odd);
+          early_odd  <= add_saturate8(early_odd, add_early_odd);
+        end
+
+        staged_prior  <= staged_data[15];
+        staged_data   <= data_word;
+        staged_edge   <= edge_word;
+        staged_counts <= armed && !closed && !sync_found && edge_valid && in_sync;
+
+        if (in_sync && edge_valid && data_word == 16'd0) armed <= 1'b1;
+
+        // agreement window
+        if (armed && in_sync && edge_valid && agree_words < window_words
+            && (agreeing || data_word != 16'd0)) begin
+          agreeing    <= 1'b1;
+          mismatches  <= mismatches + 16'(mismatch_count);
+          agree_words <= agree_words + 8'd1;
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,183 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "channel"))
+
+import characterise  # noqa: E402
+import rlgc  # noqa: E402
+
+VDD = 0.7
+PERIOD = 250e-12
+CASES = ROOT / "tests" / "cases"
+TT_PARAMETERS = CASES / "model_parameters_tt.txt"
+LANE_EYE_TT_MV = 188.1
+
+
+def aperture_waves(instant, first=200e-12, cycles=31, start=-15e-12, step=2e-12, stop=None):
+    """Clock, toggling input and the decision of an ideal sampler that takes its input at edge + instant."""
+    time = np.arange(0, first + (cycles + 1) * PERIOD, 0.25e-12)
+    edges = first + PERIOD * np.arange(cycles + 1)
+    clock = np.zeros_like(time)
+    for edge in edges:
+        clock = np.where((time >= edge - 5e-12) & (time < edge + PERIOD / 2), np.clip((time - edge + 5e-12) / 10e-12, 0, 1), clock)
+    clock = clock * VDD
+    steps = first + PERIOD * np.arange(cycles) + start + step * np.arange(cycles)
+    level = -np.ones_like(time)
+    for k, at in enumerate(steps):
+        level = np.where(time >= at, 1.0 if k % 2 == 0 else -1.0, level)
+    difference = 0.02 * level
+    decision = np.zeros_like(time)
+    for edge in edges:
+        taken = np.interp(edge + instant, time, difference) > 0
+        decision = np.where((time >= edge + 20e-12) & (time < edge + 20e-12 + PERIOD), VDD * taken, decision)
+    return time, clock, difference, decision
+
+
+def test_aperture_finds_a_known_instant():
+    for instant in (9e-12, 14.3e-12):
+        found = characterise.aperture(*aperture_waves(instant), VDD)
+        assert found == pytest.approx(instant, abs=1.1e-12)
+
+
+def test_aperture_outside_the_sweep_fails():
+    with pytest.raises(ValueError, match="outside"):
+        characterise.aperture(*aperture_waves(60e-12), VDD)
+
+
+def test_aperture_with_a_stuck_output_fails():
+    time, clock, difference, _ = aperture_waves(9e-12)
+    with pytest.raises(ValueError):
+        characterise.aperture(time, clock, difference, np.zeros_like(time), VDD)
+
+
+def test_trim_step_known_answer_and_wrong_way():
+    assert characterise.trim_step(49.2, -50.8, 15) == pytest.approx(100 / 30)
+    with pytest.raises(ValueError, match="wrong way"):
+        characterise.trim_step(-50.8, 49.2, 15)
+    with pytest.raises(ValueError):
+        characterise.trim_step(49.2, -50.8, 0)
+
+
+def test_regeneration_known_answer_and_swapped_levels():
+    assert characterise.regeneration(31.0, 31.0 + 2 * math.log(10), 30, 3) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        characterise.regeneration(35.0, 31.0, 30, 3)
+    with pytest.raises(ValueError):
+        characterise.regeneration(31.0, 35.0, 3, 30)
+
+
+def test_receiver_input_recovers_a_resistor_and_capacitor():
+    frequency = np.geomspace(10e6, 40e9, 200)
+    omega = 2 * np.pi * frequency
+    pad = np.ones_like(frequency, dtype=complex)
+    pad_p = pad / 2
+    source = pad / 100.0 + 1j * omega * 2e-15 * pad + 1j * omega * 200e-15 * pad_p
+    resistance, capacitance, error = characterise.receiver_input(frequency, pad, pad_p, source)
+    assert resistance == pytest.approx(100.0, rel=1e-9)
+    assert capacitance == pytest.approx(2e-15, rel=1e-6)
+    assert error < 1e-6
+    with pytest.raises(ValueError):
+        characterise.receiver_input(frequency, pad, pad_p, -source)
+
+
+def test_ctle_fit_recovers_its_zeros_and_poles():
+    frequency = np.geomspace(10e6, 40e9, 200)
+    truth = characterise.ctle_response(0.7, [0.72e9], [2.5e9, 33e9, 130e9], frequency)
+    fit = characterise.fit_ctle(frequency, truth)
+    assert fit["gain"] == pytest.approx(0.7, rel=1e-3)
+    assert fit["zeros"][0] == pytest.approx(0.72e9, rel=1e-2)
+    assert fit["poles"][0] == pytest.approx(2.5e9, rel=1e-2)
+    assert fit["magnitude_error_db"] < 0.01
+    doubled = characterise.fit_ctle(frequency, 2 * truth)
+    assert doubled["gain"] == pytest.approx(1.4, rel=1e-3)
+
+
+def test_ctle_fit_needs_points():
+    with pytest.raises(ValueError):
+        characterise.fit_ctle(np.array([1e9, 2e9]), np.array([1.0, 1.0]))
+
+
+def test_coefficient_known_answer():
+    assert characterise.coefficient(500.0, 525.0, -0.035) == pytest.approx(-0.05 / 0.035)
+    with pytest.raises(ValueError):
+        characterise.coefficient(500.0, 525.0, 0.0)
+
+
+def test_tables_must_be_complete_and_rise():
+    assert characterise.added({0: 500.0, 256: 610.0, 511: 720.0}, [0, 256, 511]) == {0: 0.0, 256: 110.0, 511: 220.0}
+    with pytest.raises(RuntimeError, match="lacks"):
+        characterise.added({0: 500.0, 511: 720.0}, [0, 256, 511])
+    with pytest.raises(RuntimeError, match="rise"):
+        characterise.added({0: 500.0, 256: 730.0, 511: 720.0}, [0, 256, 511])
+    assert characterise.keyed({"deskew_ps_3216": 1.0, "deskew_ps_x": 2.0, "other_1": 3.0}, "deskew_ps_") == {3216: 1.0}
+
+
+def test_a_missing_figure_fails():
+    with pytest.raises(RuntimeError, match="front_ps"):
+        characterise.need({"frontb_ps": 1.0}, ["front_ps"], "clock")
+
+
+def test_deck_replacement_must_match_once(tmp_path):
+    corner = characterise.Corner("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25, 8e9)
+    run = characterise.Run("model_line.sp", "line", replace={r"^compose nothing .*$": "x"})
+    with pytest.raises(RuntimeError, match="found 0 times"):
+        characterise.deck_text(corner, run)
+    moved = characterise.Run("model_line.sp", "line", supply=0.665, temperature=55)
+    text = characterise.deck_text(corner, moved)
+    assert ".param vdd=0.665" in text and ".temp 55" in text
+
+
+def test_moves_point_toward_the_middle():
+    corner = characterise.Corner("x", Path("."), Path("h"), Path("n"), 0.665, 85, 8e9)
+    assert corner.moved_supply() == pytest.approx(0.69825)
+    assert corner.moved_temperature() == 55
+    corner = characterise.Corner("x", Path("."), Path("h"), Path("n"), 0.735, -20, 8e9)
+    assert corner.moved_supply() == pytest.approx(0.69825)
+    assert corner.moved_temperature() == 10
+
+
+@pytest.fixture(scope="module")
+def model_build():
+    subprocess.run(["make", "-s", "-C", str(characterise.MODEL), f"BUILD={characterise.MODEL_BUILD}"], check=True)
+    return characterise.MODEL_BUILD
+
+
+def test_model_builds_and_passes_its_own_tests(model_build):
+    result = subprocess.run([str(model_build / "test_model")], capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    assert result.returncode == 0, result.stdout
+
+
+def test_model_loss_follows_the_python_equations(model_build):
+    frequencies = [0.5e9, 1e9, 2e9, 4e9, 8e9]
+    result = subprocess.run([str(model_build / "ermin_eye"), str(TT_PARAMETERS)] + [f"{f:g}" for f in frequencies],
+                            capture_output=True, text=True, check=True)
+    figures = characterise.spice.measures(result.stdout)
+    for frequency, expected in zip(frequencies, rlgc.loss_db(frequencies)):
+        assert figures[f"loss_db_at_{frequency / 1e6:.0f}mhz"] == pytest.approx(expected, abs=0.01)
+    print(f"model_loss_4ghz_db = {figures['loss_db_at_4000mhz']:.4f}")
+    assert figures["loss_db_at_4000mhz"] == pytest.approx(14.0, abs=0.1)
+
+
+def test_model_eye_at_tt_agrees_with_the_lane(model_build):
+    figures = characterise.model_figures(TT_PARAMETERS)
+    print(f"model_eye_height_mv = {figures['eye_height_mv']:.1f}")
+    assert 0.8 * LANE_EYE_TT_MV <= figures["eye_height_mv"] <= 1.2 * LANE_EYE_TT_MV
+
+
+def test_model_rejects_a_garbled_parameter_file(model_build, tmp_path):
+    garbled = tmp_path / "model_parameters.txt"
+    garbled.write_text(TT_PARAMETERS.read_text().replace("jitter_ps = 1", "jitter_ps = one"))
+    with pytest.raises(RuntimeError, match="not a number"):
+        characterise.model_figures(garbled)
+    missing = tmp_path / "short.txt"
+    missing.write_text("\n".join(line for line in TT_PARAMETERS.read_text().splitlines() if not line.startswith("ctle_gain")))
+    with pytest.raises(RuntimeError, match="missing ctle_gain"):
+        characterise.model_figures(missing)
