@@ -16,22 +16,24 @@ Cw_stored stored vss {0.15f*wire_scale}
 
 * The enable passes a latch open while ck is high before the latch that gates ck, so a late enable edge
 * has a whole phase to settle. The ckb latch takes the ck latch output, so gck always starts and stops first.
+* The ckb latch opens while ck is high, from the ck latch clocks, so it has closed before the ck latch opens
+* as ckb rises. Clocked from a buffered ckb it stayed open for the buffer's delay after ckb rose.
 .subckt ermin_clkgate ck ckb en gck gckb vdd vss
 
 * latch clocks
 Nck_inv_p ckn ck vdd vdd pmos_lvt l=20n nfin=1 $ latch clock, same load as the ckb side
 Nck_inv_n ckn ck vss vss nmos_lvt l=20n nfin=1 $ latch clock, same load as the ckb side
-Nck_buf_p ckp ckn vdd vdd pmos_lvt l=20n nfin=1 $ latch clock
-Nck_buf_n ckp ckn vss vss nmos_lvt l=20n nfin=1 $ latch clock
+Nck_buf_p ckp ckn vdd vdd pmos_lvt l=20n nfin=2 $ clocks two latches
+Nck_buf_n ckp ckn vss vss nmos_lvt l=20n nfin=2 $ clocks two latches
 Nckb_inv_p ckbn ckb vdd vdd pmos_lvt l=20n nfin=1 $ matches Nck_inv_p
 Nckb_inv_n ckbn ckb vss vss nmos_lvt l=20n nfin=1 $ matches Nck_inv_n
-Nckb_buf_p ckbp ckbn vdd vdd pmos_lvt l=20n nfin=2 $ clocks two latches
-Nckb_buf_n ckbp ckbn vss vss nmos_lvt l=20n nfin=2 $ clocks two latches
+Nckb_buf_p ckbp ckbn vdd vdd pmos_lvt l=20n nfin=1 $ latch clock
+Nckb_buf_n ckbp ckbn vss vss nmos_lvt l=20n nfin=1 $ latch clock
 
 * enable latches
 xsync en sync ckbp ckbn vdd vss ermin_clkgate_latch
 xpass sync pass ckp ckn vdd vss ermin_clkgate_latch
-xpassb pass passb ckbp ckbn vdd vss ermin_clkgate_latch
+xpassb pass passb ckn ckp vdd vss ermin_clkgate_latch
 
 * ck gate
 Ngate_p1 gated pass vdd vdd pmos_lvt l=20n nfin=2 $ NAND, matches the ckb side

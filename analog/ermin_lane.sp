@@ -32,10 +32,16 @@ xctlec cp cn ckcp ckcn ibc ctle_en vdd vss ermin_ctle
 xclkrx ckcp ckcn ibr clkrx_en ck ckb vdd vss ermin_clkrx
 xgate ck ckb gate_en gck gckb vdd vss ermin_clkgate
 
-* delay line and deskew
+* delay line, tap gates and deskew
 xdelay gck gckb coded9 coded8 coded7 coded6 coded5 coded4 coded3 coded2 coded1 coded0 codee8 codee7 codee6 codee5 codee4 codee3 codee2 codee1 codee0 ckd0 ckdb0 cke0 ckeb0 vdd vss ermin_delayline
-xdskd ckd0 ckdb0 dskd5 dskd4 dskd3 dskd2 dskd1 dskd0 ptde4 ptde3 ptde2 ptde1 ptde0 ptdo4 ptdo3 ptdo2 ptdo1 ptdo0 ckd ckdb vdd vss ermin_deskew
-xdske cke0 ckeb0 dske5 dske4 dske3 dske2 dske1 dske0 ptee4 ptee3 ptee2 ptee1 ptee0 pteo4 pteo3 pteo2 pteo1 pteo0 cke ckeb vdd vss ermin_deskew
+
+* A tap gate closes while the clock runs but the logic reopens it only in STOP, behind the closed main gate
+* and with div_rstb held, so the edge DESER always starts on the same bit as the data DESER. Both taps carry
+* the same gate, so they stay equally loaded.
+xdgate ckd0 ckdb0 dtap_en ckd1 ckdb1 vdd vss ermin_clkgate
+xegate cke0 ckeb0 etap_en cke1 ckeb1 vdd vss ermin_clkgate
+xdskd ckd1 ckdb1 dskd5 dskd4 dskd3 dskd2 dskd1 dskd0 ptde4 ptde3 ptde2 ptde1 ptde0 ptdo4 ptdo3 ptdo2 ptdo1 ptdo0 ckd ckdb vdd vss ermin_deskew
+xdske cke1 ckeb1 dske5 dske4 dske3 dske2 dske1 dske0 ptee4 ptee3 ptee2 ptee1 ptee0 pteo4 pteo3 pteo2 pteo1 pteo0 cke ckeb vdd vss ermin_deskew
 
 * samplers
 xsde sp sn ckd trde4 trde3 trde2 trde1 trde0 cal qde qdeb vdd vss ermin_sampler
@@ -70,6 +76,10 @@ cw_ckd0 ckd0 vss {0.15f*wire_scale}
 cw_ckdb0 ckdb0 vss {0.15f*wire_scale}
 cw_cke0 cke0 vss {0.15f*wire_scale}
 cw_ckeb0 ckeb0 vss {0.15f*wire_scale}
+cw_ckd1 ckd1 vss {0.15f*wire_scale}
+cw_ckdb1 ckdb1 vss {0.15f*wire_scale}
+cw_cke1 cke1 vss {0.15f*wire_scale}
+cw_ckeb1 ckeb1 vss {0.15f*wire_scale}
 cw_ckd ckd vss {0.15f*wire_scale}
 cw_ckdb ckdb vss {0.15f*wire_scale}
 cw_cke cke vss {0.15f*wire_scale}

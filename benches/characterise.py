@@ -7,7 +7,7 @@ import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -121,16 +121,26 @@ def deck_text(corner, run):
     return "\n".join(lines) + "\n" + body
 
 
+def children_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def simulate(corner, run):
-    """Runs one deck in its own folder and returns the folder and its 'name = value' figures."""
+    """Runs one deck in its own folder and returns the folder, its 'name = value' figures and its CPU seconds.
+
+    The CPU time is that of this process's finished children, so a process must run one deck at a time.
+    """
     folder = spice.prepare(corner.folder / run.label)
     deck = folder / run.deck
     deck.write_text(deck_text(corner, run))
+    before = children_cpu_seconds()
     log = spice.run(deck, folder, timeout=900)
+    cpu = children_cpu_seconds() - before
     failed = [line.strip() for line in log.splitlines() if line.rstrip().endswith("failed!")]
     if failed:
         raise spice.SimulationError(f"{run.label}: {failed[0]}")
-    return folder, spice.measures(log)
+    return folder, spice.measures(log), cpu
 
 
 def need(figures, names, where):
@@ -307,6 +317,21 @@ def runs(corner):
     return plan, moved
 
 
+def phase_trim_steps(deskew):
+    """Mean delay step a code of each phase's trim over its whole range, deskew at mid range."""
+    steps = []
+    for phase in ("even", "odd"):
+        low, high = (deskew[phase].get(DESKEW_MID * 100 + trim) for trim in (PHASE_TRIM_LOW, PHASE_TRIM_HIGH))
+        if low is None or high is None:
+            raise RuntimeError(f"deskew run lacks the {phase} phase at trims {PHASE_TRIM_LOW} and {PHASE_TRIM_HIGH}")
+        step = (high - low) / (PHASE_TRIM_HIGH - PHASE_TRIM_LOW)
+        if step <= 0:
+            raise RuntimeError(f"the {phase} trim does not add delay: {low:.2f} ps at trim {PHASE_TRIM_LOW}, "
+                               f"{high:.2f} ps at {PHASE_TRIM_HIGH}")
+        steps.append(step)
+    return steps
+
+
 def clock_path(clock, line, deskew):
     """Fixed path to ckd and cke at code 0, deskew mid and trims mid, and the range of line and deskew."""
     front = need(clock, ["front_ps"], "clock")[0]
@@ -330,13 +355,16 @@ def deskew_tables(figures):
 
 def characterise(corner):
     plan, moved = runs(corner)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+    before = children_cpu_seconds()
+    # worker processes, each running one deck at a time, so each deck's CPU time is its own
+    with ProcessPoolExecutor(PARALLEL_RUNS) as pool:
         futures = {pool.submit(simulate, corner, run): run.label for run in plan}
-        results = {}
+        results, deck_cpu = {}, {}
         try:
             for future in as_completed(futures):
-                results[futures[future]] = future.result()
+                folder, figures, cpu = future.result()
+                results[futures[future]] = folder, figures
+                deck_cpu[futures[future]] = cpu
         except BaseException:
             pool.shutdown(wait=True, cancel_futures=True)
             raise
@@ -352,7 +380,7 @@ def characterise(corner):
 
     # CTLE with the measured sampler load
     ctle_run = Run("model_ctle.sp", "ctle", replace={r"^\.param sampler_input=.*$": f".param sampler_input={input_ff:.4g}f"})
-    folder, _ = simulate(corner, ctle_run)
+    folder, _, deck_cpu["ctle"] = simulate(corner, ctle_run)
     names = ["pad_real", "pad_imag", "out_real", "out_imag", "padp_real", "padp_imag", "source_real", "source_imag"]
     table = measure.read_waveforms(folder / "model_ctle.txt", names)
     frequency = table["time"]
@@ -375,9 +403,7 @@ def characterise(corner):
     deskew_mid = [code * 100 + PHASE_TRIM_MID for code in (0, 16, 32, 48, 63)]
     deskew_even = added({key // 100: value for key, value in deskew["even"].items() if key in deskew_mid}, [0, 16, 32, 48, 63])
     mid = DESKEW_MID * 100 + PHASE_TRIM_MID
-    # adding zero turns a -0 from an idle trim into 0
-    trim_even = (deskew["even"][DESKEW_MID * 100 + PHASE_TRIM_HIGH] - deskew["even"][mid]) / (PHASE_TRIM_HIGH - PHASE_TRIM_MID) + 0.0
-    trim_odd = (deskew["odd"][DESKEW_MID * 100 + PHASE_TRIM_LOW] - deskew["odd"][mid]) / (PHASE_TRIM_LOW - PHASE_TRIM_MID) + 0.0
+    trim_even, trim_odd = phase_trim_steps(deskew)
     spacing_deskew = deskew["odd"][mid] - deskew["even"][mid]
     fixed, top = clock_path(clock, line, deskew)
 
@@ -390,8 +416,7 @@ def characterise(corner):
         unit = "v" if supply is not None else "c"
         coefficients[f"path_per_{unit}"] = coefficient(fixed, moved_fixed, change)
         coefficients[f"range_per_{unit}"] = coefficient(top, moved_top, change)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_seconds = (cpu.ru_utime + cpu.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu_seconds = children_cpu_seconds() - before
 
     parameters = {
         "bitrate": corner.bitrate,
@@ -431,6 +456,7 @@ def characterise(corner):
         "receiver_input_fit_error": input_error,
         "clock_pad_swing_mv": clock.get("pad_swing_mv", float("nan")),
         "characterise_cpu_s": cpu_seconds,
+        **{f"deck_cpu_s_{label}": deck_cpu[label] for label in sorted(deck_cpu)},
     }
     return parameters, checks
 

@@ -100,9 +100,11 @@ def check_prbs(received_bits, payload_bits, sync_bits):
     return {"errors": int(errors), "bits_checked": count, "offset": offset}
 
 
-def eye(time, differential, bits, first_bit_time, unit_interval, phases=64):
-    """Eye height in volts and width in UI of the waveform folded on its bits."""
+def eye_openings(time, differential, bits, first_bit_time, unit_interval, phases=64):
+    """Least one and greatest zero at each of the phases across a UI, from the bit start."""
     bits = np.asarray(bits)
+    if bits.size == 0 or not np.isin(bits, (0, 1)).all():
+        raise ValueError("the eye needs bits of 0 and 1")
     starts = first_bit_time + np.arange(len(bits)) * unit_interval
     inside = (starts >= time[0]) & (starts + unit_interval <= time[-1])
     ones, zeros = inside & (bits == 1), inside & (bits == 0)
@@ -110,9 +112,44 @@ def eye(time, differential, bits, first_bit_time, unit_interval, phases=64):
         raise ValueError("the eye needs both ones and zeros inside the waveform")
     offsets = np.arange(phases) / phases * unit_interval
     values = sample(time, differential, starts[inside, None] + offsets)
+    if not np.isfinite(values).all():
+        raise ValueError("the waveform holds NaN or infinite values")
     folded_bits = bits[inside]
-    heights = values[folded_bits == 1].min(axis=0) - values[folded_bits == 0].max(axis=0)
-    return {"height": float(heights.max()), "width": float(np.mean(heights > 0))}
+    return values[folded_bits == 1].min(axis=0), values[folded_bits == 0].max(axis=0)
+
+
+def longest_run(flags):
+    """First index and length of the longest run of true flags."""
+    best_start, best_length, start = 0, 0, None
+    for index, flag in enumerate(list(flags) + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if index - start > best_length:
+                best_start, best_length = start, index - start
+            start = None
+    return best_start, best_length
+
+
+def eye(time, differential, bits, first_bit_time, unit_interval, phases=64, window_volts=0.02, window_ui=0.40):
+    """Eye width at plus and minus window_volts, and the least opening over window_ui around its centre.
+
+    A phase is open where every one lies at or above +window_volts and every zero at or below
+    -window_volts. The width is the longest run of open phases in UI. The centre is the middle of that
+    run, or the phase of the widest opening when no phase is open, and the height is the least
+    opening (least one minus greatest zero) within window_ui about the centre. A 40 mV by 0.40 UI
+    window fits the eye when the width is at least 0.40 UI and the height at least 40 mV. The phases
+    are not folded across the bit boundary, so an eye centred near it comes out narrower and lower.
+    """
+    least_one, greatest_zero = eye_openings(time, differential, bits, first_bit_time, unit_interval, phases)
+    opening = least_one - greatest_zero
+    start, length = longest_run((least_one >= window_volts) & (greatest_zero <= -window_volts))
+    centre = start + (length - 1) / 2 if length else float(np.argmax(opening))
+    index = np.arange(phases)
+    central = np.abs(index - centre) <= window_ui / 2 * phases + 1e-9
+    return {"height": float(opening[central].min()), "width": length / phases,
+            "centre_ui": centre / phases, "best_height": float(opening.max()),
+            "open_width": float(np.mean(opening > 0))}
 
 
 def align(time, differential, bits, unit_interval, search_start, search_stop):
@@ -195,3 +232,102 @@ def edge_votes(data_bits, edge_bits, edge_leads):
     transition = before != after
     return {"early": int(np.sum(transition & (middle == before))),
             "late": int(np.sum(transition & (middle == after)))}
+
+
+def settling_time(time, values, start, tolerance, final_start):
+    """Time from start until the values stay within tolerance of their mean after final_start."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not time[0] <= start < final_start < time[-1]:
+        raise ValueError("the settling window is empty or lies outside the waveform")
+    final = float(np.mean(values[time >= final_start]))
+    outside = np.flatnonzero((time >= start) & (np.abs(values - final) > tolerance))
+    if not outside.size:
+        return 0.0
+    last = outside[-1]
+    if time[last] >= final_start:
+        raise ValueError("the values have not settled before the final window")
+    return float(time[last + 1] - start)
+
+
+def pulse_settling(time, values, threshold, start, tolerance, final_pulses=4):
+    """Time from start until every high and low pulse lies within tolerance of its final width.
+
+    The final widths are the medians of the last final_pulses complete pulses of each level. A
+    pulse that is too narrow or too wide counts until its end, so a runt or a missing edge late
+    in the run moves the settling time there.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    rises = crossings(time, values, threshold, "rise")
+    falls = crossings(time, values, threshold, "fall")
+    rises, falls = rises[rises >= start], falls[falls >= start]
+    if not rises.size or not falls.size:
+        raise ValueError("the waveform does not toggle after the start")
+    worst = min(rises[0], falls[0])
+    for starts, ends in ((rises, falls), (falls, rises)):
+        following = np.searchsorted(ends, starts)
+        complete = following < len(ends)
+        begin, end = starts[complete], ends[following[complete]]
+        if len(begin) < 2 * final_pulses:
+            raise ValueError(f"only {len(begin)} complete pulses after the start")
+        final = float(np.median((end - begin)[-final_pulses:]))
+        wrong = np.flatnonzero(np.abs(end - begin - final) > tolerance)
+        if wrong.size:
+            if wrong[-1] >= len(begin) - final_pulses:
+                raise ValueError("the pulses have not settled before the last ones")
+            worst = max(worst, float(end[wrong[-1]]))
+    return float(worst - start)
+
+
+def clock_pulse_min(time, values, threshold, open_time, close_time):
+    """Narrowest high or low pulse from the first rise after open_time to the last fall before close_time.
+
+    A clock that rests low between bursts starts with a high pulse and ends with one, so a runt at
+    either end is one of the pulses counted. close_time must lie after the clock has drained.
+    """
+    rises = crossings(time, values, threshold, "rise")
+    falls = crossings(time, values, threshold, "fall")
+    rises = rises[(rises > open_time) & (rises < close_time)]
+    falls = falls[(falls > open_time) & (falls < close_time)]
+    if not rises.size or not falls.size:
+        raise ValueError("the clock does not run between the opening and the closing")
+    falls = falls[falls > rises[0]]
+    rises = rises[rises < falls[-1]]
+    high = _until_next(rises, falls)
+    low = _until_next(falls, rises)
+    widths = np.concatenate((high, low))
+    if not high.size:
+        raise ValueError("the clock holds no complete pulse between the opening and the closing")
+    return float(widths.min())
+
+
+def edges_before(time, clock, reference, threshold, start):
+    """Rising edges of clock after start and before the first rising edge of reference after start."""
+    first = crossings(time, reference, threshold, "rise")
+    first = first[first > start]
+    if not first.size:
+        raise ValueError("the reference never rises after the start")
+    rises = crossings(time, clock, threshold, "rise")
+    return int(np.sum((rises > start) & (rises < first[0])))
+
+
+def byte_phase_spread(time, clocks, threshold, start, stop, leads=None):
+    """Worst spread among the k-th rising edges of the byte clocks after start, edge for edge.
+
+    Edges are paired by their count from start, not by the nearest edge, so a clock that counted
+    one bit more or less shows the whole bit time. leads gives how much earlier each clock is meant
+    to rise, such as half a UI for a DESER on the edge tap, and is added back before the comparison.
+    """
+    leads = [0.0] * len(clocks) if leads is None else list(leads)
+    if len(leads) != len(clocks):
+        raise ValueError("one lead is needed for each byte clock")
+    edges = []
+    for clock, lead in zip(clocks, leads):
+        rises = crossings(time, clock, threshold, "rise")
+        edges.append(rises[(rises > start) & (rises < stop)] + lead)
+    count = min(len(rises) for rises in edges)
+    if count == 0:
+        raise ValueError("a byte clock does not rise between the start and the stop")
+    table = np.array([rises[:count] for rises in edges])
+    return float((table.max(axis=0) - table.min(axis=0)).max())

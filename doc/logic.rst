@@ -76,9 +76,10 @@ localparams of ``rtl/ermin_pkg.sv`` and the reset values of the timing registers
 
 Any other accepted state in REQUEST, ENTRY or SYNC is an aborted entry. The shared path
 (``bias_en``, ``clkterm_en``, ``clkctle_en``, ``clkrx_en``) turns on at the edge at which the
-first lane enters REQUEST and off at the edge at which the last lane enters STOP, and ``gate_en``
-rises ``GATE_DELAY`` words after it turns on and falls with it. With one lane this is the timing of
-the shared table exactly.
+first lane enters REQUEST and off one word after the edge at which the last lane enters STOP.
+``gate_en`` rises ``GATE_DELAY`` words after the path turns on and falls as the last lane enters
+STOP. The path stays on for that word because the lane bench showed CLKRX cutting the last gckb
+pulse to 74 ps when it turned off together with the gate.
 
 A lane's taps close only while the clock runs and reopen only in STOP, with the gate closed and
 ``div_rstb`` low, so both deserialisers of a burst start from the same clock pulse. A lane that
@@ -140,14 +141,46 @@ cycle, so codes change only in STOP. Sampler trims are the exception, since they
 
 The end of EYE sets the data code to E1 + E2 plus the mean over lanes of each lane's common eye
 offset. Each lane's residual goes to its data deskew and its even to odd difference to its two
-data phase trims. Lanes that are failed or untrained are left out of every mean. A lane is failed
-when training has not finished within 256 clock-lane bursts, counted from the clock lane's own
-LP-11 exits, so a lane that never enters HS is failed too.
+data phase trims. Lanes that are failed or untrained are left out of every mean. A lane that sits
+out ``ABSENT_BURSTS_LIMIT`` (4) training bursts in a row that other lanes ran is failed at once, so
+the other lanes need not wait for it. A lane is also failed when training has not finished within
+256 clock-lane bursts, counted from the clock lane's own LP-11 exits.
 
-Tracking moves E1 and E2 together by one code when the summed votes of the trained lanes reach
-±``VOTE_THRESHOLD``, late votes moving them earlier. Even bursts put the edge tap on E1 and odd
-bursts on E2, and a separate count over the alternating checks moves E2 alone, which changes only
-the difference. Each lane's deskew follows its own votes against the mean of the trained lanes,
+Tracking adds the summed votes of the trained lanes to an accumulator and moves E1 and E2 together
+by one code for every ``TRACK_VOTES_PER_STEP`` net votes in it, late votes moving them earlier, at
+most ``TRACK_STEPS_MAX`` codes a burst. The remainder stays in the accumulator for the next burst,
+limited to one burst's largest move, so that a run at the limit builds no backlog that would
+overshoot when the drift turns. Even bursts put the edge tap on E1 and odd bursts on E2, and a
+separate count over the alternating checks moves E2 alone by one code at ±2 × ``VOTE_THRESHOLD``,
+which changes only the difference.
+
+Each trained lane casts at least the three votes of the sync byte's transitions a burst. The table
+gives the fastest drift that the common loop follows at the reset values (2 votes a code, 3 codes a
+burst) when all votes agree, at one burst every 20 µs and the tt line step of 0.858 ps (438.6 ps
+over 511 codes in the parameters of ``benches/characterise.py --corner tt``, schematic decks). It is
+worked out from those values, not measured. The specification's fastest supply ramp moves the tt
+clock path by about 100 ps/ms, so one trained lane alone cannot follow it. Three codes a burst is
+the least that followed ``fast_drift`` (``doc/notes/logic_tracking_slew.rst``).
+
+.. list-table:: Slew of the common loop
+   :header-rows: 1
+
+   * - Trained lanes
+     - Votes a burst, at least
+     - Codes a burst
+     - Slew at tt (ps/ms)
+   * - 4
+     - 12
+     - 3, the limit
+     - 129
+   * - 3
+     - 9
+     - 3, the limit
+     - 129
+   * - 1
+     - 3
+     - 1.5
+     - 64 Each lane's deskew follows its own votes against the mean of the trained lanes,
 taken as (count × own − sum), so that the deviations of all lanes add up to exactly zero. The mean deskew is
 held at code 32, because a common deskew move and an opposite move of E1 and E2 cancel and would
 let every lane drift to an end. The edge phase trims follow the difference between the even and odd
@@ -299,7 +332,7 @@ edge at which ``reg_read`` is high, and it holds until the next read. Unused bit
      - VOTE_THRESHOLD
      - rw
      - 4
-     - 7:0 votes for one step
+     - 7:0 votes for one step of a deskew or an edge phase trim, twice that for E2 alone
    * - 0x07
      - SWEEP_STEP
      - rw
@@ -360,6 +393,16 @@ edge at which ``reg_read`` is high, and it holds until the next read. Unused bit
      - r
      - 0
      - clock-lane bursts since reset
+   * - 0x13
+     - TRACK_VOTES_PER_STEP
+     - rw
+     - 2
+     - 7:0 net votes for one common code of E1 and E2 (0 reads as 1)
+   * - 0x14
+     - TRACK_STEPS_MAX
+     - rw
+     - 3
+     - 3:0 most common codes a burst
    * - 0x20 + 8 *n*
      - LANE_STATUS
      - r, w1c
@@ -414,7 +457,7 @@ edge at which ``reg_read`` is high, and it holds until the next read. Unused bit
      - sampler trim saturated
      - yes
    * - 2
-     - not trained within 256 clock-lane bursts
+     - not trained within 256 clock-lane bursts, or absent from four training bursts in a row that other lanes ran
      - yes
    * - 3
      - no sync byte within ``SYNC_TIMEOUT`` words (sticky)

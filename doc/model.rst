@@ -71,6 +71,20 @@ output feeds ``de`` and reaches ``d0``, ``d2``, ``d4`` and ``d6``, the odd one r
 the longest clock path at the longest codes, and the sync aligner finds the bit offset as it must
 on the transistor lane.
 
+The sampler input is the sum of the pulse response over every bit still within its reach, each
+bit at ±1, linearly interpolated between the pulse's samples at 1/32 UI. All bits share one
+fraction of a sample, so the sum needs the pulse at one of the 32 sample phases of a UI and at the
+next sample. The receiver tables these sums once, for every pattern of eight bits at each phase
+and each group of eight UI of the pulse (35 groups at tt, 4.6 MB), and a sample then costs one
+lookup per group. The four sampling instants of a lane are kept until its codes, its phase skews
+or the conditions change, so ``set_conditions`` may be called every burst at no cost. The tables
+change only the order of the additions, and the resolve-time test became an overdrive limit worked
+out once, so a seed gives the same bytes as before except for a decision within rounding of its threshold
+or of that limit. A comparison program sent 20,000 PRBS7 bytes through each lane at data code 946 with
+``tests/cases/model_parameters_tt.txt``, seed 1 and the supply and temperature moved every 1,000
+bytes, and the 80,000 data and edge byte pairs of the receiver as first written and of this one
+were identical.
+
 Interface
 ---------
 
@@ -87,18 +101,25 @@ Interface
      - draws each lane's phase skews and sampler offsets from the seed
    * - ``set_conditions({vdd, temperature})``
      - moves every clock path by its coefficients
+   * - ``set_phase_skew(lane, data_ps, edge_ps)``
+     - replaces the lane's drawn skews, odd phase minus even phase, of the data pair and the edge pair
    * - ``byte(lane, codes, sent, &data, &edge)``
      - eight bits in, bit 0 first, data and edge bytes out
    * - ``sampling_error_ui(lane, codes)``
-     - the worse data phase's distance from its eye centre, without jitter
-   * - ``eye_height_mv()``, ``bits()``
-     - PRBS7 eye at the sampler input, and data bits decided so far
+     - signed offset of the worse data phase from its eye centre in UI, without jitter, positive when the sampling instant is late
+   * - ``input_v(lane, time)``
+     - sampler input from the bits sent so far, as the samplers see it before noise
+   * - ``eye_height_mv()``, ``bits()``, ``instant_updates()``
+     - PRBS7 eye at the sampler input, data bits decided so far, and how often ``byte`` has worked out a lane's sampling instants
 
-``LaneCodes`` holds ``coded`` (0 to 1023), ``codee`` (0 to 511), the data and edge deskew codes,
-four per-phase trims (data even, data odd, edge even, edge odd, mid code 16) and four sampler trims
-in the same order. ``make -C model`` builds ``build/model/libermin_model.a``, the test program and
-``ermin_eye``, which prints a parameter file's figures and, with ``--errors``, sends PRBS7 through
-all four lanes at centred codes.
+A phase skew moves the odd phase by half of it later and the even phase by half earlier, and it
+must lie within one UI. ``sampling_error_ui`` returns the phase with the larger magnitude, and the
+even one of two equal ones. ``LaneCodes`` holds ``coded`` (0 to 1023), ``codee`` (0 to 511), the data
+and edge deskew codes, four per-phase trims (data even, data odd, edge even, edge odd, mid code 16)
+and four sampler trims in the same order. ``make -C model`` builds ``build/model/libermin_model.a``,
+the shared ``libermin_model.so`` for the IBIS-AMI wrapper, the test program and ``ermin_eye``,
+which prints a parameter file's figures and, with ``--errors``, sends PRBS7 through all four lanes
+at centred codes. ``make -C model test`` runs the tests against both libraries.
 
 Parameters
 ----------
@@ -115,9 +136,9 @@ Parameters
    * - ``clock_data_ps``, ``clock_edge_ps``, ``clock_spacing_*``
      - forwarded clock through the channel, TERM, CTLE, CLKRX and CLKGATE (``model_clock.sp``), plus the line and deskew at their reference codes
    * - ``line_data_ps_at_*``, ``line_edge_ps_at_*``
-     - both taps at five codes each (``model_line.sp``)
+     - both taps at three codes each (``model_line.sp``)
    * - ``deskew_ps_at_*``, ``phase_trim_*_step_ps``
-     - deskew at five codes and with each phase's trim moved (``model_deskew.sp``)
+     - deskew at five codes, and each phase's trim at codes 0 and 31 for its mean step (``model_deskew.sp``)
    * - ``path_per_v``, ``path_per_c``, ``range_per_v``, ``range_per_c``
      - the clock, line and deskew decks again with the supply moved 5% or the temperature 30 °C toward the middle of its range
    * - ``sampler_noise_mv``, ``jitter_ps``
@@ -132,76 +153,120 @@ Characterisation
 ``build/dev/model/characterise_CORNER``. Under signoff it reads ``$SIGNOFF_DIR``,
 ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, ``$SIGNOFF_VDD``, ``$SIGNOFF_TEMP`` and
 ``$SIGNOFF_BITRATE`` instead. It writes ``model_parameters.txt`` into the run folder and prints
-every parameter, the fit errors, its CPU time and the model's figures. Nothing is cached.
+every parameter, the fit errors, its CPU time with that of each deck (``deck_cpu_s_*``) and the
+model's figures. Each deck runs in a worker process of its own, one deck at a time, so that its
+CPU time can be told apart. Nothing is cached. A per-phase trim that adds no delay across its
+range stops the characterisation.
 
-.. list-table:: ``python3 benches/characterise.py --corner CORNER``, schematic decks and model
+.. list-table:: ``python3 benches/model.py --corner tt`` (characterisation and drift run), schematic decks and model
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_hot
-   * - CPU time of the decks (s)
-     - 226
-     - 205
    * - CTLE fit, largest error 10 MHz to 20 GHz (dB / degrees)
      - 0.13 / 0.93
-     - 0.06 / 0.40
    * - CTLE gain, zero, poles (GHz)
      - 0.703, 0.714, 2.51 / 44 / 269
-     - 0.602, 0.716, 1.82 / 68 / 84
    * - receiver input, differential (Ω / fF)
      - 101.6 / 1.46
-     - 82.4 / 1.30
    * - sampler aperture, resolve at 30 mV, τ (ps)
      - 11.1, 29.9, 1.76
-     - 12.9, 40.0, 2.47
    * - sampler trim step (mV), input capacitance (fF)
      - 3.33, 0.61
-     - 3.87, 0.55
    * - clock path to ``ckd`` at code 0 (ps)
-     - 694.6
-     - 924.9
+     - 743.9
    * - data tap range at code 1023, deskew range (ps)
-     - 439.0, 80.6
-     - 472.6, 89.3
+     - 439.0, 81.5
    * - path and range per volt (fraction)
-     - −1.91, −0.85
-     - −1.69, −0.46
+     - −1.88, −0.87
    * - path and range per °C (fraction)
-     - 0.00090, 0.00064
-     - 0.00069, 0.00035
-   * - per-phase trim step (ps)
-     - 0
-     - 0
+     - 0.00088, 0.00064
+   * - per-phase trim step, even and odd (ps)
+     - 1.551, 1.551
    * - model eye height at the sampler input (mV)
      - 193.4
-     - 115.6
    * - lane eye height, schematic, lane bench of the sign-off run in the README (mV)
      - 188.1
-     - 113.5
    * - model over lane
      - 1.03
-     - 1.02
+   * - worst lane's sampling error at centred codes and trims, model (UI)
+     - −0.006
    * - PRBS7 errors over four lanes at centred codes, model estimate (bits)
      - 0 in 1,048,576
-     - 0 in 1,048,576
 
-The CPU time of the same script moved between 161 and 226 s at tt and between 205 and 242 s at
-ss_hot over runs on the shared machine. The error counts come from
-``build/model/ermin_eye model_parameters.txt --errors`` with 1 ps rms jitter and 2 mV rms noise,
-one data code for all lanes and each lane's deskew centred. They are estimates from the model and
-prove no error rate. The worst lane sits 0.07 UI from its eye
-centre at both corners, because the drawn data-pair phase skew (up to 17.6 ps with seed 1) cannot
-be trimmed while the per-phase trims move nothing.
+The clock path grew from 694.6 to 743.9 ps and the deskew range from 80.6 to 81.5 ps when the trim
+varactors went into ``ermin_deskew``. The two phases of the schematic cell are alike, so their
+steps agree. The error counts and sampling errors come from
+``build/model/ermin_eye model_parameters.txt --errors``, run again on that characterisation's
+parameter file once ``ermin_eye`` searched the trims, with 1 ps rms jitter and 2 mV rms noise, one
+data code for all lanes and, for each lane, the odd data trim and deskew that bring its worse data
+phase nearest the centre. They are estimates from the model and prove no error rate. With the trims
+left at mid code, as the bench's own run of ``ermin_eye`` still had them, the drawn data-pair skew of
+17.6 ps (seed 1) left lane 1 0.073 UI off.
+The deskew deck alone at ff_cold, run through ``simulate`` of ``benches/characterise.py``, gives
+a mean step of 1.526 ps for both phases, 24.7 ps below code 16 and 22.6 ps above it.
+
+.. list-table:: CPU seconds a deck, ``benches/characterise.py --corner tt`` on the shared machine
+   :header-rows: 1
+
+   * - Deck (runs)
+     - before
+     - now
+     - change
+   * - ``model_line.sp`` (5, now 3)
+     - 91.7
+     - 59.4
+     - three codes a tap, as the quarter codes lay within 0.02 ps of a straight line
+   * - ``model_line.sp``, supply and temperature moved (1 each)
+     - 27.2, 23.4
+     - 22.5, 27.2
+     -
+   * - ``model_sampler.sp``
+     - 25.5
+     - 25.6
+     - the run with the lowered threshold stops at 6 ns, not 10 ns
+   * - ``model_deskew.sp`` (6, now 7)
+     - 16.4
+     - 25.4
+     - a seventh run takes both ends of each phase's trim
+   * - ``model_deskew.sp``, supply and temperature moved (3 each)
+     - 9.0, 10.2
+     - 9.3, 10.7
+     -
+   * - ``model_clock.sp``, nominal, supply and temperature moved
+     - 7.0, 6.8, 7.2
+     - 7.2, 9.4, 9.1
+     -
+   * - ``model_ctle.sp``
+     - 0.06
+     - 0.04
+     -
+   * - all decks
+     - 224.8
+     - 206.0
+     -
+
+The column before ran the decks as they were. ``ermin_clkgate`` changed between the two runs and moved
+the clock path by 0.01 ps, and every other cell was the same. The load of the
+other work on the machine moved the CPU time of the same deck by up to 40% between runs, so only
+the line's two saved runs are a firm saving. The 10 ms drift run of the model bench then took
+49.4 CPU s at tt (``ermin_logic_bench --drift --duration-ms 10`` on that characterisation's
+parameters, 8.6 million lane-bytes), so the bench comes to about 260 CPU s at tt. The model bench
+itself printed ``cpu_seconds = 304.4``, because it also built the logic binary for the corners to
+share. At ss_cold, ``python3 benches/model.py --corner ss_cold`` gave 163.1 CPU s for the decks
+(line 47.9, 13.7 and 17.8, deskew 22.5, 11.1 and 10.4, sampler 16.7, clock 6.5, 8.8 and 7.6) and a
+trim step of 1.571 ps for both phases, and its 10 ms drift run took 51.3 CPU s when run again
+alone, about 217 CPU s in all. We have not run ss_hot, where the decks took 205 to 242 CPU s
+against 161 to 226 s at tt before.
 
 Limits
 ------
 
-The per-phase trim ports of ``ermin_deskew`` are not connected inside the cell yet, so the deck
-measures a step of 0 ps and the model's trims do nothing until the cell changes. The CTLE is linear
-in the model, so it does not compress large swings. The clock and sampler decks drive their blocks
-from copies of the neighbouring stages, not the neighbours themselves, so the clock path carries the
-error of those copies' edges. The tail of the pulse response is kept down to 10⁻⁴ of its peak
-(276 UI at tt), and ``byte`` costs about 1.3 µs of CPU a data bit with its edge decision, from
-``ermin_eye --errors`` at tt, so the 10 ms of 4 kB bursts of the model bench (65 Mbit over four
-lanes) would take about 85 s.
+The per-phase trim is modelled as one mean step a code for each phase, taken over the whole trim
+range, while ``doc/notes/deskew_phase_trim.rst`` finds the steps of the cell compressing from 1.77 to
+1.53 ps over the range at ss_hot. The CTLE is linear in the model, so it does not compress large
+swings. The clock and sampler decks drive their blocks from copies of the neighbouring stages, not
+the neighbours themselves, so the clock path carries the error of those copies' edges. The tail of
+the pulse response is kept down to 10⁻⁴ of its peak (276 UI at tt), and ``input_v`` knows only the
+bits that the pulse still reaches, so it reads older bits as zeros. The speed of ``byte`` and what
+was tried for it are in ``doc/notes/model_byte_speed.rst``.

@@ -18,8 +18,9 @@ so the gearbox write side gains about half a word in a 4 kB burst. The byte cloc
 500 ps grid that is unrelated to ``wclk``, and a lane's byte clock starts on the grid's next rising
 edge after ``gate_en``, its tap enable and its ``div_rstb`` are all high. The bytes change just after
 ``bclk`` rises, as the DESER's byte register does, each holding the eight bits of the byte period that
-has just ended (oldest bit in bit 0). A DESER whose enable is low delivers zeros, and the model is
-called only while one of the lane's DESERs or its ``cal`` is on.
+has just ended (oldest bit in bit 0). A DESER whose enable is low delivers zeros. The model is called
+on every byte period of the lane's clock, so that its fixed latency holds the burst's own line bits
+when a DESER turns on, not the last burst's (``doc/notes/logic_stale_model_bytes.rst``).
 
 Each burst follows the same plan. The clock lane goes LP-01, LP-10 and HS, 40 ns apart, then every
 data lane does the same, and its HS part carries 24 bytes of HS-zero, the sync byte 0xB8, the PRBS7
@@ -89,9 +90,9 @@ Cases
      - one burst after training, with every enable change logged
      - each LP state taken ``LP_SYNC_STAGES`` − 1 + ``LP_FILTER_WORDS_RESET`` words after the first word edge behind it, ``gate_en`` ``GATE_DELAY_WORDS_RESET`` words after REQUEST, ``div_rstb`` one word after it, ``div_rstb`` falling ``DIV_RESET_AFTER_GATE_WORDS`` words after the gate closes and the tap enables one word after that, all read from ``rtl/ermin_pkg.sv``
 
-A stated phase skew is played by the harness as a shift of the odd trim code that the model sees,
-so it is a whole number of the model's odd trim steps. A clock path drift is played the same way, as
-a shift of both delay-line codes that the model sees by the line's mean step. A stuck sampler reads
+A stated phase skew is added to the lane's drawn one with ``Receiver::set_phase_skew``, so the
+logic's phase trims must correct it through the model's characterised trim steps. A clock path drift
+is played as a shift of both delay-line codes that the model sees by the line's mean step. A stuck sampler reads
 one on every data and edge bit, with ``cal`` or without.
 
 A move of the pair is counted as a jump of ``coded`` by more than 40 half steps between two loads, and
@@ -165,15 +166,79 @@ Cost
 
 The logic bench characterises the model itself, at tt and at ff_cold, into its own run folder, so
 no parameter file is shared between benches or kept between runs. One run of
-``python3 benches/logic/run.py`` cost 528 CPU seconds: 415 for the two characterisations (197 and 212
-by their own count), 45 for the Verilator and model build, and 68 for the twelve cases. The cases'
-share grows with the number of lanes that train, and an earlier run with most lanes training took
-165 seconds for eleven cases.
+``python3 benches/logic/run.py --folder build/dev/G/logic`` cost 418 CPU seconds: 315 for the two
+characterisations (143 and 167 by their own count), 55 for the Verilator and model build, and about
+49 for the twelve cases.
 
-The model bench at tt, run with the sign-off environment set by hand, cost 345 CPU seconds, of which
-203 were characterisation and the rest the build and the 10 ms drift run. In the first drift runs
-about 93% of the drift's time was spent in the model's ``Receiver::byte`` (``perf`` on the tt run), and
-the Verilator logic and the harness took the rest.
+.. list-table:: Last run of ``python3 benches/logic/run.py``, model, tt and ff_cold parameters
+   :header-rows: 1
+
+   * - Case
+     - Verdict
+     - Worst sampling error (UI)
+   * - ``bursts_in_stop``
+     - pass
+     - 0.067
+   * - ``lane_skews``
+     - pass
+     - 0.046
+   * - ``phase_sweep``
+     - pass
+     - 
+   * - ``ctle_tail``
+     - pass
+     - 0.070
+   * - ``fast_drift``
+     - fail, sampling error
+     - 0.104
+   * - ``failed_lanes``
+     - pass
+     - 0.039
+   * - ``lp_skew``
+     - pass
+     - 0.073
+   * - ``aborted_entry``
+     - pass
+     - 0.039
+   * - ``phase_skew``
+     - pass
+     - 0.093
+   * - ``ff_cold_failed_lane``
+     - pass
+     - 0.032
+   * - ``end_guard``
+     - fail, sampling error (1 move, 0 back)
+     - 0.112
+   * - ``enable_timing``
+     - pass
+     - 
+
+.. list-table:: ``python3 benches/model.py --corner CORNER``, model, 500 bursts of 4 kB in 10 ms
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - ``sampling_error_ui``
+     - 0.114
+     - 0.147
+   * - ``bits``
+     - 65,536,000
+     - 65,536,000
+   * - payload errors
+     - 0
+     - 0
+   * - CPU seconds, characterisation included
+     - 282
+     - 288
+   * - of which characterisation
+     - 199
+     - 237
+
+Both drift runs stay outside ±0.1 UI because the tracking loop lags the supply ramps and dithers
+(``doc/notes/logic_tracking_slew.rst``). In the first drift runs about 93% of the drift's time was
+spent in the model's ``Receiver::byte`` (``perf`` on the tt run), and the Verilator logic and the
+harness took the rest.
 
 Running
 -------

@@ -17,7 +17,8 @@ ermin::LaneCodes codes_at(int coded, int deskew) {
   return {coded, 0, deskew, ermin::deskew_mid, {16, 16, 16, 16}, {0, 0, 0, 0}, false};
 }
 
-// One data code for every lane, centred on lane 0, and each lane's deskew centred on its own skew
+// One data code for every lane, centred on lane 0, then for each lane the odd data trim and the
+// deskew that together bring its worse data phase nearest the eye centre
 std::array<ermin::LaneCodes, ermin::lanes> centred_codes(const ermin::Receiver& receiver) {
   int coded = 0;
   for (int code = 0; code <= 1023; ++code)
@@ -26,12 +27,15 @@ std::array<ermin::LaneCodes, ermin::lanes> centred_codes(const ermin::Receiver& 
       coded = code;
   std::array<ermin::LaneCodes, ermin::lanes> codes;
   for (int lane = 0; lane < ermin::lanes; ++lane) {
-    int best = ermin::deskew_mid;
-    for (int deskew = 0; deskew <= 63; ++deskew)
-      if (std::abs(receiver.sampling_error_ui(lane, codes_at(coded, deskew))) <
-          std::abs(receiver.sampling_error_ui(lane, codes_at(coded, best))))
-        best = deskew;
-    codes[lane] = codes_at(coded, best);
+    auto error = [&](const ermin::LaneCodes& trial) { return std::abs(receiver.sampling_error_ui(lane, trial)); };
+    auto best = codes_at(coded, ermin::deskew_mid);
+    for (int trim = 0; trim <= 31; ++trim)
+      for (int deskew = 0; deskew <= 63; ++deskew) {
+        auto trial = codes_at(coded, deskew);
+        trial.phase_trim[1] = trim;
+        if (error(trial) < error(best)) best = trial;
+      }
+    codes[lane] = best;
   }
   return codes;
 }
@@ -81,6 +85,7 @@ int main(int argc, char** argv) {
         std::printf("centred_coded = %d\n", codes[0].coded);
         for (int lane = 0; lane < ermin::lanes; ++lane) {
           std::printf("deskew_lane%d = %d\n", lane, codes[lane].deskew_data);
+          std::printf("odd_data_trim_lane%d = %d\n", lane, codes[lane].phase_trim[1]);
           std::printf("data_phase_skew_ps_lane%d = %.2f\n", lane, receiver.phase_skew_ps(lane, false));
           std::printf("sampling_error_ui_lane%d = %.4f\n", lane, receiver.sampling_error_ui(lane, codes[lane]));
           errors += count_errors(receiver, codes, lane);

@@ -142,6 +142,9 @@ class Receiver {
   // times byte() has worked out a lane's four sampling instants again
   long long instant_updates() const { return instant_updates_; }
 
+  // sampler input of a lane at a time against the start of bit 0, from the bits sent so far
+  double input_v(int lane, double time) const;
+
   // sampling instant of sample j against the start of transmitted bit j, without jitter
   double sampling_time_s(int lane, const LaneCodes&, bool edge, bool odd) const;
   double phase_skew_ps(int lane, bool edge) const { return edge ? edge_skew_ps_[lane] : data_skew_ps_[lane]; }
@@ -160,7 +163,6 @@ class Receiver {
   double clock_path_s(double fixed_ps, const CodeTable& line, int code, int deskew_code) const;
   void build_bit_sums();
   unsigned bits_from(int lane, long long first) const;
-  double input_at(int lane, double time) const;
   bool decide(int lane, int sampler, const LaneCodes&, double time);
   const Instants& instants(int lane, const LaneCodes&);
 

@@ -147,7 +147,7 @@ void Receiver::set_phase_skew(int lane, double data_ps, double edge_ps) {
     throw std::out_of_range("phase skew beyond one UI");
   data_skew_ps_[lane] = data_ps;
   edge_skew_ps_[lane] = edge_ps;
-  ++generation_;
+  instants_[lane].valid = false;
 }
 
 double Receiver::clock_path_s(double fixed_ps, const CodeTable& line, int code, int deskew_code) const {
@@ -175,7 +175,7 @@ double Receiver::sampling_time_s(int lane, const LaneCodes& codes, bool edge, bo
 }
 
 // Bit patterns index the tables with their oldest bit as bit 0, so chunk c at phase p holds, for bit
-// r of the pattern, the taps at pulse[p + 32 m] and pulse[p + 1 + 32 m] with m = B c + B - 1 - r UI
+// r of the pattern, the taps at pulse[p + 32 m] and pulse[p + 1 + 32 m] with m = 8 c + 7 - r UI
 // behind the newest bit. A tap whose lower sample is the pulse's last is left out, as it has no upper one.
 void Receiver::build_bit_sums() {
   const auto& pulse = link_.pulse();
@@ -216,9 +216,11 @@ unsigned Receiver::bits_from(int lane, long long first) const {
   return ((low | (high << 8)) >> shift) & (patterns - 1);
 }
 
-double Receiver::input_at(int lane, double time) const {
+double Receiver::input_v(int lane, double time) const {
+  if (lane < 0 || lane >= lanes) throw std::out_of_range("lane outside 0 to 3");
   // Bit k sits (t - k UI - start) / step samples into the pulse, so every bit shares one fraction.
   const double position = (time - lane_skew_[lane] - link_.pulse_start_s()) / link_.step_s();
+  if (!std::isfinite(position)) throw std::invalid_argument("sampling time is not a number");
   const double whole = std::floor(position);
   const long long sample = static_cast<long long>(whole);
   const long long newest = (sample >= 0 ? sample : sample - samples_per_ui + 1) / samples_per_ui;
@@ -255,7 +257,7 @@ bool Receiver::decide(int lane, int sampler, const LaneCodes& codes, double time
   auto& random = random_[lane];
   std::normal_distribution<double> normal(0.0, 1.0);
   time += p.jitter_ps * 1e-12 * normal(random);
-  const double input_mv = codes.cal ? 0.0 : 1e3 * input_at(lane, time);
+  const double input_mv = codes.cal ? 0.0 : 1e3 * input_v(lane, time);
 
   const int trim = codes.sampler_trim[sampler];
   const int magnitude = trim & ((1 << trim_magnitude_bits) - 1);

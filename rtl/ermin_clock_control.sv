@@ -2,8 +2,9 @@
 //
 // The clock-lane termination, CTLE and CLKRX follow the first data lane that leaves STOP and
 // the last that returns. The clock gate opens gate_delay words after the shared path turns on
-// and closes on the edge at which the last lane enters STOP. The words counted since the gate
-// closed tell each lane when to hold its dividers and reopen its taps.
+// and closes on the edge at which the last lane enters STOP, and the path turns off one word
+// later. The words counted since the gate closed tell each lane when to hold its dividers and
+// reopen its taps.
 module ermin_clock_control #(
   parameter int LANES = 4
 ) (
@@ -39,7 +40,9 @@ module ermin_clock_control #(
       open_words   <= 8'd0;
       closed_words <= 8'hFF;
     end else begin
-      path_en      <= any_active_next;
+      // CLKRX cut the last gckb pulse to a runt when it turned off with the gate, so the path
+      // stays on for the word in which the gate closes.
+      path_en      <= any_active_next || gate_en;
       gate_en      <= gate_en_next;
       closed_words <= closed_words_next;
       if (!any_active_next)       open_words <= 8'd0;

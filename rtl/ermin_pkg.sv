@@ -10,6 +10,7 @@ package ermin_pkg;
   // burst limits
   localparam int unsigned SYNC_TIMEOUT_WORDS_RESET = 64;
   localparam int unsigned BURST_TIMEOUT_BURSTS = 256;
+  localparam int          ABSENT_BURSTS_LIMIT = 4;
   localparam logic [7:0]  SYNC_BYTE = 8'hB8;
 
   // code ranges and mid codes
@@ -22,7 +23,7 @@ package ermin_pkg;
   // training and tracking reset values
   localparam int unsigned VOTE_THRESHOLD_RESET = 4;
   localparam int unsigned TRACK_VOTES_PER_STEP_RESET = 2;
-  localparam int unsigned TRACK_STEPS_MAX_RESET = 8;
+  localparam int unsigned TRACK_STEPS_MAX_RESET = 3;
   localparam int unsigned SWEEP_STEP_RESET = 8;
   localparam int unsigned SWEEP_WORDS_RESET = 16;
   localparam int unsigned MISMATCH_LIMIT_RESET = 4;

@@ -87,8 +87,8 @@ module ermin_registers
   localparam logic [7:0] ADDR_EDGES          = 8'h10;
   localparam logic [7:0] ADDR_OFFSET_MEAN    = 8'h11;
   localparam logic [7:0] ADDR_CLOCK_BURSTS   = 8'h12;
-  localparam logic [7:0] ADDR_TRACK_VOTES    = 8'h13;
-  localparam logic [7:0] ADDR_TRACK_STEPS    = 8'h14;
+  localparam logic [7:0] ADDR_TRACK_VOTES_PER_STEP = 8'h13;
+  localparam logic [7:0] ADDR_TRACK_STEPS_MAX      = 8'h14;
   localparam logic [7:0] ADDR_LANE_BASE      = 8'h20;
 
   logic              auto_train;
@@ -128,7 +128,7 @@ module ermin_registers
       deskew_ratio       <= 5'(DESKEW_RATIO_RESET);
       phase_ratio        <= 5'(PHASE_RATIO_RESET);
       track_votes_per_step <= 8'(TRACK_VOTES_PER_STEP_RESET);
-      track_steps_max    <= 4'(TRACK_STEPS_MAX_RESET);
+      track_steps_max      <= 4'(TRACK_STEPS_MAX_RESET);
       sticky             <= '0;
       clock_bursts       <= 32'd0;
     end else begin
@@ -164,8 +164,8 @@ module ermin_registers
           ADDR_EYE_MIN_WORDS:  eye_min_words      <= reg_wdata[7:0];
           ADDR_DESKEW_RATIO:   deskew_ratio       <= reg_wdata[4:0];
           ADDR_PHASE_RATIO:    phase_ratio        <= reg_wdata[4:0];
-          ADDR_TRACK_VOTES:    track_votes_per_step <= reg_wdata[7:0];
-          ADDR_TRACK_STEPS:    track_steps_max    <= reg_wdata[3:0];
+          ADDR_TRACK_VOTES_PER_STEP: track_votes_per_step <= reg_wdata[7:0];
+          ADDR_TRACK_STEPS_MAX:      track_steps_max      <= reg_wdata[3:0];
           default: begin
             if (lane_window && lane_register == 3'd0) sticky[lane_index] <= sticky[lane_index] & ~reg_wdata[7:0];
             if (lane_window && lane_register == 3'd1) error_clear[lane_index] <= 1'b1;
@@ -200,8 +200,8 @@ module ermin_registers
       ADDR_EYE_MIN_WORDS:  read_value = {24'd0, eye_min_words};
       ADDR_DESKEW_RATIO:   read_value = {27'd0, deskew_ratio};
       ADDR_PHASE_RATIO:    read_value = {27'd0, phase_ratio};
-      ADDR_TRACK_VOTES:    read_value = {24'd0, track_votes_per_step};
-      ADDR_TRACK_STEPS:    read_value = {28'd0, track_steps_max};
+      ADDR_TRACK_VOTES_PER_STEP: read_value = {24'd0, track_votes_per_step};
+      ADDR_TRACK_STEPS_MAX:      read_value = {28'd0, track_steps_max};
       ADDR_CODES:          read_value = {7'd0, codee, 6'd0, coded};
       ADDR_EDGES:          read_value = {7'd0, edge_second, 7'd0, edge_first};
       ADDR_OFFSET_MEAN:    read_value = 32'(offset_mean);

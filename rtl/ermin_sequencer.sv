@@ -119,6 +119,7 @@ module ermin_sequencer
   logic signed [LANES-1:0][15:0] acc_deskew, acc_deskew_next;
   logic signed [LANES-1:0][15:0] acc_phase, acc_phase_next;
   logic [LANES-1:0][8:0]   untrained_bursts, untrained_bursts_next;
+  logic [LANES-1:0][2:0]   absent_bursts, absent_bursts_next;
   logic [LANES-1:0][1:0]   left_done, left_done_next;
   logic [LANES-1:0][1:0]   right_done, right_done_next;
   logic [LANES-1:0][1:0][9:0] eye_left_next, eye_right_next;
@@ -267,6 +268,7 @@ module ermin_sequencer
     acc_deskew_next     = acc_deskew;
     acc_phase_next      = acc_phase;
     untrained_bursts_next = untrained_bursts;
+    absent_bursts_next  = absent_bursts;
     left_done_next      = left_done;
     right_done_next     = right_done;
     eye_left_next       = eye_left;
@@ -332,6 +334,23 @@ module ermin_sequencer
       end
     end
 
+    // A lane that sits out training bursts that other lanes run fails, so that the others need not
+    // wait for the burst time-out.
+    if (update && phase != TRAIN_IDLE && phase != TRAIN_TRACK && |participated) begin
+      for (int lane = 0; lane < LANES; lane++) begin
+        if (!failed_next[lane]) begin
+          if (participated[lane]) begin
+            absent_bursts_next[lane] = 3'd0;
+          end else if (int'(absent_bursts[lane]) >= ABSENT_BURSTS_LIMIT - 1) begin
+            failed_next[lane] = 1'b1;
+            flags_next[lane] = flags_next[lane] | (8'd1 << FLAG_BURST_TIMEOUT);
+          end else begin
+            absent_bursts_next[lane] = absent_bursts[lane] + 3'd1;
+          end
+        end
+      end
+    end
+
     if (start_now) begin
       phase_next          = TRAIN_CAL;
       trim_start_next     = 1'b1;
@@ -353,6 +372,7 @@ module ermin_sequencer
       first_found_next    = '0;
       second_found_next   = '0;
       untrained_bursts_next = '0;
+      absent_bursts_next  = '0;
       for (int lane = 0; lane < LANES; lane++) begin
         deskew_next[lane]      = DESKEW_MID;
         deskew_data_next[lane] = DESKEW_MID;
@@ -891,6 +911,7 @@ module ermin_sequencer
       lane_first       <= '0;
       lane_second      <= '0;
       untrained_bursts <= '0;
+      absent_bursts    <= '0;
       left_done        <= '0;
       right_done       <= '0;
       eye_left         <= '0;
@@ -940,6 +961,7 @@ module ermin_sequencer
       lane_first       <= lane_first_next;
       lane_second      <= lane_second_next;
       untrained_bursts <= untrained_bursts_next;
+      absent_bursts    <= absent_bursts_next;
       left_done        <= left_done_next;
       right_done       <= right_done_next;
       eye_left         <= eye_left_next;

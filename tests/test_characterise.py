@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -119,6 +120,25 @@ def test_tables_must_be_complete_and_rise():
     assert characterise.keyed({"deskew_ps_3216": 1.0, "deskew_ps_x": 2.0, "other_1": 3.0}, "deskew_ps_") == {3216: 1.0}
 
 
+def test_phase_trim_steps_known_answer_each_phase_its_own():
+    def runs(even, odd):
+        return {"even": {3200: 180.0 - 16 * even, 3216: 180.0, 3231: 180.0 + 15 * even},
+                "odd": {3200: 170.0 - 16 * odd, 3216: 170.0, 3231: 170.0 + 15 * odd}}
+    assert characterise.phase_trim_steps(runs(1.5, 1.6)) == pytest.approx([1.5, 1.6])
+    assert characterise.phase_trim_steps(runs(1.6, 1.5)) == pytest.approx([1.6, 1.5])
+
+
+def test_phase_trim_steps_fail_when_idle_backward_or_missing():
+    idle = {"even": {3200: 180.0, 3231: 180.0}, "odd": {3200: 170.0, 3231: 171.0}}
+    with pytest.raises(RuntimeError, match="even trim does not add delay"):
+        characterise.phase_trim_steps(idle)
+    backward = {"even": {3200: 180.0, 3231: 200.0}, "odd": {3200: 190.0, 3231: 170.0}}
+    with pytest.raises(RuntimeError, match="odd trim does not add delay"):
+        characterise.phase_trim_steps(backward)
+    with pytest.raises(RuntimeError, match="lacks the odd phase"):
+        characterise.phase_trim_steps({"even": {3200: 180.0, 3231: 200.0}, "odd": {3216: 170.0}})
+
+
 def test_a_missing_figure_fails():
     with pytest.raises(RuntimeError, match="front_ps"):
         characterise.need({"frontb_ps": 1.0}, ["front_ps"], "clock")
@@ -132,6 +152,23 @@ def test_deck_replacement_must_match_once(tmp_path):
     moved = characterise.Run("model_line.sp", "line", supply=0.665, temperature=55)
     text = characterise.deck_text(corner, moved)
     assert ".param vdd=0.665" in text and ".temp 55" in text
+
+
+def test_simulate_counts_the_cpu_of_its_own_run(tmp_path, monkeypatch):
+    """A stand-in for ngspice that burns 0.4 s of CPU must be charged about 0.4 s; a failed measure raises."""
+    burn = "import time\nwhile time.process_time() < 0.4: pass\n"
+
+    def fake_run(deck, folder, timeout=None):
+        subprocess.run([sys.executable, "-c", burn], check=True)
+        return "front_ps = 12.5\n"
+    monkeypatch.setattr(characterise.spice, "run", fake_run)
+    corner = characterise.Corner("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25, 8e9)
+    folder, figures, cpu = characterise.simulate(corner, characterise.Run("model_ctle.sp", "ctle"))
+    assert figures == {"front_ps": 12.5}
+    assert 0.35 <= cpu <= 0.6
+    monkeypatch.setattr(characterise.spice, "run", lambda deck, folder, timeout=None: "meas rise failed!\n")
+    with pytest.raises(characterise.spice.SimulationError, match="failed"):
+        characterise.simulate(corner, characterise.Run("model_ctle.sp", "ctle"))
 
 
 def test_moves_point_toward_the_middle():
@@ -170,6 +207,23 @@ def test_model_eye_at_tt_agrees_with_the_lane(model_build):
     figures = characterise.model_figures(TT_PARAMETERS)
     print(f"model_eye_height_mv = {figures['eye_height_mv']:.1f}")
     assert 0.8 * LANE_EYE_TT_MV <= figures["eye_height_mv"] <= 1.2 * LANE_EYE_TT_MV
+
+
+def test_model_trims_out_the_drawn_phase_skew(model_build, tmp_path):
+    """With seed 1 lane 1 draws a 17.6 ps data-pair skew, odd late, so its odd trim must go below mid
+    code and its worse phase must come near the centre; lane 2 draws -13.9 ps and goes above."""
+    def with_step(step):
+        text, count = re.subn(r"(?m)^(phase_trim_(even|odd)_step_ps) = .*$", rf"\1 = {step}", TT_PARAMETERS.read_text())
+        assert count == 2
+        path = tmp_path / f"model_parameters_{step}.txt"
+        path.write_text(text)
+        return path
+    figures = characterise.model_figures(with_step(1.55))
+    assert figures["data_phase_skew_ps_lane1"] == pytest.approx(17.64, abs=0.01)
+    assert figures["odd_data_trim_lane1"] < 16 < figures["odd_data_trim_lane2"]
+    assert max(abs(figures[f"sampling_error_ui_lane{lane}"]) for lane in range(4)) < 0.01
+    untrimmed = characterise.model_figures(with_step(0))
+    assert abs(untrimmed["sampling_error_ui_lane1"]) > 0.05
 
 
 def test_model_rejects_a_garbled_parameter_file(model_build, tmp_path):

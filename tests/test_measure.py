@@ -194,14 +194,24 @@ def test_check_prbs_rejects_a_sync_byte_with_nothing_after_it():
 
 # eye
 
+def profile_eye(bits, first, one, zero, points=256):
+    """Each bit follows one(x) or zero(x) across its UI, x from -0.5 at its start to 0.5 at its end."""
+    time = first + np.arange(len(bits) * points) * UI / points
+    index = np.arange(len(bits) * points) // points
+    x = (np.arange(len(bits) * points) % points) / points - 0.5
+    labels = np.asarray(bits)[index]
+    return time, np.where(labels == 1, one(x), zero(x))
+
+
 def test_eye_of_ramped_nrz_has_known_height_and_width():
     bits = prbs7(127)
     first = 1e-9
     time, wave = ramp_nrz(bits, first, rise_fraction=0.6, amplitude=0.1)
     result = measure.eye(time, wave, bits, first, UI)
-    # A one after a zero crosses zero at 0.3 UI, so the eye is open from 0.3 to 1 UI
-    assert result["height"] == pytest.approx(0.2, rel=1e-6)
-    assert result["width"] == pytest.approx(0.7, abs=1 / 64)
+    # A one after a zero reaches +20 mV at 0.36 UI, so phases 24 to 63 of 64 are open
+    assert result["width"] == pytest.approx(40 / 64)
+    # The window reaches back to phase 31, where a transition has reached 61.5 mV
+    assert result["height"] == pytest.approx(2 * (-0.1 + 0.2 * (31 / 64) / 0.6), rel=1e-6)
 
 
 def test_eye_folded_on_the_wrong_bits_is_closed():
@@ -210,17 +220,63 @@ def test_eye_folded_on_the_wrong_bits_is_closed():
     time, wave = ramp_nrz(bits[:127], first, rise_fraction=0.6, amplitude=0.1)
     result = measure.eye(time, wave, bits[1:], first, UI)
     assert result["width"] == 0
-    assert result["height"] == pytest.approx(-0.2, rel=1e-6)
+    assert result["height"] < -0.1
 
 
-@pytest.mark.parametrize("lobes", [[(0.25, 0.03), (0.75, 0.08)], [(0.25, 0.08), (0.75, 0.03)]])
-def test_eye_height_is_the_best_phase_off_centre(lobes):
+def test_diamond_eye_open_in_each_direction_does_not_fit_the_window():
+    # Open 41.6 mV at the centre and above 0 V over 0.42 UI, as the first lane's rows measured it
     bits = prbs7(127)
-    first = 2e-9
-    time, wave = lobed_eye(bits, first, lobes, half_width=0.15)
+    first = 1e-9
+    diamond = lambda x: 0.0208 * (1 - np.abs(x) / 0.2125)
+    time, wave = profile_eye(bits, first, diamond, lambda x: -diamond(x))
     result = measure.eye(time, wave, bits, first, UI)
-    assert result["height"] == pytest.approx(0.08, rel=1e-6)
-    assert result["width"] == pytest.approx(0.6, abs=1 / 64)
+    assert result["best_height"] == pytest.approx(0.0416, rel=1e-6)
+    assert result["open_width"] == pytest.approx(27 / 64)
+    assert result["width"] == pytest.approx(1 / 64)
+    assert result["height"] == pytest.approx(0.0416 * (1 - 0.1875 / 0.2125), rel=1e-6)
+    assert result["height"] < 0.040 or result["width"] < 0.40
+
+
+def test_eye_width_holds_ones_and_zeros_each_outside_20_mv():
+    # Ones clear +20 mV over 0.8 UI but zeros clear -20 mV over 0.4 UI only, though the opening
+    # passes 40 mV over 0.6 UI
+    bits = prbs7(127)
+    first = 1e-9
+    time, wave = profile_eye(bits, first, lambda x: 0.06 - 0.1 * np.abs(x), lambda x: -0.04 + 0.1 * np.abs(x))
+    result = measure.eye(time, wave, bits, first, UI)
+    assert result["width"] == pytest.approx(25 / 64)
+    assert result["centre_ui"] == pytest.approx(0.5)
+    assert result["height"] == pytest.approx(0.1 - 0.2 * 0.1875, rel=1e-6)
+
+
+def test_eye_with_ones_and_zeros_swapped_is_closed():
+    bits = prbs7(127)
+    first = 1e-9
+    time, wave = profile_eye(bits, first, lambda x: -0.06 + 0 * x, lambda x: 0.06 + 0 * x)
+    result = measure.eye(time, wave, bits, first, UI)
+    assert result["width"] == 0
+    assert result["height"] == pytest.approx(-0.12)
+
+
+@pytest.mark.parametrize("tilt, lowest", [(1, -19 / 64 + 0.5), (-1, 44 / 64 - 0.5)])
+def test_eye_height_is_the_least_opening_on_either_side(tilt, lowest):
+    bits = prbs7(127)
+    first = 1e-9
+    time, wave = profile_eye(bits, first, lambda x: 0.06 + tilt * 0.05 * x, lambda x: -0.06 - tilt * 0.05 * x)
+    result = measure.eye(time, wave, bits, first, UI)
+    assert result["width"] == 1
+    assert result["height"] == pytest.approx(0.12 - 0.1 * lowest, rel=1e-6)
+
+
+@pytest.mark.parametrize("runs", [[(0.1, 0.3), (0.45, 0.85)], [(0.15, 0.55), (0.7, 0.9)]])
+def test_eye_width_is_the_longest_open_run(runs):
+    bits = prbs7(127)
+    first = 1e-9
+    is_open = lambda x: sum((x + 0.5 >= low) & (x + 0.5 < high) for low, high in runs)
+    time, wave = profile_eye(bits, first, lambda x: np.where(is_open(x), 0.05, -0.05),
+                             lambda x: np.where(is_open(x), -0.05, 0.05))
+    result = measure.eye(time, wave, bits, first, UI)
+    assert result["width"] == pytest.approx(26 / 64)
 
 
 def test_eye_skips_bits_outside_the_waveform():
@@ -231,13 +287,24 @@ def test_eye_skips_bits_outside_the_waveform():
     # Wrong labels on the bit before and the bit cut short would close the eye if folded
     labels = [1 - bits[0]] + bits[:126] + [1 - bits[126]]
     result = measure.eye(time[kept], wave[kept], labels, first - UI, UI)
-    assert result["height"] == pytest.approx(0.2, rel=1e-6)
+    assert result["width"] == pytest.approx(40 / 64)
 
 
 def test_eye_needs_ones_and_zeros():
     time, wave = ramp_nrz([1] * 8, 0.0, rise_fraction=0.5, amplitude=0.1)
     with pytest.raises(ValueError):
         measure.eye(time, wave, [1] * 8, 0.0, UI)
+
+
+def test_eye_rejects_a_garbled_waveform_or_bits():
+    bits = prbs7(127)
+    time, wave = ramp_nrz(bits, 1e-9, rise_fraction=0.6, amplitude=0.1)
+    wave[300] = np.nan
+    with pytest.raises(ValueError):
+        measure.eye(time, wave, bits, 1e-9, UI)
+    time, wave = ramp_nrz(bits, 1e-9, rise_fraction=0.6, amplitude=0.1)
+    with pytest.raises(ValueError):
+        measure.eye(time, wave, [2] + bits[1:], 1e-9, UI)
 
 
 # align
@@ -359,3 +426,122 @@ def test_edge_votes_compare_with_the_bits_around_each_transition(edges, votes):
 
 def test_edge_votes_ignore_runs_without_transition():
     assert measure.edge_votes([1, 1, 1, 0, 0], [0, 1, 0, 1, 0], edge_leads=False) == {"early": 0, "late": 1}
+
+
+# settling
+
+def test_settling_time_of_an_exponential():
+    time = np.linspace(0, 12e-9, 24001)
+    values = np.where(time > 1e-9, 1 - np.exp(-(time - 1e-9) / 0.5e-9), 0.0)
+    settle = measure.settling_time(time, values, 1e-9, 0.02, 10e-9)
+    assert settle == pytest.approx(0.5e-9 * np.log(50), abs=1e-12)
+
+
+def test_settling_time_rejects_values_still_moving():
+    time = np.linspace(0, 12e-9, 1201)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, time / 1e-9, 1e-9, 0.02, 10e-9)
+
+
+def steady_clock(first_widths, count, start=1e-9, width=125e-12):
+    """Clock starting high with the given first pulse widths, then count pulses of the steady width."""
+    widths = list(first_widths) + [width] * count
+    edges = start + np.cumsum([0] + widths[:-1]) * 1.0
+    return clock(np.array(edges), start_high=False, stop=edges[-1] + 300e-12)
+
+
+@pytest.mark.parametrize("first, settled", [([40e-12, 125e-12, 125e-12], 1e-9 + 40e-12),
+                                            ([125e-12, 60e-12, 125e-12], 1e-9 + 125e-12 + 60e-12)])
+def test_pulse_settling_ends_with_the_last_wrong_pulse(first, settled):
+    time, values = steady_clock(first, 20)
+    assert measure.pulse_settling(time, values, 0.35, 0.5e-9, 5e-12) == pytest.approx(settled - 0.5e-9)
+
+
+def test_pulse_settling_counts_the_wait_for_the_first_edge():
+    time, values = steady_clock([], 20, start=2e-9)
+    assert measure.pulse_settling(time, values, 0.35, 0.5e-9, 5e-12) == pytest.approx(1.5e-9)
+
+
+def test_pulse_settling_rejects_a_clock_that_stops():
+    time, values = steady_clock([], 3)
+    with pytest.raises(ValueError):
+        measure.pulse_settling(time, values, 0.35, 0.5e-9, 5e-12)
+
+
+# clock pulses, edge counts and byte phases
+
+def pulse_train(widths, start):
+    """Clock resting low, then alternately high and low for the widths, an odd count to end low."""
+    edges = start + np.cumsum([0] + list(widths))
+    return clock(edges, start_high=False, stop=edges[-1] + 2e-9)
+
+
+@pytest.mark.parametrize("widths, narrowest", [
+    ([20e-12] + [125e-12] * 14, 20e-12),
+    ([125e-12] * 14 + [30e-12], 30e-12),
+    ([125e-12] * 6 + [45e-12] + [125e-12] * 8, 45e-12),
+    ([125e-12] * 7 + [35e-12] + [125e-12] * 7, 35e-12),
+])
+def test_clock_pulse_min_sees_a_runt_anywhere(widths, narrowest):
+    time, values = pulse_train(widths, 1e-9)
+    assert measure.clock_pulse_min(time, values, 0.35, 0.9e-9, 5e-9) == pytest.approx(narrowest)
+
+
+def test_clock_pulse_min_ignores_pulses_outside_the_window():
+    time, values = pulse_train([10e-12, 200e-12] + [125e-12] * 9, 1e-9)
+    assert measure.clock_pulse_min(time, values, 0.35, 1.1e-9, 5e-9) == pytest.approx(125e-12)
+
+
+def test_clock_pulse_min_rejects_a_clock_that_never_runs():
+    time, values = pulse_train([125e-12] * 5, 1e-9)
+    with pytest.raises(ValueError):
+        measure.clock_pulse_min(time, values, 0.35, 3e-9, 5e-9)
+
+
+def test_edges_before_counts_the_rises_before_the_first_reference_rise():
+    time, ckd = pulse_train([125e-12] * 20, 1e-9)
+    _, bclk = pulse_train([500e-12] * 4, 1e-9 + 3 * 250e-12 + 60e-12)
+    fine = np.union1d(time, _)
+    ckd, bclk = np.interp(fine, time, ckd), np.interp(fine, _, bclk)
+    assert measure.edges_before(fine, ckd, bclk, 0.35, 0.5e-9) == 4
+
+
+def test_edges_before_rejects_a_reference_that_never_rises():
+    time, ckd = pulse_train([125e-12] * 20, 1e-9)
+    with pytest.raises(ValueError):
+        measure.edges_before(time, ckd, np.zeros_like(ckd), 0.35, 0.5e-9)
+
+
+def byte_clocks(starts, count=4):
+    grid = np.arange(0, 8e-9, 1e-12)
+    waves = []
+    for start in starts:
+        time, values = pulse_train([500e-12] * (2 * count), start)
+        waves.append(np.interp(grid, time, values))
+    return grid, waves
+
+
+@pytest.mark.parametrize("starts, spread", [
+    ([1e-9, 1e-9 + 5e-12, 1e-9 + 125e-12], 125e-12),
+    ([1e-9 + 125e-12, 1e-9 + 5e-12, 1e-9], 125e-12),
+    ([1e-9, 1e-9, 2e-9], 1e-9),
+])
+def test_byte_phase_spread_pairs_edges_by_count(starts, spread):
+    grid, waves = byte_clocks(starts)
+    assert measure.byte_phase_spread(grid, waves, 0.35, 0.5e-9, 7.9e-9) == pytest.approx(spread, abs=1e-12)
+
+
+def test_byte_phase_spread_rejects_a_clock_that_never_rises():
+    grid, waves = byte_clocks([1e-9, 1e-9])
+    with pytest.raises(ValueError):
+        measure.byte_phase_spread(grid, waves + [np.zeros_like(grid)], 0.35, 0.5e-9, 7.9e-9)
+
+
+def test_byte_phase_spread_adds_back_the_edge_tap_lead():
+    grid, waves = byte_clocks([1e-9, 1e-9 + 5e-12, 1e-9 - 62.5e-12])
+    leads = [0, 0, 62.5e-12]
+    assert measure.byte_phase_spread(grid, waves, 0.35, 0.5e-9, 7.9e-9, leads) == pytest.approx(5e-12, abs=1e-12)
+    grid, waves = byte_clocks([1e-9, 1e-9, 1e-9 - 62.5e-12 + 125e-12])
+    assert measure.byte_phase_spread(grid, waves, 0.35, 0.5e-9, 7.9e-9, leads) == pytest.approx(125e-12, abs=1e-12)
+    with pytest.raises(ValueError):
+        measure.byte_phase_spread(grid, waves, 0.35, 0.5e-9, 7.9e-9, leads[:2])

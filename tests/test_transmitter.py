@@ -10,6 +10,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
 import transmitter  # noqa: E402
+import burst as burst_module  # noqa: E402
+import decks  # noqa: E402
 from burst import Burst  # noqa: E402
 
 SYNC_SENT = [0, 0, 0, 1, 1, 1, 0, 1]
@@ -159,8 +161,10 @@ def test_bit_rate_too_high_for_the_edges_is_rejected():
 
 
 def test_overlapping_edges_are_rejected():
+    edge = transmitter.HS_EDGE
     with pytest.raises(ValueError):
-        transmitter.data_points(Burst(trail_bits=1))
+        transmitter.ramps([(0.0, (0.0, 0.4), edge), (1e-9, (0.4, 0.0), edge), (1e-9 + edge / 2, (0.0, 0.4), edge)],
+                          0.0, 2e-9)
 
 
 def test_source_lines_round_trip():
@@ -203,3 +207,133 @@ meas tran lp_p find v(padp) at={burst.lp10 + 5e-9:.6g}
     assert found["one_p"] == pytest.approx(0.3, abs=1e-3)
     assert found["one_n"] == pytest.approx(0.1, abs=1e-3)
     assert found["lp_p"] == pytest.approx(0.525, abs=1e-3)
+
+
+# burst timeline
+
+TIMING = {"LP_SYNC_STAGES": 2, "LP_FILTER_WORDS_RESET": 3, "GATE_DELAY_WORDS_RESET": 6,
+          "DIV_RESET_AFTER_GATE_WORDS": 2}
+
+
+def test_timing_constants_come_from_the_package():
+    found = burst_module.timing_constants()
+    text = (ROOT / "rtl" / "ermin_pkg.sv").read_text()
+    for name, value in found.items():
+        assert re.search(rf"localparam int unsigned {name} = {value};", text)
+
+
+def test_timing_constants_reject_a_package_without_them(tmp_path):
+    package = tmp_path / "ermin_pkg.sv"
+    package.write_text("package ermin_pkg;\n  localparam int unsigned LP_SYNC_STAGES = 2;\nendpackage\n")
+    with pytest.raises(ValueError):
+        burst_module.timing_constants(package)
+
+
+def test_states_follow_the_word_clock_edges():
+    burst = Burst(timing=dict(TIMING)).check()
+    # LP-01 at the pads at 5 ns: sampled at 6 ns, synchronised at 8 ns, stable three words later
+    assert burst.request == pytest.approx(14e-9)
+    assert burst.div_release == pytest.approx(16e-9)
+    assert burst.gate_open == pytest.approx(26e-9)
+    assert burst.entry == pytest.approx(24e-9)
+    assert burst.sync_state == pytest.approx(34e-9)
+    assert burst.stop - burst.trail == pytest.approx(6e-9)
+    assert burst.div_hold - burst.stop == pytest.approx(4e-9)
+    assert burst.taps_reopen - burst.div_hold == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("name, moved", [("LP_FILTER_WORDS_RESET", 6e-9), ("LP_SYNC_STAGES", 2e-9)])
+def test_a_longer_filter_or_synchroniser_delays_request(name, moved):
+    timing = dict(TIMING, **{name: TIMING[name] + (3 if name == "LP_FILTER_WORDS_RESET" else 1)})
+    assert Burst(timing=timing).request - Burst(timing=dict(TIMING)).request == pytest.approx(moved)
+
+
+def test_lp_states_last_long_enough_for_a_sampled_filter():
+    """A filter that samples the pads on every word-clock edge accepts each state where the bench says."""
+    burst = Burst(timing=dict(TIMING)).check()
+    word = burst_module.WORD
+    stages, words = TIMING["LP_SYNC_STAGES"], TIMING["LP_FILTER_WORDS_RESET"]
+    changes = [(0.0, "11"), (burst.lp01_pad, "01"), (burst.lp10_pad, "10"), (burst.hs_start_pad, "00")]
+    edges = np.arange(1, 40) * word
+    seen = [[state for time, state in changes if time < edge][-1] for edge in edges]
+    synchronised = ["11"] * (stages - 1) + seen[:len(seen) - stages + 1]
+    accepted, run = {}, 0
+    for index, state in enumerate(synchronised):
+        run = run + 1 if index and state == synchronised[index - 1] else 0
+        if run == words and state not in accepted:
+            accepted[state] = edges[index]
+    assert accepted["01"] == pytest.approx(burst.request)
+    assert accepted["10"] == pytest.approx(burst.entry)
+    assert accepted["00"] == pytest.approx(burst.sync_state)
+
+
+def test_sync_byte_reaches_the_pads_after_sync_and_the_open_gate():
+    burst = Burst(timing=dict(TIMING)).check()
+    at_pads = burst.sync_start + burst_module.CHANNEL_DELAY
+    assert at_pads > burst.sync_state and at_pads > burst.gate_open
+    assert at_pads - max(burst.sync_state, burst.gate_open) < 1.2e-9
+    assert (burst.sync_start - burst.hs_start) / burst.ui == pytest.approx(round((burst.sync_start - burst.hs_start) / burst.ui))
+
+
+def test_lp11_reaches_the_pads_mid_word():
+    burst = Burst(timing=dict(TIMING))
+    phase = np.mod(burst.lp11 + burst_module.CHANNEL_DELAY, burst_module.WORD) / burst_module.WORD
+    assert phase == pytest.approx(0.5, abs=0.5 * burst.ui / burst_module.WORD + 1e-9)
+    assert burst.trail_bits >= 8
+
+
+def test_lp_windows_lie_in_stop():
+    burst = Burst(timing=dict(TIMING))
+    assert burst.before_window[1] < burst.lp01_pad
+    assert burst.after_window[0] > burst.taps_reopen
+    assert burst.end > burst.after_window[1]
+
+
+def test_a_gate_delay_that_holds_the_sync_byte_past_the_search_is_rejected():
+    assert Burst(timing=dict(TIMING, GATE_DELAY_WORDS_RESET=60)).check()
+    with pytest.raises(ValueError):
+        Burst(timing=dict(TIMING, GATE_DELAY_WORDS_RESET=70)).check()
+
+
+def test_a_payload_shorter_than_prbs7_is_rejected():
+    with pytest.raises(ValueError):
+        Burst(payload_bits=100, timing=dict(TIMING)).check()
+
+
+def test_tap_enables_reopen_only_behind_the_closed_gate_and_held_dividers():
+    burst = Burst(timing=dict(TIMING)).check()
+    schedule = decks.lane_schedule(burst)
+    gate_close = schedule["gate_en"][-1][0]
+    hold = schedule["div_rstb"][-1][0]
+    for tap, closes in (("etap_en", burst.sync_found), ("dtap_en", burst.trail)):
+        assert schedule[tap] == [(0, 1), (closes, 0), (burst.taps_reopen, 1)]
+        assert gate_close < hold < burst.taps_reopen
+    assert schedule["edes_en"][-1] == (burst.sync_found, 0)
+    assert schedule["ddes_en"][-1] == (burst.trail, 0)
+
+
+# lane decks
+
+def test_no_large_instance_has_a_node_named_like_a_parameter(tmp_path):
+    """ngspice 45 turns such a node into the parameter once an instance has more than 100 nodes."""
+    setup = decks.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.7, 8e9, "tt")
+    burst = Burst(timing=dict(TIMING)).check()
+    parameters = {"vdd", "temp"} | {name.lower() for name in spice.corners()["tt"]["params"]}
+    checked = 0
+    for text in (decks.lane_deck(setup, burst, 512, 256), decks.timing_deck(setup, burst), decks.table_deck(setup),
+                 decks.aperture_deck(setup)):
+        for line in text.splitlines():
+            if line.lower().startswith("x"):
+                nodes = line.split()[1:-1]
+                if len(nodes) > 100:
+                    checked += 1
+                    assert not parameters & {node.lower() for node in nodes}
+    assert checked == 2
+
+
+def test_lane_instance_follows_the_lane_port_list():
+    ports = re.search(r"\.subckt ermin_lane\s*\n((?:\+.*\n)+)", (ROOT / "analog" / "ermin_lane.sp").read_text())
+    names = ports.group(1).replace("+", " ").split()
+    assert names[:-2] == decks.LANE_PORTS[:-2]
+    instance = decks.lane_instance().split()
+    assert len(instance) == len(names) + 2 and instance[-3:] == [decks.SUPPLY, "0", "ermin_lane"]

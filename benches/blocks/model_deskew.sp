@@ -78,10 +78,10 @@ cw_ckob ckob 0 {0.15f*wire_scale}
 
 .control
 * Each run sets the code and both trims. Delays are taken on the third rising edge and named by
-* 100 times the code plus the trim of their own phase.
-compose codes values 0 16 32 48 63 32
-compose trims values 16 16 16 16 16 31
-compose trimbs values 16 16 16 16 16 0
+* 100 times the code plus the trim of their own phase. The last two runs take both ends of each trim.
+compose codes values 0 16 32 48 63 32 32
+compose trims values 16 16 16 16 16 31 0
+compose trimbs values 16 16 16 16 16 0 31
 let runs = length(codes)
 let k = 0
 while k < runs

@@ -87,9 +87,10 @@ cw_ckeb0 ckeb0 0 {0.15f*wire_scale}
 
 .control
 * Each run sets one code on each tap, so a run gives one point of each table. Delays are taken on the
-* third rising edge, after the chain has settled from its operating point.
-compose edges values 0 128 256 384 511
-compose datas values 1023 768 512 256 0
+* third rising edge, after the chain has settled from its operating point. Three codes a tap suffice, as
+* the quarter codes lay within 0.02 ps of the straight line through them at tt.
+compose edges values 0 256 511
+compose datas values 1023 512 0
 let runs = length(edges)
 let k = 0
 while k < runs

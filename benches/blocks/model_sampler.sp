@@ -105,10 +105,15 @@ alterparam bit3 = 1
 alterparam bit2 = 1
 alterparam bit1 = 1
 alterparam bit0 = 1
+* The lowered threshold lies below zero, so its run stops when the ramp has passed zero.
 foreach sign 0 1
   alterparam sign = $sign
   reset
-  tran 2p 10n 0 2p
+  if $sign = 0
+    tran 2p 10n 0 2p
+  else
+    tran 2p 6n 0 2p
+  end
   let half = v(vdd)[0]/2
   meas tran flip when v(q)=$&half rise=1 td=1n
   let edge = 200p + 250p*floor((flip - 200p)/250p)

@@ -263,14 +263,13 @@ void Bench::load_bytes() {
     Lane& lane = lane_[index];
     if (!lane.bclk && !lane.bclke) continue;
     bool data_on = (top_->ddes_en >> index) & 1, edge_on = (top_->edes_en >> index) & 1;
-    uint8_t data = 0, edge = 0;
-    if (data_on || edge_on || ((top_->cal >> index) & 1)) {
-      uint8_t sent = 0;
-      long long first = now_ - 2 * byte_half + ui / 2;
-      for (int bit = 0; bit < 8; ++bit) sent |= uint8_t(line_bit(index, first + bit * ui) << bit);
-      receiver_->byte(index, analog_codes(index), sent, &data, &edge);
-      if (setup_.lane[index].stuck_sampler) data = edge = 0xFF;
-    }
+    // The model runs on every byte period of the lane's clock, so that its pipeline holds this burst's
+    // line bits, not the last burst's, when a DESER turns on.
+    uint8_t data = 0, edge = 0, sent = 0;
+    long long first = now_ - 2 * byte_half + ui / 2;
+    for (int bit = 0; bit < 8; ++bit) sent |= uint8_t(line_bit(index, first + bit * ui) << bit);
+    receiver_->byte(index, analog_codes(index), sent, &data, &edge);
+    if (setup_.lane[index].stuck_sampler) data = edge = 0xFF;
     if (lane.bclk) {
       lane.next_data = data_on ? data : 0;
       if (data_on) lane.received.push_back(lane.next_data);

@@ -427,6 +427,8 @@ CaseRun case_enable_timing(const Options& options) {
   expect("dtap_en rise", words("div_rstb_fall", "dtap_en_rise"), 1);
   expect("etap_en rise", words("div_rstb_fall", "etap_en_rise"), 1);
   expect("gate_en fall", words("ctle_en_fall", "gate_en_fall"), 0);
+  expect("clkrx_en fall", words("gate_en_fall", "clkrx_en_fall"), 1);
+  expect("bias_en fall", words("gate_en_fall", "bias_en_fall"), 1);
   // each LP state is accepted LP_SYNC_STAGES - 1 + LP_FILTER_WORDS_RESET words after the first word
   // edge that follows its arrival
   auto lp = bench.lane0_lp_ps();

@@ -24,3 +24,41 @@ A 1 ps maximum step also carried both failing timing runs through, but it double
 run time. The lane decks carry ``itl4=100``. The ff_hot lane deck is not cured, and the rows it
 feeds stay in ``signoff/pending``. We have not found which device at the data pad loses Newton
 convergence there.
+
+Attempt four
+------------
+
+With the supply net renamed (see ``lane_supply_node.rst``), the timing run at tt with a 5 ps maximum
+step stops at 0.8993 ns with "timestep too small" at ``dp``, which reproduces the failure in a 1 ns
+deck of about 25 CPU seconds. At that time no source has a breakpoint and the data channel still
+carries nothing from the transmitter, since its T line delays by 1.405 ns. We changed one thing at a
+time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (1 ns timing run at tt, 5 ps step)
+     - Result
+   * - termination switch off, data transmitter held static, ``itl4=400``, ``trtol=50``, KLU, ``maxord=2``
+     - stops at the same instant, or 6.5 ps later with the transmitter static
+   * - gate tunnelling or GIDL switched off in every model card
+     - stops at 0.8993 ns
+   * - CTLE input pair in lvt in place of slvt
+     - stops at 0.8993 ns
+   * - trapezoidal integration
+     - stops at 0.549 ns
+   * - maximum step of 6 ps
+     - stops at 0.9000 ns
+   * - maximum step of 4 or 4.5 ps
+     - reaches 1 ns
+   * - data CTLE inputs disconnected from the pads, or the data channel replaced by 50 Ω and its pad capacitance
+     - reaches 1 ns
+   * - T lines of either channel replaced by resistors, or every CTLE device in lvt
+     - reaches 1 ns
+
+The stop does not move with the Newton or truncation settings, so it is not a tolerance, but it
+goes away with changes far from the data pad that only alter the step sequence. Comparing every node
+of the 5 ps and 2 ps runs at 0.899 ns shows the two in different power-up logic states (DESER and
+divider masters resolved the other way) and the deskew chains and an edge sampler switching at the
+last step, with nothing unusual at ``dp``. We have not found the device at the cause, so the lane decks
+keep the 2 ps maximum step, with which the first lane reached its end at tt and the other corners.

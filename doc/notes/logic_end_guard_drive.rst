@@ -31,3 +31,11 @@ has to track the drift exactly as it would track a slow clock path. The drift tu
 first move and comes back as far as it went, so a sequencer that moved to and fro near a guard would
 show more than one move back. If the logic loses the drift, the codes that the model sees leave the
 line and the case fails with that reason.
+
+With the tracking rule of ``doc/notes/logic_tracking_slew.rst`` the case still moves the pair once
+and never back, and still fails on the sampling error, 0.112 UI at lane 3 in the full run of
+``python3 benches/logic/run.py`` (model, ff_cold parameters). A copy of the harness that printed the
+codes every 25 bursts showed every lane sampling early during the drift, by about 0.04 UI on
+average and by up to 0.10 UI on lane 3, from before the first move to after the return. The guard
+move is therefore not the cause. The error is the tracking loop's lag behind the drift and its
+dither, the same as in ``fast_drift``, and the case stays failing until that loop changes.

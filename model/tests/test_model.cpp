@@ -1,7 +1,9 @@
 // Model tests with known answers; the first argument may name a characterised parameter file
 #include <cmath>
 #include <cstdio>
+#include <ctime>
 #include <functional>
+#include <random>
 #include <stdexcept>
 #include <string>
 
@@ -224,6 +226,123 @@ void test_receiver() {
   check_throws([&] { receiver.byte(0, codes_at(1024, 0), 0, &data, &edge); }, "data code 1024");
 }
 
+// sampler input summed tap by tap from the pulse, against the receiver's tables
+void test_input_sum() {
+  auto p = ermin::parse_parameters(example);
+  ermin::Receiver receiver(p, {0.0, 18.0, -25.0, 30.0}, 3);
+  const ermin::Link link(p);
+  const double ui = 1 / p.bitrate;
+  std::mt19937_64 random(5);
+  std::vector<int> bits;
+  const auto codes = codes_at(300, 150);
+  uint8_t data = 0, edge = 0;
+  for (int n = 0; n < 200; ++n) {
+    const auto sent = static_cast<uint8_t>(random());
+    for (int bit = 0; bit < 8; ++bit) bits.push_back((sent >> bit) & 1);
+    receiver.byte(2, codes, sent, &data, &edge);
+    if (n != 3 && n != 199) continue;
+    // Early on, times before the first bit and among the first bits; later, a time deep in the stream, as
+    // the receiver keeps only the bits that the pulse still reaches.
+    const std::vector<double> times = n == 3 ? std::vector<double>{-1.3e-9, 0.77e-9, 3.1e-9}
+                                             : std::vector<double>{8 * n * ui - 2.5e-9 + 0.37e-12};
+    for (double time : times) {
+      double expected = 0;
+      for (long long k = -400; k < static_cast<long long>(bits.size()); ++k) {
+        const double level = k >= 0 && bits[k] ? 1.0 : -1.0;
+        expected += level * link.pulse_at(time - (-25e-12) - k * ui);
+      }
+      expected *= p.transmitter_swing_v;
+      check_near(receiver.input_v(2, time), expected, 1e-12, "tabled input against the tap sum at " + std::to_string(time * 1e12) + " ps after byte " + std::to_string(n));
+    }
+  }
+  check_throws([&] { receiver.input_v(2, 8 * 200 * ui + 3e-9); }, "input needing a bit not yet sent");
+  check_throws([&] { receiver.input_v(2, std::nan("")); }, "input at a time that is not a number");
+}
+
+// Phase skews are odd minus even, a data skew moves only the data pair, and the error is signed.
+void test_phase_skew() {
+  const auto p = ermin::parse_parameters(example);
+  ermin::Receiver receiver(p, {0.0, 18.0, -25.0, 30.0}, 7);
+  const auto codes = codes_at(500, 250);
+  auto spread_ps = [&](int lane, bool edge) {
+    return 1e12 * (receiver.sampling_time_s(lane, codes, edge, true) - receiver.sampling_time_s(lane, codes, edge, false));
+  };
+  const double edge_even = receiver.sampling_time_s(1, codes, true, false);
+  receiver.set_phase_skew(1, 15, -5);
+  check_near(spread_ps(1, false), 15, 1e-6, "data pair odd 15 ps after even");
+  check_near(spread_ps(1, true), -5, 1e-6, "edge pair odd 5 ps before even");
+  check_near(receiver.phase_skew_ps(1, false), 15, 0, "data skew read back");
+  check_near(receiver.phase_skew_ps(1, true), -5, 0, "edge skew read back");
+  check_near(1e12 * (receiver.sampling_time_s(1, codes, true, false) - edge_even), 2.5, 1e-6, "edge even moves half the skew");
+  check_near(spread_ps(0, false), 0, 1e-9, "another lane keeps its own skew");
+  check_throws([&] { receiver.set_phase_skew(4, 0, 0); }, "phase skew on lane 4");
+  check_throws([&] { receiver.set_phase_skew(0, std::nan(""), 0); }, "phase skew that is not a number");
+  check_throws([&] { receiver.set_phase_skew(0, 0, 200); }, "phase skew beyond one UI");
+
+  // Each phase in turn is the worse, early and late, and the sign says which one was taken. The centred
+  // error e0 is common to both phases, and a trim code moves its phase 1.5 ps.
+  const int centre = centred_code(receiver, 0);
+  const double e0 = receiver.sampling_error_ui(0, codes_at(centre, 0));
+  struct Case {
+    double skew_ps;
+    int trim_even, trim_odd;
+    double expected_ps;
+    const char* what;
+  };
+  const Case cases[] = {{20, 20, 16, 10, "odd late, even 4 ps early"},
+                        {-20, 12, 16, -10, "odd early, even 4 ps late"},
+                        {20, 16, 12, -10, "even early, odd 4 ps late"},
+                        {-20, 16, 20, 10, "even late, odd 4 ps early"}};
+  for (const auto& one : cases) {
+    receiver.set_phase_skew(0, one.skew_ps, 0);
+    auto trimmed = codes_at(centre, 0);
+    trimmed.phase_trim[0] = one.trim_even;
+    trimmed.phase_trim[1] = one.trim_odd;
+    check_near(receiver.sampling_error_ui(0, trimmed), e0 + one.expected_ps / 125, 0.002, one.what);
+  }
+  receiver.set_phase_skew(0, 0, 0);
+  check_near(receiver.sampling_error_ui(0, codes_at(centre + 20, 0)), e0 + 20 * 439.0 / 1023 / 125, 0.002,
+             "a longer data code samples late, so the error grows");
+}
+
+// A fixed count of bytes through every lane. The time a lane-byte is printed, not judged; the count of
+// sampling-instant updates is judged, as the instants are worked out again only when codes or settings move.
+void test_timing() {
+  const auto p = ermin::parse_parameters(example);
+  ermin::Receiver receiver(p, {0.0, 18.0, -25.0, 30.0}, 11);
+  const auto pattern = ermin::prbs7(127 * 8);
+  const int bytes = 25000;
+  std::array<ermin::LaneCodes, ermin::lanes> codes;
+  for (int lane = 0; lane < ermin::lanes; ++lane) codes[lane] = codes_at(centred_code(receiver, lane), 0);
+  unsigned checksum = 0;
+  auto run = [&](int count) {
+    for (int n = 0; n < count; ++n)
+      for (int lane = 0; lane < ermin::lanes; ++lane) {
+        uint8_t sent = 0, data = 0, edge = 0;
+        for (int bit = 0; bit < 8; ++bit) sent |= pattern[(8 * n + bit) % pattern.size()] << bit;
+        receiver.byte(lane, codes[lane], sent, &data, &edge);
+        checksum += data + 3u * edge;
+      }
+  };
+  const std::clock_t start = std::clock();
+  run(bytes);
+  const double seconds = double(std::clock() - start) / CLOCKS_PER_SEC;
+  std::printf("byte_cpu_us_per_lane_byte = %.3f over %d lane-bytes (checksum %u)\n",
+              1e6 * seconds / (bytes * ermin::lanes), bytes * ermin::lanes, checksum);
+  check(receiver.instant_updates() == ermin::lanes, "one instant update a lane for fixed codes, got " +
+                                                      std::to_string(receiver.instant_updates()));
+  receiver.set_conditions({p.vdd_v, p.temperature_c});
+  run(10);
+  check(receiver.instant_updates() == ermin::lanes, "unchanged conditions update nothing");
+  receiver.set_conditions({0.72, 40});
+  run(10);
+  check(receiver.instant_updates() == 2 * ermin::lanes, "new conditions update every lane once");
+  receiver.set_phase_skew(2, 3, 1);
+  codes[1].coded += 1;
+  run(10);
+  check(receiver.instant_updates() == 2 * ermin::lanes + 2, "a phase skew and a code update their own lanes");
+}
+
 void test_file(const std::string& path) {
   const auto p = ermin::load_parameters(path);
   const ermin::Receiver receiver(p, {0.0, 18.0, -25.0, 30.0}, 1);
@@ -239,6 +358,9 @@ int main(int argc, char** argv) {
     test_prbs_and_eye();
     test_link();
     test_receiver();
+    test_input_sum();
+    test_phase_skew();
+    test_timing();
     if (argc > 1) test_file(argv[1]);
   } catch (const std::exception& error) {
     std::printf("FAIL unexpected exception: %s\n", error.what());

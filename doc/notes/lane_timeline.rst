@@ -1,0 +1,101 @@
+Lane timeline from measured settling
+====================================
+
+The lane bench takes its burst timing from the reset values in ``rtl/ermin_pkg.sv``. Every enable
+changes on a 2 ns word-clock edge as the lane state table says, and each LP change reaches the pads
+half a word from an edge, so the bench does not depend on the exact channel delay.
+
+Clock gate delay
+----------------
+
+The gate must open only after BIAS, both CTLEs and CLKRX have settled. The block deck
+``benches/blocks/settling.sp`` enables them together from their STOP operating point, with HS zero on
+the data pads and the forwarded clock on the clock pads at 20 mV a side (the channel's 14 dB at
+4 GHz), and with the closed clock gate as the CLKRX load. A current or common mode counts as settled
+within 2% or 2 mV of its final value, and CLKRX once every ck and ckb pulse lies within 5 ps (2% of a
+period) of its final width. Schematic, run with ``python3 benches/blocks/settling.py CORNER``.
+
+.. list-table:: Settling after enable (ns), schematic
+   :header-rows: 1
+
+   * - Corner
+     - BIAS
+     - data CTLE
+     - clock CTLE
+     - CLKRX
+   * - tt
+     - 0.31
+     - 0.54
+     - 0.60
+     - 1.89
+   * - ss_cold
+     - 0.51
+     - 0.67
+     - 0.73
+     - 2.27
+   * - ss_hot
+     - 0.32
+     - 0.45
+     - 0.56
+     - 2.53
+   * - ff_cold
+     - 0.29
+     - 0.51
+     - 0.56
+     - 1.38
+   * - ff_hot
+     - 0.30
+     - 0.43
+     - 0.47
+     - 1.51
+
+CLKRX is slowest, because its slicers are AC coupled and their coupling capacitors charge from the
+LP state. Four times its worst settling, 2.53 ns at ss_hot, is 10.1 ns, which rounds up to six words,
+so ``GATE_DELAY_WORDS_RESET`` is 6 (12 ns).
+
+LP filter and hold
+------------------
+
+The LP filter must span three times the worst skew between a lane's two LP lines (2 ns), so
+``LP_FILTER_WORDS_RESET`` is 3. A state that lasts one word longer than the filter is always seen in
+one synchronised sample and the three that follow, so the bench transmitter holds LP-01 and LP-10
+for five words (10 ns), which leaves one word of margin.
+
+The burst
+---------
+
+.. list-table:: Burst timeline at 8 Gb/s (ns)
+   :header-rows: 1
+
+   * - Event
+     - Time
+   * - LP-01 at the pads
+     - 5
+   * - REQUEST (BIAS, CTLEs, CLKRX, clock termination)
+     - 14
+   * - ``div_rstb`` released
+     - 16
+   * - ENTRY (data termination)
+     - 24
+   * - clock gate opens
+     - 26
+   * - SYNC (both DESERs)
+     - 34
+   * - sync byte at the pads
+     - 35
+   * - DATA (edge tap and edge DESER off)
+     - 44
+   * - TRAIL (data tap and data DESER off)
+     - 58
+   * - STOP (gate closed, everything off)
+     - 64
+   * - ``div_rstb`` held
+     - 68
+   * - taps reopen
+     - 70
+   * - end of the run
+     - 71.6
+
+The payload is 144 bits, one PRBS7 period and 17 bits of margin. LP power is read from 3.5 to 4.5 ns,
+before the burst, and from 70.5 to 71.5 ns, after it, and the row takes the worse. The first lane
+simulated 94 ns.
