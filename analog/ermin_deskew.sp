@@ -1,5 +1,6 @@
 * ERMIN deskew: per-lane fine delay, a pair of 8-stage varactor-loaded inverter chains
 * Monotonic by construction: every bit switches whole varactor unit cells on two-stage slots, top bit and lower slots alternate so both sides of a carry see the same neighbours, and a carry adds one cell more than it removes.
+* Each phase has its own 5-bit trim on the stages either side of its chain and on its buffer, so the even and odd delays can be moved apart to null their mismatch skew.
 
 .subckt ermin_deskew ck ckb code5 code4 code3 code2 code1 code0
 + trimck4 trimck3 trimck2 trimck1 trimck0 trimckb4 trimckb3 trimckb2 trimckb1 trimckb0 cko ckob vdd vss
@@ -19,10 +20,39 @@ Ntune_n_1 tune1 code1 vss vss nmos_lvt l=20n nfin=3 $ an eighth of the varactor 
 Ntune_p_0 tune0 code0 vdd vdd pmos_lvt l=20n nfin=2 $ an eighth of the varactor fins it drives
 Ntune_n_0 tune0 code0 vss vss nmos_lvt l=20n nfin=2 $ an eighth of the varactor fins it drives
 
+* trim lines
+* Each phase has its own lines, which therefore carry no cancelling charge from the other phase, and each
+* driver again scales with the fins on its line.
+Ntrim_p_ck4 trimck_line4 trimck4 vdd vdd pmos_lvt l=20n nfin=16 $ an eighth of the varactor fins it drives
+Ntrim_n_ck4 trimck_line4 trimck4 vss vss nmos_lvt l=20n nfin=16 $ an eighth of the varactor fins it drives
+Ntrim_p_ck3 trimck_line3 trimck3 vdd vdd pmos_lvt l=20n nfin=8 $ an eighth of the varactor fins it drives
+Ntrim_n_ck3 trimck_line3 trimck3 vss vss nmos_lvt l=20n nfin=8 $ an eighth of the varactor fins it drives
+Ntrim_p_ck2 trimck_line2 trimck2 vdd vdd pmos_lvt l=20n nfin=4 $ an eighth of the varactor fins it drives
+Ntrim_n_ck2 trimck_line2 trimck2 vss vss nmos_lvt l=20n nfin=4 $ an eighth of the varactor fins it drives
+Ntrim_p_ck1 trimck_line1 trimck1 vdd vdd pmos_lvt l=20n nfin=2 $ an eighth of the varactor fins it drives
+Ntrim_n_ck1 trimck_line1 trimck1 vss vss nmos_lvt l=20n nfin=2 $ an eighth of the varactor fins it drives
+Ntrim_p_ck0 trimck_line0 trimck0 vdd vdd pmos_lvt l=20n nfin=1 $ an eighth of the varactor fins it drives
+Ntrim_n_ck0 trimck_line0 trimck0 vss vss nmos_lvt l=20n nfin=1 $ an eighth of the varactor fins it drives
+Ntrim_p_ckb4 trimckb_line4 trimckb4 vdd vdd pmos_lvt l=20n nfin=16 $ an eighth of the varactor fins it drives
+Ntrim_n_ckb4 trimckb_line4 trimckb4 vss vss nmos_lvt l=20n nfin=16 $ an eighth of the varactor fins it drives
+Ntrim_p_ckb3 trimckb_line3 trimckb3 vdd vdd pmos_lvt l=20n nfin=8 $ an eighth of the varactor fins it drives
+Ntrim_n_ckb3 trimckb_line3 trimckb3 vss vss nmos_lvt l=20n nfin=8 $ an eighth of the varactor fins it drives
+Ntrim_p_ckb2 trimckb_line2 trimckb2 vdd vdd pmos_lvt l=20n nfin=4 $ an eighth of the varactor fins it drives
+Ntrim_n_ckb2 trimckb_line2 trimckb2 vss vss nmos_lvt l=20n nfin=4 $ an eighth of the varactor fins it drives
+Ntrim_p_ckb1 trimckb_line1 trimckb1 vdd vdd pmos_lvt l=20n nfin=2 $ an eighth of the varactor fins it drives
+Ntrim_n_ckb1 trimckb_line1 trimckb1 vss vss nmos_lvt l=20n nfin=2 $ an eighth of the varactor fins it drives
+Ntrim_p_ckb0 trimckb_line0 trimckb0 vdd vdd pmos_lvt l=20n nfin=1 $ an eighth of the varactor fins it drives
+Ntrim_n_ckb0 trimckb_line0 trimckb0 vss vss nmos_lvt l=20n nfin=1 $ an eighth of the varactor fins it drives
+
 * ck phase
 Nentry_p_skewck skewck_entry ck vdd vdd pmos_lvt l=20n nfin=2 $ same stage as the chain
 Nentry_n_skewck skewck_entry ck vss vss nmos_lvt l=20n nfin=2 $ same stage as the chain
-Nload_skewck_entry vdd skewck_entry vdd vss nmos_slvt l=20n nfin=48 $ idle slot cell, first stage sees a chain slope
+* Trim fins sit alike on both ends of the chain, so the code carries still see equal neighbours.
+Ntrim_skewck_entry_4 trimck_line4 skewck_entry trimck_line4 vss nmos_slvt l=20n nfin=48 $ trim, 16 codes at 3 fins a code
+Ntrim_skewck_entry_3 trimck_line3 skewck_entry trimck_line3 vss nmos_slvt l=20n nfin=24 $ trim, 8 codes at 3 fins a code
+Ntrim_skewck_entry_2 trimck_line2 skewck_entry trimck_line2 vss nmos_slvt l=20n nfin=12 $ trim, 4 codes at 3 fins a code
+Ntrim_skewck_entry_1 trimck_line1 skewck_entry trimck_line1 vss nmos_slvt l=20n nfin=6 $ trim, 2 codes at 3 fins a code
+Ntrim_skewck_entry_0 trimck_line0 skewck_entry trimck_line0 vss nmos_slvt l=20n nfin=3 $ trim, one code at 3 fins a code
 Nstage_p_skewck1 skewck1 skewck_entry vdd vdd pmos_lvt l=20n nfin=2 $ delay stage
 Nstage_n_skewck1 skewck1 skewck_entry vss vss nmos_lvt l=20n nfin=2 $ delay stage
 Nload_skewck1 tune5 skewck1 tune5 vss nmos_slvt l=20n nfin=48 $ top bit, 16 codes over two stages
@@ -55,16 +85,30 @@ Nload_skewck8_2 tune2 skewck8 tune2 vss nmos_slvt l=20n nfin=12 $ 4 codes over t
 Nload_skewck8_3 tune3 skewck8 tune3 vss nmos_slvt l=20n nfin=24 $ 8 codes over two stages
 Nexit_p_skewck skewck_exit skewck8 vdd vdd pmos_lvt l=20n nfin=2 $ same stage as the chain
 Nexit_n_skewck skewck_exit skewck8 vss vss nmos_lvt l=20n nfin=2 $ same stage as the chain
-Nload_skewck_exit vdd skewck_exit vdd vss nmos_slvt l=20n nfin=48 $ idle slot cell, last stage sees a chain load
+Ntrim_skewck_exit_4 trimck_line4 skewck_exit trimck_line4 vss nmos_slvt l=20n nfin=48 $ trim, 16 codes at 3 fins a code
+Ntrim_skewck_exit_3 trimck_line3 skewck_exit trimck_line3 vss nmos_slvt l=20n nfin=24 $ trim, 8 codes at 3 fins a code
+Ntrim_skewck_exit_2 trimck_line2 skewck_exit trimck_line2 vss nmos_slvt l=20n nfin=12 $ trim, 4 codes at 3 fins a code
+Ntrim_skewck_exit_1 trimck_line1 skewck_exit trimck_line1 vss nmos_slvt l=20n nfin=6 $ trim, 2 codes at 3 fins a code
+Ntrim_skewck_exit_0 trimck_line0 skewck_exit trimck_line0 vss nmos_slvt l=20n nfin=3 $ trim, one code at 3 fins a code
 Nbuffer_p_skewck skewck_drive skewck_exit vdd vdd pmos_lvt l=20n nfin=2 $ output buffer
 Nbuffer_n_skewck skewck_drive skewck_exit vss vss nmos_lvt l=20n nfin=2 $ output buffer
+Ntrim_skewck_drive_4 trimck_line4 skewck_drive trimck_line4 vss nmos_slvt l=20n nfin=32 $ trim, 16 codes at 2 fins a code
+Ntrim_skewck_drive_3 trimck_line3 skewck_drive trimck_line3 vss nmos_slvt l=20n nfin=16 $ trim, 8 codes at 2 fins a code
+Ntrim_skewck_drive_2 trimck_line2 skewck_drive trimck_line2 vss nmos_slvt l=20n nfin=8 $ trim, 4 codes at 2 fins a code
+Ntrim_skewck_drive_1 trimck_line1 skewck_drive trimck_line1 vss nmos_slvt l=20n nfin=4 $ trim, 2 codes at 2 fins a code
+Ntrim_skewck_drive_0 trimck_line0 skewck_drive trimck_line0 vss nmos_slvt l=20n nfin=2 $ trim, one code at 2 fins a code
 Ndrive_p_skewck cko skewck_drive vdd vdd pmos_lvt l=20n nfin=6 $ output driver
 Ndrive_n_skewck cko skewck_drive vss vss nmos_lvt l=20n nfin=6 $ output driver
 
 * ckb phase
 Nentry_p_skewckb skewckb_entry ckb vdd vdd pmos_lvt l=20n nfin=2 $ same stage as the chain
 Nentry_n_skewckb skewckb_entry ckb vss vss nmos_lvt l=20n nfin=2 $ same stage as the chain
-Nload_skewckb_entry vdd skewckb_entry vdd vss nmos_slvt l=20n nfin=48 $ idle slot cell, first stage sees a chain slope
+* Trim fins sit alike on both ends of the chain, so the code carries still see equal neighbours.
+Ntrim_skewckb_entry_4 trimckb_line4 skewckb_entry trimckb_line4 vss nmos_slvt l=20n nfin=48 $ trim, 16 codes at 3 fins a code
+Ntrim_skewckb_entry_3 trimckb_line3 skewckb_entry trimckb_line3 vss nmos_slvt l=20n nfin=24 $ trim, 8 codes at 3 fins a code
+Ntrim_skewckb_entry_2 trimckb_line2 skewckb_entry trimckb_line2 vss nmos_slvt l=20n nfin=12 $ trim, 4 codes at 3 fins a code
+Ntrim_skewckb_entry_1 trimckb_line1 skewckb_entry trimckb_line1 vss nmos_slvt l=20n nfin=6 $ trim, 2 codes at 3 fins a code
+Ntrim_skewckb_entry_0 trimckb_line0 skewckb_entry trimckb_line0 vss nmos_slvt l=20n nfin=3 $ trim, one code at 3 fins a code
 Nstage_p_skewckb1 skewckb1 skewckb_entry vdd vdd pmos_lvt l=20n nfin=2 $ delay stage
 Nstage_n_skewckb1 skewckb1 skewckb_entry vss vss nmos_lvt l=20n nfin=2 $ delay stage
 Nload_skewckb1 tune5 skewckb1 tune5 vss nmos_slvt l=20n nfin=48 $ top bit, 16 codes over two stages
@@ -97,9 +141,18 @@ Nload_skewckb8_2 tune2 skewckb8 tune2 vss nmos_slvt l=20n nfin=12 $ 4 codes over
 Nload_skewckb8_3 tune3 skewckb8 tune3 vss nmos_slvt l=20n nfin=24 $ 8 codes over two stages
 Nexit_p_skewckb skewckb_exit skewckb8 vdd vdd pmos_lvt l=20n nfin=2 $ same stage as the chain
 Nexit_n_skewckb skewckb_exit skewckb8 vss vss nmos_lvt l=20n nfin=2 $ same stage as the chain
-Nload_skewckb_exit vdd skewckb_exit vdd vss nmos_slvt l=20n nfin=48 $ idle slot cell, last stage sees a chain load
+Ntrim_skewckb_exit_4 trimckb_line4 skewckb_exit trimckb_line4 vss nmos_slvt l=20n nfin=48 $ trim, 16 codes at 3 fins a code
+Ntrim_skewckb_exit_3 trimckb_line3 skewckb_exit trimckb_line3 vss nmos_slvt l=20n nfin=24 $ trim, 8 codes at 3 fins a code
+Ntrim_skewckb_exit_2 trimckb_line2 skewckb_exit trimckb_line2 vss nmos_slvt l=20n nfin=12 $ trim, 4 codes at 3 fins a code
+Ntrim_skewckb_exit_1 trimckb_line1 skewckb_exit trimckb_line1 vss nmos_slvt l=20n nfin=6 $ trim, 2 codes at 3 fins a code
+Ntrim_skewckb_exit_0 trimckb_line0 skewckb_exit trimckb_line0 vss nmos_slvt l=20n nfin=3 $ trim, one code at 3 fins a code
 Nbuffer_p_skewckb skewckb_drive skewckb_exit vdd vdd pmos_lvt l=20n nfin=2 $ output buffer
 Nbuffer_n_skewckb skewckb_drive skewckb_exit vss vss nmos_lvt l=20n nfin=2 $ output buffer
+Ntrim_skewckb_drive_4 trimckb_line4 skewckb_drive trimckb_line4 vss nmos_slvt l=20n nfin=32 $ trim, 16 codes at 2 fins a code
+Ntrim_skewckb_drive_3 trimckb_line3 skewckb_drive trimckb_line3 vss nmos_slvt l=20n nfin=16 $ trim, 8 codes at 2 fins a code
+Ntrim_skewckb_drive_2 trimckb_line2 skewckb_drive trimckb_line2 vss nmos_slvt l=20n nfin=8 $ trim, 4 codes at 2 fins a code
+Ntrim_skewckb_drive_1 trimckb_line1 skewckb_drive trimckb_line1 vss nmos_slvt l=20n nfin=4 $ trim, 2 codes at 2 fins a code
+Ntrim_skewckb_drive_0 trimckb_line0 skewckb_drive trimckb_line0 vss nmos_slvt l=20n nfin=2 $ trim, one code at 2 fins a code
 Ndrive_p_skewckb ckob skewckb_drive vdd vdd pmos_lvt l=20n nfin=6 $ output driver
 Ndrive_n_skewckb ckob skewckb_drive vss vss nmos_lvt l=20n nfin=6 $ output driver
 
@@ -132,4 +185,14 @@ Cw_tune3 tune3 vss {0.15f*wire_scale}
 Cw_tune2 tune2 vss {0.15f*wire_scale}
 Cw_tune1 tune1 vss {0.15f*wire_scale}
 Cw_tune0 tune0 vss {0.15f*wire_scale}
+Cw_trimck_line4 trimck_line4 vss {0.15f*wire_scale}
+Cw_trimck_line3 trimck_line3 vss {0.15f*wire_scale}
+Cw_trimck_line2 trimck_line2 vss {0.15f*wire_scale}
+Cw_trimck_line1 trimck_line1 vss {0.15f*wire_scale}
+Cw_trimck_line0 trimck_line0 vss {0.15f*wire_scale}
+Cw_trimckb_line4 trimckb_line4 vss {0.15f*wire_scale}
+Cw_trimckb_line3 trimckb_line3 vss {0.15f*wire_scale}
+Cw_trimckb_line2 trimckb_line2 vss {0.15f*wire_scale}
+Cw_trimckb_line1 trimckb_line1 vss {0.15f*wire_scale}
+Cw_trimckb_line0 trimckb_line0 vss {0.15f*wire_scale}
 .ends ermin_deskew

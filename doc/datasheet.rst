@@ -301,6 +301,244 @@ Each figure below comes from the block's own deck in ``benches/blocks/``, run wi
 
 The delay line and the deskew were simulated at their carry codes and at both ends, not at every code, and the trim at a handful of codes. The full sweeps belong to the delayline and offset benches, which are not built yet. The delay line's steps stay under the 2 ps design target at the corners run, but its 127 to 128 carry at ff_cold is only 0.135 ps, and its trim range at ff_cold falls short of the planned ±45 mV.
 
+Delay line
+----------
+
+Each tap of the delay line is a pair of 32-stage inverter chains, one for ck and one for ckb, loaded by nmos_slvt varactors that the code switches on. The top bit and the lower slots alternate along the chain, and the five fine bits sit on the last two stages. Every slot stage carries 67 fins, three more than its 32 codes need, so a slot is worth 33.5 codes and every carry into a slot has 1.5 codes of margin on the edge tap and one code on the data tap, whose half step is among the bits that such a carry clears. The line has 502 devices. The first line had 65 fins a slot stage, and its carries stepped back at ff_hot (``doc/notes/delayline_carry_margin.rst``).
+
+The carry bench steps both taps through every carry of every bit, with every higher bit clear and with every higher bit set (17 carries on the data tap, 15 on the edge tap), and through codes 0 and full for the range. Each code loads while the line is empty, as codes load in the lane only in STOP, and gets a burst of three clock periods whose last rising edge is measured on each of the four chains. The deck is ``benches/blocks/delayline_carries.py`` on the schematic, run as ``python3 benches/blocks/delayline_carries.py CORNER``.
+
+.. list-table:: Carry bench at each corner, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Target
+   * - worst carry step (ps)
+     - 0.38
+     - not run
+     - -2.98
+     - 0.38
+     - 0.34
+     - at least 0
+   * - where (chain, codes)
+     - ckdb 1019 to 1020
+     - 
+     - ckdb 895 to 896
+     - ckd 1021 to 1022
+     - ckd 255 to 256
+     -
+   * - largest carry step (ps)
+     - 2.22
+     - not run
+     - 2.04
+     - 2.16
+     - 2.24
+     - at most 6 (2 at ss_hot)
+   * - data tap range, codes 0 to 1023 (ps)
+     - 452
+     - not run
+     - 486
+     - 436
+     - 462
+     - at least 190 (300 at ff_cold)
+   * - edge tap range, codes 0 to 511 (ps)
+     - 451
+     - not run
+     - 485
+     - 435
+     - 462
+     - at least 190 (300 at ff_cold)
+   * - CPU time of the run (s)
+     - 870
+     - not run
+     - 1207
+     - 714
+     - 690
+     -
+
+Every carry steps forward at tt, ff_cold and ff_hot. At ff_hot, where the 65-fin line stepped back, the smallest step is now 0.34 ps, on the data tap's 255 to 256 carry. At ss_hot the carry into bit 6 with both top bits set steps back by 2.5 ps on the edge tap (447 to 448) and 3.0 ps on the data tap (895 to 896), so ``delay_monotonic`` is still not met there (``doc/notes/delayline_carry_margin.rst``). The largest carry steps lie between 2.0 and 2.3 ps, above the 2 ps design target and within the specification's 6 ps. The ss_cold corner was not run with this version of the bench.
+
+Deskew and per-phase trims
+--------------------------
+
+The deskew delays each phase through its own 8-stage varactor-loaded chain, set by the shared 6-bit code ``code5..code0`` for the lane skew. Each phase also has its own 5-bit trim, ``trimck4..0`` on the ck (even) chain and ``trimckb4..0`` on the ckb (odd) chain, unsigned with code 16 as the nominal point. A trim code adds 8 fins of varactor, 3 on each of the two stages either side of the chain and 2 on the output buffer, so the code carries still see equal neighbours. Each trim line has its own driver at an eighth of its fins. The cell has 138 devices, 46 more than without the trims. Heavier trim stages compressed the steps at ss_hot (``doc/notes/deskew_phase_trim.rst``).
+
+The trim figures come from ``benches/blocks/deskew_trim.sp``, which sets both trims to the same code in each run, and the code sweep from ``benches/blocks/deskew.sp`` with both trims at 16, each run with the corner header and cell that ``python3 benches/spice.py CORNER DECK ermin_deskew`` writes. Both decks take the delay on the fourth rising edge of a running clock.
+
+.. list-table:: Per-phase trim with the deskew code at 32, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Target
+   * - delay range below code 16 (ps)
+     - 25.5
+     - 27.3
+     - 24.6
+     - at least 20
+   * - delay range above code 16 (ps)
+     - 23.3
+     - 24.3
+     - 22.9
+     - at least 20
+   * - smallest step (ps)
+     - 1.50
+     - 1.53
+     - 1.50
+     - at least 0
+   * - largest step (ps)
+     - 1.60
+     - 1.77
+     - 1.55
+     - at most 2 at ss_hot
+   * - CPU time of the run (s)
+     - 167
+     - 146
+     - 155
+     -
+
+.. list-table:: Delay of one phase against its trim code, deskew code 32, schematic (ps)
+   :header-rows: 1
+
+   * - Trim code
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0
+     - 191.7
+     - 244.3
+     - 154.7
+   * - 4
+     - 198.1
+     - 251.3
+     - 160.8
+   * - 8
+     - 204.5
+     - 257.9
+     - 167.0
+   * - 12
+     - 210.9
+     - 264.6
+     - 173.1
+   * - 16
+     - 217.2
+     - 271.5
+     - 179.3
+   * - 20
+     - 223.5
+     - 278.3
+     - 185.4
+   * - 24
+     - 229.8
+     - 284.9
+     - 191.6
+   * - 28
+     - 235.9
+     - 291.2
+     - 197.6
+   * - 31
+     - 240.5
+     - 295.9
+     - 202.1
+
+.. list-table:: Deskew code sweep with both trims at 16, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - range, codes 0 to 63 (ps)
+     - 81.5
+     - 90.8
+     - 77.6
+   * - smallest measured step (ps)
+     - 1.14
+     - 1.28
+     - 1.02
+   * - largest measured step (ps)
+     - 1.42
+     - 1.75
+     - 1.43
+
+The phase-skew bench runs the data tap's clock path as in the lane: CLKRX from a 4 GHz source through 50 Ω, CLKGATE, the DELAY LINE at data code 256 and the data DESKEW at code 32, with the clock inputs of a sampler, the DESER and the divider on ckd and their copies on ckdb. Every device of those four cells gets its own ``delvtrand``, drawn from a normal distribution of σ = 25 mV/√nfin with a fixed seed. After the gate opens, the trims step through trimck 17 to 31 and then trimckb 17 to 31, each against the other at 16, and the bench takes the pair whose skew lies nearest zero. The skew is the time from a rising ckd edge to the next rising ckdb edge less 125 ps. The deck is ``benches/blocks/phase_skew.py`` on the schematic, run as ``python3 benches/blocks/phase_skew.py CORNER`` with seeds 1 to 4 on the cells now in ``analog/``.
+
+.. list-table:: Data tap ckd to ckdb skew over mismatch seeds, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Seed
+     - Skew at trims 16, 16 (ps)
+     - trimck
+     - trimckb
+     - Skew after trimming (ps)
+     - Trim step there (ps)
+   * - tt
+     - 1
+     - 2.29
+     - 17
+     - 16
+     - 0.76
+     - 1.52
+   * - tt
+     - 2
+     - 8.46
+     - 22
+     - 16
+     - -0.47
+     - 1.45
+   * - tt
+     - 3
+     - -8.11
+     - 16
+     - 22
+     - 0.76
+     - 1.40
+   * - tt
+     - 4
+     - 15.06
+     - 26
+     - 16
+     - -0.15
+     - 1.47
+   * - ss_hot
+     - 1
+     - -0.54
+     - 16
+     - 16
+     - -0.54
+     - 1.61
+   * - ss_hot
+     - 2
+     - 12.30
+     - 24
+     - 16
+     - -0.68
+     - 1.49
+   * - ss_hot
+     - 3
+     - -14.34
+     - 16
+     - 26
+     - -0.46
+     - 1.16
+   * - ss_hot
+     - 4
+     - 23.36
+     - 31
+     - 16
+     - 1.65
+     - not nulled
+
+At tt the four seeds skew ckdb by −8.1 to +15.1 ps, and one trim moved up from 16 brings each within 0.8 ps, inside one trim step. At ss_hot seeds 1 to 3 skew by −14.3 to +12.3 ps and trim to within 0.7 ps. Seed 4 skews by 23.4 ps at ss_hot, and trimck at 31 against trimckb at 16 still leaves 1.65 ps, so the bench stops on it. Lowering trimckb below 16 at the same time would null it, since the trims span about ±24 ps each, but the bench sweeps only one trim upward from 16. The tt run took 2209 CPU seconds for the four seeds, and the ss_hot runs 716 s for seeds 1 and 2.
+
 Power at tt
 -----------
 

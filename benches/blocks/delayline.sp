@@ -1,5 +1,6 @@
 ermin_delayline: delay of both taps at the coarse and fine carries
 * Run: python3 benches/spice.py CORNER benches/blocks/delayline.sp ermin_delayline
+* Every carry of every bit, the data tap's half step included, is in delayline_carries.py.
 
 .param ecode=0 dcode=0
 
