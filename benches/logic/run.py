@@ -17,6 +17,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/dev/logic)")
     parser.add_argument("--case", action="append", default=[], help="run only this case (repeatable)")
+    parser.add_argument("--fail-on-case", action="store_true",
+                        help="exit non-zero when a case fails, as a planted fault's check needs")
     arguments = parser.parse_args()
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or harness.ROOT / "build" / "dev" / "logic")
     folder = folder.resolve()
@@ -42,6 +44,8 @@ def main():
     print(f"characterise_cpu_seconds = {characterised - started:.1f}")
     print(f"build_cpu_seconds = {built - characterised:.1f}")
     print(f"cpu_seconds = {finished - started:.1f}")
+    if arguments.fail_on_case and figures["failures"] > 0:
+        return 1
     return 0
 
 
