@@ -2,7 +2,7 @@
 
 .subckt ermin_lane
 + dp dn cp cn
-+ bias_en ctle_en clkrx_en clkterm_en term_en gate_en dtap_en etap_en ddes_en edes_en div_rstb cal
++ bias_en ctle_en clkctle_en clkrx_en clkterm_en term_en gate_en dtap_en etap_en ddes_en edes_en div_rstb cal
 + coded9 coded8 coded7 coded6 coded5 coded4 coded3 coded2 coded1 coded0
 + codee8 codee7 codee6 codee5 codee4 codee3 codee2 codee1 codee0
 + dskd5 dskd4 dskd3 dskd2 dskd1 dskd0
@@ -28,7 +28,7 @@ xctled dp dn sp sn ibd ctle_en vdd vss ermin_ctle
 
 * clock lane front end
 xtermc cp cn clkterm_en vdd vss ermin_term
-xctlec cp cn ckcp ckcn ibc ctle_en vdd vss ermin_ctle
+xctlec cp cn ckcp ckcn ibc clkctle_en vdd vss ermin_ctle
 xclkrx ckcp ckcn ibr clkrx_en ck ckb vdd vss ermin_clkrx
 xgate ck ckb gate_en gck gckb vdd vss ermin_clkgate
 

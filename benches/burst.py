@@ -18,7 +18,7 @@ WORD = 2e-9
 # up to half a word here moves no state change to another word.
 CHANNEL_DELAY = 1.5e-9
 FIRST_LP01_AT_PAD = 5e-9
-HOLD_MARGIN_WORDS = 1
+HOLD_MARGIN_WORDS = 0
 SYNC_AFTER_STATE = 1e-9
 SYNC_SEARCH_WORDS = 64
 BYTE = 1e-9
@@ -125,7 +125,8 @@ class Burst:
 
     @property
     def trail(self):
-        return self.synchronised(self.lp11 + CHANNEL_DELAY)
+        """DATA ends on the first synchronised LP-11 sample, one edge after the synchroniser shows it."""
+        return self.synchronised(self.lp11 + CHANNEL_DELAY) + WORD
 
     @property
     def stop(self):

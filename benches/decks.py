@@ -27,8 +27,8 @@ APERTURE_STEP = 2.5e-12
 APERTURE_EDGE = 30e-12
 APERTURE_SWING = 0.04
 LANE_NETS = ["sp", "sn", "gck", "gckb", "ckd", "ckdb", "cke", "ckeb", "bclkd"]
-ENABLES = ["bias_en", "ctle_en", "clkrx_en", "clkterm_en", "term_en", "gate_en", "dtap_en", "etap_en",
-           "ddes_en", "edes_en", "div_rstb"]
+ENABLES = ["bias_en", "ctle_en", "clkctle_en", "clkrx_en", "clkterm_en", "term_en", "gate_en", "dtap_en",
+           "etap_en", "ddes_en", "edes_en", "div_rstb"]
 COUNTS = "rusage all"
 # ngspice 45 turns an instance node named like a parameter into that parameter once the instance has more
 # than 100 nodes, which left the 107-port lane with no supply, so the supply net is not called vdd.
@@ -217,10 +217,10 @@ def table_deck(setup):
 
 def lane_schedule(burst):
     """Each enable's level changes on the word-clock edges of the state table."""
-    # The lane top drives the data and clock CTLEs from one ctle_en, so it follows the clock path.
     return {
         "bias_en": [(0, 0), (burst.request, 1), (burst.path_off, 0)],
-        "ctle_en": [(0, 0), (burst.request, 1), (burst.path_off, 0)],
+        "ctle_en": [(0, 0), (burst.request, 1), (burst.stop, 0)],
+        "clkctle_en": [(0, 0), (burst.request, 1), (burst.path_off, 0)],
         "clkrx_en": [(0, 0), (burst.request, 1), (burst.path_off, 0)],
         "clkterm_en": [(0, 0), (burst.request, 1), (burst.path_off, 0)],
         "term_en": [(0, 0), (burst.entry, 1), (burst.stop, 0)],

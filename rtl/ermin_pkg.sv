@@ -3,7 +3,7 @@ package ermin_pkg;
 
   // burst timing in word clocks (2 ns), also read by the lane bench
   localparam int unsigned LP_SYNC_STAGES = 2;
-  localparam int unsigned LP_FILTER_WORDS_RESET = 3;
+  localparam int unsigned LP_FILTER_WORDS_RESET = 4;
   localparam int unsigned GATE_DELAY_WORDS_RESET = 6;
   localparam int unsigned DIV_RESET_AFTER_GATE_WORDS = 2;
 
@@ -24,6 +24,10 @@ package ermin_pkg;
   localparam int unsigned VOTE_THRESHOLD_RESET = 4;
   localparam int unsigned TRACK_VOTES_PER_STEP_RESET = 2;
   localparam int unsigned TRACK_STEPS_MAX_RESET = 3;
+  localparam int unsigned TRACK_RATE_SHIFT_RESET = 0;
+  localparam int          TRACK_RATE_FRACTION = 12;
+  localparam int          TRACK_RATE_MAX = 6;
+  localparam int          TRACK_RATE_VOTES_MIN = 6;
   localparam int unsigned SWEEP_STEP_RESET = 8;
   localparam int unsigned SWEEP_WORDS_RESET = 16;
   localparam int unsigned MISMATCH_LIMIT_RESET = 4;

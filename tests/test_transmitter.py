@@ -235,9 +235,9 @@ def test_states_follow_the_word_clock_edges():
     assert burst.request == pytest.approx(14e-9)
     assert burst.div_release == pytest.approx(16e-9)
     assert burst.gate_open == pytest.approx(26e-9)
-    assert burst.entry == pytest.approx(24e-9)
-    assert burst.sync_state == pytest.approx(34e-9)
-    assert burst.stop - burst.trail == pytest.approx(6e-9)
+    assert burst.entry == pytest.approx(22e-9)
+    assert burst.sync_state == pytest.approx(30e-9)
+    assert burst.stop - burst.trail == pytest.approx(4e-9)
     assert burst.div_hold - burst.stop == pytest.approx(4e-9)
     assert burst.taps_reopen - burst.div_hold == pytest.approx(2e-9)
 

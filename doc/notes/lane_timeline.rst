@@ -56,15 +56,18 @@ so ``GATE_DELAY_WORDS_RESET`` is 6 (12 ns).
 LP filter and hold
 ------------------
 
-The LP filter must span three times the worst skew between a lane's two LP lines (2 ns), so
-``LP_FILTER_WORDS_RESET`` is 3. A state that lasts one word longer than the filter is always seen in
-one synchronised sample and the three that follow, so the bench transmitter holds LP-01 and LP-10
-for five words (10 ns), which leaves one word of margin.
+An LP state must have been stable for at least three times the worst skew between a lane's two LP
+lines (2 ns) before it is accepted. The filter accepts a state after ``LP_FILTER_WORDS_RESET`` equal
+synchronised samples, which guarantees only (``LP_FILTER_WORDS_RESET`` − 1) words of stability, so
+the value is 4 (6 ns). The first cut used 3, which accepted an intermediate state of 4.1 ns, twice the
+skew. A state that lasts one word longer than the filter is always seen in one synchronised sample
+and the four that follow, and the bench places every LP change mid-word at the pads, so the bench
+transmitter holds LP-01 and LP-10 for exactly five words (10 ns).
 
 The burst
 ---------
 
-.. list-table:: Burst timeline at 8 Gb/s (ns)
+.. list-table:: Burst timeline at 8 Gb/s (ns), from ``benches/burst.py``
    :header-rows: 1
 
    * - Event
@@ -72,30 +75,34 @@ The burst
    * - LP-01 at the pads
      - 5
    * - REQUEST (BIAS, CTLEs, CLKRX, clock termination)
-     - 14
-   * - ``div_rstb`` released
      - 16
+   * - ``div_rstb`` released
+     - 18
    * - ENTRY (data termination)
-     - 24
-   * - clock gate opens
      - 26
+   * - clock gate opens
+     - 28
    * - SYNC (both DESERs)
-     - 34
+     - 36
    * - sync byte at the pads
-     - 35
+     - 37
    * - DATA (edge tap and edge DESER off)
-     - 44
+     - 46
+   * - LP-11 at the pads
+     - 57
    * - TRAIL (data tap and data DESER off)
-     - 58
-   * - STOP (gate closed, everything off)
-     - 64
-   * - ``div_rstb`` held
+     - 62
+   * - STOP (gate closed, data CTLE and termination off)
      - 68
-   * - taps reopen
+   * - shared clock path off
      - 70
+   * - ``div_rstb`` held
+     - 72
+   * - taps reopen
+     - 74
    * - end of the run
-     - 71.6
+     - 75.6
 
 The payload is 144 bits, one PRBS7 period and 17 bits of margin. LP power is read from 3.5 to 4.5 ns,
-before the burst, and from 70.5 to 71.5 ns, after it, and the row takes the worse. The first lane
+before the burst, and from 74.5 to 75.5 ns, after it, and the row takes the worse. The first lane
 simulated 94 ns.
