@@ -146,23 +146,33 @@ out ``ABSENT_BURSTS_LIMIT`` (4) training bursts in a row that other lanes ran is
 the other lanes need not wait for it. A lane is also failed when training has not finished within
 256 clock-lane bursts, counted from the clock lane's own LP-11 exits.
 
-Tracking adds the summed votes of the trained lanes to an accumulator and moves E1 and E2 together
-by one code for every ``TRACK_VOTES_PER_STEP`` net votes in it, late votes moving them earlier, at
-most ``TRACK_STEPS_MAX`` codes a burst. The remainder stays in the accumulator for the next burst,
+Tracking moves E1 and E2 together each burst by a proportional term and a learned drift rate. The
+proportional term adds the summed votes of the trained lanes to an accumulator and takes one code
+for every ``TRACK_VOTES_PER_STEP`` net votes in it, late votes moving the pair earlier, at most
+``TRACK_STEPS_MAX`` codes a burst. The remainder stays in the accumulator for the next burst,
 limited to one burst's largest move, so that a run at the limit builds no backlog that would
-overshoot when the drift turns. Even bursts put the edge tap on E1 and odd bursts on E2, and a
-separate count over the alternating checks moves E2 alone by one code at ±2 × ``VOTE_THRESHOLD``,
-which changes only the difference.
+overshoot when the drift turns. The drift rate is a signed register in codes a burst with 12
+fraction bits. Each burst adds the net votes times 2\ :sup:`−TRACK_RATE_SHIFT` codes to it, and
+the pair moves by its whole codes while the fraction carries to the next burst. The rate is
+limited to ±``TRACK_RATE_MAX`` (6) codes a burst. It is cleared at the start of training and at the
+start of LOCK, integrates only in TRACK, and holds its value in a burst in which the trained lanes
+cast fewer than ``TRACK_RATE_VOTES_MIN`` (6) votes, late and early together. It still moves the pair
+in such a burst, since the drift goes on. A rate shift of 0 turns the rate off, which leaves the
+first-order loop, and that is the reset value (see below). The rate limit and the least vote count
+are localparams of ``rtl/ermin_pkg.sv``.
+
+Even bursts put the edge tap on E1 and odd bursts on E2, and a separate count over the alternating
+checks moves E2 alone by one code at ±2 × ``VOTE_THRESHOLD``, which changes only the difference.
+Neither the rate nor the proportional term sees that count.
 
 Each trained lane casts at least the three votes of the sync byte's transitions a burst. The table
-gives the fastest drift that the common loop follows at the reset values (2 votes a code, 3 codes a
-burst) when all votes agree, at one burst every 20 µs and the tt line step of 0.858 ps (438.6 ps
-over 511 codes in the parameters of ``benches/characterise.py --corner tt``, schematic decks). It is
-worked out from those values, not measured. The specification's fastest supply ramp moves the tt
-clock path by about 100 ps/ms, so one trained lane alone cannot follow it. Three codes a burst is
-the least that followed ``fast_drift`` (``doc/notes/logic_tracking_slew.rst``).
+gives the fastest drift that the proportional term alone follows at the reset values (2 votes a
+code, 3 codes a burst) when all votes agree, at one burst every 20 µs and the tt line step of
+0.858 ps (438.6 ps over 511 codes in the parameters of ``benches/characterise.py --corner tt``,
+schematic decks). It is worked out from those values, not measured. The specification's fastest
+supply ramp moves the tt clock path by about 100 ps/ms, so one trained lane alone cannot follow it.
 
-.. list-table:: Slew of the common loop
+.. list-table:: Slew of the proportional term
    :header-rows: 1
 
    * - Trained lanes
@@ -180,7 +190,32 @@ the least that followed ``fast_drift`` (``doc/notes/logic_tracking_slew.rst``).
    * - 1
      - 3
      - 1.5
-     - 64 Each lane's deskew follows its own votes against the mean of the trained lanes,
+     - 64
+
+The loop has one burst of latency, since the votes of a burst move the codes of the next. In the
+region in which the votes are mixed, *G* net votes a code of error, the proportional gain
+*a* = *G* / ``TRACK_VOTES_PER_STEP`` and the rate gain *b* = *G* × 2\ :sup:`−TRACK_RATE_SHIFT` give
+the characteristic z\ :sup:`2` − (2 − *a* − *b*) z + (1 − *a*) = 0. It is stable for 0 < *a* < 2
+and *b* < 4 − 2 *a*, and its damping is about *a* / (2 √\ *b*). We estimate *G* at about 6 a code for
+twelve votes with 1 ps of jitter and the lanes' residual skews (a spread of about 1.5 codes), so 2 or 3 votes a code puts *a* at 2 to 3, on
+or past the bound. The loop therefore runs as a bang-bang loop in a limit cycle whose size the
+step limit sets, and the rate shifts we tried (5 to 9, *b* from 0.19 to 0.012) damp it at 2.3 to
+more than 10, well inside the bound on *b*. A linear design with damping 0.7 would need about 6
+votes a code (*a* = 1) and a rate shift of 3 or 4, and that moves at most 2 codes a burst on the
+proportional term.
+
+At a ramp reversal the drift rate changes sign in one burst, by about 5 codes a burst at tt and
+6 at ss_hot. The first burst after it misses by that change whatever the loop does, since the codes
+were set from the votes of the burst before. The proportional term then pulls back at up to
+``TRACK_STEPS_MAX`` codes a burst while the rate, which still holds the old ramp's slope, keeps
+moving the pair the old way. With all votes agreeing the rate turns by 12 × 2\ :sup:`−shift` codes a
+burst each burst, so it takes several bursts to reverse, and it then overshoots the new slope
+before the phase error changes sign. A first-order loop that lags the ramp by about half the change
+instead starts the new ramp with an error of the other sign and no stored slope. Against the
+specification's triangular supply ramp the rate therefore costs at the reversals what it gains on
+the ramps, and the reset value leaves it off (``doc/notes/logic_tracking_slew.rst``).
+
+Each lane's deskew follows its own votes against the mean of the trained lanes,
 taken as (count × own − sum), so that the deviations of all lanes add up to exactly zero. The mean deskew is
 held at code 32, because a common deskew move and an opposite move of E1 and E2 cancel and would
 let every lane drift to an end. The edge phase trims follow the difference between the even and odd
@@ -394,15 +429,15 @@ edge at which ``reg_read`` is high, and it holds until the next read. Unused bit
      - 0
      - clock-lane bursts since reset
    * - 0x13
-     - TRACK_VOTES_PER_STEP
+     - TRACK_GAIN
      - rw
-     - 2
-     - 7:0 net votes for one common code of E1 and E2 (0 reads as 1)
+     - 0x02
+     - 3:0 TRACK_VOTES_PER_STEP, net votes for one proportional code of E1 and E2 (0 reads as 1), 7:4 TRACK_RATE_SHIFT, a vote adds 2\ :sup:`−TRACK_RATE_SHIFT` codes a burst to the drift rate (0 turns the rate off, above 12 reads as 12)
    * - 0x14
      - TRACK_STEPS_MAX
      - rw
      - 3
-     - 3:0 most common codes a burst
+     - 3:0 most proportional codes a burst
    * - 0x20 + 8 *n*
      - LANE_STATUS
      - r, w1c

@@ -166,11 +166,10 @@ Cost
 
 The logic bench characterises the model itself, at tt and at ff_cold, into its own run folder, so
 no parameter file is shared between benches or kept between runs. One run of
-``python3 benches/logic/run.py --folder build/dev/G/logic`` cost 418 CPU seconds: 315 for the two
-characterisations (143 and 167 by their own count), 55 for the Verilator and model build, and about
-49 for the twelve cases.
+``python3 benches/logic/run.py --folder build/dev/H/logic`` cost 362 CPU seconds: 290 for the two
+characterisations, 40 for the Verilator and model build, and about 33 for the twelve cases.
 
-.. list-table:: Last run of ``python3 benches/logic/run.py``, model, tt and ff_cold parameters
+.. list-table:: Last run of ``python3 benches/logic/run.py``, model, tt and ff_cold parameters, reset values (first-order tracking)
    :header-rows: 1
 
    * - Case
@@ -178,34 +177,34 @@ characterisations (143 and 167 by their own count), 55 for the Verilator and mod
      - Worst sampling error (UI)
    * - ``bursts_in_stop``
      - pass
-     - 0.067
+     - 0.064
    * - ``lane_skews``
      - pass
-     - 0.046
+     - 0.073
    * - ``phase_sweep``
      - pass
      - 
    * - ``ctle_tail``
      - pass
-     - 0.070
+     - 0.053
    * - ``fast_drift``
      - fail, sampling error
-     - 0.104
+     - 0.131
    * - ``failed_lanes``
      - pass
-     - 0.039
+     - 0.030
    * - ``lp_skew``
      - pass
-     - 0.073
+     - 0.048
    * - ``aborted_entry``
      - pass
-     - 0.039
+     - 0.050
    * - ``phase_skew``
      - pass
-     - 0.093
+     - 0.077
    * - ``ff_cold_failed_lane``
      - pass
-     - 0.032
+     - 0.067
    * - ``end_guard``
      - fail, sampling error (1 move, 0 back)
      - 0.112
@@ -220,8 +219,8 @@ characterisations (143 and 167 by their own count), 55 for the Verilator and mod
      - tt
      - ss_hot
    * - ``sampling_error_ui``
-     - 0.114
-     - 0.147
+     - 0.131
+     - 0.157
    * - ``bits``
      - 65,536,000
      - 65,536,000
@@ -229,14 +228,22 @@ characterisations (143 and 167 by their own count), 55 for the Verilator and mod
      - 0
      - 0
    * - CPU seconds, characterisation included
-     - 282
-     - 288
+     - 225
+     - 211
    * - of which characterisation
-     - 199
-     - 237
+     - 150
+     - 173
 
 Both drift runs stay outside ±0.1 UI because the tracking loop lags the supply ramps and dithers
-(``doc/notes/logic_tracking_slew.rst``). In the first drift runs about 93% of the drift's time was
+(``doc/notes/logic_tracking_slew.rst``). The rate of the second-order loop is off at reset. The
+figures of both tables are worse than those of the run before (0.104 for ``fast_drift``, 0.114 and
+0.147 in the drift runs) with the same tracking. The sequencer before the rate was added, built from
+a copy of ``rtl/`` and run on the same parameter files, gave the same figures to the last digit, so
+the change does not come from the loop. The ss_hot parameter file is the same as before, so there
+the four-word LP filter alone moved the figure from 0.147 to 0.157, and a single run's figure
+moves by about 0.01 UI with changes that do not touch tracking.
+
+In the first drift runs about 93% of the drift's time was
 spent in the model's ``Receiver::byte`` (``perf`` on the tt run), and the Verilator logic and the
 harness took the rest.
 

@@ -37,6 +37,7 @@ module ermin_registers
   output logic [7:0]             eye_min_words,
   output logic [4:0]             deskew_ratio,
   output logic [4:0]             phase_ratio,
+  // the TRACK_GAIN register, 3:0 votes a code and 7:4 the rate shift
   output logic [7:0]             track_votes_per_step,
   output logic [3:0]             track_steps_max,
 
@@ -87,7 +88,7 @@ module ermin_registers
   localparam logic [7:0] ADDR_EDGES          = 8'h10;
   localparam logic [7:0] ADDR_OFFSET_MEAN    = 8'h11;
   localparam logic [7:0] ADDR_CLOCK_BURSTS   = 8'h12;
-  localparam logic [7:0] ADDR_TRACK_VOTES_PER_STEP = 8'h13;
+  localparam logic [7:0] ADDR_TRACK_GAIN           = 8'h13;
   localparam logic [7:0] ADDR_TRACK_STEPS_MAX      = 8'h14;
   localparam logic [7:0] ADDR_LANE_BASE      = 8'h20;
 
@@ -127,7 +128,7 @@ module ermin_registers
       eye_min_words      <= 8'(EYE_MIN_WORDS_RESET);
       deskew_ratio       <= 5'(DESKEW_RATIO_RESET);
       phase_ratio        <= 5'(PHASE_RATIO_RESET);
-      track_votes_per_step <= 8'(TRACK_VOTES_PER_STEP_RESET);
+      track_votes_per_step <= {4'(TRACK_RATE_SHIFT_RESET), 4'(TRACK_VOTES_PER_STEP_RESET)};
       track_steps_max      <= 4'(TRACK_STEPS_MAX_RESET);
       sticky             <= '0;
       clock_bursts       <= 32'd0;
@@ -164,7 +165,7 @@ module ermin_registers
           ADDR_EYE_MIN_WORDS:  eye_min_words      <= reg_wdata[7:0];
           ADDR_DESKEW_RATIO:   deskew_ratio       <= reg_wdata[4:0];
           ADDR_PHASE_RATIO:    phase_ratio        <= reg_wdata[4:0];
-          ADDR_TRACK_VOTES_PER_STEP: track_votes_per_step <= reg_wdata[7:0];
+          ADDR_TRACK_GAIN:           track_votes_per_step <= reg_wdata[7:0];
           ADDR_TRACK_STEPS_MAX:      track_steps_max      <= reg_wdata[3:0];
           default: begin
             if (lane_window && lane_register == 3'd0) sticky[lane_index] <= sticky[lane_index] & ~reg_wdata[7:0];
@@ -200,7 +201,7 @@ module ermin_registers
       ADDR_EYE_MIN_WORDS:  read_value = {24'd0, eye_min_words};
       ADDR_DESKEW_RATIO:   read_value = {27'd0, deskew_ratio};
       ADDR_PHASE_RATIO:    read_value = {27'd0, phase_ratio};
-      ADDR_TRACK_VOTES_PER_STEP: read_value = {24'd0, track_votes_per_step};
+      ADDR_TRACK_GAIN:           read_value = {24'd0, track_votes_per_step};
       ADDR_TRACK_STEPS_MAX:      read_value = {28'd0, track_steps_max};
       ADDR_CODES:          read_value = {7'd0, codee, 6'd0, coded};
       ADDR_EDGES:          read_value = {7'd0, edge_second, 7'd0, edge_first};

@@ -4,10 +4,11 @@
 // closed: sampler trim with cal, a coarse and then fine sweep of the edge tap against the data
 // samples of the same pulses (E1 and E2 are the first codes inside and past the data bit), a lock
 // on the sync-byte votes, and a sweep of the data tap over the PRBS payload that gives each lane's
-// even and odd eye centres. Tracking then moves E1 and E2 together on the summed votes of trained
-// lanes, their difference on alternating E1 and E2 checks, each lane's deskew on its own votes
-// against the mean and the edge phase trims on the even and odd votes. Every code is loaded in
-// that one update cycle, so codes change only while the clock gate is closed.
+// even and odd eye centres. Tracking then moves E1 and E2 together by a learned drift rate plus a
+// proportional term of the summed votes of trained lanes, their difference on alternating E1 and
+// E2 checks, each lane's deskew on its own votes against the mean and the edge phase trims on the
+// even and odd votes. Every code is loaded in that one update cycle, so codes change only while
+// the clock gate is closed.
 module ermin_sequencer
   import ermin_pkg::*;
 #(
@@ -32,6 +33,7 @@ module ermin_sequencer
   input  logic [7:0]             eye_min_words,
   input  logic [4:0]             deskew_ratio,
   input  logic [4:0]             phase_ratio,
+  // the TRACK_GAIN register, 3:0 votes a code and 7:4 the rate shift
   input  logic [7:0]             track_votes_per_step,
   input  logic [3:0]             track_steps_max,
 
@@ -99,6 +101,8 @@ module ermin_sequencer
   logic [7:0]          lock_count, lock_count_next;
   logic                parity, parity_next;
   logic signed [15:0]  acc_common, acc_common_next;
+  logic signed [17:0]  rate, rate_next;
+  logic [TRACK_RATE_FRACTION-1:0] rate_fraction, rate_fraction_next;
   logic signed [15:0]  acc_difference, acc_difference_next;
   logic signed [11:0]  offset_mean_next;
   logic                trim_start_next;
@@ -196,6 +200,10 @@ module ermin_sequencer
     int per_step;
     int moves;
     int carry_limit;
+    int rate_shift;
+    int rate_value;
+    int rate_moves;
+    int vote_total;
     int step;
     int span;
     int reference_first;
@@ -250,6 +258,8 @@ module ermin_sequencer
     lock_count_next     = lock_count;
     parity_next         = parity;
     acc_common_next     = acc_common;
+    rate_next           = rate;
+    rate_fraction_next  = rate_fraction;
     acc_difference_next = acc_difference;
     offset_mean_next    = offset_mean;
     trim_start_next     = 1'b0;
@@ -275,9 +285,14 @@ module ermin_sequencer
     eye_right_next      = eye_right;
 
     threshold = int'(vote_threshold);
-    per_step  = (track_votes_per_step == 8'd0) ? 1 : int'(track_votes_per_step);
+    per_step  = (track_votes_per_step[3:0] == 4'd0) ? 1 : int'(track_votes_per_step[3:0]);
+    rate_shift = (int'(track_votes_per_step[7:4]) > TRACK_RATE_FRACTION) ? TRACK_RATE_FRACTION
+               : int'(track_votes_per_step[7:4]);
     moves       = 0;
     carry_limit = 0;
+    rate_value  = 0;
+    rate_moves  = 0;
+    vote_total  = 0;
     step      = (sweep_step == 8'd0) ? 1 : int'(sweep_step);
     usable_count = 0;
     sum_votes    = 0;
@@ -364,6 +379,8 @@ module ermin_sequencer
       lock_count_next     = 8'd0;
       parity_next         = 1'b0;
       acc_common_next     = 16'sd0;
+      rate_next           = 18'sd0;
+      rate_fraction_next  = '0;
       acc_difference_next = 16'sd0;
       offset_mean_next    = 12'sd0;
       failed_next         = '0;
@@ -609,6 +626,8 @@ module ermin_sequencer
             lock_count_next     = 8'd0;
             parity_next         = 1'b0;
             acc_common_next     = 16'sd0;
+            rate_next           = 18'sd0;
+            rate_fraction_next  = '0;
             acc_difference_next = 16'sd0;
           end
 
@@ -620,35 +639,54 @@ module ermin_sequencer
           for (int lane = 0; lane < LANES; lane++) begin
             lane_votes[lane] = votes_of(late_even[lane], early_even[lane]) + votes_of(late_odd[lane], early_odd[lane]);
             if (!failed_next[lane] && synced[lane] && (phase == TRAIN_LOCK || trained[lane])) begin
-              sum_votes = sum_votes + lane_votes[lane];
+              sum_votes  = sum_votes + lane_votes[lane];
+              vote_total = vote_total + int'(late_even[lane]) + int'(early_even[lane])
+                         + int'(late_odd[lane]) + int'(early_odd[lane]);
               count++;
             end
           end
 
-          if (count > 0 && (tracking_en || phase == TRAIN_LOCK)) begin
+          // The learned rate moves the pair in every tracking burst, also in one without votes.
+          if ((count > 0 || (phase == TRAIN_TRACK && |(trained & ~failed_next)))
+              && (tracking_en || phase == TRAIN_LOCK)) begin
             edge_a = int'(e1);
             edge_b = int'(e2);
 
-            // common move, one step for every per_step net votes, late votes move them earlier
-            position = int'(acc_common) + sum_votes;
-            moves = 0;
-            for (int index = 0; index < 15; index++) begin
-              if (index < int'(track_steps_max) && position >= per_step) begin
-                position = position - per_step;
-                moves++;
-              end else if (index < int'(track_steps_max) && position <= -per_step) begin
-                position = position + per_step;
-                moves--;
+            // proportional move, one step for every per_step net votes, late votes move them earlier
+            if (count > 0) begin
+              position = int'(acc_common) + sum_votes;
+              moves = 0;
+              for (int index = 0; index < 15; index++) begin
+                if (index < int'(track_steps_max) && position >= per_step) begin
+                  position = position - per_step;
+                  moves++;
+                end else if (index < int'(track_steps_max) && position <= -per_step) begin
+                  position = position + per_step;
+                  moves--;
+                end
               end
+              // Carry at most one burst's steps, so that a run at the step limit cannot wind up a
+              // backlog that overshoots when the drift turns.
+              carry_limit = per_step * int'(track_steps_max);
+              if (position > carry_limit)  position = carry_limit;
+              if (position < -carry_limit) position = -carry_limit;
+              acc_common_next = 16'(position);
             end
-            // Carry at most one burst's steps, so that a run at the step limit cannot wind up a
-            // backlog that overshoots when the drift turns.
-            carry_limit = per_step * int'(track_steps_max);
-            if (position > carry_limit)  position = carry_limit;
-            if (position < -carry_limit) position = -carry_limit;
-            edge_a = edge_a - moves;
-            edge_b = edge_b - moves;
-            acc_common_next = 16'(position);
+
+            // Drift rate in codes a burst with TRACK_RATE_FRACTION fraction bits, integrated only in
+            // tracking and held in a burst with too few votes to tell the drift from noise.
+            rate_value = (rate_shift > 0) ? int'(rate) : 0;
+            if (phase == TRAIN_TRACK && rate_shift > 0 && vote_total >= TRACK_RATE_VOTES_MIN)
+              rate_value = rate_value + (sum_votes <<< (TRACK_RATE_FRACTION - rate_shift));
+            if (rate_value > (TRACK_RATE_MAX <<< TRACK_RATE_FRACTION))  rate_value = TRACK_RATE_MAX <<< TRACK_RATE_FRACTION;
+            if (rate_value < -(TRACK_RATE_MAX <<< TRACK_RATE_FRACTION)) rate_value = -(TRACK_RATE_MAX <<< TRACK_RATE_FRACTION);
+            rate_next  = 18'(rate_value);
+            position   = int'(rate_fraction) + rate_value;
+            rate_moves = position >>> TRACK_RATE_FRACTION;
+            rate_fraction_next = TRACK_RATE_FRACTION'(position);
+
+            edge_a = edge_a - moves - rate_moves;
+            edge_b = edge_b - moves - rate_moves;
 
             // difference, late at E1 and early at E2 mean the bit is longer than E2 - E1
             if (parity) position = int'(acc_difference) - sum_votes;
@@ -898,6 +936,8 @@ module ermin_sequencer
       lock_count       <= 8'd0;
       parity           <= 1'b0;
       acc_common       <= 16'sd0;
+      rate             <= 18'sd0;
+      rate_fraction    <= '0;
       acc_difference   <= 16'sd0;
       offset_mean      <= 12'sd0;
       trim_start       <= 1'b0;
@@ -948,6 +988,8 @@ module ermin_sequencer
       lock_count       <= lock_count_next;
       parity           <= parity_next;
       acc_common       <= acc_common_next;
+      rate             <= rate_next;
+      rate_fraction    <= rate_fraction_next;
       acc_difference   <= acc_difference_next;
       offset_mean      <= offset_mean_next;
       trim_start       <= trim_start_next;

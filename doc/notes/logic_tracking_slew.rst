@@ -77,6 +77,183 @@ yet pick a setting.
 
 At ss_hot with 3 codes a burst the loop runs at its limit through each supply ramp and lags (196 of
 500 bursts over 0.1 UI), and with 8 it lags less but limit-cycles (25 bursts over 0.1 UI). No
-setting of the two registers serves both. A lasting cure would be a second-order loop that learns
-the drift rate, so that the correction on top of it can stay at one code a burst. We have not built
-it.
+setting of the two registers serves both.
+
+Second-order loop
+-----------------
+
+We then added a drift-rate register to the common loop (``doc/logic.rst``, tracking). The net
+votes of each burst times 2\ :sup:`−TRACK_RATE_SHIFT` add to a signed rate in codes a burst with 12
+fraction bits, the pair moves by the rate's whole codes each burst, and the proportional term of
+the first-order loop rides on top. The rate shift shares register 0x13 (``TRACK_GAIN``) with the
+votes a code, because the sequencer's settings are wired in ``rtl/ermin_logic.sv``. With the rate
+shift at 0 the loop is the first-order loop bit for bit. On the same parameter files the drift runs
+at the reset values gave 0.1136 UI at tt and 0.1465 UI at ss_hot before and after the change.
+
+We tuned on the bench binary with the parameter files of the model bench's own characterisation at
+tt and ss_hot, with its start conditions (tt from 0.7 V and −20 °C, ss_hot from 0.665 V and 85 °C),
+in ``ermin_logic_bench --drift --duration-ms 10 --write 0x13=0xRV --write 0x14=P``, where R is the
+rate shift, V the votes a code and P the proportional limit. Each figure is the worst sampling error
+of one run with seed 1, model, with the LP filter still at three words, and an empty cell is a run
+we did not make.
+
+.. list-table:: Drift run, worst sampling error in UI
+   :header-rows: 1
+
+   * - Rate shift
+     - Votes a code
+     - Codes a burst, at most
+     - tt
+     - ss_hot
+   * - off
+     - 2
+     - 3
+     - 0.114
+     - 0.147
+   * - off
+     - 4
+     - 5
+     - 
+     - 0.138
+   * - 4
+     - 3
+     - 5
+     - 0.133
+     - 0.121
+   * - 5
+     - 2
+     - 2
+     - 
+     - 0.149
+   * - 5
+     - 3
+     - 3
+     - 
+     - 0.141
+   * - 5
+     - 3
+     - 4
+     - 0.106
+     - 0.131
+   * - 5
+     - 3
+     - 5
+     - 0.115
+     - 0.124
+   * - 5
+     - 3
+     - 6
+     - 0.133
+     - 0.144
+   * - 5
+     - 4
+     - 6
+     - 
+     - 0.132
+   * - 6
+     - 2
+     - 4
+     - 0.144
+     - 0.128
+   * - 6
+     - 3
+     - 4
+     - 0.127
+     - 0.127
+   * - 7
+     - 2
+     - 3
+     - 
+     - 0.200
+   * - 7
+     - 3
+     - 4
+     - 
+     - 0.141
+   * - 7
+     - 3
+     - 5
+     - 
+     - 0.142
+   * - 7
+     - 4
+     - 4
+     - 
+     - 0.163
+   * - 7
+     - 4
+     - 5
+     - 
+     - 0.128
+   * - 7
+     - 4
+     - 6
+     - 
+     - 0.138
+   * - 7
+     - 5
+     - 6
+     - 
+     - 0.141
+   * - 8
+     - 3
+     - 4
+     - 
+     - 0.140
+   * - 8
+     - 3
+     - 5
+     - 
+     - 0.134
+   * - 8
+     - 3
+     - 6
+     - 
+     - 0.123
+   * - 8
+     - 4
+     - 5
+     - 
+     - 0.134
+   * - 8
+     - 4
+     - 6
+     - 
+     - 0.138
+   * - 8
+     - 5
+     - 6
+     - 
+     - 0.132
+   * - 9
+     - 3
+     - 4
+     - 
+     - 0.143
+
+The rate lowers the ss_hot figure from 0.147 to 0.121 to 0.128 in its best settings, but none of
+them brings tt below its 0.114 as well, and none is under 0.1 UI at either corner. The burst logs
+(``--csv``) show why. On a ramp the rate takes up the slope, and the moves a burst then swing
+between about −1 and +6 codes as the rate hunts around it. At each reversal the rate still holds
+the old slope, and the pair keeps moving the wrong way for two to four bursts. With the rate shift
+at 6 and 2 votes a code the tt run peaked at 0.144 UI four bursts after the top of a ramp, while
+the first-order loop at the same point stayed at 0.066.
+
+A small script of the loop alone (12 votes a burst, each late with the normal probability of the
+phase error over a spread of 1.5 codes, lane offsets of 0.5 codes, triangular drift of ±3 codes a
+burst) agrees on the ranking. Its best settings leave the rate off and use 3 votes a code with 4
+or more codes a burst, for a worst phase error of 5.6 codes, and every rate shift from 3 to 9 did
+worse. The votes of the sync byte are too few to tell a drift change from noise within a burst or
+two, and the specification's ramp turns within one burst.
+
+After the LP filter went to four words we repeated the best setting on the current tree, with the
+parameter files of ``python3 benches/model.py --corner tt`` and ``--corner ss_hot`` in
+``build/dev/H``. Rate shift 5 with 3 votes a code and 5 codes a burst gave 0.127 UI at tt and
+0.146 UI at ss_hot, where the reset values gave 0.131 and 0.157. That is better by about as much as
+one run differs from the next, and still far outside the limit.
+
+The reset values therefore stay at the first-order loop (rate off, 2 votes a code, 3 codes a
+burst), and the drift run still fails at both corners. What is left to try is a finer phase
+detector, for example votes over part of the payload with the edge deserialiser kept on longer in
+DATA, which would give far more than twelve votes a burst. That is a change of the lane state
+machine and its power, outside this loop.
