@@ -7,6 +7,7 @@ those codes and measures it. Deck writing lives in decks.py and the measurements
 
 import argparse
 import json
+import os
 import re
 import resource
 import sys
@@ -18,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import decks
 import measure
+import model_eye
 import spice
 import transmitter
 from burst import CHANNEL_DELAY, Burst
@@ -223,7 +225,45 @@ def main():
     spice.prepare(setup.folder)
     burst = Burst(bitrate=setup.bitrate, payload_bits=options.payload_bits).check()
     cost = Cost()
+    temperature = spice.corners()[options.corner]["temp"] if options.corner else float(os.environ["SIGNOFF_TEMP"])
+    # The model's characterisation runs beside the transistor decks, so the bench takes no longer.
+    characterisation = model_eye.Characterisation(setup.folder / model_eye.SUBFOLDER, setup.header, setup.netlist,
+                                                  setup.corner, setup.vdd, temperature, setup.bitrate)
+    try:
+        results, eye_data, payload = lane_run(setup, burst, cost, options)
+        try:
+            parameters = characterisation.wait()
+            failure = None
+        except model_eye.ModelEyeError as error:
+            failure = error
+    finally:
+        characterisation.stop()
+    results["cpu_seconds"] = Cost.cpu_seconds()
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    np.savez_compressed(setup.folder / "eye.npz", **{key: np.asarray(value) for key, value in eye_data.items()})
+    (setup.folder / "figures.json").write_text(json.dumps({"figures": results, "decks": cost.decks}, indent=1))
+    if failure:
+        print(f"lane: {failure}", file=sys.stderr)
+        return 1
 
+    try:
+        model = model_eye.model_eye(parameters, burst, payload, setup.folder)
+        figures = {"model_eye_height_mv": model["height"] * 1e3,
+                   "model_eye_width_ui": model["width"],
+                   "model_eye_ratio": model_eye.ratio(model["height"], results["eye_height_mv"] / 1e3),
+                   "characterise_cpu_seconds": characterisation.figures()["characterise_cpu_s"]}
+    except (model_eye.ModelEyeError, ValueError, KeyError) as error:
+        print(f"lane: model eye: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    results.update(figures)
+    (setup.folder / "figures.json").write_text(json.dumps({"figures": results, "decks": cost.decks}, indent=1))
+    return 0
+
+
+def lane_run(setup, burst, cost, options):
     cost.run(setup, "aperture", decks.aperture_deck(setup))
     sampling_delay = aperture(measure.read_waveforms(setup.folder / "aperture.txt",
                                                      ["v(clk)", "v(inp)", "v(inn)", "v(q)"]), setup.vdd)
@@ -250,12 +290,8 @@ def main():
     results["sim_time_ns"] = burst.end * 1e9
     results["newton_iterations"] = cost.decks["lane"]["newton_iterations"]
     results["time_points"] = cost.decks["lane"]["time_points"]
-    results["cpu_seconds"] = Cost.cpu_seconds()
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    np.savez_compressed(setup.folder / "eye.npz", **{key: np.asarray(value) for key, value in eye_data.items()})
-    (setup.folder / "figures.json").write_text(json.dumps({"figures": results, "decks": cost.decks}, indent=1))
+    return results, eye_data, payload
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -304,11 +304,11 @@ The delay line and the deskew were simulated at their carry codes and at both en
 Delay line
 ----------
 
-Each tap of the delay line is a pair of 32-stage inverter chains, one for ck and one for ckb, loaded by nmos_slvt varactors that the code switches on. The top bit and the lower slots alternate along the chain, and the five fine bits sit on the last two stages. Every slot stage carries 67 fins, three more than its 32 codes need, so a slot is worth 33.5 codes and every carry into a slot has 1.5 codes of margin on the edge tap and one code on the data tap, whose half step is among the bits that such a carry clears. The line has 502 devices. The first line had 65 fins a slot stage, and its carries stepped back at ff_hot (``doc/notes/delayline_carry_margin.rst``).
+Each tap of the delay line is a pair of 32-stage inverter chains, one for ck and one for ckb, loaded by nmos_slvt varactors that the code switches on. The top bit and the lower slots alternate along the chain, and the five fine bits sit on the last two stages. Every slot stage carries 67 fins, three more than its 32 codes need, so a slot is worth 33.5 codes and every carry into a slot has 1.5 codes of margin on the edge tap and one code on the data tap, whose half step is among the bits that such a carry clears. The line has 502 devices. The first line had 65 fins a slot stage, and its carries stepped back at ff_hot (``doc/notes/delayline_carry_margin.rst``). Each delay stage has a four-fin pull-up over a two-fin pull-down, so that a fully loaded slot stage reaches the rail within a half period at ss_hot. With a two-fin pull-up the duty cycle drifted along long runs of loaded stages, such a run delayed less than its stages, and the carry into bit 6 with both top bits set stepped back by 2.5 ps on the edge tap and 3.0 ps on the data tap at ss_hot.
 
-The carry bench steps both taps through every carry of every bit, with every higher bit clear and with every higher bit set (17 carries on the data tap, 15 on the edge tap), and through codes 0 and full for the range. Each code loads while the line is empty, as codes load in the lane only in STOP, and gets a burst of three clock periods whose last rising edge is measured on each of the four chains. The deck is ``benches/blocks/delayline_carries.py`` on the schematic, run as ``python3 benches/blocks/delayline_carries.py CORNER``.
+The carry bench steps both taps through every carry of every bit, with every higher bit clear and with every higher bit set (17 carries on the data tap, 15 on the edge tap), and through codes 0 and full for the range. Each code loads while the line is empty, as codes load in the lane only in STOP, and gets a burst of clock periods that fills the line and runs on for three periods after the rising edge that is measured on each of the four chains, so that edge sees a running clock on both sides. The deck is ``benches/blocks/delayline_carries.py`` on the schematic, run as ``python3 benches/blocks/delayline_carries.py CORNER``.
 
-.. list-table:: Carry bench at each corner, schematic
+.. list-table:: Carry bench at each corner, four-fin pull-up, schematic
    :header-rows: 1
 
    * - Figure
@@ -319,49 +319,49 @@ The carry bench steps both taps through every carry of every bit, with every hig
      - ff_hot
      - Target
    * - worst carry step (ps)
-     - 0.38
+     - 0.31
      - not run
-     - -2.98
-     - 0.38
-     - 0.34
+     - 0.35
+     - 0.22
+     - 0.05
      - at least 0
    * - where (chain, codes)
-     - ckdb 1019 to 1020
-     - 
-     - ckdb 895 to 896
-     - ckd 1021 to 1022
-     - ckd 255 to 256
+     - ckd 1019 to 1020
+     - not run
+     - ckdb 1021 to 1022
+     - ckd 511 to 512
+     - ckd 511 to 512
      -
    * - largest carry step (ps)
-     - 2.22
+     - 1.54
      - not run
-     - 2.04
-     - 2.16
-     - 2.24
+     - 1.55
+     - 1.53
+     - 1.45
      - at most 6 (2 at ss_hot)
    * - data tap range, codes 0 to 1023 (ps)
-     - 452
+     - 356
      - not run
-     - 486
-     - 436
-     - 462
+     - 389
+     - 346
+     - 364
      - at least 190 (300 at ff_cold)
    * - edge tap range, codes 0 to 511 (ps)
-     - 451
+     - 356
      - not run
-     - 485
-     - 435
-     - 462
+     - 388
+     - 346
+     - 364
      - at least 190 (300 at ff_cold)
    * - CPU time of the run (s)
-     - 870
+     - 756
      - not run
-     - 1207
-     - 714
-     - 690
+     - 908
+     - 1161
+     - 1465
      -
 
-Every carry steps forward at tt, ff_cold and ff_hot. At ff_hot, where the 65-fin line stepped back, the smallest step is now 0.34 ps, on the data tap's 255 to 256 carry. At ss_hot the carry into bit 6 with both top bits set steps back by 2.5 ps on the edge tap (447 to 448) and 3.0 ps on the data tap (895 to 896), so ``delay_monotonic`` is still not met there (``doc/notes/delayline_carry_margin.rst``). The largest carry steps lie between 2.0 and 2.3 ps, above the 2 ps design target and within the specification's 6 ps. The ss_cold corner was not run with this version of the bench.
+Every carry steps forward at tt, ss_hot, ff_cold and ff_hot, and every step lies under the 2 ps design target. The smallest carry is thin at ff_hot, 0.05 ps on the data tap's 511 to 512 carry, where the two-fin line had 0.34 ps on its 255 to 256 carry. At ss_hot the carry into bit 6 with both top bits set now steps forward by 1.44 to 1.46 ps on the edge tap (447 to 448) and 1.06 to 1.10 ps on the data tap (895 to 896). The ranges are about 100 ps shorter than the two-fin line's. The ff_cold range is 346 ps, above the plan's 300 ps. The ss_cold corner was not run on this cell. Each figure is from ``python3 benches/blocks/delayline_carries.py CORNER`` on the cell now in ``analog/``.
 
 Deskew and per-phase trims
 --------------------------

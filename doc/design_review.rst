@@ -133,3 +133,128 @@ Building the first lane changed the plan in a few places: every divider shares o
      - minor
      - The edge DESER's byte clock is a lane output (``bclke``), and the bench samples edge bytes on it. The gearbox must write edge bytes on it too.
      - Lane bench (edge votes). The gearbox is pending (``logic``).
+
+Review of the lane's cost and corners
+-------------------------------------
+
+A fresh reviewer read the first lane against the specification and the plan, working concrete cases with short block decks of its own, and the lane deck's cost was profiled with ngspice's own counters. The rows below are its findings (R1 to R8) and those of a second reading of the changed plan (R9 to R13), each with what we built and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The lane bench cost about 40 CPU minutes at tt and 78 at ss_cold, and CI took 104 of its 120 minutes with the lane alone. ngspice spent 85% of its time evaluating devices at about 560 time points a nanosecond, in STOP as in DATA. The deck simulated 94 ns, 40 of them waiting for the clock gate.
+     - serious
+     - The gate delay is 6 word clocks, four times CLKRX's settling of 2.53 ns at ss_hot from the settling deck, and the LP filter 3 words. The bench reads both from the logic's package and places every enable on the word-clock edge of the state table. The deck now simulates 71.6 ns, the code table has three codes, and the bench prints its simulated time, Newton iterations, time points and CPU seconds. The lane still costs about 33 CPU minutes at tt against the 20 of the budget, because the 2 ps maximum step (R2) sets its time points.
+     - ``benches/blocks/settling.py`` at every corner; lane bench figures ``sim_time_ns``, ``newton_iterations``, ``time_points`` and ``cpu_seconds``. The budget stays pending (``lane-cost``).
+   * - R2
+     - The lane deck stopped with "timestep too small" at the data pad at ff_hot, and with a 5 ps maximum step at tt after 0.9 ns.
+     - serious
+     - Not cured. A 1 ns deck at tt reproduces the stop, and about twenty one-change variants (``doc/notes/lane_breakpoints.rst``) show it follows the step sequence and no tolerance, Newton setting or device model. With the new timeline the ff_hot deck reaches its end at the 2 ps step.
+     - Lane bench at ff_hot. The cause stays pending (``lane-time-step``).
+   * - R3
+     - The LP power was read before any burst, where an enable that fails to turn a block off after a burst is never seen.
+     - serious
+     - The bench reads the LP power before the burst and again in the STOP after it, once the gate has closed, the path has turned off and the dividers are held, and the row takes the worse.
+     - Lane bench ``lp_power_before_pct``, ``lp_power_after_pct`` and ``lp_power_pct`` at every corner.
+   * - R4
+     - Mismatch skews ckd against ckdb by up to 14.8 ps, and one code serves both phases.
+     - serious
+     - Each deskew carries a 5-bit trim on each of its two chains, about ±23 ps at every corner run. The logic trains the edge pair's trims from the even and odd edge votes and the data pair's from the even and odd eye edges. The model carries a drawn even to odd skew for each pair.
+     - ``benches/blocks/phase_skew.py`` at tt (four seeds nulled within one step) and ss_hot (three of four nulled, the fourth needs both trims in opposite directions and the bench sweeps one); model test of ``set_phase_skew``; logic case ``phase_skew``.
+   * - R5
+     - The delay line stepped back 0.18 ps at its 127 to 128 carry at ff_hot.
+     - serious
+     - Every slot stage has 67 fins, so each carry into a slot keeps at least one code of margin. The cause was the spread between slots of different bits and the data tap's half step among the cleared bits, not a capacitance per fin that grows on small varactors.
+     - ``benches/blocks/delayline_carries.py`` at tt, ss_hot, ff_cold and ff_hot. At ss_hot one carry still steps back (``delay_monotonic`` and ``bench-delayline`` stay pending).
+   * - R6
+     - A runt from the gate was swallowed by the divide-by-4, so the byte-clock check could not see it.
+     - serious
+     - The bench measures the narrowest pulse on gck, gckb, ckd, ckdb, cke and ckeb from the gate's opening to its closing, counts ckd edges before the first bclk rise and compares the byte phases of DIV and both DESERs. These figures found a 74 ps last gckb pulse in the lane, cut by CLKRX turning off with the gate, and the shared clock path now turns off one word after the gate closes.
+     - Lane bench ``clock_pulse_min_ps``, ``ckd_edges_before_bclk`` and ``byte_phase_spread_ps``; ``benches/blocks/gate_runts.py`` with ``tests/faults/clkgate_latch_bypass.patch`` (10.3 ps against 123.6 ps); logic case ``enable_timing``.
+   * - R7
+     - A diamond eye passed the height and width rows separately while no 40 mV by 0.40 UI window fits it.
+     - minor
+     - The width is the longest run of phases with ones above +20 mV and zeros below −20 mV, and the height the least opening over the central 0.40 UI.
+     - ``tests/test_measure.py`` diamond-eye test.
+   * - R8
+     - Nothing gated ckd or cke after the delay line.
+     - minor
+     - A glitch-free gate on each tap pair, between the delay line and the deskews, closes the edge tap in DATA and the data tap in TRAIL.
+     - Lane bench ``energy_pj_per_bit`` and clock-pulse figures.
+   * - R9
+     - The data and edge pairs skew independently, so the edge samplers cannot see the data pair's skew.
+     - serious
+     - Training finds the eye edges of the even and odd bits separately and keeps a per-phase data offset and trim.
+     - Logic case ``phase_skew`` (+15 ps on the data pair, −5 ps on the edge pair).
+   * - R10
+     - Folding the phase skew into the deskew codes runs past the deskew's range at ff_cold with a failed lane.
+     - serious
+     - The per-phase trims sit beside the deskew, which keeps its range for the lane skews.
+     - Logic case ``ff_cold_failed_lane``.
+   * - R11
+     - An edge tap reopened with the clock running starts the edge DESER a word-clock-dependent number of bits from the data DESER.
+     - serious
+     - A tap gate reopens only in STOP, one word after ``div_rstb`` is held behind the closed gate.
+     - Logic case ``enable_timing``; lane bench ``byte_phase_spread_ps`` and edge votes.
+   * - R12
+     - The CI budget assumed 20 CPU minutes a lane run, but the slow and wire-doubled runs cost about twice tt.
+     - serious
+     - Each landing records each bench's CPU minutes, and the 20-seed and every-code sweeps are make targets, not CI runs.
+     - CI wall time and CPU minutes in each landing's note. The lane's budget stays pending (``lane-cost``).
+   * - R13
+     - A 40 ps end guard left E1 less than one UI of legal positions, so a pair near a guard moved in every STOP.
+     - minor
+     - 15 ps, with both codes moved by one UI in STOP.
+     - Logic case ``end_guard``, which counts the moves.
+
+Review of the changes for training, gating and drift
+----------------------------------------------------
+
+Building the logic, the model and the tap gates changed the plan in several places: the tracking loop moves several codes a burst, the shared clock path turns off a word after the gate, the gate delay and LP filter come from measured settling, tap gates sit after the delay line, the per-phase trims live in the deskew, and training gained a second edge-sweep pass. A reviewer who had no part in these changes read them and reported the cases below, each shown with the logic's Verilator harness on the model at tt or by reading the timing against the RTL trace.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - When every usable lane's data sample sits on a bit crossing after the edge sweep, the second pass moves the data tap by the widest lane's span E2 − E1, which is then zero. One lane alone fails with "no transition pair" at 3 of 16 clock-to-data phases on a clean 193 mV eye, and four matched lanes at 2 of 16.
+     - serious
+     - Not fixed yet. The second pass should move the data tap by a fixed count that does not depend on measured spans.
+     - Logic cases ``single_lane_sweep``, ``matched_sweep`` and ``single_drift``, which fail and are listed. Pending (``training-crossing-retry``).
+   * - T2
+     - Tracking misses ±0.1 UI under the supply ramp, worst just after each turn of the ramp, where the codes move 0 to 2 a burst while the error grows.
+     - serious
+     - Not fixed. A second-order rate term did no better (``doc/notes/logic_tracking_slew.rst``). The sync byte gives twelve votes a burst, and votes over part of the payload come next.
+     - Logic case ``fast_drift`` and the model bench drift run. Pending (``sampling_point``).
+   * - T3
+     - The lane bench closed the data tap and the data DESER one word before the logic, because it took TRAIL at the synchroniser's output and not one edge later.
+     - minor
+     - TRAIL is one edge after the synchronised LP-11 sample in the bench too.
+     - ``tests/test_transmitter.py`` state-edge test; logic case ``enable_timing``.
+   * - T4
+     - The lane top drove the clock CTLE from the data lane's ``ctle_en``, so the lane deck could not run the logic's own enables.
+     - minor
+     - The lane top has a ``clkctle_en`` port, driven with the shared path's timing.
+     - Lane bench ``clock_pulse_min_ps`` and ``lp_power_pct``.
+   * - T5
+     - A filter of three equal samples accepts a state stable for only 4 ns, twice the 2 ns line skew, so an intermediate LP-11 of 4.1 ns aborts an entry.
+     - minor
+     - ``LP_FILTER_WORDS_RESET`` is 4, which accepts no state stable for less than 6 ns.
+     - Logic case ``lp_skew``; lane timeline in ``doc/notes/lane_timeline.rst``.
+   * - T6
+     - A table in ``doc/logic.rst`` swallowed the paragraph after it.
+     - minor
+     - A blank line ends the table.
+     - Reading the rendered page.

@@ -119,7 +119,8 @@ and edge deskew codes, four per-phase trims (data even, data odd, edge even, edg
 and four sampler trims in the same order. ``make -C model`` builds ``build/model/libermin_model.a``,
 the shared ``libermin_model.so`` for the IBIS-AMI wrapper, the test program and ``ermin_eye``,
 which prints a parameter file's figures and, with ``--errors``, sends PRBS7 through all four lanes
-at centred codes. ``make -C model test`` runs the tests against both libraries.
+at centred codes. With ``--wave BITS OUT`` it writes the sampler input for a file of bits, and with
+``--pulse OUT`` the pulse response, as the comparison below describes. ``make -C model test`` runs the tests against both libraries.
 
 Parameters
 ----------
@@ -258,6 +259,57 @@ share. At ss_cold, ``python3 benches/model.py --corner ss_cold`` gave 163.1 CPU 
 trim step of 1.571 ps for both phases, and its 10 ms drift run took 51.3 CPU s when run again
 alone, about 217 CPU s in all. We have not run ss_hot, where the decks took 205 to 242 CPU s
 against 161 to 226 s at tt before.
+
+Model against the transistor lane
+---------------------------------
+
+The lane bench (``benches/lane.py``, with ``benches/model_eye.py``) checks the model's eye against the
+transistor lane's at every corner it runs. It starts ``benches/characterise.py`` in a process of its
+own before its first deck, writing into ``characterise/`` of the run folder, and waits for it after
+the burst. The process is given the sign-off environment in every case, with the run's own header,
+cells, supply, temperature and bit rate, so a ``wire_scale`` or bit rate set for the run reaches
+the block decks and the model as it reaches the lane. A characterisation that fails, or ends without
+a parameter file, makes the bench exit 1 after it has printed the lane's figures, and no ratio is
+printed.
+
+The model then takes every bit the lane sent in HS, from the zeros after HS entry through the sync
+byte, payload and trail. ``ermin_eye --wave`` builds the bench transmitter's waveform for them at
+UI/64 (±0.4 V open circuit with 41.7 ps linear edges centred on the bit boundaries), filters it with
+``Link``'s impulse response over the span of the pulse response, and starts from the first bit's level
+at the DC gain, with no noise, jitter or sampler. The bench aligns that waveform on the sync byte and
+measures the payload with the same ``measure.eye`` call as the transistor lane, the least opening over
+the central 0.40 UI, so the model's figure here is lower than the best-phase ``eye_height_mv`` that
+``ermin_eye`` prints. It prints ``model_eye_height_mv``, ``model_eye_width_ui``, ``model_eye_ratio``
+(model over transistors, the row ``model_agreement``) and ``characterise_cpu_seconds``. A closed
+transistor eye gives no ratio and fails the bench. A lone one among zeros through ``--wave`` differs
+from twice the model's own pulse response by 0.11% of its peak with
+``tests/cases/model_parameters_tt.txt``.
+
+.. list-table:: Model against transistors at tt, schematic lane and model
+   :header-rows: 1
+
+   * - Run
+     - transistor eye (mV)
+     - model eye (mV)
+     - ratio
+   * - ``benches/model_eye.py --parameters build/dev/lead/char_tt/model_parameters.txt --lane build/dev/A/lane_tt``, an earlier lane run on older cells
+     - 138.7
+     - 138.4
+     - 0.998
+   * - ``benches/lane.py --corner tt``, present cells
+     - 138.7
+     - 138.4
+     - 0.998
+
+The whole lane bench at tt with the present cells printed ``errors = 0``, ``eye_width_ui = 0.766`` and
+``cpu_seconds = 1847.9``, of which the characterisation's decks took 190.6 s. Its characterisation
+ended 1 minute 44 seconds after the bench started, while the timing deck was still running, so the
+bench took no longer. Its parameter file is the same, line for line, as that of a tt characterisation
+run alone on the same cells. At 10 Gb/s, ``benches/model_eye.py --corner tt --set bitrate=1e10`` stops
+in the characterisation. The data tap of ``model_line.sp`` at code 1023 with the supply moved to
+0.665 V swallows the 100 ps low pulse of the clock, so ckd0 rises once before the deck ends at 1.9 ns
+and the third rise it measures is never there. The lane bench at 10 Gb/s therefore fails until the line
+deck takes a top code or a stop time that the line passes at that rate.
 
 Limits
 ------

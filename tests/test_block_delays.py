@@ -136,18 +136,39 @@ def test_missing_waveforms_fail(tmp_path):
                                       [(0, 1e-9, 2e-9), (2e-9, 3e-9, 4e-9)], 0.7)
 
 
+def uneven_burst(delays):
+    """One burst in the first window whose pulses come out with the given delays in turn."""
+    values = np.zeros_like(TIME)
+    for pulse, delay in enumerate(delays):
+        rise = 100 * PICO + pulse * PERIOD + delay
+        values += np.clip((TIME - rise) / (20 * PICO) + 0.5, 0, 1)
+        values -= np.clip((TIME - rise - PERIOD / 2) / (20 * PICO) + 0.5, 0, 1)
+    return values
+
+
+def test_burst_delay_of_an_edge_before_the_last():
+    source = uneven_burst([0] * 4)
+    output = uneven_burst([300 * PICO, 310 * PICO, 290 * PICO, 305 * PICO])
+    windows = WINDOWS[:1]
+    assert delays.burst_delays(TIME, source, output, 0.5, windows, PERIOD)[0] == pytest.approx(305 * PICO, abs=0.05 * PICO)
+    assert delays.burst_delays(TIME, source, output, 0.5, windows, PERIOD, 1)[0] == pytest.approx(290 * PICO, abs=0.05 * PICO)
+    assert delays.burst_delays(TIME, source, output, 0.5, windows, PERIOD, 3)[0] == pytest.approx(300 * PICO, abs=0.05 * PICO)
+    with pytest.raises(ValueError, match="too few"):
+        delays.burst_delays(TIME, source, output, 0.5, windows, PERIOD, 4)
+
+
 def test_clock_bursts_idle_between_segments():
     bounds = delayline_carries.segments([0, 1023], [0, 511], 0.3e-9, 0.55e-9)
-    # bursts of ceil(delay / period) + 3 pulses, the last measured, each segment ending after its landing
+    # ceil(delay / period) + 3 pulses up to the measured one, three more behind it, each segment ending after its landing
     assert [round((launch - start - 0.1e-9) / PERIOD) + 1 for start, launch, end in bounds] == [5, 6]
-    assert all(end - launch > PERIOD / 2 + delay for (start, launch, end), delay in zip(bounds, (0.3e-9, 0.55e-9)))
+    assert all(end - launch > 3.5 * PERIOD + delay for (start, launch, end), delay in zip(bounds, (0.3e-9, 0.55e-9)))
     line = delayline_carries.clock_source("vsource_p", bounds, False)
     points = line.split("pwl(")[1].rstrip(")").split()
     times = [float(value) for value in points[0::2]]
     assert times == sorted(times)
     rises = [times[index] for index in range(1, len(times), 4)]
-    assert rises[:5] == pytest.approx([0.09e-9, 0.34e-9, 0.59e-9, 0.84e-9, 1.09e-9])
-    assert rises[5] == pytest.approx(bounds[1][0] + 0.09e-9)
+    assert rises[:8] == pytest.approx([0.09e-9 + pulse * PERIOD for pulse in range(8)])
+    assert rises[8] == pytest.approx(bounds[1][0] + 0.09e-9)
     assert points[1] == "0" and points[-1] == "0"
     inverted = delayline_carries.clock_source("vsource_n", bounds, True).split("pwl(")[1].split()
     assert inverted[1] == "{vdd}"

@@ -1,8 +1,8 @@
 """Every carry of the delay line's data and edge taps in one transient run at one corner.
 
 The codes change in sequence on one instance, each while the line is empty, as codes load in the
-lane only in STOP. Each code then gets a burst of clock periods that fills the line, and the last
-rising edge of each phase is measured once it has left the line. For each bit the carry is taken twice, with every
+lane only in STOP. Each code then gets a burst of clock periods that fills the line, and the rising
+edge of each phase that has TAIL_PERIODS of the burst behind it is measured once it has left the line. For each bit the carry is taken twice, with every
 higher bit clear and with every higher bit set, and codes 0 and full give the range. The run prints
 the worst carry step, the largest carry step and the range of each tap and phase.
 
@@ -26,6 +26,9 @@ EDGE_BITS = 9
 # The first edges of a burst come out up to 14 ps off the steady delay at ss_hot, and the delay
 # settles only once the line is full of edges, so a burst lasts the line's delay and two periods more.
 SETTLE_PERIODS = 2
+# The last edges of a burst come out up to 0.7 ps off the running clock's delay at ss_hot, so the
+# measured edge has three more periods behind it.
+TAIL_PERIODS = 3
 LEAD = 0.1e-9
 EDGE = 20e-12
 PERIOD = 250e-12
@@ -69,8 +72,9 @@ def segments(data_codes, edge_codes, shortest, longest):
     """Start, measured rising ck edge and end of each code's segment.
 
     The line's delay is taken as growing linearly from the shortest to the longest with the larger of
-    the two taps' codes. The burst lasts that delay and SETTLE_PERIODS more, and the segment lasts
-    until the ckb edge that follows the last ck edge by half a period has landed with margin.
+    the two taps' codes. The measured edge comes that delay and SETTLE_PERIODS after the burst starts,
+    the burst goes on for TAIL_PERIODS more, and the segment lasts until the ckb edge that follows the
+    last ck edge by half a period has landed with margin.
     """
     bounds = []
     start = 0.0
@@ -78,18 +82,18 @@ def segments(data_codes, edge_codes, shortest, longest):
         fraction = max(data / ((1 << DATA_BITS) - 1), edge / ((1 << EDGE_BITS) - 1))
         delay = shortest + (longest - shortest) * fraction
         launch = start + LEAD + (math.ceil(delay / PERIOD) + SETTLE_PERIODS) * PERIOD
-        end = launch + PERIOD / 2 + delay + MARGIN
+        end = launch + TAIL_PERIODS * PERIOD + PERIOD / 2 + delay + MARGIN
         bounds.append((start, launch, end))
         start = end
     return bounds
 
 
 def clock_source(name, bounds, inverted):
-    """PWL clock with a burst at the start of each segment up to its measured edge, idle low in between."""
+    """PWL clock with a burst at the start of each segment, idle low in between."""
     low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
     points = [f"0 {low}"]
     for start, launch, end in bounds:
-        for pulse in range(round((launch - start - LEAD) / PERIOD) + 1):
+        for pulse in range(round((launch - start - LEAD) / PERIOD) + 1 + TAIL_PERIODS):
             rise = start + LEAD + pulse * PERIOD
             fall = rise + PERIOD / 2
             points.append(f"{rise - EDGE / 2:.5e} {low} {rise + EDGE / 2:.5e} {high} "
@@ -166,7 +170,7 @@ def measure_run(waves, data_codes, data_steps, edge_codes, edge_steps, bounds, s
     for output, source in CHAINS.items():
         codes, steps = (data_codes, data_steps) if output.startswith("ckd") else (edge_codes, edge_steps)
         delays = burst_delays(table["time"], table[f"v({source})"], table[f"v({output})"],
-                              supply / 2, windows, PERIOD) * 1e12
+                              supply / 2, windows, PERIOD, TAIL_PERIODS) * 1e12
         carry_pairs, ends = steps[:-1], steps[-1]
         values = code_steps(delays, carry_pairs)
         labels = [f"{codes[before]}_{codes[after]}" for before, after in carry_pairs]

@@ -24,8 +24,8 @@ def check_pulses(time, values, level, period):
         raise ValueError(f"a clock phase of {phases[bad[0]]:.4g} s starts at {edges[bad[0]]:.4g} s")
 
 
-def burst_delays(time, source, output, level, windows, period):
-    """Delay from the last rising source edge of each window to the last rising output edge in it.
+def burst_delays(time, source, output, level, windows, period, tail=0):
+    """Delay of the rising edge tail places before the last in each window, from source to output.
 
     Each window holds one burst of clock pulses, and the line is empty at both of its ends, so the
     output must show exactly as many rising edges as the source, each after its own. A lost, added
@@ -39,15 +39,16 @@ def burst_delays(time, source, output, level, windows, period):
         part = time[inside]
         launches = crossings(part, source[inside], level, "rise")
         arrivals = crossings(part, output[inside], level, "rise")
-        if not launches.size:
-            raise ValueError(f"no source edge between {start:.4g} and {stop:.4g} s")
+        if launches.size <= tail:
+            raise ValueError(f"{launches.size} source edges between {start:.4g} and {stop:.4g} s, "
+                             f"too few to measure {tail} before the last")
         if len(arrivals) != len(launches):
             raise ValueError(f"{len(launches)} source edges but {len(arrivals)} output edges "
                              f"between {start:.4g} and {stop:.4g} s")
         check_pulses(part, output[inside], level, period)
         if np.any(arrivals <= launches):
             raise ValueError(f"an output edge comes before its source edge after {start:.4g} s")
-        delays.append(arrivals[-1] - launches[-1])
+        delays.append(arrivals[-1 - tail] - launches[-1 - tail])
     return np.array(delays)
 
 

@@ -2,7 +2,9 @@ ermin_delayline for the model: delay of both taps at a handful of codes
 * Run: python3 benches/spice.py CORNER benches/blocks/model_line.sp ermin_delayline
 * Both taps run at once with their own codes, driven like gck and gckb and loaded by the deskew inputs.
 
-.param ecode=0 dcode=1023 period={2/bitrate}
+* Keep the clock at 4 GHz or slower, because at 5 GHz and a lowered supply the longest data code
+* swallows the low pulse and the line never reaches its third edge.
+.param ecode=0 dcode=1023 period={max(2/bitrate, 250p)}
 
 .subckt gate_output a y vdd vss
 Nstage_p mid a vdd vdd pmos_lvt l=20n nfin=2

@@ -270,6 +270,33 @@ CaseRun case_fast_drift(const Options& options) {
   return run;
 }
 
+CaseRun case_single_drift(const Options& options) {
+  Setup setup = base(options);
+  for (int lane = 1; lane < lanes; ++lane) setup.lane[lane].enters_hs = false;
+  double drift_from = -1;
+  setup.conditions = [&](double time_ps) {
+    if (drift_from < 0) return ermin::Conditions{0.665, 25};
+    return supply_ramp(time_ps - drift_from, 0.665, 0.735, 1.0, 0.665, 25);
+  };
+  setup.conditions_step_ps = 2e5;
+  CaseRun run;
+  Bench bench(setup);
+  int used = train(bench, training_plan());
+  if (!training_done(bench, used, std::vector<int>{0}, run)) return run;
+  drift_from = bench.now_ps();
+  BurstPlan plan;
+  plan.payload_bytes = 1024;
+  Tally tally;
+  for (int burst = 0; burst < 100; ++burst) {
+    tally.add(bench.burst(plan), burst);
+    double next = drift_from + (burst + 1) * 20e6;
+    if (bench.now_ps() < next) bench.idle(next - bench.now_ps());
+  }
+  judge(run.verdict, bench, tally, std::vector<int>{0});
+  run.detail = "2 ms, supply up and down its range, " + figures(tally);
+  return run;
+}
+
 CaseRun case_failed_lanes(const Options& options) {
   Setup setup = base(options);
   setup.lane[1].stuck_sampler = true;
@@ -454,6 +481,33 @@ CaseRun case_enable_timing(const Options& options) {
   return run;
 }
 
+// Sixteen clock-to-data phases over one UI, with one lane alone or with four matched lanes, where a
+// lane's data sample can sit on a crossing after the edge sweep.
+CaseRun phase_sweep_of(const Options& options, const std::vector<int>& healthy, bool single, bool matched) {
+  CaseRun total;
+  int points = 16;
+  int fails = 0;
+  std::ostringstream text;
+  for (int point = 0; point < points; ++point) {
+    Setup setup = base(options);
+    if (matched) setup.lane_skew_ps = {0, 0, 0, 0};
+    if (single) for (int lane = 1; lane < lanes; ++lane) setup.lane[lane].enters_hs = false;
+    setup.phase_ps = 125.0 * point / points;
+    setup.seed = 200 + point;
+    CaseRun run = train_and_run(setup, healthy, 3);
+    if (verbose) std::printf("  phase %.2f ps: %s | %s\n", setup.phase_ps, run.verdict.pass ? "pass" : run.verdict.why.c_str(),
+                             run.detail.c_str());
+    if (!run.verdict.pass) {
+      ++fails;
+      total.verdict.fail("phase " + std::to_string(setup.phase_ps) + ": " + run.verdict.why);
+    }
+  }
+  total.detail = std::to_string(fails) + " of " + std::to_string(points) + " phases failed";
+  return total;
+}
+CaseRun case_single_lane_sweep(const Options& options) { return phase_sweep_of(options, {0}, true, false); }
+CaseRun case_matched_sweep(const Options& options) { return phase_sweep_of(options, every_lane, false, true); }
+
 struct Case {
   const char* name;
   CaseRun (*run)(const Options&);
@@ -472,6 +526,9 @@ const Case cases[] = {
     {"ff_cold_failed_lane", case_ff_cold_failed_lane},
     {"end_guard", case_end_guard},
     {"enable_timing", case_enable_timing},
+    {"single_lane_sweep", case_single_lane_sweep},
+    {"matched_sweep", case_matched_sweep},
+    {"single_drift", case_single_drift},
 };
 
 int run_cases(const Options& options) {
