@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= tt
 LANE_RUN := build/signoff/ermin.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all venv test lane channel model lint signoff clean
+.PHONY: all venv test lane channel model lint signoff plots clean
 
 RTL := rtl/ermin_pkg.sv $(filter-out rtl/ermin_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
@@ -37,6 +37,12 @@ lane: venv
 
 signoff: venv
 	PATH=$(CURDIR)/build/venv/bin:$$PATH signoff run signoff/ermin.toml
+
+# Plots from the run folders of the last whole sign-off run
+SIGNOFF_RUN := build/signoff/ermin/spec
+plots: venv
+	$(PYTHON) benches/plot_eye.py $(SIGNOFF_RUN)/lane/ss_hot/eye.npz doc/plots/eye_ss_hot.png
+	$(PYTHON) benches/plot_training.py $(SIGNOFF_RUN)/model/tt/training.csv doc/plots/training_tt.png
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ ERMIN receives one data lane and the forwarded clock lane of a source-synchronou
 Lane
 ----
 
-.. list-table:: Lane bench at each corner, schematic
+.. list-table:: Lane bench at each corner, schematic, sign-off run of commit e42deae
    :header-rows: 1
 
    * - Figure
@@ -20,95 +20,172 @@ Lane
      - 0
      - 0
      - 0
-     - 0
+     - no figure
      - no figure
      - at most 0
    * - bits compared after sync
-     - 160
-     - 160
-     - 160
-     - 160
+     - 144
+     - 144
+     - 144
+     - no figure
      - no figure
      - at least 127
-   * - eye height at the sampler input (mV)
-     - 188.1
-     - 172.3
-     - 113.5
-     - 228.1
+   * - eye height, least opening over the central 0.40 UI (mV)
+     - 138.4
+     - 117.5
+     - 87.8
+     - no figure
      - no figure
      - at least 40 at ss
-   * - eye width at the sampler input (UI)
-     - 0.891
-     - 0.844
-     - 0.922
-     - 0.906
+   * - eye width at ±20 mV (UI)
+     - 0.734
+     - 0.688
+     - 0.688
+     - no figure
      - no figure
      - at least 0.40 at ss
+   * - best eye height at one phase (mV)
+     - 187.5
+     - 173.6
+     - 114.7
+     - no figure
+     - no figure
+     - 
    * - energy per bit, data state (pJ/bit)
-     - 0.455
-     - 0.315
-     - 0.369
-     - 0.548
+     - 0.441
+     - 0.306
+     - 0.363
+     - no figure
      - no figure
      - at most 1.7 at tt
    * - lane power, data state (mW)
-     - 3.64
-     - 2.52
-     - 2.95
-     - 4.38
+     - 3.53
+     - 2.45
+     - 2.91
+     - no figure
      - no figure
      - 
-   * - STOP power against data state (%)
-     - 0.155
-     - 0.253
-     - 0.298
-     - 0.084
+   * - LP power before the burst (% of data state)
+     - 0.053
+     - 0.100
+     - 0.177
+     - no figure
+     - no figure
+     - 
+   * - LP power after the burst (% of data state)
+     - 0.028
+     - 0.048
+     - 0.135
+     - no figure
+     - no figure
+     - 
+   * - LP power, worse of the two (%)
+     - 0.053
+     - 0.100
+     - 0.177
+     - no figure
      - no figure
      - at most 5
+   * - model eye over transistor eye
+     - 1.000
+     - 1.003
+     - 0.978
+     - no figure
+     - no figure
+     - 0.8 to 1.2
+   * - narrowest pulse on gck, gckb, ckd, ckdb, cke, ckeb (ps)
+     - 118.8
+     - 118.8
+     - 119.4
+     - no figure
+     - no figure
+     - 
+   * - ckd edges before the first bclk rise
+     - 2
+     - 2
+     - 2
+     - no figure
+     - no figure
+     - 
+   * - byte phase spread of DIV and both DESERs (ps)
+     - 7.5
+     - 8.2
+     - 9.5
+     - no figure
+     - no figure
+     - 
+   * - narrowest byte-clock high / low pulse (ps)
+     - 500.2 / 499.5
+     - 499.9 / 499.9
+     - 499.4 / 499.8
+     - no figure
+     - no figure
+     - 
+   * - early / late votes in the sync window
+     - 2 / 1
+     - 2 / 1
+     - 2 / 1
+     - no figure
+     - no figure
+     - 
    * - sampler aperture delay (ps)
      - 9.1
      - 12.7
      - 14.3
-     - 8.4
-     - 7.8
+     - no figure
+     - no figure
      - 
    * - delay line range from the code table (ps)
-     - 438
-     - 447
-     - 478
-     - 423
-     - 448
-     - 
-   * - early votes in the sync window
-     - 2
-     - 2
-     - 2
-     - 2
+     - 355
+     - 363
+     - 389
+     - no figure
      - no figure
      - 
-   * - late votes in the sync window
-     - 1
-     - 1
-     - 1
-     - 1
-     - no figure
+   * - simulated time (ns) / time points
+     - 75.6 / 42217
+     - 75.6 / 42217
+     - 75.6 / 42591
      - 
-   * - narrowest byte-clock high pulse (ps)
-     - 500
-     - 500
-     - 499
-     - 500
-     - no figure
      - 
-   * - narrowest byte-clock low pulse (ps)
-     - 500
-     - 500
-     - 500
-     - 500
-     - no figure
      - 
+   * - CPU minutes of the lane bench
+     - 34.2
+     - 36.3
+     - 40.9
+     - 
+     - 
+     - budget 20 at tt, 40 slowest
 
-The ff_hot lane deck stopped at 57.8 ns with a collapsed ngspice time step at the data pad, so it gives no lane figure. Every figure comes from ``signoff run signoff/ermin.toml`` (bench ``lane``).
+At ff_cold the timing run stopped at 0.845 ns and at ff_hot the lane deck at 32.8 ns, each with a collapsed ngspice time step at the data pad, so those corners give no lane figure (``doc/notes/lane_breakpoints.rst``). Every figure comes from ``signoff run signoff/ermin.toml`` (bench ``lane``) as ``.ci/run`` ran it in a clean clone. The eye height is the least opening over the central 0.40 UI and the width the longest run of phases with ones above +20 mV and zeros below −20 mV, so a 40 mV by 0.40 UI window must fit. The model eye is the C++ model's eye at the sampler input for the same bits, from parameters that the same run characterised at the corner.
+
+.. list-table:: Stretch runs of the same sign-off run, schematic
+   :header-rows: 1
+
+   * - Run
+     - Errors in 144 bits
+     - Eye height (mV)
+     - Eye width (UI)
+     - Model over transistor eye
+     - CPU minutes
+   * - tt at 10 Gb/s
+     - 0
+     - 108.9
+     - 0.672
+     - 0.995
+     - 33.7
+   * - ss_cold, wire loads doubled
+     - 0
+     - 116.5
+     - 0.688
+     - 1.049
+     - 34.0
+   * - ss_hot, wire loads doubled
+     - 0
+     - 87.0
+     - 0.688
+     - 1.017
+     - 36.4
 
 Ports of the lane top
 ---------------------
@@ -125,15 +202,21 @@ Ports of the lane top
    * - ``cp cn``
      - in
      - clock lane pads
-   * - ``bias_en ctle_en clkrx_en``
+   * - ``bias_en clkctle_en clkrx_en``
      - in
-     - REQUEST enables of BIAS, both CTLEs and CLKRX
+     - REQUEST enables of BIAS, the clock CTLE and CLKRX, which turn off one word after the gate closes
+   * - ``ctle_en``
+     - in
+     - REQUEST enable of the data CTLE
    * - ``clkterm_en term_en``
      - in
      - clock-lane termination (REQUEST) and data-lane termination (ENTRY)
    * - ``gate_en``
      - in
-     - clock gate, opened 40 ns after REQUEST
+     - clock gate, opened six word clocks (12 ns) after REQUEST
+   * - ``dtap_en etap_en``
+     - in
+     - tap gates after the delay line, closed in TRAIL and DATA and reopened in STOP behind the closed gate
    * - ``ddes_en edes_en``
      - in
      - capture enables of the data and edge DESERs
@@ -155,6 +238,9 @@ Ports of the lane top
    * - ``trde4..0 trdo4..0 tree4..0 treo4..0``
      - in
      - trims of the data even, data odd, edge even and edge odd samplers (bit 4 is the sign)
+   * - ``ptde4..0 ptdo4..0 ptee4..0 pteo4..0``
+     - in
+     - per-phase trims of the data even, data odd, edge even and edge odd clocks, 16 nominal
    * - ``d7..d0 e7..e0``
      - out
      - data and edge bytes, d0 the oldest bit
@@ -299,7 +385,7 @@ Each figure below comes from the block's own deck in ``benches/blocks/``, run wi
      - 87.5
      - deser.sp
 
-The delay line and the deskew were simulated at their carry codes and at both ends, not at every code, and the trim at a handful of codes. The full sweeps belong to the delayline and offset benches, which are not built yet. The delay line's steps stay under the 2 ps design target at the corners run, but its 127 to 128 carry at ff_cold is only 0.135 ps, and its trim range at ff_cold falls short of the planned ±45 mV.
+The rows of the table above come from the first lane's block decks. The delay line and the deskew have changed since (heavier slots and pull-ups in the line, per-phase trims in the deskew), and their present figures are in the two sections below. Neither has been swept over every code, and the sampler trim has not been run over mismatch seeds, because the delayline and offset benches are not built yet. The sampler's trim range at ff_cold (±39 mV) falls short of the planned ±45 mV.
 
 Delay line
 ----------
@@ -468,7 +554,7 @@ The trim figures come from ``benches/blocks/deskew_trim.sp``, which sets both tr
      - 1.75
      - 1.43
 
-The phase-skew bench runs the data tap's clock path as in the lane: CLKRX from a 4 GHz source through 50 Ω, CLKGATE, the DELAY LINE at data code 256 and the data DESKEW at code 32, with the clock inputs of a sampler, the DESER and the divider on ckd and their copies on ckdb. Every device of those four cells gets its own ``delvtrand``, drawn from a normal distribution of σ = 25 mV/√nfin with a fixed seed. After the gate opens, the trims step through trimck 17 to 31 and then trimckb 17 to 31, each against the other at 16, and the bench takes the pair whose skew lies nearest zero. The skew is the time from a rising ckd edge to the next rising ckdb edge less 125 ps. The deck is ``benches/blocks/phase_skew.py`` on the schematic, run as ``python3 benches/blocks/phase_skew.py CORNER`` with seeds 1 to 4 on the cells now in ``analog/``.
+The phase-skew bench runs the data tap's clock path as in the lane: CLKRX from a 4 GHz source through 50 Ω, CLKGATE, the DELAY LINE at data code 256 and the data DESKEW at code 32, with the clock inputs of a sampler, the DESER and the divider on ckd and their copies on ckdb. Every device of those four cells gets its own ``delvtrand``, drawn from a normal distribution of σ = 25 mV/√nfin with a fixed seed. After the gate opens, the trims step through trimck 17 to 31 and then trimckb 17 to 31, each against the other at 16, and the bench takes the pair whose skew lies nearest zero. The skew is the time from a rising ckd edge to the next rising ckdb edge less 125 ps. The deck is ``benches/blocks/phase_skew.py`` on the schematic, run as ``python3 benches/blocks/phase_skew.py CORNER`` with seeds 1 to 4, on the cells of commit f2590ec (before the delay line's pull-ups grew to 4 fins).
 
 .. list-table:: Data tap ckd to ckdb skew over mismatch seeds, schematic
    :header-rows: 1
@@ -577,3 +663,56 @@ Power at tt
      - 0.035
      - 1.0
      - deser.sp
+
+The rows above come from the first lane's block decks. In the sign-off run of commit e42deae the whole lane drew 3.53 mW in the data state at tt (0.441 pJ/bit, schematic), with the tap gates closing the edge tap in DATA. The first lane, without tap gates and with the lighter delay-line pull-ups, drew 3.64 mW (0.455 pJ/bit).
+
+Logic and model
+---------------
+
+The logic's ports, registers and burst timing are in ``doc/logic.rst``, the model in ``doc/model.rst``, and the logic bench's cases with their verdicts in ``doc/verification.rst``.
+
+.. list-table:: Model bench in the sign-off run of commit e42deae, model, 500 bursts of 4 kB in 10 ms under the supply ramp and temperature sweep
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Specification
+   * - worst sampling point from the eye centre (UI)
+     - 0.122
+     - 0.205
+     - 0.197
+     - 0.117
+     - 0.104
+     - at most 0.1
+   * - bits simulated
+     - 65,536,000
+     - 65,536,000
+     - 65,536,000
+     - 65,536,000
+     - 65,536,000
+     - at least 10,000,000
+   * - payload errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - error-rate estimate, 1 ps rms jitter and 2 mV rms noise (three errors over the bits, the 95% bound for none seen)
+     - 4.6e-8
+     - 4.6e-8
+     - 4.6e-8
+     - 4.6e-8
+     - 4.6e-8
+     -
+   * - CPU minutes, characterisation included
+     - 4.2
+     - 3.7
+     - 3.7
+     - 4.3
+     - 3.6
+     - budget 5

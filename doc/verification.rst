@@ -90,6 +90,16 @@ Cases
      - one burst after training, with every enable change logged
      - each LP state taken ``LP_SYNC_STAGES`` − 1 + ``LP_FILTER_WORDS_RESET`` words after the first word edge behind it, ``gate_en`` ``GATE_DELAY_WORDS_RESET`` words after REQUEST, ``div_rstb`` one word after it, ``div_rstb`` falling ``DIV_RESET_AFTER_GATE_WORDS`` words after the gate closes and the tap enables one word after that, all read from ``rtl/ermin_pkg.sv``
 
+   * - ``single_lane_sweep``
+     - lanes 1 to 3 never enter HS, and the clock-to-data phase steps over one UI in 16 steps, each trained from reset
+     - lane 0 trains and centres at every phase
+   * - ``matched_sweep``
+     - all four lane skews at 0, the same 16 phases
+     - every lane trains and centres at every phase
+   * - ``single_drift``
+     - lane 0 alone, trained at 0.665 V, then the supply swept over its range in 1 ms and back for 2 ms
+     - tracking holds lane 0 error-free and centred
+
 A stated phase skew is added to the lane's drawn one with ``Receiver::set_phase_skew``, so the
 logic's phase trims must correct it through the model's characterised trim steps. A clock path drift
 is played as a shift of both delay-line codes that the model sees by the line's mean step. A stuck sampler reads
@@ -166,10 +176,12 @@ Cost
 
 The logic bench characterises the model itself, at tt and at ff_cold, into its own run folder, so
 no parameter file is shared between benches or kept between runs. One run of
-``python3 benches/logic/run.py --folder build/dev/H/logic`` cost 362 CPU seconds: 290 for the two
-characterisations, 40 for the Verilator and model build, and about 33 for the twelve cases.
+``python3 benches/logic/run.py --folder build/dev/lead/logic_full`` cost 554 CPU seconds: 476 for the
+two characterisations on a loaded machine, 38 for the Verilator and model build, and about 40 for the
+fifteen cases. It ran the RTL of commit e42deae with the four-word LP filter and the tracking reset
+values (first-order, rate off).
 
-.. list-table:: Last run of ``python3 benches/logic/run.py``, model, tt and ff_cold parameters, reset values (first-order tracking)
+.. list-table:: Last run of ``python3 benches/logic/run.py``, model, tt and ff_cold parameters
    :header-rows: 1
 
    * - Case
@@ -177,40 +189,49 @@ characterisations, 40 for the Verilator and model build, and about 33 for the tw
      - Worst sampling error (UI)
    * - ``bursts_in_stop``
      - pass
-     - 0.064
+     - 0.059
    * - ``lane_skews``
      - pass
-     - 0.073
+     - 0.033
    * - ``phase_sweep``
      - pass
      - 
    * - ``ctle_tail``
      - pass
-     - 0.053
+     - 0.048
    * - ``fast_drift``
-     - fail, sampling error
-     - 0.131
+     - pass
+     - 0.089
    * - ``failed_lanes``
      - pass
-     - 0.030
+     - 0.044
    * - ``lp_skew``
      - pass
-     - 0.048
+     - 0.043
    * - ``aborted_entry``
      - pass
-     - 0.050
+     - 0.040
    * - ``phase_skew``
      - pass
-     - 0.077
+     - 0.041
    * - ``ff_cold_failed_lane``
      - pass
      - 0.067
    * - ``end_guard``
-     - fail, sampling error (1 move, 0 back)
-     - 0.112
+     - fail, the codes leave the line (codee −11) as the drift drives the pair into the guard
+     - 
    * - ``enable_timing``
      - pass
      - 
+   * - ``single_lane_sweep``
+     - fail, lane 0 fails training at 3 of 16 phases
+     - 
+   * - ``matched_sweep``
+     - fail, lane 0 fails training at 2 of 16 phases
+     - 
+   * - ``single_drift``
+     - pass
+     - 0.061
 
 .. list-table:: ``python3 benches/model.py --corner CORNER``, model, 500 bursts of 4 kB in 10 ms
    :header-rows: 1
@@ -235,13 +256,10 @@ characterisations, 40 for the Verilator and model build, and about 33 for the tw
      - 173
 
 Both drift runs stay outside ±0.1 UI because the tracking loop lags the supply ramps and dithers
-(``doc/notes/logic_tracking_slew.rst``). The rate of the second-order loop is off at reset. The
-figures of both tables are worse than those of the run before (0.104 for ``fast_drift``, 0.114 and
-0.147 in the drift runs) with the same tracking. The sequencer before the rate was added, built from
-a copy of ``rtl/`` and run on the same parameter files, gave the same figures to the last digit, so
-the change does not come from the loop. The ss_hot parameter file is the same as before, so there
-the four-word LP filter alone moved the figure from 0.147 to 0.157, and a single run's figure
-moves by about 0.01 UI with changes that do not touch tracking.
+(``doc/notes/logic_tracking_slew.rst``). The rate of the second-order loop is off at reset. A single
+run's worst figure moves by about 0.01 to 0.04 UI with changes that do not touch tracking (a new
+characterisation, the LP filter), which is why ``fast_drift`` passed at 0.089 UI in the last logic run
+and failed at 0.131 UI in the run before it with the same tracking.
 
 In the first drift runs about 93% of the drift's time was
 spent in the model's ``Receiver::byte`` (``perf`` on the tt run), and the Verilator logic and the

@@ -62,3 +62,31 @@ of the 5 ps and 2 ps runs at 0.899 ns shows the two in different power-up logic 
 divider masters resolved the other way) and the deskew chains and an edge sampler switching at the
 last step, with nothing unusual at ``dp``. We have not found the device at the cause, so the lane decks
 keep the 2 ps maximum step, with which the first lane reached its end at tt and the other corners.
+
+Attempt five
+------------
+
+In the sign-off run of commit e42deae (new deskew trims, delay line pull-ups, clock CTLE enable) the
+timing run at ff_cold, with the 2 ps step that every other corner passed, stopped at 0.845 ns with
+"timestep too small" at ``dp``, before anything from the transmitter reaches the data pad, and the
+ff_hot lane deck, which had reached its end with the cells of an hour before, stopped at 32.8 ns in
+ENTRY, again at ``dp``. We reran
+that deck alone from its run folder, changing only the maximum step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step (ff_cold timing run, 6 ns)
+     - Result
+   * - 2.1 ps
+     - stops at 0.845 ns
+   * - 2 ps
+     - stops at 0.845 ns
+   * - 1.8 ps
+     - stops at 3.858 ns
+   * - 1 ps
+     - reaches 6 ns
+
+The stop again moves with the step sequence alone. A 1 ps step would carry the ff_cold lane through
+at about twice its CPU time, which the lane's budget cannot take, so the bench keeps 2 ps and the
+ff_cold and ff_hot lane rows stay in ``signoff/pending`` until the cause is found.

@@ -257,3 +257,42 @@ burst), and the drift run still fails at both corners. What is left to try is a 
 detector, for example votes over part of the payload with the edge deserialiser kept on longer in
 DATA, which would give far more than twelve votes a burst. That is a change of the lane state
 machine and its power, outside this loop.
+
+Sign-off run of commit e42deae
+------------------------------
+
+In the model bench of the sign-off run of commit e42deae (reset values, rate off, the delay line
+with 4-fin pull-ups) the worst lane's sampling error over the 500 tracking bursts was:
+
+.. list-table:: ``training.csv`` of the model bench, worst lane a burst, model
+   :header-rows: 1
+
+   * - Corner
+     - Mean (UI)
+     - Least (UI)
+     - Worst (UI)
+   * - tt
+     - 0.057
+     - 0.020
+     - 0.122
+   * - ss_cold
+     - 0.108
+     - 0.023
+     - 0.205
+   * - ss_hot
+     - 0.074
+     - 0.023
+     - 0.197
+   * - ff_cold
+     - 0.064
+     - 0.025
+     - 0.117
+   * - ff_hot
+     - 0.044
+     - 0.013
+     - 0.104
+
+The worst lane never comes closer than 0.013 UI to its centre, and at ss_cold it sits beyond
+0.1 UI on average, so a steady error of the trained point adds to the lag at the ramp's turns. The
+next step is to find which lane and which phase carry that steady part before the loop is changed
+again.
