@@ -151,13 +151,13 @@ A fresh reviewer read the first lane against the specification and the plan, wor
    * - R1
      - The lane bench cost about 40 CPU minutes at tt and 78 at ss_cold, and CI took 104 of its 120 minutes with the lane alone. ngspice spent 85% of its time evaluating devices at about 560 time points a nanosecond, in STOP as in DATA. The deck simulated 94 ns, 40 of them waiting for the clock gate.
      - serious
-     - The gate delay is 6 word clocks, four times CLKRX's settling of 2.53 ns at ss_hot from the settling deck, and the LP filter 3 words. The bench reads both from the logic's package and places every enable on the word-clock edge of the state table. The deck now simulates 71.6 ns, the code table has three codes, and the bench prints its simulated time, Newton iterations, time points and CPU seconds. The lane still costs about 33 CPU minutes at tt against the 20 of the budget, because the 2 ps maximum step (R2) sets its time points.
+     - The gate delay is 6 word clocks, four times CLKRX's settling of 2.53 ns at ss_hot from the settling deck, and the LP filter 3 words. The bench reads both from the logic's package and places every enable on the word-clock edge of the state table. The deck now simulates 75.6 ns (94 before), the code table has three codes, and the bench prints its simulated time, Newton iterations, time points and CPU seconds. In the sign-off run of commit e42deae the lane bench cost 34.2 CPU minutes at tt and 40.9 at ss_hot against the budget's 20 and 40, because the 2 ps maximum step (R2) sets its time points.
      - ``benches/blocks/settling.py`` at every corner; lane bench figures ``sim_time_ns``, ``newton_iterations``, ``time_points`` and ``cpu_seconds``. The budget stays pending (``lane-cost``).
    * - R2
      - The lane deck stopped with "timestep too small" at the data pad at ff_hot, and with a 5 ps maximum step at tt after 0.9 ns.
      - serious
-     - Not cured. A 1 ns deck at tt reproduces the stop, and about twenty one-change variants (``doc/notes/lane_breakpoints.rst``) show it follows the step sequence and no tolerance, Newton setting or device model. With the new timeline the ff_hot deck reaches its end at the 2 ps step.
-     - Lane bench at ff_hot. The cause stays pending (``lane-time-step``).
+     - Not cured. A 1 ns deck at tt reproduces the stop, and about twenty one-change variants (``doc/notes/lane_breakpoints.rst``) show it follows the step sequence and no tolerance, Newton setting or device model. In the sign-off run of commit e42deae the ff_cold timing run stopped at 0.845 ns and the ff_hot lane deck at 32.8 ns, and a 1 ps step carried the ff_cold timing run through.
+     - Lane bench at ff_cold and ff_hot. The cause and those corners' lane rows stay pending (``lane-time-step``, ``prbs_corners``).
    * - R3
      - The LP power was read before any burst, where an enable that fails to turn a block off after a burst is never seen.
      - serious
@@ -171,8 +171,8 @@ A fresh reviewer read the first lane against the specification and the plan, wor
    * - R5
      - The delay line stepped back 0.18 ps at its 127 to 128 carry at ff_hot.
      - serious
-     - Every slot stage has 67 fins, so each carry into a slot keeps at least one code of margin. The cause was the spread between slots of different bits and the data tap's half step among the cleared bits, not a capacitance per fin that grows on small varactors.
-     - ``benches/blocks/delayline_carries.py`` at tt, ss_hot, ff_cold and ff_hot. At ss_hot one carry still steps back (``delay_monotonic`` and ``bench-delayline`` stay pending).
+     - Every slot stage has 67 fins, so each carry into a slot keeps at least one code of margin, and every delay stage has a 4-fin pull-up. The cause at ff_hot was the spread between slots of different bits and the data tap's half step among the cleared bits, not a capacitance per fin that grows on small varactors. At ss_hot a carry then stepped back 3 ps, because 2-fin pull-ups left long runs of loaded stages short of the rail and their duty cycle drifted.
+     - ``benches/blocks/delayline_carries.py`` at tt, ss_hot, ff_cold and ff_hot, where every carry steps forward (least +0.05 ps at ff_hot). ss_cold has not been run with the present cell, and the full bench stays pending (``delay_monotonic``, ``bench-delayline``).
    * - R6
      - A runt from the gate was swallowed by the divide-by-4, so the byte-clock check could not see it.
      - serious
