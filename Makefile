@@ -2,11 +2,11 @@ PYTHON := build/venv/bin/python
 CORNER ?= tt
 LANE_RUN := build/signoff/ermin.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all venv test lane channel model lint signoff plots clean
+.PHONY: all venv osdi test lane channel model lint signoff plots clean
 
 RTL := rtl/ermin_pkg.sv $(filter-out rtl/ermin_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-all: venv channel model lint
+all: venv osdi channel model lint
 
 venv: build/venv/ready
 
@@ -14,6 +14,11 @@ build/venv/ready: requirements.txt
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+osdi: build/osdi/bsimcmg_limited.osdi
+
+build/osdi/bsimcmg_limited.osdi: devices/bsimcmg_limited.py
+	python3 devices/bsimcmg_limited.py
 
 channel: venv
 	$(PYTHON) channel/rlgc.py --write
@@ -26,16 +31,16 @@ lint:
 	verilator --lint-only -Wall $(RTL) --top-module ermin_logic
 	yosys -q -p "read_slang $(RTL) --top ermin_logic; synth -top ermin_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH_* t:\$$_DLATCH*_ t:\$$sr"
 
-test: venv model
+test: venv model osdi
 	$(MAKE) -C model BUILD=$(CURDIR)/build/model test
 	$(PYTHON) -m pytest -q tests benches/reset/test_run_reset.py
 
 # The eye plot is drawn even when a stretch run fails, and the target still fails then.
-lane: venv
+lane: venv osdi
 	PATH=$(CURDIR)/build/venv/bin:$$PATH signoff sim signoff/ermin.toml lane --corner $(CORNER); \
 	status=$$?; $(PYTHON) benches/plot_eye.py $(LANE_RUN)/eye.npz doc/plots/eye_$(CORNER).png && exit $$status
 
-signoff: venv
+signoff: venv osdi
 	PATH=$(CURDIR)/build/venv/bin:$$PATH signoff run signoff/ermin.toml
 
 # Plots from the run folders of the last whole sign-off run

@@ -10,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 ASAP7 = PDK_ROOT / "asap7"
-OSDI = ASAP7 / "models" / "osdi" / "bsimcmg.osdi"
+# the kit's BSIM-CMG built with Newton limiting by devices/bsimcmg_limited.py (make osdi)
+OSDI = ROOT / "build" / "osdi" / "bsimcmg_limited.osdi"
 KIT_NETLIST = ASAP7 / "netlist" / "asap7sc7p5t_28_R.sp"
 LIMITS = ROOT / "signoff" / "ermin.limits.toml"
 FAILURE = re.compile(r"^(Error|.*\berror\b.*:|.*Timestep too small|.*simulation\(s\) aborted|.*doAnalyses:)", re.I | re.M)
@@ -71,6 +72,8 @@ def cells_netlist(cells):
 
 
 def prepare(folder):
+    if not OSDI.is_file():
+        raise SimulationError(f"{OSDI} is missing; make osdi builds it")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")

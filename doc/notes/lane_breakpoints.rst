@@ -90,3 +90,56 @@ that deck alone from its run folder, changing only the maximum step.
 The stop again moves with the step sequence alone. A 1 ps step would carry the ff_cold lane through
 at about twice its CPU time, which the lane's budget cannot take, so the bench keeps 2 ps and the
 ff_cold and ff_hot lane rows stay in ``signoff/pending`` until the cause is found.
+
+Attempt six, the cause
+----------------------
+
+The node that ngspice names is not the one at fault. With ``set ngdebug`` in ``.spiceinit`` the
+1 ns timing run at tt with a 5 ps step reports "non-convergence, node txdp is nan" from the failing
+time point on. Every node is NaN after the first failed step, so the convergence test stops at the
+first node and leaves the trouble node of an earlier iteration (``dp``) in the message. Every
+smaller step then starts Newton from that NaN iterate and fails again, down to 6e-24 s.
+
+To find the device we compiled the kit's BSIM-CMG source with OpenVAF into a copy that prints the
+instance name and its terminal voltages whenever a Newton iterate puts more than 3 V across a gate
+or a channel, and ran the failing decks on it. The first iterates out of range are a regenerating
+latch near its balance point, in the edge sampler ``xsee`` and the edge DESER's retime latch in the
+tt run (0.85 ns) and in the odd edge sampler's output stage and ``xdese.xodd_retime`` with the
+sampler trims at code 1 (0.42 ns). Within one iterate their nodes move from near the rails to −2.5 V,
+then to ±30 V, where the model returns NaN. Both happen as a latch resolves from power-up or
+samples an input at its balance point. There the cross-coupled gain cancels the capacitors'
+conductance C/h, the Jacobian is nearly singular, and one Newton update is unbounded. A 1 ps step
+doubles C/h and keeps the Jacobian away from singular, which is why a smaller step always passed,
+and why any change that moved one step shifted the stop.
+
+The kit's ``bsimcmg.osdi`` has no ``$limit``, so ngspice limits none of its iterates, where its
+built-in MOSFET models limit each one with ``fetlim``. We now build the kit's own Verilog-A source
+with ``fetlim`` on the gate to source and gate to drain voltages (``devices/bsimcmg_limited.py``,
+``make osdi``) and every deck loads that model. Limiting only bounds the iterates, so a transient
+converges to the same waveform within ngspice's tolerances.
+
+.. list-table:: Decks of this note on the limited model (``build/osdi/bsimcmg_limited.osdi``)
+   :header-rows: 1
+
+   * - Deck
+     - Kit model
+     - Limited model
+   * - 1 ns timing run at tt, 5 ps step
+     - stops at 0.851 ns
+     - reaches 1 ns
+   * - the same with every sampler trim at code 1
+     - stops at 0.424 ns
+     - reaches 1 ns
+   * - 6 ns timing run at ff_cold, 2 ps step
+     - stops at 0.845 ns
+     - reaches 6 ns
+   * - 1 ns timing run at tt, 5 ps step, termination switch replaced by 2 Ω
+     - reaches 1 ns
+     - reaches 1 ns, same 287 time points, waves within 9 µV
+
+``tests/test_bsimcmg_limited.py`` checks that the limiting lines replace exactly the kit's lines and
+that an inverter chain with a pass gate gives the same crossing times, within 0.1 ps, on both
+models. A circuit with a latch can settle to a different operating point on the two models, since
+its balance point is a valid solution for both, so block decks that compute an operating point
+with a latch in it may start from another state than before. The lane decks start from ``uic`` and
+are not affected.
