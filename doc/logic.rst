@@ -69,10 +69,10 @@ localparams of ``rtl/ermin_pkg.sv`` and the reset values of the timing registers
      - ``ddes_en`` and ``edes_en`` rise
    * - DATA
      - sync byte found
-     - ``etap_en`` and ``edes_en`` fall
+     - ``etap_en`` and ``edes_en`` fall ``EDGE_VOTE_WORDS`` words later, at once if it is 0
    * - TRAIL
      - first synchronised LP-11 sample in DATA
-     - ``dtap_en`` and ``ddes_en`` fall
+     - ``dtap_en`` and ``ddes_en`` fall, and ``etap_en`` and ``edes_en`` if they are still high
 
 Any other accepted state in REQUEST, ENTRY or SYNC is an aborted entry. The shared path
 (``bias_en``, ``clkterm_en``, ``clkctle_en``, ``clkrx_en``) turns on at the edge at which the
@@ -105,7 +105,9 @@ The data and edge deserialisers of a lane start on the same clock pulse, so data
 bit *i* come from the same pulse. While the edge tap checks E1 it runs half a UI ahead of the data
 tap, and edge bit *i* lies between data bits *i* − 1 and *i*. While it checks E2 it runs half a UI
 behind, and edge bit *i* lies between data bits *i* and *i* + 1. The lane reads its data and edge
-FIFOs in pairs while ``etap_en`` is high and the data FIFO alone afterwards.
+FIFOs in pairs while ``etap_en`` is high and the data FIFO alone afterwards. The edge votes of a
+burst are counted only on words read in pairs, so the edge words that drain after ``etap_en`` falls
+cast none.
 
 The sync byte 0xB8 is sent least significant bit first, so the line carries 0, 0, 0, 1, 1, 1, 0,
 1. The aligner tries all 16 bit offsets of the last two words and locks to the lowest that matches.
@@ -118,8 +120,12 @@ Training
 --------
 
 Training starts once after reset (``AUTO_TRAIN``) or on a write of ``START``. It advances at the end
-of each burst, on the word after the clock gate has closed, and every code is loaded in that one
-cycle, so codes change only in STOP. Sampler trims are the exception, since they move no clock.
+of each burst, ten words after the clock gate has closed (the update strobe follows the closing by
+a word and the division of the tracking votes takes nine more), and every code is loaded in that
+one cycle, so codes change only in STOP. Sampler trims are the exception, since they move no clock.
+A ``START`` that lands while a division is still running cancels it, and CAL counts a lane's trim
+searches as done only once they have restarted, so that a ``START`` in the words before the codes
+load cannot end CAL on the last training's trim results (``doc/notes/logic_start_race.rst``).
 
 .. list-table:: Training phases
    :header-rows: 1
@@ -131,9 +137,9 @@ cycle, so codes change only in STOP. Sampler trims are the exception, since they
    * - EDGE
      - Lanes held in SYNC, data tap at code 512. ``codee`` moves up from 256 in steps of ``SWEEP_STEP`` until every lane's edge bits disagree with its data bits (E2), then down from 256 until they disagree again (E1 lies one step above). A lane is inside while the mismatches over ``SWEEP_WORDS`` words stay at or below ``MISMATCH_LIMIT``.
    * - FINE
-     - A binary search inside each lane's coarse windows gives E1 (first code inside the data bit) and E2 (first code past it). If a lane's E2 − E1 is under 3/4 of the widest lane's, its data sample sat on a crossing. EDGE and FINE then run once more with the data tap half a bit later, and each lane keeps its wider result. A lane still short, or with no pair, fails.
+     - A binary search inside each lane's coarse windows gives E1 (first code inside the data bit) and E2 (first code past it). A lane whose E2 − E1 is under 3/4 of the widest lane's, or under half of ``UI_CODES_TYPICAL`` (180 codes, one UI at the tt line step of 0.696 ps), sat on a crossing, and so did a lane that found no pair in EDGE. EDGE and FINE then run once more with the data tap ``UI_CODES_TYPICAL`` half steps later, about half a UI whatever the lanes measured (0.50 UI at tt, 0.55 at ss_hot and 0.49 at ff_cold, from the line steps of ``benches/characterise.py`` at each corner, schematic decks), and each lane keeps its wider result. A lane still short fails.
    * - LOCK
-     - ``LOCK_BURSTS`` bursts of tracking on the sync-byte votes from the shared E1 and E2 (the mean of the lanes' codes taken modulo one UI) and deskews set from each lane's difference to that mean.
+     - ``LOCK_BURSTS`` bursts of tracking on the edge votes from the shared E1 and E2 (the mean of the lanes' codes taken modulo one UI) and deskews set from each lane's difference to that mean.
    * - EYE
      - The data tap sweeps outward from E1 + E2 over the PRBS payload in steps of (E2 − E1)/2\ :sup:`EYE_SHIFT` half-steps, alternating sides, and each lane records the last clean position of its even and of its odd bits. The aligner accepts either phase's four sync bits here, so one phase can pass its edge while the other still finds the payload.
    * - TRACK
@@ -147,73 +153,54 @@ the other lanes need not wait for it. A lane is also failed when training has no
 256 clock-lane bursts, counted from the clock lane's own LP-11 exits.
 
 Tracking moves E1 and E2 together each burst by a proportional term and a learned drift rate. The
-proportional term adds the summed votes of the trained lanes to an accumulator and takes one code
-for every ``TRACK_VOTES_PER_STEP`` net votes in it, late votes moving the pair earlier, at most
-``TRACK_STEPS_MAX`` codes a burst. The remainder stays in the accumulator for the next burst,
-limited to one burst's largest move, so that a run at the limit builds no backlog that would
-overshoot when the drift turns. The drift rate is a signed register in codes a burst with 12
-fraction bits. Each burst adds the net votes times 2\ :sup:`−TRACK_RATE_SHIFT` codes to it, and
-the pair moves by its whole codes while the fraction carries to the next burst. The rate is
-limited to ±``TRACK_RATE_MAX`` (6) codes a burst. It is cleared at the start of training and at the
-start of LOCK, integrates only in TRACK, and holds its value in a burst in which the trained lanes
-cast fewer than ``TRACK_RATE_VOTES_MIN`` (6) votes, late and early together. It still moves the pair
-in such a burst, since the drift goes on. A rate shift of 0 turns the rate off, which leaves the
-first-order loop, and that is the reset value (see below). The rate limit and the least vote count
-are localparams of ``rtl/ermin_pkg.sv``.
+edge samplers vote from the HS leader to the sync byte and then on the first ``EDGE_VOTE_WORDS``
+words of the payload, while the edge tap stays open in DATA. A PRBS7 word has about eight
+transitions, so at the reset value of 16 words a trained lane casts about 131 votes a burst where
+the sync byte alone gave three. The vote counters hold 255 and stop there. A sampler sees at most
+eight transitions a word, so a write of ``EDGE_VOTE_WORDS`` above ``EDGE_VOTE_WORDS_MAX`` (28) loads
+28, and no payload can then saturate a counter. At 255 words a PRBS7 payload gives a sampler about
+1,020 transitions, which would fill both of its counters so that the net vote read zero.
+
+The proportional term is ``TRACK_FULL_CODES`` times the trained lanes' net votes over all their
+votes, late votes moving the pair earlier. It is worked out in 1/16 codes by a serial restoring
+division of eight steps, one a word, since the quotient never exceeds 16 × ``TRACK_FULL_CODES``.
+The division starts on the update strobe and the codes load when it ends, so that no divider lies
+on the update's path. With a combinational divider there the synthesis check ran for more than 15
+minutes, against 76 seconds now. The term is added to an accumulator, and the pair moves by the
+accumulator's whole codes, at most ``TRACK_STEPS_MAX`` a burst. The remainder stays in the
+accumulator for the next burst, limited to one burst's largest move, so that a run at the limit
+builds no backlog that would overshoot when the drift turns.
+Because the term is a share of the votes, its gain is the same for one trained lane or four and for
+any ``EDGE_VOTE_WORDS``. The drift rate is a signed register in codes a burst with 12 fraction
+bits. Each burst adds the proportional term times 2\ :sup:`−TRACK_RATE_SHIFT` to it, and the pair
+moves by its whole codes while the fraction carries to the next burst. The rate is limited to
+±``TRACK_RATE_MAX`` (6) codes a burst. It is cleared at the start of training and at the start of
+LOCK, integrates only in TRACK, and holds its value in a burst in which the trained lanes cast
+fewer than ``TRACK_RATE_VOTES_MIN`` (6) votes, late and early together. It still moves the pair in
+such a burst, since the drift goes on. A rate shift of 0 turns the rate off, which leaves the
+first-order loop, and that is the reset value. The rate limit and the least vote count are
+localparams of ``rtl/ermin_pkg.sv``.
 
 Even bursts put the edge tap on E1 and odd bursts on E2, and a separate count over the alternating
 checks moves E2 alone by one code at ±2 × ``VOTE_THRESHOLD``, which changes only the difference.
 Neither the rate nor the proportional term sees that count.
 
-Each trained lane casts at least the three votes of the sync byte's transitions a burst. The table
-gives the fastest drift that the proportional term alone follows at the reset values (2 votes a
-code, 3 codes a burst) when all votes agree, at one burst every 20 µs and the tt line step of
-0.858 ps (438.6 ps over 511 codes in the parameters of ``benches/characterise.py --corner tt``,
-schematic decks). It is worked out from those values, not measured. The specification's fastest
-supply ramp moves the tt clock path by about 100 ps/ms, so one trained lane alone cannot follow it.
-
-.. list-table:: Slew of the proportional term
-   :header-rows: 1
-
-   * - Trained lanes
-     - Votes a burst, at least
-     - Codes a burst
-     - Slew at tt (ps/ms)
-   * - 4
-     - 12
-     - 3, the limit
-     - 129
-   * - 3
-     - 9
-     - 3, the limit
-     - 129
-   * - 1
-     - 3
-     - 1.5
-     - 64
+When all votes agree the pair moves by the smaller of ``TRACK_FULL_CODES`` and ``TRACK_STEPS_MAX``,
+8 codes a burst at the reset values, with any number of trained lanes. At one burst every 20 µs and
+the tt line step of 0.696 ps (356.1 ps over 1,023 half steps in the parameters of
+``benches/characterise.py --corner tt``, schematic decks) that follows 278 ps/ms. This is worked out
+from those values, not measured. The specification's fastest supply ramp moves the clock path by
+about 100 to 120 ps/ms, 2.9 to 3.4 codes a burst.
 
 The loop has one burst of latency, since the votes of a burst move the codes of the next. In the
-region in which the votes are mixed, *G* net votes a code of error, the proportional gain
-*a* = *G* / ``TRACK_VOTES_PER_STEP`` and the rate gain *b* = *G* × 2\ :sup:`−TRACK_RATE_SHIFT` give
-the characteristic z\ :sup:`2` − (2 − *a* − *b*) z + (1 − *a*) = 0. It is stable for 0 < *a* < 2
-and *b* < 4 − 2 *a*, and its damping is about *a* / (2 √\ *b*). We estimate *G* at about 6 a code for
-twelve votes with 1 ps of jitter and the lanes' residual skews (a spread of about 1.5 codes), so 2 or 3 votes a code puts *a* at 2 to 3, on
-or past the bound. The loop therefore runs as a bang-bang loop in a limit cycle whose size the
-step limit sets, and the rate shifts we tried (5 to 9, *b* from 0.19 to 0.012) damp it at 2.3 to
-more than 10, well inside the bound on *b*. A linear design with damping 0.7 would need about 6
-votes a code (*a* = 1) and a rate shift of 3 or 4, and that moves at most 2 codes a burst on the
-proportional term.
-
-At a ramp reversal the drift rate changes sign in one burst, by about 5 codes a burst at tt and
-6 at ss_hot. The first burst after it misses by that change whatever the loop does, since the codes
-were set from the votes of the burst before. The proportional term then pulls back at up to
-``TRACK_STEPS_MAX`` codes a burst while the rate, which still holds the old ramp's slope, keeps
-moving the pair the old way. With all votes agreeing the rate turns by 12 × 2\ :sup:`−shift` codes a
-burst each burst, so it takes several bursts to reverse, and it then overshoots the new slope
-before the phase error changes sign. A first-order loop that lags the ramp by about half the change
-instead starts the new ramp with an error of the other sign and no stored slope. Against the
-specification's triangular supply ramp the rate therefore costs at the reversals what it gains on
-the ramps, and the reset value leaves it off (``doc/notes/logic_tracking_slew.rst``).
+region in which the votes are mixed the share of net votes grows by about *s* a code of error, and
+the proportional gain is *a* = *s* × ``TRACK_FULL_CODES``. With the model's 1 ps of jitter and the
+lanes' residual skews spread over about 1.5 codes, *s* is about 0.5, so the reset values put *a*
+near 4, past the first-order bound of 2. The loop therefore dithers by a few codes a burst around
+the drift, but with about 500 votes a burst the share is exact enough that the dither stays small
+against the lag that a smaller gain leaves on the ramps. In the 10 ms drift runs a full-agreement
+move of 6 codes left 0.091 UI at ss_hot where 8 codes left 0.057, and with 8 payload words 12 codes
+gave 0.067 against 0.069 for 8 (``doc/notes/logic_tracking_slew.rst``). The drift rate of a second-order loop stays off at reset.
 
 Each lane's deskew follows its own votes against the mean of the trained lanes,
 taken as (count × own − sum), so that the deviations of all lanes add up to exactly zero. The mean deskew is
@@ -431,13 +418,18 @@ edge at which ``reg_read`` is high, and it holds until the next read. Unused bit
    * - 0x13
      - TRACK_GAIN
      - rw
-     - 0x02
-     - 3:0 TRACK_VOTES_PER_STEP, net votes for one proportional code of E1 and E2 (0 reads as 1), 7:4 TRACK_RATE_SHIFT, a vote adds 2\ :sup:`−TRACK_RATE_SHIFT` codes a burst to the drift rate (0 turns the rate off, above 12 reads as 12)
+     - 0x08
+     - 3:0 TRACK_FULL_CODES, proportional codes of E1 and E2 a burst when all votes agree (0 reads as 1), 7:4 TRACK_RATE_SHIFT, the proportional term times 2\ :sup:`−TRACK_RATE_SHIFT` adds to the drift rate (0 turns the rate off, above 12 reads as 12)
    * - 0x14
      - TRACK_STEPS_MAX
      - rw
-     - 3
+     - 8
      - 3:0 most proportional codes a burst
+   * - 0x15
+     - EDGE_VOTE_WORDS
+     - rw
+     - ``EDGE_VOTE_WORDS_RESET`` (16)
+     - 7:0 words of DATA in which the edge tap stays open and the edge samplers vote. A write above ``EDGE_VOTE_WORDS_MAX`` (28) loads 28, so that the 8-bit vote counters never saturate, and reads back as 28
    * - 0x20 + 8 *n*
      - LANE_STATUS
      - r, w1c

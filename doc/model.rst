@@ -76,8 +76,8 @@ bit at ±1, linearly interpolated between the pulse's samples at 1/32 UI. All bi
 fraction of a sample, so the sum needs the pulse at one of the 32 sample phases of a UI and at the
 next sample. The receiver tables these sums once, for every pattern of eight bits at each phase
 and each group of eight UI of the pulse (35 groups at tt, 4.6 MB), and a sample then costs one
-lookup per group. The four sampling instants of a lane are kept until its codes, its phase skews
-or the conditions change, so ``set_conditions`` may be called every burst at no cost. The tables
+lookup per group. The four sampling instants of a lane are kept until its codes, its phase skews,
+the clock shift or the conditions change, so ``set_conditions`` may be called every burst at no cost. The tables
 change only the order of the additions, and the resolve-time test became an overdrive limit worked
 out once, so a seed gives the same bytes as before except for a decision within rounding of its threshold
 or of that limit. A comparison program sent 20,000 PRBS7 bytes through each lane at data code 946 with
@@ -103,6 +103,8 @@ Interface
      - moves every clock path by its coefficients
    * - ``set_phase_skew(lane, data_ps, edge_ps)``
      - replaces the lane's drawn skews, odd phase minus even phase, of the data pair and the edge pair
+   * - ``set_clock_shift_ps(shift)``
+     - adds a delay to the whole clock path, both taps of every lane, for a drift that a bench plays
    * - ``byte(lane, codes, sent, &data, &edge)``
      - eight bits in, bit 0 first, data and edge bytes out
    * - ``sampling_error_ui(lane, codes)``
@@ -292,7 +294,7 @@ from twice the model's own pulse response by 0.11% of its peak with
      - transistor eye (mV)
      - model eye (mV)
      - ratio
-   * - ``benches/model_eye.py --parameters build/dev/lead/char_tt/model_parameters.txt --lane build/dev/A/lane_tt``, an earlier lane run on older cells
+   * - ``benches/model_eye.py`` on a tt characterisation and an earlier lane run at tt on older cells
      - 138.7
      - 138.4
      - 0.998

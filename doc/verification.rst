@@ -28,8 +28,9 @@ payload (a new seed each burst) and four bytes of trail before LP-11. The clock 
 40 ns after the last data lane, and STOP follows. Every burst start has a random offset of up to 1 ns,
 so the sync byte lands at every bit offset of the byte clock over a run.
 
-The pass criteria come from outside the logic. Its registers are read only for E1 in ``end_guard``
-and for the lane flags printed with a case. For every lane the harness keeps the data
+The pass criteria come from outside the logic. Its registers are read only for E1 in ``end_guard``,
+for the training phase in ``start_race``, for ``EDGE_VOTE_WORDS`` in ``edge_vote_cap`` and for the
+lane flags printed with a case, and its lane states only to tell when a lane is in DATA. For every lane the harness keeps the data
 bytes delivered while ``ddes_en`` was high, searches the sync pattern at every bit offset, and compares
 the payload behind it with what was sent. A payload bit that never arrived counts as an error. The
 sampling error is the size of ``Receiver::sampling_error_ui`` (the worse phase of the data pair, in UI)
@@ -41,7 +42,9 @@ no byte clock runs.
 Lanes are healthy when they are expected to train. A case passes when every healthy lane has trained
 and not failed, every burst after training finds the sync byte, reaches DATA and carries its payload
 without error, the worst sampling error stays within ±0.1 UI, and no code moved with its clock
-running. Training starts by itself after reset. Its bursts carry 256 payload bytes and 400 ns of STOP,
+running. A lane counts as in DATA when the logic's own state of that lane (``lane_state``, which
+Verilator makes readable to the harness) is DATA on a word clock during HS, so a burst of any length
+that finds its sync byte reaches DATA whatever ``EDGE_VOTE_WORDS`` is. Training starts by itself after reset. Its bursts carry 256 payload bytes and 400 ns of STOP,
 and a case fails if a lane has neither trained nor failed after 300 of them.
 
 Cases
@@ -88,7 +91,7 @@ Cases
      - the pair moves by one UI in STOP at least once and moves back at most once
    * - ``enable_timing``
      - one burst after training, with every enable change logged
-     - each LP state taken ``LP_SYNC_STAGES`` − 1 + ``LP_FILTER_WORDS_RESET`` words after the first word edge behind it, ``gate_en`` ``GATE_DELAY_WORDS_RESET`` words after REQUEST, ``div_rstb`` one word after it, ``div_rstb`` falling ``DIV_RESET_AFTER_GATE_WORDS`` words after the gate closes and the tap enables one word after that, all read from ``rtl/ermin_pkg.sv``
+     - each LP state taken ``LP_SYNC_STAGES`` − 1 + ``LP_FILTER_WORDS_RESET`` words after the first word edge behind it, ``gate_en`` ``GATE_DELAY_WORDS_RESET`` words after REQUEST, ``div_rstb`` one word after it, ``div_rstb`` falling ``DIV_RESET_AFTER_GATE_WORDS`` words after the gate closes and the tap enables one word after that, ``etap_en`` and ``edes_en`` falling together ``EDGE_VOTE_WORDS_RESET`` + 4 to + 12 words after the sync byte's last bit (about 8 words of model, gearbox and aligner latency), all read from ``rtl/ermin_pkg.sv``
 
    * - ``single_lane_sweep``
      - lanes 1 to 3 never enter HS, and the clock-to-data phase steps over one UI in 16 steps, each trained from reset
@@ -99,11 +102,19 @@ Cases
    * - ``single_drift``
      - lane 0 alone, trained at 0.665 V, then the supply swept over its range in 1 ms and back for 2 ms
      - tracking holds lane 0 error-free and centred
+   * - ``start_race``
+     - after training, one burst, then ``START`` written 0 to 12 words after ``gate_en`` falls (13 runs), so that it lands at every word of the division and code load
+     - every lane retrains, CAL still holds 16 words after the write and lasts at least one burst, and at most two more of the 16 sampler trims are 0 than after the first training
+   * - ``edge_vote_cap``
+     - ``EDGE_VOTE_WORDS`` written as 255, then bursts of 1 kB
+     - the register reads back ``EDGE_VOTE_WORDS_MAX`` from ``rtl/ermin_pkg.sv``, and the edge tap closes that many words + 4 to + 12 after the sync byte's last bit
 
 A stated phase skew is added to the lane's drawn one with ``Receiver::set_phase_skew``, so the
 logic's phase trims must correct it through the model's characterised trim steps. A clock path drift
-is played as a shift of both delay-line codes that the model sees by the line's mean step. A stuck sampler reads
-one on every data and edge bit, with ``cal`` or without.
+is played as an extra delay of the model's whole clock path (``Receiver::set_clock_shift_ps``),
+updated with the conditions, so the model sees the logic's own codes and only those must stay on the
+line (``doc/notes/logic_end_guard_drive.rst``). A stuck sampler reads one on every data and edge bit,
+with ``cal`` or without.
 
 A move of the pair is counted as a jump of ``coded`` by more than 40 half steps between two loads, and
 a move back as a move against the direction of the one before.
@@ -135,6 +146,12 @@ these answers.
      - fail in the code check
    * - a garbled or missing parameter file
      - the bench stops with a non-zero exit
+
+The edge-tap check of ``enable_timing`` was held to the logic itself with the register written
+against the package's reset value, in ``build/dev/J/new6/ermin_logic_bench --package
+rtl/ermin_pkg.sv --parameters build/dev/J/char_tt/model_parameters.txt --case enable_timing
+--write 0x15=N``, a build from before ``EDGE_VOTE_WORDS_MAX`` capped the register at 28. At the reset value of 16 words it passes (24.2 words in the last full run), and with 0, 8 and 32 words it fails with
+the edge tap closing 8.2, 15.8 and 40.2 words after the sync byte, outside 20 to 28.
 
 Model bench
 -----------
@@ -176,10 +193,11 @@ Cost
 
 The logic bench characterises the model itself, at tt and at ff_cold, into its own run folder, so
 no parameter file is shared between benches or kept between runs. One run of
-``python3 benches/logic/run.py --folder build/dev/lead/logic_full`` cost 554 CPU seconds: 476 for the
-two characterisations on a loaded machine, 38 for the Verilator and model build, and about 40 for the
-fifteen cases. It ran the RTL of commit e42deae with the four-word LP filter and the tracking reset
-values (first-order, rate off).
+``python3 benches/logic/run.py --folder build/dev/J/logic_final2`` cost 415 CPU seconds, 309 of them for the
+two characterisations, 46 for the Verilator and model build and about 61 for the fifteen cases. It
+ran the RTL with the fixed retry of the edge sweep, 16 payload words of edge votes, the serial
+division of the tracking votes and the tracking reset values (8 codes at full agreement, 8 codes a
+burst, rate off), with the harness playing clock drift in the model's clock path.
 
 .. list-table:: Last run of ``python3 benches/logic/run.py``, model, tt and ff_cold parameters
    :header-rows: 1
@@ -189,77 +207,105 @@ values (first-order, rate off).
      - Worst sampling error (UI)
    * - ``bursts_in_stop``
      - pass
-     - 0.059
+     - 0.044
    * - ``lane_skews``
      - pass
-     - 0.033
+     - 0.055
    * - ``phase_sweep``
      - pass
      - 
    * - ``ctle_tail``
      - pass
-     - 0.048
+     - 0.053
    * - ``fast_drift``
      - pass
-     - 0.089
+     - 0.062
    * - ``failed_lanes``
      - pass
-     - 0.044
+     - 0.036
    * - ``lp_skew``
      - pass
-     - 0.043
+     - 0.040
    * - ``aborted_entry``
      - pass
-     - 0.040
+     - 0.055
    * - ``phase_skew``
      - pass
-     - 0.041
+     - 0.036
    * - ``ff_cold_failed_lane``
      - pass
-     - 0.067
+     - 0.028
    * - ``end_guard``
-     - fail, the codes leave the line (codee −11) as the drift drives the pair into the guard
-     - 
+     - pass, two moves, one of them back
+     - 0.051
    * - ``enable_timing``
      - pass
      - 
    * - ``single_lane_sweep``
-     - fail, lane 0 fails training at 3 of 16 phases
+     - pass at 16 of 16 phases
      - 
    * - ``matched_sweep``
-     - fail, lane 0 fails training at 2 of 16 phases
+     - pass at 16 of 16 phases
      - 
    * - ``single_drift``
      - pass
-     - 0.061
+     - 0.040
 
-.. list-table:: ``python3 benches/model.py --corner CORNER``, model, 500 bursts of 4 kB in 10 ms
+.. list-table:: ``python3 benches/model.py --corner CORNER --folder build/dev/J/model_CORNER``, model, 500 bursts of 4 kB in 10 ms
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_cold
      - ss_hot
+     - ff_cold
+     - ff_hot
    * - ``sampling_error_ui``
-     - 0.131
-     - 0.157
+     - 0.067
+     - 0.073
+     - 0.079
+     - 0.069
+     - 0.049
    * - ``bits``
+     - 65,536,000
+     - 65,536,000
+     - 65,536,000
      - 65,536,000
      - 65,536,000
    * - payload errors
      - 0
      - 0
+     - 0
+     - 0
+     - 0
+   * - training bursts
+     - 182
+     - 120
+     - 178
+     - 188
+     - 124
    * - CPU seconds, characterisation included
-     - 225
-     - 211
+     - 248
+     - 283
+     - 308
+     - 293
+     - 278
    * - of which characterisation
-     - 150
-     - 173
+     - 201
+     - 235
+     - 216
+     - 187
+     - 233
 
-Both drift runs stay outside ±0.1 UI because the tracking loop lags the supply ramps and dithers
-(``doc/notes/logic_tracking_slew.rst``). The rate of the second-order loop is off at reset. A single
-run's worst figure moves by about 0.01 to 0.04 UI with changes that do not touch tracking (a new
-characterisation, the LP filter), which is why ``fast_drift`` passed at 0.089 UI in the last logic run
-and failed at 0.131 UI in the run before it with the same tracking.
+The runs used the RTL with 16 payload words of edge votes and the tracking reset values (8 codes at
+full agreement, 8 codes a burst, rate off), and every corner stays inside ±0.1 UI
+(``doc/notes/logic_tracking_slew.rst``). They divided the tracking votes in the update cycle. With
+the serial division of the final RTL the drifts of tt and ss_hot ran again on the same parameter
+files and start conditions and wrote ``training.csv`` files identical to these, and the other three
+corners were not run again. The ss_hot run also built the bench binary, about 50 CPU
+seconds, which the other corners then took. A single run's worst figure moves by about 0.02 UI
+with changes that do not touch tracking, such as a new characterisation. The same settings gave
+0.057 UI at ss_hot on the parameter file of ``build/dev/J/char_ss_hot`` and 0.079 UI here.
 
 In the first drift runs about 93% of the drift's time was
 spent in the model's ``Receiver::byte`` (``perf`` on the tt run), and the Verilator logic and the

@@ -128,6 +128,10 @@ class Receiver {
   // Replaces the lane's seeded odd-minus-even skew of the data pair and of the edge pair
   void set_phase_skew(int lane, double data_ps, double edge_ps);
 
+  // Extra delay of the whole clock path, every lane and both taps, for a drift played by a bench
+  void set_clock_shift_ps(double shift_ps);
+  double clock_shift_ps() const { return clock_shift_ps_; }
+
   // Eight bits of one lane in, bit 0 first, and the data and edge bytes out as the DESERs deliver
   // them a fixed number of byte periods later. Bits d0, d2, d4 and d6 come from the even sampler on ckd.
   void byte(int lane, const LaneCodes&, uint8_t sent, uint8_t* data, uint8_t* edge);
@@ -180,6 +184,7 @@ class Receiver {
   std::array<long long, lanes> bytes_in_;
   std::array<Instants, lanes> instants_;
   long long generation_ = 0;
+  double clock_shift_ps_ = 0;
   long long instant_updates_ = 0;
   double coin_below_mv_ = 0;
   // Sums of eight pulse taps for every pattern of eight bits, at each of the 32 sample phases of a

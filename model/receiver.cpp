@@ -150,13 +150,20 @@ void Receiver::set_phase_skew(int lane, double data_ps, double edge_ps) {
   instants_[lane].valid = false;
 }
 
+void Receiver::set_clock_shift_ps(double shift_ps) {
+  if (!std::isfinite(shift_ps)) throw std::invalid_argument("clock shift that is not a number");
+  if (shift_ps == clock_shift_ps_) return;
+  clock_shift_ps_ = shift_ps;
+  ++generation_;
+}
+
 double Receiver::clock_path_s(double fixed_ps, const CodeTable& line, int code, int deskew_code) const {
   const double dv = conditions_.vdd - parameters_.vdd_v;
   const double dt = conditions_.temperature - parameters_.temperature_c;
   const double path = fixed_ps * (1 + parameters_.path_per_v * dv + parameters_.path_per_c * dt);
   const double range = (line.at(code) + parameters_.deskew.at(deskew_code) - parameters_.deskew.at(deskew_mid)) *
                        (1 + parameters_.range_per_v * dv + parameters_.range_per_c * dt);
-  return (path + range) * 1e-12;
+  return (path + range + clock_shift_ps_) * 1e-12;
 }
 
 // Instant at which sample j takes its input, against the start of transmitted bit j. The clock is

@@ -4,7 +4,8 @@
 // only the blocks each state uses. Every enable is registered from the next state, so it changes
 // on the same wclk edge as the state. A tap gate closes only while the clock runs and reopens in
 // STOP once the shared gate has been closed for div_reset_words + 1 words, after div_rstb has
-// fallen, so both deserialisers of a burst start from the same clock pulse.
+// fallen, so both deserialisers of a burst start from the same clock pulse. The edge tap and its
+// deserialiser stay on for edge_vote_words words of DATA, so the edge samplers vote on the payload.
 module ermin_lane_fsm
   import ermin_pkg::*;
 (
@@ -18,6 +19,7 @@ module ermin_lane_fsm
   input  logic        hold_sync,
   input  logic [7:0]  sync_timeout_words,
   input  logic [7:0]  div_reset_words,
+  input  logic [7:0]  edge_vote_words,
 
   input  logic        gate_en,
   input  logic        gate_en_next,
@@ -46,6 +48,8 @@ module ermin_lane_fsm
   logic        ready;
   logic        hold_dividers;
   logic        open_taps;
+  logic [7:0]  data_words;
+  logic        edge_closing;
 
   // next state
   always_comb begin
@@ -102,6 +106,10 @@ module ermin_lane_fsm
   assign open_taps     = !gate_en_next && (closed_words_next > div_reset_words) && !div_rstb;
   assign ready         = dtap_en && etap_en && !div_rstb && !gate_en && !gate_en_next;
 
+  // the edge tap closes edge_vote_words words after the entry into DATA
+  assign edge_closing = (state_next == LANE_DATA)
+                     && ((state != LANE_DATA) ? (edge_vote_words == 8'd0) : (data_words + 8'd1 >= edge_vote_words));
+
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= LANE_STOP;
@@ -113,6 +121,7 @@ module ermin_lane_fsm
       edes_en       <= 1'b0;
       div_rstb      <= 1'b0;
       sync_words    <= 8'd0;
+      data_words    <= 8'd0;
       request_first <= 1'b0;
       sync_timeout  <= 1'b0;
       aborted         <= 1'b0;
@@ -123,7 +132,7 @@ module ermin_lane_fsm
                     || (state_next == LANE_DATA) || (state_next == LANE_TRAIL);
       ctle_en       <= (state_next != LANE_STOP);
       ddes_en       <= (state_next == LANE_SYNC) || (state_next == LANE_DATA);
-      edes_en       <= (state_next == LANE_SYNC);
+      edes_en       <= (state_next == LANE_SYNC) || (state_next == LANE_DATA && etap_en && !edge_closing);
       request_first <= (state_next == LANE_REQUEST) && (state != LANE_REQUEST);
       sync_timeout  <= timeout_next;
       aborted         <= abort_next;
@@ -131,10 +140,15 @@ module ermin_lane_fsm
 
       if (state_next == LANE_SYNC && state != LANE_SYNC) sync_words <= 8'd0;
       else if (sync_words != 8'hFF)                      sync_words <= sync_words + 8'd1;
+      if (state_next == LANE_DATA && state != LANE_DATA) data_words <= 8'd0;
+      else if (data_words != 8'hFF)                      data_words <= data_words + 8'd1;
 
       // taps
-      if (state_next == LANE_DATA) etap_en <= 1'b0;
-      if (state_next == LANE_TRAIL) dtap_en <= 1'b0;
+      if (edge_closing) etap_en <= 1'b0;
+      if (state_next == LANE_TRAIL) begin
+        dtap_en <= 1'b0;
+        etap_en <= 1'b0;
+      end
       if (state_next == LANE_STOP) begin
         if (gate_en_next) begin
           dtap_en <= 1'b0;

@@ -23,6 +23,7 @@ module ermin_lane_logic
   input  logic [7:0]  sync_timeout_words,
   input  logic [7:0]  div_reset_words,
   input  logic [7:0]  window_words,
+  input  logic [7:0]  edge_vote_words,
 
   // shared clock path and sequencer
   input  logic        gate_en,
@@ -108,6 +109,7 @@ module ermin_lane_logic
 
   logic [3:0]  cal_words;
   logic        in_sync;
+  logic        payload_votes;
   logic        search;
   logic        observe;
   logic [3:0][4:0] ones;
@@ -128,7 +130,7 @@ module ermin_lane_logic
 
   ermin_lane_fsm fsm (
     .wclk, .rst_n, .lp_sampled, .lp_accepted_next, .lp_accept_event, .sync_found, .hold_sync,
-    .sync_timeout_words, .div_reset_words, .gate_en, .gate_en_next, .closed_words_next,
+    .sync_timeout_words, .div_reset_words, .edge_vote_words, .gate_en, .gate_en_next, .closed_words_next,
     .state(lane_state), .active_next, .term_en, .ctle_en, .dtap_en, .etap_en, .ddes_en, .edes_en, .div_rstb,
     .sync_timeout, .aborted, .late_entry
   );
@@ -137,6 +139,7 @@ module ermin_lane_logic
   assign state   = lane_state;
   assign in_sync = (lane_state == LANE_SYNC);
   assign search  = in_sync && !hold_sync;
+  assign payload_votes = (lane_state == LANE_DATA) && etap_en;
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) state_previous <= LANE_STOP;
@@ -176,7 +179,7 @@ module ermin_lane_logic
   );
 
   ermin_vote_counter votes (
-    .wclk, .rst_n, .burst_clear, .in_sync, .check_e2, .sync_found,
+    .wclk, .rst_n, .burst_clear, .in_sync, .check_e2, .sync_found, .payload_votes,
     .window_words, .data_word, .data_valid, .edge_word, .edge_valid,
     .late_even, .early_even, .late_odd, .early_odd, .mismatches, .agree_words
   );

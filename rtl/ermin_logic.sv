@@ -77,8 +77,9 @@ module ermin_logic
   logic [7:0]           eye_min_words;
   logic [4:0]           deskew_ratio;
   logic [4:0]           phase_ratio;
-  logic [7:0]           track_votes_per_step;
+  logic [7:0]           track_gain;
   logic [3:0]           track_steps_max;
+  logic [7:0]           edge_vote_words;
 
   // shared clock path
   logic [LANES-1:0]     lane_active_next;
@@ -99,7 +100,8 @@ module ermin_logic
   logic                 clock_burst;
 
   // lanes
-  logic [LANES-1:0][2:0] lane_state;
+  // the logic bench reads the lane states to see DATA
+  logic [LANES-1:0][2:0] lane_state /* verilator public_flat_rd */;
   logic [LANES-1:0]     sync_timeout;
   logic [LANES-1:0]     aborted;
   logic [LANES-1:0]     late_entry;
@@ -142,8 +144,8 @@ module ermin_logic
     .wclk, .rst_n(rst_n_sync), .reg_addr, .reg_write, .reg_wdata, .reg_read, .reg_rdata,
     .train_start, .tracking_en, .error_clear, .filter_words, .gate_delay, .div_reset_words,
     .sync_timeout_words, .vote_threshold, .sweep_step, .window_words, .mismatch_limit,
-    .lock_bursts, .eye_shift, .eye_min_words, .deskew_ratio, .phase_ratio, .track_votes_per_step,
-    .track_steps_max,
+    .lock_bursts, .eye_shift, .eye_min_words, .deskew_ratio, .phase_ratio, .track_gain,
+    .track_steps_max, .edge_vote_words,
     .phase, .coded, .codee, .edge_first, .edge_second, .offset_mean, .clock_lp(clock_accepted),
     .clock_burst, .lane_state, .failed(lane_failed), .trained(lane_trained), .flags,
     .sync_timeout, .aborted, .late_entry, .error_total, .deskew_data, .deskew_edge, .phase_trim,
@@ -200,7 +202,7 @@ module ermin_logic
       .wclk, .rst_n(rst_n_sync),
       .lp_p(lp_p[lane]), .lp_n(lp_n[lane]), .bclk(bclk[lane]), .data_byte(data_byte[lane]),
       .bclke(bclke[lane]), .edge_byte(edge_byte[lane]),
-      .filter_words, .sync_timeout_words, .div_reset_words, .window_words,
+      .filter_words, .sync_timeout_words, .div_reset_words, .window_words, .edge_vote_words,
       .gate_en, .gate_en_next, .closed_words_next, .hold_sync, .relaxed_sync, .check_e2,
       .cal_request(cal_request[lane]), .trim_start, .error_clear(error_clear[lane] || training_finished),
       .state(lane_state[lane]), .active_next(lane_active_next[lane]),
@@ -221,7 +223,7 @@ module ermin_logic
   ermin_sequencer #(.LANES(LANES)) sequencer (
     .wclk, .rst_n(rst_n_sync), .start(train_start), .gate_closed(!gate_en && !gate_en_next), .update, .clock_burst, .tracking_en,
     .vote_threshold, .sweep_step, .window_words, .mismatch_limit, .lock_bursts, .eye_shift,
-    .eye_min_words, .deskew_ratio, .phase_ratio, .track_votes_per_step, .track_steps_max,
+    .eye_min_words, .deskew_ratio, .phase_ratio, .track_gain, .track_steps_max,
     .participated, .synced, .late_even, .early_even, .late_odd, .early_odd, .mismatches,
     .agree_words, .errors_even, .errors_odd, .payload_words, .trim_done, .trim_saturated,
     .phase, .coded, .codee, .edge_first, .edge_second, .check_e2, .hold_sync, .relaxed_sync, .trim_start,

@@ -6,6 +6,10 @@ package ermin_pkg;
   localparam int unsigned LP_FILTER_WORDS_RESET = 4;
   localparam int unsigned GATE_DELAY_WORDS_RESET = 6;
   localparam int unsigned DIV_RESET_AFTER_GATE_WORDS = 2;
+  localparam int unsigned EDGE_VOTE_WORDS_RESET = 16;
+  // Writes above 28 words load 28, because 28 words of eight transitions a sampler, with the sync
+  // byte's, stay under the 255 that the 8-bit vote counters hold.
+  localparam int unsigned EDGE_VOTE_WORDS_MAX = 28;
 
   // burst limits
   localparam int unsigned SYNC_TIMEOUT_WORDS_RESET = 64;
@@ -19,11 +23,13 @@ package ermin_pkg;
   localparam logic [8:0]  CODE_E_RESET = 9'd256;
   localparam logic [5:0]  DESKEW_MID = 6'd32;
   localparam logic [4:0]  PHASE_TRIM_MID = 5'd16;
+  // one UI at the tt line step of 0.696 ps, in edge codes (half a UI in data half steps)
+  localparam int          UI_CODES_TYPICAL = 180;
 
   // training and tracking reset values
   localparam int unsigned VOTE_THRESHOLD_RESET = 4;
-  localparam int unsigned TRACK_VOTES_PER_STEP_RESET = 2;
-  localparam int unsigned TRACK_STEPS_MAX_RESET = 3;
+  localparam int unsigned TRACK_FULL_CODES_RESET = 8;
+  localparam int unsigned TRACK_STEPS_MAX_RESET = 8;
   localparam int unsigned TRACK_RATE_SHIFT_RESET = 0;
   localparam int          TRACK_RATE_FRACTION = 12;
   localparam int          TRACK_RATE_MAX = 6;

@@ -37,9 +37,10 @@ module ermin_registers
   output logic [7:0]             eye_min_words,
   output logic [4:0]             deskew_ratio,
   output logic [4:0]             phase_ratio,
-  // the TRACK_GAIN register, 3:0 votes a code and 7:4 the rate shift
-  output logic [7:0]             track_votes_per_step,
+  // the TRACK_GAIN register, 3:0 codes at full agreement and 7:4 the rate shift
+  output logic [7:0]             track_gain,
   output logic [3:0]             track_steps_max,
+  output logic [7:0]             edge_vote_words,
 
   // status
   input  train_phase_t           phase,
@@ -90,6 +91,7 @@ module ermin_registers
   localparam logic [7:0] ADDR_CLOCK_BURSTS   = 8'h12;
   localparam logic [7:0] ADDR_TRACK_GAIN           = 8'h13;
   localparam logic [7:0] ADDR_TRACK_STEPS_MAX      = 8'h14;
+  localparam logic [7:0] ADDR_EDGE_VOTE_WORDS      = 8'h15;
   localparam logic [7:0] ADDR_LANE_BASE      = 8'h20;
 
   logic              auto_train;
@@ -128,8 +130,9 @@ module ermin_registers
       eye_min_words      <= 8'(EYE_MIN_WORDS_RESET);
       deskew_ratio       <= 5'(DESKEW_RATIO_RESET);
       phase_ratio        <= 5'(PHASE_RATIO_RESET);
-      track_votes_per_step <= {4'(TRACK_RATE_SHIFT_RESET), 4'(TRACK_VOTES_PER_STEP_RESET)};
+      track_gain <= {4'(TRACK_RATE_SHIFT_RESET), 4'(TRACK_FULL_CODES_RESET)};
       track_steps_max      <= 4'(TRACK_STEPS_MAX_RESET);
+      edge_vote_words      <= 8'(EDGE_VOTE_WORDS_RESET);
       sticky             <= '0;
       clock_bursts       <= 32'd0;
     end else begin
@@ -165,8 +168,10 @@ module ermin_registers
           ADDR_EYE_MIN_WORDS:  eye_min_words      <= reg_wdata[7:0];
           ADDR_DESKEW_RATIO:   deskew_ratio       <= reg_wdata[4:0];
           ADDR_PHASE_RATIO:    phase_ratio        <= reg_wdata[4:0];
-          ADDR_TRACK_GAIN:           track_votes_per_step <= reg_wdata[7:0];
+          ADDR_TRACK_GAIN:           track_gain <= reg_wdata[7:0];
           ADDR_TRACK_STEPS_MAX:      track_steps_max      <= reg_wdata[3:0];
+          ADDR_EDGE_VOTE_WORDS:      edge_vote_words      <= (reg_wdata[7:0] > 8'(EDGE_VOTE_WORDS_MAX))
+                                                             ? 8'(EDGE_VOTE_WORDS_MAX) : reg_wdata[7:0];
           default: begin
             if (lane_window && lane_register == 3'd0) sticky[lane_index] <= sticky[lane_index] & ~reg_wdata[7:0];
             if (lane_window && lane_register == 3'd1) error_clear[lane_index] <= 1'b1;
@@ -201,8 +206,9 @@ module ermin_registers
       ADDR_EYE_MIN_WORDS:  read_value = {24'd0, eye_min_words};
       ADDR_DESKEW_RATIO:   read_value = {27'd0, deskew_ratio};
       ADDR_PHASE_RATIO:    read_value = {27'd0, phase_ratio};
-      ADDR_TRACK_GAIN:           read_value = {24'd0, track_votes_per_step};
+      ADDR_TRACK_GAIN:           read_value = {24'd0, track_gain};
       ADDR_TRACK_STEPS_MAX:      read_value = {28'd0, track_steps_max};
+      ADDR_EDGE_VOTE_WORDS:      read_value = {24'd0, edge_vote_words};
       ADDR_CODES:          read_value = {7'd0, codee, 6'd0, coded};
       ADDR_EDGES:          read_value = {7'd0, edge_second, 7'd0, edge_first};
       ADDR_OFFSET_MEAN:    read_value = 32'(offset_mean);

@@ -3,12 +3,12 @@
 // Training runs in phases that each advance at the end of a burst, when the shared clock gate has
 // closed: sampler trim with cal, a coarse and then fine sweep of the edge tap against the data
 // samples of the same pulses (E1 and E2 are the first codes inside and past the data bit), a lock
-// on the sync-byte votes, and a sweep of the data tap over the PRBS payload that gives each lane's
+// on the edge votes, and a sweep of the data tap over the PRBS payload that gives each lane's
 // even and odd eye centres. Tracking then moves E1 and E2 together by a learned drift rate plus a
-// proportional term of the summed votes of trained lanes, their difference on alternating E1 and
+// proportional term of the net share of the trained lanes' votes, their difference on alternating E1 and
 // E2 checks, each lane's deskew on its own votes against the mean and the edge phase trims on the
-// even and odd votes. Every code is loaded in that one update cycle, so codes change only while
-// the clock gate is closed.
+// even and odd votes. Every code is loaded in one cycle, nine words after the update strobe, so
+// codes change only while the clock gate is closed.
 module ermin_sequencer
   import ermin_pkg::*;
 #(
@@ -33,8 +33,8 @@ module ermin_sequencer
   input  logic [7:0]             eye_min_words,
   input  logic [4:0]             deskew_ratio,
   input  logic [4:0]             phase_ratio,
-  // the TRACK_GAIN register, 3:0 votes a code and 7:4 the rate shift
-  input  logic [7:0]             track_votes_per_step,
+  // the TRACK_GAIN register, 3:0 codes at full agreement and 7:4 the rate shift
+  input  logic [7:0]             track_gain,
   input  logic [3:0]             track_steps_max,
 
   // burst results of each lane
@@ -181,6 +181,10 @@ module ermin_sequencer
     return int'((21'(span) * 21'd31) >>> 8);
   endfunction
 
+  function automatic logic short_span(input int span, input int widest);
+    return (4 * span < 3 * widest) || (2 * span < UI_CODES_TYPICAL);
+  endfunction
+
   // a start waits for a closed gate, because it reloads every code
   assign start_now = (start || start_pending) && gate_closed;
 
@@ -193,11 +197,81 @@ module ermin_sequencer
   logic usable_any;
   always_comb usable_any = |(~failed);
 
+  // trim_done holds the last training's value until the searches restart on trim_start
+  logic searches_restarted;
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n)          searches_restarted <= 1'b0;
+    else if (start_now)  searches_restarted <= 1'b0;
+    else if (trim_start) searches_restarted <= 1'b1;
+  end
+
+  // The share of net votes, full codes times net over total votes in 1/16 codes, comes from a
+  // serial restoring division of eight steps that starts on update, and the codes follow on apply.
+  // A combinational divider on the update's path made synthesis run for more than 15 minutes. The
+  // quotient never exceeds 16 x full codes, so eight steps suffice.
+  logic signed [13:0] share_net;
+  logic [12:0]        share_total;
+  logic [3:0]         share_full;
+  logic [12:0]        share_magnitude;
+  logic [3:0]         divide_count;
+  logic [20:0]        divide_remainder;
+  logic [20:0]        divide_divisor;
+  logic [7:0]         divide_quotient;
+  logic               divide_negative;
+  logic               apply;
+
+  always_comb begin
+    share_net   = '0;
+    share_total = '0;
+    for (int lane = 0; lane < LANES; lane++) begin
+      if (!failed[lane] && synced[lane] && (phase == TRAIN_LOCK || trained[lane])) begin
+        share_net   = share_net + 14'(votes_of(late_even[lane], early_even[lane]) + votes_of(late_odd[lane], early_odd[lane]));
+        share_total = share_total + 13'(late_even[lane]) + 13'(early_even[lane]) + 13'(late_odd[lane]) + 13'(early_odd[lane]);
+      end
+    end
+    share_full = (track_gain[3:0] == 4'd0) ? 4'd1 : track_gain[3:0];
+    share_magnitude = (share_net < 0) ? 13'(-share_net) : 13'(share_net);
+  end
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      divide_count     <= 4'd0;
+      divide_remainder <= '0;
+      divide_divisor   <= '0;
+      divide_quotient  <= '0;
+      divide_negative  <= 1'b0;
+      apply            <= 1'b0;
+    end else if (start_now) begin
+      // a division pending at a start would apply the last training's votes in CAL
+      divide_count <= 4'd0;
+      apply        <= 1'b0;
+    end else begin
+      apply <= (divide_count == 4'd1);
+      if (update) begin
+        divide_count     <= 4'd8;
+        divide_remainder <= 21'(share_magnitude) * 21'({share_full, 4'd0});
+        divide_divisor   <= 21'(share_total) << 7;
+        divide_quotient  <= 8'd0;
+        divide_negative  <= (share_net < 0);
+      end else if (divide_count != 4'd0) begin
+        if (divide_remainder >= divide_divisor) begin
+          divide_remainder <= divide_remainder - divide_divisor;
+          divide_quotient  <= {divide_quotient[6:0], 1'b1};
+        end else begin
+          divide_quotient  <= {divide_quotient[6:0], 1'b0};
+        end
+        divide_divisor <= divide_divisor >> 1;
+        divide_count   <= divide_count - 4'd1;
+      end
+    end
+  end
+
   always_comb begin
     int usable_count;
     int sum_votes;
     int threshold;
-    int per_step;
+    int share;
     int moves;
     int carry_limit;
     int rate_shift;
@@ -216,6 +290,7 @@ module ermin_sequencer
     int edge_a;
     int edge_b;
     int lane_votes [LANES];
+    int lane_total [LANES];
     int phase_votes;
     int offset_even;
     int offset_odd;
@@ -285,10 +360,10 @@ module ermin_sequencer
     eye_right_next      = eye_right;
 
     threshold = int'(vote_threshold);
-    per_step  = (track_votes_per_step[3:0] == 4'd0) ? 1 : int'(track_votes_per_step[3:0]);
-    rate_shift = (int'(track_votes_per_step[7:4]) > TRACK_RATE_FRACTION) ? TRACK_RATE_FRACTION
-               : int'(track_votes_per_step[7:4]);
+    rate_shift = (int'(track_gain[7:4]) > TRACK_RATE_FRACTION) ? TRACK_RATE_FRACTION
+               : int'(track_gain[7:4]);
     moves       = 0;
+    share       = 0;
     carry_limit = 0;
     rate_value  = 0;
     rate_moves  = 0;
@@ -323,6 +398,7 @@ module ermin_sequencer
     for (int lane = 0; lane < LANES; lane++) begin
       delta[lane]         = 0;
       lane_votes[lane]    = 0;
+      lane_total[lane]    = 0;
       offset_common[lane] = 0;
     end
 
@@ -351,7 +427,7 @@ module ermin_sequencer
 
     // A lane that sits out training bursts that other lanes run fails, so that the others need not
     // wait for the burst time-out.
-    if (update && phase != TRAIN_IDLE && phase != TRAIN_TRACK && |participated) begin
+    if (apply && phase != TRAIN_IDLE && phase != TRAIN_TRACK && |participated) begin
       for (int lane = 0; lane < LANES; lane++) begin
         if (!failed_next[lane]) begin
           if (participated[lane]) begin
@@ -397,7 +473,7 @@ module ermin_sequencer
         acc_deskew_next[lane] = 16'sd0;
         acc_phase_next[lane]  = 16'sd0;
       end
-    end else if (update) begin
+    end else if (apply) begin
       for (int lane = 0; lane < LANES; lane++)
         if (!failed_next[lane]) usable_count++;
 
@@ -406,7 +482,7 @@ module ermin_sequencer
         // sampler trims, the lanes held in SYNC with cal
         TRAIN_CAL: begin
           for (int lane = 0; lane < LANES; lane++)
-            if (!failed_next[lane] && !trim_done[lane]) all_done = 1'b0;
+            if (!failed_next[lane] && (!trim_done[lane] || !searches_restarted)) all_done = 1'b0;
           if (all_done) begin
             phase_next      = TRAIN_EDGE;
             sweep_code_next = sweep_data[9:1];
@@ -434,7 +510,7 @@ module ermin_sequencer
             end
           end
           for (int lane = 0; lane < LANES; lane++)
-            if (!failed_next[lane] && !(sweep_down ? (first_found_next[lane] || (sweep_shifted && !second_found[lane]))
+            if (!failed_next[lane] && !(sweep_down ? (first_found_next[lane] || !second_found[lane])
                                                    : second_found_next[lane]))
               all_done = 1'b0;
 
@@ -444,11 +520,6 @@ module ermin_sequencer
             retried_next = 1'b0;
             if (!sweep_down) begin
               if (all_done || int'(sweep_code) + step > CODE_E_MAX) begin
-                for (int lane = 0; lane < LANES; lane++)
-                  if (!failed_next[lane] && !second_found_next[lane] && !sweep_shifted) begin
-                    failed_next[lane] = 1'b1;
-                    flags_next[lane] = flags_next[lane] | (8'd1 << FLAG_NO_PAIR);
-                  end
                 sweep_down_next = 1'b1;
                 sweep_code_next = clamp_edge(int'(sweep_data[9:1]) - step);
               end else begin
@@ -456,13 +527,10 @@ module ermin_sequencer
               end
             end else begin
               if (all_done || int'(sweep_code) < step) begin
-                // in the second pass a lane without a pair keeps its first pass's
+                // A lane without a pair gets an empty window, so it counts as short and the retry or
+                // its first pass's pair decides.
                 for (int lane = 0; lane < LANES; lane++) begin
-                  if (!failed_next[lane] && !sweep_shifted && !first_found_next[lane]) begin
-                    failed_next[lane] = 1'b1;
-                    flags_next[lane] = flags_next[lane] | (8'd1 << FLAG_NO_PAIR);
-                  end
-                  if (sweep_shifted && !(first_found_next[lane] && second_found_next[lane])) begin
+                  if (!(first_found_next[lane] && second_found_next[lane])) begin
                     coarse_first_next[lane]  = 9'd0;
                     coarse_second_next[lane] = 9'd0;
                   end
@@ -558,25 +626,27 @@ module ermin_sequencer
             for (int lane = 0; lane < LANES; lane++)
               if (!failed_next[lane] && int'(lane_second_next[lane]) - int'(lane_first_next[lane]) > edge_a)
                 edge_a = int'(lane_second_next[lane]) - int'(lane_first_next[lane]);
+            // a lane is short under 3/4 of the widest lane's span or under half a typical UI
             edge_b = 0;
             for (int lane = 0; lane < LANES; lane++)
-              if (!failed_next[lane] && 4 * (int'(lane_second_next[lane]) - int'(lane_first_next[lane])) < 3 * edge_a)
+              if (!failed_next[lane] && short_span(int'(lane_second_next[lane]) - int'(lane_first_next[lane]), edge_a))
                 edge_b = 1;
+            // The retry moves the data tap by a fixed half UI, since every lane may be short.
             if (edge_b == 1 && !sweep_shifted) begin
               all_done           = 1'b0;
               sweep_shifted_next = 1'b1;
               best_first_next    = lane_first_next;
               best_second_next   = lane_second_next;
-              sweep_data_next    = 10'(int'(CODE_D_RESET) + edge_a);
+              sweep_data_next    = 10'(int'(CODE_D_RESET) + UI_CODES_TYPICAL);
               phase_next         = TRAIN_EDGE;
-              sweep_code_next    = 9'((int'(CODE_D_RESET) + edge_a) >>> 1);
+              sweep_code_next    = 9'((int'(CODE_D_RESET) + UI_CODES_TYPICAL) >>> 1);
               sweep_down_next    = 1'b0;
               retried_next       = 1'b0;
               first_found_next   = '0;
               second_found_next  = '0;
             end else begin
               for (int lane = 0; lane < LANES; lane++)
-                if (!failed_next[lane] && 4 * (int'(lane_second_next[lane]) - int'(lane_first_next[lane])) < 3 * edge_a) begin
+                if (!failed_next[lane] && short_span(int'(lane_second_next[lane]) - int'(lane_first_next[lane]), edge_a)) begin
                   failed_next[lane] = 1'b1;
                   flags_next[lane]  = flags_next[lane] | (8'd1 << FLAG_NO_PAIR);
                 end
@@ -638,10 +708,10 @@ module ermin_sequencer
           count = 0;
           for (int lane = 0; lane < LANES; lane++) begin
             lane_votes[lane] = votes_of(late_even[lane], early_even[lane]) + votes_of(late_odd[lane], early_odd[lane]);
+            lane_total[lane] = int'(late_even[lane]) + int'(early_even[lane]) + int'(late_odd[lane]) + int'(early_odd[lane]);
             if (!failed_next[lane] && synced[lane] && (phase == TRAIN_LOCK || trained[lane])) begin
               sum_votes  = sum_votes + lane_votes[lane];
-              vote_total = vote_total + int'(late_even[lane]) + int'(early_even[lane])
-                         + int'(late_odd[lane]) + int'(early_odd[lane]);
+              vote_total = vote_total + lane_total[lane];
               count++;
             end
           end
@@ -652,22 +722,24 @@ module ermin_sequencer
             edge_a = int'(e1);
             edge_b = int'(e2);
 
-            // proportional move, one step for every per_step net votes, late votes move them earlier
-            if (count > 0) begin
-              position = int'(acc_common) + sum_votes;
+            // Proportional move of the full codes times the net share of the votes, in 1/16 codes, so the
+            // gain is the same whether the sync byte or the payload votes. Late votes move the pair earlier.
+            if (count > 0 && vote_total > 0) begin
+              share    = divide_negative ? -int'(divide_quotient) : int'(divide_quotient);
+              position = int'(acc_common) + share;
               moves = 0;
               for (int index = 0; index < 15; index++) begin
-                if (index < int'(track_steps_max) && position >= per_step) begin
-                  position = position - per_step;
+                if (index < int'(track_steps_max) && position >= 16) begin
+                  position = position - 16;
                   moves++;
-                end else if (index < int'(track_steps_max) && position <= -per_step) begin
-                  position = position + per_step;
+                end else if (index < int'(track_steps_max) && position <= -16) begin
+                  position = position + 16;
                   moves--;
                 end
               end
               // Carry at most one burst's steps, so that a run at the step limit cannot wind up a
               // backlog that overshoots when the drift turns.
-              carry_limit = per_step * int'(track_steps_max);
+              carry_limit = 16 * int'(track_steps_max);
               if (position > carry_limit)  position = carry_limit;
               if (position < -carry_limit) position = -carry_limit;
               acc_common_next = 16'(position);
@@ -677,7 +749,7 @@ module ermin_sequencer
             // tracking and held in a burst with too few votes to tell the drift from noise.
             rate_value = (rate_shift > 0) ? int'(rate) : 0;
             if (phase == TRAIN_TRACK && rate_shift > 0 && vote_total >= TRACK_RATE_VOTES_MIN)
-              rate_value = rate_value + (sum_votes <<< (TRACK_RATE_FRACTION - rate_shift));
+              rate_value = rate_value + ((share <<< (TRACK_RATE_FRACTION - 4)) >>> rate_shift);
             if (rate_value > (TRACK_RATE_MAX <<< TRACK_RATE_FRACTION))  rate_value = TRACK_RATE_MAX <<< TRACK_RATE_FRACTION;
             if (rate_value < -(TRACK_RATE_MAX <<< TRACK_RATE_FRACTION)) rate_value = -(TRACK_RATE_MAX <<< TRACK_RATE_FRACTION);
             rate_next  = 18'(rate_value);
@@ -903,7 +975,7 @@ module ermin_sequencer
     hold_sync = (phase == TRAIN_CAL) || (phase == TRAIN_EDGE) || (phase == TRAIN_FINE);
     relaxed_sync = (phase == TRAIN_EYE);
     for (int lane = 0; lane < LANES; lane++)
-      cal_request[lane] = (phase == TRAIN_CAL) && !trim_done[lane] && !failed[lane];
+      cal_request[lane] = (phase == TRAIN_CAL) && (!trim_done[lane] || !searches_restarted) && !failed[lane];
   end
 
   assign edge_first  = e1;

@@ -5,7 +5,8 @@
 // A data transition across the edge sample gives a late vote when the edge bit already equals the
 // new data bit and an early vote otherwise, counted separately for the even (raw even bits) and
 // odd edge samplers. Votes are taken from the first all-zero data word of SYNC (the HS leader)
-// up to the word that holds the sync byte. In sweep bursts the lane stays in SYNC and the
+// up to the word that holds the sync byte, and again in DATA while payload_votes is high, so the
+// payload's transitions vote too. In sweep bursts the lane stays in SYNC and the
 // mismatches between edge and data bits of the same index are counted over window_words words
 // from the first non-zero word after the leader.
 module ermin_vote_counter (
@@ -15,6 +16,7 @@ module ermin_vote_counter (
   input  logic        in_sync,
   input  logic        check_e2,
   input  logic        sync_found,
+  input  logic        payload_votes,
   input  logic [7:0]  window_words,
   input  logic [15:0] data_word,
   input  logic        data_valid,
@@ -127,7 +129,7 @@ module ermin_vote_counter (
         staged_prior  <= staged_data[15];
         staged_data   <= data_word;
         staged_edge   <= edge_word;
-        staged_counts <= armed && !closed && !sync_found && edge_valid && in_sync;
+        staged_counts <= armed && edge_valid && ((in_sync && !closed && !sync_found) || payload_votes);
 
         if (in_sync && edge_valid && data_word == 16'd0) armed <= 1'b1;
 

@@ -5,6 +5,7 @@
 #include <stdexcept>
 
 #include "Vermin_logic.h"
+#include "Vermin_logic___024root.h"
 #include "verilated.h"
 
 namespace bench {
@@ -112,6 +113,8 @@ uint32_t Bench::read_register(int address) {
   return top_->reg_rdata;
 }
 
+int Bench::lane_state(int lane) const { return field(top_->rootp->ermin_logic__DOT__lane_state, 3 * lane, 3); }
+
 bool Bench::trained(int lane) const { return (top_->lane_trained >> lane) & 1; }
 bool Bench::failed(int lane) const { return (top_->lane_failed >> lane) & 1; }
 
@@ -135,23 +138,6 @@ ermin::LaneCodes Bench::lane_codes(int lane) const {
   return codes;
 }
 
-// A clock drift is played as a shift of both delay-line codes by the line's mean step, so the model
-// sees the delay that the drift would add.
-ermin::LaneCodes Bench::analog_codes(int lane) const {
-  ermin::LaneCodes codes = lane_codes(lane);
-  if (setup_.clock_drift_ps) {
-    const ermin::CodeTable& line = parameters_.line_edge;
-    double step = (line.at(line.last()) - line.at(line.first())) / (line.last() - line.first());
-    double shift = setup_.clock_drift_ps(now_ps()) / step;
-    codes.codee += int(std::lround(shift));
-    codes.coded += int(std::lround(2 * shift));
-    if (codes.codee < 0 || codes.codee > 511 || codes.coded < 0 || codes.coded > 1023)
-      throw std::runtime_error("the logic lost the drifting clock: with the drift its codes leave the line (codee " +
-                               std::to_string(codes.codee) + ")");
-  }
-  return codes;
-}
-
 Codes Bench::codes() const {
   Codes result;
   result.coded = top_->coded;
@@ -160,9 +146,14 @@ Codes Bench::codes() const {
   return result;
 }
 
+// A clock drift is played as an extra delay of the model's clock path, so the logic's codes stay
+// the line's codes and a move at an end guard lands where the line really is.
 void Bench::update_conditions() {
   conditions_ = setup_.conditions(now_ps());
-  if (receiver_) receiver_->set_conditions(conditions_);
+  if (receiver_) {
+    receiver_->set_conditions(conditions_);
+    if (setup_.clock_drift_ps) receiver_->set_clock_shift_ps(setup_.clock_drift_ps(now_ps()));
+  }
   next_conditions_ = now_ + femto(setup_.conditions_step_ps);
 }
 
@@ -268,7 +259,7 @@ void Bench::load_bytes() {
     uint8_t data = 0, edge = 0, sent = 0;
     long long first = now_ - 2 * byte_half + ui / 2;
     for (int bit = 0; bit < 8; ++bit) sent |= uint8_t(line_bit(index, first + bit * ui) << bit);
-    receiver_->byte(index, analog_codes(index), sent, &data, &edge);
+    receiver_->byte(index, lane_codes(index), sent, &data, &edge);
     if (setup_.lane[index].stuck_sampler) data = edge = 0xFF;
     if (lane.bclk) {
       lane.next_data = data_on ? data : 0;
@@ -443,8 +434,7 @@ BurstResult Bench::burst(const BurstPlan& plan) {
       run_until(std::min(until, now_ + word_period_));
       for (int index = 0; index < lanes; ++index) {
         bool in_hs = now_ >= lane_[index].hs_start && now_ < lane_[index].hs_end;
-        bool data_tap = (top_->dtap_en >> index) & 1, edge_tap = (top_->etap_en >> index) & 1;
-        if (in_hs && data_tap && !edge_tap && ((top_->ddes_en >> index) & 1)) data_seen[index] = true;
+        if (in_hs && lane_state(index) == lane_data_state) data_seen[index] = true;
       }
       if (now_ >= quiet_from) {
         std::string awake = enables_in_stop();
@@ -460,7 +450,7 @@ BurstResult Bench::burst(const BurstPlan& plan) {
     watch(probe);
     for (int index = 0; index < lanes; ++index) {
       if (lane_[index].hs_bits.empty()) continue;
-      double error = receiver_->sampling_error_ui(index, analog_codes(index));
+      double error = receiver_->sampling_error_ui(index, lane_codes(index));
       if (std::fabs(error) > std::fabs(result.lane[index].sampling_error_ui)) result.lane[index].sampling_error_ui = error;
     }
   }
@@ -475,5 +465,8 @@ BurstResult Bench::burst(const BurstPlan& plan) {
   result.end_ps = now_ps();
   return result;
 }
+
+bool Bench::gate_open() const { return top_->gate_en; }
+void Bench::step_word() { run_until(now_ + word_period_); }
 
 }  // namespace bench

@@ -19,6 +19,7 @@ class VerilatedContext;
 namespace bench {
 
 constexpr int lanes = 4;
+constexpr int lane_data_state = 4;                  // LANE_DATA of rtl/ermin_pkg.sv
 constexpr long long femto_per_pico = 1000;
 constexpr double quiet_after_ps = 200000;          // STOP is judged from this long after the clock lane's LP-11
 
@@ -39,7 +40,7 @@ struct Setup {
   double wclk_period_ps = 2000.5;
   std::array<LaneSetup, lanes> lane{};
   std::function<ermin::Conditions(double time_ps)> conditions;
-  std::function<double(double time_ps)> clock_drift_ps;  // extra clock path delay, played through the codes
+  std::function<double(double time_ps)> clock_drift_ps;  // extra clock path delay, played in the model
   double conditions_step_ps = 1e6;
   std::vector<std::pair<int, uint32_t>> writes;   // register writes after every reset
 };
@@ -86,6 +87,9 @@ class Bench {
   void idle(double duration_ps);
 
   bool trained(int lane) const;
+  int lane_state(int lane) const;
+  bool gate_open() const;
+  void step_word();
   bool failed(int lane) const;
   bool settled() const;                           // every lane trained or failed
   Codes codes() const;
@@ -137,7 +141,6 @@ class Bench {
   bool lp_at(const std::vector<Line>& lines, long long time, bool& p, bool& n) const;
   int line_bit(int lane, long long time) const;
   ermin::LaneCodes lane_codes(int lane) const;
-  ermin::LaneCodes analog_codes(int lane) const;
   void eval();
 
   Setup setup_;

@@ -412,7 +412,8 @@ std::map<std::string, int> package_timing(const Options& options) {
   std::smatch match;
   while (std::getline(file, line))
     if (std::regex_search(line, match, pattern)) values[match[1]] = std::stoi(match[2]);
-  for (const char* name : {"LP_SYNC_STAGES", "LP_FILTER_WORDS_RESET", "GATE_DELAY_WORDS_RESET", "DIV_RESET_AFTER_GATE_WORDS"})
+  for (const char* name : {"LP_SYNC_STAGES", "LP_FILTER_WORDS_RESET", "GATE_DELAY_WORDS_RESET", "DIV_RESET_AFTER_GATE_WORDS",
+                           "EDGE_VOTE_WORDS_RESET"})
     if (!values.count(name)) throw std::runtime_error(std::string("no ") + name + " in " + options.package);
   return values;
 }
@@ -476,8 +477,131 @@ CaseRun case_enable_timing(const Options& options) {
     }
   }
   if (lp.size() != 4) run.verdict.fail("lane 0 did not run a whole burst");
+  // The edge tap and its DESER close together EDGE_VOTE_WORDS_RESET words after the sync byte is
+  // found, which the model's bytes, the gearbox and the aligner delay by about 8 words from the
+  // sync byte's last bit at the pads.
+  BurstPlan plan;
+  double after = NAN;
+  if (lp.size() == 4 && first.count("etap_en_fall") && first.count("edes_en_fall")) {
+    double sync_end = lp[2] + (plan.zero_bytes * 8 + 8) * 125.0;
+    after = (first["etap_en_fall"] - sync_end) / word;
+    double least = timing["EDGE_VOTE_WORDS_RESET"] + 4;
+    if (after < least || after > least + 8) {
+      char text[120];
+      std::snprintf(text, sizeof text, "etap_en fell %.1f words after the sync byte, not %g to %g", after, least, least + 8);
+      run.verdict.fail(text);
+    }
+    if (std::lround((first["edes_en_fall"] - first["etap_en_fall"]) / word) != 0) run.verdict.fail("edes_en and etap_en fell apart");
+  } else {
+    run.verdict.fail("no etap_en or edes_en fall in the burst");
+  }
+  char edge[64];
+  std::snprintf(edge, sizeof edge, ", edge tap closes %.1f words after the sync byte", after);
   run.detail = "gate " + std::to_string(words("ctle_en_rise", "gate_en_rise")) + " words after REQUEST, div_rstb falls " +
-               std::to_string(words("gate_en_fall", "div_rstb_fall")) + " words after the gate";
+               std::to_string(words("gate_en_fall", "div_rstb_fall")) + " words after the gate" + edge;
+  return run;
+}
+
+// A START written k words after the clock gate closes, for k from 0 to 12, lands at every point of
+// the update's division. Retraining must run CAL for at least one burst and find the sampler trims
+// again, where a stale apply in CAL would end it at once with every trim at 0.
+CaseRun case_start_race(const Options& options) {
+  CaseRun total;
+  int worst_zeros = 0, fewest_cal = training_burst_limit;
+  for (int k = 0; k <= 12; ++k) {
+    Setup setup = base(options);
+    Bench bench(setup);
+    CaseRun first;
+    if (!training_done(bench, train(bench, training_plan()), every_lane, first)) {
+      total.verdict.fail("k = " + std::to_string(k) + ", first training: " + first.verdict.why);
+      continue;
+    }
+    Codes before = bench.codes();
+    // A gap of minus one LP period ends the burst as the lanes leave HS, before the gate closes, so
+    // the bench sees the gate fall to within a word.
+    BurstPlan quick;
+    quick.lp_ps = 12000;
+    quick.gap_ps = -quick.lp_ps;
+    bench.burst(quick);
+    int open_words = 0;
+    while (bench.gate_open() && open_words < 200) {
+      bench.step_word();
+      ++open_words;
+    }
+    if (open_words == 0 || open_words >= 200) {
+      total.verdict.fail("k = " + std::to_string(k) + ": the gate's fall was not seen after the burst");
+      continue;
+    }
+    for (int word = 0; word < k; ++word) bench.step_word();
+    bench.write_register(register_control, 1);
+    // a stale apply would come within 12 words, long before the next burst opens the gate
+    for (int word = 0; word < 16; ++word) bench.step_word();
+    int cal_bursts = 0, count = 0;
+    while (count < training_burst_limit && !bench.settled()) {
+      if ((bench.read_register(register_status) & 0x7) == train_phase_cal) ++cal_bursts;
+      bench.burst(training_plan());
+      ++count;
+    }
+    Codes after = bench.codes();
+    int zeros_before = 0, zeros_after = 0;
+    for (int lane = 0; lane < lanes; ++lane)
+      for (int phase = 0; phase < 4; ++phase) {
+        zeros_before += (before.lane[lane].sampler_trim[phase] & 15) == 0;
+        zeros_after += (after.lane[lane].sampler_trim[phase] & 15) == 0;
+      }
+    worst_zeros = std::max(worst_zeros, zeros_after - zeros_before);
+    fewest_cal = std::min(fewest_cal, cal_bursts);
+    std::string where = "k = " + std::to_string(k) + ": ";
+    if (!bench.settled()) total.verdict.fail(where + "retraining did not settle");
+    for (int lane = 0; lane < lanes; ++lane)
+      if (bench.failed(lane) || !bench.trained(lane)) total.verdict.fail(where + "lane " + std::to_string(lane) + " not retrained");
+    if (cal_bursts < 1) total.verdict.fail(where + "CAL ended before its first burst");
+    if (zeros_after > zeros_before + 2)
+      total.verdict.fail(where + std::to_string(zeros_after) + " of 16 sampler trims at 0 after retraining, " +
+                         std::to_string(zeros_before) + " before");
+  }
+  total.detail = "START 0 to 12 words after the gate closes, fewest CAL bursts " + std::to_string(fewest_cal) +
+                 ", at most " + std::to_string(worst_zeros) + " more zero trims than before";
+  return total;
+}
+
+// EDGE_VOTE_WORDS written as 255 must load its cap, so that the edge tap closes about as many words
+// after the sync byte as enable_timing finds for the reset value, and the lanes still track.
+CaseRun case_edge_vote_cap(const Options& options) {
+  auto values = package_timing(options);
+  if (!values.count("EDGE_VOTE_WORDS_MAX")) throw std::runtime_error("no EDGE_VOTE_WORDS_MAX in " + options.package);
+  int cap = values["EDGE_VOTE_WORDS_MAX"];
+  Setup setup = base(options);
+  setup.writes.push_back({register_edge_vote_words, 255});
+  CaseRun run;
+  Bench bench(setup);
+  if (!training_done(bench, train(bench, training_plan()), every_lane, run)) return run;
+  int loaded = int(bench.read_register(register_edge_vote_words));
+  if (loaded != cap) run.verdict.fail("255 written loads " + std::to_string(loaded) + ", not " + std::to_string(cap));
+  BurstPlan plan;
+  plan.payload_bytes = 1024;
+  bench.start_enable_log();
+  Tally tally;
+  tally.add(bench.burst(plan), 0);
+  auto lp = bench.lane0_lp_ps();
+  double after = NAN;
+  for (const auto& change : bench.enable_log) {
+    if (change.name == "etap_en" && !change.value && lp.size() == 4) {
+      after = (change.time_ps - (lp[2] + (plan.zero_bytes * 8 + 8) * 125.0)) / setup.wclk_period_ps;
+      break;
+    }
+  }
+  if (std::isnan(after)) run.verdict.fail("no etap_en fall in the burst");
+  else if (after < cap + 4 || after > cap + 12) {
+    char text[96];
+    std::snprintf(text, sizeof text, "etap_en fell %.1f words after the sync byte, not %d to %d", after, cap + 4, cap + 12);
+    run.verdict.fail(text);
+  }
+  for (int burst = 1; burst < 8; ++burst) tally.add(bench.burst(plan), burst);
+  judge(run.verdict, bench, tally, every_lane);
+  char text[96];
+  std::snprintf(text, sizeof text, "255 written loads %d, edge tap closes %.1f words after the sync byte, ", loaded, after);
+  run.detail = text + figures(tally);
   return run;
 }
 
@@ -529,6 +653,8 @@ const Case cases[] = {
     {"single_lane_sweep", case_single_lane_sweep},
     {"matched_sweep", case_matched_sweep},
     {"single_drift", case_single_drift},
+    {"start_race", case_start_race},
+    {"edge_vote_cap", case_edge_vote_cap},
 };
 
 int run_cases(const Options& options) {

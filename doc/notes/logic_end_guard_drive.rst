@@ -39,3 +39,27 @@ codes every 25 bursts showed every lane sampling early during the drift, by abou
 average and by up to 0.10 UI on lane 3, from before the first move to after the return. The guard
 move is therefore not the cause. The error is the tracking loop's lag behind the drift and its
 dither, the same as in ``fast_drift``, and the case stays failing until that loop changes.
+
+The codes that left the line
+----------------------------
+
+In the full run of ``python3 benches/logic/run.py`` on commit e42deae the case stopped with "the
+codes leave the line (codee −11)". The cause was the case's setup, not the logic. The harness played
+the drift as a shift of the codes that the model saw, so the model's codes were the logic's codes
+less the drift over the line step. The logic walked its codes up the line as the drift grew, while
+the model's codes stayed where the model's crossings were. The move by one UI at the top guard then
+put the model's codes one UI below the codes they had trained at, near the bottom of the model's
+line, and the tracking dither took the model's ``codee`` below 0, where the model has no line,
+although the logic's own codes were well inside it. A real clock path drift moves the crossings
+along the line that the logic's codes address, so only the logic's codes must stay on it.
+
+The harness now plays the drift as an extra delay of the model's whole clock path
+(``Receiver::set_clock_shift_ps``, updated with the conditions every microsecond), and the model sees
+the logic's own codes. With that setup and the payload votes of ``logic_tracking_slew.rst``,
+``build/dev/J/new4/ermin_logic_bench --parameters build/dev/J/char_tt/model_parameters.txt
+--parameters-ff-cold build/dev/J/char_ff_cold/model_parameters.txt --case end_guard --write 0x13=8
+--write 0x14=8`` (model, ff_cold parameters) passed with two moves, one of them back, E1 from 159
+to 160, and a worst sampling error of 0.062 UI.
+In the full run of ``python3 benches/logic/run.py --folder build/dev/J/logic_final2`` with the
+reset values (model, ff_cold parameters of that run) it passed with two moves, one of them back, E1
+from 159 to 161, and 0.051 UI.

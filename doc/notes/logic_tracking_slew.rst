@@ -296,3 +296,125 @@ The worst lane never comes closer than 0.013 UI to its centre, and at ss_cold it
 0.1 UI on average, so a steady error of the trained point adds to the lag at the ramp's turns. The
 next step is to find which lane and which phase carry that steady part before the loop is changed
 again.
+
+Votes over part of the payload
+------------------------------
+
+The edge tap and the edge deserialiser now stay on for the first ``EDGE_VOTE_WORDS`` words of DATA,
+and the vote counters keep counting on the words read in pairs, so a lane votes on about eight
+payload transitions a word besides the sync byte's three. With so many votes a fixed number of votes
+a code no longer suits, because the count changes with the words and the trained lanes. The
+proportional term is now ``TRACK_FULL_CODES`` (register 0x13, bits 3:0) times the net votes over all
+votes, in 1/16 codes, so that the loop's gain is the same for any count (``doc/logic.rst``,
+tracking).
+
+We tuned on the bench binary with the parameter files of ``python3 benches/characterise.py --corner
+tt`` and ``--corner ss_hot`` in ``build/dev/J/char_tt`` and ``build/dev/J/char_ss_hot``, with the
+model bench's start conditions, in ``ermin_logic_bench --drift --duration-ms 10 --write 0x13=F
+--write 0x14=S --write 0x15=N``. Each figure is the worst sampling error of one run with seed 1,
+model. The rows with 4 and 6 codes and 8 words ran on a build that divided with the language's
+divider, which gave the same 0.0559 UI at tt with 8 codes as the restoring division of the later
+build.
+
+.. list-table:: Drift run with payload votes, worst sampling error in UI
+   :header-rows: 1
+
+   * - Codes at full agreement (F)
+     - Codes a burst, at most (S)
+     - Payload words (N)
+     - tt
+     - ss_hot
+   * - 4
+     - 4
+     - 8
+     - 0.091
+     - 
+   * - 6
+     - 6
+     - 8
+     - 0.070
+     - 
+   * - 8
+     - 8
+     - 8
+     - 0.056
+     - 0.069
+   * - 12
+     - 12
+     - 8
+     - 
+     - 0.067
+   * - 8
+     - 8
+     - 4
+     - 
+     - 0.079
+   * - 8
+     - 8
+     - 16
+     - 0.058
+     - 0.057
+   * - 8
+     - 8
+     - 32
+     - 
+     - 0.074
+   * - 6
+     - 6
+     - 16
+     - 
+     - 0.091
+
+Every setting with 8 or more codes at full agreement stays inside ±0.1 UI at both corners, where the
+best setting of the sync-byte loop left 0.106 and 0.121 UI. Four or six codes lag on the ramps. More
+words help up to 16, and 32 words did not improve on 16 within the spread of about 0.015 UI between
+runs. The reset values are therefore 8 codes, 8 codes a burst and 16 words.
+
+We first also scaled the thresholds of the deskew, phase-trim and difference counts down by the
+payload votes, so that ``VOTE_THRESHOLD`` kept its meaning in sync-byte votes. The deskews then
+walked apart, lane 0 from 27 to 0 and lane 3 from 51 to 55 in the 10 ms run at tt with 8 codes and
+8 words, and the run ended at 0.395 UI with missed sync bytes. In 4 ms runs of the same build the
+scaled threshold at 1 (``--write 0x06=1``) held the deskews and ended at 0.061 UI, and frozen counts
+(``--write 0x06=255``) ended at 0.109 UI. We have not found why the slower deskew count walks apart. The counts keep their raw thresholds, so with payload votes each lane's deskew and
+edge trims may step by one code every burst.
+
+With those reset values the model bench, ``python3 benches/model.py --corner CORNER --folder
+build/dev/J/model_CORNER``, characterised each corner afresh and ran its 10 ms drift.
+
+.. list-table:: Model bench with payload votes, worst lane over 500 tracking bursts, model
+   :header-rows: 1
+
+   * - Corner
+     - ``sampling_error_ui``
+     - Sign-off run of commit e42deae
+   * - tt
+     - 0.067
+     - 0.122
+   * - ss_cold
+     - 0.073
+     - 0.205
+   * - ss_hot
+     - 0.079
+     - 0.197
+   * - ff_cold
+     - 0.069
+     - 0.117
+   * - ff_hot
+     - 0.049
+     - 0.104
+
+Every corner is inside ±0.1 UI with no payload error. The margin is 0.02 UI at ss_hot, about the
+spread between runs on different characterisations, so the row is met but not by much.
+
+With the drift rate turned on as well (``--write 0x13=0x68``, rate shift 6, on the parameter files
+and start conditions of those model bench runs) the drift ended at 0.073 UI at tt and 0.075 UI at
+ss_hot, and rate shift 4 (``--write 0x13=0x48``) at 0.089 UI at ss_hot, against 0.067 and 0.079
+with the rate off. The payload votes leave the rate nothing clear to gain, so it stays off at reset.
+
+The runs above divided combinationally in the update cycle, and with that divider the synthesis
+check of ``make lint`` ran for more than 15 minutes before we stopped it, against 80 seconds for
+the RTL before the change. The division is now serial, eight steps of one word after the update
+strobe, and the check takes 76 seconds. The drift run of the serial build
+(``build/dev/J/new8/ermin_logic_bench --drift`` on the parameter file and start conditions of
+``build/dev/J/model_tt``) wrote a ``training.csv`` identical burst for burst to that of the tt
+model bench run above, and so did the same check at ss_hot.

@@ -305,6 +305,26 @@ void test_phase_skew() {
              "a longer data code samples late, so the error grows");
 }
 
+// A clock shift moves both taps of every lane by itself, later for a positive shift, and the error
+// follows it with its sign.
+void test_clock_shift() {
+  const auto p = ermin::parse_parameters(example);
+  ermin::Receiver receiver(p, {0.0, 18.0, -25.0, 30.0}, 7);
+  const auto codes = codes_at(500, 250);
+  const double data = receiver.sampling_time_s(3, codes, false, true);
+  const double edge = receiver.sampling_time_s(0, codes, true, false);
+  const auto centred = codes_at(centred_code(receiver, 2), 0);
+  const double error = receiver.sampling_error_ui(2, centred);
+  receiver.set_clock_shift_ps(-25);
+  check_near(1e12 * (receiver.sampling_time_s(3, codes, false, true) - data), -25, 1e-6, "data odd 25 ps earlier");
+  check_near(1e12 * (receiver.sampling_time_s(0, codes, true, false) - edge), -25, 1e-6, "edge even 25 ps earlier");
+  check_near(receiver.sampling_error_ui(2, centred) - error, -0.2, 1e-6, "error 0.2 UI earlier");
+  receiver.set_clock_shift_ps(10);
+  check_near(1e12 * (receiver.sampling_time_s(3, codes, false, true) - data), 10, 1e-6, "data odd 10 ps later");
+  check_near(receiver.clock_shift_ps(), 10, 0, "shift read back");
+  check_throws([&] { receiver.set_clock_shift_ps(std::nan("")); }, "clock shift that is not a number");
+}
+
 // A fixed count of bytes through every lane. The time a lane-byte is printed, not judged; the count of
 // sampling-instant updates is judged, as the instants are worked out again only when codes or settings move.
 void test_timing() {
@@ -341,6 +361,9 @@ void test_timing() {
   codes[1].coded += 1;
   run(10);
   check(receiver.instant_updates() == 2 * ermin::lanes + 2, "a phase skew and a code update their own lanes");
+  receiver.set_clock_shift_ps(-3);
+  run(10);
+  check(receiver.instant_updates() == 3 * ermin::lanes + 2, "a clock shift updates every lane once");
 }
 
 void test_file(const std::string& path) {
@@ -360,6 +383,7 @@ int main(int argc, char** argv) {
     test_receiver();
     test_input_sum();
     test_phase_skew();
+    test_clock_shift();
     test_timing();
     if (argc > 1) test_file(argv[1]);
   } catch (const std::exception& error) {

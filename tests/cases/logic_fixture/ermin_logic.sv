@@ -55,6 +55,8 @@ module ermin_logic
   logic [3:0]       gate_words;
   logic [1:0]       faults;
   logic [5:0]       step_words;
+  // read by the harness as the product's lane states are
+  logic [LANES-1:0][2:0] lane_state /* verilator public_flat_rd */;
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -107,6 +109,9 @@ module ermin_logic
 
   always_comb
     for (int lane = 0; lane < LANES; lane++) awake[lane] = state[lane] != STOP;
+
+  always_comb
+    for (int lane = 0; lane < LANES; lane++) lane_state[lane] = 3'(state[lane]);
 
   assign bias_en    = |awake || faults[0];
   assign clkterm_en = |awake;
