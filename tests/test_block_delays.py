@@ -214,4 +214,4 @@ def test_summary_finds_the_nulling_trim():
     with pytest.raises(ValueError, match="exceeds"):
         phase_skew.summary(sequence, skews)
     with pytest.raises(ValueError, match="sign"):
-        phase_skew.summary(sequence, [40.0 - 1.5 * (ck - 16) + 1.5 * (ckb - 16) for ck, ckb in sequence])
+        phase_skew.summary(sequence, [60.0 - 1.5 * (ck - 16) + 1.5 * (ckb - 16) for ck, ckb in sequence])

@@ -4,9 +4,9 @@ One transient a seed runs the data tap's clock path as in the lane: CLKRX from a
 50 ohm, CLKGATE, DELAY LINE and the data DESKEW, with the lane's sampler, DESER and divider inputs on
 ckd and ckdb. Every device of those four cells gets its own BSIM-CMG delvtrand, drawn from a normal
 distribution of sigma 25 mV / sqrt(nfin) with a fixed seed. After the gate opens, the trims step
-through trimck = 17 to 31 and then trimckb = 17 to 31, each against the other at 16. For each seed
-the run prints the skew at the nominal trims (16, 16), the trim codes whose skew lies nearest zero
-and that residual skew.
+one code a segment along a path on which the skew falls: trimck from 0 to 16 with trimckb at 31,
+trimckb down to 16, trimck up to 31, then trimckb down to 0. For each seed the run prints the skew
+at the nominal trims (16, 16), the trim codes whose skew lies nearest zero and that residual skew.
 
 Run: python3 benches/blocks/phase_skew.py CORNER [--seeds 1 2 3 4] [--folder DIR]
 """
@@ -28,6 +28,7 @@ from measure import read_waveforms  # noqa: E402
 SIGMA_ONE_FIN = 0.025
 PERIOD = 250e-12
 MID = 16
+TOP = 31
 GATE_OPEN = 3.013e-9
 FIRST_SEGMENT = 4.5e-9
 SEGMENT = 0.75e-9
@@ -68,9 +69,13 @@ def separate_latches(text):
 
 
 def trim_sequence():
-    """(trimck, trimckb) of each segment: nominal, then each trim upward against the other at mid."""
-    return ([(MID, MID)] + [(code, MID) for code in range(MID + 1, 32)]
-            + [(MID, code) for code in range(MID + 1, 32)])
+    """(trimck, trimckb) of each segment, one code apart, in the order along which the skew falls.
+
+    A later ckd or an earlier ckdb lowers the skew, so the path raises trimck or lowers trimckb at
+    every step, running from (0, TOP) through (MID, MID) to (TOP, 0).
+    """
+    return ([(code, TOP) for code in range(MID)] + [(MID, code) for code in range(TOP, MID, -1)]
+            + [(code, MID) for code in range(MID, TOP)] + [(TOP, code) for code in range(MID, -1, -1)])
 
 
 def code_lines(name, bits, value):
@@ -178,18 +183,18 @@ def measure_seed(waves, sequence, supply):
 def summary(sequence, skews):
     """Nominal skew, the nulling trims, the residual and the trim step there, in the skews' unit.
 
-    The trims are ordered from trimckb at 31 through the nominal pair to trimck at 31, along which
-    the skew falls. A residual larger than the step to either neighbour fails.
+    The sequence must be the path of trim_sequence, along which the skew falls. A residual larger
+    than the step to either neighbour fails.
     """
-    order = [(ck, ckb) for ck, ckb in sequence if ckb > MID][::-1] + [(MID, MID)] + \
-            [(ck, ckb) for ck, ckb in sequence if ck > MID]
-    ordered = [skews[sequence.index(pair)] for pair in order]
-    (ck, ckb), residual = nulling_code(ordered, order)
-    index = order.index((ck, ckb))
-    step = min(abs(ordered[other] - ordered[index]) for other in (index - 1, index + 1)
-               if 0 <= other < len(order))
+    if list(sequence) != trim_sequence():
+        raise ValueError("the trims were not stepped along the nulling path")
+    skews = list(skews)
+    (ck, ckb), residual = nulling_code(skews, sequence)
+    index = sequence.index((ck, ckb))
+    step = min(abs(skews[other] - skews[index]) for other in (index - 1, index + 1)
+               if 0 <= other < len(sequence))
     if abs(residual) > step:
-        raise ValueError(f"residual skew {residual:.4g} exceeds the trim step {step:.4g}")
+        raise ValueError(f"residual skew {residual:.4g} at trims ({ck}, {ckb}) exceeds the trim step {step:.4g}")
     return skews[sequence.index((MID, MID))], ck, ckb, residual, step
 
 
@@ -220,7 +225,7 @@ def main(argv=None):
         (folder / "skew.sp").write_text(f"{title}\n{spice.corner_header(args.corner)}.include cells.spice\n{body}")
         waves = folder / "waves.txt"
         waves.unlink(missing_ok=True)
-        spice.run(folder / "skew.sp", folder, timeout=3000)
+        spice.run(folder / "skew.sp", folder, timeout=6000)
         skews = measure_seed(waves, sequence, supply)
         nominal, ck, ckb, residual, step = summary(sequence, skews)
         for (trim_ck, trim_ckb), value in zip(sequence, skews):
