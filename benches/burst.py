@@ -12,7 +12,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "ermin_pkg.sv"
-TIMING_NAMES = ("LP_SYNC_STAGES", "LP_FILTER_WORDS_RESET", "GATE_DELAY_WORDS_RESET", "DIV_RESET_AFTER_GATE_WORDS")
+TIMING_NAMES = ("LP_SYNC_STAGES", "LP_FILTER_WORDS_RESET", "GATE_DELAY_WORDS_RESET", "DIV_RESET_AFTER_GATE_WORDS",
+                "EDGE_VOTE_WORDS_RESET")
 WORD = 2e-9
 # T line of 1.405 ns and the loss ladder; each LP change is placed mid-word at the pads, so an error of
 # up to half a word here moves no state change to another word.
@@ -28,7 +29,7 @@ LP_WINDOW = 1e-9
 
 
 def timing_constants(path=PACKAGE):
-    """Reset values of the four timing localparams, in words or flops."""
+    """Reset values of the timing localparams, in words or flops."""
     text = Path(path).read_text()
     found = {}
     for name in TIMING_NAMES:
@@ -127,6 +128,11 @@ class Burst:
     def trail(self):
         """DATA ends on the first synchronised LP-11 sample, one edge after the synchroniser shows it."""
         return self.synchronised(self.lp11 + CHANNEL_DELAY) + WORD
+
+    @property
+    def edge_close(self):
+        """The edge tap and its DESER vote for EDGE_VOTE_WORDS_RESET words of DATA, and close at TRAIL at the latest."""
+        return min(self.sync_found + self.words("EDGE_VOTE_WORDS_RESET") * WORD, self.trail)
 
     @property
     def stop(self):

@@ -1,31 +1,21 @@
-"""ngspice decks of the lane bench: the sampler aperture, the timing run, the code table and the burst."""
+"""ngspice deck of the lane bench: one burst from STOP on the codes the logic trained."""
 
 import os
 from pathlib import Path
 
 import spice
 import transmitter
-from prbs import prbs7
 
 ROOT = spice.ROOT
 CELLS = ["ermin_bias", "ermin_term", "ermin_ctle", "ermin_clkrx", "ermin_clkgate", "ermin_delayline",
          "ermin_deskew", "ermin_sampler", "ermin_deser", "ermin_div"]
 DESKEW_MID = 32
 PHASE_TRIM_MID = 16
-TABLE_CODES = [0, 256, 511]
-TABLE_CLOCK_START = 0.5e-9
-TABLE_STOP = 2.5e-9
 ENABLE_EDGE = 20e-12
 ENABLE_SOURCE_OHMS = 100
 POWER_RAMP = "0.3n"
-MAX_STEP = "2p"
-TIMING_STOP = 6e-9
-APERTURE_START = 0.5e-9
-APERTURE_CYCLES = 41
-APERTURE_FIRST = -50e-12
-APERTURE_STEP = 2.5e-12
-APERTURE_EDGE = 30e-12
-APERTURE_SWING = 0.04
+# 5 ps moved the ff_hot lane eye by 3.7 mV against 2 ps on the same model (doc/notes/lane_time_step.rst)
+MAX_STEP = "5p"
 LANE_NETS = ["sp", "sn", "gck", "gckb", "ckd", "ckdb", "cke", "ckeb", "bclkd"]
 ENABLES = ["bias_en", "ctle_en", "clkctle_en", "clkrx_en", "clkterm_en", "term_en", "gate_en", "dtap_en",
            "etap_en", "ddes_en", "edes_en", "div_rstb"]
@@ -106,6 +96,31 @@ def static_levels(vdd, coded=0, codee=0, deskew=DESKEW_MID):
     return levels
 
 
+PHASE_SUFFIXES = {"data_even": "de", "data_odd": "do", "edge_even": "ee", "edge_odd": "eo"}
+CODE_PORTS = {"coded": ("coded", 10), "codee": ("codee", 9), "deskew_data": ("dskd", 6), "deskew_edge": ("dske", 6),
+              **{f"phase_trim_{phase}": (f"pt{suffix}", 5) for phase, suffix in PHASE_SUFFIXES.items()},
+              **{f"sampler_trim_{phase}": (f"tr{suffix}", 5) for phase, suffix in PHASE_SUFFIXES.items()}}
+
+
+def trained_levels(vdd, codes):
+    """Port levels of the lane for one lane's codes, named as the logic bench writes them.
+
+    Each code drives its bus exactly as the logic's output of the same width does, most significant bit
+    first, so coded keeps the data tap's half step in its bit 0 and each trim keeps its sign in bit 4.
+    """
+    levels = {}
+    for name, (port, width) in CODE_PORTS.items():
+        if name not in codes:
+            raise ValueError(f"no {name} code")
+        value = codes[name]
+        if not isinstance(value, int) or not 0 <= value < 1 << width:
+            raise ValueError(f"{name} = {value} does not fit its {width} bits")
+        for pin, bit in zip(bus(port, width - 1), code_bits(value, width)):
+            levels[pin] = bit * vdd
+    levels["cal"] = 0.0
+    return levels
+
+
 def enable_lines(name, changes, vdd):
     """A logic output as seen by the lane: a driver with real edges behind a source resistance."""
     points = [(0.0, changes[0][1] * vdd)]
@@ -134,87 +149,6 @@ def control(stop, max_step, data_file, vectors):
             f"wrdata {data_file} " + " ".join(vectors), ".endc", ".end", ""]
 
 
-def pattern_points(burst, stop):
-    """Repeated PRBS7 on the data lane with the same bit boundaries as the burst."""
-    first = burst.hs_start - burst.ui * int(burst.hs_start / burst.ui)
-    pattern = prbs7(127, burst.seed)
-    steps = [(0.0, transmitter.hs_levels(0), transmitter.HS_EDGE)]
-    index = 1
-    while first + index * burst.ui + transmitter.HS_EDGE < stop:
-        steps.append((first + index * burst.ui, transmitter.hs_levels(pattern[index % 127]),
-                      transmitter.HS_EDGE))
-        index += 1
-    return transmitter.ramps(steps, 0.0, stop)
-
-
-def aperture_deck(setup):
-    """One sampler with a clock driver, its input stepping a little later against the clock each cycle."""
-    period = 2.0 / setup.bitrate
-    lines = [setup.preamble("* sampler aperture")]
-    lines += [f"vck ckin 0 pulse(0 {{vdd}} {APERTURE_START} 10p 10p {period / 2 - 10e-12:.4e} {period:.4e})",
-              f"Nd1p ckm ckin {SUPPLY} {SUPPLY} pmos_lvt l=20n nfin=4", "Nd1n ckm ckin 0 0 nmos_lvt l=20n nfin=3",
-              f"Nd2p clk ckm {SUPPLY} {SUPPLY} pmos_lvt l=20n nfin=8", "Nd2n clk ckm 0 0 nmos_lvt l=20n nfin=6",
-              "cclk clk 0 2f"]
-    points = [(0.0, -1)]
-    for cycle in range(APERTURE_CYCLES):
-        sign = 1 if cycle % 2 == 0 else -1
-        step = APERTURE_START + cycle * period + APERTURE_FIRST + cycle * APERTURE_STEP
-        points += [(step - APERTURE_EDGE / 2, -sign), (step + APERTURE_EDGE / 2, sign)]
-    for name, polarity in (("inp", 1), ("inn", -1)):
-        text = " ".join(f"{time:.5e} {0.25 + polarity * sign * APERTURE_SWING / 2:.4f}" for time, sign in points)
-        lines += [f"v{name} src_{name} 0 pwl({text})", f"r{name} src_{name} {name} 300"]
-    lines += [f"xs inp inn clk 0 0 0 0 0 0 q qb {SUPPLY} 0 ermin_sampler", "cq q 0 1f", "cqb qb 0 1f"]
-    lines += control(APERTURE_START + (APERTURE_CYCLES + 1) * period, "2p", "aperture.txt",
-                     ["v(clk)", "v(inp)", "v(inn)", "v(q)"])
-    return "\n".join(lines)
-
-
-def timing_deck(setup, burst):
-    """Everything on, codes at zero, PRBS7 on the data lane: where the data crossings sit against ckd."""
-    lines = [setup.preamble("* lane timing run")]
-    lines += channel_lines()
-    lines += transmitter.source_lines("txd", "txdp", "txdn", pattern_points(burst, TIMING_STOP))
-    lines += transmitter.source_lines("txc", "txcp", "txcn", transmitter.clock_points(burst))
-    for name in ENABLES:
-        lines += static_lines(name, setup.vdd)
-    for name, level in static_levels(setup.vdd).items():
-        lines += static_lines(name, level)
-    lines.append(lane_instance())
-    lines += control(TIMING_STOP, MAX_STEP, "timing.txt", ["v(xl.sp)", "v(xl.sn)", "v(xl.ckd)", "v(xl.cke)"])
-    return "\n".join(lines)
-
-
-def table_vectors():
-    return ["v(ck)"] + [f"v({kind}{index})" for index in range(len(TABLE_CODES)) for kind in ("d", "e", "cd", "ce")]
-
-
-def table_deck(setup):
-    """The delay line, its tap gates and both deskews at a few codes, each loaded as in the lane.
-
-    The clock starts once the lines have settled from power-up, so the first edge through each line
-    counts its whole periods of delay.
-    """
-    lines = [setup.preamble("* delay line code table")]
-    start = f"{TABLE_CLOCK_START * 1e9:g}n"
-    lines += [f"vck ckin 0 pulse(0 {{vdd}} {start} 15p 15p {{0.5/(bitrate/2)-15p}} {{1/(bitrate/2)}})",
-              f"vckb ckbin 0 pulse({{vdd}} 0 {start} 15p 15p {{0.5/(bitrate/2)-15p}} {{1/(bitrate/2)}})",
-              "rck ckin ck 200", "rckb ckbin ckb 200"]
-    for index, code in enumerate(TABLE_CODES):
-        data = " ".join(SUPPLY if bit else "0" for bit in code_bits(2 * code, 10))
-        edge = " ".join(SUPPLY if bit else "0" for bit in code_bits(code, 9))
-        deskew = " ".join(SUPPLY if bit else "0"
-                          for bit in code_bits(DESKEW_MID, 6) + 2 * code_bits(PHASE_TRIM_MID, 5))
-        lines.append(f"xdl{index} ck ckb {data} {edge} d{index} db{index} e{index} eb{index} {SUPPLY} 0 ermin_delayline")
-        lines.append(f"xgd{index} d{index} db{index} {SUPPLY} gd{index} gdb{index} {SUPPLY} 0 ermin_clkgate")
-        lines.append(f"xge{index} e{index} eb{index} {SUPPLY} ge{index} geb{index} {SUPPLY} 0 ermin_clkgate")
-        lines.append(f"xdd{index} gd{index} gdb{index} {deskew} cd{index} cdb{index} {SUPPLY} 0 ermin_deskew")
-        lines.append(f"xde{index} ge{index} geb{index} {deskew} ce{index} ceb{index} {SUPPLY} 0 ermin_deskew")
-        for net in (f"cd{index}", f"cdb{index}", f"ce{index}", f"ceb{index}"):
-            lines.append(f"cl_{net} {net} 0 4f")
-    lines += control(TABLE_STOP, MAX_STEP, "table.txt", table_vectors())
-    return "\n".join(lines)
-
-
 def lane_schedule(burst):
     """Each enable's level changes on the word-clock edges of the state table."""
     return {
@@ -227,9 +161,9 @@ def lane_schedule(burst):
         "gate_en": [(0, 0), (burst.gate_open, 1), (burst.stop, 0)],
         "div_rstb": [(0, 0), (burst.div_release, 1), (burst.div_hold, 0)],
         "ddes_en": [(0, 0), (burst.sync_state, 1), (burst.trail, 0)],
-        "edes_en": [(0, 0), (burst.sync_state, 1), (burst.sync_found, 0)],
+        "edes_en": [(0, 0), (burst.sync_state, 1), (burst.edge_close, 0)],
         "dtap_en": [(0, 1), (burst.trail, 0), (burst.taps_reopen, 1)],
-        "etap_en": [(0, 1), (burst.sync_found, 0), (burst.taps_reopen, 1)],
+        "etap_en": [(0, 1), (burst.edge_close, 0), (burst.taps_reopen, 1)],
     }
 
 
@@ -238,14 +172,14 @@ def lane_vectors():
             + [f"v(xl.{net})" for net in LANE_NETS] + [f"v({bit})" for bit in bus("d", 7) + bus("e", 7)])
 
 
-def lane_deck(setup, burst, coded, codee, max_step=MAX_STEP):
+def lane_deck(setup, burst, coded, codee, max_step=MAX_STEP, levels=None):
     lines = [setup.preamble("* lane burst from STOP", " klu")]
     lines += channel_lines()
     lines += transmitter.source_lines("txd", "txdp", "txdn", transmitter.data_points(burst))
     lines += transmitter.source_lines("txc", "txcp", "txcn", transmitter.clock_points(burst))
     for name, changes in lane_schedule(burst).items():
         lines += enable_lines(name, changes, setup.vdd)
-    for name, level in static_levels(setup.vdd, coded, codee).items():
+    for name, level in (levels or static_levels(setup.vdd, coded, codee)).items():
         lines += static_lines(name, level)
     lines.append(lane_instance())
     lines += control(burst.end, max_step, "lane.txt", lane_vectors())

@@ -1,34 +1,54 @@
 """Lane bench: one burst from STOP through the channel and the transistor lane, back to STOP.
 
-The bench first characterises what it needs to choose the delay codes (the sampler's aperture, the
-data crossings against ckd at code zero, and the delay line at three codes), then runs the burst with
-those codes and measures it. Deck writing lives in decks.py and the measurements in measure.py.
+The bench characterises the blocks at the corner, trains the real logic on the model built from them,
+and runs the burst with lane 0's trained codes and the enable timing of the logic's last burst. It then
+measures the burst and sets the model's eye beside the transistor one. Deck writing lives in decks.py
+and the measurements in measure.py.
 """
 
 import argparse
 import json
+import math
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
 
+import burst as timeline
 import decks
+import harness
 import measure
 import model_eye
 import spice
 import transmitter
 from burst import CHANNEL_DELAY, Burst
-from decks import TABLE_CODES, bus
+from decks import bus
 from prbs import SYNC_BITS
 
 CLOCK_NETS = ["gck", "gckb", "ckd", "ckdb", "cke", "ckeb"]
-SETTLED_CLOCK = 2e-9
 POWER_GUARD = 0.5e-9
+PHASES = ("data_even", "data_odd", "edge_even", "edge_odd")
+CODE_LIMITS = {"coded": 1023, "codee": 511, "deskew_data": 63, "deskew_edge": 63,
+               **{f"phase_trim_{phase}": 31 for phase in PHASES}, **{f"sampler_trim_{phase}": 31 for phase in PHASES}}
+ENABLE_CHANGES = [f"{name}_{edge}" for name in decks.ENABLES for edge in ("rise", "fall")]
+# The transistor lane carries no mismatch, so the model that trains its codes carries none either.
+MISMATCH_FREE = {"phase_skew_sigma_ps": 0, "sampler_offset_sigma_mv": 0}
+# One tracking burst after training, short enough that the supply and temperature ramps barely start,
+# because the bench logs the enable changes of its last burst only.
+TRAINING_MS = 0.02
+TRAINING_BURST_BYTES = 32
+TRAINING_TIMEOUT = 600
+LOGIC_LANES = 4
+# wclk_period_ps of the logic bench's Setup, the host clock 250 ppm slow
+LOGIC_WORD = 2000.5e-12
+WORD_TOLERANCE = 0.05
 
 
 class Cost:
@@ -58,109 +78,162 @@ class Cost:
         return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def aperture(waves, vdd):
-    """Delay from the clock's mid-swing crossing to the instant at which the sampler takes its input."""
-    time = waves["time"]
-    clock = measure.crossings(time, waves["v(clk)"], vdd / 2, "rise")
-    steps = measure.crossings(time, waves["v(inp)"] - waves["v(inn)"], 0.0, "both")
-    period = float(np.median(np.diff(clock)))
-    delays, taken = [], []
-    for cycle, step in enumerate(steps):
-        edge = clock[np.argmin(np.abs(clock - step))]
-        sign = 1 if cycle % 2 == 0 else -1
-        decision = measure.sample(time, waves["v(q)"], [edge + period / 2])[0] > vdd / 2
-        delays.append(step - edge)
-        taken.append(decision == (sign > 0))
-    delays, taken = np.array(delays), np.array(taken)
-    order = np.argsort(delays)
-    delays, taken = delays[order], taken[order]
-    if not taken[0] or taken[-1]:
-        raise RuntimeError("aperture run: the sampling instant lies outside the swept range")
-    boundary = int(np.argmin(taken))
-    if taken[boundary:].any():
-        raise RuntimeError("aperture run: decisions are not monotonic in the step time")
-    return float((delays[boundary - 1] + delays[boundary]) / 2)
+class CodeError(ValueError):
+    pass
 
 
-def data_timing(waves, burst, vdd, sampling_delay):
-    """Delay to add to ckd so that the samplers take the eye centre, modulo one UI."""
-    ui = burst.ui
-    end = waves["time"][-1]
-    differential = waves["v(xl.sp)"] - waves["v(xl.sn)"]
-    crossings = measure.crossings(waves["time"], differential, 0.0, "both")
-    clock = measure.crossings(waves["time"], waves["v(xl.ckd)"], vdd / 2, "rise")
-    crossings = crossings[(crossings > 2.0e-9) & (crossings < end - 0.1e-9)]
-    clock = clock[(clock > end - SETTLED_CLOCK) & (clock < end - 0.1e-9)]
-    if len(crossings) < 8 or len(clock) < 4:
-        raise RuntimeError(f"timing run: {len(crossings)} data crossings and {len(clock)} clock edges")
-    phase_data = circular_mean(np.mod(crossings + ui / 2, ui), ui)
-    phase_clock = circular_mean(np.mod(clock, ui), ui)
-    return float(np.mod(phase_data - sampling_delay - phase_clock, ui))
+def read_codes(path):
+    """Lane 0's codes and the enable changes of the last burst, in seconds from LP-01, from a codes file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CodeError(f"no codes file {path}")
+    codes, changes = {}, {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if line.startswith("#"):
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or not name or not value:
+            raise CodeError(f"{path} line {number} is garbled: {line!r}")
+        if name in codes or name in changes:
+            raise CodeError(f"{path} gives {name} twice")
+        if name in CODE_LIMITS:
+            if not re.fullmatch(r"-?\d+", value):
+                raise CodeError(f"{path}: {name} = {value} is not a whole code")
+            if not 0 <= int(value) <= CODE_LIMITS[name]:
+                raise CodeError(f"{path}: {name} = {value} lies outside 0 to {CODE_LIMITS[name]}")
+            codes[name] = int(value)
+        elif name.endswith("_ns") and name[:-3] in ENABLE_CHANGES:
+            try:
+                time = float(value)
+            except ValueError:
+                raise CodeError(f"{path}: {name} = {value} is not a time") from None
+            if not math.isfinite(time):
+                raise CodeError(f"{path}: {name} = {value} is not a time")
+            changes[name[:-3]] = time * 1e-9
+        else:
+            raise CodeError(f"{path} line {number} names nothing the lane takes: {line!r}")
+    missing = [name for name in list(CODE_LIMITS) + ENABLE_CHANGES if name not in codes and name not in changes]
+    if missing:
+        raise CodeError(f"{path} gives no {', '.join(missing)}")
+    return codes, changes
 
 
-def circular_mean(phases, period):
-    angles = 2 * np.pi * np.asarray(phases) / period
-    return float(np.mod(np.angle(np.mean(np.exp(1j * angles))), 2 * np.pi) * period / (2 * np.pi))
+def words_between(changes, later, earlier):
+    words = (changes[later] - changes[earlier]) / LOGIC_WORD
+    if abs(words - round(words)) > WORD_TOLERANCE:
+        raise CodeError(f"the logic's {later} lies {words:.3f} words after its {earlier}, off the word clock")
+    return round(words)
 
 
-def delay_table(waves, vdd):
-    """Delay added by the data and edge taps at each code of TABLE_CODES, against code zero.
+def logic_timing(changes, package):
+    """The lane deck's timing constants as the logic's log shows them, checked against the deck's schedule.
 
-    The settled phase of each tap, modulo the clock period, gives the delay finely, and the first edge
-    through each line after the clock starts gives the whole number of periods.
+    The gate delay, the divider hold and the LP acceptance latency are taken from the log. Every other
+    distance between two enable changes that decks.lane_schedule fixes must match the log, because
+    the deck cannot follow the logic there. The latency counts whole words after the first word edge
+    behind LP-01, and the log cannot tell synchroniser flops from filter words, so the package's
+    synchroniser is kept. The log holds no instant for the sync byte, so where the edge tap closes
+    after it is not checked here.
     """
-    time = waves["time"]
-    reference = measure.crossings(time, waves["v(ck)"], vdd / 2, "rise")
-    if len(reference) < 6:
-        raise RuntimeError("table run: the clock has too few edges")
-    period = float(np.median(np.diff(reference)))
-    settled = time[-1] - 4 * period
-
-    def rising(name):
-        edges = measure.crossings(time, waves[name], vdd / 2, "rise")
-        edges = edges[edges > reference[0]]
-        if len(edges) < 2 or edges[-1] < settled:
-            raise RuntimeError(f"table run: {name} has too few edges")
-        return edges
-
-    def delays(kind):
-        first = np.array([rising(f"v({kind}{index})")[0] - reference[0] for index in range(len(TABLE_CODES))])
-        phases = []
-        for index in range(len(TABLE_CODES)):
-            edges = rising(f"v(c{kind}{index})")
-            phases.append(circular_mean(np.mod(edges[edges > settled] - reference[0], period), period))
-        fine = np.array(phases) - phases[0]
-        whole = np.round((first - first[0] - fine) / period)
-        return fine + whole * period
-
-    return delays("d"), delays("e")
-
-
-def code_for(added, table):
-    """Code nearest the wanted added delay, interpolated in the table."""
-    if not np.all(np.diff(table) > 0):
-        raise RuntimeError("table run: the added delay does not grow with the code")
-    if added > table[-1]:
-        raise RuntimeError(f"wanted {added * 1e12:.1f} ps beyond the line's {table[-1] * 1e12:.1f} ps")
-    return int(round(np.interp(added, table, TABLE_CODES)))
+    latency = changes["ctle_en_rise"] / LOGIC_WORD
+    accepted = math.ceil(latency - 1e-6) - 1
+    timing = dict(package)
+    timing["LP_FILTER_WORDS_RESET"] = accepted - (package["LP_SYNC_STAGES"] - 1)
+    if timing["LP_FILTER_WORDS_RESET"] < 1:
+        raise CodeError(f"the logic accepted LP-01 {latency:.2f} words after it arrived, inside its synchroniser")
+    timing["GATE_DELAY_WORDS_RESET"] = words_between(changes, "gate_en_rise", "ctle_en_rise")
+    timing["DIV_RESET_AFTER_GATE_WORDS"] = words_between(changes, "div_rstb_fall", "gate_en_fall")
+    fixed = [("div_rstb_rise", "ctle_en_rise", 1),
+             ("edes_en_rise", "ddes_en_rise", 0),
+             ("edes_en_fall", "etap_en_fall", 0),
+             ("ddes_en_fall", "dtap_en_fall", 0),
+             ("gate_en_fall", "dtap_en_fall", timing["LP_FILTER_WORDS_RESET"] - 1),
+             ("ctle_en_fall", "gate_en_fall", 0),
+             ("term_en_fall", "gate_en_fall", 0),
+             ("dtap_en_rise", "div_rstb_fall", 1),
+             ("etap_en_rise", "div_rstb_fall", 1)]
+    for name in ("bias_en", "clkterm_en", "clkctle_en", "clkrx_en"):
+        fixed += [(f"{name}_rise", "ctle_en_rise", 0), (f"{name}_fall", "gate_en_fall", 1)]
+    for later, earlier, words in fixed:
+        found = words_between(changes, later, earlier)
+        if found != words:
+            raise CodeError(f"the logic's {later} comes {found} words after its {earlier}, the lane deck's "
+                            f"schedule {words}")
+    return timing
 
 
-def choose_codes(offset, data_table, edge_table, ui):
-    """Data tap at the eye centre, edge tap half a UI earlier, both inside the line's range."""
-    data_added = offset if offset >= ui / 2 else offset + ui
-    edge_added = data_added - ui / 2
-    coded = 2 * code_for(data_added, data_table)
-    codee = code_for(edge_added, edge_table)
-    return coded, codee, True
+def mismatch_free(text):
+    """A model parameter file with the mismatch sigmas set to zero; a file without them fails."""
+    lines = text.splitlines()
+    for name, value in MISMATCH_FREE.items():
+        found = [index for index, line in enumerate(lines) if line.partition("=")[0].strip() == name]
+        if len(found) != 1:
+            raise CodeError(f"the model parameters give {name} {len(found)} times, not once")
+        lines[found[0]] = f"{name} = {value}"
+    return "\n".join(lines) + "\n"
 
 
-def clock_figures(waves, burst, vdd):
+def run_logic(binary, arguments, log, timeout=TRAINING_TIMEOUT):
+    """The logic bench binary's figures. Its output goes to the log only, so that none of its figures
+    (its errors and bits among them) reaches the lane bench's own."""
+    try:
+        result = subprocess.run([str(binary)] + [str(argument) for argument in arguments], capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise CodeError(f"the logic bench ran past {timeout} s") from None
+    Path(log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CodeError(f"the logic bench exited with {result.returncode}, see {log}")
+    return spice.measures(result.stdout)
+
+
+def train(setup, parameters, temperature):
+    """Train the logic on the model at the corner's own supply and temperature and read lane 0's codes."""
+    lane_parameters = setup.folder / "training_parameters.txt"
+    lane_parameters.write_text(mismatch_free(Path(parameters).read_text()))
+    codes_path = setup.folder / "codes.txt"
+    codes_path.unlink(missing_ok=True)
+    binary = harness.binary(setup.folder.parent / "logic_bench")
+    figures = run_logic(binary, ["--drift", "--parameters", lane_parameters, "--duration-ms", TRAINING_MS,
+                                 "--burst-bytes", TRAINING_BURST_BYTES, "--start-vdd", setup.vdd,
+                                 "--start-temperature", temperature, "--codes", codes_path],
+                        setup.folder / "training.log")
+    log = setup.folder / "training.log"
+    trained, failed = figures.get("trained_lanes"), figures.get("failed_lanes")
+    if trained != LOGIC_LANES or failed != 0:
+        raise CodeError(f"the logic trained {trained} lanes and failed {failed}, see {log}")
+    for name in ("missed_sync", "missed_data"):
+        if name not in figures:
+            raise CodeError(f"the logic bench printed no {name}, see {log}")
+        if figures[name] != 0:
+            raise CodeError(f"the logic's training run gives {name} = {figures[name]:g}, see {log}")
+    problem = re.search(r"(?m)^first problem: (.*)$", log.read_text())
+    if problem:
+        raise CodeError(f"the logic's training run reports a problem ({problem.group(1)}), see {log}")
+    codes, changes = read_codes(codes_path)
+    return codes, changes, figures
+
+
+def sampling_offsets(waves, vdd, first, ui, bits, centre_ui, aperture):
+    """Where the data samplers take the payload against the eye centre, even on ckd and odd on ckdb."""
+    start, stop = first + 8 * ui, first + bits * ui
+    offsets = {}
+    for phase, net in (("even", "ckd"), ("odd", "ckdb")):
+        edges = measure.crossings(waves["time"], waves[f"v(xl.{net})"], vdd / 2, "rise")
+        edges = edges[(edges >= start) & (edges <= stop)]
+        offsets[f"sampling_offset_{phase}_ui"] = measure.sampling_offset(edges + aperture, first, ui, centre_ui)
+    return offsets
+
+
+
+def clock_figures(waves, burst, vdd, edge_leads):
     time = waves["time"]
     pulses = [measure.clock_pulse_min(time, waves[f"v(xl.{net})"], vdd / 2, burst.gate_open, burst.div_hold)
               for net in CLOCK_NETS]
     edges = measure.edges_before(time, waves["v(xl.ckd)"], waves["v(bclk)"], vdd / 2, burst.gate_open)
     spread = measure.byte_phase_spread(time, [waves["v(bclk)"], waves["v(xl.bclkd)"], waves["v(bclke)"]],
-                                       vdd / 2, burst.gate_open, burst.div_hold, leads=[0, 0, burst.ui / 2])
+                                       vdd / 2, burst.gate_open, burst.div_hold,
+                                       leads=[0, 0, burst.ui / 2 if edge_leads else -burst.ui / 2])
     after_gate = time > burst.gate_open
     high, low = measure.pulse_widths(time[after_gate], waves["v(bclk)"][after_gate], vdd / 2)
     return {"clock_pulse_min_ps": min(pulses) * 1e12, "ckd_edges_before_bclk": edges,
@@ -209,7 +282,7 @@ def figures(waves, burst, payload, vdd, edge_leads):
         "votes_early": votes["early"],
         "votes_late": votes["late"],
     }
-    results.update(clock_figures(waves, burst, vdd))
+    results.update(clock_figures(waves, burst, vdd, edge_leads))
     return results, {"time": time, "differential": differential, "first": first, "ui": burst.ui, "bits": sent,
                      "centre_ui": eye["centre_ui"]}
 
@@ -223,29 +296,36 @@ def main():
 
     setup = decks.Setup.for_corner(options.corner, options.folder) if options.corner else decks.Setup.from_signoff()
     spice.prepare(setup.folder)
-    burst = Burst(bitrate=setup.bitrate, payload_bits=options.payload_bits).check()
     cost = Cost()
     temperature = spice.corners()[options.corner]["temp"] if options.corner else float(os.environ["SIGNOFF_TEMP"])
-    # The model's characterisation runs beside the transistor decks, so the bench takes no longer.
     characterisation = model_eye.Characterisation(setup.folder / model_eye.SUBFOLDER, setup.header, setup.netlist,
                                                   setup.corner, setup.vdd, temperature, setup.bitrate)
     try:
-        results, eye_data, payload = lane_run(setup, burst, cost, options)
-        try:
-            parameters = characterisation.wait()
-            failure = None
-        except model_eye.ModelEyeError as error:
-            failure = error
+        parameters = characterisation.wait()
+        codes, changes, logic = train(setup, parameters, temperature)
+        burst = Burst(bitrate=setup.bitrate, payload_bits=options.payload_bits,
+                      timing=logic_timing(changes, timeline.timing_constants())).check()
+        aperture = spice.measures(Path(parameters).read_text())["sampler_aperture_ps"] * 1e-12
+    except (model_eye.ModelEyeError, harness.BenchError, CodeError, ValueError, KeyError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
     finally:
         characterisation.stop()
+    print(f"lane: codes and enable timing from {setup.folder / 'codes.txt'}, trained by the logic on the model "
+          f"at {setup.vdd:g} V and {temperature:g} C with mismatch off")
+    print(f"logic_training_bursts = {logic['training_bursts']:g}")
+    for name, value in codes.items():
+        print(f"code_{name} = {value}")
+    for name in ("LP_FILTER_WORDS_RESET", "GATE_DELAY_WORDS_RESET", "DIV_RESET_AFTER_GATE_WORDS"):
+        print(f"logic_{name.lower()} = {burst.timing[name]}")
+
+    results, eye_data, payload = lane_run(setup, burst, cost, codes, aperture)
     results["cpu_seconds"] = Cost.cpu_seconds()
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     np.savez_compressed(setup.folder / "eye.npz", **{key: np.asarray(value) for key, value in eye_data.items()})
-    (setup.folder / "figures.json").write_text(json.dumps({"figures": results, "decks": cost.decks}, indent=1))
-    if failure:
-        print(f"lane: {failure}", file=sys.stderr)
-        return 1
+    (setup.folder / "figures.json").write_text(json.dumps({"figures": results, "codes": codes, "decks": cost.decks},
+                                                          indent=1))
 
     try:
         model = model_eye.model_eye(parameters, burst, payload, setup.folder)
@@ -259,34 +339,22 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     results.update(figures)
-    (setup.folder / "figures.json").write_text(json.dumps({"figures": results, "decks": cost.decks}, indent=1))
+    (setup.folder / "figures.json").write_text(json.dumps({"figures": results, "codes": codes, "decks": cost.decks},
+                                                          indent=1))
     return 0
 
 
-def lane_run(setup, burst, cost, options):
-    cost.run(setup, "aperture", decks.aperture_deck(setup))
-    sampling_delay = aperture(measure.read_waveforms(setup.folder / "aperture.txt",
-                                                     ["v(clk)", "v(inp)", "v(inn)", "v(q)"]), setup.vdd)
-
-    cost.run(setup, "timing", decks.timing_deck(setup, burst))
-    offset = data_timing(measure.read_waveforms(setup.folder / "timing.txt",
-                                                ["v(xl.sp)", "v(xl.sn)", "v(xl.ckd)", "v(xl.cke)"]),
-                         burst, setup.vdd, sampling_delay)
-
-    cost.run(setup, "table", decks.table_deck(setup))
-    data_table, edge_table = delay_table(measure.read_waveforms(setup.folder / "table.txt", decks.table_vectors()),
-                                         setup.vdd)
-    coded, codee, edge_leads = choose_codes(offset, data_table, edge_table, burst.ui)
-    print(f"sampler_aperture_ps = {sampling_delay * 1e12:.2f}")
-    print(f"timing_offset_ps = {offset * 1e12:.2f}")
-    print(f"line_range_ps = {data_table[-1] * 1e12:.2f}")
-    print(f"code_data = {coded}")
-    print(f"code_edge = {codee}")
-
+def lane_run(setup, burst, cost, codes, aperture):
+    # The edge tap leads when its code lies below the data tap's, which counts half steps.
+    edge_leads = 2 * codes["codee"] < codes["coded"]
     payload = transmitter.payload(burst)
-    cost.run(setup, "lane", decks.lane_deck(setup, burst, coded, codee), timeout=6300)
+    levels = decks.trained_levels(setup.vdd, codes)
+    cost.run(setup, "lane", decks.lane_deck(setup, burst, codes["coded"], codes["codee"], levels=levels),
+             timeout=6300)
     waves = measure.read_waveforms(setup.folder / "lane.txt", decks.lane_vectors())
     results, eye_data = figures(waves, burst, payload, setup.vdd, edge_leads)
+    results.update(sampling_offsets(waves, setup.vdd, eye_data["first"], burst.ui, len(eye_data["bits"]),
+                                    eye_data["centre_ui"], aperture))
     results["sim_time_ns"] = burst.end * 1e9
     results["newton_iterations"] = cost.decks["lane"]["newton_iterations"]
     results["time_points"] = cost.decks["lane"]["time_points"]

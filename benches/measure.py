@@ -6,6 +6,8 @@ import numpy as np
 
 from prbs import byte_bits
 
+COHERENCE_MIN = 0.9
+
 
 def read_waveforms(path, names):
     """Named columns and time from a wrdata file written with wr_singlescale and wr_vecnames."""
@@ -150,6 +152,27 @@ def eye(time, differential, bits, first_bit_time, unit_interval, phases=64, wind
     return {"height": float(opening[central].min()), "width": length / phases,
             "centre_ui": centre / phases, "best_height": float(opening.max()),
             "open_width": float(np.mean(opening > 0))}
+
+
+def sampling_offset(instants, first_bit_time, unit_interval, centre_ui):
+    """Mean offset of the sampling instants from the eye centre in UI, positive when late.
+
+    Each instant is taken modulo one UI from the first bit, and the mean is circular, so instants on
+    both sides of a bit boundary average to the boundary rather than to the middle of the bit.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0:
+        raise ValueError("no sampling instant to place in the eye")
+    if not (np.isfinite(instants).all() and np.isfinite([first_bit_time, centre_ui]).all()):
+        raise ValueError("a sampling instant or the eye centre is not a number")
+    if unit_interval <= 0:
+        raise ValueError("the unit interval must be positive")
+    angles = 2 * np.pi * ((instants - first_bit_time) / unit_interval - centre_ui)
+    mean = np.mean(np.exp(1j * angles))
+    # Instants spread over the UI, as from a clock at another rate, have no one offset.
+    if abs(mean) < COHERENCE_MIN:
+        raise ValueError(f"the sampling instants spread over the UI (coherence {abs(mean):.2f}), so they have no offset")
+    return float(np.angle(mean) / (2 * np.pi))
 
 
 def align(time, differential, bits, unit_interval, search_start, search_stop):

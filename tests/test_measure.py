@@ -545,3 +545,43 @@ def test_byte_phase_spread_adds_back_the_edge_tap_lead():
     assert measure.byte_phase_spread(grid, waves, 0.35, 0.5e-9, 7.9e-9, leads) == pytest.approx(125e-12, abs=1e-12)
     with pytest.raises(ValueError):
         measure.byte_phase_spread(grid, waves, 0.35, 0.5e-9, 7.9e-9, leads[:2])
+
+
+# sampling offset
+
+@pytest.mark.parametrize("phase, centre, offset", [
+    (0.60, 0.50, 0.10),
+    (0.40, 0.50, -0.10),
+    (0.55, 0.30, 0.25),
+    (0.30, 0.55, -0.25),
+    (0.95, 0.05, -0.10),
+    (0.05, 0.95, 0.10),
+])
+def test_sampling_offset_places_instants_against_the_eye_centre(phase, centre, offset):
+    first = 3e-9
+    instants = first + (np.arange(5, 40, 2) + phase) * UI
+    assert measure.sampling_offset(instants, first, UI, centre) == pytest.approx(offset, abs=1e-9)
+
+
+def test_sampling_offset_averages_across_a_bit_boundary():
+    instants = np.array([10.97, 12.01, 13.99, 15.01]) * UI
+    assert measure.sampling_offset(instants, 0.0, UI, 0.0) == pytest.approx(-0.005, abs=1e-4)
+    assert abs(measure.sampling_offset(instants, 0.0, UI, 0.5)) == pytest.approx(0.495, abs=1e-4)
+
+
+@pytest.mark.parametrize("instants, first, unit", [
+    ([], 0.0, UI),
+    ([1e-9, np.nan], 0.0, UI),
+    ([1e-9], np.nan, UI),
+    ([1e-9], 0.0, 0.0),
+])
+def test_sampling_offset_refuses_missing_or_garbled_input(instants, first, unit):
+    with pytest.raises(ValueError):
+        measure.sampling_offset(instants, first, unit, 0.5)
+
+
+def test_sampling_offset_refuses_instants_from_a_clock_at_another_rate():
+    # a clock at 0.8 times the bit rate walks its instants across the whole UI
+    instants = 3e-9 + np.arange(40) * UI / 0.8
+    with pytest.raises(ValueError, match="spread"):
+        measure.sampling_offset(instants, 3e-9, UI, 0.5)

@@ -171,35 +171,56 @@ def test_a_characterisation_that_writes_no_parameters_fails(tmp_path, monkeypatc
 
 # the lane bench around its transistor decks
 
-def lane_main(tmp_path, monkeypatch, script, capsys):
+def lane_main(tmp_path, monkeypatch, script, capsys, training_error=None):
     import lane
     fake = tmp_path / "fake_characterise.py"
     fake.write_text(script)
     monkeypatch.setattr(model_eye, "CHARACTERISE", fake)
+    ran = []
 
-    def lane_run(setup, burst, cost, options):
+    def train(setup, parameters, temperature):
+        if training_error:
+            raise lane.CodeError(training_error)
+        codes, changes = lane.read_codes(CASES / "lane_codes_tt.txt")
+        return codes, changes, {"training_bursts": 117.0}
+
+    def lane_run(setup, burst, cost, codes, aperture):
+        ran.append((codes["coded"], aperture))
         return {"eye_height_mv": 140.0, "cpu_seconds": 0.0}, {"ui": burst.ui}, transmitter.payload(burst)
 
+    monkeypatch.setattr(lane, "train", train)
     monkeypatch.setattr(lane, "lane_run", lane_run)
     monkeypatch.setattr(sys, "argv", ["lane.py", "--corner", "tt", "--folder", str(tmp_path / "lane")])
     code = lane.main()
-    return code, capsys.readouterr()
+    return code, capsys.readouterr(), ran
+
+
+COPY_PARAMETERS = ("import os, shutil\n"
+                   f"shutil.copy({str(TT_PARAMETERS)!r}, os.path.join(os.environ['SIGNOFF_DIR'], 'model_parameters.txt'))\n"
+                   "print('characterise_cpu_s = 1.5')\n")
 
 
 def test_the_lane_bench_fails_when_characterisation_fails(tmp_path, monkeypatch, capsys):
-    code, output = lane_main(tmp_path, monkeypatch, "import sys\nsys.exit(1)\n", capsys)
+    code, output, ran = lane_main(tmp_path, monkeypatch, "import sys\nsys.exit(1)\n", capsys)
     assert code == 1
-    assert "eye_height_mv = 140" in output.out
+    assert not ran
     assert "model_eye_ratio" not in output.out
     assert "characterisation failed" in output.err
 
 
-def test_the_lane_bench_prints_the_ratio_from_its_characterisation(tmp_path, monkeypatch, capsys):
-    script = ("import os, shutil\n"
-              f"shutil.copy({str(TT_PARAMETERS)!r}, os.path.join(os.environ['SIGNOFF_DIR'], 'model_parameters.txt'))\n"
-              "print('characterise_cpu_s = 1.5')\n")
-    code, output = lane_main(tmp_path, monkeypatch, script, capsys)
+def test_the_lane_bench_fails_when_training_fails(tmp_path, monkeypatch, capsys):
+    code, output, ran = lane_main(tmp_path, monkeypatch, COPY_PARAMETERS, capsys, training_error="no codes file")
+    assert code == 1
+    assert not ran
+    assert "no codes file" in output.err
+
+
+def test_the_lane_bench_runs_the_trained_codes_and_prints_the_ratio(tmp_path, monkeypatch, capsys):
+    code, output, ran = lane_main(tmp_path, monkeypatch, COPY_PARAMETERS, capsys)
     assert code == 0
+    assert ran == [(510, pytest.approx(11.0587596e-12))]
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.out.splitlines() if " = " in line}
     assert figures["model_eye_ratio"] == pytest.approx(figures["model_eye_height_mv"] / 140.0, rel=1e-5)
     assert figures["characterise_cpu_seconds"] == 1.5
+    assert figures["code_coded"] == 510 and figures["code_sampler_trim_data_even"] == 17
+    assert figures["logic_gate_delay_words_reset"] == 6

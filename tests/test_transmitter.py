@@ -212,7 +212,7 @@ meas tran lp_p find v(padp) at={burst.lp10 + 5e-9:.6g}
 # burst timeline
 
 TIMING = {"LP_SYNC_STAGES": 2, "LP_FILTER_WORDS_RESET": 3, "GATE_DELAY_WORDS_RESET": 6,
-          "DIV_RESET_AFTER_GATE_WORDS": 2}
+          "DIV_RESET_AFTER_GATE_WORDS": 2, "EDGE_VOTE_WORDS_RESET": 16}
 
 
 def test_timing_constants_come_from_the_package():
@@ -305,11 +305,21 @@ def test_tap_enables_reopen_only_behind_the_closed_gate_and_held_dividers():
     schedule = decks.lane_schedule(burst)
     gate_close = schedule["gate_en"][-1][0]
     hold = schedule["div_rstb"][-1][0]
-    for tap, closes in (("etap_en", burst.sync_found), ("dtap_en", burst.trail)):
+    for tap, closes in (("etap_en", burst.edge_close), ("dtap_en", burst.trail)):
         assert schedule[tap] == [(0, 1), (closes, 0), (burst.taps_reopen, 1)]
         assert gate_close < hold < burst.taps_reopen
-    assert schedule["edes_en"][-1] == (burst.sync_found, 0)
+    assert schedule["edes_en"][-1] == (burst.edge_close, 0)
     assert schedule["ddes_en"][-1] == (burst.trail, 0)
+
+
+def test_edge_tap_votes_for_its_words_of_data_and_closes_at_trail_at_the_latest():
+    short = Burst(timing=dict(TIMING, EDGE_VOTE_WORDS_RESET=2)).check()
+    assert short.edge_close == short.sync_found + 2 * burst_module.WORD
+    assert short.sync_found < short.edge_close < short.trail
+    long = Burst(timing=dict(TIMING, EDGE_VOTE_WORDS_RESET=200)).check()
+    assert long.edge_close == long.trail
+    closed = Burst(timing=dict(TIMING, EDGE_VOTE_WORDS_RESET=0)).check()
+    assert closed.edge_close == closed.sync_found
 
 
 # lane decks
@@ -320,15 +330,13 @@ def test_no_large_instance_has_a_node_named_like_a_parameter(tmp_path):
     burst = Burst(timing=dict(TIMING)).check()
     parameters = {"vdd", "temp"} | {name.lower() for name in spice.corners()["tt"]["params"]}
     checked = 0
-    for text in (decks.lane_deck(setup, burst, 512, 256), decks.timing_deck(setup, burst), decks.table_deck(setup),
-                 decks.aperture_deck(setup)):
-        for line in text.splitlines():
-            if line.lower().startswith("x"):
-                nodes = line.split()[1:-1]
-                if len(nodes) > 100:
-                    checked += 1
-                    assert not parameters & {node.lower() for node in nodes}
-    assert checked == 2
+    for line in decks.lane_deck(setup, burst, 512, 256).splitlines():
+        if line.lower().startswith("x"):
+            nodes = line.split()[1:-1]
+            if len(nodes) > 100:
+                checked += 1
+                assert not parameters & {node.lower() for node in nodes}
+    assert checked == 1
 
 
 def test_lane_instance_follows_the_lane_port_list():

@@ -5,3 +5,105 @@ To shorten the lane deck we tried a maximum time step of 5 ps in place of 2 ps. 
 then stopped with "timestep too small" in the first nanoseconds, while the same deck with 2 ps
 ran to the end in 3457 points. The lane decks keep the 2 ps maximum step, so the lane costs
 about 20 CPU seconds per simulated nanosecond at tt.
+
+The stop was a Newton iterate that the kit's model let run away in a regenerating latch
+(``lane_breakpoints.rst``, attempt six). On the model built with Newton limiting the 5 ps step carries
+the lane deck through, and we compared it with 2 ps on the same deck and codes. The decks are those
+of the sign-off run of commit e42deae, rerun alone with only the model and the step changed, and the
+figures come from that run's measurements (schematic).
+
+.. list-table:: Lane deck, 75.6 ns, one burst from STOP
+   :header-rows: 1
+
+   * - Corner, model, maximum step
+     - Errors / bits
+     - Eye height (mV)
+     - Eye width (UI)
+     - Energy (pJ/bit)
+     - Time points
+     - CPU seconds
+   * - tt, kit model, 2 ps (the sign-off run)
+     - 0 / 144
+     - 138.4
+     - 0.734
+     - 0.4415
+     - 42,217
+     - 1832
+   * - tt, limited model, 5 ps
+     - 0 / 144
+     - 135.6
+     - 0.750
+     - 0.4422
+     - 19,248
+     - 1071
+   * - ff_hot, limited model, 2 ps
+     - 0 / 144
+     - 104.5
+     - 0.719
+     - 0.6708
+     - 42,222
+     - 1916
+   * - ff_hot, limited model, 5 ps
+     - 0 / 144
+     - 108.2
+     - 0.734
+     - 0.6724
+     - 19,258
+     - 1126
+
+On the same model at ff_hot the 5 ps step moves the eye height by 3.7 mV, and at tt the limited
+model with 5 ps differs from the kit model with 2 ps by 2.8 mV, in the other direction. The width
+moves by one 1/64 UI phase. The eye limit is 40 mV and the model agreement ±20 %.
+Energy moves by 0.2 %. The lane decks therefore use 5 ps, which takes 41 % off the deck's CPU time.
+The CPU seconds were taken with five to eight other runs on the machine's eight cores.
+
+Clock edges after the delay line
+--------------------------------
+
+The eye above is the data path's. The clock path through the delay line and the deskew has about
+forty inverting stages, and their edges move with the step. On the tt lane deck of the table above
+we compared the rising edges of ``gck`` (before the line), ``ckd`` and ``cke`` (after it) over the
+payload with those of the 2 ps run, all on the same codes (schematic).
+
+.. list-table:: Mean edge shift against the 2 ps run at tt, over 72 ``ckd`` and 41 ``cke`` edges
+   :header-rows: 1
+
+   * - Step and truncation tolerance
+     - ``gck`` (ps)
+     - ``ckd`` (ps)
+     - ``cke`` (ps)
+     - CPU seconds
+   * - 5 ps, ``trtol`` 7 (the lane decks)
+     - −0.2
+     - +8.0
+     - +8.7
+     - 1071
+   * - 5 ps, ``trtol`` 2
+     - −0.2
+     - +7.3
+     - +7.9
+     - 1075
+   * - 5 ps, ``trtol`` 1
+     - −0.2
+     - +5.4
+     - +5.7
+     - 1393
+   * - 10 ps, ``trtol`` 1
+     - −0.3
+     - +5.3
+     - +5.7
+     - 1367
+   * - 10 ps, ``trtol`` 7
+     - −1.8
+     - +12.6
+     - not matched, one edge more
+     - 787
+
+At the default truncation tolerance the step bounds the error, because the charge tolerance
+``chgtol`` of 1e-14 C exceeds the charge on a small node of this kit, so the truncation test of
+those nodes hardly ever cuts a step. With ``trtol`` 1 the 5 and 10 ps runs agree within 0.1 ps and
+sit 5.3 ps after the 2 ps run, so the 2 ps run is itself some picoseconds early, and the 5 ps run
+at the default tolerance lies about 3 ps from the tighter solution. The lane decks keep 5 ps and the
+default tolerance, which fit the CPU budget. The clock figures of the lane (sampling point, pulse
+widths, byte phase spread) carry this uncertainty of a few picoseconds. The eye, errors and energy
+move only as the first table shows.

@@ -1,0 +1,64 @@
+The logic's codes sample the transistor eye late
+=================================================
+
+The lane bench now runs the transistor lane with the codes that the logic trained on the model at
+the same corner. With those codes the lane carried PRBS7 without error, but its data samplers take
+the payload later than the centre of the transistor eye. The bench measures this as
+``sampling_offset_even_ui`` and ``sampling_offset_odd_ui``, the circular mean over the payload of
+each sampler's clock edge plus the characterised sampler aperture, against the middle of the eye's
+open width at ±20 mV.
+
+.. list-table:: ``PATH=build/venv/bin:$PATH signoff sim -j 1 signoff/ermin.toml lane --corner tt``, schematic
+   :header-rows: 1
+
+   * - Run
+     - Codes (coded, codee, data deskew)
+     - Even sampler
+     - Odd sampler
+   * - tt, 8 Gb/s
+     - 598, 391, 26
+     - +0.040 UI (+5.0 ps)
+     - +0.040 UI (+5.0 ps)
+   * - tt, 10 Gb/s
+     - 675, 409, 28
+     - +0.093 UI (+9.3 ps)
+     - +0.065 UI (+6.5 ps)
+   * - tt, wire loads doubled
+     - 462, 323, 26
+     - +0.128 UI (+16.0 ps)
+     - +0.129 UI (+16.1 ps)
+
+The 8 and 10 Gb/s runs used a 2 ps maximum step and the run with doubled wire loads a 5 ps step.
+At tt the eye opening at the sampling phase is 183 mV against 189 mV at the centre, and with doubled
+wire loads 165 mV against 184 mV, so the lane keeps a wide margin. Still, 5 ps is 40% of the 12.5 ps
+sampling budget, 16 ps is more than all of it, and the budget has no line for either.
+
+Where the offset comes from
+---------------------------
+
+We split the offset with the saved waveforms of the same runs. The model's sampler input for the
+bits of the burst (``ermin_eye --wave`` on the run's own parameter file) was aligned and measured with
+the same eye as the transistor one. Its eye centre lies 2.1 ps earlier than the transistor one at
+tt and 1.4 ps earlier at 10 Gb/s, so the channel and CTLE of the model agree with the transistors
+to about one eye phase step (1/64 UI). With doubled wire loads it lies 1.7 ps earlier. The rest
+lies in the clock path. The transistor samplers take their input 7.1 ps later than the model places
+them at tt (both phases), 10.7 ps (even) and 7.8 ps (odd) later at 10 Gb/s, and 17.8 ps later with
+doubled wire loads. The gap grows by about 10.7 ps when the wire loads double, so most of it follows
+the wire loads of the clock path.
+
+The model interpolates the delay line between codes 0, 512 and 1023 (data) and 0, 256 and 511
+(edge). We ran the lane's delay-line code table deck (``decks.table_deck``, schematic, tt) at the
+trained codes. It gives 205.7 ps at data code 598 and 269.4 ps at edge code 391, where the model
+interpolates 207.3 and 271.7 ps. That error moves the transistor sampling point 1.5 ps earlier than
+the model expects, not later, so the line's curvature does not explain the offset. The fixed
+clock path (``clock_data_ps``) and the sampler aperture come from block decks whose clock source and
+loads stand in for the lane's. Since the gap follows ``wire_scale``, we expect that those decks leave
+out wire loads that the lane's clock nets carry, but we have not found which.
+
+Next steps
+----------
+
+The codes stay as the logic trained them, since the bench must show what the logic does. The
+model's clock path should be checked net by net against the lane deck's own wire loads and ckd
+edges at a known code. The row ``model_agreement`` compares eye heights only, so it does not see
+this offset, and ``sampling_offset_even_ui`` and ``sampling_offset_odd_ui`` are printed for it.
