@@ -350,7 +350,7 @@ def lane_run(setup, burst, cost, codes, aperture):
     payload = transmitter.payload(burst)
     levels = decks.trained_levels(setup.vdd, codes)
     cost.run(setup, "lane", decks.lane_deck(setup, burst, codes["coded"], codes["codee"], levels=levels),
-             timeout=6300)
+             timeout=3000)
     waves = measure.read_waveforms(setup.folder / "lane.txt", decks.lane_vectors())
     results, eye_data = figures(waves, burst, payload, setup.vdd, edge_leads)
     results.update(sampling_offsets(waves, setup.vdd, eye_data["first"], burst.ui, len(eye_data["bits"]),

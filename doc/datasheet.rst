@@ -6,160 +6,93 @@ ERMIN receives one data lane and the forwarded clock lane of a source-synchronou
 Lane
 ----
 
-.. list-table:: Lane bench at each corner, schematic, sign-off run of commit e42deae
+.. list-table:: Lane bench on the logic's trained codes, schematic, ``signoff sim signoff/ermin.toml lane --corner tt`` and ``--corner ss_hot`` on the work tree before the logic repairs of review V
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_cold
      - ss_hot
-     - ff_cold
-     - ff_hot
      - Specification
    * - PRBS7 errors after sync (bits)
      - 0
      - 0
-     - 0
-     - no figure
-     - no figure
      - at most 0
    * - bits compared after sync
      - 144
      - 144
-     - 144
-     - no figure
-     - no figure
      - at least 127
    * - eye height, least opening over the central 0.40 UI (mV)
-     - 138.4
-     - 117.5
-     - 87.8
-     - no figure
-     - no figure
+     - 132.1
+     - 88.3
      - at least 40 at ss
    * - eye width at ±20 mV (UI)
-     - 0.734
-     - 0.688
-     - 0.688
-     - no figure
-     - no figure
+     - 0.750
+     - 0.672
      - at least 0.40 at ss
    * - best eye height at one phase (mV)
-     - 187.5
-     - 173.6
-     - 114.7
-     - no figure
-     - no figure
+     - 186.3
+     - 113.2
      - 
-   * - energy per bit, data state (pJ/bit)
-     - 0.441
-     - 0.306
-     - 0.363
-     - no figure
-     - no figure
+   * - energy per bit, data state with the edge samplers on (pJ/bit)
+     - 0.496
+     - 0.403
      - at most 1.7 at tt
    * - lane power, data state (mW)
-     - 3.53
-     - 2.45
-     - 2.91
-     - no figure
-     - no figure
+     - 3.97
+     - 3.22
      - 
    * - LP power before the burst (% of data state)
-     - 0.053
-     - 0.100
-     - 0.177
-     - no figure
-     - no figure
+     - 0.047
+     - 0.170
      - 
    * - LP power after the burst (% of data state)
-     - 0.028
-     - 0.048
-     - 0.135
-     - no figure
-     - no figure
+     - 0.025
+     - 0.133
      - 
    * - LP power, worse of the two (%)
-     - 0.053
-     - 0.100
-     - 0.177
-     - no figure
-     - no figure
+     - 0.047
+     - 0.170
      - at most 5
    * - model eye over transistor eye
-     - 1.000
-     - 1.003
-     - 0.978
-     - no figure
-     - no figure
+     - 1.048
+     - 0.972
      - 0.8 to 1.2
+   * - sampling point of the trained codes from the eye centre, even / odd (UI)
+     - +0.108 / +0.109
+     - +0.106 / +0.107
+     - 
    * - narrowest pulse on gck, gckb, ckd, ckdb, cke, ckeb (ps)
-     - 118.8
-     - 118.8
-     - 119.4
-     - no figure
-     - no figure
+     - 116.9
+     - 119.3
      - 
    * - ckd edges before the first bclk rise
      - 2
      - 2
-     - 2
-     - no figure
-     - no figure
      - 
    * - byte phase spread of DIV and both DESERs (ps)
-     - 7.5
-     - 8.2
-     - 9.5
-     - no figure
-     - no figure
+     - 9.2
+     - 15.8
      - 
    * - narrowest byte-clock high / low pulse (ps)
-     - 500.2 / 499.5
-     - 499.9 / 499.9
-     - 499.4 / 499.8
-     - no figure
-     - no figure
+     - 495.8 / 495.9
+     - 497.1 / 497.4
      - 
    * - early / late votes in the sync window
-     - 2 / 1
-     - 2 / 1
-     - 2 / 1
-     - no figure
-     - no figure
-     - 
-   * - sampler aperture delay (ps)
-     - 9.1
-     - 12.7
-     - 14.3
-     - no figure
-     - no figure
-     - 
-   * - delay line range from the code table (ps)
-     - 355
-     - 363
-     - 389
-     - no figure
-     - no figure
+     - 0 / 3
+     - 0 / 3
      - 
    * - simulated time (ns) / time points
-     - 75.6 / 42217
-     - 75.6 / 42217
-     - 75.6 / 42591
+     - 75.6 / 19,242
+     - 75.6 / 19,238
      - 
-     - 
-     - 
-   * - CPU minutes of the lane bench
-     - 34.2
-     - 36.3
-     - 40.9
-     - 
-     - 
+   * - CPU minutes of the lane bench, characterisation and training included
+     - 19.9
+     - 19.8
      - budget 20 at tt, 40 slowest
 
-At ff_cold the timing run stopped at 0.845 ns and at ff_hot the lane deck at 32.8 ns, each with a collapsed ngspice time step at the data pad, so those corners give no lane figure (``doc/notes/lane_breakpoints.rst``). Every figure comes from ``signoff run signoff/ermin.toml`` (bench ``lane``) as ``.ci/run`` ran it in a clean clone. The eye height is the least opening over the central 0.40 UI and the width the longest run of phases with ones above +20 mV and zeros below −20 mV, so a 40 mV by 0.40 UI window must fit. The model eye is the C++ model's eye at the sampler input for the same bits, from parameters that the same run characterised at the corner.
+The eye height is the least opening over the central 0.40 UI and the width the longest run of phases with ones above +20 mV and zeros below −20 mV, so a 40 mV by 0.40 UI window must fit. The model eye is the C++ model's eye at the sampler input for the same bits, from parameters that the same run characterised at the corner. The sampling point is the circular mean over the payload of each data sampler's clock edge plus its characterised aperture, against the middle of the eye's open width. The logic trained its codes on the model, whose clock path is shorter than the transistors', so they sample about 0.11 UI late (``doc/notes/lane_codes.rst``). In these runs the edge samplers and the edge DESER voted through the whole 144-bit payload, so the energy includes them. A 4 kB burst runs them for 16 of its 2,048 words. Every deck loads the kit's BSIM-CMG built with Newton limiting and uses a 5 ps maximum step, which places the clock edges after the delay line within about 8 ps of a 2 ps step (``doc/notes/lane_time_step.rst``).
 
-.. list-table:: Stretch runs of the same sign-off run, schematic
+.. list-table:: Stretch runs of the same two commands, schematic
    :header-rows: 1
 
    * - Run
@@ -170,22 +103,58 @@ At ff_cold the timing run stopped at 0.845 ns and at ff_hot the lane deck at 32.
      - CPU minutes
    * - tt at 10 Gb/s
      - 0
-     - 108.9
-     - 0.672
-     - 0.995
-     - 33.7
-   * - ss_cold, wire loads doubled
+     - 104.3
+     - 0.656
+     - 1.038
+     - 18.7
+   * - tt, wire loads doubled
      - 0
-     - 116.5
-     - 0.688
-     - 1.049
-     - 34.0
+     - 137.7
+     - 0.734
+     - 0.995
+     - 18.7
    * - ss_hot, wire loads doubled
      - 0
-     - 87.0
+     - 86.4
      - 0.688
-     - 1.017
-     - 36.4
+     - 1.024
+     - 17.8
+
+The ss_hot command also ran ss_hot at 10 Gb/s, which the specification does not bind, and its training stopped because the model's pulse response at that rate fills the transform window of ``ermin_eye``.
+
+The lane deck at the other corners was run with the limited model and the 5 ps step on codes from the bench's earlier timing run and code table, as ``benches/lane.py --corner C`` of commit 3cad9c0 with only the device model and the step changed (schematic).
+
+.. list-table:: Lane deck at ss_cold, ff_cold and ff_hot on the bench's earlier codes, schematic
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - PRBS7 errors in 144 bits
+     - 0
+     - 0
+     - 0
+   * - eye height (mV) / width (UI)
+     - 119.5 / 0.688
+     - 178.1 / 0.797
+     - 108.2 / 0.734
+   * - energy per bit, edge tap closed in DATA (pJ/bit)
+     - 0.320
+     - 0.550
+     - 0.672
+   * - LP power, worse of the two (%)
+     - 0.096
+     - 0.017
+     - 0.123
+   * - model eye over transistor eye
+     - 0.985
+     - 1.084
+     - not run
+   * - lane deck CPU seconds
+     - 1139
+     - 1166
+     - 1126
 
 Ports of the lane top
 ---------------------
@@ -554,9 +523,9 @@ The trim figures come from ``benches/blocks/deskew_trim.sp``, which sets both tr
      - 1.75
      - 1.43
 
-The phase-skew bench runs the data tap's clock path as in the lane: CLKRX from a 4 GHz source through 50 Ω, CLKGATE, the DELAY LINE at data code 256 and the data DESKEW at code 32, with the clock inputs of a sampler, the DESER and the divider on ckd and their copies on ckdb. Every device of those four cells gets its own ``delvtrand``, drawn from a normal distribution of σ = 25 mV/√nfin with a fixed seed. After the gate opens, the trims step through trimck 17 to 31 and then trimckb 17 to 31, each against the other at 16, and the bench takes the pair whose skew lies nearest zero. The skew is the time from a rising ckd edge to the next rising ckdb edge less 125 ps. The deck is ``benches/blocks/phase_skew.py`` on the schematic, run as ``python3 benches/blocks/phase_skew.py CORNER`` with seeds 1 to 4, on the cells of commit f2590ec (before the delay line's pull-ups grew to 4 fins).
+The phase-skew bench runs the data tap's clock path as in the lane: CLKRX from a 4 GHz source through 50 Ω, CLKGATE, the DELAY LINE at data code 256 and the data DESKEW at code 32, with the clock inputs of a sampler, the DESER and the divider on ckd and their copies on ckdb. Every device of those four cells gets its own ``delvtrand``, drawn from a normal distribution of σ = 25 mV/√nfin with a fixed seed. After the gate opens, the trims change by one code every 0.75 ns along a path on which the skew falls. It raises trimck from 0 to 16 with trimckb at 31, lowers trimckb to 16, raises trimck to 31 and lowers trimckb to 0. The bench takes the pair whose skew lies nearest zero and fails when that residual exceeds the skew step to either neighbouring pair. The skew is the time from a rising ckd edge to the next rising ckdb edge less 125 ps. The deck is ``benches/blocks/phase_skew.py`` on the schematic with the kit's BSIM-CMG built with Newton limiting (``make osdi``), run one seed at a time as ``python3 benches/blocks/phase_skew.py CORNER --seeds N`` on the working tree over commit 3cad9c0, whose cells are those of that commit.
 
-.. list-table:: Data tap ckd to ckdb skew over mismatch seeds, schematic
+.. list-table:: Data tap ckd to ckdb skew over mismatch seeds, schematic, limited device model
    :header-rows: 1
 
    * - Corner
@@ -568,62 +537,62 @@ The phase-skew bench runs the data tap's clock path as in the lane: CLKRX from a
      - Trim step there (ps)
    * - tt
      - 1
-     - 2.29
-     - 17
+     - 5.72
+     - 20
      - 16
-     - 0.76
-     - 1.52
+     - −0.47
+     - 1.49
    * - tt
      - 2
-     - 8.46
-     - 22
+     - 11.72
+     - 24
      - 16
-     - -0.47
-     - 1.45
+     - −0.28
+     - 1.44
    * - tt
      - 3
-     - -8.11
+     - −6.38
      - 16
-     - 22
-     - 0.76
+     - 20
+     - −0.44
      - 1.40
    * - tt
      - 4
-     - 15.06
-     - 26
+     - 13.84
+     - 25
      - 16
-     - -0.15
-     - 1.47
+     - 0.10
+     - 1.48
    * - ss_hot
      - 1
-     - -0.54
+     - 7.04
+     - 20
      - 16
-     - 16
-     - -0.54
-     - 1.61
+     - 0.55
+     - 1.53
    * - ss_hot
      - 2
-     - 12.30
-     - 24
+     - 17.03
+     - 28
      - 16
-     - -0.68
-     - 1.49
+     - −0.47
+     - 1.30
    * - ss_hot
      - 3
-     - -14.34
+     - −8.17
      - 16
-     - 26
-     - -0.46
-     - 1.16
+     - 22
+     - 0.53
+     - 1.30
    * - ss_hot
      - 4
-     - 23.36
-     - 31
+     - 20.67
+     - 30
      - 16
-     - 1.65
-     - not nulled
+     - 0.33
+     - 1.25
 
-At tt the four seeds skew ckdb by −8.1 to +15.1 ps, and one trim moved up from 16 brings each within 0.8 ps, inside one trim step. At ss_hot seeds 1 to 3 skew by −14.3 to +12.3 ps and trim to within 0.7 ps. Seed 4 skews by 23.4 ps at ss_hot, and trimck at 31 against trimckb at 16 still leaves 1.65 ps, so the bench stops on it. Lowering trimckb below 16 at the same time would null it, since the trims span about ±24 ps each, but the bench sweeps only one trim upward from 16. The tt run took 2209 CPU seconds for the four seeds, and the ss_hot runs 716 s for seeds 1 and 2.
+At tt the four seeds skew ckdb by −6.4 to +13.8 ps and trim to within 0.47 ps. At ss_hot they skew by −8.2 to +20.7 ps and trim to within 0.55 ps. Every residual lies inside the trim step at its pair. In each of the eight runs the skew falls at all 62 steps of the path, by 1.03 to 2.11 ps a step, from +38.0 to +74.5 ps at trims 0, 31 down to −30.2 to −57.4 ps at trims 31, 0. Since the earlier run on the cells of f2590ec, the delay line's stage pull-ups have grown from 2 to 4 fins and the devices have moved to the limited model. Each device keeps its place in the draws, yet every seed's skew has changed, and we have not rerun the old deck to separate the two causes. Seed 4 at ss_hot now skews by 20.7 ps, and trimck at 30 nulls it with trimckb at 16, so none of these runs moves both trims away from 16. The bench's tests (``tests/test_phase_skew.py``) cover a skew of 23.4 ps that needs trimckb at 15. Each seed took 540 to 700 CPU seconds, 2639 s for the four tt seeds and 2461 s for the four ss_hot seeds.
 
 Power at tt
 -----------
@@ -664,14 +633,14 @@ Power at tt
      - 1.0
      - deser.sp
 
-The rows above come from the first lane's block decks. In the sign-off run of commit e42deae the whole lane drew 3.53 mW in the data state at tt (0.441 pJ/bit, schematic), with the tap gates closing the edge tap in DATA. The first lane, without tap gates and with the lighter delay-line pull-ups, drew 3.64 mW (0.455 pJ/bit).
+The rows above come from the first lane's block decks. In the sign-off run of commit e42deae the whole lane drew 3.53 mW in the data state at tt (0.441 pJ/bit, schematic), with the tap gates closing the edge tap in DATA. With the edge samplers and the edge DESER voting through the whole 144-bit payload it drew 3.97 mW (0.496 pJ/bit, ``signoff sim signoff/ermin.toml lane --corner tt``, 5 ps step), so the edge half of the sampling path costs about 0.44 mW while it runs. The first lane, without tap gates and with the lighter delay-line pull-ups, drew 3.64 mW (0.455 pJ/bit).
 
 Logic and model
 ---------------
 
 The logic's ports, registers and burst timing are in ``doc/logic.rst``, the model in ``doc/model.rst``, and the logic bench's cases with their verdicts in ``doc/verification.rst``.
 
-.. list-table:: Model bench in the sign-off run of commit e42deae, model, 500 bursts of 4 kB in 10 ms under the supply ramp and temperature sweep
+.. list-table:: Model bench, model, 500 bursts of 4 kB in 10 ms under the supply ramp and temperature sweep, ``python3 benches/model.py --corner C`` on the RTL with edge votes over 16 words of DATA
    :header-rows: 1
 
    * - Figure
@@ -682,19 +651,12 @@ The logic's ports, registers and burst timing are in ``doc/logic.rst``, the mode
      - ff_hot
      - Specification
    * - worst sampling point from the eye centre (UI)
-     - 0.122
-     - 0.205
-     - 0.197
-     - 0.117
-     - 0.104
+     - 0.067
+     - 0.073
+     - 0.079
+     - 0.069
+     - 0.049
      - at most 0.1
-   * - bits simulated
-     - 65,536,000
-     - 65,536,000
-     - 65,536,000
-     - 65,536,000
-     - 65,536,000
-     - at least 10,000,000
    * - payload errors
      - 0
      - 0
@@ -702,17 +664,12 @@ The logic's ports, registers and burst timing are in ``doc/logic.rst``, the mode
      - 0
      - 0
      -
-   * - error-rate estimate, 1 ps rms jitter and 2 mV rms noise (three errors over the bits, the 95% bound for none seen)
-     - 4.6e-8
-     - 4.6e-8
-     - 4.6e-8
-     - 4.6e-8
-     - 4.6e-8
-     -
    * - CPU minutes, characterisation included
-     - 4.2
-     - 3.7
-     - 3.7
-     - 4.3
-     - 3.6
+     - 4.1
+     - 4.7
+     - 5.1
+     - 4.9
+     - 4.6
      - budget 5
+
+Each run simulated 65,536,000 bits. The error-rate estimate with 1 ps rms jitter and 2 mV rms noise is 4.6e-8 at every corner, the 95 % bound for no error seen over those bits. The ss_hot run included about 50 s of Verilator build. These runs used a combinational divider in the tracking loop, and the tt and ss_hot runs repeated on the serial divider now in ``rtl/`` gave the same codes burst for burst. The earlier loop, with the sync byte's votes alone, ended at 0.104 to 0.205 UI in the sign-off run of commit e42deae (``doc/notes/logic_tracking_slew.rst``).

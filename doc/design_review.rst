@@ -151,13 +151,13 @@ A fresh reviewer read the first lane against the specification and the plan, wor
    * - R1
      - The lane bench cost about 40 CPU minutes at tt and 78 at ss_cold, and CI took 104 of its 120 minutes with the lane alone. ngspice spent 85% of its time evaluating devices at about 560 time points a nanosecond, in STOP as in DATA. The deck simulated 94 ns, 40 of them waiting for the clock gate.
      - serious
-     - The gate delay is 6 word clocks, four times CLKRX's settling of 2.53 ns at ss_hot from the settling deck, and the LP filter 3 words. The bench reads both from the logic's package and places every enable on the word-clock edge of the state table. The deck now simulates 75.6 ns (94 before), the code table has three codes, and the bench prints its simulated time, Newton iterations, time points and CPU seconds. In the sign-off run of commit e42deae the lane bench cost 34.2 CPU minutes at tt and 40.9 at ss_hot against the budget's 20 and 40, because the 2 ps maximum step (R2) sets its time points.
-     - ``benches/blocks/settling.py`` at every corner; lane bench figures ``sim_time_ns``, ``newton_iterations``, ``time_points`` and ``cpu_seconds``. The budget stays pending (``lane-cost``).
+     - The gate delay is 6 word clocks, four times CLKRX's settling of 2.53 ns at ss_hot from the settling deck, and the LP filter 3 words. The bench reads both from the logic's package and places every enable on the word-clock edge of the state table. The deck now simulates 75.6 ns (94 before), the code table has three codes, and the bench prints its simulated time, Newton iterations, time points and CPU seconds. With the cure of R2 the deck runs with a 5 ps maximum step (19,242 time points at tt in place of 42,217), and the bench takes the logic's trained codes in place of its own timing run and code table. ``signoff sim signoff/ermin.toml lane --corner tt`` and ``--corner ss_hot`` cost 19.9 and 19.8 CPU minutes, and their stretch runs 17.8 to 18.7, against the budget's 20 at tt and 40 at the slowest run.
+     - ``benches/blocks/settling.py`` at every corner; lane bench figures ``sim_time_ns``, ``newton_iterations``, ``time_points`` and ``cpu_seconds``.
    * - R2
      - The lane deck stopped with "timestep too small" at the data pad at ff_hot, and with a 5 ps maximum step at tt after 0.9 ns.
      - serious
-     - Not cured. A 1 ns deck at tt reproduces the stop, and about twenty one-change variants (``doc/notes/lane_breakpoints.rst``) show it follows the step sequence and no tolerance, Newton setting or device model. In the sign-off run of commit e42deae the ff_cold timing run stopped at 0.845 ns and the ff_hot lane deck at 32.8 ns, and a 1 ps step carried the ff_cold timing run through.
-     - Lane bench at ff_cold and ff_hot. The cause and those corners' lane rows stay pending (``lane-time-step``, ``prbs_corners``).
+     - Cured at its cause. The kit's BSIM-CMG has no Newton limiting under OSDI, so a latch regenerating near its balance point, where the Jacobian is nearly singular, sent one iterate tens of volts off and the model returned NaN, and ngspice restarted every smaller step from it. The named node was a leftover of an earlier iteration. Every deck now loads the kit's own source built with ``fetlim`` on the gate voltages (``devices/bsimcmg_limited.py``), and the lane decks run with a 5 ps maximum step (``doc/notes/lane_breakpoints.rst``, attempt six).
+     - The failing decks of the note on both models; ``tests/test_bsimcmg_limited.py``; lane bench at ff_cold and ff_hot.
    * - R3
      - The LP power was read before any burst, where an enable that fails to turn a block off after a burst is never seen.
      - serious
@@ -167,7 +167,7 @@ A fresh reviewer read the first lane against the specification and the plan, wor
      - Mismatch skews ckd against ckdb by up to 14.8 ps, and one code serves both phases.
      - serious
      - Each deskew carries a 5-bit trim on each of its two chains, about ±23 ps at every corner run. The logic trains the edge pair's trims from the even and odd edge votes and the data pair's from the even and odd eye edges. The model carries a drawn even to odd skew for each pair.
-     - ``benches/blocks/phase_skew.py`` at tt (four seeds nulled within one step) and ss_hot (three of four nulled, the fourth needs both trims in opposite directions and the bench sweeps one); model test of ``set_phase_skew``; logic case ``phase_skew``.
+     - ``benches/blocks/phase_skew.py`` stepping both trims along one path from (0, 31) through (16, 16) to (31, 0), seeds 1 to 4 at tt and ss_hot all nulled within one trim step (largest residual 0.55 ps, ss_hot seed 1); model test of ``set_phase_skew``; logic case ``phase_skew``.
    * - R5
      - The delay line stepped back 0.18 ps at its 127 to 128 carry at ff_hot.
      - serious
@@ -207,7 +207,7 @@ A fresh reviewer read the first lane against the specification and the plan, wor
      - The CI budget assumed 20 CPU minutes a lane run, but the slow and wire-doubled runs cost about twice tt.
      - serious
      - Each landing records each bench's CPU minutes, and the 20-seed and every-code sweeps are make targets, not CI runs.
-     - CI wall time and CPU minutes in each landing's note. The lane's budget stays pending (``lane-cost``).
+     - CI wall time and CPU minutes in each landing's note. The single-corner lane runs at tt and ss_hot and their stretch runs cost 17.8 to 19.9 CPU minutes each (R1).
    * - R13
      - A 40 ps end guard left E1 less than one UI of legal positions, so a pair near a guard moved in every STOP.
      - minor
@@ -231,13 +231,13 @@ Building the logic, the model and the tap gates changed the plan in several plac
    * - T1
      - When every usable lane's data sample sits on a bit crossing after the edge sweep, the second pass moves the data tap by the widest lane's span E2 − E1, which is then zero. One lane alone fails with "no transition pair" at 3 of 16 clock-to-data phases on a clean 193 mV eye, and four matched lanes at 2 of 16.
      - serious
-     - Not fixed yet. The second pass should move the data tap by a fixed count that does not depend on measured spans.
-     - Logic cases ``single_lane_sweep``, ``matched_sweep`` and ``single_drift``, which fail and are listed. Pending (``training-crossing-retry``).
+     - Fixed. The retry moves the data tap by a fixed ``UI_CODES_TYPICAL`` (142) half steps, and a lane counts as short under 71 codes or without a pair (``doc/notes/logic_sweep_on_crossing.rst``). ``single_lane_sweep`` and ``matched_sweep`` pass at 16 of 16 phases on the model.
+     - Logic cases ``single_lane_sweep``, ``matched_sweep`` and ``single_drift``.
    * - T2
      - Tracking misses ±0.1 UI under the supply ramp, worst just after each turn of the ramp, where the codes move 0 to 2 a burst while the error grows.
      - serious
-     - Not fixed. A second-order rate term did no better (``doc/notes/logic_tracking_slew.rst``). The sync byte gives twelve votes a burst, and votes over part of the payload come next.
-     - Logic case ``fast_drift`` and the model bench drift run. Pending (``sampling_point``).
+     - Fixed on the model. The edge samplers vote on the first 16 words of DATA (``EDGE_VOTE_WORDS``, register 0x15), and the loop moves E1 and E2 by 8 codes times the net share of the votes, at most 8 a burst. The 10 ms drift runs of ``python3 benches/model.py --corner C`` end at 0.067 UI at tt, 0.073 at ss_cold, 0.079 at ss_hot, 0.069 at ff_cold and 0.049 at ff_hot (model, ``doc/notes/logic_tracking_slew.rst``).
+     - Logic case ``fast_drift``, logic case ``enable_timing`` (edge tap closes 20 to 28 words after the sync byte), the model bench drift run.
    * - T3
      - The lane bench closed the data tap and the data DESER one word before the logic, because it took TRAIL at the synchroniser's output and not one edge later.
      - minor
@@ -258,3 +258,67 @@ Building the logic, the model and the tap gates changed the plan in several plac
      - minor
      - A blank line ends the table.
      - Reading the rendered page.
+
+Review of the limited device model, the payload votes and the trained lane codes
+--------------------------------------------------------------------------------
+
+This change builds the kit's BSIM-CMG with Newton limiting and runs the lane decks with a 5 ps step, moves the training retry by a fixed count, lets the edge samplers vote for the first words of DATA and steps the tracking loop by the share of the votes, and runs the transistor lane on the codes that the logic trained on the model. A reviewer who had no part in it read the change and reported the cases below, each shown with the logic bench on the model, a scratch case or a small deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A START written 7 words after the clock gate closes arrives one word before the delayed apply of the tracking division. The stale apply runs in CAL while ``trim_done`` still holds the last training's value, so CAL ends at once and retraining reports every lane trained with all 16 sampler trims at 0.
+     - serious
+     - A START clears a pending division and its apply, and CAL counts ``trim_done`` only after ``trim_start`` has restarted the searches (``doc/notes/logic_start_race.rst``).
+     - Logic case ``start_race``, START written 0 to 12 words after the gate closes, judged on CAL lasting at least one burst and on the sampler trims. It passes on the fixed RTL and fails at 7 words on the old sequencer (model, tt).
+   * - V2
+     - The logic bench took DATA as reached only when the edge tap closed with the data tap open, so with 16 vote words a 32-byte training burst closed the edge tap at TRAIL and every lane counted as never in DATA, while the lane bench carried on.
+     - minor
+     - The logic bench takes DATA from the lane state during HS, and the lane bench's training read fails on a non-zero or missing ``missed_sync`` or ``missed_data`` or a "first problem" line.
+     - ``--drift --burst-bytes 32`` gives ``missed_data = 0`` (4 before), and five tests in ``tests/test_lane.py``.
+   * - V3
+     - ``UI_CODES_TYPICAL`` rested on the 0.883 ps line step from before the delay line's pull-ups. The present tt line steps 0.696 ps a code, so the retry moved the data tap 0.40 UI and the notes overstated the loop's slew.
+     - minor
+     - ``UI_CODES_TYPICAL`` is 180, and the figures in ``doc/logic.rst`` and ``doc/notes/logic_sweep_on_crossing.rst`` follow the present line.
+     - ``single_lane_sweep`` and ``matched_sweep`` at 16 of 16 phases with tt, ss_hot and ff_cold parameters (model).
+   * - V4
+     - The deskew, edge phase trim and E2 difference loops still compare raw vote counts with thresholds sized for the sync byte's three votes a lane. With about 131 votes a lane, the data deskews moved in 403 to 431 of 499 tracking bursts of the tt drift run, against 172 to 184 before, a dither of about ±0.01 UI a lane.
+     - minor
+     - Not fixed. Scaling those thresholds with the votes made the deskews walk apart (``doc/notes/logic_tracking_slew.rst``). They should be judged on vote shares, like the common term.
+     - The model bench drift run, whose sampling error includes the dither. Pending (``tracking-deskew-dither``).
+   * - V5
+     - The 8-bit vote counters saturate with ``EDGE_VOTE_WORDS`` at its register maximum of 255, and a true net share of +0.40 read as zero.
+     - minor
+     - A write above ``EDGE_VOTE_WORDS_MAX`` (28) loads 28, which keeps every count under 255 for any data.
+     - Logic case ``edge_vote_cap``: 255 written loads 28, and the edge tap closes 35.9 words after the sync byte.
+   * - V6
+     - A 144-bit payload is shorter than the 16 vote words, so no lane run closes the edge tap before TRAIL, and the deck's DATA entry is never compared with the logic's.
+     - minor
+     - Not changed. The lane deck follows the logic's timing from ``rtl/ermin_pkg.sv`` (``benches/burst.py``, ``edge_close``), and the logic bench checks the closing word.
+     - ``tests/test_transmitter.py`` edge-close test; logic case ``enable_timing``.
+   * - V7
+     - The README and datasheet described the energy as measured with the edge tap closed in DATA, while the deck now keeps the edge samplers and DESER on through the whole short payload.
+     - minor
+     - The documents say that the energy figure includes the edge samplers over the payload, an upper bound for a 4 kB burst, which runs them for 16 of 2,048 words.
+     - Reading the README and ``doc/datasheet.rst``.
+   * - V8
+     - The step comment in ``benches/decks.py`` compared the kit model at 2 ps with the limited model at 5 ps, and row R2 called the stop cured while ``signoff/pending`` still listed it.
+     - minor
+     - The comment cites the same-model comparison at ff_hot, and the pending rows of the stop are gone with the cure.
+     - ``doc/notes/lane_time_step.rst``.
+   * - V9
+     - ``measure.sampling_offset`` returned +0.454 UI for instants from a clock at 0.8 times the bit rate, with no error.
+     - minor
+     - The offset fails when the circular mean's length is under 0.9.
+     - ``tests/test_measure.py``, instants from a clock at 0.8 times the bit rate.
+   * - V10
+     - ``devices/bsimcmg_limited.py`` said converged solutions are unchanged, but the tt sampler characterisation deck starts from another operating point (q at 0.7 V on the kit model, 0 V on the limited one) until its first edge.
+     - minor
+     - The text says that a transient converges to the same waveform and that a latch may reach another valid operating point.
+     - ``tests/test_bsimcmg_limited.py``; every measure of the sampler, line and DESER characterisation decks was identical at tt on both models.

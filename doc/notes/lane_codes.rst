@@ -62,3 +62,16 @@ The codes stay as the logic trained them, since the bench must show what the log
 model's clock path should be checked net by net against the lane deck's own wire loads and ckd
 edges at a known code. The row ``model_agreement`` compares eye heights only, so it does not see
 this offset, and ``sampling_offset_even_ui`` and ``sampling_offset_odd_ui`` are printed for it.
+
+With the 5 ps step
+------------------
+
+The lane decks now run with a 5 ps maximum step, which places ``ckd`` 8.0 ps later than the 2 ps
+step at tt (``lane_time_step.rst``). The runs of ``signoff sim signoff/ermin.toml lane --corner tt``
+and ``--corner ss_hot`` on that step, with the edge samplers voting over the payload, gave
++0.108 / +0.109 UI (even / odd) at tt on codes 598, 390 and 26, within one code of those above, and
++0.106 / +0.107 UI at ss_hot, both without error. At tt the 8.0 ps of the step (+0.064 UI) and the
++0.040 UI of the 2 ps run add up to the offset seen. A tighter truncation tolerance puts ``ckd`` 5.3 ps
+after the 2 ps run, so we take the sampling point of the trained codes to lie about 0.08 UI late at
+tt. The row ``lane-sampling-offset`` in ``signoff/pending`` holds it until the model's clock path is
+corrected.

@@ -19,40 +19,43 @@ This tree holds one data lane and the clock lane as hand-written SPICE on ASAP7,
 
 ## Results
 
-Every lane figure below comes from the lane bench (`benches/lane.py`, bench `lane` of `signoff/ermin.toml`) in the sign-off run of commit e42deae (`.ci/run` in a clean clone with an empty HOME), on the schematic netlists of the blocks in `analog/`. Nothing is extracted, because nothing analog is drawn on ASAP7. One burst from STOP carries the sync byte and 144 bits of PRBS7, so a zero error count shows that the lane carries data at that corner and proves no low error rate. The delay and deskew codes come from the bench's own timing run and code table, and every enable follows the logic's state table on the word-clock grid.
+The lane figures below come from the lane bench (`benches/lane.py`, bench `lane` of `signoff/ermin.toml`) on the schematic netlists of the blocks in `analog/`. Nothing is extracted, because nothing analog is drawn on ASAP7. The bench characterises the blocks at the corner and trains the logic on the model built from them, with the model's mismatch set to zero. It then runs the transistor lane with lane 0's trained delay, deskew, per-phase trim and sampler trim codes. The gate delay, divider hold and LP filter come from the logic's log of its last burst, and every other enable spacing is checked against that log. One burst from STOP carries the sync byte and 144 bits of PRBS7, so a zero error count shows that the lane carries data at that corner and proves no low error rate. Every deck loads the kit's BSIM-CMG built with Newton limiting and runs with a 5 ps maximum step (`doc/notes/lane_breakpoints.rst`, `doc/notes/lane_time_step.rst`).
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Specification |
-|---|---|---|---|---|---|---|
-| PRBS7 errors after sync (bits) | 0 | 0 | 0 | no figure | no figure | at most 0 |
-| bits compared after sync | 144 | 144 | 144 | no figure | no figure | at least 127 |
-| eye height, least opening over the central 0.40 UI (mV) | 138.4 | 117.5 | 87.8 | no figure | no figure | at least 40 at ss |
-| eye width at ±20 mV (UI) | 0.734 | 0.688 | 0.688 | no figure | no figure | at least 0.40 at ss |
-| energy per bit, data state (pJ/bit) | 0.441 | 0.306 | 0.363 | no figure | no figure | at most 1.7 at tt |
-| LP power against data state, worse of before and after the burst (%) | 0.053 | 0.100 | 0.177 | no figure | no figure | at most 5 |
-| model eye over transistor eye | 1.000 | 1.003 | 0.978 | no figure | no figure | 0.8 to 1.2 |
-| narrowest pulse on gck, gckb, ckd, ckdb, cke, ckeb (ps) | 118.8 | 118.8 | 119.4 | no figure | no figure |  |
-| byte phase spread of DIV and both DESERs (ps) | 7.5 | 8.2 | 9.5 | no figure | no figure |  |
-| CPU minutes of the lane bench | 34.2 | 36.3 | 40.9 | failed early | failed at 32.8 ns | budget 20 at tt, 40 slowest |
+The tt and ss_hot columns are single-corner runs of the bench, `signoff sim signoff/ermin.toml lane --corner tt` and `--corner ss_hot`, on this change's work tree before the logic repairs of the last review (design review rows V1, V3 and V5). The edge samplers then voted for the whole short payload, so the energy includes them, an upper bound for a 4 kB burst, which runs them for 16 of its 2,048 words.
 
-At ff_cold the timing run and at ff_hot the lane deck stopped with a collapsed ngspice time step at the data pad, so those corners give no lane figure (`doc/notes/lane_breakpoints.rst`). The stretch runs of the same sign-off run carried PRBS7 without error at 10 Gb/s at tt (eye 108.9 mV and 0.672 UI) and with every wire load doubled at ss_cold (116.5 mV, 0.688 UI) and ss_hot (87.0 mV, 0.688 UI). The transistor eye at ss_hot is `doc/plots/eye_ss_hot.png` and the channel's loss is `doc/plots/channel_loss.png`.
+| Figure | tt | ss_hot | Specification |
+|---|---|---|---|
+| PRBS7 errors after sync (bits) | 0 | 0 | at most 0 |
+| bits compared after sync | 144 | 144 | at least 127 |
+| eye height, least opening over the central 0.40 UI (mV) | 132.1 | 88.3 | at least 40 at ss |
+| eye width at ±20 mV (UI) | 0.750 | 0.672 | at least 0.40 at ss |
+| energy per bit, data state (pJ/bit) | 0.496 | 0.403 | at most 1.7 at tt |
+| LP power against data state, worse of before and after the burst (%) | 0.048 | 0.170 | at most 5 |
+| model eye over transistor eye | 1.048 | 0.972 | 0.8 to 1.2 |
+| sampling point of the trained codes from the transistor eye centre, even / odd (UI) | +0.108 / +0.109 | +0.106 / +0.107 |  |
+| narrowest pulse on gck, gckb, ckd, ckdb, cke, ckeb (ps) | 116.9 | 119.3 |  |
+| CPU minutes of the lane bench | 19.9 | 19.8 | budget 20 at tt, 40 slowest |
 
-The logic and the model were run in the same sign-off run. The logic bench (Verilator, `ermin_logic` around the model) ran 15 cases, of which `end_guard`, `single_lane_sweep` and `matched_sweep` fail (`doc/verification.rst`). The Icarus reset test found no unknown output among 304 output bits. The model bench trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner, with no error (an estimate with 1 ps rms jitter and 2 mV rms noise), but its worst sampling point lay 0.104 to 0.205 UI from the eye centre against the specification's 0.1 UI. The training trace at tt is `doc/plots/training_tt.png` (model).
+The stretch runs of the same two commands carried PRBS7 without error at 10 Gb/s at tt (eye 104.3 mV, 0.656 UI) and with every wire load doubled at tt (137.7 mV, 0.734 UI) and ss_hot (86.4 mV, 0.688 UI). The lane deck at ss_cold, ff_cold and ff_hot, on the limited model with the 5 ps step but on codes from the bench's earlier timing run, carried the same burst without error with eyes of 119.5 mV and 0.688 UI (ss_cold), 178.1 mV and 0.797 UI (ff_cold) and 108.2 mV and 0.734 UI (ff_hot) (`doc/notes/lane_time_step.rst`). The logic's codes sample about 0.11 UI later than the transistor eye centre, because the model's clock path is shorter than the transistors' (`doc/notes/lane_codes.rst`). The transistor eye of the ss_hot run is `doc/plots/eye_ss_hot.png`, whose dots are the 5 ps time points, and the channel's loss is `doc/plots/channel_loss.png`.
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints: the lane at ff_cold and ff_hot, the sampling point under drift, three logic cases, the lane's CPU budget and the time-step fault behind it, the logic's codes in the lane, the sampler, delayline, offset and flow benches, the IBIS-AMI library, and three planted faults.
+The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/logic/run.py`) passes all 17 of its cases (`doc/verification.rst`), and the Icarus reset test finds no unknown output. The model bench (`python3 benches/model.py --corner C`) trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner with no error (an estimate with 1 ps rms jitter and 2 mV rms noise). Its worst sampling point lay 0.067 UI from the eye centre at tt, 0.073 at ss_cold, 0.079 at ss_hot, 0.069 at ff_cold and 0.049 at ff_hot, against the specification's 0.1 UI, with the edge samplers voting for the first 16 words of each burst's payload. The training trace of the tt drift run is `doc/plots/training_tt.png` (model, drawn by `make plots`' plot script from that run's `training.csv`, before the logic repairs of the last review).
+
+What is not met or not built yet is listed in `signoff/pending`, which CI prints: the transistor sampling point of the trained codes, the dither of the per-lane tracking loops, the lane's margin scan, the sampler, delayline, offset and flow benches, the IBIS-AMI library, and three planted faults.
 
 ## Setting up and running
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, GNU make, g++, Python 3.11, Verilator 5, Icarus Verilog 13, Yosys with `read_slang`, and `signoff`, the project's sign-off command, installed on the machine. Python packages are pinned in `requirements.txt` and installed into `build/venv` by the Makefile. Only a last line of SIGNOFF PASS from `signoff run signoff/ermin.toml` is signed off.
+The project needs ngspice 45 with OSDI, OpenVAF, the ASAP7 kit under `$PDK_ROOT`, GNU make, g++, Python 3.11, Verilator 5, Icarus Verilog 13, Yosys with `read_slang`, and `signoff`, the project's sign-off command, installed on the machine. Python packages are pinned in `requirements.txt` and installed into `build/venv` by the Makefile. Only a last line of SIGNOFF PASS from `signoff run signoff/ermin.toml` is signed off.
 
 | Command | What it does |
 |---|---|
+| `make osdi` | Builds the kit's BSIM-CMG source with Newton limiting into `build/osdi/bsimcmg_limited.osdi`, the device model of every deck (`devices/bsimcmg_limited.py`) |
 | `make test` | Builds the model and runs the project's tests (model, measurements, PRBS, channel, transmitter, characterisation, logic-bench checks, reset bench) |
 | `make model` | Builds the C++ model, its static and shared libraries and `ermin_eye` into `build/model` |
 | `make lint` | Verilator lint of the logic and a Yosys synthesis that fails on any inferred latch |
 | `make lane` | Runs the lane bench at tt through `signoff sim`, prints its figures and writes `doc/plots/eye_tt.png` |
 | `make signoff` | Runs the whole sign-off, as CI does after the tests |
 
-`.ci/run` installs what it uses, builds the model, runs the lint, runs `make test`, prints `signoff/pending` and then runs `signoff run signoff/ermin.toml`. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`.ci/run` installs what it uses, builds the device model and the C++ model, runs the lint, runs `make test`, prints `signoff/pending` and then runs `signoff run signoff/ermin.toml`. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the tree
 
@@ -60,6 +63,7 @@ The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, GNU mak
 |---|---|
 | `analog/` | One SPICE subcircuit a block, and the lane top `ermin_lane` |
 | `channel/` | The RLGC channel model and its generated subcircuit |
+| `devices/` | The build of the kit's BSIM-CMG with Newton limiting |
 | `rtl/` | The logic, one SystemVerilog module a file, top `ermin_logic` |
 | `model/` | The C++ model of the channel and receive path |
 | `benches/` | The lane bench and its decks, measurements, transmitter, characterisation and model eye; the model bench; the block decks in `benches/blocks/`; the Verilator logic bench in `benches/logic/`; the Icarus reset bench in `benches/reset/` |
