@@ -14,7 +14,7 @@ PHASE_TRIM_MID = 16
 ENABLE_EDGE = 20e-12
 ENABLE_SOURCE_OHMS = 100
 POWER_RAMP = "0.3n"
-# 5 ps moved the ff_hot lane eye by 3.7 mV against 2 ps on the same model (doc/notes/lane_time_step.rst)
+# 5 ps keeps the lane within its CPU budget but places the clock after the delay line 8 ps late (doc/notes/lane_time_step.rst)
 MAX_STEP = "5p"
 LANE_NETS = ["sp", "sn", "gck", "gckb", "ckd", "ckdb", "cke", "ckeb", "bclkd"]
 ENABLES = ["bias_en", "ctle_en", "clkctle_en", "clkrx_en", "clkterm_en", "term_en", "gate_en", "dtap_en",

@@ -90,7 +90,7 @@ Lane
      - 19.8
      - budget 20 at tt, 40 slowest
 
-The eye height is the least opening over the central 0.40 UI and the width the longest run of phases with ones above +20 mV and zeros below −20 mV, so a 40 mV by 0.40 UI window must fit. The model eye is the C++ model's eye at the sampler input for the same bits, from parameters that the same run characterised at the corner. The sampling point is the circular mean over the payload of each data sampler's clock edge plus its characterised aperture, against the middle of the eye's open width. The logic trained its codes on the model, whose clock path is shorter than the transistors', so they sample about 0.11 UI late (``doc/notes/lane_codes.rst``). In these runs the edge samplers and the edge DESER voted through the whole 144-bit payload, so the energy includes them. A 4 kB burst runs them for 16 of its 2,048 words. Every deck loads the kit's BSIM-CMG built with Newton limiting and uses a 5 ps maximum step, which places the clock edges after the delay line within about 8 ps of a 2 ps step (``doc/notes/lane_time_step.rst``).
+The eye height is the least opening over the central 0.40 UI and the width the longest run of phases with ones above +20 mV and zeros below −20 mV, so a 40 mV by 0.40 UI window must fit. The model eye is the C++ model's eye at the sampler input for the same bits, from parameters that the same run characterised at the corner. The sampling point is the circular mean over the payload of each data sampler's clock edge plus its characterised aperture, against the middle of the eye's open width. The logic trained its codes on the model, whose clock path is shorter than the transistors', so they sample about 0.11 UI late (``doc/notes/lane_codes.rst``). In these runs the edge samplers and the edge DESER voted through the whole 144-bit payload, so the energy includes them. A 4 kB burst runs them for 16 of its 2,048 words. Every deck loads the kit's BSIM-CMG built with Newton limiting and uses a 5 ps maximum step, which places the clock edges after the delay line about 8 ps later than a converged run, so the sampling point and the clock figures carry that error (``doc/notes/lane_time_step.rst``).
 
 .. list-table:: Stretch runs of the same two commands, schematic
    :header-rows: 1

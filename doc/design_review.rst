@@ -310,8 +310,8 @@ This change builds the kit's BSIM-CMG with Newton limiting and runs the lane dec
    * - V8
      - The step comment in ``benches/decks.py`` compared the kit model at 2 ps with the limited model at 5 ps, and row R2 called the stop cured while ``signoff/pending`` still listed it.
      - minor
-     - The comment cites the same-model comparison at ff_hot, and the pending rows of the stop are gone with the cure.
-     - ``doc/notes/lane_time_step.rst``.
+     - The comment states what the step costs in accuracy, measured against a converged run on the same model, and the pending rows of the stop are gone with the cure. The same comparison showed the 5 ps step places the clock after the delay line 8 ps late, which stays pending (``lane-clock-step``).
+     - ``doc/notes/lane_time_step.rst``, clock-edge table.
    * - V9
      - ``measure.sampling_offset`` returned +0.454 UI for instants from a clock at 0.8 times the bit rate, with no error.
      - minor

@@ -71,7 +71,8 @@ step at tt (``lane_time_step.rst``). The runs of ``signoff sim signoff/ermin.tom
 and ``--corner ss_hot`` on that step, with the edge samplers voting over the payload, gave
 +0.108 / +0.109 UI (even / odd) at tt on codes 598, 390 and 26, within one code of those above, and
 +0.106 / +0.107 UI at ss_hot, both without error. At tt the 8.0 ps of the step (+0.064 UI) and the
-+0.040 UI of the 2 ps run add up to the offset seen. A tighter truncation tolerance puts ``ckd`` 5.3 ps
-after the 2 ps run, so we take the sampling point of the trained codes to lie about 0.08 UI late at
-tt. The row ``lane-sampling-offset`` in ``signoff/pending`` holds it until the model's clock path is
++0.040 UI of the 2 ps run add up to the offset seen. A run with a tight charge tolerance agrees with
+the 2 ps run within 0.6 ps, so we take the sampling point of the trained codes to lie about 0.04 UI
+(5 ps) late at tt, from the model's clock path, and the lane bench to show 0.064 UI more from its
+step. The row ``lane-sampling-offset`` in ``signoff/pending`` holds it until the model's clock path is
 corrected.

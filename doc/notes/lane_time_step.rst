@@ -98,12 +98,25 @@ payload with those of the 2 ps run, all on the same codes (schematic).
      - +12.6
      - not matched, one edge more
      - 787
+   * - 5 ps, ``chgtol`` 1e-16
+     - −0.0
+     - −0.4
+     - −0.6
+     - 1853
+   * - 10 ps, ``chgtol`` 1e-16
+     - −0.1
+     - −0.4
+     - −0.6
+     - 1802
 
-At the default truncation tolerance the step bounds the error, because the charge tolerance
-``chgtol`` of 1e-14 C exceeds the charge on a small node of this kit, so the truncation test of
-those nodes hardly ever cuts a step. With ``trtol`` 1 the 5 and 10 ps runs agree within 0.1 ps and
-sit 5.3 ps after the 2 ps run, so the 2 ps run is itself some picoseconds early, and the 5 ps run
-at the default tolerance lies about 3 ps from the tighter solution. The lane decks keep 5 ps and the
-default tolerance, which fit the CPU budget. The clock figures of the lane (sampling point, pulse
-widths, byte phase spread) carry this uncertainty of a few picoseconds. The eye, errors and energy
-move only as the first table shows.
+At the default tolerances the step bounds the error, because the charge tolerance ``chgtol`` of
+1e-14 C exceeds the charge on a small node of this kit, so the truncation test of those nodes hardly
+ever cuts a step. A tighter ``trtol`` alone does not cure it. With ``chgtol`` at 1e-16 C the 5 and
+10 ps runs agree within 0.01 ps and lie within 0.6 ps of the 2 ps run, so the 2 ps run is close to
+the converged solution and the 5 ps run at the default tolerances places the clock after the delay
+line about 8 ps late. Their eye, errors, energy and LP power agree with the 2 ps run (135.1 mV,
+0.750 UI, 0 errors, 0.441 pJ/bit). Each costs as much as the 2 ps run, 30 CPU minutes a deck at tt,
+which the lane's budget of 20 minutes all in cannot take. The lane decks keep 5 ps at the default
+tolerances, and the clock figures of the lane (sampling point, pulse widths, byte phase spread) carry
+the 8 ps. The row ``lane-clock-step`` in ``signoff/pending`` holds it until a setting between the two
+is found that is both accurate and cheap enough.

@@ -36,11 +36,11 @@ The tt and ss_hot columns are single-corner runs of the bench, `signoff sim sign
 | narrowest pulse on gck, gckb, ckd, ckdb, cke, ckeb (ps) | 116.9 | 119.3 |  |
 | CPU minutes of the lane bench | 19.9 | 19.8 | budget 20 at tt, 40 slowest |
 
-The stretch runs of the same two commands carried PRBS7 without error at 10 Gb/s at tt (eye 104.3 mV, 0.656 UI) and with every wire load doubled at tt (137.7 mV, 0.734 UI) and ss_hot (86.4 mV, 0.688 UI). The lane deck at ss_cold, ff_cold and ff_hot, on the limited model with the 5 ps step but on codes from the bench's earlier timing run, carried the same burst without error with eyes of 119.5 mV and 0.688 UI (ss_cold), 178.1 mV and 0.797 UI (ff_cold) and 108.2 mV and 0.734 UI (ff_hot) (`doc/notes/lane_time_step.rst`). The logic's codes sample about 0.11 UI later than the transistor eye centre, because the model's clock path is shorter than the transistors' (`doc/notes/lane_codes.rst`). The transistor eye of the ss_hot run is `doc/plots/eye_ss_hot.png`, whose dots are the 5 ps time points, and the channel's loss is `doc/plots/channel_loss.png`.
+The stretch runs of the same two commands carried PRBS7 without error at 10 Gb/s at tt (eye 104.3 mV, 0.656 UI) and with every wire load doubled at tt (137.7 mV, 0.734 UI) and ss_hot (86.4 mV, 0.688 UI). The lane deck at ss_cold, ff_cold and ff_hot, on the limited model with the 5 ps step but on codes from the bench's earlier timing run, carried the same burst without error with eyes of 119.5 mV and 0.688 UI (ss_cold), 178.1 mV and 0.797 UI (ff_cold) and 108.2 mV and 0.734 UI (ff_hot) (`doc/notes/lane_time_step.rst`). In these runs the logic's codes sample about 0.11 UI later than the transistor eye centre. About 0.064 UI of that is the 5 ps step, which places the clock after the delay line 8 ps later than a converged run, and about 0.04 UI is the model's clock path, shorter than the transistors' (`doc/notes/lane_codes.rst`, `doc/notes/lane_time_step.rst`). The transistor eye of the ss_hot run is `doc/plots/eye_ss_hot.png`, whose dots are the 5 ps time points, and the channel's loss is `doc/plots/channel_loss.png`.
 
 The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/logic/run.py`) passes all 17 of its cases (`doc/verification.rst`), and the Icarus reset test finds no unknown output. The model bench (`python3 benches/model.py --corner C`) trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner with no error (an estimate with 1 ps rms jitter and 2 mV rms noise). Its worst sampling point lay 0.067 UI from the eye centre at tt, 0.073 at ss_cold, 0.079 at ss_hot, 0.069 at ff_cold and 0.049 at ff_hot, against the specification's 0.1 UI, with the edge samplers voting for the first 16 words of each burst's payload. The training trace of the tt drift run is `doc/plots/training_tt.png` (model, drawn by `make plots`' plot script from that run's `training.csv`, before the logic repairs of the last review).
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints: the transistor sampling point of the trained codes, the dither of the per-lane tracking loops, the lane's margin scan, the sampler, delayline, offset and flow benches, the IBIS-AMI library, and three planted faults.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints: the transistor sampling point of the trained codes, the clock timing error of the lane's 5 ps step, the dither of the per-lane tracking loops, the lane's margin scan, the sampler, delayline, offset and flow benches, the IBIS-AMI library, and three planted faults.
 
 ## Setting up and running
 
