@@ -77,29 +77,17 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def static_levels(vdd, coded=0, codee=0, deskew=DESKEW_MID):
-    levels = {}
-    for name, bit in zip(bus("coded", 9), code_bits(coded, 10)):
-        levels[name] = bit * vdd
-    for name, bit in zip(bus("codee", 8), code_bits(codee, 9)):
-        levels[name] = bit * vdd
-    for group in ("dskd", "dske"):
-        for name, bit in zip(bus(group, 5), code_bits(deskew, 6)):
-            levels[name] = bit * vdd
-    for group in ("trde", "trdo", "tree", "treo"):
-        for name in bus(group, 4):
-            levels[name] = 0.0
-    for group in ("ptde", "ptdo", "ptee", "pteo"):
-        for name, bit in zip(bus(group, 4), code_bits(PHASE_TRIM_MID, 5)):
-            levels[name] = bit * vdd
-    levels["cal"] = 0.0
-    return levels
-
-
 PHASE_SUFFIXES = {"data_even": "de", "data_odd": "do", "edge_even": "ee", "edge_odd": "eo"}
 CODE_PORTS = {"coded": ("coded", 10), "codee": ("codee", 9), "deskew_data": ("dskd", 6), "deskew_edge": ("dske", 6),
               **{f"phase_trim_{phase}": (f"pt{suffix}", 5) for phase, suffix in PHASE_SUFFIXES.items()},
               **{f"sampler_trim_{phase}": (f"tr{suffix}", 5) for phase, suffix in PHASE_SUFFIXES.items()}}
+
+
+def nominal_codes(coded=0, codee=0):
+    """Codes of an untrained lane: deskews and phase trims at mid, sampler trims at zero."""
+    return {"coded": coded, "codee": codee, "deskew_data": DESKEW_MID, "deskew_edge": DESKEW_MID,
+            **{f"phase_trim_{phase}": PHASE_TRIM_MID for phase in PHASE_SUFFIXES},
+            **{f"sampler_trim_{phase}": 0 for phase in PHASE_SUFFIXES}}
 
 
 def trained_levels(vdd, codes):
@@ -172,14 +160,14 @@ def lane_vectors():
             + [f"v(xl.{net})" for net in LANE_NETS] + [f"v({bit})" for bit in bus("d", 7) + bus("e", 7)])
 
 
-def lane_deck(setup, burst, coded, codee, max_step=MAX_STEP, levels=None):
+def lane_deck(setup, burst, codes, max_step=MAX_STEP):
     lines = [setup.preamble("* lane burst from STOP", " klu")]
     lines += channel_lines()
     lines += transmitter.source_lines("txd", "txdp", "txdn", transmitter.data_points(burst))
     lines += transmitter.source_lines("txc", "txcp", "txcn", transmitter.clock_points(burst))
     for name, changes in lane_schedule(burst).items():
         lines += enable_lines(name, changes, setup.vdd)
-    for name, level in (levels or static_levels(setup.vdd, coded, codee)).items():
+    for name, level in trained_levels(setup.vdd, codes).items():
         lines += static_lines(name, level)
     lines.append(lane_instance())
     lines += control(burst.end, max_step, "lane.txt", lane_vectors())

@@ -173,20 +173,6 @@ def mismatch_free(text):
     return "\n".join(lines) + "\n"
 
 
-def run_logic(binary, arguments, log, timeout=TRAINING_TIMEOUT):
-    """The logic bench binary's figures. Its output goes to the log only, so that none of its figures
-    (its errors and bits among them) reaches the lane bench's own."""
-    try:
-        result = subprocess.run([str(binary)] + [str(argument) for argument in arguments], capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise CodeError(f"the logic bench ran past {timeout} s") from None
-    Path(log).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CodeError(f"the logic bench exited with {result.returncode}, see {log}")
-    return spice.measures(result.stdout)
-
-
 def train(setup, parameters, temperature):
     """Train the logic on the model at the corner's own supply and temperature and read lane 0's codes."""
     lane_parameters = setup.folder / "training_parameters.txt"
@@ -194,11 +180,15 @@ def train(setup, parameters, temperature):
     codes_path = setup.folder / "codes.txt"
     codes_path.unlink(missing_ok=True)
     binary = harness.binary(setup.folder.parent / "logic_bench")
-    figures = run_logic(binary, ["--drift", "--parameters", lane_parameters, "--duration-ms", TRAINING_MS,
-                                 "--burst-bytes", TRAINING_BURST_BYTES, "--start-vdd", setup.vdd,
-                                 "--start-temperature", temperature, "--codes", codes_path],
-                        setup.folder / "training.log")
     log = setup.folder / "training.log"
+    # Not echoed, so that none of the logic's figures (its errors and bits among them) reaches the lane's.
+    try:
+        figures = harness.run(binary, ["--drift", "--parameters", lane_parameters, "--duration-ms", TRAINING_MS,
+                                       "--burst-bytes", TRAINING_BURST_BYTES, "--start-vdd", setup.vdd,
+                                       "--start-temperature", temperature, "--codes", codes_path],
+                              log, timeout=TRAINING_TIMEOUT, echo=False)
+    except harness.BenchError as error:
+        raise CodeError(f"the logic bench failed: {error}, see {log}") from None
     trained, failed = figures.get("trained_lanes"), figures.get("failed_lanes")
     if trained != LOGIC_LANES or failed != 0:
         raise CodeError(f"the logic trained {trained} lanes and failed {failed}, see {log}")
@@ -223,7 +213,6 @@ def sampling_offsets(waves, vdd, first, ui, bits, centre_ui, aperture):
         edges = edges[(edges >= start) & (edges <= stop)]
         offsets[f"sampling_offset_{phase}_ui"] = measure.sampling_offset(edges + aperture, first, ui, centre_ui)
     return offsets
-
 
 
 def clock_figures(waves, burst, vdd, edge_leads):
@@ -348,9 +337,7 @@ def lane_run(setup, burst, cost, codes, aperture):
     # The edge tap leads when its code lies below the data tap's, which counts half steps.
     edge_leads = 2 * codes["codee"] < codes["coded"]
     payload = transmitter.payload(burst)
-    levels = decks.trained_levels(setup.vdd, codes)
-    cost.run(setup, "lane", decks.lane_deck(setup, burst, codes["coded"], codes["codee"], levels=levels),
-             timeout=3000)
+    cost.run(setup, "lane", decks.lane_deck(setup, burst, codes), timeout=3000)
     waves = measure.read_waveforms(setup.folder / "lane.txt", decks.lane_vectors())
     results, eye_data = figures(waves, burst, payload, setup.vdd, edge_leads)
     results.update(sampling_offsets(waves, setup.vdd, eye_data["first"], burst.ui, len(eye_data["bits"]),

@@ -121,11 +121,11 @@ def codes_with(**changed):
     return codes
 
 
-def test_reset_codes_drive_the_ports_as_the_static_levels_do():
-    codes = codes_with(coded=512, codee=256, deskew_data=32, deskew_edge=32,
-                       **{f"phase_trim_{phase}": 16 for phase in lane.PHASES},
-                       **{f"sampler_trim_{phase}": 0 for phase in lane.PHASES})
-    assert decks.trained_levels(VDD, codes) == decks.static_levels(VDD, 512, 256)
+def test_nominal_codes_put_the_deskews_and_phase_trims_at_mid():
+    codes = decks.nominal_codes(512, 256)
+    assert set(codes) == set(lane.CODE_LIMITS)
+    assert high_pins(decks.trained_levels(VDD, codes)) == sorted(
+        ["coded9", "codee8", "dskd5", "dske5"] + [f"pt{suffix}4" for suffix in ("de", "do", "ee", "eo")])
 
 
 def test_each_code_lands_on_its_own_bus_most_significant_bit_first():

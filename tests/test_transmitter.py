@@ -330,7 +330,7 @@ def test_no_large_instance_has_a_node_named_like_a_parameter(tmp_path):
     burst = Burst(timing=dict(TIMING)).check()
     parameters = {"vdd", "temp"} | {name.lower() for name in spice.corners()["tt"]["params"]}
     checked = 0
-    for line in decks.lane_deck(setup, burst, 512, 256).splitlines():
+    for line in decks.lane_deck(setup, burst, decks.nominal_codes(512, 256)).splitlines():
         if line.lower().startswith("x"):
             nodes = line.split()[1:-1]
             if len(nodes) > 100:

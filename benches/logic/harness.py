@@ -84,8 +84,9 @@ def characterise(folder, corner=None):
     return parameters
 
 
-def run(binary_path, arguments, log, timeout=1800):
-    """Run the bench binary, echo its output, and return its figures. A crash or a missing figure raises."""
+def run(binary_path, arguments, log, timeout=1800, echo=True):
+    """Run the bench binary, echo its output unless told not to, and return its figures. A crash or a
+    missing figure raises."""
     started = time.monotonic()
     try:
         result = subprocess.run([str(binary_path)] + [str(argument) for argument in arguments], capture_output=True,
@@ -93,8 +94,9 @@ def run(binary_path, arguments, log, timeout=1800):
     except subprocess.TimeoutExpired as error:
         raise BenchError(f"{binary_path.name} ran past {timeout} s") from error
     Path(log).write_text(result.stdout + result.stderr)
-    sys.stdout.write(result.stdout)
-    sys.stdout.flush()
+    if echo:
+        sys.stdout.write(result.stdout)
+        sys.stdout.flush()
     if result.returncode != 0:
         raise BenchError(f"{binary_path.name} exited with {result.returncode}: {result.stderr.strip()[-2000:]}")
     figures = {}
