@@ -296,8 +296,9 @@ def added(table, codes):
 
 # Runs
 
-def runs(corner):
-    moved = [("supply", corner.moved_supply(), None), ("temperature", None, corner.moved_temperature())]
+def runs(corner, held=False):
+    """The decks of one characterisation; held leaves out the moved supply and temperature."""
+    moved = [] if held else [("supply", corner.moved_supply(), None), ("temperature", None, corner.moved_temperature())]
     # A list of one is a scalar to ngspice, so the single pair is given twice and run once.
     top_pair = {r"^compose edges values .*$": "compose edges values 0 0",
                 r"^compose datas values .*$": f"compose datas values {LINE_TOP[1]} {LINE_TOP[1]}",
@@ -353,8 +354,8 @@ def deskew_tables(figures):
     return {"even": keyed(figures, "deskew_ps_"), "odd": keyed(figures, "deskewb_ps_")}
 
 
-def characterise(corner):
-    plan, moved = runs(corner)
+def characterise(corner, held=False):
+    plan, moved = runs(corner, held)
     before = children_cpu_seconds()
     # worker processes, each running one deck at a time, so each deck's CPU time is its own
     with ProcessPoolExecutor(PARALLEL_RUNS) as pool:
@@ -480,6 +481,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--folder", help="run folder, build/dev/model/characterise_CORNER by default")
+    parser.add_argument("--held", action="store_true",
+                        help="no supply and temperature coefficients, for a model whose conditions stay at the corner")
     options = parser.parse_args()
 
     if options.corner:
@@ -487,7 +490,7 @@ def main():
         corner = Corner.for_corner(options.corner, folder)
     else:
         corner = Corner.from_signoff()
-    parameters, checks = characterise(corner)
+    parameters, checks = characterise(corner, options.held)
     path = corner.folder / PARAMETERS
     write_parameters(path, parameters, corner)
     for name, value in {**parameters, **checks, **model_figures(path)}.items():

@@ -14,7 +14,7 @@ PHASE_TRIM_MID = 16
 ENABLE_EDGE = 20e-12
 ENABLE_SOURCE_OHMS = 100
 POWER_RAMP = "0.3n"
-# 5 ps keeps the lane within its CPU budget but places the clock after the delay line 8 ps late (doc/notes/lane_time_step.rst)
+# 5 ps keeps the lane within its CPU budget but places the clock after the delay line about 10 ps late (doc/notes/lane_time_step.rst)
 MAX_STEP = "5p"
 LANE_NETS = ["sp", "sn", "gck", "gckb", "ckd", "ckdb", "cke", "ckeb", "bclkd"]
 ENABLES = ["bias_en", "ctle_en", "clkctle_en", "clkrx_en", "clkterm_en", "term_en", "gate_en", "dtap_en",
@@ -132,7 +132,8 @@ def channel_lines():
 
 
 def control(stop, max_step, data_file, vectors):
-    return [f".tran 1p {stop:.6e} 0 {max_step} uic",
+    # Keep only the written vectors, since saving every node took 690 MB in the tt lane deck.
+    return [".save " + " ".join(vectors), f".tran 1p {stop:.6e} 0 {max_step} uic",
             ".control", "run", COUNTS, "set wr_singlescale", "set wr_vecnames",
             f"wrdata {data_file} " + " ".join(vectors), ".endc", ".end", ""]
 

@@ -40,8 +40,8 @@ CODE_LIMITS = {"coded": 1023, "codee": 511, "deskew_data": 63, "deskew_edge": 63
 ENABLE_CHANGES = [f"{name}_{edge}" for name in decks.ENABLES for edge in ("rise", "fall")]
 # The transistor lane carries no mismatch, so the model that trains its codes carries none either.
 MISMATCH_FREE = {"phase_skew_sigma_ps": 0, "sampler_offset_sigma_mv": 0}
-# One tracking burst after training, short enough that the supply and temperature ramps barely start,
-# because the bench logs the enable changes of its last burst only.
+# One tracking burst after training, at the corner's own supply and temperature, because the bench logs
+# the enable changes of its last burst only.
 TRAINING_MS = 0.02
 TRAINING_BURST_BYTES = 32
 TRAINING_TIMEOUT = 600
@@ -173,19 +173,40 @@ def mismatch_free(text):
     return "\n".join(lines) + "\n"
 
 
+def written_value(text, name):
+    """A parameter's value exactly as the file writes it; missing or repeated fails."""
+    found = [line.partition("=")[2].strip() for line in text.splitlines() if line.partition("=")[0].strip() == name]
+    if len(found) != 1:
+        raise CodeError(f"the model parameters give {name} {len(found)} times, not once")
+    return found[0]
+
+
+def start_conditions(text, vdd, temperature):
+    """The supply and temperature to hold, as the file writes them, since the model refuses any other.
+
+    The run's own values must agree with them, or the file was characterised elsewhere.
+    """
+    written = written_value(text, "vdd_v"), written_value(text, "temperature_c")
+    if not (math.isclose(float(written[0]), vdd, abs_tol=1e-9) and math.isclose(float(written[1]), temperature, abs_tol=1e-9)):
+        raise CodeError(f"the model parameters hold {written[0]} V and {written[1]} C, not the run's {vdd:g} V and {temperature:g} C")
+    return written
+
+
 def train(setup, parameters, temperature):
     """Train the logic on the model at the corner's own supply and temperature and read lane 0's codes."""
     lane_parameters = setup.folder / "training_parameters.txt"
-    lane_parameters.write_text(mismatch_free(Path(parameters).read_text()))
+    text = mismatch_free(Path(parameters).read_text())
+    start_vdd, start_temperature = start_conditions(text, setup.vdd, temperature)
+    lane_parameters.write_text(text)
     codes_path = setup.folder / "codes.txt"
     codes_path.unlink(missing_ok=True)
     binary = harness.binary(setup.folder.parent / "logic_bench")
     log = setup.folder / "training.log"
     # Not echoed, so that none of the logic's figures (its errors and bits among them) reaches the lane's.
     try:
-        figures = harness.run(binary, ["--drift", "--parameters", lane_parameters, "--duration-ms", TRAINING_MS,
-                                       "--burst-bytes", TRAINING_BURST_BYTES, "--start-vdd", setup.vdd,
-                                       "--start-temperature", temperature, "--codes", codes_path],
+        figures = harness.run(binary, ["--drift", "--hold", "--parameters", lane_parameters, "--duration-ms", TRAINING_MS,
+                                       "--burst-bytes", TRAINING_BURST_BYTES, "--start-vdd", start_vdd,
+                                       "--start-temperature", start_temperature, "--codes", codes_path],
                               log, timeout=TRAINING_TIMEOUT, echo=False)
     except harness.BenchError as error:
         raise CodeError(f"the logic bench failed: {error}, see {log}") from None
@@ -287,8 +308,9 @@ def main():
     spice.prepare(setup.folder)
     cost = Cost()
     temperature = spice.corners()[options.corner]["temp"] if options.corner else float(os.environ["SIGNOFF_TEMP"])
+    # The training holds the corner's supply and temperature, so the moved decks are not run.
     characterisation = model_eye.Characterisation(setup.folder / model_eye.SUBFOLDER, setup.header, setup.netlist,
-                                                  setup.corner, setup.vdd, temperature, setup.bitrate)
+                                                  setup.corner, setup.vdd, temperature, setup.bitrate, held=True)
     try:
         parameters = characterisation.wait()
         codes, changes, logic = train(setup, parameters, temperature)

@@ -47,7 +47,7 @@ class Characterisation:
     wire_scale and bit rate, as the lane decks and never sets up its corner again.
     """
 
-    def __init__(self, folder, header, netlist, corner, vdd, temperature, bitrate):
+    def __init__(self, folder, header, netlist, corner, vdd, temperature, bitrate, held=False):
         self.folder = spice.prepare(Path(folder).resolve())
         self.parameters = self.folder / PARAMETERS
         self.parameters.unlink(missing_ok=True)
@@ -59,7 +59,8 @@ class Characterisation:
                            SIGNOFF_BITRATE=repr(float(bitrate)))
         self.handle = open(self.log, "w")
         # its own session, so that a failed bench can stop it with its workers and their ngspice runs
-        self.process = subprocess.Popen([sys.executable, str(CHARACTERISE)], stdout=self.handle,
+        command = [sys.executable, str(CHARACTERISE)] + (["--held"] if held else [])
+        self.process = subprocess.Popen(command, stdout=self.handle,
                                         stderr=subprocess.STDOUT, cwd=ROOT, env=environment, start_new_session=True)
 
     def stop(self):

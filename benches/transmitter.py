@@ -80,18 +80,25 @@ def clock_points(burst):
 
 
 def source_lines(name, node_p, node_n, points):
-    """ngspice PWL sources and their 50 ohm resistors for one lane."""
+    """Behavioural PWL sources and their 50 ohm resistors for one lane.
+
+    A B source reads its table at the simulator's own time points. A V source's PWL puts a breakpoint on
+    every corner and restarts the step from a tenth of the gap after each one, which cost the lane deck
+    a fifth of its time points at a 5 ps maximum step.
+    """
     times = [point[0] for point in points]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise ValueError(f"{name}: breakpoint times must increase")
+    # A B source's pwl extrapolates its first and last segments, where a V source holds its end values.
+    if len(points) < 2 or times[0] != 0.0 or tuple(points[-1][1:]) != tuple(points[-2][1:]):
+        raise ValueError(f"{name}: the table must start at 0 and end level")
     lines = []
     for column, side, node in ((0, "p", node_p), (1, "n", node_n)):
         source = f"{name}_source_{side}"
-        pairs = [f"{time * 1e12:.3f}p {point[column]:.4g}" for time, *point in points]
-        lines.append(f"V{name}_{side} {source} 0 pwl(")
+        pairs = [f"{time:.9e},{point[column]:.4g}" for time, *point in points]
+        lines.append(f"B{name}_{side} {source} 0 v = pwl(time,")
         for start in range(0, len(pairs), POINTS_PER_LINE):
-            lines.append("+ " + " ".join(pairs[start:start + POINTS_PER_LINE]))
-        lines.append("+ )")
+            last = start + POINTS_PER_LINE >= len(pairs)
+            lines.append("+ " + ",".join(pairs[start:start + POINTS_PER_LINE]) + (")" if last else ","))
         lines.append(f"R{name}_{side} {source} {node} {SOURCE_RESISTANCE:g}")
     return lines
-

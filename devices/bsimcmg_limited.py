@@ -59,7 +59,7 @@ def build(source=SOURCE, folder=BUILD, output=OUTPUT):
             shutil.copy(path, work / path.name)
     (work / BODY).write_text(limited((work / BODY).read_text()))
     partial = output.with_suffix(".partial")
-    result = subprocess.run(["openvaf", str(work / "bsimcmg.va"), "-o", str(partial)],
+    result = subprocess.run(["openvaf", str(work / "bsimcmg.va"), "-o", str(partial), "--target_cpu", "generic"],
                             capture_output=True, text=True)
     if result.returncode != 0 or not partial.is_file():
         raise BuildError(f"openvaf failed (exit {result.returncode}):\n{result.stdout}{result.stderr}")

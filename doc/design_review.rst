@@ -151,8 +151,8 @@ A fresh reviewer read the first lane against the specification and the plan, wor
    * - R1
      - The lane bench cost about 40 CPU minutes at tt and 78 at ss_cold, and CI took 104 of its 120 minutes with the lane alone. ngspice spent 85% of its time evaluating devices at about 560 time points a nanosecond, in STOP as in DATA. The deck simulated 94 ns, 40 of them waiting for the clock gate.
      - serious
-     - The gate delay is 6 word clocks, four times CLKRX's settling of 2.53 ns at ss_hot from the settling deck, and the LP filter 3 words. The bench reads both from the logic's package and places every enable on the word-clock edge of the state table. The deck now simulates 75.6 ns (94 before), the code table has three codes, and the bench prints its simulated time, Newton iterations, time points and CPU seconds. With the cure of R2 the deck runs with a 5 ps maximum step (19,242 time points at tt in place of 42,217), and the bench takes the logic's trained codes in place of its own timing run and code table. ``signoff sim signoff/ermin.toml lane --corner tt`` and ``--corner ss_hot`` cost 19.9 and 19.8 CPU minutes, and their stretch runs 17.8 to 18.7, against the budget's 20 at tt and 40 at the slowest run.
-     - ``benches/blocks/settling.py`` at every corner; lane bench figures ``sim_time_ns``, ``newton_iterations``, ``time_points`` and ``cpu_seconds``.
+     - The gate delay is 6 word clocks, four times CLKRX's settling of 2.53 ns at ss_hot from the settling deck, and the LP filter 3 words. The bench reads both from the logic's package and places every enable on the word-clock edge of the state table. The deck now simulates 75.6 ns (94 before), the code table has three codes, and the bench prints its simulated time, Newton iterations, time points and CPU seconds. With the cure of R2 the deck runs with a 5 ps maximum step (19,242 time points at tt in place of 42,217), and the bench takes the logic's trained codes in place of its own timing run and code table. ``signoff sim signoff/ermin.toml lane --corner tt`` and ``--corner ss_hot`` cost 19.9 and 19.8 CPU minutes, and their stretch runs 17.8 to 18.7, against the budget's 20 at tt and 40 at the slowest run. The clean-clone sign-off run of commit 77138f2 then took 22.5 at tt for the same counts. The transmitter now drives the channel from B sources, which set no breakpoints (13% fewer Newton iterations), and the lane bench's training holds the corner's supply and temperature, so its characterisation runs no moved decks (81 of 194 CPU seconds). ``signoff sim signoff/ermin.toml lane --corner tt`` then took 14.7 CPU minutes, and 18.1 in an earlier run of the same counts (``doc/notes/lane_time_step.rst``, datasheet section Lane cost).
+     - ``benches/blocks/settling.py`` at every corner; lane bench figures ``sim_time_ns``, ``newton_iterations``, ``time_points`` and ``cpu_seconds``; ``tests/test_transmitter.py`` for the B-source table and ``tests/test_characterise.py`` and ``model/tests/test_model.cpp`` for the held characterisation.
    * - R2
      - The lane deck stopped with "timestep too small" at the data pad at ff_hot, and with a 5 ps maximum step at tt after 0.9 ns.
      - serious
@@ -322,3 +322,47 @@ This change builds the kit's BSIM-CMG with Newton limiting and runs the lane dec
      - minor
      - The text says that a transient converges to the same waveform and that a latch may reach another valid operating point.
      - ``tests/test_bsimcmg_limited.py``; every measure of the sampler, line and DESER characterisation decks was identical at tt on both models.
+
+Review of the lane's cost repairs
+---------------------------------
+
+To bring the lane bench within its budget at tt, the transmitter now drives the channel from B sources, the lane deck saves only the vectors it writes, and the lane bench's training holds the corner's supply and temperature, so its characterisation leaves out the moved decks. The model's transform also doubled its points. A reviewer who had no part in these changes read them and reported the cases below, each shown with the model, the logic bench or a short deck of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The datasheet put the move of the tt codes (600 to 603 on the data tap) down to the held training, but the logic bench gives 603 and 393 with and without ``--hold``, and 600 and 388 when built with the old transform.
+     - moderate
+     - The transform note records the move of the codes and of the sampling point, and the datasheet and ``signoff/pending`` name the transform as its cause.
+     - ``doc/notes/model_transform_window.rst``.
+   * - W2
+     - A model test built with the old 16,384-point transform still passed.
+     - moderate
+     - A test case at ss_hot and 10 Gb/s must give its eye and a pulse inside the window.
+     - ``tests/test_characterise.py``, ``model_parameters_ss_hot_10g.txt``.
+   * - W3
+     - The transform note took its figures from a stretch run whose folder no longer exists.
+     - minor
+     - The note names the test case, the sign-off run it comes from and the one line changed in it.
+     - ``doc/notes/model_transform_window.rst``.
+   * - W4
+     - A held model accepts only the file's own supply, so a start supply of 0.6649999999999999 V against the file's 0.665 stops the logic bench.
+     - minor
+     - The lane bench passes the supply and temperature exactly as the parameter file writes them, and fails when they are not the run's own.
+     - ``tests/test_lane.py``, held supply and another corner's parameters.
+   * - W5
+     - No test saw the lane bench drop ``--hold``, the logic bench accept ``--hold`` without ``--drift``, or the OSDI build lose ``--target_cpu generic``.
+     - minor
+     - Tests for each.
+     - ``tests/test_lane.py``, ``tests/test_logic_bench.py``, ``tests/test_bsimcmg_limited.py``.
+   * - W6
+     - A B source's ``pwl`` extrapolates its first and last segments, where a V source holds its end values.
+     - minor
+     - ``transmitter.source_lines`` rejects a table that does not start at 0 or does not end level.
+     - ``tests/test_transmitter.py``.

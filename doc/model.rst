@@ -94,13 +94,13 @@ Interface
    * - Call
      - Use
    * - ``load_parameters(path)``
-     - reads ``name = value`` lines, throws on a missing, unknown, repeated or garbled line
+     - reads ``name = value`` lines, throws on a missing, unknown, repeated or garbled line, and takes the four supply and temperature coefficients all or none
    * - ``Link(parameters)``
      - ``channel(f)``, ``ctle(f)``, ``pulse()``, ``impulse_response(step, count)``, ``filter(impulse, wave)``
    * - ``Receiver(parameters, lane_skew_ps, seed)``
      - draws each lane's phase skews and sampler offsets from the seed
    * - ``set_conditions({vdd, temperature})``
-     - moves every clock path by its coefficients
+     - moves every clock path by its coefficients, and throws for a file without them unless the conditions stay at the file's own
    * - ``set_phase_skew(lane, data_ps, edge_ps)``
      - replaces the lane's drawn skews, odd phase minus even phase, of the data pair and the edge pair
    * - ``set_clock_shift_ps(shift)``
@@ -153,7 +153,9 @@ Characterisation
 ----------------
 
 ``python3 benches/characterise.py --corner CORNER`` runs ten transient decks two at a time and then the CTLE's AC deck, in
-``build/dev/model/characterise_CORNER``. Under signoff it reads ``$SIGNOFF_DIR``,
+``build/dev/model/characterise_CORNER``. With ``--held`` it leaves out the six decks at a moved
+supply or temperature and writes no coefficients, for the lane bench, whose training holds the
+corner's supply and temperature (``ermin_logic_bench --drift --hold``). Under signoff it reads ``$SIGNOFF_DIR``,
 ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, ``$SIGNOFF_VDD``, ``$SIGNOFF_TEMP`` and
 ``$SIGNOFF_BITRATE`` instead. It writes ``model_parameters.txt`` into the run folder and prints
 every parameter, the fit errors, its CPU time with that of each deck (``deck_cpu_s_*``) and the

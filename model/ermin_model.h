@@ -65,6 +65,8 @@ struct Parameters {
   double path_per_c = 0;
   double range_per_v = 0;
   double range_per_c = 0;
+  // A file without the four coefficients holds a model whose supply and temperature cannot move.
+  bool drift_coefficients = false;
 };
 
 Parameters load_parameters(const std::string& path);

@@ -11,7 +11,8 @@ namespace ermin {
 namespace {
 
 constexpr double pi = 3.14159265358979323846;
-constexpr int points = 1 << 14;
+// 1 << 14 wrapped the slow channel tail onto itself at 10 Gb/s and ss_hot (doc/notes/model_transform_window.rst)
+constexpr int points = 1 << 15;
 constexpr int precursor_ui = 8;
 constexpr double tail_floor = 1e-4;
 

@@ -84,6 +84,8 @@ Parameters parse_parameters(const std::string& text, const std::string& origin) 
       {"phase_trim_even_step_ps", &p.phase_trim_even_step_ps},
       {"phase_trim_odd_step_ps", &p.phase_trim_odd_step_ps},
       {"phase_skew_sigma_ps", &p.phase_skew_sigma_ps},
+  };
+  const std::map<std::string, double*> coefficients = {
       {"path_per_v", &p.path_per_v},
       {"path_per_c", &p.path_per_c},
       {"range_per_v", &p.range_per_v},
@@ -123,6 +125,10 @@ Parameters parse_parameters(const std::string& text, const std::string& origin) 
       *found->second = value;
       continue;
     }
+    if (auto found = coefficients.find(name); found != coefficients.end()) {
+      *found->second = value;
+      continue;
+    }
     bool placed = false;
     for (const auto& table : tables) {
       int index = 0;
@@ -138,6 +144,12 @@ Parameters parse_parameters(const std::string& text, const std::string& origin) 
   std::vector<std::string> missing;
   for (const auto& [name, _] : scalars)
     if (!seen.count(name)) missing.push_back(name);
+  int coefficients_given = 0;
+  for (const auto& [name, _] : coefficients) coefficients_given += seen.count(name);
+  if (coefficients_given > 0)
+    for (const auto& [name, _] : coefficients)
+      if (!seen.count(name)) missing.push_back(name);
+  p.drift_coefficients = coefficients_given > 0;
   for (const auto& table : tables) {
     const bool ctle = table.prefix.rfind("ctle_", 0) == 0;
     if (table.values->size() < (ctle ? 1u : 2u)) missing.push_back(table.prefix + "<code>");

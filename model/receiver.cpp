@@ -136,6 +136,8 @@ Receiver::Receiver(const Parameters& parameters, std::array<double, lanes> lane_
 
 void Receiver::set_conditions(const Conditions& conditions) {
   if (conditions.vdd == conditions_.vdd && conditions.temperature == conditions_.temperature) return;
+  if (!parameters_.drift_coefficients)
+    throw std::invalid_argument("the parameters carry no supply and temperature coefficients, so the conditions cannot move");
   conditions_ = conditions;
   ++generation_;
 }

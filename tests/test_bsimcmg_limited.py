@@ -39,6 +39,26 @@ def test_missing_kit_source_fails(tmp_path):
         bsimcmg_limited.build(source=tmp_path / "nokit", folder=tmp_path / "build", output=tmp_path / "x.osdi")
 
 
+def test_build_compiles_for_a_generic_cpu(tmp_path, monkeypatch):
+    called = []
+
+    def fake_run(command, **_):
+        called.append(command)
+        Path(command[command.index("-o") + 1]).write_text("osdi")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(bsimcmg_limited.subprocess, "run", fake_run)
+    monkeypatch.setattr(bsimcmg_limited.shutil, "which", lambda name: "/usr/bin/" + name)
+    source = tmp_path / "kit"
+    source.mkdir()
+    (source / "bsimcmg.va").write_text("")
+    (source / bsimcmg_limited.BODY).write_text(body(bsimcmg_limited.KIT_LINES))
+    output = bsimcmg_limited.build(source=source, folder=tmp_path / "build", output=tmp_path / "x.osdi")
+    assert output.read_text() == "osdi"
+    command = called[0]
+    assert command[command.index("--target_cpu") + 1] == "generic"
+
+
 # An inverter chain and a pass gate whose drain and source swap on every edge, driven hard at tt.
 # No latch, so the operating point is unique and the two runs start alike.
 DECK = """* limited against kit model

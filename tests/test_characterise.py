@@ -180,6 +180,16 @@ def test_moves_point_toward_the_middle():
     assert corner.moved_temperature() == 10
 
 
+def test_held_runs_leave_out_the_moved_decks():
+    corner = characterise.Corner("x", Path("."), Path("h"), Path("n"), 0.7, 25, 8e9)
+    full, moved = characterise.runs(corner)
+    held, none = characterise.runs(corner, held=True)
+    assert [name for name, *_ in moved] == ["supply", "temperature"] and none == []
+    assert sorted(run.label for run in held) == ["clock", "deskew", "line", "sampler"]
+    assert {run.label for run in full} - {run.label for run in held} == {
+        f"{deck}_{name}" for deck in ("line", "clock", "deskew") for name in ("supply", "temperature")}
+
+
 @pytest.fixture(scope="module")
 def model_build():
     subprocess.run(["make", "-s", "-C", str(characterise.MODEL), f"BUILD={characterise.MODEL_BUILD}"], check=True)
@@ -235,3 +245,14 @@ def test_model_rejects_a_garbled_parameter_file(model_build, tmp_path):
     missing.write_text("\n".join(line for line in TT_PARAMETERS.read_text().splitlines() if not line.startswith("ctle_gain")))
     with pytest.raises(RuntimeError, match="missing ctle_gain"):
         characterise.model_figures(missing)
+
+
+def test_model_pulse_fits_its_window_at_10g_and_ss_hot(model_build, tmp_path):
+    """The slow corner's tail at 10 Gb/s filled a transform of 16,384 points (84.9 mV with 32,768)."""
+    pulse = tmp_path / "pulse.txt"
+    result = subprocess.run([str(model_build / "ermin_eye"), str(CASES / "model_parameters_ss_hot_10g.txt"),
+                             "--pulse", str(pulse)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert characterise.spice.measures(result.stdout)["eye_height_mv"] == pytest.approx(84.9, abs=1.0)
+    samples = len(pulse.read_text().splitlines()) - 1
+    assert 0.6 * 16384 < samples < 0.75 * 32768

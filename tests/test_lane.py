@@ -251,11 +251,38 @@ def test_training_runs_at_the_corner_and_reads_the_codes(tmp_path, monkeypatch, 
     codes, changes, figures = lane.train(setup, TT_PARAMETERS, 25.0)
     assert codes["coded"] == 510 and figures["training_bursts"] == 117
     arguments = (tmp_path / "arguments.txt").read_text().split()
+    assert arguments[:2] == ["--drift", "--hold"]
     assert arguments[arguments.index("--start-vdd") + 1] == "0.7"
-    assert arguments[arguments.index("--start-temperature") + 1] == "25.0"
+    assert arguments[arguments.index("--start-temperature") + 1] == "25"
     parameters = Path(arguments[arguments.index("--parameters") + 1]).read_text()
     assert "phase_skew_sigma_ps = 0\n" in parameters
     assert "errors" not in capsys.readouterr().out
+
+
+def test_training_holds_the_supply_as_the_file_writes_it(tmp_path, monkeypatch):
+    setup = fake_logic(tmp_path, monkeypatch)
+    setup.vdd = 0.7 * 0.95
+    parameters = tmp_path / "model_parameters.txt"
+    parameters.write_text(TT_PARAMETERS.read_text().replace("vdd_v = 0.7\n", "vdd_v = 0.665\n"))
+    lane.train(setup, parameters, 25.0)
+    arguments = (tmp_path / "arguments.txt").read_text().split()
+    assert arguments[arguments.index("--start-vdd") + 1] == "0.665"
+
+
+@pytest.mark.parametrize("vdd, temperature", [(0.735, 25.0), (0.7, 85.0)])
+def test_training_on_another_corners_parameters_fails(tmp_path, monkeypatch, vdd, temperature):
+    setup = fake_logic(tmp_path, monkeypatch)
+    setup.vdd = vdd
+    with pytest.raises(lane.CodeError, match="not the run's"):
+        lane.train(setup, TT_PARAMETERS, temperature)
+
+
+def test_training_without_a_supply_in_the_parameters_fails(tmp_path, monkeypatch):
+    setup = fake_logic(tmp_path, monkeypatch)
+    parameters = tmp_path / "model_parameters.txt"
+    parameters.write_text(TT_PARAMETERS.read_text().replace("vdd_v = 0.7\n", ""))
+    with pytest.raises(lane.CodeError, match="vdd_v 0 times"):
+        lane.train(setup, parameters, 25.0)
 
 
 @pytest.mark.parametrize("trained, failed", [(3, 1), (0, 0), (4, 1)])

@@ -145,3 +145,10 @@ def test_a_garbled_parameter_file_stops_the_bench(fixture_bench, tmp_path):
     garbled.write_text((FIXTURE / "model_parameters.txt").read_text().replace("jitter_ps = 1", "jitter_ps = one"))
     assert fixture_case(fixture_bench, parameters=garbled).returncode != 0
     assert fixture_case(fixture_bench, parameters=tmp_path / "missing.txt").returncode != 0
+
+
+def test_hold_without_a_drift_run_stops_the_bench(fixture_bench):
+    result = subprocess.run([str(fixture_bench), "--parameters", str(FIXTURE / "model_parameters.txt"), "--hold"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "--hold holds the conditions of --drift" in result.stdout + result.stderr

@@ -137,12 +137,22 @@ def test_the_model_eye_needs_the_lane_bits_in_place(binary, tmp_path):
 
 # characterisation in its own process
 
-def characterisation(tmp_path, monkeypatch, script):
+def characterisation(tmp_path, monkeypatch, script, held=False):
     fake = tmp_path / "fake_characterise.py"
     fake.write_text(script)
     monkeypatch.setattr(model_eye, "CHARACTERISE", fake)
     return model_eye.Characterisation(tmp_path / "characterise", tmp_path / "header.spice", tmp_path / "cells.spice",
-                                      "tt", 0.7, 25.0, 1e10)
+                                      "tt", 0.7, 25.0, 1e10, held=held)
+
+
+@pytest.mark.parametrize("held", [False, True])
+def test_characterisation_is_held_only_when_asked(tmp_path, monkeypatch, held):
+    run = characterisation(tmp_path, monkeypatch, "import os, sys\nfrom pathlib import Path\n"
+                           "folder = Path(os.environ['SIGNOFF_DIR'])\n"
+                           "(folder / 'model_parameters.txt').write_text('bitrate = 8e9')\n"
+                           "print('held =', int('--held' in sys.argv[1:]))\n", held=held)
+    run.wait(timeout=60)
+    assert run.figures()["held"] == int(held)
 
 
 def test_characterisation_gets_the_runs_header_and_bit_rate(tmp_path, monkeypatch):

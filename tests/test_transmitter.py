@@ -172,19 +172,29 @@ def test_source_lines_round_trip():
     points = transmitter.data_points(burst)
     lines = transmitter.source_lines("data", "padp", "padn", points)
     assert max(len(line) for line in lines) < 300
-    assert lines[0].startswith("Vdata_p data_source_p 0 pwl(")
+    assert lines[0] == "Bdata_p data_source_p 0 v = pwl(time,"
     assert "Rdata_p data_source_p padp 50" in lines
     assert "Rdata_n data_source_n padn 50" in lines
-    body = " ".join(line[1:] for line in lines[1:lines.index("+ )")])
-    pairs = re.findall(r"(\S+)p (\S+)", body)
-    assert len(pairs) == len(points)
-    assert [float(t) * 1e-12 for t, _ in pairs] == pytest.approx([p[0] for p in points], abs=1e-15)
-    assert [float(v) for _, v in pairs] == pytest.approx([p[1] for p in points])
+    end = next(index for index, line in enumerate(lines) if line.endswith(")"))
+    body = "".join(line[1:].strip() for line in lines[1:end + 1]).rstrip(")")
+    numbers = [float(value) for value in body.split(",")]
+    assert len(numbers) == 2 * len(points)
+    assert numbers[0::2] == pytest.approx([p[0] for p in points], abs=1e-15)
+    assert numbers[1::2] == pytest.approx([p[1] for p in points])
+    assert lines[end + 2] == "Bdata_n data_source_n 0 v = pwl(time,"
 
 
 def test_source_lines_reject_garbled_points():
     with pytest.raises(ValueError):
         transmitter.source_lines("data", "padp", "padn", [(0.0, 0.7, 0.7), (0.0, 0.0, 0.7)])
+
+
+@pytest.mark.parametrize("points", [[(1e-9, 0.7, 0.7), (2e-9, 0.7, 0.7)],
+                                    [(0.0, 0.7, 0.7), (1e-9, 0.7, 0.7), (2e-9, 0.0, 0.7)],
+                                    [(0.0, 0.7, 0.7)]])
+def test_source_lines_reject_tables_that_a_b_source_extrapolates(points):
+    with pytest.raises(ValueError, match="start at 0 and end level"):
+        transmitter.source_lines("data", "padp", "padn", points)
 
 
 def test_ngspice_levels_into_the_termination(tmp_path):

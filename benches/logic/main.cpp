@@ -38,6 +38,7 @@ struct Options {
   double supply_low = 0.665, supply_high = 0.735, supply_sweep_ms = 1;
   double temperature_low = -20, temperature_high = 85, temperature_sweep_ms = 10;
   double start_vdd = 0.7, start_temperature = 25;
+  bool hold = false;
   std::string csv, codes;
   uint64_t seed = 1;
   std::vector<std::pair<int, uint32_t>> writes;
@@ -683,7 +684,8 @@ int run_cases(const Options& options) {
   return 0;
 }
 
-// Training at the ramps' starting point, then bursts at a fixed period while supply and temperature move.
+// Training at the ramps' starting point, then bursts at a fixed period while supply and temperature move,
+// or stay at the starting point with --hold.
 int run_drift(const Options& options) {
   Setup setup = base(options);
   setup.seed = options.seed;
@@ -691,7 +693,7 @@ int run_drift(const Options& options) {
   double temperature_span = options.temperature_high - options.temperature_low;
   bool temperature_falls = options.start_temperature > options.temperature_low + temperature_span / 2;
   setup.conditions = [&](double time_ps) {
-    if (drift_from < 0) return ermin::Conditions{options.start_vdd, options.start_temperature};
+    if (drift_from < 0 || options.hold) return ermin::Conditions{options.start_vdd, options.start_temperature};
     double elapsed_ms = (time_ps - drift_from) * 1e-9;
     double vdd = supply_ramp(time_ps - drift_from, options.supply_low, options.supply_high, options.supply_sweep_ms,
                              options.start_vdd, 0).vdd;
@@ -806,6 +808,7 @@ int main(int argc, char** argv) {
       else if (argument == "--parameters-ff-cold") options.parameters_ff_cold = value();
       else if (argument == "--case") options.cases.push_back(value());
       else if (argument == "--drift") options.mode = "drift";
+      else if (argument == "--hold") options.hold = true;
       else if (argument == "--duration-ms") options.duration_ms = std::stod(value());
       else if (argument == "--burst-bytes") options.burst_bytes = std::stoi(value());
       else if (argument == "--start-vdd") options.start_vdd = std::stod(value());
@@ -825,6 +828,7 @@ int main(int argc, char** argv) {
       else throw std::runtime_error("unknown argument " + argument);
     }
     if (options.parameters.empty()) throw std::runtime_error("--parameters is required");
+    if (options.hold && options.mode != "drift") throw std::runtime_error("--hold holds the conditions of --drift");
     // a missing or garbled parameter file stops the bench before any case
     ermin::load_parameters(options.parameters);
     if (!options.parameters_ff_cold.empty()) ermin::load_parameters(options.parameters_ff_cold);

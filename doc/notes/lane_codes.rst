@@ -76,3 +76,14 @@ the 2 ps run within 0.6 ps, so we take the sampling point of the trained codes t
 (5 ps) late at tt, from the model's clock path, and the lane bench to show 0.064 UI more from its
 step. The row ``lane-sampling-offset`` in ``signoff/pending`` holds it until the model's clock path is
 corrected.
+
+Against a converged run
+-----------------------
+
+We ran the tt deck of the clean-clone sign-off run of commit 77138f2 again with the charge tolerance
+at 1e-16 C, whose clock edges agree with a 2 ps step within 0.6 ps (``lane_time_step.rst``). On that
+run's codes (600, 388 and 25) the data samplers take the payload +0.019 UI (even) and +0.043 UI (odd)
+after the transistor eye centre, where the sign-off run itself gave +0.091 and +0.114 UI. So the model's
+clock path lies within 0.04 UI of the transistors' at tt, and the rest of the offset that the lane
+bench prints comes from its 5 ps step, which places ``ckd`` 9.0 ps late with the PWL sources of that
+run and 10.3 ps late with the B sources that the decks now use (schematic).

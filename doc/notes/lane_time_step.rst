@@ -120,3 +120,98 @@ which the lane's budget of 20 minutes all in cannot take. The lane decks keep 5 
 tolerances, and the clock figures of the lane (sampling point, pulse widths, byte phase spread) carry
 the 8 ps. The row ``lane-clock-step`` in ``signoff/pending`` holds it until a setting between the two
 is found that is both accurate and cheap enough.
+
+Sources without breakpoints
+---------------------------
+
+The 5 ps deck still took about 250 time points a nanosecond where the step alone gives 200, in STOP
+as in DATA. The transmitter's PWL sources put a breakpoint on every corner of every edge, 16 a
+nanosecond on the forwarded clock alone, and after each breakpoint ngspice restarts the step from a
+tenth of the gap to the next one. The transmitter now drives the channel from B sources that read the
+same PWL table at the simulator's own time points, so no edge sets a breakpoint. We compared both on
+the tt deck of the sign-off run of commit 77138f2, rerun with only the sources changed (schematic).
+
+.. list-table:: tt lane deck, 75.6 ns, 5 ps maximum step
+   :header-rows: 1
+
+   * - Transmitter sources
+     - Newton iterations
+     - Time points
+     - Eye height (mV) / width (UI)
+     - ``ckd`` against the converged run (ps)
+   * - PWL V sources
+     - 76,169
+     - 19,245
+     - 132.1 / 0.750
+     - +9.0
+   * - B sources
+     - 66,522
+     - 15,224
+     - 133.1 / 0.750
+     - +10.3
+
+The B sources take 13% off the Newton iterations, and the lane's cost follows them. Errors, energy
+(0.4962 and 0.4964 pJ/bit) and LP power (1.886 µW before the burst) agree.
+
+Settings tried for the clock error
+----------------------------------
+
+On the same deck and codes we looked for a setting between the 5 ps step and the converged one. The
+reference is the PWL deck with ``chgtol`` at 1e-16 and a 10 ps step. All other rows use the B sources.
+Offsets are the sampling point of the trained codes from the transistor eye centre, even and odd.
+
+.. list-table:: tt lane deck against the converged run (schematic)
+   :header-rows: 1
+
+   * - Setting
+     - Newton iterations
+     - ``ckd`` (ps)
+     - ``cke`` (ps)
+     - Offset even / odd (UI)
+   * - ``chgtol`` 1e-16, 10 ps, PWL sources (reference)
+     - 154,539
+     - 0
+     - 0
+     - +0.019 / +0.043
+   * - ``chgtol`` 1e-16, 20 ps
+     - 145,488
+     - +0.2
+     - +0.3
+     - +0.022 / +0.046
+   * - ``chgtol`` 3e-16, 20 ps
+     - 97,407
+     - +4.2
+     - +4.1
+     - +0.045 / +0.069
+   * - ``chgtol`` 1e-15, 10 ps
+     - 61,115
+     - +14.4
+     - +14.3
+     - +0.125 / +0.153
+   * - 5 ps (the lane decks)
+     - 66,522
+     - +10.3
+     - +10.1
+     - +0.098 / +0.125
+   * - 5 ps, ``maxord`` 3 or 4
+     - 66,434 and 67,046
+     - +10.3
+     - +10.1
+     - +0.098 / +0.125
+
+A higher Gear order changes nothing, because the step never grows past the 5 ps cap. The trapezoidal
+rule at 5 ps and with ``chgtol`` at 1e-15 or 3e-16 ran slower than Gear on the same settings, and we
+stopped those runs before the burst. A 20 ps step with ``chgtol`` at 1e-15 stopped with "timestep too
+small" 0.2 ns into the supply ramp, and a 50 ps step at 0.5 ns. We also paced the step with a pair of
+sine sources on large capacitors, switched on only while the receive path runs, with a 50 ps maximum
+step elsewhere. The 10 GHz pair held about 8 ps steps, with 3,293 rejected time points and 67,203
+Newton iterations, as many as the 5 ps step, and placed ``ckd`` 18 ps late, so the larger steps of STOP
+cost as many iterations as they saved.
+
+No setting is both accurate and cheaper than the 5 ps step. Below about 4 ps of error the deck needs about
+1.5 times its present iterations, more than the lane's budget. The converged run also shows what
+the step hides. On accurate clocks the trained codes sample 0.019 and 0.043 UI after the transistor eye
+centre, so the model's clock path agrees with the transistors' within 0.04 UI.
+
+The CPU seconds of these runs varied by up to 20% for the same counts, from 914 s to 1111 s for the
+5 ps deck with two to eight other runs on the machine, so the tables give counts.

@@ -127,6 +127,19 @@ void test_parameters() {
   check_throws([] { ermin::parse_parameters(replaced("jitter_ps", "jiter_ps = 1")); }, "unknown name");
   check_throws([] { ermin::parse_parameters(std::string(example) + "jitter_ps = 2\n"); }, "name given twice");
   check_throws([] { ermin::load_parameters("/nonexistent/model_parameters.txt"); }, "missing file");
+  check(p.drift_coefficients, "coefficients read");
+  check_throws([] { ermin::parse_parameters(without("range_per_c")); }, "one coefficient missing of four");
+  std::string held = example;
+  for (const char* name : {"path_per_v", "path_per_c", "range_per_v", "range_per_c"}) {
+    const auto start = held.find(std::string("\n") + name + " ");
+    held.erase(start, held.find('\n', start + 1) - start);
+  }
+  const auto fixed = ermin::parse_parameters(held);
+  check(!fixed.drift_coefficients, "no coefficients, so conditions are held");
+  ermin::Receiver receiver(fixed, {0.0, 18.0, -25.0, 30.0}, 7);
+  receiver.set_conditions({fixed.vdd_v, fixed.temperature_c});
+  check_throws([&] { receiver.set_conditions({fixed.vdd_v - 0.01, fixed.temperature_c}); }, "held supply moved");
+  check_throws([&] { receiver.set_conditions({fixed.vdd_v, fixed.temperature_c + 1}); }, "held temperature moved");
 }
 
 void test_prbs_and_eye() {
