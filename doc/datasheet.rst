@@ -5,7 +5,7 @@ ERMIN receives one data lane and the forwarded clock lane of a source-synchronou
 
 Lane
 ----
-.. list-table:: Lane bench on the logic's trained codes, schematic, from the clean-clone sign-off run of commit 77138f2
+.. list-table:: Lane bench on the logic's trained codes, schematic, from the clean-clone sign-off run of commit cda9aef
    :header-rows: 1
 
    * - Figure
@@ -23,67 +23,67 @@ Lane
      - 0 / 144
      - at most 0, at least 127 bits
    * - eye height, least opening over the central 0.40 UI (mV)
-     - 132.1
-     - 121.8
-     - 88.5
-     - 175.3
-     - 105.1
+     - 133.3
+     - 116.5
+     - 87.8
+     - 171.1
+     - 103.6
      - at least 40 at ss
    * - eye width at ±20 mV (UI)
      - 0.750
-     - 0.703
      - 0.688
-     - 0.797
+     - 0.688
+     - 0.781
      - 0.719
      - at least 0.40 at ss
    * - best eye height at one phase (mV)
-     - 186.2
-     - 173.5
-     - 113.1
-     - 221.0
-     - 149.0
+     - 185.2
+     - 172.7
+     - 112.6
+     - 220.4
+     - 147.1
      - 
    * - energy per bit, data state with the edge samplers on (pJ/bit)
-     - 0.496
+     - 0.497
      - 0.347
      - 0.403
-     - 0.629
-     - 0.719
+     - 0.630
+     - 0.720
      - at most 1.7 at tt
    * - lane power, data state (mW)
      - 3.97
      - 2.77
-     - 3.22
-     - 5.03
-     - 5.75
+     - 3.23
+     - 5.04
+     - 5.76
      - 
    * - LP power before / after the burst (% of data state)
-     - 0.048 / 0.025
+     - 0.047 / 0.025
      - 0.088 / 0.042
      - 0.170 / 0.133
      - 0.014 / 0.005
      - 0.119 / 0.111
      - at most 5, the worse of the two
    * - model eye over transistor eye
-     - 1.048
-     - 0.967
-     - 0.970
-     - 1.102
-     - 1.044
+     - 1.037
+     - 1.011
+     - 0.978
+     - 1.129
+     - 1.059
      - 0.8 to 1.2
    * - sampling point of the trained codes from the eye centre, even / odd (UI)
-     - +0.091 / +0.114
-     - +0.132 / +0.134
-     - +0.127 / +0.128
-     - +0.098 / +0.123
-     - +0.102 / +0.103
+     - +0.130 / +0.131
+     - +0.157 / +0.158
+     - +0.148 / +0.149
+     - +0.132 / +0.133
+     - +0.109 / +0.158
      - 
    * - narrowest pulse on gck, gckb, ckd, ckdb, cke, ckeb (ps)
-     - 116.3
-     - 118.5
-     - 119.3
-     - 112.2
-     - 114.8
+     - 116.4
+     - 116.1
+     - 119.4
+     - 113.8
+     - 114.9
      - 
    * - ckd edges before the first bclk rise
      - 2
@@ -93,18 +93,18 @@ Lane
      - 2
      - 
    * - byte phase spread of DIV and both DESERs (ps)
-     - 9.3
-     - 10.1
-     - 12.0
-     - 9.8
-     - 8.5
+     - 8.8
+     - 10.0
+     - 11.1
+     - 8.0
+     - 8.9
      - 
    * - narrowest byte-clock high / low pulse (ps)
-     - 499.9 / 499.7
-     - 498.4 / 496.9
-     - 497.5 / 499.0
-     - 499.9 / 497.8
-     - 498.5 / 495.8
+     - 499.9 / 499.2
+     - 498.9 / 496.8
+     - 496.9 / 500.1
+     - 499.1 / 497.3
+     - 500.0 / 499.6
      - 
    * - early / late votes in the sync window
      - 0 / 3
@@ -114,21 +114,21 @@ Lane
      - 1 / 2
      - 
    * - Newton iterations / time points in 75.6 ns
-     - 76,169 / 19,245
-     - 74,517 / 19,238
-     - 73,488 / 19,238
-     - 77,694 / 19,258
-     - 79,206 / 19,249
+     - 65,908 / 15,229
+     - 62,791 / 15,222
+     - 62,167 / 15,219
+     - 67,636 / 15,258
+     - 67,403 / 15,227
      - 
    * - CPU minutes of the lane bench, characterisation and training included
-     - 22.5
-     - 22.8
-     - 22.4
-     - 22.5
-     - 23.2
+     - 17.1
+     - 16.7
+     - 17.9
+     - 17.9
+     - 17.5
      - budget 20 at tt, 40 slowest
 
-The eye height is the least opening over the central 0.40 UI and the width the longest run of phases with ones above +20 mV and zeros below −20 mV, so a 40 mV by 0.40 UI window must fit. The model eye is the C++ model's eye at the sampler input for the same bits, from parameters that the same run characterised at the corner. The sampling point is the circular mean over the payload of each data sampler's clock edge plus its characterised aperture, against the middle of the eye's open width. In these runs the edge samplers and the edge DESER voted through the whole 144-bit payload, so the energy includes them. A 4 kB burst runs them for 16 of its 2,048 words. Every deck loads the kit's BSIM-CMG built with Newton limiting and uses a 5 ps maximum step, which places the clock edges after the delay line about 10 ps later than a converged run. The sampling point and the clock figures carry that error. On the tt deck run to convergence the trained codes sample 0.019 and 0.043 UI after the eye centre (``doc/notes/lane_time_step.rst``, ``doc/notes/lane_codes.rst``).
+The eye height is the least opening over the central 0.40 UI and the width the longest run of phases with ones above +20 mV and zeros below −20 mV, so a 40 mV by 0.40 UI window must fit. The model eye is the C++ model's eye at the sampler input for the same bits, from parameters that the same run characterised at the corner. The sampling point is the circular mean over the payload of each data sampler's clock edge plus its characterised aperture, against the middle of the eye's open width. In these runs the edge samplers and the edge DESER voted through the whole 144-bit payload, so the energy includes them. A 4 kB burst runs them for 16 of its 2,048 words. Every deck loads the kit's BSIM-CMG built with Newton limiting and uses a 5 ps maximum step, which places the clock edges after the delay line about 10 ps later than a converged run. The sampling point and the clock figures carry that error. On the tt deck of the sign-off run of commit 77138f2, run to convergence, that run's codes sample 0.019 and 0.043 UI after the eye centre (``doc/notes/lane_time_step.rst``, ``doc/notes/lane_codes.rst``).
 
 .. list-table:: Stretch runs of the same sign-off run, schematic
    :header-rows: 1
@@ -141,29 +141,29 @@ The eye height is the least opening over the central 0.40 UI and the width the l
      - CPU minutes
    * - tt at 10 Gb/s
      - 0
-     - 104.0
-     - 0.656
-     - 1.041
-     - 21.9
+     - 105.5
+     - 0.672
+     - 1.027
+     - 16.6
    * - ss_cold, wire loads doubled
      - 0
-     - 118.3
+     - 118.8
      - 0.688
-     - 1.033
-     - 21.1
+     - 1.029
+     - 15.7
    * - ss_hot, wire loads doubled
      - 0
-     - 86.4
+     - 86.7
      - 0.688
-     - 1.024
-     - 20.6
+     - 1.021
+     - 15.4
 
 An earlier single-corner run at ss_hot and 10 Gb/s, which the specification does not bind, stopped in training because the model's pulse response at that rate filled the transform window of ``ermin_eye``. The transform now takes twice the points (``doc/notes/model_transform_window.rst``), and we have not rerun the lane at that corner and rate.
 
 Lane cost
 ~~~~~~~~~
 
-The lane decks now drive the channel from B sources, which set no breakpoints, and the training holds the corner's supply and temperature, so the characterisation leaves out its moved decks. Both change the cost and not the circuit.
+The lane decks now drive the channel from B sources, which set no breakpoints, and the training holds the corner's supply and temperature, so the characterisation leaves out its moved decks. Both change the cost and not the circuit. The deck also saves only the vectors it writes.
 
 .. list-table:: Cost of the lane bench at tt, schematic
    :header-rows: 1
@@ -172,24 +172,20 @@ The lane decks now drive the channel from B sources, which set no breakpoints, a
      - Newton iterations / time points
      - Characterisation CPU seconds
      - CPU minutes, all in
-   * - tt, sign-off run of commit 77138f2
+   * - sign-off run of commit 77138f2
      - 76,169 / 19,245
      - 194
      - 22.5
-   * - tt, ``signoff sim signoff/ermin.toml lane --corner tt`` of this change
+   * - sign-off run of commit cda9aef
+     - 65,908 / 15,229
+     - 132
+     - 17.1
+   * - ``signoff sim signoff/ermin.toml lane --corner tt`` on the work tree before the fixes of review W
      - 65,908 / 15,229
      - 112
      - 14.7
-   * - tt at 10 Gb/s, same command
-     - 62,953 / 14,424
-     - 104
-     - 14.4
-   * - tt with wire loads doubled, same command
-     - 61,650 / 15,225
-     - 93
-     - 14.6
 
-The B sources take 13% off the Newton iterations and the held characterisation 81 of its 194 CPU seconds at tt. An earlier run of the same command, before the deck saved only the vectors it writes, took 18.1 CPU minutes at tt for the same counts. The CPU time of one deck has varied by up to 20% between runs on this machine, so the counts are the figures to compare. The tt run of this change gave 0 errors in 144 bits, an eye of 133.3 mV and 0.750 UI, 0.497 pJ/bit, LP power of 0.047%, a model ratio of 1.037 and a sampling point of +0.130 / +0.131 UI, on codes that the model's larger transform moved by three data-tap codes (``doc/notes/model_transform_window.rst``).
+The B sources take 13% off the Newton iterations and the held characterisation 81 of its 194 CPU seconds at tt. In the sign-off run of commit cda9aef the eight lane runs took 15.4 to 17.9 CPU minutes, 134.8 in all, against the budget's 20 at tt, 40 at the slowest run and 220 summed. An earlier ``signoff sim`` run at tt, before the deck saved only the vectors it writes, took 18.1 CPU minutes for the same counts. The CPU time of one deck has varied by up to 20% between runs on this machine, so the counts are the figures to compare. The model's larger transform moved the tt codes by three data-tap codes (``doc/notes/model_transform_window.rst``).
 
 Ports of the lane top
 ---------------------

@@ -21,23 +21,23 @@ This tree holds one data lane and the clock lane as hand-written SPICE on ASAP7,
 
 The lane figures below come from the lane bench (`benches/lane.py`, bench `lane` of `signoff/ermin.toml`) on the schematic netlists of the blocks in `analog/`. Nothing is extracted, because nothing analog is drawn on ASAP7. The bench characterises the blocks at the corner and trains the logic on the model built from them, with the model's mismatch set to zero. It then runs the transistor lane with lane 0's trained delay, deskew, per-phase trim and sampler trim codes. The gate delay, divider hold and LP filter come from the logic's log of its last burst, and every other enable spacing is checked against that log. One burst from STOP carries the sync byte and 144 bits of PRBS7, so a zero error count shows that the lane carries data at that corner and proves no low error rate. Every deck loads the kit's BSIM-CMG built with Newton limiting and runs with a 5 ps maximum step (`doc/notes/lane_breakpoints.rst`, `doc/notes/lane_time_step.rst`).
 
-The five columns come from the clean-clone sign-off run of commit 77138f2 (`.ci/run` with an empty HOME). The edge samplers voted for the whole short payload, so the energy includes them, an upper bound for a 4 kB burst, which runs them for 16 of its 2,048 words.
+The five columns come from the clean-clone sign-off run of commit cda9aef (`.ci/run` with an empty HOME). The edge samplers voted for the whole short payload, so the energy includes them, an upper bound for a 4 kB burst, which runs them for 16 of its 2,048 words.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Specification |
 |---|---|---|---|---|---|---|
 | PRBS7 errors / bits compared after sync | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 | at most 0, at least 127 bits |
-| eye height, least opening over the central 0.40 UI (mV) | 132.1 | 121.8 | 88.5 | 175.3 | 105.1 | at least 40 at ss |
-| eye width at ±20 mV (UI) | 0.750 | 0.703 | 0.688 | 0.797 | 0.719 | at least 0.40 at ss |
-| energy per bit, data state (pJ/bit) | 0.496 | 0.347 | 0.403 | 0.629 | 0.719 | at most 1.7 at tt |
-| LP power against data state, worse of before and after the burst (%) | 0.048 | 0.088 | 0.170 | 0.014 | 0.119 | at most 5 |
-| model eye over transistor eye | 1.048 | 0.967 | 0.970 | 1.102 | 1.044 | 0.8 to 1.2 |
-| sampling point of the trained codes from the transistor eye centre, even / odd (UI) | +0.091 / +0.114 | +0.132 / +0.134 | +0.127 / +0.128 | +0.098 / +0.123 | +0.102 / +0.103 |  |
-| narrowest pulse on gck, gckb, ckd, ckdb, cke, ckeb (ps) | 116.3 | 118.5 | 119.3 | 112.2 | 114.8 |  |
-| CPU minutes of the lane bench | 22.5 | 22.8 | 22.4 | 22.5 | 23.2 | budget 20 at tt, 40 slowest |
+| eye height, least opening over the central 0.40 UI (mV) | 133.3 | 116.5 | 87.8 | 171.1 | 103.6 | at least 40 at ss |
+| eye width at ±20 mV (UI) | 0.750 | 0.688 | 0.688 | 0.781 | 0.719 | at least 0.40 at ss |
+| energy per bit, data state (pJ/bit) | 0.497 | 0.347 | 0.403 | 0.630 | 0.720 | at most 1.7 at tt |
+| LP power against data state, worse of before and after the burst (%) | 0.047 | 0.088 | 0.170 | 0.014 | 0.119 | at most 5 |
+| model eye over transistor eye | 1.037 | 1.011 | 0.978 | 1.129 | 1.059 | 0.8 to 1.2 |
+| sampling point of the trained codes from the transistor eye centre, even / odd (UI) | +0.130 / +0.131 | +0.157 / +0.158 | +0.148 / +0.149 | +0.132 / +0.133 | +0.109 / +0.158 |  |
+| narrowest pulse on gck, gckb, ckd, ckdb, cke, ckeb (ps) | 116.4 | 116.1 | 119.4 | 113.8 | 114.9 |  |
+| CPU minutes of the lane bench | 17.1 | 16.7 | 17.9 | 17.9 | 17.5 | budget 20 at tt, 40 slowest |
 
-The stretch runs of the same sign-off run carried PRBS7 without error at 10 Gb/s at tt (eye 104.0 mV, 0.656 UI) and with every wire load doubled at ss_cold (118.3 mV, 0.688 UI) and ss_hot (86.4 mV, 0.688 UI). In these runs the logic's codes sample 0.09 to 0.13 UI later than the transistor eye centre. Most of that is the 5 ps step, which places the clock after the delay line about 10 ps later than a converged run. On the tt deck run to convergence the codes sample 0.019 and 0.043 UI late (`doc/notes/lane_time_step.rst`). Since that run the lane decks drive the channel from B sources, which set no breakpoints, and the lane bench's training holds the corner's supply and temperature, so its characterisation leaves out the moved decks. With both, `signoff sim signoff/ermin.toml lane --corner tt` of this change took 14.7 CPU minutes (65,908 Newton iterations in place of 76,169, and 112 CPU seconds of characterisation in place of 194), and an earlier run, before the deck saved only the vectors it writes, 18.1 for the same counts. Both gave no error, an eye of 133.3 mV and 0.750 UI, 0.497 pJ/bit and a model ratio of 1.037. The transistor eye of an earlier single-corner ss_hot run, on the work tree before the logic repairs of review V, is `doc/plots/eye_ss_hot.png`, whose dots are the 5 ps time points, and the channel's loss is `doc/plots/channel_loss.png`.
+The stretch runs of the same sign-off run carried PRBS7 without error at 10 Gb/s at tt (eye 105.5 mV, 0.672 UI) and with every wire load doubled at ss_cold (118.8 mV, 0.688 UI) and ss_hot (86.7 mV, 0.688 UI). The eight lane runs took 134.8 CPU minutes in all. The lane decks drive the channel from B sources, which set no breakpoints, and the lane bench's training holds the corner's supply and temperature, so its characterisation leaves out the moved decks. Against the sign-off run of commit 77138f2 this took the tt run from 76,169 to 65,908 Newton iterations and from 22.5 to 17.1 CPU minutes (`doc/datasheet.rst`, section Lane cost). The logic's codes sample 0.11 to 0.16 UI later than the transistor eye centre. Most of that is the 5 ps step, which places the clock after the delay line about 10 ps later than a converged run. On the tt deck of the 77138f2 run, run to convergence, that run's codes sample 0.019 and 0.043 UI late (`doc/notes/lane_time_step.rst`). The transistor eye of an earlier single-corner ss_hot run, on the work tree before the logic repairs of review V, is `doc/plots/eye_ss_hot.png`, whose dots are the 5 ps time points, and the channel's loss is `doc/plots/channel_loss.png`.
 
-The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/logic/run.py`) passes all 17 of its cases (`doc/verification.rst`), and the Icarus reset test finds no unknown output. The model bench (`python3 benches/model.py --corner C`) trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner with no error (an estimate with 1 ps rms jitter and 2 mV rms noise). Its worst sampling point lay 0.067 UI from the eye centre at tt, 0.073 at ss_cold, 0.079 at ss_hot, 0.069 at ff_cold and 0.049 at ff_hot, against the specification's 0.1 UI, with the edge samplers voting for the first 16 words of each burst's payload. The training trace of the tt drift run is `doc/plots/training_tt.png` (model, drawn by `make plots`' plot script from that run's `training.csv`, before the logic repairs of the last review).
+The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/logic/run.py`) passes all 17 of its cases (`doc/verification.rst`), and the Icarus reset test finds no unknown output. The model bench (`python3 benches/model.py --corner C`) trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner with no error (an estimate with 1 ps rms jitter and 2 mV rms noise). In the sign-off run of commit cda9aef its worst sampling point lay 0.062 UI from the eye centre at tt, 0.084 at ss_cold, 0.062 at ss_hot, 0.066 at ff_cold and 0.053 at ff_hot, against the specification's 0.1 UI, with the edge samplers voting for the first 16 words of each burst's payload. The training trace of the tt drift run is `doc/plots/training_tt.png` (model, drawn by `make plots`' plot script from that run's `training.csv`, before the logic repairs of the last review).
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints: the transistor sampling point of the trained codes, the clock timing error of the lane's 5 ps step, the dither of the per-lane tracking loops, the lane's margin scan, the sampler, delayline, offset and flow benches, the IBIS-AMI library, and three planted faults.
 
