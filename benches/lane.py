@@ -162,23 +162,26 @@ def logic_timing(changes, package):
     return timing
 
 
+def line_of(lines, name):
+    """Index of the one line that sets a parameter; missing or repeated fails."""
+    found = [index for index, line in enumerate(lines) if line.partition("=")[0].strip() == name]
+    if len(found) != 1:
+        raise CodeError(f"the model parameters give {name} {len(found)} times, not once")
+    return found[0]
+
+
 def mismatch_free(text):
     """A model parameter file with the mismatch sigmas set to zero; a file without them fails."""
     lines = text.splitlines()
     for name, value in MISMATCH_FREE.items():
-        found = [index for index, line in enumerate(lines) if line.partition("=")[0].strip() == name]
-        if len(found) != 1:
-            raise CodeError(f"the model parameters give {name} {len(found)} times, not once")
-        lines[found[0]] = f"{name} = {value}"
+        lines[line_of(lines, name)] = f"{name} = {value}"
     return "\n".join(lines) + "\n"
 
 
 def written_value(text, name):
-    """A parameter's value exactly as the file writes it; missing or repeated fails."""
-    found = [line.partition("=")[2].strip() for line in text.splitlines() if line.partition("=")[0].strip() == name]
-    if len(found) != 1:
-        raise CodeError(f"the model parameters give {name} {len(found)} times, not once")
-    return found[0]
+    """A parameter's value exactly as the file writes it."""
+    lines = text.splitlines()
+    return lines[line_of(lines, name)].partition("=")[2].strip()
 
 
 def start_conditions(text, vdd, temperature):

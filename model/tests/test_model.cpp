@@ -79,8 +79,7 @@ range_per_v = -1.0
 range_per_c = 0.0006
 )";
 
-std::string without(const std::string& name) {
-  std::string text = example;
+std::string without(const std::string& name, std::string text = example) {
   const auto start = text.find("\n" + name + " ");
   const auto end = text.find('\n', start + 1);
   return text.erase(start, end - start);
@@ -130,10 +129,7 @@ void test_parameters() {
   check(p.drift_coefficients, "coefficients read");
   check_throws([] { ermin::parse_parameters(without("range_per_c")); }, "one coefficient missing of four");
   std::string held = example;
-  for (const char* name : {"path_per_v", "path_per_c", "range_per_v", "range_per_c"}) {
-    const auto start = held.find(std::string("\n") + name + " ");
-    held.erase(start, held.find('\n', start + 1) - start);
-  }
+  for (const char* name : {"path_per_v", "path_per_c", "range_per_v", "range_per_c"}) held = without(name, held);
   const auto fixed = ermin::parse_parameters(held);
   check(!fixed.drift_coefficients, "no coefficients, so conditions are held");
   ermin::Receiver receiver(fixed, {0.0, 18.0, -25.0, 30.0}, 7);
