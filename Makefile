@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= tt
 LANE_RUN := build/signoff/ermin.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all venv osdi test lane channel model lint signoff plots clean
+.PHONY: all venv osdi test lane channel model lint signoff plots margin-scan clean
 
 RTL := rtl/ermin_pkg.sv $(filter-out rtl/ermin_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
@@ -48,6 +48,12 @@ SIGNOFF_RUN := build/signoff/ermin/spec
 plots: venv
 	$(PYTHON) benches/plot_eye.py $(SIGNOFF_RUN)/lane/ss_hot/eye.npz doc/plots/eye_ss_hot.png
 	$(PYTHON) benches/plot_training.py $(SIGNOFF_RUN)/model/tt/training.csv doc/plots/training_tt.png
+
+# Errors over data codes around the trained one on accurate lane decks, outside CI
+MARGIN_WORKERS ?= 7
+margin-scan: venv osdi model
+	$(PYTHON) benches/margin_scan.py --corner $(CORNER) --folder build/margin --workers $(MARGIN_WORKERS); \
+	status=$$?; $(PYTHON) benches/plot_margin.py build/margin/$(CORNER)/margin_scan.json doc/plots/margin_$(CORNER).png && exit $$status
 
 clean:
 	rm -rf build

@@ -14,8 +14,13 @@ PHASE_TRIM_MID = 16
 ENABLE_EDGE = 20e-12
 ENABLE_SOURCE_OHMS = 100
 POWER_RAMP = "0.3n"
-# 5 ps keeps the lane within its CPU budget but places the clock after the delay line about 10 ps late (doc/notes/lane_time_step.rst)
-MAX_STEP = "5p"
+# A charge tolerance below the charge of a small node lets the truncation test cut the step where the clock
+# path switches. The default 1e-14 C with a 5 ps step places the clock after the delay line about 10 ps late
+# (doc/notes/lane_time_step.rst), which the stretch runs keep since no timing row reads them.
+ACCURATE = {"max_step": "20p", "options": " chgtol=1e-16"}
+QUICK = {"max_step": "5p", "options": ""}
+# reference for the accurate decks' clock edges, tighter in both charge and step
+CONVERGED = {"max_step": "10p", "options": " chgtol=5e-17"}
 LANE_NETS = ["sp", "sn", "gck", "gckb", "ckd", "ckdb", "cke", "ckeb", "bclkd"]
 ENABLES = ["bias_en", "ctle_en", "clkctle_en", "clkrx_en", "clkterm_en", "term_en", "gate_en", "dtap_en",
            "etap_en", "ddes_en", "edes_en", "div_rstb"]
@@ -39,20 +44,22 @@ LANE_PORTS = (["dp", "dn", "cp", "cn"] + ENABLES + ["cal"]
 class Setup:
     """Where the corner's header and cells come from, and where the run works."""
 
-    def __init__(self, folder, header, netlist, vdd, bitrate, corner):
+    def __init__(self, folder, header, netlist, vdd, bitrate, corner, moved=()):
         self.folder = Path(folder).resolve()
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.vdd = vdd
         self.bitrate = bitrate
         self.corner = corner
+        self.moved = tuple(moved)
 
     @classmethod
     def from_signoff(cls):
         environment = os.environ
+        corner = environment["SIGNOFF_CORNER"]
         return cls(environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                   float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_BITRATE"]),
-                   environment["SIGNOFF_CORNER"])
+                   float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_BITRATE"]), corner,
+                   moved_parameters(corner, environment))
 
     @classmethod
     def for_corner(cls, corner, folder):
@@ -71,6 +78,22 @@ class Setup:
                           f".include {ROOT / 'channel' / 'ermin_channel.sp'}",
                           f".option method=gear itl4=100{options}",
                           f"vip {SUPPLY} 0 pwl(0 0 {POWER_RAMP} {{vdd}})", ""])
+
+
+def moved_parameters(corner, environment):
+    """The corner parameters that a stretch run moves away from the locked corner; a missing one fails."""
+    moved = []
+    for name, locked in spice.corners()[corner]["params"].items():
+        key = f"SIGNOFF_{name.upper()}"
+        if key not in environment:
+            raise KeyError(f"signoff set no {key}")
+        if float(environment[key]) != float(locked):
+            moved.append(name)
+    return moved
+
+
+def accuracy(setup):
+    return QUICK if setup.moved else ACCURATE
 
 
 def code_bits(value, width):
@@ -138,6 +161,23 @@ def control(stop, max_step, data_file, vectors):
             f"wrdata {data_file} " + " ".join(vectors), ".endc", ".end", ""]
 
 
+def with_accuracy(text, accuracy):
+    """The same deck with another step and charge tolerance; a deck without its one option and tran line fails."""
+    lines = text.splitlines()
+    options = [index for index, line in enumerate(lines) if line.startswith(".option ")]
+    trans = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
+    if len(options) != 1 or len(trans) != 1:
+        raise ValueError(f"the deck has {len(options)} option and {len(trans)} tran lines, not one of each")
+    kept = [word for word in lines[options[0]].split() if not word.startswith("chgtol=")]
+    lines[options[0]] = " ".join(kept) + accuracy["options"]
+    tran = lines[trans[0]].split()
+    if len(tran) != 6 or tran[3] != "0" or tran[5] != "uic":
+        raise ValueError(f"unexpected tran line {lines[trans[0]]!r}")
+    tran[4] = accuracy["max_step"]
+    lines[trans[0]] = " ".join(tran)
+    return "\n".join(lines) + "\n"
+
+
 def lane_schedule(burst):
     """Each enable's level changes on the word-clock edges of the state table."""
     return {
@@ -161,8 +201,8 @@ def lane_vectors():
             + [f"v(xl.{net})" for net in LANE_NETS] + [f"v({bit})" for bit in bus("d", 7) + bus("e", 7)])
 
 
-def lane_deck(setup, burst, codes, max_step=MAX_STEP):
-    lines = [setup.preamble("* lane burst from STOP", " klu")]
+def lane_deck(setup, burst, codes, accuracy=ACCURATE):
+    lines = [setup.preamble("* lane burst from STOP", " klu" + accuracy["options"])]
     lines += channel_lines()
     lines += transmitter.source_lines("txd", "txdp", "txdn", transmitter.data_points(burst))
     lines += transmitter.source_lines("txc", "txcp", "txcn", transmitter.clock_points(burst))
@@ -171,5 +211,5 @@ def lane_deck(setup, burst, codes, max_step=MAX_STEP):
     for name, level in trained_levels(setup.vdd, codes).items():
         lines += static_lines(name, level)
     lines.append(lane_instance())
-    lines += control(burst.end, max_step, "lane.txt", lane_vectors())
+    lines += control(burst.end, accuracy["max_step"], "lane.txt", lane_vectors())
     return "\n".join(lines)

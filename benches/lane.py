@@ -61,14 +61,7 @@ class Cost:
         path = setup.folder / f"{name}.sp"
         path.write_text(text)
         log = spice.run(path, setup.folder, timeout=timeout)
-        counts = {}
-        for key, pattern in (("newton_iterations", r"Total iterations\s*=\s*(\d+)"),
-                             ("time_points", r"Transient timepoints\s*=\s*(\d+)")):
-            match = re.search(pattern, log)
-            if not match:
-                raise spice.SimulationError(f"{name}.sp printed no '{key}' count")
-            counts[key] = int(match.group(1))
-        self.decks[name] = counts
+        self.decks[name] = spice.counts(log, f"{name}.sp")
         return log
 
     @staticmethod
@@ -228,6 +221,42 @@ def train(setup, parameters, temperature):
     return codes, changes, figures
 
 
+class Trained:
+    """Lane 0's codes and the burst timing that the logic trains on the model of the corner's own blocks."""
+
+    def __init__(self, characterisation, parameters, codes, logic, burst, aperture):
+        self.characterisation = characterisation
+        self.parameters = parameters
+        self.codes = codes
+        self.logic = logic
+        self.burst = burst
+        self.aperture = aperture
+
+    @classmethod
+    def at(cls, setup, temperature, payload_bits):
+        # The training holds the corner's supply and temperature, so the moved decks are not run.
+        characterisation = model_eye.Characterisation(setup.folder / model_eye.SUBFOLDER, setup.header, setup.netlist,
+                                                      setup.corner, setup.vdd, temperature, setup.bitrate, held=True)
+        try:
+            parameters = characterisation.wait()
+            codes, changes, logic = train(setup, parameters, temperature)
+            burst = Burst(bitrate=setup.bitrate, payload_bits=payload_bits,
+                          timing=logic_timing(changes, timeline.timing_constants())).check()
+            aperture = spice.measures(Path(parameters).read_text())["sampler_aperture_ps"] * 1e-12
+        finally:
+            characterisation.stop()
+        return cls(characterisation, parameters, codes, logic, burst, aperture)
+
+    def report(self, setup, temperature):
+        print(f"lane: codes and enable timing from {setup.folder / 'codes.txt'}, trained by the logic on the model "
+              f"at {setup.vdd:g} V and {temperature:g} C with mismatch off")
+        print(f"logic_training_bursts = {self.logic['training_bursts']:g}")
+        for name, value in self.codes.items():
+            print(f"code_{name} = {value}")
+        for name in ("LP_FILTER_WORDS_RESET", "GATE_DELAY_WORDS_RESET", "DIV_RESET_AFTER_GATE_WORDS"):
+            print(f"logic_{name.lower()} = {self.burst.timing[name]}")
+
+
 def sampling_offsets(waves, vdd, first, ui, bits, centre_ui, aperture):
     """Where the data samplers take the payload against the eye centre, even on ckd and odd on ckdb."""
     start, stop = first + 8 * ui, first + bits * ui
@@ -311,29 +340,15 @@ def main():
     spice.prepare(setup.folder)
     cost = Cost()
     temperature = spice.corners()[options.corner]["temp"] if options.corner else float(os.environ["SIGNOFF_TEMP"])
-    # The training holds the corner's supply and temperature, so the moved decks are not run.
-    characterisation = model_eye.Characterisation(setup.folder / model_eye.SUBFOLDER, setup.header, setup.netlist,
-                                                  setup.corner, setup.vdd, temperature, setup.bitrate, held=True)
     try:
-        parameters = characterisation.wait()
-        codes, changes, logic = train(setup, parameters, temperature)
-        burst = Burst(bitrate=setup.bitrate, payload_bits=options.payload_bits,
-                      timing=logic_timing(changes, timeline.timing_constants())).check()
-        aperture = spice.measures(Path(parameters).read_text())["sampler_aperture_ps"] * 1e-12
+        trained = Trained.at(setup, temperature, options.payload_bits)
     except (model_eye.ModelEyeError, harness.BenchError, CodeError, ValueError, KeyError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
-    finally:
-        characterisation.stop()
-    print(f"lane: codes and enable timing from {setup.folder / 'codes.txt'}, trained by the logic on the model "
-          f"at {setup.vdd:g} V and {temperature:g} C with mismatch off")
-    print(f"logic_training_bursts = {logic['training_bursts']:g}")
-    for name, value in codes.items():
-        print(f"code_{name} = {value}")
-    for name in ("LP_FILTER_WORDS_RESET", "GATE_DELAY_WORDS_RESET", "DIV_RESET_AFTER_GATE_WORDS"):
-        print(f"logic_{name.lower()} = {burst.timing[name]}")
+    characterisation, parameters, codes, burst = trained.characterisation, trained.parameters, trained.codes, trained.burst
+    trained.report(setup, temperature)
 
-    results, eye_data, payload = lane_run(setup, burst, cost, codes, aperture)
+    results, eye_data, payload = lane_run(setup, burst, cost, codes, trained.aperture)
     results["cpu_seconds"] = Cost.cpu_seconds()
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
@@ -362,7 +377,7 @@ def lane_run(setup, burst, cost, codes, aperture):
     # The edge tap leads when its code lies below the data tap's, which counts half steps.
     edge_leads = 2 * codes["codee"] < codes["coded"]
     payload = transmitter.payload(burst)
-    cost.run(setup, "lane", decks.lane_deck(setup, burst, codes), timeout=3000)
+    cost.run(setup, "lane", decks.lane_deck(setup, burst, codes, decks.accuracy(setup)), timeout=5400)
     waves = measure.read_waveforms(setup.folder / "lane.txt", decks.lane_vectors())
     results, eye_data = figures(waves, burst, payload, setup.vdd, edge_leads)
     results.update(sampling_offsets(waves, setup.vdd, eye_data["first"], burst.ui, len(eye_data["bits"]),

@@ -120,6 +120,19 @@ def eye_openings(time, differential, bits, first_bit_time, unit_interval, phases
     return values[folded_bits == 1].min(axis=0), values[folded_bits == 0].max(axis=0)
 
 
+def opening_at(least_one, greatest_zero, phase_ui):
+    """Eye opening at a phase in UI from the bit start, interpolated around the UI from equally spaced phases."""
+    opening = np.asarray(least_one, dtype=float) - np.asarray(greatest_zero, dtype=float)
+    if opening.ndim != 1 or opening.size < 2:
+        raise ValueError("the eye needs at least two phases")
+    if not (np.isfinite(opening).all() and np.isfinite(phase_ui)):
+        raise ValueError("an eye opening or the phase is not a number")
+    position = (phase_ui % 1.0) * opening.size
+    below = int(np.floor(position)) % opening.size
+    share = position - np.floor(position)
+    return float(opening[below] * (1 - share) + opening[(below + 1) % opening.size] * share)
+
+
 def longest_run(flags):
     """First index and length of the longest run of true flags."""
     best_start, best_length, start = 0, 0, None
@@ -354,3 +367,20 @@ def byte_phase_spread(time, clocks, threshold, start, stop, leads=None):
         raise ValueError("a byte clock does not rise between the start and the stop")
     table = np.array([rises[:count] for rises in edges])
     return float((table.max(axis=0) - table.min(axis=0)).max())
+
+
+def edge_shifts(reference, run, threshold, start, stop, edge="rise"):
+    """Time of each edge of run less that of the same edge of reference, both (time, values), between start and stop.
+
+    Edges are paired by their count from start, so a run that has one edge more or less fails rather than
+    pairing each edge with its neighbour's.
+    """
+    found = []
+    for time, values in (reference, run):
+        edges = crossings(time, values, threshold, edge)
+        found.append(edges[(edges > start) & (edges < stop)])
+    if not found[0].size:
+        raise ValueError("the reference has no edge between the start and the stop")
+    if found[0].size != found[1].size:
+        raise ValueError(f"the run has {found[1].size} edges where the reference has {found[0].size}")
+    return found[1] - found[0]

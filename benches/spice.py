@@ -100,6 +100,18 @@ def run(deck, folder, timeout=1800):
     return log
 
 
+def counts(log, name="deck"):
+    """Newton iterations and time points that rusage printed in a transient deck's log; a missing count fails."""
+    found = {}
+    for key, pattern in (("newton_iterations", r"Total iterations\s*=\s*(\d+)"),
+                         ("time_points", r"Transient timepoints\s*=\s*(\d+)")):
+        match = re.search(pattern, log)
+        if not match:
+            raise SimulationError(f"{name} printed no '{key}' count")
+        found[key] = int(match.group(1))
+    return found
+
+
 def measures(log):
     """The 'name = value' lines of a log, as floats."""
     found = {}

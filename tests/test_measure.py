@@ -585,3 +585,41 @@ def test_sampling_offset_refuses_instants_from_a_clock_at_another_rate():
     instants = 3e-9 + np.arange(40) * UI / 0.8
     with pytest.raises(ValueError, match="spread"):
         measure.sampling_offset(instants, 3e-9, UI, 0.5)
+
+
+# edge shifts between two runs of one deck
+
+def _clock(delay, period=250e-12, stop=5e-9, points=20001):
+    time = np.linspace(0, stop, points)
+    return time, 0.35 + 0.35 * np.sin(2 * np.pi * (time - delay) / period)
+
+
+def test_a_late_run_shows_its_delay_on_every_edge():
+    shifts = measure.edge_shifts(_clock(0), _clock(10e-12), 0.35, 1.1e-9, 3.9e-9)
+    assert len(shifts) == 11
+    assert np.allclose(shifts, 10e-12, atol=0.1e-12)
+
+
+def test_an_early_run_shows_a_negative_shift_in_both_orders():
+    assert np.allclose(measure.edge_shifts(_clock(8e-12), _clock(3e-12), 0.35, 1.1e-9, 3.9e-9), -5e-12, atol=0.1e-12)
+    assert np.allclose(measure.edge_shifts(_clock(3e-12), _clock(8e-12), 0.35, 1.1e-9, 3.9e-9), 5e-12, atol=0.1e-12)
+
+
+def test_falling_edges_are_paired_on_their_own():
+    assert np.allclose(measure.edge_shifts(_clock(0), _clock(4e-12), 0.35, 1.1e-9, 3.9e-9, "fall"), 4e-12, atol=0.1e-12)
+
+
+def test_a_run_with_an_edge_more_fails():
+    time, values = _clock(0)
+    extra = values.copy()
+    extra[(time > 3.9e-9) & (time < 4.1e-9)] = 0.7
+    pulse = (time > 2.01e-9) & (time < 2.03e-9)
+    extra[pulse] = 0.0
+    with pytest.raises(ValueError, match="edges where the reference has"):
+        measure.edge_shifts((time, values), (time, extra), 0.35, 1.1e-9, 3.9e-9)
+
+
+def test_a_reference_without_edges_fails():
+    time = np.linspace(0, 5e-9, 101)
+    with pytest.raises(ValueError, match="no edge"):
+        measure.edge_shifts((time, np.zeros_like(time)), _clock(0), 0.35, 1.1e-9, 3.9e-9)
