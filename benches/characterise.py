@@ -23,11 +23,12 @@ import transmitter
 ROOT = spice.ROOT
 BLOCKS = ROOT / "benches" / "blocks"
 CHANNEL = ROOT / "channel" / "ermin_channel.sp"
+LANE = ROOT / "analog" / "ermin_lane.sp"
 MODEL = ROOT / "model"
 MODEL_BUILD = ROOT / "build" / "model"
 PARAMETERS = "model_parameters.txt"
 CELLS = ["ermin_bias", "ermin_term", "ermin_ctle", "ermin_clkrx", "ermin_clkgate", "ermin_delayline",
-         "ermin_deskew", "ermin_sampler", "ermin_deser"]
+         "ermin_deskew", "ermin_sampler", "ermin_deser", "ermin_div"]
 PARALLEL_RUNS = 2
 
 # Stated figures, not simulated. Error-rate estimates assume 2 mV rms input-referred noise and 1 ps rms
@@ -102,6 +103,7 @@ class Run:
     supply: float = None
     temperature: float = None
     channel: bool = False
+    lane: bool = False
     replace: dict = None
 
 
@@ -110,6 +112,8 @@ def deck_text(corner, run):
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     if run.channel:
         lines.append(f".include {CHANNEL}")
+    if run.lane:
+        lines.append(f".include {LANE}")
     if run.supply is not None:
         lines.append(f".param vdd={run.supply:.6g}")
     if run.temperature is not None:
@@ -126,6 +130,16 @@ def children_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def counts(log):
+    """Newton iterations and time points of the transient, from ngspice's rusage lines."""
+    found = {}
+    for label, name in (("Transient iterations", "newton_iterations"), ("Transient timepoints", "time_points")):
+        values = re.findall(rf"(?m)^{label}\s*=\s*(\d+)\s*$", log)
+        if values:
+            found[name] = int(values[-1])
+    return found
+
+
 def simulate(corner, run):
     """Runs one deck in its own folder and returns the folder, its 'name = value' figures and its CPU seconds.
 
@@ -140,7 +154,7 @@ def simulate(corner, run):
     failed = [line.strip() for line in log.splitlines() if line.rstrip().endswith("failed!")]
     if failed:
         raise spice.SimulationError(f"{run.label}: {failed[0]}")
-    return folder, spice.measures(log), cpu
+    return folder, {**spice.measures(log), **counts(log)}, cpu
 
 
 def need(figures, names, where):
@@ -307,7 +321,10 @@ def runs(corner, held=False):
                     r"^compose trims values .*$": "compose trims values 16 16 16",
                     r"^compose trimbs values .*$": "compose trimbs values 16 16 16"}
     # longest first, so the two workers finish together
-    plan = [Run("model_line.sp", "line"), Run("model_sampler.sp", "sampler")]
+    plan = [Run("model_path.sp", "path", lane=True), Run("model_line.sp", "line")]
+    for name, supply, temperature in moved:
+        plan.append(Run("model_path.sp", f"path_{name}", supply, temperature, lane=True))
+    plan.append(Run("model_sampler.sp", "sampler"))
     for name, supply, temperature in moved:
         plan.append(Run("model_line.sp", f"line_{name}", supply, temperature, replace=top_pair))
     plan.append(Run("model_deskew.sp", "deskew"))
@@ -333,12 +350,33 @@ def phase_trim_steps(deskew):
     return steps
 
 
-def clock_path(clock, line, deskew):
-    """Fixed path to ckd and cke at code 0, deskew mid and trims mid, and the range of line and deskew."""
-    front = need(clock, ["front_ps"], "clock")[0]
-    edge0 = line["edge"][0]
-    fixed = front + edge0 + deskew["even"][DESKEW_MID * 100 + PHASE_TRIM_MID]
-    top = line["data"][LINE_TOP[1]] - edge0
+def path_delays(figures, period_ps):
+    """Delays from ck and ckb to the four sampling clocks, each phase's rise paired with the rise that made it."""
+    names = ["path_data_ps", "path_datab_ps", "path_edge_ps", "path_edgeb_ps"]
+    data, datab, edge, edgeb = need(figures, names, "path")
+    for name, value in zip(names, (data, datab, edge, edgeb)):
+        if not 0 < value < 4 * period_ps:
+            raise RuntimeError(f"path: {name} = {value:.2f} ps lies outside 0 to {4 * period_ps:.0f} ps")
+    # A rise paired with the wrong clock cycle sits a whole period away from the others.
+    if max(data, datab, edge, edgeb) - min(data, datab, edge, edgeb) > period_ps / 4:
+        raise RuntimeError(f"path: the four phases take {data:.2f}, {datab:.2f}, {edge:.2f} and {edgeb:.2f} ps, "
+                           "more than a quarter period apart")
+    return {"data": data, "datab": datab, "edge": edge, "edgeb": edgeb}
+
+
+def clock_fixed(clock, path):
+    """Pad crossing to each sampling clock at code 0, deskew mid and trims mid, and the odd phases' spacing error."""
+    receiver, receiverb = need(clock, ["receiver_ps", "receiverb_ps"], "clock")
+    return {"clock_data_ps": receiver + path["data"],
+            "clock_edge_ps": receiver + path["edge"],
+            "clock_spacing_data_ps": (receiverb - receiver) + (path["datab"] - path["data"]),
+            "clock_spacing_edge_ps": (receiverb - receiver) + (path["edgeb"] - path["edge"])}
+
+
+def clock_path(clock, path, line, deskew):
+    """Fixed path to ckd, and the range of the data tap and the deskew."""
+    fixed = clock_fixed(clock, path)["clock_data_ps"]
+    top = line["data"][LINE_TOP[1]] - line["edge"][0]
     top += deskew["even"][63 * 100 + PHASE_TRIM_MID] - deskew["even"][0 * 100 + PHASE_TRIM_MID]
     return fixed, top
 
@@ -395,24 +433,23 @@ def characterise(corner, held=False):
                            f"and {fit['phase_error_deg']:.1f} degrees")
 
     # clock path
+    period_ps = 2e12 / corner.bitrate
+    path = path_delays(results["path"][1], period_ps)
     line = line_tables(results["line"][1])
     deskew = deskew_tables(results["deskew"][1])
     clock = results["clock"][1]
-    front, frontb = need(clock, ["front_ps", "frontb_ps"], "clock")
     line_data = added(line["data"], line["data"].keys())
     line_edge = added(line["edge"], line["edge"].keys())
     deskew_mid = [code * 100 + PHASE_TRIM_MID for code in (0, 16, 32, 48, 63)]
     deskew_even = added({key // 100: value for key, value in deskew["even"].items() if key in deskew_mid}, [0, 16, 32, 48, 63])
-    mid = DESKEW_MID * 100 + PHASE_TRIM_MID
     trim_even, trim_odd = phase_trim_steps(deskew)
-    spacing_deskew = deskew["odd"][mid] - deskew["even"][mid]
-    fixed, top = clock_path(clock, line, deskew)
+    fixed, top = clock_path(clock, path, line, deskew)
 
     coefficients = {}
     for name, supply, temperature in moved:
         moved_line = line_tables(results[f"line_{name}"][1])
-        moved_fixed, moved_top = clock_path(results[f"clock_{name}"][1], moved_line,
-                                            deskew_tables(results[f"deskew_{name}"][1]))
+        moved_fixed, moved_top = clock_path(results[f"clock_{name}"][1], path_delays(results[f"path_{name}"][1], period_ps),
+                                            moved_line, deskew_tables(results[f"deskew_{name}"][1]))
         change = (supply - corner.vdd) if supply is not None else (temperature - corner.temperature)
         unit = "v" if supply is not None else "c"
         coefficients[f"path_per_{unit}"] = coefficient(fixed, moved_fixed, change)
@@ -439,10 +476,7 @@ def characterise(corner, held=False):
         "sampler_regeneration_ps": regeneration(resolve_large, resolve_small, *RESOLVE_LEVELS_MV),
         "sampler_input_ff": input_ff,
         "jitter_ps": JITTER_PS,
-        "clock_data_ps": front + line["data"][0] + deskew["even"][mid],
-        "clock_edge_ps": front + line["edge"][0] + deskew["even"][mid],
-        "clock_spacing_data_ps": (frontb - front) + (line["datab"][0] - line["data"][0]) + spacing_deskew,
-        "clock_spacing_edge_ps": (frontb - front) + (line["edgeb"][0] - line["edge"][0]) + spacing_deskew,
+        **clock_fixed(clock, path),
         **{f"line_data_ps_at_{code}": value for code, value in line_data.items()},
         **{f"line_edge_ps_at_{code}": value for code, value in line_edge.items()},
         **{f"deskew_ps_at_{code}": value for code, value in deskew_even.items()},
@@ -458,6 +492,10 @@ def characterise(corner, held=False):
         "clock_pad_swing_mv": clock.get("pad_swing_mv", float("nan")),
         "characterise_cpu_s": cpu_seconds,
         **{f"deck_cpu_s_{label}": deck_cpu[label] for label in sorted(deck_cpu)},
+        **{f"deck_{name}_{label}": figures[name] for label, (_, figures) in sorted(results.items())
+           for name in ("newton_iterations", "time_points") if name in figures},
+        **{name: results["path"][1].get(name, float("nan"))
+           for name in ("path_gate_ps", "path_line_ps", "path_tap_gate_ps", "path_deskew_ps")},
     }
     return parameters, checks
 

@@ -185,9 +185,66 @@ def test_held_runs_leave_out_the_moved_decks():
     full, moved = characterise.runs(corner)
     held, none = characterise.runs(corner, held=True)
     assert [name for name, *_ in moved] == ["supply", "temperature"] and none == []
-    assert sorted(run.label for run in held) == ["clock", "deskew", "line", "sampler"]
+    assert sorted(run.label for run in held) == ["clock", "deskew", "line", "path", "sampler"]
     assert {run.label for run in full} - {run.label for run in held} == {
-        f"{deck}_{name}" for deck in ("line", "clock", "deskew") for name in ("supply", "temperature")}
+        f"{deck}_{name}" for deck in ("path", "line", "clock", "deskew") for name in ("supply", "temperature")}
+
+
+def test_path_runs_the_lane_netlist(tmp_path):
+    corner = characterise.Corner("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25, 8e9)
+    plan, _ = characterise.runs(corner)
+    paths = [run for run in plan if run.deck == "model_path.sp"]
+    assert len(paths) == 3 and all(run.lane for run in paths)
+    assert f".include {characterise.LANE}" in characterise.deck_text(corner, paths[0])
+    assert "ermin_lane" in (characterise.BLOCKS / "model_path.sp").read_text()
+    assert "ermin_div" in characterise.CELLS
+
+
+PATH = {"path_data_ps": 652.0, "path_datab_ps": 652.5, "path_edge_ps": 651.0, "path_edgeb_ps": 650.75}
+
+
+def test_path_delays_known_answer():
+    assert characterise.path_delays(PATH, 250.0) == {"data": 652.0, "datab": 652.5, "edge": 651.0, "edgeb": 650.75}
+
+
+def test_path_delays_fail_when_missing_negative_or_a_cycle_off():
+    with pytest.raises(RuntimeError, match="path_edgeb_ps"):
+        characterise.path_delays({name: value for name, value in PATH.items() if name != "path_edgeb_ps"}, 250.0)
+    with pytest.raises(RuntimeError, match="outside"):
+        characterise.path_delays({**PATH, "path_edge_ps": -3.0}, 250.0)
+    with pytest.raises(RuntimeError, match="quarter period"):
+        characterise.path_delays({**PATH, "path_datab_ps": 652.5 - 250.0}, 250.0)
+
+
+def test_clock_fixed_adds_the_receiver_to_each_phase():
+    path = characterise.path_delays(PATH, 250.0)
+    fixed = characterise.clock_fixed({"receiver_ps": 2.0, "receiverb_ps": 1.5}, path)
+    assert fixed == pytest.approx({"clock_data_ps": 654.0, "clock_edge_ps": 653.0,
+                                   "clock_spacing_data_ps": 0.0, "clock_spacing_edge_ps": -0.75})
+    swapped = characterise.clock_fixed({"receiver_ps": 1.5, "receiverb_ps": 2.0}, path)
+    assert swapped["clock_spacing_data_ps"] == pytest.approx(1.0)
+    with pytest.raises(RuntimeError, match="receiverb_ps"):
+        characterise.clock_fixed({"receiver_ps": 2.0}, path)
+
+
+def test_clock_path_counts_the_line_and_deskew_once():
+    """The fixed path comes from the receiver and the lane's own path alone, and the range from the tables."""
+    path = characterise.path_delays(PATH, 250.0)
+    line = {"data": {0: 400.0, 1023: 850.0}, "edge": {0: 399.0}}
+    deskew = {"even": {16: 200.0, 3216: 240.0, 6316: 280.0}}
+    fixed, top = characterise.clock_path({"receiver_ps": 2.0, "receiverb_ps": 1.5}, path, line, deskew)
+    assert fixed == pytest.approx(654.0)
+    assert top == pytest.approx(850.0 - 399.0 + 80.0)
+    line["data"][0] = 500.0
+    deskew["even"][3216] = 300.0
+    assert characterise.clock_path({"receiver_ps": 2.0, "receiverb_ps": 1.5}, path, line, deskew)[0] == pytest.approx(654.0)
+
+
+def test_counts_read_the_transient_lines():
+    log = ("Total iterations = 4606\nTransient iterations = 3871\nTransient timepoints = 1449\n"
+           "Transient iterations for the last time point = 0\n")
+    assert characterise.counts(log) == {"newton_iterations": 3871, "time_points": 1449}
+    assert characterise.counts("Transient iterations = many\n") == {}
 
 
 @pytest.fixture(scope="module")

@@ -1,7 +1,8 @@
 ermin clock front end for the model: pads through TERM, CTLE, CLKRX and CLKGATE to gck
 * Run: python3 benches/spice.py CORNER benches/blocks/model_clock.sp ermin_channel ermin_bias ermin_term ermin_ctle ermin_clkrx ermin_clkgate
 * The forwarded clock is sent through the channel as the bench transmitter sends it, so the pads carry
-* the lane's own clock, and gck drives copies of the delay line's input stages.
+* the lane's own clock, and gck drives copies of the delay line's input stages. The model takes the pads
+* to ck from here, where the real clock gate loads ck, and the rest from model_path.sp.
 
 .param ui={1/bitrate} edge=41.667p gate_open=4n
 .csparam ui={1/bitrate}
@@ -76,11 +77,13 @@ meas tran pad_swing pp v(pads) from=$&window to=$&gck_rise
 let front_ps = 1e12*(gck_rise - pad_rise)
 let frontb_ps = 1e12*(gckb_rise - pad_fall)
 let receiver_ps = 1e12*(ck_rise - pad_rise)
+let receiverb_ps = 1e12*(ckb_rise - pad_fall)
 let gate_ps = 1e12*(gck_rise - ck_rise)
 let pad_swing_mv = 1e3*pad_swing
 echo "front_ps = $&front_ps"
 echo "frontb_ps = $&frontb_ps"
 echo "receiver_ps = $&receiver_ps"
+echo "receiverb_ps = $&receiverb_ps"
 echo "gate_ps = $&gate_ps"
 echo "pad_swing_mv = $&pad_swing_mv"
 let spacing_ps = 1e12*(gckb_rise - gck_rise - ui)
