@@ -51,8 +51,11 @@ The forwarded clock leaves the transmitter rising at the centre of even bits, so
 
 against the start of transmitted bit j. D_clk is the channel's delay to the pad crossing of the
 clock, which the model computes from the same channel. P is the measured path from that crossing
-to ``ckd`` (or ``cke``) at code 0, deskew 32 and trims 16, through the clock CTLE, CLKRX, CLKGATE,
-delay line and deskew. L and S are the code tables, interpolated between the characterised codes.
+to ``ckd`` (or ``cke``) at code 0, deskew 32 and trims 16. It is the clock CTLE and CLKRX up to ``ck``
+(``model_clock.sp``) and then the lane's own clock gate, delay line, tap gate, deskew and per-phase
+trim into the clock inputs of the samplers, DESERs and divider (``model_path.sp``). L and S are the
+code tables, interpolated between the characterised codes, and they add only the change from code 0
+and from deskew 32, so no stage is counted twice.
 The odd phase adds the measured systematic spacing error, and δ_phase is drawn once per lane from
 the seed, independently for the data and edge pairs. Each data lane's own skew (0, +18, −25 and
 +30 ps) shifts its bits.
@@ -137,13 +140,15 @@ Parameters
    * - ``sampler_aperture_ps``, ``sampler_trim_step_mv``, ``sampler_resolve_ps``, ``sampler_regeneration_ps``, ``sampler_input_ff``
      - sampler with its clock driver and DESER load (``model_sampler.sp``): a step moved 2 ps a cycle, ramps at trim ±15, resolve at 30 mV and 3 mV, AC at 4 GHz
    * - ``clock_data_ps``, ``clock_edge_ps``, ``clock_spacing_*``
-     - forwarded clock through the channel, TERM, CTLE, CLKRX and CLKGATE (``model_clock.sp``), plus the line and deskew at their reference codes
+     - forwarded clock through the channel, TERM, CTLE and CLKRX to ``ck`` (``model_clock.sp``), plus ``ck`` and ``ckb`` to the four sampling clocks in the lane subcircuit itself at codes 0, deskews 32 and trims 16 (``model_path.sp``)
    * - ``line_data_ps_at_*``, ``line_edge_ps_at_*``
-     - both taps at three codes each (``model_line.sp``)
+     - both taps at three codes each, less code 0 (``model_line.sp``)
    * - ``deskew_ps_at_*``, ``phase_trim_*_step_ps``
-     - deskew at five codes, and each phase's trim at codes 0 and 31 for its mean step (``model_deskew.sp``)
-   * - ``path_per_v``, ``path_per_c``, ``range_per_v``, ``range_per_c``
-     - the clock, line and deskew decks again with the supply moved 5% or the temperature 30 °C toward the middle of its range
+     - deskew at five codes less code 32, and each phase's trim at codes 0 and 31 for its mean step (``model_deskew.sp``)
+   * - ``path_per_v``, ``path_per_c``
+     - the clock and path decks again with the supply moved 5% or the temperature 30 °C toward the middle of its range
+   * - ``range_per_v``, ``range_per_c``
+     - the line and deskew decks moved in the same way
    * - ``sampler_noise_mv``, ``jitter_ps``
      - stated, 2 mV rms and 1 ps rms, the assumptions of every error-rate estimate
    * - ``sampler_offset_sigma_mv``, ``phase_skew_sigma_ps``
@@ -152,14 +157,15 @@ Parameters
 Characterisation
 ----------------
 
-``python3 benches/characterise.py --corner CORNER`` runs ten transient decks two at a time and then the CTLE's AC deck, in
-``build/dev/model/characterise_CORNER``. With ``--held`` it leaves out the six decks at a moved
+``python3 benches/characterise.py --corner CORNER`` runs thirteen transient decks two at a time and then the CTLE's AC deck, in
+``build/dev/model/characterise_CORNER``. With ``--held`` it leaves out the eight decks at a moved
 supply or temperature and writes no coefficients, for the lane bench, whose training holds the
 corner's supply and temperature (``ermin_logic_bench --drift --hold``). Under signoff it reads ``$SIGNOFF_DIR``,
 ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, ``$SIGNOFF_VDD``, ``$SIGNOFF_TEMP`` and
 ``$SIGNOFF_BITRATE`` instead. It writes ``model_parameters.txt`` into the run folder and prints
-every parameter, the fit errors, its CPU time with that of each deck (``deck_cpu_s_*``) and the
-model's figures. Each deck runs in a worker process of its own, one deck at a time, so that its
+every parameter, the fit errors, its CPU time with that of each deck (``deck_cpu_s_*``), the Newton
+iterations and time points of each deck that reports them (``deck_newton_iterations_*``,
+``deck_time_points_*``) and the model's figures. Each deck runs in a worker process of its own, one deck at a time, so that its
 CPU time can be told apart. Nothing is cached. A per-phase trim that adds no delay across its
 range stops the characterisation.
 
@@ -264,6 +270,103 @@ trim step of 1.571 ps for both phases, and its 10 ms drift run took 51.3 CPU s w
 alone, about 217 CPU s in all. We have not run ss_hot, where the decks took 205 to 242 CPU s
 against 161 to 226 s at tt before.
 
+Clock path on the lane's topology
+---------------------------------
+
+The fixed clock path came from three decks that each drove a block from copies of its neighbours,
+and none of them held the tap gate that the lane puts between each delay-line tap and its deskew.
+``model_path.sp`` now runs the lane subcircuit itself with a 4 GHz sine on the clock pads and a static
+level on the data pads, every enable of the data state on and the dividers released. It measures from
+``ck`` to each sampling clock, through the clock gate, delay line, tap gate, deskew and per-phase trim
+into the clock inputs of the samplers, DESERs and divider and the dummy inverter on ``ckdb``, with the
+lane's own wire loads. ``model_clock.sp`` gives the pads to ``ck``, where the real clock gate loads
+``ck``. The fixed path is the sum of the two, and the line and deskew decks now give only the change
+from code 0 and from deskew 32. The path deck runs at the corner, and with the supply and the
+temperature moved for ``path_per_v`` and ``path_per_c``.
+
+.. list-table:: ``PATH=build/venv/bin:$PATH signoff sim signoff/ermin.toml model --corner tt``, schematic decks and model, before on commit 7d41c35
+   :header-rows: 1
+
+   * - Figure
+     - before
+     - now
+   * - pads to ``ck`` / ``gck`` (ps)
+     - 11.53 to ``gck``
+     - 2.33 to ``ck``
+   * - clock gate, ``ck`` to ``gck`` (ps)
+     - in the line above
+     - 8.69
+   * - delay line at code 0 to ``ckd0`` (ps)
+     - 417.58
+     - 417.33
+   * - data tap gate, ``ckd0`` to ``ckd1`` (ps)
+     - not characterised
+     - 8.05
+   * - deskew at 32, trims 16, into the clock inputs (ps)
+     - 218.26
+     - 218.18
+   * - ``clock_data_ps`` / ``clock_edge_ps``
+     - 647.37 / 647.37
+     - 654.58 / 653.42
+   * - ``clock_spacing_data_ps`` / ``clock_spacing_edge_ps``
+     - −0.301 / −0.300
+     - −0.238 / −0.264
+   * - ``path_per_v`` / ``path_per_c``
+     - −1.805 / 0.000842
+     - −1.804 / 0.000837
+   * - codes after training at −20 °C (``coded``, ``codee``, data deskews of lanes 0 to 3)
+     - 689, 436, 29 41 7 50
+     - 670, 428, 26 43 8 50
+   * - codes at the end of the 10 ms drift run (``coded``, ``codee``)
+     - 492, 160
+     - 469, 150
+   * - ``sampling_point`` (UI)
+     - 0.0624
+     - 0.0708
+   * - characterisation (CPU seconds)
+     - 229.7
+     - 504.5
+
+The tap gate adds 8.05 ps, and the data path gains 7.2 ps in all, because the accurate deck also places
+the gate, line and deskew 0.1 to 0.5 ps earlier than the copies did. The data tap now lies 1.16 ps
+after the edge tap, since ``ckd`` alone also drives the divider. The trained data code moved 19 codes
+earlier, about 8.4 ps of the line, for the 7.2 ps added to the data path, and lane 0's data deskew moved
+3 codes. The path deck places the sampling clocks about 1 ps late against a
+converged run (the note "Clock path deck against a converged run"), which is the error the model
+now carries in its fixed path.
+
+.. list-table:: CPU seconds a deck in the same two runs, each alone but for the other designers' work
+   :header-rows: 1
+
+   * - Deck
+     - before
+     - now
+   * - ``model_path.sp``, nominal, supply and temperature moved
+     - not run
+     - 105.4, 130.5, 98.8 (6,851, 6,482 and 6,147 Newton iterations)
+   * - ``model_line.sp``, nominal, supply and temperature moved
+     - 82.9, 26.3, 21.6
+     - 51.0, 19.2, 18.8
+   * - ``model_sampler.sp``
+     - 31.8
+     - 21.8
+   * - ``model_deskew.sp``, nominal, supply and temperature moved
+     - 21.6, 9.2, 10.5
+     - 18.8, 8.2, 8.5
+   * - ``model_clock.sp``, nominal, supply and temperature moved
+     - 8.5, 8.3, 8.7
+     - 7.5, 7.9, 7.7
+   * - all decks
+     - 229.7
+     - 504.5
+   * - decks of a held run (no moved supply or temperature)
+     - 144.8
+     - 204.6
+
+The same line deck took 82.9 and 51.0 CPU seconds in the two runs, so the machine's load moves these
+figures by up to 40%. The held figures are the sums of the nominal decks of the same runs. The path deck
+more than doubles the characterisation, and the three path runs are the largest part of it.
+
 Model against the transistor lane
 ---------------------------------
 
@@ -321,8 +424,11 @@ Limits
 The per-phase trim is modelled as one mean step a code for each phase, taken over the whole trim
 range, while ``doc/notes/deskew_phase_trim.rst`` finds the steps of the cell compressing from 1.77 to
 1.53 ps over the range at ss_hot. The CTLE is linear in the model, so it does not compress large
-swings. The clock and sampler decks drive their blocks from copies of the neighbouring stages, not
-the neighbours themselves, so the clock path carries the error of those copies' edges. The tail of
+swings. The fixed clock path from ``ck`` on is the lane's own, but the receiver deck ends at a clock
+gate whose outputs drive copies of the line's input stages, and the line, deskew and sampler decks
+drive their blocks from copies of the neighbouring stages, so the code tables and the aperture carry
+the error of those copies' edges. The path deck places the sampling clocks about 1 ps late against a converged
+run (the note "Clock path deck against a converged run"). The tail of
 the pulse response is kept down to 10⁻⁴ of its peak (276 UI at tt), and ``input_v`` knows only the
 bits that the pulse still reaches, so it reads older bits as zeros. The speed of ``byte`` and what
 was tried for it are in ``doc/notes/model_byte_speed.rst``.

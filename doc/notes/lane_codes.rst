@@ -87,3 +87,33 @@ after the transistor eye centre, where the sign-off run itself gave +0.091 and +
 clock path lies within 0.04 UI of the transistors' at tt, and the rest of the offset that the lane
 bench prints comes from its 5 ps step, which places ``ckd`` 9.0 ps late with the PWL sources of that
 run and 10.3 ps late with the B sources that the decks now use (schematic).
+
+The clock path deck
+-------------------
+
+The model's fixed clock path now comes from the lane itself. ``benches/blocks/model_path.sp``
+instantiates ``ermin_lane`` and measures from ``ck`` to ``ckd``, ``ckdb``, ``cke`` and ``ckeb``, so it
+covers the clock gate, the delay line, both tap gates, both deskews with their per-phase trims and the
+clock inputs of the four samplers, both DESERs and the divider, with the lane's connections and wire
+loads. The receiver deck gives the pads to ``ck``, and the line and deskew decks give only the change
+from code 0 and deskew 32. The tap gate that the model had left out adds 8.05 ps at tt.
+
+.. list-table:: ``PATH=build/venv/bin:$PATH signoff sim signoff/ermin.toml model --corner tt``, schematic
+   :header-rows: 1
+
+   * - Figure
+     - before (commit 7d41c35)
+     - now
+   * - ``clock_data_ps``
+     - 647.37
+     - 654.58
+   * - ``clock_edge_ps``
+     - 647.37
+     - 653.42
+   * - ``coded``, ``codee`` after training
+     - 689, 436
+     - 670, 428
+
+The deck's edges lie about 1 ps late against a converged run of the same deck (the note "Clock path
+deck against a converged run"). We have not rerun the transistor lane with the new codes, so the
+sampling offsets above are those of the old characterisation.
