@@ -367,6 +367,12 @@ The same line deck took 82.9 and 51.0 CPU seconds in the two runs, so the machin
 figures by up to 40%. The held figures are the sums of the nominal decks of the same runs. The path deck
 more than doubles the characterisation, and the three path runs are the largest part of it.
 
+The logic bench (``python3 benches/logic/run.py``) passed its 17 cases on the new characterisation. Its
+tt parameter file is the model bench's, line for line, and at ff_cold the tap gate adds 6.49 ps and
+``clock_data_ps`` is 505.37 ps. Its two characterisations took 1186.5 CPU seconds, the path runs at
+ff_cold 149.5, 149.3 and 137.0 of them (9,459, 9,315 and 8,963 Newton iterations), because at the fast
+corner more of the 1 ns that the deck leaves for the slow corners runs after the last edge.
+
 Model against the transistor lane
 ---------------------------------
 
