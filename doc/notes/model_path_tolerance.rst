@@ -48,11 +48,10 @@ with a 5 ps step. Against the 1e-19 run its second edges lie 0.95 ps (``ckd``), 
 is not well under 1 ps. A run at 1e-18 would leave about 0.3 ps at 1.8 times the cost, and the deck
 already costs 119 CPU seconds a run against 77 at 1e-16.
 
-At 1e-16 the edges after the gate opens also wandered by up to 0.6 ps from one to the next (656.20,
-655.76, 655.55 and 655.62 ps), while at 1e-17 the second, third and fourth agree within 0.05 ps. The
-wander was the solver's, not the circuit's. The first edge stays 1.4 ps early at every tolerance, because
-the clock receiver starts from its operating point with a shorter first period, so the deck takes the
-second.
+At 1e-16 the second to sixth edges after the gate opens wandered by up to 0.6 ps (656.20, 655.76,
+655.55, 655.59 and 655.62 ps), while at 1e-17 the second, third and fourth agree within 0.1 ps, so the
+wander was the solver's. The first edge lies up to 1.4 ps off the later ones at 1e-17, because the clock
+receiver starts from its operating point with a shorter first period, so the deck takes the second.
 
 A reference with ``reltol`` at 1e-4 stopped in its transient operating point with "timestep too small",
 and KLU made the 1e-16 run slower (88 against 77 CPU seconds), so neither is used. The lane deck's own
