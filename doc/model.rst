@@ -330,7 +330,7 @@ temperature moved for ``path_per_v`` and ``path_per_c``.
 The tap gate adds 8.05 ps, and the data path gains 7.2 ps in all, because the accurate deck also places
 the gate, line and deskew 0.1 to 0.5 ps earlier than the copies did. The data tap now lies 1.16 ps
 after the edge tap, since ``ckd`` alone also drives the divider. The trained data code moved 19 codes
-earlier, about 8.4 ps of the line, for the 7.2 ps added to the data path, and lane 0's data deskew moved
+earlier, about 6.5 ps of the line at −20 °C, for the 7.2 ps added to the data path, and lane 0's data deskew moved
 3 codes. The path deck places the sampling clocks about 1 ps late against a
 converged run (the note "Clock path deck against a converged run"), which is the error the model
 now carries in its fixed path.
