@@ -136,7 +136,8 @@ class Receiver {
 
   // Eight bits of one lane in, bit 0 first, and the data and edge bytes out as the DESERs deliver
   // them a fixed number of byte periods later. Bits d0, d2, d4 and d6 come from the even sampler on ckd.
-  void byte(int lane, const LaneCodes&, uint8_t sent, uint8_t* data, uint8_t* edge);
+  // Bits set in undriven carry no HS drive, so the pads hold a differential zero for them (LP-00).
+  void byte(int lane, const LaneCodes&, uint8_t sent, uint8_t* data, uint8_t* edge, uint8_t undriven = 0);
 
   // Signed offset of the worse data phase from the eye centre in UI, without jitter, positive when
   // the sampling instant is late. Of two phases equally far off, the even one is reported.
@@ -168,7 +169,8 @@ class Receiver {
 
   double clock_path_s(double fixed_ps, const CodeTable& line, int code, int deskew_code) const;
   void build_bit_sums();
-  unsigned bits_from(int lane, long long first) const;
+  unsigned bits_from(int lane, const std::vector<uint8_t>& history, long long first) const;
+  std::array<double, 2> tap_sums(int lane, const std::vector<uint8_t>& history, long long first, int phase) const;
   bool decide(int lane, int sampler, const LaneCodes&, double time);
   const Instants& instants(int lane, const LaneCodes&);
 
@@ -182,6 +184,9 @@ class Receiver {
   std::array<std::array<double, 4>, lanes> offset_mv_;
   std::array<std::mt19937_64, lanes> random_;
   std::array<std::vector<uint8_t>, lanes> sent_;
+  // sent bits with the undriven ones at one, and the newest byte that held an undriven bit
+  std::array<std::vector<uint8_t>, lanes> raised_;
+  std::array<long long, lanes> last_undriven_;
   std::array<long long, lanes> first_byte_;
   std::array<long long, lanes> bytes_in_;
   std::array<Instants, lanes> instants_;

@@ -110,6 +110,7 @@ Receiver::Receiver(const Parameters& parameters, std::array<double, lanes> lane_
     random_[lane].seed(seed ^ (0x9E3779B97F4A7C15ull * (lane + 1)));
     bytes_in_[lane] = 0;
     first_byte_[lane] = 0;
+    last_undriven_[lane] = -1;
   }
   build_bit_sums();
 
@@ -214,15 +215,38 @@ void Receiver::build_bit_sums() {
 }
 
 // chunk_bits sent bits from bit number first on, the earliest as bit 0; bits never sent read as zero
-unsigned Receiver::bits_from(int lane, long long first) const {
-  const auto& sent = sent_[lane];
+unsigned Receiver::bits_from(int lane, const std::vector<uint8_t>& history, long long first) const {
   const long long byte = (first >= 0 ? first : first - 7) / 8;
   const int shift = static_cast<int>(first - 8 * byte);
   const long long at = byte - first_byte_[lane];
-  const long long size = static_cast<long long>(sent.size());
-  const unsigned low = at >= 0 && at < size ? sent[at] : 0u;
-  const unsigned high = at + 1 >= 0 && at + 1 < size ? sent[at + 1] : 0u;
+  const long long size = static_cast<long long>(history.size());
+  const unsigned low = at >= 0 && at < size ? history[at] : 0u;
+  const unsigned high = at + 1 >= 0 && at + 1 < size ? history[at + 1] : 0u;
   return ((low | (high << 8)) >> shift) & (patterns - 1);
+}
+
+// tap sums at a sample phase and the next, for the chunks back from bit number first
+std::array<double, 2> Receiver::tap_sums(int lane, const std::vector<uint8_t>& history, long long first, int phase) const {
+  const auto* sums = &bit_sums_[static_cast<std::size_t>(phase) * chunks_ * patterns];
+  double low = 0, high = 0;
+  const long long oldest = first - chunk_bits * (chunks_ - 1) - 8 * first_byte_[lane];
+  if (oldest >= 0 && (first - 8 * first_byte_[lane]) / 8 + 1 < static_cast<long long>(history.size())) {
+    // every chunk lies in the stored bytes
+    long long bit = first - 8 * first_byte_[lane];
+    for (int chunk = 0; chunk < chunks_; ++chunk, sums += patterns, bit -= chunk_bits) {
+      const uint8_t* stored = history.data() + (bit >> 3);
+      const auto& pair = sums[((stored[0] | (stored[1] << 8)) >> (bit & 7)) & (patterns - 1)];
+      low += pair[0];
+      high += pair[1];
+    }
+  } else {
+    for (int chunk = 0; chunk < chunks_; ++chunk, sums += patterns) {
+      const auto& pair = sums[bits_from(lane, history, first - chunk_bits * chunk)];
+      low += pair[0];
+      high += pair[1];
+    }
+  }
+  return {low, high};
 }
 
 double Receiver::input_v(int lane, double time) const {
@@ -237,28 +261,15 @@ double Receiver::input_v(int lane, double time) const {
   const double share = position - whole;
   const int phase = static_cast<int>(sample - newest * samples_per_ui);
 
-  const auto* sums = &bit_sums_[static_cast<std::size_t>(phase) * chunks_ * patterns];
-  double low = 0, high = 0;
   const long long first = newest - chunk_bits + 1;
-  const long long oldest = first - chunk_bits * (chunks_ - 1) - 8 * first_byte_[lane];
-  const auto& sent = sent_[lane];
-  if (oldest >= 0 && (first - 8 * first_byte_[lane]) / 8 + 1 < static_cast<long long>(sent.size())) {
-    // every chunk lies in the stored bytes
-    long long bit = first - 8 * first_byte_[lane];
-    for (int chunk = 0; chunk < chunks_; ++chunk, sums += patterns, bit -= chunk_bits) {
-      const uint8_t* stored = sent.data() + (bit >> 3);
-      const auto& pair = sums[((stored[0] | (stored[1] << 8)) >> (bit & 7)) & (patterns - 1)];
-      low += pair[0];
-      high += pair[1];
-    }
-  } else {
-    for (int chunk = 0; chunk < chunks_; ++chunk, sums += patterns) {
-      const auto& pair = sums[bits_from(lane, first - chunk_bits * chunk)];
-      low += pair[0];
-      high += pair[1];
-    }
+  auto sums = tap_sums(lane, sent_[lane], first, phase);
+  // An undriven bit sits midway between one and zero, so its taps are the mean of both sums.
+  const long long oldest = first - chunk_bits * (chunks_ - 1);
+  if (last_undriven_[lane] >= (oldest >= 0 ? oldest : oldest - 7) / 8) {
+    const auto raised = tap_sums(lane, raised_[lane], first, phase);
+    sums = {(sums[0] + raised[0]) / 2, (sums[1] + raised[1]) / 2};
   }
-  return (low * (1 - share) + high * share) * parameters_.transmitter_swing_v;
+  return (sums[0] * (1 - share) + sums[1] * share) * parameters_.transmitter_swing_v;
 }
 
 bool Receiver::decide(int lane, int sampler, const LaneCodes& codes, double time) {
@@ -299,11 +310,14 @@ const Receiver::Instants& Receiver::instants(int lane, const LaneCodes& codes) {
   return cached;
 }
 
-void Receiver::byte(int lane, const LaneCodes& codes, uint8_t sent, uint8_t* data, uint8_t* edge) {
+void Receiver::byte(int lane, const LaneCodes& codes, uint8_t sent, uint8_t* data, uint8_t* edge, uint8_t undriven) {
   if (lane < 0 || lane >= lanes) throw std::out_of_range("lane outside 0 to 3");
   check_codes(codes);
   auto& history = sent_[lane];
-  history.push_back(sent);
+  auto& raised = raised_[lane];
+  history.push_back(sent & ~undriven);
+  raised.push_back(sent | undriven);
+  if (undriven) last_undriven_[lane] = bytes_in_[lane];
   ++bytes_in_[lane];
 
   const double span = link_.step_s() * link_.pulse().size() + 64 * unit_interval_;
@@ -311,6 +325,7 @@ void Receiver::byte(int lane, const LaneCodes& codes, uint8_t sent, uint8_t* dat
   if (history.size() > 2 * keep) {
     first_byte_[lane] += static_cast<long long>(history.size() - keep);
     history.erase(history.begin(), history.end() - keep);
+    raised.erase(raised.begin(), raised.end() - keep);
   }
 
   const auto& at = instants(lane, codes);

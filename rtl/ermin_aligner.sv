@@ -1,10 +1,11 @@
 // Sync-byte aligner
 //
 // The aligner looks for the sync byte at every bit offset of the last two raw words, bit 0 being
-// the oldest, and locks to the lowest offset at which it is found. From then on each raw word
-// gives one aligned word, and the first aligned word carries the sync byte in its low byte. With
-// relaxed set, the four sync bits of either sampler phase are enough, so that the eye sweep can
-// take one phase past its eye edge while the other still finds the payload.
+// the oldest, and locks to the lowest offset at which it is found behind 16 zero bits of leader.
+// From then on each raw word gives one aligned word, and the first aligned word carries the sync
+// byte in its low byte. With relaxed set, the four sync bits of either sampler phase are enough, so
+// that the eye sweep can take one phase past its eye edge while the other still finds the payload.
+// The leader condition keeps the aligner off the samplers' decisions on LP-00 before the leader.
 module ermin_aligner
   import ermin_pkg::*;
 (
@@ -24,11 +25,14 @@ module ermin_aligner
 );
 
   logic [15:0] previous;
+  logic [15:0] older;
   logic [31:0] window;
+  logic [47:0] history;
   logic        match;
   logic [3:0]  match_offset;
 
-  assign window = {word, previous};
+  assign window  = {word, previous};
+  assign history = {word, previous, older};
 
   always_comb begin
     match        = 1'b0;
@@ -36,7 +40,8 @@ module ermin_aligner
     for (int position = 15; position >= 0; position--) begin
       logic [7:0] same;
       same = ~(window[position +: 8] ^ SYNC_BYTE);
-      if ((&same) || (relaxed && ((&(same | 8'hAA)) || (&(same | 8'h55))))) begin
+      if (((&same) || (relaxed && ((&(same | 8'hAA)) || (&(same | 8'h55)))))
+          && history[position +: 16] == 16'd0) begin
         match        = 1'b1;
         match_offset = 4'(position);
       end
@@ -46,6 +51,7 @@ module ermin_aligner
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
       previous      <= 16'd0;
+      older         <= 16'd0;
       found         <= 1'b0;
       locked        <= 1'b0;
       offset        <= 4'd0;
@@ -54,6 +60,7 @@ module ermin_aligner
       aligned_first <= 1'b0;
     end else if (clear) begin
       previous      <= 16'd0;
+      older         <= 16'd0;
       found         <= 1'b0;
       locked        <= 1'b0;
       aligned_valid <= 1'b0;
@@ -64,6 +71,7 @@ module ermin_aligner
       aligned_first <= 1'b0;
       if (word_valid) begin
         previous <= word;
+        older    <= previous;
         if (locked) begin
           aligned       <= window[5'(offset) +: 16];
           aligned_valid <= 1'b1;

@@ -24,6 +24,7 @@ module ermin_lane_logic
   input  logic [7:0]  div_reset_words,
   input  logic [7:0]  window_words,
   input  logic [7:0]  edge_vote_words,
+  input  logic [7:0]  settle_words,
 
   // shared clock path and sequencer
   input  logic        gate_en,
@@ -71,7 +72,8 @@ module ermin_lane_logic
   output logic [15:0] payload_words,
   output logic [31:0] error_total,
   output logic        trim_done,
-  output logic        trim_saturated
+  output logic        trim_saturated,
+  output logic        stuck_data
 );
 
   localparam int CAL_SKIP_WORDS = 8;
@@ -109,6 +111,7 @@ module ermin_lane_logic
 
   logic [3:0]  cal_words;
   logic        in_sync;
+  logic        leader_seen;
   logic        payload_votes;
   logic        search;
   logic        observe;
@@ -138,7 +141,7 @@ module ermin_lane_logic
   // Compare with package constants here, not in port expressions, where Icarus takes them for implicit nets.
   assign state   = lane_state;
   assign in_sync = (lane_state == LANE_SYNC);
-  assign search  = in_sync && !hold_sync;
+  assign search  = in_sync && !hold_sync && leader_seen;
   assign payload_votes = (lane_state == LANE_DATA) && etap_en;
 
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -180,8 +183,8 @@ module ermin_lane_logic
 
   ermin_vote_counter votes (
     .wclk, .rst_n, .burst_clear, .in_sync, .check_e2, .sync_found, .payload_votes,
-    .window_words, .data_word, .data_valid, .edge_word, .edge_valid,
-    .late_even, .early_even, .late_odd, .early_odd, .mismatches, .agree_words
+    .window_words, .settle_words, .data_word, .data_valid, .edge_word, .edge_valid,
+    .late_even, .early_even, .late_odd, .early_odd, .mismatches, .agree_words, .armed(leader_seen)
   );
 
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -194,6 +197,34 @@ module ermin_lane_logic
     end else begin
       if (lane_state == LANE_SYNC) participated <= 1'b1;
       if (sync_found)         synced <= 1'b1;
+    end
+  end
+
+  // A burst that carries a sync byte shows it within SYNC_TIMEOUT words of SYNC, so more constant
+  // data words in a row than that mark stuck HS data. Runs are counted so that the LP-00 and LP-11
+  // ends of the burst, where the samplers decide on a differential zero, can neither break nor fake one.
+  logic [7:0] constant_words;
+  logic       constant_level;
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      constant_words <= 8'd0;
+      constant_level <= 1'b0;
+      stuck_data     <= 1'b0;
+    end else if (burst_clear) begin
+      constant_words <= 8'd0;
+      constant_level <= 1'b0;
+      stuck_data     <= 1'b0;
+    end else if (in_sync && data_valid) begin
+      if (data_word != 16'h0000 && data_word != 16'hFFFF) begin
+        constant_words <= 8'd0;
+      end else if (constant_words != 8'd0 && data_word[0] == constant_level) begin
+        if (constant_words != 8'hFF) constant_words <= constant_words + 8'd1;
+        if (constant_words >= sync_timeout_words) stuck_data <= 1'b1;
+      end else begin
+        constant_words <= 8'd1;
+        constant_level <= data_word[0];
+      end
     end
   end
 

@@ -80,6 +80,7 @@ module ermin_logic
   logic [7:0]           track_gain;
   logic [3:0]           track_steps_max;
   logic [7:0]           edge_vote_words;
+  logic [7:0]           settle_words;
 
   // shared clock path
   logic [LANES-1:0]     lane_active_next;
@@ -119,6 +120,7 @@ module ermin_logic
   logic [LANES-1:0][31:0] error_total;
   logic [LANES-1:0]     trim_done;
   logic [LANES-1:0]     trim_saturated;
+  logic [LANES-1:0]     stuck_data;
 
   // sequencer
   train_phase_t         phase;
@@ -145,7 +147,7 @@ module ermin_logic
     .train_start, .tracking_en, .error_clear, .filter_words, .gate_delay, .div_reset_words,
     .sync_timeout_words, .vote_threshold, .sweep_step, .window_words, .mismatch_limit,
     .lock_bursts, .eye_shift, .eye_min_words, .deskew_ratio, .phase_ratio, .track_gain,
-    .track_steps_max, .edge_vote_words,
+    .track_steps_max, .edge_vote_words, .settle_words,
     .phase, .coded, .codee, .edge_first, .edge_second, .offset_mean, .clock_lp(clock_accepted),
     .clock_burst, .lane_state, .failed(lane_failed), .trained(lane_trained), .flags,
     .sync_timeout, .aborted, .late_entry, .error_total, .deskew_data, .deskew_edge, .phase_trim,
@@ -202,7 +204,7 @@ module ermin_logic
       .wclk, .rst_n(rst_n_sync),
       .lp_p(lp_p[lane]), .lp_n(lp_n[lane]), .bclk(bclk[lane]), .data_byte(data_byte[lane]),
       .bclke(bclke[lane]), .edge_byte(edge_byte[lane]),
-      .filter_words, .sync_timeout_words, .div_reset_words, .window_words, .edge_vote_words,
+      .filter_words, .sync_timeout_words, .div_reset_words, .window_words, .edge_vote_words, .settle_words,
       .gate_en, .gate_en_next, .closed_words_next, .hold_sync, .relaxed_sync, .check_e2,
       .cal_request(cal_request[lane]), .trim_start, .error_clear(error_clear[lane] || training_finished),
       .state(lane_state[lane]), .active_next(lane_active_next[lane]),
@@ -216,7 +218,7 @@ module ermin_logic
       .mismatches(mismatches[lane]), .agree_words(agree_words[lane]),
       .errors_even(errors_even[lane]), .errors_odd(errors_odd[lane]),
       .payload_words(payload_words[lane]), .error_total(error_total[lane]),
-      .trim_done(trim_done[lane]), .trim_saturated(trim_saturated[lane])
+      .trim_done(trim_done[lane]), .trim_saturated(trim_saturated[lane]), .stuck_data(stuck_data[lane])
     );
   end
 
@@ -225,7 +227,7 @@ module ermin_logic
     .vote_threshold, .sweep_step, .window_words, .mismatch_limit, .lock_bursts, .eye_shift,
     .eye_min_words, .deskew_ratio, .phase_ratio, .track_gain, .track_steps_max,
     .participated, .synced, .late_even, .early_even, .late_odd, .early_odd, .mismatches,
-    .agree_words, .errors_even, .errors_odd, .payload_words, .trim_done, .trim_saturated,
+    .agree_words, .errors_even, .errors_odd, .payload_words, .trim_done, .trim_saturated, .stuck_data,
     .phase, .coded, .codee, .edge_first, .edge_second, .check_e2, .hold_sync, .relaxed_sync, .trim_start,
     .cal_request, .deskew_data, .deskew_edge, .phase_trim, .failed(lane_failed),
     .trained(lane_trained), .flags, .lane_first, .lane_second, .eye_left, .eye_right,

@@ -13,6 +13,9 @@ package ermin_pkg;
 
   // burst limits
   localparam int unsigned SYNC_TIMEOUT_WORDS_RESET = 64;
+  // Data words of SYNC that are ignored for the leader: those the gearbox took before the DESERs
+  // turned on, and any LP-00 that the transmitter sends before its leader.
+  localparam int unsigned HS_SETTLE_WORDS_RESET = 5;
   localparam int unsigned BURST_TIMEOUT_BURSTS = 256;
   localparam int          ABSENT_BURSTS_LIMIT = 4;
   localparam logic [7:0]  SYNC_BYTE = 8'hB8;

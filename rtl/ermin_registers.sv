@@ -41,6 +41,7 @@ module ermin_registers
   output logic [7:0]             track_gain,
   output logic [3:0]             track_steps_max,
   output logic [7:0]             edge_vote_words,
+  output logic [7:0]             settle_words,
 
   // status
   input  train_phase_t           phase,
@@ -92,6 +93,7 @@ module ermin_registers
   localparam logic [7:0] ADDR_TRACK_GAIN           = 8'h13;
   localparam logic [7:0] ADDR_TRACK_STEPS_MAX      = 8'h14;
   localparam logic [7:0] ADDR_EDGE_VOTE_WORDS      = 8'h15;
+  localparam logic [7:0] ADDR_HS_SETTLE            = 8'h16;
   localparam logic [7:0] ADDR_LANE_BASE      = 8'h20;
 
   logic              auto_train;
@@ -133,6 +135,7 @@ module ermin_registers
       track_gain <= {4'(TRACK_RATE_SHIFT_RESET), 4'(TRACK_FULL_CODES_RESET)};
       track_steps_max      <= 4'(TRACK_STEPS_MAX_RESET);
       edge_vote_words      <= 8'(EDGE_VOTE_WORDS_RESET);
+      settle_words         <= 8'(HS_SETTLE_WORDS_RESET);
       sticky             <= '0;
       clock_bursts       <= 32'd0;
     end else begin
@@ -172,6 +175,7 @@ module ermin_registers
           ADDR_TRACK_STEPS_MAX:      track_steps_max      <= reg_wdata[3:0];
           ADDR_EDGE_VOTE_WORDS:      edge_vote_words      <= (reg_wdata[7:0] > 8'(EDGE_VOTE_WORDS_MAX))
                                                              ? 8'(EDGE_VOTE_WORDS_MAX) : reg_wdata[7:0];
+          ADDR_HS_SETTLE:            settle_words         <= reg_wdata[7:0];
           default: begin
             if (lane_window && lane_register == 3'd0) sticky[lane_index] <= sticky[lane_index] & ~reg_wdata[7:0];
             if (lane_window && lane_register == 3'd1) error_clear[lane_index] <= 1'b1;
@@ -209,6 +213,7 @@ module ermin_registers
       ADDR_TRACK_GAIN:           read_value = {24'd0, track_gain};
       ADDR_TRACK_STEPS_MAX:      read_value = {28'd0, track_steps_max};
       ADDR_EDGE_VOTE_WORDS:      read_value = {24'd0, edge_vote_words};
+      ADDR_HS_SETTLE:            read_value = {24'd0, settle_words};
       ADDR_CODES:          read_value = {7'd0, codee, 6'd0, coded};
       ADDR_EDGES:          read_value = {7'd0, edge_second, 7'd0, edge_first};
       ADDR_OFFSET_MEAN:    read_value = 32'(offset_mean);

@@ -51,6 +51,7 @@ module ermin_sequencer
   input  logic [LANES-1:0][15:0] payload_words,
   input  logic [LANES-1:0]       trim_done,
   input  logic [LANES-1:0]       trim_saturated,
+  input  logic [LANES-1:0]       stuck_data,
 
   // codes and controls
   output train_phase_t           phase,
@@ -402,7 +403,7 @@ module ermin_sequencer
       offset_common[lane] = 0;
     end
 
-    // burst time-out on clock-lane bursts
+    // time-out on the clock-lane bursts of one training phase
     if (clock_burst && phase != TRAIN_IDLE && phase != TRAIN_TRACK) begin
       for (int lane = 0; lane < LANES; lane++) begin
         if (!failed[lane] && !trained[lane]) begin
@@ -474,6 +475,17 @@ module ermin_sequencer
         acc_phase_next[lane]  = 16'sd0;
       end
     end else if (apply) begin
+      // A lane held in SYNC through a sweep burst without a change in its data bits has stuck HS data,
+      // and fails at once so that its missing agreement cannot stretch the sweep for every lane.
+      if (phase == TRAIN_EDGE || phase == TRAIN_FINE) begin
+        for (int lane = 0; lane < LANES; lane++) begin
+          if (!failed_next[lane] && participated[lane] && stuck_data[lane]) begin
+            failed_next[lane] = 1'b1;
+            flags_next[lane]  = flags_next[lane] | (8'd1 << FLAG_NO_PAIR);
+          end
+        end
+      end
+
       for (int lane = 0; lane < LANES; lane++)
         if (!failed_next[lane]) usable_count++;
 
@@ -953,6 +965,9 @@ module ermin_sequencer
     end
 
     if (!usable_any && phase != TRAIN_IDLE && phase != TRAIN_TRACK && !start_now) phase_next = TRAIN_TRACK;
+
+    // the time-out restarts with every training phase
+    if (phase_next != phase) untrained_bursts_next = '0;
   end
 
   // outputs from state

@@ -4,9 +4,9 @@
 // half a UI before data bit i when the edge tap checks E1 and half a UI after it when it checks E2.
 // A data transition across the edge sample gives a late vote when the edge bit already equals the
 // new data bit and an early vote otherwise, counted separately for the even (raw even bits) and
-// odd edge samplers. Votes are taken from the first all-zero data word of SYNC (the HS leader)
-// up to the word that holds the sync byte, and again in DATA while payload_votes is high, so the
-// payload's transitions vote too. In sweep bursts the lane stays in SYNC and the
+// odd edge samplers. Votes are taken from the HS leader, two all-zero data words in a row after
+// the first settle_words words of SYNC, up to the word that holds the sync byte, and again in DATA
+// while payload_votes is high, so the payload's transitions vote too. In sweep bursts the lane stays in SYNC and the
 // mismatches between edge and data bits of the same index are counted over window_words words
 // from the first non-zero word after the leader.
 module ermin_vote_counter (
@@ -18,6 +18,7 @@ module ermin_vote_counter (
   input  logic        sync_found,
   input  logic        payload_votes,
   input  logic [7:0]  window_words,
+  input  logic [7:0]  settle_words,
   input  logic [15:0] data_word,
   input  logic        data_valid,
   input  logic [15:0] edge_word,
@@ -27,12 +28,17 @@ module ermin_vote_counter (
   output logic [7:0]  late_odd,
   output logic [7:0]  early_odd,
   output logic [15:0] mismatches,
-  output logic [7:0]  agree_words
+  output logic [7:0]  agree_words,
+  output logic        armed
 );
 
-  logic        armed;
+  // The first words of SYNC were written before the DESERs turned on, and LP-00 may follow them,
+  // which the samplers decide on their offsets. Arming on either would open the agreement window
+  // on bits that carry no edge, so the leader is taken only after settle_words words, as two zero
+  // words in a row.
+  logic [7:0]  sync_words;
+  logic        zero_before;
   logic        closed;
-  logic        agreeing;
   logic [15:0] staged_data;
   logic [15:0] staged_edge;
   logic        staged_prior;
@@ -89,8 +95,9 @@ module ermin_vote_counter (
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
       armed         <= 1'b0;
+      sync_words    <= 8'd0;
+      zero_before   <= 1'b0;
       closed        <= 1'b0;
-      agreeing      <= 1'b0;
       staged_data   <= 16'd0;
       staged_edge   <= 16'd0;
       staged_prior  <= 1'b0;
@@ -103,8 +110,9 @@ module ermin_vote_counter (
       agree_words   <= 8'd0;
     end else if (burst_clear) begin
       armed         <= 1'b0;
+      sync_words    <= 8'd0;
+      zero_before   <= 1'b0;
       closed        <= 1'b0;
-      agreeing      <= 1'b0;
       staged_data   <= 16'd0;
       staged_edge   <= 16'd0;
       staged_prior  <= 1'b0;
@@ -119,7 +127,13 @@ module ermin_vote_counter (
       if (sync_found) closed <= 1'b1;
 
       if (data_valid) begin
-        if (staged_counts) begin
+        // a zero word before the sync byte drops the votes so far, which LP-00 may have cast
+        if (in_sync && !closed && !sync_found && data_word == 16'd0) begin
+          late_even  <= 8'd0;
+          early_even <= 8'd0;
+          late_odd   <= 8'd0;
+          early_odd  <= 8'd0;
+        end else if (staged_counts) begin
           late_even  <= add_saturate8(late_even, add_late_even);
           early_even <= add_saturate8(early_even, add_early_even);
           late_odd   <= add_saturate8(late_odd, add_late_odd);
@@ -131,14 +145,21 @@ module ermin_vote_counter (
         staged_edge   <= edge_word;
         staged_counts <= armed && edge_valid && ((in_sync && !closed && !sync_found) || payload_votes);
 
-        if (in_sync && edge_valid && data_word == 16'd0) armed <= 1'b1;
+        if (in_sync && edge_valid) begin
+          if (sync_words < settle_words) sync_words <= sync_words + 8'd1;
+          zero_before <= (sync_words >= settle_words) && (data_word == 16'd0);
+          if (zero_before && data_word == 16'd0) armed <= 1'b1;
+        end
 
-        // agreement window
-        if (armed && in_sync && edge_valid && agree_words < window_words
-            && (agreeing || data_word != 16'd0)) begin
-          agreeing    <= 1'b1;
-          mismatches  <= mismatches + 16'(mismatch_count);
-          agree_words <= agree_words + 8'd1;
+        // agreement window, restarted by a zero word that comes before it has filled
+        if (armed && in_sync && edge_valid && agree_words < window_words) begin
+          if (data_word == 16'd0) begin
+            mismatches  <= 16'd0;
+            agree_words <= 8'd0;
+          end else begin
+            mismatches  <= mismatches + 16'(mismatch_count);
+            agree_words <= agree_words + 8'd1;
+          end
         end
       end
     end

@@ -189,13 +189,15 @@ void Bench::apply_lp(long long time) {
   top_->clk_lp_n = clock_n;
 }
 
-// LP-10 reads as one and every other LP state as zero.
+// LP-10 reads as one and LP-01 as zero. LP-00 and LP-11 hold both lines at one level, so they
+// reach the samplers as a differential zero and the samplers' offsets decide.
 int Bench::line_bit(int index, long long time) const {
   const Lane& lane = lane_[index];
   if (time >= lane.hs_start && time < lane.hs_end) return lane.hs_bits[size_t((time - lane.hs_start) / ui)];
   bool p, n;
   lp_at(lane.lp, time, p, n);
-  return p && !n;
+  if (p == n) return undriven;
+  return p;
 }
 
 void Bench::check_codes() {
@@ -256,10 +258,14 @@ void Bench::load_bytes() {
     bool data_on = (top_->ddes_en >> index) & 1, edge_on = (top_->edes_en >> index) & 1;
     // The model runs on every byte period of the lane's clock, so that its pipeline holds this burst's
     // line bits, not the last burst's, when a DESER turns on.
-    uint8_t data = 0, edge = 0, sent = 0;
+    uint8_t data = 0, edge = 0, sent = 0, quiet = 0;
     long long first = now_ - 2 * byte_half + ui / 2;
-    for (int bit = 0; bit < 8; ++bit) sent |= uint8_t(line_bit(index, first + bit * ui) << bit);
-    receiver_->byte(index, lane_codes(index), sent, &data, &edge);
+    for (int bit = 0; bit < 8; ++bit) {
+      int level = line_bit(index, first + bit * ui);
+      if (level == undriven) quiet |= uint8_t(1 << bit);
+      else sent |= uint8_t(level << bit);
+    }
+    receiver_->byte(index, lane_codes(index), sent, &data, &edge, quiet);
     if (setup_.lane[index].stuck_sampler) data = edge = 0xFF;
     if (lane.bclk) {
       lane.next_data = data_on ? data : 0;
@@ -392,12 +398,13 @@ BurstResult Bench::burst(const BurstPlan& plan) {
   std::uniform_int_distribution<long long> jitter(0, 999);
   long long start = now_ + femto(double(jitter(random_)));
   long long lp = femto(plan.lp_ps);
+  long long prepare = femto(plan.prepare_ps);
   result.start_ps = double(start) / femto_per_pico;
 
   clock_lp_ = {{start, false, true}, {start + lp, true, false}, {start + 2 * lp, false, false}};
   unsigned seed = 1 + burst_count_++ % 127;
   auto payload = prbs7(size_t(plan.payload_bytes) * 8, seed);
-  long long last_end = start + 5 * lp;
+  long long last_end = start + 5 * lp + prepare;
   for (int index = 0; index < lanes; ++index) {
     Lane& lane = lane_[index];
     lane.received.clear();
@@ -414,10 +421,11 @@ BurstResult Bench::burst(const BurstPlan& plan) {
     for (int position = 0; position < 8; ++position) bits.push_back((sync_byte >> position) & 1);
     bits.insert(bits.end(), payload.begin(), payload.end());
     bits.insert(bits.end(), size_t(plan.trail_bytes) * 8, uint8_t(!payload.back()));
-    lane.hs_start = start + 5 * lp;
+    if (setup_.lane[index].stuck_hs >= 0) std::fill(bits.begin(), bits.end(), uint8_t(setup_.lane[index].stuck_hs));
+    lane.hs_start = start + 5 * lp + prepare;
     lane.hs_end = lane.hs_start + (long long)bits.size() * ui;
     lane.hs_bits = std::move(bits);
-    lane.lp = {{start + 3 * lp, false, true}, {start + 4 * lp, true, false}, {lane.hs_start, false, false},
+    lane.lp = {{start + 3 * lp, false, true}, {start + 4 * lp, true, false}, {start + 5 * lp, false, false},
                {lane.hs_end, true, true}};
     last_end = std::max(last_end, lane.hs_end);
   }
@@ -425,7 +433,7 @@ BurstResult Bench::burst(const BurstPlan& plan) {
   clock_lp_.push_back({clock_stop, true, true});
 
   // sampling error at the start, middle and end of the payload, with the codes and conditions of that moment
-  long long payload_start = start + 5 * lp + ((long long)plan.zero_bytes * 8 + 8) * ui;
+  long long payload_start = start + 5 * lp + prepare + ((long long)plan.zero_bytes * 8 + 8) * ui;
   long long payload_length = (long long)plan.payload_bytes * 8 * ui;
   std::array<bool, lanes> data_seen{};
   long long quiet_from = clock_stop + femto(quiet_after_ps);

@@ -21,12 +21,14 @@ namespace bench {
 constexpr int lanes = 4;
 constexpr int lane_data_state = 4;                  // LANE_DATA of rtl/ermin_pkg.sv
 constexpr long long femto_per_pico = 1000;
+constexpr int undriven = 2;                          // a line bit without differential drive
 constexpr double quiet_after_ps = 200000;          // STOP is judged from this long after the clock lane's LP-11
 
 struct LaneSetup {
   bool enters_hs = true;
   double lp_skew_ps = 0;          // lp_n switches this long after lp_p
   bool stuck_sampler = false;     // every sampler of the lane reads one, so its trim search cannot balance
+  int stuck_hs = -1;              // every HS bit, leader to trail, at this level (0 or 1), or -1
 };
 
 struct Setup {
@@ -50,6 +52,7 @@ struct BurstPlan {
   int zero_bytes = 24;
   int trail_bytes = 4;
   double lp_ps = 40000;
+  double prepare_ps = 0;                          // LP-00 without HS drive before the leader
   double gap_ps = 400000;
   std::array<bool, lanes> abort{};                // LP-01 then straight back to LP-11
 };
@@ -139,7 +142,7 @@ class Bench {
   void record_enables(bool quiet = false);
   std::string enables_in_stop() const;
   bool lp_at(const std::vector<Line>& lines, long long time, bool& p, bool& n) const;
-  int line_bit(int lane, long long time) const;
+  int line_bit(int lane, long long time) const;   // 0, 1 or undriven
   ermin::LaneCodes lane_codes(int lane) const;
   void eval();
 

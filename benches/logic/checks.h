@@ -39,16 +39,22 @@ struct PayloadResult {
   long long errors = 0;
 };
 
-// The sync byte is searched at every bit offset. Payload bits not received count as errors, so a burst
-// cut short can never pass.
+// The sync byte is searched at every bit offset, behind at least leader_bits_min zeros, so that a
+// pattern among the samplers' decisions on LP-00 cannot pass for it. Payload bits not received count
+// as errors, so a burst cut short can never pass.
+constexpr size_t leader_bits_min = 32;
+
 inline PayloadResult check_payload(const std::vector<uint8_t>& received_bits, const std::vector<uint8_t>& payload_bits) {
   PayloadResult result;
   const uint8_t pattern[8] = {0, 0, 0, 1, 1, 1, 0, 1};
-  size_t start = 0;
+  size_t start = leader_bits_min, zeros = 0;
+  for (size_t index = 0; index < leader_bits_min && index < received_bits.size(); ++index)
+    zeros = received_bits[index] ? 0 : zeros + 1;
   for (; start + 8 <= received_bits.size(); ++start) {
-    bool match = true;
+    bool match = zeros >= leader_bits_min;
     for (int index = 0; index < 8 && match; ++index) match = received_bits[start + index] == pattern[index];
     if (match) break;
+    zeros = received_bits[start] ? 0 : zeros + 1;
   }
   if (start + 8 > received_bits.size()) {
     result.errors = (long long)payload_bits.size();

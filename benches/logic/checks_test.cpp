@@ -53,29 +53,38 @@ int main() {
   expect(repeats && early, "PRBS7 period is 127");
 
   // a clean burst at every bit offset, through the DESER's byte order
-  for (int zeros = 16; zeros < 24; ++zeros) {
+  for (int zeros = 32; zeros < 40; ++zeros) {
     auto result = check_payload(unpack(pack(line(payload, zeros), true)), payload);
     expect(result.sync_found && result.errors == 0 && result.compared == 512,
            "clean burst at offset " + std::to_string(zeros));
   }
 
   // one flipped payload bit counts once, a flipped sync bit loses the burst
-  auto bits = line(payload, 20);
-  bits[20 + 8 + 100] ^= 1;
+  auto bits = line(payload, 36);
+  bits[36 + 8 + 100] ^= 1;
   auto flipped = check_payload(bits, payload);
   expect(flipped.sync_found && flipped.errors == 1, "one payload error");
-  bits = line(payload, 20);
-  bits[20 + 3] ^= 1;
+  bits = line(payload, 36);
+  bits[36 + 3] ^= 1;
   expect(check_payload(bits, payload).errors > 0, "damaged sync byte");
 
   // bytes read with the newest bit first must fail
-  auto swapped = check_payload(unpack(pack(line(payload, 24), false)), payload);
+  auto swapped = check_payload(unpack(pack(line(payload, 40), false)), payload);
   expect(swapped.errors > 100, "bit order swapped");
 
   // a payload cut short counts its missing bits
-  bits = line(payload, 20);
+  bits = line(payload, 36);
   bits.resize(bits.size() - 8 - 40);
   expect(check_payload(bits, payload).errors == 40, "payload cut by 40 bits");
+
+  // The sync byte needs its leader, so a sync pattern among the decisions on LP-00 before the leader
+  // is passed over, and one behind too short a leader is not taken.
+  bits = {1, 0, 1, 1, 0, 0, 0, 1, 1, 1, 0, 1, 1, 0};
+  auto leader = line(payload, 40);
+  bits.insert(bits.end(), leader.begin(), leader.end());
+  auto behind_noise = check_payload(bits, payload);
+  expect(behind_noise.sync_found && behind_noise.errors == 0, "sync pattern in LP-00 before the leader");
+  expect(!check_payload(line(payload, 31), payload).sync_found, "leader of 31 zeros");
 
   // nothing received, or only zeros
   expect(!check_payload({}, payload).sync_found && check_payload({}, payload).errors == 512, "nothing received");

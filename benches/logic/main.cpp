@@ -484,7 +484,7 @@ CaseRun case_enable_timing(const Options& options) {
   BurstPlan plan;
   double after = NAN;
   if (lp.size() == 4 && first.count("etap_en_fall") && first.count("edes_en_fall")) {
-    double sync_end = lp[2] + (plan.zero_bytes * 8 + 8) * 125.0;
+    double sync_end = lp[2] + plan.prepare_ps + (plan.zero_bytes * 8 + 8) * 125.0;
     after = (first["etap_en_fall"] - sync_end) / word;
     double least = timing["EDGE_VOTE_WORDS_RESET"] + 4;
     if (after < least || after > least + 8) {
@@ -588,7 +588,7 @@ CaseRun case_edge_vote_cap(const Options& options) {
   double after = NAN;
   for (const auto& change : bench.enable_log) {
     if (change.name == "etap_en" && !change.value && lp.size() == 4) {
-      after = (change.time_ps - (lp[2] + (plan.zero_bytes * 8 + 8) * 125.0)) / setup.wclk_period_ps;
+      after = (change.time_ps - (lp[2] + plan.prepare_ps + (plan.zero_bytes * 8 + 8) * 125.0)) / setup.wclk_period_ps;
       break;
     }
   }
@@ -633,6 +633,57 @@ CaseRun phase_sweep_of(const Options& options, const std::vector<int>& healthy, 
 CaseRun case_single_lane_sweep(const Options& options) { return phase_sweep_of(options, {0}, true, false); }
 CaseRun case_matched_sweep(const Options& options) { return phase_sweep_of(options, every_lane, false, true); }
 
+// Lane 2's pads and LP signalling work, but its HS bits hold one level from the leader to the trail.
+// Every burst opens with 40 ns of LP-00 before the leader, which the samplers take as a differential
+// zero for about 14 words of SYNC, so their offsets and noise decide those bits and no bench-fed zero
+// precedes the stuck level. HS_SETTLE covers those words, 5 that the gearbox held and 15 of LP-00,
+// with two to spare. Lane 2 must fail alone, and the others must train within 256 bursts and carry
+// PRBS7 without error.
+constexpr double stuck_prepare_ps = 40000;
+constexpr uint32_t stuck_settle_words = 22;
+constexpr int stuck_lane = 2;
+constexpr int burst_timeout_bursts = 256;
+constexpr uint32_t flag_no_pair = 1u << 0;
+
+CaseRun stuck_lane_of(const Options& options, int level) {
+  Setup setup = base(options);
+  setup.lane[stuck_lane].stuck_hs = level;
+  setup.writes.push_back({register_hs_settle, stuck_settle_words});
+  const std::vector<int> healthy = {0, 1, 3};
+  BurstPlan training = training_plan();
+  training.prepare_ps = stuck_prepare_ps;
+  BurstPlan plan;
+  plan.prepare_ps = stuck_prepare_ps;
+
+  CaseRun run;
+  Bench bench(setup);
+  bench.reset();
+  int used = -1, failed_at = -1;
+  for (int count = 1; count <= training_burst_limit && used < 0; ++count) {
+    BurstResult result = bench.burst(training);
+    trace(bench, result, count);
+    if (failed_at < 0 && bench.failed(stuck_lane)) failed_at = count;
+    if (bench.settled()) used = count;
+  }
+  std::string flags = lane_status(bench);
+  if (!training_done(bench, used, healthy, run)) return run;
+  if (used > burst_timeout_bursts) run.verdict.fail("training took " + std::to_string(used) + " bursts");
+  std::string name = "lane " + std::to_string(stuck_lane);
+  uint32_t status = bench.read_register(register_lane_base + 8 * stuck_lane);
+  if (!bench.failed(stuck_lane)) run.verdict.fail(name + ", whose HS data is stuck, is not marked failed");
+  else if (!(status & flag_no_pair) || (status & ~flag_no_pair & 0x87))
+    run.verdict.fail(name + " failed for another reason than its data, " + flags);
+
+  Tally tally;
+  for (int burst = 0; burst < 8; ++burst) tally.add(bench.burst(plan), burst);
+  judge(run.verdict, bench, tally, healthy);
+  run.detail = name + " failed at burst " + std::to_string(failed_at) + ", the others trained in " + std::to_string(used) +
+               " bursts, " + figures(tally) + ", " + flags;
+  return run;
+}
+CaseRun case_stuck_at_0(const Options& options) { return stuck_lane_of(options, 0); }
+CaseRun case_stuck_at_1(const Options& options) { return stuck_lane_of(options, 1); }
+
 struct Case {
   const char* name;
   CaseRun (*run)(const Options&);
@@ -656,6 +707,8 @@ const Case cases[] = {
     {"single_drift", case_single_drift},
     {"start_race", case_start_race},
     {"edge_vote_cap", case_edge_vote_cap},
+    {"stuck_at_0", case_stuck_at_0},
+    {"stuck_at_1", case_stuck_at_1},
 };
 
 int run_cases(const Options& options) {

@@ -269,6 +269,37 @@ void test_input_sum() {
 }
 
 // Phase skews are odd minus even, a data skew moves only the data pair, and the error is signed.
+// Undriven bits (LP-00) reach the sampler as a differential zero, midway between one and zero.
+void test_undriven() {
+  auto p = ermin::parse_parameters(example);
+  ermin::Receiver receiver(p, {0.0, 18.0, -25.0, 30.0}, 3);
+  const ermin::Link link(p);
+  const double ui = 1 / p.bitrate;
+  std::mt19937_64 random(7);
+  std::vector<double> levels;
+  const auto codes = codes_at(300, 150);
+  uint8_t data = 0, edge = 0;
+  for (int n = 0; n < 120; ++n) {
+    const auto sent = static_cast<uint8_t>(random());
+    const uint8_t undriven = (n >= 40 && n < 60) ? 0xFF : (n == 80 ? 0x0F : 0x00);
+    for (int bit = 0; bit < 8; ++bit)
+      levels.push_back((undriven >> bit) & 1 ? 0.0 : ((sent >> bit) & 1 ? 1.0 : -1.0));
+    receiver.byte(1, codes, sent, &data, &edge, undriven);
+    if (n != 58 && n != 62 && n != 81 && n != 119) continue;
+    const double time = 8 * n * ui - 0.4e-9 + 0.21e-12;
+    double expected = 0;
+    for (long long k = -400; k < static_cast<long long>(levels.size()); ++k)
+      expected += (k >= 0 ? levels[k] : -1.0) * link.pulse_at(time - 18e-12 - k * ui);
+    expected *= p.transmitter_swing_v;
+    check_near(receiver.input_v(1, time), expected, 1e-12, "input with undriven bits after byte " + std::to_string(n));
+  }
+
+  // a long differential zero settles to nothing at the sampler
+  ermin::Receiver quiet(p, {0.0, 0.0, 0.0, 0.0}, 3);
+  for (int n = 0; n < 100; ++n) quiet.byte(0, codes, static_cast<uint8_t>(random()), &data, &edge, 0xFF);
+  check_near(quiet.input_v(0, 8 * 99 * ui), 0.0, 1e-12, "sampler input after 100 undriven bytes");
+}
+
 void test_phase_skew() {
   const auto p = ermin::parse_parameters(example);
   ermin::Receiver receiver(p, {0.0, 18.0, -25.0, 30.0}, 7);
@@ -391,6 +422,7 @@ int main(int argc, char** argv) {
     test_link();
     test_receiver();
     test_input_sum();
+    test_undriven();
     test_phase_skew();
     test_clock_shift();
     test_timing();
