@@ -8,7 +8,8 @@
 // proportional term of the net share of the trained lanes' votes, their difference on alternating E1 and
 // E2 checks, each lane's deskew on its own votes against the mean and the edge phase trims on the
 // even and odd votes. Every code is loaded in one cycle, nine words after the update strobe, so
-// codes change only while the clock gate is closed.
+// codes change only while the clock gate is closed. A lane whose data words stay constant through
+// a sweep burst fails at once, and the burst time-out restarts with each training phase.
 module ermin_sequencer
   import ermin_pkg::*;
 #(
