@@ -366,3 +366,27 @@ To bring the lane bench within its budget at tt, the transmitter now drives the 
      - minor
      - ``transmitter.source_lines`` rejects a table that does not start at 0 or does not end level.
      - ``tests/test_transmitter.py``.
+
+Review of the logic, the model and the refiled plan
+---------------------------------------------------
+
+A fresh reviewer read the landed logic, model and five-corner lane against the specification and the plan, and a second reading followed the refiled plan. The rows below are their findings on a stuck data lane. R15 comes from the first reading and R19 from the second, on the first fix that R15 proposed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - A lane whose pads and LP signalling work but whose HS data is stuck at 0 trims normally and takes part in every burst. Its edge sweep never finds agreement, every step is retried, both passes run to the ends of the line, and the 256-burst time-out from the start of training fails the other three lanes at burst 256, in the middle of their eye sweep. Stuck at 1 the lane failed alone only because its vote counter armed on zero words that the bench delivered ahead of the stuck level.
+     - serious
+     - A lane whose data words in SYNC hold one constant value for more than ``SYNC_TIMEOUT`` words of an EDGE or FINE burst fails at once with the no-pair flag, and the time-out counts the bursts of each training phase on its own (``doc/notes/logic_stuck_lane.rst``).
+     - Logic cases ``stuck_at_0`` and ``stuck_at_1``: lane 2 fails at burst 2 and lanes 0, 1 and 3 train in 154 bursts and carry 24,576 bits without error (model, tt). On the RTL of commit 7d41c35 with the leader starting at LP-00, lane 2 failed at burst 203 and the others by the time-out at burst 256.
+   * - R19
+     - The fix first proposed for R15, failing a lane that misses agreement in two retried steps, would fire in the first edge pass, where a data sample on a crossing leaves about one phase in five without a pair, so it would fail healthy lanes. The bench fed LP-00 to the samplers as zeros, which is how the stuck-at-1 case passed.
+     - serious
+     - A lane is judged stuck only on its own data words, the no-pair rule applies only after both edge passes, and the stuck level holds from HS entry. The bench passes LP-00 and LP-11 to the model as undriven bits, which reach the samplers as a differential zero, and the stuck cases hold 40 ns of LP-00 before the leader. That LP-00 failed every lane on the old RTL, so the lane now takes its leader only after ``HS_SETTLE`` words of SYNC, and the aligner and the edge votes start from the leader (``doc/notes/logic_lp00_leader.rst``).
+     - Logic cases ``stuck_at_0`` and ``stuck_at_1`` at tt, ss_hot and ff_cold parameters, and ``single_lane_sweep`` and ``matched_sweep`` at 16 of 16 phases with the same three (model).

@@ -110,11 +110,32 @@ burst are counted only on words read in pairs, so the edge words that drain afte
 cast none.
 
 The sync byte 0xB8 is sent least significant bit first, so the line carries 0, 0, 0, 1, 1, 1, 0,
-1. The aligner tries all 16 bit offsets of the last two words and locks to the lowest that matches.
+1. The aligner tries all 16 bit offsets of the last two words and locks to the lowest that matches
+behind at least 16 zero bits.
 The PRBS7 payload (x\ :sup:`7` + x\ :sup:`6` + 1) is checked per sampler phase, since every second
 bit of a PRBS7 stream is again a PRBS7 stream. A line error therefore counts up to three times, and
 always on its own phase. A 16-bit constant word ends the count for the burst, because the payload
 never holds one and the HS trail does, and the two words before it are dropped.
+
+Leader and settle time
+----------------------
+
+The LP receivers show LP-00 from the transmitter's first LP-00 on, and a transmitter may hold
+LP-00 without HS drive for a while before its HS-zero leader. Both lines then sit at one level, so
+the samplers decide on a differential zero and their offsets and noise set the bits. The first
+words of SYNC also come from the gearbox's FIFO, written before ``ddes_en`` rose. The lane
+therefore takes the leader only from data words after the first ``HS_SETTLE`` words of SYNC, as
+two all-zero words in a row. The leader arms the edge votes, the agreement count of the edge sweep
+and the aligner's search. A zero word before the sync byte drops the votes counted so far, and a
+zero word before the agreement window has filled restarts it, so that bits decided on LP-00
+before the leader can neither vote nor be compared.
+
+At the reset value of 5 words ``HS_SETTLE`` covers the words that the gearbox held (4 in the logic
+bench). A transmitter that sends LP-00 before its leader needs ``HS_SETTLE`` raised by the LP-00
+time, less the LP filter's delay and plus the latency from the pads to the gearbox's output, in
+words, and a leader that still reaches at least three words past it. In the logic bench 40 ns of
+LP-00 left 17 words of its decisions in SYNC after the 4 held words, and the stuck-lane cases write
+24.
 
 Training
 --------
@@ -135,7 +156,7 @@ load cannot end CAL on the last training's trim results (``doc/notes/logic_start
    * - CAL
      - Lanes held in SYNC with ``cal`` high while the gate is open. Each of the four samplers of each lane runs its own ``ermin_trim_search``. A saturated trim fails the lane.
    * - EDGE
-     - Lanes held in SYNC, data tap at code 512. ``codee`` moves up from 256 in steps of ``SWEEP_STEP`` until every lane's edge bits disagree with its data bits (E2), then down from 256 until they disagree again (E1 lies one step above). A lane is inside while the mismatches over ``SWEEP_WORDS`` words stay at or below ``MISMATCH_LIMIT``.
+     - Lanes held in SYNC, data tap at code 512. ``codee`` moves up from 256 in steps of ``SWEEP_STEP`` until every lane's edge bits disagree with its data bits (E2), then down from 256 until they disagree again (E1 lies one step above). A lane is inside while the mismatches over ``SWEEP_WORDS`` words stay at or below ``MISMATCH_LIMIT``. A lane whose data words in SYNC hold one constant value (all zeros or all ones) for more than ``SYNC_TIMEOUT`` words in a row fails at once, in EDGE or FINE, because a burst that carries a sync byte shows it within that time. Its HS data is stuck.
    * - FINE
      - A binary search inside each lane's coarse windows gives E1 (first code inside the data bit) and E2 (first code past it). A lane whose E2 − E1 is under 3/4 of the widest lane's, or under half of ``UI_CODES_TYPICAL`` (180 codes, one UI at the tt line step of 0.696 ps), sat on a crossing, and so did a lane that found no pair in EDGE. EDGE and FINE then run once more with the data tap ``UI_CODES_TYPICAL`` half steps later, about half a UI whatever the lanes measured (0.50 UI at tt, 0.55 at ss_hot and 0.49 at ff_cold, from the line steps of ``benches/characterise.py`` at each corner, schematic decks), and each lane keeps its wider result. A lane still short fails.
    * - LOCK
@@ -149,8 +170,12 @@ The end of EYE sets the data code to E1 + E2 plus the mean over lanes of each la
 offset. Each lane's residual goes to its data deskew and its even to odd difference to its two
 data phase trims. Lanes that are failed or untrained are left out of every mean. A lane that sits
 out ``ABSENT_BURSTS_LIMIT`` (4) training bursts in a row that other lanes ran is failed at once, so
-the other lanes need not wait for it. A lane is also failed when training has not finished within
-256 clock-lane bursts, counted from the clock lane's own LP-11 exits.
+the other lanes need not wait for it. A lane that has not trained is also failed when one training
+phase lasts 256 clock-lane bursts, counted from the clock lane's own LP-11 exits. The count restarts
+with every phase, so a lane that slows one phase down cannot spend the other lanes' time in the
+next. The no-pair rule of FINE applies only after both edge passes, because a data sample on a
+crossing leaves about one phase in five without a pair in the first
+(``doc/notes/logic_sweep_on_crossing.rst``), and a lane is judged stuck only on its own data words.
 
 Tracking moves E1 and E2 together each burst by a proportional term and a learned drift rate. The
 edge samplers vote from the HS leader to the sync byte and then on the first ``EDGE_VOTE_WORDS``
@@ -430,6 +455,11 @@ edge at which ``reg_read`` is high, and it holds until the next read. Unused bit
      - rw
      - ``EDGE_VOTE_WORDS_RESET`` (16)
      - 7:0 words of DATA in which the edge tap stays open and the edge samplers vote. A write above ``EDGE_VOTE_WORDS_MAX`` (28) loads 28, so that the 8-bit vote counters never saturate, and reads back as 28
+   * - 0x16
+     - HS_SETTLE
+     - rw
+     - ``HS_SETTLE_WORDS_RESET`` (5)
+     - 7:0 data words at the start of SYNC that are not taken for the leader
    * - 0x20 + 8 *n*
      - LANE_STATUS
      - r, w1c
@@ -478,13 +508,13 @@ edge at which ``reg_read`` is high, and it holds until the next read. Unused bit
      - Flag
      - Fails the lane
    * - 0
-     - no transition pair in the edge sweep
+     - no transition pair after both edge passes, or stuck HS data (constant data words for more than ``SYNC_TIMEOUT`` words of a sweep burst)
      - yes
    * - 1
      - sampler trim saturated
      - yes
    * - 2
-     - not trained within 256 clock-lane bursts, or absent from four training bursts in a row that other lanes ran
+     - not trained when one training phase has lasted 256 clock-lane bursts, or absent from four training bursts in a row that other lanes ran
      - yes
    * - 3
      - no sync byte within ``SYNC_TIMEOUT`` words (sticky)

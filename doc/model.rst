@@ -105,8 +105,8 @@ Interface
      - replaces the lane's drawn skews, odd phase minus even phase, of the data pair and the edge pair
    * - ``set_clock_shift_ps(shift)``
      - adds a delay to the whole clock path, both taps of every lane, for a drift that a bench plays
-   * - ``byte(lane, codes, sent, &data, &edge)``
-     - eight bits in, bit 0 first, data and edge bytes out
+   * - ``byte(lane, codes, sent, &data, &edge, undriven)``
+     - eight bits in, bit 0 first, data and edge bytes out. Bits set in ``undriven`` (0 unless given) carry no HS drive, as in LP-00, and reach the sampler as a differential zero
    * - ``sampling_error_ui(lane, codes)``
      - signed offset of the worse data phase from its eye centre in UI, without jitter, positive when the sampling instant is late
    * - ``input_v(lane, time)``
@@ -324,5 +324,7 @@ range, while ``doc/notes/deskew_phase_trim.rst`` finds the steps of the cell com
 swings. The clock and sampler decks drive their blocks from copies of the neighbouring stages, not
 the neighbours themselves, so the clock path carries the error of those copies' edges. The tail of
 the pulse response is kept down to 10⁻⁴ of its peak (276 UI at tt), and ``input_v`` knows only the
-bits that the pulse still reaches, so it reads older bits as zeros. The speed of ``byte`` and what
+bits that the pulse still reaches, so it reads older bits as zeros. An undriven bit lies midway
+between one and zero, so while any bit in the pulse's reach is undriven ``input_v`` takes the mean of
+two table sums, one with those bits as ones and one with them as zeros. The speed of ``byte`` and what
 was tried for it are in ``doc/notes/model_byte_speed.rst``.

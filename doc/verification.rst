@@ -18,12 +18,16 @@ so the gearbox write side gains about half a word in a 4 kB burst. The byte cloc
 500 ps grid that is unrelated to ``wclk``, and a lane's byte clock starts on the grid's next rising
 edge after ``gate_en``, its tap enable and its ``div_rstb`` are all high. The bytes change just after
 ``bclk`` rises, as the DESER's byte register does, each holding the eight bits of the byte period that
-has just ended (oldest bit in bit 0). A DESER whose enable is low delivers zeros. The model is called
+has just ended (oldest bit in bit 0). A DESER whose enable is low delivers zeros. LP-10 reaches the
+model as ones and LP-01 as zeros. LP-00 and LP-11 hold both lines at one level, so their bits go to
+``Receiver::byte`` as undriven and reach the samplers as a differential zero, on which the samplers'
+offsets and noise decide. The model is called
 on every byte period of the lane's clock, so that its fixed latency holds the burst's own line bits
 when a DESER turns on, not the last burst's (``doc/notes/logic_stale_model_bytes.rst``).
 
 Each burst follows the same plan. The clock lane goes LP-01, LP-10 and HS, 40 ns apart, then every
-data lane does the same, and its HS part carries 24 bytes of HS-zero, the sync byte 0xB8, the PRBS7
+data lane does the same, and after an LP-00 time without HS drive (none unless a case sets one) its
+HS part carries 24 bytes of HS-zero, the sync byte 0xB8, the PRBS7
 payload (a new seed each burst) and four bytes of trail before LP-11. The clock lane returns to LP-11
 40 ns after the last data lane, and STOP follows. Every burst start has a random offset of up to 1 ns,
 so the sync byte lands at every bit offset of the byte clock over a run.
@@ -31,8 +35,9 @@ so the sync byte lands at every bit offset of the byte clock over a run.
 The pass criteria come from outside the logic. Its registers are read only for E1 in ``end_guard``,
 for the training phase in ``start_race``, for ``EDGE_VOTE_WORDS`` in ``edge_vote_cap`` and for the
 lane flags printed with a case, and its lane states only to tell when a lane is in DATA. For every lane the harness keeps the data
-bytes delivered while ``ddes_en`` was high, searches the sync pattern at every bit offset, and compares
-the payload behind it with what was sent. A payload bit that never arrived counts as an error. The
+bytes delivered while ``ddes_en`` was high, searches the sync pattern at every bit offset behind at
+least 32 zero bits, and compares the payload behind it with what was sent. The zeros keep a pattern
+among the samplers' decisions on LP-00 from passing for the sync byte. A payload bit that never arrived counts as an error. The
 sampling error is the size of ``Receiver::sampling_error_ui`` (the worse phase of the data pair, in UI)
 with the logic's codes at the first, middle and last payload bit of each burst. Every word clock it also checks that ``coded``, ``codee``, a lane's deskew
 codes and its phase trims change only while that clock is gated, and from 200 ns after the clock
@@ -108,6 +113,12 @@ Cases
    * - ``edge_vote_cap``
      - ``EDGE_VOTE_WORDS`` written as 255, then bursts of 1 kB
      - the register reads back ``EDGE_VOTE_WORDS_MAX`` from ``rtl/ermin_pkg.sv``, and the edge tap closes that many words + 4 to + 12 after the sync byte's last bit
+   * - ``stuck_at_0``
+     - lane 2's HS bits all zero from the leader to the trail, its LP lines as every lane's, 40 ns of LP-00 before every leader and ``HS_SETTLE`` written as 24
+     - lane 2 fails with the no-pair flag alone, lanes 0, 1 and 3 train within 256 bursts and pass the common checks
+   * - ``stuck_at_1``
+     - the same with lane 2's HS bits all one
+     - as ``stuck_at_0``
 
 A stated phase skew is added to the lane's drawn one with ``Receiver::set_phase_skew``, so the
 logic's phase trims must correct it through the model's characterised trim steps. A clock path drift
@@ -125,8 +136,8 @@ Tests of the bench
 The bench's own measurements are product code and have their tests in ``tests/test_logic_bench.py``.
 The payload checker, the move counter and the worst-value tracking are held to known answers by
 ``benches/logic/checks_test.cpp`` (a clean burst at every bit offset, one flipped payload bit, a
-damaged sync byte, bytes read newest bit first, a payload cut short, signed errors in both orders,
-and a value never measured). The whole harness is also built around a fixture logic in
+damaged sync byte, a sync pattern in LP-00 ahead of the leader, a leader of 31 zeros, bytes read
+newest bit first, a payload cut short, signed errors in both orders, and a value never measured). The whole harness is also built around a fixture logic in
 ``tests/cases/logic_fixture/``, which holds only the burst state machine, takes its codes over the
 bus and can plant two faults. With a hand-written parameter file in the same folder the fixture gives
 these answers.

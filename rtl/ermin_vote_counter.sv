@@ -6,9 +6,9 @@
 // new data bit and an early vote otherwise, counted separately for the even (raw even bits) and
 // odd edge samplers. Votes are taken from the HS leader, two all-zero data words in a row after
 // the first settle_words words of SYNC, up to the word that holds the sync byte, and again in DATA
-// while payload_votes is high, so the payload's transitions vote too. In sweep bursts the lane stays in SYNC and the
-// mismatches between edge and data bits of the same index are counted over window_words words
-// from the first non-zero word after the leader.
+// while payload_votes is high, so the payload's transitions vote too. In sweep bursts the lane
+// stays in SYNC and the mismatches between edge and data bits of the same index are counted over
+// window_words words from the first non-zero word after the leader.
 module ermin_vote_counter (
   input  logic        wclk,
   input  logic        rst_n,

@@ -635,12 +635,12 @@ CaseRun case_matched_sweep(const Options& options) { return phase_sweep_of(optio
 
 // Lane 2's pads and LP signalling work, but its HS bits hold one level from the leader to the trail.
 // Every burst opens with 40 ns of LP-00 before the leader, which the samplers take as a differential
-// zero for about 14 words of SYNC, so their offsets and noise decide those bits and no bench-fed zero
-// precedes the stuck level. HS_SETTLE covers those words, 5 that the gearbox held and 15 of LP-00,
-// with two to spare. Lane 2 must fail alone, and the others must train within 256 bursts and carry
-// PRBS7 without error.
+// zero for about 17 words of SYNC, so their offsets and noise decide those bits and no bench-fed zero
+// precedes the stuck level. HS_SETTLE covers those words and the 4 that the gearbox held, with three
+// to spare. Lane 2 must fail alone, and the others must train within 256 bursts and carry PRBS7
+// without error.
 constexpr double stuck_prepare_ps = 40000;
-constexpr uint32_t stuck_settle_words = 22;
+constexpr uint32_t stuck_settle_words = 24;
 constexpr int stuck_lane = 2;
 constexpr int burst_timeout_bursts = 256;
 constexpr uint32_t flag_no_pair = 1u << 0;
