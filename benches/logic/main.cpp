@@ -644,6 +644,7 @@ constexpr uint32_t stuck_settle_words = 24;
 constexpr int stuck_lane = 2;
 constexpr int burst_timeout_bursts = 256;
 constexpr uint32_t flag_no_pair = 1u << 0;
+constexpr uint32_t failing_flags = 0x87;                 // no pair, trim, time-out, no eye
 
 CaseRun stuck_lane_of(const Options& options, int level) {
   Setup setup = base(options);
@@ -671,7 +672,7 @@ CaseRun stuck_lane_of(const Options& options, int level) {
   std::string name = "lane " + std::to_string(stuck_lane);
   uint32_t status = bench.read_register(register_lane_base + 8 * stuck_lane);
   if (!bench.failed(stuck_lane)) run.verdict.fail(name + ", whose HS data is stuck, is not marked failed");
-  else if (!(status & flag_no_pair) || (status & ~flag_no_pair & 0x87))
+  else if (!(status & flag_no_pair) || (status & failing_flags & ~flag_no_pair))
     run.verdict.fail(name + " failed for another reason than its data, " + flags);
 
   Tally tally;

@@ -56,3 +56,8 @@ delivered bit, and with 20 ns of LP-00 it found one among lane 1's decisions in 
 after training and counted 512 errors in a payload that the logic had received without error. It
 now wants 32 zero bits ahead of the sync pattern (``benches/logic/checks.h``), with tests for a
 pattern in LP-00 ahead of the leader and for a leader of 31 zeros.
+
+The leader now arms the edge votes later in SYNC than the held words did, so we ran the model bench
+at tt, ``python3 benches/model.py --corner tt`` (model, 10 ms of 4 kB bursts through the supply ramp
+and temperature sweep). Its worst sampling error was 0.0624 UI with no error in 65,536,000 bits,
+where the sign-off run of cda9aef gave 0.062 UI. The other corners of the model bench were not run.

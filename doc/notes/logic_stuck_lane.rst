@@ -83,3 +83,8 @@ parameters of ``benches/characterise.py --corner C``).
 
 The two levels give the same figures because lane 2 fails in the first EDGE burst and the healthy
 lanes see the same bits and seeds in both.
+
+The whole logic bench, ``python3 benches/logic/run.py`` with the project's virtual environment
+first on the path as sign-off runs it, passed all 19 cases on the model with the tt and ff_cold
+parameters that it characterises itself. It took 599 CPU seconds, 390 of them for the two
+characterisations, 72 for the Verilator build and about 137 for the cases.
