@@ -50,7 +50,7 @@ plots: venv
 	$(PYTHON) benches/plot_training.py $(SIGNOFF_RUN)/model/tt/training.csv doc/plots/training_tt.png
 
 # Errors over data codes around the trained one on accurate lane decks, outside CI
-MARGIN_WORKERS ?= 7
+MARGIN_WORKERS ?= 11
 margin-scan: venv osdi model
 	$(PYTHON) benches/margin_scan.py --corner $(CORNER) --folder build/margin --workers $(MARGIN_WORKERS); \
 	status=$$?; $(PYTHON) benches/plot_margin.py build/margin/$(CORNER)/margin_scan.json doc/plots/margin_$(CORNER).png && exit $$status

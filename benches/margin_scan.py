@@ -30,6 +30,10 @@ from burst import Burst
 STEP = 4
 FINEST = 1
 FARTHEST = 24
+STEPS_PER_ROUND = 3
+# The first round also runs the midpoints that bisection needs where the eye's width puts the edges, about
+# 0.4 UI from the trained code, so the scan usually closes in two rounds of lane decks.
+FIRST_GUESSES = [-16, -14, 14, 16]
 MIDPOINT_LIMIT_UI = 0.1
 
 
@@ -131,7 +135,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default="build/margin")
-    parser.add_argument("--workers", type=int, default=7, help="lane decks run at once, one thread each")
+    parser.add_argument("--workers", type=int, default=11, help="lane decks run at once, one thread each")
     options = parser.parse_args()
     if options.workers < 1:
         parser.error("--workers must be at least 1")
@@ -148,13 +152,14 @@ def main():
     trained.report(setup, temperature)
 
     records = {}
-    per_side = max(1, (options.workers - 1) // 2)
     try:
         with ThreadPoolExecutor(max_workers=options.workers) as pool:
             while True:
-                wanted = next_offsets({offset: record["errors"] for offset, record in records.items()}, per_side)
+                wanted = next_offsets({offset: record["errors"] for offset, record in records.items()}, STEPS_PER_ROUND)
                 if not wanted:
                     break
+                if not records:
+                    wanted = sorted(set(wanted) | set(FIRST_GUESSES), key=lambda offset: (abs(offset), offset))
                 jobs = {offset: pool.submit(run_point, setup, trained, line, offset,
                                             setup.folder / f"offset_{offset:+d}") for offset in wanted}
                 for offset, job in jobs.items():

@@ -49,20 +49,20 @@ def test_the_accurate_deck_sets_the_charge_tolerance_and_its_step(tmp_path):
     text = deck(tmp_path, decks.ACCURATE)
     option = [line for line in text.splitlines() if line.startswith(".option")]
     tran = [line for line in text.splitlines() if line.startswith(".tran")]
-    assert option == [".option method=gear itl4=100 klu chgtol=1e-16"]
+    assert option == [".option method=trap itl4=100 klu chgtol=3e-17"]
     assert len(tran) == 1 and tran[0].split()[4] == "20p"
 
 
 def test_the_quick_deck_keeps_the_default_charge_tolerance(tmp_path):
     text = deck(tmp_path, decks.QUICK)
-    assert "chgtol" not in text
+    assert "chgtol" not in text and ".option method=gear " in text
     assert [line.split()[4] for line in text.splitlines() if line.startswith(".tran")] == ["5p"]
 
 
 def test_a_deck_moves_to_another_accuracy_and_back(tmp_path):
     accurate = deck(tmp_path, decks.ACCURATE)
     converged = decks.with_accuracy(accurate, decks.CONVERGED)
-    assert "chgtol=5e-17" in converged and "chgtol=1e-16" not in converged
+    assert ".option method=gear itl4=100 klu chgtol=1e-17" in converged and "3e-17" not in converged
     assert [line.split()[4] for line in converged.splitlines() if line.startswith(".tran")] == ["10p"]
     assert decks.with_accuracy(converged, decks.ACCURATE) == accurate.rstrip("\n") + "\n"
     assert decks.with_accuracy(accurate, decks.QUICK) == deck(tmp_path, decks.QUICK).rstrip("\n") + "\n"
@@ -86,3 +86,10 @@ def test_the_counts_come_from_the_rusage_lines():
 def test_a_log_without_a_count_fails(log):
     with pytest.raises(spice.SimulationError, match="printed no"):
         spice.counts(log)
+
+
+def test_the_reference_is_tighter_than_the_accurate_deck_in_charge_and_step():
+    charge = {name: float(accuracy["options"].split("=")[1]) for name, accuracy in
+              (("accurate", decks.ACCURATE), ("converged", decks.CONVERGED))}
+    assert charge["converged"] * 3 <= charge["accurate"]
+    assert float(decks.CONVERGED["max_step"][:-1]) <= float(decks.ACCURATE["max_step"][:-1])

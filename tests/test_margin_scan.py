@@ -128,3 +128,12 @@ def test_a_scan_file_without_its_range_or_points_fails(tmp_path):
     path.write_text('{"late_edge_32nds": 15, "midpoint_ui": 0.03, "points": [{}]}')
     with pytest.raises(ValueError, match="early_edge_32nds"):
         plot_margin.read_scan(path)
+
+
+def test_the_first_guesses_settle_an_edge_that_lies_between_them_in_one_more_round():
+    errors = {offset: int(offset < -13 or offset > 15) for offset in
+              margin_scan.next_offsets({}, 3) + margin_scan.FIRST_GUESSES}
+    assert sorted(margin_scan.next_offsets(errors, 3)) == [-13, 15]
+    errors.update({-13: 0, 15: 0})
+    assert margin_scan.next_offsets(errors, 3) == []
+    assert margin_scan.error_free_range(errors) == (-13, 15)

@@ -154,12 +154,13 @@ xl dp dn cp cn bias_en ctle_en clkctle_en clkrx_en clkterm_en term_en gate_en dt
 
 * Keep chgtol at 1e-17, because the default exceeds the charge of a small node on this kit and lets the
 * step alone set the timing error. At 1e-16 ckd still lies 4 ps late and at 1e-17 about 1 ps. The stop
-* leaves 1 ns after the second edge for the slow corners.
+* leaves 1.5 ns after the second gck edge, because at ss_hot with the wire loads doubled the second ckdb
+* edge came after a stop of 1 ns.
 .option method=gear chgtol=1e-17
 * Add 1 GOhm from every node to ground, as in the line and deskew decks, because without it the operating
 * point at tt with the supply or temperature moved ended in NaN after gmin and source stepping failed.
 .option rshunt=1e9
-.tran 1p {gate_open + 1.6*period + 1n} 0 5p
+.tran 1p {gate_open + 1.6*period + 1.5n} 0 5p
 
 .control
 run
