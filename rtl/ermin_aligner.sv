@@ -5,7 +5,8 @@
 // From then on each raw word gives one aligned word, and the first aligned word carries the sync
 // byte in its low byte. With relaxed set, the four sync bits of either sampler phase are enough, so
 // that the eye sweep can take one phase past its eye edge while the other still finds the payload.
-// The leader condition keeps the aligner off the samplers' decisions on LP-00 before the leader.
+// The leader condition keeps the aligner off the samplers' decisions on LP-00 before the leader,
+// and the lane searches with relaxed set only near the word at which its strict syncs found the byte.
 module ermin_aligner
   import ermin_pkg::*;
 (

@@ -73,7 +73,8 @@ module ermin_lane_logic
   output logic [31:0] error_total,
   output logic        trim_done,
   output logic        trim_saturated,
-  output logic        stuck_data
+  output logic        stuck_data,
+  output logic        leader_spare
 );
 
   localparam int CAL_SKIP_WORDS = 8;
@@ -112,6 +113,7 @@ module ermin_lane_logic
   logic [3:0]  cal_words;
   logic        in_sync;
   logic        leader_seen;
+  logic        early_for_relaxed;
   logic        payload_votes;
   logic        search;
   logic        observe;
@@ -141,7 +143,7 @@ module ermin_lane_logic
   // Compare with package constants here, not in port expressions, where Icarus takes them for implicit nets.
   assign state   = lane_state;
   assign in_sync = (lane_state == LANE_SYNC);
-  assign search  = in_sync && !hold_sync && leader_seen;
+  assign search  = in_sync && !hold_sync && leader_seen && (!relaxed_sync || !early_for_relaxed);
   assign payload_votes = (lane_state == LANE_DATA) && etap_en;
 
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -184,7 +186,8 @@ module ermin_lane_logic
   ermin_vote_counter votes (
     .wclk, .rst_n, .burst_clear, .in_sync, .check_e2, .sync_found, .payload_votes,
     .window_words, .settle_words, .data_word, .data_valid, .edge_word, .edge_valid,
-    .late_even, .early_even, .late_odd, .early_odd, .mismatches, .agree_words, .armed(leader_seen)
+    .late_even, .early_even, .late_odd, .early_odd, .mismatches, .agree_words, .armed(leader_seen),
+    .leader_spare
   );
 
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -200,33 +203,55 @@ module ermin_lane_logic
     end
   end
 
-  // A burst that carries a sync byte shows it within SYNC_TIMEOUT words of SYNC, so more constant
-  // data words in a row than that mark stuck HS data. Runs are counted so that the LP-00 and LP-11
-  // ends of the burst, where the samplers decide on a differential zero, can neither break nor fake one.
-  logic [7:0] constant_words;
-  logic       constant_level;
+  // The relaxed sync of the eye sweep takes four bits of one phase, which the samplers' decisions on
+  // LP-00 can mimic ahead of the leader. It is therefore searched only from a few words before the
+  // latest word at which a strict sync of this training found the sync byte.
+  localparam int RELAXED_EARLY_WORDS = 4;
+  logic [7:0] sync_index;
+  logic [7:0] strict_index;
+
+  assign early_for_relaxed = int'(sync_index) + RELAXED_EARLY_WORDS < int'(strict_index);
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      constant_words <= 8'd0;
-      constant_level <= 1'b0;
-      stuck_data     <= 1'b0;
-    end else if (burst_clear) begin
-      constant_words <= 8'd0;
-      constant_level <= 1'b0;
-      stuck_data     <= 1'b0;
-    end else if (in_sync && data_valid) begin
-      if (data_word != 16'h0000 && data_word != 16'hFFFF) begin
-        constant_words <= 8'd0;
-      end else if (constant_words != 8'd0 && data_word[0] == constant_level) begin
-        if (constant_words != 8'hFF) constant_words <= constant_words + 8'd1;
-        if (constant_words >= sync_timeout_words) stuck_data <= 1'b1;
-      end else begin
-        constant_words <= 8'd1;
-        constant_level <= data_word[0];
-      end
+      sync_index   <= 8'd0;
+      strict_index <= 8'd0;
+    end else begin
+      if (burst_clear)
+        sync_index <= 8'd0;
+      else if (in_sync && data_valid && sync_index != 8'hFF)
+        sync_index <= sync_index + 8'd1;
+      if (trim_start)
+        strict_index <= 8'd0;
+      else if (sync_found && !relaxed_sync && sync_index > strict_index)
+        strict_index <= sync_index;
     end
   end
+
+  // A sweep burst holds the lane in SYNC from the leader to LP-11, so a healthy lane's sync byte and
+  // payload give many data words that hold both levels. Stuck HS data gives none, and the samplers'
+  // decisions on LP-00 and LP-11 at the ends give a few at most. The settle words are not counted.
+  localparam int STUCK_VARIED_WORDS = 20;
+  localparam int STUCK_SYNC_WORDS = 32;
+  logic [7:0] settled_words;
+  logic [7:0] varied_words;
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      settled_words <= 8'd0;
+      varied_words  <= 8'd0;
+    end else if (burst_clear) begin
+      settled_words <= 8'd0;
+      varied_words  <= 8'd0;
+    end else if (in_sync && data_valid && sync_index >= settle_words) begin
+      if (settled_words != 8'hFF) settled_words <= settled_words + 8'd1;
+      if (data_word != 16'h0000 && data_word != 16'hFFFF && varied_words != 8'hFF)
+        varied_words <= varied_words + 8'd1;
+    end
+  end
+
+  assign stuck_data = participated && int'(settled_words) >= STUCK_SYNC_WORDS
+                   && int'(varied_words) < STUCK_VARIED_WORDS;
 
   // sampler trim, observed once cal has been on for CAL_SKIP_WORDS words of this burst
   always_ff @(posedge wclk or negedge rst_n) begin

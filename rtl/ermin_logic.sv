@@ -121,6 +121,7 @@ module ermin_logic
   logic [LANES-1:0]     trim_done;
   logic [LANES-1:0]     trim_saturated;
   logic [LANES-1:0]     stuck_data;
+  logic [LANES-1:0]     leader_spare;
 
   // sequencer
   train_phase_t         phase;
@@ -218,7 +219,8 @@ module ermin_logic
       .mismatches(mismatches[lane]), .agree_words(agree_words[lane]),
       .errors_even(errors_even[lane]), .errors_odd(errors_odd[lane]),
       .payload_words(payload_words[lane]), .error_total(error_total[lane]),
-      .trim_done(trim_done[lane]), .trim_saturated(trim_saturated[lane]), .stuck_data(stuck_data[lane])
+      .trim_done(trim_done[lane]), .trim_saturated(trim_saturated[lane]), .stuck_data(stuck_data[lane]),
+      .leader_spare(leader_spare[lane])
     );
   end
 
@@ -228,7 +230,7 @@ module ermin_logic
     .eye_min_words, .deskew_ratio, .phase_ratio, .track_gain, .track_steps_max,
     .participated, .synced, .late_even, .early_even, .late_odd, .early_odd, .mismatches,
     .agree_words, .errors_even, .errors_odd, .payload_words, .trim_done, .trim_saturated, .stuck_data,
-    .phase, .coded, .codee, .edge_first, .edge_second, .check_e2, .hold_sync, .relaxed_sync, .trim_start,
+    .leader_spare, .phase, .coded, .codee, .edge_first, .edge_second, .check_e2, .hold_sync, .relaxed_sync, .trim_start,
     .cal_request, .deskew_data, .deskew_edge, .phase_trim, .failed(lane_failed),
     .trained(lane_trained), .flags, .lane_first, .lane_second, .eye_left, .eye_right,
     .offset_mean

@@ -8,8 +8,9 @@
 // proportional term of the net share of the trained lanes' votes, their difference on alternating E1 and
 // E2 checks, each lane's deskew on its own votes against the mean and the edge phase trims on the
 // even and odd votes. Every code is loaded in one cycle, nine words after the update strobe, so
-// codes change only while the clock gate is closed. A lane whose data words stay constant through
-// a sweep burst fails at once, and the burst time-out restarts with each training phase.
+// codes change only while the clock gate is closed. A lane whose data words hardly ever hold both
+// levels in a sweep burst fails at once, a lane whose leader has no word to spare fails in the lock
+// or the eye sweep, and the burst time-out restarts with each training phase.
 module ermin_sequencer
   import ermin_pkg::*;
 #(
@@ -53,6 +54,7 @@ module ermin_sequencer
   input  logic [LANES-1:0]       trim_done,
   input  logic [LANES-1:0]       trim_saturated,
   input  logic [LANES-1:0]       stuck_data,
+  input  logic [LANES-1:0]       leader_spare,
 
   // codes and controls
   output train_phase_t           phase,
@@ -483,6 +485,19 @@ module ermin_sequencer
           if (!failed_next[lane] && participated[lane] && stuck_data[lane]) begin
             failed_next[lane] = 1'b1;
             flags_next[lane]  = flags_next[lane] | (8'd1 << FLAG_NO_PAIR);
+          end
+        end
+      end
+
+      // A lane that missed its leader in the eye sweep would count the missing sync as an eye edge,
+      // and one whose leader has no word to spare would miss it in some later burst. Such a lane
+      // fails in the lock or the eye sweep, and so does a lane without a strict sync in the lock.
+      if (phase == TRAIN_LOCK || phase == TRAIN_EYE) begin
+        for (int lane = 0; lane < LANES; lane++) begin
+          if (!failed_next[lane] && participated[lane]
+              && (!leader_spare[lane] || (phase == TRAIN_LOCK && !synced[lane]))) begin
+            failed_next[lane] = 1'b1;
+            flags_next[lane]  = flags_next[lane] | (8'd1 << FLAG_SYNC_TIMEOUT);
           end
         end
       end

@@ -29,7 +29,8 @@ module ermin_vote_counter (
   output logic [7:0]  early_odd,
   output logic [15:0] mismatches,
   output logic [7:0]  agree_words,
-  output logic        armed
+  output logic        armed,
+  output logic        leader_spare
 );
 
   // The first words of SYNC were written before the DESERs turned on, and LP-00 may follow them,
@@ -38,6 +39,7 @@ module ermin_vote_counter (
   // words in a row.
   logic [7:0]  sync_words;
   logic        zero_before;
+  logic [1:0]  zero_run;
   logic        closed;
   logic [15:0] staged_data;
   logic [15:0] staged_edge;
@@ -95,8 +97,10 @@ module ermin_vote_counter (
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
       armed         <= 1'b0;
+      leader_spare  <= 1'b0;
       sync_words    <= 8'd0;
       zero_before   <= 1'b0;
+      zero_run      <= 2'd0;
       closed        <= 1'b0;
       staged_data   <= 16'd0;
       staged_edge   <= 16'd0;
@@ -110,8 +114,10 @@ module ermin_vote_counter (
       agree_words   <= 8'd0;
     end else if (burst_clear) begin
       armed         <= 1'b0;
+      leader_spare  <= 1'b0;
       sync_words    <= 8'd0;
       zero_before   <= 1'b0;
+      zero_run      <= 2'd0;
       closed        <= 1'b0;
       staged_data   <= 16'd0;
       staged_edge   <= 16'd0;
@@ -149,6 +155,13 @@ module ermin_vote_counter (
           if (sync_words < settle_words) sync_words <= sync_words + 8'd1;
           zero_before <= (sync_words >= settle_words) && (data_word == 16'd0);
           if (zero_before && data_word == 16'd0) armed <= 1'b1;
+          // a third zero word before the sync byte shows the leader with a word to spare
+          if (sync_words >= settle_words && data_word == 16'd0) begin
+            if (zero_run != 2'd3) zero_run <= zero_run + 2'd1;
+            if (zero_run == 2'd2 && !closed && !sync_found) leader_spare <= 1'b1;
+          end else begin
+            zero_run <= 2'd0;
+          end
         end
 
         // agreement window, restarted by a zero word that comes before it has filled

@@ -646,15 +646,18 @@ constexpr int burst_timeout_bursts = 256;
 constexpr uint32_t flag_no_pair = 1u << 0;
 constexpr uint32_t failing_flags = 0x87;                 // no pair, trim, time-out, no eye
 
-CaseRun stuck_lane_of(const Options& options, int level) {
+CaseRun stuck_lane_of(const Options& options, int level, int training_bytes = 256, bool lp00_first = true) {
   Setup setup = base(options);
   setup.lane[stuck_lane].stuck_hs = level;
-  setup.writes.push_back({register_hs_settle, stuck_settle_words});
+  if (lp00_first) setup.writes.push_back({register_hs_settle, stuck_settle_words});
   const std::vector<int> healthy = {0, 1, 3};
   BurstPlan training = training_plan();
-  training.prepare_ps = stuck_prepare_ps;
+  training.payload_bytes = training_bytes;
   BurstPlan plan;
-  plan.prepare_ps = stuck_prepare_ps;
+  if (lp00_first) {
+    training.prepare_ps = stuck_prepare_ps;
+    plan.prepare_ps = stuck_prepare_ps;
+  }
 
   CaseRun run;
   Bench bench(setup);
@@ -685,6 +688,98 @@ CaseRun stuck_lane_of(const Options& options, int level) {
 CaseRun case_stuck_at_0(const Options& options) { return stuck_lane_of(options, 0); }
 CaseRun case_stuck_at_1(const Options& options) { return stuck_lane_of(options, 1); }
 
+// Training bursts of 90 bytes, the leader starting at LP-00 and HS_SETTLE at reset. Such a burst
+// holds fewer constant words than SYNC_TIMEOUT, so a rule on the length of a constant run misses
+// the stuck lane.
+CaseRun case_stuck_short_0(const Options& options) { return stuck_lane_of(options, 0, 90, false); }
+CaseRun case_stuck_short_1(const Options& options) { return stuck_lane_of(options, 1, 90, false); }
+
+// Train with one plan for training and after it, then judge every lane that trained. A lane may
+// instead fail with a flag unless every lane must train.
+CaseRun train_or_flag(Setup setup, const BurstPlan& plan, bool must_train) {
+  CaseRun run;
+  Bench bench(setup);
+  bench.reset();
+  int used = -1;
+  for (int count = 1; count <= training_burst_limit && used < 0; ++count) {
+    BurstResult result = bench.burst(plan);
+    trace(bench, result, count);
+    if (bench.settled()) used = count;
+  }
+  std::string flags = lane_status(bench);
+  if (used < 0) run.verdict.fail("lanes not settled after " + std::to_string(training_burst_limit) + " training bursts");
+  std::vector<int> trained;
+  for (int lane = 0; lane < lanes; ++lane) {
+    uint32_t status = bench.read_register(register_lane_base + 8 * lane);
+    if (!bench.failed(lane)) trained.push_back(lane);
+    else if (must_train) run.verdict.fail("lane " + std::to_string(lane) + " failed in training");
+    else if ((status & 0xFF) == 0) run.verdict.fail("lane " + std::to_string(lane) + " failed without a flag");
+  }
+  if (!run.verdict.pass || trained.empty()) {
+    run.detail = flags;
+    return run;
+  }
+  Tally tally;
+  for (int burst = 0; burst < 8; ++burst) tally.add(bench.burst(plan), burst);
+  judge(run.verdict, bench, tally, trained);
+  run.detail = "trained in " + std::to_string(used) + " bursts, " + figures(tally) + ", " + flags;
+  return run;
+}
+
+// Leaders of 12 to 24 bytes from LP-00 at three burst start sequences. Every lane trains within
+// 0.1 UI or fails with a flag, and from the shortest leader that the logic accepts every lane trains.
+constexpr int shortest_leader_bytes = 18;
+
+CaseRun case_short_leader(const Options& options) {
+  CaseRun total;
+  int trained = 0, runs = 0;
+  for (int leader = 12; leader <= 24; ++leader) {
+    for (int seed = 1; seed <= 3; ++seed) {
+      Setup setup = base(options);
+      setup.seed = 300 + seed;
+      BurstPlan plan = training_plan();
+      plan.zero_bytes = leader;
+      CaseRun run = train_or_flag(setup, plan, leader >= shortest_leader_bytes);
+      ++runs;
+      if (verbose) std::printf("  leader %d seed %d: %s | %s\n", leader, seed, run.verdict.pass ? "pass" : run.verdict.why.c_str(),
+                               run.detail.c_str());
+      if (run.verdict.pass && run.detail.rfind("trained", 0) == 0) ++trained;
+      if (!run.verdict.pass)
+        total.verdict.fail("leader " + std::to_string(leader) + " bytes, seed " + std::to_string(seed) + ": " + run.verdict.why +
+                           "; " + run.detail);
+    }
+  }
+  total.detail = std::to_string(trained) + " of " + std::to_string(runs) + " runs trained, the others failed with a flag";
+  return total;
+}
+
+// 40 ns of LP-00 before the leader with HS_SETTLE at reset, so the samplers' decisions on LP-00
+// reach the aligner in every burst, at four burst start sequences. Each lane trains within 0.1 UI
+// or fails with a flag.
+CaseRun case_lp00_reset_settle(const Options& options) {
+  CaseRun total;
+  int trained = 0, runs = 4;
+  for (int seed = 1; seed <= runs; ++seed) {
+    Setup setup = base(options);
+    setup.seed = seed;
+    BurstPlan plan = training_plan();
+    plan.prepare_ps = stuck_prepare_ps;
+    CaseRun run = train_or_flag(setup, plan, false);
+    if (verbose) std::printf("  seed %d: %s | %s\n", seed, run.verdict.pass ? "pass" : run.verdict.why.c_str(), run.detail.c_str());
+    if (run.verdict.pass && run.detail.rfind("trained", 0) == 0) ++trained;
+    if (!run.verdict.pass) total.verdict.fail("seed " + std::to_string(seed) + ": " + run.verdict.why + "; " + run.detail);
+  }
+  total.detail = std::to_string(trained) + " of " + std::to_string(runs) + " start sequences trained";
+  return total;
+}
+
+// A trail of 140 bytes, longer than SYNC_TIMEOUT, in every burst. Every lane trains.
+CaseRun case_long_trail(const Options& options) {
+  BurstPlan plan = training_plan();
+  plan.trail_bytes = 140;
+  return train_or_flag(base(options), plan, true);
+}
+
 struct Case {
   const char* name;
   CaseRun (*run)(const Options&);
@@ -710,6 +805,11 @@ const Case cases[] = {
     {"edge_vote_cap", case_edge_vote_cap},
     {"stuck_at_0", case_stuck_at_0},
     {"stuck_at_1", case_stuck_at_1},
+    {"stuck_short_0", case_stuck_short_0},
+    {"stuck_short_1", case_stuck_short_1},
+    {"short_leader", case_short_leader},
+    {"lp00_reset_settle", case_lp00_reset_settle},
+    {"long_trail", case_long_trail},
 };
 
 int run_cases(const Options& options) {
