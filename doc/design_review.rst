@@ -390,3 +390,37 @@ A fresh reviewer read the landed logic, model and five-corner lane against the s
      - serious
      - A lane is judged stuck only on its own data words, the no-pair rule applies only after both edge passes, and the stuck level holds from HS entry. The bench passes LP-00 and LP-11 to the model as undriven bits, which reach the samplers as a differential zero, and the stuck cases hold 40 ns of LP-00 before the leader. That LP-00 failed every lane on the old RTL, so the lane now takes its leader only after ``HS_SETTLE`` words of SYNC, and the aligner and the edge votes start from the leader (``doc/notes/logic_lp00_leader.rst``).
      - Logic cases ``stuck_at_0`` and ``stuck_at_1`` at tt, ss_hot and ff_cold parameters, and ``single_lane_sweep`` and ``matched_sweep`` at 16 of 16 phases with the same three (model).
+
+Review of the stuck-lane mend
+-----------------------------
+
+A fresh review of the stuck-lane mend ran the logic bench with other leaders, LP-00 times, trails and training payloads than the cases' own. The rows below are its findings, and each has a logic case that failed on the RTL before its fix and passes after it (``ermin_logic_bench --package rtl/ermin_pkg.sv --parameters P --case C``, P the tt parameters of ``benches/characterise.py``, model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With the leader starting at LP-00 and ``HS_SETTLE`` at reset, leaders just above the shortest that the lanes took trained wrongly without a failing flag. The burst start decided whether a lane saw the leader, and an eye-sweep burst that missed it counted as an eye edge. The lanes trained off centre or lost bursts in tracking with only the sticky sync time-out flag set.
+     - serious
+     - A lane fails with the sync time-out flag when a LOCK or EYE burst gives it no leader with a word to spare or a LOCK burst gives it no sync byte. The logic's document states the shortest accepted leader, 8 ns of HS-0 after SYNC entry, 18 bytes from LP-00 in the logic bench (note Short leaders in the lock and the eye sweep).
+     - Logic case ``short_leader``: leaders of 12 to 24 bytes at three burst start sequences. From 18 bytes every lane trains, below it every lane trains within 0.1 UI or fails with a flag.
+   * - V3
+     - With 40 ns of LP-00 before the leader and ``HS_SETTLE`` at reset, the healthy lanes trained with every flag clear and one lane then sampled up to 0.143 UI off centre. The eye sweep's relaxed sync took a single one among the samplers' decisions on LP-00 for the sync byte's even bits.
+     - moderate
+     - The relaxed sync searches only from four words before the latest word at which a strict sync of the same training found the sync byte (note Relaxed sync on the samplers' decisions on LP-00).
+     - Logic case ``lp00_reset_settle`` at four burst start sequences: every lane trains, worst sampling error 0.050 UI.
+   * - V4
+     - The stuck rule counted any run of more than ``SYNC_TIMEOUT`` constant words in SYNC, and a sweep burst holds the lane in SYNC through its trail. With a 140-byte trail every healthy lane failed with the no-pair flag.
+     - moderate
+     - A lane's HS data is stuck when a sweep burst gives it at least 32 data words after its settle words and fewer than 20 of them hold both levels (note Stuck-data rule on long trails and short training bursts).
+     - Logic case ``long_trail``: every lane trains in 171 bursts, no error.
+   * - V5
+     - With training bursts of 90 bytes a stuck lane's burst is shorter than ``SYNC_TIMEOUT`` words, so the rule missed it. It failed at burst 204 and the other lanes took 270 bursts.
+     - minor
+     - As V4.
+     - Logic cases ``stuck_short_0`` and ``stuck_short_1``: lane 2 fails at burst 3, the others train in 156 bursts.

@@ -137,6 +137,17 @@ words, and a leader that still reaches at least three words past it. In the logi
 LP-00 left 17 words of its decisions in SYNC after the 4 held words, and the stuck-lane cases write
 24.
 
+The leader must reach three zero words past the settle words before the sync byte, two to take it
+and one to spare, and a lane whose leader falls short in a LOCK or EYE burst fails with the sync
+time-out flag. The first four words of SYNC are the held ones, so at the reset ``HS_SETTLE`` the
+logic needs 8 ns (8 bytes) of HS-0 after SYNC entry before the sync byte. In the logic bench, with
+the leader starting at LP-00, that is a leader of 18 bytes, since a lane enters SYNC 10 to 12 ns
+after LP-00 reaches its pads and 18 bytes then reach 6 to 8 ns past SYNC entry, depending on the
+word clock's phase. The case ``short_leader`` trains every lane from 18 to 24 bytes at three burst start
+sequences, and with 12 to 17 bytes the lanes either train within 0.1 UI or fail with a flag
+(``ermin_logic_bench --package rtl/ermin_pkg.sv --parameters P --case short_leader``, P the tt
+parameters of ``benches/characterise.py``, model).
+
 Training
 --------
 
@@ -156,13 +167,13 @@ load cannot end CAL on the last training's trim results (``doc/notes/logic_start
    * - CAL
      - Lanes held in SYNC with ``cal`` high while the gate is open. Each of the four samplers of each lane runs its own ``ermin_trim_search``. A saturated trim fails the lane.
    * - EDGE
-     - Lanes held in SYNC, data tap at code 512. ``codee`` moves up from 256 in steps of ``SWEEP_STEP`` until every lane's edge bits disagree with its data bits (E2), then down from 256 until they disagree again (E1 lies one step above). A lane is inside while the mismatches over ``SWEEP_WORDS`` words stay at or below ``MISMATCH_LIMIT``. A lane whose data words in SYNC hold one constant value (all zeros or all ones) for more than ``SYNC_TIMEOUT`` words in a row fails at once, in EDGE or FINE, because a burst that carries a sync byte shows it within that time. Its HS data is stuck.
+     - Lanes held in SYNC, data tap at code 512. ``codee`` moves up from 256 in steps of ``SWEEP_STEP`` until every lane's edge bits disagree with its data bits (E2), then down from 256 until they disagree again (E1 lies one step above). A lane is inside while the mismatches over ``SWEEP_WORDS`` words stay at or below ``MISMATCH_LIMIT``. A lane fails at once, in EDGE or FINE, when a burst gives it at least 32 data words in SYNC after its ``HS_SETTLE`` words and fewer than 20 of them hold both levels. A burst that carries the sync byte and a training payload gives a healthy lane one such word for every two payload bytes, so that lane's HS data is stuck. The trail's length does not matter.
    * - FINE
      - A binary search inside each lane's coarse windows gives E1 (first code inside the data bit) and E2 (first code past it). A lane whose E2 − E1 is under 3/4 of the widest lane's, or under half of ``UI_CODES_TYPICAL`` (180 codes, one UI at the tt line step of 0.696 ps), sat on a crossing, and so did a lane that found no pair in EDGE. EDGE and FINE then run once more with the data tap ``UI_CODES_TYPICAL`` half steps later, about half a UI whatever the lanes measured (0.50 UI at tt, 0.55 at ss_hot and 0.49 at ff_cold, from the line steps of ``benches/characterise.py`` at each corner, schematic decks), and each lane keeps its wider result. A lane still short fails.
    * - LOCK
-     - ``LOCK_BURSTS`` bursts of tracking on the edge votes from the shared E1 and E2 (the mean of the lanes' codes taken modulo one UI) and deskews set from each lane's difference to that mean.
+     - ``LOCK_BURSTS`` bursts of tracking on the edge votes from the shared E1 and E2 (the mean of the lanes' codes taken modulo one UI) and deskews set from each lane's difference to that mean. A lane that finds no sync byte in a LOCK burst fails.
    * - EYE
-     - The data tap sweeps outward from E1 + E2 over the PRBS payload in steps of (E2 − E1)/2\ :sup:`EYE_SHIFT` half-steps, alternating sides, and each lane records the last clean position of its even and of its odd bits. The aligner accepts either phase's four sync bits here, so one phase can pass its edge while the other still finds the payload.
+     - The data tap sweeps outward from E1 + E2 over the PRBS payload in steps of (E2 − E1)/2\ :sup:`EYE_SHIFT` half-steps, alternating sides, and each lane records the last clean position of its even and of its odd bits. The aligner accepts either phase's four sync bits here, so one phase can pass its edge while the other still finds the payload, but only from four words before the latest word of SYNC at which a strict sync of this training found the sync byte, so that the samplers' decisions on LP-00 cannot pass for it. A lane whose leader has no word to spare in a LOCK or EYE burst fails, because a burst that misses the leader would count as an eye edge.
    * - TRACK
      - Lanes left are marked trained, and the error counters restart.
 
@@ -508,7 +519,7 @@ edge at which ``reg_read`` is high, and it holds until the next read. Unused bit
      - Flag
      - Fails the lane
    * - 0
-     - no transition pair after both edge passes, or stuck HS data (constant data words for more than ``SYNC_TIMEOUT`` words of a sweep burst)
+     - no transition pair after both edge passes, or stuck HS data (fewer than 20 data words that hold both levels in a sweep burst)
      - yes
    * - 1
      - sampler trim saturated
@@ -517,8 +528,8 @@ edge at which ``reg_read`` is high, and it holds until the next read. Unused bit
      - not trained when one training phase has lasted 256 clock-lane bursts, or absent from four training bursts in a row that other lanes ran
      - yes
    * - 3
-     - no sync byte within ``SYNC_TIMEOUT`` words (sticky)
-     - no
+     - no sync byte within ``SYNC_TIMEOUT`` words (sticky), or in LOCK or EYE a leader without a word to spare or a LOCK burst without a sync byte
+     - only in LOCK or EYE
    * - 4
      - aborted entry (sticky)
      - no

@@ -54,6 +54,10 @@ on a crossing leaves about one phase in five without a pair in the first pass
 Last, the time-out counts the bursts of each training phase on its own, so a lane that slows one
 phase down does not spend the other lanes' time in the next.
 
+The run-length rule of the first part later failed healthy lanes on long trails and missed a stuck
+lane in short training bursts. The lane now counts its data words that hold both levels instead
+(note Stuck-data rule on long trails and short training bursts).
+
 With the mend both cases pass at the three corners of the sweep note (model, each with the
 parameters of ``benches/characterise.py --corner C``).
 
