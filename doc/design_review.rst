@@ -408,17 +408,17 @@ A fresh review of the stuck-lane mend ran the logic bench with other leaders, LP
      - With the leader starting at LP-00 and ``HS_SETTLE`` at reset, leaders just above the shortest that the lanes took trained wrongly without a failing flag. The burst start decided whether a lane saw the leader, and an eye-sweep burst that missed it counted as an eye edge. The lanes trained off centre or lost bursts in tracking with only the sticky sync time-out flag set.
      - serious
      - A lane fails with the sync time-out flag when a LOCK or EYE burst gives it no leader with a word to spare or a LOCK burst gives it no sync byte. The logic's document states the shortest accepted leader, 8 ns of HS-0 after SYNC entry, 18 bytes from LP-00 in the logic bench (note Short leaders in the lock and the eye sweep).
-     - Logic case ``short_leader``: leaders of 12 to 24 bytes at three burst start sequences. From 18 bytes every lane trains, below it every lane trains within 0.1 UI or fails with a flag.
+     - Logic case ``short_leader``: leaders of 12 to 24 bytes at three burst start sequences. From 18 bytes every lane trains, below it every lane trains within 0.1 UI or fails with a flag. Before the fix leaders of 13 to 15 bytes trained lanes that then lost up to 29,672 of 65,536 bits.
    * - V3
      - With 40 ns of LP-00 before the leader and ``HS_SETTLE`` at reset, the healthy lanes trained with every flag clear and one lane then sampled up to 0.143 UI off centre. The eye sweep's relaxed sync took a single one among the samplers' decisions on LP-00 for the sync byte's even bits.
      - moderate
      - The relaxed sync searches only from four words before the latest word at which a strict sync of the same training found the sync byte (note Relaxed sync on the samplers' decisions on LP-00).
-     - Logic case ``lp00_reset_settle`` at four burst start sequences: every lane trains, worst sampling error 0.050 UI.
+     - Logic case ``lp00_reset_settle`` at four burst start sequences: every lane trains, worst sampling error 0.050 UI (run with ``--verbose``). Before the fix two sequences sampled 0.104 and 0.143 UI off centre.
    * - V4
      - The stuck rule counted any run of more than ``SYNC_TIMEOUT`` constant words in SYNC, and a sweep burst holds the lane in SYNC through its trail. With a 140-byte trail every healthy lane failed with the no-pair flag.
      - moderate
      - A lane's HS data is stuck when a sweep burst gives it at least 32 data words after its settle words and fewer than 20 of them hold both levels (note Stuck-data rule on long trails and short training bursts).
-     - Logic case ``long_trail``: every lane trains in 171 bursts, no error.
+     - Logic case ``long_trail``: every lane trains in 171 bursts, no error. Before the fix every lane failed with the no-pair flag.
    * - V5
      - With training bursts of 90 bytes a stuck lane's burst is shorter than ``SYNC_TIMEOUT`` words, so the rule missed it. It failed at burst 204 and the other lanes took 270 bursts.
      - minor

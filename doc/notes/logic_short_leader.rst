@@ -51,3 +51,7 @@ and settle time) gives 18 bytes as the shortest accepted leader, one byte above 
 requires every lane to train from there. A lane enters SYNC 10 to 12 ns after LP-00 reaches the
 pads, so that leader reaches 6 to 8 ns past SYNC entry, and we state the need as 8 ns of HS-0 after
 SYNC entry.
+
+The trace of ``--verbose`` reads registers after each burst, which moves the following bursts'
+timing. In the whole bench's run, ``python3 benches/logic/run.py`` without it, 21 of the 39 runs
+trained and the others failed with a flag, and the case passed.

@@ -34,3 +34,12 @@ change (``benches/logic/build.py --rtl``) and after it.
    * - ``stuck_short_0`` and ``stuck_short_1``, 90-byte training bursts
      - lane 2 failed at burst 204, the others trained in 270 bursts
      - lane 2 failed at burst 3, the others trained in 156 bursts, no error in 24,576 bits, worst sampling error 0.029 UI
+
+With this rule and the leader and relaxed-sync changes of the same review, ``single_lane_sweep`` and
+``matched_sweep`` pass at 16 of 16 phases, and ``stuck_at_0`` and ``stuck_at_1`` pass, with the tt,
+ss_hot and ff_cold parameters of ``benches/characterise.py --corner C`` (model, ``ermin_logic_bench
+--package rtl/ermin_pkg.sv --parameters P --case single_lane_sweep --case matched_sweep --case
+stuck_at_0 --case stuck_at_1``). The stuck lane fails at burst 2 at each, and the others train in
+154, 154 and 110 bursts. The whole logic bench, ``python3 benches/logic/run.py`` with the project's
+virtual environment first on the path, passed all 24 cases on the model in 793 CPU seconds, 450 of
+them for the two characterisations and 85 for the Verilator build.
