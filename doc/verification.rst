@@ -34,7 +34,8 @@ so the sync byte lands at every bit offset of the byte clock over a run.
 
 The pass criteria come from outside the logic. Its registers are read only for E1 in ``end_guard``,
 for the training phase in ``start_race``, for ``EDGE_VOTE_WORDS`` in ``edge_vote_cap`` and for the
-lane flags printed with a case, and its lane states only to tell when a lane is in DATA. For every lane the harness keeps the data
+lane flags, printed with a case and in ``short_leader``, ``lp00_reset_settle`` and ``long_trail``
+read to tell a lane failed with a flag from a lane failed without one, and its lane states only to tell when a lane is in DATA. For every lane the harness keeps the data
 bytes delivered while ``ddes_en`` was high, searches the sync pattern at every bit offset behind at
 least 32 zero bits, and compares the payload behind it with what was sent. The zeros keep a pattern
 among the samplers' decisions on LP-00 from passing for the sync byte. A payload bit that never arrived counts as an error. The
@@ -119,6 +120,18 @@ Cases
    * - ``stuck_at_1``
      - the same with lane 2's HS bits all one
      - as ``stuck_at_0``
+   * - ``stuck_short_0`` and ``stuck_short_1``
+     - as ``stuck_at_0`` and ``stuck_at_1``, but with training bursts of 90 bytes, the leader starting at LP-00 and ``HS_SETTLE`` at reset
+     - as ``stuck_at_0``
+   * - ``short_leader``
+     - leaders of 12 to 24 bytes from LP-00 at three burst start sequences each, the same plan in training and after it
+     - from 18 bytes, the shortest leader that the logic accepts, every lane trains and passes the common checks, and below it every lane either does so or fails with a flag
+   * - ``lp00_reset_settle``
+     - 40 ns of LP-00 before every leader with ``HS_SETTLE`` at reset, at four burst start sequences
+     - every lane trains and passes the common checks, or fails with a flag
+   * - ``long_trail``
+     - a trail of 140 bytes, longer than ``SYNC_TIMEOUT``, in every burst
+     - every lane trains and passes the common checks
 
 A stated phase skew is added to the lane's drawn one with ``Receiver::set_phase_skew``, so the
 logic's phase trims must correct it through the model's characterised trim steps. A clock path drift

@@ -37,7 +37,7 @@ The five columns come from the clean-clone sign-off run of commit cda9aef (`.ci/
 
 The stretch runs of the same sign-off run carried PRBS7 without error at 10 Gb/s at tt (eye 105.5 mV, 0.672 UI) and with every wire load doubled at ss_cold (118.8 mV, 0.688 UI) and ss_hot (86.7 mV, 0.688 UI). The eight lane runs took 134.8 CPU minutes in all. The lane decks drive the channel from B sources, which set no breakpoints, and the lane bench's training holds the corner's supply and temperature, so its characterisation leaves out the moved decks. Against the sign-off run of commit 77138f2 this took the tt run from 76,169 to 65,908 Newton iterations and from 22.5 to 17.1 CPU minutes (`doc/datasheet.rst`, section Lane cost). The logic's codes sample 0.11 to 0.16 UI later than the transistor eye centre. Most of that is the 5 ps step, which places the clock after the delay line about 10 ps later than a converged run. On the tt deck of the 77138f2 run, run to convergence, that run's codes sample 0.019 and 0.043 UI late (`doc/notes/lane_time_step.rst`). The transistor eye of an earlier single-corner ss_hot run, on the work tree before the logic repairs of review V, is `doc/plots/eye_ss_hot.png`, whose dots are the 5 ps time points, and the channel's loss is `doc/plots/channel_loss.png`.
 
-The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/logic/run.py`) passes all 19 of its cases (`doc/verification.rst`), and the Icarus reset test finds no unknown output. The model bench (`python3 benches/model.py --corner C`) trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner with no error (an estimate with 1 ps rms jitter and 2 mV rms noise). In the sign-off run of commit cda9aef its worst sampling point lay 0.062 UI from the eye centre at tt, 0.084 at ss_cold, 0.062 at ss_hot, 0.066 at ff_cold and 0.053 at ff_hot, against the specification's 0.1 UI, with the edge samplers voting for the first 16 words of each burst's payload. The training trace of the tt drift run is `doc/plots/training_tt.png` (model, drawn by `make plots`' plot script from that run's `training.csv`, before the logic repairs of the last review).
+The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/logic/run.py`) passes all 24 of its cases (`doc/verification.rst`), and the Icarus reset test finds no unknown output. The model bench (`python3 benches/model.py --corner C`) trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner with no error (an estimate with 1 ps rms jitter and 2 mV rms noise). In the sign-off run of commit cda9aef its worst sampling point lay 0.062 UI from the eye centre at tt, 0.084 at ss_cold, 0.062 at ss_hot, 0.066 at ff_cold and 0.053 at ff_hot, against the specification's 0.1 UI, with the edge samplers voting for the first 16 words of each burst's payload. The training trace of the tt drift run is `doc/plots/training_tt.png` (model, drawn by `make plots`' plot script from that run's `training.csv`, before the logic repairs of the last review).
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints: the transistor sampling point of the trained codes, the clock timing error of the lane's 5 ps step, the dither of the per-lane tracking loops, the lane's margin scan, the sampler, delayline, offset and flow benches, the IBIS-AMI library, and three planted faults.
 
