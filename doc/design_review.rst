@@ -424,3 +424,57 @@ A fresh review of the stuck-lane mend ran the logic bench with other leaders, LP
      - minor
      - As V4.
      - Logic cases ``stuck_short_0`` and ``stuck_short_1``: lane 2 fails at burst 3, the others train in 156 bursts.
+
+Review of the lane's clock accuracy and the model's clock path
+---------------------------------------------------------------
+
+The rows R14, R16, R17 and R18 of the design review of the plan are built in this change. A fresh reviewer then read the change with the stuck-lane mend above and reported V1 to V8. V1 and V3 to V5 are in the table above, and the rest are here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The model's clock path came from a line deck whose taps each drove a deskew input and from a deskew deck alone, so the tap gate between them (8.1 ps at tt) was in no characterisation deck.
+     - serious
+     - ``benches/blocks/model_path.sp`` runs the lane subcircuit itself from ``ck`` to the four sampling clocks, with the clock gate, the line, both tap gates, both deskews with their trims and every clock load of the lane (``doc/notes/model_path_tolerance.rst``).
+     - Rows ``lane_sampling_even`` and ``lane_sampling_odd`` at every corner.
+   * - R16
+     - The lane decks' 5 ps step placed the sampling clocks about 10 ps late, and nothing held the transistor sampling point of the trained codes.
+     - serious
+     - The lane decks that give timing figures run to within 2 ps of a converged run, and the rows ``lane_sampling_even`` and ``lane_sampling_odd`` hold the sampling point within ±0.1 UI (``doc/notes/lane_time_step.rst``, section Accurate lane decks).
+     - Those rows at every corner, and the comparison at tt and ss_hot in that note (``benches/clock_convergence.py``).
+   * - R17
+     - Accurate clocks at 1e-16 C took 2.2 times the Newton iterations of the 5 ps deck.
+     - serious
+     - The trapezoidal rule at 3e-17 C reaches the converged edges in fewer iterations, and the three stretch runs keep the 5 ps step.
+     - The lane bench prints ``newton_iterations`` at every corner, recorded at each landing.
+   * - R18
+     - The sampling rows add the characterised sampler aperture that the model also trains with, so a sign slip in it would move both together.
+     - serious
+     - ``make margin-scan`` steps the data code in 1/8 UI on each side until errors appear and bisects each edge to 1/32 UI.
+     - ``tests/test_margin_scan.py``. The scan has not been run on this design (``lane-margin-scan`` in ``signoff/pending``).
+   * - V2
+     - ``benches/burst.py`` sends the sync byte 1 ns after SYNC, where the logic now needs 8 ns of HS-0, so the lane deck plays a burst that the logic would not align.
+     - moderate
+     - None in this change. The deck leaves out 7 ns of a leader through which the receive path holds its SYNC state, to stay within the lane's budget (``doc/notes/lane_timeline.rst``).
+     - ``lane-leader`` in ``signoff/pending``.
+   * - V6
+     - A charge tolerance of 1e-16 C left the path deck's ``ckd`` 4.65 ps late against a run at 1e-19 C, and the first reference of the clock check (5e-17 C) was itself about 3 ps late, so the check would have passed a deck outside 2 ps.
+     - serious
+     - The lane's timing decks run on the trapezoidal rule at 3e-17 C, and the reference is Gear at 1e-17 C with a 10 ps step.
+     - ``doc/notes/lane_time_step.rst`` at tt and ss_hot, and ``tests/test_decks.py``, which holds the reference tighter than the deck in charge and step.
+   * - V7
+     - The path deck stopped 23 ps after the second ``ckdb`` edge at ss_hot, and with the wire loads doubled that edge came after the stop, so the stretch run at ss_hot could not characterise.
+     - moderate
+     - The deck runs 1.5 ns past the second ``gck`` edge. At ss_hot with the wire loads doubled the path to ``ckd`` takes 910.3 ps and every edge is found.
+     - The stretch runs of the sign-off at ss_cold and ss_hot.
+   * - V8
+     - The path deck at 1e-17 C more than doubles the characterisation (229.7 to 504.5 CPU seconds at tt), which takes the model bench past its 25 CPU minutes and the logic bench past the 20 of logic, reset and flow. The lane bench's deck time-out of 90 minutes lay beyond its signoff limit of 60.
+     - moderate
+     - The bench limit is now 100 minutes. The characterisation's cost is not cut yet.
+     - ``cpu-budget`` in ``signoff/pending``, with the figures of the sign-off run.

@@ -117,3 +117,35 @@ from code 0 and deskew 32. The tap gate that the model had left out adds 8.05 ps
 The deck's edges lie about 1 ps late against a converged run of the same deck (the note "Clock path
 deck against a converged run"). We have not rerun the transistor lane with the new codes, so the
 sampling offsets above are those of the old characterisation.
+
+On accurate clocks
+------------------
+
+The lane decks now run on the trapezoidal rule at 3e-17 C, whose sampling clocks lie within 0.8 ps of
+a converged run over the payload (``lane_time_step.rst``, section Accurate lane decks). We ran the tt
+lane before and after the clock path deck on those settings (schematic).
+
+.. list-table:: Sampling point of the trained codes at tt, accurate lane decks, schematic
+   :header-rows: 1
+
+   * - Characterisation of the clock path
+     - Codes (coded, codee, data deskew)
+     - Even / odd (UI)
+     - Run
+   * - line and deskew decks, no tap gate
+     - 603, 393, 26
+     - +0.043 / +0.043
+     - the deck of ``python3 benches/lane.py --corner tt`` on commit eace211, rerun with the trapezoidal rule at 3e-17 C
+   * - the lane's own clock path (``model_path.sp``)
+     - 580, 382, 26
+     - −0.022 / −0.021
+     - ``python3 benches/lane.py --corner tt`` on commit 4b4d88a, before the review fixes of the stuck-lane mend
+   * - the same codes as the first row, Gear at 1e-17 C (the reference)
+     - 603, 393, 26
+     - +0.026 / +0.026
+     - as the first row
+
+The clock path deck moves the trained data code by 23 half steps, about 8 ps at the tt line step, which
+is the tap gate's 8.05 ps that the old decks left out. The sampling point moves from 0.043 UI late to
+0.022 UI early, both well inside the ±0.1 UI of the lane rows. Against the reference the remaining
+offset is about 0.02 UI, within two phase steps of the eye measurement (1/64 UI each).

@@ -215,3 +215,81 @@ centre, so the model's clock path agrees with the transistors' within 0.04 UI.
 
 The CPU seconds of these runs varied by up to 20% for the same counts, from 914 s to 1111 s for the
 5 ps deck with two to eight other runs on the machine, so the tables give counts.
+
+Accurate lane decks
+-------------------
+
+The lane's timing figures now come from the lane deck itself, run accurately. We looked for the
+cheapest setting whose clock edges lie within 2 ps of a converged run. The decks are the tt and ss_hot
+decks that ``python3 benches/lane.py --corner C`` wrote on commit eace211, which carry the codes of the
+characterisation before the clock path deck (603, 393 and 26 at tt). Each was run alone with only the
+integration method, the charge tolerance and the maximum step changed, and
+``benches/clock_convergence.py RUN --reference REF`` compared the rising edges of ``gck``, ``gckb``, the four
+sampling clocks and the three byte clocks from the gate opening to the end of the run (schematic).
+
+A run at 1e-16 C is not yet converged. Against Gear at 1e-17 C with a 10 ps step, the Gear run at 1e-16 C
+places ``ckd`` 2.0 ps late and a run at 5e-17 C 1.0 ps late, so the error falls about in proportion to
+the charge tolerance and the 1e-17 C run lies within a few tenths of a picosecond of the limit. We take
+that run as the reference. The earlier sections compared with a run at 1e-16 C, whose ``ckd`` lies 2.0 ps
+late on average against it.
+
+.. list-table:: tt lane deck against Gear at 1e-17 C with a 10 ps step (291,320 Newton iterations), schematic
+   :header-rows: 1
+
+   * - Method, ``chgtol``, maximum step
+     - Newton iterations
+     - Time points
+     - ``ckd`` mean / worst (ps)
+     - Worst edge of any timing net (ps)
+   * - Gear, 1e-16 C, 20 ps
+     - 149,518
+     - 39,269
+     - +1.99 / +2.28
+     - 2.77
+   * - Gear, 1.5e-16 C, 20 ps
+     - 127,093
+     - 32,354
+     - +3.02 / +3.59
+     - 4.27
+   * - Gear order 3, 1e-16 C, 20 ps
+     - 149,650
+     - 39,323
+     - +1.99 / +2.58
+     - 3.08
+   * - Gear, 5e-17 C, 10 ps
+     - 190,255
+     - 51,404
+     - +1.00 / +1.32
+     - 1.59
+   * - trapezoidal, 1e-16 C, 20 ps
+     - 80,718
+     - 18,906
+     - +2.84 / +4.25
+     - 6.63
+   * - trapezoidal, 5e-17 C, 20 ps
+     - 103,260
+     - 25,661
+     - +1.26 / +2.06
+     - 4.00
+   * - trapezoidal, 3e-17 C, 20 ps (the lane decks)
+     - 119,517
+     - 30,743
+     - +0.67 / +2.94
+     - 2.94
+
+The trapezoidal rule has a smaller truncation error than second-order Gear for the same step, so at the
+same accuracy it takes larger steps. At 3e-17 C every ``ckd`` and ``cke`` edge over the payload lies
+within 0.8 ps of the reference, with a mean of +0.6 ps. One edge of each misses 2 ps. It is the first
+``ckd`` and ``cke`` edge after the clock gate opens (+2.94 and +2.93 ps), where the pulse runs into a line
+that has rested since STOP and the trapezoidal estimate of the truncation error lags. The timing figures
+of this run agree with the reference's, 117.69 against 117.68 ps for the narrowest clock pulse and 9.34
+against 9.33 ps for the byte phase spread, and the sampling point of the same codes lies +0.043 / +0.043 UI
+(even / odd) from the eye centre against +0.026 / +0.026 UI. That difference is one phase step of the
+eye (1/64 UI), whose centre each run finds on its own waveform. Higher Gear order and a looser charge
+tolerance buy nothing. Energy (0.4955 pJ/bit) and the LP power after the burst agree with the reference
+within 0.1%, and the LP power before it reads 1.745 against 1.886 µW.
+
+At ss_hot the same settings give 91,829 Newton iterations against 109,543 for Gear at 1e-16 C, and the
+sampling point of that deck's codes moves from +0.089 / +0.090 UI (Gear, 1e-16 C) to +0.062 / +0.063 UI.
+The lane's budget allows twice the Newton iterations of the 5 ps deck in the sign-off run of commit
+7d41c35, 131,816 at tt and 124,334 at ss_hot, and the decks take 1.81 and 1.48 times.

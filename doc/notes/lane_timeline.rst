@@ -106,3 +106,19 @@ The burst
 The payload is 144 bits, one PRBS7 period and 17 bits of margin. LP power is read from 3.5 to 4.5 ns,
 before the burst, and from 74.5 to 75.5 ns, after it, and the row takes the worse. The first lane
 simulated 94 ns.
+
+A leader shorter than the logic's
+---------------------------------
+
+The logic takes its leader only after ``HS_SETTLE`` words of SYNC and wants two zero words and 16 zero
+bits ahead of the sync byte, so it needs 8 ns of HS-0 after SYNC entry (``doc/logic.rst``, section
+Leader and settle time). The lane deck sends the sync byte 1 ns after SYNC, as it did before that rule,
+with 11 ns of HS-0 at the pads ahead of SYNC. A burst of the deck's shape would not be aligned by the
+logic, and the deck's DATA entry stands for the one that a burst with a longer leader gives.
+
+We keep the short leader because the receive path holds the same state through the words it leaves
+out. The samplers and both DESERs are on, the clock path runs and the data pads carry HS-0 from the
+ENTRY state on, so 7 ns more leader would repeat the first nanosecond of SYNC. At tt it would cost
+about 2,800 Newton iterations a nanosecond on the accurate deck, about 19,000 in all, which takes the
+deck past twice the iterations of the 5 ps deck that the lane's budget allows. The row
+``lane-leader`` in ``signoff/pending`` holds it until the deck's cost leaves room for the whole leader.

@@ -19,7 +19,7 @@ This tree holds one data lane and the clock lane as hand-written SPICE on ASAP7,
 
 ## Results
 
-The lane figures below come from the lane bench (`benches/lane.py`, bench `lane` of `signoff/ermin.toml`) on the schematic netlists of the blocks in `analog/`. Nothing is extracted, because nothing analog is drawn on ASAP7. The bench characterises the blocks at the corner and trains the logic on the model built from them, with the model's mismatch set to zero. It then runs the transistor lane with lane 0's trained delay, deskew, per-phase trim and sampler trim codes. The gate delay, divider hold and LP filter come from the logic's log of its last burst, and every other enable spacing is checked against that log. One burst from STOP carries the sync byte and 144 bits of PRBS7, so a zero error count shows that the lane carries data at that corner and proves no low error rate. Every deck loads the kit's BSIM-CMG built with Newton limiting and runs with a 5 ps maximum step (`doc/notes/lane_breakpoints.rst`, `doc/notes/lane_time_step.rst`).
+The lane figures below come from the lane bench (`benches/lane.py`, bench `lane` of `signoff/ermin.toml`) on the schematic netlists of the blocks in `analog/`. Nothing is extracted, because nothing analog is drawn on ASAP7. The bench characterises the blocks at the corner and trains the logic on the model built from them, with the model's mismatch set to zero. It then runs the transistor lane with lane 0's trained delay, deskew, per-phase trim and sampler trim codes. The gate delay, divider hold and LP filter come from the logic's log of its last burst, and every other enable spacing is checked against that log. One burst from STOP carries the sync byte and 144 bits of PRBS7, so a zero error count shows that the lane carries data at that corner and proves no low error rate. Every deck loads the kit's BSIM-CMG built with Newton limiting. The lane decks that give timing figures run on the trapezoidal rule with a charge tolerance of 3e-17 C and a 20 ps maximum step, which places the clock edges within 2 ps of a converged run, and the stretch runs keep the cheaper 5 ps step at the default tolerances (`doc/notes/lane_breakpoints.rst`, `doc/notes/lane_time_step.rst`).
 
 The five columns come from the clean-clone sign-off run of commit cda9aef (`.ci/run` with an empty HOME). The edge samplers voted for the whole short payload, so the energy includes them, an upper bound for a 4 kB burst, which runs them for 16 of its 2,048 words.
 
@@ -52,6 +52,8 @@ The project needs ngspice 45 with OSDI, OpenVAF, the ASAP7 kit under `$PDK_ROOT`
 | `make model` | Builds the C++ model, its static and shared libraries and `ermin_eye` into `build/model` |
 | `make lint` | Verilator lint of the logic and a Yosys synthesis that fails on any inferred latch |
 | `make lane` | Runs the lane bench at tt through `signoff sim`, prints its figures and writes `doc/plots/eye_tt.png` |
+| `make margin-scan` | Runs the transistor lane at tt over data codes around the trained one, bisects each edge of the error-free range to 1/32 UI and writes `doc/plots/margin_tt.png` (eleven or more lane decks, outside CI) |
+| `python3 benches/clock_convergence.py RUN` | Runs a lane run's deck again at the converged tolerance and prints how far each clock edge of the run lies from it |
 | `make signoff` | Runs the whole sign-off, as CI does after the tests |
 
 `.ci/run` installs what it uses, builds the device model and the C++ model, runs the lint, runs `make test`, prints `signoff/pending` and then runs `signoff run signoff/ermin.toml`. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
