@@ -289,7 +289,29 @@ eye (1/64 UI), whose centre each run finds on its own waveform. Higher Gear orde
 tolerance buy nothing. Energy (0.4955 pJ/bit) and the LP power after the burst agree with the reference
 within 0.1%, and the LP power before it reads 1.745 against 1.886 µW.
 
-At ss_hot the same settings give 91,829 Newton iterations against 109,543 for Gear at 1e-16 C, and the
-sampling point of that deck's codes moves from +0.089 / +0.090 UI (Gear, 1e-16 C) to +0.062 / +0.063 UI.
+.. list-table:: ss_hot lane deck against Gear at 1e-17 C with a 10 ps step (213,291 Newton iterations), schematic
+   :header-rows: 1
+
+   * - Method, ``chgtol``, maximum step
+     - Newton iterations
+     - Time points
+     - ``ckd`` mean / worst (ps)
+     - Worst edge of any timing net (ps)
+   * - Gear, 1e-16 C, 20 ps
+     - 109,543
+     - 28,294
+     - +3.00 / +4.09
+     - 4.60
+   * - trapezoidal, 3e-17 C, 20 ps (the lane decks)
+     - 91,829
+     - 23,549
+     - +1.00 / +2.19
+     - 2.21
+
+At ss_hot the trapezoidal deck's ``ckd`` edges over the payload lie +0.98 ps from the reference on
+average. Again the misses of 2 ps are the first edges after the gate opens, +2.22 ps on ``ckd`` and
++1.97 ps on ``cke``. The narrowest clock pulse reads 118.79 against 119.29 ps and the byte phase spread
+9.83 against 9.35 ps. The sampling point of that deck's codes lies +0.062 / +0.063 UI from the eye
+centre against +0.056 / +0.057 UI in the reference, and +0.089 / +0.090 UI with Gear at 1e-16 C.
 The lane's budget allows twice the Newton iterations of the 5 ps deck in the sign-off run of commit
 7d41c35, 131,816 at tt and 124,334 at ss_hot, and the decks take 1.81 and 1.48 times.
