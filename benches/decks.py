@@ -17,8 +17,9 @@ POWER_RAMP = "0.3n"
 # A charge tolerance below the charge of a small node lets the truncation test cut the step where the clock
 # path switches. The default 1e-14 C with a 5 ps step places the clock after the delay line about 10 ps late
 # (doc/notes/lane_time_step.rst), which the stretch runs keep since no timing row reads them. The trapezoidal
-# rule at 3e-17 C gave the converged edges for 20% fewer Newton iterations than Gear at 1e-16 C.
-ACCURATE = {"method": "trap", "max_step": "20p", "options": " chgtol=3e-17"}
+# rule at 3e-17 C with a 10 ps step kept every edge within 1.5 ps of the converged run for 18% fewer Newton
+# iterations than Gear at 1e-16 C, and a 20 ps step left the first edge after the gate 2.9 ps late.
+ACCURATE = {"method": "trap", "max_step": "10p", "options": " chgtol=3e-17"}
 QUICK = {"method": "gear", "max_step": "5p", "options": ""}
 CONVERGED = {"method": "gear", "max_step": "10p", "options": " chgtol=1e-17"}
 LANE_NETS = ["sp", "sn", "gck", "gckb", "ckd", "ckdb", "cke", "ckeb", "bclkd"]

@@ -50,7 +50,7 @@ def test_the_accurate_deck_sets_the_charge_tolerance_and_its_step(tmp_path):
     option = [line for line in text.splitlines() if line.startswith(".option")]
     tran = [line for line in text.splitlines() if line.startswith(".tran")]
     assert option == [".option method=trap itl4=100 klu chgtol=3e-17"]
-    assert len(tran) == 1 and tran[0].split()[4] == "20p"
+    assert len(tran) == 1 and tran[0].split()[4] == "10p"
 
 
 def test_the_quick_deck_keeps_the_default_charge_tolerance(tmp_path):

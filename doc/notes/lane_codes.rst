@@ -123,7 +123,8 @@ On accurate clocks
 
 The lane decks now run on the trapezoidal rule at 3e-17 C, whose sampling clocks lie within 0.8 ps of
 a converged run over the payload (``lane_time_step.rst``, section Accurate lane decks). We ran the tt
-lane before and after the clock path deck on those settings (schematic).
+lane before and after the clock path deck on those settings with a 20 ps step, whose payload edges
+agree with those of the 10 ps step that the decks now take within 0.25 ps (schematic).
 
 .. list-table:: Sampling point of the trained codes at tt, accurate lane decks, schematic
    :header-rows: 1

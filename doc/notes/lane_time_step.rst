@@ -271,18 +271,25 @@ late on average against it.
      - 25,661
      - +1.26 / +2.06
      - 4.00
-   * - trapezoidal, 3e-17 C, 20 ps (the lane decks)
+   * - trapezoidal, 3e-17 C, 20 ps
      - 119,517
      - 30,743
      - +0.67 / +2.94
      - 2.94
+   * - trapezoidal, 3e-17 C, 10 ps (the lane decks)
+     - 123,030
+     - 32,019
+     - +0.60 / +1.14
+     - 1.48
 
 The trapezoidal rule has a smaller truncation error than second-order Gear for the same step, so at the
-same accuracy it takes larger steps. At 3e-17 C every ``ckd`` and ``cke`` edge over the payload lies
-within 0.8 ps of the reference, with a mean of +0.6 ps. One edge of each misses 2 ps. It is the first
-``ckd`` and ``cke`` edge after the clock gate opens (+2.94 and +2.93 ps), where the pulse runs into a line
-that has rested since STOP and the trapezoidal estimate of the truncation error lags. The timing figures
-of this run agree with the reference's, 117.69 against 117.68 ps for the narrowest clock pulse and 9.34
+same accuracy it takes larger steps. At 3e-17 C with a 20 ps step every ``ckd`` and ``cke`` edge over
+the payload lies within 0.8 ps of the reference, with a mean of +0.6 ps. One edge of each misses 2 ps.
+It is the first ``ckd`` and ``cke`` edge after the clock gate opens (+2.94 and +2.93 ps), where the pulse
+runs into a line that has rested since STOP with the step grown to its limit, and the trapezoidal
+estimate of the truncation error lags the first transition. A 10 ps limit keeps the step short enough
+there, brings every edge of every timing net within 1.48 ps for 3% more iterations, and is the setting
+of the lane decks. The timing figures of the 20 ps run agree with the reference's, 117.69 against 117.68 ps for the narrowest clock pulse and 9.34
 against 9.33 ps for the byte phase spread, and the sampling point of the same codes lies +0.043 / +0.043 UI
 (even / odd) from the eye centre against +0.026 / +0.026 UI. That difference is one phase step of the
 eye (1/64 UI), whose centre each run finds on its own waveform. Higher Gear order and a looser charge
@@ -314,4 +321,4 @@ average. Again the misses of 2 ps are the first edges after the gate opens, +2.2
 9.83 against 9.35 ps. The sampling point of that deck's codes lies +0.062 / +0.063 UI from the eye
 centre against +0.056 / +0.057 UI in the reference, and +0.089 / +0.090 UI with Gear at 1e-16 C.
 The lane's budget allows twice the Newton iterations of the 5 ps deck in the sign-off run of commit
-7d41c35, 131,816 at tt and 124,334 at ss_hot, and the decks take 1.81 and 1.48 times.
+7d41c35, 131,816 at tt and 124,334 at ss_hot. The 10 ps deck takes 1.87 times at tt.
