@@ -309,16 +309,22 @@ within 0.1%, and the LP power before it reads 1.745 against 1.886 µW.
      - 28,294
      - +3.00 / +4.09
      - 4.60
-   * - trapezoidal, 3e-17 C, 20 ps (the lane decks)
+   * - trapezoidal, 3e-17 C, 20 ps
      - 91,829
      - 23,549
      - +1.00 / +2.19
      - 2.21
+   * - trapezoidal, 3e-17 C, 10 ps (the lane decks)
+     - 94,613
+     - 24,634
+     - +0.96 / +1.94
+     - 1.94
 
-At ss_hot the trapezoidal deck's ``ckd`` edges over the payload lie +0.98 ps from the reference on
-average. Again the misses of 2 ps are the first edges after the gate opens, +2.22 ps on ``ckd`` and
-+1.97 ps on ``cke``. The narrowest clock pulse reads 118.79 against 119.29 ps and the byte phase spread
-9.83 against 9.35 ps. The sampling point of that deck's codes lies +0.062 / +0.063 UI from the eye
-centre against +0.056 / +0.057 UI in the reference, and +0.089 / +0.090 UI with Gear at 1e-16 C.
+At ss_hot the 20 ps step again misses 2 ps only on the first edges after the gate opens, +2.22 ps on
+``ckd``, and the 10 ps step keeps every edge within 1.94 ps. On the 10 ps deck the narrowest clock pulse
+reads 119.22 against 119.29 ps in the reference and the byte phase spread 9.08 against 9.35 ps. The
+sampling point of that deck's codes lies +0.061 / +0.061 UI from the eye centre against +0.056 / +0.057 UI
+in the reference, and +0.089 / +0.090 UI with Gear at 1e-16 C.
 The lane's budget allows twice the Newton iterations of the 5 ps deck in the sign-off run of commit
-7d41c35, 131,816 at tt and 124,334 at ss_hot. The 10 ps deck takes 1.87 times at tt.
+7d41c35, 131,816 at tt and 124,334 at ss_hot. The 10 ps deck takes 1.87 times at tt and 1.52 times at
+ss_hot.
