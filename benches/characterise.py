@@ -321,10 +321,7 @@ def runs(corner, held=False):
                     r"^compose trims values .*$": "compose trims values 16 16 16",
                     r"^compose trimbs values .*$": "compose trimbs values 16 16 16"}
     # longest first, so the two workers finish together
-    plan = [Run("model_path.sp", "path", lane=True), Run("model_line.sp", "line")]
-    for name, supply, temperature in moved:
-        plan.append(Run("model_path.sp", f"path_{name}", supply, temperature, lane=True))
-    plan.append(Run("model_sampler.sp", "sampler"))
+    plan = [Run("model_path.sp", "path", lane=True), Run("model_line.sp", "line"), Run("model_sampler.sp", "sampler")]
     for name, supply, temperature in moved:
         plan.append(Run("model_line.sp", f"line_{name}", supply, temperature, replace=top_pair))
     plan.append(Run("model_deskew.sp", "deskew"))
@@ -362,6 +359,18 @@ def path_delays(figures, period_ps):
         raise RuntimeError(f"path: the four phases take {data:.2f}, {datab:.2f}, {edge:.2f} and {edgeb:.2f} ps, "
                            "more than a quarter period apart")
     return {"data": data, "datab": datab, "edge": edge, "edgeb": edgeb}
+
+
+def moved_path(path, line, deskew, moved_line, moved_deskew):
+    """The lane's path with the supply or temperature moved, scaled by the change of the line at code 0 and
+    the deskew at mid range, which carry all of it but the clock gate and the tap gate (about 17 ps at tt)."""
+    blocks = [(table["edge"][0], table_deskew["even"][DESKEW_MID * 100 + PHASE_TRIM_MID])
+              for table, table_deskew in ((line, deskew), (moved_line, moved_deskew))]
+    (line_at, deskew_at), (moved_line_at, moved_deskew_at) = blocks
+    if min(line_at, deskew_at, moved_line_at, moved_deskew_at) <= 0:
+        raise RuntimeError(f"path scaling needs positive block delays, not {blocks}")
+    scale = (moved_line_at + moved_deskew_at) / (line_at + deskew_at)
+    return {phase: delay * scale for phase, delay in path.items()}
 
 
 def clock_fixed(clock, path):
@@ -448,8 +457,12 @@ def characterise(corner, held=False):
     coefficients = {}
     for name, supply, temperature in moved:
         moved_line = line_tables(results[f"line_{name}"][1])
-        moved_fixed, moved_top = clock_path(results[f"clock_{name}"][1], path_delays(results[f"path_{name}"][1], period_ps),
-                                            moved_line, deskew_tables(results[f"deskew_{name}"][1]))
+        moved_deskew = deskew_tables(results[f"deskew_{name}"][1])
+        # Scale the path rather than run the lane deck twice more, because over five corners the scaled
+        # change lies within 0.43 ps of the deck's own (doc/notes/model_path_tolerance.rst).
+        moved_fixed, moved_top = clock_path(results[f"clock_{name}"][1],
+                                            moved_path(path, line, deskew, moved_line, moved_deskew),
+                                            moved_line, moved_deskew)
         change = (supply - corner.vdd) if supply is not None else (temperature - corner.temperature)
         unit = "v" if supply is not None else "c"
         coefficients[f"path_per_{unit}"] = coefficient(fixed, moved_fixed, change)

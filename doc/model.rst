@@ -146,7 +146,7 @@ Parameters
    * - ``deskew_ps_at_*``, ``phase_trim_*_step_ps``
      - deskew at five codes less code 32, and each phase's trim at codes 0 and 31 for its mean step (``model_deskew.sp``)
    * - ``path_per_v``, ``path_per_c``
-     - the clock and path decks again with the supply moved 5% or the temperature 30 °C toward the middle of its range
+     - the clock deck again with the supply moved 5% or the temperature 30 °C toward the middle of its range, and the path scaled by the moved line at code 0 and deskew at mid range
    * - ``range_per_v``, ``range_per_c``
      - the line and deskew decks moved in the same way
    * - ``sampler_noise_mv``, ``jitter_ps``
@@ -281,8 +281,10 @@ level on the data pads, every enable of the data state on and the dividers relea
 into the clock inputs of the samplers, DESERs and divider and the dummy inverter on ``ckdb``, with the
 lane's own wire loads. ``model_clock.sp`` gives the pads to ``ck``, where the real clock gate loads
 ``ck``. The fixed path is the sum of the two, and the line and deskew decks now give only the change
-from code 0 and from deskew 32. The path deck runs at the corner, and with the supply and the
-temperature moved for ``path_per_v`` and ``path_per_c``.
+from code 0 and from deskew 32. The path deck runs at the corner only. For ``path_per_v`` and
+``path_per_c`` the path is scaled by the relative change of the moved line and deskew decks, which lies
+within 0.43 ps of two more path runs at every corner (the note "Clock path deck against a converged
+run", section Moved supply and temperature without the path deck).
 
 .. list-table:: ``PATH=build/venv/bin:$PATH signoff sim signoff/ermin.toml model --corner tt``, schematic decks and model, before on commit 7d41c35
    :header-rows: 1

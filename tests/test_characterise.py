@@ -187,14 +187,14 @@ def test_held_runs_leave_out_the_moved_decks():
     assert [name for name, *_ in moved] == ["supply", "temperature"] and none == []
     assert sorted(run.label for run in held) == ["clock", "deskew", "line", "path", "sampler"]
     assert {run.label for run in full} - {run.label for run in held} == {
-        f"{deck}_{name}" for deck in ("path", "line", "clock", "deskew") for name in ("supply", "temperature")}
+        f"{deck}_{name}" for deck in ("line", "clock", "deskew") for name in ("supply", "temperature")}
 
 
 def test_path_runs_the_lane_netlist(tmp_path):
     corner = characterise.Corner("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25, 8e9)
     plan, _ = characterise.runs(corner)
     paths = [run for run in plan if run.deck == "model_path.sp"]
-    assert len(paths) == 3 and all(run.lane for run in paths)
+    assert len(paths) == 1 and all(run.lane for run in paths)
     assert f".include {characterise.LANE}" in characterise.deck_text(corner, paths[0])
     assert "ermin_lane" in (characterise.BLOCKS / "model_path.sp").read_text()
     assert "ermin_div" in characterise.CELLS
@@ -214,6 +214,29 @@ def test_path_delays_fail_when_missing_negative_or_a_cycle_off():
         characterise.path_delays({**PATH, "path_edge_ps": -3.0}, 250.0)
     with pytest.raises(RuntimeError, match="quarter period"):
         characterise.path_delays({**PATH, "path_datab_ps": 652.5 - 250.0}, 250.0)
+
+
+def test_moved_path_scales_by_the_line_and_deskew():
+    path = characterise.path_delays(PATH, 250.0)
+    line = {"edge": {0: 400.0}}
+    deskew = {"even": {3216: 200.0}}
+    slower = characterise.moved_path(path, line, deskew, {"edge": {0: 440.0}}, {"even": {3216: 220.0}})
+    assert slower == pytest.approx({phase: delay * 1.1 for phase, delay in path.items()})
+    # a move of the line alone counts by its share of the two
+    line_only = characterise.moved_path(path, line, deskew, {"edge": {0: 460.0}}, deskew)
+    assert line_only["data"] == pytest.approx(652.0 * 660.0 / 600.0)
+    swapped = characterise.moved_path(path, {"edge": {0: 440.0}}, {"even": {3216: 220.0}}, line, deskew)
+    assert swapped["data"] == pytest.approx(652.0 / 1.1)
+
+
+def test_moved_path_fails_without_its_blocks():
+    path = characterise.path_delays(PATH, 250.0)
+    with pytest.raises(KeyError):
+        characterise.moved_path(path, {"edge": {0: 400.0}}, {"even": {3200: 200.0}}, {"edge": {0: 400.0}},
+                                {"even": {3216: 200.0}})
+    with pytest.raises(RuntimeError, match="positive"):
+        characterise.moved_path(path, {"edge": {0: 400.0}}, {"even": {3216: 200.0}}, {"edge": {0: -1.0}},
+                                {"even": {3216: 200.0}})
 
 
 def test_clock_fixed_adds_the_receiver_to_each_phase():

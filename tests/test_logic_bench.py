@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -152,3 +153,19 @@ def test_hold_without_a_drift_run_stops_the_bench(fixture_bench):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "--hold holds the conditions of --drift" in result.stdout + result.stderr
+
+
+def test_ff_cold_cases_are_those_that_read_ff_cold():
+    import run
+    source = (ROOT / "benches" / "logic" / "main.cpp").read_text()
+    bodies = re.findall(r"(?ms)^CaseRun (case_\w+)\(const Options& options\) \{(.*?)^\}", source)
+    readers = {function for function, body in bodies if "ff_cold(options)" in body}
+    table = dict((function, name) for name, function in re.findall(r'\{"(\w+)", (case_\w+)\}', source))
+    assert readers and {table[function] for function in readers} == set(run.FF_COLD_CASES)
+
+
+def test_only_the_chosen_cases_set_the_corners():
+    import run
+    assert run.corners_for([]) == ("tt", "ff_cold")
+    assert run.corners_for(["enable_timing"]) == ("tt",)
+    assert run.corners_for(["enable_timing", "end_guard"]) == ("tt", "ff_cold")

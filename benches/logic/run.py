@@ -3,14 +3,24 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import harness  # noqa: E402
 
-# The ff_cold parameters serve the cases of a failed lane with a phase skew and of the end guard.
+# The ff_cold parameters serve the cases of a failed lane with a phase skew and of the end guard. A case
+# missing from this list that reads them stops with "no ff_cold model parameters given".
 CORNERS = ("tt", "ff_cold")
+FF_COLD_CASES = ("ff_cold_failed_lane", "end_guard")
+
+
+def corners_for(cases):
+    """The corners to characterise for the chosen cases, every corner when none is chosen."""
+    if not cases or any(case in FF_COLD_CASES for case in cases):
+        return CORNERS
+    return ("tt",)
 
 
 def main():
@@ -26,13 +36,18 @@ def main():
     started = harness.cpu_seconds()
 
     try:
-        parameters = {corner: harness.characterise(folder / corner, corner) for corner in CORNERS}
+        # each corner in its own process, two decks at a time
+        corners = corners_for(arguments.case)
+        with ThreadPoolExecutor(len(corners)) as pool:
+            jobs = {corner: pool.submit(harness.characterise, folder / corner, corner) for corner in corners}
+            parameters = {corner: job.result() for corner, job in jobs.items()}
         characterised = harness.cpu_seconds()
         binary = harness.binary(folder / "build")
         built = harness.cpu_seconds()
 
-        command = ["--package", harness.ROOT / "rtl" / "ermin_pkg.sv", "--parameters", parameters["tt"],
-                   "--parameters-ff-cold", parameters["ff_cold"]]
+        command = ["--package", harness.ROOT / "rtl" / "ermin_pkg.sv", "--parameters", parameters["tt"]]
+        if "ff_cold" in parameters:
+            command += ["--parameters-ff-cold", parameters["ff_cold"]]
         for name in arguments.case:
             command += ["--case", name]
         figures = harness.run(binary, command, folder / "cases.log")

@@ -66,3 +66,52 @@ runs with the supply moved to 0.665 V and the temperature moved to 55 °C stoppe
 operating point, every node NaN after gmin and source stepping failed, while the run at the corner
 itself passed. With 1 GΩ from every node to ground (``rshunt``), as the line and deskew decks already
 carry, the operating point converges, so the deck carries it too.
+
+Moved supply and temperature without the path deck
+--------------------------------------------------
+
+The drift coefficients ``path_per_v`` and ``path_per_c`` first came from two more runs of the path deck,
+one with the supply moved and one with the temperature moved. Those two runs took about two thirds of a
+full characterisation (468 of 1,012 CPU seconds at tt in the clean-clone run of commit 8ba36ee), and a
+full characterisation runs five times in the model bench and twice in the logic bench. The line deck at
+code 0 and the deskew deck at mid range are run moved in any case for ``range_per_v`` and
+``range_per_c``, and together they hold all of the path but the clock gate and the tap gate, about 17 ps
+of 652 ps at tt. We now scale the nominal path by their relative change instead.
+
+.. list-table:: Change of ``path_data_ps`` (ps) with the supply or the temperature moved, the path deck against the scaled path, from the model bench folders of the clean-clone run of commit 8ba36ee, schematic
+   :header-rows: 1
+
+   * - Corner
+     - supply, path deck
+     - supply, scaled
+     - temperature, path deck
+     - temperature, scaled
+   * - tt
+     - +40.20
+     - +40.16
+     - +14.44
+     - +14.17
+   * - ss_cold
+     - −46.85
+     - −46.42
+     - +22.22
+     - +22.04
+   * - ss_hot
+     - −45.35
+     - −45.18
+     - −14.43
+     - −14.07
+   * - ff_cold
+     - +28.81
+     - +28.68
+     - +14.41
+     - +14.26
+   * - ff_hot
+     - +28.94
+     - +28.73
+     - −11.03
+     - −10.72
+
+The scaled change lies within 0.43 ps of the deck's, at most 2.8% of it (ff_hot, temperature), and its
+size comes out a little smaller at every corner. A 2.8% error in a coefficient moves the model's clock by 0.3 ps over the whole move, which is well
+inside the model's clock error of about 1 ps.
