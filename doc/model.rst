@@ -367,7 +367,10 @@ now carries in its fixed path.
 
 The same line deck took 82.9 and 51.0 CPU seconds in the two runs, so the machine's load moves these
 figures by up to 40%. The held figures are the sums of the nominal decks of the same runs. The path deck
-more than doubles the characterisation, and the three path runs are the largest part of it.
+more than doubles the characterisation, and the three path runs are the largest part of it. The path
+now runs once, and the moved conditions scale it (see above). A full characterisation
+at tt then took 402.7 CPU seconds, 164.9 of them the path deck (``python3 benches/characterise.py
+--corner tt`` on commit 7405946, with eleven lane decks of the margin scan sharing the machine).
 
 The logic bench (``python3 benches/logic/run.py``) passed its 17 cases on the new characterisation. Its
 tt parameter file is the model bench's, line for line, and at ff_cold the tap gate adds 6.49 ps and
