@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -36,6 +37,11 @@ def main():
     started = harness.cpu_seconds()
 
     try:
+        # Build the model first, because both characterisations run make on the same folder.
+        model = harness.ROOT / "model"
+        built_model = subprocess.run(["make", "-s", "-C", str(model), f"BUILD={harness.ROOT / 'build' / 'model'}"])
+        if built_model.returncode != 0:
+            raise harness.BenchError(f"the model did not build (make exit {built_model.returncode})")
         # each corner in its own process, two decks at a time
         corners = corners_for(arguments.case)
         with ThreadPoolExecutor(len(corners)) as pool:
