@@ -50,9 +50,11 @@ plots: venv
 	$(PYTHON) benches/plot_training.py $(SIGNOFF_RUN)/model/tt/training.csv doc/plots/training_tt.png
 
 # Errors over data codes around the trained one on accurate lane decks, outside CI
+# (MARGIN_OPTIONS=--resume measures again the decks that a stopped scan ran to their end)
 MARGIN_WORKERS ?= 11
+MARGIN_OPTIONS ?=
 margin-scan: venv osdi model
-	$(PYTHON) benches/margin_scan.py --corner $(CORNER) --folder build/margin --workers $(MARGIN_WORKERS); \
+	$(PYTHON) benches/margin_scan.py --corner $(CORNER) --folder build/margin --workers $(MARGIN_WORKERS) $(MARGIN_OPTIONS); \
 	status=$$?; $(PYTHON) benches/plot_margin.py build/margin/$(CORNER)/margin_scan.json doc/plots/margin_$(CORNER).png && exit $$status
 
 clean:

@@ -46,6 +46,8 @@ TRAINING_MS = 0.02
 TRAINING_BURST_BYTES = 32
 TRAINING_TIMEOUT = 600
 LOGIC_LANES = 4
+# an accurate lane deck took up to 64 CPU minutes under CI's load
+LANE_TIMEOUT = 5400
 # wclk_period_ps of the logic bench's Setup, the host clock 250 ppm slow
 LOGIC_WORD = 2000.5e-12
 WORD_TOLERANCE = 0.05
@@ -373,11 +375,20 @@ def main():
     return 0
 
 
+def lane_text(setup, burst, codes):
+    return decks.lane_deck(setup, burst, codes, decks.accuracy(setup))
+
+
 def lane_run(setup, burst, cost, codes, aperture):
+    cost.run(setup, "lane", lane_text(setup, burst, codes), timeout=LANE_TIMEOUT)
+    return lane_figures(setup, burst, cost, codes, aperture)
+
+
+def lane_figures(setup, burst, cost, codes, aperture):
+    """Figures of the lane deck that ran in the setup's folder, whose counts cost holds."""
     # The edge tap leads when its code lies below the data tap's, which counts half steps.
     edge_leads = 2 * codes["codee"] < codes["coded"]
     payload = transmitter.payload(burst)
-    cost.run(setup, "lane", decks.lane_deck(setup, burst, codes, decks.accuracy(setup)), timeout=5400)
     waves = measure.read_waveforms(setup.folder / "lane.txt", decks.lane_vectors())
     results, eye_data = figures(waves, burst, payload, setup.vdd, edge_leads)
     results.update(sampling_offsets(waves, setup.vdd, eye_data["first"], burst.ui, len(eye_data["bits"]),

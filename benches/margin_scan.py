@@ -64,14 +64,14 @@ def code_at(line, trained_code, offset_ui, unit_interval):
 
 
 def next_offsets(errors, per_side):
-    """The offsets still to run, in 1/32 UI, from the error counts found so far; empty when the scan is done.
+    """The offsets still to run, in 1/32 UI, from whether each run so far failed; empty when the scan is done.
 
-    Each side first steps out by STEP until a run shows errors, then halves the gap between its last
+    Each side first steps out by STEP until a run fails, then halves the gap between its last
     clean offset and its first failing one down to FINEST. The trained code runs with the first steps.
     """
     wanted = [] if 0 in errors else [0]
     if errors.get(0):
-        raise ScanError(f"the trained code itself gives {errors[0]} errors")
+        raise ScanError("the trained code itself fails")
     for sign in (-1, 1):
         clean, failing = edge_bracket(errors, sign)
         if failing is None:
@@ -108,7 +108,20 @@ def error_free_range(errors):
     return tuple(ends)
 
 
-def run_point(setup, trained, line, offset, folder):
+def finished_deck(folder, text, cost):
+    """Whether a stopped scan ran this very deck to its end in the folder; its counts then go into cost."""
+    deck, log, waves = (folder / name for name in ("lane.sp", "lane.log", "lane.txt"))
+    if not (deck.is_file() and log.is_file() and waves.is_file()) or deck.read_text() != text:
+        return False
+    cost.decks["lane"] = spice.counts(spice.checked(log.read_text(), deck.name, folder), deck.name)
+    return True
+
+
+def fails(record):
+    return not record["sync_found"] or record["errors"] > 0
+
+
+def run_point(setup, trained, line, offset, folder, resume=False):
     codes = dict(trained.codes)
     codes["coded"] = code_at(line, trained.codes["coded"], offset / 32, trained.burst.ui)
     if not 0 <= codes["coded"] <= lane.CODE_LIMITS["coded"]:
@@ -116,13 +129,24 @@ def run_point(setup, trained, line, offset, folder):
     point = decks.Setup(folder, setup.header, setup.netlist, setup.vdd, setup.bitrate, setup.corner)
     spice.prepare(point.folder)
     cost = lane.Cost()
-    results, eye_data, _ = lane.lane_run(point, trained.burst, cost, codes, trained.aperture)
+    text = lane.lane_text(point, trained.burst, codes)
+    if not (resume and finished_deck(point.folder, text, cost)):
+        cost.run(point, "lane", text, timeout=lane.LANE_TIMEOUT)
+    try:
+        results, eye_data, _ = lane.lane_figures(point, trained.burst, cost, codes, trained.aperture)
+    except measure.NoSyncError:
+        # Count a lane that misses its sync byte as failing at this code, since it delivers no payload.
+        record = {"offset_32nds": offset, "coded": codes["coded"], "sync_found": False, "errors": None,
+                  "bits_checked": 0, "opening_even_mv": None, "opening_odd_mv": None,
+                  "newton_iterations": cost.decks["lane"]["newton_iterations"]}
+        (point.folder / "point.json").write_text(json.dumps(record, indent=1))
+        return record
     least_one, greatest_zero = measure.eye_openings(eye_data["time"], eye_data["differential"], eye_data["bits"][8:],
                                                     eye_data["first"] + 8 * eye_data["ui"], eye_data["ui"])
     openings = {phase: measure.opening_at(least_one, greatest_zero,
                                           eye_data["centre_ui"] + results[f"sampling_offset_{phase}_ui"]) * 1e3
                 for phase in ("even", "odd")}
-    record = {"offset_32nds": offset, "coded": codes["coded"], "errors": results["errors"],
+    record = {"offset_32nds": offset, "coded": codes["coded"], "sync_found": True, "errors": results["errors"],
               "bits_checked": results["bits_checked"], "opening_even_mv": openings["even"],
               "opening_odd_mv": openings["odd"], "sampling_offset_even_ui": results["sampling_offset_even_ui"],
               "sampling_offset_odd_ui": results["sampling_offset_odd_ui"],
@@ -131,11 +155,20 @@ def run_point(setup, trained, line, offset, folder):
     return record
 
 
+def point_line(record):
+    if not record["sync_found"]:
+        return f"coded {record['coded']}, no sync byte found"
+    return (f"coded {record['coded']}, {record['errors']} errors in {record['bits_checked']} bits, "
+            f"opening {record['opening_even_mv']:.1f} / {record['opening_odd_mv']:.1f} mV")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default="build/margin")
     parser.add_argument("--workers", type=int, default=11, help="lane decks run at once, one thread each")
+    parser.add_argument("--resume", action="store_true",
+                        help="measure again the decks that a stopped scan in the same folder ran to their end")
     options = parser.parse_args()
     if options.workers < 1:
         parser.error("--workers must be at least 1")
@@ -155,20 +188,17 @@ def main():
     try:
         with ThreadPoolExecutor(max_workers=options.workers) as pool:
             while True:
-                wanted = next_offsets({offset: record["errors"] for offset, record in records.items()}, STEPS_PER_ROUND)
+                wanted = next_offsets({offset: fails(record) for offset, record in records.items()}, STEPS_PER_ROUND)
                 if not wanted:
                     break
                 if not records:
                     wanted = sorted(set(wanted) | set(FIRST_GUESSES), key=lambda offset: (abs(offset), offset))
                 jobs = {offset: pool.submit(run_point, setup, trained, line, offset,
-                                            setup.folder / f"offset_{offset:+d}") for offset in wanted}
+                                            setup.folder / f"offset_{offset:+d}", options.resume) for offset in wanted}
                 for offset, job in jobs.items():
                     records[offset] = job.result()
-                    record = records[offset]
-                    print(f"offset {offset:+d}/32 UI: coded {record['coded']}, {record['errors']} errors in "
-                          f"{record['bits_checked']} bits, opening {record['opening_even_mv']:.1f} / "
-                          f"{record['opening_odd_mv']:.1f} mV", flush=True)
-        early, late = error_free_range({offset: record["errors"] for offset, record in records.items()})
+                    print(f"offset {offset:+d}/32 UI: {point_line(records[offset])}", flush=True)
+        early, late = error_free_range({offset: fails(record) for offset, record in records.items()})
     except (spice.SimulationError, ScanError, ValueError, KeyError) as error:
         print(f"margin scan: {error}", file=sys.stderr)
         return 1

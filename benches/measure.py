@@ -83,6 +83,10 @@ def bits_from_bytes(byte_values):
     return [bit for value in byte_values for bit in byte_bits(value)]
 
 
+class NoSyncError(ValueError):
+    """The received bits hold no sync byte, so no payload bit can be compared."""
+
+
 def check_prbs(received_bits, payload_bits, sync_bits):
     """Bit errors of the received payload against the sent one, after the first sync byte."""
     received = list(received_bits)
@@ -92,7 +96,7 @@ def check_prbs(received_bits, payload_bits, sync_bits):
     starts = [start for start in range(len(received) - len(sync) + 1)
               if received[start:start + len(sync)] == sync]
     if not starts:
-        raise ValueError("no sync byte in the received bits")
+        raise NoSyncError("no sync byte in the received bits")
     offset = starts[0]
     following = received[offset + len(sync):]
     count = min(len(following), len(payload_bits))

@@ -2,13 +2,15 @@
 
 import json
 import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-LIMIT_UI = 0.1
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from burst import Burst  # noqa: E402
 
 
 def read_scan(path):
@@ -24,16 +26,22 @@ def read_scan(path):
 def main(source, target):
     scan = read_scan(source)
     points = scan["points"]
-    offsets = [point["offset_32nds"] / 32 for point in points]
+    synced = [point for point in points if point["sync_found"]]
+    lost = [point for point in points if not point["sync_found"]]
+    offsets = [point["offset_32nds"] / 32 for point in synced]
     figure, (errors, opening) = plt.subplots(2, 1, figsize=(5.0, 4.0), dpi=100, sharex=True)
-    errors.plot(offsets, [point["errors"] for point in points], "o", color="tab:red", markersize=4)
+    errors.plot(offsets, [point["errors"] for point in synced], "o", color="tab:red", markersize=4)
+    if lost:
+        # a lane without its sync byte delivers no payload, drawn at the payload's length
+        errors.plot([point["offset_32nds"] / 32 for point in lost], [Burst.payload_bits] * len(lost), "x", color="tab:red",
+                    markersize=5, label="no sync byte found")
     errors.axvspan(scan["early_edge_32nds"] / 32, scan["late_edge_32nds"] / 32, color="tab:green", alpha=0.15)
     errors.axvline(scan["midpoint_ui"], color="tab:green", linewidth=1, label="middle of the error-free range")
     errors.axvline(0, color="black", linewidth=1, linestyle="--", label="trained code")
     errors.set_ylabel("errors in the payload")
     errors.legend(loc="upper center", fontsize=7)
     for phase, colour in (("even", "tab:blue"), ("odd", "tab:orange")):
-        opening.plot(offsets, [point[f"opening_{phase}_mv"] for point in points], "o-", color=colour,
+        opening.plot(offsets, [point[f"opening_{phase}_mv"] for point in synced], "o-", color=colour,
                      markersize=3, linewidth=0.8, label=f"{phase} sampler")
     opening.axhline(0, color="black", linewidth=0.6)
     opening.set_ylabel("eye opening at the\nsampling phase (mV)")

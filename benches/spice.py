@@ -91,11 +91,16 @@ def run(deck, folder, timeout=1800):
         raise SimulationError(f"{deck.name} timed out after {timeout} s") from error
     log = result.stdout + result.stderr
     (folder / (deck.stem + ".log")).write_text(log)
+    return checked(log, deck.name, folder, result.returncode)
+
+
+def checked(log, name, folder, returncode=0):
+    """The log of a finished deck, or SimulationError when ngspice failed or reported an error in it."""
     clean = "\n".join(line for line in log.splitlines()
                       if not line.startswith(("unrecognized parameter", "Warning: Model issue", "  .model")))
-    if result.returncode != 0 or FAILURE.search(clean):
+    if returncode != 0 or FAILURE.search(clean):
         found = FAILURE.search(clean)
-        raise SimulationError(f"{deck.name} failed (exit {result.returncode}): "
+        raise SimulationError(f"{name} failed (exit {returncode}): "
                               f"{found.group(0) if found else 'see log'}; log in {folder}")
     return log
 

@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import numpy as np
@@ -137,3 +138,68 @@ def test_the_first_guesses_settle_an_edge_that_lies_between_them_in_one_more_rou
     errors.update({-13: 0, 15: 0})
     assert margin_scan.next_offsets(errors, 3) == []
     assert margin_scan.error_free_range(errors) == (-13, 15)
+
+
+def test_a_point_without_its_sync_byte_fails_as_one_with_errors():
+    assert margin_scan.fails({"sync_found": False, "errors": None})
+    assert margin_scan.fails({"sync_found": True, "errors": 3})
+    assert not margin_scan.fails({"sync_found": True, "errors": 0})
+
+
+def test_no_sync_byte_is_its_own_error():
+    with pytest.raises(measure.NoSyncError):
+        measure.check_prbs([0, 1] * 20, [1, 0, 1], [1, 1, 1, 0, 0, 0, 1, 1])
+    assert issubclass(measure.NoSyncError, ValueError)
+
+
+LOG = "Total iterations = 1234\nTransient timepoints = 56\n"
+
+
+def finished_folder(tmp_path, deck="deck text", log=LOG, waves=True):
+    (tmp_path / "lane.sp").write_text(deck)
+    (tmp_path / "lane.log").write_text(log)
+    if waves:
+        (tmp_path / "lane.txt").write_text("time\n")
+    return tmp_path
+
+
+def test_a_finished_deck_of_the_same_text_gives_its_counts(tmp_path):
+    import lane
+    cost = lane.Cost()
+    assert margin_scan.finished_deck(finished_folder(tmp_path), "deck text", cost)
+    assert cost.decks["lane"] == {"newton_iterations": 1234, "time_points": 56}
+
+
+def test_a_changed_deck_or_missing_waves_runs_again(tmp_path):
+    import lane
+    assert not margin_scan.finished_deck(finished_folder(tmp_path), "other text", lane.Cost())
+    bare = tmp_path / "bare"
+    bare.mkdir()
+    assert not margin_scan.finished_deck(finished_folder(bare, waves=False), "deck text", lane.Cost())
+
+
+def test_a_failed_or_unfinished_log_is_no_finished_deck(tmp_path):
+    import lane
+    import spice
+    failed = tmp_path / "failed"
+    failed.mkdir()
+    with pytest.raises(spice.SimulationError):
+        margin_scan.finished_deck(finished_folder(failed, log="doAnalyses: TRAN: Timestep too small\n" + LOG),
+                                  "deck text", lane.Cost())
+    cut = tmp_path / "cut"
+    cut.mkdir()
+    with pytest.raises(spice.SimulationError, match="count"):
+        margin_scan.finished_deck(finished_folder(cut, log="Transient timepoints = 56\n"), "deck text", lane.Cost())
+
+
+def test_the_plot_marks_a_point_without_sync(tmp_path):
+    import plot_margin
+    points = [{"offset_32nds": offset, "sync_found": True, "errors": 0, "opening_even_mv": 50.0, "opening_odd_mv": 49.0}
+              for offset in (-4, 0, 4)]
+    points.append({"offset_32nds": 8, "sync_found": False, "errors": None, "opening_even_mv": None,
+                   "opening_odd_mv": None})
+    scan = {"early_edge_32nds": -4, "late_edge_32nds": 4, "midpoint_ui": 0.0, "points": points}
+    source = tmp_path / "scan.json"
+    source.write_text(json.dumps(scan))
+    plot_margin.main(source, tmp_path / "scan.png")
+    assert (tmp_path / "scan.png").stat().st_size > 0
