@@ -167,6 +167,101 @@ The eye height is the least opening over the central 0.40 UI and the width the l
 
 An earlier single-corner run at ss_hot and 10 Gb/s, which the specification does not bind, stopped in training because the model's pulse response at that rate filled the transform window of ``ermin_eye``. The transform now takes twice the points (``doc/notes/model_transform_window.rst``), and we have not rerun the lane at that corner and rate.
 
+Margin scan at tt
+~~~~~~~~~~~~~~~~~
+
+The lane rows place the sampling instant at each clock edge plus the characterised sampler aperture, the figure the model also trains with, so an error in that aperture would move training and measurement together. The margin scan needs no aperture. It runs the accurate tt lane deck with the data tap stepped away from the trained code (580) in eighths of a UI on each side until the lane fails, and then bisects each edge of the error-free range down to 1/32 UI. A run fails when it shows bit errors or when the lane finds no sync byte at all. The eye opening in the table is the least one minus the greatest zero at the phase where each data sampler takes its input, and the sampling point is the lane bench's own figure against the eye centre.
+
+.. list-table:: ``make margin-scan`` at tt, first invocation on commit 66afa33 and second on commit ed122d7, schematic, accurate decks, 144 payload bits a run
+   :header-rows: 1
+
+   * - Data code offset (UI)
+     - Data code
+     - Errors
+     - Eye opening at the sampling phase, even / odd (mV)
+     - Sampling point from the eye centre, even / odd (UI)
+     - Newton iterations
+   * - −16/32
+     - 400
+     - no sync byte found
+     - not measured
+     - not measured
+     - 116,874
+   * - −14/32
+     - 423
+     - no sync byte found
+     - not measured
+     - not measured
+     - 120,970
+   * - −13/32
+     - 434
+     - no sync byte found
+     - not measured
+     - not measured
+     - 120,901
+   * - −12/32
+     - 445
+     - 0 in 144
+     - 28.3 / 28.6
+     - −0.401 / −0.401
+     - 122,107
+   * - −8/32
+     - 491
+     - 0 in 144
+     - 100.6 / 101.0
+     - −0.276 / −0.276
+     - 125,496
+   * - −4/32
+     - 535
+     - 0 in 144
+     - 149.6 / 149.8
+     - −0.156 / −0.155
+     - 126,624
+   * - 0
+     - 580
+     - 0 in 144
+     - 183.3 / 183.3
+     - −0.022 / −0.021
+     - 121,765
+   * - +4/32
+     - 625
+     - 0 in 144
+     - 173.9 / 173.5
+     - +0.093 / +0.094
+     - 125,620
+   * - +8/32
+     - 669
+     - 0 in 144
+     - 130.6 / 130.1
+     - +0.228 / +0.229
+     - 123,194
+   * - +12/32
+     - 714
+     - 0 in 144
+     - 59.0 / 58.8
+     - +0.357 / +0.357
+     - 121,286
+   * - +14/32
+     - 736
+     - 0 in 144
+     - 19.8 / 19.1
+     - +0.419 / +0.420
+     - 120,993
+   * - +15/32
+     - 747
+     - no sync byte found
+     - not measured
+     - not measured
+     - 119,646
+   * - +16/32
+     - 758
+     - no sync byte found
+     - not measured
+     - not measured
+     - 118,131
+
+The error-free range runs from −12/32 to +14/32 UI, 0.81 UI wide, and its middle lies +0.031 UI (+1/32) from the trained code, within the 0.1 UI the scan allows. The trained code thus samples about 4 ps early of the middle of the range, in the same direction as the lane bench's own figure of −0.022 / −0.021 UI from the eye centre. Each edge is known to 1/32 UI, so the middle is known to about ±1/64 UI, and the decks place the clock edges within 1.48 ps of a converged run (``doc/notes/lane_time_step.rst``). The last runs inside the range kept 28.3 mV (early side) and 19.1 mV (late side) of opening at the sampling phase, and one step further out the lane found no sync byte at all. The scan ran 13 lane decks. The first invocation stopped at −14/32 UI, where the lane found no sync byte and the scan then took that for a fault of its own. It now counts such a run as failing, and a second invocation with ``MARGIN_OPTIONS=--resume`` measured again the eleven decks that had run to their end, after checking that each deck's text was the one it would write, and ran the two decks of the second round. The plot is ``doc/plots/margin_tt.png``.
+
 Lane cost
 ~~~~~~~~~
 

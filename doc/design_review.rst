@@ -112,7 +112,7 @@ Building the first lane changed the plan in a few places: every divider shares o
      - The bench set the data code so that the clock's mid-swing crossing landed on the eye centre. A StrongARM takes its input about 14 ps after that crossing at ss_hot, and a centre found from a 1010 pattern misses the PRBS eye centre by the pattern's ISI. With an eye at the 0.40 UI limit the sampling point can fall outside it.
      - serious
      - The bench measures the sampler's aperture delay at the corner with a one-sampler run whose input steps a little later each cycle, finds the crossings from a PRBS7 pattern, and aims the clock crossing at the centre less that delay.
-     - Lane bench at every corner (``sampler_aperture_ps``, ``errors``). A margin scan over data codes is pending (``lane-margin-scan``).
+     - Lane bench at every corner (``sampler_aperture_ps``, ``errors``), and the margin scan at tt, whose error-free range is centred +0.031 UI from the trained code (``doc/datasheet.rst``, section Margin scan at tt).
    * - L2
      - The divider reset fell together with the clock gate's enable, while pulses already in the delay line kept arriving for another nanosecond, so an asynchronous reset could cut a byte-clock pulse to a runt.
      - minor
@@ -456,8 +456,8 @@ The rows R14, R16, R17 and R18 of the design review of the plan are built in thi
    * - R18
      - The sampling rows add the characterised sampler aperture that the model also trains with, so a sign slip in it would move both together.
      - serious
-     - ``make margin-scan`` steps the data code in 1/8 UI on each side until errors appear and bisects each edge to 1/32 UI.
-     - ``tests/test_margin_scan.py``. The scan has not been run on this design (``lane-margin-scan`` in ``signoff/pending``).
+     - ``make margin-scan`` steps the data code in 1/8 UI on each side until the lane fails and bisects each edge to 1/32 UI.
+     - ``tests/test_margin_scan.py``, and the scan at tt on commit ed122d7, which found the error-free range from −12/32 to +14/32 UI, centred +0.031 UI from the trained code.
    * - V2
      - ``benches/burst.py`` sends the sync byte 1 ns after SYNC, where the logic now needs 8 ns of HS-0, so the lane deck plays a burst that the logic would not align.
      - moderate
