@@ -1,6 +1,7 @@
 """Block characterisation at one corner for the receive-path model."""
 
 import argparse
+import fcntl
 import math
 import os
 import re
@@ -401,11 +402,11 @@ def deskew_tables(figures):
     return {"even": keyed(figures, "deskew_ps_"), "odd": keyed(figures, "deskewb_ps_")}
 
 
-def characterise(corner, held=False):
+def characterise(corner, held=False, workers=PARALLEL_RUNS):
     plan, moved = runs(corner, held)
     before = children_cpu_seconds()
     # worker processes, each running one deck at a time, so each deck's CPU time is its own
-    with ProcessPoolExecutor(PARALLEL_RUNS) as pool:
+    with ProcessPoolExecutor(workers) as pool:
         futures = {pool.submit(simulate, corner, run): run.label for run in plan}
         results, deck_cpu = {}, {}
         try:
@@ -521,7 +522,11 @@ def write_parameters(path, parameters, corner):
 
 def model_figures(path):
     """The model's own figures for the parameter file, from the model's command-line tool."""
-    subprocess.run(["make", "-s", "-C", str(MODEL), f"BUILD={MODEL_BUILD}"], check=True)
+    MODEL_BUILD.mkdir(parents=True, exist_ok=True)
+    # Hold a lock while make runs, because characterisations that run side by side share the build.
+    with open(MODEL_BUILD / "make.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        subprocess.run(["make", "-s", "-C", str(MODEL), f"BUILD={MODEL_BUILD}"], check=True)
     result = subprocess.run([str(MODEL_BUILD / "ermin_eye"), str(path), "4e9", "--errors"], capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"model failed on {path}: {result.stderr.strip()}")
@@ -532,6 +537,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--folder", help="run folder, build/dev/model/characterise_CORNER by default")
+    parser.add_argument("--workers", type=int, default=PARALLEL_RUNS, help="decks run at once, one thread each")
     parser.add_argument("--held", action="store_true",
                         help="no supply and temperature coefficients, for a model whose conditions stay at the corner")
     options = parser.parse_args()
@@ -541,7 +547,9 @@ def main():
         corner = Corner.for_corner(options.corner, folder)
     else:
         corner = Corner.from_signoff()
-    parameters, checks = characterise(corner, options.held)
+    if options.workers < 1:
+        parser.error("--workers must be at least 1")
+    parameters, checks = characterise(corner, options.held, options.workers)
     path = corner.folder / PARAMETERS
     write_parameters(path, parameters, corner)
     for name, value in {**parameters, **checks, **model_figures(path)}.items():

@@ -59,7 +59,7 @@ def binary(folder):
         return path
 
 
-def characterise(folder, corner=None):
+def characterise(folder, corner=None, workers=None):
     """Run benches/characterise.py and return the parameter file that it wrote into folder.
 
     With a corner the script sets up that corner itself, otherwise it reads the sign-off environment."""
@@ -67,6 +67,8 @@ def characterise(folder, corner=None):
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, str(ROOT / "benches" / "characterise.py")]
     environment = dict(os.environ)
+    if workers:
+        command += ["--workers", str(workers)]
     if corner:
         command += ["--corner", corner, "--folder", str(folder)]
         environment = {key: value for key, value in environment.items() if not key.startswith("SIGNOFF_")}

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,6 +14,8 @@ import harness  # noqa: E402
 # missing from this list that reads them stops with "no ff_cold model parameters given".
 CORNERS = ("tt", "ff_cold")
 FF_COLD_CASES = ("ff_cold_failed_lane", "end_guard")
+# decks at once over all corners, so a single corner runs four at a time
+CHARACTERISE_WORKERS = 4
 
 
 def corners_for(cases):
@@ -37,19 +38,15 @@ def main():
     started = harness.cpu_seconds()
 
     try:
-        # Build the model first, because both characterisations run make on the same folder.
-        model = harness.ROOT / "model"
-        built_model = subprocess.run(["make", "-s", "-C", str(model), f"BUILD={harness.ROOT / 'build' / 'model'}"])
-        if built_model.returncode != 0:
-            raise harness.BenchError(f"the model did not build (make exit {built_model.returncode})")
-        # each corner in its own process, two decks at a time
         corners = corners_for(arguments.case)
-        with ThreadPoolExecutor(len(corners)) as pool:
-            jobs = {corner: pool.submit(harness.characterise, folder / corner, corner) for corner in corners}
+        workers = max(2, CHARACTERISE_WORKERS // len(corners))
+        # The binary holds no corner data, so it builds while the corners characterise.
+        with ThreadPoolExecutor(len(corners) + 1) as pool:
+            building = pool.submit(harness.binary, folder / "build")
+            jobs = {corner: pool.submit(harness.characterise, folder / corner, corner, workers) for corner in corners}
             parameters = {corner: job.result() for corner, job in jobs.items()}
-        characterised = harness.cpu_seconds()
-        binary = harness.binary(folder / "build")
-        built = harness.cpu_seconds()
+            binary = building.result()
+        prepared = harness.cpu_seconds()
 
         command = ["--package", harness.ROOT / "rtl" / "ermin_pkg.sv", "--parameters", parameters["tt"]]
         if "ff_cold" in parameters:
@@ -62,8 +59,7 @@ def main():
         print(error, file=sys.stderr)
         return 1
     finished = harness.cpu_seconds()
-    print(f"characterise_cpu_seconds = {characterised - started:.1f}")
-    print(f"build_cpu_seconds = {built - characterised:.1f}")
+    print(f"characterise_and_build_cpu_seconds = {prepared - started:.1f}")
     print(f"cpu_seconds = {finished - started:.1f}")
     if arguments.fail_on_case and figures["failures"] > 0:
         return 1
