@@ -5,7 +5,7 @@ ERMIN receives one data lane and the forwarded clock lane of a source-synchronou
 
 Lane
 ----
-.. list-table:: Lane bench on the logic's trained codes, schematic, accurate decks, from the clean-clone run of commit 8ba36ee
+.. list-table:: Lane bench on the logic's trained codes, schematic, accurate decks, from the clean-clone run of commit 51f4fee, whose lane figures are those of commit 8ba36ee
    :header-rows: 1
 
    * - Figure
@@ -128,16 +128,16 @@ Lane
      - 132,878 / 34,435
      - at most twice the 5 ps deck's
    * - CPU minutes of the lane bench under CI's load, characterisation and training included
-     - 50.3
+     - 43.9
+     - 42.1
+     - 36.9
+     - 56.8
      - 47.5
-     - 42.3
-     - 63.9
-     - 54.9
      - 
 
 The eye height is the least opening over the central 0.40 UI and the width the longest run of phases with ones above +20 mV and zeros below −20 mV, so a 40 mV by 0.40 UI window must fit. The model eye is the C++ model's eye at the sampler input for the same bits, from parameters that the same run characterised at the corner. The sampling point is the circular mean over the payload of each data sampler's clock edge plus its characterised aperture, against the middle of the eye's open width. In these runs the edge samplers and the edge DESER voted through the whole 144-bit payload, so the energy includes them. A 4 kB burst runs them for 16 of its 2,048 words. Every deck loads the kit's BSIM-CMG built with Newton limiting. The lane decks run on the trapezoidal rule at a charge tolerance of 3e-17 C with a 10 ps maximum step, which keeps every clock edge of the timing figures within 1.5 ps of a run at 1e-17 C at tt and within 1.94 ps at ss_hot (``doc/notes/lane_time_step.rst``). In the same run the logic bench ran past its 25-minute limit while it characterised, and that limit is now 50 minutes.
 
-.. list-table:: Stretch runs of the clean-clone sign-off run of commit cda9aef, 5 ps step, schematic
+.. list-table:: Stretch runs of the clean-clone sign-off run of commit 51f4fee, 5 ps step, schematic
    :header-rows: 1
 
    * - Run
@@ -148,22 +148,22 @@ The eye height is the least opening over the central 0.40 UI and the width the l
      - CPU minutes
    * - tt at 10 Gb/s
      - 0
-     - 105.5
+     - 105.6
      - 0.672
-     - 1.027
-     - 16.6
+     - 1.026
+     - 25.9
    * - ss_cold, wire loads doubled
      - 0
-     - 118.8
+     - 120.8
      - 0.688
-     - 1.029
-     - 15.7
+     - 1.011
+     - 24.8
    * - ss_hot, wire loads doubled
      - 0
-     - 86.7
+     - 86.4
      - 0.688
-     - 1.021
-     - 15.4
+     - 1.024
+     - 24.4
 
 An earlier single-corner run at ss_hot and 10 Gb/s, which the specification does not bind, stopped in training because the model's pulse response at that rate filled the transform window of ``ermin_eye``. The transform now takes twice the points (``doc/notes/model_transform_window.rst``), and we have not rerun the lane at that corner and rate.
 
@@ -773,7 +773,7 @@ Logic and model
 
 The logic's ports, registers and burst timing are in ``doc/logic.rst``, the model in ``doc/model.rst``, and the logic bench's cases with their verdicts in ``doc/verification.rst``.
 
-.. list-table:: Model bench, model, 500 bursts of 4 kB in 10 ms under the supply ramp and temperature sweep, ``python3 benches/model.py --corner C`` on the RTL with edge votes over 16 words of DATA
+.. list-table:: Model bench, model, 500 bursts of 4 kB in 10 ms under the supply ramp and temperature sweep, the clean-clone run of commit 51f4fee (``python3 benches/model.py``) on the RTL with edge votes over 16 words of DATA
    :header-rows: 1
 
    * - Figure
@@ -784,11 +784,11 @@ The logic's ports, registers and burst timing are in ``doc/logic.rst``, the mode
      - ff_hot
      - Specification
    * - worst sampling point from the eye centre (UI)
-     - 0.067
-     - 0.073
-     - 0.079
-     - 0.069
-     - 0.049
+     - 0.084
+     - 0.082
+     - 0.081
+     - 0.058
+     - 0.071
      - at most 0.1
    * - payload errors
      - 0
@@ -797,12 +797,12 @@ The logic's ports, registers and burst timing are in ``doc/logic.rst``, the mode
      - 0
      - 0
      -
-   * - CPU minutes, characterisation included
-     - 4.1
-     - 4.7
-     - 5.1
-     - 4.9
-     - 4.6
+   * - CPU minutes under CI's load, characterisation included
+     - 9.2
+     - 9.3
+     - 10.1
+     - 11.1
+     - 9.9
      - budget 5
 
-Each run simulated 65,536,000 bits. The error-rate estimate with 1 ps rms jitter and 2 mV rms noise is 4.6e-8 at every corner, the 95 % bound for no error seen over those bits. The ss_hot run included about 50 s of Verilator build. These runs used a combinational divider in the tracking loop, and the tt and ss_hot runs repeated on the serial divider now in ``rtl/`` gave the same codes burst for burst. The earlier loop, with the sync byte's votes alone, ended at 0.104 to 0.205 UI in the sign-off run of commit e42deae (``doc/notes/logic_tracking_slew.rst``).
+Each run simulated 65,536,000 bits. The error-rate estimate with 1 ps rms jitter and 2 mV rms noise is 4.6e-8 at every corner, the 95 % bound for no error seen over those bits. Each run characterised its corner in full, which took 455 to 584 of its CPU seconds, and the five runs took 49.7 CPU minutes against the budget's 25 (``cpu-budget`` in ``signoff/pending``). The worst sampling point at tt was 0.071 UI in the run of commit 8ba36ee. The only input of the model bench that has changed since is the drift coefficients, which now come from the scaled clock path (``path_per_c`` at tt 1.6% smaller). We have not traced how that change moves the worst burst. The earlier loop, with the sync byte's votes alone, ended at 0.104 to 0.205 UI in the sign-off run of commit e42deae (``doc/notes/logic_tracking_slew.rst``).

@@ -21,7 +21,7 @@ This tree holds one data lane and the clock lane as hand-written SPICE on ASAP7,
 
 The lane figures below come from the lane bench (`benches/lane.py`, bench `lane` of `signoff/ermin.toml`) on the schematic netlists of the blocks in `analog/`. Nothing is extracted, because nothing analog is drawn on ASAP7. The bench characterises the blocks at the corner and trains the logic on the model built from them, with the model's mismatch set to zero. It then runs the transistor lane with lane 0's trained delay, deskew, per-phase trim and sampler trim codes. The gate delay, divider hold and LP filter come from the logic's log of its last burst, and every other enable spacing is checked against that log. One burst from STOP carries the sync byte and 144 bits of PRBS7, so a zero error count shows that the lane carries data at that corner and proves no low error rate. Every deck loads the kit's BSIM-CMG built with Newton limiting. The lane decks that give timing figures run on the trapezoidal rule with a charge tolerance of 3e-17 C and a 10 ps maximum step, which places every clock edge of the timing figures within 1.5 ps of a converged run at tt, and the stretch runs keep the cheaper 5 ps step at the default tolerances (`doc/notes/lane_breakpoints.rst`, `doc/notes/lane_time_step.rst`).
 
-The five columns come from the clean-clone `.ci/run` of commit 8ba36ee (empty HOME, eight cores shared by every bench). The edge samplers voted for the whole short payload, so the energy includes them, an upper bound for a 4 kB burst, which runs them for 16 of its 2,048 words. In that run the logic bench ran past its signoff limit of 25 minutes while it characterised, so the run failed there, and the limit is now 50 minutes.
+The five columns come from the clean-clone `.ci/run` of commit 51f4fee (empty HOME, eight cores shared by every bench), which ended SIGNOFF OPEN in 71 minutes of wall time (4,241 s). Every lane figure and Newton count there is the same as in the run of commit 8ba36ee, whose lane decks were the same. The edge samplers voted for the whole short payload, so the energy includes them, an upper bound for a 4 kB burst, which runs them for 16 of its 2,048 words.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Specification |
 |---|---|---|---|---|---|---|
@@ -34,11 +34,11 @@ The five columns come from the clean-clone `.ci/run` of commit 8ba36ee (empty HO
 | sampling point of the trained codes from the transistor eye centre, even / odd (UI) | −0.022 / −0.021 | −0.012 / −0.011 | −0.041 / −0.041 | −0.002 / +0.022 | −0.001 / +0.023 | within ±0.1 |
 | narrowest pulse on gck, gckb, ckd, ckdb, cke, ckeb (ps) | 117.8 | 117.1 | 119.2 | 114.6 | 114.1 |  |
 | Newton iterations of the lane deck | 121,765 | 114,136 | 96,825 | 158,792 | 132,878 | budget twice those of the 5 ps deck |
-| CPU minutes of the lane bench, under CI's load | 50.3 | 47.5 | 42.3 | 63.9 | 54.9 |  |
+| CPU minutes of the lane bench, under CI's load | 43.9 | 42.1 | 36.9 | 56.8 | 47.5 |  |
 
 The sampling point is the circular mean over the payload of each data sampler's clock edge plus its characterised aperture, against the middle of the transistor eye's open width. The ff_cold deck took 158,792 Newton iterations, past its budget of 135,272 (twice the 67,636 of the 5 ps deck in the run of commit 7d41c35), and stands in `signoff/pending`. The model's clock path now comes from the lane subcircuit itself, tap gates included, which moved the trained data code at tt from 603 to 580 and the sampling point from 0.043 UI late to 0.022 UI early (`doc/notes/lane_codes.rst`). The stretch runs of the same run keep the 5 ps step, which places the clocks about 10 ps late, so their sampling points are not judged. They carried PRBS7 without error at 10 Gb/s at tt (eye 105.6 mV, 0.672 UI) and with every wire load doubled at ss_cold (120.8 mV, 0.688 UI) and ss_hot (86.4 mV, 0.688 UI). The transistor eye of an earlier single-corner ss_hot run is `doc/plots/eye_ss_hot.png`, whose dots are the 5 ps time points, and the channel's loss is `doc/plots/channel_loss.png`. The margin scan (`make margin-scan`), which checks the sampling rows without the aperture, found the tt lane error-free from −0.375 to +0.4375 UI around the trained data code, a range centred +0.031 UI from it (schematic, accurate decks, 13 runs on commit ed122d7, `doc/datasheet.rst` and `doc/plots/margin_tt.png`).
 
-The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/logic/run.py`) passes all 24 of its cases (`doc/verification.rst`), and the Icarus reset test finds no unknown output. The model bench (`python3 benches/model.py --corner C`) trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner with no error (an estimate with 1 ps rms jitter and 2 mV rms noise). In the clean-clone run of commit 8ba36ee its worst sampling point lay 0.071 UI from the eye centre at tt, 0.083 at ss_cold, 0.082 at ss_hot, 0.057 at ff_cold and 0.069 at ff_hot, against the specification's 0.1 UI, with the edge samplers voting for the first 16 words of each burst's payload. The training trace of the tt drift run is `doc/plots/training_tt.png` (model, drawn by `make plots`' plot script from that run's `training.csv`, before the logic repairs of the last review).
+The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/logic/run.py`) passes all 24 of its cases (`doc/verification.rst`), and the Icarus reset test finds no unknown output. The model bench (`python3 benches/model.py --corner C`) trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner with no error (an estimate with 1 ps rms jitter and 2 mV rms noise). In the clean-clone run of commit 51f4fee its worst sampling point lay 0.084 UI from the eye centre at tt, 0.082 at ss_cold, 0.081 at ss_hot, 0.058 at ff_cold and 0.071 at ff_hot, against the specification's 0.1 UI, with the edge samplers voting for the first 16 words of each burst's payload. The training trace of the tt drift run is `doc/plots/training_tt.png` (model, drawn by `make plots`' plot script from that run's `training.csv`, before the logic repairs of the last review).
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints: the IBIS-AMI library and its row, the leader that the lane deck shortens, the CPU time of the characterisation, the dither of the per-lane tracking loops, the sampler, delayline, offset and flow benches, and three planted faults.
 
