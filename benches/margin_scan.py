@@ -63,45 +63,45 @@ def code_at(line, trained_code, offset_ui, unit_interval):
     return int(round(float(np.interp(target, delays, codes))))
 
 
-def next_offsets(errors, per_side):
-    """The offsets still to run, in 1/32 UI, from whether each run so far failed; empty when the scan is done.
+def next_offsets(failed, per_side):
+    """The offsets still to run, in 1/32 UI, from whether each offset run so far failed; empty when the scan is done.
 
     Each side first steps out by STEP until a run fails, then halves the gap between its last
     clean offset and its first failing one down to FINEST. The trained code runs with the first steps.
     """
-    wanted = [] if 0 in errors else [0]
-    if errors.get(0):
+    wanted = [] if 0 in failed else [0]
+    if failed.get(0):
         raise ScanError("the trained code itself fails")
     for sign in (-1, 1):
-        clean, failing = edge_bracket(errors, sign)
+        clean, failing = edge_bracket(failed, sign)
         if failing is None:
             reach = [sign * (abs(clean) + STEP * count) for count in range(1, per_side + 1)]
             reach = [offset for offset in reach if abs(offset) <= FARTHEST]
             if not reach:
                 raise ScanError(f"no errors within {FARTHEST / 32:.2f} UI on the {'early' if sign < 0 else 'late'} side")
-            wanted += [offset for offset in reach if offset not in errors]
+            wanted += [offset for offset in reach if offset not in failed]
         elif abs(failing - clean) > FINEST:
             wanted.append((clean + failing) // 2 if sign > 0 else -((abs(clean) + abs(failing)) // 2))
     return wanted
 
 
-def edge_bracket(errors, sign):
+def edge_bracket(failed, sign):
     """Farthest clean offset reached from zero on one side without a failing one between, and the nearest failing one."""
-    side = sorted((offset for offset in errors if offset * sign > 0), key=abs)
+    side = sorted((offset for offset in failed if offset * sign > 0), key=abs)
     clean, failing = 0, None
     for offset in side:
-        if errors[offset]:
+        if failed[offset]:
             failing = offset
             break
         clean = offset
     return clean, failing
 
 
-def error_free_range(errors):
+def error_free_range(failed):
     """Both ends of the error-free range around the trained code, in 1/32 UI, once each edge is bisected."""
     ends = []
     for sign in (-1, 1):
-        clean, failing = edge_bracket(errors, sign)
+        clean, failing = edge_bracket(failed, sign)
         if failing is None or abs(failing - clean) > FINEST:
             raise ScanError(f"the {'early' if sign < 0 else 'late'} edge of the error-free range is not bisected")
         ends.append(clean)
