@@ -10,6 +10,9 @@ import delays  # noqa: E402
 import delayline_carries  # noqa: E402
 import phase_skew  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import mismatch  # noqa: E402
+
 PICO = 1e-12
 PERIOD = 250 * PICO
 STEP = 0.5 * PICO
@@ -177,27 +180,27 @@ def test_clock_bursts_idle_between_segments():
 def test_mismatch_sigma_scales_with_fins():
     netlist = "".join(f"Na{index} d g s b nmos_lvt l=20n nfin=1 $ one\nNb{index} d g s b pmos_lvt l=20n nfin=4\n"
                       for index in range(2000))
-    drawn = phase_skew.with_mismatch(netlist, np.random.default_rng(7))
+    drawn = mismatch.with_mismatch(netlist, np.random.default_rng(7))
     values = {"a": [], "b": []}
     for line in drawn.splitlines():
         values[line[1]].append(float(line.split("delvtrand=")[1].split()[0]))
     assert np.std(values["a"]) == pytest.approx(0.025, rel=0.1)
     assert np.std(values["b"]) == pytest.approx(0.0125, rel=0.1)
-    assert drawn == phase_skew.with_mismatch(netlist, np.random.default_rng(7))
+    assert drawn == mismatch.with_mismatch(netlist, np.random.default_rng(7))
     assert "$ one" in drawn
     with pytest.raises(ValueError):
-        phase_skew.with_mismatch("* no devices\n", np.random.default_rng(7))
+        mismatch.with_mismatch("* no devices\n", np.random.default_rng(7))
 
 
 def test_each_latch_instance_gets_its_own_copy():
     gate = (".subckt ermin_clkgate_latch d q\nN1 q d 0 0 nmos_lvt l=20n nfin=1\n.ends ermin_clkgate_latch\n"
             ".subckt ermin_clkgate a b\nxone a m ermin_clkgate_latch\nxtwo m b ermin_clkgate_latch\n.ends ermin_clkgate\n")
-    split = phase_skew.separate_latches(gate)
+    split = mismatch.separate_copies(gate, "ermin_clkgate_latch")
     assert ".subckt ermin_clkgate_latch_xone " in split and ".subckt ermin_clkgate_latch_xtwo " in split
     assert "xone a m ermin_clkgate_latch_xone\n" in split and "xtwo m b ermin_clkgate_latch_xtwo\n" in split
     assert ".subckt ermin_clkgate_latch d q" not in split
     with pytest.raises(ValueError):
-        phase_skew.separate_latches(".subckt ermin_clkgate a b\n.ends ermin_clkgate\n")
+        mismatch.separate_copies(".subckt ermin_clkgate a b\n.ends ermin_clkgate\n", "ermin_clkgate_latch")
 
 
 def test_summary_finds_the_nulling_trim():

@@ -12,7 +12,6 @@ Run: python3 benches/blocks/phase_skew.py CORNER [--seeds 1 2 3 4] [--folder DIR
 """
 
 import argparse
-import re
 import resource
 import sys
 from pathlib import Path
@@ -23,9 +22,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import spice  # noqa: E402
 from delays import nulling_code, phase_skew  # noqa: E402
+from mismatch import separate_copies, with_mismatch  # noqa: E402
 from measure import read_waveforms  # noqa: E402
 
-SIGMA_ONE_FIN = 0.025
 PERIOD = 250e-12
 MID = 16
 TOP = 31
@@ -38,34 +37,6 @@ DATA_CODE = 256
 EDGE_CODE = 128
 DESKEW_CODE = 32
 CELLS = ("ermin_clkrx", "ermin_clkgate", "ermin_delayline", "ermin_deskew")
-DEVICE = re.compile(r"(?m)^(N\S+ .*?\bnfin=(\d+))")
-
-
-def with_mismatch(text, generator):
-    """The netlist with a delvtrand drawn for every device, in the order the devices appear."""
-    def draw(match):
-        sigma = SIGMA_ONE_FIN / np.sqrt(int(match.group(2)))
-        return f"{match.group(1)} delvtrand={generator.normal(0, sigma):.5f}"
-    text, count = DEVICE.subn(draw, text)
-    if not count:
-        raise ValueError("no device found to draw a threshold for")
-    return text
-
-
-def separate_latches(text):
-    """CLKGATE with one copy of its latch for each instance, so each draws its own mismatch."""
-    match = re.search(r"(?ms)^\.subckt ermin_clkgate_latch .*?^\.ends ermin_clkgate_latch\n", text)
-    if not match:
-        raise ValueError("no ermin_clkgate_latch in the gate netlist")
-    latch = match.group(0)
-    names = re.findall(r"(?m)^(x\w+) .* ermin_clkgate_latch$", text)
-    if not names:
-        raise ValueError("no latch instance in the gate netlist")
-    copies = "".join(latch.replace("ermin_clkgate_latch", f"ermin_clkgate_latch_{name}") for name in names)
-    text = text.replace(latch, copies)
-    for name in names:
-        text = re.sub(rf"(?m)^({name} .*) ermin_clkgate_latch$", rf"\1 ermin_clkgate_latch_{name}", text)
-    return text
 
 
 def trim_sequence():
@@ -216,7 +187,7 @@ def main(argv=None):
     if args.delayline:
         paths["ermin_delayline"] = args.delayline
     netlist = "".join(Path(paths[cell]).read_text() for cell in CELLS)
-    netlist = separate_latches(netlist)
+    netlist = separate_copies(netlist, "ermin_clkgate_latch")
     for seed in args.seeds:
         folder = spice.prepare(base / f"seed{seed}")
         generator = np.random.default_rng(seed)

@@ -1,0 +1,36 @@
+"""Threshold mismatch for transistor netlists: a BSIM-CMG delvtrand drawn for every device."""
+
+import re
+
+import numpy as np
+
+# sigma(Vth) of a one-fin device, scaled by 1/sqrt(nfin)
+SIGMA_ONE_FIN = 0.025
+DEVICE = re.compile(r"(?m)^(N\S+ .*?\bnfin=(\d+))")
+
+
+def with_mismatch(text, generator, sigma_one_fin=SIGMA_ONE_FIN):
+    """The netlist with a delvtrand drawn for every device, in the order the devices appear."""
+    def draw(match):
+        sigma = sigma_one_fin / np.sqrt(int(match.group(2)))
+        return f"{match.group(1)} delvtrand={generator.normal(0, sigma):.5f}"
+    text, count = DEVICE.subn(draw, text)
+    if not count:
+        raise ValueError("no device found to draw a threshold for")
+    return text
+
+
+def separate_copies(text, cell):
+    """The netlist with one copy of subcircuit cell for each instance of it, so each draws its own mismatch."""
+    match = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends {cell}\n", text)
+    if not match:
+        raise ValueError(f"no {cell} in the netlist")
+    body = match.group(0)
+    names = re.findall(rf"(?m)^(x\w+) .* {cell}$", text)
+    if not names:
+        raise ValueError(f"no instance of {cell} in the netlist")
+    copies = "".join(body.replace(cell, f"{cell}_{name}") for name in names)
+    text = text.replace(body, copies)
+    for name in names:
+        text = re.sub(rf"(?m)^({name} .*) {cell}$", rf"\1 {cell}_{name}", text)
+    return text
