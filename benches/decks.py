@@ -3,8 +3,11 @@
 import os
 from pathlib import Path
 
+import numpy as np
+
 import spice
 import transmitter
+from mismatch import SIGMA_ONE_FIN, separate_copies, with_mismatch
 
 ROOT = spice.ROOT
 CELLS = ["ermin_bias", "ermin_term", "ermin_ctle", "ermin_clkrx", "ermin_clkgate", "ermin_delayline",
@@ -213,4 +216,141 @@ def lane_deck(setup, burst, codes, accuracy=ACCURATE):
         lines += static_lines(name, level)
     lines.append(lane_instance())
     lines += control(burst.end, accuracy["max_step"], "lane.txt", lane_vectors())
+    return "\n".join(lines)
+
+
+# offset bench: seeded samplers side by side, each with the clock, inputs and load of the lane's
+OFFSET_PERIOD = 250e-12
+OFFSET_FIRST = 200e-12
+OFFSET_WARMUP = 2
+TRIM_CODES = tuple(range(-15, 16))
+TRIM_EDGE = 20e-12
+# A code changes 75 ps before the rising clock edge that decides it, after the last decision has latched.
+TRIM_LEAD = 75e-12
+SAMPLER_SUPPLY_RAMP = "100p"
+OFFSET_CLOCK_STAGE = """.subckt offset_clock_stage a y vdd vss
+Nstage_p mid a vdd vdd pmos_lvt l=20n nfin=2
+Nstage_n mid a vss vss nmos_lvt l=20n nfin=2
+Nout_p y mid vdd vdd pmos_lvt l=20n nfin=6
+Nout_n y mid vss vss nmos_lvt l=20n nfin=6
+Cw_mid mid vss {0.15f*wire_scale}
+.ends"""
+
+
+def trim_levels(code):
+    """Levels of trim4 to trim0 for a signed code, as the logic drives them: trim4 high for a positive code."""
+    if code not in TRIM_CODES:
+        raise ValueError(f"trim code {code} lies outside -15 to +15")
+    return [int(code > 0)] + code_bits(abs(code), 4)
+
+
+def seeded_samplers(sampler, seeds, sigma_one_fin=SIGMA_ONE_FIN):
+    """One copy of the sampler text a seed, each device with a delvtrand from that seed alone, and its instance."""
+    text = ""
+    for seed in seeds:
+        trims = " ".join(f"trim{bit}_{seed}" for bit in range(4, -1, -1))
+        instance = f"xseed{seed} inp{seed} inn{seed} clk{seed} {trims} cal q{seed} qb{seed} vdd 0 ermin_sampler\n"
+        text += with_mismatch(separate_copies(sampler + instance, "ermin_sampler"), np.random.default_rng(seed),
+                              sigma_one_fin)
+    return text
+
+
+def offset_edges(count):
+    """Source times of the first count rising clock edges."""
+    return [OFFSET_FIRST + index * OFFSET_PERIOD for index in range(count)]
+
+
+def cal_sequence():
+    """Trim code at each clock edge of the cal deck: the warm-up at -15, every code upward, then every code downward.
+
+    The sampler remembers its last decision by about one code, so a code is decided once after a 0
+    (upward) and once after a 1 (downward).
+    """
+    return [TRIM_CODES[0]] * OFFSET_WARMUP + list(TRIM_CODES) + list(reversed(TRIM_CODES))
+
+
+def offset_preamble(setup, title, samplers, cal_level):
+    lines = [title,
+             f".include {setup.header}",
+             f".include {setup.netlist}",
+             f".include {samplers}",
+             "* Add a 10 GOhm shunt on every node, because without it the cold corners end in NaN.",
+             ".options rshunt=1e10",
+             ".option method=gear",
+             ".param vcm=0.25 rsource=600",
+             OFFSET_CLOCK_STAGE,
+             f"vsupply vdd 0 pwl(0 0 {SAMPLER_SUPPLY_RAMP} {{vdd}})",
+             f"vclock clock_source 0 pulse(0 {{vdd}} {OFFSET_FIRST:.6e} 15p 15p 110p {OFFSET_PERIOD:.6e})",
+             "vcommon common 0 {vcm}",
+             "einp inp_source common diff 0 0.5",
+             "einn inn_source common diff 0 -0.5",
+             f"vcal cal 0 {{{cal_level}*vdd}}"]
+    return lines
+
+
+def sampler_surroundings(seed):
+    """Clock stage, the DESER and divider clock inputs on it, CTLE source resistance and the DESER's first stage."""
+    lines = [f"xclock{seed} clock_source clk{seed} vdd 0 offset_clock_stage",
+             f"cw_clk{seed} clk{seed} 0 {{0.15f*wire_scale}}"]
+    for user in ("deser", "divider"):
+        lines += [f"N{user}_ck_p{seed} {user}_ckn{seed} clk{seed} vdd vdd pmos_lvt l=20n nfin=4",
+                  f"N{user}_ck_n{seed} {user}_ckn{seed} clk{seed} 0 0 nmos_lvt l=20n nfin=3",
+                  f"cw_{user}_ckn{seed} {user}_ckn{seed} 0 {{0.15f*wire_scale}}"]
+    lines += [f"rinp{seed} inp_source inp{seed} {{rsource*rscale}}",
+              f"rinn{seed} inn_source inn{seed} {{rsource*rscale}}",
+              f"xload{seed} q{seed} captured{seed} vdd 0 0 vdd 0 ermin_deser_fall",
+              f"cw_qb{seed} qb{seed} 0 {{0.15f*wire_scale}}"]
+    return lines
+
+
+def trim_sources(seed, changes):
+    """Sources of one sampler's trim bits from (time, code) changes, the first at time 0."""
+    lines = []
+    for position in range(5):
+        level = trim_levels(changes[0][1])[position]
+        points = [f"0 {{{level}*vdd}}"]
+        for time, code in changes[1:]:
+            new = trim_levels(code)[position]
+            if new != level:
+                points.append(f"{time:.6e} {{{level}*vdd}} {time + TRIM_EDGE:.6e} {{{new}*vdd}}")
+                level = new
+        lines.append(f"vtrim{4 - position}_{seed} trim{4 - position}_{seed} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def offset_vectors(seeds):
+    return [f"v(clk{seeds[0]})", "v(diff)"] + [f"v(q{seed})" for seed in seeds]
+
+
+def cal_deck(setup, samplers, seeds, max_step):
+    """Every seed's sampler with its inputs shorted by cal, the trim stepped as cal_sequence, one clock edge a code.
+
+    Each code is set after the sampler has latched the previous decision and decided at the next rising edge.
+    """
+    sequence = cal_sequence()
+    edges = offset_edges(len(sequence))
+    changes = [(0.0, sequence[0])] + [(edge - TRIM_LEAD, code) for edge, code, previous
+                                      in zip(edges[1:], sequence[1:], sequence) if code != previous]
+    lines = offset_preamble(setup, "* offset bench: decisions over the trim codes with cal high", samplers, 1)
+    lines.append("vdiff diff 0 0")
+    for seed in seeds:
+        lines += sampler_surroundings(seed) + trim_sources(seed, changes)
+    lines += control(edges[-1] + OFFSET_PERIOD, max_step, "cal.txt", offset_vectors(seeds))
+    return "\n".join(lines)
+
+
+def ramp_deck(setup, samplers, codes, ramp_mv, edges, max_step, centre_mv=0.0):
+    """Every seed's sampler at its own trim code with cal low, under one differential ramp.
+
+    The ramp holds at centre_mv - ramp_mv up to the first clock edge after the warm-up and rises
+    linearly to centre_mv + ramp_mv at the last of the given number of edges.
+    """
+    seeds = list(codes)
+    times = offset_edges(OFFSET_WARMUP + edges)
+    low, high = centre_mv - ramp_mv, centre_mv + ramp_mv
+    lines = offset_preamble(setup, "* offset bench: residual offset from a ramp with cal low", samplers, 0)
+    lines.append(f"vdiff diff 0 pwl(0 {low:g}m {times[OFFSET_WARMUP]:.6e} {low:g}m {times[-1]:.6e} {high:g}m)")
+    for seed in seeds:
+        lines += sampler_surroundings(seed) + trim_sources(seed, [(0.0, codes[seed])])
+    lines += control(times[-1] + OFFSET_PERIOD, max_step, "ramp.txt", offset_vectors(seeds))
     return "\n".join(lines)

@@ -388,3 +388,42 @@ def edge_shifts(reference, run, threshold, start, stop, edge="rise"):
     if found[0].size != found[1].size:
         raise ValueError(f"the run has {found[1].size} edges where the reference has {found[0].size}")
     return found[1] - found[0]
+
+
+def decisions(time, clock, output, supply, delay):
+    """The output's level delay after each rising clock edge, as 0 or 1, and the edges.
+
+    An output between a quarter and three quarters of the supply at that instant has not decided, which fails.
+    """
+    edges = crossings(time, clock, supply / 2, "rise")
+    if not edges.size:
+        raise ValueError("the clock never rises")
+    levels = sample(time, output, edges + delay)
+    undecided = np.flatnonzero((levels > supply / 4) & (levels < 3 * supply / 4))
+    if undecided.size:
+        raise ValueError(f"the output is at {levels[undecided[0]]:.3g} V after the edge at {edges[undecided[0]]:.4g} s")
+    return edges, (levels > supply / 2).astype(int)
+
+
+def ramp_offset(inputs, levels):
+    """Input at which decisions under a rising ramp turn from 0 to 1, midway between the last 0 and the first 1.
+
+    The decisions must start at 0, end at 1 and change once, so a ramp that never crosses the offset,
+    or decisions that turn back, fail.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    levels = np.asarray(levels)
+    if inputs.size != levels.size or inputs.size < 2:
+        raise ValueError("need one input for each decision, and at least two")
+    if np.any(np.diff(inputs) <= 0):
+        raise ValueError("the ramp does not rise")
+    if not np.isin(levels, (0, 1)).all():
+        raise ValueError("decisions must be 0 or 1")
+    if levels[0] == 1:
+        raise ValueError(f"the decision is already 1 at {inputs[0]:.4g}, below the ramp's start")
+    if levels[-1] == 0:
+        raise ValueError(f"the decision is still 0 at {inputs[-1]:.4g}, above the ramp's end")
+    changes = np.flatnonzero(np.diff(levels))
+    if changes.size != 1:
+        raise ValueError(f"the decision changes {changes.size} times over the ramp")
+    return float((inputs[changes[0]] + inputs[changes[0] + 1]) / 2)

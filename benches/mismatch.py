@@ -22,7 +22,7 @@ def with_mismatch(text, generator, sigma_one_fin=SIGMA_ONE_FIN):
 
 def separate_copies(text, cell):
     """The netlist with one copy of subcircuit cell for each instance of it, so each draws its own mismatch."""
-    match = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends {cell}\n", text)
+    match = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends(?: {cell})?[ \t]*(?:\n|\Z)", text)
     if not match:
         raise ValueError(f"no {cell} in the netlist")
     body = match.group(0)

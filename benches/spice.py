@@ -71,6 +71,23 @@ def cells_netlist(cells):
     return text + (kit_cells(kit) if kit else "")
 
 
+def subcircuit(netlist, cell):
+    """The text of subcircuit cell from a netlist file or the files it includes; a cell found nowhere fails."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SimulationError(f"no netlist {netlist}")
+    text = netlist.read_text()
+    match = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends\b[^\n]*(\n|\Z)", text)
+    if match:
+        return match.group(0)
+    for included in re.findall(r'(?mi)^\.include\s+"?([^"\s]+)"?', text):
+        try:
+            return subcircuit(netlist.parent / included, cell)
+        except SimulationError:
+            continue
+    raise SimulationError(f"no subcircuit {cell} in {netlist} or its includes")
+
+
 def prepare(folder):
     if not OSDI.is_file():
         raise SimulationError(f"{OSDI} is missing; make osdi builds it")

@@ -1,0 +1,235 @@
+"""Offset bench: residual offset of ermin_sampler after the logic's trim search, over mismatch seeds.
+
+Every device of each seeded sampler gets its own BSIM-CMG delvtrand from a normal distribution of sigma
+25 mV / sqrt(nfin), drawn from the seed alone. One transient holds all seeded samplers side by side with
+their inputs shorted by cal and steps the trim through every code, upward and then downward, one clock
+edge a code. The RTL trim search (rtl/ermin_trim_search.sv in Icarus) is fed from those decision tables
+and ends at a code for each seed. A second transient holds every sampler at its found code with cal
+low under one slow differential ramp through the CTLE's source resistance, and the residual offset is
+the ramp where each decision turns from 0 to 1. Deck writing lives in decks.py and the measurements
+in measure.py.
+
+Run: python3 benches/offset.py --corner CORNER [--folder DIR] [--seeds 1 2 ...]
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import decks  # noqa: E402
+import measure  # noqa: E402
+import mismatch  # noqa: E402
+import spice  # noqa: E402
+from lane import Cost  # noqa: E402
+
+SEEDS = tuple(range(1, 21))
+RAMP_MV = 10.5
+RAMP_EDGES = 43
+# 5 ps left every offset within 0.2 mV of a run at 1 ps at tt (datasheet, sampler offset after trim).
+MAX_STEP = "5p"
+# q is read 200 ps after each rising clock edge, when the SR latch holds the decision and the next edge is 50 ps away.
+READ_DELAY = 200e-12
+RTL = spice.ROOT / "rtl"
+TESTBENCH = Path(__file__).resolve().parent / "trim_search_tb.sv"
+SEARCH_LINE = re.compile(r"^seed (\d+) code (-?\d+) saturated ([01]) observations (\d+)$")
+RTL_TIMEOUT = 120
+DECK_TIMEOUT = 1800
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def search_settings(lane_logic):
+    """Samples a search observation counts in the lane logic; an instance with its own parameters fails.
+
+    The bench runs the search with its default parameters, so it cannot follow a lane that overrides them.
+    """
+    text = Path(lane_logic).read_text()
+    instances = re.findall(r"ermin_trim_search\s*(#\s*\()?\s*\w*\s*\((.*?)\);", text, re.S)
+    if len(instances) != 1:
+        raise BenchError(f"the lane logic holds {len(instances)} trim search instances, not one")
+    overrides, ports = instances[0]
+    if overrides:
+        raise BenchError("the lane logic sets the trim search's parameters, which this bench does not pass")
+    samples = re.search(r"\.samples\(\s*\d*'d(\d+)\s*\)", ports)
+    if not samples:
+        raise BenchError("the lane logic's trim search has no constant samples")
+    return int(samples.group(1))
+
+
+def decision_tables(levels, sequence):
+    """The decisions at every code as the codes rose and as they fell, from the decisions at each edge of the sequence.
+
+    The sequence is decks.cal_sequence(): warm-up edges, then every code upward and every code downward.
+    """
+    codes = list(decks.TRIM_CODES)
+    sequence = list(sequence)
+    levels = list(levels)
+    if len(levels) != len(sequence):
+        raise BenchError(f"{len(levels)} decisions for the {len(sequence)} edges of the code sequence")
+    if sequence[-2 * len(codes):] != codes + codes[::-1]:
+        raise BenchError("the sequence does not step every code upward and then downward")
+    rising = dict(zip(codes, levels[-2 * len(codes):-len(codes)]))
+    falling = dict(zip(codes[::-1], levels[-len(codes):]))
+    return rising, falling
+
+
+def flip_code(table):
+    """Lowest code from which every decision is 1, None when no code gives 1; decisions that turn back fail.
+
+    The search reads a code's decision from the table of the sampler's last decision, which holds only
+    while the decisions rise with the code.
+    """
+    codes = sorted(table)
+    values = [table[code] for code in codes]
+    if any(later < earlier for earlier, later in zip(values, values[1:])):
+        raise BenchError("the decisions do not rise with the trim code: " + "".join(map(str, values)))
+    return next((code for code, value in zip(codes, values) if value == 1), None)
+
+
+def table_text(table):
+    """A table as the testbench reads it: 31 decisions, code +15 first."""
+    return "".join(str(int(table[code])) for code in reversed(decks.TRIM_CODES))
+
+
+def search_results(output, seeds):
+    """Found code and saturation of each seed from the testbench's output; a line it cannot read fails."""
+    found = {}
+    for line in output.splitlines():
+        if not line.strip():
+            continue
+        match = SEARCH_LINE.match(line.strip())
+        if not match:
+            raise BenchError(f"unread line from the trim search: {line!r}")
+        seed, code, saturated = int(match.group(1)), int(match.group(2)), match.group(3) == "1"
+        if seed in found:
+            raise BenchError(f"seed {seed} ended twice")
+        if code not in decks.TRIM_CODES:
+            raise BenchError(f"seed {seed} ended at code {code}, outside the trim")
+        found[seed] = (code, saturated)
+    if sorted(found) != sorted(seeds):
+        raise BenchError(f"the search ended for seeds {sorted(found)}, not {sorted(seeds)}")
+    return found
+
+
+def run_search(tables, folder, samples):
+    """The RTL search fed from each seed's tables in Icarus: found code and saturation of each seed."""
+    folder = Path(folder)
+    path = folder / "decisions.txt"
+    path.write_text("".join(f"{seed} {table_text(rising)} {table_text(falling)}\n"
+                            for seed, (rising, falling) in tables.items()))
+    image = folder / "trim_search.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), f"-Ptrim_search_tb.SAMPLES={samples}",
+                               str(RTL / "ermin_trim_search.sv"), str(TESTBENCH), "-s", "trim_search_tb"],
+                              capture_output=True, text=True, timeout=RTL_TIMEOUT)
+    (folder / "trim_search_compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise BenchError("iverilog failed:\n" + compiled.stdout + compiled.stderr)
+    simulated = subprocess.run(["vvp", "-n", str(image), f"+decisions={path}"], capture_output=True, text=True,
+                               cwd=folder, timeout=RTL_TIMEOUT)
+    (folder / "trim_search.log").write_text(simulated.stdout + simulated.stderr)
+    if simulated.returncode != 0 or simulated.stderr.strip():
+        raise BenchError("the trim search failed:\n" + simulated.stdout + simulated.stderr)
+    return search_results(simulated.stdout, list(tables))
+
+
+def seed_decisions(path, seeds, supply):
+    """Decisions of every seed at each rising clock edge of a deck's waveforms, and the input at those edges."""
+    waves = measure.read_waveforms(path, decks.offset_vectors(seeds))
+    time, clock = waves["time"], waves[f"v(clk{seeds[0]})"]
+    levels = {}
+    for seed in seeds:
+        try:
+            edges, levels[seed] = measure.decisions(time, clock, waves[f"v(q{seed})"], supply, READ_DELAY)
+        except ValueError as error:
+            raise BenchError(f"seed {seed}: {error}") from None
+    return levels, measure.sample(time, waves["v(diff)"], edges)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", help="work outside sign-off at this corner")
+    parser.add_argument("--folder", type=Path, help="run folder outside sign-off (default build/dev/offset/CORNER)")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
+    parser.add_argument("--sigma-mv", type=float, default=1e3 * mismatch.SIGMA_ONE_FIN,
+                        help="threshold sigma of a one-fin device; 0 gives the nominal sampler")
+    parser.add_argument("--max-step", default=MAX_STEP, help="maximum time step of both decks")
+    parser.add_argument("--ramp-mv", type=float, default=RAMP_MV, help="the ramp runs from minus to plus this")
+    parser.add_argument("--ramp-centre-mv", type=float, default=0.0, help="middle of the ramp")
+    parser.add_argument("--ramp-edges", type=int, default=RAMP_EDGES, help="clock edges over the ramp")
+    arguments = parser.parse_args(argv)
+
+    if arguments.corner:
+        folder = arguments.folder or spice.ROOT / "build" / "dev" / "offset" / arguments.corner
+        setup = decks.Setup.for_corner(arguments.corner, folder)
+    else:
+        setup = decks.Setup.from_signoff()
+    spice.prepare(setup.folder)
+    seeds = list(arguments.seeds)
+    cost = Cost()
+    failures = []
+    try:
+        samples = search_settings(RTL / "ermin_lane_logic.sv")
+        samplers = setup.folder / "samplers.spice"
+        samplers.write_text(decks.seeded_samplers(spice.subcircuit(setup.netlist, "ermin_sampler"), seeds,
+                                                  arguments.sigma_mv / 1e3))
+
+        cost.run(setup, "cal", decks.cal_deck(setup, samplers, seeds, arguments.max_step), timeout=DECK_TIMEOUT)
+        levels, _ = seed_decisions(setup.folder / "cal.txt", seeds, setup.vdd)
+        tables = {seed: decision_tables(levels[seed], decks.cal_sequence()) for seed in seeds}
+        found = run_search(tables, setup.folder, samples)
+        codes = {seed: found[seed][0] for seed in seeds}
+
+        cost.run(setup, "ramp", decks.ramp_deck(setup, samplers, codes, arguments.ramp_mv, arguments.ramp_edges,
+                                                arguments.max_step, arguments.ramp_centre_mv), timeout=DECK_TIMEOUT)
+        levels, inputs = seed_decisions(setup.folder / "ramp.txt", seeds, setup.vdd)
+    except (BenchError, spice.SimulationError, subprocess.TimeoutExpired, ValueError, KeyError, OSError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+
+    ramp = slice(decks.OFFSET_WARMUP, None)
+    residuals = {}
+    for seed in seeds:
+        rising, falling = tables[seed]
+        code, saturated = found[seed]
+        print(f"* seed {seed} decisions from -15 to +15, codes rising {table_text(rising)[::-1]}, "
+              f"falling {table_text(falling)[::-1]}")
+        print(f"seed{seed}_untrimmed_decision = {rising[0]}")
+        try:
+            flip = flip_code(rising)
+            print(f"seed{seed}_flip_code = {flip}" if flip is not None else f"* seed {seed} decides 0 at every code")
+        except BenchError as error:
+            failures.append(f"seed {seed}: {error}")
+        print(f"seed{seed}_code = {code}")
+        print(f"seed{seed}_saturated = {int(saturated)}")
+        if saturated:
+            failures.append(f"seed {seed}: the search saturated at code {code}")
+        try:
+            residuals[seed] = 1e3 * measure.ramp_offset(inputs[ramp], levels[seed][ramp])
+            print(f"seed{seed}_residual_mv = {residuals[seed]:.3f}")
+        except ValueError as error:
+            failures.append(f"seed {seed} at code {code}: {error}")
+    for name, counts in cost.decks.items():
+        print(f"{name}_newton_iterations = {counts['newton_iterations']}")
+        print(f"{name}_time_points = {counts['time_points']}")
+    print(f"cpu_s = {Cost.cpu_seconds():.1f}")
+    if failures:
+        for failure in failures:
+            print(f"offset: {failure}", file=sys.stderr)
+        return 1
+    worst = max(residuals, key=lambda seed: abs(residuals[seed]))
+    print(f"worst_seed = {worst}")
+    print(f"residual_mv = {abs(residuals[worst]):.3f}")
+    print(f"seeds = {len(residuals)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
