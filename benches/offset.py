@@ -52,11 +52,11 @@ def search_settings(lane_logic):
     The bench runs the search with its default parameters, so it cannot follow a lane that overrides them.
     """
     text = Path(lane_logic).read_text()
-    instances = re.findall(r"ermin_trim_search\s*(#\s*\()?\s*\w*\s*\((.*?)\);", text, re.S)
+    instances = re.findall(r"(?ms)^\s*ermin_trim_search\b(.*?)\);", text)
     if len(instances) != 1:
         raise BenchError(f"the lane logic holds {len(instances)} trim search instances, not one")
-    overrides, ports = instances[0]
-    if overrides:
+    ports = instances[0]
+    if ports.lstrip().startswith("#"):
         raise BenchError("the lane logic sets the trim search's parameters, which this bench does not pass")
     samples = re.search(r"\.samples\(\s*\d*'d(\d+)\s*\)", ports)
     if not samples:
@@ -153,6 +153,14 @@ def seed_decisions(path, seeds, supply):
     return levels, measure.sample(time, waves["v(diff)"], edges)
 
 
+def worst(residuals):
+    """The seed of the residual of largest magnitude, and that magnitude."""
+    if not residuals:
+        raise BenchError("no residual to judge")
+    seed = max(residuals, key=lambda name: abs(residuals[name]))
+    return seed, abs(residuals[seed])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="work outside sign-off at this corner")
@@ -224,9 +232,9 @@ def main(argv=None):
         for failure in failures:
             print(f"offset: {failure}", file=sys.stderr)
         return 1
-    worst = max(residuals, key=lambda seed: abs(residuals[seed]))
-    print(f"worst_seed = {worst}")
-    print(f"residual_mv = {abs(residuals[worst]):.3f}")
+    seed, magnitude = worst(residuals)
+    print(f"worst_seed = {seed}")
+    print(f"residual_mv = {magnitude:.3f}")
     print(f"seeds = {len(residuals)}")
     return 0
 
