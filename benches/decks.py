@@ -322,7 +322,7 @@ def offset_vectors(seeds):
     return [f"v(clk{seeds[0]})", "v(diff)"] + [f"v(q{seed})" for seed in seeds]
 
 
-def cal_deck(setup, samplers, seeds, max_step):
+def cal_deck(setup, samplers, seeds):
     """Every seed's sampler with its inputs shorted by cal, the trim stepped as cal_sequence, one clock edge a code.
 
     Each code is set after the sampler has latched the previous decision and decided at the next rising edge.
@@ -335,11 +335,11 @@ def cal_deck(setup, samplers, seeds, max_step):
     lines.append("vdiff diff 0 0")
     for seed in seeds:
         lines += sampler_surroundings(seed) + trim_sources(seed, changes)
-    lines += control(edges[-1] + OFFSET_PERIOD, max_step, "cal.txt", offset_vectors(seeds))
+    lines += control(edges[-1] + OFFSET_PERIOD, "2p", "cal.txt", offset_vectors(seeds))
     return "\n".join(lines)
 
 
-def ramp_deck(setup, samplers, codes, ramp_mv, edges, max_step, centre_mv=0.0):
+def ramp_deck(setup, samplers, codes, ramp_mv, edges, centre_mv=0.0):
     """Every seed's sampler at its own trim code with cal low, under one differential ramp.
 
     The ramp holds at centre_mv - ramp_mv up to the first clock edge after the warm-up and rises
@@ -352,5 +352,5 @@ def ramp_deck(setup, samplers, codes, ramp_mv, edges, max_step, centre_mv=0.0):
     lines.append(f"vdiff diff 0 pwl(0 {low:g}m {times[OFFSET_WARMUP]:.6e} {low:g}m {times[-1]:.6e} {high:g}m)")
     for seed in seeds:
         lines += sampler_surroundings(seed) + trim_sources(seed, [(0.0, codes[seed])])
-    lines += control(times[-1] + OFFSET_PERIOD, max_step, "ramp.txt", offset_vectors(seeds))
+    lines += control(times[-1] + OFFSET_PERIOD, "2p", "ramp.txt", offset_vectors(seeds))
     return "\n".join(lines)

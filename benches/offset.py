@@ -31,8 +31,9 @@ from lane import Cost  # noqa: E402
 SEEDS = tuple(range(1, 21))
 RAMP_MV = 10.5
 RAMP_EDGES = 43
-# 5 ps left every offset within 0.2 mV of a run at 1 ps at tt (datasheet, sampler offset after trim).
-MAX_STEP = "5p"
+# On the nominal sampler at tt the trapezoidal rule at 2 ps put the ramp's flip within 0.05 mV of Gear at 1 ps
+# and decided every code alike, where Gear at 2 ps moved the flip 0.5 mV and 3 ps or more moved a decision.
+ACCURACY = {"method": "trap", "max_step": "2p", "options": ""}
 # q is read 200 ps after each rising clock edge, when the SR latch holds the decision and the next edge is 50 ps away.
 READ_DELAY = 200e-12
 RTL = spice.ROOT / "rtl"
@@ -168,7 +169,9 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
     parser.add_argument("--sigma-mv", type=float, default=1e3 * mismatch.SIGMA_ONE_FIN,
                         help="threshold sigma of a one-fin device; 0 gives the nominal sampler")
-    parser.add_argument("--max-step", default=MAX_STEP, help="maximum time step of both decks")
+    parser.add_argument("--max-step", default=ACCURACY["max_step"], help="maximum time step of both decks")
+    parser.add_argument("--method", default=ACCURACY["method"], choices=("gear", "trap"))
+    parser.add_argument("--chgtol", help="charge tolerance in C, ngspice's default when absent")
     parser.add_argument("--ramp-mv", type=float, default=RAMP_MV, help="the ramp runs from minus to plus this")
     parser.add_argument("--ramp-centre-mv", type=float, default=0.0, help="middle of the ramp")
     parser.add_argument("--ramp-edges", type=int, default=RAMP_EDGES, help="clock edges over the ramp")
@@ -181,6 +184,8 @@ def main(argv=None):
         setup = decks.Setup.from_signoff()
     spice.prepare(setup.folder)
     seeds = list(arguments.seeds)
+    accuracy = {"method": arguments.method, "max_step": arguments.max_step,
+                "options": f" chgtol={arguments.chgtol}" if arguments.chgtol else ""}
     cost = Cost()
     failures = []
     try:
@@ -189,14 +194,15 @@ def main(argv=None):
         samplers.write_text(decks.seeded_samplers(spice.subcircuit(setup.netlist, "ermin_sampler"), seeds,
                                                   arguments.sigma_mv / 1e3))
 
-        cost.run(setup, "cal", decks.cal_deck(setup, samplers, seeds, arguments.max_step), timeout=DECK_TIMEOUT)
+        cost.run(setup, "cal", decks.with_accuracy(decks.cal_deck(setup, samplers, seeds), accuracy),
+                 timeout=DECK_TIMEOUT)
         levels, _ = seed_decisions(setup.folder / "cal.txt", seeds, setup.vdd)
         tables = {seed: decision_tables(levels[seed], decks.cal_sequence()) for seed in seeds}
         found = run_search(tables, setup.folder, samples)
         codes = {seed: found[seed][0] for seed in seeds}
 
-        cost.run(setup, "ramp", decks.ramp_deck(setup, samplers, codes, arguments.ramp_mv, arguments.ramp_edges,
-                                                arguments.max_step, arguments.ramp_centre_mv), timeout=DECK_TIMEOUT)
+        ramp_text = decks.ramp_deck(setup, samplers, codes, arguments.ramp_mv, arguments.ramp_edges, arguments.ramp_centre_mv)
+        cost.run(setup, "ramp", decks.with_accuracy(ramp_text, accuracy), timeout=DECK_TIMEOUT)
         levels, inputs = seed_decisions(setup.folder / "ramp.txt", seeds, setup.vdd)
     except (BenchError, spice.SimulationError, subprocess.TimeoutExpired, ValueError, KeyError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
