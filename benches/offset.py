@@ -204,6 +204,8 @@ def main(argv=None):
         ramp_text = decks.ramp_deck(setup, samplers, codes, arguments.ramp_mv, arguments.ramp_edges, arguments.ramp_centre_mv)
         cost.run(setup, "ramp", decks.with_accuracy(ramp_text, accuracy), timeout=DECK_TIMEOUT)
         levels, inputs = seed_decisions(setup.folder / "ramp.txt", seeds, setup.vdd)
+        if len(inputs) != decks.OFFSET_WARMUP + arguments.ramp_edges:
+            raise BenchError(f"the ramp deck shows {len(inputs)} clock edges, not {decks.OFFSET_WARMUP + arguments.ramp_edges}")
     except (BenchError, spice.SimulationError, subprocess.TimeoutExpired, ValueError, KeyError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
@@ -216,11 +218,13 @@ def main(argv=None):
         print(f"* seed {seed} decisions from -15 to +15, codes rising {table_text(rising)[::-1]}, "
               f"falling {table_text(falling)[::-1]}")
         print(f"seed{seed}_untrimmed_decision = {rising[0]}")
-        try:
-            flip = flip_code(rising)
-            print(f"seed{seed}_flip_code = {flip}" if flip is not None else f"* seed {seed} decides 0 at every code")
-        except BenchError as error:
-            failures.append(f"seed {seed}: {error}")
+        for direction, table in (("rising", rising), ("falling", falling)):
+            try:
+                flip = flip_code(table)
+                print(f"seed{seed}_flip_code_{direction} = {flip}" if flip is not None
+                      else f"* seed {seed} decides 0 at every code, codes {direction}")
+            except BenchError as error:
+                failures.append(f"seed {seed}, codes {direction}: {error}")
         print(f"seed{seed}_code = {code}")
         print(f"seed{seed}_saturated = {int(saturated)}")
         if saturated:
