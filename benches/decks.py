@@ -1,4 +1,4 @@
-"""ngspice deck of the lane bench: one burst from STOP on the codes the logic trained."""
+"""ngspice decks of the lane bench, one burst from STOP on the codes the logic trained, and of the offset bench."""
 
 import os
 from pathlib import Path

@@ -1,13 +1,8 @@
 """Offset bench: residual offset of ermin_sampler after the logic's trim search, over mismatch seeds.
 
-Every device of each seeded sampler gets its own BSIM-CMG delvtrand from a normal distribution of sigma
-25 mV / sqrt(nfin), drawn from the seed alone. One transient holds all seeded samplers side by side with
-their inputs shorted by cal and steps the trim through every code, upward and then downward, one clock
-edge a code. The RTL trim search (rtl/ermin_trim_search.sv in Icarus) is fed from those decision tables
-and ends at a code for each seed. A second transient holds every sampler at its found code with cal
-low under one slow differential ramp through the CTLE's source resistance, and the residual offset is
-the ramp where each decision turns from 0 to 1. Deck writing lives in decks.py and the measurements
-in measure.py.
+The logic trims each sampler with its inputs shorted by cal, and the data path then sees the sampler with
+cal low. The bench feeds the RTL search with the decisions of seeded transistor samplers and measures, with
+cal low, the offset that each keeps at its found code.
 
 Run: python3 benches/offset.py --corner CORNER [--folder DIR] [--seeds 1 2 ...]
 """
@@ -17,8 +12,6 @@ import re
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -31,7 +24,7 @@ from lane import Cost  # noqa: E402
 SEEDS = tuple(range(1, 21))
 RAMP_MV = 10.5
 RAMP_EDGES = 43
-# On the nominal sampler at tt the trapezoidal rule at 2 ps put the ramp's flip within 0.05 mV of Gear at 1 ps
+# On the nominal sampler at tt the trapezoidal rule at 2 ps put the ramp's flip within 0.1 mV of Gear at 1 ps
 # and decided every code alike, where Gear at 2 ps moved the flip 0.5 mV and 3 ps or more moved a decision.
 ACCURACY = {"method": "trap", "max_step": "2p", "options": ""}
 # q is read 200 ps after each rising clock edge, when the SR latch holds the decision and the next edge is 50 ps away.
@@ -198,6 +191,8 @@ def main(argv=None):
                  timeout=DECK_TIMEOUT)
         levels, _ = seed_decisions(setup.folder / "cal.txt", seeds, setup.vdd)
         tables = {seed: decision_tables(levels[seed], decks.cal_sequence()) for seed in seeds}
+        # The transient has no noise, so a sampler decides a code alike whenever it meets it after the same
+        # decision, and the tables give the search what it would observe in a running lane.
         found = run_search(tables, setup.folder, samples)
         codes = {seed: found[seed][0] for seed in seeds}
 
