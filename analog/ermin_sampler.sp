@@ -7,11 +7,13 @@ Nclock_n clkb clk vss vss nmos_lvt l=20n nfin=3 $ reset edge is not timing criti
 
 * input short for calibration
 * Cal moves the inn gate over to inp, because a switch across inp and inn cannot short the CTLE's 1.2 kOhm output.
+* Each gate has an on and an off device to each input in both modes, so the tail's kickback moves both gates alike.
 Ncal_inv_p cal_b cal vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum size
 Ncal_inv_n cal_b cal vss vss nmos_rvt l=20n nfin=1 $ static control, minimum size
 Npass_p inp vdd gate_p vss nmos_slvt l=20n nfin=2 $ always on, matches Npass_n so both inputs see the same path
 Npass_n inn cal_b gate_n vss nmos_slvt l=20n nfin=2 $ 3.6 kOhm, under 5 ps with the gate load at ss
-Nshort gate_p cal gate_n vss nmos_slvt l=20n nfin=1 $ carries no current once the gates settle
+Ncal_n inp cal gate_n vss nmos_slvt l=20n nfin=2 $ matches Npass_p, so in cal both gates hang on inp alike
+Ncal_p inn vss gate_p vss nmos_slvt l=20n nfin=2 $ always off, matches Ncal_n's load on gate_p
 
 * strongarm
 Ntail tail clkb vdd vdd pmos_lvt l=20n nfin=12 $ tail sized for 60 ps resolve at ss

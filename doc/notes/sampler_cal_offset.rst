@@ -2,7 +2,7 @@ Sampler offset with cal high differs from its offset on data
 =============================================================
 
 The offset bench trims each mismatch seed of ``ermin_sampler`` with its inputs shorted by ``cal``
-and then measures the offset left at the found code with ``cal`` low. At every corner at least
+and then measures the offset left at the found code with ``cal`` low. With the first cell, at every corner at least
 18 of the twenty seeds keep more than 10.5 mV, against the specification's 10 mV, and at tt three
 seeds run the search to code +15 and saturate.
 
@@ -40,14 +40,20 @@ The gate figures come from the first 1.2 ns of the cal deck that the nominal run
 run once with ``cal`` high and once with ``cal`` low, each with the two gates added to its saved
 vectors. The clock edge is the sampler clock's rise through half the supply.
 
-We have not changed the sampler cell. A short whose two sides see the same impedance would remove
-the asymmetry, for example a pass device from ``inp`` to the ``inn`` gate that matches ``Npass_p``
-in place of ``Nshort``, or a calibration that leaves both pass devices on and shorts the CTLE's
-outputs instead. Either must be checked with this bench, since the residual it reads is the
-whole difference between the two modes.
+We gave each gate the same devices to each input in both modes. ``Nshort`` is gone. A 2-fin
+``Ncal_n`` from ``inp`` to the ``inn`` gate, on with ``cal``, matches ``Npass_p``, and a 2-fin
+``Ncal_p`` from ``inn`` to the ``inp`` gate, always off, matches the load that ``Ncal_n`` puts on
+the other gate. With ``cal`` high both gates now hang on ``inp`` through equal devices, so the
+kickback moves them alike. The sampler without mismatch at tt then decides 0 up to code 0 and 1
+from code +1 on, and at its found code 0 it turns at −0.7 mV with ``cal`` low. Over the twenty
+seeds the worst residual is 6.2 mV at tt (seed 15) and 5.7 mV at ss_cold (seed 1), and no seed
+saturates. The datasheet, section "Sampler offset after trim", gives every corner with the new
+cell. The sampler bench's time to resolve 30 mV at ss_hot is the same to 0.01 ps.
 
-All figures are from the schematic. The nominal figures come from
+All figures are from the schematic. The nominal figures of the old cell come from
 ``python3 benches/offset.py --corner tt --seeds 0 --sigma-mv 0 --ramp-centre-mv -42.9 --ramp-mv 2 --ramp-edges 81``
 on commit 5d09d19, and the twenty seeds' residuals from
 ``python3 benches/offset.py --corner tt --ramp-mv 64 --ramp-edges 65`` on commit d81033a, whose
-decks are those of 5d09d19. The datasheet, section "Sampler offset after trim", gives every corner.
+decks are those of 5d09d19. The figures of the new cell come from
+``python3 benches/offset.py --corner tt --seeds 0 --sigma-mv 0 --ramp-mv 16 --ramp-edges 65`` and
+``python3 benches/offset.py --corner CORNER`` on the bench of 5d09d19 with the new cell.
