@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= tt
 LANE_RUN := build/signoff/ermin.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all venv osdi test lane channel model lint signoff plots margin-scan clean
+.PHONY: all venv osdi test lane channel model lint signoff plots margin-scan crossed-corners clean
 
 RTL := rtl/ermin_pkg.sv $(filter-out rtl/ermin_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
@@ -56,6 +56,13 @@ MARGIN_OPTIONS ?=
 margin-scan: venv osdi model
 	$(PYTHON) benches/margin_scan.py --corner $(CORNER) --folder build/margin --workers $(MARGIN_WORKERS) $(MARGIN_OPTIONS); \
 	status=$$?; $(PYTHON) benches/plot_margin.py build/margin/$(CORNER)/margin_scan.json doc/plots/margin_$(CORNER).png && exit $$status
+
+# Each block's shortest deck at the crossed corners and at the locked corners nearest them, outside CI
+# (summary in build/crossed_corners.txt)
+CROSSED_WORKERS ?= 2
+CROSSED_OPTIONS ?= --locked
+crossed-corners: venv osdi
+	$(PYTHON) benches/crossed_corners.py --workers $(CROSSED_WORKERS) $(CROSSED_OPTIONS)
 
 clean:
 	rm -rf build

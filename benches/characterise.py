@@ -106,6 +106,7 @@ class Run:
     channel: bool = False
     lane: bool = False
     replace: dict = None
+    transform: object = None
 
 
 def deck_text(corner, run):
@@ -123,7 +124,8 @@ def deck_text(corner, run):
         body, count = re.subn(pattern, text, body, flags=re.M)
         if count != 1:
             raise RuntimeError(f"{run.deck}: '{pattern}' found {count} times")
-    return "\n".join(lines) + "\n" + body
+    text = "\n".join(lines) + "\n" + body
+    return run.transform(text) if run.transform else text
 
 
 def children_cpu_seconds():

@@ -28,11 +28,15 @@ def corners():
 
 def corner_header(name, **overrides):
     corner = corners()[name]
-    params = dict(corner["params"], **overrides)
-    lines = [f"* {name}",
-             f".include {ASAP7 / 'models' / 'ngspice' / ('7nm_' + corner['process'].upper() + '.pm')}",
-             f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}"]
+    return header(name, corner["process"], corner["vdd"], corner["temp"], dict(corner["params"], **overrides))
+
+
+def header(name, process, vdd, temp, params):
+    """A corner header for any process, supply, temperature and parameters, locked or not."""
+    models = ASAP7 / "models" / "ngspice" / f"7nm_{process.upper()}.pm"
+    if not models.is_file():
+        raise SimulationError(f"no model card for process '{process}' at {models}")
+    lines = [f"* {name}", f".include {models}", f".temp {temp}", f".param vdd={vdd}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
