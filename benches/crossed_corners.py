@@ -17,8 +17,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "blocks"))
 
 import characterise  # noqa: E402
+import ctle_eye  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
@@ -91,6 +93,7 @@ class Block:
     deck: str
     cells: list
     replace: dict = field(default_factory=dict)
+    waves: object = None
 
 
 # A list of one is a scalar to ngspice, so each compose keeps at least two values.
@@ -98,6 +101,10 @@ BLOCKS = [
     Block("bias", "bias.sp", ["ermin_bias", "ermin_ctle"]),
     Block("term", "term.sp", ["ermin_term"]),
     Block("ctle", "ctle_ac.sp", ["ermin_bias", "ermin_term", "ermin_ctle"]),
+    # the data CTLE's PRBS7 eye through the channel, measured here since the deck's own shell line
+    # finds its script only from a folder three levels under the checkout
+    Block("ctle_eye", "ctle_eye.sp", ["ermin_bias", "ermin_term", "ermin_ctle", "ermin_channel"],
+          {r"^shell python3 .*$": ""}, lambda folder: ctle_eye.eye_figures(folder / "ctle_eye_out.txt")),
     # CLKRX and CLKGATE: the run at codes 0 only, without CLKRX at the ends of its input range (3.6 ns each)
     Block("clkpath", "clkpath.sp", ["ermin_clkrx", "ermin_clkgate", "ermin_delayline", "ermin_deskew"],
           {r"^while k < 2$": "while k < 1", r"^while j < 3$": "while j < 0"}),
@@ -110,14 +117,16 @@ BLOCKS = [
     # sampler: resolve, cal, trim codes 0, 15, 16 and 31 and input loads, four offset ramps of ten
     Block("sampler", "sampler.sp", ["ermin_sampler", "ermin_deser"],
           {r"^  foreach magnitude .*$": "  foreach magnitude 0 15"}),
-    # DESER: bytes, then three bisection steps of the setup margin, which leave it known to 20 ps
-    Block("deser", "deser.sp", ["ermin_deser", "ermin_div"], {r"^repeat 6$": "repeat 3"}),
+    # DESER: bytes, then three bisection steps of the setup margin, which leave it known to 20 ps. Add the
+    # 10 GOhm shunts of the sampler deck, because without them the operating point is NaN at ss, 0.735 V, -20 C.
+    Block("deser", "deser.sp", ["ermin_deser", "ermin_div"],
+          {r"^repeat 6$": "repeat 3", r"^\.tran 2p 9\.6n 0 2p$": ".options rshunt=1e10\n.tran 2p 9.6n 0 2p"}),
 ]
 # blocks whose key figures are times from a transient, which a refined run checks
-TIMED = ["bias", "clkpath", "delayline", "deskew", "sampler", "deser"]
+TIMED = ["bias", "ctle_eye", "clkpath", "delayline", "deskew", "sampler", "deser"]
 # Not run: settling.sp (16 ns of BIAS, both CTLEs and CLKRX, whose settling bias.sp and clkpath.sp show),
-# ctle_eye.sp (the PRBS7 eye through the channel), delayline_carries.py (every carry, 12 to 25 CPU
-# minutes a corner), deskew_trim.sp, gate_runts.py and phase_skew.py (mismatch seeds).
+# delayline_carries.py (every carry, 12 to 25 CPU minutes a corner), deskew_trim.sp, gate_runts.py and
+# phase_skew.py (mismatch seeds).
 
 
 def refined(text, factor=2, chgtol="1e-16"):
@@ -199,6 +208,7 @@ KEYS = {
     "term": lambda f: pick(f, ["rdiff_ohm", "rswitch_ohm", "cdiff_ff", "leak_na"]),
     "ctle": lambda f: pick(f, ["supply_ua", "out_cm", "tail1_vsd", "tail2_vsd", "dc_gain_db", "peak_gain_db",
                                "peak_ghz", "boost_4g_db"]),
+    "ctle_eye": lambda f: pick(f, ["eye_height_mv", "eye_width_ui", "out_cm"]),
     "clkpath": lambda f: pick(f, ["rx_duty_error_ps", "rx_spacing_error_ps", "gate_pulses", "gateb_pulses",
                                   "sweep_gck_shortest_ps", "sweep_gckb_shortest_ps", "ck_to_ckd_ps_0",
                                   "ckd_width_ps_0", "rx_power_uw", "line_power_uw"]),
@@ -218,8 +228,9 @@ ROWS = [
     ("delayline", "least_carry_ps", 0.0, None),
     ("deskew", "least_step_ps", 0.0, None),
     ("deser", "byte_errors", None, 0.0),
-    ("clkpath", "gate_pulses", 10.0, 10.0),
-    ("clkpath", "gateb_pulses", 10.0, 10.0),
+    # the gate is open for ten clock periods, and the count comes from the first and last pulse times
+    ("clkpath", "gate_pulses", 9.5, 10.5),
+    ("clkpath", "gateb_pulses", 9.5, 10.5),
 ]
 
 
@@ -252,7 +263,9 @@ def prepare(crossing, block, folder):
 def simulate(crossing, block, label, fine=False):
     corner = prepare(crossing, block, FOLDER / crossing.name / label)
     run = characterise.Run(block.deck, label, replace=block.replace, transform=refined if fine else None)
-    _, figures, cpu = characterise.simulate(corner, run)
+    folder, figures, cpu = characterise.simulate(corner, run)
+    if block.waves:
+        figures.update(block.waves(folder))
     return figures, cpu
 
 

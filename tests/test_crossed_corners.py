@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 import crossed_corners as crossed
@@ -120,8 +121,9 @@ def test_rows_catch_both_sides_and_missing_figures():
     assert crossed.misses("sampler", {"resolve_ps": 59.0}) == []
     assert crossed.misses("sampler", {"resolve_ps": 61.0}) == ["resolve_ps = 61 outside None to 60.0"]
     assert crossed.misses("sampler", {}) == ["resolve_ps missing"]
-    assert crossed.misses("clkpath", {"gate_pulses": 9.0, "gateb_pulses": 10.0}) == ["gate_pulses = 9 outside 10.0 to 10.0"]
-    assert crossed.misses("clkpath", {"gate_pulses": 10.0, "gateb_pulses": 11.0}) == ["gateb_pulses = 11 outside 10.0 to 10.0"]
+    assert crossed.misses("clkpath", {"gate_pulses": 10.002, "gateb_pulses": 9.999}) == []
+    assert crossed.misses("clkpath", {"gate_pulses": 9.0, "gateb_pulses": 10.0}) == ["gate_pulses = 9 outside 9.5 to 10.5"]
+    assert crossed.misses("clkpath", {"gate_pulses": 10.0, "gateb_pulses": 11.0}) == ["gateb_pulses = 11 outside 9.5 to 10.5"]
     assert crossed.misses("deser", {"byte_errors": 1.0}) == ["byte_errors = 1 outside None to 0.0"]
 
 
@@ -151,3 +153,37 @@ def test_a_failed_deck_is_reported_not_passed(monkeypatch):
     result = crossed.job(crossed.CROSSINGS[0], crossed.BLOCKS[-1], False)
     assert result["error"].startswith("SimulationError")
     assert "FAILED" in crossed.summary([result])
+
+
+def eye_file(path, amplitude, start=1.6e-9, polarity=1):
+    """PRBS7 at 8 Gb/s from start, seed 0x7F, with 25 ps linear edges, as ctle_eye.sp writes it."""
+    from prbs import prbs7
+
+    unit = 125e-12
+    time = np.arange(0, 21e-9, 1e-12)
+    levels = np.array([amplitude if bit else -amplitude for bit in prbs7(254, 0x7F)]) * polarity
+    index = np.clip(((time - start) // unit).astype(int), 0, len(levels) - 1)
+    into = (time - start) - index * unit
+    previous = np.where(index > 0, levels[np.maximum(index - 1, 0)], -amplitude * polarity)
+    ramp = np.clip(into / 25e-12, 0, 1)
+    wave = np.where(time < start, -amplitude * polarity, previous + (levels[index] - previous) * ramp)
+    rows = ["time v(outp,outn)"] + [f"{t:.6e} {v:.6e}" for t, v in zip(time, wave)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_ctle_eye_figures_of_a_known_wave(tmp_path):
+    full = crossed.ctle_eye.eye_figures(eye_file(tmp_path / "full.txt", 0.1))
+    half = crossed.ctle_eye.eye_figures(eye_file(tmp_path / "half.txt", 0.05))
+    assert full["eye_height_mv"] == pytest.approx(200, abs=2)
+    assert half["eye_height_mv"] == pytest.approx(100, abs=1)
+    assert 0.85 < full["eye_width_ui"] <= 1.0
+
+
+def test_ctle_eye_of_a_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        crossed.ctle_eye.eye_figures(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(outp,outn)\n0 0.1\n1e-12 nan\n2e-12 0.1\n")
+    with pytest.raises(ValueError):
+        crossed.ctle_eye.eye_figures(garbled)
