@@ -96,6 +96,10 @@ class Block:
     waves: object = None
 
 
+def eye_waves(folder):
+    return ctle_eye.eye_figures(folder / "ctle_eye_out.txt")
+
+
 # A list of one is a scalar to ngspice, so each compose keeps at least two values.
 BLOCKS = [
     Block("bias", "bias.sp", ["ermin_bias", "ermin_ctle"]),
@@ -104,7 +108,7 @@ BLOCKS = [
     # the data CTLE's PRBS7 eye through the channel, measured here since the deck's own shell line
     # finds its script only from a folder three levels under the checkout
     Block("ctle_eye", "ctle_eye.sp", ["ermin_bias", "ermin_term", "ermin_ctle", "ermin_channel"],
-          {r"^shell python3 .*$": ""}, lambda folder: ctle_eye.eye_figures(folder / "ctle_eye_out.txt")),
+          {r"^shell python3 .*$": ""}, eye_waves),
     # CLKRX and CLKGATE: the run at codes 0 only, without CLKRX at the ends of its input range (3.6 ns each)
     Block("clkpath", "clkpath.sp", ["ermin_clkrx", "ermin_clkgate", "ermin_delayline", "ermin_deskew"],
           {r"^while k < 2$": "while k < 1", r"^while j < 3$": "while j < 0"}),
