@@ -349,7 +349,7 @@ def main():
     options.summary.write_text(text)
     options.summary.with_suffix(".json").write_text(json.dumps(results, indent=1))
     print(text, end="")
-    if any(result["error"] for result in results):
+    if any(result["error"] or result["misses"] for result in results):
         sys.exit(1)
 
 

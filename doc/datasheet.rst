@@ -727,6 +727,318 @@ The phase-skew bench runs the data tap's clock path as in the lane: CLKRX from a
 
 At tt the four seeds skew ckdb by −6.4 to +13.8 ps and trim to within 0.47 ps. At ss_hot they skew by −8.2 to +20.7 ps and trim to within 0.55 ps. Every residual lies inside the trim step at its pair. In each of the eight runs the skew falls at all 62 steps of the path, by 1.03 to 2.11 ps a step, from +38.0 to +74.5 ps at trims 0, 31 down to −30.2 to −57.4 ps at trims 31, 0. Since the earlier run on the cells of f2590ec, the delay line's stage pull-ups have grown from 2 to 4 fins and the devices have moved to the limited model. Each device keeps its place in the draws, yet every seed's skew has changed, and we have not rerun the old deck to separate the two causes. Seed 4 at ss_hot now skews by 20.7 ps, and trimck at 30 nulls it with trimckb at 16, so none of these runs moves both trims away from 16. The bench's tests (``tests/test_phase_skew.py``) cover a skew of 23.4 ps that needs trimckb at 15. Each seed took 540 to 700 CPU seconds, 2639 s for the four tt seeds and 2461 s for the four ss_hot seeds.
 
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with the low supply and slow passives, and fast transistors with the high supply and fast passives. The specification's ranges also hold corners that cross these pairings. We ran each block's shortest deck at six such crossings and at the locked corner nearest each, outside CI, with ``make crossed-corners`` (``benches/crossed_corners.py``). Every crossing keeps wire_scale at 1 and the bit rate at 8 Gb/s. Slow passives are rterm 80 Ω, rscale 1.15 and cscale 1.10, and fast passives rterm 120 Ω, rscale 0.85 and cscale 0.90, as in the locked corners.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply (V)
+     - Temperature (°C)
+     - Passives
+     - Nearest locked corner
+   * - ss_cold_high_supply
+     - ss
+     - 0.735
+     - −20
+     - slow
+     - ss_cold
+   * - ff_hot_low_supply
+     - ff
+     - 0.665
+     - 85
+     - fast
+     - ff_hot
+   * - ss_cold_fast_passives
+     - ss
+     - 0.665
+     - −20
+     - fast
+     - ss_cold
+   * - ss_hot_fast_passives
+     - ss
+     - 0.665
+     - 85
+     - fast
+     - ss_hot
+   * - ff_cold_slow_passives
+     - ff
+     - 0.735
+     - −20
+     - slow
+     - ff_cold
+   * - ff_hot_slow_passives
+     - ff
+     - 0.735
+     - 85
+     - slow
+     - ff_hot
+
+Typical transistors at 0.665 V and 85 °C were left out, because one corner of these decks costs about 12 CPU minutes. Each deck runs in its own folder under ``build/dev/crossed/``, two at a time, one thread each.
+
+.. list-table:: Decks run at each crossing
+   :header-rows: 1
+
+   * - Block
+     - Deck
+     - Trimmed to
+   * - BIAS
+     - bias.sp
+     - whole deck
+   * - TERM
+     - term.sp
+     - whole deck
+   * - CTLE
+     - ctle_ac.sp and ctle_eye.sp
+     - whole decks, the eye measured by the script
+   * - CLKRX and CLKGATE
+     - clkpath.sp
+     - the run at codes 0, without the three CLKRX input-range runs
+   * - DELAY LINE
+     - delayline.sp
+     - codes 0 and full, and the top bit's carry on each tap (edge 255 to 256, data 510 to 512)
+   * - DESKEW
+     - deskew.sp
+     - codes 0, 1, 31, 32, 62 and 63
+   * - SAMPLER
+     - sampler.sp
+     - offset ramps at trim codes 0, 15, 16 and 31 only
+   * - DESER
+     - deser.sp
+     - three bisection steps of the setup margin (20 ps resolution)
+
+We did not run the carry deck of the delay line or the phase-skew seeds, which cost more than 5 CPU minutes a corner or a seed. We also left out the deskew trim deck, the clock gate runt deck and the settling deck to keep within about 90 CPU minutes, since bias.sp and clkpath.sp already show that the bias settles and that the clock pulses come through.
+
+Results
+~~~~~~~
+
+Each cell gives the crossing's figure and, in parentheses, the same deck's figure at the nearest locked corner. Blocks with no scaled passive (the DELAY LINE, the DESKEW and the DESER) give their locked corner's figure exactly at the passive crossings, and the clock path's delay from ck to ckd moves there by at most 0.3 ps.
+
+.. list-table:: Block decks at the crossings, schematic
+   :header-rows: 1
+
+   * - Figure
+     - ss, 0.735 V, −20 °C
+     - ff, 0.665 V, 85 °C
+     - ss, −20 °C, fast passives
+     - ss, 85 °C, fast passives
+     - ff, −20 °C, slow passives
+     - ff, 85 °C, slow passives
+     - Target
+   * - BIAS output current (µA)
+     - 39.1 (34.9)
+     - 72.7 (81.2)
+     - 49.3 (34.9)
+     - 70.7 (50.9)
+     - 43.7 (57.0)
+     - 62.5 (81.2)
+     -
+   * - BIAS settling to 2% (ns)
+     - 0.43 (0.49)
+     - 0.33 (0.31)
+     - 0.44 (0.49)
+     - 0.37 (0.44)
+     - 0.30 (0.32)
+     - 0.28 (0.31)
+     -
+   * - TERM differential resistance (Ω)
+     - 81.6 (82.2)
+     - 121.5 (121.2)
+     - 122.2 (82.2)
+     - 122.4 (82.4)
+     - 81.1 (121.1)
+     - 81.2 (121.2)
+     - rterm
+   * - CTLE DC gain from the pads (dB)
+     - −3.1 (−3.2)
+     - −3.1 (−3.2)
+     - −4.4 (−3.2)
+     - −6.3 (−4.4)
+     - −0.9 (−2.1)
+     - −1.9 (−3.2)
+     -
+   * - CTLE boost from DC to 4 GHz (dB)
+     - 11.1 (10.4)
+     - 7.1 (7.6)
+     - 7.7 (10.4)
+     - 5.3 (7.3)
+     - 13.5 (10.8)
+     - 9.9 (7.6)
+     -
+   * - CTLE output common mode (V)
+     - 0.238 (0.206)
+     - 0.260 (0.297)
+     - 0.200 (0.206)
+     - 0.222 (0.243)
+     - 0.270 (0.254)
+     - 0.326 (0.297)
+     - 0.2 to 0.3
+   * - CTLE PRBS7 eye through the channel, height (mV) / width (UI)
+     - 120 / 0.69 (113 / 0.69)
+     - 88 / 0.63 (95 / 0.66)
+     - 93 / 0.64 (113 / 0.69)
+     - 42 / 0.36 (81 / 0.61)
+     - 169 / 0.69 (168 / 0.75)
+     - 131 / 0.72 (95 / 0.66)
+     - lane eye at ss, at least 40 mV and 0.40 UI
+   * - CLKGATE pulses while open
+     - 10 (10)
+     - 10 (10)
+     - 10 (10)
+     - 10 (10)
+     - 10 (10)
+     - 10 (10)
+     - 10
+   * - CLKGATE shortest pulse as its enable toggles (ps)
+     - 127.5 (127.5)
+     - 128.0 (129.0)
+     - 127.5 (127.5)
+     - 129.0 (129.0)
+     - 127.5 (127.2)
+     - 129.0 (129.0)
+     -
+   * - CLKRX crossing-point duty error (ps)
+     - −0.03 (−0.05)
+     - −0.08 (−0.09)
+     - −0.09 (−0.05)
+     - −0.09 (−0.03)
+     - −0.03 (−0.09)
+     - 0.00 (−0.09)
+     -
+   * - ck to ckd at codes 0 (ps)
+     - 642 (727)
+     - 569 (513)
+     - 728 (727)
+     - 787 (787)
+     - 472 (472)
+     - 513 (513)
+     -
+   * - DELAY LINE data tap range, codes 0 to 1023 (ps)
+     - 345 (363)
+     - 381 (364)
+     - 363 (363)
+     - 389 (389)
+     - 346 (346)
+     - 364 (364)
+     - at least 190
+   * - DELAY LINE top-bit carry, least of four chains (ps)
+     - 0.91 (1.24)
+     - 0.64 (0.37)
+     - 1.24 (1.24)
+     - 1.13 (1.13)
+     - 0.57 (0.57)
+     - 0.37 (0.37)
+     - 0 to 6
+   * - DESKEW range, codes 0 to 63 (ps)
+     - 78.8 (83.8)
+     - 87.1 (82.9)
+     - 83.8 (83.8)
+     - 90.8 (90.8)
+     - 77.6 (77.6)
+     - 82.9 (82.9)
+     -
+   * - DESKEW least measured step (ps)
+     - 1.24 (1.36)
+     - 1.25 (1.28)
+     - 1.36 (1.36)
+     - 1.41 (1.41)
+     - 1.23 (1.23)
+     - 1.28 (1.28)
+     - at least 0
+   * - SAMPLER resolve 30 mV, untrimmed (ps)
+     - 31.9 (38.0)
+     - 29.8 (26.2)
+     - 37.7 (38.0)
+     - 40.8 (41.1)
+     - 23.8 (23.6)
+     - 26.3 (26.2)
+     - at most 60 at ss
+   * - SAMPLER trim range (mV)
+     - ±58.0 (±48.5)
+     - ±40.0 (±45.0)
+     - ±41.0 (±48.5)
+     - ±48.5 (±57.5)
+     - ±47.5 (±39.0)
+     - ±54.0 (±45.0)
+     -
+   * - DESER byte errors
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - 0
+   * - DESER setup margin of the first capture (ps)
+     - 80 to 100 (80 to 100)
+     - 80 to 100 (80 to 100)
+     - 80 to 100 (80 to 100)
+     - 80 to 100 (80 to 100)
+     - 80 to 100 (80 to 100)
+     - 80 to 100 (80 to 100)
+     -
+
+Every block works at every crossing, and every block deck meets the specification's rows that apply to it. The bias settles within 0.44 ns, the clock gate passes exactly ten whole pulses and no pulse shorter than 127 ps, the delay line and the deskew step forward at every measured carry, the sampler resolves 30 mV within 41 ps, and both deserialisers deliver every byte right. The delay line's range stays above 345 ps against the specification's 190 ps, and its top-bit carry stays between 0.37 and 1.24 ps against its 0 to 6 ps.
+
+The data CTLE loses most of its margin at slow transistors, 85 °C and fast passives. Its eye through the channel narrows to 42 mV and 0.36 UI there, against 81 mV and 0.61 UI at ss_hot, and 0.36 UI lies below the 0.40 UI that the specification sets for the lane's eye at the slow corners. Its boost to 4 GHz falls from 7.3 to 5.3 dB, its peak moves from 7.1 to 10.0 GHz and its DC gain falls by 1.9 dB (``doc/notes/ctle_fast_passives_boost.rst``). The lane bench has not been run at this crossing. With slow transistors at −20 °C the fast passives also narrow the eye, to 93 mV and 0.64 UI. At ff, 85 °C and slow passives the CTLE's output common mode reaches 0.326 V, above the 0.2 to 0.3 V of the architecture (section Blocks), and its eye stays open at 131 mV. The sampler bench holds its input common mode at 0.25 V, so it has not been run at 0.326 V.
+
+The sampler's trim capacitors scale with cscale, so its trim range follows the passives. It spans ±40 mV at ff, 0.665 V and 85 °C and ±41 mV at ss, −20 °C and fast passives, short of the planned ±45 mV as at ff_cold (±39 mV). At ss, 0.735 V and −20 °C the trim reaches ±58 mV, close to the ±60 mV end of the bench's offset ramp, beyond which the bench can not measure.
+
+The DESER deck found no operating point at ss, 0.735 V and −20 °C, because its transient start ended in NaN on the clock and data drivers (``doc/notes/deser_crossed_operating_point.rst``). The script's copy of the deck now adds the 10 GΩ node shunts of the sampler deck. The table's DESER figures at that crossing come from a run with them, and the other DESER figures from the deck without them. At ss_cold the shunts moved no figure of the table and raised the DESER power by 0.01 µW.
+
+Accuracy
+~~~~~~~~
+
+We ran each timing deck once more at ss, 85 °C and fast passives with half its maximum step and ``chgtol`` 1e-16 C (``--refined``).
+
+.. list-table:: Refined runs at ss, 85 °C and fast passives, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Plain
+     - Refined
+   * - BIAS settling to 2% (ns)
+     - 0.3723
+     - 0.3719
+   * - CTLE eye height (mV) / width (UI)
+     - 42.3 / 0.359
+     - 43.0 / 0.359
+   * - DELAY LINE data tap range (ps)
+     - 388.85
+     - 389.15
+   * - DELAY LINE top-bit carry on ckd (ps)
+     - 1.13
+     - 1.15
+   * - DESKEW range (ps)
+     - 90.79
+     - 90.87
+   * - SAMPLER resolve 30 mV (ps)
+     - 40.828
+     - 40.829
+   * - ck to ckd at codes 0 (ps)
+     - 786.96
+     - 785.65
+   * - CLKRX crossing-point duty error (ps)
+     - −0.092
+     - −0.098
+   * - CLKGATE shortest pulse as its enable toggles (ps)
+     - 129.00
+     - 129.75
+   * - DESER setup margin (ps) / byte clock to data (ps)
+     - 80 to 100 / 27.234
+     - 80 to 100 / 27.225
+
+Every timing figure above lies within 0.3 ps of its refined run, except the clock path's delay from ck to ckd, which the plain run places 1.3 ps late, and the clock gate's shortest pulse, which it gives 0.75 ps short. The eye height lies within 0.7 mV. At ss_hot the refined eye is 80.9 mV and 0.61 UI against 81.5 mV and 0.61 UI.
+
+Runs and cost
+~~~~~~~~~~~~~
+
+The table comes from ``make crossed-corners`` (``build/venv/bin/python benches/crossed_corners.py --workers 2 --locked``) on the working tree over commit b163fe6, whose block decks and script trims are those of commit c7a0c0e, except the CTLE eye and the DESER figures at ss, 0.735 V and −20 °C, whose runs follow. Its decks took 7266 CPU seconds, 4188 at the crossings and 3078 at the four locked corners, with the failed DESER run at ss, 0.735 V and −20 °C not counted. The DESER runs with node shunts at that crossing and at ss_cold (``--only ss_cold_high_supply ss_cold --blocks deser``, commit 75763c9) took 276 and 241 CPU seconds. The CTLE eye deck (``--blocks ctle_eye``, commit df62402) took 9 to 12 CPU seconds a corner, 107 over all ten. The refined runs (``--only ss_hot_fast_passives --refined``, with ``--blocks`` naming one to four decks a run, on commits 75763c9 and df62402, which run the same decks) took 1381 CPU seconds, and the refined eye at ss_hot took 20 more. The plain runs at the crossings cost 4529 CPU seconds (75 minutes) in all. CPU time on this machine varies with its load, so these figures are a guide to cost and not a stable measure.
+
 Power at tt
 -----------
 
