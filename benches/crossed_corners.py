@@ -124,7 +124,7 @@ BLOCKS = [
     # DESER: bytes, then three bisection steps of the setup margin, which leave it known to 20 ps. Add the
     # 10 GOhm shunts of the sampler deck, because without them the operating point is NaN at ss, 0.735 V, -20 C.
     Block("deser", "deser.sp", ["ermin_deser", "ermin_div"],
-          {r"^repeat 6$": "repeat 3", r"^\.tran 2p 9\.6n 0 2p$": ".options rshunt=1e10\n.tran 2p 9.6n 0 2p"}),
+          {r"^repeat 6$": "repeat 3"}),
 ]
 # blocks whose key figures are times from a transient, which a refined run checks
 TIMED = ["bias", "ctle_eye", "clkpath", "delayline", "deskew", "sampler", "deser"]

@@ -63,6 +63,8 @@ cb2 b2 0 0.5f
 cb1 b1 0 0.5f
 cb0 b0 0 0.5f
 
+* Add 10 GOhm on every node, because the operating point ends in NaN at ss, 0.735 V and -20 C without it.
+.options rshunt=1e10
 .tran 2p 9.6n 0 2p
 .control
 run

@@ -14,11 +14,10 @@ for the byte register and the sampler. The deck does not carry the 10 GΩ node s
 (``.options rshunt=1e10``) that cure it in the sampler deck. The DESER cell itself is not at
 fault, since the failure lies in the solver's start and not in the circuit's behaviour.
 
-The crossed-corner script now adds the shunts to its copy of the DESER deck. With them the deck
+We added the shunts to the DESER deck itself, as the sampler deck has them. With them the deck
 solves at ss, 0.735 V and -20 °C and delivers every byte right, with the same setup margin as at
 ss_cold (80 to 100 ps), from ``python3 benches/crossed_corners.py --workers 1 --only
-ss_cold_high_supply ss_cold --blocks deser`` on commit 75763c9 (schematic). At ss_cold the shunts
-moved no figure but the DESER power, by 0.01 µW. The failed run was part of ``make
-crossed-corners`` on the working tree over commit b163fe6. We
-propose that ``benches/blocks/deser.sp`` carry the option itself, as the sampler deck does, so
-that a run at any corner inside the specification's ranges reaches its transient.
+ss_cold_high_supply ss_cold --blocks deser`` on commit 75763c9 (schematic), whose script added the
+shunts to its copy of the deck. At ss_cold the shunts moved no figure but the DESER power, by
+0.01 µW. The failed run was part of ``make crossed-corners`` on the working tree over commit
+b163fe6.
