@@ -31,18 +31,19 @@ Nreset_on outn clkb vss vss nmos_lvt l=20n nfin=2 $ reset, matches Nreset_sp
 * offset trim
 * trim4 low loads siden and raises the threshold, trim4 high loads sidep and lowers it.
 * The small capacitors are above binary weight because each plate's wire load hides part of its capacitor.
+* The bank spans at least 45 mV either way at ff, where the trim is weakest, so a 3 sigma sampler still trims.
 Nsign_inv_p trim4b trim4 vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum size
 Nsign_inv_n trim4b trim4 vss vss nmos_rvt l=20n nfin=1 $ static control, minimum size
 Nside_p bankp trim4 vss vss nmos_lvt l=20n nfin=12 $ carries all four bit currents of side p
 Nside_n bankn trim4b vss vss nmos_lvt l=20n nfin=12 $ carries all four bit currents of side n
-Ctrim_p3 sidep plate_p3 {1.1f*cscale}
-Ctrim_p2 sidep plate_p2 {0.55f*cscale}
-Ctrim_p1 sidep plate_p1 {0.33f*cscale}
-Ctrim_p0 sidep plate_p0 {0.21f*cscale}
-Ctrim_n3 siden plate_n3 {1.1f*cscale}
-Ctrim_n2 siden plate_n2 {0.55f*cscale}
-Ctrim_n1 siden plate_n1 {0.33f*cscale}
-Ctrim_n0 siden plate_n0 {0.21f*cscale}
+Ctrim_p3 sidep plate_p3 {1.32f*cscale}
+Ctrim_p2 sidep plate_p2 {0.66f*cscale}
+Ctrim_p1 sidep plate_p1 {0.40f*cscale}
+Ctrim_p0 sidep plate_p0 {0.25f*cscale}
+Ctrim_n3 siden plate_n3 {1.32f*cscale}
+Ctrim_n2 siden plate_n2 {0.66f*cscale}
+Ctrim_n1 siden plate_n1 {0.40f*cscale}
+Ctrim_n0 siden plate_n0 {0.25f*cscale}
 Nbit_p3 plate_p3 trim3 bankp vss nmos_lvt l=20n nfin=8 $ bit switch, fins scale with the capacitor for even steps
 Nbit_p2 plate_p2 trim2 bankp vss nmos_lvt l=20n nfin=4 $ bit switch, fins scale with the capacitor
 Nbit_p1 plate_p1 trim1 bankp vss nmos_lvt l=20n nfin=2 $ bit switch, fins scale with the capacitor

@@ -405,11 +405,12 @@ def decisions(time, clock, output, supply, delay):
     return edges, (levels > supply / 2).astype(int)
 
 
-def ramp_offset(inputs, levels):
-    """Input at which decisions under a rising ramp turn from 0 to 1, midway between the last 0 and the first 1.
+def ramp_offset(inputs, levels, band):
+    """Input at which decisions under a rising ramp turn from 0 to 1, midway between the first 1 and the last 0.
 
-    The decisions must start at 0, end at 1 and change once, so a ramp that never crosses the offset,
-    or decisions that turn back, fail.
+    The decisions must start at 0 and end at 1, so a ramp that never crosses the offset fails. A sampler
+    whose decision leans on its last one may turn back near its offset, so the decisions may change more
+    than once, but only within band of input from the first 1 to the last 0; a wider spread fails.
     """
     inputs = np.asarray(inputs, dtype=float)
     levels = np.asarray(levels)
@@ -423,7 +424,9 @@ def ramp_offset(inputs, levels):
         raise ValueError(f"the decision is already 1 at {inputs[0]:.4g}, below the ramp's start")
     if levels[-1] == 0:
         raise ValueError(f"the decision is still 0 at {inputs[-1]:.4g}, above the ramp's end")
-    changes = np.flatnonzero(np.diff(levels))
-    if changes.size != 1:
-        raise ValueError(f"the decision changes {changes.size} times over the ramp")
-    return float((inputs[changes[0]] + inputs[changes[0] + 1]) / 2)
+    first_one = inputs[np.flatnonzero(levels == 1)[0]]
+    last_zero = inputs[np.flatnonzero(levels == 0)[-1]]
+    if last_zero - first_one > band:
+        changes = np.flatnonzero(np.diff(levels)).size
+        raise ValueError(f"the decision changes {changes} times over {last_zero - first_one:.4g} of the ramp")
+    return float((first_one + last_zero) / 2)

@@ -24,6 +24,8 @@ from lane import Cost  # noqa: E402
 SEEDS = tuple(range(1, 21))
 RAMP_MV = 10.5
 RAMP_EDGES = 43
+# A decision may lean on the last one near the offset, so the ramp may flip back and forth over up to 2 mV.
+CHATTER = 2e-3
 # On the nominal sampler at tt the trapezoidal rule at 2 ps put the ramp's flip within 0.1 mV of Gear at 1 ps
 # and decided every code alike, where Gear at 2 ps moved the flip 0.5 mV and 3 ps or more moved a decision.
 ACCURACY = {"method": "trap", "max_step": "2p", "options": ""}
@@ -225,7 +227,7 @@ def main(argv=None):
         if saturated:
             failures.append(f"seed {seed}: the search saturated at code {code}")
         try:
-            residuals[seed] = 1e3 * measure.ramp_offset(inputs[ramp], levels[seed][ramp])
+            residuals[seed] = 1e3 * measure.ramp_offset(inputs[ramp], levels[seed][ramp], CHATTER)
             print(f"seed{seed}_residual_mv = {residuals[seed]:.3f}")
         except ValueError as error:
             failures.append(f"seed {seed} at code {code}: {error}")

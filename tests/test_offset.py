@@ -64,27 +64,37 @@ def test_decisions_need_a_clock():
 def test_ramp_offset_lies_midway_at_the_flip():
     inputs = np.linspace(-10e-3, 10e-3, 41)
     levels = (inputs > 3.2e-3).astype(int)
-    assert measure.ramp_offset(inputs, levels) == pytest.approx(3.25e-3)
+    assert measure.ramp_offset(inputs, levels, 2e-3) == pytest.approx(3.25e-3)
     levels = (inputs > -6.1e-3).astype(int)
-    assert measure.ramp_offset(inputs, levels) == pytest.approx(-6.25e-3)
+    assert measure.ramp_offset(inputs, levels, 2e-3) == pytest.approx(-6.25e-3)
+
+
+def test_ramp_offset_takes_the_middle_of_a_narrow_turn_back():
+    inputs = np.linspace(-10e-3, 10e-3, 41)
+    levels = (inputs > 3.2e-3).astype(int)
+    levels[np.isclose(inputs, 2.5e-3)] = 1
+    assert measure.ramp_offset(inputs, levels, 2e-3) == pytest.approx(2.75e-3)
+    levels[np.isclose(inputs, 0.5e-3)] = 1
+    with pytest.raises(ValueError, match="changes 5 times"):
+        measure.ramp_offset(inputs, levels, 2e-3)
 
 
 @pytest.mark.parametrize("levels, message", [
     ([1, 1, 1, 1], "already 1"),
     ([0, 0, 0, 0], "still 0"),
-    ([0, 1, 0, 1], "changes 3 times"),
+    ([0, 1, 0, 1], "changes 3 times over 2"),
     ([0, 1, 2, 1], "0 or 1"),
 ])
 def test_ramp_offset_without_one_clean_flip_fails(levels, message):
     with pytest.raises(ValueError, match=message):
-        measure.ramp_offset([-2.0, -1.0, 1.0, 2.0], levels)
+        measure.ramp_offset([-2.0, -1.0, 1.0, 2.0], levels, 1.0)
 
 
 def test_ramp_offset_needs_a_rising_ramp_and_one_input_a_decision():
     with pytest.raises(ValueError, match="does not rise"):
-        measure.ramp_offset([2.0, 1.0, -1.0], [0, 1, 1])
+        measure.ramp_offset([2.0, 1.0, -1.0], [0, 1, 1], 1.0)
     with pytest.raises(ValueError, match="one input"):
-        measure.ramp_offset([-1.0, 0.0, 1.0], [0, 1])
+        measure.ramp_offset([-1.0, 0.0, 1.0], [0, 1], 1.0)
 
 
 def test_worst_residual_is_the_largest_magnitude_in_either_order():
