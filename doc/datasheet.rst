@@ -487,7 +487,7 @@ Each figure below comes from the block's own deck in ``benches/blocks/``, run wi
      - 87.5
      - deser.sp
 
-The rows of the table above come from the first lane's block decks. The delay line and the deskew have changed since (heavier slots and pull-ups in the line, per-phase trims in the deskew), and their present figures are in the two sections below. Neither has been swept over every code, because the delayline bench is not built yet. The sampler trim over mismatch seeds is in the next section. The sampler's trim range at ff_cold (±39 mV) falls short of the planned ±45 mV.
+The rows of the table above come from the first lane's block decks. The delay line and the deskew have changed since (heavier slots and pull-ups in the line, per-phase trims in the deskew), and their present figures are in the two sections below. Neither has been swept over every code, because the delayline bench is not built yet. The sampler rows come from the first cell, whose calibration short and trim bank have changed since, and the next sections give the sampler's present resolve time and offset after trim.
 
 Sampler offset after trim
 -------------------------
