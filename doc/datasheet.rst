@@ -1039,9 +1039,9 @@ Every block works at every crossing, and every block deck meets the specificatio
 
 The data CTLE loses most of its margin at slow transistors, 85 °C and fast passives. Its eye through the channel narrows to 42 mV and 0.36 UI there, against 81 mV and 0.61 UI at ss_hot, and 0.36 UI lies below the 0.40 UI that the specification sets for the lane's eye at the slow corners. Its boost to 4 GHz falls from 7.3 to 5.3 dB, its peak moves from 7.1 to 10.0 GHz and its DC gain falls by 1.9 dB (``doc/notes/ctle_fast_passives_boost.rst``). The lane bench has not been run at this crossing. With slow transistors at −20 °C the fast passives also narrow the eye, to 93 mV and 0.64 UI. At ff, 85 °C and slow passives the CTLE's output common mode reaches 0.326 V, above the 0.2 to 0.3 V of the architecture (section Blocks), and its eye stays open at 131 mV. The sampler bench holds its input common mode at 0.25 V, so it has not been run at 0.326 V.
 
-The sampler's trim capacitors scale with cscale, so its trim range follows the passives. It spans ±40 mV at ff, 0.665 V and 85 °C and ±41 mV at ss, −20 °C and fast passives, short of the planned ±45 mV as at ff_cold (±39 mV). At ss, 0.735 V and −20 °C the trim reaches ±58 mV, close to the ±60 mV end of the bench's offset ramp, beyond which the bench can not measure.
+The sampler's trim capacitors scale with cscale, so its trim range follows the passives. It spans ±40 mV at ff, 0.665 V and 85 °C and ±41 mV at ss, −20 °C and fast passives, short of the planned ±45 mV as at ff_cold (±39 mV). At ss, 0.735 V and −20 °C the trim reaches ±58 mV, close to the ±60 mV end of the bench's offset ramp, beyond which the bench can not measure. These runs used the sampler cell before its calibration short was mended and its trim capacitors grew by a fifth (section Sampler offset after trim), so the present trim spans about a fifth more at each crossing. We have not run the crossings again with the present cell.
 
-The DESER deck found no operating point at ss, 0.735 V and −20 °C, because its transient start ended in NaN on the clock and data drivers (``doc/notes/deser_crossed_operating_point.rst``). The script's copy of the deck now adds the 10 GΩ node shunts of the sampler deck. The table's DESER figures at that crossing come from a run with them, and the other DESER figures from the deck without them. At ss_cold the shunts moved no figure of the table and raised the DESER power by 0.01 µW.
+The DESER deck found no operating point at ss, 0.735 V and −20 °C, because its transient start ended in NaN on the clock and data drivers (``doc/notes/deser_crossed_operating_point.rst``). The deck now carries the 10 GΩ node shunts of the sampler deck itself. The table's DESER figures at that crossing come from a run with them, and the other DESER figures from the deck without them. At ss_cold the shunts moved no figure of the table and raised the DESER power by 0.01 µW.
 
 Accuracy
 ~~~~~~~~
