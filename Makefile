@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= tt
 LANE_RUN := build/signoff/ermin.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all venv osdi test lane channel model lint signoff plots margin-scan clean
+.PHONY: all venv osdi test lane channel model lint signoff plots margin-scan delayline-seeds delayline-sweep clean
 
 RTL := rtl/ermin_pkg.sv $(filter-out rtl/ermin_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
@@ -56,6 +56,20 @@ MARGIN_OPTIONS ?=
 margin-scan: venv osdi model
 	$(PYTHON) benches/margin_scan.py --corner $(CORNER) --folder build/margin --workers $(MARGIN_WORKERS) $(MARGIN_OPTIONS); \
 	status=$$?; $(PYTHON) benches/plot_margin.py build/margin/$(CORNER)/margin_scan.json doc/plots/margin_$(CORNER).png && exit $$status
+
+# Delay line phase skew over 20 mismatch seeds, and every code of the deskews and taps, outside CI,
+# each writing its table under build/delayline
+WORKERS ?= 3
+SWEEP ?= deskews taps
+delayline-seeds: venv osdi
+	$(PYTHON) benches/delayline.py --corner $(CORNER) --folder build/delayline/seeds_$(CORNER) --no-carries \
+	  --seeds $(shell seq 1 20) --workers $(WORKERS)
+
+delayline-sweep: venv osdi
+	for kind in $(SWEEP); do \
+	  $(PYTHON) benches/delayline.py --corner $(CORNER) --folder build/delayline/sweep_$(CORNER) --sweep $$kind \
+	    --workers $(WORKERS) || exit 1; \
+	done
 
 clean:
 	rm -rf build

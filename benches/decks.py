@@ -214,3 +214,87 @@ def lane_deck(setup, burst, codes, accuracy=ACCURATE):
     lines.append(lane_instance())
     lines += control(burst.end, accuracy["max_step"], "lane.txt", lane_vectors())
     return "\n".join(lines)
+
+
+# Block decks of the clock path
+
+CODE_SOURCE_OHMS = 200
+CLOCK_USERS = {"ckd": ("sampler", "deser", "divider"), "ckdb": ("sampler", "deser", "divider_dummy"),
+               "cke": ("sampler", "deser"), "ckeb": ("sampler", "deser")}
+
+
+def code_sources(name, width, codes, starts, edge=20e-12):
+    """Bit sources of a code bus through the logic output resistance, set to codes[i] from starts[i] on.
+
+    The first code holds from time 0, so starts[0] is not read.
+    """
+    if len(codes) != len(starts) or not codes:
+        raise ValueError("one start time a code")
+    if any(not 0 <= code < 1 << width for code in codes):
+        raise ValueError(f"a code of {name} does not fit its {width} bits")
+    lines = []
+    for bit in reversed(range(width)):
+        level = (codes[0] >> bit) & 1
+        points = [f"0 {{vdd*{level}}}"]
+        for code, start in zip(codes[1:], starts[1:]):
+            new = (code >> bit) & 1
+            if new != level:
+                points.append(f"{start:.4e} {{vdd*{level}}} {start + edge:.4e} {{vdd*{new}}}")
+                level = new
+        lines.append(f"v{name}{bit} {name}{bit}_source 0 pwl({' '.join(points)})")
+        lines.append(f"r{name}{bit} {name}{bit}_source {name}{bit} {CODE_SOURCE_OHMS}")
+    return lines
+
+
+def clock_drivers(source_p, source_n, ck="ck", ckb="ckb"):
+    """Two bench inverters on each phase, so the block sees real edges."""
+    lines = []
+    for index, (source, output) in enumerate(((source_p, ck), (source_n, ckb))):
+        middle = f"{output}n"
+        lines += [f"Ndriver_p{2 * index + 1} {middle} {source} vdd vdd pmos_lvt l=20n nfin=4",
+                  f"Ndriver_n{2 * index + 1} {middle} {source} 0 0 nmos_lvt l=20n nfin=4",
+                  f"Ndriver_p{2 * index + 2} {output} {middle} vdd vdd pmos_lvt l=20n nfin=4",
+                  f"Ndriver_n{2 * index + 2} {output} {middle} 0 0 nmos_lvt l=20n nfin=4"]
+    return lines
+
+
+def clock_input_loads(output, users):
+    """Copies of the clock input inverter of each sampler, DESER and divider on a deskew output.
+
+    Each of those cells takes its clock on a 4/3-fin inverter and nothing else, so a copy with 2 fF on
+    its output loads the clock as the cell does at a fraction of the devices.
+    """
+    lines = []
+    for user in users:
+        lines += [f"Nload_p_{output}_{user} {output}_{user} {output} vdd vdd pmos_lvt l=20n nfin=4",
+                  f"Nload_n_{output}_{user} {output}_{user} {output} 0 0 nmos_lvt l=20n nfin=3",
+                  f"Cload_{output}_{user} {output}_{user} 0 2f"]
+    return lines
+
+
+def carry_codes(width):
+    """(before, after) codes of every bit's carry, first with every higher bit clear, then set."""
+    full = (1 << width) - 1
+    low = [((1 << bit) - 1, 1 << bit) for bit in range(1, width)]
+    high = []
+    for bit in reversed(range(1, width - 1)):
+        upper = full & ~((1 << (bit + 1)) - 1)
+        high.append((upper | ((1 << bit) - 1), upper | (1 << bit)))
+    return low + high
+
+
+def clock_receiver_input(gate_open, edge=20e-12):
+    """The clock CTLE's output as CLKRX sees it, its bias and enable, and the clock gate opening at gate_open."""
+    return ["* clock CTLE output, a near-sine through 50 ohm",
+            "vclock_p clock_p 0 sin(0.25 0.1 4g 0 0 0)",
+            "vclock_n clock_n 0 sin(0.25 -0.1 4g 0 0 0)",
+            "rclock_p clock_p inp 50",
+            "rclock_n clock_n inn 50",
+            "cclock_p inp 0 2f",
+            "cclock_n inn 0 2f",
+            "",
+            "* bias and enables",
+            "iref ib 0 pwl(0 0 0.1n 0 0.12n {50u/rscale})",
+            "vrx_en rx_en 0 pwl(0 0 0.1n 0 0.12n {vdd})",
+            f"vgate_en gate_en 0 pwl(0 0 {gate_open:.4e} 0 {gate_open + edge:.4e} {{vdd}})",
+            ""]

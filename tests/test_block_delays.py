@@ -11,6 +11,7 @@ import delayline_carries  # noqa: E402
 import phase_skew  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import decks  # noqa: E402
 import mismatch  # noqa: E402
 
 PICO = 1e-12
@@ -124,8 +125,8 @@ def test_nulling_code():
 
 
 def test_carry_codes():
-    assert delayline_carries.carries(3) == [(1, 2), (3, 4), (5, 6)]
-    assert delayline_carries.carries(4) == [(1, 2), (3, 4), (7, 8), (11, 12), (13, 14)]
+    assert decks.carry_codes(3) == [(1, 2), (3, 4), (5, 6)]
+    assert decks.carry_codes(4) == [(1, 2), (3, 4), (7, 8), (11, 12), (13, 14)]
     data, edge, data_steps, edge_steps = delayline_carries.sequence([(1, 2), (3, 4)], [(1, 2)])
     assert data == [0, 1, 2, 3, 4, 1023]
     assert edge == [0, 1, 2, 511, 511, 511]

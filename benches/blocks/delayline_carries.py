@@ -18,6 +18,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import spice  # noqa: E402
+from decks import carry_codes, clock_drivers, code_sources  # noqa: E402
 from delays import burst_delays, code_steps, worst  # noqa: E402
 from measure import read_waveforms  # noqa: E402
 
@@ -38,17 +39,6 @@ MARGIN = 60e-12
 BOUNDS = {"tt": (0.6e-9, 1.1e-9), "ss_cold": (0.78e-9, 1.35e-9), "ss_hot": (0.78e-9, 1.35e-9),
           "ff_cold": (0.5e-9, 1.0e-9), "ff_hot": (0.5e-9, 1.0e-9)}
 CHAINS = {"ckd": "ck", "ckdb": "ckb", "cke": "ck", "ckeb": "ckb"}
-
-
-def carries(width):
-    """(before, after) codes of every bit's carry, first with every higher bit clear, then set."""
-    full = (1 << width) - 1
-    low = [((1 << bit) - 1, 1 << bit) for bit in range(1, width)]
-    high = []
-    for bit in reversed(range(1, width - 1)):
-        upper = full & ~((1 << (bit + 1)) - 1)
-        high.append((upper | ((1 << bit) - 1), upper | (1 << bit)))
-    return low + high
 
 
 def sequence(data_pairs, edge_pairs):
@@ -101,20 +91,6 @@ def clock_source(name, bounds, inverted):
     return f"{name} {name.removeprefix('v')} 0 pwl({' '.join(points)})"
 
 
-def bit_source(name, codes, bit, bounds):
-    """PWL source of one code bit, switching at each segment start."""
-    points = []
-    level = (codes[0] >> bit) & 1
-    points.append(f"0 {{vdd*{level}}}")
-    for index in range(1, len(codes)):
-        new = (codes[index] >> bit) & 1
-        if new != level:
-            start = bounds[index][0]
-            points.append(f"{start:.4e} {{vdd*{level}}} {start + EDGE:.4e} {{vdd*{new}}}")
-            level = new
-    return f"v{name}{bit} {name}{bit}_source 0 pwl({' '.join(points)})\nr{name}{bit} {name}{bit}_source {name}{bit} 200\n"
-
-
 def deck(data_codes, edge_codes, bounds):
     stop = bounds[-1][2]
     lines = ["ermin_delayline: every carry of both taps in sequence",
@@ -122,19 +98,13 @@ def deck(data_codes, edge_codes, bounds):
              "",
              "* clock drivers, a burst of clock periods for each code",
              clock_source("vsource_p", bounds, False),
-             clock_source("vsource_n", bounds, True),
-             "Ndriver_p1 ckn source_p vdd vdd pmos_lvt l=20n nfin=4",
-             "Ndriver_n1 ckn source_p 0 0 nmos_lvt l=20n nfin=4",
-             "Ndriver_p2 ck ckn vdd vdd pmos_lvt l=20n nfin=4",
-             "Ndriver_n2 ck ckn 0 0 nmos_lvt l=20n nfin=4",
-             "Ndriver_p3 ckbn source_n vdd vdd pmos_lvt l=20n nfin=4",
-             "Ndriver_n3 ckbn source_n 0 0 nmos_lvt l=20n nfin=4",
-             "Ndriver_p4 ckb ckbn vdd vdd pmos_lvt l=20n nfin=4",
-             "Ndriver_n4 ckb ckbn 0 0 nmos_lvt l=20n nfin=4",
-             "",
-             "* codes through the logic output resistance"]
-    lines += [bit_source("coded", data_codes, bit, bounds) for bit in range(DATA_BITS)]
-    lines += [bit_source("codee", edge_codes, bit, bounds) for bit in range(EDGE_BITS)]
+             clock_source("vsource_n", bounds, True)]
+    lines += clock_drivers("source_p", "source_n")
+    lines += ["",
+              "* codes through the logic output resistance"]
+    starts = [start for start, _, _ in bounds]
+    lines += code_sources("coded", DATA_BITS, data_codes, starts, EDGE)
+    lines += code_sources("codee", EDGE_BITS, edge_codes, starts, EDGE)
     data_ports = " ".join(f"coded{bit}" for bit in reversed(range(DATA_BITS)))
     edge_ports = " ".join(f"codee{bit}" for bit in reversed(range(EDGE_BITS)))
     lines += ["",
@@ -193,7 +163,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = spice.prepare(args.folder or spice.ROOT / "build" / "dev" / f"delayline_carries_{args.corner}")
-    data_codes, edge_codes, data_steps, edge_steps = sequence(carries(DATA_BITS), carries(EDGE_BITS))
+    data_codes, edge_codes, data_steps, edge_steps = sequence(carry_codes(DATA_BITS), carry_codes(EDGE_BITS))
     header = spice.corner_header(args.corner)
     supply = spice.corners()[args.corner]["vdd"]
     shortest, longest = BOUNDS[args.corner]

@@ -105,3 +105,32 @@ def nulling_code(skews, codes):
         raise ValueError(f"the skew does not change sign from {skews[0]:.4g} to {skews[-1]:.4g}")
     index = int(np.argmin(np.abs(skews)))
     return codes[index], skews[index]
+
+
+def running_delays(time, source, output, level, launches, period, longest):
+    """Delay from each given source rising edge to the output rising edge it makes, on a running clock.
+
+    The clock runs through the whole waveform and the output must keep every pulse, so the n-th rising
+    output edge belongs to the n-th rising source edge. A lost, added or runt pulse fails, and so does
+    a given edge that is no source edge, an output edge missing at the end, or a delay outside 0 to
+    longest.
+    """
+    sources = crossings(time, source, level, "rise")
+    arrivals = crossings(time, output, level, "rise")
+    if sources.size < 2 or arrivals.size < 2:
+        raise ValueError("fewer than two rising edges on the source or the output")
+    if not sources[0] < arrivals[0] < sources[0] + longest:
+        raise ValueError(f"the first output edge at {arrivals[0]:.4g} s is not the first source edge's")
+    check_pulses(time, output, level, period)
+    delays = []
+    for launch in launches:
+        index = int(np.argmin(np.abs(sources - launch)))
+        if abs(sources[index] - launch) > period / 4:
+            raise ValueError(f"no source edge near {launch:.4g} s")
+        if index >= arrivals.size:
+            raise ValueError(f"the output edge of the source edge at {sources[index]:.4g} s is missing")
+        delay = arrivals[index] - sources[index]
+        if not 0 < delay < longest:
+            raise ValueError(f"a delay of {delay:.4g} s from {sources[index]:.4g} s, outside 0 to {longest:.4g} s")
+        delays.append(delay)
+    return np.array(delays)

@@ -21,6 +21,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import spice  # noqa: E402
+from decks import CLOCK_USERS, clock_input_loads, clock_receiver_input, code_sources  # noqa: E402
 from delays import nulling_code, phase_skew  # noqa: E402
 from mismatch import separate_copies, with_mismatch  # noqa: E402
 from measure import read_waveforms  # noqa: E402
@@ -49,30 +50,6 @@ def trim_sequence():
             + [(code, MID) for code in range(MID, TOP)] + [(TOP, code) for code in range(MID, -1, -1)])
 
 
-def code_lines(name, bits, value):
-    lines = []
-    for bit in reversed(range(bits)):
-        level = (value >> bit) & 1
-        lines.append(f"v{name}{bit} {name}{bit}_source 0 {{vdd*{level}}}")
-        lines.append(f"r{name}{bit} {name}{bit}_source {name}{bit} 200")
-    return lines
-
-
-def trim_lines(name, codes, starts):
-    lines = []
-    for bit in reversed(range(5)):
-        level = (codes[0] >> bit) & 1
-        points = [f"0 {{vdd*{level}}}"]
-        for code, start in zip(codes[1:], starts[1:]):
-            new = (code >> bit) & 1
-            if new != level:
-                points.append(f"{start:.4e} {{vdd*{level}}} {start + EDGE:.4e} {{vdd*{new}}}")
-                level = new
-        lines.append(f"v{name}{bit} {name}{bit}_source 0 pwl({' '.join(points)})")
-        lines.append(f"r{name}{bit} {name}{bit}_source {name}{bit} 200")
-    return lines
-
-
 def segment_starts(count):
     """Times at which each segment's trims are set; the first holds from the start of the run."""
     return [0.0] + [FIRST_SEGMENT + index * SEGMENT for index in range(1, count)]
@@ -91,24 +68,12 @@ def deck(sequence):
     lines = ["ermin clock path: data tap phase skew against the per-phase trims",
              "vdd vdd 0 {vdd}",
              "",
-             "* clock CTLE output, a near-sine through 50 ohm",
-             "vclock_p clock_p 0 sin(0.25 0.1 4g 0 0 0)",
-             "vclock_n clock_n 0 sin(0.25 -0.1 4g 0 0 0)",
-             "rclock_p clock_p inp 50",
-             "rclock_n clock_n inn 50",
-             "cclock_p inp 0 2f",
-             "cclock_n inn 0 2f",
-             "",
-             "* bias and enables",
-             "iref ib 0 pwl(0 0 0.1n 0 0.12n {50u/rscale})",
-             "vrx_en rx_en 0 pwl(0 0 0.1n 0 0.12n {vdd})",
-             f"vgate_en gate_en 0 pwl(0 0 {GATE_OPEN:.4e} 0 {GATE_OPEN + EDGE:.4e} {{vdd}})",
-             "",
+             *clock_receiver_input(GATE_OPEN, EDGE),
              "* codes through the logic output resistance"]
-    lines += code_lines("coded", 10, DATA_CODE) + code_lines("codee", 9, EDGE_CODE)
-    lines += code_lines("skew", 6, DESKEW_CODE)
-    lines += trim_lines("trimck", [ck for ck, _ in sequence], starts)
-    lines += trim_lines("trimckb", [ckb for _, ckb in sequence], starts)
+    lines += code_sources("coded", 10, [DATA_CODE], [0]) + code_sources("codee", 9, [EDGE_CODE], [0])
+    lines += code_sources("skew", 6, [DESKEW_CODE], [0])
+    lines += code_sources("trimck", 5, [ck for ck, _ in sequence], starts)
+    lines += code_sources("trimckb", 5, [ckb for _, ckb in sequence], starts)
     lines += ["",
               "* clock path",
               "xrx inp inn ib rx_en ck ckb vdd 0 ermin_clkrx",
@@ -123,11 +88,8 @@ def deck(sequence):
               "Nload_n_ckeb load_ckeb ckeb0 0 0 nmos_lvt l=20n nfin=2",
               "",
               "* clock inputs of the samplers, DESER and divider on ckd, and their copies on ckdb"]
-    for output, users in (("ckd", ("sampler", "deser", "divider")), ("ckdb", ("sampler", "deser", "divider_dummy"))):
-        for user in users:
-            lines += [f"Nload_p_{output}_{user} {output}_{user} {output} vdd vdd pmos_lvt l=20n nfin=4",
-                      f"Nload_n_{output}_{user} {output}_{user} {output} 0 0 nmos_lvt l=20n nfin=3",
-                      f"Cload_{output}_{user} {output}_{user} 0 2f"]
+    for output in ("ckd", "ckdb"):
+        lines += clock_input_loads(output, CLOCK_USERS[output])
     for net in ("ck", "ckb", "gck", "gckb", "ckd0", "ckdb0", "cke0", "ckeb0", "ckd", "ckdb"):
         lines.append(f"Cwire_{net} {net} 0 {{0.15f*wire_scale}}")
     lines += ["",

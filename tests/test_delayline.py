@@ -1,0 +1,206 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
+
+import delayline  # noqa: E402
+import delays  # noqa: E402
+import mismatch  # noqa: E402
+
+PICO = 1e-12
+PERIOD = delayline.PERIOD
+TIME = np.arange(0, 8e-9, 0.5 * PICO)
+
+
+def clock(first_rise, delay_at=lambda t: 0.0, high=0.5, drop=None, squeeze=None):
+    """0 to 1 V clock whose rising edge launched at t comes delay_at(t) later, its high phase high periods long."""
+    values = np.zeros_like(TIME)
+    rise, number = first_rise, 0
+    while rise < TIME[-1]:
+        if number != drop:
+            start = rise + delay_at(rise)
+            stop = start + (0.1 if number == squeeze else high) * PERIOD
+            values += np.clip((TIME - start) / (20 * PICO) + 0.5, 0, 1)
+            values -= np.clip((TIME - stop) / (20 * PICO) + 0.5, 0, 1)
+        rise += PERIOD
+        number += 1
+    return values
+
+
+def stepped(t):
+    """Delay of 700 ps before 3 ns and 763 ps after, both longer than a period."""
+    return 700 * PICO if t < 3e-9 else 763 * PICO
+
+
+SOURCE = clock(100 * PICO)
+LAUNCHES = [100 * PICO + 4 * PERIOD, 100 * PICO + 16 * PERIOD]
+
+
+def test_running_delays_pair_edges_by_count():
+    found = delays.running_delays(TIME, SOURCE, clock(100 * PICO, stepped), 0.5, LAUNCHES, PERIOD, 1.5e-9)
+    assert found == pytest.approx([700 * PICO, 763 * PICO], abs=0.05 * PICO)
+
+
+def test_running_delays_take_rising_edges():
+    # A high phase of 0.3 periods moves every falling edge 50 ps from where a square clock has it.
+    found = delays.running_delays(TIME, SOURCE, clock(100 * PICO, lambda t: 700 * PICO, high=0.3), 0.5,
+                                  LAUNCHES, PERIOD, 1.5e-9)
+    assert found == pytest.approx([700 * PICO, 700 * PICO], abs=0.05 * PICO)
+
+
+def test_running_delays_lost_or_runt_pulse_fails():
+    with pytest.raises(ValueError):
+        delays.running_delays(TIME, SOURCE, clock(100 * PICO, stepped, drop=9), 0.5, LAUNCHES, PERIOD, 1.5e-9)
+    with pytest.raises(ValueError):
+        delays.running_delays(TIME, SOURCE, clock(100 * PICO, stepped, squeeze=9), 0.5, LAUNCHES, PERIOD, 1.5e-9)
+
+
+def test_running_delays_missing_edge_or_launch_fails():
+    late = [100 * PICO + 30 * PERIOD]
+    with pytest.raises(ValueError, match="missing"):
+        delays.running_delays(TIME, SOURCE, clock(100 * PICO, stepped), 0.5, late, PERIOD, 1.5e-9)
+    with pytest.raises(ValueError, match="no source edge"):
+        delays.running_delays(TIME, SOURCE, clock(100 * PICO, stepped), 0.5, [LAUNCHES[0] + PERIOD / 2],
+                              PERIOD, 1.5e-9)
+    with pytest.raises(ValueError):
+        delays.running_delays(TIME, SOURCE, np.zeros_like(TIME), 0.5, LAUNCHES, PERIOD, 1.5e-9)
+
+
+def test_running_delays_output_before_source_fails():
+    early = clock(100 * PICO - 80 * PICO)
+    with pytest.raises(ValueError, match="first output edge"):
+        delays.running_delays(TIME, SOURCE, early, 0.5, LAUNCHES, PERIOD, 1.5e-9)
+
+
+def test_carry_sequence_holds_every_carry_and_both_ends():
+    data, edge, data_steps, edge_steps = delayline.carry_sequence()
+    assert len(data) == len(edge) == 36
+    assert data[0] == edge[0] == 0 and data[-1] == 1023 and 511 in edge
+    pairs = {(data[a], data[b]) for a, b in data_steps}
+    assert {(511, 512), (895, 896), (1021, 1022), (1, 2), (0, 1), (1022, 1023)} <= pairs
+    assert all(data[b] - data[a] == 1 for a, b in data_steps)
+    assert {(edge[a], edge[b]) for a, b in edge_steps} >= {(255, 256), (447, 448), (509, 510), (510, 511)}
+    assert len(data_steps) == 21 and len(edge_steps) == 19
+
+
+def code_at(deck, name, width, time):
+    value = 0
+    for bit in range(width):
+        line = re.search(rf"(?m)^v{name}{bit} \S+ 0 pwl\((.*)\)$", deck).group(1)
+        points = re.findall(r"(\S+) \{vdd\*(\d)\}", line)
+        level = [int(point_level) for point_time, point_level in points if float(point_time) <= time][-1]
+        value |= level << bit
+    return value
+
+
+def test_codes_hold_from_change_until_the_measured_edges_leave_the_line():
+    data, edge, _, _ = delayline.carry_sequence()
+    bounds = [delayline.line_bound("ss_hot", a, b) for a, b in zip(data, edge)]
+    segments = delayline.schedule(bounds)
+    deck = delayline.line_deck(data, edge, segments, delayline.ACCURACY["bench"])
+    for index, (change, launch, end) in enumerate(segments):
+        assert launch - change >= delayline.SETTLE_PERIODS * PERIOD - 1e-15
+        assert (launch - delayline.LEAD) / PERIOD == pytest.approx(round((launch - delayline.LEAD) / PERIOD))
+        assert end >= launch + PERIOD / 2 + bounds[index]
+        for time in (launch - 2 * PERIOD, end - 1e-12):
+            assert code_at(deck, "coded", 10, time) == data[index]
+            assert code_at(deck, "codee", 9, time) == edge[index]
+    assert code_at(deck, "dskd", 6, 1e-9) == 32 and code_at(deck, "ptdo", 5, 1e-9) == 16
+    assert f"tran 1p {segments[-1][2]:.4e} 0 1.5p" in deck
+
+
+def test_line_bound_grows_with_either_tap():
+    assert delayline.line_bound("tt", 0, 0) == pytest.approx(0.6e-9)
+    assert delayline.line_bound("tt", 1023, 0) == pytest.approx(1.1e-9)
+    assert delayline.line_bound("tt", 0, 511) == pytest.approx(1.1e-9)
+    assert delayline.line_bound("tt", 0, 255) < delayline.line_bound("tt", 0, 256)
+
+
+def test_carry_figures_in_both_orders():
+    data = [0, 1, 2, 3, 4, 7]
+    edge = [0, 1, 2, 3, 3, 3]
+    data_steps, edge_steps = [(0, 1), (1, 2), (2, 3), (3, 4)], [(0, 1), (1, 2), (2, 3)]
+    rising = np.array([100.0, 101.5, 101.2, 103.0, 104.0, 110.0])
+    figures, places = delayline.carry_figures(
+        {"ckd": rising, "ckdb": rising + 1, "cke": rising[::-1].copy(), "ckeb": rising},
+        data, edge, data_steps, edge_steps, widths=(3, 2))
+    assert figures["ckd_min_step_ps"] == pytest.approx(-0.3)
+    assert places["ckd"] == ("2 to 3", "1 to 2")
+    assert figures["ckd_range_ps"] == pytest.approx(10.0)
+    assert figures["cke_range_ps"] == pytest.approx(101.2 - 110.0)
+    assert places["cke"] == ("1 to 2", "0 to 1")
+    assert figures["range_ps"] == pytest.approx(-8.8)
+    assert figures["max_step_ps"] == pytest.approx(1.8)
+    assert figures["min_step_ps"] == pytest.approx(-6.0)
+
+
+def test_carry_figures_without_the_full_code_fail():
+    values = np.array([1.0, 2.0, 3.0])
+    with pytest.raises(ValueError):
+        delayline.carry_figures({"ckd": values}, [0, 1, 2], [0, 1, 2], [(0, 1)], [(0, 1)], widths=(3, 2))
+
+
+def test_trim_cover():
+    assert delayline.trim_cover([5.0, 40.0, -30.0]) == (5.0, 40.0, -30.0, True)
+    assert delayline.trim_cover([-25.0, -2.0, -60.0])[3] is False
+    assert delayline.trim_cover([25.0, 60.0, 2.0])[3] is False
+    with pytest.raises(ValueError):
+        delayline.trim_cover([5.0, -30.0, 40.0])
+    with pytest.raises(ValueError):
+        delayline.trim_cover([50.0, 40.0, -30.0])
+
+
+CELLS = """.subckt inner a b vdd vss
+Nn b a vss vss nmos_lvt l=20n nfin=2 $ pull-down
+.ends inner
+.subckt outer a b vdd vss
+xone a m vdd vss inner
+xtwo m b vdd vss inner
+.ends outer
+"""
+
+
+def test_own_copies_give_every_instance_its_devices():
+    copies, top = mismatch.own_copies(CELLS, ["xa in mid vdd 0 outer", "xb mid out vdd 0 outer"])
+    assert top == ["xa in mid vdd 0 outer_xa", "xb mid out vdd 0 outer_xb"]
+    assert copies.count(".subckt inner_") == 4 and copies.count(".subckt outer_") == 2
+    assert "xtwo m b vdd vss inner_xb_xtwo" in copies
+    drawn = mismatch.with_mismatch(copies, np.random.default_rng(1))
+    values = re.findall(r"delvtrand=(\S+)", drawn)
+    assert len(values) == 4 and len(set(values)) == 4
+
+
+def test_own_copies_of_an_unknown_cell_fail():
+    with pytest.raises(ValueError):
+        mismatch.own_copies(CELLS, ["xa in out vdd 0 nokit_inverter"])
+
+
+def test_netlist_text_follows_includes(tmp_path):
+    (tmp_path / "cell.sp").write_text(CELLS)
+    (tmp_path / "cells.spice").write_text(f'.include "{tmp_path / "cell.sp"}"\n')
+    assert delayline.netlist_text(tmp_path / "cells.spice") == CELLS
+    (tmp_path / "broken.spice").write_text(".include missing.sp\n")
+    with pytest.raises(OSError):
+        delayline.netlist_text(tmp_path / "broken.spice")
+
+
+def test_seed_deck_sets_each_trim_before_its_window():
+    deck = delayline.seed_deck(delayline.TRIMS, delayline.ACCURACY["bench"])
+    for index, (even, odd) in enumerate(delayline.TRIMS):
+        for time in delayline.skew_deck.window(index):
+            assert code_at(deck, "ptde", 5, time) == code_at(deck, "ptee", 5, time) == even
+            assert code_at(deck, "ptdo", 5, time) == code_at(deck, "pteo", 5, time) == odd
+    assert "{path}" in deck and "xdskd" not in deck
+
+
+def test_missing_waveforms_fail(tmp_path):
+    with pytest.raises(ValueError):
+        delayline.output_delays(tmp_path / "waves.txt", [(0, 1e-9, 2e-9)], 0.7, 1.5e-9)
+    (tmp_path / "waves.txt").write_text("time v(ckd)\n0 0\n1e-12 x\n")
+    with pytest.raises(ValueError):
+        delayline.seed_skews(tmp_path / "waves.txt", 3, 0.7)
