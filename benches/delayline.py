@@ -46,10 +46,14 @@ FIRST_PERIODS = 8
 SETTLE_PERIODS = 3
 MARGIN = 60e-12
 OUTPUTS = {"ckd": "ck", "ckdb": "ckb", "cke": "ck", "ckeb": "ckb"}
-# Upper bounds of the line's delay at code 0 and at full code (s), from the carry block deck
-LINE_BOUNDS = {"tt": (0.6e-9, 1.1e-9), "ss_cold": (0.78e-9, 1.35e-9), "ss_hot": (0.78e-9, 1.35e-9),
-               "ff_cold": (0.5e-9, 1.0e-9), "ff_hot": (0.5e-9, 1.0e-9)}
-# Upper bound of the two tap gates' and deskews' delay at any deskew code (s)
+LINE_OUTPUTS = {"ckd": "ckd0", "ckdb": "ckdb0", "cke": "cke0", "ckeb": "ckeb0"}
+# Upper bounds of the line's delay at code 0 and at full code (s): the delay to ckd in the first tt and
+# ss_hot runs less 150 ps for the tap gate and deskew, plus 5%, ss_cold taken as ss_hot and the fast
+# corners as 0.87 of tt. The run fails when a measured edge had not left the line at the next code change.
+LINE_BOUNDS = {"tt": (0.78e-9, 1.16e-9), "ss_cold": (0.98e-9, 1.39e-9), "ss_hot": (0.98e-9, 1.39e-9),
+               "ff_cold": (0.68e-9, 1.01e-9), "ff_hot": (0.68e-9, 1.01e-9)}
+# Upper bound of the two tap gates' and deskews' delay at any deskew code (s), which the run adds after
+# the last segment so that its edges reach the outputs
 AFTER_LINE = 0.5e-9
 ACCURACY = {"bench": {"max_step": "1.5p", "options": ""},
             "fine": {"max_step": "1p", "options": " chgtol=1e-16"}}
@@ -157,7 +161,7 @@ def control(stop, accuracy, vectors):
 def line_deck(data_codes, edge_codes, segments, accuracy, deskews=(DESKEW_MID, DESKEW_MID)):
     """Both taps on a running clock, codes changed at each segment's start."""
     starts = [change for change, _, _ in segments]
-    stop = segments[-1][2]
+    stop = segments[-1][2] + AFTER_LINE
     lines = ["ermin delay line: both taps through their tap gates and deskews on a running clock",
              "vdd vdd 0 {vdd}",
              "",
@@ -176,17 +180,28 @@ def line_deck(data_codes, edge_codes, segments, accuracy, deskews=(DESKEW_MID, D
               "Cwire_ck ck 0 {0.15f*wire_scale}",
               "Cwire_ckb ckb 0 {0.15f*wire_scale}"]
     lines += tap_lines(deskews, starts=starts)
-    lines += control(stop, accuracy, ["ck", "ckb", *OUTPUTS])
+    lines += control(stop, accuracy, ["ck", "ckb", *OUTPUTS, *LINE_OUTPUTS.values()])
     return "\n".join(lines) + "\n"
 
 
 def output_delays(waves, segments, supply, longest):
-    """Delay of each segment's measured edge at each output (ps), from ck or ckb at the line's input."""
-    table = read_waveforms(waves, [f"v({name})" for name in ("ck", "ckb", *OUTPUTS)])
+    """Delay of each segment's measured edge at each output (ps), from ck or ckb at the line's input.
+
+    Each measured edge must have left the line before the next segment's codes change.
+    """
+    table = read_waveforms(waves, [f"v({name})" for name in ("ck", "ckb", *OUTPUTS, *LINE_OUTPUTS.values())])
+    changes = np.array([change for change, _, _ in segments[1:]] + [np.inf])
     delays = {}
     for output, source in OUTPUTS.items():
         offset = 0.0 if source == "ck" else PERIOD / 2
-        launches = [launch + offset for _, launch, _ in segments]
+        launches = np.array([launch + offset for _, launch, _ in segments])
+        exits = launches + running_delays(table["time"], table[f"v({source})"],
+                                          table[f"v({LINE_OUTPUTS[output]})"], supply / 2, launches,
+                                          PERIOD, longest)
+        late = np.flatnonzero(exits >= changes)
+        if late.size:
+            raise ValueError(f"the edge measured at {output} in segment {late[0]} was still in the line "
+                             f"when the codes changed; the line bounds are too short")
         delays[output] = running_delays(table["time"], table[f"v({source})"], table[f"v({output})"],
                                         supply / 2, launches, PERIOD, longest) * 1e12
     return delays

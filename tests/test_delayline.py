@@ -111,13 +111,13 @@ def test_codes_hold_from_change_until_the_measured_edges_leave_the_line():
             assert code_at(deck, "coded", 10, time) == data[index]
             assert code_at(deck, "codee", 9, time) == edge[index]
     assert code_at(deck, "dskd", 6, 1e-9) == 32 and code_at(deck, "ptdo", 5, 1e-9) == 16
-    assert f"tran 1p {segments[-1][2]:.4e} 0 1.5p" in deck
+    assert f"tran 1p {segments[-1][2] + delayline.AFTER_LINE:.4e} 0 1.5p" in deck
 
 
 def test_line_bound_grows_with_either_tap():
-    assert delayline.line_bound("tt", 0, 0) == pytest.approx(0.6e-9)
-    assert delayline.line_bound("tt", 1023, 0) == pytest.approx(1.1e-9)
-    assert delayline.line_bound("tt", 0, 511) == pytest.approx(1.1e-9)
+    assert delayline.line_bound("tt", 0, 0) == pytest.approx(0.78e-9)
+    assert delayline.line_bound("tt", 1023, 0) == pytest.approx(1.16e-9)
+    assert delayline.line_bound("tt", 0, 511) == pytest.approx(1.16e-9)
     assert delayline.line_bound("tt", 0, 255) < delayline.line_bound("tt", 0, 256)
 
 
@@ -204,3 +204,23 @@ def test_missing_waveforms_fail(tmp_path):
     (tmp_path / "waves.txt").write_text("time v(ckd)\n0 0\n1e-12 x\n")
     with pytest.raises(ValueError):
         delayline.seed_skews(tmp_path / "waves.txt", 3, 0.7)
+
+
+def test_an_edge_still_in_the_line_at_the_next_change_fails(tmp_path):
+    time = TIME[TIME < 5e-9]
+    source = SOURCE[:time.size]
+    waves = {"ck": source, "ckb": 1 - source}
+    for output, line in delayline.LINE_OUTPUTS.items():
+        base = source if output in ("ckd", "cke") else 1 - source
+        waves[line] = np.interp(time - 600 * PICO, time, base, left=base[0])
+        waves[output] = np.interp(time - 900 * PICO, time, base, left=base[0])
+    names = list(waves)
+    rows = np.column_stack([time] + [waves[name] for name in names])
+    path = tmp_path / "waves.txt"
+    np.savetxt(path, rows, header=" ".join(["time"] + [f"v({name})" for name in names]), comments="")
+    launch = 100 * PICO + 4 * PERIOD
+    found = delayline.output_delays(path, [(0.0, launch, 2e-9), (2e-9, launch + 8 * PERIOD, 4e-9)], 1.0, 1.5e-9)
+    assert found["ckd"] == pytest.approx([900.0, 900.0], abs=0.05)
+    with pytest.raises(ValueError, match="still in the line"):
+        delayline.output_delays(path, [(0.0, launch, 1.5e-9), (launch + 0.5e-9, launch + 8 * PERIOD, 4e-9)],
+                                1.0, 1.5e-9)
