@@ -551,6 +551,77 @@ The carry bench steps both taps through every carry of every bit, with every hig
 
 Every carry steps forward at tt, ss_hot, ff_cold and ff_hot, and every step lies under the 2 ps design target. The smallest carry is thin at ff_hot, 0.05 ps on the data tap's 511 to 512 carry, where the two-fin line had 0.34 ps on its 255 to 256 carry. At ss_hot the carry into bit 6 with both top bits set now steps forward by 1.44 to 1.46 ps on the edge tap (447 to 448) and 1.06 to 1.10 ps on the data tap (895 to 896). The ranges are about 100 ps shorter than the two-fin line's. The ff_cold range is 346 ps, above the plan's 300 ps. The ss_cold corner was not run on this cell. Each figure is from ``python3 benches/blocks/delayline_carries.py CORNER`` on the cell now in ``analog/``.
 
+Through the tap gates and deskews
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay line bench (``benches/delayline.py``) holds the specification's delay rows. Its carry deck drives both taps of the line from bench inverters on a 4 GHz clock that runs through the whole transient, through both tap gates, open, and both deskews at code 32 with their phase trims at 16. Each deskew output carries copies of the clock input inverter of every sampler, DESER and divider on it in the lane, and every net the lane's 0.15 fF × wire_scale. Both taps step side by side through the same codes as the carry block deck, with the edge tap holding its full code once done, and the codes change while the clock runs. The rising edge launched three periods after each change is timed at ckd, ckdb, cke and ckeb, and each segment lasts until that edge has left the line. The bench fails on a lost, added or runt pulse anywhere on an output and on a measured edge still in the line at the next code change. Neighbouring codes in the sequence one code apart are steps as well, so each output has 21 (data) or 19 (edge) steps besides its range. ``range_ps`` is the smallest of the four ranges and ``max_step_ps`` and ``min_step_ps`` the extremes over all steps of all four outputs.
+
+The runs below are ``signoff sim signoff/ermin.toml delayline --corner tt --at wire_scale=1`` and ``signoff sim signoff/ermin.toml delayline --corner ss_hot`` on commit eecb6d4, schematic, with a 1.5 ps maximum step and ngspice's default charge tolerance. The ss_hot runs stopped at the bench's 40-minute limit of that commit during their second seed, after printing every carry figure, and the limit is now 75 minutes.
+
+.. list-table:: Delay line bench, both taps through the tap gates and deskews, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_hot, wire_scale = 2
+     - Specification
+   * - range, smallest of the four outputs (ps)
+     - 355.5 (cke)
+     - 388.5 (cke)
+     - 388.2 (ckeb)
+     - at least 190
+   * - largest step (ps)
+     - 1.686 (cke, 479 to 480)
+     - 1.609 (ckeb, 63 to 64)
+     - 2.424 (ckeb, 447 to 448)
+     - at most 6
+   * - smallest step (ps)
+     - 0.328 (ckd, 31 to 32)
+     - 0.356 (ckdb, 1022 to 1023)
+     - 0.359 (ckdb, 1007 to 1008)
+     - at least 0
+   * - data tap range at ckd, ckdb (ps)
+     - 355.9, 355.9
+     - 388.9, 388.9
+     - 388.6, 388.6
+     -
+   * - edge tap range at cke, ckeb (ps)
+     - 355.5, 355.6
+     - 388.5, 388.5
+     - 388.3, 388.2
+     -
+   * - largest step, data tap (ps)
+     - 1.359 (ckdb, 959 to 960)
+     - 1.258 (ckdb, 127 to 128)
+     - 1.580 (ckd, 895 to 896)
+     -
+   * - smallest step, edge tap (ps)
+     - 0.658 (ckeb, 495 to 496)
+     - 0.721 (ckeb, 509 to 510)
+     - 0.717 (cke, 508 to 509)
+     -
+   * - time points, Newton iterations of the carry deck
+     - 53,921, 204,594
+     - 59,782, 217,399
+     - 59,782, 214,078
+     -
+   * - CPU time of the carry deck (s)
+     - 1905
+     - 2020
+     - 1969
+     -
+
+Every step is forward and under 2.5 ps at all three, and every range is above 355 ps. The ranges agree with the carry block deck's (356 ps at tt, 389 ps at ss_hot) to within 0.5 ps and the smallest steps with its 0.31 and 0.35 ps to within 0.02 ps, while the largest steps are 0.06 to 0.15 ps above its 1.54 and 1.55 ps. The ss_cold, ff_cold and ff_hot corners and ss_cold with wire_scale = 2 have not been run through the bench.
+
+The ss_hot run with wire_scale = 2 is less sure than the others. There the ckb edge that the bench times differs by up to 0.39 ps (ckeb) from the two ckb edges launched one and two periods before it, which agree with each other, and its ckeb step at 447 to 448 is 2.42 ps against 1.95 ps on cke. At tt and ss_hot the three edges agree within 0.025 and 0.062 ps. The cause is not known (``doc/notes/delayline_bench_bounds.rst``), and an error of that size moves none of the three rows' verdicts.
+
+We have not run the carry deck with a finer step and tighter charge tolerance, so how far its 1.5 ps step and default chgtol leave these steps from a converged run is not known. A run at 1 ps and 1e-16 C (``--accuracy fine``) at ss_hot was stopped unfinished for lack of time. The carry block deck runs at the same step, so its agreement with the bench is no test of convergence.
+
+The carry deck alone took 1905 to 2020 CPU seconds a corner with two other runs beside it, against the 4.5 CPU minutes that the bench may take a corner, and each mismatch seed about 167 CPU seconds more. At tt it runs 75.4 ns of a deck of about 890 devices, at 715 time points a nanosecond and 3.8 Newton iterations a time point. Each of its 36 segments lasts about 3.5 periods and the line's delay bound, 1.8 to 2.4 ns. Meeting the budget would take about an eighth of that cost. A shorter settling wait would save at most two of the 3.5 periods a segment, since the edges agree within 0.062 ps from one period after a change, and a segment cannot be shorter than the line's delay. The rest would need a larger time step shown to hold every step within 0.1 ps of a converged run, and we have not measured one.
+
+The ``delayline-sweep`` target steps both deskews over all 64 codes with the line at code 0, and both taps over every code in decks of 64 codes. Neither has been run. From the carry deck's cost the deskew sweep, 64 segments of about 2.2 ns, would take about 1 CPU hour at tt, and the tap sweep, 1,024 segments of about 2 ns, about 14 CPU hours.
+
 Deskew and per-phase trims
 --------------------------
 
@@ -726,6 +797,68 @@ The phase-skew bench runs the data tap's clock path as in the lane: CLKRX from a
      - 1.25
 
 At tt the four seeds skew ckdb by −6.4 to +13.8 ps and trim to within 0.47 ps. At ss_hot they skew by −8.2 to +20.7 ps and trim to within 0.55 ps. Every residual lies inside the trim step at its pair. In each of the eight runs the skew falls at all 62 steps of the path, by 1.03 to 2.11 ps a step, from +38.0 to +74.5 ps at trims 0, 31 down to −30.2 to −57.4 ps at trims 31, 0. Since the earlier run on the cells of f2590ec, the delay line's stage pull-ups have grown from 2 to 4 fins and the devices have moved to the limited model. Each device keeps its place in the draws, yet every seed's skew has changed, and we have not rerun the old deck to separate the two causes. Seed 4 at ss_hot now skews by 20.7 ps, and trimck at 30 nulls it with trimckb at 16, so none of these runs moves both trims away from 16. The bench's tests (``tests/test_phase_skew.py``) cover a skew of 23.4 ps that needs trimckb at 15. Each seed took 540 to 700 CPU seconds, 2639 s for the four tt seeds and 2461 s for the four ss_hot seeds.
+
+The delay line bench runs the same clock path with both taps, the edge tap at code 128 through its own tap gate and deskew, and both tap gates. Every device of CLKRX, the clock gate, the line, both tap gates and both deskews gets its own ``delvtrand`` of σ = 25 mV/√nfin from a fixed seed, each instance drawing on its own copy of its cell, so its seed numbers draw other thresholds than the phase-skew bench's. After the gate opens it holds each pair of trims for 0.75 ns, first both phases at 16, then (0, 31), which makes the odd phase latest, then (31, 0), with the edge deskew's trims the same as the data deskew's. The skew is that of the phase-skew bench, at ckd to ckdb and at cke to ckeb. ``trims_cover`` is 1 when the skews at the two trim extremes lie on either side of zero at both pairs of every seed, so that some trim pair can null the skew, and ``phase_skew_worst_ps`` is the largest skew at nominal trims. The runs are those of the delay line table above, ``signoff sim signoff/ermin.toml delayline --corner tt --at wire_scale=1`` and ``--corner ss_hot`` on commit eecb6d4, schematic.
+
+.. list-table:: Phase skew at nominal and extreme trims over mismatch seeds, delay line bench, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Seed
+     - Pair
+     - Skew at trims 16, 16 (ps)
+     - At trims 31, 0 (ps)
+     - At trims 0, 31 (ps)
+   * - tt
+     - 1
+     - data
+     - −10.64
+     - −57.00
+     - 36.21
+   * - tt
+     - 1
+     - edge
+     - 5.23
+     - −40.70
+     - 52.43
+   * - tt
+     - 2
+     - data
+     - 16.49
+     - −29.78
+     - 65.50
+   * - tt
+     - 2
+     - edge
+     - 12.49
+     - −36.10
+     - 63.03
+   * - ss_hot
+     - 1
+     - data
+     - −15.36
+     - −64.84
+     - 34.28
+   * - ss_hot
+     - 1
+     - edge
+     - 6.60
+     - −40.98
+     - 56.47
+   * - ss_hot, wire_scale = 2
+     - 1
+     - data
+     - −15.98
+     - −65.47
+     - 33.21
+   * - ss_hot, wire_scale = 2
+     - 1
+     - edge
+     - 7.65
+     - −40.67
+     - 58.28
+
+At tt the two seeds skew by −10.6 to +16.5 ps, ``phase_skew_worst_ps`` is 16.49 and ``trims_cover`` 1, and the trims reach at least 29.8 ps either side of zero. At ss_hot seed 1 skews the data pair by −15.4 ps and the trims reach 34.3 ps above and 64.8 ps below zero. Its second seed did not finish within the 40-minute limit of that commit, so the ss_hot runs print no ``phase_skew_worst_ps`` or ``trims_cover``. A seed took about 167 CPU seconds at tt, 4,698 time points and 16,554 to 16,668 Newton iterations. The ``delayline-seeds`` target, 20 seeds at one corner, has not been run, and from these seeds it would take about 56 CPU minutes at tt.
 
 Power at tt
 -----------
