@@ -659,7 +659,7 @@ Through the tap gates and deskews
 
 The delay line bench (``benches/delayline.py``) holds the specification's delay rows. Its carry deck drives both taps of the line from bench inverters on a 4 GHz clock that runs through the whole transient, through both tap gates, open, and both deskews at code 32 with their phase trims at 16. Each deskew output carries copies of the clock input inverter of every sampler, DESER and divider on it in the lane, and every net the lane's 0.15 fF × wire_scale. Both taps step side by side through the same codes as the carry block deck, with the edge tap holding its full code once done, and the codes change while the clock runs. The rising edge launched three periods after each change is timed at ckd, ckdb, cke and ckeb, and each segment lasts until that edge has left the line. The bench fails on a lost, added or runt pulse anywhere on an output and on a measured edge still in the line at the next code change. Neighbouring codes in the sequence one code apart are steps as well, so each output has 21 (data) or 19 (edge) steps besides its range. ``range_ps`` is the smallest of the four ranges and ``max_step_ps`` and ``min_step_ps`` the extremes over all steps of all four outputs.
 
-The runs below are ``signoff sim signoff/ermin.toml delayline --corner tt --at wire_scale=1`` and ``signoff sim signoff/ermin.toml delayline --corner ss_hot`` on commit eecb6d4, schematic, with a 1.5 ps maximum step and ngspice's default charge tolerance. The ss_hot runs stopped at the bench's 40-minute limit of that commit during their second seed, after printing every carry figure, and the limit is now 75 minutes.
+The runs below are ``signoff sim signoff/ermin.toml delayline --corner tt --at wire_scale=1`` and ``signoff sim signoff/ermin.toml delayline --corner ss_hot`` on commit eecb6d4, and ``--corner ff_cold --at wire_scale=1`` on commit 27f4290, whose bench is the same, schematic, with a 1.5 ps maximum step and ngspice's default charge tolerance. The ss_hot runs stopped at the bench's 40-minute limit of that commit during their second seed, after printing every carry figure, and the limit is now 75 minutes.
 
 .. list-table:: Delay line bench, both taps through the tap gates and deskews, schematic
    :header-rows: 1
@@ -668,60 +668,70 @@ The runs below are ``signoff sim signoff/ermin.toml delayline --corner tt --at w
      - tt
      - ss_hot
      - ss_hot, wire_scale = 2
+     - ff_cold
      - Specification
    * - range, smallest of the four outputs (ps)
      - 355.5 (cke)
      - 388.5 (cke)
      - 388.2 (ckeb)
+     - 345.8 (cke)
      - at least 190
    * - largest step (ps)
      - 1.686 (cke, 479 to 480)
      - 1.609 (ckeb, 63 to 64)
      - 2.424 (ckeb, 447 to 448)
+     - 1.612 (cke, 479 to 480)
      - at most 6
    * - smallest step (ps)
      - 0.328 (ckd, 31 to 32)
      - 0.356 (ckdb, 1022 to 1023)
      - 0.359 (ckdb, 1007 to 1008)
+     - 0.186 (ckdb, 511 to 512)
      - at least 0
    * - data tap range at ckd, ckdb (ps)
      - 355.9, 355.9
      - 388.9, 388.9
      - 388.6, 388.6
+     - 346.1, 346.1
      -
    * - edge tap range at cke, ckeb (ps)
      - 355.5, 355.6
      - 388.5, 388.5
      - 388.3, 388.2
+     - 345.8, 345.8
      -
    * - largest step, data tap (ps)
      - 1.359 (ckdb, 959 to 960)
      - 1.258 (ckdb, 127 to 128)
      - 1.580 (ckd, 895 to 896)
+     - 1.311 (ckd, 959 to 960)
      -
    * - smallest step, edge tap (ps)
      - 0.658 (ckeb, 495 to 496)
      - 0.721 (ckeb, 509 to 510)
      - 0.717 (cke, 508 to 509)
+     - 0.467 (ckeb, 255 to 256)
      -
    * - time points, Newton iterations of the carry deck
      - 53,921, 204,594
      - 59,782, 217,399
      - 59,782, 214,078
+     - 50,083, 195,853
      -
    * - CPU time of the carry deck (s)
      - 1905
      - 2020
      - 1969
+     - 1672
      -
 
-Every step is forward and under 2.5 ps at all three, and every range is above 355 ps. The ranges agree with the carry block deck's (356 ps at tt, 389 ps at ss_hot) to within 0.5 ps and the smallest steps with its 0.31 and 0.35 ps to within 0.02 ps, while the largest steps are 0.06 to 0.15 ps above its 1.54 and 1.55 ps. The ss_cold, ff_cold and ff_hot corners and ss_cold with wire_scale = 2 have not been run through the bench.
+Every step is forward and under 2.5 ps in all four runs, and every range is above 345 ps. The thinnest step is the data tap's 511 to 512 carry at ff_cold, 0.186 ps on ckdb, where the carry block deck gave 0.22 ps. The ranges agree with the carry block deck's (356 ps at tt, 389 ps at ss_hot) to within 0.5 ps and the smallest steps with its 0.31 and 0.35 ps to within 0.02 ps, while the largest steps are 0.06 to 0.15 ps above its 1.54 and 1.55 ps. The ff_hot corner has not been run through the bench, and the ss_cold runs had not finished when this was written.
 
-The ss_hot run with wire_scale = 2 is less sure than the others. There the ckb edge that the bench times differs by up to 0.39 ps (ckeb) from the two ckb edges launched one and two periods before it, which agree with each other, and its ckeb step at 447 to 448 is 2.42 ps against 1.95 ps on cke. At tt and ss_hot the three edges agree within 0.025 and 0.062 ps. The cause is not known (``doc/notes/delayline_bench_bounds.rst``), and an error of that size moves none of the three rows' verdicts.
+The ss_hot run with wire_scale = 2 is less sure than the others. There the ckb edge that the bench times differs by up to 0.39 ps (ckeb) from the two ckb edges launched one and two periods before it, which agree with each other, and its ckeb step at 447 to 448 is 2.42 ps against 1.95 ps on cke. At tt, ss_hot and ff_cold the three edges agree within 0.025, 0.062 and 0.058 ps. The cause is not known (``doc/notes/delayline_bench_bounds.rst``), and an error of that size moves none of the three rows' verdicts.
 
 We have not run the carry deck with a finer step and tighter charge tolerance, so how far its 1.5 ps step and default chgtol leave these steps from a converged run is not known. A run at 1 ps and 1e-16 C (``--accuracy fine``) at ss_hot was stopped unfinished for lack of time. The carry block deck runs at the same step, so its agreement with the bench is no test of convergence.
 
-The carry deck alone took 1905 to 2020 CPU seconds a corner with two other runs beside it, against the 4.5 CPU minutes that the bench may take a corner, and each mismatch seed about 167 CPU seconds more. At tt it runs 75.4 ns of a deck of about 890 devices, at 715 time points a nanosecond and 3.8 Newton iterations a time point. Each of its 36 segments lasts about 3.5 periods and the line's delay bound, 1.8 to 2.4 ns. Meeting the budget would take about an eighth of that cost. A shorter settling wait would save at most two of the 3.5 periods a segment, since the edges agree within 0.062 ps from one period after a change, and a segment cannot be shorter than the line's delay. The rest would need a larger time step shown to hold every step within 0.1 ps of a converged run, and we have not measured one.
+The carry deck alone took 1672 to 2020 CPU seconds a corner with two other runs beside it, against the 4.5 CPU minutes that the bench may take a corner, and each mismatch seed about 167 CPU seconds more. At tt it runs 75.4 ns of a deck of about 890 devices, at 715 time points a nanosecond and 3.8 Newton iterations a time point. Each of its 36 segments lasts about 3.5 periods and the line's delay bound, 1.8 to 2.4 ns. Meeting the budget would take about an eighth of that cost. A shorter settling wait would save at most two of the 3.5 periods a segment, since the edges agree within 0.062 ps from one period after a change, and a segment cannot be shorter than the line's delay. The rest would need a larger time step shown to hold every step within 0.1 ps of a converged run, and we have not measured one.
 
 The ``delayline-sweep`` target steps both deskews over all 64 codes with the line at code 0, and both taps over every code in decks of 64 codes. Neither has been run. From the carry deck's cost the deskew sweep, 64 segments of about 2.2 ns, would take about 1 CPU hour at tt, and the tap sweep, 1,024 segments of about 2 ns, about 14 CPU hours.
 
