@@ -659,7 +659,7 @@ Through the tap gates and deskews
 
 The delay line bench (``benches/delayline.py``) holds the specification's delay rows. Its carry deck drives both taps of the line from bench inverters on a 4 GHz clock that runs through the whole transient, through both tap gates, open, and both deskews at code 32 with their phase trims at 16. Each deskew output carries copies of the clock input inverter of every sampler, DESER and divider on it in the lane, and every net the lane's 0.15 fF × wire_scale. Both taps step side by side through the same codes as the carry block deck, with the edge tap holding its full code once done, and the codes change while the clock runs. The rising edge launched three periods after each change is timed at ckd, ckdb, cke and ckeb, and each segment lasts until that edge has left the line. The bench fails on a lost, added or runt pulse anywhere on an output and on a measured edge still in the line at the next code change. Neighbouring codes in the sequence one code apart are steps as well, so each output has 21 (data) or 19 (edge) steps besides its range. ``range_ps`` is the smallest of the four ranges and ``max_step_ps`` and ``min_step_ps`` the extremes over all steps of all four outputs.
 
-The runs below are ``signoff sim signoff/ermin.toml delayline --corner tt --at wire_scale=1`` and ``signoff sim signoff/ermin.toml delayline --corner ss_hot`` on commit eecb6d4, and ``--corner ff_cold --at wire_scale=1`` on commit 27f4290, whose bench is the same, schematic, with a 1.5 ps maximum step and ngspice's default charge tolerance. The ss_hot runs stopped at the bench's 40-minute limit of that commit during their second seed, after printing every carry figure, and the limit is now 75 minutes.
+The runs below are ``signoff sim signoff/ermin.toml delayline --corner tt --at wire_scale=1`` and ``signoff sim signoff/ermin.toml delayline --corner ss_hot`` on commit eecb6d4, and ``--corner ff_cold --at wire_scale=1 --out build/signoff/dl_ff_cold`` on commit 27f4290, whose bench is the same, and ``--corner ss_cold --out build/signoff/dl_ss_cold`` on that commit too, schematic, with a 1.5 ps maximum step and ngspice's default charge tolerance. The ss_hot runs stopped at the bench's 40-minute limit of that commit during their second seed, after printing every carry figure, and the limit is now 75 minutes.
 
 .. list-table:: Delay line bench, both taps through the tap gates and deskews, schematic
    :header-rows: 1
@@ -669,63 +669,83 @@ The runs below are ``signoff sim signoff/ermin.toml delayline --corner tt --at w
      - ss_hot
      - ss_hot, wire_scale = 2
      - ff_cold
+     - ss_cold
+     - ss_cold, wire_scale = 2
      - Specification
    * - range, smallest of the four outputs (ps)
      - 355.5 (cke)
      - 388.5 (cke)
      - 388.2 (ckeb)
      - 345.8 (cke)
+     - 363.1 (cke)
+     - 363.2 (cke)
      - at least 190
    * - largest step (ps)
      - 1.686 (cke, 479 to 480)
      - 1.609 (ckeb, 63 to 64)
      - 2.424 (ckeb, 447 to 448)
      - 1.612 (cke, 479 to 480)
+     - 1.772 (ckeb, 479 to 480)
+     - 1.638 (ckeb, 479 to 480)
      - at most 6
    * - smallest step (ps)
      - 0.328 (ckd, 31 to 32)
      - 0.356 (ckdb, 1022 to 1023)
      - 0.359 (ckdb, 1007 to 1008)
      - 0.186 (ckdb, 511 to 512)
+     - 0.324 (ckdb, 1 to 2)
+     - 0.337 (ckd, 1020 to 1021)
      - at least 0
    * - data tap range at ckd, ckdb (ps)
      - 355.9, 355.9
      - 388.9, 388.9
      - 388.6, 388.6
      - 346.1, 346.1
+     - 363.4, 363.4
+     - 363.6, 363.6
      -
    * - edge tap range at cke, ckeb (ps)
      - 355.5, 355.6
      - 388.5, 388.5
      - 388.3, 388.2
      - 345.8, 345.8
+     - 363.1, 363.1
+     - 363.2, 363.2
      -
    * - largest step, data tap (ps)
      - 1.359 (ckdb, 959 to 960)
      - 1.258 (ckdb, 127 to 128)
      - 1.580 (ckd, 895 to 896)
      - 1.311 (ckd, 959 to 960)
+     - 1.409 (ckdb, 959 to 960)
+     - 1.300 (ckdb, 127 to 128)
      -
    * - smallest step, edge tap (ps)
      - 0.658 (ckeb, 495 to 496)
      - 0.721 (ckeb, 509 to 510)
      - 0.717 (cke, 508 to 509)
      - 0.467 (ckeb, 255 to 256)
+     - 0.653 (ckeb, 495 to 496)
+     - 0.678 (ckeb, 509 to 510)
      -
    * - time points, Newton iterations of the carry deck
      - 53,921, 204,594
      - 59,782, 217,399
      - 59,782, 214,078
      - 50,083, 195,853
+     - 59,782, 228,355
+     - 59,782, 226,624
      -
    * - CPU time of the carry deck (s)
      - 1905
      - 2020
      - 1969
      - 1672
+     - 2012
+     - 2008
      -
 
-Every step is forward and under 2.5 ps in all four runs, and every range is above 345 ps. The thinnest step is the data tap's 511 to 512 carry at ff_cold, 0.186 ps on ckdb, where the carry block deck gave 0.22 ps. The ranges agree with the carry block deck's (356 ps at tt, 389 ps at ss_hot) to within 0.5 ps and the smallest steps with its 0.31 and 0.35 ps to within 0.02 ps, while the largest steps are 0.06 to 0.15 ps above its 1.54 and 1.55 ps. The ff_hot corner has not been run through the bench, and the ss_cold runs had not finished when this was written.
+Every step is forward and under 2.5 ps in all six runs, and every range is above 345 ps. The thinnest step is the data tap's 511 to 512 carry at ff_cold, 0.186 ps on ckdb, where the carry block deck gave 0.22 ps. The ranges agree with the carry block deck's (356 ps at tt, 389 ps at ss_hot) to within 0.5 ps and the smallest steps with its 0.31 and 0.35 ps to within 0.02 ps, while the largest steps are 0.06 to 0.15 ps above its 1.54 and 1.55 ps. The ff_hot corner has not been run through the bench.
 
 The ss_hot run with wire_scale = 2 is less sure than the others. There the ckb edge that the bench times differs by up to 0.39 ps (ckeb) from the two ckb edges launched one and two periods before it, which agree with each other, and its ckeb step at 447 to 448 is 2.42 ps against 1.95 ps on cke. At tt, ss_hot and ff_cold the three edges agree within 0.025, 0.062 and 0.058 ps. The cause is not known (``doc/notes/delayline_bench_bounds.rst``), and an error of that size moves none of the three rows' verdicts.
 
@@ -911,7 +931,7 @@ The phase-skew bench runs the data tap's clock path as in the lane: CLKRX from a
 
 At tt the four seeds skew ckdb by −6.4 to +13.8 ps and trim to within 0.47 ps. At ss_hot they skew by −8.2 to +20.7 ps and trim to within 0.55 ps. Every residual lies inside the trim step at its pair. In each of the eight runs the skew falls at all 62 steps of the path, by 1.03 to 2.11 ps a step, from +38.0 to +74.5 ps at trims 0, 31 down to −30.2 to −57.4 ps at trims 31, 0. Since the earlier run on the cells of f2590ec, the delay line's stage pull-ups have grown from 2 to 4 fins and the devices have moved to the limited model. Each device keeps its place in the draws, yet every seed's skew has changed, and we have not rerun the old deck to separate the two causes. Seed 4 at ss_hot now skews by 20.7 ps, and trimck at 30 nulls it with trimckb at 16, so none of these runs moves both trims away from 16. The bench's tests (``tests/test_phase_skew.py``) cover a skew of 23.4 ps that needs trimckb at 15. Each seed took 540 to 700 CPU seconds, 2639 s for the four tt seeds and 2461 s for the four ss_hot seeds.
 
-The delay line bench runs the same clock path with both taps, the edge tap at code 128 through its own tap gate and deskew, and both tap gates. Every device of CLKRX, the clock gate, the line, both tap gates and both deskews gets its own ``delvtrand`` of σ = 25 mV/√nfin from a fixed seed, each instance drawing on its own copy of its cell, so its seed numbers draw other thresholds than the phase-skew bench's. After the gate opens it holds each pair of trims for 0.75 ns, first both phases at 16, then (0, 31), which makes the odd phase latest, then (31, 0), with the edge deskew's trims the same as the data deskew's. The skew is that of the phase-skew bench, at ckd to ckdb and at cke to ckeb. ``trims_cover`` is 1 when the skews at the two trim extremes lie on either side of zero at both pairs of every seed, so that some trim pair can null the skew, and ``phase_skew_worst_ps`` is the largest skew at nominal trims. The runs are those of the delay line table above, ``signoff sim signoff/ermin.toml delayline --corner tt --at wire_scale=1`` and ``--corner ss_hot`` on commit eecb6d4, schematic.
+The delay line bench runs the same clock path with both taps, the edge tap at code 128 through its own tap gate and deskew, and both tap gates. Every device of CLKRX, the clock gate, the line, both tap gates and both deskews gets its own ``delvtrand`` of σ = 25 mV/√nfin from a fixed seed, each instance drawing on its own copy of its cell, so its seed numbers draw other thresholds than the phase-skew bench's. After the gate opens it holds each pair of trims for 0.75 ns, first both phases at 16, then (0, 31), which makes the odd phase latest, then (31, 0), with the edge deskew's trims the same as the data deskew's. The skew is that of the phase-skew bench, at ckd to ckdb and at cke to ckeb. ``trims_cover`` is 1 when the skews at the two trim extremes lie on either side of zero at both pairs of every seed, so that some trim pair can null the skew, and ``phase_skew_worst_ps`` is the largest skew at nominal trims. The runs are those of the delay line table above, schematic.
 
 .. list-table:: Phase skew at nominal and extreme trims over mismatch seeds, delay line bench, schematic
    :header-rows: 1
@@ -970,8 +990,32 @@ The delay line bench runs the same clock path with both taps, the edge tap at co
      - 7.65
      - −40.67
      - 58.28
+   * - ff_cold
+     - 1
+     - data
+     - −9.15
+     - −54.51
+     - 41.07
+   * - ff_cold
+     - 1
+     - edge
+     - 4.39
+     - −40.83
+     - 50.16
+   * - ff_cold
+     - 2
+     - data
+     - 13.08
+     - −32.39
+     - 70.54
+   * - ff_cold
+     - 2
+     - edge
+     - 8.49
+     - −39.02
+     - 67.74
 
-At tt the two seeds skew by −10.6 to +16.5 ps, ``phase_skew_worst_ps`` is 16.49 and ``trims_cover`` 1, and the trims reach at least 29.8 ps either side of zero. At ss_hot seed 1 skews the data pair by −15.4 ps and the trims reach 34.3 ps above and 64.8 ps below zero. Its second seed did not finish within the 40-minute limit of that commit, so the ss_hot runs print no ``phase_skew_worst_ps`` or ``trims_cover``. A seed took about 167 CPU seconds at tt, 4,698 time points and 16,554 to 16,668 Newton iterations. The ``delayline-seeds`` target, 20 seeds at one corner, has not been run, and from these seeds it would take about 56 CPU minutes at tt.
+At tt the two seeds skew by −10.6 to +16.5 ps, ``phase_skew_worst_ps`` is 16.49 and ``trims_cover`` 1, and the trims reach at least 29.8 ps either side of zero. At ss_hot seed 1 skews the data pair by −15.4 ps and the trims reach 34.3 ps above and 64.8 ps below zero. Its second seed did not finish within the 40-minute limit of that commit, so the ss_hot runs print no ``phase_skew_worst_ps`` or ``trims_cover``. At ff_cold the two seeds skew by −9.2 to +13.1 ps, ``phase_skew_worst_ps`` is 13.08 and ``trims_cover`` 1. A seed took about 167 CPU seconds at tt, 4,698 time points and 16,554 to 16,668 Newton iterations. The ``delayline-seeds`` target, 20 seeds at one corner, has not been run, and from these seeds it would take about 56 CPU minutes at tt.
 
 Power at tt
 -----------
