@@ -747,7 +747,7 @@ The runs below are ``signoff sim signoff/ermin.toml delayline --corner tt --at w
 
 Every step is forward and under 2.5 ps in all six runs, and every range is above 345 ps. The thinnest step is the data tap's 511 to 512 carry at ff_cold, 0.186 ps on ckdb, where the carry block deck gave 0.22 ps. The ranges agree with the carry block deck's (356 ps at tt, 389 ps at ss_hot) to within 0.5 ps and the smallest steps with its 0.31 and 0.35 ps to within 0.02 ps, while the largest steps are 0.06 to 0.15 ps above its 1.54 and 1.55 ps. The ff_hot corner has not been run through the bench.
 
-The ss_hot run with wire_scale = 2 is less sure than the others. There the ckb edge that the bench times differs by up to 0.39 ps (ckeb) from the two ckb edges launched one and two periods before it, which agree with each other, and its ckeb step at 447 to 448 is 2.42 ps against 1.95 ps on cke. At tt, ss_hot and ff_cold the three edges agree within 0.025, 0.062 and 0.058 ps. The cause is not known (``doc/notes/delayline_bench_bounds.rst``), and an error of that size moves none of the three rows' verdicts.
+The ss_hot run with wire_scale = 2 is less sure than the others. There the ckb edge that the bench times differs by up to 0.39 ps (ckeb) from the two ckb edges launched one and two periods before it, which agree with each other, and its ckeb step at 447 to 448 is 2.42 ps against 1.95 ps on cke. In the other five runs the three edges agree within 0.087 ps (ss_cold with wire_scale = 2), and within 0.062 ps or less in the rest. The cause is not known (``doc/notes/delayline_bench_bounds.rst``), and an error of that size moves none of the three rows' verdicts.
 
 We have not run the carry deck with a finer step and tighter charge tolerance, so how far its 1.5 ps step and default chgtol leave these steps from a converged run is not known. A run at 1 ps and 1e-16 C (``--accuracy fine``) at ss_hot was stopped unfinished for lack of time. The carry block deck runs at the same step, so its agreement with the bench is no test of convergence.
 
@@ -1015,7 +1015,7 @@ The delay line bench runs the same clock path with both taps, the edge tap at co
      - −39.02
      - 67.74
 
-At tt the two seeds skew by −10.6 to +16.5 ps, ``phase_skew_worst_ps`` is 16.49 and ``trims_cover`` 1, and the trims reach at least 29.8 ps either side of zero. At ss_hot seed 1 skews the data pair by −15.4 ps and the trims reach 34.3 ps above and 64.8 ps below zero. Its second seed did not finish within the 40-minute limit of that commit, so the ss_hot runs print no ``phase_skew_worst_ps`` or ``trims_cover``. At ff_cold the two seeds skew by −9.2 to +13.1 ps, ``phase_skew_worst_ps`` is 13.08 and ``trims_cover`` 1. A seed took about 167 CPU seconds at tt, 4,698 time points and 16,554 to 16,668 Newton iterations. The ``delayline-seeds`` target, 20 seeds at one corner, has not been run, and from these seeds it would take about 56 CPU minutes at tt.
+At tt the two seeds skew by −10.6 to +16.5 ps, ``phase_skew_worst_ps`` is 16.49 and ``trims_cover`` 1, and the trims reach at least 29.8 ps either side of zero. At ss_hot seed 1 skews the data pair by −15.4 ps and the trims reach 34.3 ps above and 64.8 ps below zero. Its second seed did not finish within the 40-minute limit of that commit, so the ss_hot runs print no ``phase_skew_worst_ps`` or ``trims_cover``. At ff_cold the two seeds skew by −9.2 to +13.1 ps, ``phase_skew_worst_ps`` is 13.08 and ``trims_cover`` 1. At ss_cold seed 1 skews the data pair by −12.40 ps (trims reach −60.03 to 34.74 ps) and the edge pair by 6.75 ps (−37.18 to 56.92 ps), seed 2 by 19.72 ps (−21.90 to 68.32 ps) and 15.28 ps (−30.75 to 64.24 ps), so ``phase_skew_worst_ps`` is 19.72 and ``trims_cover`` 1. With wire_scale = 2 there the worst is seed 2's data pair at 21.94 ps (−25.36 to 71.57 ps), and ``trims_cover`` is 1. A seed took about 167 CPU seconds at tt, 4,698 time points and 16,554 to 16,668 Newton iterations. The ``delayline-seeds`` target, 20 seeds at one corner, has not been run, and from these seeds it would take about 56 CPU minutes at tt.
 
 Power at tt
 -----------
