@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= tt
 LANE_RUN := build/signoff/ermin.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all venv osdi test lane channel model lint signoff plots margin-scan crossed-corners clean
+.PHONY: all venv osdi test lane channel model lint signoff plots margin-scan crossed-corners delayline-seeds delayline-sweep clean
 
 RTL := rtl/ermin_pkg.sv $(filter-out rtl/ermin_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
@@ -63,6 +63,20 @@ CROSSED_WORKERS ?= 2
 CROSSED_OPTIONS ?= --locked
 crossed-corners: venv osdi
 	$(PYTHON) benches/crossed_corners.py --workers $(CROSSED_WORKERS) $(CROSSED_OPTIONS)
+
+# Delay line phase skew over 20 mismatch seeds, and every code of the deskews and taps, outside CI,
+# each writing its table under build/delayline
+WORKERS ?= 3
+SWEEP ?= deskews taps
+delayline-seeds: venv osdi
+	$(PYTHON) benches/delayline.py --corner $(CORNER) --folder build/delayline/seeds_$(CORNER) --no-carries \
+	  --seeds $(shell seq 1 20) --workers $(WORKERS)
+
+delayline-sweep: venv osdi
+	for kind in $(SWEEP); do \
+	  $(PYTHON) benches/delayline.py --corner $(CORNER) --folder build/delayline/sweep_$(CORNER) --sweep $$kind \
+	    --workers $(WORKERS) || exit 1; \
+	done
 
 clean:
 	rm -rf build
