@@ -607,9 +607,9 @@ Every carry steps forward at tt, ss_hot, ff_cold and ff_hot, and every step lies
 Through the tap gates and deskews
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The delay line bench (``benches/delayline.py``) holds the specification's delay rows. Its carry deck drives both taps of the line from bench inverters on a 4 GHz clock that runs through the whole transient, through both tap gates, open, and both deskews at code 32 with their phase trims at 16. Each deskew output carries copies of the clock input inverter of every sampler, DESER and divider on it in the lane, and every net the lane's 0.15 fF × wire_scale. Both taps step side by side through the same codes as the carry block deck, with the edge tap holding its full code once done, and the codes change while the clock runs. The rising edge launched three periods after each change is timed at ckd, ckdb, cke and ckeb, and each segment lasts until that edge has left the line. The bench fails on a lost, added or runt pulse anywhere on an output and on a measured edge still in the line at the next code change. Neighbouring codes in the sequence one code apart are steps as well, so each output has 21 (data) or 19 (edge) steps besides its range. ``range_ps`` is the smallest of the four ranges and ``max_step_ps`` and ``min_step_ps`` the extremes over all steps of all four outputs.
+The delay line bench (``benches/delayline.py``) measures the specification's delay rows. It is not in the sign-off configuration yet, because a corner costs about 37 CPU minutes against the 4.5 that its share of the block benches' budget allows, so the rows stay in ``signoff/pending`` with the figures below. The runs below went through ``signoff sim`` with a configuration that named it as bench ``delayline``, with cells ``ermin_clkrx``, ``ermin_clkgate``, ``ermin_delayline`` and ``ermin_deskew``, and ``python3 benches/delayline.py --corner CORNER`` runs it alone. Its carry deck drives both taps of the line from bench inverters on a 4 GHz clock that runs through the whole transient, through both tap gates, open, and both deskews at code 32 with their phase trims at 16. Each deskew output carries copies of the clock input inverter of every sampler, DESER and divider on it in the lane, and every net the lane's 0.15 fF × wire_scale. Both taps step side by side through the same codes as the carry block deck, with the edge tap holding its full code once done, and the codes change while the clock runs. The rising edge launched three periods after each change is timed at ckd, ckdb, cke and ckeb, and each segment lasts until that edge has left the line. The bench fails on a lost, added or runt pulse anywhere on an output and on a measured edge still in the line at the next code change. Neighbouring codes in the sequence one code apart are steps as well, so each output has 21 (data) or 19 (edge) steps besides its range. ``range_ps`` is the smallest of the four ranges and ``max_step_ps`` and ``min_step_ps`` the extremes over all steps of all four outputs.
 
-The runs below are ``signoff sim signoff/ermin.toml delayline --corner tt --at wire_scale=1`` and ``signoff sim signoff/ermin.toml delayline --corner ss_hot`` on commit eecb6d4, and ``--corner ff_cold --at wire_scale=1 --out build/signoff/dl_ff_cold`` on commit 27f4290, whose bench is the same, and ``--corner ss_cold --out build/signoff/dl_ss_cold`` on that commit too, schematic, with a 1.5 ps maximum step and ngspice's default charge tolerance. The ss_hot runs stopped at the bench's 40-minute limit of that commit during their second seed, after printing every carry figure, and the limit is now 75 minutes.
+The runs below are ``signoff sim signoff/ermin.toml delayline --corner tt --at wire_scale=1`` and ``signoff sim signoff/ermin.toml delayline --corner ss_hot`` on commit eecb6d4, and ``--corner ff_cold --at wire_scale=1 --out build/signoff/dl_ff_cold`` on commit 27f4290, whose bench is the same, and ``--corner ss_cold --out build/signoff/dl_ss_cold`` on that commit too, all with that configuration, schematic, with a 1.5 ps maximum step and ngspice's default charge tolerance. The ss_hot runs stopped at the bench's 40-minute limit of that commit during their second seed, after printing every carry figure, and the limit is now 75 minutes.
 
 .. list-table:: Delay line bench, both taps through the tap gates and deskews, schematic
    :header-rows: 1
