@@ -24,12 +24,12 @@ First review
      - A delay line of 190 ps only holds two transitions one UI apart when the first lies below 65 ps. At ff_cold a lane whose first transition sits at 100 ps finds no second one and fails, and a trained pair near an end of the line cannot move.
      - serious
      - The line covers at least 300 ps at ff_cold with 9-bit codes. Near an end both edge codes move by one UI in STOP and the next sync byte realigns the bytes.
-     - The lane bench prints the data tap's range from its code-table run at every corner (``line_range_ps``). The full sweep is pending (``bench-delayline``), and so is the model bench with the clock-to-data phase swept over one UI (``bench-model``).
+     - The lane bench prints the data tap's range from its code-table run at every corner (``line_range_ps``). The delay line bench gives 345.8 to 388.5 ps through the tap gates and deskews at tt, ss_cold, ss_hot and ff_cold, outside CI for its cost (``delayline-budget``). The sweep of every code is pending (``bench-delayline``), and so is the model bench with the clock-to-data phase swept over one UI (``bench-model``).
    * - 3
      - Sixteen deskew codes of 4 ps at ss shrink to about 2.3 ps at ff_cold and span about ±18 ps, while lane skews of 0, +18, -25 and +30 ps need -31 to +24 ps around their mean. One lane sits 12 to 14 ps early before any other error.
      - serious
      - The deskew has 64 codes of at most 2 ps at ss_hot and at least 70 ps at ff_cold. Each lane takes its transitions modulo one UI.
-     - Deskew block deck (``benches/blocks/deskew.sp``). The delayline bench and the model bench with the four lane skews are pending.
+     - Deskew block deck (``benches/blocks/deskew.sp``). The delay line bench holds the deskews at code 32, and their sweep of every code is pending (``bench-delayline``), as is the model bench with the four lane skews.
    * - 4
      - The sampling-point budget left out the midpoint rounding and the deskew loop's own dither. With 4 ps steps it sums to 17 ps against the 12.5 ps limit.
      - serious
@@ -167,7 +167,7 @@ A fresh reviewer read the first lane against the specification and the plan, wor
      - Mismatch skews ckd against ckdb by up to 14.8 ps, and one code serves both phases.
      - serious
      - Each deskew carries a 5-bit trim on each of its two chains, about ±23 ps at every corner run. The logic trains the edge pair's trims from the even and odd edge votes and the data pair's from the even and odd eye edges. The model carries a drawn even to odd skew for each pair.
-     - ``benches/blocks/phase_skew.py`` stepping both trims along one path from (0, 31) through (16, 16) to (31, 0), seeds 1 to 4 at tt and ss_hot all nulled within one trim step (largest residual 0.55 ps, ss_hot seed 1); model test of ``set_phase_skew``; logic case ``phase_skew``.
+     - ``benches/blocks/phase_skew.py`` stepping both trims along one path from (0, 31) through (16, 16) to (31, 0), seeds 1 to 4 at tt and ss_hot all nulled within one trim step (largest residual 0.55 ps, ss_hot seed 1); the delay line bench's seeds on both pairs, two a corner, whose skews the trims cover at tt, ss_cold and ff_cold (worst 21.9 ps, ss_cold with the wire loads doubled), outside CI for its cost (``delayline-budget``), with the 20-seed run pending (``bench-delayline``); model test of ``set_phase_skew``; logic case ``phase_skew``.
    * - R5
      - The delay line stepped back 0.18 ps at its 127 to 128 carry at ff_hot.
      - serious
