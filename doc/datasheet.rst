@@ -695,7 +695,7 @@ The runs below are ``signoff sim signoff/ermin.toml delayline --corner tt --at w
      - 2008
      -
 
-Every step is forward and under 2.5 ps in all six runs, and every range is above 345 ps. The thinnest step is the data tap's 511 to 512 carry at ff_cold, 0.186 ps on ckdb, where the carry block deck gave 0.22 ps. The ranges agree with the carry block deck's (356 ps at tt, 389 ps at ss_hot) to within 0.5 ps and the smallest steps with its 0.31 and 0.35 ps to within 0.02 ps, while the largest steps are 0.06 to 0.15 ps above its 1.54 and 1.55 ps. The ff_hot corner has not been run through the bench.
+Every step is forward and under 2.5 ps in all six runs, and every range is above 345 ps. The thinnest step is the data tap's 511 to 512 carry at ff_cold, 0.186 ps on ckdb, where the carry block deck gave 0.22 ps. The ranges agree with the carry block deck's (356 ps at tt, 389 ps at ss_hot) to within 0.5 ps and the smallest steps with its 0.31 and 0.35 ps to within 0.02 ps, while the largest steps are 0.06 to 0.15 ps above its 1.54 and 1.55 ps. At ff_hot, run alone as ``python3 benches/delayline.py --corner ff_hot --workers 1`` on commit 41fcfee (schematic), the range is 364.0 ps (cke), the largest step 1.563 ps (cke, 479 to 480) and the smallest +0.151 ps (ckd, 511 to 512), so every carry steps forward at all five corners. That run's carry deck took 1,782 CPU seconds for 50,083 time points and 186,681 Newton iterations, with about nine other runs on the machine. Its two seeds skew by at most 14.11 ps and the trims cover both pairs of both.
 
 The ss_hot run with wire_scale = 2 is less sure than the others. There the ckb edge that the bench times differs by up to 0.39 ps (ckeb) from the two ckb edges launched one and two periods before it, which agree with each other, and its ckeb step at 447 to 448 is 2.42 ps against 1.95 ps on cke. In the other five runs the three edges agree within 0.087 ps (ss_cold with wire_scale = 2), and within 0.062 ps or less in the rest. The cause is not known (``doc/notes/delayline_bench_bounds.rst``), and an error of that size moves none of the three rows' verdicts.
 

@@ -167,12 +167,12 @@ A fresh reviewer read the first lane against the specification and the plan, wor
      - Mismatch skews ckd against ckdb by up to 14.8 ps, and one code serves both phases.
      - serious
      - Each deskew carries a 5-bit trim on each of its two chains, about ±23 ps at every corner run. The logic trains the edge pair's trims from the even and odd edge votes and the data pair's from the even and odd eye edges. The model carries a drawn even to odd skew for each pair.
-     - ``benches/blocks/phase_skew.py`` stepping both trims along one path from (0, 31) through (16, 16) to (31, 0), seeds 1 to 4 at tt and ss_hot all nulled within one trim step (largest residual 0.55 ps, ss_hot seed 1); the delay line bench's seeds on both pairs, two a corner, whose skews the trims cover at tt, ss_cold and ff_cold (worst 21.9 ps, ss_cold with the wire loads doubled), outside CI for its cost (``delayline-budget``), with the 20-seed run pending (``bench-delayline``); model test of ``set_phase_skew``; logic case ``phase_skew``.
+     - ``benches/blocks/phase_skew.py`` stepping both trims along one path from (0, 31) through (16, 16) to (31, 0), seeds 1 to 4 at tt and ss_hot all nulled within one trim step (largest residual 0.55 ps, ss_hot seed 1); the delay line bench's seeds on both pairs, two a corner, whose skews the trims cover at tt, ss_cold, ff_cold and ff_hot (worst 21.9 ps, ss_cold with the wire loads doubled), outside CI for its cost (``delayline-budget``), with the 20-seed run pending (``bench-delayline``); model test of ``set_phase_skew``; logic case ``phase_skew``.
    * - R5
      - The delay line stepped back 0.18 ps at its 127 to 128 carry at ff_hot.
      - serious
      - Every slot stage has 67 fins, so each carry into a slot keeps at least one code of margin, and every delay stage has a 4-fin pull-up. The cause at ff_hot was the spread between slots of different bits and the data tap's half step among the cleared bits, not a capacitance per fin that grows on small varactors. At ss_hot a carry then stepped back 3 ps, because 2-fin pull-ups left long runs of loaded stages short of the rail and their duty cycle drifted.
-     - ``benches/blocks/delayline_carries.py`` at tt, ss_hot, ff_cold and ff_hot, where every carry steps forward (least +0.05 ps at ff_hot). ss_cold has not been run with the present cell, and the full bench stays pending (``delay_monotonic``, ``bench-delayline``).
+     - ``benches/blocks/delayline_carries.py`` at tt, ss_hot, ff_cold and ff_hot, where every carry steps forward (least +0.05 ps at ff_hot). The delay line bench, through the tap gates and deskews, finds every carry forward at all five corners (least +0.151 ps, ckd 511 to 512 at ff_hot), outside CI for its cost, so the rows stay pending (``delay_monotonic``, ``delayline-budget``), and the sweep of every code is pending (``bench-delayline``).
    * - R6
      - A runt from the gate was swallowed by the divide-by-4, so the byte-clock check could not see it.
      - serious
