@@ -165,6 +165,8 @@ The eye height is the least opening over the central 0.40 UI and the width the l
      - 1.024
      - 24.4
 
+The tables above are from the run of commit 51f4fee. Since then the sampler's calibration short has equal devices on both input gates and its trim capacitors are a fifth larger (sections Sampler resolve time and Sampler offset after trim). In the clean-clone sign-off run of commit 024988e every corner again carried PRBS7 without error. The eye heights were 137.6, 116.5, 89.0, 180.0 and 104.4 mV and the widths 0.750, 0.688, 0.672, 0.797 and 0.719 UI at tt, ss_cold, ss_hot, ff_cold and ff_hot. The sampling points of the trained codes lay −0.013 / +0.011, −0.009 / −0.008, −0.050 / −0.023, −0.001 / +0.022 and −0.024 / +0.001 UI (even / odd) from the transistor eye centre, and the model eye over the transistor eye was 1.003, 1.009, 0.963, 1.072 and 1.050. The decks took 123,056, 111,837, 96,379, 158,393 and 129,439 Newton iterations, and the lane bench 43.3, 41.7, 37.5, 54.3 and 46.0 CPU minutes. The stretch runs carried PRBS7 without error with eyes of 105.2 mV at 10 Gb/s at tt, and 117.5 and 86.3 mV with the wire loads doubled at ss_cold and ss_hot.
+
 An earlier single-corner run at ss_hot and 10 Gb/s, which the specification does not bind, stopped in training because the model's pulse response at that rate filled the transform window of ``ermin_eye``. The transform now takes twice the points (``doc/notes/model_transform_window.rst``), and we have not rerun the lane at that corner and rate.
 
 Margin scan at tt
@@ -488,6 +490,31 @@ Each figure below comes from the block's own deck in ``benches/blocks/``, run wi
      - deser.sp
 
 The rows of the table above come from the first lane's block decks. The delay line and the deskew have changed since (heavier slots and pull-ups in the line, per-phase trims in the deskew), and their present figures are in the two sections below. Neither has been swept over every code, because the delayline bench is not built yet. The sampler rows come from the first cell, whose calibration short and trim bank have changed since, and the next sections give the sampler's present resolve time and offset after trim.
+
+Sampler resolve time
+--------------------
+
+The sampler bench (``benches/sampler.sp``, bench ``sampler``) holds the even data sampler as the lane drives and loads it. The data DESKEW at mid code drives ckd from an inverter pair like the tap gate's output, ckd also clocks the DESER and the divider, and q feeds the DESER. The odd sampler, the DESER's ckdb input and the divider's dummy inverter load ckdb. Both samplers take the CTLE's output through its 600 Ω loads around 0.25 V, with every wire load of the lane, and their trims are at zero. The input changes sign every period, 145 ps after the source clock rises and so at least 52 ps before the ckd edge that samples it. The deck takes the time from the fifth and the sixth rise of ckd at mid-swing to the next crossing of q at mid-swing, one rising and one falling, and the figure is the slower of the two. From the seventh edge the input grows to 200 mV, so that a sampler too slow or too offset to resolve 30 mV within the period still toggles there and its time comes out past the next edge rather than voiding the run. The deck runs on Gear integration with a 2 ps step at a charge tolerance of 1e-17 C, which leaves the resolve time within 0.03 ps of a run at 0.25 ps and 1e-18 C at ss_hot. Its measurement is tested on known waveforms in ``tests/test_sampler_deck.py``.
+
+.. list-table:: Sampler bench, untrimmed, clean-clone sign-off run of commit 024988e, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Resolve 30 mV (ps)
+     - Wire loads doubled (ps)
+     - ckd rise after the source clock (ps)
+   * - ss_cold
+     - 37.95
+     - 48.96
+     - 272.0
+   * - ss_hot
+     - 41.27
+     - 52.75
+     - 292.4
+
+The specification binds 60 ps at the slow corners, and sign-off runs the bench only there. With the cell before its trim capacitors grew, ``signoff sim signoff/ermin.toml sampler --corner C`` on commit 134028f gave 30.3 ps at tt, 23.1 ps at ff_cold and 25.7 ps at ff_hot, and 41.04 ps at ss_hot, against 41.27 ps now. A run took at most 184 seconds of wall time on one thread in the sign-off run, and about 50 CPU seconds alone.
+
+The planted layout fault ``sampler_wire_unit_slip`` writes the wire load of the sampler's ``gate_p`` net as 0.15 pF instead of 0.15 fF. Behind the 3.6 kΩ pass device that load low-passes the p input, so the alternating 30 mV never reaches the input pair. The sampler then toggles only on the 200 mV input, and the bench gives 783 ps at ss_cold and 787 ps at ss_hot (``signoff run --only faults`` on commit 134028f). Of the other slips we ran at ss_hot with ``python3 benches/spice.py``, 1.5 fF on ``outp`` also gives about 800 ps, 0.15 pF on ``outp`` leaves q stuck even at 200 mV, which voids the run, and 0.15 pF on ``outp_b``, 15 fF on ``tail`` or 1.5 fF on ``clkb`` leave the sampler resolving within 53 ps, under the specification's 60 ps.
 
 Sampler offset after trim
 -------------------------
