@@ -514,7 +514,7 @@ The sampler bench (``benches/sampler.sp``, bench ``sampler``) holds the even dat
 
 The specification binds 60 ps at the slow corners, and sign-off runs the bench only there. With the cell before its trim capacitors grew, ``signoff sim signoff/ermin.toml sampler --corner C`` on commit 134028f gave 30.3 ps at tt, 23.1 ps at ff_cold and 25.7 ps at ff_hot, and 41.04 ps at ss_hot, against 41.27 ps now. A run took at most 184 seconds of wall time on one thread in the sign-off run, and about 50 CPU seconds alone.
 
-The planted layout fault ``sampler_wire_unit_slip`` writes the wire load of the sampler's ``gate_p`` net as 0.15 pF instead of 0.15 fF. Behind the 3.6 kΩ pass device that load low-passes the p input, so the alternating 30 mV never reaches the input pair. The sampler then toggles only on the 200 mV input, and the bench gives 783 ps at ss_cold and 787 ps at ss_hot (``signoff run --only faults`` on commit 134028f). Of the other slips we ran at ss_hot with ``python3 benches/spice.py``, 1.5 fF on ``outp`` also gives about 800 ps, 0.15 pF on ``outp`` leaves q stuck even at 200 mV, which voids the run, and 0.15 pF on ``outp_b``, 15 fF on ``tail`` or 1.5 fF on ``clkb`` leave the sampler resolving within 53 ps, under the specification's 60 ps.
+The planted layout fault ``sampler_wire_unit_slip`` writes the wire load of the sampler's ``gate_p`` net as 0.15 pF instead of 0.15 fF. Behind the 3.6 kΩ pass device that load low-passes the p input, so the alternating 30 mV never reaches the input pair. The sampler then toggles only on the 200 mV input, and the bench gives 783 ps at ss_cold and 787 ps at ss_hot (``signoff run --only faults`` on commit 134028f, and 783.5 and 787.4 ps in the fault check of the clean-clone run of commit 024988e). Of the other slips we ran at ss_hot with ``python3 benches/spice.py``, 1.5 fF on ``outp`` also gives about 800 ps, 0.15 pF on ``outp`` leaves q stuck even at 200 mV, which voids the run, and 0.15 pF on ``outp_b``, 15 fF on ``tail`` or 1.5 fF on ``clkb`` leave the sampler resolving within 53 ps, under the specification's 60 ps.
 
 Sampler offset after trim
 -------------------------
@@ -1253,7 +1253,7 @@ Every block works at every crossing, and every block deck meets the specificatio
 
 The data CTLE loses most of its margin at slow transistors, 85 °C and fast passives. Its eye through the channel narrows to 42 mV and 0.36 UI there, against 81 mV and 0.61 UI at ss_hot, and 0.36 UI lies below the 0.40 UI that the specification sets for the lane's eye at the slow corners. Its boost to 4 GHz falls from 7.3 to 5.3 dB, its peak moves from 7.1 to 10.0 GHz and its DC gain falls by 1.9 dB (``doc/notes/ctle_fast_passives_boost.rst``). The lane bench has not been run at this crossing. With slow transistors at −20 °C the fast passives also narrow the eye, to 93 mV and 0.64 UI. At ff, 85 °C and slow passives the CTLE's output common mode reaches 0.326 V, above the 0.2 to 0.3 V of the architecture (section Blocks), and its eye stays open at 131 mV. The sampler bench holds its input common mode at 0.25 V, so it has not been run at 0.326 V.
 
-The sampler's trim capacitors scale with cscale, so its trim range follows the passives. It spans ±40 mV at ff, 0.665 V and 85 °C and ±41 mV at ss, −20 °C and fast passives, short of the planned ±45 mV as at ff_cold (±39 mV). At ss, 0.735 V and −20 °C the trim reaches ±58 mV, close to the ±60 mV end of the bench's offset ramp, beyond which the bench can not measure. These runs used the sampler cell before its calibration short was mended and its trim capacitors grew by a fifth (section Sampler offset after trim), so the present trim spans about a fifth more at each crossing. We have not run the crossings again with the present cell.
+The sampler's trim capacitors scale with cscale, so its trim range follows the passives. It spans ±40 mV at ff, 0.665 V and 85 °C and ±41 mV at ss, −20 °C and fast passives, short of the planned ±45 mV as at ff_cold (±39 mV). At ss, 0.735 V and −20 °C the trim reaches ±58 mV, close to the ±60 mV end of the bench's offset ramp, beyond which the bench can not measure. These runs used the sampler cell before its calibration short was mended and its trim capacitors grew by a fifth (section Sampler offset after trim), so we ran the sampler deck again at every crossing with the present cell (``python3 benches/crossed_corners.py --workers 8 --locked --blocks sampler`` on commit 9a4c226, schematic). Its trim now spans +45.3 / −48.7 mV at ff, 0.665 V and 85 °C and +46.3 / −49.7 mV at ss, −20 °C and fast passives, and it resolves 30 mV within 41.1 ps at every crossing. At ss, 0.735 V and −20 °C and at ff, 85 °C and slow passives the full trim now moves the threshold past the ±60 mV ramp of the deck, whose trim-range measure then fails, while its resolve times are 32.0 and 26.4 ps.
 
 The DESER deck found no operating point at ss, 0.735 V and −20 °C, because its transient start ended in NaN on the clock and data drivers (``doc/notes/deser_crossed_operating_point.rst``). The deck now carries the 10 GΩ node shunts of the sampler deck itself. The table's DESER figures at that crossing come from a run with them, and the other DESER figures from the deck without them. At ss_cold the shunts moved no figure of the table and raised the DESER power by 0.01 µW.
 
