@@ -31,7 +31,8 @@ Nreset_on outn clkb vss vss nmos_lvt l=20n nfin=2 $ reset, matches Nreset_sp
 * offset trim
 * trim4 low loads siden and raises the threshold, trim4 high loads sidep and lowers it.
 * The small capacitors are above binary weight because each plate's wire load hides part of its capacitor.
-* The bank spans at least 45 mV either way at ff, where the trim is weakest, so a 3 sigma sampler still trims.
+* The bank spans at least 45 mV either way at ff, where the trim is weakest, so that none of the offset bench's
+* twenty mismatch seeds saturates there.
 Nsign_inv_p trim4b trim4 vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum size
 Nsign_inv_n trim4b trim4 vss vss nmos_rvt l=20n nfin=1 $ static control, minimum size
 Nside_p bankp trim4 vss vss nmos_lvt l=20n nfin=12 $ carries all four bit currents of side p
