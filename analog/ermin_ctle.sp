@@ -1,6 +1,6 @@
 * ERMIN CTLE: two source-degenerated PMOS stages with resistive loads
 
-.subckt ermin_ctle inp inn outp outn ib en vdd vss
+.subckt ermin_ctle inp inn outp outn ib en cal vdd vss
 
 * enable
 Nen_p enb en vdd vdd pmos_rvt l=20n nfin=1 $ logic inverter, rvt for low leakage
@@ -12,35 +12,77 @@ Npass_n ib en gate vss nmos_rvt l=20n nfin=2 $ closes the diode loop when enable
 Npass_p gate enb ib vdd pmos_rvt l=20n nfin=2 $ closes the diode loop when enabled
 Noff gate en vdd vdd pmos_rvt l=20n nfin=2 $ parks every tail gate at vdd in LP
 
+* calibration
+* Cal turns the first stage off, so both loads pull o1p and o1n to ground and the second stage hands the
+* samplers its own common mode through its own loads, the path they see on data.
+Ncal_inv_p calb cal vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum size
+Ncal_inv_n calb cal vss vss nmos_rvt l=20n nfin=1 $ static control, minimum size
+Nlink_n gate calb gate1 vss nmos_lvt l=20n nfin=2 $ passes the mirror gate to the first stage, carries no current
+Nlink_p gate1 cal gate vdd pmos_lvt l=20n nfin=2 $ passes the mirror gate near vdd
+Ncal_off gate1 calb vdd vdd pmos_rvt l=20n nfin=2 $ parks the first tails at vdd in cal
+
 * first stage
-* The degeneration gives 9.5 dB of boost to 4 GHz, less than the channel loss, because
-* the eye through the channel is widest there and closes with more peaking.
-Ntail1p s1p gate vdd vdd pmos_lvt l=20n nfin=64 $ eight times the diode, 340 uA a side at its low drain voltage
-Ntail1n s1n gate vdd vdd pmos_lvt l=20n nfin=64 $ eight times the diode, 340 uA a side at its low drain voltage
-Nin1p o1n inp s1p vdd pmos_slvt l=20n nfin=48 $ 48 fins keep the gate-source voltage low, leaving the tail 0.14 V at ss_cold
-Nin1n o1p inn s1n vdd pmos_slvt l=20n nfin=48 $ matches Nin1p
+* The input pairs have 96 fins so that their gate-source voltage leaves the tails in saturation at ss, 85 C,
+* where 48 fins left 0.12 V and the tails lost the bias's extra current to fast passives.
+Ntail1p s1p gate1 vdd vdd pmos_lvt l=20n nfin=64 $ eight times the diode
+Ntail1n s1n gate1 vdd vdd pmos_lvt l=20n nfin=64 $ eight times the diode
+Nin1p o1n inp s1p vdd pmos_slvt l=20n nfin=96 $ low gate-source voltage leaves the tail 0.17 V at ss, 85 C, fast passives
+Nin1n o1p inn s1n vdd pmos_slvt l=20n nfin=96 $ matches Nin1p
 Rdeg1 s1p s1n {700*rscale}
 Cdeg1 s1p s1n {300f*cscale}
 Rload1p o1p vss {500*rscale}
 Rload1n o1n vss {500*rscale}
 
 * second stage
-Ntail2p s2p gate vdd vdd pmos_lvt l=20n nfin=80 $ ten times the diode, 420 uA a side at its low drain voltage
-Ntail2n s2n gate vdd vdd pmos_lvt l=20n nfin=80 $ ten times the diode, 420 uA a side at its low drain voltage
-Nin2p outn o1p s2p vdd pmos_slvt l=20n nfin=48 $ same as the first stage, its input sits lower at 0.17 V
-Nin2n outp o1n s2n vdd pmos_slvt l=20n nfin=48 $ matches Nin2p
+Ntail2p s2p cmfb vdd vdd pmos_lvt l=20n nfin=200 $ twenty times the cmfb diode, still delivers at ss with 0.19 V
+Ntail2n s2n cmfb vdd vdd pmos_lvt l=20n nfin=200 $ matches Ntail2p
+Nin2p outn o1p s2p vdd pmos_slvt l=20n nfin=96 $ same as the first stage
+Nin2n outp o1n s2n vdd pmos_slvt l=20n nfin=96 $ matches Nin2p
 Rdeg2 s2p s2n {700*rscale}
 Cdeg2 s2p s2n {300f*cscale}
-Rload2p outp vss {600*rscale}
-Rload2n outn vss {600*rscale}
+Rload2p outp vss {700*rscale}
+Rload2n outn vss {700*rscale}
+
+* common-mode reference
+* vref follows the supply at 5/14 of it, 0.25 V at 0.7 V, and the switch sits at the bottom where it has full drive.
+Rref_top vdd vref {90k*rscale}
+Rref_bottom vref ref_bottom {50k*rscale}
+Nref_on ref_bottom en vss vss nmos_lvt l=20n nfin=4 $ 2% of the bottom resistor when on
+
+* common-mode feedback
+* The second stage's output common mode sets its own tail current, so the samplers see 0.24 to 0.28 V
+* whatever the process, temperature and passives. The amplifier drives a common-source stage rather than
+* the tails, because its output then sits near its mirror diode's voltage and the mirror carries no
+* systematic offset. Sensing through resistors keeps the large data swing from shifting the sensed level.
+Rsense_p outp cm {20k*rscale}
+Rsense_n outn cm {20k*rscale}
+Namp_tail amp_tail gate vdd vdd pmos_lvt l=20n nfin=8 $ 50 uA, equal to the reference diode
+Nsense amp cm amp_tail vdd pmos_slvt l=20n nfin=8 $ slvt for the 0.25 V input
+Nsense_ref mirror vref amp_tail vdd pmos_slvt l=20n nfin=8 $ matches Nsense
+Nmirror_d mirror mirror vss vss nmos_lvt l=20n nfin=4 $ same density as Ncs, so amp sits at the diode voltage
+Nmirror_o amp mirror vss vss nmos_lvt l=20n nfin=4 $ matches Nmirror_d
+Ccomp amp vss {100f*cscale}
+Ncs cmfb amp vss vss nmos_lvt l=20n nfin=4 $ pulls the tail diode's current, a twentieth of a tail's
+Ndiode cmfb cmfb vdd vdd pmos_lvt l=20n nfin=10 $ master of the second-stage tails
+Ncmfb_off cmfb en vdd vdd pmos_rvt l=20n nfin=2 $ parks the second tails at vdd in LP
+Namp_off amp enb vss vss nmos_rvt l=20n nfin=1 $ holds the common-source stage off in LP
 
 * wire loads
 Cw_enb enb vss {0.15f*wire_scale}
 Cw_gate gate vss {0.15f*wire_scale}
+Cw_calb calb vss {0.15f*wire_scale}
+Cw_gate1 gate1 vss {0.15f*wire_scale}
 Cw_s1p s1p vss {0.15f*wire_scale}
 Cw_s1n s1n vss {0.15f*wire_scale}
 Cw_o1p o1p vss {0.15f*wire_scale}
 Cw_o1n o1n vss {0.15f*wire_scale}
 Cw_s2p s2p vss {0.15f*wire_scale}
 Cw_s2n s2n vss {0.15f*wire_scale}
+Cw_vref vref vss {0.15f*wire_scale}
+Cw_ref_bottom ref_bottom vss {0.15f*wire_scale}
+Cw_cm cm vss {0.15f*wire_scale}
+Cw_amp_tail amp_tail vss {0.15f*wire_scale}
+Cw_amp amp vss {0.15f*wire_scale}
+Cw_mirror mirror vss {0.15f*wire_scale}
+Cw_cmfb cmfb vss {0.15f*wire_scale}
 .ends ermin_ctle

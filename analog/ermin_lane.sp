@@ -24,11 +24,11 @@ xbias bias_en ibd ibc ibr vdd vss ermin_bias
 
 * data lane front end
 xtermd dp dn term_en vdd vss ermin_term
-xctled dp dn sp sn ibd ctle_en vdd vss ermin_ctle
+xctled dp dn sp sn ibd ctle_en cal vdd vss ermin_ctle
 
 * clock lane front end
 xtermc cp cn clkterm_en vdd vss ermin_term
-xctlec cp cn ckcp ckcn ibc clkctle_en vdd vss ermin_ctle
+xctlec cp cn ckcp ckcn ibc clkctle_en vss vdd vss ermin_ctle
 xclkrx ckcp ckcn ibr clkrx_en ck ckb vdd vss ermin_clkrx
 xgate ck ckb gate_en gck gckb vdd vss ermin_clkgate
 
@@ -44,10 +44,10 @@ xdskd ckd1 ckdb1 dskd5 dskd4 dskd3 dskd2 dskd1 dskd0 ptde4 ptde3 ptde2 ptde1 ptd
 xdske cke1 ckeb1 dske5 dske4 dske3 dske2 dske1 dske0 ptee4 ptee3 ptee2 ptee1 ptee0 pteo4 pteo3 pteo2 pteo1 pteo0 cke ckeb vdd vss ermin_deskew
 
 * samplers
-xsde sp sn ckd trde4 trde3 trde2 trde1 trde0 cal qde qdeb vdd vss ermin_sampler
-xsdo sp sn ckdb trdo4 trdo3 trdo2 trdo1 trdo0 cal qdo qdob vdd vss ermin_sampler
-xsee sp sn cke tree4 tree3 tree2 tree1 tree0 cal qee qeeb vdd vss ermin_sampler
-xseo sp sn ckeb treo4 treo3 treo2 treo1 treo0 cal qeo qeob vdd vss ermin_sampler
+xsde sp sn ckd trde4 trde3 trde2 trde1 trde0 qde qdeb vdd vss ermin_sampler
+xsdo sp sn ckdb trdo4 trdo3 trdo2 trdo1 trdo0 qdo qdob vdd vss ermin_sampler
+xsee sp sn cke tree4 tree3 tree2 tree1 tree0 qee qeeb vdd vss ermin_sampler
+xseo sp sn ckeb treo4 treo3 treo2 treo1 treo0 qeo qeob vdd vss ermin_sampler
 
 * deserialisers and byte clock
 xdesd qde qdo ckd ckdb div_rstb ddes_en d7 d6 d5 d4 d3 d2 d1 d0 bclkd vdd vss ermin_deser

@@ -1,24 +1,14 @@
 * ermin_sampler
-.subckt ermin_sampler inp inn clk trim4 trim3 trim2 trim1 trim0 cal q qb vdd vss
+.subckt ermin_sampler inp inn clk trim4 trim3 trim2 trim1 trim0 q qb vdd vss
 
 * clock
 Nclock_p clkb clk vdd vdd pmos_lvt l=20n nfin=4 $ pulls clkb low fast, it turns the tail on
 Nclock_n clkb clk vss vss nmos_lvt l=20n nfin=3 $ reset edge is not timing critical
 
-* input short for calibration
-* Cal moves the inn gate over to inp, because a switch across inp and inn cannot short the CTLE's 1.2 kOhm output.
-* Each gate has an on and an off device to each input in both modes, so the tail's kickback moves both gates alike.
-Ncal_inv_p cal_b cal vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum size
-Ncal_inv_n cal_b cal vss vss nmos_rvt l=20n nfin=1 $ static control, minimum size
-Npass_p inp vdd gate_p vss nmos_slvt l=20n nfin=2 $ always on, matches Npass_n so both inputs see the same path
-Npass_n inn cal_b gate_n vss nmos_slvt l=20n nfin=2 $ 3.6 kOhm, under 5 ps with the gate load at ss
-Ncal_n inp cal gate_n vss nmos_slvt l=20n nfin=2 $ matches Npass_p, so in cal both gates hang on inp alike
-Ncal_p inn vss gate_p vss nmos_slvt l=20n nfin=2 $ always off, matches Ncal_n's load on gate_p
-
 * strongarm
 Ntail tail clkb vdd vdd pmos_lvt l=20n nfin=12 $ tail sized for 60 ps resolve at ss
-Nin_p sidep gate_p tail vdd pmos_slvt l=20n nfin=8 $ input pair, slvt for headroom at 0.2 V common mode
-Nin_n siden gate_n tail vdd pmos_slvt l=20n nfin=8 $ input pair, matches Nin_p
+Nin_p sidep inp tail vdd pmos_slvt l=20n nfin=8 $ input pair, slvt for headroom at 0.2 V common mode
+Nin_n siden inn tail vdd pmos_slvt l=20n nfin=8 $ input pair, matches Nin_p
 Nlatch_pp outn outp sidep vdd pmos_slvt l=20n nfin=4 $ cross-coupled PMOS, half the input pair
 Nlatch_pn outp outn siden vdd pmos_slvt l=20n nfin=4 $ cross-coupled PMOS, matches Nlatch_pp
 Nlatch_np outn outp vss vss nmos_slvt l=20n nfin=3 $ cross-coupled NMOS regenerates from a low threshold
@@ -70,9 +60,6 @@ Nkeep_qb_p qb q vdd vdd pmos_lvt l=20n nfin=1 $ keeper, minimum size
 Nkeep_qb_n qb q vss vss nmos_lvt l=20n nfin=1 $ keeper, minimum size
 
 * wire loads
-Cw_cal_b cal_b vss {0.15f*wire_scale}
-Cw_gate_p gate_p vss {0.15f*wire_scale}
-Cw_gate_n gate_n vss {0.15f*wire_scale}
 Cw_clkb clkb vss {0.15f*wire_scale}
 Cw_tail tail vss {0.15f*wire_scale}
 Cw_sidep sidep vss {0.15f*wire_scale}

@@ -218,7 +218,7 @@ KEYS = {
                                   "ckd_width_ps_0", "rx_power_uw", "line_power_uw"]),
     "delayline": delayline_figures,
     "deskew": deskew_figures,
-    "sampler": lambda f: {**pick(f, ["resolve_ps", "cal_swing_mv", "power_uw", "offset_code_0", "offset_code_16"]),
+    "sampler": lambda f: {**pick(f, ["resolve_ps", "power_uw", "offset_code_0", "offset_code_16"]),
                           **sampler_figures(f)},
     "deser": lambda f: pick(f, ["byte_errors", "setup_margin_ps", "bclk_to_d_ps", "power_uw"]),
 }

@@ -333,7 +333,7 @@ def seeded_samplers(sampler, seeds, sigma_one_fin=SIGMA_ONE_FIN):
     text = ""
     for seed in seeds:
         trims = " ".join(f"trim{bit}_{seed}" for bit in range(4, -1, -1))
-        instance = f"xseed{seed} inp{seed} inn{seed} clk{seed} {trims} cal q{seed} qb{seed} vdd 0 ermin_sampler\n"
+        instance = f"xseed{seed} inp{seed} inn{seed} clk{seed} {trims} q{seed} qb{seed} vdd 0 ermin_sampler\n"
         text += with_mismatch(separate_copies(sampler + instance, "ermin_sampler"), np.random.default_rng(seed),
                               sigma_one_fin)
     return text
@@ -353,7 +353,7 @@ def cal_sequence():
     return [TRIM_CODES[0]] * OFFSET_WARMUP + list(TRIM_CODES) + list(reversed(TRIM_CODES))
 
 
-def offset_preamble(setup, title, samplers, cal_level):
+def offset_preamble(setup, title, samplers):
     lines = [title,
              f".include {setup.header}",
              f".include {setup.netlist}",
@@ -367,8 +367,7 @@ def offset_preamble(setup, title, samplers, cal_level):
              f"vclock clock_source 0 pulse(0 {{vdd}} {OFFSET_FIRST:.6e} 15p 15p 110p {OFFSET_PERIOD:.6e})",
              "vcommon common 0 {vcm}",
              "einp inp_source common diff 0 0.5",
-             "einn inn_source common diff 0 -0.5",
-             f"vcal cal 0 {{{cal_level}*vdd}}"]
+             "einn inn_source common diff 0 -0.5"]
     return lines
 
 
@@ -415,7 +414,7 @@ def cal_deck(setup, samplers, seeds):
     edges = offset_edges(len(sequence))
     changes = [(0.0, sequence[0])] + [(edge - TRIM_LEAD, code) for edge, code, previous
                                       in zip(edges[1:], sequence[1:], sequence) if code != previous]
-    lines = offset_preamble(setup, "* offset bench: decisions over the trim codes with cal high", samplers, 1)
+    lines = offset_preamble(setup, "* offset bench: decisions over the trim codes with cal high", samplers)
     lines.append("vdiff diff 0 0")
     for seed in seeds:
         lines += sampler_surroundings(seed) + trim_sources(seed, changes)
@@ -432,7 +431,7 @@ def ramp_deck(setup, samplers, codes, ramp_mv, edges, centre_mv=0.0):
     seeds = list(codes)
     times = offset_edges(OFFSET_WARMUP + edges)
     low, high = centre_mv - ramp_mv, centre_mv + ramp_mv
-    lines = offset_preamble(setup, "* offset bench: residual offset from a ramp with cal low", samplers, 0)
+    lines = offset_preamble(setup, "* offset bench: residual offset from a ramp with cal low", samplers)
     lines.append(f"vdiff diff 0 pwl(0 {low:g}m {times[OFFSET_WARMUP]:.6e} {low:g}m {times[-1]:.6e} {high:g}m)")
     for seed in seeds:
         lines += sampler_surroundings(seed) + trim_sources(seed, [(0.0, codes[seed])])

@@ -47,8 +47,8 @@ rinp inp_source sp 600
 rinn inn_source sn 600
 
 * samplers untrimmed
-xeven sp sn ckd 0 0 0 0 0 0 qde qdeb vdd 0 ermin_sampler
-xodd sp sn ckdb 0 0 0 0 0 0 qdo qdob vdd 0 ermin_sampler
+xeven sp sn ckd 0 0 0 0 0 qde qdeb vdd 0 ermin_sampler
+xodd sp sn ckdb 0 0 0 0 0 qdo qdob vdd 0 ermin_sampler
 
 * DESER, divider and the divider's dummy on ckdb
 vrstb rstb 0 pwl(0 0 {first} 0 {first+20p} {vdd})

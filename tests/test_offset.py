@@ -223,7 +223,7 @@ Nin_n q inn vss vss nmos_slvt l=20n nfin=1 $ input
 def test_each_seed_draws_its_own_sampler():
     text = decks.seeded_samplers(SAMPLER, [1, 2])
     assert ".subckt ermin_sampler_xseed1 " in text and ".subckt ermin_sampler_xseed2 " in text
-    assert "xseed1 inp1 inn1 clk1 trim4_1 trim3_1 trim2_1 trim1_1 trim0_1 cal q1 qb1 vdd 0 ermin_sampler_xseed1" in text
+    assert "xseed1 inp1 inn1 clk1 trim4_1 trim3_1 trim2_1 trim1_1 trim0_1 q1 qb1 vdd 0 ermin_sampler_xseed1" in text
     alone = decks.seeded_samplers(SAMPLER, [2])
     assert alone.replace("xseed2", "") in text.replace("xseed2", "")
     draws = [float(value) for value in re.findall(r"delvtrand=(\S+)", text)]

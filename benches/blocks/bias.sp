@@ -11,8 +11,8 @@ xbias en ib0 ib1 ib2 vdd 0 ermin_bias
 Vm0 ctle0 ib0 0
 Vm1 ctle1 ib1 0
 Vm2 vddc m2 0
-xctle0 inp inn outp0 outn0 ctle0 en vddc 0 ermin_ctle
-xctle1 inp inn outp1 outn1 ctle1 en vddc 0 ermin_ctle
+xctle0 inp inn outp0 outn0 ctle0 en 0 vddc 0 ermin_ctle
+xctle1 inp inn outp1 outn1 ctle1 en 0 vddc 0 ermin_ctle
 Nclkrx ib2 ib2 m2 m2 pmos_lvt l=20n nfin=8
 Vinp inp 0 0.2
 Vinn inn 0 0.2

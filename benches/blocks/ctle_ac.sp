@@ -12,7 +12,7 @@ Cpadn padn 0 200f
 
 xbias en ib ib1 ib2 vddb 0 ermin_bias
 xterm padp padn en vdd 0 ermin_term
-xctle padp padn outp outn ib en vdd 0 ermin_ctle
+xctle padp padn outp outn ib en 0 vdd 0 ermin_ctle
 * four sampler inputs at 1.5 fF and their wire
 Cloadp outp 0 6.6f
 Cloadn outn 0 6.6f

@@ -12,7 +12,7 @@ xchannel txp txn padp padn ermin_channel
 
 xbias en ib ib1 ib2 vddb 0 ermin_bias
 xterm padp padn en vdd 0 ermin_term
-xctle padp padn outp outn ib en vdd 0 ermin_ctle
+xctle padp padn outp outn ib en 0 vdd 0 ermin_ctle
 * other bias outputs
 Rib1 vddb ib1 5k
 Rib2 vddb ib2 5k

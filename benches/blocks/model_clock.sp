@@ -35,7 +35,7 @@ xchannel txp txn cp cn ermin_channel
 xbias vdd ibd ibc ibr vdd_front 0 ermin_bias
 rbias_data vdd_front ibd 5k
 xterm cp cn vdd vdd_front 0 ermin_term
-xctle cp cn ckcp ckcn ibc vdd vdd_front 0 ermin_ctle
+xctle cp cn ckcp ckcn ibc vdd 0 vdd_front 0 ermin_ctle
 xclkrx ckcp ckcn ibr vdd ck ckb vdd_front 0 ermin_clkrx
 vgate_en gate_en 0 pwl(0 0 {gate_open} 0 {gate_open+20p} {vdd})
 xgate ck ckb gate_en gck gckb vdd_gate 0 ermin_clkgate

@@ -16,7 +16,7 @@ Cpadn padn 0 200f
 
 xbias en ib ib1 ib2 vddb 0 ermin_bias
 xterm padp padn en vdd 0 ermin_term
-xctle padp padn outp outn ib en vdd 0 ermin_ctle
+xctle padp padn outp outn ib en 0 vdd 0 ermin_ctle
 * four sampler inputs and the wire of the sampler input net
 Cloadp outp 0 {4*sampler_input + 0.15f*wire_scale}
 Cloadn outn 0 {4*sampler_input + 0.15f*wire_scale}

@@ -57,9 +57,8 @@ vtrim3 trim3 0 {bit3*vdd}
 vtrim2 trim2 0 {bit2*vdd}
 vtrim1 trim1 0 {bit1*vdd}
 vtrim0 trim0 0 {bit0*vdd}
-vcal cal 0 0
 
-xsampler inp inn clk trim4 trim3 trim2 trim1 trim0 cal q qb vdd_sampler 0 ermin_sampler
+xsampler inp inn clk trim4 trim3 trim2 trim1 trim0 q qb vdd_sampler 0 ermin_sampler
 
 * next stage, the DESER capture flop held open
 xload q captured vdd 0 0 vdd 0 ermin_deser_fall

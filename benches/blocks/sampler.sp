@@ -7,7 +7,7 @@ ermin_sampler block bench: resolve time, power, input loads and offset trim
 
 .param vcm=0.25 vdiff=30m period=250p rsource=600 first=200p
 .param ramp=0 ramp_start=1n ramp_stop=31n
-.param sign=0 bit3=0 bit2=0 bit1=0 bit0=0 clock_base=0 cal_level=0
+.param sign=0 bit3=0 bit2=0 bit1=0 bit0=0 clock_base=0
 
 .subckt driver a y vdd vss
 Nstage_p mid a vdd vdd pmos_lvt l=20n nfin=2
@@ -44,9 +44,8 @@ vtrim3 trim3 0 {bit3*vdd}
 vtrim2 trim2 0 {bit2*vdd}
 vtrim1 trim1 0 {bit1*vdd}
 vtrim0 trim0 0 {bit0*vdd}
-vcal cal 0 {cal_level*vdd}
 
-xsampler inp inn clk trim4 trim3 trim2 trim1 trim0 cal q qb vdd_sampler 0 ermin_sampler
+xsampler inp inn clk trim4 trim3 trim2 trim1 trim0 q qb vdd_sampler 0 ermin_sampler
 
 * next stage, the DESER capture flop held open
 xload q captured vdd 0 0 vdd 0 ermin_deser_fall
@@ -82,17 +81,6 @@ echo "power_uw = $&power_uw"
 meas tran idle_current avg i(vsampler) from=100p to=190p
 let idle_nw = -1e9*idle_current*v(vdd)[0]
 echo "idle_nw = $&idle_nw"
-
-* with cal high the alternating input must not reach q
-alterparam cal_level = 1
-reset
-tran 1p $&stop 0 1p
-let half = v(vdd)[0]/2
-meas tran cal_low min v(q) from={first+4*period} to=$&stop
-meas tran cal_high max v(q) from={first+4*period} to=$&stop
-let cal_swing_mv = 1e3*(cal_high - cal_low)
-echo "cal_swing_mv = $&cal_swing_mv"
-alterparam cal_level = 0
 
 * offset for a few trim codes (trim4..trim0 as a number), from a ramp of 1 mV per period
 alterparam vdiff=0

@@ -26,7 +26,7 @@ rdp dp_source dp 50
 rdn dn_source dn 50
 cdp dp 0 200f
 cdn dn 0 200f
-xctled dp dn sp sn ibd en vdd_ctled 0 ermin_ctle
+xctled dp dn sp sn ibd en 0 vdd_ctled 0 ermin_ctle
 csp sp 0 6.6f
 csn sn 0 6.6f
 
@@ -37,7 +37,7 @@ rcp cp_source cp 50
 rcn cn_source cn 50
 ccp cp 0 200f
 ccn cn 0 200f
-xctlec cp cn ckcp ckcn ibc en vdd_ctlec 0 ermin_ctle
+xctlec cp cn ckcp ckcn ibc en 0 vdd_ctlec 0 ermin_ctle
 xclkrx ckcp ckcn ibr en ck ckb vdd_rx 0 ermin_clkrx
 
 * the clock gate, closed, as CLKRX's load
