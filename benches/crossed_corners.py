@@ -109,6 +109,16 @@ BLOCKS = [
     # finds its script only from a folder three levels under the checkout
     Block("ctle_eye", "ctle_eye.sp", ["ermin_bias", "ermin_term", "ermin_ctle", "ermin_channel"],
           {r"^shell python3 .*$": ""}, eye_waves),
+    # the same deck with cal high: what the first stage lets through to the samplers, and the common mode
+    Block("ctle_cal", "ctle_eye.sp", ["ermin_bias", "ermin_term", "ermin_ctle", "ermin_channel"],
+          {r"^shell python3 .*$": "",
+           r"^xctle padp padn outp outn ib en 0 vdd 0 ermin_ctle$": "xctle padp padn outp outn ib en en vdd 0 ermin_ctle",
+           r"^print supply_ua out_cm$": "let cal_difference = v(outp) - v(outn)\n"
+                                        "meas tran cal_peak_to_peak pp cal_difference from=4n to=21n\n"
+                                        "meas tran cal_mean avg cal_difference from=4n to=21n\n"
+                                        "let cal_residual_mv = 1e3*cal_peak_to_peak\n"
+                                        "let cal_mean_mv = 1e3*cal_mean\n"
+                                        "print supply_ua out_cm cal_residual_mv cal_mean_mv"}),
     # CLKRX and CLKGATE: the run at codes 0 only, without CLKRX at the ends of its input range (3.6 ns each)
     Block("clkpath", "clkpath.sp", ["ermin_clkrx", "ermin_clkgate", "ermin_delayline", "ermin_deskew"],
           {r"^while k < 2$": "while k < 1", r"^while j < 3$": "while j < 0"}),
@@ -213,6 +223,7 @@ KEYS = {
     "ctle": lambda f: pick(f, ["supply_ua", "out_cm", "tail1_vsd", "tail2_vsd", "dc_gain_db", "peak_gain_db",
                                "peak_ghz", "boost_4g_db"]),
     "ctle_eye": lambda f: pick(f, ["eye_height_mv", "eye_width_ui", "out_cm"]),
+    "ctle_cal": lambda f: pick(f, ["out_cm", "cal_residual_mv", "cal_mean_mv"]),
     "clkpath": lambda f: pick(f, ["rx_duty_error_ps", "rx_spacing_error_ps", "gate_pulses", "gateb_pulses",
                                   "sweep_gck_shortest_ps", "sweep_gckb_shortest_ps", "ck_to_ckd_ps_0",
                                   "ckd_width_ps_0", "rx_power_uw", "line_power_uw"]),
