@@ -53,3 +53,13 @@ over-peaking of ``doc/notes/ctle_overpeaking.rst``. A boost trim, a switched par
 the logic at training, would hold the zero against cscale at the cost of a training step. Either
 would leave the gain loss from the tails' headroom. The lane bench has not been run at this
 crossing, so whether the lane's own eye misses the row here is not known.
+
+Fix
+---
+
+The lane bench at ss_hot with fast passives (``signoff sim`` on commit 209caf6 with ``--at``, the
+5 ps deck) then carried PRBS7 without error with an eye of 45.4 mV and 0.438 UI at the sampler input,
+against 89.0 mV and 0.672 UI at ss_hot. Neither a lower zero nor a boost trim was needed in the end.
+The tails had too little headroom to turn the bias's extra current into transconductance, and
+96-fin input pairs give it back (``ctle_headroom_common_mode.rst``). At this crossing the eye deck
+now opens 130.2 mV and 0.703 UI with 8.7 dB of boost at 4 GHz.
