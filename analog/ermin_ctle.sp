@@ -28,18 +28,20 @@ Ntail1p s1p gate1 vdd vdd pmos_lvt l=20n nfin=64 $ eight times the diode
 Ntail1n s1n gate1 vdd vdd pmos_lvt l=20n nfin=64 $ eight times the diode
 Nin1p o1n inp s1p vdd pmos_slvt l=20n nfin=96 $ low gate-source voltage leaves the tail 0.17 V at ss, 85 C, fast passives
 Nin1n o1p inn s1n vdd pmos_slvt l=20n nfin=96 $ matches Nin1p
-Rdeg1 s1p s1n {700*rscale}
-Cdeg1 s1p s1n {300f*cscale}
+* 550 ohm keeps the peaking at ff, -20 C within what the model's fit of one zero and three poles follows,
+* and 400 fF gives the slow corners their boost back.
+Rdeg1 s1p s1n {550*rscale}
+Cdeg1 s1p s1n {400f*cscale}
 Rload1p o1p vss {500*rscale}
 Rload1n o1n vss {500*rscale}
 
 * second stage
-Ntail2p s2p cmfb vdd vdd pmos_lvt l=20n nfin=200 $ twenty times the cmfb diode, still delivers at ss with 0.19 V
+Ntail2p s2p cmfb vdd vdd pmos_lvt l=20n nfin=200 $ five times the cmfb diode, still delivers at ss with 0.19 V
 Ntail2n s2n cmfb vdd vdd pmos_lvt l=20n nfin=200 $ matches Ntail2p
 Nin2p outn o1p s2p vdd pmos_slvt l=20n nfin=96 $ same as the first stage
 Nin2n outp o1n s2n vdd pmos_slvt l=20n nfin=96 $ matches Nin2p
-Rdeg2 s2p s2n {700*rscale}
-Cdeg2 s2p s2n {300f*cscale}
+Rdeg2 s2p s2n {550*rscale}
+Cdeg2 s2p s2n {400f*cscale}
 Rload2p outp vss {700*rscale}
 Rload2n outn vss {700*rscale}
 
@@ -47,23 +49,23 @@ Rload2n outn vss {700*rscale}
 * vref follows the supply at 5/14 of it, 0.25 V at 0.7 V, and the switch sits at the bottom where it has full drive.
 Rref_top vdd vref {90k*rscale}
 Rref_bottom vref ref_bottom {50k*rscale}
-Nref_on ref_bottom en vss vss nmos_lvt l=20n nfin=4 $ 2% of the bottom resistor when on
+Nref_on ref_bottom en vss vss nmos_lvt l=20n nfin=4 $ about 1.3 kOhm when on, 3% of the bottom resistor
 
 * common-mode feedback
-* The second stage's output common mode sets its own tail current, so the samplers see 0.24 to 0.28 V
+* The second stage's output common mode sets its own tail current, so the samplers see 0.24 to 0.27 V
 * whatever the process, temperature and passives. The amplifier drives a common-source stage rather than
-* the tails, because its output then sits near its mirror diode's voltage and the mirror carries no
+* the tails, because its output then sits near its mirror diode's voltage and the mirror carries little
 * systematic offset. Sensing through resistors keeps the large data swing from shifting the sensed level.
 Rsense_p outp cm {20k*rscale}
 Rsense_n outn cm {20k*rscale}
 Namp_tail amp_tail gate vdd vdd pmos_lvt l=20n nfin=8 $ 50 uA, equal to the reference diode
-Nsense amp cm amp_tail vdd pmos_slvt l=20n nfin=8 $ slvt for the 0.25 V input
-Nsense_ref mirror vref amp_tail vdd pmos_slvt l=20n nfin=8 $ matches Nsense
-Nmirror_d mirror mirror vss vss nmos_lvt l=20n nfin=4 $ same density as Ncs, so amp sits at the diode voltage
-Nmirror_o amp mirror vss vss nmos_lvt l=20n nfin=4 $ matches Nmirror_d
-Ccomp amp vss {100f*cscale}
-Ncs cmfb amp vss vss nmos_lvt l=20n nfin=4 $ pulls the tail diode's current, a twentieth of a tail's
-Ndiode cmfb cmfb vdd vdd pmos_lvt l=20n nfin=10 $ master of the second-stage tails
+Nsense amp cm amp_tail vdd pmos_slvt l=20n nfin=64 $ slvt for the 0.25 V input, 64 fins hold the mismatch to 10 mV rms
+Nsense_ref mirror vref amp_tail vdd pmos_slvt l=20n nfin=64 $ matches Nsense
+Nmirror_d mirror mirror vss vss nmos_lvt l=20n nfin=32 $ large for matching
+Nmirror_o amp mirror vss vss nmos_lvt l=20n nfin=32 $ matches Nmirror_d
+Ccomp amp vss {400f*cscale}
+Ncs cmfb amp vss vss nmos_lvt l=20n nfin=32 $ pulls the tail diode's current, a fifth of a tail's
+Ndiode cmfb cmfb vdd vdd pmos_lvt l=20n nfin=40 $ master of the second tails, its low impedance keeps the loop stable with 50 degrees
 Ncmfb_off cmfb en vdd vdd pmos_rvt l=20n nfin=2 $ parks the second tails at vdd in LP
 Namp_off amp enb vss vss nmos_rvt l=20n nfin=1 $ holds the common-source stage off in LP
 
