@@ -65,7 +65,7 @@ Nmirror_d mirror mirror vss vss nmos_lvt l=20n nfin=32 $ large for matching
 Nmirror_o amp mirror vss vss nmos_lvt l=20n nfin=32 $ matches Nmirror_d
 Ccomp amp vss {400f*cscale}
 Ncs cmfb amp vss vss nmos_lvt l=20n nfin=32 $ pulls the tail diode's current, a fifth of a tail's
-Ndiode cmfb cmfb vdd vdd pmos_lvt l=20n nfin=40 $ master of the second tails, its low impedance keeps the loop stable with 50 degrees
+Ndiode cmfb cmfb vdd vdd pmos_lvt l=20n nfin=40 $ master of the second tails, its low impedance keeps 50 degrees of phase margin
 Ncmfb_off cmfb en vdd vdd pmos_rvt l=20n nfin=2 $ parks the second tails at vdd in LP
 Namp_off amp enb vss vss nmos_rvt l=20n nfin=1 $ holds the common-source stage off in LP
 
