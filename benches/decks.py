@@ -1,5 +1,6 @@
-"""ngspice decks of the lane bench, one burst from STOP on the codes the logic trained, and of the offset bench."""
+"""ngspice decks of the lane bench, one burst from STOP on the codes the logic trained, and of the offset and ctle benches."""
 
+import math
 import os
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import numpy as np
 import spice
 import transmitter
 from mismatch import SIGMA_ONE_FIN, separate_copies, with_mismatch
+from prbs import prbs7
 
 ROOT = spice.ROOT
 CELLS = ["ermin_bias", "ermin_term", "ermin_ctle", "ermin_clkrx", "ermin_clkgate", "ermin_delayline",
@@ -66,13 +68,19 @@ class Setup:
                    moved_parameters(corner, environment))
 
     @classmethod
-    def for_corner(cls, corner, folder):
-        folder = spice.prepare(folder)
-        (folder / "header.spice").write_text(spice.corner_header(corner))
-        (folder / "cells.spice").write_text(spice.cells_netlist(CELLS))
+    def for_corner(cls, corner, folder, cells=CELLS, **moved):
+        """A run folder at a locked corner, with any corner parameters moved as a stretch run moves them."""
         settings = spice.corners()[corner]
+        unknown = [name for name in moved if name not in settings["params"]]
+        if unknown:
+            raise KeyError(f"corner {corner} has no parameter {', '.join(unknown)}")
+        folder = spice.prepare(folder)
+        (folder / "header.spice").write_text(spice.corner_header(corner, **moved))
+        (folder / "cells.spice").write_text(spice.cells_netlist(cells))
+        params = dict(settings["params"], **moved)
+        changed = [name for name in moved if float(moved[name]) != float(settings["params"][name])]
         return cls(folder, folder / "header.spice", folder / "cells.spice", settings["vdd"],
-                   settings["params"]["bitrate"], corner)
+                   params["bitrate"], corner, changed)
 
     def preamble(self, title, options="", method="gear"):
         return "\n".join([title,
@@ -436,4 +444,131 @@ def ramp_deck(setup, samplers, codes, ramp_mv, edges, centre_mv=0.0):
     for seed in seeds:
         lines += sampler_surroundings(seed) + trim_sources(seed, [(0.0, codes[seed])])
     lines += control(times[-1] + OFFSET_PERIOD, "2p", "ramp.txt", offset_vectors(seeds))
+    return "\n".join(lines)
+
+
+# ctle bench: the data CTLE through the channel into its four samplers, clocked as in the lane
+
+CTLE_CELLS = ["ermin_bias", "ermin_term", "ermin_ctle", "ermin_sampler", "ermin_deser"]
+CTLE_SEED = 0x7F
+PRBS7_PERIOD = 127
+CTLE_FIRST_BIT = 125e-12
+# Search the bit alignment here after the first bit leaves; the T line alone delays it 1.405 ns.
+CTLE_ARRIVAL = (1.35e-9, 1.55e-9)
+# Rising edge of the ckd source after the start of the bit that ckd samples, at the transmitter.
+CTLE_CLOCK_LAG = 1.42e-9
+CTLE_CLOCK_SHARPNESS = 6
+# At tt and at ss_hot with fast passives the trapezoidal rule at 10 ps and the default charge tolerance left
+# the eye height within 3.8 mV, the width within one phase (1/64 UI) and the common mode within 0.1 mV of
+# runs at 5 and 2.5 ps with chgtol 1e-17. The phase came from the alignment: the data samplers' kickback
+# notches the eye centre, so measure.align finds two near-equal peaks 12 ps apart and may take either.
+# At tt a 5 ps step took 43% more Newton iterations and an 8 ps step 19% more, and a 12 ps step took 75%
+# more, since Newton then needs many more iterations across each clock edge.
+CTLE_ACCURACY = {"method": "trap", "max_step": "10p", "options": ""}
+# the bias's other outputs, each a resistor as in the block deck
+BIAS_LOAD_OHMS = 5000
+# clock net: its sampler, its rising edge after ckd's in clock periods, and its other clock inputs in the lane
+CTLE_CLOCKS = {"ckd": ("sde", 0.0, ("deser", "divider")),
+               "ckdb": ("sdo", 0.5, ("deser", "dummy")),
+               "cke": ("see", -0.25, ("deser",)),
+               "ckeb": ("seo", 0.25, ("deser",))}
+CTLE_VECTORS = ["v(sp)", "v(sn)"] + [f"v({net})" for net in CTLE_CLOCKS]
+
+
+class CtleTimeline:
+    """Bit times of the ctle deck: settling bits, then one whole PRBS7 period that the eye is read over.
+
+    The deck needs no settling bits: with 127 of them the eye of the second period lay within 1.2 mV and
+    one phase of the first at tt and at ss_hot with fast passives, and the common mode within 0.1 mV.
+    """
+
+    def __init__(self, bitrate, settle_bits=0):
+        self.ui = 1.0 / bitrate
+        self.settle_bits = settle_bits
+        self.bits = prbs7(settle_bits + PRBS7_PERIOD, CTLE_SEED)
+        self.first = CTLE_FIRST_BIT
+        self.arrival = (self.first + CTLE_ARRIVAL[0], self.first + CTLE_ARRIVAL[1])
+        self.stop = self.arrival[1] + len(self.bits) * self.ui
+
+    @property
+    def measured(self):
+        return self.bits[self.settle_bits:]
+
+    def points(self):
+        """(time, vp, vn) of the transmitter, from the pattern's mean until the first bit.
+
+        The channel's slow branches start at the mean of the bits, so the first bits arrive settled.
+        """
+        middle = ((transmitter.HS_HIGH + transmitter.HS_LOW) / 2,) * 2
+        steps = [(0.0, middle, transmitter.HS_EDGE)]
+        steps += [(self.first + index * self.ui, transmitter.hs_levels(bit), transmitter.HS_EDGE)
+                  for index, bit in enumerate(self.bits)]
+        return transmitter.ramps(steps, 0.0, self.stop)
+
+
+def sampler_clock_lines(timeline):
+    """Each sampling clock from a breakpoint-free source through a copy of the deskew's output stage.
+
+    A pulse source's corners restart the step at every edge, which took the deck from 1,776 to 3,396 time
+    points at a 10 ps step, so the source is a sharpened sine. Each clock starts low as the first bit
+    arrives, because samplers clocked on the idle line's zero input regenerate from balance, which took a
+    sixth of the deck's Newton iterations at tt.
+    """
+    period = 2 * timeline.ui
+    omega = 2 * math.pi / period
+    lines = []
+    for net, (_, share, users) in CTLE_CLOCKS.items():
+        rise = timeline.first + CTLE_CLOCK_LAG + share * period
+        low = timeline.arrival[0] + (rise - period / 4 - timeline.arrival[0]) % period
+        lines += [f"Bclock_{net} clock_{net} 0 v = u(time - {low:.6e}) * {{vdd}} * (0.5 + 0.5 * tanh("
+                  f"{CTLE_CLOCK_SHARPNESS} * sin({omega:.8e} * (time - {rise:.6e}))))",
+                  f"xstage_{net} clock_{net} {net} vdd 0 offset_clock_stage"]
+        for user in users:
+            lines += [f"N{user}_ck_p_{net} {net}_{user} {net} vdd vdd pmos_lvt l=20n nfin=4",
+                      f"N{user}_ck_n_{net} {net}_{user} {net} 0 0 nmos_lvt l=20n nfin=3"]
+    return lines
+
+
+def sampler_lines():
+    """The four samplers at trim code 0, each q on a DESER capture flop held open, as the offset decks load it."""
+    lines = []
+    for net, (sampler, _, _) in CTLE_CLOCKS.items():
+        q = f"q{sampler[1:]}"
+        lines += [f"x{sampler} sp sn {net} 0 0 0 0 0 {q} {q}b vdd 0 ermin_sampler",
+                  f"xcapture_{q} {q} captured_{q} vdd 0 0 vdd 0 ermin_deser_fall"]
+    return lines
+
+
+def ctle_wire_nets():
+    """Every net of the deck that the lane or its cells carry a wire load on."""
+    nets = ["sp", "sn", "ibd", "ibc", "ibr"]
+    for net, (sampler, _, users) in CTLE_CLOCKS.items():
+        q = f"q{sampler[1:]}"
+        nets += [net, q, f"{q}b", f"captured_{q}"] + [f"{net}_{user}" for user in users]
+    return nets
+
+
+def ctle_deck(setup, timeline, accuracy=CTLE_ACCURACY, data_file="ctle.txt"):
+    lines = ["* ctle bench: data CTLE through the channel into its four clocked samplers",
+             f".include {setup.header}",
+             f".include {setup.netlist}",
+             f".include {ROOT / 'channel' / 'ermin_channel.sp'}",
+             "* Add a 10 GOhm shunt on every node, because without it the operating point fails at ss_cold and ff_cold.",
+             ".options rshunt=1e10",
+             f".option method={accuracy['method']}{accuracy['options']}",
+             OFFSET_CLOCK_STAGE,
+             "vsupply vdd 0 {vdd}"]
+    lines += transmitter.source_lines("txd", "txdp", "txdn", timeline.points())
+    lines += ["xchannel txdp txdn dp dn ermin_channel",
+              "xbias en ibd ibc ibr vdd 0 ermin_bias",
+              "xterm dp dn en vdd 0 ermin_term",
+              "xctle dp dn sp sn ibd en cal vdd 0 ermin_ctle",
+              f"rload_ibc vdd ibc {BIAS_LOAD_OHMS}",
+              f"rload_ibr vdd ibr {BIAS_LOAD_OHMS}"]
+    lines += static_lines("en", "{vdd}") + static_lines("cal", 0)
+    lines += sampler_clock_lines(timeline) + sampler_lines()
+    lines += [f"cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ctle_wire_nets()]
+    lines += [".save " + " ".join(CTLE_VECTORS), f".tran 1p {timeline.stop:.6e} 0 {accuracy['max_step']}",
+              ".control", "run", COUNTS, "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {data_file} " + " ".join(CTLE_VECTORS), ".endc", ".end", ""]
     return "\n".join(lines)

@@ -219,6 +219,16 @@ def _middle_of_maximum(candidates, scores):
     return float((candidates[first] + candidates[last]) / 2)
 
 
+def mean_over(time, values, start, stop):
+    """Time average of the values from start to stop, linearly interpolated between the time points."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("the averaging window is empty or lies outside the waveform")
+    inner = time[(time > start) & (time < stop)]
+    window = np.concatenate(([start], inner, [stop]))
+    return float(np.trapezoid(np.interp(window, time, values), window) / (stop - start))
+
+
 def average_power(time, current, supply_volts, start, stop):
     """Power delivered by a supply over the window, from its ngspice source current."""
     time = np.asarray(time, dtype=float)

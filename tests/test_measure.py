@@ -375,6 +375,26 @@ def test_average_power_rejects_a_bad_window(start, stop):
         measure.average_power(time, np.full(11, -1e-3), 0.7, start, stop)
 
 
+def test_mean_over_a_ramp_is_its_middle_value():
+    time = np.arange(11) * 1e-9
+    assert measure.mean_over(time, 0.1 * np.arange(11), 2e-9, 6e-9) == pytest.approx(0.4)
+    assert measure.mean_over(time, 0.1 * np.arange(11), 2.5e-9, 3.5e-9) == pytest.approx(0.3)
+
+
+def test_mean_over_weighs_by_time_not_by_time_points():
+    # 0.3 V for 1 ns at 100 points, then 0.1 V for 3 ns at 4 points
+    time = np.concatenate([np.linspace(0, 1e-9, 100), [1.001e-9, 2e-9, 3e-9, 4e-9]])
+    values = np.where(time <= 1e-9, 0.3, 0.1)
+    assert measure.mean_over(time, values, 0, 4e-9) == pytest.approx(0.15, abs=1e-4)
+    assert measure.mean_over(time, np.where(time <= 1e-9, 0.1, 0.3), 0, 4e-9) == pytest.approx(0.25, abs=1e-4)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 1e-9), (1e-9, 11e-9), (2e-9, 2e-9), (3e-9, 2e-9)])
+def test_mean_over_rejects_a_bad_window(start, stop):
+    with pytest.raises(ValueError, match="averaging window"):
+        measure.mean_over(np.arange(11) * 1e-9, np.zeros(11), start, stop)
+
+
 def test_energy_per_bit():
     assert measure.energy_per_bit(9.4e-3, 8e9) == pytest.approx(1.175e-12)
 

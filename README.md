@@ -60,6 +60,7 @@ The project needs ngspice 45 with OSDI, OpenVAF, the ASAP7 kit under `$PDK_ROOT`
 | `make delayline-seeds CORNER=C` | Runs the delay line bench's phase-skew deck over 20 mismatch seeds at one corner, outside CI |
 | `make delayline-sweep CORNER=C` | Steps both deskews and both taps of the delay line through every code at one corner, outside CI |
 | `python3 benches/offset.py --corner C` | Runs the offset bench at one corner outside sign-off |
+| `python3 benches/ctle.py --corner C` | Runs the ctle bench at one corner outside sign-off, with `--rterm`, `--rscale` and `--cscale` for a crossing of the passives |
 | `python3 benches/clock_convergence.py RUN` | Runs a lane run's deck again at the converged tolerance and prints how far each clock edge of the run lies from it |
 | `make signoff` | Runs the whole sign-off, as CI does after the tests |
 
@@ -74,7 +75,7 @@ The project needs ngspice 45 with OSDI, OpenVAF, the ASAP7 kit under `$PDK_ROOT`
 | `devices/` | The build of the kit's BSIM-CMG with Newton limiting |
 | `rtl/` | The logic, one SystemVerilog module a file, top `ermin_logic` |
 | `model/` | The C++ model of the channel and receive path |
-| `benches/` | The lane bench and its decks, measurements, transmitter, characterisation and model eye; the model bench; the sampler, offset and delay line benches; the crossed-corner runs; the block decks in `benches/blocks/`; the Verilator logic bench in `benches/logic/`; the Icarus reset bench in `benches/reset/` |
+| `benches/` | The lane bench and its decks, measurements, transmitter, characterisation and model eye; the model bench; the sampler, offset, ctle and delay line benches; the crossed-corner runs; the block decks in `benches/blocks/`; the Verilator logic bench in `benches/logic/`; the Icarus reset bench in `benches/reset/` |
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `tests/` | The project's tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, logic, model, verification, design review, channel notes, design notes and plots |
