@@ -458,13 +458,15 @@ CTLE_ARRIVAL = (1.35e-9, 1.55e-9)
 # Rising edge of the ckd source after the start of the bit that ckd samples, at the transmitter.
 CTLE_CLOCK_LAG = 1.42e-9
 CTLE_CLOCK_SHARPNESS = 6
-# At tt and at ss_hot with fast passives the trapezoidal rule at 10 ps and the default charge tolerance left
-# the eye height within 3.8 mV, the width within one phase (1/64 UI) and the common mode within 0.1 mV of
-# runs at 5 and 2.5 ps with chgtol 1e-17. The phase came from the alignment: the data samplers' kickback
-# notches the eye centre, so measure.align finds two near-equal peaks 12 ps apart and may take either.
-# At tt a 5 ps step took 43% more Newton iterations and an 8 ps step 19% more, and a 12 ps step took 75%
-# more, since Newton then needs many more iterations across each clock edge.
-CTLE_ACCURACY = {"method": "trap", "max_step": "10p", "options": ""}
+# Against runs at 2.5 ps with chgtol 1e-17, the trapezoidal rule at 5 ps and the default charge tolerance
+# left the eye height within 3.6 mV at tt, at ss_hot with fast passives and at ff_hot, the width within one
+# phase (1/64 UI) and the common mode within 0.1 mV. Moving the step by 2% moved the height by up to 9.5 mV
+# (ff_hot). The alignment adds its own spread: the data samplers' kickback notches the eye centre, so
+# measure.align finds two near-equal peaks 12 ps apart and may take either, which moved the converged
+# height at tt by 5.8 mV between this deck and the first period of a two-period one. A 10 ps step took
+# 30% fewer Newton iterations at tt but stopped with "timestep too small" at ff_cold with slow passives
+# (design note "Ctle bench stopped with a collapsed time step").
+CTLE_ACCURACY = {"method": "trap", "max_step": "5p", "options": ""}
 # the bias's other outputs, each a resistor as in the block deck
 BIAS_LOAD_OHMS = 5000
 # clock net: its sampler, its rising edge after ckd's in clock periods, and its other clock inputs in the lane
@@ -478,8 +480,9 @@ CTLE_VECTORS = ["v(sp)", "v(sn)"] + [f"v({net})" for net in CTLE_CLOCKS]
 class CtleTimeline:
     """Bit times of the ctle deck: settling bits, then one whole PRBS7 period that the eye is read over.
 
-    The deck needs no settling bits: with 127 of them the eye of the second period lay within 1.2 mV and
-    one phase of the first at tt and at ss_hot with fast passives, and the common mode within 0.1 mV.
+    The deck needs no settling bits: in runs of two periods at 2.5 ps with chgtol 1e-17, the eye of the
+    second period, read with the same alignment, lay within 1.1 mV and one phase of the first at tt and at
+    ss_hot with fast passives, and the common mode within 0.1 mV.
     """
 
     def __init__(self, bitrate, settle_bits=0):
@@ -512,7 +515,7 @@ def sampler_clock_lines(timeline):
     A pulse source's corners restart the step at every edge, which took the deck from 1,776 to 3,396 time
     points at a 10 ps step, so the source is a sharpened sine. Each clock starts low as the first bit
     arrives, because samplers clocked on the idle line's zero input regenerate from balance, which took a
-    sixth of the deck's Newton iterations at tt.
+    sixth of the deck's Newton iterations at tt and a 10 ps step.
     """
     period = 2 * timeline.ui
     omega = 2 * math.pi / period
