@@ -42,7 +42,7 @@ The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/log
 
 The block benches hold the sampler and the delay line on transistors. The sampler bench (`benches/sampler.sp`) clocks the even data sampler from the data deskew with the DESER and divider on ckd, as in the lane, and in the clean-clone run of commit 024988e (schematic) the sampler resolved 30 mV untrimmed within 41.3 ps at the slow corners against the specification's 60 ps, and within 52.7 ps with every wire load doubled. The offset bench (`benches/offset.py`) trims 20 mismatch seeds of the sampler with `rtl/ermin_trim_search.sv` itself, run in Icarus on the transistor sampler's decisions, and in the same run left at most 9.2 mV of offset (tt) over the five corners against the specification's 10 mV. That bench found two faults of the sampler, mended since: its calibration short put about 43 mV between the input gates, and its trim bank fell short of ±45 mV at ff (`doc/notes/sampler_cal_offset.rst`, `doc/notes/sampler_trim_range.rst`). A unit slip in the sampler's wire-load annotation, 0.15 pF for 0.15 fF on one input gate, is the planted layout fault, and the sampler bench caught it at both slow corners in that run (783.5 and 787.4 ps). The delay line bench (`benches/delayline.py`) runs both taps through their tap gates and deskews, loaded as in the lane, and finds every carry forward with steps of 0.19 to 1.77 ps and ranges of 346 to 389 ps at tt, ss_cold, ss_hot and ff_cold (schematic, `signoff sim`), but at about 37 CPU minutes a corner it is not yet in the sign-off configuration. Each block's shortest deck also ran at six crossings of process, supply, temperature and passives that the locked corners do not reach (`make crossed-corners` on the working tree over commit b163fe6, schematic). Every block works there, and the data CTLE's eye through the channel narrows to 42 mV and 0.36 UI at ss, 85 °C and fast passives (`doc/datasheet.rst`, section Crossed corners).
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints: the IBIS-AMI library and its row, the delay rows with the delay line bench's cost and unrun sweeps, the CTLE at the crossing above, the leader that the lane deck shortens, the CPU time of the characterisation, the dither of the per-lane tracking loops, the flow bench, and the two planted circuit faults.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints: the IBIS-AMI library and its row, the delay rows with the delay line bench's cost and unrun sweeps, the CTLE at the crossing above, the leader that the lane deck shortens, the CPU time of the characterisation and of the ctle bench, the dither of the per-lane tracking loops, the flow bench, and the two planted circuit faults.
 
 ## Setting up and running
 
