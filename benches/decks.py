@@ -558,6 +558,7 @@ def ctle_deck(setup, timeline, accuracy=CTLE_ACCURACY, data_file="ctle.txt"):
              f".include {ROOT / 'channel' / 'ermin_channel.sp'}",
              "* Add a 10 GOhm shunt on every node, because without it the operating point fails at ss_cold and ff_cold.",
              ".options rshunt=1e10",
+             "* Keep Sparse, because KLU took 1,300 to 2,900 Newton iterations on the operating point against 280 to 380.",
              f".option method={accuracy['method']}{accuracy['options']}",
              OFFSET_CLOCK_STAGE,
              "vsupply vdd 0 {vdd}"]
