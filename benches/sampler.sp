@@ -1,10 +1,10 @@
-ermin_sampler: time to resolve 30 mV, untrimmed, on the lane's clock driver and DESER load
+ermin_sampler: time to resolve 30 mV, untrimmed, on the lane's CTLE, clock driver and DESER load
 * The even data sampler sits on ckd as in the lane: the data DESKEW drives ckd from a tap-gate-like
 * inverter pair, ckd also clocks the DESER and the divider, and q feeds the DESER. The odd sampler, the DESER's
-* ckdb input and the divider's dummy inverter load ckdb. Both samplers take the CTLE's output through its
-* 600 ohm loads around 0.25 V.
+* ckdb input and the divider's dummy inverter load ckdb. Both samplers hang on the data CTLE, whose cal
+* holds its outputs at its own common mode, through the test input in series.
 
-.param vcm=0.25 vdiff=30m vlarge=200m period={2/bitrate} first=200p
+.param vdiff=30m vlarge=200m period={2/bitrate} first=200p
 * Change the input between the last decision and the next ckd edge. ckd rises 197 ps (ff_cold) to 312 ps
 * (ss_hot, wire loads doubled) after the source, so an input change 145 ps after the source comes at least
 * 52 ps before the edge it feeds and 31 ps after the last q crossing.
@@ -40,11 +40,20 @@ vdiff diff 0 pwl(0 {-vdiff}
 + {first+input_lead-period/2+7*period} {-vlarge} {first+input_lead-period/2+7*period+10p} {vlarge}
 + {first+input_lead-period/2+8*period} {vlarge} {first+input_lead-period/2+8*period+10p} {-vlarge}
 + {first+input_lead-period/2+9*period} {-vlarge} {first+input_lead-period/2+9*period+10p} {vlarge})
-vcommon common 0 {vcm}
-einp inp_source common diff 0 0.5
-einn inn_source common diff 0 -0.5
-rinp inp_source sp 600
-rinn inn_source sn 600
+
+* data CTLE with its bias and termination, the transmitter's common mode at the pads
+vtransmitter transmitter 0 0.2
+rtransmitter_p transmitter padp 50
+rtransmitter_n transmitter padn 50
+cpadp padp 0 200f
+cpadn padn 0 200f
+xbias vdd ib ib1 ib2 vdd 0 ermin_bias
+rib1 vdd ib1 5k
+rib2 vdd ib2 5k
+xterm padp padn vdd vdd 0 ermin_term
+xctle padp padn outp outn ib vdd vdd vdd 0 ermin_ctle
+einp sp outp diff 0 0.5
+einn sn outn diff 0 -0.5
 
 * samplers untrimmed
 xeven sp sn ckd 0 0 0 0 0 qde qdeb vdd 0 ermin_sampler
@@ -73,7 +82,7 @@ cw_ckdb_dummy ckdb_dummy 0 {0.15f*wire_scale}
 
 * Add 1 GOhm on every node, because the operating point ends in NaN without it, as in the delay line and
 * deskew decks. Keep chgtol at 1e-17, because the default exceeds the charge of a small node. The 2 ps step
-* leaves the resolve time within 0.03 ps of a run at 0.25 ps and 1e-18 C at ss_hot.
+* leaves the resolve time within 0.05 ps of a run at 0.25 ps and 1e-18 C at ss_hot.
 .options method=gear rshunt=1e9 chgtol=1e-17
 .csparam period={2/bitrate} first={first}
 .tran 2p {first+10*period} 0 2p
@@ -92,9 +101,18 @@ let resolve_edge5_ps = 1e12*(q_edge5 - clock_rise5)
 let resolve_edge6_ps = 1e12*(q_edge6 - clock_rise6)
 let resolve_ps = max(resolve_edge5_ps, resolve_edge6_ps)
 let clock_lead_ps = 1e12*(clock_rise5 - 4*period - first)
+let common = (v(outp) + v(outn))/2
+let window_end = first + 10*period
+meas tran common_mode_v avg common from=$&clock_rise5 to=$&window_end
 echo "resolve_edge5_ps = $&resolve_edge5_ps"
 echo "resolve_edge6_ps = $&resolve_edge6_ps"
-echo "resolve_ps = $&resolve_ps"
 echo "clock_lead_ps = $&clock_lead_ps"
+* A CTLE whose bias did not start leaves the samplers near 0 V, outside the 0.2 to 0.3 V they are designed
+* for, so the deck then prints no resolve time and the row fails.
+if (common_mode_v ge 0.2) & (common_mode_v le 0.3)
+  echo "resolve_ps = $&resolve_ps"
+else
+  echo "no resolve_ps, since the CTLE's output common mode lies outside 0.2 to 0.3 V"
+end
 .endc
 .end

@@ -39,13 +39,16 @@ def output_points(toggles):
     return " ".join(points)
 
 
-def run(tmp_path, toggles):
+def run(tmp_path, toggles, outputs=(0.25, 0.25)):
+    """The deck's control block on a clock, q toggling at the given times and the CTLE's outputs at fixed levels."""
     deck = "\n".join(["sampler deck measurement",
                       f".param period={PERIOD} first={FIRST}",
                       f".csparam period={PERIOD} first={FIRST}",
                       "vsupply vdd 0 0.7",
                       f"vclock ckd 0 pwl({clock_points()})",
                       f"vq qde 0 pwl({output_points(toggles)})",
+                      f"voutp outp 0 {outputs[0]}",
+                      f"voutn outn 0 {outputs[1]}",
                       "rclock ckd 0 1k",
                       "rq qde 0 1k",
                       f".tran 1p {FIRST + 10 * PERIOD:.4e} 0 1p",
@@ -87,3 +90,17 @@ def test_a_sampler_that_misses_its_edge_counts_past_the_next(tmp_path):
 def test_an_output_that_never_moves_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         run(tmp_path, [edge(4) + 20e-12])
+
+
+def test_common_mode_is_the_mean_of_the_outputs(tmp_path):
+    found = run(tmp_path, toggles([20e-12, 30e-12, 45e-12, 25e-12, 25e-12]), outputs=(0.29, 0.23))
+    assert found["common_mode_v"] == pytest.approx(0.26, abs=1e-4)
+    assert found["resolve_ps"] == pytest.approx(45, abs=0.5)
+
+
+@pytest.mark.parametrize("outputs", [(0.0, 0.0), (0.19, 0.19), (0.31, 0.31), (0.35, 0.27)])
+def test_a_common_mode_outside_the_samplers_range_prints_no_resolve_time(tmp_path, outputs):
+    found = run(tmp_path, toggles([20e-12, 30e-12, 45e-12, 25e-12, 25e-12]), outputs=outputs)
+    assert found["common_mode_v"] == pytest.approx(sum(outputs) / 2, abs=1e-4)
+    assert "resolve_edge6_ps" in found
+    assert "resolve_ps" not in found
