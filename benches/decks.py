@@ -319,6 +319,76 @@ Nout_p y mid vdd vdd pmos_lvt l=20n nfin=6
 Nout_n y mid vss vss nmos_lvt l=20n nfin=6
 Cw_mid mid vss {0.15f*wire_scale}
 .ends"""
+TRANSMITTER_COMMON_MODE = 0.2
+TRANSMITTER_OHMS = 50
+# the second stage's load resistor in ermin_ctle
+CTLE_LOAD = "{700*rscale}"
+# Start the clock later with a CTLE a seed, because a CTLE started from zero settles within 4 ns at ss_cold.
+CTLE_SETTLING = 4e-9
+FEED_PATHS = ("load", "ctle")
+
+
+class Feed:
+    """How the seeds' inputs reach them: the common mode of the cal and ramp decks and the path from it.
+
+    Path load, the bench's own, gives each seed its own resistor equal to the CTLE's load from an ideal
+    source at the CTLE's output common mode, so one seed's kickback reaches no other. Path ctle gives each
+    seed a CTLE of its own, with cal high in the cal deck and low in the ramp deck, and takes the
+    differential input in series with its outputs. It costs about twice the CPU time and checks the load path.
+    """
+
+    def __init__(self, cal_common_mode, data_common_mode, path="load"):
+        if path not in FEED_PATHS:
+            raise ValueError(f"no feed path {path!r}, only {FEED_PATHS}")
+        for name, value in (("cal", cal_common_mode), ("data", data_common_mode)):
+            if not 0 < value < 0.7:
+                raise ValueError(f"{name} common mode {value} V lies outside the supply")
+        self.cal_common_mode = cal_common_mode
+        self.data_common_mode = data_common_mode
+        self.path = path
+
+    @property
+    def first(self):
+        """Source time of the first clock edge."""
+        return OFFSET_FIRST + (CTLE_SETTLING if self.path == "ctle" else 0.0)
+
+
+def common_mode_deck(setup):
+    """The data CTLE with its bias, termination and the transmitter's common mode at the pads, at operating points.
+
+    It prints the CTLE's output common mode with cal high, which calibration hands the samplers, and with
+    cal low, which they see on data.
+    """
+    return "\n".join([
+        "* offset bench: the CTLE's output common mode with cal high and low",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        "vsupply vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        "vcal cal 0 {vdd}",
+        f"vtransmitter transmitter 0 {TRANSMITTER_COMMON_MODE}",
+        f"rtransmitter_p transmitter padp {TRANSMITTER_OHMS}",
+        f"rtransmitter_n transmitter padn {TRANSMITTER_OHMS}",
+        "xbias en ib ib1 ib2 vdd 0 ermin_bias",
+        "rib1 vdd ib1 5k",
+        "rib2 vdd ib2 5k",
+        "xterm padp padn en vdd 0 ermin_term",
+        "xctle padp padn outp outn ib en cal vdd 0 ermin_ctle",
+        ".control",
+        "op",
+        "let cal_common_mode_v = (v(outp) + v(outn))/2",
+        "let cal_differential_mv = 1e3*(v(outp) - v(outn))",
+        'echo "cal_common_mode_v = $&cal_common_mode_v"',
+        'echo "cal_differential_mv = $&cal_differential_mv"',
+        "alter vcal dc 0",
+        "op",
+        "let data_common_mode_v = (v(outp) + v(outn))/2",
+        "let data_differential_mv = 1e3*(v(outp) - v(outn))",
+        'echo "data_common_mode_v = $&data_common_mode_v"',
+        'echo "data_differential_mv = $&data_differential_mv"',
+        ".endc",
+        ".end",
+        ""])
 
 
 def trim_levels(code):
@@ -339,9 +409,9 @@ def seeded_samplers(sampler, seeds, sigma_one_fin=SIGMA_ONE_FIN):
     return text
 
 
-def offset_edges(count):
+def offset_edges(count, first=OFFSET_FIRST):
     """Source times of the first count rising clock edges."""
-    return [OFFSET_FIRST + index * OFFSET_PERIOD for index in range(count)]
+    return [first + index * OFFSET_PERIOD for index in range(count)]
 
 
 def cal_sequence():
@@ -353,7 +423,7 @@ def cal_sequence():
     return [TRIM_CODES[0]] * OFFSET_WARMUP + list(TRIM_CODES) + list(reversed(TRIM_CODES))
 
 
-def offset_preamble(setup, title, samplers):
+def offset_preamble(setup, title, samplers, first):
     lines = [title,
              f".include {setup.header}",
              f".include {setup.netlist}",
@@ -361,26 +431,52 @@ def offset_preamble(setup, title, samplers):
              "* Add a 10 GOhm shunt on every node, because without it the cold corners end in NaN.",
              ".options rshunt=1e10",
              ".option method=gear",
-             ".param vcm=0.25 rsource=600",
              OFFSET_CLOCK_STAGE,
              f"vsupply vdd 0 pwl(0 0 {SAMPLER_SUPPLY_RAMP} {{vdd}})",
-             f"vclock clock_source 0 pulse(0 {{vdd}} {OFFSET_FIRST:.6e} 15p 15p 110p {OFFSET_PERIOD:.6e})",
-             "vcommon common 0 {vcm}",
-             "einp inp_source common diff 0 0.5",
-             "einn inn_source common diff 0 -0.5"]
+             f"vclock clock_source 0 pulse(0 {{vdd}} {first:.6e} 15p 15p 110p {OFFSET_PERIOD:.6e})"]
+    return lines
+
+
+def feed_lines(feed, seeds, cal):
+    """The seeds' inputs: the common mode of the deck plus half the differential diff on each side, by the feed's path."""
+    if feed.path == "load":
+        common_mode = feed.cal_common_mode if cal else feed.data_common_mode
+        lines = [f"vcommon common 0 {common_mode:.6f}",
+                 "einp inp_source common diff 0 0.5",
+                 "einn inn_source common diff 0 -0.5"]
+        for seed in seeds:
+            lines += [f"rinp{seed} inp_source inp{seed} {CTLE_LOAD}",
+                      f"rinn{seed} inn_source inn{seed} {CTLE_LOAD}"]
+        return lines
+    # Mirror one bias output into every seed's CTLE, since one bias feeds three CTLEs at most.
+    lines = ["xbias vdd ibias ib1 ib2 vdd 0 ermin_bias",
+             "rib1 vdd ib1 5k",
+             "rib2 vdd ib2 5k",
+             "vbias_meter ib_mirror ibias 0",
+             "xctle_mirror pads pads mirrorp mirrorn ib_mirror vdd cal vdd 0 ermin_ctle",
+             f"vcal cal 0 pwl(0 0 {SAMPLER_SUPPLY_RAMP} {{{int(cal)}*vdd}})",
+             f"vtransmitter transmitter 0 {TRANSMITTER_COMMON_MODE}",
+             f"rtransmitter transmitter pads {TRANSMITTER_OHMS}"]
+    for seed in seeds:
+        lines += [f"fbias{seed} ib{seed} 0 vbias_meter 1",
+                  f"rtransmitter_p{seed} transmitter padp{seed} {TRANSMITTER_OHMS}",
+                  f"rtransmitter_n{seed} transmitter padn{seed} {TRANSMITTER_OHMS}",
+                  f"xctle{seed} padp{seed} padn{seed} outp{seed} outn{seed} ib{seed} vdd cal vdd 0 ermin_ctle",
+                  f"einp{seed} inp{seed} outp{seed} diff 0 0.5",
+                  f"einn{seed} inn{seed} outn{seed} diff 0 -0.5"]
     return lines
 
 
 def sampler_surroundings(seed):
-    """Clock stage, the DESER and divider clock inputs on it, CTLE source resistance and the DESER's first stage."""
+    """Clock stage, the DESER and divider clock inputs on it, the input wires and the DESER's first stage."""
     lines = [f"xclock{seed} clock_source clk{seed} vdd 0 offset_clock_stage",
              f"cw_clk{seed} clk{seed} 0 {{0.15f*wire_scale}}"]
     for user in ("deser", "divider"):
         lines += [f"N{user}_ck_p{seed} {user}_ckn{seed} clk{seed} vdd vdd pmos_lvt l=20n nfin=4",
                   f"N{user}_ck_n{seed} {user}_ckn{seed} clk{seed} 0 0 nmos_lvt l=20n nfin=3",
                   f"cw_{user}_ckn{seed} {user}_ckn{seed} 0 {{0.15f*wire_scale}}"]
-    lines += [f"rinp{seed} inp_source inp{seed} {{rsource*rscale}}",
-              f"rinn{seed} inn_source inn{seed} {{rsource*rscale}}",
+    lines += [f"cw_inp{seed} inp{seed} 0 {{0.15f*wire_scale}}",
+              f"cw_inn{seed} inn{seed} 0 {{0.15f*wire_scale}}",
               f"xload{seed} q{seed} captured{seed} vdd 0 0 vdd 0 ermin_deser_fall",
               f"cw_qb{seed} qb{seed} 0 {{0.15f*wire_scale}}"]
     return lines
@@ -405,34 +501,39 @@ def offset_vectors(seeds):
     return [f"v(clk{seeds[0]})", "v(diff)"] + [f"v(q{seed})" for seed in seeds]
 
 
-def cal_deck(setup, samplers, seeds):
-    """Every seed's sampler with its inputs shorted by cal, the trim stepped as cal_sequence, one clock edge a code.
+def cal_deck(setup, samplers, seeds, feed):
+    """Every seed's sampler with equal inputs at the CTLE's common mode with cal high, the trim stepped as
+    cal_sequence, one clock edge a code.
 
     Each code is set after the sampler has latched the previous decision and decided at the next rising edge.
     """
     sequence = cal_sequence()
-    edges = offset_edges(len(sequence))
+    edges = offset_edges(len(sequence), feed.first)
     changes = [(0.0, sequence[0])] + [(edge - TRIM_LEAD, code) for edge, code, previous
                                       in zip(edges[1:], sequence[1:], sequence) if code != previous]
-    lines = offset_preamble(setup, "* offset bench: decisions over the trim codes with cal high", samplers)
+    lines = offset_preamble(setup, "* offset bench: decisions over the trim codes, inputs as with cal high",
+                            samplers, feed.first)
     lines.append("vdiff diff 0 0")
+    lines += feed_lines(feed, seeds, cal=True)
     for seed in seeds:
         lines += sampler_surroundings(seed) + trim_sources(seed, changes)
     lines += control(edges[-1] + OFFSET_PERIOD, "2p", "cal.txt", offset_vectors(seeds))
     return "\n".join(lines)
 
 
-def ramp_deck(setup, samplers, codes, ramp_mv, edges, centre_mv=0.0):
-    """Every seed's sampler at its own trim code with cal low, under one differential ramp.
+def ramp_deck(setup, samplers, codes, ramp_mv, edges, feed, centre_mv=0.0):
+    """Every seed's sampler at its own trim code, at the CTLE's common mode with cal low, under one differential ramp.
 
     The ramp holds at centre_mv - ramp_mv up to the first clock edge after the warm-up and rises
     linearly to centre_mv + ramp_mv at the last of the given number of edges.
     """
     seeds = list(codes)
-    times = offset_edges(OFFSET_WARMUP + edges)
+    times = offset_edges(OFFSET_WARMUP + edges, feed.first)
     low, high = centre_mv - ramp_mv, centre_mv + ramp_mv
-    lines = offset_preamble(setup, "* offset bench: residual offset from a ramp with cal low", samplers)
+    lines = offset_preamble(setup, "* offset bench: residual offset from a ramp, inputs as with cal low", samplers,
+                            feed.first)
     lines.append(f"vdiff diff 0 pwl(0 {low:g}m {times[OFFSET_WARMUP]:.6e} {low:g}m {times[-1]:.6e} {high:g}m)")
+    lines += feed_lines(feed, seeds, cal=False)
     for seed in seeds:
         lines += sampler_surroundings(seed) + trim_sources(seed, [(0.0, codes[seed])])
     lines += control(times[-1] + OFFSET_PERIOD, "2p", "ramp.txt", offset_vectors(seeds))

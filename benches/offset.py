@@ -1,10 +1,11 @@
 """Offset bench: residual offset of ermin_sampler after the logic's trim search, over mismatch seeds.
 
-The logic trims each sampler with its inputs shorted by cal, and the data path then sees the sampler with
-cal low. The bench feeds the RTL search with the decisions of seeded transistor samplers and measures, with
-cal low, the offset that each keeps at its found code.
+The logic trims each sampler while the CTLE, with cal high, hands it equal inputs at its own common mode,
+and the data path then sees the sampler at the CTLE's common mode with cal low. The bench feeds the RTL
+search with the decisions of seeded transistor samplers at the first and measures, at the second, the
+offset that each keeps at its found code.
 
-Run: python3 benches/offset.py --corner CORNER [--folder DIR] [--seeds 1 2 ...]
+Run: python3 benches/offset.py --corner CORNER [--folder DIR] [--seeds 1 2 ...] [--common-mode VOLTS]
 """
 
 import argparse
@@ -36,6 +37,8 @@ TESTBENCH = Path(__file__).resolve().parent / "trim_search_tb.sv"
 SEARCH_LINE = re.compile(r"^seed (\d+) code (-?\d+) saturated ([01]) observations (\d+)$")
 RTL_TIMEOUT = 120
 DECK_TIMEOUT = 1800
+# The samplers are designed for 0.2 to 0.3 V, and a CTLE whose bias did not start gives about 0 V.
+COMMON_MODE_RANGE = (0.2, 0.3)
 
 
 class BenchError(RuntimeError):
@@ -149,6 +152,22 @@ def seed_decisions(path, seeds, supply):
     return levels, measure.sample(time, waves["v(diff)"], edges)
 
 
+def ctle_common_modes(setup):
+    """The CTLE's output common mode with cal high and with cal low at the corner; one outside the range fails."""
+    path = setup.folder / "common_mode.sp"
+    path.write_text(decks.common_mode_deck(setup))
+    found = spice.measures(spice.run(path, setup.folder, timeout=DECK_TIMEOUT))
+    modes = []
+    for name in ("cal_common_mode_v", "data_common_mode_v"):
+        if name not in found:
+            raise BenchError(f"the common-mode deck printed no {name}")
+        low, high = COMMON_MODE_RANGE
+        if not low <= found[name] <= high:
+            raise BenchError(f"{name} = {found[name]:.4f} lies outside {low} to {high} V")
+        modes.append(found[name])
+    return tuple(modes)
+
+
 def worst(residuals):
     """The seed of the residual of largest magnitude, and that magnitude."""
     if not residuals:
@@ -170,6 +189,10 @@ def main(argv=None):
     parser.add_argument("--ramp-mv", type=float, default=RAMP_MV, help="the ramp runs from minus to plus this")
     parser.add_argument("--ramp-centre-mv", type=float, default=0.0, help="middle of the ramp")
     parser.add_argument("--ramp-edges", type=int, default=RAMP_EDGES, help="clock edges over the ramp")
+    parser.add_argument("--common-mode", type=float, metavar="VOLTS",
+                        help="both decks at this input common mode instead of the CTLE's")
+    parser.add_argument("--path", default="load", choices=decks.FEED_PATHS,
+                        help="each seed's input path: the CTLE's load from its common mode, or a CTLE of its own")
     arguments = parser.parse_args(argv)
 
     if arguments.corner:
@@ -185,11 +208,16 @@ def main(argv=None):
     failures = []
     try:
         samples = search_settings(RTL / "ermin_lane_logic.sv")
+        if arguments.common_mode is None:
+            modes = ctle_common_modes(setup)
+        else:
+            modes = (arguments.common_mode, arguments.common_mode)
+        feed = decks.Feed(*modes, path=arguments.path)
         samplers = setup.folder / "samplers.spice"
         samplers.write_text(decks.seeded_samplers(spice.subcircuit(setup.netlist, "ermin_sampler"), seeds,
                                                   arguments.sigma_mv / 1e3))
 
-        cost.run(setup, "cal", decks.with_accuracy(decks.cal_deck(setup, samplers, seeds), accuracy),
+        cost.run(setup, "cal", decks.with_accuracy(decks.cal_deck(setup, samplers, seeds, feed), accuracy),
                  timeout=DECK_TIMEOUT)
         levels, _ = seed_decisions(setup.folder / "cal.txt", seeds, setup.vdd)
         tables = {seed: decision_tables(levels[seed], decks.cal_sequence()) for seed in seeds}
@@ -198,7 +226,8 @@ def main(argv=None):
         found = run_search(tables, setup.folder, samples)
         codes = {seed: found[seed][0] for seed in seeds}
 
-        ramp_text = decks.ramp_deck(setup, samplers, codes, arguments.ramp_mv, arguments.ramp_edges, arguments.ramp_centre_mv)
+        ramp_text = decks.ramp_deck(setup, samplers, codes, arguments.ramp_mv, arguments.ramp_edges, feed,
+                                    arguments.ramp_centre_mv)
         cost.run(setup, "ramp", decks.with_accuracy(ramp_text, accuracy), timeout=DECK_TIMEOUT)
         levels, inputs = seed_decisions(setup.folder / "ramp.txt", seeds, setup.vdd)
         if len(inputs) != decks.OFFSET_WARMUP + arguments.ramp_edges:
@@ -208,6 +237,8 @@ def main(argv=None):
         return 1
 
     ramp = slice(decks.OFFSET_WARMUP, None)
+    print(f"cal_common_mode_v = {feed.cal_common_mode:.4f}")
+    print(f"data_common_mode_v = {feed.data_common_mode:.4f}")
     residuals = {}
     for seed in seeds:
         rising, falling = tables[seed]

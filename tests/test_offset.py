@@ -250,3 +250,109 @@ def test_subcircuit_follows_includes(tmp_path):
 def test_seed_decisions_fail_on_a_missing_waveform_file(tmp_path):
     with pytest.raises(ValueError, match="no waveform file"):
         offset.seed_decisions(tmp_path / "cal.txt", [1], SUPPLY)
+
+
+def feed_deck(feed, cal, injected=100e-6, diff=10e-3):
+    """The feed of two seeds, 10 mV apart, with a current pulled out of seed 1's p input and nothing on seed 2."""
+    return "\n".join(["feed of two seeds", ".param rscale=1.15", f"vdiff diff 0 {diff}",
+                      *decks.feed_lines(feed, [1, 2], cal),
+                      f"ipull inp1 0 {injected}",
+                      ".control", "op",
+                      "let inp1_v = v(inp1)", "let inn1_v = v(inn1)", "let inp2_v = v(inp2)", "let inn2_v = v(inn2)",
+                      'echo "inp1_v = $&inp1_v"', 'echo "inn1_v = $&inn1_v"',
+                      'echo "inp2_v = $&inp2_v"', 'echo "inn2_v = $&inn2_v"',
+                      ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("cal, common_mode", [(True, 0.241), (False, 0.256)])
+def test_each_seed_takes_the_decks_common_mode_through_its_own_ctle_load(tmp_path, cal, common_mode):
+    (tmp_path / "feed.sp").write_text(feed_deck(decks.Feed(0.241, 0.256), cal))
+    found = spice.measures(spice.run(tmp_path / "feed.sp", tmp_path, timeout=60))
+    assert found["inp2_v"] == pytest.approx(common_mode + 5e-3, abs=1e-6)
+    assert found["inn2_v"] == pytest.approx(common_mode - 5e-3, abs=1e-6)
+    # 100 uA through 700 ohm scaled by 1.15 moves seed 1 alone
+    assert found["inp1_v"] == pytest.approx(common_mode + 5e-3 - 100e-6 * 700 * 1.15, abs=1e-6)
+    assert found["inn1_v"] == pytest.approx(common_mode - 5e-3, abs=1e-6)
+
+
+def test_the_load_path_gives_every_seed_its_own_resistors():
+    lines = decks.feed_lines(decks.Feed(0.241, 0.256), [3, 7], cal=True)
+    assert "vcommon common 0 0.241000" in lines
+    assert "rinp3 inp_source inp3 {700*rscale}" in lines and "rinn7 inn_source inn7 {700*rscale}" in lines
+    assert not any("ermin_ctle" in line for line in lines)
+    assert "vcommon common 0 0.256000" in decks.feed_lines(decks.Feed(0.241, 0.256), [3, 7], cal=False)
+
+
+def test_the_ctle_path_gives_every_seed_a_ctle_with_cal_as_the_deck_wants():
+    for cal, level in ((True, "{1*vdd}"), (False, "{0*vdd}")):
+        lines = decks.feed_lines(decks.Feed(0.241, 0.256, path="ctle"), [3, 7], cal=cal)
+        assert f"vcal cal 0 pwl(0 0 {decks.SAMPLER_SUPPLY_RAMP} {level})" in lines
+        assert "xctle7 padp7 padn7 outp7 outn7 ib7 vdd cal vdd 0 ermin_ctle" in lines
+        assert "fbias3 ib3 0 vbias_meter 1" in lines
+        assert "einp3 inp3 outp3 diff 0 0.5" in lines and "einn3 inn3 outn3 diff 0 -0.5" in lines
+        assert not any(line.startswith("vcommon") for line in lines)
+
+
+def test_the_ctle_path_waits_for_its_ctles_and_a_wrong_feed_fails():
+    assert decks.Feed(0.25, 0.25).first == decks.OFFSET_FIRST
+    assert decks.Feed(0.25, 0.25, path="ctle").first == decks.OFFSET_FIRST + decks.CTLE_SETTLING
+    with pytest.raises(ValueError, match="no feed path"):
+        decks.Feed(0.25, 0.25, path="ideal")
+    with pytest.raises(ValueError, match="outside the supply"):
+        decks.Feed(0.25, -0.1)
+
+
+def test_the_decks_start_their_clock_and_trims_at_the_feeds_first_edge(tmp_path):
+    setup = decks.Setup(tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 8e9, "tt")
+    for path in decks.FEED_PATHS:
+        feed = decks.Feed(0.241, 0.256, path=path)
+        cal = decks.cal_deck(setup, tmp_path / "s", [1], feed)
+        assert f"pulse(0 {{vdd}} {feed.first:.6e} 15p 15p 110p" in cal
+        # code -14 is set TRIM_LEAD before the edge after the warm-up
+        assert f"{feed.first + 3 * decks.OFFSET_PERIOD - decks.TRIM_LEAD:.6e} {{1*vdd}}" in cal
+        ramp = decks.ramp_deck(setup, tmp_path / "s", {1: 0}, 10.5, 43, feed)
+        assert f"{feed.first + (decks.OFFSET_WARMUP + 42) * decks.OFFSET_PERIOD:.6e} 10.5m)" in ramp
+        assert ("vcommon common 0 0.256000" in ramp) == (path == "load")
+
+
+def common_mode_log(cal, data):
+    return f"cal_common_mode_v = {cal}\ncal_differential_mv = 0\ndata_common_mode_v = {data}\ndata_differential_mv = 0\n"
+
+
+def test_ctle_common_modes_keep_their_order(tmp_path, monkeypatch):
+    setup = decks.Setup(tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 8e9, "tt")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, timeout=None: common_mode_log(0.2412, 0.2409))
+    assert offset.ctle_common_modes(setup) == (0.2412, 0.2409)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, timeout=None: common_mode_log(0.2734, 0.2723))
+    assert offset.ctle_common_modes(setup) == (0.2734, 0.2723)
+    deck = (tmp_path / "common_mode.sp").read_text()
+    assert "xctle padp padn outp outn ib en cal vdd 0 ermin_ctle" in deck
+    assert deck.index("vcal cal 0 {vdd}") < deck.index("alter vcal dc 0")
+
+
+@pytest.mark.parametrize("log, message", [
+    (common_mode_log(0.01, 0.25), "cal_common_mode_v = 0.0100 lies outside"),
+    (common_mode_log(0.25, 0.31), "data_common_mode_v = 0.3100 lies outside"),
+    ("cal_common_mode_v = 0.25\n", "printed no data_common_mode_v"),
+])
+def test_a_ctle_common_mode_missing_or_outside_the_samplers_range_fails(tmp_path, monkeypatch, log, message):
+    setup = decks.Setup(tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 8e9, "tt")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, timeout=None: log)
+    with pytest.raises(offset.BenchError, match=message):
+        offset.ctle_common_modes(setup)
+
+
+def test_a_common_mode_override_feeds_both_decks_without_the_ctle(tmp_path, monkeypatch):
+    fed = []
+
+    def stop(setup, samplers, seeds, feed):
+        fed.append(feed)
+        raise offset.BenchError("stopped after the feed")
+
+    monkeypatch.setattr(offset, "ctle_common_modes", lambda setup: pytest.fail("the CTLE deck ran"))
+    monkeypatch.setattr(decks, "cal_deck", stop)
+    assert offset.main(["--corner", "tt", "--folder", str(tmp_path), "--seeds", "1", "--common-mode", "0.2"]) == 1
+    assert (fed[0].cal_common_mode, fed[0].data_common_mode, fed[0].path) == (0.2, 0.2, "load")
+    monkeypatch.setattr(offset, "ctle_common_modes", lambda setup: (0.241, 0.256))
+    assert offset.main(["--corner", "tt", "--folder", str(tmp_path), "--seeds", "1", "--path", "ctle"]) == 1
+    assert (fed[1].cal_common_mode, fed[1].data_common_mode, fed[1].path) == (0.241, 0.256, "ctle")
