@@ -149,7 +149,7 @@ def simulate(corner, run):
     The CPU time is that of this process's finished children, so a process must run one deck at a time.
     """
     folder = spice.prepare(corner.folder / run.label)
-    deck = folder / run.deck
+    deck = folder / Path(run.deck).name
     deck.write_text(deck_text(corner, run))
     before = children_cpu_seconds()
     log = spice.run(deck, folder, timeout=900)

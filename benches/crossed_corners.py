@@ -2,8 +2,9 @@
 
 The locked corners pair slow transistors with low supply and slow passives, and fast ones with high
 supply and fast passives. The crossings below sit inside the same ranges but pair them otherwise. Each
-block runs its shortest deck from benches/blocks at every crossing, and with --locked also at the
-locked corner nearest each crossing, so every figure has its reference from the same deck.
+block runs its shortest deck from benches/blocks at every crossing, the sampler's resolve time runs on
+the sign-off deck, and with --locked each runs also at the locked corner nearest each crossing, so every
+figure has its reference from the same deck.
 
 Run: python3 benches/crossed_corners.py [--workers N] [--locked] [--only NAME ...] [--blocks BLOCK ...] [--refined]
 """
@@ -12,6 +13,7 @@ import argparse
 import json
 import re
 import sys
+import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -26,6 +28,7 @@ import spice  # noqa: E402
 ROOT = spice.ROOT
 FOLDER = ROOT / "build" / "dev" / "crossed"
 SUMMARY = ROOT / "build" / "crossed_corners.txt"
+CONFIGURATION = ROOT / "signoff" / "ermin.toml"
 WORKERS = 2
 SLOW_PASSIVES = {"rterm": 80, "rscale": 1.15, "cscale": 1.10}
 FAST_PASSIVES = {"rterm": 120, "rscale": 0.85, "cscale": 0.90}
@@ -100,6 +103,15 @@ def eye_waves(folder):
     return ctle_eye.eye_figures(folder / "ctle_eye_out.txt")
 
 
+def bench_cells(name, configuration=CONFIGURATION):
+    """The cells of a deck bench of the sign-off configuration; a bench that is missing or no deck fails."""
+    with open(configuration, "rb") as handle:
+        benches = [bench for bench in tomllib.load(handle).get("bench", []) if bench.get("name") == name]
+    if len(benches) != 1 or "deck" not in benches[0]:
+        raise ValueError(f"{configuration} has no single deck bench {name}")
+    return list(benches[0]["cell"])
+
+
 # A list of one is a scalar to ngspice, so each compose keeps at least two values.
 BLOCKS = [
     Block("bias", "bias.sp", ["ermin_bias", "ermin_ctle"]),
@@ -118,7 +130,9 @@ BLOCKS = [
            r"^compose datas values .*$": "compose datas values 0 510 512 1023"}),
     Block("deskew", "deskew.sp", ["ermin_deskew"],
           {r"^compose codes values .*$": "compose codes values 0 1 31 32 62 63"}),
-    # sampler: resolve, cal, trim codes 0, 15, 16 and 31 and input loads, four offset ramps of ten
+    # sampler: the sign-off deck on the CTLE at the corner, whose resolve time cannot fold into one period
+    Block("sampler_resolve", str(ROOT / "benches" / "sampler.sp"), bench_cells("sampler")),
+    # sampler trim: codes 0, 15, 16 and 31, power and input loads, four offset ramps of ten
     Block("sampler", "sampler.sp", ["ermin_sampler", "ermin_deser"],
           {r"^  foreach magnitude .*$": "  foreach magnitude 0 15"}),
     # DESER: bytes, then three bisection steps of the setup margin, which leave it known to 20 ps. Add the
@@ -127,7 +141,7 @@ BLOCKS = [
           {r"^repeat 6$": "repeat 3"}),
 ]
 # blocks whose key figures are times from a transient, which a refined run checks
-TIMED = ["bias", "ctle_eye", "clkpath", "delayline", "deskew", "sampler", "deser"]
+TIMED = ["bias", "ctle_eye", "clkpath", "delayline", "deskew", "sampler_resolve", "deser"]
 # Not run: settling.sp (16 ns of BIAS, both CTLEs and CLKRX, whose settling bias.sp and clkpath.sp show),
 # delayline_carries.py (every carry, 12 to 25 CPU minutes a corner), deskew_trim.sp, gate_runts.py and
 # phase_skew.py (mismatch seeds).
@@ -136,7 +150,8 @@ TIMED = ["bias", "ctle_eye", "clkpath", "delayline", "deskew", "sampler", "deser
 def refined(text, factor=2, chgtol="1e-16"):
     """The same deck with every transient's maximum step divided by factor and a tighter charge tolerance.
 
-    A deck with no transient fails, since there is then nothing to refine.
+    A deck whose own charge tolerance is tighter still keeps its own. A deck with no transient fails,
+    since there is then nothing to refine.
     """
     def finer(match):
         value, unit = re.fullmatch(r"([0-9.]+)([a-z]*)", match.group(2)).groups()
@@ -147,6 +162,9 @@ def refined(text, factor=2, chgtol="1e-16"):
         raise ValueError("the deck has no transient with a maximum step")
     if "\n.control\n" not in text:
         raise ValueError("the deck has no control block")
+    own = [float(value) for value in re.findall(r"(?mi)^\.options?\b.*\bchgtol=(\S+)", text)]
+    if own and min(own) < float(chgtol):
+        return text
     return text.replace("\n.control\n", f"\n.option chgtol={chgtol}\n.control\n", 1)
 
 
@@ -218,14 +236,15 @@ KEYS = {
                                   "ckd_width_ps_0", "rx_power_uw", "line_power_uw"]),
     "delayline": delayline_figures,
     "deskew": deskew_figures,
-    "sampler": lambda f: {**pick(f, ["resolve_ps", "power_uw", "offset_code_0", "offset_code_16"]),
-                          **sampler_figures(f)},
+    "sampler_resolve": lambda f: pick(f, ["resolve_ps", "common_mode_v", "clock_lead_ps"]),
+    "sampler": lambda f: {**pick(f, ["power_uw", "offset_code_0", "offset_code_16"]), **sampler_figures(f)},
     "deser": lambda f: pick(f, ["byte_errors", "setup_margin_ps", "bclk_to_d_ps", "power_uw"]),
 }
 
 # The specification's rows, and the decks' own checks, that a block must meet at every crossing
 ROWS = [
-    ("sampler", "resolve_ps", None, 60.0),
+    ("sampler_resolve", "resolve_ps", None, 60.0),
+    ("sampler_resolve", "common_mode_v", 0.2, 0.3),
     ("delayline", "data_range_ps", 190.0, None),
     ("delayline", "edge_range_ps", 190.0, None),
     ("delayline", "largest_carry_ps", None, 6.0),

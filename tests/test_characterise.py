@@ -171,6 +171,20 @@ def test_simulate_counts_the_cpu_of_its_own_run(tmp_path, monkeypatch):
         characterise.simulate(corner, characterise.Run("model_ctle.sp", "ctle"))
 
 
+def test_a_deck_from_outside_the_blocks_runs_in_its_own_folder(tmp_path, monkeypatch):
+    source = tmp_path / "benches" / "own.sp"
+    source.parent.mkdir()
+    source.write_text("own deck\nvsupply vdd 0 {vdd}\n.end\n")
+    ran = []
+    monkeypatch.setattr(characterise.spice, "run", lambda deck, folder, timeout=None: ran.append(deck) or "x = 1\n")
+    corner = characterise.Corner("tt", tmp_path / "runs", tmp_path / "h", tmp_path / "n", 0.7, 25, 8e9)
+    folder, figures, _ = characterise.simulate(corner, characterise.Run(str(source), "own"))
+    assert ran == [folder / "own.sp"] and folder == tmp_path / "runs" / "own"
+    assert (folder / "own.sp").read_text().startswith(f"own deck\n.include {tmp_path / 'h'}\n")
+    assert source.read_text() == "own deck\nvsupply vdd 0 {vdd}\n.end\n"
+    assert figures["x"] == 1
+
+
 def test_moves_point_toward_the_middle():
     corner = characterise.Corner("x", Path("."), Path("h"), Path("n"), 0.665, 85, 8e9)
     assert corner.moved_supply() == pytest.approx(0.69825)

@@ -118,9 +118,14 @@ def test_sampler_trim_range_and_missing_code():
 
 
 def test_rows_catch_both_sides_and_missing_figures():
-    assert crossed.misses("sampler", {"resolve_ps": 59.0}) == []
-    assert crossed.misses("sampler", {"resolve_ps": 61.0}) == ["resolve_ps = 61 outside None to 60.0"]
-    assert crossed.misses("sampler", {}) == ["resolve_ps missing"]
+    assert crossed.misses("sampler_resolve", {"resolve_ps": 59.0, "common_mode_v": 0.25}) == []
+    assert crossed.misses("sampler_resolve", {"resolve_ps": 61.0, "common_mode_v": 0.25}) == [
+        "resolve_ps = 61 outside None to 60.0"]
+    assert crossed.misses("sampler_resolve", {"resolve_ps": 40.0, "common_mode_v": 0.32}) == [
+        "common_mode_v = 0.32 outside 0.2 to 0.3"]
+    assert crossed.misses("sampler_resolve", {"common_mode_v": 0.19}) == [
+        "resolve_ps missing", "common_mode_v = 0.19 outside 0.2 to 0.3"]
+    assert crossed.misses("sampler", {"resolve_ps": 300.0}) == []
     assert crossed.misses("clkpath", {"gate_pulses": 10.002, "gateb_pulses": 9.999}) == []
     assert crossed.misses("clkpath", {"gate_pulses": 9.0, "gateb_pulses": 10.0}) == ["gate_pulses = 9 outside 9.5 to 10.5"]
     assert crossed.misses("clkpath", {"gate_pulses": 10.0, "gateb_pulses": 11.0}) == ["gateb_pulses = 11 outside 9.5 to 10.5"]
@@ -131,6 +136,39 @@ def test_pick_fails_on_a_missing_figure():
     assert crossed.pick({"a": 1.0, "b": 2.0}, ["a"]) == {"a": 1.0}
     with pytest.raises(ValueError, match="b"):
         crossed.pick({"a": 1.0}, ["a", "b"])
+
+
+def test_refined_keeps_a_tighter_charge_tolerance_of_the_deck():
+    text = "title\n.options method=gear chgtol=1e-17\n.tran 2p 2.5n 0 2p\n.control\nrun\n.endc\n.end\n"
+    result = crossed.refined(text)
+    assert ".tran 2p 2.5n 0 1p\n" in result
+    assert "chgtol=1e-16" not in result and "chgtol=1e-17" in result
+    looser = crossed.refined(text.replace("1e-17", "1e-15"))
+    assert ".option chgtol=1e-16\n.control\n" in looser
+
+
+def test_the_sampler_resolve_time_runs_on_the_signoff_deck_with_its_cells():
+    block = next(block for block in crossed.BLOCKS if block.name == "sampler_resolve")
+    assert block.deck == str(crossed.ROOT / "benches" / "sampler.sp")
+    assert block.cells == crossed.bench_cells("sampler")
+    assert {"ermin_bias", "ermin_ctle", "ermin_sampler"} <= set(block.cells)
+    assert "sampler_resolve" in crossed.TIMED and "sampler" not in crossed.TIMED
+    figures = {"resolve_ps": 40.5, "common_mode_v": 0.247, "clock_lead_ps": 292.0, "resolve_edge5_ps": 37.0}
+    assert crossed.KEYS["sampler_resolve"](figures) == {"resolve_ps": 40.5, "common_mode_v": 0.247,
+                                                         "clock_lead_ps": 292.0}
+    with pytest.raises(ValueError, match="resolve_ps"):
+        crossed.KEYS["sampler_resolve"]({"common_mode_v": 0.247, "clock_lead_ps": 292.0})
+
+
+def test_bench_cells_need_one_deck_bench(tmp_path):
+    configuration = tmp_path / "ermin.toml"
+    configuration.write_text('[[bench]]\nname = "sampler"\ndeck = "benches/sampler.sp"\ncell = ["a", "b"]\n'
+                             '[[bench]]\nname = "offset"\ncommand = "python3 benches/offset.py"\ncell = ["a"]\n')
+    assert crossed.bench_cells("sampler", configuration) == ["a", "b"]
+    with pytest.raises(ValueError, match="no single deck bench offset"):
+        crossed.bench_cells("offset", configuration)
+    with pytest.raises(ValueError, match="lane"):
+        crossed.bench_cells("lane", configuration)
 
 
 def test_refined_halves_every_step_and_tightens_charge():

@@ -6,7 +6,7 @@ ermin_sampler block bench: resolve time, power, input loads and offset trim
 .options rshunt=1e10
 
 .param vcm=0.25 vdiff=30m period=250p rsource=600 first=200p
-.param ramp=0 ramp_start=1n ramp_stop=31n
+.param ramp=0 ramp_start=1n ramp_stop=41n trim_ramp=80m
 .param sign=0 bit3=0 bit2=0 bit1=0 bit0=0 clock_base=0
 
 .subckt driver a y vdd vss
@@ -52,6 +52,7 @@ xload q captured vdd 0 0 vdd 0 ermin_deser_fall
 cw_qb qb 0 {0.15f*wire_scale}
 
 .csparam period={period} first={first} stop={first+12*period} ramp_start={ramp_start} ramp_stop={ramp_stop}
+.csparam trim_ramp={trim_ramp}
 .tran 1p {first+12*period} 0 1p
 .control
 run
@@ -83,8 +84,9 @@ let idle_nw = -1e9*idle_current*v(vdd)[0]
 echo "idle_nw = $&idle_nw"
 
 * offset for a few trim codes (trim4..trim0 as a number), from a ramp of 1 mV per period
+* The ramp spans 160 periods, so the full trim's flip lies inside it at every crossing.
 alterparam vdiff=0
-alterparam ramp=60m
+alterparam ramp = $&trim_ramp
 foreach sign 0 1
   foreach magnitude 0 1 7 8 15
     alterparam sign = $sign
@@ -101,7 +103,7 @@ foreach sign 0 1
     let half = v(vdd)[0]/2
     meas tran flip when v(q)=$&half rise=1 td=$&ramp_start
     let edge = first + period*floor((flip - first - period/2)/period)
-    let offset_mv = 1e3*(-60m + 120m*(edge - ramp_start)/(ramp_stop - ramp_start)) - 0.5
+    let offset_mv = 1e3*trim_ramp*(2*(edge - ramp_start)/(ramp_stop - ramp_start) - 1) - 0.5
     let code = 16*$sign + $magnitude
     echo "offset_code_$&code = $&offset_mv"
   end
