@@ -489,85 +489,98 @@ Each figure below comes from the block's own deck in ``benches/blocks/``, run wi
      - 87.5
      - deser.sp
 
-The rows of the table above come from the first lane's block decks. The delay line and the deskew have changed since (heavier slots and pull-ups in the line, per-phase trims in the deskew), and their present figures are in the two sections below. Neither has been swept over every code, because the delayline bench is not built yet. The sampler rows come from the first cell, whose calibration short and trim bank have changed since, and the next sections give the sampler's present resolve time and offset after trim.
+The rows of the table above come from the first lane's block decks. The delay line and the deskew have changed since (heavier slots and pull-ups in the line, per-phase trims in the deskew), and their present figures are in the two sections below. Neither has been swept over every code, because the delayline bench is not built yet. The sampler rows come from the first cell, whose calibration short and pass devices are gone and whose trim bank has changed since, and the next sections give the sampler's present resolve time and offset after trim.
 
 Sampler resolve time
 --------------------
 
-The sampler bench (``benches/sampler.sp``, bench ``sampler``) holds the even data sampler as the lane drives and loads it. The data DESKEW at mid code drives ckd from an inverter pair like the tap gate's output, ckd also clocks the DESER and the divider, and q feeds the DESER. The odd sampler, the DESER's ckdb input and the divider's dummy inverter load ckdb. Both samplers take the CTLE's output through its 600 Ω loads around 0.25 V, with every wire load of the lane, and their trims are at zero. The input changes sign every period, 145 ps after the source clock rises and so at least 52 ps before the ckd edge that samples it. The deck takes the time from the fifth and the sixth rise of ckd at mid-swing to the next crossing of q at mid-swing, one rising and one falling, and the figure is the slower of the two. From the seventh edge the input grows to 200 mV, so that a sampler too slow or too offset to resolve 30 mV within the period still toggles there and its time comes out past the next edge rather than voiding the run. The deck runs on Gear integration with a 2 ps step at a charge tolerance of 1e-17 C, which leaves the resolve time within 0.03 ps of a run at 0.25 ps and 1e-18 C at ss_hot. Its measurement is tested on known waveforms in ``tests/test_sampler_deck.py``.
+The sampler bench (``benches/sampler.sp``, bench ``sampler``) holds the even data sampler as the lane drives and loads it. The data DESKEW at mid code drives ckd from an inverter pair like the tap gate's output, ckd also clocks the DESER and the divider, and q feeds the DESER. The odd sampler, the DESER's ckdb input and the divider's dummy inverter load ckdb. Both samplers hang on the data CTLE of the corner, with its bias, its termination and the transmitter's 0.2 V common mode through 50 Ω at its 200 fF pads, and with ``cal`` high, so that its outputs sit at its own common mode and the samplers see its output impedance. The test input is added in series between each CTLE output and the sampler inputs, with every wire load of the lane, and the trims are at zero. The input changes sign every period, 145 ps after the source clock rises and so at least 52 ps before the ckd edge that samples it. The deck takes the time from the fifth and the sixth rise of ckd at mid-swing to the next crossing of q at mid-swing, one rising and one falling, and the figure is the slower of the two. From the seventh edge the input grows to 200 mV, so that a sampler too slow or too offset to resolve 30 mV within the period still toggles there and its time comes out past the next edge rather than voiding the run. The deck also prints the CTLE's output common mode over the measured periods and prints no resolve time when it lies outside 0.2 to 0.3 V, since a bias that did not start would leave the samplers near 0 V. The deck runs on Gear integration with a 2 ps step at a charge tolerance of 1e-17 C, which leaves the resolve time within 0.05 ps of a run at 0.25 ps and 1e-18 C at ss_hot (39.871 against 39.829 ps). Its measurement is tested on known waveforms in ``tests/test_sampler_deck.py``.
 
-.. list-table:: Sampler bench, untrimmed, clean-clone sign-off run of commit 024988e, schematic
+.. list-table:: Sampler bench, untrimmed, ``signoff sim signoff/ermin.toml sampler --corner C`` on commit 33de15e, schematic
    :header-rows: 1
 
    * - Corner
      - Resolve 30 mV (ps)
      - Wire loads doubled (ps)
+     - CTLE output common mode (V)
      - ckd rise after the source clock (ps)
    * - ss_cold
-     - 37.95
-     - 48.96
+     - 36.03
+     - 46.84
+     - 0.2413
      - 272.0
    * - ss_hot
-     - 41.27
-     - 52.75
+     - 39.87
+     - 51.25
+     - 0.2469
      - 292.4
 
-The specification binds 60 ps at the slow corners, and sign-off runs the bench only there. With the cell before its trim capacitors grew, ``signoff sim signoff/ermin.toml sampler --corner C`` on commit 134028f gave 30.3 ps at tt, 23.1 ps at ff_cold and 25.7 ps at ff_hot, and 41.04 ps at ss_hot, against 41.27 ps now. A run took at most 184 seconds of wall time on one thread in the sign-off run, and about 50 CPU seconds alone.
+Before the CTLE came into the deck, the same command on commit 005d34d, with the samplers behind 600 Ω from an ideal 0.25 V and the same sampler cell, gave 36.56 and 47.55 ps at ss_cold and 39.99 and 51.42 ps at ss_hot. The CTLE's lower common mode and its output impedance thus move the resolve time by at most 0.7 ps. The specification binds 60 ps at the slow corners, and sign-off runs the bench only there. The four runs took 110 CPU seconds on the commit above (59 for ss_cold and its wire-doubled run, 51 for ss_hot's), against 93 on commit 005d34d, with five to ten other runs on the machine. The budget gives the four runs 0.23 of the tt lane deck's CPU time, 323 seconds where that deck took 23.4 CPU minutes and 598 where it took 43.3. We ran no lane deck in the same hour, so the share itself is not measured. The CTLE, its bias and its termination add 49 devices to the deck's 314, and at ss_hot the deck took 9,727 Newton iterations over 2,739 time points against 9,627 over 2,743 without them.
 
-The planted layout fault ``sampler_wire_unit_slip`` writes the wire load of the sampler's ``gate_p`` net as 0.15 pF instead of 0.15 fF. Behind the 3.6 kΩ pass device that load low-passes the p input, so the alternating 30 mV never reaches the input pair. The sampler then toggles only on the 200 mV input, and the bench gives 783 ps at ss_cold and 787 ps at ss_hot (``signoff run --only faults`` on commit 134028f, and 783.5 and 787.4 ps in the fault check of the clean-clone run of commit 024988e). Of the other slips we ran at ss_hot with ``python3 benches/spice.py``, 1.5 fF on ``outp`` also gives about 800 ps, 0.15 pF on ``outp`` leaves q stuck even at 200 mV, which voids the run, and 0.15 pF on ``outp_b``, 15 fF on ``tail`` or 1.5 fF on ``clkb`` leave the sampler resolving within 53 ps, under the specification's 60 ps.
+The planted layout fault ``sampler_wire_unit_slip`` writes the wire load of the plate of the sampler's largest trim capacitor on the p side, ``plate_p3``, as 0.15 pF instead of 0.15 fF. The plate then stays near ground, so its 1.32 fF capacitor loads ``sidep`` as trim code +8 would, and the untrimmed sampler no longer resolves 30 mV. It toggles only on the 200 mV input, and the bench gives 535.6 ps at ss_cold and 539.7 ps at ss_hot (``signoff sim signoff/ermin.toml sampler --corner C`` on a copy of commit 33de15e with the patch applied). The same slip on the plate of the n side gives 787.8 and 792.1 ps. The fault first slipped the wire load of the p input gate, a net that left the cell with the pass devices. Of the other wire loads of the cell, 0.15 pF on ``sidep``, ``siden`` or ``clkb`` leaves q stuck even at 200 mV at ss_hot, which voids the run, and 0.15 pF on ``tail`` leaves the sampler resolving within 39.2 ps (the decks of the table's runs at commit 33de15e with the slip patched into a copy of the cell, run with ngspice at ss_hot, and the n-side plate at both corners).
 
 Sampler offset after trim
 -------------------------
 
-The offset bench trims twenty mismatch seeds of the sampler with the logic's own search and measures the offset that each keeps. Every device of a seed's sampler gets its own ``delvtrand``, drawn from a normal distribution of σ = 25 mV/√nfin with seeds 1 to 20, so every corner and run draws the same devices. Each sampler has its own copy of the deskew's output stages as clock driver, loaded by the DESER and divider clock inputs as ckd is in the lane. Its inputs come through the CTLE's 600 Ω (scaled with ``rscale``) from a 0.25 V common mode, and q drives the DESER's first capture stage.
+The offset bench trims twenty mismatch seeds of the sampler with the logic's own search and measures the offset that each keeps. Every device of a seed's sampler gets its own ``delvtrand``, drawn from a normal distribution of σ = 25 mV/√nfin with seeds 1 to 20, so every corner and run draws the same devices. Each sampler has its own copy of the deskew's output stages as clock driver, loaded by the DESER and divider clock inputs as ckd is in the lane, and q drives the DESER's first capture stage.
 
-The first transient holds the twenty samplers side by side with ``cal`` high and steps the trim through every code from −15 to +15 and back, one clock edge a code, so each code is decided once after a 0 and once after a 1. Icarus then runs ``ermin_trim_search`` with the parameters of the lane logic and 8 samples an observation. At each code that the search drives on its trim bus, it observes the decision from the table of the sampler's last decision. The transient has no noise, so the sampler would decide the same at that code in a running search. The second transient holds every sampler at its found code with ``cal`` low under one differential ramp from −10.5 to +10.5 mV, 0.5 mV a clock edge. The residual is the midpoint between the first input decided 1 and the last decided 0. A seed whose search saturates, whose decisions fall anywhere as the code rises, or whose ramp turns back over more than 2 mV fails the bench, which then prints no residual.
+The samplers take the data CTLE's own output common mode at the corner. The bench first finds it from two operating points of the CTLE with its bias, its termination and the transmitter's 0.2 V common mode through 50 Ω at its pads, one with ``cal`` high and one with ``cal`` low, and fails when either lies outside the 0.2 to 0.3 V for which the samplers are designed. Each seed then takes its inputs from an ideal source at that level through a resistor of its own equal to the CTLE's 700·rscale Ω load, so no seed's kickback reaches another. ``--common-mode V`` runs both decks at V instead.
+
+The first transient holds the twenty samplers side by side with equal inputs at the CTLE's common mode with ``cal`` high, what the CTLE hands them in calibration, and steps the trim through every code from −15 to +15 and back, one clock edge a code, so each code is decided once after a 0 and once after a 1. Icarus then runs ``ermin_trim_search`` with the parameters of the lane logic and 8 samples an observation. At each code that the search drives on its trim bus, it observes the decision from the table of the sampler's last decision. The transient has no noise, so the sampler would decide the same at that code in a running search. The second transient holds every sampler at its found code, at the CTLE's common mode with ``cal`` low, under one differential ramp from −10.5 to +10.5 mV, 0.5 mV a clock edge, through the same resistors. The residual is the midpoint between the first input decided 1 and the last decided 0. A seed whose search saturates, whose decisions fall anywhere as the code rises, or whose ramp turns back over more than 2 mV fails the bench, which then prints no residual.
 
 Both decks run on the trapezoidal rule with a 2 ps maximum step and ngspice's default tolerances. We ran the first sampler cell without mismatch at tt with the ramp at 0.05 mV an edge around its turn (``python3 benches/offset.py --corner tt --seeds 0 --sigma-mv 0 --ramp-centre-mv -42.9 --ramp-mv 2 --ramp-edges 81`` on commit 5d09d19), once so and once with ``--method gear --max-step 1p``. At code +12 the decisions turn to 1 between −42.90 and −42.85 mV in the first run and between −42.80 and −42.75 mV in the second, so the 2 ps step leaves the offset within 0.1 mV of the 1 ps run. Both runs decide every code alike with ``cal`` high. In both the decisions turn to 1, back to 0 and to 1 again within 0.1 mV. Gear at 2 ps moved the turn by 0.5 mV, and Gear at 3 ps moved the flip code with ``cal`` high by one (the same command with ``--method gear --max-step 2p`` and ``3p`` on the working tree over commit 57fa69c, whose decks are those of 5d09d19).
 
-.. list-table:: ``python3 benches/offset.py --corner CORNER`` on the bench of commit 5d09d19 with the sampler cell and ramp measurement of commit 2c5e8ff, schematic, ramp ±10.5 mV
+.. list-table:: ``signoff sim signoff/ermin.toml offset --corner CORNER`` on commit 54eaa35, schematic, ramp ±10.5 mV
    :header-rows: 1
 
    * - Corner
+     - CTLE common mode, ``cal`` high / low (V)
      - Worst residual (mV)
      - Seed
      - Found codes
      - Saturated seeds
      - CPU s
    * - tt
-     - 9.2
-     - 15
-     - −9 to +8
+     - 0.2560 / 0.2553
+     - −5.71
+     - 17
+     - −7 to +4
      - 0
-     - 644
+     - 295.8
    * - ss_cold
-     - 8.2
-     - 15
-     - −8 to +8
+     - 0.2413 / 0.2409
+     - +6.79
+     - 7
+     - −7 to +4
      - 0
-     - 677
+     - 333.7
    * - ss_hot
-     - 7.3
-     - 16
-     - −8 to +8
+     - 0.2469 / 0.2456
+     - +6.79
+     - 9
+     - −5 to +4
      - 0
-     - 648
+     - 308.5
    * - ff_cold
-     - 6.2
-     - 3
-     - −12 to +11
+     - 0.2674 / 0.2669
+     - −4.71
+     - 19
+     - −8 to +5
      - 0
-     - 617
+     - 301.1
    * - ff_hot
-     - 8.7
-     - 15
-     - −12 to +11
+     - 0.2735 / 0.2723
+     - −4.21
+     - 19
+     - −8 to +5
      - 0
-     - 635
+     - 316.3
 
-Every corner meets the specification's 10 mV over all twenty seeds, and no search saturates. The residual is mostly the difference between a seed's offset with ``cal`` high and with ``cal`` low, which the devices of the calibration short carry with their own mismatch, and partly the trim step. Seed 15 keeps −9.2 mV at tt, the least margin. Each run took 617 to 677 CPU seconds with about eight other runs on the machine. The cal deck took 28,595 to 30,272 Newton iterations over 9,120 time points and the ramp deck 19,086 to 20,575 over 6,236.
+Every corner meets the specification's 10 mV over all twenty seeds with at least 3.2 mV to spare, and no search saturates. The least margin is at ss_cold and ss_hot, whose worst residuals agree within 0.001 mV. At every corner each seed's residual lies on the side that its decision with equal inputs at its found code predicts, within the ramp's 0.25 mV, so calibration and data now see the sampler alike and the residual is the trim step that the search stops short of or past. At ss_hot with the inputs at 0.2 V and at 0.3 V, the ends of the samplers' range, the worst residual is again 6.79 mV (seed 9 at 0.2 V and seed 6 at 0.3 V, found codes −4 to +4 and −7 to +4, no seed saturated, 357 and 359 CPU seconds, ``python3 benches/offset.py --corner ss_hot --common-mode 0.2`` and ``0.3`` on the working tree over commit 54eaa35). Each run of the table took 296 to 334 CPU seconds with five to ten other runs on the machine, 1,555 over the five corners, against the budget's 1.27 of the tt lane deck's CPU time, 1,783 seconds where that deck took 23.4 CPU minutes and 3,299 where it took 43.3. The bench before the CTLE common mode, on commit 005d34d with the same sampler cell at an ideal 0.25 V through 600 Ω, took 314 CPU seconds at tt in the same hour and found the same code for every seed there, the same worst residual and every residual within 0.5 mV. The cal deck took 28,121 to 29,725 Newton iterations over 9,120 time points and the ramp deck 18,516 to 20,092 over 6,236, against 29,134 and 19,035 at tt before.
 
-Two faults of the sampler cell came out of this bench. With the first cell every corner missed, at −49 to −63 mV, because with ``cal`` high the ``inn`` gate reached ``inp`` only through a one-fin short and the tail's kickback put about 43 mV between the gates. The short now has equal devices on both gates (``doc/notes/sampler_cal_offset.rst``). With that cell the worst residual was 6.2 mV at tt and 8.7 mV at ss_hot, but seed 14 needed more than code −15 at ff_cold and ff_hot, where the trim is weakest, and its search saturated. The trim capacitors are now a fifth larger, which spans the ±45 mV of the plan at ff and makes the step about 4 mV at tt (``doc/notes/sampler_trim_range.rst``). The ramp deck also showed one seed at ff_hot whose decisions turned 0, 1, 0, 1 within 1 mV, a decision that leans on the last one near the offset, so the residual is now the midpoint between the first 1 and the last 0 when they lie within 2 mV.
+The CTLE's outputs show a lower impedance with ``cal`` high than with ``cal`` low, since the second stage's input pair then conducts in triode and links the outputs through the degeneration (381 against 614 Ω per output at 100 MHz at tt, ``benches/blocks/ctle_output.sp``). We checked the bench's resistor against a CTLE of each seed's own, with ``cal`` high in the cal deck and low in the ramp deck and the ramp in series with its outputs (``--path ctle``). At tt and ss_hot every seed trimmed to the same code on both paths, and the residuals agree within one 0.5 mV step of the ramp (``doc/notes/sampler_offset_common_mode.rst``).
+
+Three faults of the sampler cell came out of this bench. With the first cell every corner missed, at −49 to −63 mV, because with ``cal`` high the ``inn`` gate reached ``inp`` only through a one-fin short and the tail's kickback put about 43 mV between the gates (``doc/notes/sampler_cal_offset.rst``). With equal devices on both gates the worst residual was 6.2 mV at tt and 8.7 mV at ss_hot, but seed 14 needed more than code −15 at ff_cold and ff_hot, where the trim is weakest, and its search saturated, so the trim capacitors grew by a fifth (``doc/notes/sampler_trim_range.rst``). With that cell the worst residual was 9.2 mV at tt at 0.25 V, mostly the difference between a seed's offset with ``cal`` high and low that the calibration devices carried with their own mismatch, and at the 0.206 V that the CTLE of that time gave at ss_cold seed 15 kept −10.7 mV, so the calibration moved into the CTLE and the sampler lost its calibration and pass devices (``doc/notes/sampler_offset_common_mode.rst``). The ramp deck also showed one seed at ff_hot whose decisions turned 0, 1, 0, 1 within 1 mV, a decision that leans on the last one near the offset, so the residual is the midpoint between the first 1 and the last 0 when they lie within 2 mV.
 
 Delay line
 ----------
@@ -1071,9 +1084,12 @@ Typical transistors at 0.665 V and 85 °C were left out, because one corner of t
    * - DESKEW
      - deskew.sp
      - codes 0, 1, 31, 32, 62 and 63
-   * - SAMPLER
+   * - SAMPLER resolve time
+     - ``benches/sampler.sp``, the sign-off deck on the CTLE of the corner
+     - whole deck
+   * - SAMPLER trim
      - sampler.sp
-     - offset ramps at trim codes 0, 15, 16 and 31 only
+     - offset ramps of ±80 mV at trim codes 0, 15, 16 and 31 only
    * - DESER
      - deser.sp
      - three bisection steps of the setup margin (20 ps resolution)
@@ -1216,21 +1232,29 @@ Each cell gives the crossing's figure and, in parentheses, the same deck's figur
      - 1.23 (1.23)
      - 1.28 (1.28)
      - at least 0
-   * - SAMPLER resolve 30 mV, untrimmed (ps)
-     - 31.9 (38.0)
-     - 29.8 (26.2)
-     - 37.7 (38.0)
-     - 40.8 (41.1)
-     - 23.8 (23.6)
-     - 26.3 (26.2)
+   * - SAMPLER resolve 30 mV, untrimmed, sign-off deck (ps)
+     - 31.37 (36.03)
+     - 28.33 (25.37)
+     - 35.82 (36.03)
+     - 39.61 (39.87)
+     - 22.85 (22.72)
+     - 25.48 (25.37)
      - at most 60 at ss
+   * - SAMPLER input common mode from the CTLE (V)
+     - 0.2670 (0.2413)
+     - 0.2473 (0.2735)
+     - 0.2420 (0.2413)
+     - 0.2470 (0.2469)
+     - 0.2666 (0.2674)
+     - 0.2721 (0.2735)
+     - 0.2 to 0.3
    * - SAMPLER trim range (mV)
-     - ±58.0 (±48.5)
-     - ±40.0 (±45.0)
-     - ±41.0 (±48.5)
-     - ±48.5 (±57.5)
-     - ±47.5 (±39.0)
-     - ±54.0 (±45.0)
+     - ±70.5 (±59.5)
+     - ±48.5 (±54.5)
+     - ±50.5 (±59.5)
+     - ±59.5 (±70.0)
+     - ±56.5 (±47.5)
+     - ±64.5 (±54.5)
      -
    * - DESER byte errors
      - 0 (0)
@@ -1249,11 +1273,15 @@ Each cell gives the crossing's figure and, in parentheses, the same deck's figur
      - 80 to 100 (80 to 100)
      -
 
-Every block works at every crossing, and every block deck meets the specification's rows that apply to it. The bias settles within 0.44 ns, the clock gate passes exactly ten whole pulses and no pulse shorter than 127 ps, the delay line and the deskew step forward at every measured carry, the sampler resolves 30 mV within 41 ps, and both deserialisers deliver every byte right. The delay line's range stays above 345 ps against the specification's 190 ps, and its top-bit carry stays between 0.37 and 1.24 ps against its 0 to 6 ps.
+Every block works at every crossing, and every block deck meets the specification's rows that apply to it. The bias settles within 0.44 ns, the clock gate passes exactly ten whole pulses and no pulse shorter than 127 ps, the delay line and the deskew step forward at every measured carry, the sampler resolves 30 mV within 39.9 ps on the sign-off deck, and both deserialisers deliver every byte right. The delay line's range stays above 345 ps against the specification's 190 ps, and its top-bit carry stays between 0.37 and 1.24 ps against its 0 to 6 ps.
 
-The data CTLE loses most of its margin at slow transistors, 85 °C and fast passives. Its eye through the channel narrows to 42 mV and 0.36 UI there, against 81 mV and 0.61 UI at ss_hot, and 0.36 UI lies below the 0.40 UI that the specification sets for the lane's eye at the slow corners. Its boost to 4 GHz falls from 7.3 to 5.3 dB, its peak moves from 7.1 to 10.0 GHz and its DC gain falls by 1.9 dB (``doc/notes/ctle_fast_passives_boost.rst``). The lane bench has not been run at this crossing. With slow transistors at −20 °C the fast passives also narrow the eye, to 93 mV and 0.64 UI. At ff, 85 °C and slow passives the CTLE's output common mode reaches 0.326 V, above the 0.2 to 0.3 V of the architecture (section Blocks), and its eye stays open at 131 mV. The sampler bench holds its input common mode at 0.25 V, so it has not been run at 0.326 V.
+The data CTLE loses most of its margin at slow transistors, 85 °C and fast passives. Its eye through the channel narrows to 42 mV and 0.36 UI there, against 81 mV and 0.61 UI at ss_hot, and 0.36 UI lies below the 0.40 UI that the specification sets for the lane's eye at the slow corners. Its boost to 4 GHz falls from 7.3 to 5.3 dB, its peak moves from 7.1 to 10.0 GHz and its DC gain falls by 1.9 dB (``doc/notes/ctle_fast_passives_boost.rst``). The lane bench has not been run at this crossing. With slow transistors at −20 °C the fast passives also narrow the eye, to 93 mV and 0.64 UI. At ff, 85 °C and slow passives the CTLE's output common mode reaches 0.326 V, above the 0.2 to 0.3 V of the architecture (section Blocks), and its eye stays open at 131 mV. The sampler figures of the table come from the present CTLE, whose common mode is held by feedback (below).
 
-The sampler's trim capacitors scale with cscale, so its trim range follows the passives. It spans ±40 mV at ff, 0.665 V and 85 °C and ±41 mV at ss, −20 °C and fast passives, short of the planned ±45 mV as at ff_cold (±39 mV). At ss, 0.735 V and −20 °C the trim reaches ±58 mV, close to the ±60 mV end of the bench's offset ramp, beyond which the bench can not measure. These runs used the sampler cell before its calibration short was mended and its trim capacitors grew by a fifth (section Sampler offset after trim), so we ran the sampler deck again at every crossing with the present cell (``python3 benches/crossed_corners.py --workers 8 --locked --blocks sampler`` on commit 9a4c226, schematic). Its trim now spans +45.3 / −48.7 mV at ff, 0.665 V and 85 °C and +46.3 / −49.7 mV at ss, −20 °C and fast passives, and it resolves 30 mV within 41.1 ps at every crossing. At ss, 0.735 V and −20 °C and at ff, 85 °C and slow passives the full trim now moves the threshold past the ±60 mV ramp of the deck, whose trim-range measure then fails, while its resolve times are 32.0 and 26.4 ps.
+The sampler's rows come from the present cells, without the sampler's calibration and pass devices and with the CTLE that holds its output common mode and calibrates itself. The block deck ``sampler.sp`` folds its resolve time into one clock period, so a sampler that missed a 30 mV edge and toggled 30 ps after the next one would read 30 ps there. The resolve time now comes from the sampler bench's own deck, which counts to the first crossing of q after each edge and feeds both samplers from the CTLE of the crossing through the test input in series, so each crossing also sets the samplers' common mode. The sampler resolves 30 mV within 39.61 ps at every crossing, at a common mode of 0.242 to 0.272 V, and at ff, 85 °C and slow passives, where the CTLE of the earlier runs reached 0.326 V, the present CTLE gives 0.2721 V. The deck's 2 ps step leaves the resolve time within 0.05 ps of a converged run at ss_hot (section Sampler resolve time), and it was not refined at the crossings.
+
+The sampler's trim capacitors scale with cscale, so its trim range follows the passives. Without the pass devices the full trim moves the threshold by +58.3 / −60.7 mV at tt and at ss_cold, past the ±60 mV ramp that the block deck had, so its ramps now span ±80 mV at 1 mV a period. The trim spans ±47.5 mV (+46.3 / −48.7) at ff_cold, the least of the four locked corners run, ±48.5 mV at ff, 0.665 V and 85 °C, the least of the crossings, and ±70.5 mV (+69.3 / −71.7) at ss, 0.735 V and −20 °C, the most, all inside the ramp and beyond the planned ±45 mV. The block deck still holds its inputs at 0.25 V through 600 Ω, not at the CTLE's common mode.
+
+The sampler figures come from ``build/venv/bin/python benches/crossed_corners.py --workers 3 --locked --blocks sampler_resolve sampler`` on commit 54eaa35 (schematic), whose decks took 1,063 CPU seconds, 31 to 47 a resolve deck and 63 to 75 a trim deck, with up to ten other runs on the machine. The tt figure comes from ``python3 benches/spice.py tt benches/blocks/sampler.sp ermin_sampler ermin_deser`` on commit 33de15e, 165 CPU seconds.
 
 The DESER deck found no operating point at ss, 0.735 V and −20 °C, because its transient start ended in NaN on the clock and data drivers (``doc/notes/deser_crossed_operating_point.rst``). The deck now carries the 10 GΩ node shunts of the sampler deck itself. The table's DESER figures at that crossing come from a run with them, and the other DESER figures from the deck without them. At ss_cold the shunts moved no figure of the table and raised the DESER power by 0.01 µW.
 
@@ -1304,7 +1332,7 @@ Every timing figure above lies within 0.3 ps of its refined run, except the cloc
 Runs and cost
 ~~~~~~~~~~~~~
 
-The table comes from ``make crossed-corners`` (``build/venv/bin/python benches/crossed_corners.py --workers 2 --locked``) on the working tree over commit b163fe6, whose block decks and script trims are those of commit c7a0c0e, except the CTLE eye and the DESER figures at ss, 0.735 V and −20 °C, whose runs follow. Its decks took 7266 CPU seconds, 4188 at the crossings and 3078 at the four locked corners, with the failed DESER run at ss, 0.735 V and −20 °C not counted. The DESER runs with node shunts at that crossing and at ss_cold (``--only ss_cold_high_supply ss_cold --blocks deser``, commit 75763c9) took 276 and 241 CPU seconds. The CTLE eye deck (``--blocks ctle_eye``, commit df62402) took 9 to 12 CPU seconds a corner, 107 over all ten. The refined runs (``--only ss_hot_fast_passives --refined``, with ``--blocks`` naming one to four decks a run, on commits 75763c9 and df62402, which run the same decks) took 1381 CPU seconds, and the refined eye at ss_hot took 20 more. The plain runs at the crossings cost 4529 CPU seconds (75 minutes) in all. CPU time on this machine varies with its load, so these figures are a guide to cost and not a stable measure.
+The table comes from ``make crossed-corners`` (``build/venv/bin/python benches/crossed_corners.py --workers 2 --locked``) on the working tree over commit b163fe6, whose block decks and script trims are those of commit c7a0c0e, except the CTLE eye and the DESER figures at ss, 0.735 V and −20 °C, whose runs follow, and the sampler rows, whose run the results above name. Its decks took 7266 CPU seconds, 4188 at the crossings and 3078 at the four locked corners, with the failed DESER run at ss, 0.735 V and −20 °C not counted. The DESER runs with node shunts at that crossing and at ss_cold (``--only ss_cold_high_supply ss_cold --blocks deser``, commit 75763c9) took 276 and 241 CPU seconds. The CTLE eye deck (``--blocks ctle_eye``, commit df62402) took 9 to 12 CPU seconds a corner, 107 over all ten. The refined runs (``--only ss_hot_fast_passives --refined``, with ``--blocks`` naming one to four decks a run, on commits 75763c9 and df62402, which run the same decks) took 1381 CPU seconds, and the refined eye at ss_hot took 20 more. The plain runs at the crossings cost 4529 CPU seconds (75 minutes) in all. CPU time on this machine varies with its load, so these figures are a guide to cost and not a stable measure.
 
 Power at tt
 -----------
