@@ -1,6 +1,7 @@
 ermin_sampler block bench: resolve time, power, input loads and offset trim
 * The clock comes from an inverter like the deskew output, loaded by the DESER clock input, and q drives the
-* DESER's first capture stage. The inputs come through the CTLE's 600 ohm loads around vcm.
+* DESER's first capture stage. The inputs come through 600 ohm from an ideal vcm, not from the CTLE, and the
+* resolve time folds into one period, so the sign-off deck benches/sampler.sp gives the resolve figure.
 
 * Add a 10 GOhm shunt on every node, because without it the operating point ends in NaN at the cold corners.
 .options rshunt=1e10
