@@ -359,7 +359,8 @@ def common_mode_deck(setup):
     """The data CTLE with its bias, termination and the transmitter's common mode at the pads, at operating points.
 
     It prints the CTLE's output common mode with cal high, which calibration hands the samplers, and with
-    cal low, which they see on data.
+    cal low, which they see on data. The offset decks start from zero, where a CTLE would hold back the
+    first decision by about 4 ns at ss_cold, so they take its common mode from this deck of the same corner.
     """
     return "\n".join([
         "* offset bench: the CTLE's output common mode with cal high and low",
