@@ -333,10 +333,11 @@ class Feed:
 
     Path load, the bench's own, gives each seed its own resistor equal to the CTLE's load from an ideal
     source at the CTLE's output common mode, so one seed's kickback reaches no other. Path ctle gives each
-    seed a CTLE of its own, with cal high in the cal deck and low in the ramp deck, and takes the
-    differential input in series with its outputs. It costs more than twice the CPU time, and at tt and
-    ss_hot it trimmed every seed to the same code as the load path and left residuals within one 0.5 mV
-    step of the ramp, although a CTLE's outputs show a lower impedance with cal high than with cal low.
+    seed a CTLE of its own, its pads at the transmitter's common mode through 50 ohm without the
+    termination, with cal high in the cal deck and low in the ramp deck, and takes the differential input
+    in series with its outputs. It costs more than twice the CPU time, and at tt and ss_hot it trimmed
+    every seed to the same code as the load path and left residuals within one 0.5 mV step of the ramp,
+    although a CTLE's outputs show a lower impedance with cal high than with cal low.
     """
 
     def __init__(self, cal_common_mode, data_common_mode, path="load"):
