@@ -576,7 +576,7 @@ Both decks run on the trapezoidal rule with a 2 ps maximum step and ngspice's de
      - 0
      - 316.3
 
-Every corner meets the specification's 10 mV over all twenty seeds with at least 3.2 mV to spare, and no search saturates. The least margin is at ss_cold and ss_hot, whose worst residuals agree within 0.001 mV. At every corner each seed's residual lies on the side that its decision with equal inputs at its found code predicts, within the ramp's 0.25 mV, so calibration and data now see the sampler alike and the residual is the trim step that the search stops short of or past. At ss_hot with the inputs at 0.2 V and at 0.3 V, the ends of the samplers' range, the worst residual is again 6.79 mV (seed 9 at 0.2 V and seed 6 at 0.3 V, found codes −4 to +4 and −7 to +4, no seed saturated, 357 and 359 CPU seconds, ``python3 benches/offset.py --corner ss_hot --common-mode 0.2`` and ``0.3`` on the working tree over commit 54eaa35). Each run of the table took 296 to 334 CPU seconds with five to ten other runs on the machine, 1,555 over the five corners, against the budget's 1.27 of the tt lane deck's CPU time, 1,783 seconds where that deck took 23.4 CPU minutes and 3,299 where it took 43.3. The bench before the CTLE common mode, on commit 005d34d with the same sampler cell at an ideal 0.25 V through 600 Ω, took 314 CPU seconds at tt in the same hour and found the same code for every seed there, the same worst residual and every residual within 0.5 mV. The cal deck took 28,121 to 29,725 Newton iterations over 9,120 time points and the ramp deck 18,516 to 20,092 over 6,236, against 29,134 and 19,035 at tt before.
+Every corner meets the specification's 10 mV over all twenty seeds with at least 3.2 mV to spare, and no search saturates. The least margin is at ss_cold and ss_hot, whose worst residuals agree within 0.001 mV. At every corner each seed's residual lies on the side that its decision with equal inputs at its found code predicts, within the ramp's 0.25 mV, so calibration and data now see the sampler alike and the residual is the trim step that the search stops short of or past. With the inputs at 0.2 V and at 0.3 V, the ends of the samplers' range, the worst residual is 6.79 mV at ss_hot at both (seed 9 at 0.2 V and seed 6 at 0.3 V, found codes −4 to +4 and −7 to +4, 357 and 359 CPU seconds) and 6.29 and 5.79 mV at ss_cold (seeds 7 and 12, found codes −5 to +4 and −8 to +4, 327 and 350 CPU seconds), and no seed saturates (``python3 benches/offset.py --corner CORNER --common-mode 0.2`` and ``0.3``, at ss_hot on the working tree over commit 54eaa35 and at ss_cold on commit 38c57a0, whose bench is the same). Each run of the table took 296 to 334 CPU seconds with five to ten other runs on the machine, 1,555 over the five corners, against the budget's 1.27 of the tt lane deck's CPU time, 1,783 seconds where that deck took 23.4 CPU minutes and 3,299 where it took 43.3. The bench before the CTLE common mode, on commit 005d34d with the same sampler cell at an ideal 0.25 V through 600 Ω, took 314 CPU seconds at tt in the same hour and found the same code for every seed there, the same worst residual and every residual within 0.5 mV. The cal deck took 28,121 to 29,725 Newton iterations over 9,120 time points and the ramp deck 18,516 to 20,092 over 6,236, against 29,134 and 19,035 at tt before.
 
 The CTLE's outputs show a lower impedance with ``cal`` high than with ``cal`` low, since the second stage's input pair then conducts in triode and links the outputs through the degeneration (381 against 614 Ω per output at 100 MHz at tt, ``benches/blocks/ctle_output.sp``). We checked the bench's resistor against a CTLE of each seed's own, with ``cal`` high in the cal deck and low in the ramp deck and the ramp in series with its outputs (``--path ctle``). At tt and ss_hot every seed trimmed to the same code on both paths, and the residuals agree within one 0.5 mV step of the ramp (``doc/notes/sampler_offset_common_mode.rst``).
 

@@ -120,8 +120,8 @@ time, so the bench keeps the resistor.
      - 308.5 / 735.7
 
 With the new cells and benches the worst residual over the twenty seeds is 6.79 mV, at ss_cold and
-ss_hot, and at ss_hot it stays 6.79 mV with the inputs at 0.2 V and at 0.3 V, the ends of the range
-for which the samplers are designed. At every corner each seed's residual lies on the side that its
+ss_hot. With the inputs at 0.2 V and at 0.3 V, the ends of the range for which the samplers are
+designed, it is 6.79 mV at ss_hot at both and 6.29 and 5.79 mV at ss_cold. At every corner each seed's residual lies on the side that its
 decision with equal inputs at its found code predicts, within the ramp's 0.25 mV, so what is left is
 the trim step. The datasheet, section "Sampler offset after trim", gives every corner.
 
@@ -134,5 +134,5 @@ commit 331d7d9. The load path's figures come from ``signoff sim signoff/ermin.to
 on commit 54eaa35. The CTLE a seed comes from ``python3 benches/offset.py --corner CORNER --path ctle``,
 at tt on the working tree over commit 005d34d, whose offset bench then differed from that of commit
 2977001 only in comments, and at ss_hot on the working tree over commit 54eaa35. The runs at 0.2 V and
-0.3 V are ``python3 benches/offset.py --corner ss_hot --common-mode 0.2`` and ``--common-mode 0.3`` on
-the working tree over commit 54eaa35. CPU times were taken with five to ten other runs on the machine.
+0.3 V are ``python3 benches/offset.py --corner CORNER --common-mode 0.2`` and ``--common-mode 0.3``, at
+ss_hot on the working tree over commit 54eaa35 and at ss_cold on commit 38c57a0, whose bench is the same. CPU times were taken with five to ten other runs on the machine.
