@@ -515,7 +515,7 @@ The sampler bench (``benches/sampler.sp``, bench ``sampler``) holds the even dat
      - 0.2469
      - 292.4
 
-Before the CTLE came into the deck, the same command on commit 005d34d, with the samplers behind 600 Ω from an ideal 0.25 V and the same sampler cell, gave 36.56 and 47.55 ps at ss_cold and 39.99 and 51.42 ps at ss_hot. The CTLE's lower common mode and its output impedance thus move the resolve time by at most 0.7 ps. The specification binds 60 ps at the slow corners, and sign-off runs the bench only there. The four runs took 110 CPU seconds on the commit above (59 for ss_cold and its wire-doubled run, 51 for ss_hot's), against 93 on commit 005d34d, with five to ten other runs on the machine. The budget gives the four runs 0.23 of the tt lane deck's CPU time, 323 seconds where that deck took 23.4 CPU minutes and 598 where it took 43.3. We ran no lane deck in the same hour, so the share itself is not measured. The CTLE, its bias and its termination add 49 devices to the deck's 314, and at ss_hot the deck took 9,727 Newton iterations over 2,739 time points against 9,627 over 2,743 without them.
+Before the CTLE came into the deck, the same command on commit 005d34d, with the samplers behind 600 Ω from an ideal 0.25 V and the same sampler cell, gave 36.56 and 47.55 ps at ss_cold and 39.99 and 51.42 ps at ss_hot. The CTLE's lower common mode and its output impedance thus move the resolve time by 0.71 ps at most. The specification binds 60 ps at the slow corners, and sign-off runs the bench only there. The four runs took 110 CPU seconds on the commit above (59 for ss_cold and its wire-doubled run, 51 for ss_hot's), against 93 on commit 005d34d, with five to ten other runs on the machine. The budget gives the four runs 0.23 of the tt lane deck's CPU time, 323 seconds where that deck took 23.4 CPU minutes and 598 where it took 43.3. We ran no lane deck in the same hour, so the share itself is not measured. The CTLE, its bias and its termination add 49 devices to the deck's 314, and at ss_hot the deck took 9,727 Newton iterations over 2,739 time points against 9,627 over 2,743 without them.
 
 The planted layout fault ``sampler_wire_unit_slip`` writes the wire load of the plate of the sampler's largest trim capacitor on the p side, ``plate_p3``, as 0.15 pF instead of 0.15 fF. The plate then stays near ground, so its 1.32 fF capacitor loads ``sidep`` as trim code +8 would, and the untrimmed sampler no longer resolves 30 mV. It toggles only on the 200 mV input, and the bench gives 535.6 ps at ss_cold and 539.7 ps at ss_hot (``signoff sim signoff/ermin.toml sampler --corner C`` on a copy of commit 33de15e with the patch applied). The same slip on the plate of the n side gives 787.8 and 792.1 ps. The fault first slipped the wire load of the p input gate, a net that left the cell with the pass devices. Of the other wire loads of the cell, 0.15 pF on ``sidep``, ``siden`` or ``clkb`` leaves q stuck even at 200 mV at ss_hot, which voids the run, and 0.15 pF on ``tail`` leaves the sampler resolving within 39.2 ps (the decks of the table's runs at commit 33de15e with the slip patched into a copy of the cell, run with ngspice at ss_hot, and the n-side plate at both corners).
 
@@ -578,9 +578,9 @@ Both decks run on the trapezoidal rule with a 2 ps maximum step and ngspice's de
 
 Every corner meets the specification's 10 mV over all twenty seeds with at least 3.2 mV to spare, and no search saturates. The least margin is at ss_cold and ss_hot, whose worst residuals agree within 0.001 mV. At every corner each seed's residual lies on the side that its decision with equal inputs at its found code predicts, within the ramp's 0.25 mV, so calibration and data now see the sampler alike and the residual is the trim step that the search stops short of or past. With the inputs at 0.2 V and at 0.3 V, the ends of the samplers' range, the worst residual is 6.79 mV at ss_hot at both (seed 9 at 0.2 V and seed 6 at 0.3 V, found codes −4 to +4 and −7 to +4, 357 and 359 CPU seconds) and 6.29 and 5.79 mV at ss_cold (seeds 7 and 12, found codes −5 to +4 and −8 to +4, 327 and 350 CPU seconds), and no seed saturates (``python3 benches/offset.py --corner CORNER --common-mode 0.2`` and ``0.3``, at ss_hot on the working tree over commit 54eaa35 and at ss_cold on commit 38c57a0, whose bench is the same). Each run of the table took 296 to 334 CPU seconds with five to ten other runs on the machine, 1,555 over the five corners, against the budget's 1.27 of the tt lane deck's CPU time, 1,783 seconds where that deck took 23.4 CPU minutes and 3,299 where it took 43.3. The bench before the CTLE common mode, on commit 005d34d with the same sampler cell at an ideal 0.25 V through 600 Ω, took 314 CPU seconds at tt in the same hour and found the same code for every seed there, the same worst residual and every residual within 0.5 mV. The cal deck took 28,121 to 29,725 Newton iterations over 9,120 time points and the ramp deck 18,516 to 20,092 over 6,236, against 29,134 and 19,035 at tt before.
 
-The CTLE's outputs show a lower impedance with ``cal`` high than with ``cal`` low, since the second stage's input pair then conducts in triode and links the outputs through the degeneration (381 against 614 Ω per output at 100 MHz at tt, ``benches/blocks/ctle_output.sp``). We checked the bench's resistor against a CTLE of each seed's own, with ``cal`` high in the cal deck and low in the ramp deck and the ramp in series with its outputs (``--path ctle``). At tt and ss_hot every seed trimmed to the same code on both paths, and the residuals agree within one 0.5 mV step of the ramp (``doc/notes/sampler_offset_common_mode.rst``).
+The CTLE's outputs show a lower impedance with ``cal`` high than with ``cal`` low, since the second stage's input pair then conducts in triode and links the outputs through the degeneration (381 against 614 Ω per output at 100 MHz at tt, ``benches/blocks/ctle_output.sp``). We checked the bench's resistor against a CTLE of each seed's own, with ``cal`` high in the cal deck and low in the ramp deck and the ramp in series with its outputs (``--path ctle``). At tt and ss_hot every seed trimmed to the same code on both paths, and the residuals agree within one 0.5 mV step of the ramp (note "Sampler offset at the CTLE's common mode").
 
-Three faults of the sampler cell came out of this bench. With the first cell every corner missed, at −49 to −63 mV, because with ``cal`` high the ``inn`` gate reached ``inp`` only through a one-fin short and the tail's kickback put about 43 mV between the gates (``doc/notes/sampler_cal_offset.rst``). With equal devices on both gates the worst residual was 6.2 mV at tt and 8.7 mV at ss_hot, but seed 14 needed more than code −15 at ff_cold and ff_hot, where the trim is weakest, and its search saturated, so the trim capacitors grew by a fifth (``doc/notes/sampler_trim_range.rst``). With that cell the worst residual was 9.2 mV at tt at 0.25 V, mostly the difference between a seed's offset with ``cal`` high and low that the calibration devices carried with their own mismatch, and at the 0.206 V that the CTLE of that time gave at ss_cold seed 15 kept −10.7 mV, so the calibration moved into the CTLE and the sampler lost its calibration and pass devices (``doc/notes/sampler_offset_common_mode.rst``). The ramp deck also showed one seed at ff_hot whose decisions turned 0, 1, 0, 1 within 1 mV, a decision that leans on the last one near the offset, so the residual is the midpoint between the first 1 and the last 0 when they lie within 2 mV.
+Three faults of the sampler cell came out of this bench. With the first cell every corner missed, at −49 to −63 mV, because with ``cal`` high the ``inn`` gate reached ``inp`` only through a one-fin short and the tail's kickback put about 43 mV between the gates (note "Sampler offset with cal high differs from its offset on data"). With equal devices on both gates the worst residual was 6.2 mV at tt and 8.7 mV at ss_hot, but seed 14 needed more than code −15 at ff_cold and ff_hot, where the trim is weakest, and its search saturated, so the trim capacitors grew by a fifth (note "Sampler trim range short at the fast corners"). With that cell the worst residual was 9.2 mV at tt at 0.25 V, mostly the difference between a seed's offset with ``cal`` high and low that the calibration devices carried with their own mismatch, and at the 0.206 V that the CTLE of that time gave at ss_cold seed 15 kept −10.7 mV, so the calibration moved into the CTLE and the sampler lost its calibration and pass devices (note "Sampler offset at the CTLE's common mode"). The ramp deck also showed one seed at ff_hot whose decisions turned 0, 1, 0, 1 within 1 mV, a decision that leans on the last one near the offset, so the residual is the midpoint between the first 1 and the last 0 when they lie within 2 mV.
 
 Delay line
 ----------

@@ -40,7 +40,7 @@ The sampling point is the circular mean over the payload of each data sampler's 
 
 The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/logic/run.py`) passes all 24 of its cases (`doc/verification.rst`), and the Icarus reset test finds no unknown output. The model bench (`python3 benches/model.py --corner C`) trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner with no error (an estimate with 1 ps rms jitter and 2 mV rms noise). In the clean-clone run of commit 024988e its worst sampling point lay 0.085 UI from the eye centre at tt, 0.087 at ss_cold, 0.079 at ss_hot, 0.069 at ff_cold and 0.051 at ff_hot, against the specification's 0.1 UI, with the edge samplers voting for the first 16 words of each burst's payload. The training trace of the tt drift run is `doc/plots/training_tt.png` (model, drawn by `make plots`' plot script from that run's `training.csv`, before the logic repairs of the last review).
 
-The block benches hold the sampler and the delay line on transistors. The sampler bench (`benches/sampler.sp`) clocks the even data sampler from the data deskew with the DESER and divider on ckd, as in the lane, and feeds it from the data CTLE of the corner with `cal` high and the test input in series. In the clean-clone run of commit 024988e (schematic) the sampler resolved 30 mV untrimmed within 41.3 ps at the slow corners against the specification's 60 ps, and within 52.7 ps with every wire load doubled. With the present cells on the CTLE it resolves within 39.9 ps, and 51.3 ps with the wire loads doubled (`signoff sim` on commit 33de15e, schematic). The offset bench (`benches/offset.py`) trims 20 mismatch seeds of the sampler with `rtl/ermin_trim_search.sv` itself, run in Icarus on the transistor sampler's decisions, and in the same run left at most 9.2 mV of offset (tt) over the five corners against the specification's 10 mV. It now feeds the samplers at the CTLE's own output common mode at the corner, with `cal` high for the search and low for the residual, and with the present cells leaves at most 6.8 mV (ss_cold and ss_hot, `signoff sim` on commit 54eaa35, schematic). That bench found three faults of the sampler, mended since: its calibration short put about 43 mV between the input gates, its trim bank fell short of ±45 mV at ff, and its calibration devices left 10.7 mV at the CTLE's common mode at ss_cold, so calibration moved into the CTLE (`doc/notes/sampler_cal_offset.rst`, `doc/notes/sampler_trim_range.rst`, `doc/notes/sampler_offset_common_mode.rst`). A unit slip in the sampler's wire-load annotation, 0.15 pF for 0.15 fF, is the planted layout fault. In that run it sat on one input gate and the sampler bench caught it at both slow corners (783.5 and 787.4 ps). That net left the cell with the pass devices, and the slip now sits on the plate of the largest trim capacitor, where the bench catches it with 535.6 and 539.7 ps. The delay line bench (`benches/delayline.py`) runs both taps through their tap gates and deskews, loaded as in the lane, and finds every carry forward with steps of 0.19 to 1.77 ps and ranges of 346 to 389 ps at tt, ss_cold, ss_hot and ff_cold (schematic, `signoff sim`), but at about 37 CPU minutes a corner it is not yet in the sign-off configuration. Each block's shortest deck also ran at six crossings of process, supply, temperature and passives that the locked corners do not reach (`make crossed-corners` on the working tree over commit b163fe6, schematic). Every block works there, and the data CTLE's eye through the channel narrows to 42 mV and 0.36 UI at ss, 85 °C and fast passives (`doc/datasheet.rst`, section Crossed corners).
+The block benches hold the sampler and the delay line on transistors. The sampler bench (`benches/sampler.sp`) clocks the even data sampler from the data deskew with the DESER and divider on ckd, as in the lane, and feeds it from the data CTLE of the corner with `cal` high and the test input in series. In the clean-clone run of commit 024988e (schematic) the sampler resolved 30 mV untrimmed within 41.3 ps at the slow corners against the specification's 60 ps, and within 52.7 ps with every wire load doubled. With the present cells on the CTLE it resolves within 39.9 ps, and 51.3 ps with the wire loads doubled (`signoff sim` on commit 33de15e, schematic). The offset bench (`benches/offset.py`) trims 20 mismatch seeds of the sampler with `rtl/ermin_trim_search.sv` itself, run in Icarus on the transistor sampler's decisions, and in the same run left at most 9.2 mV of offset (tt) over the five corners against the specification's 10 mV. It now feeds the samplers at the CTLE's own output common mode at the corner, with `cal` high for the search and low for the residual, and with the present cells leaves at most 6.8 mV (ss_cold and ss_hot, `signoff sim` on commit 54eaa35, schematic). That bench found three faults of the sampler, mended since: its calibration short put about 43 mV between the input gates, its trim bank fell short of ±45 mV at ff, and its calibration devices left 10.7 mV at the CTLE's common mode at ss_cold, so calibration moved into the CTLE (design notes "Sampler offset with cal high differs from its offset on data", "Sampler trim range short at the fast corners" and "Sampler offset at the CTLE's common mode"). A unit slip in the sampler's wire-load annotation, 0.15 pF for 0.15 fF, is the planted layout fault. In that run it sat on one input gate and the sampler bench caught it at both slow corners (783.5 and 787.4 ps). That net left the cell with the pass devices, and the slip now sits on the plate of the largest trim capacitor, where the bench catches it with 535.6 and 539.7 ps. The delay line bench (`benches/delayline.py`) runs both taps through their tap gates and deskews, loaded as in the lane, and finds every carry forward with steps of 0.19 to 1.77 ps and ranges of 346 to 389 ps at tt, ss_cold, ss_hot and ff_cold (schematic, `signoff sim`), but at about 37 CPU minutes a corner it is not yet in the sign-off configuration. Each block's shortest deck also ran at six crossings of process, supply, temperature and passives that the locked corners do not reach (`make crossed-corners` on the working tree over commit b163fe6, schematic). Every block works there, and the data CTLE's eye through the channel narrows to 42 mV and 0.36 UI at ss, 85 °C and fast passives (`doc/datasheet.rst`, section Crossed corners).
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints: the IBIS-AMI library and its row, the delay rows with the delay line bench's cost and unrun sweeps, the CTLE at the crossing above, the leader that the lane deck shortens, the CPU time of the characterisation, the dither of the per-lane tracking loops, the flow bench, and the two planted circuit faults.
 
