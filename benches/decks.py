@@ -365,11 +365,13 @@ class Feed:
 
 
 def common_mode_deck(setup):
-    """The data CTLE with its bias, termination and the transmitter's common mode at the pads, at operating points.
+    """The data CTLE with its bias, termination and transmitter at operating points.
 
-    It prints the CTLE's output common mode with cal high, which calibration hands the samplers, and with
-    cal low, which they see on data. The offset decks start from zero, where a CTLE would hold back the
-    first decision by about 4 ns at ss_cold, so they take its common mode from this deck of the same corner.
+    With cal high the transmitter sends HS-0, so the deck shows both the common mode that calibration
+    hands the samplers and how much of a full input the CTLE lets through then. With cal low both lines
+    sit at the transmitter's common mode, as the samplers see it on data. The offset decks start from
+    zero, where a CTLE would hold back the first decision by about 4 ns at ss_cold, so they take its
+    common mode from this deck of the same corner.
     """
     return "\n".join([
         "* offset bench: the CTLE's output common mode with cal high and low",
@@ -378,9 +380,10 @@ def common_mode_deck(setup):
         "vsupply vdd 0 {vdd}",
         "ven en 0 {vdd}",
         "vcal cal 0 {vdd}",
-        f"vtransmitter transmitter 0 {TRANSMITTER_COMMON_MODE}",
-        f"rtransmitter_p transmitter padp {TRANSMITTER_OHMS}",
-        f"rtransmitter_n transmitter padn {TRANSMITTER_OHMS}",
+        f"vtransmitter_p transmitter_p 0 {transmitter.HS_LOW}",
+        f"vtransmitter_n transmitter_n 0 {transmitter.HS_HIGH}",
+        f"rtransmitter_p transmitter_p padp {TRANSMITTER_OHMS}",
+        f"rtransmitter_n transmitter_n padn {TRANSMITTER_OHMS}",
         "xbias en ib ib1 ib2 vdd 0 ermin_bias",
         "rib1 vdd ib1 5k",
         "rib2 vdd ib2 5k",
@@ -393,6 +396,8 @@ def common_mode_deck(setup):
         'echo "cal_common_mode_v = $&cal_common_mode_v"',
         'echo "cal_differential_mv = $&cal_differential_mv"',
         "alter vcal dc 0",
+        f"alter vtransmitter_p dc {TRANSMITTER_COMMON_MODE}",
+        f"alter vtransmitter_n dc {TRANSMITTER_COMMON_MODE}",
         "op",
         "let data_common_mode_v = (v(outp) + v(outn))/2",
         "let data_differential_mv = 1e3*(v(outp) - v(outn))",

@@ -39,6 +39,8 @@ RTL_TIMEOUT = 120
 DECK_TIMEOUT = 1800
 # The samplers are designed for 0.2 to 0.3 V, and a CTLE whose bias did not start gives about 0 V.
 COMMON_MODE_RANGE = (0.2, 0.3)
+# A third of the trim's 3 mV step: more of the HS-0 input through a calibrating CTLE would bias the search.
+CAL_LEAK_MV = 1.0
 
 
 class BenchError(RuntimeError):
@@ -153,7 +155,8 @@ def seed_decisions(path, seeds, supply):
 
 
 def ctle_common_modes(setup):
-    """The CTLE's output common mode with cal high and with cal low at the corner; one outside the range fails."""
+    """The CTLE's output common mode with cal high and with cal low at the corner, and what it passes of HS-0
+    with cal high; a common mode outside the range or a leak past CAL_LEAK_MV fails."""
     path = setup.folder / "common_mode.sp"
     path.write_text(decks.common_mode_deck(setup))
     found = spice.measures(spice.run(path, setup.folder, timeout=DECK_TIMEOUT))
@@ -165,7 +168,12 @@ def ctle_common_modes(setup):
         if not low <= found[name] <= high:
             raise BenchError(f"{name} = {found[name]:.4f} lies outside {low} to {high} V")
         modes.append(found[name])
-    return tuple(modes)
+    if "cal_differential_mv" not in found:
+        raise BenchError("the common-mode deck printed no cal_differential_mv")
+    if abs(found["cal_differential_mv"]) > CAL_LEAK_MV:
+        raise BenchError(f"with cal high the CTLE passes {found['cal_differential_mv']:.3f} mV of HS-0, "
+                         f"more than {CAL_LEAK_MV} mV")
+    return modes[0], modes[1], found["cal_differential_mv"]
 
 
 def worst(residuals):
@@ -208,8 +216,9 @@ def main(argv=None):
     failures = []
     try:
         samples = search_settings(RTL / "ermin_lane_logic.sv")
+        leak = None
         if arguments.common_mode is None:
-            modes = ctle_common_modes(setup)
+            *modes, leak = ctle_common_modes(setup)
         else:
             modes = (arguments.common_mode, arguments.common_mode)
         feed = decks.Feed(*modes, path=arguments.path)
@@ -239,6 +248,8 @@ def main(argv=None):
     ramp = slice(decks.OFFSET_WARMUP, None)
     print(f"cal_common_mode_v = {feed.cal_common_mode:.4f}")
     print(f"data_common_mode_v = {feed.data_common_mode:.4f}")
+    if leak is not None:
+        print(f"cal_leak_mv = {leak:.4f}")
     residuals = {}
     for seed in seeds:
         rising, falling = tables[seed]

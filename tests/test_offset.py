@@ -315,19 +315,45 @@ def test_the_decks_start_their_clock_and_trims_at_the_feeds_first_edge(tmp_path)
         assert ("vcommon common 0 0.256000" in ramp) == (path == "load")
 
 
-def common_mode_log(cal, data):
-    return f"cal_common_mode_v = {cal}\ncal_differential_mv = 0\ndata_common_mode_v = {data}\ndata_differential_mv = 0\n"
+def common_mode_log(cal, data, leak=0.0):
+    return (f"cal_common_mode_v = {cal}\ncal_differential_mv = {leak}\n"
+            f"data_common_mode_v = {data}\ndata_differential_mv = 0\n")
 
 
 def test_ctle_common_modes_keep_their_order(tmp_path, monkeypatch):
     setup = decks.Setup(tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 8e9, "tt")
     monkeypatch.setattr(spice, "run", lambda deck, folder, timeout=None: common_mode_log(0.2412, 0.2409))
-    assert offset.ctle_common_modes(setup) == (0.2412, 0.2409)
-    monkeypatch.setattr(spice, "run", lambda deck, folder, timeout=None: common_mode_log(0.2734, 0.2723))
-    assert offset.ctle_common_modes(setup) == (0.2734, 0.2723)
+    assert offset.ctle_common_modes(setup) == (0.2412, 0.2409, 0.0)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, timeout=None: common_mode_log(0.2734, 0.2723, -0.3))
+    assert offset.ctle_common_modes(setup) == (0.2734, 0.2723, -0.3)
     deck = (tmp_path / "common_mode.sp").read_text()
     assert "xctle padp padn outp outn ib en cal vdd 0 ermin_ctle" in deck
     assert deck.index("vcal cal 0 {vdd}") < deck.index("alter vcal dc 0")
+
+
+def test_the_common_mode_deck_sends_hs0_with_cal_high_and_the_common_mode_with_cal_low(tmp_path):
+    setup = decks.Setup(tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 8e9, "tt")
+    deck = decks.common_mode_deck(setup)
+    first, second = deck.split("alter vcal dc 0")
+    assert "vtransmitter_p transmitter_p 0 0.0" in first and "vtransmitter_n transmitter_n 0 0.4" in first
+    assert "alter vtransmitter_p dc 0.2" in second and "alter vtransmitter_n dc 0.2" in second
+    assert first.count("op") == 1 and "op" in second
+
+
+@pytest.mark.parametrize("leak", [1.2, -1.2, 40.0])
+def test_a_ctle_that_lets_hs0_through_in_cal_fails(tmp_path, monkeypatch, leak):
+    setup = decks.Setup(tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 8e9, "tt")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, timeout=None: common_mode_log(0.25, 0.25, leak))
+    with pytest.raises(offset.BenchError, match="with cal high the CTLE passes"):
+        offset.ctle_common_modes(setup)
+
+
+def test_a_common_mode_deck_without_the_leak_fails(tmp_path, monkeypatch):
+    setup = decks.Setup(tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 8e9, "tt")
+    log = "cal_common_mode_v = 0.25\ndata_common_mode_v = 0.25\n"
+    monkeypatch.setattr(spice, "run", lambda deck, folder, timeout=None: log)
+    with pytest.raises(offset.BenchError, match="printed no cal_differential_mv"):
+        offset.ctle_common_modes(setup)
 
 
 @pytest.mark.parametrize("log, message", [
@@ -353,6 +379,6 @@ def test_a_common_mode_override_feeds_both_decks_without_the_ctle(tmp_path, monk
     monkeypatch.setattr(decks, "cal_deck", stop)
     assert offset.main(["--corner", "tt", "--folder", str(tmp_path), "--seeds", "1", "--common-mode", "0.2"]) == 1
     assert (fed[0].cal_common_mode, fed[0].data_common_mode, fed[0].path) == (0.2, 0.2, "load")
-    monkeypatch.setattr(offset, "ctle_common_modes", lambda setup: (0.241, 0.256))
+    monkeypatch.setattr(offset, "ctle_common_modes", lambda setup: (0.241, 0.256, 0.0))
     assert offset.main(["--corner", "tt", "--folder", str(tmp_path), "--seeds", "1", "--path", "ctle"]) == 1
     assert (fed[1].cal_common_mode, fed[1].data_common_mode, fed[1].path) == (0.241, 0.256, "ctle")
