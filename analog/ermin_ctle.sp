@@ -15,7 +15,7 @@ Noff gate en vdd vdd pmos_rvt l=20n nfin=2 $ parks every tail gate at vdd in LP
 * calibration
 * Cal turns the first stage off, so both loads pull o1p and o1n to ground and the second stage hands the
 * samplers its own common mode through its own loads, as on data. Its pair then runs with little drain
-* voltage, which lowers the output impedance to about 60% of that on data.
+* voltage, which lowers the output impedance below that on data.
 Ncal_inv_p calb cal vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum size
 Ncal_inv_n calb cal vss vss nmos_rvt l=20n nfin=1 $ static control, minimum size
 Nlink_n gate calb gate1 vss nmos_lvt l=20n nfin=2 $ passes the mirror gate to the first stage, carries no current
