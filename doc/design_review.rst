@@ -478,3 +478,86 @@ The rows R14, R16, R17 and R18 of the design review of the plan are built in thi
      - moderate
      - The bench limit is now 100 minutes. The characterisation's cost is not cut yet.
      - ``cpu-budget`` in ``signoff/pending``, with the figures of the sign-off run.
+
+Review of the block benches
+---------------------------
+
+The sampler, offset and delay line benches, the layout fault and the crossed corners were read against the specification and the plan once they had landed. The rows below are the findings that bear on the CTLE and the samplers, and each names what now covers it. All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The passives spread independently of the transistors. At ss, 0.665 V, 85 °C with fast passives the data CTLE's eye through the channel closed to 42 mV and 0.36 UI, below the 0.40 UI that the lane's eye must hold at the slow corner, and the locked corners never reach that crossing.
+     - serious
+     - The CTLE's input pairs have 96 fins, so its tails keep their headroom there and pass the bias's extra current on as transconductance (``doc/notes/ctle_headroom_common_mode.rst``).
+     - Rows ``ctle_eye_height_fast_passives`` and ``ctle_eye_width_fast_passives`` of bench ``ctle`` at ss_cold and ss_hot. The lane bench at ss_hot with fast passives (5 ps deck, ``signoff sim`` on commit 3683c22) carried PRBS7 without error with an eye of 149.4 mV and 0.797 UI, where it gave 45.4 mV and 0.438 UI before.
+   * - R24
+     - The sampler and offset benches held the sampler inputs at 0.25 V, while the CTLE gave 0.206 V at ss_cold and 0.297 V at ff_hot. At 0.206 V the offset bench left seed 15 at −10.7 mV, because the calibration devices inside the sampler carried their own mismatch into the trim.
+     - serious
+     - The CTLE holds its output common mode by feedback, and calibration moved into it, so the samplers trim through the path and at the common mode they see on data. Both benches feed the samplers at the CTLE's own common mode of the corner (``doc/notes/sampler_offset_common_mode.rst``).
+     - Rows ``sampler_resolve``, ``sampler_offset`` and ``offset_seeds``, and ``ctle_common_mode`` at every corner. The offset bench with its inputs at 0.2 V and 0.3 V at ss_cold and ss_hot, outside CI, left at most 6.8 mV.
+   * - R25
+     - The crossed corners ran the sampler block deck, which folds the resolve time into one clock period, so a sampler that missed an edge read as a pass.
+     - minor
+     - The crossed corners run the sign-off deck ``benches/sampler.sp``, which cannot fold, with the CTLE's common mode at each crossing.
+     - ``make crossed-corners`` (block ``sampler_resolve``), recorded in the datasheet's section Crossed corners.
+   * - R32
+     - The first rows asked of the CTLE named only the slow corners, although its output common mode reached 0.326 V at ff, 85 °C with slow passives, and the eye deck loaded it with fixed capacitors rather than its samplers.
+     - serious
+     - Bench ``ctle`` runs PRBS7 through the channel into the CTLE loaded by its four samplers, clocked as in the lane, with the lane's wire loads. Its rows hold the eye and the output common mode at every corner, with fast passives at the slow corners and slow passives at the fast ones.
+     - Rows ``ctle_eye_height``, ``ctle_eye_width`` and ``ctle_common_mode`` at every corner, and the same rows with ``at`` at the four crossings.
+
+Review of the CTLE's common-mode loop and calibration
+-----------------------------------------------------
+
+A reviewer who had no part in the change read the first mended CTLE and sampler (commit 005d34d) with scratch decks of its own, and the benches built with the change reported two more cases. The rows below are those findings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The 96-fin stages peaked harder, and at ff_cold the model's fit of one zero and three real poles missed the CTLE's AC points by 3.01°, past its 3°, so the model, lane and logic benches stopped there.
+     - serious
+     - Degeneration of 550 Ω and 400 fF in place of 700 Ω and 300 fF. The fit now misses by at most 1.96° at the locked corners and 2.83° at ff, −20 °C with slow passives.
+     - The characterisation inside the lane, model and logic benches, which stops when the fit misses its limits.
+   * - W2
+     - The planted layout fault patched the wire load of an input gate that the sampler no longer has, so it could not apply.
+     - serious
+     - The same unit slip sits on the plate of the largest trim capacitor, where the sampler bench reads 535.6 and 539.7 ps at the slow corners.
+     - The ``[[fault]]`` entry ``sampler_wire_unit_slip``, and ``tests/test_faults.py``, which applies every fault patch to a copy of the tree.
+   * - W3
+     - With ``cal`` high the first stage is off, so its own offset is never trimmed. Over 20 seeds of the first mended cell it left 7.3 mV rms at tt and up to 27.5 mV at ff_cold at the samplers.
+     - minor
+     - None in this change. The first cell left the whole CTLE's offset untrimmed too (9.4 mV rms at tt). Trimming it would need a state with the first stage on and both inputs at one level.
+     - Not covered. The eye rows of the lane and of bench ``ctle`` keep more than 90 mV above their 40 mV.
+   * - W4
+     - The common-mode loop's 8-fin sense pair and 4-fin mirror spread the output common mode by 25 mV rms, 0.200 to 0.324 V over 20 seeds.
+     - minor
+     - A 64-fin sense pair and 32-fin mirror, 9.6 mV rms (0.236 to 0.272 V at tt), with the tail diode at 40 fins and 400 fF of compensation for at least 51.7° of phase margin.
+     - Scratch decks only, recorded in ``doc/notes/ctle_headroom_common_mode.rst``. No bench of the project draws mismatch in the CTLE.
+   * - W5
+     - Nothing in sign-off drove ``cal`` high, so a broken calibration switch in the CTLE would pass CI.
+     - minor
+     - The offset bench's common-mode deck sends HS-0 to the CTLE with ``cal`` high and fails when more than 1 mV reaches its outputs.
+     - Rows ``sampler_offset`` and ``offset_seeds``, and ``tests/test_offset.py``.
+   * - W6
+     - With ``cal`` high the second stage's pair runs with its gates at ground and little drain voltage, so the samplers see a lower source impedance in calibration (381 Ω against 614 Ω at 100 MHz at tt, first mended cell).
+     - minor
+     - None. The offset bench with a CTLE of its own for each seed (``--path ctle``) trimmed every seed to the same code as its resistor path at tt and ss_hot.
+     - That run, recorded in ``doc/notes/sampler_offset_common_mode.rst``.
+   * - W7
+     - The data samplers' kickback notches the eye near its centre, so the alignment of ``measure.eye`` can take either of two peaks 12 ps apart, and eye figures of equal runs differ by up to about 6 mV and one phase. The lane's eye figures carry the same spread.
+     - minor
+     - None in this change.
+     - Not covered.
