@@ -37,14 +37,16 @@ Rload1p o1p vss {500*rscale}
 Rload1n o1n vss {500*rscale}
 
 * second stage
-Ntail2p s2p cmfb vdd vdd pmos_lvt l=20n nfin=200 $ five times the cmfb diode, still delivers at ss with 0.19 V
+Ntail2p s2p cmfb vdd vdd pmos_lvt l=20n nfin=200 $ five times the cmfb diode, still delivers at ss with 0.18 V
 Ntail2n s2n cmfb vdd vdd pmos_lvt l=20n nfin=200 $ matches Ntail2p
 Nin2p outn o1p s2p vdd pmos_slvt l=20n nfin=96 $ same as the first stage
 Nin2n outp o1n s2n vdd pmos_slvt l=20n nfin=96 $ matches Nin2p
 Rdeg2 s2p s2n {550*rscale}
 Cdeg2 s2p s2n {400f*cscale}
-Rload2p outp vss {700*rscale}
-Rload2n outn vss {700*rscale}
+* The held common mode sets the tail current, so 600 ohm loads draw more of it than 700 ohm would and keep
+* the large swing at ff, -20 C out of compression, where the model's linear eye ran 18% above the lane's.
+Rload2p outp vss {600*rscale}
+Rload2n outn vss {600*rscale}
 
 * common-mode reference
 * vref follows the supply at 5/14 of it, 0.25 V at 0.7 V, and the switch sits at the bottom where it has full drive.
@@ -53,7 +55,7 @@ Rref_bottom vref ref_bottom {50k*rscale}
 Nref_on ref_bottom en vss vss nmos_lvt l=20n nfin=4 $ about 1.3 kOhm when on, 3% of the bottom resistor
 
 * common-mode feedback
-* The second stage's output common mode sets its own tail current, so the samplers see 0.24 to 0.27 V
+* The second stage's output common mode sets its own tail current, so the samplers see 0.23 to 0.27 V
 * whatever the process, temperature and passives. The amplifier drives a common-source stage rather than
 * the tails, because its output then sits near its mirror diode's voltage and the mirror carries little
 * systematic offset. Sensing through resistors keeps the large data swing from shifting the sensed level.

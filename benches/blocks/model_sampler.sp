@@ -8,7 +8,7 @@ ermin_sampler for the model: aperture, trim step, resolve time and input capacit
 .options rshunt=1e10
 
 .param vcm=0.25 vdiff=0 astep=0 period=250p rsource=600 first=200p
-.param ramp=0 ramp_start=1n ramp_stop=10n
+.param ramp=0 ramp_start=1n ramp_stop=13n
 .param sign=0 bit3=0 bit2=0 bit1=0 bit0=0 clock_base=0
 
 .subckt deskew_output a y vdd vss
@@ -96,10 +96,10 @@ foreach level 30 3
   echo "resolve_ps_at_$level = $&resolve"
 end
 
-* Offset at trim magnitude 15 of either sign, from a ramp of 4 mV a period over +-72 mV. The offset is
+* Offset at trim magnitude 15 of either sign, from a ramp of 4 mV a period over +-96 mV. The offset is
 * the ramp at the clock edge whose decision first raises q, less half a step.
 alterparam vdiff = 0
-alterparam ramp = 72m
+alterparam ramp = 96m
 alterparam bit3 = 1
 alterparam bit2 = 1
 alterparam bit1 = 1
@@ -109,14 +109,14 @@ foreach sign 0 1
   alterparam sign = $sign
   reset
   if $sign = 0
-    tran 2p 10n 0 2p
+    tran 2p 13n 0 2p
   else
-    tran 2p 6n 0 2p
+    tran 2p 7n 0 2p
   end
   let half = v(vdd)[0]/2
   meas tran flip when v(q)=$&half rise=1 td=1n
   let edge = 200p + 250p*floor((flip - 200p)/250p)
-  let offset_mv = 1e3*(-72m + 144m*(edge - 1n)/9n) - 2
+  let offset_mv = 1e3*(-96m + 192m*(edge - 1n)/12n) - 2
   let code = 16*$sign + 15
   echo "offset_mv_at_$&code = $&offset_mv"
 end
