@@ -330,7 +330,7 @@ Cw_mid mid vss {0.15f*wire_scale}
 TRANSMITTER_COMMON_MODE = 0.2
 TRANSMITTER_OHMS = 50
 # the second stage's load resistor in ermin_ctle
-CTLE_LOAD = "{700*rscale}"
+CTLE_LOAD = "{600*rscale}"
 # Start the clock later with a CTLE a seed, because a CTLE started from zero settles within 4 ns at ss_cold.
 CTLE_SETTLING = 4e-9
 FEED_PATHS = ("load", "ctle")

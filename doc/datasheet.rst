@@ -524,7 +524,7 @@ Sampler offset after trim
 
 The offset bench trims twenty mismatch seeds of the sampler with the logic's own search and measures the offset that each keeps. Every device of a seed's sampler gets its own ``delvtrand``, drawn from a normal distribution of σ = 25 mV/√nfin with seeds 1 to 20, so every corner and run draws the same devices. Each sampler has its own copy of the deskew's output stages as clock driver, loaded by the DESER and divider clock inputs as ckd is in the lane, and q drives the DESER's first capture stage.
 
-The samplers take the data CTLE's own output common mode at the corner. The bench first finds it from two operating points of the CTLE with its bias, its termination and the transmitter's 0.2 V common mode through 50 Ω at its pads, one with ``cal`` high and one with ``cal`` low, and fails when either lies outside the 0.2 to 0.3 V for which the samplers are designed. Each seed then takes its inputs from an ideal source at that level through a resistor of its own equal to the CTLE's 700·rscale Ω load, so no seed's kickback reaches another. ``--common-mode V`` runs both decks at V instead.
+The samplers take the data CTLE's own output common mode at the corner. The bench first finds it from two operating points of the CTLE with its bias, its termination and the transmitter's 0.2 V common mode through 50 Ω at its pads, one with ``cal`` high and one with ``cal`` low, and fails when either lies outside the 0.2 to 0.3 V for which the samplers are designed. Each seed then takes its inputs from an ideal source at that level through a resistor of its own equal to the CTLE's 600·rscale Ω load, so no seed's kickback reaches another. ``--common-mode V`` runs both decks at V instead.
 
 The first transient holds the twenty samplers side by side with equal inputs at the CTLE's common mode with ``cal`` high, what the CTLE hands them in calibration, and steps the trim through every code from −15 to +15 and back, one clock edge a code, so each code is decided once after a 0 and once after a 1. Icarus then runs ``ermin_trim_search`` with the parameters of the lane logic and 8 samples an observation. At each code that the search drives on its trim bus, it observes the decision from the table of the sampler's last decision. The transient has no noise, so the sampler would decide the same at that code in a running search. The second transient holds every sampler at its found code, at the CTLE's common mode with ``cal`` low, under one differential ramp from −10.5 to +10.5 mV, 0.5 mV a clock edge, through the same resistors. The residual is the midpoint between the first input decided 1 and the last decided 0. A seed whose search saturates, whose decisions fall anywhere as the code rises, or whose ramp turns back over more than 2 mV fails the bench, which then prints no residual.
 

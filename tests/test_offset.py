@@ -270,15 +270,21 @@ def test_each_seed_takes_the_decks_common_mode_through_its_own_ctle_load(tmp_pat
     found = spice.measures(spice.run(tmp_path / "feed.sp", tmp_path, timeout=60))
     assert found["inp2_v"] == pytest.approx(common_mode + 5e-3, abs=1e-6)
     assert found["inn2_v"] == pytest.approx(common_mode - 5e-3, abs=1e-6)
-    # 100 uA through 700 ohm scaled by 1.15 moves seed 1 alone
-    assert found["inp1_v"] == pytest.approx(common_mode + 5e-3 - 100e-6 * 700 * 1.15, abs=1e-6)
+    # 100 uA through 600 ohm scaled by 1.15 moves seed 1 alone
+    assert found["inp1_v"] == pytest.approx(common_mode + 5e-3 - 100e-6 * 600 * 1.15, abs=1e-6)
     assert found["inn1_v"] == pytest.approx(common_mode - 5e-3, abs=1e-6)
+
+
+def test_the_load_path_resistor_is_the_ctles_own_second_stage_load():
+    cell = spice.subcircuit(spice.ROOT / "analog" / "ermin_ctle.sp", "ermin_ctle")
+    loads = re.findall(r"(?m)^Rload2[pn] out[pn] vss (\S+)$", cell)
+    assert loads == [decks.CTLE_LOAD, decks.CTLE_LOAD]
 
 
 def test_the_load_path_gives_every_seed_its_own_resistors():
     lines = decks.feed_lines(decks.Feed(0.241, 0.256), [3, 7], cal=True)
     assert "vcommon common 0 0.241000" in lines
-    assert "rinp3 inp_source inp3 {700*rscale}" in lines and "rinn7 inn_source inn7 {700*rscale}" in lines
+    assert "rinp3 inp_source inp3 {600*rscale}" in lines and "rinn7 inn_source inn7 {600*rscale}" in lines
     assert not any("ermin_ctle" in line for line in lines)
     assert "vcommon common 0 0.256000" in decks.feed_lines(decks.Feed(0.241, 0.256), [3, 7], cal=False)
 

@@ -55,7 +55,7 @@ own common mode at the corner.
 * The offset bench finds the CTLE's output common mode from operating points of the CTLE with its
   bias and termination at the corner, with ``cal`` high for the calibration deck and low for the ramp
   deck, and feeds each seed from an ideal source at that level through a resistor equal to the CTLE's
-  700·rscale Ω load of its own, so one seed's kickback reaches no other. ``--common-mode V`` sets both
+  600·rscale Ω load of its own, so one seed's kickback reaches no other. ``--common-mode V`` sets both
   decks to V instead.
 
 The CTLE's outputs do not show the same impedance in both modes. With ``cal`` high the second stage's
