@@ -222,9 +222,9 @@ checks moves E2 alone by one code at ±2 × ``VOTE_THRESHOLD``, which changes on
 Neither the rate nor the proportional term sees that count.
 
 When all votes agree the pair moves by the smaller of ``TRACK_FULL_CODES`` and ``TRACK_STEPS_MAX``,
-8 codes a burst at the reset values, with any number of trained lanes. At one burst every 20 µs and
+12 codes a burst at the reset values, with any number of trained lanes. At one burst every 20 µs and
 the tt line step of 0.696 ps (356.1 ps over 1,023 half steps in the parameters of
-``benches/characterise.py --corner tt``, schematic decks) that follows 278 ps/ms. This is worked out
+``benches/characterise.py --corner tt``, schematic decks) that follows 418 ps/ms. This is worked out
 from those values, not measured. The specification's fastest supply ramp moves the clock path by
 about 100 to 120 ps/ms, 2.9 to 3.4 codes a burst.
 
@@ -232,11 +232,16 @@ The loop has one burst of latency, since the votes of a burst move the codes of 
 region in which the votes are mixed the share of net votes grows by about *s* a code of error, and
 the proportional gain is *a* = *s* × ``TRACK_FULL_CODES``. With the model's 1 ps of jitter and the
 lanes' residual skews spread over about 1.5 codes, *s* is about 0.5, so the reset values put *a*
-near 4, past the first-order bound of 2. The loop therefore dithers by a few codes a burst around
+near 6, past the first-order bound of 2. The loop therefore dithers by a few codes a burst around
 the drift, but with about 500 votes a burst the share is exact enough that the dither stays small
 against the lag that a smaller gain leaves on the ramps. In the 10 ms drift runs a full-agreement
 move of 6 codes left 0.091 UI at ss_hot where 8 codes left 0.057, and with 8 payload words 12 codes
-gave 0.067 against 0.069 for 8 (``doc/notes/logic_tracking_slew.rst``). The drift rate of a second-order loop stays off at reset.
+gave 0.067 against 0.069 for 8 (``doc/notes/logic_tracking_slew.rst``). The reset values were 8
+codes until the CTLE gained its common-mode feedback and larger input pairs. With that CTLE the
+model bench's drift run at ss_hot ended at 0.106 UI with 8 codes and at 0.066 with 12, and 12 codes
+gave the lower worst figure at four of the five corners (note "Tracking too slow for the supply ramp,
+then too fast to sit still", section Loop gain for the present CTLE). The drift rate of a
+second-order loop stays off at reset.
 
 Each lane's deskew follows its own votes against the mean of the trained lanes,
 taken as (count × own − sum), so that the deviations of all lanes add up to exactly zero. The mean deskew is
@@ -454,12 +459,12 @@ edge at which ``reg_read`` is high, and it holds until the next read. Unused bit
    * - 0x13
      - TRACK_GAIN
      - rw
-     - 0x08
+     - 0x0C
      - 3:0 TRACK_FULL_CODES, proportional codes of E1 and E2 a burst when all votes agree (0 reads as 1), 7:4 TRACK_RATE_SHIFT, the proportional term times 2\ :sup:`−TRACK_RATE_SHIFT` adds to the drift rate (0 turns the rate off, above 12 reads as 12)
    * - 0x14
      - TRACK_STEPS_MAX
      - rw
-     - 8
+     - 12
      - 3:0 most proportional codes a burst
    * - 0x15
      - EDGE_VOTE_WORDS

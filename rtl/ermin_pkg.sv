@@ -31,8 +31,8 @@ package ermin_pkg;
 
   // training and tracking reset values
   localparam int unsigned VOTE_THRESHOLD_RESET = 4;
-  localparam int unsigned TRACK_FULL_CODES_RESET = 8;
-  localparam int unsigned TRACK_STEPS_MAX_RESET = 8;
+  localparam int unsigned TRACK_FULL_CODES_RESET = 12;
+  localparam int unsigned TRACK_STEPS_MAX_RESET = 12;
   localparam int unsigned TRACK_RATE_SHIFT_RESET = 0;
   localparam int          TRACK_RATE_FRACTION = 12;
   localparam int          TRACK_RATE_MAX = 6;

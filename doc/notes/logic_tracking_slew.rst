@@ -418,3 +418,144 @@ strobe, and the check takes 76 seconds. The drift run of the serial build
 (``build/dev/J/new8/ermin_logic_bench --drift`` on the parameter file and start conditions of
 ``build/dev/J/model_tt``) wrote a ``training.csv`` identical burst for burst to that of the tt
 model bench run above, and so did the same check at ss_hot.
+
+Loop gain for the present CTLE
+------------------------------
+
+With the CTLE's common-mode feedback and 96-fin input pairs the model bench missed the row in the
+clean-clone run of commit 8e36c8c. Its worst lanes ended at 0.0858, 0.1002, 0.1064, 0.0707 and
+0.0745 UI at tt, ss_cold, ss_hot, ff_cold and ff_hot, where the run of commit 024988e had left
+0.085, 0.087, 0.079, 0.069 and 0.051. The logic and the drift had not changed.
+
+We ran ``python3 benches/model.py --corner ss_hot`` on commit 8e36c8c and on commit 209caf6, the
+tree before the CTLE changed, and got 0.1064 and 0.0791 UI, the first figure equal to that of the
+sign-off run. Swapping groups of the two parameter files in the drift run of commit 8e36c8c
+(``ermin_logic_bench --drift`` with the model bench's start conditions) gave 0.0596 UI with the old
+CTLE and receiver rows, 0.0821 with the old sampler rows and 0.0880 with the old clock rows, so no
+single group carries the change, and the same parameters with seeds 2 to 4 gave 0.089 to 0.094 UI.
+The mean of the worst lane over the 500 tracking bursts rose from 0.041 to 0.053 UI.
+
+The burst logs show where the worst bursts fall. The edge tap checks E1 and E2 on alternate bursts,
+and E2 − E1, read from ``codee`` on three bursts in a row, lags the UI in codes through each supply
+ramp. At 0.73 V and −10 °C the UI spans about 183 edge codes by the model's ``range_per_v`` and
+``range_per_c``, and E2 − E1 stood near 172. When E2 reached the end guard there, both codes moved
+by E2 − E1, 11 codes short of one UI, and the next burst gave the run's worst figure, 0.106 UI,
+which the loop then took about ten bursts to pull back. The lag between ramp turns adds to it, so
+the loop has to follow the ramp more closely.
+
+.. list-table:: Drift run, ``ermin_logic_bench --drift --duration-ms 10 --write 0x13=F --write 0x14=F`` with the model bench's start conditions, worst sampling error in UI, model, parameters of ``python3 benches/characterise.py --corner CORNER`` on commit 8e36c8c
+   :header-rows: 1
+
+   * - F
+     - Seed
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 5
+     - 1
+     - 
+     - 
+     - 0.093
+     - 
+     - 
+   * - 6
+     - 1
+     - 
+     - 
+     - 0.116
+     - 
+     - 
+   * - 8
+     - 1
+     - 0.071
+     - 0.099
+     - 0.106
+     - 0.061
+     - 0.075
+   * - 8
+     - 2
+     - 
+     - 0.105
+     - 0.094
+     - 
+     - 
+   * - 8
+     - 3
+     - 
+     - 0.105
+     - 0.091
+     - 
+     - 
+   * - 10
+     - 1
+     - 
+     - 
+     - 0.065
+     - 
+     - 
+   * - 10
+     - 2
+     - 
+     - 
+     - 0.095
+     - 
+     - 
+   * - 10
+     - 3
+     - 
+     - 
+     - 0.081
+     - 
+     - 
+   * - 12
+     - 1
+     - 0.063
+     - 0.085
+     - 0.066
+     - 0.075
+     - 0.063
+   * - 12
+     - 2
+     - 0.079
+     - 0.091
+     - 0.073
+     - 0.060
+     - 
+   * - 12
+     - 3
+     - 
+     - 0.091
+     - 0.061
+     - 
+     - 
+   * - 12
+     - 4
+     - 
+     - 0.095
+     - 0.079
+     - 
+     - 
+   * - 14
+     - 1
+     - 
+     - 0.083
+     - 0.070
+     - 
+     - 
+
+The ss_hot runs took the parameter file of the model bench run above. Lower gains lag on the ramps.
+Twelve codes lower the worst figure at four corners of five with seed 1, and at ss_cold and ss_hot
+with every seed that we ran with both 8 and 12 codes, so ``TRACK_FULL_CODES`` and
+``TRACK_STEPS_MAX`` reset to 12. Two further changes on top of 12 codes did not help at ss_cold. A
+vote threshold of 2 (``--write 0x06=2``), which moves E2 alone twice as readily, gave
+0.086 UI there and 0.065 at ss_hot, and a finer eye sweep (``--write 0x0B=6``) gave 0.092 and 0.094
+with seeds 1 and 2. The fifteen cases of the logic bench all passed with 12 codes (the bench binary
+of commit 8e36c8c with ``--write 0x13=12 --write 0x14=12`` on the tt and ff_cold parameter files
+above).
+
+ss_cold keeps the least margin, 0.085 to 0.095 UI over four seeds, so the row is met there by about
+the spread between seeds. A difference loop that follows the UI's codes through a ramp, or an
+end-guard move by a span the loop has tracked, would remove the error that the wrap adds. Neither
+is built.
