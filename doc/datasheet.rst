@@ -394,35 +394,35 @@ Each figure below comes from the block's own deck in ``benches/blocks/``, run wi
      - term.sp
    * - CTLE
      - supply current (µA)
-     - 1566
-     - 1079
-     - 1325
-     - 1845
-     - 2291
+     - 1759
+     - 1317
+     - 1519
+     - 2090
+     - 2456
      - ctle_ac.sp
    * - CTLE
      - boost from DC to 4 GHz (dB)
-     - 9.5
-     - 10.4
-     - 7.3
-     - 10.8
-     - 7.6
+     - 11.6
+     - 12.1
+     - 10.0
+     - 12.3
+     - 10.3
      - ctle_ac.sp
    * - CTLE
      - output common mode (V)
-     - 0.252
-     - 0.206
-     - 0.243
-     - 0.254
-     - 0.297
+     - 0.251
+     - 0.239
+     - 0.236
+     - 0.264
+     - 0.263
      - ctle_ac.sp
    * - CTLE
-     - PRBS7 eye through the channel, height (mV) / width (UI)
-     - 181 / 0.89
-     - 170 / 0.83
-     - 112 / 0.92
-     - 213 / 0.86
-     - 140 / 0.86
+     - PRBS7 eye through the channel into fixed loads, height (mV) / width (UI)
+     - 229 / 0.75
+     - 198 / 0.72
+     - 149 / 0.72
+     - 276 / 0.78
+     - 216 / 0.77
      - ctle_eye.sp
    * - CLKRX
      - crossing-point duty error (ps)
@@ -489,7 +489,7 @@ Each figure below comes from the block's own deck in ``benches/blocks/``, run wi
      - 87.5
      - deser.sp
 
-The rows of the table above come from the first lane's block decks. The delay line and the deskew have changed since (heavier slots and pull-ups in the line, per-phase trims in the deskew), and their present figures are in the two sections below. Neither has been swept over every code, because the delayline bench is not built yet. The sampler rows come from the first cell, whose calibration short and pass devices are gone and whose trim bank has changed since, and the next sections give the sampler's present resolve time and offset after trim.
+The CTLE rows come from ``python3 benches/crossed_corners.py --locked --blocks bias ctle ctle_eye ctle_cal`` (and ``--only tt``) on the cell of commit 83f3773, and the section CTLE below gives its bench with the samplers. The other rows of the table above come from the first lane's block decks. The delay line and the deskew have changed since (heavier slots and pull-ups in the line, per-phase trims in the deskew), and their present figures are in the two sections below. Neither has been swept over every code, because the delayline bench is not built yet. The sampler rows come from the first cell, whose calibration short and pass devices are gone and whose trim bank has changed since, and the next sections give the sampler's present resolve time and offset after trim.
 
 Sampler resolve time
 --------------------
@@ -1137,37 +1137,45 @@ Each cell gives the crossing's figure and, in parentheses, the same deck's figur
      - 81.2 (121.2)
      - rterm
    * - CTLE DC gain from the pads (dB)
-     - −3.1 (−3.2)
-     - −3.1 (−3.2)
-     - −4.4 (−3.2)
-     - −6.3 (−4.4)
-     - −0.9 (−2.1)
-     - −1.9 (−3.2)
+     - 1.4 (1.2)
+     - 0.4 (0.4)
+     - 0.1 (1.2)
+     - −1.9 (−0.5)
+     - 3.4 (2.3)
+     - 1.3 (0.4)
      -
    * - CTLE boost from DC to 4 GHz (dB)
-     - 11.1 (10.4)
-     - 7.1 (7.6)
-     - 7.7 (10.4)
-     - 5.3 (7.3)
-     - 13.5 (10.8)
-     - 9.9 (7.6)
+     - 12.7 (12.1)
+     - 9.9 (10.3)
+     - 9.8 (12.1)
+     - 7.9 (10.0)
+     - 14.7 (12.3)
+     - 12.4 (10.3)
      -
    * - CTLE output common mode (V)
-     - 0.238 (0.206)
-     - 0.260 (0.297)
-     - 0.200 (0.206)
-     - 0.222 (0.243)
-     - 0.270 (0.254)
-     - 0.326 (0.297)
+     - 0.264 (0.239)
+     - 0.237 (0.263)
+     - 0.239 (0.239)
+     - 0.234 (0.236)
+     - 0.263 (0.264)
+     - 0.263 (0.263)
      - 0.2 to 0.3
-   * - CTLE PRBS7 eye through the channel, height (mV) / width (UI)
-     - 120 / 0.69 (113 / 0.69)
-     - 88 / 0.63 (95 / 0.66)
-     - 93 / 0.64 (113 / 0.69)
-     - 42 / 0.36 (81 / 0.61)
-     - 169 / 0.69 (168 / 0.75)
-     - 131 / 0.72 (95 / 0.66)
+   * - CTLE PRBS7 eye through the channel into fixed loads, height (mV) / width (UI)
+     - 214 / 0.70 (198 / 0.72)
+     - 210 / 0.77 (216 / 0.77)
+     - 205 / 0.77 (198 / 0.72)
+     - 129 / 0.70 (149 / 0.72)
+     - 270 / 0.70 (276 / 0.78)
+     - 207 / 0.73 (216 / 0.77)
      - lane eye at ss, at least 40 mV and 0.40 UI
+   * - CTLE output with ``cal`` high and PRBS7 at the pads, peak to peak (mV)
+     - 1.04 (1.35)
+     - 0.73 (0.61)
+     - 1.18 (1.35)
+     - 0.76 (0.81)
+     - 0.97 (0.96)
+     - 0.60 (0.61)
+     -
    * - CLKGATE pulses while open
      - 10 (10)
      - 10 (10)
@@ -1275,7 +1283,7 @@ Each cell gives the crossing's figure and, in parentheses, the same deck's figur
 
 Every block works at every crossing, and every block deck meets the specification's rows that apply to it. The bias settles within 0.44 ns, the clock gate passes exactly ten whole pulses and no pulse shorter than 127 ps, the delay line and the deskew step forward at every measured carry, the sampler resolves 30 mV within 39.9 ps on the sign-off deck, and both deserialisers deliver every byte right. The delay line's range stays above 345 ps against the specification's 190 ps, and its top-bit carry stays between 0.37 and 1.24 ps against its 0 to 6 ps.
 
-The data CTLE loses most of its margin at slow transistors, 85 °C and fast passives. Its eye through the channel narrows to 42 mV and 0.36 UI there, against 81 mV and 0.61 UI at ss_hot, and 0.36 UI lies below the 0.40 UI that the specification sets for the lane's eye at the slow corners. Its boost to 4 GHz falls from 7.3 to 5.3 dB, its peak moves from 7.1 to 10.0 GHz and its DC gain falls by 1.9 dB (``doc/notes/ctle_fast_passives_boost.rst``). The lane bench has not been run at this crossing. With slow transistors at −20 °C the fast passives also narrow the eye, to 93 mV and 0.64 UI. At ff, 85 °C and slow passives the CTLE's output common mode reaches 0.326 V, above the 0.2 to 0.3 V of the architecture (section Blocks), and its eye stays open at 131 mV. The sampler figures of the table come from the present CTLE, whose common mode is held by feedback (below).
+The first data CTLE lost most of its margin at slow transistors, 85 °C and fast passives, where its eye through the channel narrowed to 42 mV and 0.36 UI, below the 0.40 UI that the specification sets for the lane's eye at the slow corners, and its output common mode ran from 0.200 to 0.326 V over the crossings (``doc/notes/ctle_fast_passives_boost.rst``). Its tails had too little headroom to pass the bias's extra current on, and its common mode followed the bias. The CTLE rows of the table come from the present cell, with 96-fin input pairs and a common mode held by feedback (``doc/notes/ctle_headroom_common_mode.rst``, ``python3 benches/crossed_corners.py --locked --blocks bias ctle ctle_eye ctle_cal`` on the cell of commit 83f3773). Its eye into fixed loads keeps 129 mV and 0.70 UI at that crossing and its common mode stays within 0.234 to 0.264 V at every crossing. The bench ``ctle`` holds the same rows with the samplers clocked on its outputs (section CTLE). The lane bench at ss_hot with fast passives carried PRBS7 without error with an eye of 149.4 mV and 0.797 UI (``signoff sim signoff/ermin.toml lane --corner ss_hot --at rterm=120 --at rscale=0.85 --at cscale=0.90`` on commit 3683c22, the 5 ps deck), where the first CTLE had left 45.4 mV and 0.438 UI. The sampler figures of the table come from the present CTLE too (below).
 
 The sampler's rows come from the present cells, without the sampler's calibration and pass devices and with the CTLE that holds its output common mode and calibrates itself. The block deck ``sampler.sp`` folds its resolve time into one clock period, so a sampler that missed a 30 mV edge and toggled 30 ps after the next one would read 30 ps there. The resolve time now comes from the sampler bench's own deck, which counts to the first crossing of q after each edge and feeds both samplers from the CTLE of the crossing through the test input in series, so each crossing also sets the samplers' common mode. The sampler resolves 30 mV within 39.61 ps at every crossing, at a common mode of 0.242 to 0.272 V, and at ff, 85 °C and slow passives, where the CTLE of the earlier runs reached 0.326 V, the present CTLE gives 0.2721 V. The deck's 2 ps step leaves the resolve time within 0.05 ps of a converged run at ss_hot (section Sampler resolve time), and it was not refined at the crossings.
 
@@ -1332,7 +1340,7 @@ Every timing figure above lies within 0.3 ps of its refined run, except the cloc
 Runs and cost
 ~~~~~~~~~~~~~
 
-The table comes from ``make crossed-corners`` (``build/venv/bin/python benches/crossed_corners.py --workers 2 --locked``) on the working tree over commit b163fe6, whose block decks and script trims are those of commit c7a0c0e, except the CTLE eye and the DESER figures at ss, 0.735 V and −20 °C, whose runs follow, and the sampler rows, whose run the results above name. Its decks took 7266 CPU seconds, 4188 at the crossings and 3078 at the four locked corners, with the failed DESER run at ss, 0.735 V and −20 °C not counted. The DESER runs with node shunts at that crossing and at ss_cold (``--only ss_cold_high_supply ss_cold --blocks deser``, commit 75763c9) took 276 and 241 CPU seconds. The CTLE eye deck (``--blocks ctle_eye``, commit df62402) took 9 to 12 CPU seconds a corner, 107 over all ten. The refined runs (``--only ss_hot_fast_passives --refined``, with ``--blocks`` naming one to four decks a run, on commits 75763c9 and df62402, which run the same decks) took 1381 CPU seconds, and the refined eye at ss_hot took 20 more. The plain runs at the crossings cost 4529 CPU seconds (75 minutes) in all. CPU time on this machine varies with its load, so these figures are a guide to cost and not a stable measure.
+The table comes from ``make crossed-corners`` (``build/venv/bin/python benches/crossed_corners.py --workers 2 --locked``) on the working tree over commit b163fe6, whose block decks and script trims are those of commit c7a0c0e, except the CTLE rows, whose run the paragraph above names, the DESER figures at ss, 0.735 V and −20 °C, whose runs follow, and the sampler rows, whose run the results above name. Its decks took 7266 CPU seconds, 4188 at the crossings and 3078 at the four locked corners, with the failed DESER run at ss, 0.735 V and −20 °C not counted. The DESER runs with node shunts at that crossing and at ss_cold (``--only ss_cold_high_supply ss_cold --blocks deser``, commit 75763c9) took 276 and 241 CPU seconds. The CTLE eye deck (``--blocks ctle_eye``, commit df62402) took 9 to 12 CPU seconds a corner, 107 over all ten. The refined runs (``--only ss_hot_fast_passives --refined``, with ``--blocks`` naming one to four decks a run, on commits 75763c9 and df62402, which run the same decks) took 1381 CPU seconds, and the refined eye at ss_hot took 20 more. The plain runs at the crossings cost 4529 CPU seconds (75 minutes) in all. CPU time on this machine varies with its load, so these figures are a guide to cost and not a stable measure.
 
 Power at tt
 -----------
