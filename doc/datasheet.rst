@@ -5,7 +5,7 @@ ERMIN receives one data lane and the forwarded clock lane of a source-synchronou
 
 Lane
 ----
-.. list-table:: Lane bench on the logic's trained codes, schematic, accurate decks, from the clean-clone run of commit 51f4fee, whose lane figures are those of commit 8ba36ee
+.. list-table:: Lane bench on the logic's trained codes, schematic, accurate decks, from the clean-clone run of commit ebbf6d0
    :header-rows: 1
 
    * - Figure
@@ -23,74 +23,74 @@ Lane
      - 0 / 144
      - at most 0, at least 127 bits
    * - eye height, least opening over the central 0.40 UI (mV)
-     - 133.9
-     - 118.3
-     - 87.1
-     - 178.7
-     - 104.3
+     - 232.0
+     - 202.6
+     - 151.6
+     - 297.0
+     - 223.3
      - at least 40 at ss
    * - eye width at ±20 mV (UI)
-     - 0.750
-     - 0.688
-     - 0.688
-     - 0.797
+     - 0.781
      - 0.719
+     - 0.719
+     - 0.828
+     - 0.812
      - at least 0.40 at ss
    * - best eye height at one phase (mV)
-     - 186.1
-     - 173.0
-     - 115.1
-     - 231.3
-     - 151.0
+     - 307.6
+     - 284.8
+     - 221.8
+     - 369.9
+     - 295.8
      - 
    * - energy per bit, data state with the edge samplers on (pJ/bit)
-     - 0.495
-     - 0.345
-     - 0.402
-     - 0.627
-     - 0.715
+     - 0.527
+     - 0.382
+     - 0.434
+     - 0.667
+     - 0.746
      - at most 1.7 at tt
    * - lane power, data state (mW)
-     - 3.96
-     - 2.76
-     - 3.21
-     - 5.01
-     - 5.72
+     - 4.21
+     - 3.06
+     - 3.47
+     - 5.34
+     - 5.97
      - 
    * - LP power before / after the burst (% of data state)
-     - 0.048 / 0.025
-     - 0.089 / 0.042
-     - 0.170 / 0.133
-     - 0.014 / 0.005
-     - 0.120 / 0.112
+     - 0.047 / 0.026
+     - 0.081 / 0.039
+     - 0.175 / 0.158
+     - 0.014 / 0.006
+     - 0.136 / 0.130
      - at most 5, the worse of the two
    * - model eye over transistor eye
-     - 1.033
-     - 0.995
-     - 0.986
-     - 1.081
-     - 1.052
+     - 1.110
+     - 1.023
+     - 0.988
+     - 1.117
+     - 1.088
      - 0.8 to 1.2
    * - sampling point of the trained codes from the eye centre, even / odd (UI)
-     - −0.022 / −0.021
-     - −0.012 / −0.011
-     - −0.041 / −0.041
-     - −0.002 / +0.022
-     - −0.001 / +0.023
+     - −0.028 / −0.004
+     - −0.070 / −0.019
+     - +0.008 / +0.010
+     - −0.031 / −0.031
+     - −0.043 / −0.042
      - within ±0.1
    * - trained codes coded, codee, data deskew
-     - 580, 382, 26
-     - 543, 364, 29
-     - 664, 418, 27
-     - 657, 423, 28
-     - 508, 343, 30
+     - 579, 382, 28
+     - 543, 361, 27
+     - 672, 417, 29
+     - 648, 421, 25
+     - 497, 337, 25
      - 
    * - narrowest pulse on gck, gckb, ckd, ckdb, cke, ckeb (ps)
-     - 117.8
-     - 117.1
-     - 119.2
-     - 114.6
-     - 114.1
+     - 117.7
+     - 116.4
+     - 119.5
+     - 115.2
+     - 115.8
      - 
    * - ckd edges before the first bclk rise
      - 2
@@ -100,44 +100,44 @@ Lane
      - 2
      - 
    * - byte phase spread of DIV and both DESERs (ps)
-     - 7.6
-     - 8.5
-     - 10.2
-     - 8.8
-     - 8.2
+     - 7.4
+     - 11.2
+     - 9.3
+     - 8.6
+     - 10.0
      - 
    * - narrowest byte-clock high / low pulse (ps)
-     - 499.5 / 499.3
-     - 499.3 / 499.5
-     - 498.4 / 499.5
-     - 500.1 / 499.3
-     - 500.1 / 499.1
+     - 499.8 / 499.4
+     - 499.6 / 499.5
+     - 498.6 / 499.7
+     - 500.0 / 499.3
+     - 499.8 / 499.4
      - 
    * - early / late votes in the sync window
      - 2 / 1
-     - 2 / 1
+     - 1 / 2
      - 2 / 1
      - 2 / 1
      - 2 / 1
      - 
    * - Newton iterations / time points in 75.6 ns
-     - 121,765 / 31,607
-     - 114,136 / 29,998
-     - 96,825 / 25,168
-     - 158,792 / 41,575
-     - 132,878 / 34,435
+     - 123,755 / 32,099
+     - 113,790 / 29,884
+     - 95,565 / 24,790
+     - 161,030 / 41,999
+     - 133,194 / 34,587
      - at most twice the 5 ps deck's
    * - CPU minutes of the lane bench under CI's load, characterisation and training included
-     - 43.9
-     - 42.1
-     - 36.9
-     - 56.8
-     - 47.5
+     - 38.0
+     - 34.5
+     - 29.8
+     - 46.0
+     - 39.4
      - 
 
-The eye height is the least opening over the central 0.40 UI and the width the longest run of phases with ones above +20 mV and zeros below −20 mV, so a 40 mV by 0.40 UI window must fit. The model eye is the C++ model's eye at the sampler input for the same bits, from parameters that the same run characterised at the corner. The sampling point is the circular mean over the payload of each data sampler's clock edge plus its characterised aperture, against the middle of the eye's open width. In these runs the edge samplers and the edge DESER voted through the whole 144-bit payload, so the energy includes them. A 4 kB burst runs them for 16 of its 2,048 words. Every deck loads the kit's BSIM-CMG built with Newton limiting. The lane decks run on the trapezoidal rule at a charge tolerance of 3e-17 C with a 10 ps maximum step, which keeps every clock edge of the timing figures within 1.5 ps of a run at 1e-17 C at tt and within 1.94 ps at ss_hot (``doc/notes/lane_time_step.rst``). In the same run the logic bench ran past its 25-minute limit while it characterised, and that limit is now 50 minutes.
+The eye height is the least opening over the central 0.40 UI and the width the longest run of phases with ones above +20 mV and zeros below −20 mV, so a 40 mV by 0.40 UI window must fit. The model eye is the C++ model's eye at the sampler input for the same bits, from parameters that the same run characterised at the corner. The sampling point is the circular mean over the payload of each data sampler's clock edge plus its characterised aperture, against the middle of the eye's open width. In these runs the edge samplers and the edge DESER voted through the whole 144-bit payload, so the energy includes them. A 4 kB burst runs them for 16 of its 2,048 words. Every deck loads the kit's BSIM-CMG built with Newton limiting. The lane decks run on the trapezoidal rule at a charge tolerance of 3e-17 C with a 10 ps maximum step, which kept every clock edge of the timing figures within 1.5 ps of a run at 1e-17 C at tt and within 1.94 ps at ss_hot on the lane of commit 8ba36ee (``doc/notes/lane_time_step.rst``). We have not repeated that comparison on the present CTLE. The ff_cold deck's 161,030 Newton iterations are past its budget of 135,272, twice the 67,636 of the 5 ps deck in the run of commit 7d41c35 (``lane-budget-ff-cold`` in ``signoff/pending``).
 
-.. list-table:: Stretch runs of the clean-clone sign-off run of commit 51f4fee, 5 ps step, schematic
+.. list-table:: Stretch runs of the clean-clone sign-off run of commit ebbf6d0, 5 ps step, schematic
    :header-rows: 1
 
    * - Run
@@ -148,26 +148,26 @@ The eye height is the least opening over the central 0.40 UI and the width the l
      - CPU minutes
    * - tt at 10 Gb/s
      - 0
-     - 105.6
-     - 0.672
-     - 1.026
-     - 25.9
+     - 176.3
+     - 0.688
+     - 1.048
+     - 21.1
    * - ss_cold, wire loads doubled
      - 0
-     - 120.8
-     - 0.688
-     - 1.011
-     - 24.8
+     - 195.2
+     - 0.719
+     - 1.123
+     - 19.8
    * - ss_hot, wire loads doubled
      - 0
-     - 86.4
-     - 0.688
-     - 1.024
-     - 24.4
+     - 151.1
+     - 0.719
+     - 0.987
+     - 19.5
 
-The tables above are from the run of commit 51f4fee. Since then the sampler's calibration short has equal devices on both input gates and its trim capacitors are a fifth larger (sections Sampler resolve time and Sampler offset after trim). In the clean-clone sign-off run of commit 024988e every corner again carried PRBS7 without error. The eye heights were 137.6, 116.5, 89.0, 180.0 and 104.4 mV and the widths 0.750, 0.688, 0.672, 0.797 and 0.719 UI at tt, ss_cold, ss_hot, ff_cold and ff_hot. The sampling points of the trained codes lay −0.013 / +0.011, −0.009 / −0.008, −0.050 / −0.023, −0.001 / +0.022 and −0.024 / +0.001 UI (even / odd) from the transistor eye centre, and the model eye over the transistor eye was 1.003, 1.009, 0.963, 1.072 and 1.050. The decks took 123,056, 111,837, 96,379, 158,393 and 129,439 Newton iterations, and the lane bench 43.3, 41.7, 37.5, 54.3 and 46.0 CPU minutes. The stretch runs carried PRBS7 without error with eyes of 105.2 mV at 10 Gb/s at tt, and 117.5 and 86.3 mV with the wire loads doubled at ss_cold and ss_hot.
+Against the clean-clone run of commit 024988e, before the CTLE gained its common-mode feedback and 96-fin input pairs, the eye heights rose from 137.6, 116.5, 89.0, 180.0 and 104.4 mV and the widths from 0.750, 0.688, 0.672, 0.797 and 0.719 UI at tt, ss_cold, ss_hot, ff_cold and ff_hot. The energy per bit at tt rose from 0.495 to 0.527 pJ/bit, and the CTLE's block deck draws 1,759 µA at tt where the first cell drew 1,566 (section Blocks). The model eye over the transistor eye was 1.003, 1.009, 0.963, 1.072 and 1.050 then. The ratio rose by 0.107 at tt and by 0.014 to 0.045 at the other corners, and it stays inside 0.8 to 1.2 with 0.083 to spare at ff_cold. We have not traced the rise at tt.
 
-An earlier single-corner run at ss_hot and 10 Gb/s, which the specification does not bind, stopped in training because the model's pulse response at that rate filled the transform window of ``ermin_eye``. The transform now takes twice the points (``doc/notes/model_transform_window.rst``), and we have not rerun the lane at that corner and rate.
+An earlier single-corner run at ss_hot and 10 Gb/s, which the specification does not bind, stopped in training because the model's pulse response at that rate filled the transform window of ``ermin_eye``. The transform now takes twice the points (``doc/notes/model_transform_window.rst``). A later run at ss_hot with fast passives and 10 Gb/s stopped earlier, in the characterisation, because the data path of 840.65 ps lay outside the path deck's window of four clock periods, 800 ps at that rate (section Crossed corners). We have not run ss_hot at 10 Gb/s with the locked passives since.
 
 Margin scan at tt
 ~~~~~~~~~~~~~~~~~
@@ -491,12 +491,127 @@ Each figure below comes from the block's own deck in ``benches/blocks/``, run wi
 
 The CTLE rows come from ``python3 benches/crossed_corners.py --locked --blocks bias ctle ctle_eye ctle_cal`` (and ``--only tt``) on the cell of commit 83f3773, and the section CTLE below gives its bench with the samplers. The other rows of the table above come from the first lane's block decks. The delay line and the deskew have changed since (heavier slots and pull-ups in the line, per-phase trims in the deskew), and their present figures are in the two sections below. Neither has been swept over every code, because the delayline bench is not built yet. The sampler rows come from the first cell, whose calibration short and pass devices are gone and whose trim bank has changed since, and the next sections give the sampler's present resolve time and offset after trim.
 
+CTLE
+----
+
+The data CTLE (``analog/ermin_ctle.sp``) has two source-degenerated stages with 96-fin slvt input pairs. Each stage's degeneration is 550 Ω with 400 fF, scaled by the kit's passive spread, and the loads are 500 Ω in the first stage and 600 Ω in the second. An amplifier compares the mean of the outputs, taken through two 20 kΩ resistors, with 5/14 of the supply and sets the second stage's tail current through a common-source stage and a 40-fin diode, so the samplers' input common mode stays near 0.25 V whatever the bias gives. With ``cal`` high the first stage is off and its loads pull its outputs to ground, so the second stage hands the samplers equal inputs at its own common mode through its own loads, the path that data takes. The first stage's own offset is therefore not trimmed. The clock CTLE is the same cell with ``cal`` tied low. The design and its attempts are in the note "CTLE tails without headroom, and a common mode that followed the bias".
+
+.. list-table:: Ports of ``ermin_ctle``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``inp``, ``inn``
+     - in
+     - differential input from the termination
+   * - ``outp``, ``outn``
+     - out
+     - differential output to the four samplers
+   * - ``ib``
+     - in
+     - bias current from ``ermin_bias``
+   * - ``en``
+     - in
+     - enable, low in LP, which parks every tail at the supply
+   * - ``cal``
+     - in
+     - calibration, high while the samplers trim
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V supply and ground
+
+The bench ``ctle`` (``benches/ctle.py``) drives PRBS7 from the bench transmitter through the channel and the termination into the CTLE, loaded by its four samplers with the lane's wire loads and clocked as in the lane, the data clocks at the eye centre and the edge clocks half a UI away. It reads the eye and the output common mode at the sampler inputs over one whole PRBS7 period with the lane bench's own eye measurement. It runs at every corner and, with ``at``, at the slow corners with fast passives (rterm 120 Ω, rscale 0.85, cscale 0.90) and at the fast corners with slow passives (rterm 80 Ω, rscale 1.15, cscale 1.10). The deck runs on the trapezoidal rule with a 5 ps maximum step, the largest that finished every case (note "Ctle bench stopped with a collapsed time step").
+
+.. list-table:: Bench ``ctle``, clean-clone run of commit ebbf6d0, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Eye height (mV)
+     - Eye width (UI)
+     - Output common mode (V)
+     - Data clocks from the eye centre (UI)
+     - Newton iterations
+     - CPU s
+   * - tt
+     - 232.60
+     - 0.781
+     - 0.2508
+     - −0.026
+     - 15,800
+     - 37.2
+   * - ss_cold
+     - 213.27
+     - 0.750
+     - 0.2385
+     - −0.029
+     - 15,824
+     - 35.7
+   * - ss_hot
+     - 160.21
+     - 0.766
+     - 0.2357
+     - −0.056
+     - 15,208
+     - 37.8
+   * - ff_cold
+     - 289.48
+     - 0.844
+     - 0.2637
+     - +0.012
+     - 15,267
+     - 32.1
+   * - ff_hot
+     - 227.78
+     - 0.828
+     - 0.2631
+     - −0.018
+     - 15,766
+     - 32.7
+   * - ss_cold, fast passives
+     - 209.54
+     - 0.813
+     - 0.2392
+     - −0.004
+     - 15,739
+     - 36.7
+   * - ss_hot, fast passives
+     - 140.95
+     - 0.766
+     - 0.2341
+     - −0.045
+     - 15,301
+     - 33.6
+   * - ff_cold, slow passives
+     - 289.53
+     - 0.734
+     - 0.2631
+     - −0.023
+     - 15,776
+     - 42.8
+   * - ff_hot, slow passives
+     - 216.66
+     - 0.766
+     - 0.2629
+     - −0.050
+     - 15,920
+     - 37.5
+   * - Specification's limit for the lane, and the project's rows
+     - at least 40
+     - at least 0.40
+     - 0.2 to 0.3
+     -
+     -
+     -
+
+Every case keeps at least 140.95 mV and 0.734 UI, and the output common mode stays between 0.234 and 0.264 V. The least eye is at ss_hot with fast passives, where the first CTLE left 42 mV and 0.36 UI into fixed loads. The data samplers' kickback notches the eye near its centre, so two runs that differ only slightly can align on peaks 12 ps apart and their eye heights can differ by about 6 mV. The nine runs took 326 CPU seconds under CI's load, 0.14 of the tt lane deck's 2,281 seconds in the same run, against the budget's 0.05 (``ctle-budget`` in ``signoff/pending``).
+
 Sampler resolve time
 --------------------
 
 The sampler bench (``benches/sampler.sp``, bench ``sampler``) holds the even data sampler as the lane drives and loads it. The data DESKEW at mid code drives ckd from an inverter pair like the tap gate's output, ckd also clocks the DESER and the divider, and q feeds the DESER. The odd sampler, the DESER's ckdb input and the divider's dummy inverter load ckdb. Both samplers hang on the data CTLE of the corner, with its bias, its termination and the transmitter's 0.2 V common mode through 50 Ω at its 200 fF pads, and with ``cal`` high, so that its outputs sit at its own common mode and the samplers see its output impedance. The test input is added in series between each CTLE output and the sampler inputs, with every wire load of the lane, and the trims are at zero. The input changes sign every period, 145 ps after the source clock rises and so at least 52 ps before the ckd edge that samples it. The deck takes the time from the fifth and the sixth rise of ckd at mid-swing to the next crossing of q at mid-swing, one rising and one falling, and the figure is the slower of the two. From the seventh edge the input grows to 200 mV, so that a sampler too slow or too offset to resolve 30 mV within the period still toggles there and its time comes out past the next edge rather than voiding the run. The deck also prints the CTLE's output common mode over the measured periods and prints no resolve time when it lies outside 0.2 to 0.3 V, since a bias that did not start would leave the samplers near 0 V. The deck runs on Gear integration with a 2 ps step at a charge tolerance of 1e-17 C, which leaves the resolve time within 0.05 ps of a run at 0.25 ps and 1e-18 C at ss_hot (39.871 against 39.829 ps). Its measurement is tested on known waveforms in ``tests/test_sampler_deck.py``.
 
-.. list-table:: Sampler bench, untrimmed, ``signoff sim signoff/ermin.toml sampler --corner C`` on commit 33de15e, schematic
+.. list-table:: Sampler bench, untrimmed, clean-clone run of commit ebbf6d0, schematic
    :header-rows: 1
 
    * - Corner
@@ -505,17 +620,17 @@ The sampler bench (``benches/sampler.sp``, bench ``sampler``) holds the even dat
      - CTLE output common mode (V)
      - ckd rise after the source clock (ps)
    * - ss_cold
-     - 36.03
-     - 46.84
-     - 0.2413
+     - 35.91
+     - 46.65
+     - 0.2388
      - 272.0
    * - ss_hot
-     - 39.87
-     - 51.25
-     - 0.2469
+     - 39.52
+     - 50.72
+     - 0.2368
      - 292.4
 
-Before the CTLE came into the deck, the same command on commit 005d34d, with the samplers behind 600 Ω from an ideal 0.25 V and the same sampler cell, gave 36.56 and 47.55 ps at ss_cold and 39.99 and 51.42 ps at ss_hot. The CTLE's lower common mode and its output impedance thus move the resolve time by 0.71 ps at most. The specification binds 60 ps at the slow corners, and sign-off runs the bench only there. The four runs took 110 CPU seconds on the commit above (59 for ss_cold and its wire-doubled run, 51 for ss_hot's), against 93 on commit 005d34d, with five to ten other runs on the machine. The budget gives the four runs 0.23 of the tt lane deck's CPU time, 323 seconds where that deck took 23.4 CPU minutes and 598 where it took 43.3. We ran no lane deck in the same hour, so the share itself is not measured. The CTLE, its bias and its termination add 49 devices to the deck's 314, and at ss_hot the deck took 9,727 Newton iterations over 2,739 time points against 9,627 over 2,743 without them.
+Before the CTLE came into the deck, ``signoff sim signoff/ermin.toml sampler --corner C`` on commit 005d34d, with the samplers behind 600 Ω from an ideal 0.25 V and the same sampler cell, gave 36.56 and 47.55 ps at ss_cold and 39.99 and 51.42 ps at ss_hot. The CTLE's lower common mode and its output impedance thus move the resolve time by 0.9 ps at most. The specification binds 60 ps at the slow corners, and sign-off runs the bench only there. The CI run does not print the decks' CPU time. ``signoff sim signoff/ermin.toml sampler --corner ss_hot`` on commit ebbf6d0 took 100.5 CPU seconds for ss_hot and its wire-doubled run, with four crossed-corner decks running beside it, so the four runs take about 200. The budget gives them 0.23 of the tt lane deck's CPU time, 525 seconds where that deck took 38.0 CPU minutes in the run of the table. The CTLE, its bias and its termination add 49 devices to the deck's 314, and at ss_hot the deck took 9,727 Newton iterations over 2,739 time points against 9,627 over 2,743 without them (commits 33de15e and 005d34d).
 
 The planted layout fault ``sampler_wire_unit_slip`` writes the wire load of the plate of the sampler's largest trim capacitor on the p side, ``plate_p3``, as 0.15 pF instead of 0.15 fF. The plate then stays near ground, so its 1.32 fF capacitor loads ``sidep`` as trim code +8 would, and the untrimmed sampler no longer resolves 30 mV. It toggles only on the 200 mV input, and the bench gives 535.6 ps at ss_cold and 539.7 ps at ss_hot (``signoff sim signoff/ermin.toml sampler --corner C`` on a copy of commit 33de15e with the patch applied). The same slip on the plate of the n side gives 787.8 and 792.1 ps. The fault first slipped the wire load of the p input gate, a net that left the cell with the pass devices. Of the other wire loads of the cell, 0.15 pF on ``sidep``, ``siden`` or ``clkb`` leaves q stuck even at 200 mV at ss_hot, which voids the run, and 0.15 pF on ``tail`` leaves the sampler resolving within 39.2 ps (the decks of the table's runs at commit 33de15e with the slip patched into a copy of the cell, run with ngspice at ss_hot, and the n-side plate at both corners).
 
@@ -530,7 +645,7 @@ The first transient holds the twenty samplers side by side with equal inputs at 
 
 Both decks run on the trapezoidal rule with a 2 ps maximum step and ngspice's default tolerances. We ran the first sampler cell without mismatch at tt with the ramp at 0.05 mV an edge around its turn (``python3 benches/offset.py --corner tt --seeds 0 --sigma-mv 0 --ramp-centre-mv -42.9 --ramp-mv 2 --ramp-edges 81`` on commit 5d09d19), once so and once with ``--method gear --max-step 1p``. At code +12 the decisions turn to 1 between −42.90 and −42.85 mV in the first run and between −42.80 and −42.75 mV in the second, so the 2 ps step leaves the offset within 0.1 mV of the 1 ps run. Both runs decide every code alike with ``cal`` high. In both the decisions turn to 1, back to 0 and to 1 again within 0.1 mV. Gear at 2 ps moved the turn by 0.5 mV, and Gear at 3 ps moved the flip code with ``cal`` high by one (the same command with ``--method gear --max-step 2p`` and ``3p`` on the working tree over commit 57fa69c, whose decks are those of 5d09d19).
 
-.. list-table:: ``signoff sim signoff/ermin.toml offset --corner CORNER`` on commit 54eaa35, schematic, ramp ±10.5 mV
+.. list-table:: Offset bench, clean-clone run of commit ebbf6d0, schematic, ramp ±10.5 mV
    :header-rows: 1
 
    * - Corner
@@ -541,42 +656,42 @@ Both decks run on the trapezoidal rule with a 2 ps maximum step and ngspice's de
      - Saturated seeds
      - CPU s
    * - tt
-     - 0.2560 / 0.2553
+     - 0.2512 / 0.2508
      - −5.71
      - 17
      - −7 to +4
      - 0
-     - 295.8
+     - 424.0
    * - ss_cold
-     - 0.2413 / 0.2409
+     - 0.2388 / 0.2386
      - +6.79
      - 7
      - −7 to +4
      - 0
-     - 333.7
+     - 455.8
    * - ss_hot
-     - 0.2469 / 0.2456
+     - 0.2368 / 0.2358
      - +6.79
      - 9
      - −5 to +4
      - 0
-     - 308.5
+     - 451.4
    * - ff_cold
-     - 0.2674 / 0.2669
-     - −4.71
+     - 0.2640 / 0.2637
+     - −4.72
      - 19
      - −8 to +5
      - 0
-     - 301.1
+     - 473.8
    * - ff_hot
-     - 0.2735 / 0.2723
+     - 0.2639 / 0.2632
      - −4.21
      - 19
-     - −8 to +5
+     - −7 to +5
      - 0
-     - 316.3
+     - 481.7
 
-Every corner meets the specification's 10 mV over all twenty seeds with at least 3.2 mV to spare, and no search saturates. The least margin is at ss_cold and ss_hot, whose worst residuals agree within 0.001 mV. At every corner each seed's residual lies on the side that its decision with equal inputs at its found code predicts, within the ramp's 0.25 mV, so calibration and data now see the sampler alike and the residual is the trim step that the search stops short of or past. With the inputs at 0.2 V and at 0.3 V, the ends of the samplers' range, the worst residual is 6.79 mV at ss_hot at both (seed 9 at 0.2 V and seed 6 at 0.3 V, found codes −4 to +4 and −7 to +4, 357 and 359 CPU seconds) and 6.29 and 5.79 mV at ss_cold (seeds 7 and 12, found codes −5 to +4 and −8 to +4, 327 and 350 CPU seconds), and no seed saturates (``python3 benches/offset.py --corner CORNER --common-mode 0.2`` and ``0.3``, at ss_hot on the working tree over commit 54eaa35 and at ss_cold on commit 38c57a0, whose bench is the same). Each run of the table took 296 to 334 CPU seconds with five to ten other runs on the machine, 1,555 over the five corners, against the budget's 1.27 of the tt lane deck's CPU time, 1,783 seconds where that deck took 23.4 CPU minutes and 3,299 where it took 43.3. The bench before the CTLE common mode, on commit 005d34d with the same sampler cell at an ideal 0.25 V through 600 Ω, took 314 CPU seconds at tt in the same hour and found the same code for every seed there, the same worst residual and every residual within 0.5 mV. The cal deck took 28,121 to 29,725 Newton iterations over 9,120 time points and the ramp deck 18,516 to 20,092 over 6,236, against 29,134 and 19,035 at tt before.
+Every corner meets the specification's 10 mV over all twenty seeds with at least 3.2 mV to spare, and no search saturates. The least margin is at ss_cold and ss_hot, whose worst residuals agree within 0.001 mV. At every corner each seed's residual lies on the side that its decision with equal inputs at its found code predicts, within the ramp's 0.25 mV, so calibration and data now see the sampler alike and the residual is the trim step that the search stops short of or past. With the inputs at 0.2 V and at 0.3 V, the ends of the samplers' range, the worst residual at ss_hot is 6.79 and 6.29 mV (seeds 9 and 6, found codes −4 to +4 and −7 to +4, 387 and 389 CPU seconds, ``python3 benches/offset.py --corner ss_hot --common-mode 0.2`` and ``0.3`` on commit ebbf6d0, two runs side by side with a lane run). At ss_cold it was 6.29 and 5.79 mV (seeds 7 and 12, found codes −5 to +4 and −8 to +4, 327 and 350 CPU seconds) on commit 38c57a0, whose sampler cell is the present one and whose ramp resistor was the 700 Ω of the CTLE of that time. No seed saturates in any of the four runs. Each run of the table took 424 to 482 CPU seconds under CI's load, 2,287 over the five corners, 1.00 of the tt lane deck's 2,281 CPU seconds in the same run against the budget's 1.27. The bench before the CTLE common mode, on commit 005d34d with the same sampler cell at an ideal 0.25 V through 600 Ω, took 314 CPU seconds at tt in the hour of the runs on commit 54eaa35 and found the same code for every seed there, the same worst residual and every residual within 0.5 mV. The cal deck took 28,089 to 29,709 Newton iterations over 9,120 time points and the ramp deck 18,724 to 20,181 over 6,236, against 29,134 and 19,035 at tt before.
 
 The CTLE's outputs show a lower impedance with ``cal`` high than with ``cal`` low, since the second stage's input pair then conducts in triode and links the outputs through the degeneration (381 against 614 Ω per output at 100 MHz at tt, ``benches/blocks/ctle_output.sp``). We checked the bench's resistor against a CTLE of each seed's own, with ``cal`` high in the cal deck and low in the ramp deck and the ramp in series with its outputs (``--path ctle``). At tt and ss_hot every seed trimmed to the same code on both paths, and the residuals agree within one 0.5 mV step of the ramp (note "Sampler offset at the CTLE's common mode").
 
@@ -1241,20 +1356,20 @@ Each cell gives the crossing's figure and, in parentheses, the same deck's figur
      - 1.28 (1.28)
      - at least 0
    * - SAMPLER resolve 30 mV, untrimmed, sign-off deck (ps)
-     - 31.37 (36.03)
-     - 28.33 (25.37)
-     - 35.82 (36.03)
-     - 39.61 (39.87)
-     - 22.85 (22.72)
-     - 25.48 (25.37)
+     - 31.26 (35.91)
+     - 28.12 (25.22)
+     - 35.70 (35.91)
+     - 39.24 (39.52)
+     - 22.77 (22.64)
+     - 25.35 (25.22)
      - at most 60 at ss
    * - SAMPLER input common mode from the CTLE (V)
-     - 0.2670 (0.2413)
-     - 0.2473 (0.2735)
-     - 0.2420 (0.2413)
-     - 0.2470 (0.2469)
-     - 0.2666 (0.2674)
-     - 0.2721 (0.2735)
+     - 0.2642 (0.2388)
+     - 0.2378 (0.2639)
+     - 0.2396 (0.2388)
+     - 0.2362 (0.2368)
+     - 0.2634 (0.2640)
+     - 0.2635 (0.2639)
      - 0.2 to 0.3
    * - SAMPLER trim range (mV)
      - ±70.5 (±59.5)
@@ -1281,15 +1396,15 @@ Each cell gives the crossing's figure and, in parentheses, the same deck's figur
      - 80 to 100 (80 to 100)
      -
 
-Every block works at every crossing, and every block deck meets the specification's rows that apply to it. The bias settles within 0.44 ns, the clock gate passes exactly ten whole pulses and no pulse shorter than 127 ps, the delay line and the deskew step forward at every measured carry, the sampler resolves 30 mV within 39.9 ps on the sign-off deck, and both deserialisers deliver every byte right. The delay line's range stays above 345 ps against the specification's 190 ps, and its top-bit carry stays between 0.37 and 1.24 ps against its 0 to 6 ps.
+Every block works at every crossing, and every block deck meets the specification's rows that apply to it. The bias settles within 0.44 ns, the clock gate passes exactly ten whole pulses and no pulse shorter than 127 ps, the delay line and the deskew step forward at every measured carry, the sampler resolves 30 mV within 39.6 ps on the sign-off deck, and both deserialisers deliver every byte right. The delay line's range stays above 345 ps against the specification's 190 ps, and its top-bit carry stays between 0.37 and 1.24 ps against its 0 to 6 ps.
 
-The first data CTLE lost most of its margin at slow transistors, 85 °C and fast passives, where its eye through the channel narrowed to 42 mV and 0.36 UI, below the 0.40 UI that the specification sets for the lane's eye at the slow corners, and its output common mode ran from 0.200 to 0.326 V over the crossings (``doc/notes/ctle_fast_passives_boost.rst``). Its tails had too little headroom to pass the bias's extra current on, and its common mode followed the bias. The CTLE rows of the table come from the present cell, with 96-fin input pairs and a common mode held by feedback (``doc/notes/ctle_headroom_common_mode.rst``, ``python3 benches/crossed_corners.py --locked --blocks bias ctle ctle_eye ctle_cal`` on the cell of commit 83f3773). Its eye into fixed loads keeps 129 mV and 0.70 UI at that crossing and its common mode stays within 0.234 to 0.264 V at every crossing. The bench ``ctle`` holds the same rows with the samplers clocked on its outputs (section CTLE). The lane bench at ss_hot with fast passives carried PRBS7 without error with an eye of 149.4 mV and 0.797 UI (``signoff sim signoff/ermin.toml lane --corner ss_hot --at rterm=120 --at rscale=0.85 --at cscale=0.90`` on commit 3683c22, the 5 ps deck), where the first CTLE had left 45.4 mV and 0.438 UI. The sampler figures of the table come from the present CTLE too (below).
+The first data CTLE lost most of its margin at slow transistors, 85 °C and fast passives, where its eye through the channel narrowed to 42 mV and 0.36 UI, below the 0.40 UI that the specification sets for the lane's eye at the slow corners, and its output common mode ran from 0.200 to 0.326 V over the crossings (``doc/notes/ctle_fast_passives_boost.rst``). Its tails had too little headroom to pass the bias's extra current on, and its common mode followed the bias. The CTLE rows of the table come from the present cell, with 96-fin input pairs and a common mode held by feedback (``doc/notes/ctle_headroom_common_mode.rst``, ``python3 benches/crossed_corners.py --locked --blocks bias ctle ctle_eye ctle_cal`` on the cell of commit 83f3773). Its eye into fixed loads keeps 129 mV and 0.70 UI at that crossing and its common mode stays within 0.234 to 0.264 V at every crossing. The bench ``ctle`` holds the same rows with the samplers clocked on its outputs (section CTLE). The lane bench at ss_hot with fast passives carried PRBS7 without error with an eye of 135.5 mV and 0.781 UI and a model eye 1.073 times the transistor eye (``signoff sim signoff/ermin.toml lane --corner ss_hot --at rterm=120 --at rscale=0.85 --at cscale=0.90`` on commit ebbf6d0, the 5 ps deck, 62,373 Newton iterations), where the first CTLE had left 45.4 mV and 0.438 UI. The same command on commit 3683c22, whose CTLE had 700 Ω second-stage loads, gave 149.4 mV and 0.797 UI. That deck's clocks come about 10 ps late, so its sampling points, 0.153 and 0.155 UI, are not judged. The same command also ran the wire-doubled case, which carried PRBS7 without error with 135.5 mV and 0.781 UI, and the 10 Gb/s case, whose characterisation stopped because the data path of 840.65 ps lay outside the path deck's window of four clock periods, 800 ps at that rate. The specification binds 10 Gb/s at tt only. The sampler figures of the table come from the present CTLE too (below).
 
-The sampler's rows come from the present cells, without the sampler's calibration and pass devices and with the CTLE that holds its output common mode and calibrates itself. The block deck ``sampler.sp`` folds its resolve time into one clock period, so a sampler that missed a 30 mV edge and toggled 30 ps after the next one would read 30 ps there. The resolve time now comes from the sampler bench's own deck, which counts to the first crossing of q after each edge and feeds both samplers from the CTLE of the crossing through the test input in series, so each crossing also sets the samplers' common mode. The sampler resolves 30 mV within 39.61 ps at every crossing, at a common mode of 0.242 to 0.272 V, and at ff, 85 °C and slow passives, where the CTLE of the earlier runs reached 0.326 V, the present CTLE gives 0.2721 V. The deck's 2 ps step leaves the resolve time within 0.05 ps of a converged run at ss_hot (section Sampler resolve time), and it was not refined at the crossings.
+The sampler's rows come from the present cells, without the sampler's calibration and pass devices and with the CTLE that holds its output common mode and calibrates itself. The block deck ``sampler.sp`` folds its resolve time into one clock period, so a sampler that missed a 30 mV edge and toggled 30 ps after the next one would read 30 ps there. The resolve time now comes from the sampler bench's own deck, which counts to the first crossing of q after each edge and feeds both samplers from the CTLE of the crossing through the test input in series, so each crossing also sets the samplers' common mode. The sampler resolves 30 mV within 39.24 ps at every crossing, at a common mode of 0.236 to 0.265 V, and at ff, 85 °C and slow passives, where the first CTLE reached 0.326 V, the present CTLE gives 0.2635 V. The deck's 2 ps step leaves the resolve time within 0.05 ps of a converged run at ss_hot (section Sampler resolve time), and it was not refined at the crossings.
 
 The sampler's trim capacitors scale with cscale, so its trim range follows the passives. Without the pass devices the full trim moves the threshold by +58.3 / −60.7 mV at tt and at ss_cold, past the ±60 mV ramp that the block deck had, so its ramps now span ±80 mV at 1 mV a period. The trim spans ±47.5 mV (+46.3 / −48.7) at ff_cold, the least of the four locked corners run, ±48.5 mV at ff, 0.665 V and 85 °C, the least of the crossings, and ±70.5 mV (+69.3 / −71.7) at ss, 0.735 V and −20 °C, the most, all inside the ramp and beyond the planned ±45 mV. The block deck still holds its inputs at 0.25 V through 600 Ω, not at the CTLE's common mode.
 
-The sampler figures come from ``build/venv/bin/python benches/crossed_corners.py --workers 3 --locked --blocks sampler_resolve sampler`` on commit 54eaa35 (schematic), whose decks took 1,063 CPU seconds, 31 to 47 a resolve deck and 63 to 75 a trim deck, with up to ten other runs on the machine. The tt figure comes from ``python3 benches/spice.py tt benches/blocks/sampler.sp ermin_sampler ermin_deser`` on commit 33de15e, 165 CPU seconds.
+The resolve and common-mode rows come from ``build/venv/bin/python benches/crossed_corners.py --workers 4 --locked --blocks sampler_resolve`` on commit ebbf6d0 (schematic), the present CTLE and sampler, whose decks took 452 CPU seconds, 33 to 61 a deck, with four decks at once and nothing else of ours on the machine. The trim rows come from ``--blocks sampler`` on commit 54eaa35, whose sampler cell is the present one and whose CTLE had 700 Ω second-stage loads, and its decks took 63 to 75 CPU seconds a trim deck with up to ten other runs on the machine. The tt figure comes from ``python3 benches/spice.py tt benches/blocks/sampler.sp ermin_sampler ermin_deser`` on commit 33de15e, 165 CPU seconds.
 
 The DESER deck found no operating point at ss, 0.735 V and −20 °C, because its transient start ended in NaN on the clock and data drivers (``doc/notes/deser_crossed_operating_point.rst``). The deck now carries the 10 GΩ node shunts of the sampler deck itself. The table's DESER figures at that crossing come from a run with them, and the other DESER figures from the deck without them. At ss_cold the shunts moved no figure of the table and raised the DESER power by 0.01 µW.
 
@@ -1388,7 +1503,7 @@ Logic and model
 
 The logic's ports, registers and burst timing are in ``doc/logic.rst``, the model in ``doc/model.rst``, and the logic bench's cases with their verdicts in ``doc/verification.rst``.
 
-.. list-table:: Model bench, model, 500 bursts of 4 kB in 10 ms under the supply ramp and temperature sweep, the clean-clone run of commit 51f4fee (``python3 benches/model.py``) on the RTL with edge votes over 16 words of DATA
+.. list-table:: Model bench, model, 500 bursts of 4 kB in 10 ms under the supply ramp and temperature sweep, the clean-clone run of commit ebbf6d0 (``python3 benches/model.py``) on the RTL with edge votes over 16 words of DATA and 12 codes a burst
    :header-rows: 1
 
    * - Figure
@@ -1399,11 +1514,11 @@ The logic's ports, registers and burst timing are in ``doc/logic.rst``, the mode
      - ff_hot
      - Specification
    * - worst sampling point from the eye centre (UI)
+     - 0.064
      - 0.084
-     - 0.082
-     - 0.081
-     - 0.058
-     - 0.071
+     - 0.062
+     - 0.065
+     - 0.067
      - at most 0.1
    * - payload errors
      - 0
@@ -1413,11 +1528,11 @@ The logic's ports, registers and burst timing are in ``doc/logic.rst``, the mode
      - 0
      -
    * - CPU minutes under CI's load, characterisation included
-     - 9.2
-     - 9.3
-     - 10.1
-     - 11.1
-     - 9.9
-     - budget 5
+     - 9.0
+     - 8.1
+     - 8.0
+     - 8.9
+     - 8.9
+     - budget 48.3 over five, 1.27 of the tt lane deck's 38.0
 
-Each run simulated 65,536,000 bits. The error-rate estimate with 1 ps rms jitter and 2 mV rms noise is 4.6e-8 at every corner, the 95 % bound for no error seen over those bits. Each run characterised its corner in full, which took 455 to 584 of its CPU seconds, and the five runs took 49.7 CPU minutes against the budget's 25 (``cpu-budget`` in ``signoff/pending``). The worst sampling point at tt was 0.071 UI in the run of commit 8ba36ee. The only input of the model bench that has changed since is the drift coefficients, which now come from the scaled clock path (``path_per_c`` at tt 1.6% smaller). We have not traced how that change moves the worst burst. The earlier loop, with the sync byte's votes alone, ended at 0.104 to 0.205 UI in the sign-off run of commit e42deae (``doc/notes/logic_tracking_slew.rst``).
+Each run simulated 65,536,000 bits. The error-rate estimate with 1 ps rms jitter and 2 mV rms noise is 4.6e-8 at every corner, the 95 % bound for no error seen over those bits. Each run characterised its corner in full, which took 409 to 463 of its CPU seconds, and the five runs took 42.9 CPU minutes, 1.13 of the tt lane deck's CPU time in the same run, against the budget's 1.27. With the present CTLE and 8 codes a burst the clean-clone run of commit 8e36c8c left 0.086, 0.100, 0.106, 0.071 and 0.075 UI, and 12 codes follow the supply ramp more closely. Drift runs with 12 codes and seeds 2 to 4 on the ss_cold parameters of commit 8e36c8c, whose cells are those of this run, gave 0.091 to 0.095 UI, so the row holds there by about the spread between seeds (note "Tracking too slow for the supply ramp, then too fast to sit still", section Loop gain for the present CTLE). The earlier loop, with the sync byte's votes alone, ended at 0.104 to 0.205 UI in the sign-off run of commit e42deae.

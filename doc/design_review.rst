@@ -477,7 +477,7 @@ The rows R14, R16, R17 and R18 of the design review of the plan are built in thi
      - The path deck at 1e-17 C more than doubles the characterisation (229.7 to 504.5 CPU seconds at tt), which takes the model bench past its 25 CPU minutes and the logic bench past the 20 of logic, reset and flow. The lane bench's deck time-out of 90 minutes lay beyond its signoff limit of 60.
      - moderate
      - The bench limit is now 100 minutes. The characterisation's cost is not cut yet.
-     - ``cpu-budget`` in ``signoff/pending``, with the figures of the sign-off run.
+     - The CPU time of the sign-off run. In the clean-clone run of commit ebbf6d0 the model bench took 1.13 of the tt lane deck's CPU time against its 1.27 and the logic and reset benches 0.55 against their 0.58 (datasheet, section Logic and model), so the row ``cpu-budget`` left ``signoff/pending``. The characterisation's cost is not cut.
 
 Review of the block benches
 ---------------------------
@@ -496,7 +496,7 @@ The sampler, offset and delay line benches, the layout fault and the crossed cor
      - The passives spread independently of the transistors. At ss, 0.665 V, 85 °C with fast passives the data CTLE's eye through the channel closed to 42 mV and 0.36 UI, below the 0.40 UI that the lane's eye must hold at the slow corner, and the locked corners never reach that crossing.
      - serious
      - The CTLE's input pairs have 96 fins, so its tails keep their headroom there and pass the bias's extra current on as transconductance (``doc/notes/ctle_headroom_common_mode.rst``).
-     - Rows ``ctle_eye_height_fast_passives`` and ``ctle_eye_width_fast_passives`` of bench ``ctle`` at ss_cold and ss_hot. The lane bench at ss_hot with fast passives (5 ps deck, ``signoff sim`` on commit 3683c22) carried PRBS7 without error with an eye of 149.4 mV and 0.797 UI, where it gave 45.4 mV and 0.438 UI before.
+     - Rows ``ctle_eye_height_fast_passives`` and ``ctle_eye_width_fast_passives`` of bench ``ctle`` at ss_cold and ss_hot. The lane bench at ss_hot with fast passives (5 ps deck, ``signoff sim`` on commit ebbf6d0) carried PRBS7 without error with an eye of 135.5 mV and 0.781 UI, where it gave 45.4 mV and 0.438 UI before.
    * - R24
      - The sampler and offset benches held the sampler inputs at 0.25 V, while the CTLE gave 0.206 V at ss_cold and 0.297 V at ff_hot. At 0.206 V the offset bench left seed 15 at −10.7 mV, because the calibration devices inside the sampler carried their own mismatch into the trim.
      - serious
@@ -529,7 +529,7 @@ A reviewer who had no part in the change read the first mended CTLE and sampler 
    * - W1
      - The 96-fin stages peaked harder, and at ff_cold the model's fit of one zero and three real poles missed the CTLE's AC points by 3.01°, past its 3°, so the model, lane and logic benches stopped there.
      - serious
-     - Degeneration of 550 Ω and 400 fF in place of 700 Ω and 300 fF. The fit now misses by at most 1.96° at the locked corners and 2.83° at ff, −20 °C with slow passives.
+     - Degeneration of 550 Ω and 400 fF in place of 700 Ω and 300 fF, and second-stage loads of 600 Ω. With both the fit misses by 0.97° at ss_hot to 2.12° at ff_cold (``python3 benches/characterise.py --corner C`` on commit 8e36c8c). Before the 600 Ω loads it missed by 2.83° at ff, −20 °C with slow passives, and that crossing has not been fitted since.
      - The characterisation inside the lane, model and logic benches, which stops when the fit misses its limits.
    * - W2
      - The planted layout fault patched the wire load of an input gate that the sampler no longer has, so it could not apply.

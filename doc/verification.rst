@@ -221,7 +221,11 @@ no parameter file is shared between benches or kept between runs. One run of
 two characterisations, 46 for the Verilator and model build and about 61 for the fifteen cases. It
 ran the RTL with the fixed retry of the edge sweep, 16 payload words of edge votes, the serial
 division of the tracking votes and the tracking reset values (8 codes at full agreement, 8 codes a
-burst, rate off), with the harness playing clock drift in the model's clock path.
+burst, rate off), with the harness playing clock drift in the model's clock path. The reset values
+are now 12 codes at full agreement and 12 a burst (note "Tracking too slow for the supply ramp, then
+too fast to sit still", section Loop gain for the present CTLE), and with them all 24 cases passed in
+the clean-clone run of commit ebbf6d0, which took 1,249 CPU seconds, 1,045 of them for the two
+characterisations and the build.
 
 .. list-table:: Last run of ``python3 benches/logic/run.py``, model, tt and ff_cold parameters
    :header-rows: 1

@@ -43,7 +43,7 @@ ss, 0.665 V, 85 °C with fast passives, the worst case throughout.
    * - the same, with 96-fin input pairs in both stages
      - 0.239 to 0.270
      - 121.6 / 0.703
-   * - the same, with 700 Ω second-stage loads (the present cell)
+   * - the same, with 700 Ω second-stage loads (the first mended cell)
      - 0.241 to 0.272
      - 130.2 / 0.703
 
@@ -81,7 +81,8 @@ swing. We compared the model's eye (``benches/model_eye.py --corner ff_cold``) w
 ``ctle`` on cells with 700, 600, 550 and 500 Ω loads, which gave ratios of 1.234, 1.146, 1.143 and
 1.137. The bench ``ctle`` reads the ff_cold eye about 5% below the lane, so 600 Ω should bring the
 lane's ratio to about 1.09. It costs 0.1° more of the fit and about 12% more current in the second
-stage, and we took it.
+stage, and we took it. In the clean-clone run of commit ebbf6d0 the lane's ratio at ff_cold was
+1.117, between the two, and at tt 1.110, where it had been 1.10 on commit 005d34d.
 
 The cell
 --------
