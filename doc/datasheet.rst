@@ -494,7 +494,7 @@ The CTLE rows come from ``python3 benches/crossed_corners.py --locked --blocks b
 CTLE
 ----
 
-The data CTLE (``analog/ermin_ctle.sp``) has two source-degenerated stages with 96-fin slvt input pairs. Each stage's degeneration is 550 Ω with 400 fF, scaled by the kit's passive spread, and the loads are 500 Ω in the first stage and 600 Ω in the second. An amplifier compares the mean of the outputs, taken through two 20 kΩ resistors, with 5/14 of the supply and sets the second stage's tail current through a common-source stage and a 40-fin diode, so the samplers' input common mode stays near 0.25 V whatever the bias gives. With ``cal`` high the first stage is off and its loads pull its outputs to ground, so the second stage hands the samplers equal inputs at its own common mode through its own loads, the path that data takes. The first stage's own offset is therefore not trimmed. The clock CTLE is the same cell with ``cal`` tied low. The design and its attempts are in the note "CTLE tails without headroom, and a common mode that followed the bias".
+The data CTLE (``analog/ermin_ctle.sp``) has two source-degenerated stages with 96-fin slvt input pairs. Each stage's degeneration is 550 Ω with 400 fF, scaled by the passives' spread (rscale and cscale), and the loads are 500 Ω in the first stage and 600 Ω in the second. An amplifier compares the mean of the outputs, taken through two 20 kΩ resistors, with 5/14 of the supply and sets the second stage's tail current through a common-source stage and a 40-fin diode, so the samplers' input common mode stays near 0.25 V whatever the bias gives. With ``cal`` high the first stage is off and its loads pull its outputs to ground, so the second stage hands the samplers equal inputs at its own common mode through its own loads, the path that data takes. The first stage's own offset is therefore not trimmed. The clock CTLE is the same cell with ``cal`` tied low. The design and its attempts are in the note "CTLE tails without headroom, and a common mode that followed the bias".
 
 .. list-table:: Ports of ``ermin_ctle``
    :header-rows: 1
