@@ -167,7 +167,7 @@ The eye height is the least opening over the central 0.40 UI and the width the l
 
 Against the clean-clone run of commit 024988e, before the CTLE gained its common-mode feedback and 96-fin input pairs, the eye heights rose from 137.6, 116.5, 89.0, 180.0 and 104.4 mV and the widths from 0.750, 0.688, 0.672, 0.797 and 0.719 UI at tt, ss_cold, ss_hot, ff_cold and ff_hot. The energy per bit at tt rose from 0.495 to 0.527 pJ/bit, and the CTLE's block deck draws 1,759 µA at tt where the first cell drew 1,566 (section Blocks). The model eye over the transistor eye was 1.003, 1.009, 0.963, 1.072 and 1.050 then. The ratio rose by 0.107 at tt and by 0.014 to 0.045 at the other corners, and it stays inside 0.8 to 1.2 with 0.083 to spare at ff_cold. We have not traced the rise at tt.
 
-An earlier single-corner run at ss_hot and 10 Gb/s, which the specification does not bind, stopped in training because the model's pulse response at that rate filled the transform window of ``ermin_eye``. The transform now takes twice the points (``doc/notes/model_transform_window.rst``). A later run at ss_hot with fast passives and 10 Gb/s stopped earlier, in the characterisation, because the data path of 840.65 ps lay outside the path deck's window of four clock periods, 800 ps at that rate (section Crossed corners). We have not run ss_hot at 10 Gb/s with the locked passives since.
+An earlier single-corner run at ss_hot and 10 Gb/s, which the specification does not bind, stopped in training because the model's pulse response at that rate filled the transform window of ``ermin_eye``. The transform now takes twice the points (``doc/notes/model_transform_window.rst``). A later run at ss_hot with fast passives and 10 Gb/s stopped earlier, in the characterisation's path deck (section Crossed corners, note "Characterisation path window at 10 Gb/s"). We have not run ss_hot at 10 Gb/s with the locked passives since.
 
 Margin scan at tt
 ~~~~~~~~~~~~~~~~~

@@ -40,7 +40,7 @@ The sampling point is the circular mean over the payload of each data sampler's 
 
 The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/logic/run.py`) passes all 24 of its cases (`doc/verification.rst`), and the Icarus reset test finds no unknown output. The model bench (`python3 benches/model.py --corner C`) trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner with no error (an estimate with 1 ps rms jitter and 2 mV rms noise). In the clean-clone run of commit ebbf6d0 its worst sampling point lay 0.064 UI from the eye centre at tt, 0.084 at ss_cold, 0.062 at ss_hot, 0.065 at ff_cold and 0.067 at ff_hot, against the specification's 0.1 UI. With the present CTLE and the earlier 8 codes a burst the run of commit 8e36c8c had reached 0.106 UI at ss_hot, and 12 codes follow the supply ramp more closely (note "Tracking too slow for the supply ramp, then too fast to sit still"). The training trace of the tt drift run is `doc/plots/training_tt.png` (model, drawn by `make plots`' plot script from an earlier run's `training.csv`, before the logic repairs of the last review).
 
-The block benches hold the CTLE, the sampler and the delay line on transistors. The ctle bench (`benches/ctle.py`) runs PRBS7 through the channel into the data CTLE loaded by its four samplers, clocked as in the lane, at every corner and at the crossings of slow transistors with fast passives and fast transistors with slow passives. In the clean-clone run of commit ebbf6d0 its eye was at least 140.9 mV and 0.734 UI and its output common mode lay between 0.234 and 0.264 V (schematic, `doc/datasheet.rst`, section CTLE). The sampler bench (`benches/sampler.sp`) clocks the even data sampler from the data deskew with the DESER and divider on ckd, as in the lane, and feeds it from the data CTLE of the corner with `cal` high and the test input in series. In the same run the sampler resolved 30 mV untrimmed within 39.5 ps at the slow corners against the specification's 60 ps, and within 50.7 ps with every wire load doubled. The offset bench (`benches/offset.py`) trims 20 mismatch seeds of the sampler with `rtl/ermin_trim_search.sv` itself, run in Icarus on the transistor sampler's decisions, with the inputs at the CTLE's own output common mode at the corner, and in the same run left at most 6.79 mV (ss_cold and ss_hot) against the specification's 10 mV. That bench found three faults of the sampler, mended since: its calibration short put about 43 mV between the input gates, its trim bank fell short of ±45 mV at ff, and its calibration devices left 10.7 mV at the CTLE's common mode at ss_cold, so calibration moved into the CTLE (design notes "Sampler offset with cal high differs from its offset on data", "Sampler trim range short at the fast corners" and "Sampler offset at the CTLE's common mode"). A unit slip in the sampler's wire-load annotation, 0.15 pF for 0.15 fF on the plate of the largest trim capacitor, is the planted layout fault, and the sampler bench catches it at both slow corners with 535.6 and 539.7 ps. The delay line bench (`benches/delayline.py`) runs both taps through their tap gates and deskews, loaded as in the lane, and finds every carry forward with steps of 0.19 to 1.77 ps and ranges of 346 to 389 ps at tt, ss_cold, ss_hot and ff_cold (schematic, `signoff sim`), but at about 37 CPU minutes a corner it is not yet in the sign-off configuration. Each block's shortest deck also ran at six crossings of process, supply, temperature and passives that the locked corners do not reach (`make crossed-corners`, schematic). The first data CTLE's eye through the channel narrowed there to 42 mV and 0.36 UI at ss, 85 °C and fast passives, and the present CTLE keeps 129 mV and 0.70 UI into fixed loads (`doc/datasheet.rst`, section Crossed corners).
+The block benches hold the CTLE, the sampler and the delay line on transistors. The ctle bench (`benches/ctle.py`) runs PRBS7 through the channel into the data CTLE loaded by its four samplers, clocked as in the lane, at every corner and at the crossings of slow transistors with fast passives and fast transistors with slow passives. In the clean-clone run of commit ebbf6d0 its eye was at least 140.9 mV and 0.734 UI and its output common mode lay between 0.234 and 0.264 V (schematic, `doc/datasheet.rst`, section CTLE). The sampler bench (`benches/sampler.sp`) clocks the even data sampler from the data deskew with the DESER and divider on ckd, as in the lane, and feeds it from the data CTLE of the corner with `cal` high and the test input in series. In the same run the sampler resolved 30 mV untrimmed within 39.5 ps at the slow corners against the specification's 60 ps, and within 50.7 ps with every wire load doubled. The offset bench (`benches/offset.py`) trims 20 mismatch seeds of the sampler with `rtl/ermin_trim_search.sv` itself, run in Icarus on the transistor sampler's decisions, with the inputs at the CTLE's own output common mode at the corner, and in the same run left at most 6.79 mV (ss_cold and ss_hot) against the specification's 10 mV. That bench found three faults of the sampler, mended since: its calibration short put about 43 mV between the input gates, its trim bank fell short of ±45 mV at ff, and its calibration devices left 10.7 mV at the CTLE's common mode at ss_cold, so calibration moved into the CTLE (design notes "Sampler offset with cal high differs from its offset on data", "Sampler trim range short at the fast corners" and "Sampler offset at the CTLE's common mode"). A unit slip in the sampler's wire-load annotation, 0.15 pF for 0.15 fF on the plate of the largest trim capacitor, is the planted layout fault, and the sampler bench catches it at both slow corners with 535.6 and 539.7 ps. The delay line bench (`benches/delayline.py`) runs both taps through their tap gates and deskews, loaded as in the lane, and finds every carry forward with steps of 0.19 to 1.77 ps and ranges of 346 to 389 ps at tt, ss_cold, ss_hot and ff_cold (schematic, `signoff sim`), but at about 37 CPU minutes a corner it is not yet in the sign-off configuration. Each block's shortest deck also ran at six crossings of process, supply, temperature and passives that the locked corners do not reach (`make crossed-corners`, schematic). The first data CTLE's eye through the channel narrowed there to 42 mV and 0.36 UI at ss, 85 °C and fast passives (the run on the working tree over commit b163fe6), and the present CTLE keeps 129 mV and 0.70 UI into fixed loads (`benches/crossed_corners.py --locked --blocks bias ctle ctle_eye ctle_cal` on the cell of commit 83f3773, `doc/datasheet.rst`, section Crossed corners).
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints: the IBIS-AMI library and its row, the delay rows with the delay line bench's cost and unrun sweeps, the leader that the lane deck shortens, the ff_cold lane deck's Newton iterations, the CPU time of the ctle bench, the dither of the per-lane tracking loops, the flow bench, and the two planted circuit faults.
 
