@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= tt
 LANE_RUN := build/signoff/ermin.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all venv osdi test lane channel model lint signoff plots margin-scan crossed-corners delayline-seeds delayline-sweep clean
+.PHONY: all venv osdi test lane channel model lint signoff plots margin-scan crossed-corners delayline delayline-accuracy delayline-seeds delayline-sweep clean
 
 RTL := rtl/ermin_pkg.sv $(filter-out rtl/ermin_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
@@ -64,10 +64,17 @@ CROSSED_OPTIONS ?= --locked
 crossed-corners: venv osdi
 	$(PYTHON) benches/crossed_corners.py --workers $(CROSSED_WORKERS) $(CROSSED_OPTIONS)
 
-# Delay line phase skew over 20 mismatch seeds, and every code of the deskews and taps, outside CI,
-# each writing its table under build/delayline
+# Delay line carries through the tap gates and deskews with two mismatch seeds, the sign-off deck against
+# the same deck run to convergence, phase skew over 20 mismatch seeds, and every code of the deskews and
+# taps, outside CI, each writing under build/delayline
 WORKERS ?= 3
 SWEEP ?= deskews taps
+delayline: venv osdi
+	$(PYTHON) benches/delayline.py --corner $(CORNER) --folder build/delayline/path_$(CORNER) --deck path --seeds 1 2
+
+delayline-accuracy: venv osdi
+	$(PYTHON) benches/delayline.py --corner $(CORNER) --folder build/delayline/accuracy_$(CORNER) --check-accuracy
+
 delayline-seeds: venv osdi
 	$(PYTHON) benches/delayline.py --corner $(CORNER) --folder build/delayline/seeds_$(CORNER) --no-carries \
 	  --seeds $(shell seq 1 20) --workers $(WORKERS)

@@ -50,7 +50,7 @@ LANE_PORTS = (["dp", "dn", "cp", "cn"] + ENABLES + ["cal"]
 class Setup:
     """Where the corner's header and cells come from, and where the run works."""
 
-    def __init__(self, folder, header, netlist, vdd, bitrate, corner, moved=()):
+    def __init__(self, folder, header, netlist, vdd, bitrate, corner, moved=(), wire_scale=1.0):
         self.folder = Path(folder).resolve()
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
@@ -58,6 +58,7 @@ class Setup:
         self.bitrate = bitrate
         self.corner = corner
         self.moved = tuple(moved)
+        self.wire_scale = wire_scale
 
     @classmethod
     def from_signoff(cls):
@@ -65,7 +66,7 @@ class Setup:
         corner = environment["SIGNOFF_CORNER"]
         return cls(environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                    float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_BITRATE"]), corner,
-                   moved_parameters(corner, environment))
+                   moved_parameters(corner, environment), float(environment["SIGNOFF_WIRE_SCALE"]))
 
     @classmethod
     def for_corner(cls, corner, folder, cells=CELLS, **moved):
@@ -80,7 +81,7 @@ class Setup:
         params = dict(settings["params"], **moved)
         changed = [name for name in moved if float(moved[name]) != float(settings["params"][name])]
         return cls(folder, folder / "header.spice", folder / "cells.spice", settings["vdd"],
-                   params["bitrate"], corner, changed)
+                   params["bitrate"], corner, changed, float(params["wire_scale"]))
 
     def preamble(self, title, options="", method="gear"):
         return "\n".join([title,

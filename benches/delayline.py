@@ -1,13 +1,16 @@
-"""Delay line bench: every carry of both taps through their tap gates and deskews, and phase skew over seeds.
+"""Delay line bench: every carry of both taps on the line alone or through the tap gates and deskews, and phase skew over seeds.
 
-The carry deck drives both taps of the delay line from bench inverters on a running 4 GHz clock, through
-both tap gates and both deskews (code 32, phase trims 16) into the lane's clock loads. Both taps step
-through their carries side by side, one code pair a segment, and the rising edge launched a few periods
-after each code change is timed at ckd, ckdb, cke and ckeb. The seed decks run the clock path from CLKRX
-with threshold mismatch on every device and time both phase pairs at nominal trims and at both trim
-extremes.
+The sign-off deck drives both taps of the delay line from bench inverters on a running 4 GHz clock into
+the lane's two tap gates, open, with the lane's wire loads. Both taps step through their carries side by
+side, one code pair a segment, and the rising edge of each phase launched a period or more after each
+code change is timed at the line's four outputs. The path deck runs the same codes through both tap gates
+and both deskews (code 32, phase trims 16) into the lane's clock loads and times ckd, ckdb, cke and ckeb.
+The seed decks run the clock path from CLKRX with threshold mismatch on every device and time both phase
+pairs at nominal trims and at both trim extremes.
 
-Run: python3 benches/delayline.py --corner CORNER --folder DIR [--seeds 1 2] [--accuracy fine]
+Run: python3 benches/delayline.py --corner CORNER --folder DIR [--deck path] [--seeds 1 2] [--wire-scale 2]
+     python3 benches/delayline.py --corner CORNER --folder DIR --check-accuracy
+     python3 benches/delayline.py --corner CORNER --folder DIR --no-carries --seeds 1 2 [--workers N]
      python3 benches/delayline.py --corner CORNER --folder DIR --sweep taps|deskews [--workers N]
 Under sign-off it takes its corner, header and cells from the SIGNOFF_ variables.
 """
@@ -47,17 +50,34 @@ SETTLE_PERIODS = 3
 MARGIN = 60e-12
 OUTPUTS = {"ckd": "ck", "ckdb": "ckb", "cke": "ck", "ckeb": "ckb"}
 LINE_OUTPUTS = {"ckd": "ckd0", "ckdb": "ckdb0", "cke": "cke0", "ckeb": "ckeb0"}
+PATH_TAPS = {output: (source, output, LINE_OUTPUTS[output]) for output, source in OUTPUTS.items()}
+LINE_TAPS = {output: (source, LINE_OUTPUTS[output], LINE_OUTPUTS[output]) for output, source in OUTPUTS.items()}
 # Upper bounds of the line's delay at code 0 and at full code (s): the delay to ckd in the first tt and
 # ss_hot runs less 150 ps for the tap gate and deskew, plus 5%, ss_cold taken as ss_hot and the fast
 # corners as 0.87 of tt. The run fails when a measured edge had not left the line at the next code change.
 LINE_BOUNDS = {"tt": (0.78e-9, 1.16e-9), "ss_cold": (0.98e-9, 1.39e-9), "ss_hot": (0.98e-9, 1.39e-9),
                "ff_cold": (0.68e-9, 1.01e-9), "ff_hot": (0.68e-9, 1.01e-9)}
+# Upper bounds of the line's own delay at code 0 and at full code (s), 4% over the line-alone runs of every
+# corner, and the share of it that each unit of wire_scale above 1 adds: doubled wire loads lengthened
+# the line by 8% at code 0 and 5% at full code at ss_cold and ss_hot (doc/notes/delayline_signoff_deck.rst).
+LINE_ALONE_BOUNDS = {"tt": (0.435e-9, 0.805e-9), "ss_cold": (0.530e-9, 0.910e-9), "ss_hot": (0.575e-9, 0.980e-9),
+                     "ff_cold": (0.340e-9, 0.700e-9), "ff_hot": (0.370e-9, 0.750e-9)}
+WIRE_DELAY_SHARE = 0.08
+# The line-alone deck times its first edge two periods after each code change. One period after the data
+# tap's 767 to 768 carry at ff_cold the ck edge still lay 0.24 ps from its settled delay, and two periods
+# after it 0.024 ps (doc/notes/delayline_signoff_deck.rst).
+LINE_SETTLE_PERIODS = 2
+LINE_MARGIN = 20e-12
 # Upper bound of the two tap gates' and deskews' delay at any deskew code (s), which the run adds after
 # the last segment so that its edges reach the outputs
 AFTER_LINE = 0.5e-9
-ACCURACY = {"bench": {"max_step": "1.5p", "options": ""},
-            "fine": {"max_step": "1p", "options": " chgtol=1e-16"}}
-SEEDS = (1, 2)
+ACCURACY = {"bench": {"method": "gear", "max_step": "1.5p", "options": ""},
+            "trap": {"method": "trap", "max_step": "1p", "options": ""},
+            "converged": {"method": "gear", "max_step": "0.5p", "options": " chgtol=1e-16"}}
+# The sign-off deck's accuracy at each corner, each checked against the same deck run to convergence
+# (doc/notes/delayline_signoff_deck.rst). The fast corners' edges are the sharpest, and Gear at 1.5 ps left
+# their thinnest steps up to 0.10 ps off, where the trapezoidal rule at 1 ps kept every step within 0.016.
+SIGNOFF_ACCURACY = {"tt": "bench", "ss_cold": "bench", "ss_hot": "bench", "ff_cold": "trap", "ff_hot": "trap"}
 TRIMS = ((PHASE_TRIM_MID, PHASE_TRIM_MID), (0, 31), (31, 0))
 PATH_CELLS = ("ermin_clkrx", "ermin_clkgate", "ermin_delayline", "ermin_deskew")
 TAP_NETS = ("ckd0", "ckdb0", "cke0", "ckeb0", "ckd1", "ckdb1", "cke1", "ckeb1", "ckd", "ckdb", "cke", "ckeb")
@@ -88,22 +108,30 @@ def line_bound(corner, data, edge):
     return shortest + (longest - shortest) * fraction
 
 
-def schedule(bounds):
-    """(change, launch, end) of each segment on the clock's rising-edge grid LEAD + n PERIOD.
+def schedule(bounds, settle=SETTLE_PERIODS, margin=MARGIN, either_phase=False):
+    """(change, launch, end) of each segment, its launch on the clock's rising-edge grid LEAD + n PERIOD.
 
-    Segment i's codes change at its start, and its measured rising ck edge is launched SETTLE_PERIODS
-    later. The segment ends once the ckb edge half a period later has passed the block whose code
-    changes, within bounds[i] of its launch.
+    Segment i's codes change at its start, and its first measured rising edge is launched settle periods
+    later, the other phase's half a period after it. With either_phase that first edge may be ckb's,
+    on the grid LEAD + (n + 1/2) PERIOD, which saves a quarter period a segment on average. The segment
+    ends once the later edge has passed the block whose code changes, within bounds[i] of its launch.
     """
+    grid = PERIOD / 2 if either_phase else PERIOD
     segments = []
     change = 0.0
     for index, bound in enumerate(bounds):
-        earliest = LEAD + FIRST_PERIODS * PERIOD if index == 0 else change + SETTLE_PERIODS * PERIOD
-        launch = LEAD + math.ceil((earliest - LEAD) / PERIOD - 1e-9) * PERIOD
-        end = launch + PERIOD / 2 + bound + MARGIN
+        earliest = LEAD + FIRST_PERIODS * PERIOD if index == 0 else change + settle * PERIOD
+        launch = LEAD + math.ceil((earliest - LEAD) / grid - 1e-9) * grid
+        end = launch + PERIOD / 2 + bound + margin
         segments.append((change, launch, end))
         change = end
     return segments
+
+
+def phase_launch(launch, source):
+    """The first rising edge of ck or ckb at or after a segment's launch."""
+    offset = 0.0 if source == "ck" else PERIOD / 2
+    return LEAD + offset + math.ceil((launch - LEAD - offset) / PERIOD - 1e-9) * PERIOD
 
 
 def static_lines(name, level):
@@ -145,7 +173,7 @@ def tap_lines(deskews=(DESKEW_MID, DESKEW_MID), trims=(PHASE_TRIM_MID,) * 4, sta
 def control(stop, accuracy, vectors):
     return ["",
             "* Add 1 GOhm from every node to ground, as in the carry block deck, for the ff_cold operating point.",
-            f".option method=gear rshunt=1e9{accuracy['options']}",
+            f".option method={accuracy['method']} rshunt=1e9{accuracy['options']}",
             "",
             ".control",
             "save " + " ".join(vectors),
@@ -184,25 +212,58 @@ def line_deck(data_codes, edge_codes, segments, accuracy, deskews=(DESKEW_MID, D
     return "\n".join(lines) + "\n"
 
 
-def output_delays(waves, segments, supply, longest):
+def line_alone_deck(data_codes, edge_codes, segments, accuracy):
+    """Both taps on a running clock into the lane's tap gates, open, codes changed at each segment's start."""
+    starts = [change for change, _, _ in segments]
+    stop = segments[-1][2]
+    lines = ["ermin delay line: both taps into the tap gates on a running clock",
+             "vdd vdd 0 {vdd}",
+             "",
+             "* clock drivers",
+             f"vsource_p source_p 0 pulse(0 {{vdd}} {LEAD - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} "
+             f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+             f"vsource_n source_n 0 pulse({{vdd}} 0 {LEAD - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} "
+             f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"]
+    lines += clock_drivers("source_p", "source_n")
+    lines += ["", "* line codes through the logic output resistance"]
+    lines += code_sources("coded", DATA_BITS, data_codes, starts, EDGE)
+    lines += code_sources("codee", EDGE_BITS, edge_codes, starts, EDGE)
+    lines += ["",
+              f"xline ck ckb {' '.join(bus('coded', 9))} {' '.join(bus('codee', 8))} "
+              "ckd0 ckdb0 cke0 ckeb0 vdd 0 ermin_delayline",
+              "Cwire_ck ck 0 {0.15f*wire_scale}",
+              "Cwire_ckb ckb 0 {0.15f*wire_scale}",
+              "",
+              "* tap gates, open, as in the lane"]
+    lines += static_lines("dtap_en", "{vdd}") + static_lines("etap_en", "{vdd}")
+    lines += ["xdgate ckd0 ckdb0 dtap_en ckd1 ckdb1 vdd 0 ermin_clkgate",
+              "xegate cke0 ckeb0 etap_en cke1 ckeb1 vdd 0 ermin_clkgate",
+              "", "* wire loads"]
+    lines += [f"Cwire_{net} {net} 0 {{0.15f*wire_scale}}" for net in TAP_NETS[:8]]
+    lines += control(stop, accuracy, ["ck", "ckb", *LINE_OUTPUTS.values()])
+    return "\n".join(lines) + "\n"
+
+
+def output_delays(waves, segments, supply, longest, taps=None):
     """Delay of each segment's measured edge at each output (ps), from ck or ckb at the line's input.
 
-    Each measured edge must have left the line before the next segment's codes change.
+    taps maps each output to its source phase, the node timed and the line's own output node. Each
+    measured edge must have left the line before the next segment's codes change.
     """
-    table = read_waveforms(waves, [f"v({name})" for name in ("ck", "ckb", *OUTPUTS, *LINE_OUTPUTS.values())])
+    taps = taps or PATH_TAPS
+    nodes = sorted({node for source, timed, line in taps.values() for node in (source, timed, line)})
+    table = read_waveforms(waves, [f"v({name})" for name in nodes])
     changes = np.array([change for change, _, _ in segments[1:]] + [np.inf])
     delays = {}
-    for output, source in OUTPUTS.items():
-        offset = 0.0 if source == "ck" else PERIOD / 2
-        launches = np.array([launch + offset for _, launch, _ in segments])
-        exits = launches + running_delays(table["time"], table[f"v({source})"],
-                                          table[f"v({LINE_OUTPUTS[output]})"], supply / 2, launches,
-                                          PERIOD, longest)
+    for output, (source, timed, line) in taps.items():
+        launches = np.array([phase_launch(launch, source) for _, launch, _ in segments])
+        exits = launches + running_delays(table["time"], table[f"v({source})"], table[f"v({line})"],
+                                          supply / 2, launches, PERIOD, longest)
         late = np.flatnonzero(exits >= changes)
         if late.size:
             raise ValueError(f"the edge measured at {output} in segment {late[0]} was still in the line "
                              f"when the codes changed; the line bounds are too short")
-        delays[output] = running_delays(table["time"], table[f"v({source})"], table[f"v({output})"],
+        delays[output] = running_delays(table["time"], table[f"v({source})"], table[f"v({timed})"],
                                         supply / 2, launches, PERIOD, longest) * 1e12
     return delays
 
@@ -311,16 +372,79 @@ def header(setup):
     return f".include {setup.header}\n"
 
 
-def run_carries(setup, accuracy):
+def line_alone_bound(setup, data, edge):
+    """Upper bound of the line's own delay at a code pair, linear in the larger code fraction and the wire scale."""
+    shortest, longest = LINE_ALONE_BOUNDS[setup.corner]
+    fraction = max(data / ((1 << DATA_BITS) - 1), edge / ((1 << EDGE_BITS) - 1))
+    return (shortest + (longest - shortest) * fraction) * (1 + WIRE_DELAY_SHARE * (setup.wire_scale - 1))
+
+
+def carry_plan(setup, deck):
+    """Codes, steps, segments, deck text and measured taps of the carry deck through the tap gates or alone."""
     data_codes, edge_codes, data_steps, edge_steps = carry_sequence()
-    bounds = [line_bound(setup.corner, data, edge) for data, edge in zip(data_codes, edge_codes)]
-    segments = schedule(bounds)
-    title, _, body = line_deck(data_codes, edge_codes, segments, accuracy).partition("\n")
+    if deck == "line":
+        bounds = [line_alone_bound(setup, data, edge) for data, edge in zip(data_codes, edge_codes)]
+        segments = schedule(bounds, settle=LINE_SETTLE_PERIODS, margin=LINE_MARGIN, either_phase=True)
+        write, taps, longest = line_alone_deck, LINE_TAPS, max(bounds) + PERIOD
+    else:
+        bounds = [line_bound(setup.corner, data, edge) for data, edge in zip(data_codes, edge_codes)]
+        segments = schedule(bounds)
+        write, taps, longest = line_deck, PATH_TAPS, LINE_BOUNDS[setup.corner][1] + AFTER_LINE
+    return (data_codes, edge_codes, data_steps, edge_steps), segments, write, taps, longest
+
+
+def run_carries(setup, accuracy, deck="line", folder="carries"):
+    """Every carry of both taps: the figures, where each output's largest and smallest step lie, counts and delays."""
+    (data_codes, edge_codes, data_steps, edge_steps), segments, write, taps, longest = carry_plan(setup, deck)
+    title, _, body = write(data_codes, edge_codes, segments, accuracy).partition("\n")
     text = f"{title}\n{header(setup)}.include {setup.netlist}\n{body}"
-    waves, counts = run_deck(text, setup.folder / "carries", "carries.sp")
-    delays = output_delays(waves, segments, setup.vdd, LINE_BOUNDS[setup.corner][1] + AFTER_LINE)
+    waves, counts = run_deck(text, setup.folder / folder, "carries.sp")
+    delays = output_delays(waves, segments, setup.vdd, longest, taps)
     figures, places = carry_figures(delays, data_codes, edge_codes, data_steps, edge_steps)
-    return figures, places, counts
+    return figures, places, counts, delays
+
+
+def step_agreement(ours, converged, data_codes, edge_codes, data_steps, edge_steps, thinnest=3):
+    """Each output's thinnest steps and largest step in our run beside the converged run's steps of the same codes.
+
+    Rows of (output, codes, our step, converged step, difference) in ps. Both runs must hold the same
+    outputs and segments.
+    """
+    if set(ours) != set(converged) or not ours:
+        raise ValueError("the two runs do not hold the same outputs")
+    rows = []
+    for output in ours:
+        if len(ours[output]) != len(converged[output]):
+            raise ValueError(f"the two runs hold different segments at {output}")
+        codes, steps = (data_codes, data_steps) if output.startswith("ckd") else (edge_codes, edge_steps)
+        mine, theirs = code_steps(ours[output], steps), code_steps(converged[output], steps)
+        order = list(np.argsort(mine, kind="stable")[:thinnest]) + [int(np.argmax(mine))]
+        for index in order:
+            before, after = steps[index]
+            rows.append((output, f"{codes[before]} to {codes[after]}", float(mine[index]), float(theirs[index]),
+                         float(mine[index] - theirs[index])))
+    return rows
+
+
+def accuracy_check(setup, accuracy):
+    """The line-alone carry deck at our accuracy and run to convergence side by side, its steps compared."""
+    runs = ((accuracy, "carries"), (ACCURACY["converged"], "carries_converged"))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda run: run_carries(setup, run[0], "line", run[1]), runs))
+    codes = carry_sequence()
+    rows = step_agreement(results[0][3], results[1][3], *codes)
+    table = setup.folder / f"accuracy_{setup.corner}.csv"
+    with open(table, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["output", "codes", "step_ps", "converged_step_ps", "difference_ps"])
+        for output, label, mine, theirs, difference in rows:
+            writer.writerow([output, label, f"{mine:.4f}", f"{theirs:.4f}", f"{difference:+.4f}"])
+            print(f"* {output} {label}: {mine:.4f} ps against {theirs:.4f} ps converged, {difference:+.4f}")
+    for (_, _, counts, _), (_, folder) in zip(results, runs):
+        print(f"* {folder}: {counts['time_points']} time points, {counts['newton_iterations']} Newton iterations")
+    print(f"* table in {table}")
+    print(f"accuracy_worst_ps = {max(abs(row[4]) for row in rows):.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 def run_seed(setup, seed, accuracy):
@@ -342,8 +466,8 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def bench(setup, seeds, accuracy):
-    figures, places, counts = run_carries(setup, accuracy)
+def bench(setup, seeds, accuracy, deck):
+    figures, places, counts, _ = run_carries(setup, accuracy, deck)
     print(f"* carries: {counts['time_points']} time points, {counts['newton_iterations']} Newton iterations, "
           f"{cpu_seconds():.1f} CPU s")
     for output, (largest, smallest) in places.items():
@@ -426,9 +550,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner")
     parser.add_argument("--folder", type=Path)
-    parser.add_argument("--seeds", type=int, nargs="*", default=list(SEEDS))
+    parser.add_argument("--deck", choices=("line", "path"), default="line")
+    parser.add_argument("--seeds", type=int, nargs="*", default=[])
     parser.add_argument("--carries", action=argparse.BooleanOptionalAction, default=True)
-    parser.add_argument("--accuracy", choices=sorted(ACCURACY), default="bench")
+    parser.add_argument("--check-accuracy", action="store_true")
+    parser.add_argument("--wire-scale", type=float, default=1.0)
+    parser.add_argument("--accuracy", choices=sorted(ACCURACY),
+                        help="the corner's sign-off accuracy for the line-alone deck, bench for the path deck")
     parser.add_argument("--sweep", choices=("taps", "deskews"))
     parser.add_argument("--workers", type=int, default=1)
     args = parser.parse_args(argv)
@@ -436,15 +564,23 @@ def main(argv=None):
     if "SIGNOFF_DIR" in os.environ:
         setup = Setup.from_signoff()
     elif args.corner and args.folder:
-        setup = Setup.for_corner(args.corner, args.folder)
+        moved = {"wire_scale": args.wire_scale} if args.wire_scale != 1.0 else {}
+        setup = Setup.for_corner(args.corner, args.folder, **moved)
     else:
         parser.error("give --corner and --folder outside sign-off")
-    accuracy = ACCURACY[args.accuracy]
+    if args.accuracy:
+        accuracy = ACCURACY[args.accuracy]
+    elif args.deck == "line" and not args.sweep and args.carries:
+        accuracy = ACCURACY[SIGNOFF_ACCURACY[setup.corner]]
+    else:
+        accuracy = ACCURACY["bench"]
     try:
         if args.sweep:
             sweep(setup, args.sweep, args.workers, accuracy)
+        elif args.check_accuracy:
+            accuracy_check(setup, accuracy)
         elif args.carries:
-            bench(setup, args.seeds, accuracy)
+            bench(setup, args.seeds, accuracy, args.deck)
         else:
             seeds_only(setup, args.seeds, args.workers, accuracy)
     except (spice.SimulationError, ValueError, KeyError) as error:

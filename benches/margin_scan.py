@@ -126,7 +126,8 @@ def run_point(setup, trained, line, offset, folder, resume=False):
     codes["coded"] = code_at(line, trained.codes["coded"], offset / 32, trained.burst.ui)
     if not 0 <= codes["coded"] <= lane.CODE_LIMITS["coded"]:
         raise ScanError(f"offset {offset}/32 UI needs data code {codes['coded']}")
-    point = decks.Setup(folder, setup.header, setup.netlist, setup.vdd, setup.bitrate, setup.corner)
+    point = decks.Setup(folder, setup.header, setup.netlist, setup.vdd, setup.bitrate, setup.corner,
+                          wire_scale=setup.wire_scale)
     spice.prepare(point.folder)
     cost = lane.Cost()
     text = lane.lane_text(point, trained.burst, codes)

@@ -759,10 +759,65 @@ The carry bench steps both taps through every carry of every bit, with every hig
 
 Every carry steps forward at tt, ss_hot, ff_cold and ff_hot, and every step lies under the 2 ps design target. The smallest carry is thin at ff_hot, 0.05 ps on the data tap's 511 to 512 carry, where the two-fin line had 0.34 ps on its 255 to 256 carry. At ss_hot the carry into bit 6 with both top bits set now steps forward by 1.44 to 1.46 ps on the edge tap (447 to 448) and 1.06 to 1.10 ps on the data tap (895 to 896). The ranges are about 100 ps shorter than the two-fin line's. The ff_cold range is 346 ps, above the plan's 300 ps. The ss_cold corner was not run on this cell. Each figure is from ``python3 benches/blocks/delayline_carries.py CORNER`` on the cell now in ``analog/``.
 
+Sign-off deck, the line alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench ``delayline`` of ``signoff/ermin.toml`` (``benches/delayline.py``) holds the specification's delay rows at every corner and prints the wire-doubled stretch rows at ss_cold and ss_hot. Its deck drives both taps of the line from bench inverters on a 4 GHz clock that runs through the whole transient, into both tap gates, open, which load the line's outputs as in the lane, with the lane's 0.15 fF × wire_scale on every net of the line's and the tap gates' outputs. It has 566 devices. Both taps step side by side through every carry of every bit, with every higher bit clear and with every higher bit set, and through codes 0 and full, the edge tap holding its full code once done. Neighbouring codes one code apart are steps too, so each output has 21 (data) or 19 (edge) steps besides its range. The first rising edge of either phase launched two periods or more after each code change is timed at the line's outputs ``ckd0``, ``ckdb0``, ``cke0`` and ``ckeb0``, and the other phase's half a period later. The bench fails on a lost, added or runt pulse and on a measured edge still in the line at the next change. ``range_ps`` is the smallest of the four ranges, and ``max_step_ps`` and ``min_step_ps`` are the extremes over every step of the four outputs. The deck runs Gear at a 1.5 ps maximum step at tt, ss_cold and ss_hot, and the trapezoidal rule at 1 ps at ff_cold and ff_hot. ``doc/notes/delayline_signoff_deck.rst`` gives the attempts behind these settings.
+
+The tt, ff_cold and ff_hot runs below are the sign-off decks inside ``make delayline-accuracy CORNER=C``, and the others are ``python3 benches/delayline.py --corner C --folder DIR`` with ``--wire-scale 2`` for the stretch runs, all on the working tree over commit 50a65e5 with the bench as committed, schematic.
+
+.. list-table:: Delay line sign-off deck, the line alone, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Range (ps)
+     - Largest step (ps)
+     - Smallest step (ps)
+     - Newton iterations
+   * - tt
+     - 355.7
+     - 1.522 (cke and ckeb, 479 to 480)
+     - +0.332 (ckd, 1022 to 1023)
+     - 127,221
+   * - ss_cold
+     - 363.1
+     - 1.658 (cke, 63 to 64)
+     - +0.330 (ckd, 31 to 32)
+     - 138,710
+   * - ss_hot
+     - 388.5
+     - 1.548 (ckeb, 479 to 480)
+     - +0.354 (ckdb, 1020 to 1021)
+     - 134,803
+   * - ff_cold
+     - 346.5
+     - 1.517 (ckeb, 479 to 480)
+     - +0.242 (ckdb, 511 to 512)
+     - 170,865
+   * - ff_hot
+     - 364.7
+     - 1.448 (ckeb, 479 to 480)
+     - +0.124 (ckd, 511 to 512)
+     - 171,245
+   * - ss_cold, wire_scale = 2
+     - 363.2
+     - 1.626 (cke and ckeb, 63 to 64)
+     - +0.335 (ckdb, 1020 to 1021)
+     - 139,119
+   * - ss_hot, wire_scale = 2
+     - 388.3
+     - 1.896 (ckeb, 447 to 448)
+     - +0.357 (ckdb, 1022 to 1023)
+     - 140,028
+
+Every carry steps forward at every corner, every step is under 1.9 ps against the specification's 6 ps, and every range is above 346 ps against its 190 ps. The thinnest carry is the data tap's 511 to 512 at ff_hot, +0.124 ps. With the wire loads doubled at ss_hot the edge tap's 447 to 448 step, 1.896 ps on ckeb and 1.886 ps on cke, agrees across both phases, where the path deck had read 2.42 and 1.95 ps.
+
+The three thinnest steps and the largest step of each output lie within 0.0107 ps of the same deck run with Gear at 0.5 ps and a charge tolerance of 1e-16 C at tt, within 0.0111 ps at ff_cold and within 0.0077 ps at ff_hot (``make delayline-accuracy CORNER=C``, each writing ``build/delayline/accuracy_C/accuracy_C.csv``). Waiting two periods after a code change leaves a step within 0.024 ps of the same step three periods after it at ff_cold, the only corner where we measured that on the line alone. A run took 563 CPU seconds at ss_hot and 730 at ss_cold, and the tt and fast runs 704 to 885 seconds of elapsed time, with up to eleven other runs on the machine. Against the tt lane deck's 2,281 to 2,494 CPU seconds in the last two clean-clone runs, that is about 0.25 to 0.39 of it, over the 0.28 that a run may take (``delayline-budget`` in ``signoff/pending``).
+
 Through the tap gates and deskews
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The delay line bench (``benches/delayline.py``) measures the specification's delay rows. It is not in the sign-off configuration yet, because a corner costs about 37 CPU minutes against the 4.5 that its share of the block benches' budget allows, so the rows stay in ``signoff/pending`` with the figures below. The runs below went through ``signoff sim`` with a configuration that named it as bench ``delayline``, with cells ``ermin_clkrx``, ``ermin_clkgate``, ``ermin_delayline`` and ``ermin_deskew``, and ``python3 benches/delayline.py --corner CORNER`` runs it alone. Its carry deck drives both taps of the line from bench inverters on a 4 GHz clock that runs through the whole transient, through both tap gates, open, and both deskews at code 32 with their phase trims at 16. Each deskew output carries copies of the clock input inverter of every sampler, DESER and divider on it in the lane, and every net the lane's 0.15 fF × wire_scale. Both taps step side by side through the same codes as the carry block deck, with the edge tap holding its full code once done, and the codes change while the clock runs. The rising edge launched three periods after each change is timed at ckd, ckdb, cke and ckeb, and each segment lasts until that edge has left the line. The bench fails on a lost, added or runt pulse anywhere on an output and on a measured edge still in the line at the next code change. Neighbouring codes in the sequence one code apart are steps as well, so each output has 21 (data) or 19 (edge) steps besides its range. ``range_ps`` is the smallest of the four ranges and ``max_step_ps`` and ``min_step_ps`` the extremes over all steps of all four outputs.
+The delay line bench's path deck (``python3 benches/delayline.py --deck path``, ``make delayline CORNER=C``) runs the same codes through the tap gates and the deskews, outside CI for its cost of about 37 CPU minutes a corner. Its runs below, made before the sign-off deck, waited three periods after each change and went through ``signoff sim`` with a configuration that named it as bench ``delayline``, with cells ``ermin_clkrx``, ``ermin_clkgate``, ``ermin_delayline`` and ``ermin_deskew``, and ``python3 benches/delayline.py --corner CORNER`` runs it alone. Its carry deck drives both taps of the line from bench inverters on a 4 GHz clock that runs through the whole transient, through both tap gates, open, and both deskews at code 32 with their phase trims at 16. Each deskew output carries copies of the clock input inverter of every sampler, DESER and divider on it in the lane, and every net the lane's 0.15 fF × wire_scale. Both taps step side by side through the same codes as the carry block deck, with the edge tap holding its full code once done, and the codes change while the clock runs. The rising edge launched three periods after each change is timed at ckd, ckdb, cke and ckeb, and each segment lasts until that edge has left the line. The bench fails on a lost, added or runt pulse anywhere on an output and on a measured edge still in the line at the next code change. Neighbouring codes in the sequence one code apart are steps as well, so each output has 21 (data) or 19 (edge) steps besides its range. ``range_ps`` is the smallest of the four ranges and ``max_step_ps`` and ``min_step_ps`` the extremes over all steps of all four outputs.
 
 The runs below are ``signoff sim signoff/ermin.toml delayline --corner tt --at wire_scale=1`` and ``signoff sim signoff/ermin.toml delayline --corner ss_hot`` on commit eecb6d4, and ``--corner ff_cold --at wire_scale=1 --out build/signoff/dl_ff_cold`` on commit 27f4290, whose bench is the same, and ``--corner ss_cold --out build/signoff/dl_ss_cold`` on that commit too, all with that configuration, schematic, with a 1.5 ps maximum step and ngspice's default charge tolerance. The ss_hot runs stopped at the bench's 40-minute limit of that commit during their second seed, after printing every carry figure, and the limit is now 75 minutes.
 
@@ -854,9 +909,9 @@ Every step is forward and under 2.5 ps in all six runs, and every range is above
 
 The ss_hot run with wire_scale = 2 is less sure than the others. There the ckb edge that the bench times differs by up to 0.39 ps (ckeb) from the two ckb edges launched one and two periods before it, which agree with each other, and its ckeb step at 447 to 448 is 2.42 ps against 1.95 ps on cke. In the other five runs the three edges agree within 0.087 ps (ss_cold with wire_scale = 2), and within 0.062 ps or less in the rest. The cause is not known (``doc/notes/delayline_bench_bounds.rst``), and an error of that size moves none of the three rows' verdicts.
 
-We have not run the carry deck with a finer step and tighter charge tolerance, so how far its 1.5 ps step and default chgtol leave these steps from a converged run is not known. A run at 1 ps and 1e-16 C (``--accuracy fine``) at ss_hot was stopped unfinished for lack of time. The carry block deck runs at the same step, so its agreement with the bench is no test of convergence.
+We have not run the path deck to convergence. The line-alone deck at the same 1.5 ps step and default charge tolerance left the fast corners' thinnest steps up to 0.107 ps from a converged run, so the path deck's steps at ff_cold and ff_hot may be off by as much. The carry block deck runs at the same step, so its agreement with the bench is no test of convergence.
 
-The carry deck alone took 1672 to 2020 CPU seconds a corner with two other runs beside it, against the 4.5 CPU minutes that the bench may take a corner, and each mismatch seed about 167 CPU seconds more. At tt it runs 75.4 ns of a deck of about 890 devices, at 715 time points a nanosecond and 3.8 Newton iterations a time point. Each of its 36 segments lasts about 3.5 periods and the line's delay bound, 1.8 to 2.4 ns. Meeting the budget would take about an eighth of that cost. A shorter settling wait would save at most two of the 3.5 periods a segment, since the edges agree within 0.062 ps from one period after a change, and a segment cannot be shorter than the line's delay. The rest would need a larger time step shown to hold every step within 0.1 ps of a converged run, and we have not measured one.
+The path deck's carries took 1672 to 2020 CPU seconds a corner with two other runs beside it, and each mismatch seed about 167 CPU seconds more. At tt it runs 75.4 ns of a deck of about 890 devices, at 715 time points a nanosecond and 3.8 Newton iterations a time point. Each of its 36 segments lasts about 3.5 periods and the line's delay bound, 1.8 to 2.4 ns. The sign-off deck above is what we made of that.
 
 The ``delayline-sweep`` target steps both deskews over all 64 codes with the line at code 0, and both taps over every code in decks of 64 codes. Neither has been run. From the carry deck's cost the deskew sweep, 64 segments of about 2.2 ns, would take about 1 CPU hour at tt, and the tap sweep, 1,024 segments of about 2 ns, about 14 CPU hours.
 
@@ -1120,7 +1175,45 @@ The delay line bench runs the same clock path with both taps, the edge tap at co
      - −39.02
      - 67.74
 
-At tt the two seeds skew by −10.6 to +16.5 ps, ``phase_skew_worst_ps`` is 16.49 and ``trims_cover`` 1, and the trims reach at least 29.8 ps either side of zero. At ss_hot seed 1 skews the data pair by −15.4 ps and the trims reach 34.3 ps above and 64.8 ps below zero. Its second seed did not finish within the 40-minute limit of that commit, so the ss_hot runs print no ``phase_skew_worst_ps`` or ``trims_cover``. At ff_cold the two seeds skew by −9.2 to +13.1 ps, ``phase_skew_worst_ps`` is 13.08 and ``trims_cover`` 1. At ss_cold seed 1 skews the data pair by −12.40 ps (trims reach −60.03 to 34.74 ps) and the edge pair by 6.75 ps (−37.18 to 56.92 ps), seed 2 by 19.72 ps (−21.90 to 68.32 ps) and 15.28 ps (−30.75 to 64.24 ps), so ``phase_skew_worst_ps`` is 19.72 and ``trims_cover`` 1. With wire_scale = 2 there the worst is seed 2's data pair at 21.94 ps (−25.36 to 71.57 ps), and ``trims_cover`` is 1. A seed took about 167 CPU seconds at tt, 4,698 time points and 16,554 to 16,668 Newton iterations. The ``delayline-seeds`` target, 20 seeds at one corner, has not been run, and from these seeds it would take about 56 CPU minutes at tt.
+At tt the two seeds skew by −10.6 to +16.5 ps, ``phase_skew_worst_ps`` is 16.49 and ``trims_cover`` 1, and the trims reach at least 29.8 ps either side of zero. At ss_hot seed 1 skews the data pair by −15.4 ps and the trims reach 34.3 ps above and 64.8 ps below zero. Its second seed did not finish within the 40-minute limit of that commit, so the ss_hot runs print no ``phase_skew_worst_ps`` or ``trims_cover``. At ff_cold the two seeds skew by −9.2 to +13.1 ps, ``phase_skew_worst_ps`` is 13.08 and ``trims_cover`` 1. At ss_cold seed 1 skews the data pair by −12.40 ps (trims reach −60.03 to 34.74 ps) and the edge pair by 6.75 ps (−37.18 to 56.92 ps), seed 2 by 19.72 ps (−21.90 to 68.32 ps) and 15.28 ps (−30.75 to 64.24 ps), so ``phase_skew_worst_ps`` is 19.72 and ``trims_cover`` 1. With wire_scale = 2 there the worst is seed 2's data pair at 21.94 ps (−25.36 to 71.57 ps), and ``trims_cover`` is 1. A seed took about 167 CPU seconds at tt, 4,698 time points and 16,554 to 16,668 Newton iterations.
+
+We ran the ``delayline-seeds`` target, 20 seeds at one corner through the path deck, at ss_hot and at ff_cold (``make delayline-seeds CORNER=ss_hot WORKERS=2`` and the same at ff_cold, on commit 50a65e5, schematic). Every seed's skews at the two trim extremes lie on either side of zero at both pairs, so ``trims_cover`` is 1 at both corners. The column "nulling reach" gives, for the seed whose trims reach least far past zero on the side that nulls its skew, how far they reach.
+
+.. list-table:: Phase skew over 20 mismatch seeds, path deck, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Pair
+     - Skew, least to most (ps)
+     - Skew rms (ps)
+     - Worst seed (ps)
+     - Nulling reach, least (ps)
+   * - ss_hot
+     - data (ckd to ckdb)
+     - −21.16 to +23.29
+     - 12.27
+     - +23.29 (seed 5)
+     - 25.06 (seed 2, +22.64)
+   * - ss_hot
+     - edge (cke to ckeb)
+     - −22.26 to +20.00
+     - 10.81
+     - −22.26 (seed 12)
+     - 23.35 (seed 12)
+   * - ff_cold
+     - data
+     - −12.15 to +13.22
+     - 7.13
+     - +13.22 (seed 5)
+     - 32.39 (seed 2, +13.08)
+   * - ff_cold
+     - edge
+     - −13.07 to +10.69
+     - 5.93
+     - −13.07 (seed 12)
+     - 31.60 (seed 12)
+
+``phase_skew_worst_ps`` is 23.29 at ss_hot and 13.22 at ff_cold. The worst skew at ss_hot is 1.6 times the 14.8 ps that three seeds at tt gave the first review, and the per-phase trims still null every seed, reaching at least 23.35 ps past zero on the side that nulls it. The run took 2,867 CPU seconds at ss_hot and 2,973 at ff_cold, about 145 CPU seconds a seed. The other three corners have not been run with 20 seeds.
 
 Crossed corners
 ---------------

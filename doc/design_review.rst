@@ -24,7 +24,7 @@ First review
      - A delay line of 190 ps only holds two transitions one UI apart when the first lies below 65 ps. At ff_cold a lane whose first transition sits at 100 ps finds no second one and fails, and a trained pair near an end of the line cannot move.
      - serious
      - The line covers at least 300 ps at ff_cold with 9-bit codes. Near an end both edge codes move by one UI in STOP and the next sync byte realigns the bytes.
-     - The lane bench prints the data tap's range from its code-table run at every corner (``line_range_ps``). The delay line bench gives 345.8 to 388.5 ps through the tap gates and deskews at tt, ss_cold, ss_hot and ff_cold, outside CI for its cost (``delayline-budget``). The sweep of every code is pending (``bench-delayline``), and so is the model bench with the clock-to-data phase swept over one UI (``bench-model``).
+     - The lane bench prints the data tap's range from its code-table run at every corner (``line_range_ps``). The delay line bench's sign-off deck gives 346.5 to 388.5 ps on the line alone at every corner (row ``delay_range``). The sweep of every code is pending (``bench-delayline``), and so is the model bench with the clock-to-data phase swept over one UI (``bench-model``).
    * - 3
      - Sixteen deskew codes of 4 ps at ss shrink to about 2.3 ps at ff_cold and span about ±18 ps, while lane skews of 0, +18, -25 and +30 ps need -31 to +24 ps around their mean. One lane sits 12 to 14 ps early before any other error.
      - serious
@@ -167,12 +167,12 @@ A fresh reviewer read the first lane against the specification and the plan, wor
      - Mismatch skews ckd against ckdb by up to 14.8 ps, and one code serves both phases.
      - serious
      - Each deskew carries a 5-bit trim on each of its two chains, about ±23 ps at every corner run. The logic trains the edge pair's trims from the even and odd edge votes and the data pair's from the even and odd eye edges. The model carries a drawn even to odd skew for each pair.
-     - ``benches/blocks/phase_skew.py`` stepping both trims along one path from (0, 31) through (16, 16) to (31, 0), seeds 1 to 4 at tt and ss_hot all nulled within one trim step (largest residual 0.55 ps, ss_hot seed 1); the delay line bench's seeds on both pairs, two a corner, whose skews the trims cover at tt, ss_cold, ff_cold and ff_hot (worst 21.9 ps, ss_cold with the wire loads doubled), outside CI for its cost (``delayline-budget``), with the 20-seed run pending (``bench-delayline``); model test of ``set_phase_skew``; logic case ``phase_skew``.
+     - ``benches/blocks/phase_skew.py`` stepping both trims along one path from (0, 31) through (16, 16) to (31, 0), seeds 1 to 4 at tt and ss_hot all nulled within one trim step (largest residual 0.55 ps, ss_hot seed 1); the delay line bench's path deck with 20 mismatch seeds at ss_hot and ff_cold (``make delayline-seeds``, outside CI), whose skews of up to 23.29 ps the trims cover at every seed, with the 20-seed run at the other corners pending (``bench-delayline``); model test of ``set_phase_skew``; logic case ``phase_skew``.
    * - R5
      - The delay line stepped back 0.18 ps at its 127 to 128 carry at ff_hot.
      - serious
      - Every slot stage has 67 fins, so each carry into a slot keeps at least one code of margin, and every delay stage has a 4-fin pull-up. The cause at ff_hot was the spread between slots of different bits and the data tap's half step among the cleared bits, not a capacitance per fin that grows on small varactors. At ss_hot a carry then stepped back 3 ps, because 2-fin pull-ups left long runs of loaded stages short of the rail and their duty cycle drifted.
-     - ``benches/blocks/delayline_carries.py`` at tt, ss_hot, ff_cold and ff_hot, where every carry steps forward (least +0.05 ps at ff_hot). The delay line bench, through the tap gates and deskews, finds every carry forward at all five corners (least +0.151 ps, ckd 511 to 512 at ff_hot), outside CI for its cost, so the rows stay pending (``delay_monotonic``, ``delayline-budget``), and the sweep of every code is pending (``bench-delayline``).
+     - ``benches/blocks/delayline_carries.py`` at tt, ss_hot, ff_cold and ff_hot, where every carry steps forward (least +0.05 ps at ff_hot). Row ``delay_monotonic`` of bench ``delayline`` at every corner, whose sign-off deck finds every carry forward (least +0.124 ps, ckd 511 to 512 at ff_hot), and the sweep of every code is pending (``bench-delayline``).
    * - R6
      - A runt from the gate was swallowed by the divide-by-4, so the byte-clock check could not see it.
      - serious
@@ -482,7 +482,7 @@ The rows R14, R16, R17 and R18 of the design review of the plan are built in thi
 Review of the block benches
 ---------------------------
 
-The sampler, offset and delay line benches, the layout fault and the crossed corners were read against the specification and the plan once they had landed. The rows below are the findings that bear on the CTLE and the samplers, and each names what now covers it. All figures are from the schematic.
+The sampler, offset and delay line benches, the layout fault and the crossed corners were read against the specification and the plan once they had landed. The rows below are the findings that bear on the CTLE, the samplers, the delay line bench, the stuck-lane rule and CI's time, and each names what now covers it. All figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -492,6 +492,11 @@ The sampler, offset and delay line benches, the layout fault and the crossed cor
      - Severity
      - Fix
      - Covered by
+   * - R22
+     - The delay line bench ran both taps through their tap gates and deskews at a 1.5 ps step, about 37 CPU minutes a corner, so it was left out of the sign-off configuration and the three delay rows, binding at every corner, were judged by nothing in CI. Its steps had never been compared with a converged run.
+     - serious
+     - Bench ``delayline`` runs the line alone into the lane's two tap gates with the lane's wire loads, on every carry of every bit with every higher bit clear and set and both ends, both taps. It times each edge two periods after the code change, with Gear at 1.5 ps at tt and the slow corners and the trapezoidal rule at 1 ps at the fast corners (``doc/notes/delayline_signoff_deck.rst``). The path deck, the sweeps and the seeds are make targets (``delayline``, ``delayline-sweep``, ``delayline-seeds``).
+     - Rows ``delay_range``, ``delay_step`` and ``delay_monotonic`` at every corner and ``delay_range_wire2x`` and ``delay_step_wire2x`` at ss_cold and ss_hot. ``tests/test_delayline.py``. The deck's cost stays over its share (``delayline-budget``).
    * - R23
      - The passives spread independently of the transistors. At ss, 0.665 V, 85 °C with fast passives the data CTLE's eye through the channel closed to 42 mV and 0.36 UI, below the 0.40 UI that the lane's eye must hold at the slow corner, and the locked corners never reach that crossing.
      - serious
@@ -512,6 +517,26 @@ The sampler, offset and delay line benches, the layout fault and the crossed cor
      - serious
      - Bench ``ctle`` runs PRBS7 through the channel into the CTLE loaded by its four samplers, clocked as in the lane, with the lane's wire loads. Its rows hold the eye and the output common mode at every corner, with fast passives at the slow corners and slow passives at the fast ones.
      - Rows ``ctle_eye_height``, ``ctle_eye_width`` and ``ctle_common_mode`` at every corner, and the same rows with ``at`` at the four crossings.
+   * - R26
+     - The stuck-data rule counts varied words, and LP-00 decided by two samplers whose offsets have opposite signs gives varied words in every word. With a 40 ns LP-00 prepare and ``HS_SETTLE`` at its reset value about 16 such words reach SYNC, and every stuck case wrote ``HS_SETTLE`` 24 or had no LP-00.
+     - minor
+     - A bench case with that prepare, ``HS_SETTLE`` at reset and lane 2's data samplers set 0.72 of a trim step above and below zero, which their trim search leaves as residuals of ±2.40 mV at tt. With the model parameters of ``tests/cases/model_parameters_tt.txt`` 15 or 16 varied words a burst follow the settle words, and the rule fails lane 2 at the second burst.
+     - Logic case ``stuck_opposite_offsets``: lane 2 fails alone for its data, and the other three train and carry PRBS7 without error. The model test of ``set_sampler_offset``.
+   * - R27
+     - The README placed the lane's timing clock edges within 1.5 ps of a converged run at tt from decks of an earlier commit with other trained codes.
+     - minor
+     - Measured again on the tt lane deck of the clean-clone sign-off run of commit 50a65e5, whose cells and codes are the present ones: every sampling clock edge within 1.28 ps and every edge of a timing net within 1.64 ps, on ``bclk``.
+     - ``benches/clock_convergence.py`` at tt, recorded in ``doc/notes/lane_time_step.rst`` (section Present cells and codes).
+   * - R28
+     - The delay line bench in sign-off at 37 CPU minutes a run would take CI to about 109 minutes, and the flow, the faults and IBIS-AMI then past CI's 120-minute limit.
+     - serious
+     - The sign-off deck is the line alone at 127,000 to 171,000 Newton iterations a run, and CI keeps within 90 minutes of wall time. A run still takes about 0.25 to 0.39 of the tt lane deck's CPU time against its 0.28.
+     - CI's wall time and each bench's share of the tt lane deck at each landing. The row ``delayline-budget`` stays in ``signoff/pending``.
+   * - R33
+     - The first accuracy bound for the delay steps, 0.05 ps, equalled the thinnest carry of the line alone at ff_hot, so a reading of +0.04 ps against a converged −0.01 ps would pass both.
+     - minor
+     - The sign-off deck's three thinnest steps and largest step of each output lie within 0.0107 ps of the same deck run with Gear at 0.5 ps and 1e-16 C at tt, 0.0111 ps at ff_cold and 0.0077 ps at ff_hot. The thinnest carry of the converged run is +0.119 ps at ff_hot.
+     - ``make delayline-accuracy CORNER=tt``, ``ff_cold`` and ``ff_hot``, recorded in ``doc/notes/delayline_signoff_deck.rst``; ``tests/test_delayline.py`` for the comparison.
 
 Review of the CTLE's common-mode loop and calibration
 -----------------------------------------------------

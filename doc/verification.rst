@@ -123,6 +123,9 @@ Cases
    * - ``stuck_short_0`` and ``stuck_short_1``
      - as ``stuck_at_0`` and ``stuck_at_1``, but with training bursts of 90 bytes, the leader starting at LP-00 and ``HS_SETTLE`` at reset
      - as ``stuck_at_0``
+   * - ``stuck_opposite_offsets``
+     - as ``stuck_at_0`` with ``HS_SETTLE`` at reset, and lane 2's data samplers set 0.72 of a trim step above and below zero, so that their residuals after the trim search are of opposite sign and every word decided on LP-00 holds both levels
+     - as ``stuck_at_0``, and the two residuals of opposite sign and larger than the noise
    * - ``short_leader``
      - leaders of 12 to 24 bytes from LP-00 at three burst start sequences each, the same plan in training and after it
      - from 18 bytes, the shortest leader that the logic accepts, every lane trains and passes the common checks, and below it every lane either does so or fails with a flag

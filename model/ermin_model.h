@@ -130,6 +130,9 @@ class Receiver {
   // Replaces the lane's seeded odd-minus-even skew of the data pair and of the edge pair
   void set_phase_skew(int lane, double data_ps, double edge_ps);
 
+  // Replaces one sampler's seeded offset; samplers in the order data even, data odd, edge even, edge odd
+  void set_sampler_offset(int lane, int sampler, double offset_mv);
+
   // Extra delay of the whole clock path, every lane and both taps, for a drift played by a bench
   void set_clock_shift_ps(double shift_ps);
   double clock_shift_ps() const { return clock_shift_ps_; }

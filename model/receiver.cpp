@@ -153,6 +153,13 @@ void Receiver::set_phase_skew(int lane, double data_ps, double edge_ps) {
   instants_[lane].valid = false;
 }
 
+void Receiver::set_sampler_offset(int lane, int sampler, double offset_mv) {
+  if (lane < 0 || lane >= lanes) throw std::out_of_range("lane outside 0 to 3");
+  if (sampler < data_even || sampler > edge_odd) throw std::out_of_range("sampler outside 0 to 3");
+  if (!std::isfinite(offset_mv)) throw std::invalid_argument("sampler offset that is not a number");
+  offset_mv_[lane][sampler] = offset_mv;
+}
+
 void Receiver::set_clock_shift_ps(double shift_ps) {
   if (!std::isfinite(shift_ps)) throw std::invalid_argument("clock shift that is not a number");
   if (shift_ps == clock_shift_ps_) return;

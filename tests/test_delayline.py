@@ -224,3 +224,84 @@ def test_an_edge_still_in_the_line_at_the_next_change_fails(tmp_path):
     with pytest.raises(ValueError, match="still in the line"):
         delayline.output_delays(path, [(0.0, launch, 1.5e-9), (launch + 0.5e-9, launch + 8 * PERIOD, 4e-9)],
                                 1.0, 1.5e-9)
+
+
+def test_either_phase_launches_the_first_edge_a_period_after_each_change():
+    bounds = [0.5e-9 + 0.013e-9 * index for index in range(12)]
+    segments = delayline.schedule(bounds, settle=1, margin=20 * PICO, either_phase=True)
+    phases = set()
+    for index, (change, launch, end) in enumerate(segments):
+        if index:
+            assert PERIOD - 1e-15 <= launch - change < 1.5 * PERIOD
+        on_ck = (launch - delayline.LEAD) / PERIOD
+        phases.add(abs(on_ck - round(on_ck)) < 1e-6)
+        ck, ckb = delayline.phase_launch(launch, "ck"), delayline.phase_launch(launch, "ckb")
+        assert min(ck, ckb) == pytest.approx(launch, abs=1e-18)
+        assert abs(ck - ckb) == pytest.approx(PERIOD / 2)
+        assert end == pytest.approx(launch + PERIOD / 2 + bounds[index] + 20 * PICO)
+    assert phases == {True, False}
+
+
+def test_phase_launch_takes_each_phase_on_its_own_grid():
+    lead = delayline.LEAD
+    assert delayline.phase_launch(lead + 3 * PERIOD, "ck") == pytest.approx(lead + 3 * PERIOD)
+    assert delayline.phase_launch(lead + 3 * PERIOD, "ckb") == pytest.approx(lead + 3.5 * PERIOD)
+    assert delayline.phase_launch(lead + 3.5 * PERIOD, "ck") == pytest.approx(lead + 4 * PERIOD)
+    assert delayline.phase_launch(lead + 3.5 * PERIOD, "ckb") == pytest.approx(lead + 3.5 * PERIOD)
+
+
+def test_line_alone_deck_loads_the_line_with_the_tap_gates_only():
+    data, edge, _, _ = delayline.carry_sequence()
+    segments = delayline.schedule([0.6e-9] * len(data), settle=1, either_phase=True)
+    deck = delayline.line_alone_deck(data, edge, segments, delayline.ACCURACY["bench"])
+    assert "xdgate ckd0 ckdb0 dtap_en ckd1 ckdb1 vdd 0 ermin_clkgate" in deck
+    assert "xegate cke0 ckeb0 etap_en cke1 ckeb1 vdd 0 ermin_clkgate" in deck
+    assert "ermin_deskew" not in deck and "Nload" not in deck
+    for net in ("ckd0", "ckdb0", "cke0", "ckeb0", "ckd1", "ckeb1"):
+        assert f"Cwire_{net} {net} 0 {{0.15f*wire_scale}}" in deck
+    assert f"tran 1p {segments[-1][2]:.4e} 0" in deck
+    for index, (change, launch, end) in enumerate(segments):
+        assert code_at(deck, "coded", 10, launch) == data[index]
+        assert code_at(deck, "codee", 9, end - 1e-12) == edge[index]
+
+
+class Wired:
+    corner = "ss_hot"
+
+    def __init__(self, wire_scale):
+        self.wire_scale = wire_scale
+
+
+def test_line_alone_bound_grows_with_code_and_wire_loads():
+    shortest, longest = delayline.LINE_ALONE_BOUNDS["ss_hot"]
+    assert delayline.line_alone_bound(Wired(1.0), 0, 0) == pytest.approx(shortest)
+    assert delayline.line_alone_bound(Wired(1.0), 0, 511) == pytest.approx(longest)
+    assert delayline.line_alone_bound(Wired(2.0), 1023, 0) == pytest.approx(
+        longest * (1 + delayline.WIRE_DELAY_SHARE))
+
+
+def test_step_agreement_picks_our_thinnest_and_largest_steps_in_either_order():
+    codes = [0, 1, 2, 3, 4, 5]
+    steps = [(0, 1), (1, 2), (2, 3), (3, 4), (4, 5)]
+    ours = np.array([100.0, 100.5, 101.5, 101.7, 103.7, 104.0])
+    converged = ours + np.array([0.0, 0.01, 0.0, -0.02, 0.0, 0.05])
+    rows = delayline.step_agreement({"ckd": ours}, {"ckd": converged}, codes, codes, steps, steps)
+    assert [row[1] for row in rows] == ["2 to 3", "4 to 5", "0 to 1", "3 to 4"]
+    assert rows[0][2] == pytest.approx(0.2) and rows[0][4] == pytest.approx(0.02)
+    assert rows[1][4] == pytest.approx(-0.05)
+    assert rows[3][2] == pytest.approx(2.0) and rows[3][3] == pytest.approx(2.02)
+    backwards = delayline.step_agreement({"ckd": converged}, {"ckd": ours}, codes, codes, steps, steps)
+    assert backwards[0][1] == "2 to 3" and backwards[0][4] == pytest.approx(-0.02)
+
+
+def test_step_agreement_of_runs_that_do_not_match_fails():
+    codes, steps = [0, 1, 2], [(0, 1), (1, 2)]
+    values = np.array([1.0, 2.0, 3.0])
+    with pytest.raises(ValueError):
+        delayline.step_agreement({"ckd": values}, {"cke": values}, codes, codes, steps, steps)
+    with pytest.raises(ValueError):
+        delayline.step_agreement({"ckd": values}, {"ckd": values[:2]}, codes, codes, steps, steps)
+    with pytest.raises(ValueError):
+        delayline.step_agreement({"ckd": values}, {"ckd": np.array([1.0, np.nan, 3.0])}, codes, codes, steps, steps)
+    with pytest.raises(ValueError):
+        delayline.step_agreement({}, {}, codes, codes, steps, steps)

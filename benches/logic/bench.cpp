@@ -49,6 +49,10 @@ Bench::Bench(const Setup& setup) : setup_(setup), random_(setup.seed) {
   for (int index = 0; index < lanes; ++index)
     receiver_->set_phase_skew(index, receiver_->phase_skew_ps(index, false) + setup.data_phase_skew_ps[index],
                               receiver_->phase_skew_ps(index, true) + setup.edge_phase_skew_ps[index]);
+  for (int index = 0; index < lanes; ++index)
+    for (int sampler = 0; sampler < 4; ++sampler)
+      if (!std::isnan(setup.lane[index].sampler_offset_mv[sampler]))
+        receiver_->set_sampler_offset(index, sampler, setup.lane[index].sampler_offset_mv[sampler]);
   if (!setup_.conditions) {
     ermin::Conditions nominal = conditions_;
     setup_.conditions = [nominal](double) { return nominal; };

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <cmath>
 #include <cstdint>
 #include <functional>
 #include <memory>
@@ -29,6 +30,8 @@ struct LaneSetup {
   double lp_skew_ps = 0;          // lp_n switches this long after lp_p
   bool stuck_sampler = false;     // every sampler of the lane reads one, so its trim search cannot balance
   int stuck_hs = -1;              // every HS bit, leader to trail, at this level (0 or 1), or -1
+  // data even, data odd, edge even, edge odd; NaN keeps the model's drawn offset
+  std::array<double, 4> sampler_offset_mv{NAN, NAN, NAN, NAN};
 };
 
 struct Setup {

@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <regex>
 #include <sstream>
@@ -646,19 +647,14 @@ constexpr int burst_timeout_bursts = 256;
 constexpr uint32_t flag_no_pair = 1u << 0;
 constexpr uint32_t failing_flags = 0x87;                 // no pair, trim, time-out, no eye
 
-CaseRun stuck_lane_of(const Options& options, int level, int training_bytes = 256, bool lp00_first = true) {
-  Setup setup = base(options);
-  setup.lane[stuck_lane].stuck_hs = level;
-  if (lp00_first) setup.writes.push_back({register_hs_settle, stuck_settle_words});
-  const std::vector<int> healthy = {0, 1, 3};
-  BurstPlan training = training_plan();
-  training.payload_bytes = training_bytes;
-  BurstPlan plan;
-  if (lp00_first) {
-    training.prepare_ps = stuck_prepare_ps;
-    plan.prepare_ps = stuck_prepare_ps;
-  }
+// Lane 2 stuck at level, trained with one plan and then judged over 8 bursts of another. A check
+// after training may fail the run and adds its note to the detail.
+using TrainedCheck = std::function<std::string(Bench&, Verdict&)>;
 
+CaseRun stuck_lane_in(Setup setup, int level, const BurstPlan& training, const BurstPlan& plan,
+                      const TrainedCheck& check = nullptr) {
+  setup.lane[stuck_lane].stuck_hs = level;
+  const std::vector<int> healthy = {0, 1, 3};
   CaseRun run;
   Bench bench(setup);
   bench.reset();
@@ -677,13 +673,27 @@ CaseRun stuck_lane_of(const Options& options, int level, int training_bytes = 25
   if (!bench.failed(stuck_lane)) run.verdict.fail(name + ", whose HS data is stuck, is not marked failed");
   else if (!(status & flag_no_pair) || (status & failing_flags & ~flag_no_pair))
     run.verdict.fail(name + " failed for another reason than its data, " + flags);
+  std::string note = check ? ", " + check(bench, run.verdict) : "";
 
   Tally tally;
   for (int burst = 0; burst < 8; ++burst) tally.add(bench.burst(plan), burst);
   judge(run.verdict, bench, tally, healthy);
   run.detail = name + " failed at burst " + std::to_string(failed_at) + ", the others trained in " + std::to_string(used) +
-               " bursts, " + figures(tally) + ", " + flags;
+               " bursts, " + figures(tally) + ", " + flags + note;
   return run;
+}
+
+CaseRun stuck_lane_of(const Options& options, int level, int training_bytes = 256, bool lp00_first = true) {
+  Setup setup = base(options);
+  if (lp00_first) setup.writes.push_back({register_hs_settle, stuck_settle_words});
+  BurstPlan training = training_plan();
+  training.payload_bytes = training_bytes;
+  BurstPlan plan;
+  if (lp00_first) {
+    training.prepare_ps = stuck_prepare_ps;
+    plan.prepare_ps = stuck_prepare_ps;
+  }
+  return stuck_lane_in(setup, level, training, plan);
 }
 CaseRun case_stuck_at_0(const Options& options) { return stuck_lane_of(options, 0); }
 CaseRun case_stuck_at_1(const Options& options) { return stuck_lane_of(options, 1); }
@@ -693,6 +703,44 @@ CaseRun case_stuck_at_1(const Options& options) { return stuck_lane_of(options, 
 // the stuck lane.
 CaseRun case_stuck_short_0(const Options& options) { return stuck_lane_of(options, 0, 90, false); }
 CaseRun case_stuck_short_1(const Options& options) { return stuck_lane_of(options, 1, 90, false); }
+
+// Lane 2 stuck at 0, 40 ns of LP-00 before every leader and HS_SETTLE at reset, with lane 2's data
+// samplers set 0.72 of a trim step above and below zero. A search from such an offset halves back to
+// code +1 or -1, whose imbalance points to 0, and its single steps stop at 0 as the imbalance turns,
+// so the offsets stay as the residuals, of opposite sign and 1.2 times the 2 mV noise at tt. LP-00
+// then gives the even sampler mostly zeros and the odd one mostly ones. At tt every word of SYNC
+// decided on LP-00 holds both levels, and 15 or 16 of them a burst follow the settle words, against
+// the 20 below which the stuck rule fails the lane.
+constexpr double opposite_offset_steps = 0.72;
+
+// threshold of a sampler after its trim, as the model takes it: bit 4 of the trim lowers it
+double residual_mv(double offset_mv, int trim, double step_mv) {
+  int magnitude = trim & 15;
+  return offset_mv + step_mv * ((trim & 16) ? -magnitude : magnitude);
+}
+
+CaseRun case_stuck_opposite_offsets(const Options& options) {
+  Setup setup = base(options);
+  const ermin::Parameters parameters = ermin::load_parameters(setup.parameters);
+  double step_mv = parameters.sampler_trim_step_mv, noise_mv = parameters.sampler_noise_mv;
+  double offset_mv = opposite_offset_steps * step_mv;
+  setup.lane[stuck_lane].sampler_offset_mv[0] = offset_mv;
+  setup.lane[stuck_lane].sampler_offset_mv[1] = -offset_mv;
+  BurstPlan training = training_plan();
+  BurstPlan plan;
+  training.prepare_ps = stuck_prepare_ps;
+  plan.prepare_ps = stuck_prepare_ps;
+  auto residuals = [=](Bench& bench, Verdict& verdict) {
+    const ermin::LaneCodes codes = bench.codes().lane[stuck_lane];
+    double even = residual_mv(offset_mv, codes.sampler_trim[0], step_mv);
+    double odd = residual_mv(-offset_mv, codes.sampler_trim[1], step_mv);
+    char text[96];
+    std::snprintf(text, sizeof text, "lane %d residuals %+.2f and %+.2f mV", stuck_lane, even, odd);
+    if (!(even > noise_mv && odd < -noise_mv)) verdict.fail(std::string(text) + ", not of opposite sign beyond the noise");
+    return std::string(text);
+  };
+  return stuck_lane_in(setup, 0, training, plan, residuals);
+}
 
 // Train with one plan for training and after it, then judge every lane that trained. A lane may
 // instead fail with a flag unless every lane must train.
@@ -807,6 +855,7 @@ const Case cases[] = {
     {"stuck_at_1", case_stuck_at_1},
     {"stuck_short_0", case_stuck_short_0},
     {"stuck_short_1", case_stuck_short_1},
+    {"stuck_opposite_offsets", case_stuck_opposite_offsets},
     {"short_leader", case_short_leader},
     {"lp00_reset_settle", case_lp00_reset_settle},
     {"long_trail", case_long_trail},

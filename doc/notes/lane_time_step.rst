@@ -328,3 +328,59 @@ in the reference, and +0.089 / +0.090 UI with Gear at 1e-16 C.
 The lane's budget allows twice the Newton iterations of the 5 ps deck in the sign-off run of commit
 7d41c35, 131,816 at tt and 124,334 at ss_hot. The 10 ps deck takes 1.87 times at tt and 1.52 times at
 ss_hot.
+
+Present cells and codes
+-----------------------
+
+The runs above used the cells and codes of commit eace211. We ran the tt lane deck of the clean-clone
+sign-off run of commit 50a65e5 again, with its trained codes and the present CTLE, sampler, delay line
+and deskew, through ``benches/clock_convergence.py RUN`` against Gear at 1e-17 C with a 10 ps step
+(292,341 Newton iterations, schematic).
+
+.. list-table:: tt lane deck of commit 50a65e5 against Gear at 1e-17 C with a 10 ps step, schematic
+   :header-rows: 1
+
+   * - Net
+     - Edges
+     - Mean (ps)
+     - Worst (ps)
+   * - ``gck``
+     - 160
+     - +0.15
+     - +0.45
+   * - ``gckb``
+     - 160
+     - +0.14
+     - +0.87
+   * - ``ckd``
+     - 133
+     - +0.72
+     - +1.02
+   * - ``ckdb``
+     - 133
+     - +0.71
+     - +1.28
+   * - ``cke``
+     - 133
+     - +0.65
+     - +0.98
+   * - ``ckeb``
+     - 133
+     - +0.68
+     - +1.21
+   * - ``bclk``
+     - 33
+     - +0.94
+     - +1.64
+   * - ``bclkd``
+     - 33
+     - +0.96
+     - +1.36
+   * - ``bclke``
+     - 33
+     - +0.87
+     - +1.29
+
+Every sampling clock edge lies within 1.28 ps of the reference, and every edge of a timing net within
+1.64 ps, on the byte clock ``bclk``. That is 0.16 ps more than on the cells of commit eace211 and within
+the 2 ps that the lane's timing figures are allowed. We did not run the other corners again.

@@ -345,6 +345,31 @@ void test_phase_skew() {
              "a longer data code samples late, so the error grows");
 }
 
+// A set offset replaces the drawn one of that sampler alone. With cal each sampler gives the sign of
+// its own threshold, and 20 mV is ten times the noise.
+void test_sampler_offset() {
+  const auto p = ermin::parse_parameters(example);
+  ermin::Receiver receiver(p, {0.0, 18.0, -25.0, 30.0}, 7);
+  auto codes = codes_at(500, 250);
+  codes.cal = true;
+  receiver.set_sampler_offset(2, 0, 20);
+  receiver.set_sampler_offset(2, 1, -20);
+  check_near(receiver.sampler_offset_mv(2, 0), 20, 0, "data even offset read back");
+  check_near(receiver.sampler_offset_mv(2, 1), -20, 0, "data odd offset read back");
+  check_near(receiver.sampler_offset_mv(2, 2), 0, 0, "edge even keeps its drawn offset");
+  check_near(receiver.sampler_offset_mv(1, 0), 0, 0, "another lane keeps its drawn offset");
+  uint8_t data = 0, edge = 0;
+  for (int n = 0; n <= receiver.latency_bytes(); ++n) receiver.byte(2, codes, 0x00, &data, &edge);
+  check(data == 0xAA, "even offset raised and odd lowered give 0xAA, got " + std::to_string(data));
+  // the trim acts on the set offset: 15 steps down take the even threshold to -30 mV
+  codes.sampler_trim[0] = 16 + 15;
+  receiver.byte(2, codes, 0x00, &data, &edge);
+  check(data == 0xFF, "even sampler trimmed past its set offset reads one, got " + std::to_string(data));
+  check_throws([&] { receiver.set_sampler_offset(4, 0, 0); }, "sampler offset on lane 4");
+  check_throws([&] { receiver.set_sampler_offset(0, 4, 0); }, "sampler 4");
+  check_throws([&] { receiver.set_sampler_offset(0, 0, std::nan("")); }, "sampler offset that is not a number");
+}
+
 // A clock shift moves both taps of every lane by itself, later for a positive shift, and the error
 // follows it with its sign.
 void test_clock_shift() {
@@ -424,6 +449,7 @@ int main(int argc, char** argv) {
     test_input_sum();
     test_undriven();
     test_phase_skew();
+    test_sampler_offset();
     test_clock_shift();
     test_timing();
     if (argc > 1) test_file(argv[1]);

@@ -19,7 +19,7 @@ This tree holds one data lane and the clock lane as hand-written SPICE on ASAP7,
 
 ## Results
 
-The lane figures below come from the lane bench (`benches/lane.py`, bench `lane` of `signoff/ermin.toml`) on the schematic netlists of the blocks in `analog/`. Nothing is extracted, because nothing analog is drawn on ASAP7. The bench characterises the blocks at the corner and trains the logic on the model built from them, with the model's mismatch set to zero. It then runs the transistor lane with lane 0's trained delay, deskew, per-phase trim and sampler trim codes. The gate delay, divider hold and LP filter come from the logic's log of its last burst, and every other enable spacing is checked against that log. One burst from STOP carries the sync byte and 144 bits of PRBS7, so a zero error count shows that the lane carries data at that corner and proves no low error rate. Every deck loads the kit's BSIM-CMG built with Newton limiting. The lane decks that give timing figures run on the trapezoidal rule with a charge tolerance of 3e-17 C and a 10 ps maximum step, which places every clock edge of the timing figures within 1.5 ps of a converged run at tt, and the stretch runs keep the cheaper 5 ps step at the default tolerances (`doc/notes/lane_breakpoints.rst`, `doc/notes/lane_time_step.rst`).
+The lane figures below come from the lane bench (`benches/lane.py`, bench `lane` of `signoff/ermin.toml`) on the schematic netlists of the blocks in `analog/`. Nothing is extracted, because nothing analog is drawn on ASAP7. The bench characterises the blocks at the corner and trains the logic on the model built from them, with the model's mismatch set to zero. It then runs the transistor lane with lane 0's trained delay, deskew, per-phase trim and sampler trim codes. The gate delay, divider hold and LP filter come from the logic's log of its last burst, and every other enable spacing is checked against that log. One burst from STOP carries the sync byte and 144 bits of PRBS7, so a zero error count shows that the lane carries data at that corner and proves no low error rate. Every deck loads the kit's BSIM-CMG built with Newton limiting. The lane decks that give timing figures run on the trapezoidal rule with a charge tolerance of 3e-17 C and a 10 ps maximum step, which places every sampling clock edge within 1.28 ps and every clock edge of the timing figures within 1.64 ps of a converged run at tt (`benches/clock_convergence.py` on the tt lane deck of the clean-clone sign-off run of commit 50a65e5), and the stretch runs keep the cheaper 5 ps step at the default tolerances (`doc/notes/lane_breakpoints.rst`, `doc/notes/lane_time_step.rst`).
 
 The five columns come from the clean-clone `.ci/run` of commit ebbf6d0 (empty HOME, eight cores shared by every bench, nothing else of ours on the machine), which ended SIGNOFF OPEN in 59 minutes of wall time (3,522 s). Since the run of commit 024988e the data CTLE has 96-fin input pairs, a common mode held by feedback and the calibration that the sampler had before, and the tracking loop moves up to 12 codes a burst. The eyes grew by 62 to 119 mV and the energy per bit at tt by 6%. The edge samplers voted for the whole short payload, so the energy includes them, an upper bound for a 4 kB burst, which runs them for 16 of its 2,048 words.
 
@@ -40,9 +40,9 @@ The sampling point is the circular mean over the payload of each data sampler's 
 
 The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/logic/run.py`) passes all 24 of its cases (`doc/verification.rst`), and the Icarus reset test finds no unknown output. The model bench (`python3 benches/model.py --corner C`) trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner with no error (an estimate with 1 ps rms jitter and 2 mV rms noise). In the clean-clone run of commit ebbf6d0 its worst sampling point lay 0.064 UI from the eye centre at tt, 0.084 at ss_cold, 0.062 at ss_hot, 0.065 at ff_cold and 0.067 at ff_hot, against the specification's 0.1 UI. With the present CTLE and the earlier 8 codes a burst the run of commit 8e36c8c had reached 0.106 UI at ss_hot, and 12 codes follow the supply ramp more closely (note "Tracking too slow for the supply ramp, then too fast to sit still"). The training trace of the tt drift run is `doc/plots/training_tt.png` (model, drawn by `make plots`' plot script from an earlier run's `training.csv`, before the logic repairs of the last review).
 
-The block benches hold the CTLE, the sampler and the delay line on transistors. The ctle bench (`benches/ctle.py`) runs PRBS7 through the channel into the data CTLE loaded by its four samplers, clocked as in the lane, at every corner and at the crossings of slow transistors with fast passives and fast transistors with slow passives. In the clean-clone run of commit ebbf6d0 its eye was at least 140.9 mV and 0.734 UI and its output common mode lay between 0.234 and 0.264 V (schematic, `doc/datasheet.rst`, section CTLE). The sampler bench (`benches/sampler.sp`) clocks the even data sampler from the data deskew with the DESER and divider on ckd, as in the lane, and feeds it from the data CTLE of the corner with `cal` high and the test input in series. In the same run the sampler resolved 30 mV untrimmed within 39.5 ps at the slow corners against the specification's 60 ps, and within 50.7 ps with every wire load doubled. The offset bench (`benches/offset.py`) trims 20 mismatch seeds of the sampler with `rtl/ermin_trim_search.sv` itself, run in Icarus on the transistor sampler's decisions, with the inputs at the CTLE's own output common mode at the corner, and in the same run left at most 6.79 mV (ss_cold and ss_hot) against the specification's 10 mV. That bench found three faults of the sampler, mended since: its calibration short put about 43 mV between the input gates, its trim bank fell short of ±45 mV at ff, and its calibration devices left 10.7 mV at the CTLE's common mode at ss_cold, so calibration moved into the CTLE (design notes "Sampler offset with cal high differs from its offset on data", "Sampler trim range short at the fast corners" and "Sampler offset at the CTLE's common mode"). A unit slip in the sampler's wire-load annotation, 0.15 pF for 0.15 fF on the plate of the largest trim capacitor, is the planted layout fault, and the sampler bench catches it at both slow corners with 535.6 and 539.7 ps. The delay line bench (`benches/delayline.py`) runs both taps through their tap gates and deskews, loaded as in the lane, and finds every carry forward with steps of 0.19 to 1.77 ps and ranges of 346 to 389 ps at tt, ss_cold, ss_hot and ff_cold (schematic, `signoff sim`), but at about 37 CPU minutes a corner it is not yet in the sign-off configuration. Each block's shortest deck also ran at six crossings of process, supply, temperature and passives that the locked corners do not reach (`make crossed-corners`, schematic). The first data CTLE's eye through the channel narrowed there to 42 mV and 0.36 UI at ss, 85 °C and fast passives (the run on the working tree over commit b163fe6), and the present CTLE keeps 129 mV and 0.70 UI into fixed loads (`benches/crossed_corners.py --locked --blocks bias ctle ctle_eye ctle_cal` on the cell of commit 83f3773, `doc/datasheet.rst`, section Crossed corners).
+The block benches hold the CTLE, the sampler and the delay line on transistors. The ctle bench (`benches/ctle.py`) runs PRBS7 through the channel into the data CTLE loaded by its four samplers, clocked as in the lane, at every corner and at the crossings of slow transistors with fast passives and fast transistors with slow passives. In the clean-clone run of commit ebbf6d0 its eye was at least 140.9 mV and 0.734 UI and its output common mode lay between 0.234 and 0.264 V (schematic, `doc/datasheet.rst`, section CTLE). The sampler bench (`benches/sampler.sp`) clocks the even data sampler from the data deskew with the DESER and divider on ckd, as in the lane, and feeds it from the data CTLE of the corner with `cal` high and the test input in series. In the same run the sampler resolved 30 mV untrimmed within 39.5 ps at the slow corners against the specification's 60 ps, and within 50.7 ps with every wire load doubled. The offset bench (`benches/offset.py`) trims 20 mismatch seeds of the sampler with `rtl/ermin_trim_search.sv` itself, run in Icarus on the transistor sampler's decisions, with the inputs at the CTLE's own output common mode at the corner, and in the same run left at most 6.79 mV (ss_cold and ss_hot) against the specification's 10 mV. That bench found three faults of the sampler, mended since: its calibration short put about 43 mV between the input gates, its trim bank fell short of ±45 mV at ff, and its calibration devices left 10.7 mV at the CTLE's common mode at ss_cold, so calibration moved into the CTLE (design notes "Sampler offset with cal high differs from its offset on data", "Sampler trim range short at the fast corners" and "Sampler offset at the CTLE's common mode"). A unit slip in the sampler's wire-load annotation, 0.15 pF for 0.15 fF on the plate of the largest trim capacitor, is the planted layout fault, and the sampler bench catches it at both slow corners with 535.6 and 539.7 ps. The delay line bench (`benches/delayline.py`) runs both taps of the line alone into the lane's tap gates through every carry of every bit, and on the working tree over commit 50a65e5 it found every carry forward at every corner, with steps of +0.124 to 1.90 ps and ranges of 346.5 to 388.5 ps (schematic, `doc/datasheet.rst`, section Delay line). Its three thinnest steps and largest step lie within 0.011 ps of a converged run at tt, ff_cold and ff_hot. A run costs about 0.25 to 0.39 of the tt lane deck's CPU time against the 0.28 it may take. Each block's shortest deck also ran at six crossings of process, supply, temperature and passives that the locked corners do not reach (`make crossed-corners`, schematic). The first data CTLE's eye through the channel narrowed there to 42 mV and 0.36 UI at ss, 85 °C and fast passives (the run on the working tree over commit b163fe6), and the present CTLE keeps 129 mV and 0.70 UI into fixed loads (`benches/crossed_corners.py --locked --blocks bias ctle ctle_eye ctle_cal` on the cell of commit 83f3773, `doc/datasheet.rst`, section Crossed corners).
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints: the IBIS-AMI library and its row, the delay rows with the delay line bench's cost and unrun sweeps, the leader that the lane deck shortens, the ff_cold lane deck's Newton iterations, the CPU time of the ctle bench, the dither of the per-lane tracking loops, the flow bench, and the two planted circuit faults.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints: the IBIS-AMI library and its row, the delay line bench's cost and unrun sweeps, the leader that the lane deck shortens, the ff_cold lane deck's Newton iterations, the CPU time of the ctle bench, the dither of the per-lane tracking loops, the flow bench, and the two planted circuit faults.
 
 ## Setting up and running
 
@@ -57,6 +57,8 @@ The project needs ngspice 45 with OSDI, OpenVAF, the ASAP7 kit under `$PDK_ROOT`
 | `make lane` | Runs the lane bench at tt through `signoff sim`, prints its figures and writes `doc/plots/eye_tt.png` |
 | `make margin-scan` | Runs the transistor lane at tt over data codes around the trained one, bisects each edge of the error-free range to 1/32 UI and writes `doc/plots/margin_tt.png` (eleven or more lane decks, outside CI) |
 | `make crossed-corners` | Runs each block's shortest deck at six crossed corners and at the locked corners nearest them, outside CI, and writes `build/crossed_corners.txt` |
+| `make delayline CORNER=C` | Runs the delay line bench's path deck through the tap gates and deskews with two mismatch seeds at one corner, outside CI |
+| `make delayline-accuracy CORNER=C` | Runs the delay line's sign-off deck beside the same deck run to convergence and compares their thinnest and largest steps, outside CI |
 | `make delayline-seeds CORNER=C` | Runs the delay line bench's phase-skew deck over 20 mismatch seeds at one corner, outside CI |
 | `make delayline-sweep CORNER=C` | Steps both deskews and both taps of the delay line through every code at one corner, outside CI |
 | `python3 benches/offset.py --corner C` | Runs the offset bench at one corner outside sign-off |
