@@ -186,11 +186,9 @@ def control(stop, accuracy, vectors):
             ".end"]
 
 
-def line_deck(data_codes, edge_codes, segments, accuracy, deskews=(DESKEW_MID, DESKEW_MID)):
-    """Both taps on a running clock, codes changed at each segment's start."""
-    starts = [change for change, _, _ in segments]
-    stop = segments[-1][2] + AFTER_LINE
-    lines = ["ermin delay line: both taps through their tap gates and deskews on a running clock",
+def clocked_line(title, data_codes, edge_codes, starts):
+    """The line on a running clock from bench inverters, its codes set from starts."""
+    lines = [title,
              "vdd vdd 0 {vdd}",
              "",
              "* clock drivers",
@@ -202,11 +200,19 @@ def line_deck(data_codes, edge_codes, segments, accuracy, deskews=(DESKEW_MID, D
     lines += ["", "* line codes through the logic output resistance"]
     lines += code_sources("coded", DATA_BITS, data_codes, starts, EDGE)
     lines += code_sources("codee", EDGE_BITS, edge_codes, starts, EDGE)
-    lines += ["",
-              f"xline ck ckb {' '.join(bus('coded', 9))} {' '.join(bus('codee', 8))} "
-              "ckd0 ckdb0 cke0 ckeb0 vdd 0 ermin_delayline",
-              "Cwire_ck ck 0 {0.15f*wire_scale}",
-              "Cwire_ckb ckb 0 {0.15f*wire_scale}"]
+    return lines + ["",
+                    f"xline ck ckb {' '.join(bus('coded', 9))} {' '.join(bus('codee', 8))} "
+                    "ckd0 ckdb0 cke0 ckeb0 vdd 0 ermin_delayline",
+                    "Cwire_ck ck 0 {0.15f*wire_scale}",
+                    "Cwire_ckb ckb 0 {0.15f*wire_scale}"]
+
+
+def line_deck(data_codes, edge_codes, segments, accuracy, deskews=(DESKEW_MID, DESKEW_MID)):
+    """Both taps on a running clock, codes changed at each segment's start."""
+    starts = [change for change, _, _ in segments]
+    stop = segments[-1][2] + AFTER_LINE
+    lines = clocked_line("ermin delay line: both taps through their tap gates and deskews on a running clock",
+                         data_codes, edge_codes, starts)
     lines += tap_lines(deskews, starts=starts)
     lines += control(stop, accuracy, ["ck", "ckb", *OUTPUTS, *LINE_OUTPUTS.values()])
     return "\n".join(lines) + "\n"
@@ -216,25 +222,9 @@ def line_alone_deck(data_codes, edge_codes, segments, accuracy):
     """Both taps on a running clock into the lane's tap gates, open, codes changed at each segment's start."""
     starts = [change for change, _, _ in segments]
     stop = segments[-1][2]
-    lines = ["ermin delay line: both taps into the tap gates on a running clock",
-             "vdd vdd 0 {vdd}",
-             "",
-             "* clock drivers",
-             f"vsource_p source_p 0 pulse(0 {{vdd}} {LEAD - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} "
-             f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
-             f"vsource_n source_n 0 pulse({{vdd}} 0 {LEAD - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} "
-             f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"]
-    lines += clock_drivers("source_p", "source_n")
-    lines += ["", "* line codes through the logic output resistance"]
-    lines += code_sources("coded", DATA_BITS, data_codes, starts, EDGE)
-    lines += code_sources("codee", EDGE_BITS, edge_codes, starts, EDGE)
-    lines += ["",
-              f"xline ck ckb {' '.join(bus('coded', 9))} {' '.join(bus('codee', 8))} "
-              "ckd0 ckdb0 cke0 ckeb0 vdd 0 ermin_delayline",
-              "Cwire_ck ck 0 {0.15f*wire_scale}",
-              "Cwire_ckb ckb 0 {0.15f*wire_scale}",
-              "",
-              "* tap gates, open, as in the lane"]
+    lines = clocked_line("ermin delay line: both taps into the tap gates on a running clock",
+                         data_codes, edge_codes, starts)
+    lines += ["", "* tap gates, open, as in the lane"]
     lines += static_lines("dtap_en", "{vdd}") + static_lines("etap_en", "{vdd}")
     lines += ["xdgate ckd0 ckdb0 dtap_en ckd1 ckdb1 vdd 0 ermin_clkgate",
               "xegate cke0 ckeb0 etap_en cke1 ckeb1 vdd 0 ermin_clkgate",

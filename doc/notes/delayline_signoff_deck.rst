@@ -189,7 +189,7 @@ Each run's share of the tt lane deck's CPU time is bounded at 0.28. The three at
      - Cost
      - Why it does not stand
    * - The line alone, Gear at 1.5 ps, one period of wait, the line-alone bounds (41.2 ns at tt)
-     - about 570 CPU s at tt from the run of 57.4 ns, 0.25 of the lane deck
+     - about 550 CPU s at tt, scaled from the run of 57.4 ns, 0.24 of the lane deck
      - steps up to 0.107 ps from the converged run at ff_hot and 0.083 ps at ff_cold, and a step 0.24 ps from its settled value at ff_cold
    * - Larger steps, a tighter charge tolerance, the trapezoidal rule at 1.5 to 3 ps, higher Gear order
      - 480 to 725 CPU s at tt on the run of 57.4 ns
