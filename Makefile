@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= tt
 LANE_RUN := build/signoff/ermin.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all venv osdi test lane channel model lint signoff plots margin-scan crossed-corners delayline delayline-accuracy delayline-seeds delayline-sweep clean
+.PHONY: all venv osdi test lane channel model lint signoff plots margin-scan crossed-corners delayline delayline-accuracy delayline-seeds delayline-sweep flow clean
 
 RTL := rtl/ermin_pkg.sv $(filter-out rtl/ermin_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
@@ -84,6 +84,12 @@ delayline-sweep: venv osdi
 	  $(PYTHON) benches/delayline.py --corner $(CORNER) --folder build/delayline/sweep_$(CORNER) --sweep $$kind \
 	    --workers $(WORKERS) || exit 1; \
 	done
+
+# The logic through the stock OpenROAD flow on asap7 (benches/flow.py), outside CI
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+flow: venv
+	$(PYTHON) benches/flow.py --folder build/flow
 
 clean:
 	rm -rf build

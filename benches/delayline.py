@@ -101,11 +101,16 @@ def carry_sequence():
     return lists[0], lists[1], steps[0], steps[1]
 
 
-def line_bound(corner, data, edge):
-    """Upper bound of the line's delay, taken as linear in the larger of the two taps' code fractions."""
-    shortest, longest = LINE_BOUNDS[corner]
+def bound_between(bounds, data, edge):
+    """A delay bound linear in the larger of the two taps' code fractions, from its (lowest, highest) codes."""
+    shortest, longest = bounds
     fraction = max(data / ((1 << DATA_BITS) - 1), edge / ((1 << EDGE_BITS) - 1))
     return shortest + (longest - shortest) * fraction
+
+
+def line_bound(corner, data, edge):
+    """Upper bound of the line's delay through the tap gates and deskews."""
+    return bound_between(LINE_BOUNDS[corner], data, edge)
 
 
 def schedule(bounds, settle=SETTLE_PERIODS, margin=MARGIN, either_phase=False):
@@ -363,14 +368,12 @@ def header(setup):
 
 
 def line_alone_bound(setup, data, edge):
-    """Upper bound of the line's own delay at a code pair, linear in the larger code fraction and the wire scale."""
-    shortest, longest = LINE_ALONE_BOUNDS[setup.corner]
-    fraction = max(data / ((1 << DATA_BITS) - 1), edge / ((1 << EDGE_BITS) - 1))
-    return (shortest + (longest - shortest) * fraction) * (1 + WIRE_DELAY_SHARE * (setup.wire_scale - 1))
+    """Upper bound of the line's own delay at a code pair, linear in the wire scale."""
+    return bound_between(LINE_ALONE_BOUNDS[setup.corner], data, edge) * (1 + WIRE_DELAY_SHARE * (setup.wire_scale - 1))
 
 
 def carry_plan(setup, deck):
-    """Codes, steps, segments, deck text and measured taps of the carry deck through the tap gates or alone."""
+    """The carry sequence, its segments, the deck writer, the timed outputs and the longest edge delay."""
     data_codes, edge_codes, data_steps, edge_steps = carry_sequence()
     if deck == "line":
         bounds = [line_alone_bound(setup, data, edge) for data, edge in zip(data_codes, edge_codes)]
@@ -550,6 +553,8 @@ def main(argv=None):
     parser.add_argument("--sweep", choices=("taps", "deskews"))
     parser.add_argument("--workers", type=int, default=1)
     args = parser.parse_args(argv)
+    if args.check_accuracy and args.deck != "line":
+        parser.error("--check-accuracy compares the line-alone sign-off deck only")
 
     if "SIGNOFF_DIR" in os.environ:
         setup = Setup.from_signoff()

@@ -530,13 +530,28 @@ The sampler, offset and delay line benches, the layout fault and the crossed cor
    * - R28
      - The delay line bench in sign-off at 37 CPU minutes a run would take CI to about 109 minutes, and the flow, the faults and IBIS-AMI then past CI's 120-minute limit.
      - serious
-     - The sign-off deck is the line alone at 127,000 to 171,000 Newton iterations a run, and CI keeps within 90 minutes of wall time. A run still takes about 0.25 to 0.39 of the tt lane deck's CPU time against its 0.28.
+     - The sign-off deck is the line alone at 127,000 to 171,000 Newton iterations a run, and CI keeps within 90 minutes of wall time. In the clean-clone CI run of commit 45c95aa a run took 0.30 to 0.44 of the tt lane deck's CPU time against its 0.28.
      - CI's wall time and each bench's share of the tt lane deck at each landing. The row ``delayline-budget`` stays in ``signoff/pending``.
    * - R33
      - The first accuracy bound for the delay steps, 0.05 ps, equalled the thinnest carry of the line alone at ff_hot, so a reading of +0.04 ps against a converged −0.01 ps would pass both.
      - minor
      - The sign-off deck's three thinnest steps and largest step of each output lie within 0.0107 ps of the same deck run with Gear at 0.5 ps and 1e-16 C at tt, 0.0111 ps at ff_cold and 0.0077 ps at ff_hot. The thinnest carry of the converged run is +0.119 ps at ff_hot.
      - ``make delayline-accuracy CORNER=tt``, ``ff_cold`` and ``ff_hot``, recorded in ``doc/notes/delayline_signoff_deck.rst``; ``tests/test_delayline.py`` for the comparison.
+   * - R20
+     - A circuit fault aimed at a lane row reruns the lane at every corner, and a slip that only shifts a characterised delay is trained out, so the fault that must move a model row would be unaffordable or uncaught.
+     - serious
+     - The fault ``delayline_edge_varactor_flavour`` puts the edge tap's varactors on the lvt flavour, so each edge code adds 13 to 16% less delay than two data codes. The model takes the shorter edge table from its line deck, and as tracking moves E1 and E2 with the supply ramp and temperature sweep the data code E1 + E2 moves the data clock further than the edges. The worst sampling error rose to 0.109 to 0.210 UI against 0.062 to 0.084 UI clean (``python3 benches/model.py --corner C`` on a patched copy of the tree, model characterised on schematic decks).
+     - The ``[[fault]]`` entry aimed at ``sampling_point``, caught at every corner in sign-off.
+   * - R29
+     - A fourth fault aimed at the delay line bench would rerun it at five corners and take CI to about 109 minutes.
+     - serious
+     - The second circuit fault, ``ctle_reference_flavour_slip``, is aimed at the ctle bench. It puts the CTLE's common-mode reference input on the rvt flavour and raises the output common mode by 119.5 to 123.0 mV, past 0.3 V at every corner, in 210.5 CPU seconds over the five decks.
+     - The ``[[fault]]`` entry aimed at ``ctle_common_mode``, and the faults' CPU time at each landing.
+   * - R31
+     - The model takes each tap on straight lines through three codes, so a slip in the fine bits cannot move a model row.
+     - serious for the fault
+     - The model-moving fault changes every code of the edge tap, which the line deck's three codes see. A clock path more sensitive to supply was tried first and the loop followed it up to 2.5 times the clean sensitivity (``doc/notes/planted_circuit_faults.rst``).
+     - The ``[[fault]]`` entry ``delayline_edge_varactor_flavour``.
 
 Review of the CTLE's common-mode loop and calibration
 -----------------------------------------------------

@@ -570,3 +570,37 @@ connects the top with ``.*``, so a new output port stops it compiling until the 
 tests, ``python3 -m unittest benches/reset/test_run_reset.py``, run it on copies of the RTL with one
 and two outputs undriven and with a flop's reset removed in every lane, and on a missing and a
 garbled RTL folder.
+
+Physical implementation
+-----------------------
+
+``flow/config.mk`` takes the logic through the stock OpenROAD flow scripts on asap7, with synthesis at
+the slow corner and the slow and fast corners in every later step, and ``benches/flow.py`` (``make
+flow``) runs it and times the routed database with ``flow/timing.tcl`` at each corner on its extracted
+parasitics. The constraints in ``flow/ermin_logic.sdc`` are in ps and fF and apply a 5% on-chip
+variation derate to every delay.
+
+.. list-table:: Clocks and crossings of the constraints
+   :header-rows: 1
+
+   * - Clock or path
+     - Constraint
+   * - ``wclk``
+     - 2,000 ps
+   * - ``bclk[i]``, ``bclke[i]``, one clock each
+     - 1,000 ps
+   * - gearbox pointers and words, byte clocks into ``wclk``
+     - at most one byte period of data path, no hold check, since the pointers are Gray-coded into two registers and a word is read only after its pointer has crossed
+   * - ``wclk`` into the byte clocks
+     - false path, since ``div_rstb`` is the only such signal and it moves only while it holds the byte clocks stopped
+   * - ``rst_n``, the LP lines of every lane and of the clock lane
+     - false path into their two-register synchronisers
+   * - ``data_byte``, ``edge_byte``
+     - 300 ps after the rising edge of their byte clock, taken on its falling edge
+   * - register bus and every output
+     - 20% of the word period on ``wclk``
+
+The flow bench is not in sign-off yet. The logic maps to 44,172 cells, and the sequencer's update,
+which works out every lane's codes in one word clock, is about 13 ns deep at the slow corner. The
+figures and the attempts are in the note "Logic too large for the flow's budget and too deep for the
+word clock".

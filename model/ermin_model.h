@@ -159,6 +159,8 @@ class Receiver {
   double sampling_time_s(int lane, const LaneCodes&, bool edge, bool odd) const;
   double phase_skew_ps(int lane, bool edge) const { return edge ? edge_skew_ps_[lane] : data_skew_ps_[lane]; }
   double sampler_offset_mv(int lane, int sampler) const { return offset_mv_[lane][sampler]; }
+  // a sampler's offset moved by its trim code, the threshold that decisions are taken against
+  double threshold_mv(int lane, int sampler, int trim) const;
 
  private:
   // the codes and settings that the four instants of a lane were worked out for

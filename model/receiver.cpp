@@ -279,6 +279,12 @@ double Receiver::input_v(int lane, double time) const {
   return (sums[0] * (1 - share) + sums[1] * share) * parameters_.transmitter_swing_v;
 }
 
+double Receiver::threshold_mv(int lane, int sampler, int trim) const {
+  const int magnitude = trim & ((1 << trim_magnitude_bits) - 1);
+  const bool lowers = (trim >> trim_magnitude_bits) & 1;
+  return offset_mv_[lane][sampler] + parameters_.sampler_trim_step_mv * (lowers ? -magnitude : magnitude);
+}
+
 bool Receiver::decide(int lane, int sampler, const LaneCodes& codes, double time) {
   const auto& p = parameters_;
   auto& random = random_[lane];
@@ -286,11 +292,7 @@ bool Receiver::decide(int lane, int sampler, const LaneCodes& codes, double time
   time += p.jitter_ps * 1e-12 * normal(random);
   const double input_mv = codes.cal ? 0.0 : 1e3 * input_v(lane, time);
 
-  const int trim = codes.sampler_trim[sampler];
-  const int magnitude = trim & ((1 << trim_magnitude_bits) - 1);
-  const bool lowers = (trim >> trim_magnitude_bits) & 1;
-  const double threshold_mv = offset_mv_[lane][sampler] + p.sampler_trim_step_mv * (lowers ? -magnitude : magnitude);
-  const double overdrive_mv = input_mv + p.sampler_noise_mv * normal(random) - threshold_mv;
+  const double overdrive_mv = input_mv + p.sampler_noise_mv * normal(random) - threshold_mv(lane, sampler, codes.sampler_trim[sampler]);
 
   // A decision that would resolve later than one UI is a coin toss, as the first DESER stage takes it then.
   if (!(std::abs(overdrive_mv) >= coin_below_mv_)) return std::uniform_int_distribution<int>(0, 1)(random) == 1;

@@ -132,60 +132,65 @@ module ermin_sequencer
   logic [LANES-1:0][1:0]   right_done, right_done_next;
   logic [LANES-1:0][1:0][9:0] eye_left_next, eye_right_next;
 
+  // Arithmetic is 20 bits signed, which holds every code, vote sum, product and rate here, where int
+  // would synthesise 32-bit adders and comparators.
+  typedef logic signed [19:0] value_t;
+  localparam value_t RATE_LIMIT = value_t'(TRACK_RATE_MAX <<< TRACK_RATE_FRACTION);
+
   // helpers
-  function automatic logic [8:0] clamp_edge(input int value);
+  function automatic logic [8:0] clamp_edge(input value_t value);
     if (value < 0)   return 9'd0;
     if (value > 511) return 9'd511;
     return 9'(value);
   endfunction
 
-  function automatic logic [5:0] clamp_deskew(input int value);
+  function automatic logic [5:0] clamp_deskew(input value_t value);
     if (value < 0)  return 6'd0;
     if (value > 63) return 6'd63;
     return 6'(value);
   endfunction
 
-  function automatic logic [4:0] clamp_trim(input int value);
+  function automatic logic [4:0] clamp_trim(input value_t value);
     if (value < 0)  return 5'd0;
     if (value > 31) return 5'd31;
     return 5'(value);
   endfunction
 
-  function automatic int votes_of(input logic [7:0] late, input logic [7:0] early);
-    return int'(late) - int'(early);
+  function automatic value_t votes_of(input logic [7:0] late, input logic [7:0] early);
+    return value_t'(late) - value_t'(early);
   endfunction
 
   // products on narrow operands, since a product of two ints synthesises a 32-bit multiplier
-  function automatic int scaled(input logic signed [15:0] value, input logic [4:0] ratio);
-    logic signed [21:0] product;
+  function automatic value_t scaled(input logic signed [13:0] value, input logic [4:0] ratio);
+    logic signed [19:0] product;
     product = value * $signed({1'b0, ratio});
-    return int'(product);
+    return value_t'(product);
   endfunction
 
-  function automatic int times_count(input logic signed [15:0] value, input logic [2:0] count);
+  function automatic value_t times_count(input logic signed [15:0] value, input logic [2:0] count);
     logic signed [19:0] product;
     product = value * $signed({1'b0, count});
-    return int'(product);
+    return value_t'(product);
   endfunction
 
   // mean over up to four lanes by shifts and a constant multiply, which synthesise small
-  function automatic int mean_of(input int sum, input int count);
+  function automatic value_t mean_of(input value_t sum, input value_t count);
     if (LANES > 4) return (count > 0) ? sum / count : 0;
     case (count)
       1:       return sum;
       2:       return sum >>> 1;
-      3:       return int'((34'($signed(18'(sum))) * 34'sd21846) >>> 16);
+      3:       return value_t'((34'($signed(18'(sum))) * 34'sd21846) >>> 16);
       4:       return sum >>> 2;
       default: return 0;
     endcase
   endfunction
 
   // one UI in edge codes, and the 15 ps end guard as 31/256 of it (125 ps x 31/256 = 15.1 ps)
-  function automatic int guard_of(input logic [15:0] span);
-    return int'((21'(span) * 21'd31) >>> 8);
+  function automatic value_t guard_of(input logic [15:0] span);
+    return value_t'((21'(span) * 21'd31) >>> 8);
   endfunction
 
-  function automatic logic short_span(input int span, input int widest);
+  function automatic logic short_span(input value_t span, input value_t widest);
     return (4 * span < 3 * widest) || (2 * span < UI_CODES_TYPICAL);
   endfunction
 
@@ -272,36 +277,36 @@ module ermin_sequencer
   end
 
   always_comb begin
-    int usable_count;
-    int sum_votes;
-    int threshold;
-    int share;
-    int moves;
-    int carry_limit;
-    int rate_shift;
-    int rate_value;
-    int rate_moves;
-    int vote_total;
-    int step;
-    int span;
-    int reference_first;
-    int reference_span;
-    int delta [LANES];
-    int sum_delta;
-    int sum_span;
-    int first_mean;
-    int guard;
-    int edge_a;
-    int edge_b;
-    int lane_votes [LANES];
-    int lane_total [LANES];
-    int phase_votes;
-    int offset_even;
-    int offset_odd;
-    int offset_common [LANES];
-    int offset_sum;
-    int count;
-    int position;
+    value_t usable_count;
+    value_t sum_votes;
+    value_t threshold;
+    value_t share;
+    value_t moves;
+    value_t carry_limit;
+    value_t rate_shift;
+    value_t rate_value;
+    value_t rate_moves;
+    value_t vote_total;
+    value_t step;
+    value_t span;
+    value_t reference_first;
+    value_t reference_span;
+    value_t delta [LANES];
+    value_t sum_delta;
+    value_t sum_span;
+    value_t first_mean;
+    value_t guard;
+    value_t edge_a;
+    value_t edge_b;
+    value_t lane_votes [LANES];
+    value_t lane_total [LANES];
+    value_t phase_votes;
+    value_t offset_even;
+    value_t offset_odd;
+    value_t offset_common [LANES];
+    value_t offset_sum;
+    value_t count;
+    value_t position;
     logic all_done;
     logic any_missing;
     logic reference_set;
@@ -363,19 +368,19 @@ module ermin_sequencer
     eye_left_next       = eye_left;
     eye_right_next      = eye_right;
 
-    threshold = int'(vote_threshold);
-    rate_shift = (int'(track_gain[7:4]) > TRACK_RATE_FRACTION) ? TRACK_RATE_FRACTION
-               : int'(track_gain[7:4]);
+    threshold = value_t'(vote_threshold);
+    rate_shift = (value_t'(track_gain[7:4]) > value_t'(TRACK_RATE_FRACTION)) ? value_t'(TRACK_RATE_FRACTION)
+               : value_t'(track_gain[7:4]);
     moves       = 0;
     share       = 0;
     carry_limit = 0;
     rate_value  = 0;
     rate_moves  = 0;
     vote_total  = 0;
-    step      = (sweep_step == 8'd0) ? 1 : int'(sweep_step);
+    step      = (sweep_step == 8'd0) ? 1 : value_t'(sweep_step);
     usable_count = 0;
     sum_votes    = 0;
-    span         = int'(e2) - int'(e1);
+    span         = value_t'(e2) - value_t'(e1);
     reference_first = 0;
     reference_span  = 0;
     sum_delta    = 0;
@@ -547,14 +552,14 @@ module ermin_sequencer
           end else begin
             retried_next = 1'b0;
             if (!sweep_down) begin
-              if (all_done || int'(sweep_code) + step > CODE_E_MAX) begin
+              if (all_done || value_t'(sweep_code) + step > value_t'(CODE_E_MAX)) begin
                 sweep_down_next = 1'b1;
-                sweep_code_next = clamp_edge(int'(sweep_data[9:1]) - step);
+                sweep_code_next = clamp_edge(value_t'(sweep_data[9:1]) - step);
               end else begin
-                sweep_code_next = clamp_edge(int'(sweep_code) + step);
+                sweep_code_next = clamp_edge(value_t'(sweep_code) + step);
               end
             end else begin
-              if (all_done || int'(sweep_code) < step) begin
+              if (all_done || value_t'(sweep_code) < step) begin
                 // A lane without a pair gets an empty window, so it counts as short and the retry or
                 // its first pass's pair decides.
                 for (int lane = 0; lane < LANES; lane++) begin
@@ -565,7 +570,7 @@ module ermin_sequencer
                 end
                 // E1 is the first code inside, E2 the first code past the bit
                 for (int lane = 0; lane < LANES; lane++) begin
-                  lane_first_next[lane]  = clamp_edge(int'(coarse_first_next[lane]) + step);
+                  lane_first_next[lane]  = clamp_edge(value_t'(coarse_first_next[lane]) + step);
                   lane_second_next[lane] = coarse_second_next[lane];
                 end
                 // the first fine code is one above the first usable lane's coarse E1 window start
@@ -578,12 +583,12 @@ module ermin_sequencer
                 for (int lane = 0; lane < LANES; lane++) begin
                   if (int'(fine_lane_next) == lane) begin
                     search_low_next  = coarse_first_next[lane];
-                    search_high_next = clamp_edge(int'(coarse_first_next[lane]) + step);
+                    search_high_next = clamp_edge(value_t'(coarse_first_next[lane]) + step);
                   end
                 end
-                sweep_code_next = 9'((int'(search_low_next) + int'(search_high_next)) >>> 1);
+                sweep_code_next = 9'((value_t'(search_low_next) + value_t'(search_high_next)) >>> 1);
               end else begin
-                sweep_code_next = clamp_edge(int'(sweep_code) - step);
+                sweep_code_next = clamp_edge(value_t'(sweep_code) - step);
               end
             end
           end
@@ -606,7 +611,7 @@ module ermin_sequencer
             end
           end
 
-          if (!all_done && int'(search_high_next) - int'(search_low_next) <= 1) begin
+          if (!all_done && value_t'(search_high_next) - value_t'(search_low_next) <= 1) begin
             for (int lane = 0; lane < LANES; lane++) begin
               if (int'(fine_lane) == lane) begin
                 if (!fine_side) lane_first_next[lane]  = search_high_next;
@@ -626,15 +631,15 @@ module ermin_sequencer
               if (int'(fine_lane_next) == lane) begin
                 if (!fine_side_next) begin
                   search_low_next  = coarse_first[lane];
-                  search_high_next = clamp_edge(int'(coarse_first[lane]) + step);
+                  search_high_next = clamp_edge(value_t'(coarse_first[lane]) + step);
                 end else begin
-                  search_low_next  = clamp_edge(int'(coarse_second[lane]) - step);
+                  search_low_next  = clamp_edge(value_t'(coarse_second[lane]) - step);
                   search_high_next = coarse_second[lane];
                 end
               end
             end
           end
-          if (!all_done) sweep_code_next = 9'((int'(search_low_next) + int'(search_high_next)) >>> 1);
+          if (!all_done) sweep_code_next = 9'((value_t'(search_low_next) + value_t'(search_high_next)) >>> 1);
 
           // A lane whose data sample sat on one of its own crossings sees a short, noisy bit. The
           // sweep then runs once more with the data tap moved by about half a UI, each lane keeps the
@@ -642,8 +647,8 @@ module ermin_sequencer
           // still short fails.
           if (all_done && sweep_shifted) begin
             for (int lane = 0; lane < LANES; lane++) begin
-              if (int'(best_second[lane]) - int'(best_first[lane])
-                  > int'(lane_second_next[lane]) - int'(lane_first_next[lane])) begin
+              if (value_t'(best_second[lane]) - value_t'(best_first[lane])
+                  > value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane])) begin
                 lane_first_next[lane]  = best_first[lane];
                 lane_second_next[lane] = best_second[lane];
               end
@@ -652,12 +657,12 @@ module ermin_sequencer
           if (all_done) begin
             edge_a = 0;
             for (int lane = 0; lane < LANES; lane++)
-              if (!failed_next[lane] && int'(lane_second_next[lane]) - int'(lane_first_next[lane]) > edge_a)
-                edge_a = int'(lane_second_next[lane]) - int'(lane_first_next[lane]);
+              if (!failed_next[lane] && value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane]) > edge_a)
+                edge_a = value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane]);
             // a lane is short under 3/4 of the widest lane's span or under half a typical UI
             edge_b = 0;
             for (int lane = 0; lane < LANES; lane++)
-              if (!failed_next[lane] && short_span(int'(lane_second_next[lane]) - int'(lane_first_next[lane]), edge_a))
+              if (!failed_next[lane] && short_span(value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane]), edge_a))
                 edge_b = 1;
             // The retry moves the data tap by a fixed half UI, since every lane may be short.
             if (edge_b == 1 && !sweep_shifted) begin
@@ -665,16 +670,16 @@ module ermin_sequencer
               sweep_shifted_next = 1'b1;
               best_first_next    = lane_first_next;
               best_second_next   = lane_second_next;
-              sweep_data_next    = 10'(int'(CODE_D_RESET) + UI_CODES_TYPICAL);
+              sweep_data_next    = 10'(value_t'(CODE_D_RESET) + UI_CODES_TYPICAL);
               phase_next         = TRAIN_EDGE;
-              sweep_code_next    = 9'((int'(CODE_D_RESET) + UI_CODES_TYPICAL) >>> 1);
+              sweep_code_next    = 9'((value_t'(CODE_D_RESET) + value_t'(UI_CODES_TYPICAL)) >>> 1);
               sweep_down_next    = 1'b0;
               retried_next       = 1'b0;
               first_found_next   = '0;
               second_found_next  = '0;
             end else begin
               for (int lane = 0; lane < LANES; lane++)
-                if (!failed_next[lane] && short_span(int'(lane_second_next[lane]) - int'(lane_first_next[lane]), edge_a)) begin
+                if (!failed_next[lane] && short_span(value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane]), edge_a)) begin
                   failed_next[lane] = 1'b1;
                   flags_next[lane]  = flags_next[lane] | (8'd1 << FLAG_NO_PAIR);
                 end
@@ -690,18 +695,18 @@ module ermin_sequencer
               if (!failed_next[lane]) begin
                 if (!reference_set) begin
                   reference_set   = 1'b1;
-                  reference_first = int'(lane_first_next[lane]);
-                  reference_span  = int'(lane_second_next[lane]) - int'(lane_first_next[lane]);
+                  reference_first = value_t'(lane_first_next[lane]);
+                  reference_span  = value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane]);
                 end
               end
             end
             for (int lane = 0; lane < LANES; lane++) begin
               if (!failed_next[lane]) begin
-                delta[lane] = int'(lane_first_next[lane]) - reference_first;
+                delta[lane] = value_t'(lane_first_next[lane]) - reference_first;
                 if (2 * delta[lane] > reference_span)  delta[lane] = delta[lane] - reference_span;
                 if (2 * delta[lane] < -reference_span) delta[lane] = delta[lane] + reference_span;
                 sum_delta = sum_delta + delta[lane];
-                sum_span  = sum_span + int'(lane_second_next[lane]) - int'(lane_first_next[lane]);
+                sum_span  = sum_span + value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane]);
               end
             end
             if (usable_count > 0) begin
@@ -709,14 +714,14 @@ module ermin_sequencer
               span       = mean_of(sum_span, usable_count);
               for (int lane = 0; lane < LANES; lane++) begin
                 if (!failed_next[lane]) begin
-                  deskew_next[lane] = clamp_deskew(int'(DESKEW_MID)
-                                    + (scaled(16'(delta[lane] - mean_of(sum_delta, usable_count)), deskew_ratio) >>> 4));
+                  deskew_next[lane] = clamp_deskew(value_t'(DESKEW_MID)
+                                    + (scaled(14'(delta[lane] - mean_of(sum_delta, usable_count)), deskew_ratio) >>> 4));
                   deskew_data_next[lane] = deskew_next[lane];
                 end
               end
               guard = guard_of(16'(span));
               if (first_mean < guard) first_mean = first_mean + span;
-              if (first_mean + span > CODE_E_MAX - guard) first_mean = first_mean - span;
+              if (first_mean + span > value_t'(CODE_E_MAX) - guard) first_mean = first_mean - span;
               e1_next = clamp_edge(first_mean);
               e2_next = clamp_edge(first_mean + span);
             end
@@ -736,7 +741,7 @@ module ermin_sequencer
           count = 0;
           for (int lane = 0; lane < LANES; lane++) begin
             lane_votes[lane] = votes_of(late_even[lane], early_even[lane]) + votes_of(late_odd[lane], early_odd[lane]);
-            lane_total[lane] = int'(late_even[lane]) + int'(early_even[lane]) + int'(late_odd[lane]) + int'(early_odd[lane]);
+            lane_total[lane] = value_t'(late_even[lane]) + value_t'(early_even[lane]) + value_t'(late_odd[lane]) + value_t'(early_odd[lane]);
             if (!failed_next[lane] && synced[lane] && (phase == TRAIN_LOCK || trained[lane])) begin
               sum_votes  = sum_votes + lane_votes[lane];
               vote_total = vote_total + lane_total[lane];
@@ -747,27 +752,26 @@ module ermin_sequencer
           // The learned rate moves the pair in every tracking burst, also in one without votes.
           if ((count > 0 || (phase == TRAIN_TRACK && |(trained & ~failed_next)))
               && (tracking_en || phase == TRAIN_LOCK)) begin
-            edge_a = int'(e1);
-            edge_b = int'(e2);
+            edge_a = value_t'(e1);
+            edge_b = value_t'(e2);
 
             // Proportional move of the full codes times the net share of the votes, in 1/16 codes, so the
             // gain is the same whether the sync byte or the payload votes. Late votes move the pair earlier.
             if (count > 0 && vote_total > 0) begin
-              share    = divide_negative ? -int'(divide_quotient) : int'(divide_quotient);
-              position = int'(acc_common) + share;
-              moves = 0;
-              for (int index = 0; index < 15; index++) begin
-                if (index < int'(track_steps_max) && position >= 16) begin
-                  position = position - 16;
-                  moves++;
-                end else if (index < int'(track_steps_max) && position <= -16) begin
-                  position = position + 16;
-                  moves--;
-                end
+              share    = divide_negative ? -value_t'(divide_quotient) : value_t'(divide_quotient);
+              position = value_t'(acc_common) + share;
+              // whole codes toward zero, at most track_steps_max of them
+              moves = ((position < 0) ? -position : position) >>> 4;
+              if (moves > value_t'(track_steps_max)) moves = value_t'(track_steps_max);
+              if (position < 0) begin
+                position = position + 16 * moves;
+                moves    = -moves;
+              end else begin
+                position = position - 16 * moves;
               end
               // Carry at most one burst's steps, so that a run at the step limit cannot wind up a
               // backlog that overshoots when the drift turns.
-              carry_limit = 16 * int'(track_steps_max);
+              carry_limit = 16 * value_t'(track_steps_max);
               if (position > carry_limit)  position = carry_limit;
               if (position < -carry_limit) position = -carry_limit;
               acc_common_next = 16'(position);
@@ -775,13 +779,13 @@ module ermin_sequencer
 
             // Drift rate in codes a burst with TRACK_RATE_FRACTION fraction bits, integrated only in
             // tracking and held in a burst with too few votes to tell the drift from noise.
-            rate_value = (rate_shift > 0) ? int'(rate) : 0;
-            if (phase == TRAIN_TRACK && rate_shift > 0 && vote_total >= TRACK_RATE_VOTES_MIN)
+            rate_value = (rate_shift > 0) ? value_t'(rate) : 0;
+            if (phase == TRAIN_TRACK && rate_shift > 0 && vote_total >= value_t'(TRACK_RATE_VOTES_MIN))
               rate_value = rate_value + ((share <<< (TRACK_RATE_FRACTION - 4)) >>> rate_shift);
-            if (rate_value > (TRACK_RATE_MAX <<< TRACK_RATE_FRACTION))  rate_value = TRACK_RATE_MAX <<< TRACK_RATE_FRACTION;
-            if (rate_value < -(TRACK_RATE_MAX <<< TRACK_RATE_FRACTION)) rate_value = -(TRACK_RATE_MAX <<< TRACK_RATE_FRACTION);
+            if (rate_value > RATE_LIMIT)  rate_value = RATE_LIMIT;
+            if (rate_value < -RATE_LIMIT) rate_value = -RATE_LIMIT;
             rate_next  = 18'(rate_value);
-            position   = int'(rate_fraction) + rate_value;
+            position   = value_t'(rate_fraction) + rate_value;
             rate_moves = position >>> TRACK_RATE_FRACTION;
             rate_fraction_next = TRACK_RATE_FRACTION'(position);
 
@@ -789,8 +793,8 @@ module ermin_sequencer
             edge_b = edge_b - moves - rate_moves;
 
             // difference, late at E1 and early at E2 mean the bit is longer than E2 - E1
-            if (parity) position = int'(acc_difference) - sum_votes;
-            else        position = int'(acc_difference) + sum_votes;
+            if (parity) position = value_t'(acc_difference) - sum_votes;
+            else        position = value_t'(acc_difference) + sum_votes;
             if (position >= 2 * threshold) begin
               edge_b = edge_b + 1;
               acc_difference_next = 16'sd0;
@@ -807,7 +811,7 @@ module ermin_sequencer
             if (edge_a < guard) begin
               edge_a = edge_a + span;
               edge_b = edge_b + span;
-            end else if (edge_b > CODE_E_MAX - guard) begin
+            end else if (edge_b > value_t'(CODE_E_MAX) - guard) begin
               edge_a = edge_a - span;
               edge_b = edge_b - span;
             end
@@ -817,30 +821,30 @@ module ermin_sequencer
             // each lane's deskew and edge phase trims
             for (int lane = 0; lane < LANES; lane++) begin
               if (!failed_next[lane] && synced[lane] && (phase == TRAIN_LOCK || trained[lane])) begin
-                position = int'(acc_deskew[lane]) + times_count(16'(lane_votes[lane]), 3'(count)) - sum_votes;
+                position = value_t'(acc_deskew[lane]) + times_count(16'(lane_votes[lane]), 3'(count)) - sum_votes;
                 if (position >= times_count(16'(threshold), 3'(count)) || position <= -times_count(16'(threshold), 3'(count))) begin
                   if (position > 0) position = -1;
                   else              position = 1;
-                  if (int'(deskew[lane]) + position < 0 || int'(deskew[lane]) + position > 63)
+                  if (value_t'(deskew[lane]) + position < 0 || value_t'(deskew[lane]) + position > 63)
                     flags_next[lane] = flags_next[lane] | (8'd1 << FLAG_CODE_LIMIT);
-                  deskew_next[lane] = clamp_deskew(int'(deskew[lane]) + position);
-                  deskew_data_next[lane] = clamp_deskew(int'(deskew_data[lane]) + position);
+                  deskew_next[lane] = clamp_deskew(value_t'(deskew[lane]) + position);
+                  deskew_data_next[lane] = clamp_deskew(value_t'(deskew_data[lane]) + position);
                   acc_deskew_next[lane] = 16'sd0;
                 end else begin
                   acc_deskew_next[lane] = 16'(position);
                 end
 
-                phase_votes = int'(acc_phase[lane]) + votes_of(late_even[lane], early_even[lane])
+                phase_votes = value_t'(acc_phase[lane]) + votes_of(late_even[lane], early_even[lane])
                             - votes_of(late_odd[lane], early_odd[lane]);
                 if (phase_votes >= threshold || phase_votes <= -threshold) begin
                   if (phase_votes > 0) phase_votes = -1;
                   else                 phase_votes = 1;
                   trims = phase_trim[lane];
-                  if (int'(trims[2]) + phase_votes < 0 || int'(trims[2]) + phase_votes > 31
-                      || int'(trims[3]) - phase_votes < 0 || int'(trims[3]) - phase_votes > 31)
+                  if (value_t'(trims[2]) + phase_votes < 0 || value_t'(trims[2]) + phase_votes > 31
+                      || value_t'(trims[3]) - phase_votes < 0 || value_t'(trims[3]) - phase_votes > 31)
                     flags_next[lane] = flags_next[lane] | (8'd1 << FLAG_CODE_LIMIT);
-                  trims[2] = clamp_trim(int'(trims[2]) + phase_votes);
-                  trims[3] = clamp_trim(int'(trims[3]) - phase_votes);
+                  trims[2] = clamp_trim(value_t'(trims[2]) + phase_votes);
+                  trims[3] = clamp_trim(value_t'(trims[3]) - phase_votes);
                   phase_trim_next[lane] = trims;
                   acc_phase_next[lane] = 16'sd0;
                 end else begin
@@ -856,12 +860,12 @@ module ermin_sequencer
             position = 0;
             for (int lane = 0; lane < LANES; lane++)
               if (!failed_next[lane] && (phase == TRAIN_LOCK || trained[lane]))
-                position = position + int'(deskew_next[lane]) - int'(DESKEW_MID);
+                position = position + value_t'(deskew_next[lane]) - value_t'(DESKEW_MID);
             if (position >= usable_count || position <= -usable_count) begin
               for (int lane = 0; lane < LANES; lane++) begin
                 if (!failed_next[lane] && (phase == TRAIN_LOCK || trained[lane])) begin
-                  deskew_next[lane]      = clamp_deskew(int'(deskew_next[lane]) - ((position > 0) ? 1 : -1));
-                  deskew_data_next[lane] = clamp_deskew(int'(deskew_data_next[lane]) - ((position > 0) ? 1 : -1));
+                  deskew_next[lane]      = clamp_deskew(value_t'(deskew_next[lane]) - ((position > 0) ? 1 : -1));
+                  deskew_data_next[lane] = clamp_deskew(value_t'(deskew_data_next[lane]) - ((position > 0) ? 1 : -1));
                 end
               end
             end
@@ -874,21 +878,21 @@ module ermin_sequencer
             if (lock_count + 8'd1 >= lock_bursts) begin
               phase_next       = TRAIN_EYE;
               parity_next      = 1'b0;
-              eye_centre_next  = 10'(int'(e1_next) + int'(e2_next));
+              eye_centre_next  = 10'(value_t'(e1_next) + value_t'(e2_next));
               eye_k_next       = 8'd1;
               // steps of one UI over 2^eye_shift, so the sweep takes as many bursts at every corner
-              edge_a = (2 * (int'(e2_next) - int'(e1_next))) >>> eye_shift;
+              edge_a = (2 * (value_t'(e2_next) - value_t'(e1_next))) >>> eye_shift;
               if (edge_a < 1) edge_a = 1;
               eye_step_next     = 8'(edge_a);
-              eye_low_next      = 10'(int'(e1_next) + int'(e2_next));
-              eye_high_next     = 10'(int'(e1_next) + int'(e2_next));
+              eye_low_next      = 10'(value_t'(e1_next) + value_t'(e2_next));
+              eye_high_next     = 10'(value_t'(e1_next) + value_t'(e2_next));
               eye_on_left_next  = 1'b1;
-              eye_position_next = 10'(int'(e1_next) + int'(e2_next) - edge_a);
+              eye_position_next = 10'(value_t'(e1_next) + value_t'(e2_next) - edge_a);
               for (int lane = 0; lane < LANES; lane++) begin
                 left_done_next[lane]  = 2'b00;
                 right_done_next[lane] = 2'b00;
-                eye_left_next[lane]  = {2{10'(int'(e1_next) + int'(e2_next))}};
-                eye_right_next[lane] = {2{10'(int'(e1_next) + int'(e2_next))}};
+                eye_left_next[lane]  = {2{10'(value_t'(e1_next) + value_t'(e2_next))}};
+                eye_right_next[lane] = {2{10'(value_t'(e1_next) + value_t'(e2_next))}};
               end
             end
           end
@@ -927,14 +931,14 @@ module ermin_sequencer
           edge_a = 0;
           edge_b = 0;
           for (int lane = 0; lane < LANES; lane++) begin
-            if (!failed_next[lane] && left_done_next[lane] != 2'b11 && int'(eye_low_next) >= int'(eye_step))
+            if (!failed_next[lane] && left_done_next[lane] != 2'b11 && value_t'(eye_low_next) >= value_t'(eye_step))
               edge_a = 1;
-            if (!failed_next[lane] && right_done_next[lane] != 2'b11 && int'(eye_high_next) + int'(eye_step) <= 1023)
+            if (!failed_next[lane] && right_done_next[lane] != 2'b11 && value_t'(eye_high_next) + value_t'(eye_step) <= 1023)
               edge_b = 1;
           end
           if (eye_on_left && edge_b == 1)       eye_on_left_next = 1'b0;
           else if (!eye_on_left && edge_a == 1) eye_on_left_next = 1'b1;
-          position = eye_on_left_next ? int'(eye_low_next) - int'(eye_step) : int'(eye_high_next) + int'(eye_step);
+          position = eye_on_left_next ? value_t'(eye_low_next) - value_t'(eye_step) : value_t'(eye_high_next) + value_t'(eye_step);
           eye_k_next = (eye_k == 8'hFF) ? eye_k : eye_k + 8'd1;
 
           if ((edge_a == 0 && edge_b == 0) || eye_k == 8'hFF) begin
@@ -945,14 +949,14 @@ module ermin_sequencer
               if (!failed_next[lane]) begin
                 edges_left  = eye_left_next[lane];
                 edges_right = eye_right_next[lane];
-                offset_even = (int'(edges_left[0]) + int'(edges_right[0]) - 2 * int'(eye_centre)) >>> 1;
-                offset_odd  = (int'(edges_left[1]) + int'(edges_right[1]) - 2 * int'(eye_centre)) >>> 1;
+                offset_even = (value_t'(edges_left[0]) + value_t'(edges_right[0]) - 2 * value_t'(eye_centre)) >>> 1;
+                offset_odd  = (value_t'(edges_left[1]) + value_t'(edges_right[1]) - 2 * value_t'(eye_centre)) >>> 1;
                 offset_common[lane] = (offset_even + offset_odd) >>> 1;
                 offset_sum = offset_sum + offset_common[lane];
                 count++;
                 trims    = phase_trim_next[lane];
-                trims[0] = clamp_trim(int'(PHASE_TRIM_MID) + (scaled(16'(offset_even - offset_odd), phase_ratio) >>> 6));
-                trims[1] = clamp_trim(int'(PHASE_TRIM_MID) - (scaled(16'(offset_even - offset_odd), phase_ratio) >>> 6));
+                trims[0] = clamp_trim(value_t'(PHASE_TRIM_MID) + (scaled(14'(offset_even - offset_odd), phase_ratio) >>> 6));
+                trims[1] = clamp_trim(value_t'(PHASE_TRIM_MID) - (scaled(14'(offset_even - offset_odd), phase_ratio) >>> 6));
                 phase_trim_next[lane] = trims;
                 if ((edges_left[0] == eye_centre && edges_right[0] == eye_centre)
                     || (edges_left[1] == eye_centre && edges_right[1] == eye_centre)) begin
@@ -965,8 +969,8 @@ module ermin_sequencer
               offset_mean_next = 12'(mean_of(offset_sum, count));
               for (int lane = 0; lane < LANES; lane++)
                 if (!failed_next[lane])
-                  deskew_data_next[lane] = clamp_deskew(int'(deskew[lane])
-                                         + (scaled(16'(offset_common[lane] - mean_of(offset_sum, count)), deskew_ratio) >>> 5));
+                  deskew_data_next[lane] = clamp_deskew(value_t'(deskew[lane])
+                                         + (scaled(14'(offset_common[lane] - mean_of(offset_sum, count)), deskew_ratio) >>> 5));
             end
             for (int lane = 0; lane < LANES; lane++)
               trained_next[lane] = !failed_next[lane];
@@ -988,8 +992,8 @@ module ermin_sequencer
 
   // outputs from state
   always_comb begin
-    int data_code;
-    data_code = int'(e1) + int'(e2) + int'(offset_mean);
+    value_t data_code;
+    data_code = value_t'(e1) + value_t'(e2) + value_t'(offset_mean);
     if (phase == TRAIN_EYE)                 coded = eye_position;
     else if (phase == TRAIN_IDLE || phase == TRAIN_CAL
              || phase == TRAIN_EDGE || phase == TRAIN_FINE) coded = sweep_data;

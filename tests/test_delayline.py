@@ -305,3 +305,9 @@ def test_step_agreement_of_runs_that_do_not_match_fails():
         delayline.step_agreement({"ckd": values}, {"ckd": np.array([1.0, np.nan, 3.0])}, codes, codes, steps, steps)
     with pytest.raises(ValueError):
         delayline.step_agreement({}, {}, codes, codes, steps, steps)
+
+
+def test_accuracy_check_of_the_path_deck_is_refused(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        delayline.main(["--corner", "tt", "--folder", str(tmp_path), "--deck", "path", "--check-accuracy"])
+    assert stop.value.code == 2

@@ -713,12 +713,6 @@ CaseRun case_stuck_short_1(const Options& options) { return stuck_lane_of(option
 // the 20 below which the stuck rule fails the lane.
 constexpr double opposite_offset_steps = 0.72;
 
-// threshold of a sampler after its trim, as the model takes it: bit 4 of the trim lowers it
-double residual_mv(double offset_mv, int trim, double step_mv) {
-  int magnitude = trim & 15;
-  return offset_mv + step_mv * ((trim & 16) ? -magnitude : magnitude);
-}
-
 CaseRun case_stuck_opposite_offsets(const Options& options) {
   Setup setup = base(options);
   const ermin::Parameters parameters = ermin::load_parameters(setup.parameters);
@@ -732,8 +726,8 @@ CaseRun case_stuck_opposite_offsets(const Options& options) {
   plan.prepare_ps = stuck_prepare_ps;
   auto residuals = [=](Bench& bench, Verdict& verdict) {
     const ermin::LaneCodes codes = bench.codes().lane[stuck_lane];
-    double even = residual_mv(offset_mv, codes.sampler_trim[0], step_mv);
-    double odd = residual_mv(-offset_mv, codes.sampler_trim[1], step_mv);
+    double even = bench.receiver().threshold_mv(stuck_lane, 0, codes.sampler_trim[0]);
+    double odd = bench.receiver().threshold_mv(stuck_lane, 1, codes.sampler_trim[1]);
     char text[96];
     std::snprintf(text, sizeof text, "lane %d residuals %+.2f and %+.2f mV", stuck_lane, even, odd);
     if (!(even > noise_mv && odd < -noise_mv)) verdict.fail(std::string(text) + ", not of opposite sign beyond the noise");

@@ -196,10 +196,10 @@ Each run's share of the tt lane deck's CPU time is bounded at 0.28. The three at
      - every one left a thin or largest step more than 0.02 ps from the converged run at tt or ff_cold (table above)
    * - Gear at 1.5 ps at tt and the slow corners, the trapezoidal rule at 1 ps at the fast corners, two periods of wait
      - 127,221 Newton iterations at tt, 134,803 to 140,028 at the slow corners, 170,865 and 171,245 at ff_cold and ff_hot; 563 to 885 s a run with up to eleven other runs beside it
-     - about 0.25 to 0.39 of the tt lane deck's 2,281 to 2,494 CPU seconds in the last two clean-clone runs
+     - 0.30 to 0.44 of the tt lane deck's CPU time, 677 to 1,010 CPU seconds a run against that deck's 2,281.5 (clean-clone CI run of commit 45c95aa)
 
-The third attempt is the sign-off deck. Its cost is over the bound at the fast corners, where the
-trapezoidal rule at 1 ps takes 1,050 time points a nanosecond, and the row ``delayline-budget`` stays
+The third attempt is the sign-off deck. Its cost is over the bound at every corner and most at the fast
+corners, where the trapezoidal rule at 1 ps takes 1,050 time points a nanosecond, and the row ``delayline-budget`` stays
 in ``signoff/pending``. What would still cut it without a coarser step or a shorter wait is the tap gates'
 latches and output stages, about 36 of the deck's 566 devices, in place of which copies of the tap gates'
 input devices alone would load the line.

@@ -361,7 +361,13 @@ void test_sampler_offset() {
   uint8_t data = 0, edge = 0;
   for (int n = 0; n <= receiver.latency_bytes(); ++n) receiver.byte(2, codes, 0x00, &data, &edge);
   check(data == 0xAA, "even offset raised and odd lowered give 0xAA, got " + std::to_string(data));
-  // the trim acts on the set offset: 15 steps down take the even threshold to -30 mV
+  // the trim acts on the set offset: bit 4 lowers the threshold, each step by the trim step
+  const double step = p.sampler_trim_step_mv;
+  check_near(receiver.threshold_mv(2, 0, 16 + 15), 20 - 15 * step, 1e-12, "even threshold 15 steps down");
+  check_near(receiver.threshold_mv(2, 0, 3), 20 + 3 * step, 1e-12, "even threshold 3 steps up");
+  check_near(receiver.threshold_mv(2, 1, 16 + 2), -20 - 2 * step, 1e-12, "odd threshold 2 steps down");
+  check_near(receiver.threshold_mv(2, 2, 0), 0, 0, "edge even untrimmed at its drawn offset");
+  // 15 steps down take the even threshold to -30 mV
   codes.sampler_trim[0] = 16 + 15;
   receiver.byte(2, codes, 0x00, &data, &edge);
   check(data == 0xFF, "even sampler trimmed past its set offset reads one, got " + std::to_string(data));

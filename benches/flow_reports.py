@@ -1,0 +1,68 @@
+"""Figures of the logic's OpenROAD run, read from its reports; anything missing or unread is an error."""
+
+import json
+import re
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ROUTE_VIOLATIONS_KEY = "detailedroute__route__drc_errors"
+
+
+class ReportError(Exception):
+    pass
+
+
+def worst_slack(text, check):
+    """Worst slack of report_worst_slack -max or -min, in the report's unit."""
+    if check not in ("max", "min"):
+        raise ValueError(f"no such check {check}")
+    found = re.findall(rf"^worst slack {check} ({NUMBER})\s*$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise ReportError(f"{len(found)} lines 'worst slack {check}' in the timing report, not one")
+    return float(found[0])
+
+
+def tagged(text, tag="timing"):
+    """The 'TAG name = value' lines of a report, each name once."""
+    figures = {}
+    for name, value in re.findall(rf"^{tag} (\w+) = (\S+)\s*$", text, flags=re.MULTILINE):
+        if name in figures:
+            raise ReportError(f"{name} printed twice")
+        figures[name] = value
+    return figures
+
+
+def router_violations(metrics_text):
+    """Violations left by the detailed router, from its metrics."""
+    try:
+        metrics = json.loads(metrics_text)
+    except json.JSONDecodeError as error:
+        raise ReportError(f"route metrics unread: {error}") from error
+    value = metrics.get(ROUTE_VIOLATIONS_KEY) if isinstance(metrics, dict) else None
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+        raise ReportError(f"route metrics hold no count {ROUTE_VIOLATIONS_KEY}")
+    return value
+
+
+def derate_pct(sdc_text):
+    """On-chip-variation derate of the constraints in percent, the smaller of its early and late sides.
+
+    Only a derate on every delay counts, so one narrowed to cells, nets or objects is an error.
+    """
+    sides = {}
+    for line in sdc_text.splitlines():
+        words = line.split("#", 1)[0].split()
+        if not words or words[0] != "set_timing_derate":
+            continue
+        options = words[1:]
+        if len(options) != 2 or options[0] not in ("-early", "-late"):
+            raise ReportError(f"derate not on every delay: {line.strip()}")
+        side, value = options
+        if side in sides:
+            raise ReportError(f"two {side} derates")
+        try:
+            sides[side] = float(value)
+        except ValueError as error:
+            raise ReportError(f"derate {value} is not a number") from error
+    if set(sides) != {"-early", "-late"}:
+        raise ReportError("the constraints lack an early or a late derate")
+    return round(min(100 * (sides["-late"] - 1), 100 * (1 - sides["-early"])), 6)

@@ -1,0 +1,104 @@
+Logic too large for the flow's budget and too deep for the word clock
+=====================================================================
+
+We took the logic through the stock OpenROAD flow scripts on asap7 (``flow/config.mk``,
+``flow/ermin_logic.sdc``, ``benches/flow.py``), with synthesis at the slow corner and the slow and
+fast corners in every later step. The flow bench may take 0.92 of the tt lane deck's CPU time, about
+40 CPU minutes. The logic needs several times that, and its sequencer does not meet the 2 ns word
+clock by a wide margin. The flow bench is therefore not in ``signoff/ermin.toml`` yet, and its six
+rows stay in ``signoff/pending``.
+
+Synthesis
+---------
+
+Every run below is the flow's synthesis with the kit's RVT Liberty at the slow corner, outside CI,
+with runs of ours beside it. The first two ran on the RTL before the sequencer's arithmetic was
+narrowed (below), the last two after it.
+
+.. list-table:: Synthesis attempts
+   :header-rows: 1
+
+   * - Setting
+     - Cells
+     - Area at the slow corner (µm²)
+     - CPU time
+   * - Stock flow, area script, the stock Kogge-Stone adder map
+     - not reached
+     - not reached
+     - Yosys's first abc ran 45 minutes on the flattened logic and was stopped
+   * - ``SYNTH_ARGS = -noabc``, area script, Kogge-Stone map
+     - 74,502
+     - 8,310
+     - 6.7 minutes
+   * - ``-noabc``, speed script, Yosys's own adders and Booth multipliers
+     - 58,701
+     - 7,073
+     - 5.5 minutes
+   * - Yosys's abc, area script, Yosys's own adders and Booth multipliers (``SYNTH_OPERATIONS_ARGS = -booth``)
+     - 44,172
+     - 5,449
+     - 2.0 minutes
+
+The last row is the configuration. Of its 44,172 cells 4,551 are flip-flops, 3,399 on ``wclk`` and
+144 on each of the eight byte clocks. Yosys's generic synthesis of the logic with its hierarchy kept
+puts 24,979 of 48,045 generic cells in the sequencer, 5,424 in the sixteen trim searches, 4,056 in
+the eight gearboxes and 3,152 in the four vote counters.
+
+Before these runs the sequencer's arithmetic was 32 bits wide wherever it used ``int``, and its
+tracking step moved the common accumulator through fifteen unrolled compare-and-subtract stages.
+The arithmetic is now 20 bits signed and the step is a shift and a limit. The logic bench gave the
+same report to the last digit before and after (all 25 cases, ``python3 benches/logic/run.py`` on
+the working tree against the clean-clone CI run of commit 45c95aa), and the sequencer went from
+26,294 to 24,979 generic cells. The width was not the lever.
+
+Placement and routing
+---------------------
+
+The run of the configured synthesis went on with placement and the clock tree built without timing
+repair (``GPL_TIMING_DRIVEN = 0``, ``SKIP_CTS_REPAIR_TIMING = 1``), on four threads, outside CI.
+
+.. list-table:: CPU time of the flow's steps, 44,172 cells
+   :header-rows: 1
+
+   * - Step
+     - CPU seconds
+   * - synthesis
+     - 135
+   * - floorplan, taps and power grid
+     - 89
+   * - global placement, resizing, detailed placement
+     - 506
+   * - clock tree
+     - 292
+   * - global route, of which 1,354 s finding pin access points
+     - 1,665
+   * - detailed route, finding the access points again before its first iteration
+     - 1,445, then stopped
+   * - detailed route on the access points of global routing, iteration 0 at 60% of its work
+     - 2,583, then stopped
+
+The first detailed route found the pin access points again for another 24 CPU minutes, so the router
+now takes the points that global routing found (``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``). Its
+first iteration then still took 28 CPU minutes to reach half its work with 1,837 violations and 9.5 GB
+of memory, and 43 to reach 60% with 3,758, and we stopped it. The flow up to global routing alone took 45 CPU minutes, above the
+bench's 40.
+
+Timing
+------
+
+``flow/timing.tcl`` on the clock-tree database with placement parasitics, one corner a session, gave
+a worst setup slack of −11,200 ps at the slow corner and −4,306 ps at the fast corner. The worst path
+runs from the ``WINDOW_WORDS`` register through 175 cells of the sequencer's update into
+``edge_second``, 13.1 ns at the slow corner against the 2 ns period. The sequencer works out every
+lane's codes, sums, means and products in the one word clock after ``apply``, which the Verilator
+bench cannot see. Hold was not repaired in this run and stood at −327 and −213 ps. The byte-clock
+paths and the gearbox crossings met with 315 ps or more.
+
+What stays open
+---------------
+
+The fix lies in the logic, not in the constraints. The sequencer's update has to become a short
+datapath that visits one lane a word clock over the burst gap, with its sums and means taken first,
+and the per-lane state that one copy could serve (sixteen trim searches, eight gearboxes of eight
+words) has to be counted again against the flow's budget. Until then ``bench-flow`` and the six flow
+rows stay in ``signoff/pending``.
