@@ -87,15 +87,16 @@ def main():
         violations = flow_reports.router_violations(metrics.read_text())
         derate = flow_reports.derate_pct(SDC.read_text())
         figures = {}
+        design = None
         for corner in CORNER_LIBS:
-            text = timing(folder, results, corner)
+            report = flow_reports.corner_figures(timing(folder, results, corner), corner)
             # asap7's Liberty is in ps, and the rows are in ns
-            figures[f"setup_slack_{corner}_ns"] = flow_reports.worst_slack(text, "max") / 1000
-            figures[f"hold_slack_{corner}_ns"] = flow_reports.worst_slack(text, "min") / 1000
-            design = flow_reports.tagged(text)
-        for name in ("cells", "flip_flops", "core_area_um2"):
-            if name not in design:
-                raise flow_reports.ReportError(f"the timing report gives no {name}")
+            figures[f"setup_slack_{corner}_ns"] = report["setup"] / 1000
+            figures[f"hold_slack_{corner}_ns"] = report["hold"] / 1000
+            counts = {name: report[name] for name in flow_reports.DESIGN_FIGURES}
+            if design is not None and counts != design:
+                raise flow_reports.ReportError("the corners' timing reports count different designs")
+            design = counts
     except (flow_reports.ReportError, subprocess.TimeoutExpired) as error:
         print(f"* failed: {error}")
         return 1
@@ -104,8 +105,8 @@ def main():
     print(f"derate_pct = {derate:g}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    for name in ("cells", "flip_flops", "core_area_um2"):
-        print(f"{name} = {design[name]}")
+    for name, value in design.items():
+        print(f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

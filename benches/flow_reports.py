@@ -3,8 +3,10 @@
 import json
 import re
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# report_worst_slack -digits 3, so a value cut short fails
+SLACK = r"-?\d+\.\d{3}"
 ROUTE_VIOLATIONS_KEY = "detailedroute__route__drc_errors"
+DESIGN_FIGURES = ("cells", "flip_flops", "core_area_um2")
 
 
 class ReportError(Exception):
@@ -15,7 +17,7 @@ def worst_slack(text, check):
     """Worst slack of report_worst_slack -max or -min, in the report's unit."""
     if check not in ("max", "min"):
         raise ValueError(f"no such check {check}")
-    found = re.findall(rf"^worst slack {check} ({NUMBER})\s*$", text, flags=re.MULTILINE)
+    found = re.findall(rf"^worst slack {check} ({SLACK})\s*$", text, flags=re.MULTILINE)
     if len(found) != 1:
         raise ReportError(f"{len(found)} lines 'worst slack {check}' in the timing report, not one")
     return float(found[0])
@@ -29,6 +31,21 @@ def tagged(text, tag="timing"):
             raise ReportError(f"{name} printed twice")
         figures[name] = value
     return figures
+
+
+def corner_figures(text, corner):
+    """Worst slacks and design counts of one corner's timing report, which must be that corner's and
+    find every clock, input delay and endpoint set."""
+    design = tagged(text)
+    if design.get("corner") != corner:
+        raise ReportError(f"the timing report is of corner {design.get('corner')}, not {corner}")
+    if design.get("check_setup") != "clean":
+        raise ReportError("check_setup found a clock, input delay or endpoint unset, or a loop")
+    missing = [name for name in DESIGN_FIGURES if name not in design]
+    if missing:
+        raise ReportError(f"the timing report gives no {', '.join(missing)}")
+    return {"setup": worst_slack(text, "max"), "hold": worst_slack(text, "min"),
+            **{name: design[name] for name in DESIGN_FIGURES}}
 
 
 def router_violations(metrics_text):

@@ -606,7 +606,7 @@ The bench ``ctle`` (``benches/ctle.py``) drives PRBS7 from the bench transmitter
 
 Every case keeps at least 140.95 mV and 0.734 UI, and the output common mode stays between 0.234 and 0.264 V. The least eye is at ss_hot with fast passives, where the first CTLE left 42 mV and 0.36 UI into fixed loads. The data samplers' kickback notches the eye near its centre, so two runs that differ only slightly can align on peaks 12 ps apart and their eye heights can differ by about 6 mV. The nine runs took 326 CPU seconds under CI's load, 0.14 of the tt lane deck's 2,281 seconds in the same run, against the budget's 0.05 (``ctle-budget`` in ``signoff/pending``).
 
-The planted circuit fault ``ctle_reference_flavour_slip`` writes the reference input of the CTLE's common-mode amplifier, ``Nsense_ref``, as ``pmos_rvt`` where its partner ``Nsense`` is ``pmos_slvt``, the flavour of the cell's switches copied onto the pair. The kit's rvt card sets the gate work function 117 mV from the slvt card's, so the amplifier balances only when the sensed common mode stands that much above ``vref``. The output common mode then rises by 119.5 to 123.0 mV, to 0.3713 V at tt, 0.3587 V at ss_cold and ss_hot, 0.3832 V at ff_cold and 0.3839 V at ff_hot, while the eye stays open at 114.23 mV or more (``signoff sim signoff/ermin.toml ctle --corner C`` on a copy of commit 45c95aa with the patch applied, schematic). ``ctle_common_mode`` thus fails at every corner, and the crossed-passives common-mode rows fail with it at 0.3561 to 0.3839 V. A first candidate gave the mirror's output device ``Nmirror_o`` 3 fins for 32, a dropped digit. It raised the common mode by 66 to 98 mV but left ss_cold at 0.3048 V, only 4.8 mV past the limit, since the shift follows the mirror ratio in weak inversion and shrinks in the cold. The five decks that the fault reruns took 210.5 CPU seconds in those runs, with up to six decks at once on the machine.
+The planted circuit fault ``ctle_reference_flavour_slip`` writes the reference input of the CTLE's common-mode amplifier, ``Nsense_ref``, as ``pmos_rvt`` where its partner ``Nsense`` is ``pmos_slvt``, the flavour of the cell's switches copied onto the pair. The kit's rvt card sets the gate work function 117 mV from the slvt card's, so the amplifier balances only when the sensed common mode stands that much above ``vref``. The output common mode then rises by 119.5 to 123.0 mV, to 0.3713 V at tt, 0.3587 V at ss_cold and ss_hot, 0.3832 V at ff_cold and 0.3839 V at ff_hot, while the eye stays open at 114.23 mV or more (the fault's run inside the clean-clone CI of commit 869ced5, where sign-off applies the patch to a copy and reruns bench ``ctle`` at each corner, schematic, with the same figures as ``signoff sim signoff/ermin.toml ctle --corner C`` on a patched copy of commit 45c95aa). ``ctle_common_mode`` thus fails at every corner, and the crossed-passives common-mode rows fail with it at 0.3561 to 0.3839 V in the runs on 45c95aa. The five decks that the fault reruns took 102.9 CPU seconds in that CI run. The candidate set aside is in the note "Planted circuit faults that the design followed".
 
 Sampler resolve time
 --------------------
@@ -1632,4 +1632,4 @@ The logic's ports, registers and burst timing are in ``doc/logic.rst``, the mode
 
 Each run simulated 65,536,000 bits. The error-rate estimate with 1 ps rms jitter and 2 mV rms noise is 4.6e-8 at every corner, the 95 % bound for no error seen over those bits. Each run characterised its corner in full, which took 409 to 463 of its CPU seconds, and the five runs took 42.9 CPU minutes, 1.13 of the tt lane deck's CPU time in the same run, against the budget's 1.27. With the present CTLE and 8 codes a burst the clean-clone run of commit 8e36c8c left 0.086, 0.100, 0.106, 0.071 and 0.075 UI, and 12 codes follow the supply ramp more closely. Drift runs with 12 codes and seeds 2 to 4 on the ss_cold parameters of commit 8e36c8c, whose cells are those of this run, gave 0.091 to 0.095 UI, so the row holds there by about the spread between seeds (note "Tracking too slow for the supply ramp, then too fast to sit still", section Loop gain for the present CTLE). The earlier loop, with the sync byte's votes alone, ended at 0.104 to 0.205 UI in the sign-off run of commit e42deae.
 
-The planted circuit fault ``delayline_edge_varactor_flavour`` puts every varactor cell of the delay line's edge tap on the lvt flavour of the chain's own stage devices, where the data tap's are slvt. Their channels form only when the node rises past the higher threshold, so each edge code adds 13 to 16% less delay than two data codes, while code 0 and the supply and temperature coefficients stay as they were. The model takes the shorter edge table from its line deck. The logic sets the data code to E1 + E2, so as tracking follows the supply ramp and the temperature sweep, the data clock moves further than the edges. With the patch applied to a copy of the tree, ``python3 benches/model.py --corner C`` (characterised on schematic decks and run on the model) gave a worst sampling error of 0.2101 UI at tt, 0.1879 at ss_cold, 0.1091 at ss_hot, 0.1855 at ff_cold and 0.1293 at ff_hot, so ``sampling_point`` fails at every corner. One lane failed in training at tt and three at ss_cold and ss_hot, and the ss_hot figure of its one trained lane lies 0.009 UI over the limit. With supply and temperature held the error stays at 0.030 to 0.074 UI, so the drift carries the fault. The five runs took 34.2 CPU minutes outside sign-off. The candidates set aside are in the note "Planted circuit faults that the design followed".
+The planted circuit fault ``delayline_edge_varactor_flavour`` puts every varactor cell of the delay line's edge tap on the lvt flavour of the chain's own stage devices, where the data tap's are slvt. Their channels form only when the node rises past the higher threshold, so each edge code adds 12 to 16% less delay than two data codes, against 0.1% clean (edge code 256 against data code 512 and 511 against 1023 in the model parameters of the fault's run below). The model takes the shorter edge table from its line deck. The logic sets the data code to E1 + E2, so as tracking follows the supply ramp and the temperature sweep, the data clock moves further than the edges. In the fault's run inside the clean-clone CI of commit 869ced5, where sign-off applies the patch to a copy and reruns bench ``model`` at each corner (characterised on schematic decks and run on the model), the worst sampling error was 0.2101 UI at tt, 0.1879 at ss_cold, 0.1091 at ss_hot, 0.1855 at ff_cold and 0.1293 at ff_hot, against 0.0624 to 0.0844 UI clean, so ``sampling_point`` fails at every corner. One lane failed in training at tt and three at ss_cold and ss_hot, and the ss_hot figure of its one trained lane lies 0.009 UI over the limit. ``python3 benches/model.py --corner C`` on a patched copy of commit 45c95aa gave the same figures. The five runs took 1,338 CPU seconds in that CI run, 1.16 of its tt lane deck. The candidates set aside are in the note "Planted circuit faults that the design followed".

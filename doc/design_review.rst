@@ -540,17 +540,17 @@ The sampler, offset and delay line benches, the layout fault and the crossed cor
    * - R20
      - A circuit fault aimed at a lane row reruns the lane at every corner, and a slip that only shifts a characterised delay is trained out, so the fault that must move a model row would be unaffordable or uncaught.
      - serious
-     - The fault ``delayline_edge_varactor_flavour`` puts the edge tap's varactors on the lvt flavour, so each edge code adds 13 to 16% less delay than two data codes. The model takes the shorter edge table from its line deck, and as tracking moves E1 and E2 with the supply ramp and temperature sweep the data code E1 + E2 moves the data clock further than the edges. The worst sampling error rose to 0.109 to 0.210 UI against 0.062 to 0.084 UI clean (``python3 benches/model.py --corner C`` on a patched copy of the tree, model characterised on schematic decks).
-     - The ``[[fault]]`` entry aimed at ``sampling_point``, caught at every corner in sign-off.
+     - The fault ``delayline_edge_varactor_flavour`` puts the edge tap's varactors on the lvt flavour, so each edge code adds 13 to 16% less delay than two data codes. The model takes the shorter edge table from its line deck, and as tracking moves E1 and E2 with the supply ramp and temperature sweep the data code E1 + E2 moves the data clock further than the edges. The worst sampling error rose to 0.109 to 0.210 UI against 0.062 to 0.084 UI clean (the fault's run inside the clean-clone CI of commit 869ced5, model characterised on schematic decks).
+     - The ``[[fault]]`` entry aimed at ``sampling_point``, caught at every corner in that run.
    * - R29
      - A fourth fault aimed at the delay line bench would rerun it at five corners and take CI to about 109 minutes.
      - serious
-     - The second circuit fault, ``ctle_reference_flavour_slip``, is aimed at the ctle bench. It puts the CTLE's common-mode reference input on the rvt flavour and raises the output common mode by 119.5 to 123.0 mV, past 0.3 V at every corner, in 210.5 CPU seconds over the five decks.
+     - The second circuit fault, ``ctle_reference_flavour_slip``, is aimed at the ctle bench. It puts the CTLE's common-mode reference input on the rvt flavour and raises the output common mode by 119.5 to 123.0 mV, past 0.3 V at every corner, in 102.9 CPU seconds over the five decks in the clean-clone CI of commit 869ced5.
      - The ``[[fault]]`` entry aimed at ``ctle_common_mode``, and the faults' CPU time at each landing.
    * - R31
      - The model takes each tap on straight lines through three codes, so a slip in the fine bits cannot move a model row.
      - serious for the fault
-     - The model-moving fault changes every code of the edge tap, which the line deck's three codes see. A clock path more sensitive to supply was tried first and the loop followed it up to 2.5 times the clean sensitivity (``doc/notes/planted_circuit_faults.rst``).
+     - The model-moving fault changes every code of the edge tap, which the line deck's three codes see. A clock path more sensitive to supply was tried first, and the loop kept the sampling error within the limit at tt up to 4 times the clean sensitivity and at ff_hot up to 4.5 times (``doc/notes/planted_circuit_faults.rst``).
      - The ``[[fault]]`` entry ``delayline_edge_varactor_flavour``.
 
 Review of the CTLE's common-mode loop and calibration

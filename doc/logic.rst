@@ -578,7 +578,8 @@ Physical implementation
 the slow corner and the slow and fast corners in every later step, and ``benches/flow.py`` (``make
 flow``) runs it and times the routed database with ``flow/timing.tcl`` at each corner on its extracted
 parasitics. The constraints in ``flow/ermin_logic.sdc`` are in ps and fF and apply a 5% on-chip
-variation derate to every delay.
+variation derate to every delay. The bench fails when OpenSTA's ``check_setup`` finds a clock, an
+input delay or an endpoint unset, or a loop.
 
 .. list-table:: Clocks and crossings of the constraints
    :header-rows: 1
@@ -592,11 +593,13 @@ variation derate to every delay.
    * - gearbox pointers and words, byte clocks into ``wclk``
      - at most one byte period of data path, no hold check, since the pointers are Gray-coded into two registers and a word is read only after its pointer has crossed
    * - ``wclk`` into the byte clocks
-     - false path, since ``div_rstb`` is the only such signal and it moves only while it holds the byte clocks stopped
-   * - ``rst_n``, the LP lines of every lane and of the clock lane
-     - false path into their two-register synchronisers
+     - false path, since ``div_rstb`` is the only such signal, its fall stops the divider before the gearbox resets, and its release waits on the divider's own start delay
+   * - the LP lines of every lane and of the clock lane
+     - one word period to the first stage of their two-register synchronisers, no hold check
+   * - ``rst_n``
+     - false path into its synchroniser
    * - ``data_byte``, ``edge_byte``
-     - 300 ps after the rising edge of their byte clock, taken on its falling edge
+     - 50 to 300 ps after the rising edge of their lane's byte clock, bit by bit, taken on its falling edge
    * - register bus and every output
      - 20% of the word period on ``wclk``
 

@@ -228,7 +228,9 @@ burst, rate off), with the harness playing clock drift in the model's clock path
 are now 12 codes at full agreement and 12 a burst (note "Tracking too slow for the supply ramp, then
 too fast to sit still", section Loop gain for the present CTLE), and with them all 24 cases passed in
 the clean-clone run of commit ebbf6d0, which took 1,249 CPU seconds, 1,045 of them for the two
-characterisations and the build.
+characterisations and the build. The bench now has 25 cases, and all of them passed in the clean-clone run of
+commit 869ced5, which took 642.7 CPU seconds, 513.9 of them for the two characterisations and the
+build.
 
 .. list-table:: Last run of ``python3 benches/logic/run.py``, model, tt and ff_cold parameters
    :header-rows: 1

@@ -8,15 +8,14 @@ export VERILOG_FILES = $(ERMIN_ROOT)/rtl/ermin_pkg.sv $(filter-out $(ERMIN_ROOT)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE      = $(ERMIN_ROOT)/flow/ermin_logic.sdc
 
-# synthesis at the slow corner, repair at both
+# synthesis at the slow corner, both corners in every later step
 export CORNER          = WC
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export ABC_AREA        = 1
 # Replace the stock Kogge-Stone adder map with Yosys's own adders and Booth multipliers, since
-# with that map Yosys's first abc ran for over 45 minutes on the sequencer, and the 2 ns word clock
-# needs no prefix adders.
+# with that map Yosys's first abc ran for over 45 minutes on the sequencer.
 export SYNTH_OPERATIONS_ARGS = -booth
 
 export CORE_UTILIZATION = 50
@@ -32,8 +31,7 @@ export GPL_ROUTABILITY_DRIVEN = 0
 export REMOVE_ABC_BUFFERS     = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
-
-export HOLD_SLACK_MARGIN = 10
+# Nothing repairs hold in this configuration, so the hold rows read the clock tree as built.
 
 # The router takes the access points that global routing found, since finding them again cost 24
 # CPU minutes. The other arguments are the flow's defaults.

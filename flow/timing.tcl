@@ -20,7 +20,12 @@ report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 report_checks -path_delay max -digits 1
 report_checks -path_delay min -digits 1
-check_setup -unconstrained_endpoints -no_clock -loops
+# check_setup returns 1 when it finds nothing
+if {[check_setup -verbose -unconstrained_endpoints -no_clock -no_input_delay -loops -generated_clocks -multiple_clock]} {
+  puts "timing check_setup = clean"
+} else {
+  puts "timing check_setup = unclean"
+}
 
 set cells 0
 set flip_flops 0

@@ -10,6 +10,7 @@ import flow_reports  # noqa: E402
 REPORT = """timing corner = slow
 worst slack max 152.381
 worst slack min -3.250
+timing check_setup = clean
 timing cells = 41000
 timing flip_flops = 4551
 timing core_area_um2 = 9810.5
@@ -28,15 +29,35 @@ def test_worst_slack_missing_twice_or_garbled_fails():
         flow_reports.worst_slack("worst slack max 1.0\nworst slack max 2.0\n", "max")
     with pytest.raises(flow_reports.ReportError):
         flow_reports.worst_slack("worst slack max INF\n", "max")
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.worst_slack("worst slack max 15\n", "max")
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.worst_slack("worst slack max 152.38\n", "max")
     with pytest.raises(ValueError):
         flow_reports.worst_slack(REPORT, "setup")
 
 
 def test_tagged_figures_and_a_repeated_name_fails():
-    assert flow_reports.tagged(REPORT) == {"corner": "slow", "cells": "41000", "flip_flops": "4551",
-                                           "core_area_um2": "9810.5"}
+    assert flow_reports.tagged(REPORT) == {"corner": "slow", "check_setup": "clean", "cells": "41000",
+                                           "flip_flops": "4551", "core_area_um2": "9810.5"}
     with pytest.raises(flow_reports.ReportError):
         flow_reports.tagged("timing cells = 1\ntiming cells = 2\n")
+
+
+def test_corner_figures_of_a_clean_report():
+    assert flow_reports.corner_figures(REPORT, "slow") == {"setup": pytest.approx(152.381), "hold": pytest.approx(-3.25),
+                                                           "cells": "41000", "flip_flops": "4551",
+                                                           "core_area_um2": "9810.5"}
+
+
+@pytest.mark.parametrize("text, corner", [(REPORT, "fast"),
+                                          (REPORT.replace("check_setup = clean", "check_setup = unclean"), "slow"),
+                                          (REPORT.replace("timing check_setup = clean\n", ""), "slow"),
+                                          (REPORT.replace("timing flip_flops = 4551\n", ""), "slow"),
+                                          (REPORT.replace("worst slack min -3.250\n", ""), "slow")])
+def test_corner_figures_of_another_corner_unclean_or_short_report_fails(text, corner):
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.corner_figures(text, corner)
 
 
 def test_router_violations_from_metrics():

@@ -195,8 +195,8 @@ Each run's share of the tt lane deck's CPU time is bounded at 0.28. The three at
      - 480 to 725 CPU s at tt on the run of 57.4 ns
      - every one left a thin or largest step more than 0.02 ps from the converged run at tt or ff_cold (table above)
    * - Gear at 1.5 ps at tt and the slow corners, the trapezoidal rule at 1 ps at the fast corners, two periods of wait
-     - 127,221 Newton iterations at tt, 134,803 to 140,028 at the slow corners, 170,865 and 171,245 at ff_cold and ff_hot; 563 to 885 s a run with up to eleven other runs beside it
-     - 0.30 to 0.44 of the tt lane deck's CPU time, 677 to 1,010 CPU seconds a run against that deck's 2,281.5 (clean-clone CI run of commit 45c95aa)
+     - 127,221 Newton iterations at tt, 134,803 to 140,028 at the slow corners, 170,865 and 171,245 at ff_cold and ff_hot; 677 to 1,010 CPU seconds a run in the clean-clone CI run of commit 45c95aa, and 337.7 to 470.0 in that of commit 869ced5
+     - 0.30 to 0.44 of the tt lane deck's CPU time in the run of 45c95aa (that deck took 2,281.5 s) and 0.29 to 0.41 in the run of 869ced5 (1,151.65 s), against the budget of 0.28
 
 The third attempt is the sign-off deck. Its cost is over the bound at every corner and most at the fast
 corners, where the trapezoidal rule at 1 ps takes 1,050 time points a nanosecond, and the row ``delayline-budget`` stays

@@ -3,9 +3,11 @@ Logic too large for the flow's budget and too deep for the word clock
 
 We took the logic through the stock OpenROAD flow scripts on asap7 (``flow/config.mk``,
 ``flow/ermin_logic.sdc``, ``benches/flow.py``), with synthesis at the slow corner and the slow and
-fast corners in every later step. The flow bench may take 0.92 of the tt lane deck's CPU time, about
-40 CPU minutes. The logic needs several times that, and its sequencer does not meet the 2 ns word
-clock by a wide margin. The flow bench is therefore not in ``signoff/ermin.toml`` yet, and its six
+fast corners in every later step. The flow bench may take 0.92 of the tt lane deck's CPU time, which
+was 35 CPU minutes in the clean-clone CI run of commit 45c95aa and 17.7 in that of commit 869ced5, on
+a faster machine. The runs below were on the working tree that became commit 869ced5, on neither
+run's machine, so they meet the budget only roughly. The logic needs several times it, and its
+sequencer does not meet the 2 ns word clock by a wide margin. The flow bench is therefore not in ``signoff/ermin.toml`` yet, and its six
 rows stay in ``signoff/pending``.
 
 Synthesis
@@ -41,15 +43,16 @@ narrowed (below), the last two after it.
 
 The last row is the configuration. Of its 44,172 cells 4,551 are flip-flops, 3,399 on ``wclk`` and
 144 on each of the eight byte clocks. Yosys's generic synthesis of the logic with its hierarchy kept
-puts 24,979 of 48,045 generic cells in the sequencer, 5,424 in the sixteen trim searches, 4,056 in
-the eight gearboxes and 3,152 in the four vote counters.
+(``read_slang --keep-hierarchy`` and ``synth -booth`` on the RTL of commit 869ced5) puts 24,996 of
+48,056 generic cells in the sequencer, 5,424 in the sixteen trim searches, 4,056 in the eight
+gearboxes and 3,152 in the four vote counters.
 
 Before these runs the sequencer's arithmetic was 32 bits wide wherever it used ``int``, and its
 tracking step moved the common accumulator through fifteen unrolled compare-and-subtract stages.
 The arithmetic is now 20 bits signed and the step is a shift and a limit. The logic bench gave the
 same report to the last digit before and after (all 25 cases, ``python3 benches/logic/run.py`` on
 the working tree against the clean-clone CI run of commit 45c95aa), and the sequencer went from
-26,294 to 24,979 generic cells. The width was not the lever.
+25,960 generic cells on commit 45c95aa to 24,996 (the same synthesis). The width was not the lever.
 
 Placement and routing
 ---------------------
@@ -80,19 +83,53 @@ repair (``GPL_TIMING_DRIVEN = 0``, ``SKIP_CTS_REPAIR_TIMING = 1``), on four thre
 The first detailed route found the pin access points again for another 24 CPU minutes, so the router
 now takes the points that global routing found (``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``). Its
 first iteration then still took 28 CPU minutes to reach half its work with 1,837 violations and 9.5 GB
-of memory, and 43 to reach 60% with 3,758, and we stopped it. The flow up to global routing alone took 45 CPU minutes, above the
-bench's 40.
+of memory, and 43 to reach 60% with 3,758, and we stopped it. The flow up to global routing alone
+took 45 CPU minutes, more than the 35 of the budget in the run of commit 45c95aa.
 
 Timing
 ------
 
-``flow/timing.tcl`` on the clock-tree database with placement parasitics, one corner a session, gave
-a worst setup slack of −11,200 ps at the slow corner and −4,306 ps at the fast corner. The worst path
+A copy of ``flow/timing.tcl`` that estimated parasitics from placement in place of reading the SPEF,
+on the clock-tree database ``4_cts.odb`` of that run, one corner a session, gave a worst setup slack of −11,200 ps at the slow corner and −4,306 ps at the fast corner. The worst path
 runs from the ``WINDOW_WORDS`` register through 175 cells of the sequencer's update into
 ``edge_second``, 13.1 ns at the slow corner against the 2 ns period. The sequencer works out every
 lane's codes, sums, means and products in the one word clock after ``apply``, which the Verilator
 bench cannot see. Hold was not repaired in this run and stood at −327 and −213 ps. The byte-clock
-paths and the gearbox crossings met with 315 ps or more.
+paths and the gearbox crossings met with 315 ps or more, but the constraints of that run gave the
+deserialisers' bytes no input delay, since their patterns matched no port of the flattened netlist,
+whose buses hold every lane's bits in one. The constraints now name each bit, and OpenSTA's
+``check_setup`` on a Yosys netlist of the RTL of commit 869ced5 finds every clock, input delay and
+endpoint set.
+
+To see how much of the update misses, we synthesised the sequencer alone on commit 869ced5 with
+Yosys (``synth -flatten -booth``, ``dfflibmap`` and ``abc -D 2000`` with the kit's RVT Liberty at the
+slow corner) and timed it in OpenSTA with a 2 ns ``wclk``, zero input and output delays and no wires.
+It came to 19,821 cells and 2,016 µm², and 856 of the 929 register inputs miss the period.
+
+.. list-table:: Sequencer alone at the slow corner, no wires
+   :header-rows: 1
+
+   * - Registers
+     - Worst setup slack (ps)
+   * - ``edge_second`` and ``edge_first``
+     - −7,988 and −7,744
+   * - ``deskew_edge`` and ``deskew_data``, every lane
+     - −7,713 and −7,709
+   * - other state, whose names synthesis lost
+     - −5,601
+   * - ``eye_left`` and ``eye_right``, every lane
+     - −4,930
+   * - ``failed`` and ``flags``
+     - −2,997 and −2,563
+   * - ``offset_mean``
+     - −2,489
+   * - ``phase_trim``
+     - −1,168
+   * - ``lane_first`` and ``lane_second``
+     - −553 and −574
+
+Even the lane failures arrive after 4.9 ns, so splitting the update into two or three stages would
+not meet the word clock. The update has to run as a sequence of short steps over the burst gap.
 
 What stays open
 ---------------

@@ -31,20 +31,21 @@ conditions).
      - 3.0 and 4.5 times
      - 0.0786, 0.0955
 
-The loop follows the drift until the path is 2.5 to 3.5 times as sensitive as it is, about 1,300 ps/V
-more than any one stage can add and still pass a 4 GHz clock. The line's stage devices on the sram
-flavour made the line 1.6 times slower at ff_hot, but they slowed the codes as much as the path, so
-the drift in codes a burst barely changed (``model_line.sp`` through ``benches/characterise.py``,
-schematic).
+The loop keeps the sampling error within the limit at tt up to 4 times the clean sensitivity and at
+ff_hot up to 4.5 times, while ss_cold fails from 3 times, so a slip would have to make the path about
+five times as sensitive to fail every corner. The line's stage devices on the sram flavour made the
+line 1.6 times slower at ff_hot, but they slowed the codes as much as the path, so the drift in codes
+a burst barely changed (``model_line.sp`` through ``benches/characterise.py`` on a patched copy of
+commit 45c95aa, schematic).
 
-Scaling both tap tables by 0.5 lost one or two lanes in training at tt, ss_cold and ff_hot, and at 0.7
-the ff_hot run failed at 0.1730 UI through the end guard's wraps rather than the drift (model). Scaling
+Scaling both tap tables of the same parameter files by 0.5 lost one or two lanes in training at tt,
+ss_cold and ff_hot, and at 0.7 the ff_hot run failed at 0.1730 UI through the end guard's wraps rather than the drift (model). Scaling
 either table by 0.74, or the data table by 1.25, failed all four lanes in training and printed no
 sampling error, which is no catch.
 
 The same varactor slip on the data tap trains every lane but gave 0.1945 UI at ss_cold and only
-0.1106 UI at ff_hot (``benches/characterise.py --corner C`` on a patched copy, then the drift on the
-model). We chose the edge tap, which gave 0.1293 UI at ff_hot. Its thinnest margin is at ss_hot, where
+0.1106 UI at ff_hot (``benches/characterise.py --corner C`` on a patched copy of commit 45c95aa, then the
+drift on the model). We chose the edge tap, which gave 0.1293 UI at ff_hot. Its thinnest margin is at ss_hot, where
 one lane trains and its 0.1091 UI lies 0.009 UI over the limit.
 
 The fault on the ctle bench
