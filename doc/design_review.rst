@@ -540,7 +540,7 @@ The sampler, offset and delay line benches, the layout fault and the crossed cor
    * - R20
      - A circuit fault aimed at a lane row reruns the lane at every corner, and a slip that only shifts a characterised delay is trained out, so the fault that must move a model row would be unaffordable or uncaught.
      - serious
-     - The fault ``delayline_edge_varactor_flavour`` puts the edge tap's varactors on the lvt flavour, so each edge code adds 13 to 16% less delay than two data codes. The model takes the shorter edge table from its line deck, and as tracking moves E1 and E2 with the supply ramp and temperature sweep the data code E1 + E2 moves the data clock further than the edges. The worst sampling error rose to 0.109 to 0.210 UI against 0.062 to 0.084 UI clean (the fault's run inside the clean-clone CI of commit 869ced5, model characterised on schematic decks).
+     - The fault ``delayline_edge_varactor_flavour`` puts the edge tap's varactors on the lvt flavour, so each edge code adds 12 to 16% less delay than two data codes. The model takes the shorter edge table from its line deck, and as tracking moves E1 and E2 with the supply ramp and temperature sweep the data code E1 + E2 moves the data clock further than the edges. The worst sampling error rose to 0.109 to 0.210 UI against 0.062 to 0.084 UI clean (the fault's run inside the clean-clone CI of commit 869ced5, model characterised on schematic decks).
      - The ``[[fault]]`` entry aimed at ``sampling_point``, caught at every corner in that run.
    * - R29
      - A fourth fault aimed at the delay line bench would rerun it at five corners and take CI to about 109 minutes.

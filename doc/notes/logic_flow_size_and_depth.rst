@@ -103,7 +103,8 @@ endpoint set.
 
 To see how much of the update misses, we synthesised the sequencer alone on commit 869ced5 with
 Yosys (``synth -flatten -booth``, ``dfflibmap`` and ``abc -D 2000`` with the kit's RVT Liberty at the
-slow corner) and timed it in OpenSTA with a 2 ns ``wclk``, zero input and output delays and no wires.
+slow corner) and timed the synthesised netlist, neither placed nor extracted, in OpenSTA with a 2 ns
+``wclk``, zero input and output delays and no wires.
 It came to 19,821 cells and 2,016 µm², and 856 of the 929 register inputs miss the period.
 
 .. list-table:: Sequencer alone at the slow corner, no wires
