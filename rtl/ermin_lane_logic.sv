@@ -2,9 +2,9 @@
 //
 // The lane's LP filter and state machine drive its enables, and its two gearboxes bring the data
 // and edge words into wclk. The words are read in pairs of the same index while the edge tap is
-// open, so the aligner, vote counter, PRBS checker and trim searches all see edge and data bits
-// of the same clock pulses. The burst results are held from the end of a burst until the next
-// REQUEST, for the sequencer to read when the clock gate has closed.
+// open, so the aligner, vote counter, PRBS checker and the shared trim search all see edge and data
+// bits of the same clock pulses. The burst results are held from the end of a burst until the next
+// REQUEST, or until the sequencer has read them if it is still reading then.
 module ermin_lane_logic
   import ermin_pkg::*;
 (
@@ -36,6 +36,7 @@ module ermin_lane_logic
   input  logic        cal_request,
   input  logic        trim_start,
   input  logic        error_clear,
+  input  logic        results_hold,
 
   // enables
   output logic [2:0]  state,
@@ -51,7 +52,11 @@ module ermin_lane_logic
   output logic        div_rstb,
   /* verilator lint_on SYNCASYNCNET */
   output logic        cal,
-  output logic [3:0][4:0] sampler_trim,
+
+  // words and their observation for the shared trim search
+  output logic [15:0] data_word,
+  output logic [15:0] edge_word,
+  output logic        observe,
 
   // events
   output logic        sync_timeout,
@@ -71,8 +76,6 @@ module ermin_lane_logic
   output logic [15:0] errors_odd,
   output logic [15:0] payload_words,
   output logic [31:0] error_total,
-  output logic        trim_done,
-  output logic        trim_saturated,
   output logic        stuck_data,
   output logic        leader_spare
 );
@@ -95,9 +98,7 @@ module ermin_lane_logic
   logic        edge_not_empty;
   logic        data_read;
   logic        edge_read;
-  logic [15:0] data_word;
   logic        data_valid;
-  logic [15:0] edge_word;
   logic        edge_valid;
   logic        paired;
 
@@ -116,15 +117,8 @@ module ermin_lane_logic
   logic        early_for_relaxed;
   logic        payload_votes;
   logic        search;
-  logic        observe;
-  logic [3:0][4:0] ones;
-  logic [3:0]  search_done;
-  logic [3:0]  search_saturated;
-  // busy and the signed value are for a bench that drives the search alone
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [3:0]  search_busy;
-  logic [3:0][5:0] search_value;
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic        request_entry;
+  logic        clear_pending;
 
   // LP states and burst state
   ermin_lp_filter lp_filter (
@@ -151,20 +145,32 @@ module ermin_lane_logic
     else        state_previous <= lane_state;
   end
 
-  assign burst_clear = (lane_state == LANE_REQUEST) && (state_previous == LANE_STOP);
+  // The burst results are cleared on entry into REQUEST, or once the sequencer has read them if it
+  // is still reading then, and at the latest on entry into SYNC.
+  assign request_entry = (lane_state == LANE_REQUEST) && (state_previous == LANE_STOP);
+  assign burst_clear   = (request_entry || clear_pending) && (!results_hold || in_sync);
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n)           clear_pending <= 1'b0;
+    else if (burst_clear) clear_pending <= 1'b0;
+    else if (request_entry) clear_pending <= 1'b1;
+  end
 
   // gearboxes, read in pairs while the edge tap is open
   assign paired    = etap_en;
   assign data_read = data_not_empty && (!paired || edge_not_empty);
   assign edge_read = edge_not_empty && (!paired || data_not_empty);
 
-  ermin_gearbox data_gearbox (
+  // Six words cover the crossing and read (4), the low byte's slot (0.5) and 1.2 words of drift over
+  // a 4 kB burst. The edge gearbox takes the same depth, since cal and the sweeps hold a training
+  // burst in SYNC from its leader to its end.
+  ermin_gearbox #(.DEPTH(6)) data_gearbox (
     .byte_clock(bclk), .write_rst_n(div_rstb), .byte_in(data_byte),
     .wclk, .rst_n, .flush(!div_rstb), .read_enable(data_read),
     .not_empty(data_not_empty), .word(data_word), .word_valid(data_valid)
   );
 
-  ermin_gearbox edge_gearbox (
+  ermin_gearbox #(.DEPTH(6)) edge_gearbox (
     .byte_clock(bclke), .write_rst_n(div_rstb), .byte_in(edge_byte),
     .wclk, .rst_n, .flush(!div_rstb), .read_enable(edge_read),
     .not_empty(edge_not_empty), .word(edge_word), .word_valid(edge_valid)
@@ -266,32 +272,5 @@ module ermin_lane_logic
   end
 
   assign observe = cal && (cal_words == 4'(CAL_SKIP_WORDS)) && data_valid && edge_valid;
-
-  function automatic logic [4:0] count_ones(input logic [7:0] bits);
-    logic [4:0] total;
-    total = 5'd0;
-    for (int bit_index = 0; bit_index < 8; bit_index++) total = total + 5'(bits[bit_index]);
-    return total;
-  endfunction
-
-  assign ones[0] = count_ones({data_word[14], data_word[12], data_word[10], data_word[8],
-                               data_word[6], data_word[4], data_word[2], data_word[0]});
-  assign ones[1] = count_ones({data_word[15], data_word[13], data_word[11], data_word[9],
-                               data_word[7], data_word[5], data_word[3], data_word[1]});
-  assign ones[2] = count_ones({edge_word[14], edge_word[12], edge_word[10], edge_word[8],
-                               edge_word[6], edge_word[4], edge_word[2], edge_word[0]});
-  assign ones[3] = count_ones({edge_word[15], edge_word[13], edge_word[11], edge_word[9],
-                               edge_word[7], edge_word[5], edge_word[3], edge_word[1]});
-
-  for (genvar sampler = 0; sampler < 4; sampler++) begin : trim_searches
-    ermin_trim_search trim_search (
-      .wclk, .rst_n, .start(trim_start), .observe, .ones(ones[sampler]), .samples(5'd8),
-      .trim(sampler_trim[sampler]), .trim_value(search_value[sampler]), .busy(search_busy[sampler]),
-      .done(search_done[sampler]), .saturated(search_saturated[sampler])
-    );
-  end
-
-  assign trim_done      = &search_done;
-  assign trim_saturated = |search_saturated;
 
 endmodule

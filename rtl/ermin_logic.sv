@@ -1,9 +1,10 @@
 // ERMIN receive logic top
 //
 // Four data lanes and the clock lane on the host's free-running word clock. Each lane has its
-// LP filter, burst state machine, byte gearboxes, sync aligner, vote counters, trim searches and
-// PRBS checker, while one sequencer trains and tracks the shared delay-line codes and the
-// per-lane deskew and trim codes, loading them only while every receive clock is gated.
+// LP filter, burst state machine, byte gearboxes, sync aligner, vote counters and PRBS checker.
+// One trim search visits the sixteen samplers in turn, and one sequencer trains and tracks the
+// shared delay-line codes and the per-lane deskew and trim codes, loading them only while every
+// receive clock is gated.
 module ermin_logic
   import ermin_pkg::*;
 #(
@@ -120,6 +121,10 @@ module ermin_logic
   logic [LANES-1:0][31:0] error_total;
   logic [LANES-1:0]     trim_done;
   logic [LANES-1:0]     trim_saturated;
+  logic [LANES-1:0]     observe;
+  logic [LANES-1:0][15:0] data_word;
+  logic [LANES-1:0][15:0] edge_word;
+  logic                 results_hold;
   logic [LANES-1:0]     stuck_data;
   logic [LANES-1:0]     leader_spare;
 
@@ -208,10 +213,12 @@ module ermin_logic
       .filter_words, .sync_timeout_words, .div_reset_words, .window_words, .edge_vote_words, .settle_words,
       .gate_en, .gate_en_next, .closed_words_next, .hold_sync, .relaxed_sync, .check_e2,
       .cal_request(cal_request[lane]), .trim_start, .error_clear(error_clear[lane] || training_finished),
+      .results_hold,
       .state(lane_state[lane]), .active_next(lane_active_next[lane]),
       .term_en(term_en[lane]), .ctle_en(ctle_en[lane]), .dtap_en(dtap_en[lane]),
       .etap_en(etap_en[lane]), .ddes_en(ddes_en[lane]), .edes_en(edes_en[lane]),
-      .div_rstb(div_rstb[lane]), .cal(cal[lane]), .sampler_trim(sampler_trim[lane]),
+      .div_rstb(div_rstb[lane]), .cal(cal[lane]),
+      .data_word(data_word[lane]), .edge_word(edge_word[lane]), .observe(observe[lane]),
       .sync_timeout(sync_timeout[lane]), .aborted(aborted[lane]), .late_entry(late_entry[lane]),
       .participated(participated[lane]), .synced(synced[lane]),
       .late_even(late_even[lane]), .early_even(early_even[lane]),
@@ -219,10 +226,15 @@ module ermin_logic
       .mismatches(mismatches[lane]), .agree_words(agree_words[lane]),
       .errors_even(errors_even[lane]), .errors_odd(errors_odd[lane]),
       .payload_words(payload_words[lane]), .error_total(error_total[lane]),
-      .trim_done(trim_done[lane]), .trim_saturated(trim_saturated[lane]), .stuck_data(stuck_data[lane]),
+      .stuck_data(stuck_data[lane]),
       .leader_spare(leader_spare[lane])
     );
   end
+
+  ermin_trim_control #(.LANES(LANES)) trim_control (
+    .wclk, .rst_n(rst_n_sync), .start(trim_start), .failed(lane_failed), .observe, .data_word, .edge_word,
+    .sampler_trim, .trim_done, .trim_saturated
+  );
 
   ermin_sequencer #(.LANES(LANES)) sequencer (
     .wclk, .rst_n(rst_n_sync), .start(train_start), .gate_closed(!gate_en && !gate_en_next), .update, .clock_burst, .tracking_en,
@@ -231,7 +243,7 @@ module ermin_logic
     .participated, .synced, .late_even, .early_even, .late_odd, .early_odd, .mismatches,
     .agree_words, .errors_even, .errors_odd, .payload_words, .trim_done, .trim_saturated, .stuck_data,
     .leader_spare, .phase, .coded, .codee, .edge_first, .edge_second, .check_e2, .hold_sync, .relaxed_sync, .trim_start,
-    .cal_request, .deskew_data, .deskew_edge, .phase_trim, .failed(lane_failed),
+    .cal_request, .results_hold, .deskew_data, .deskew_edge, .phase_trim, .failed(lane_failed),
     .trained(lane_trained), .flags, .lane_first, .lane_second, .eye_left, .eye_right,
     .offset_mean
   );

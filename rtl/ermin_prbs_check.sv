@@ -27,18 +27,22 @@ module ermin_prbs_check (
   logic [6:0]  history_high;
   logic [7:0]  errors_low;
   logic [7:0]  errors_high;
-  logic [3:0]  count_low;
-  logic [3:0]  count_high;
-  logic [4:0]  count_even;
-  logic [4:0]  count_odd;
+  logic [4:0]  count;
+  logic        any_even;
+  logic        any_odd;
   logic [1:0]  words_seen;
   logic        constant_word;
   logic        checking;
   logic        ended;
   logic [1:0]  pending_valid;
-  logic [1:0][4:0] pending_even;
-  logic [1:0][4:0] pending_odd;
+  logic [1:0][4:0] pending_count;
+  logic [1:0]  pending_even;
+  logic [1:0]  pending_odd;
   logic        commit;
+  // the sequencer reads the phase errors only as zero and the words only against 8 bits
+  logic        burst_even;
+  logic        burst_odd;
+  logic [7:0]  words;
 
   // the aligned bits of each phase, oldest first
   assign bits_low  = {aligned[14], aligned[12], aligned[10], aligned[8],
@@ -55,31 +59,28 @@ module ermin_prbs_check (
     return errors;
   endfunction
 
-  function automatic logic [3:0] ones_in(input logic [7:0] bits);
-    logic [3:0] total;
-    total = 4'd0;
-    for (int bit_index = 0; bit_index < 8; bit_index++) total = total + 4'(bits[bit_index]);
+  function automatic logic [4:0] ones_in(input logic [15:0] bits);
+    logic [4:0] total;
+    total = 5'd0;
+    for (int bit_index = 0; bit_index < 16; bit_index++) total = total + 5'(bits[bit_index]);
     return total;
   endfunction
 
   assign errors_low    = predictor_errors(bits_low, history_low);
   assign errors_high   = predictor_errors(bits_high, history_high);
-  assign count_low     = ones_in(errors_low);
-  assign count_high    = ones_in(errors_high);
+  assign count         = ones_in({errors_high, errors_low});
 
   // aligned bit 0 comes from the even sampler when the sync byte starts on an even raw bit
-  assign count_even    = offset_odd ? 5'(count_high) : 5'(count_low);
-  assign count_odd     = offset_odd ? 5'(count_low) : 5'(count_high);
+  assign any_even      = offset_odd ? |errors_high : |errors_low;
+  assign any_odd       = offset_odd ? |errors_low : |errors_high;
 
   assign constant_word = (aligned == 16'h0000) || (aligned == 16'hFFFF);
   assign checking      = aligned_valid && !aligned_first && (words_seen == 2'd2) && !ended;
   assign commit        = checking && !constant_word && pending_valid[1];
 
-  function automatic logic [15:0] add_saturate16(input logic [15:0] value, input logic [4:0] step);
-    logic [16:0] sum;
-    sum = {1'b0, value} + {12'd0, step};
-    return sum[16] ? 16'hFFFF : sum[15:0];
-  endfunction
+  assign burst_errors_even = {15'd0, burst_even};
+  assign burst_errors_odd  = {15'd0, burst_odd};
+  assign burst_words       = {8'd0, words};
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -88,20 +89,21 @@ module ermin_prbs_check (
       words_seen        <= 2'd0;
       ended             <= 1'b0;
       pending_valid     <= 2'b00;
-      pending_even      <= '0;
-      pending_odd       <= '0;
+      pending_count     <= '0;
+      pending_even      <= 2'b00;
+      pending_odd       <= 2'b00;
       error_total       <= 32'd0;
-      burst_errors_even <= 16'd0;
-      burst_errors_odd  <= 16'd0;
-      burst_words       <= 16'd0;
+      burst_even        <= 1'b0;
+      burst_odd         <= 1'b0;
+      words             <= 8'd0;
     end else begin
       if (burst_clear) begin
         words_seen        <= 2'd0;
         ended             <= 1'b0;
         pending_valid     <= 2'b00;
-        burst_errors_even <= 16'd0;
-        burst_errors_odd  <= 16'd0;
-        burst_words       <= 16'd0;
+        burst_even        <= 1'b0;
+        burst_odd         <= 1'b0;
+        words             <= 8'd0;
       end else if (aligned_valid) begin
         history_low  <= bits_low[7:1];
         history_high <= bits_high[7:1];
@@ -113,22 +115,23 @@ module ermin_prbs_check (
           pending_valid <= 2'b00;
         end else if (checking) begin
           pending_valid <= {pending_valid[0], 1'b1};
-          pending_even  <= {pending_even[0], count_even};
-          pending_odd   <= {pending_odd[0], count_odd};
+          pending_count <= {pending_count[0], count};
+          pending_even  <= {pending_even[0], any_even};
+          pending_odd   <= {pending_odd[0], any_odd};
         end
 
         if (commit) begin
-          burst_errors_even <= add_saturate16(burst_errors_even, pending_even[1]);
-          burst_errors_odd  <= add_saturate16(burst_errors_odd, pending_odd[1]);
-          burst_words       <= add_saturate16(burst_words, 5'd1);
+          if (pending_even[1]) burst_even <= 1'b1;
+          if (pending_odd[1])  burst_odd  <= 1'b1;
+          if (words != 8'hFF)  words      <= words + 8'd1;
         end
       end
 
       if (total_clear) begin
         error_total <= 32'd0;
       end else if (commit) begin
-        if (error_total <= 32'hFFFF_FFFF - 32'd16)
-          error_total <= error_total + 32'(pending_even[1]) + 32'(pending_odd[1]);
+        if (!(&error_total[31:4]))
+          error_total <= error_total + 32'(pending_count[1]);
         else
           error_total <= 32'hFFFF_FFFF;
       end

@@ -1,16 +1,18 @@
 // Training and tracking sequencer
 //
-// Training runs in phases that each advance at the end of a burst, when the shared clock gate has
-// closed: sampler trim with cal, a coarse and then fine sweep of the edge tap against the data
-// samples of the same pulses (E1 and E2 are the first codes inside and past the data bit), a lock
-// on the edge votes, and a sweep of the data tap over the PRBS payload that gives each lane's
-// even and odd eye centres. Tracking then moves E1 and E2 together by a learned drift rate plus a
-// proportional term of the net share of the trained lanes' votes, their difference on alternating E1 and
-// E2 checks, each lane's deskew on its own votes against the mean and the edge phase trims on the
-// even and odd votes. Every code is loaded in one cycle, nine words after the update strobe, so
-// codes change only while the clock gate is closed. A lane whose data words hardly ever hold both
-// levels in a sweep burst fails at once, a lane whose leader has no word to spare fails in the lock
-// or the eye sweep, and the burst time-out restarts with each training phase.
+// Training runs in phases that each advance at the end of a burst: sampler trim with cal, a coarse
+// and then fine sweep of the edge tap against the data samples of the same pulses, a lock on the
+// edge votes, and a sweep of the data tap over the PRBS payload that gives each lane's even and odd
+// eye centres. Tracking then moves E1 and E2 together by a learned drift rate plus a share of the
+// trained lanes' net votes, their difference on alternating E1 and E2 checks, each lane's deskew
+// on its own votes against the mean and the edge phase trims on the even and odd votes.
+//
+// The update after a burst is a short program over the burst gap, not one cycle of logic: a pass
+// over the lanes, one lane a word clock, reads the burst results and sums the votes, a serial
+// division gives the tracking share, and the steps of the phase follow through one adder and
+// comparator chain. The codes wait in shadow registers, which load in one cycle once the update is
+// done and only while the clock gate is closed, so a burst never sees half an update and a burst
+// that starts early keeps the old codes. The lanes hold their burst results while the update reads.
 module ermin_sequencer
   import ermin_pkg::*;
 #(
@@ -67,6 +69,7 @@ module ermin_sequencer
   output logic                   relaxed_sync,
   output logic                   trim_start,
   output logic [LANES-1:0]       cal_request,
+  output logic                   results_hold,
   output logic [LANES-1:0][5:0]  deskew_data,
   output logic [LANES-1:0][5:0]  deskew_edge,
   output logic [LANES-1:0][3:0][4:0] phase_trim,
@@ -80,6 +83,102 @@ module ermin_sequencer
   output logic signed [11:0]     offset_mean
 );
 
+  localparam int LANE_BITS = (LANES > 1) ? $clog2(LANES) : 1;
+
+  if (LANES > 4) begin : lane_limit
+    $error("the mean of the lanes is written for at most four lanes");
+  end
+
+  // Every code, vote sum and difference here fits 14 bits signed; the rate and the scaled
+  // offsets take 20.
+  typedef logic signed [13:0] small_t;
+  typedef logic signed [19:0] value_t;
+  typedef logic [LANE_BITS-1:0] lane_t;
+  localparam value_t RATE_LIMIT = value_t'(TRACK_RATE_MAX <<< TRACK_RATE_FRACTION);
+
+  typedef enum logic [4:0] {
+    STEP_IDLE,
+    STEP_PASS,
+    STEP_CAL,
+    STEP_EDGE,
+    STEP_EDGE_END,
+    STEP_FINE,
+    STEP_FINE_BEST,
+    STEP_FINE_SHORT,
+    STEP_FINE_DECIDE,
+    STEP_FINE_REFERENCE,
+    STEP_FINE_DELTA,
+    STEP_FINE_DESKEW,
+    STEP_FINE_GUARD,
+    STEP_FINE_FIRST,
+    STEP_FINE_CODES,
+    STEP_MEAN,
+    STEP_FINE_START,
+    STEP_DIVIDE_LOAD,
+    STEP_DIVIDE_SCALE,
+    STEP_DIVIDE,
+    STEP_TRACK_SHARE,
+    STEP_TRACK_EDGES,
+    STEP_TRACK_SPAN,
+    STEP_TRACK_GUARD,
+    STEP_TRACK_LANES,
+    STEP_TRACK_HOLD,
+    STEP_TRACK_END,
+    STEP_EYE,
+    STEP_EYE_OFFSETS,
+    STEP_EYE_DESKEW,
+    STEP_EYE_END,
+    STEP_COMMIT
+  } step_t;
+
+  // mean operands
+  localparam logic [1:0] MEAN_DELTA = 2'd0;
+  localparam logic [1:0] MEAN_SPAN = 2'd1;
+  localparam logic [1:0] MEAN_OFFSET = 2'd2;
+
+  // program
+  step_t               step, step_next;
+  lane_t               lane, lane_next;
+  logic                second_cycle, second_cycle_next;
+  logic                update_pending, update_pending_next;
+  logic [3:0]          divide_count, divide_count_next;
+  logic [20:0]         divide_remainder, divide_remainder_next;
+  logic [20:0]         divide_divisor, divide_divisor_next;
+  logic [7:0]          divide_quotient, divide_quotient_next;
+
+  // sums of the pass
+  logic [2:0]          usable, usable_next;
+  logic                all_done, all_done_next;
+  logic                any_missing, any_missing_next;
+  logic                any_trained, any_trained_next;
+  logic                any_left, any_left_next;
+  logic                any_right, any_right_next;
+  small_t              sum_votes, sum_votes_next;
+  logic [12:0]         vote_total, vote_total_next;
+  logic [2:0]          vote_count, vote_count_next;
+  small_t              share_net, share_net_next;
+  logic [12:0]         share_total, share_total_next;
+  logic                tracking, tracking_next;
+  logic signed [4:0]   moves, moves_next;
+  small_t              hold_sum, hold_sum_next;
+  small_t              widest, widest_next;
+  logic [LANES-1:0]    short_lanes, short_lanes_next;
+  lane_t               reference, reference_next;
+  small_t              reference_first, reference_first_next;
+  small_t              reference_span, reference_span_next;
+  small_t              sum_delta, sum_delta_next;
+  small_t              sum_span, sum_span_next;
+  small_t              offset_sum, offset_sum_next;
+  logic [2:0]          eye_count, eye_count_next;
+  logic [1:0]          mean_select, mean_select_next;
+  small_t              mean_delta, mean_delta_next;
+  small_t              mean_span, mean_span_next;
+  small_t              work_a, work_a_next;
+  small_t              work_b, work_b_next;
+  small_t              work_span, work_span_next;
+  small_t              guard, guard_next;
+  value_t              operand, operand_next;
+
   // shared state
   train_phase_t        phase_next;
   logic [8:0]          e1, e1_next;
@@ -87,14 +186,12 @@ module ermin_sequencer
   logic [8:0]          sweep_code, sweep_code_next;
   logic                sweep_down, sweep_down_next;
   logic                retried, retried_next;
-  logic [7:0]          fine_lane, fine_lane_next;
+  logic [LANE_BITS:0]  fine_lane, fine_lane_next;
   logic                fine_side, fine_side_next;
   logic [8:0]          search_low, search_low_next;
   logic [8:0]          search_high, search_high_next;
   logic [9:0]          sweep_data, sweep_data_next;
   logic                sweep_shifted, sweep_shifted_next;
-  logic [LANES-1:0][8:0] best_first, best_first_next;
-  logic [LANES-1:0][8:0] best_second, best_second_next;
   logic [9:0]          eye_low, eye_low_next;
   logic [9:0]          eye_high, eye_high_next;
   logic [9:0]          eye_position, eye_position_next;
@@ -104,97 +201,148 @@ module ermin_sequencer
   logic                eye_on_left, eye_on_left_next;
   logic [7:0]          lock_count, lock_count_next;
   logic                parity, parity_next;
-  logic signed [15:0]  acc_common, acc_common_next;
-  logic signed [17:0]  rate, rate_next;
+  logic signed [9:0]   acc_common, acc_common_next;
+  logic signed [15:0]  rate, rate_next;
   logic [TRACK_RATE_FRACTION-1:0] rate_fraction, rate_fraction_next;
-  logic signed [15:0]  acc_difference, acc_difference_next;
+  logic signed [10:0]  acc_difference, acc_difference_next;
   logic signed [11:0]  offset_mean_next;
+  logic [8:0]          phase_bursts, phase_bursts_next;
   logic                trim_start_next;
   logic                start_pending;
   logic                start_now;
+  logic                searches_restarted;
 
   // lane state
   logic [LANES-1:0]        failed_next, trained_next;
   logic [LANES-1:0][7:0]   flags_next;
   logic [LANES-1:0]        first_found, first_found_next;
   logic [LANES-1:0]        second_found, second_found_next;
-  logic [LANES-1:0][8:0]   coarse_first, coarse_first_next;
-  logic [LANES-1:0][8:0]   coarse_second, coarse_second_next;
   logic [LANES-1:0][8:0]   lane_first_next, lane_second_next;
+  logic [LANES-1:0][8:0]   best_first, best_first_next;
+  logic [LANES-1:0][8:0]   best_second, best_second_next;
   logic [LANES-1:0][5:0]   deskew, deskew_next;
-  logic [LANES-1:0][5:0]   deskew_data_next;
-  logic [LANES-1:0][3:0][4:0] phase_trim_next;
-  logic signed [LANES-1:0][15:0] acc_deskew, acc_deskew_next;
-  logic signed [LANES-1:0][15:0] acc_phase, acc_phase_next;
-  logic [LANES-1:0][8:0]   untrained_bursts, untrained_bursts_next;
+  logic [LANES-1:0][5:0]   deskew_work, deskew_work_next;
+  logic [LANES-1:0][3:0][4:0] trims, trims_next;
+  logic signed [LANES-1:0][11:0] acc_deskew, acc_deskew_next;
+  logic signed [LANES-1:0][9:0]  acc_phase, acc_phase_next;
   logic [LANES-1:0][2:0]   absent_bursts, absent_bursts_next;
   logic [LANES-1:0][1:0]   left_done, left_done_next;
   logic [LANES-1:0][1:0]   right_done, right_done_next;
   logic [LANES-1:0][1:0][9:0] eye_left_next, eye_right_next;
 
-  // Arithmetic is 20 bits signed, which holds every code, vote sum, product and rate here, where int
-  // would synthesise 32-bit adders and comparators.
-  typedef logic signed [19:0] value_t;
-  localparam value_t RATE_LIMIT = value_t'(TRACK_RATE_MAX <<< TRACK_RATE_FRACTION);
+  // shadows of what the lanes and the analog see
+  train_phase_t            phase_out;
+  logic                    parity_out;
+  logic [9:0]              coded_next;
+  logic [8:0]              codee_next;
 
   // helpers
-  function automatic logic [8:0] clamp_edge(input value_t value);
-    if (value < 0)   return 9'd0;
-    if (value > 511) return 9'd511;
-    return 9'(value);
+  // clamps by the sign and the high bits, which synthesise without a comparator
+  function automatic logic [8:0] clamp_edge(input small_t value);
+    if (value[13])     return 9'd0;
+    if (|value[12:9])  return 9'd511;
+    return value[8:0];
   endfunction
 
   function automatic logic [5:0] clamp_deskew(input value_t value);
-    if (value < 0)  return 6'd0;
-    if (value > 63) return 6'd63;
-    return 6'(value);
+    if (value[19])     return 6'd0;
+    if (|value[18:6])  return 6'd63;
+    return value[5:0];
   endfunction
 
   function automatic logic [4:0] clamp_trim(input value_t value);
-    if (value < 0)  return 5'd0;
-    if (value > 31) return 5'd31;
-    return 5'(value);
+    if (value[19])     return 5'd0;
+    if (|value[18:5])  return 5'd31;
+    return value[4:0];
   endfunction
 
-  function automatic value_t votes_of(input logic [7:0] late, input logic [7:0] early);
-    return value_t'(late) - value_t'(early);
+  function automatic small_t votes_of(input logic [7:0] late, input logic [7:0] early);
+    return small_t'({1'b0, late}) - small_t'({1'b0, early});
   endfunction
 
-  // products on narrow operands, since a product of two ints synthesises a 32-bit multiplier
+  // value times a five-bit ratio, as shifts and adds
   function automatic value_t scaled(input logic signed [13:0] value, input logic [4:0] ratio);
-    logic signed [19:0] product;
-    product = value * $signed({1'b0, ratio});
-    return value_t'(product);
+    value_t product;
+    product = '0;
+    for (int bit_index = 0; bit_index < 5; bit_index++)
+      if (ratio[bit_index]) product = product + (value_t'(value) <<< bit_index);
+    return product;
   endfunction
 
-  function automatic value_t times_count(input logic signed [15:0] value, input logic [2:0] count);
-    logic signed [19:0] product;
-    product = value * $signed({1'b0, count});
-    return value_t'(product);
-  endfunction
-
-  // mean over up to four lanes by shifts and a constant multiply, which synthesise small
-  function automatic value_t mean_of(input value_t sum, input value_t count);
-    if (LANES > 4) return (count > 0) ? sum / count : 0;
+  // count times value for a count of at most four, by shifts and one add
+  function automatic small_t times_count(input small_t value, input logic [2:0] count);
     case (count)
-      1:       return sum;
-      2:       return sum >>> 1;
-      3:       return value_t'((34'($signed(18'(sum))) * 34'sd21846) >>> 16);
-      4:       return sum >>> 2;
-      default: return 0;
+      3'd1:    return value;
+      3'd2:    return value <<< 1;
+      3'd3:    return (value <<< 1) + value;
+      3'd4:    return value <<< 2;
+      default: return '0;
     endcase
   endfunction
 
-  // one UI in edge codes, and the 15 ps end guard as 31/256 of it (125 ps x 31/256 = 15.1 ps)
-  function automatic value_t guard_of(input logic [15:0] span);
-    return value_t'((21'(span) * 21'd31) >>> 8);
+  // 15 ps end guard as 31/256 of one UI in edge codes (125 ps x 31/256 = 15.1 ps), on 16 bits
+  function automatic small_t guard_of(input small_t span);
+    logic [20:0] product;
+    product = (21'(16'(span)) << 5) - 21'(16'(span));
+    return small_t'(product >> 8);
   endfunction
 
-  function automatic logic short_span(input value_t span, input value_t widest);
-    return (4 * span < 3 * widest) || (2 * span < UI_CODES_TYPICAL);
+  function automatic logic short_span(input small_t span, input small_t widest_span);
+    return ((span <<< 2) < (widest_span <<< 1) + widest_span) || ((span <<< 1) < small_t'(UI_CODES_TYPICAL));
   endfunction
 
-  // a start waits for a closed gate, because it reloads every code
+  function automatic small_t code_span(input logic [8:0] first, input logic [8:0] second);
+    return small_t'({1'b0, second}) - small_t'({1'b0, first});
+  endfunction
+
+  // floor(value / 3) of a magnitude, by the digit recurrence
+  function automatic logic [12:0] third_of(input logic [12:0] value);
+    logic [1:0] remainder;
+    logic [2:0] partial;
+    remainder = 2'd0;
+    for (int bit_index = 12; bit_index >= 0; bit_index--) begin
+      partial = {remainder, value[bit_index]};
+      third_of[bit_index] = (partial >= 3'd3);
+      remainder = (partial >= 3'd3) ? 2'(partial - 3'd3) : partial[1:0];
+    end
+  endfunction
+
+  // The mean of three lanes is sum x 21846 / 65536 rounded down, which is the third of the sum and,
+  // for a negative sum, the third of its magnitude plus one, negated: the complement of that third.
+  function automatic small_t mean_of(input small_t sum, input logic [2:0] count);
+    logic [12:0] third;
+    third = third_of(13'(sum[13] ? -sum : sum));
+    case (count)
+      3'd1:    return sum;
+      3'd2:    return sum >>> 1;
+      3'd3:    return sum[13] ? ~small_t'({1'b0, third}) : small_t'({1'b0, third});
+      3'd4:    return sum >>> 2;
+      default: return '0;
+    endcase
+  endfunction
+
+  // offset of an eye centre from the lock point, in half steps
+  function automatic small_t eye_offset(input logic [9:0] left, input logic [9:0] right, input logic [9:0] centre);
+    return (small_t'({1'b0, left}) + small_t'({1'b0, right}) - (small_t'({1'b0, centre}) <<< 1)) >>> 1;
+  endfunction
+
+  // lane codes taken modulo the reference lane's span
+  function automatic small_t wrapped_delta(input logic [8:0] first, input small_t reference_code, input small_t span);
+    small_t delta;
+    delta = small_t'({1'b0, first}) - reference_code;
+    if ((delta <<< 1) > span)  delta = delta - span;
+    if ((delta <<< 1) < -span) delta = delta + span;
+    return delta;
+  endfunction
+
+  // the first lane at or above a position that has not failed, or LANES
+  function automatic logic [LANE_BITS:0] first_usable(input logic [LANES-1:0] lanes_failed, input int from);
+    first_usable = (LANE_BITS + 1)'(LANES);
+    for (int index = LANES - 1; index >= 0; index--)
+      if (index >= from && !lanes_failed[index]) first_usable = (LANE_BITS + 1)'(index);
+  endfunction
+
+  // A start waits for a closed gate, because it reloads every code.
   assign start_now = (start || start_pending) && gate_closed;
 
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -203,121 +351,123 @@ module ermin_sequencer
     else if (start)     start_pending <= 1'b1;
   end
 
-  logic usable_any;
-  always_comb usable_any = |(~failed);
-
   // trim_done holds the last training's value until the searches restart on trim_start
-  logic searches_restarted;
-
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n)          searches_restarted <= 1'b0;
     else if (start_now)  searches_restarted <= 1'b0;
     else if (trim_start) searches_restarted <= 1'b1;
   end
 
-  // The share of net votes, full codes times net over total votes in 1/16 codes, comes from a
-  // serial restoring division of eight steps that starts on update, and the codes follow on apply.
-  // A combinational divider on the update's path made synthesis run for more than 15 minutes. The
-  // quotient never exceeds 16 x full codes, so eight steps suffice.
-  logic signed [13:0] share_net;
-  logic [12:0]        share_total;
-  logic [3:0]         share_full;
-  logic [12:0]        share_magnitude;
-  logic [3:0]         divide_count;
-  logic [20:0]        divide_remainder;
-  logic [20:0]        divide_divisor;
-  logic [7:0]         divide_quotient;
-  logic               divide_negative;
-  logic               apply;
+  assign results_hold = update || update_pending || (step != STEP_IDLE && step != STEP_COMMIT);
 
   always_comb begin
-    share_net   = '0;
-    share_total = '0;
-    for (int lane = 0; lane < LANES; lane++) begin
-      if (!failed[lane] && synced[lane] && (phase == TRAIN_LOCK || trained[lane])) begin
-        share_net   = share_net + 14'(votes_of(late_even[lane], early_even[lane]) + votes_of(late_odd[lane], early_odd[lane]));
-        share_total = share_total + 13'(late_even[lane]) + 13'(early_even[lane]) + 13'(late_odd[lane]) + 13'(early_odd[lane]);
-      end
-    end
-    share_full = (track_gain[3:0] == 4'd0) ? 4'd1 : track_gain[3:0];
-    share_magnitude = (share_net < 0) ? 13'(-share_net) : 13'(share_net);
-  end
-
-  always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n) begin
-      divide_count     <= 4'd0;
-      divide_remainder <= '0;
-      divide_divisor   <= '0;
-      divide_quotient  <= '0;
-      divide_negative  <= 1'b0;
-      apply            <= 1'b0;
-    end else if (start_now) begin
-      // a division pending at a start would apply the last training's votes in CAL
-      divide_count <= 4'd0;
-      apply        <= 1'b0;
-    end else begin
-      apply <= (divide_count == 4'd1);
-      if (update) begin
-        divide_count     <= 4'd8;
-        divide_remainder <= 21'(share_magnitude) * 21'({share_full, 4'd0});
-        divide_divisor   <= 21'(share_total) << 7;
-        divide_quotient  <= 8'd0;
-        divide_negative  <= (share_net < 0);
-      end else if (divide_count != 4'd0) begin
-        if (divide_remainder >= divide_divisor) begin
-          divide_remainder <= divide_remainder - divide_divisor;
-          divide_quotient  <= {divide_quotient[6:0], 1'b1};
-        end else begin
-          divide_quotient  <= {divide_quotient[6:0], 1'b0};
-        end
-        divide_divisor <= divide_divisor >> 1;
-        divide_count   <= divide_count - 4'd1;
-      end
-    end
-  end
-
-  always_comb begin
-    value_t usable_count;
-    value_t sum_votes;
-    value_t threshold;
-    value_t share;
-    value_t moves;
-    value_t carry_limit;
-    value_t rate_shift;
-    value_t rate_value;
-    value_t rate_moves;
-    value_t vote_total;
-    value_t step;
-    value_t span;
-    value_t reference_first;
-    value_t reference_span;
-    value_t delta [LANES];
-    value_t sum_delta;
-    value_t sum_span;
-    value_t first_mean;
-    value_t guard;
-    value_t edge_a;
-    value_t edge_b;
-    value_t lane_votes [LANES];
-    value_t lane_total [LANES];
-    value_t phase_votes;
-    value_t offset_even;
-    value_t offset_odd;
-    value_t offset_common [LANES];
-    value_t offset_sum;
-    value_t count;
-    value_t position;
-    logic all_done;
-    logic any_missing;
-    logic reference_set;
-    logic clean;
-    logic [1:0] done_left;
-    logic [1:0] done_right;
+    lane_t       index;
+    logic        lane_failed;
+    logic [7:0]  lane_flags;
+    logic        clean;
+    logic        training_phase;
+    small_t      lane_votes;
+    small_t      vote_even;
+    small_t      vote_odd;
+    logic [12:0] lane_total;
+    small_t      lane_span;
+    small_t      lane_delta;
+    value_t      product;
+    small_t      guard_value;
+    logic [3:0]  full_codes;
+    logic [20:0] divide_operand;
+    logic [21:0] divide_sum;
+    logic        deskew_down;
+    logic        trim_down;
+    logic [5:0]  deskew_stepped;
+    logic [5:0]  deskew_work_stepped;
+    logic [4:0]  trim_even_stepped;
+    logic [4:0]  trim_odd_stepped;
+    small_t      deskew_position;
+    small_t      phase_position;
+    logic                w_failed;
+    logic [7:0]          w_flags;
+    logic [2:0]          w_absent_bursts;
+    logic                w_second_found;
+    logic                w_first_found;
+    logic [8:0]          w_lane_first;
+    logic [8:0]          w_lane_second;
+    logic [1:0]          w_left_done;
+    logic [1:0]          w_right_done;
+    logic [1:0][9:0]     w_eye_left;
+    logic [1:0][9:0]     w_eye_right;
+    logic                w_short_lanes;
+    logic [5:0]          w_deskew;
+    logic [5:0]          w_deskew_work;
+    logic signed [11:0]  w_acc_deskew;
+    logic signed [9:0]   w_acc_phase;
+    logic [3:0][4:0]     w_trims;
+    lane_t               write_lane;
+    logic                lane_write;
+    small_t      position;
+    small_t      threshold;
+    small_t      limit;
+    small_t      step_size;
+    small_t      low;
+    small_t      high;
+    small_t      even;
+    small_t      odd;
+    small_t      common;
+    value_t      share;
+    value_t      rate_value;
+    value_t      rate_shift;
+    value_t      rate_position;
+    small_t      adjust;
+    logic [1:0]  done_left;
+    logic [1:0]  done_right;
     logic [1:0][9:0] edges_left;
     logic [1:0][9:0] edges_right;
-    logic [3:0][4:0] trims;
+    logic [3:0][4:0] lane_trims;
+    logic [LANE_BITS:0] next_lane;
+    small_t      mean_input;
+    small_t      mean_value;
 
     // hold by default
+    step_next             = step;
+    lane_next             = lane;
+    second_cycle_next     = second_cycle;
+    update_pending_next   = update_pending || (update && step != STEP_IDLE);
+    divide_count_next     = divide_count;
+    divide_remainder_next = divide_remainder;
+    divide_divisor_next   = divide_divisor;
+    divide_quotient_next  = divide_quotient;
+    usable_next           = usable;
+    all_done_next         = all_done;
+    any_missing_next      = any_missing;
+    any_trained_next      = any_trained;
+    any_left_next         = any_left;
+    any_right_next        = any_right;
+    sum_votes_next        = sum_votes;
+    vote_total_next       = vote_total;
+    vote_count_next       = vote_count;
+    share_net_next        = share_net;
+    share_total_next      = share_total;
+    tracking_next         = tracking;
+    moves_next            = moves;
+    hold_sum_next         = hold_sum;
+    widest_next           = widest;
+    short_lanes_next      = short_lanes;
+    reference_next        = reference;
+    reference_first_next  = reference_first;
+    reference_span_next   = reference_span;
+    sum_delta_next        = sum_delta;
+    sum_span_next         = sum_span;
+    offset_sum_next       = offset_sum;
+    eye_count_next        = eye_count;
+    mean_select_next      = mean_select;
+    mean_delta_next       = mean_delta;
+    mean_span_next        = mean_span;
+    work_a_next           = work_a;
+    work_b_next           = work_b;
+    work_span_next        = work_span;
+    guard_next            = guard;
+    operand_next          = operand;
+
     phase_next          = phase;
     e1_next             = e1;
     e2_next             = e2;
@@ -330,8 +480,6 @@ module ermin_sequencer
     search_high_next    = search_high;
     sweep_data_next     = sweep_data;
     sweep_shifted_next  = sweep_shifted;
-    best_first_next     = best_first;
-    best_second_next    = best_second;
     eye_low_next        = eye_low;
     eye_high_next       = eye_high;
     eye_position_next   = eye_position;
@@ -346,112 +494,921 @@ module ermin_sequencer
     rate_fraction_next  = rate_fraction;
     acc_difference_next = acc_difference;
     offset_mean_next    = offset_mean;
+    phase_bursts_next   = phase_bursts;
     trim_start_next     = 1'b0;
+
     failed_next         = failed;
     trained_next        = trained;
     flags_next          = flags;
     first_found_next    = first_found;
     second_found_next   = second_found;
-    coarse_first_next   = coarse_first;
-    coarse_second_next  = coarse_second;
     lane_first_next     = lane_first;
     lane_second_next    = lane_second;
+    best_first_next     = best_first;
+    best_second_next    = best_second;
     deskew_next         = deskew;
-    deskew_data_next    = deskew_data;
-    phase_trim_next     = phase_trim;
+    deskew_work_next    = deskew_work;
+    trims_next          = trims;
     acc_deskew_next     = acc_deskew;
     acc_phase_next      = acc_phase;
-    untrained_bursts_next = untrained_bursts;
     absent_bursts_next  = absent_bursts;
     left_done_next      = left_done;
     right_done_next     = right_done;
     eye_left_next       = eye_left;
     eye_right_next      = eye_right;
 
-    threshold = value_t'(vote_threshold);
-    rate_shift = (value_t'(track_gain[7:4]) > value_t'(TRACK_RATE_FRACTION)) ? value_t'(TRACK_RATE_FRACTION)
-               : value_t'(track_gain[7:4]);
-    moves       = 0;
-    share       = 0;
-    carry_limit = 0;
-    rate_value  = 0;
-    rate_moves  = 0;
-    vote_total  = 0;
-    step      = (sweep_step == 8'd0) ? 1 : value_t'(sweep_step);
-    usable_count = 0;
-    sum_votes    = 0;
-    span         = value_t'(e2) - value_t'(e1);
-    reference_first = 0;
-    reference_span  = 0;
-    sum_delta    = 0;
-    sum_span     = 0;
-    first_mean   = 0;
-    guard        = 0;
-    edge_a       = 0;
-    edge_b       = 0;
-    phase_votes  = 0;
-    offset_even  = 0;
-    offset_odd   = 0;
-    offset_sum   = 0;
-    count        = 0;
-    position     = 0;
-    all_done     = 1'b1;
-    any_missing  = 1'b0;
-    reference_set = 1'b0;
-    clean         = 1'b0;
-    done_left     = 2'b00;
-    done_right    = 2'b00;
-    edges_left    = '0;
-    edges_right   = '0;
-    trims         = '0;
-    for (int lane = 0; lane < LANES; lane++) begin
-      delta[lane]         = 0;
-      lane_votes[lane]    = 0;
-      lane_total[lane]    = 0;
-      offset_common[lane] = 0;
-    end
+    index          = lane;
+    training_phase = (phase != TRAIN_IDLE) && (phase != TRAIN_TRACK);
+    threshold      = small_t'({1'b0, vote_threshold});
+    step_size      = (sweep_step == 8'd0) ? small_t'(1) : small_t'({1'b0, sweep_step});
+    rate_shift     = (value_t'(track_gain[7:4]) > value_t'(TRACK_RATE_FRACTION)) ? value_t'(TRACK_RATE_FRACTION)
+                   : value_t'(track_gain[7:4]);
+    lane_failed    = 1'b0;
+    lane_flags     = '0;
+    clean          = 1'b0;
+    lane_votes     = '0;
+    vote_even      = '0;
+    vote_odd       = '0;
+    lane_total     = '0;
+    lane_span      = '0;
+    lane_delta     = '0;
+    product        = '0;
+    guard_value    = '0;
+    full_codes     = '0;
+    divide_operand = '0;
+    divide_sum     = '0;
+    deskew_down    = 1'b0;
+    trim_down      = 1'b0;
+    deskew_stepped = '0;
+    deskew_work_stepped = '0;
+    trim_even_stepped   = '0;
+    trim_odd_stepped    = '0;
+    deskew_position     = '0;
+    phase_position      = '0;
+    position       = '0;
+    limit          = '0;
+    low            = '0;
+    high           = '0;
+    even           = '0;
+    odd            = '0;
+    common         = '0;
+    share          = '0;
+    rate_value     = '0;
+    rate_position  = '0;
+    adjust         = '0;
+    done_left      = '0;
+    done_right     = '0;
+    edges_left     = '0;
+    edges_right    = '0;
+    lane_trims     = '0;
+    next_lane      = '0;
+    mean_input     = '0;
+    mean_value     = '0;
 
-    // time-out on the clock-lane bursts of one training phase
-    if (clock_burst && phase != TRAIN_IDLE && phase != TRAIN_TRACK) begin
-      for (int lane = 0; lane < LANES; lane++) begin
-        if (!failed[lane] && !trained[lane]) begin
-          if (untrained_bursts[lane] >= 9'(BURST_TIMEOUT_BURSTS - 1)) begin
-            failed_next[lane] = 1'b1;
-            flags_next[lane] = flags_next[lane] | (8'd1 << FLAG_BURST_TIMEOUT);
+    // time-out on the clock-lane bursts of one training phase, the same count for every lane
+    if (clock_burst && training_phase) begin
+      if (phase_bursts >= 9'(BURST_TIMEOUT_BURSTS - 1)) begin
+        for (int each = 0; each < LANES; each++) begin
+          if (!failed[each] && !trained[each]) begin
+            failed_next[each] = 1'b1;
+            flags_next[each]  = flags_next[each] | (8'd1 << FLAG_BURST_TIMEOUT);
           end
-          untrained_bursts_next[lane] = untrained_bursts[lane] + 9'd1;
         end
       end
+      if (phase_bursts != 9'h1FF) phase_bursts_next = phase_bursts + 9'd1;
     end
 
     // saturated sampler trims fail their lane at once
     if (phase == TRAIN_CAL) begin
-      for (int lane = 0; lane < LANES; lane++) begin
-        if (trim_saturated[lane] && !failed[lane]) begin
-          failed_next[lane] = 1'b1;
-          flags_next[lane] = flags_next[lane] | (8'd1 << FLAG_TRIM_SATURATE);
+      for (int each = 0; each < LANES; each++) begin
+        if (trim_saturated[each] && !failed[each]) begin
+          failed_next[each] = 1'b1;
+          flags_next[each]  = flags_next[each] | (8'd1 << FLAG_TRIM_SATURATE);
         end
       end
     end
 
-    // A lane that sits out training bursts that other lanes run fails, so that the others need not
-    // wait for the burst time-out.
-    if (apply && phase != TRAIN_IDLE && phase != TRAIN_TRACK && |participated) begin
-      for (int lane = 0; lane < LANES; lane++) begin
-        if (!failed_next[lane]) begin
-          if (participated[lane]) begin
-            absent_bursts_next[lane] = 3'd0;
-          end else if (int'(absent_bursts[lane]) >= ABSENT_BURSTS_LIMIT - 1) begin
-            failed_next[lane] = 1'b1;
-            flags_next[lane] = flags_next[lane] | (8'd1 << FLAG_BURST_TIMEOUT);
+    // operands that the steps share, for the lane that a pass is at
+    vote_even   = votes_of(late_even[index], early_even[index]);
+    vote_odd    = votes_of(late_odd[index], early_odd[index]);
+    lane_votes  = vote_even + vote_odd;
+    lane_total  = 13'(late_even[index]) + 13'(early_even[index]) + 13'(late_odd[index]) + 13'(early_odd[index]);
+    lane_span   = code_span(lane_first[index], lane_second[index]);
+    lane_delta  = wrapped_delta(lane_first[index], reference_first, reference_span);
+    edges_left  = eye_left[index];
+    edges_right = eye_right[index];
+    even        = eye_offset(edges_left[0], edges_right[0], eye_centre);
+    odd         = eye_offset(edges_left[1], edges_right[1], eye_centre);
+    common      = (even + odd) >>> 1;
+    product     = scaled(14'(operand), (step == STEP_EYE_OFFSETS) ? phase_ratio : deskew_ratio);
+    guard_value = guard_of((step == STEP_FINE_GUARD) ? mean_span : work_b - work_a);
+    // divider: a shift-and-add step, or the remainder less the divisor with the carry as its sign
+    full_codes = (track_gain[3:0] == 4'd0) ? 4'd1 : track_gain[3:0];
+    if (step == STEP_DIVIDE_SCALE) begin
+      divide_operand = full_codes[divide_count[1:0]]
+                     ? 21'(unsigned'((share_net < 0) ? -share_net : share_net)) << (divide_count[1:0] + 3'd4) : '0;
+      divide_sum     = {1'b0, divide_remainder} + {1'b0, divide_operand};
+    end else begin
+      divide_operand = ~divide_divisor;
+      divide_sum     = {1'b0, divide_remainder} + {1'b0, divide_operand} + 22'd1;
+    end
+
+    // one step of a lane's deskews and edge phase trims, up or down
+    deskew_position = small_t'(acc_deskew[index]) + times_count(lane_votes, vote_count) - sum_votes;
+    phase_position  = small_t'(acc_phase[index]) + vote_even - vote_odd;
+    deskew_down     = (step == STEP_TRACK_HOLD) ? (hold_sum > 0) : (deskew_position > 0);
+    trim_down       = phase_position > 0;
+    deskew_stepped      = deskew_down ? ((deskew[index] == 6'd0) ? 6'd0 : deskew[index] - 6'd1)
+                                      : ((deskew[index] == 6'd63) ? 6'd63 : deskew[index] + 6'd1);
+    deskew_work_stepped = deskew_down ? ((deskew_work[index] == 6'd0) ? 6'd0 : deskew_work[index] - 6'd1)
+                                      : ((deskew_work[index] == 6'd63) ? 6'd63 : deskew_work[index] + 6'd1);
+    trim_even_stepped   = trim_down ? ((trims[index][2] == 5'd0) ? 5'd0 : trims[index][2] - 5'd1)
+                                    : ((trims[index][2] == 5'd31) ? 5'd31 : trims[index][2] + 5'd1);
+    trim_odd_stepped    = trim_down ? ((trims[index][3] == 5'd31) ? 5'd31 : trims[index][3] + 5'd1)
+                                    : ((trims[index][3] == 5'd0) ? 5'd0 : trims[index][3] - 5'd1);
+
+    case (mean_select)
+      MEAN_DELTA: mean_input = sum_delta;
+      MEAN_SPAN:  mean_input = sum_span;
+      default:    mean_input = offset_sum;
+    endcase
+
+    // the lane that a step writes, as it stands after this word's time-out and trim checks
+    write_lane = (step == STEP_FINE) ? fine_lane[LANE_BITS-1:0] : index;
+    lane_write = 1'b0;
+    w_failed         = failed_next[write_lane];
+    w_flags          = flags_next[write_lane];
+    w_absent_bursts  = absent_bursts[write_lane];
+    w_second_found   = second_found[write_lane];
+    w_first_found    = first_found[write_lane];
+    w_lane_first     = lane_first[write_lane];
+    w_lane_second    = lane_second[write_lane];
+    w_left_done      = left_done[write_lane];
+    w_right_done     = right_done[write_lane];
+    w_eye_left       = eye_left[write_lane];
+    w_eye_right      = eye_right[write_lane];
+    w_short_lanes    = short_lanes[write_lane];
+    w_deskew         = deskew[write_lane];
+    w_deskew_work    = deskew_work[write_lane];
+    w_acc_deskew     = acc_deskew[write_lane];
+    w_acc_phase      = acc_phase[write_lane];
+    w_trims          = trims[write_lane];
+
+    case (step)
+
+      STEP_IDLE: begin
+        if (update || update_pending) begin
+          step_next           = STEP_PASS;
+          lane_next           = '0;
+          update_pending_next = 1'b0;
+          usable_next         = '0;
+          all_done_next       = 1'b1;
+          any_missing_next    = 1'b0;
+          any_trained_next    = 1'b0;
+          any_left_next       = 1'b0;
+          any_right_next      = 1'b0;
+          sum_votes_next      = '0;
+          vote_total_next     = '0;
+          vote_count_next     = '0;
+          share_net_next      = '0;
+          share_total_next    = '0;
+        end else if (!(|(~failed)) && training_phase) begin
+          phase_next = TRAIN_TRACK;
+        end
+      end
+
+      // every lane's burst results, one lane a word clock
+      STEP_PASS: begin
+        lane_write = 1'b1;
+        lane_failed = w_failed;
+        lane_flags  = w_flags;
+
+        // the vote share counts the lanes as they were when the burst ended
+        if (!lane_failed && synced[index] && (phase == TRAIN_LOCK || trained[index])) begin
+          share_net_next   = share_net + lane_votes;
+          share_total_next = share_total + lane_total;
+        end
+
+        // A lane that sits out training bursts that other lanes run fails, so that the others need
+        // not wait for the burst time-out.
+        if (training_phase && |participated && !lane_failed) begin
+          if (participated[index]) begin
+            w_absent_bursts = 3'd0;
+          end else if (int'(absent_bursts[index]) >= ABSENT_BURSTS_LIMIT - 1) begin
+            lane_failed = 1'b1;
+            lane_flags  = lane_flags | (8'd1 << FLAG_BURST_TIMEOUT);
           end else begin
-            absent_bursts_next[lane] = absent_bursts[lane] + 3'd1;
+            w_absent_bursts = absent_bursts[index] + 3'd1;
           end
         end
+
+        // A lane held in SYNC through a sweep burst without a change in its data bits has stuck HS
+        // data, and fails at once so that its missing agreement cannot stretch the sweep.
+        if ((phase == TRAIN_EDGE || phase == TRAIN_FINE) && !lane_failed && participated[index] && stuck_data[index]) begin
+          lane_failed = 1'b1;
+          lane_flags  = lane_flags | (8'd1 << FLAG_NO_PAIR);
+        end
+
+        // A lane that missed its leader in the eye sweep would count the missing sync as an eye edge,
+        // and one whose leader has no word to spare would miss it in some later burst. Such a lane
+        // fails in the lock or the eye sweep, and so does a lane without a strict sync in the lock.
+        if ((phase == TRAIN_LOCK || phase == TRAIN_EYE) && !lane_failed && participated[index]
+            && (!leader_spare[index] || (phase == TRAIN_LOCK && !synced[index]))) begin
+          lane_failed = 1'b1;
+          lane_flags  = lane_flags | (8'd1 << FLAG_SYNC_TIMEOUT);
+        end
+
+        w_failed = lane_failed;
+        w_flags  = lane_flags;
+        if (!lane_failed) usable_next = usable + 3'd1;
+
+        case (phase)
+          TRAIN_CAL: begin
+            if (!lane_failed && (!trim_done[index] || !searches_restarted)) all_done_next = 1'b0;
+          end
+
+          // coarse edge sweep, the coarse codes kept in lane_first and lane_second until it ends
+          TRAIN_EDGE: begin
+            if (!lane_failed) begin
+              if (agree_words[index] < window_words) begin
+                any_missing_next = 1'b1;
+              end else if (mismatches[index] > 16'(mismatch_limit)) begin
+                if (!sweep_down && !second_found[index]) begin
+                  w_second_found = 1'b1;
+                  w_lane_second  = sweep_code;
+                end
+                if (sweep_down && !first_found[index]) begin
+                  w_first_found = 1'b1;
+                  w_lane_first  = sweep_code;
+                end
+              end
+              if (!(sweep_down ? (w_first_found || !second_found[index]) : w_second_found))
+                all_done_next = 1'b0;
+            end
+          end
+
+          // binary search of one lane's window at a time
+          TRAIN_FINE: begin
+            if (fine_lane == (LANE_BITS + 1)'(index)) begin
+              if (agree_words[index] < window_words && !retried) begin
+                retried_next = 1'b1;
+              end else begin
+                retried_next = 1'b0;
+                clean = (agree_words[index] >= window_words) && (mismatches[index] <= 16'(mismatch_limit));
+                if (fine_side ? !clean : clean) search_high_next = sweep_code;
+                else                             search_low_next  = sweep_code;
+              end
+            end
+          end
+
+          TRAIN_LOCK, TRAIN_TRACK: begin
+            if (!lane_failed && synced[index] && (phase == TRAIN_LOCK || trained[index])) begin
+              sum_votes_next  = sum_votes + lane_votes;
+              vote_total_next = vote_total + lane_total;
+              vote_count_next = vote_count + 3'd1;
+            end
+            if (trained[index] && !lane_failed) any_trained_next = 1'b1;
+          end
+
+          // data tap sweep over the payload from the centre outward, even and odd bits apart
+          TRAIN_EYE: begin
+            done_left   = left_done[index];
+            done_right  = right_done[index];
+            if (!lane_failed && participated[index]) begin
+              edges_left  = eye_left[index];
+              edges_right = eye_right[index];
+              for (int side = 0; side < 2; side++) begin
+                clean = synced[index] && (payload_words[index] >= 16'(eye_min_words))
+                      && ((side == 0) ? (errors_even[index] == 16'd0) : (errors_odd[index] == 16'd0));
+                if (eye_on_left && !done_left[side]) begin
+                  if (clean) edges_left[side] = eye_position;
+                  else       done_left[side]  = 1'b1;
+                end
+                if (!eye_on_left && !done_right[side]) begin
+                  if (clean) edges_right[side] = eye_position;
+                  else       done_right[side]  = 1'b1;
+                end
+              end
+              w_left_done  = done_left;
+              w_right_done = done_right;
+              w_eye_left   = edges_left;
+              w_eye_right  = edges_right;
+            end
+            // a side stays active while a usable lane is still clean there and the next position is on the line
+            if (!lane_failed && done_left != 2'b11
+                && {1'b0, eye_on_left ? eye_position : eye_low} >= {3'b0, eye_step})
+              any_left_next = 1'b1;
+            if (!lane_failed && done_right != 2'b11
+                && {1'b0, !eye_on_left ? eye_position : eye_high} + {3'b0, eye_step} <= 11'd1023)
+              any_right_next = 1'b1;
+          end
+
+          default: ;
+        endcase
+
+        if (int'(index) == LANES - 1) begin
+          lane_next = '0;
+          case (phase)
+            TRAIN_CAL:               step_next = STEP_CAL;
+            TRAIN_EDGE:              step_next = STEP_EDGE;
+            TRAIN_FINE:              step_next = STEP_FINE;
+            TRAIN_LOCK, TRAIN_TRACK: step_next = STEP_DIVIDE_LOAD;
+            TRAIN_EYE:               step_next = STEP_EYE;
+            default:                 step_next = STEP_COMMIT;
+          endcase
+        end else begin
+          lane_next = index + 1'b1;
+        end
+      end
+
+      // sampler trims, the lanes held in SYNC with cal
+      STEP_CAL: begin
+        if (all_done) begin
+          phase_next      = TRAIN_EDGE;
+          sweep_code_next = sweep_data[9:1];
+          sweep_down_next = 1'b0;
+          retried_next    = 1'b0;
+        end
+        step_next = STEP_COMMIT;
+      end
+
+      // coarse edge sweep, up from the data code for E2 and then down for E1
+      STEP_EDGE: begin
+        step_next = STEP_COMMIT;
+        if (any_missing && !retried) begin
+          retried_next = 1'b1;
+        end else begin
+          retried_next = 1'b0;
+          if (!sweep_down) begin
+            if (all_done || small_t'({1'b0, sweep_code}) + step_size > small_t'(CODE_E_MAX)) begin
+              sweep_down_next = 1'b1;
+              sweep_code_next = clamp_edge(small_t'({1'b0, sweep_data[9:1]}) - step_size);
+            end else begin
+              sweep_code_next = clamp_edge(small_t'({1'b0, sweep_code}) + step_size);
+            end
+          end else if (all_done || small_t'({1'b0, sweep_code}) < step_size) begin
+            step_next = STEP_EDGE_END;
+          end else begin
+            sweep_code_next = clamp_edge(small_t'({1'b0, sweep_code}) - step_size);
+          end
+        end
+      end
+
+      // E1 is the first code inside and E2 the first code past the bit. A lane without a pair gets an
+      // empty window, so it counts as short and the retry or its first pass's pair decides.
+      STEP_EDGE_END: begin
+        lane_write = 1'b1;
+        if (first_found[index] && second_found[index]) begin
+          w_lane_first = clamp_edge(small_t'({1'b0, lane_first[index]}) + step_size);
+        end else begin
+          w_lane_first  = clamp_edge(step_size);
+          w_lane_second = 9'd0;
+        end
+        if (int'(index) == LANES - 1) begin
+          lane_next = '0;
+          step_next = STEP_FINE_START;
+        end else begin
+          lane_next = index + 1'b1;
+        end
+      end
+
+      // the first usable lane's coarse E1 window, one step below its E1
+      STEP_FINE_START: begin
+        phase_next     = TRAIN_FINE;
+        fine_side_next = 1'b0;
+        retried_next   = 1'b0;
+        next_lane      = first_usable(failed, 0);
+        fine_lane_next = next_lane;
+        for (int each = 0; each < LANES; each++) begin
+          if (int'(next_lane) == each) begin
+            search_low_next  = 9'(small_t'({1'b0, lane_first[each]}) - step_size);
+            search_high_next = lane_first[each];
+          end
+        end
+        sweep_code_next = 9'((small_t'({1'b0, search_low_next}) + small_t'({1'b0, search_high_next})) >>> 1);
+        step_next       = STEP_COMMIT;
+      end
+
+      // the searched lane's window, then the next side or lane
+      STEP_FINE: begin
+        lane_write = 1'b1;
+        all_done_next = (int'(fine_lane) >= LANES);
+        if (int'(fine_lane) < LANES && code_span(search_low, search_high) <= 1) begin
+          next_lane = fine_lane;
+          if (!fine_side) begin
+            w_lane_first = search_high;
+            fine_side_next = 1'b1;
+          end else begin
+            w_lane_second = search_high;
+            fine_side_next = 1'b0;
+            next_lane      = first_usable(failed, int'(fine_lane) + 1);
+          end
+          fine_lane_next = next_lane;
+          all_done_next  = (int'(next_lane) >= LANES);
+          for (int each = 0; each < LANES; each++) begin
+            if (int'(next_lane) == each) begin
+              if (!fine_side_next) begin
+                // the coarse E1 window starts one step below E1
+                search_low_next  = 9'(small_t'({1'b0, lane_first[each]}) - step_size);
+                search_high_next = lane_first[each];
+              end else begin
+                search_low_next  = clamp_edge(small_t'({1'b0, lane_second[each]}) - step_size);
+                search_high_next = lane_second[each];
+              end
+            end
+          end
+        end
+        if (!all_done_next) begin
+          sweep_code_next = 9'((small_t'({1'b0, search_low_next}) + small_t'({1'b0, search_high_next})) >>> 1);
+          step_next       = STEP_COMMIT;
+        end else begin
+          widest_next = '0;
+          step_next   = STEP_FINE_BEST;
+        end
+      end
+
+      // A lane whose data sample sat on one of its own crossings sees a short, noisy bit. The sweep
+      // then runs once more with the data tap moved by about half a UI, and each lane keeps the longer
+      // of its two bits, since the crossing codes do not depend on the data tap.
+      STEP_FINE_BEST: begin
+        lane_write = 1'b1;
+        w_short_lanes = 1'b0;
+        low  = small_t'({1'b0, lane_first[index]});
+        high = small_t'({1'b0, lane_second[index]});
+        if (sweep_shifted && code_span(best_first[index], best_second[index]) > lane_span) begin
+          w_lane_first  = best_first[index];
+          w_lane_second = best_second[index];
+          low  = small_t'({1'b0, best_first[index]});
+          high = small_t'({1'b0, best_second[index]});
+        end
+        if (!failed[index] && high - low > widest) widest_next = high - low;
+        if (int'(index) == LANES - 1) begin
+          lane_next = '0;
+          step_next = STEP_FINE_SHORT;
+        end else begin
+          lane_next = index + 1'b1;
+        end
+      end
+
+      // a lane is short under 3/4 of the widest lane's span or under half a typical UI
+      STEP_FINE_SHORT: begin
+        lane_write = 1'b1;
+        if (!failed[index] && short_span(lane_span, widest))
+          w_short_lanes = 1'b1;
+        if (int'(index) == LANES - 1) begin
+          lane_next = '0;
+          step_next = STEP_FINE_DECIDE;
+        end else begin
+          lane_next = index + 1'b1;
+        end
+      end
+
+      // The retry moves the data tap by a fixed half UI, since every lane may be short.
+      STEP_FINE_DECIDE: begin
+        if (|short_lanes && !sweep_shifted) begin
+          sweep_shifted_next = 1'b1;
+          best_first_next    = lane_first;
+          best_second_next   = lane_second;
+          sweep_data_next    = 10'(int'(CODE_D_RESET) + UI_CODES_TYPICAL);
+          phase_next         = TRAIN_EDGE;
+          sweep_code_next    = 9'((int'(CODE_D_RESET) + UI_CODES_TYPICAL) >> 1);
+          sweep_down_next    = 1'b0;
+          retried_next       = 1'b0;
+          first_found_next   = '0;
+          second_found_next  = '0;
+          step_next          = STEP_COMMIT;
+        end else begin
+          for (int each = 0; each < LANES; each++) begin
+            if (short_lanes[each] && !failed[each]) begin
+              failed_next[each] = 1'b1;
+              flags_next[each]  = flags_next[each] | (8'd1 << FLAG_NO_PAIR);
+            end
+          end
+          step_next = STEP_FINE_REFERENCE;
+        end
+      end
+
+      // shared E1 and E2 from the lanes' codes taken modulo one UI, the first usable lane the reference
+      STEP_FINE_REFERENCE: begin
+        usable_next = '0;
+        for (int each = 0; each < LANES; each++)
+          if (!failed[each]) usable_next = usable_next + 3'd1;
+        next_lane      = first_usable(failed, 0);
+        reference_next = next_lane[LANE_BITS-1:0];
+        reference_first_next = '0;
+        reference_span_next  = '0;
+        for (int each = 0; each < LANES; each++) begin
+          if (int'(next_lane) == each) begin
+            reference_first_next = small_t'({1'b0, lane_first[each]});
+            reference_span_next  = code_span(lane_first[each], lane_second[each]);
+          end
+        end
+        sum_delta_next = '0;
+        sum_span_next  = '0;
+        lane_next      = '0;
+        if (usable_next == 3'd0) begin
+          step_next = STEP_FINE_CODES;
+        end else begin
+          step_next = STEP_FINE_DELTA;
+        end
+      end
+
+      STEP_FINE_DELTA: begin
+        if (!failed[index]) begin
+          sum_delta_next = sum_delta + lane_delta;
+          sum_span_next  = sum_span + lane_span;
+        end
+        if (int'(index) == LANES - 1) begin
+          lane_next        = '0;
+          mean_select_next = MEAN_DELTA;
+          step_next        = STEP_MEAN;
+        end else begin
+          lane_next = index + 1'b1;
+        end
+      end
+
+      // each lane's deskew from its code's distance to the mean, two word clocks a lane
+      STEP_FINE_DESKEW: begin
+        lane_write = 1'b1;
+        if (!second_cycle) begin
+          operand_next      = value_t'(lane_delta) - value_t'(mean_delta);
+          second_cycle_next = 1'b1;
+        end else begin
+          second_cycle_next = 1'b0;
+          if (!failed[index]) begin
+            w_deskew_work = clamp_deskew(value_t'(DESKEW_MID) + (product >>> 4));
+            w_deskew      = w_deskew_work;
+          end
+          if (int'(index) == LANES - 1) begin
+            lane_next = '0;
+            step_next = STEP_FINE_GUARD;
+          end else begin
+            lane_next = index + 1'b1;
+          end
+        end
+      end
+
+      STEP_FINE_GUARD: begin
+        guard_next  = guard_value;
+        work_a_next = reference_first + mean_delta;
+        step_next   = STEP_FINE_FIRST;
+      end
+
+      STEP_FINE_FIRST: begin
+        if (work_a < guard) work_a_next = work_a + mean_span;
+        step_next = STEP_FINE_CODES;
+      end
+
+      // end guard, then the lock
+      STEP_FINE_CODES: begin
+        if (usable != 3'd0) begin
+          position = (work_a + mean_span > small_t'(CODE_E_MAX) - guard) ? work_a - mean_span : work_a;
+          e1_next  = clamp_edge(position);
+          e2_next  = clamp_edge(position + mean_span);
+        end
+        phase_next          = TRAIN_LOCK;
+        lock_count_next     = 8'd0;
+        parity_next         = 1'b0;
+        acc_common_next     = '0;
+        rate_next           = '0;
+        rate_fraction_next  = '0;
+        acc_difference_next = '0;
+        step_next           = STEP_COMMIT;
+      end
+
+      // means over up to four lanes
+      STEP_MEAN: begin
+        mean_value = mean_of(mean_input, (mean_select == MEAN_OFFSET) ? eye_count : usable);
+        case (mean_select)
+          MEAN_DELTA: begin
+            mean_delta_next  = mean_value;
+            mean_select_next = MEAN_SPAN;
+            step_next        = STEP_MEAN;
+          end
+          MEAN_SPAN: begin
+            mean_span_next = mean_value;
+            step_next      = STEP_FINE_DESKEW;
+          end
+          default: begin
+            mean_delta_next  = mean_value;
+            offset_mean_next = 12'(mean_value);
+            step_next        = STEP_EYE_DESKEW;
+          end
+        endcase
+      end
+
+      // The net share of the votes, full codes x net / total in 1/16 codes, by four shift-and-add
+      // steps and eight steps of restoring division on one adder.
+      STEP_DIVIDE_LOAD: begin
+        divide_remainder_next = '0;
+        divide_divisor_next   = 21'(share_total) << 7;
+        divide_quotient_next  = '0;
+        divide_count_next     = 4'd0;
+        step_next             = STEP_DIVIDE_SCALE;
+      end
+
+      STEP_DIVIDE_SCALE: begin
+        divide_remainder_next = divide_sum[20:0];
+        divide_count_next     = divide_count + 4'd1;
+        if (divide_count == 4'd3) begin
+          divide_count_next = 4'd8;
+          step_next         = STEP_DIVIDE;
+        end
+      end
+
+      STEP_DIVIDE: begin
+        if (divide_sum[21]) begin
+          divide_remainder_next = divide_sum[20:0];
+          divide_quotient_next  = {divide_quotient[6:0], 1'b1};
+        end else begin
+          divide_quotient_next  = {divide_quotient[6:0], 1'b0};
+        end
+        divide_divisor_next = divide_divisor >> 1;
+        divide_count_next   = divide_count - 4'd1;
+        if (divide_count == 4'd1) step_next = STEP_TRACK_SHARE;
+      end
+
+      // Tracking, during the lock before the eye sweep and for ever after training. The learned rate
+      // moves the pair in every tracking burst, also in one without votes.
+      STEP_TRACK_SHARE: begin
+        tracking_next = (vote_count != 3'd0 || (phase == TRAIN_TRACK && any_trained))
+                     && (tracking_en || phase == TRAIN_LOCK);
+        moves_next    = '0;
+        lane_next     = '0;
+        hold_sum_next = '0;
+        if (tracking_next) begin
+          // Proportional move of the full codes times the net share of the votes, in 1/16 codes, so
+          // the gain is the same whether the sync byte or the payload votes. Late votes move the pair
+          // earlier.
+          if (vote_count != 3'd0 && vote_total != 13'd0) begin
+            share    = (share_net < 0) ? -value_t'(divide_quotient) : value_t'(divide_quotient);
+            position = small_t'(acc_common) + small_t'(share);
+            limit    = ((position < 0) ? -position : position) >>> 4;
+            if (limit > small_t'({1'b0, track_steps_max})) limit = small_t'({1'b0, track_steps_max});
+            if (position < 0) begin
+              position   = position + (limit <<< 4);
+              moves_next = -5'(limit);
+            end else begin
+              position   = position - (limit <<< 4);
+              moves_next = 5'(limit);
+            end
+            // Carry at most one burst's steps, so that a run at the step limit cannot wind up a
+            // backlog that overshoots when the drift turns.
+            limit = small_t'({1'b0, track_steps_max}) <<< 4;
+            if (position > limit)  position = limit;
+            if (position < -limit) position = -limit;
+            acc_common_next = 10'(position);
+          end
+
+          // Drift rate in codes a burst with TRACK_RATE_FRACTION fraction bits, integrated only in
+          // tracking and held in a burst with too few votes to tell the drift from noise.
+          rate_value = (rate_shift > 0) ? value_t'(rate) : '0;
+          if (phase == TRAIN_TRACK && rate_shift > 0 && vote_total >= 13'(TRACK_RATE_VOTES_MIN))
+            rate_value = rate_value + ((share <<< (TRACK_RATE_FRACTION - 4)) >>> rate_shift);
+          if (rate_value > RATE_LIMIT)  rate_value = RATE_LIMIT;
+          if (rate_value < -RATE_LIMIT) rate_value = -RATE_LIMIT;
+          rate_next = 16'(rate_value);
+          step_next = STEP_TRACK_EDGES;
+        end else begin
+          step_next = STEP_TRACK_LANES;
+        end
+      end
+
+      STEP_TRACK_EDGES: begin
+        rate_position      = value_t'(rate_fraction) + value_t'(rate);
+        rate_fraction_next = TRACK_RATE_FRACTION'(rate_position);
+        adjust             = small_t'(moves) + small_t'(rate_position >>> TRACK_RATE_FRACTION);
+        work_a_next        = small_t'({1'b0, e1}) - small_t'(adjust);
+        work_b_next        = small_t'({1'b0, e2}) - small_t'(adjust);
+
+        // difference, late at E1 and early at E2 mean the bit is longer than E2 - E1
+        if (parity) position = small_t'(acc_difference) - sum_votes;
+        else        position = small_t'(acc_difference) + sum_votes;
+        if (position >= (threshold <<< 1)) begin
+          work_b_next         = work_b_next + 1'b1;
+          acc_difference_next = '0;
+        end else if (position <= -(threshold <<< 1)) begin
+          work_b_next         = work_b_next - 1'b1;
+          acc_difference_next = '0;
+        end else begin
+          acc_difference_next = 11'(position);
+        end
+        step_next = STEP_TRACK_SPAN;
+      end
+
+      STEP_TRACK_SPAN: begin
+        work_span_next = work_b - work_a;
+        guard_next     = guard_value;
+        step_next      = STEP_TRACK_GUARD;
+      end
+
+      // end guard, both codes move by one UI
+      STEP_TRACK_GUARD: begin
+        if (work_a < guard)                                position = work_span;
+        else if (work_b > small_t'(CODE_E_MAX) - guard)    position = -work_span;
+        else                                               position = '0;
+        e1_next = clamp_edge(work_a + position);
+        e2_next = clamp_edge(work_b + position);
+        step_next = STEP_TRACK_LANES;
+      end
+
+      // each lane's deskew and edge phase trims
+      STEP_TRACK_LANES: begin
+        lane_write = 1'b1;
+        if (tracking && !failed[index] && synced[index] && (phase == TRAIN_LOCK || trained[index])) begin
+          limit = times_count(threshold, vote_count);
+          if (deskew_position >= limit || deskew_position <= -limit) begin
+            if (deskew[index] == (deskew_down ? 6'd0 : 6'd63))
+              w_flags = w_flags | (8'd1 << FLAG_CODE_LIMIT);
+            w_deskew      = deskew_stepped;
+            w_deskew_work = deskew_work_stepped;
+            w_acc_deskew  = '0;
+          end else begin
+            w_acc_deskew = 12'(deskew_position);
+          end
+
+          if (phase_position >= threshold || phase_position <= -threshold) begin
+            if (trims[index][2] == (trim_down ? 5'd0 : 5'd31) || trims[index][3] == (trim_down ? 5'd31 : 5'd0))
+              w_flags = w_flags | (8'd1 << FLAG_CODE_LIMIT);
+            w_trims[2]  = trim_even_stepped;
+            w_trims[3]  = trim_odd_stepped;
+            w_acc_phase = '0;
+          end else begin
+            w_acc_phase = 10'(phase_position);
+          end
+        end
+        if (!failed[index] && (phase == TRAIN_LOCK || trained[index]))
+          hold_sum_next = hold_sum + small_t'({1'b0, w_deskew}) - small_t'(DESKEW_MID);
+        if (int'(index) == LANES - 1) begin
+          lane_next = '0;
+          step_next = STEP_TRACK_HOLD;
+        end else begin
+          lane_next = index + 1'b1;
+        end
+      end
+
+      // Hold the mean deskew of the lanes in the loop at mid code, because a common deskew move and
+      // an opposite move of E1 and E2 cancel and would otherwise let every lane drift to an end.
+      STEP_TRACK_HOLD: begin
+        lane_write = 1'b1;
+        if (vote_count != 3'd0 && !failed[index] && (phase == TRAIN_LOCK || trained[index])
+            && (hold_sum >= small_t'({1'b0, usable}) || hold_sum <= -small_t'({1'b0, usable}))) begin
+          w_deskew      = deskew_stepped;
+          w_deskew_work = deskew_work_stepped;
+        end
+        if (int'(index) == LANES - 1) begin
+          lane_next = '0;
+          step_next = STEP_TRACK_END;
+        end else begin
+          lane_next = index + 1'b1;
+        end
+      end
+
+      STEP_TRACK_END: begin
+        parity_next = !parity;
+        if (phase == TRAIN_LOCK) begin
+          lock_count_next = lock_count + 8'd1;
+          if (lock_count + 8'd1 >= lock_bursts) begin
+            phase_next      = TRAIN_EYE;
+            parity_next     = 1'b0;
+            eye_centre_next = 10'(e1) + 10'(e2);
+            eye_k_next      = 8'd1;
+            // steps of one UI over 2^eye_shift, so the sweep takes as many bursts at every corner
+            position = code_span(e1, e2) <<< 1;
+            position = (eye_shift > 8'd13) ? small_t'(0) : (position >>> eye_shift);
+            if (position < 1) position = 1;
+            eye_step_next     = 8'(position);
+            eye_low_next      = 10'(e1) + 10'(e2);
+            eye_high_next     = 10'(e1) + 10'(e2);
+            eye_on_left_next  = 1'b1;
+            eye_position_next = 10'(small_t'({1'b0, 10'(e1) + 10'(e2)}) - position);
+            for (int each = 0; each < LANES; each++) begin
+              left_done_next[each]  = 2'b00;
+              right_done_next[each] = 2'b00;
+              eye_left_next[each]   = {2{10'(e1) + 10'(e2)}};
+              eye_right_next[each]  = {2{10'(e1) + 10'(e2)}};
+            end
+          end
+        end
+        step_next = STEP_COMMIT;
+      end
+
+      // the sweep's next position, and at its end the offsets of the even and odd eye centres
+      STEP_EYE: begin
+        if (eye_on_left) eye_low_next = eye_position;
+        else             eye_high_next = eye_position;
+        if (eye_on_left && any_right)       eye_on_left_next = 1'b0;
+        else if (!eye_on_left && any_left)  eye_on_left_next = 1'b1;
+        eye_k_next = (eye_k == 8'hFF) ? eye_k : eye_k + 8'd1;
+        if ((!any_left && !any_right) || eye_k == 8'hFF) begin
+          offset_sum_next = '0;
+          eye_count_next  = '0;
+          lane_next       = '0;
+          step_next       = STEP_EYE_OFFSETS;
+        end else begin
+          eye_position_next = eye_on_left_next ? eye_low_next - 10'(eye_step) : eye_high_next + 10'(eye_step);
+          step_next         = STEP_COMMIT;
+        end
+      end
+
+      // each lane's even and odd offsets from the lock point, two word clocks a lane
+      STEP_EYE_OFFSETS: begin
+        lane_write = 1'b1;
+        if (!second_cycle) begin
+          operand_next      = value_t'(even) - value_t'(odd);
+          second_cycle_next = !failed[index];
+          if (!failed[index]) begin
+            offset_sum_next = offset_sum + common;
+            eye_count_next  = eye_count + 3'd1;
+          end
+        end else begin
+          second_cycle_next = 1'b0;
+          lane_trims    = trims[index];
+          lane_trims[0] = clamp_trim(value_t'(PHASE_TRIM_MID) + (product >>> 6));
+          lane_trims[1] = clamp_trim(value_t'(PHASE_TRIM_MID) - (product >>> 6));
+          w_trims = lane_trims;
+          if ((edges_left[0] == eye_centre && edges_right[0] == eye_centre)
+              || (edges_left[1] == eye_centre && edges_right[1] == eye_centre)) begin
+            w_failed = 1'b1;
+            w_flags  = w_flags | (8'd1 << FLAG_NO_EYE);
+          end
+        end
+        if (second_cycle_next) begin
+          // second word clock of this lane
+        end else if (int'(index) == LANES - 1) begin
+          lane_next = '0;
+          if (eye_count_next != 3'd0) begin
+            mean_select_next = MEAN_OFFSET;
+            step_next        = STEP_MEAN;
+          end else begin
+            step_next = STEP_EYE_END;
+          end
+        end else begin
+          lane_next = index + 1'b1;
+        end
+      end
+
+      // each lane's data deskew from its common offset's distance to the mean, two word clocks a lane
+      STEP_EYE_DESKEW: begin
+        lane_write = 1'b1;
+        if (!second_cycle) begin
+          operand_next      = value_t'(common) - value_t'(mean_delta);
+          second_cycle_next = !failed[index];
+        end else begin
+          second_cycle_next = 1'b0;
+          w_deskew_work = clamp_deskew(value_t'(deskew[index]) + (product >>> 5));
+        end
+        if (second_cycle_next) begin
+          // second word clock of this lane
+        end else if (int'(index) == LANES - 1) begin
+          lane_next = '0;
+          step_next = STEP_EYE_END;
+        end else begin
+          lane_next = index + 1'b1;
+        end
+      end
+
+      STEP_EYE_END: begin
+        trained_next = ~failed;
+        phase_next   = TRAIN_TRACK;
+        step_next    = STEP_COMMIT;
+      end
+
+      // the shadows load on the first word clock with the gate closed
+      STEP_COMMIT: begin
+        if (gate_closed) step_next = STEP_IDLE;
+      end
+
+      default: step_next = STEP_IDLE;
+    endcase
+
+    for (int each = 0; each < LANES; each++) begin
+      if (lane_write && write_lane == lane_t'(each)) begin
+        failed_next[each] = w_failed;
+        flags_next[each] = w_flags;
+        absent_bursts_next[each] = w_absent_bursts;
+        second_found_next[each] = w_second_found;
+        first_found_next[each] = w_first_found;
+        lane_first_next[each] = w_lane_first;
+        lane_second_next[each] = w_lane_second;
+        left_done_next[each] = w_left_done;
+        right_done_next[each] = w_right_done;
+        eye_left_next[each] = w_eye_left;
+        eye_right_next[each] = w_eye_right;
+        short_lanes_next[each] = w_short_lanes;
+        deskew_next[each] = w_deskew;
+        deskew_work_next[each] = w_deskew_work;
+        acc_deskew_next[each] = w_acc_deskew;
+        acc_phase_next[each] = w_acc_phase;
+        trims_next[each] = w_trims;
       end
     end
 
     if (start_now) begin
+      step_next           = STEP_IDLE;
+      lane_next           = '0;
+      second_cycle_next   = 1'b0;
+      update_pending_next = 1'b0;
       phase_next          = TRAIN_CAL;
       trim_start_next     = 1'b1;
       e1_next             = CODE_E_RESET;
@@ -463,576 +1420,143 @@ module ermin_sequencer
       sweep_shifted_next  = 1'b0;
       lock_count_next     = 8'd0;
       parity_next         = 1'b0;
-      acc_common_next     = 16'sd0;
-      rate_next           = 18'sd0;
+      acc_common_next     = '0;
+      rate_next           = '0;
       rate_fraction_next  = '0;
-      acc_difference_next = 16'sd0;
-      offset_mean_next    = 12'sd0;
+      acc_difference_next = '0;
+      offset_mean_next    = '0;
       failed_next         = '0;
       trained_next        = '0;
       flags_next          = '0;
       first_found_next    = '0;
       second_found_next   = '0;
-      untrained_bursts_next = '0;
       absent_bursts_next  = '0;
-      for (int lane = 0; lane < LANES; lane++) begin
-        deskew_next[lane]      = DESKEW_MID;
-        deskew_data_next[lane] = DESKEW_MID;
-        phase_trim_next[lane] = {4{PHASE_TRIM_MID}};
-        acc_deskew_next[lane] = 16'sd0;
-        acc_phase_next[lane]  = 16'sd0;
+      for (int each = 0; each < LANES; each++) begin
+        deskew_next[each]      = DESKEW_MID;
+        deskew_work_next[each] = DESKEW_MID;
+        trims_next[each]       = {4{PHASE_TRIM_MID}};
+        acc_deskew_next[each]  = '0;
+        acc_phase_next[each]   = '0;
       end
-    end else if (apply) begin
-      // A lane held in SYNC through a sweep burst without a change in its data bits has stuck HS data,
-      // and fails at once so that its missing agreement cannot stretch the sweep for every lane.
-      if (phase == TRAIN_EDGE || phase == TRAIN_FINE) begin
-        for (int lane = 0; lane < LANES; lane++) begin
-          if (!failed_next[lane] && participated[lane] && stuck_data[lane]) begin
-            failed_next[lane] = 1'b1;
-            flags_next[lane]  = flags_next[lane] | (8'd1 << FLAG_NO_PAIR);
-          end
-        end
-      end
-
-      // A lane that missed its leader in the eye sweep would count the missing sync as an eye edge,
-      // and one whose leader has no word to spare would miss it in some later burst. Such a lane
-      // fails in the lock or the eye sweep, and so does a lane without a strict sync in the lock.
-      if (phase == TRAIN_LOCK || phase == TRAIN_EYE) begin
-        for (int lane = 0; lane < LANES; lane++) begin
-          if (!failed_next[lane] && participated[lane]
-              && (!leader_spare[lane] || (phase == TRAIN_LOCK && !synced[lane]))) begin
-            failed_next[lane] = 1'b1;
-            flags_next[lane]  = flags_next[lane] | (8'd1 << FLAG_SYNC_TIMEOUT);
-          end
-        end
-      end
-
-      for (int lane = 0; lane < LANES; lane++)
-        if (!failed_next[lane]) usable_count++;
-
-      case (phase)
-
-        // sampler trims, the lanes held in SYNC with cal
-        TRAIN_CAL: begin
-          for (int lane = 0; lane < LANES; lane++)
-            if (!failed_next[lane] && (!trim_done[lane] || !searches_restarted)) all_done = 1'b0;
-          if (all_done) begin
-            phase_next      = TRAIN_EDGE;
-            sweep_code_next = sweep_data[9:1];
-            sweep_down_next = 1'b0;
-            retried_next    = 1'b0;
-          end
-        end
-
-        // coarse edge sweep, up from the data code for E2 and then down for E1
-        TRAIN_EDGE: begin
-          for (int lane = 0; lane < LANES; lane++) begin
-            if (!failed_next[lane]) begin
-              if (agree_words[lane] < window_words) begin
-                any_missing = 1'b1;
-              end else if (mismatches[lane] > 16'(mismatch_limit)) begin
-                if (!sweep_down && !second_found[lane]) begin
-                  second_found_next[lane]  = 1'b1;
-                  coarse_second_next[lane] = sweep_code;
-                end
-                if (sweep_down && !first_found[lane]) begin
-                  first_found_next[lane]  = 1'b1;
-                  coarse_first_next[lane] = sweep_code;
-                end
-              end
-            end
-          end
-          for (int lane = 0; lane < LANES; lane++)
-            if (!failed_next[lane] && !(sweep_down ? (first_found_next[lane] || !second_found[lane])
-                                                   : second_found_next[lane]))
-              all_done = 1'b0;
-
-          if (any_missing && !retried) begin
-            retried_next = 1'b1;
-          end else begin
-            retried_next = 1'b0;
-            if (!sweep_down) begin
-              if (all_done || value_t'(sweep_code) + step > value_t'(CODE_E_MAX)) begin
-                sweep_down_next = 1'b1;
-                sweep_code_next = clamp_edge(value_t'(sweep_data[9:1]) - step);
-              end else begin
-                sweep_code_next = clamp_edge(value_t'(sweep_code) + step);
-              end
-            end else begin
-              if (all_done || value_t'(sweep_code) < step) begin
-                // A lane without a pair gets an empty window, so it counts as short and the retry or
-                // its first pass's pair decides.
-                for (int lane = 0; lane < LANES; lane++) begin
-                  if (!(first_found_next[lane] && second_found_next[lane])) begin
-                    coarse_first_next[lane]  = 9'd0;
-                    coarse_second_next[lane] = 9'd0;
-                  end
-                end
-                // E1 is the first code inside, E2 the first code past the bit
-                for (int lane = 0; lane < LANES; lane++) begin
-                  lane_first_next[lane]  = clamp_edge(value_t'(coarse_first_next[lane]) + step);
-                  lane_second_next[lane] = coarse_second_next[lane];
-                end
-                // the first fine code is one above the first usable lane's coarse E1 window start
-                phase_next     = TRAIN_FINE;
-                fine_side_next = 1'b0;
-                retried_next   = 1'b0;
-                fine_lane_next = 8'(LANES);
-                for (int lane = LANES - 1; lane >= 0; lane--)
-                  if (!failed_next[lane]) fine_lane_next = 8'(lane);
-                for (int lane = 0; lane < LANES; lane++) begin
-                  if (int'(fine_lane_next) == lane) begin
-                    search_low_next  = coarse_first_next[lane];
-                    search_high_next = clamp_edge(value_t'(coarse_first_next[lane]) + step);
-                  end
-                end
-                sweep_code_next = 9'((value_t'(search_low_next) + value_t'(search_high_next)) >>> 1);
-              end else begin
-                sweep_code_next = clamp_edge(value_t'(sweep_code) - step);
-              end
-            end
-          end
-        end
-
-        // single codes inside each lane's coarse windows
-        TRAIN_FINE: begin
-          // binary search of one lane's window at a time, E1 (the first code inside) and then E2
-          all_done = (int'(fine_lane) >= LANES);
-          for (int lane = 0; lane < LANES; lane++) begin
-            if (int'(fine_lane) == lane) begin
-              if (agree_words[lane] < window_words && !retried) begin
-                retried_next = 1'b1;
-              end else begin
-                retried_next = 1'b0;
-                clean = (agree_words[lane] >= window_words) && (mismatches[lane] <= 16'(mismatch_limit));
-                if (fine_side ? !clean : clean) search_high_next = sweep_code;
-                else                             search_low_next  = sweep_code;
-              end
-            end
-          end
-
-          if (!all_done && value_t'(search_high_next) - value_t'(search_low_next) <= 1) begin
-            for (int lane = 0; lane < LANES; lane++) begin
-              if (int'(fine_lane) == lane) begin
-                if (!fine_side) lane_first_next[lane]  = search_high_next;
-                else            lane_second_next[lane] = search_high_next;
-              end
-            end
-            if (!fine_side) begin
-              fine_side_next = 1'b1;
-            end else begin
-              fine_side_next = 1'b0;
-              fine_lane_next = 8'(LANES);
-              for (int lane = LANES - 1; lane >= 0; lane--)
-                if (lane > int'(fine_lane) && !failed_next[lane]) fine_lane_next = 8'(lane);
-            end
-            all_done = (int'(fine_lane_next) >= LANES);
-            for (int lane = 0; lane < LANES; lane++) begin
-              if (int'(fine_lane_next) == lane) begin
-                if (!fine_side_next) begin
-                  search_low_next  = coarse_first[lane];
-                  search_high_next = clamp_edge(value_t'(coarse_first[lane]) + step);
-                end else begin
-                  search_low_next  = clamp_edge(value_t'(coarse_second[lane]) - step);
-                  search_high_next = coarse_second[lane];
-                end
-              end
-            end
-          end
-          if (!all_done) sweep_code_next = 9'((value_t'(search_low_next) + value_t'(search_high_next)) >>> 1);
-
-          // A lane whose data sample sat on one of its own crossings sees a short, noisy bit. The
-          // sweep then runs once more with the data tap moved by about half a UI, each lane keeps the
-          // longer of its two bits (the crossing codes do not depend on the data tap), and a lane
-          // still short fails.
-          if (all_done && sweep_shifted) begin
-            for (int lane = 0; lane < LANES; lane++) begin
-              if (value_t'(best_second[lane]) - value_t'(best_first[lane])
-                  > value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane])) begin
-                lane_first_next[lane]  = best_first[lane];
-                lane_second_next[lane] = best_second[lane];
-              end
-            end
-          end
-          if (all_done) begin
-            edge_a = 0;
-            for (int lane = 0; lane < LANES; lane++)
-              if (!failed_next[lane] && value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane]) > edge_a)
-                edge_a = value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane]);
-            // a lane is short under 3/4 of the widest lane's span or under half a typical UI
-            edge_b = 0;
-            for (int lane = 0; lane < LANES; lane++)
-              if (!failed_next[lane] && short_span(value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane]), edge_a))
-                edge_b = 1;
-            // The retry moves the data tap by a fixed half UI, since every lane may be short.
-            if (edge_b == 1 && !sweep_shifted) begin
-              all_done           = 1'b0;
-              sweep_shifted_next = 1'b1;
-              best_first_next    = lane_first_next;
-              best_second_next   = lane_second_next;
-              sweep_data_next    = 10'(value_t'(CODE_D_RESET) + UI_CODES_TYPICAL);
-              phase_next         = TRAIN_EDGE;
-              sweep_code_next    = 9'((value_t'(CODE_D_RESET) + value_t'(UI_CODES_TYPICAL)) >>> 1);
-              sweep_down_next    = 1'b0;
-              retried_next       = 1'b0;
-              first_found_next   = '0;
-              second_found_next  = '0;
-            end else begin
-              for (int lane = 0; lane < LANES; lane++)
-                if (!failed_next[lane] && short_span(value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane]), edge_a)) begin
-                  failed_next[lane] = 1'b1;
-                  flags_next[lane]  = flags_next[lane] | (8'd1 << FLAG_NO_PAIR);
-                end
-            end
-          end
-
-          if (all_done) begin
-            // shared E1 and E2 from the lanes' codes taken modulo one UI
-            usable_count = 0;
-            for (int lane = 0; lane < LANES; lane++)
-              if (!failed_next[lane]) usable_count++;
-            for (int lane = 0; lane < LANES; lane++) begin
-              if (!failed_next[lane]) begin
-                if (!reference_set) begin
-                  reference_set   = 1'b1;
-                  reference_first = value_t'(lane_first_next[lane]);
-                  reference_span  = value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane]);
-                end
-              end
-            end
-            for (int lane = 0; lane < LANES; lane++) begin
-              if (!failed_next[lane]) begin
-                delta[lane] = value_t'(lane_first_next[lane]) - reference_first;
-                if (2 * delta[lane] > reference_span)  delta[lane] = delta[lane] - reference_span;
-                if (2 * delta[lane] < -reference_span) delta[lane] = delta[lane] + reference_span;
-                sum_delta = sum_delta + delta[lane];
-                sum_span  = sum_span + value_t'(lane_second_next[lane]) - value_t'(lane_first_next[lane]);
-              end
-            end
-            if (usable_count > 0) begin
-              first_mean = reference_first + mean_of(sum_delta, usable_count);
-              span       = mean_of(sum_span, usable_count);
-              for (int lane = 0; lane < LANES; lane++) begin
-                if (!failed_next[lane]) begin
-                  deskew_next[lane] = clamp_deskew(value_t'(DESKEW_MID)
-                                    + (scaled(14'(delta[lane] - mean_of(sum_delta, usable_count)), deskew_ratio) >>> 4));
-                  deskew_data_next[lane] = deskew_next[lane];
-                end
-              end
-              guard = guard_of(16'(span));
-              if (first_mean < guard) first_mean = first_mean + span;
-              if (first_mean + span > value_t'(CODE_E_MAX) - guard) first_mean = first_mean - span;
-              e1_next = clamp_edge(first_mean);
-              e2_next = clamp_edge(first_mean + span);
-            end
-            phase_next          = TRAIN_LOCK;
-            lock_count_next     = 8'd0;
-            parity_next         = 1'b0;
-            acc_common_next     = 16'sd0;
-            rate_next           = 18'sd0;
-            rate_fraction_next  = '0;
-            acc_difference_next = 16'sd0;
-          end
-
-        end
-
-        // tracking, during the lock before the eye sweep and for ever after training
-        TRAIN_LOCK, TRAIN_TRACK: begin
-          count = 0;
-          for (int lane = 0; lane < LANES; lane++) begin
-            lane_votes[lane] = votes_of(late_even[lane], early_even[lane]) + votes_of(late_odd[lane], early_odd[lane]);
-            lane_total[lane] = value_t'(late_even[lane]) + value_t'(early_even[lane]) + value_t'(late_odd[lane]) + value_t'(early_odd[lane]);
-            if (!failed_next[lane] && synced[lane] && (phase == TRAIN_LOCK || trained[lane])) begin
-              sum_votes  = sum_votes + lane_votes[lane];
-              vote_total = vote_total + lane_total[lane];
-              count++;
-            end
-          end
-
-          // The learned rate moves the pair in every tracking burst, also in one without votes.
-          if ((count > 0 || (phase == TRAIN_TRACK && |(trained & ~failed_next)))
-              && (tracking_en || phase == TRAIN_LOCK)) begin
-            edge_a = value_t'(e1);
-            edge_b = value_t'(e2);
-
-            // Proportional move of the full codes times the net share of the votes, in 1/16 codes, so the
-            // gain is the same whether the sync byte or the payload votes. Late votes move the pair earlier.
-            if (count > 0 && vote_total > 0) begin
-              share    = divide_negative ? -value_t'(divide_quotient) : value_t'(divide_quotient);
-              position = value_t'(acc_common) + share;
-              // whole codes toward zero, at most track_steps_max of them
-              moves = ((position < 0) ? -position : position) >>> 4;
-              if (moves > value_t'(track_steps_max)) moves = value_t'(track_steps_max);
-              if (position < 0) begin
-                position = position + 16 * moves;
-                moves    = -moves;
-              end else begin
-                position = position - 16 * moves;
-              end
-              // Carry at most one burst's steps, so that a run at the step limit cannot wind up a
-              // backlog that overshoots when the drift turns.
-              carry_limit = 16 * value_t'(track_steps_max);
-              if (position > carry_limit)  position = carry_limit;
-              if (position < -carry_limit) position = -carry_limit;
-              acc_common_next = 16'(position);
-            end
-
-            // Drift rate in codes a burst with TRACK_RATE_FRACTION fraction bits, integrated only in
-            // tracking and held in a burst with too few votes to tell the drift from noise.
-            rate_value = (rate_shift > 0) ? value_t'(rate) : 0;
-            if (phase == TRAIN_TRACK && rate_shift > 0 && vote_total >= value_t'(TRACK_RATE_VOTES_MIN))
-              rate_value = rate_value + ((share <<< (TRACK_RATE_FRACTION - 4)) >>> rate_shift);
-            if (rate_value > RATE_LIMIT)  rate_value = RATE_LIMIT;
-            if (rate_value < -RATE_LIMIT) rate_value = -RATE_LIMIT;
-            rate_next  = 18'(rate_value);
-            position   = value_t'(rate_fraction) + rate_value;
-            rate_moves = position >>> TRACK_RATE_FRACTION;
-            rate_fraction_next = TRACK_RATE_FRACTION'(position);
-
-            edge_a = edge_a - moves - rate_moves;
-            edge_b = edge_b - moves - rate_moves;
-
-            // difference, late at E1 and early at E2 mean the bit is longer than E2 - E1
-            if (parity) position = value_t'(acc_difference) - sum_votes;
-            else        position = value_t'(acc_difference) + sum_votes;
-            if (position >= 2 * threshold) begin
-              edge_b = edge_b + 1;
-              acc_difference_next = 16'sd0;
-            end else if (position <= -2 * threshold) begin
-              edge_b = edge_b - 1;
-              acc_difference_next = 16'sd0;
-            end else begin
-              acc_difference_next = 16'(position);
-            end
-
-            // end guard, both codes move by one UI
-            span  = edge_b - edge_a;
-            guard = guard_of(16'(span));
-            if (edge_a < guard) begin
-              edge_a = edge_a + span;
-              edge_b = edge_b + span;
-            end else if (edge_b > value_t'(CODE_E_MAX) - guard) begin
-              edge_a = edge_a - span;
-              edge_b = edge_b - span;
-            end
-            e1_next = clamp_edge(edge_a);
-            e2_next = clamp_edge(edge_b);
-
-            // each lane's deskew and edge phase trims
-            for (int lane = 0; lane < LANES; lane++) begin
-              if (!failed_next[lane] && synced[lane] && (phase == TRAIN_LOCK || trained[lane])) begin
-                position = value_t'(acc_deskew[lane]) + times_count(16'(lane_votes[lane]), 3'(count)) - sum_votes;
-                if (position >= times_count(16'(threshold), 3'(count)) || position <= -times_count(16'(threshold), 3'(count))) begin
-                  if (position > 0) position = -1;
-                  else              position = 1;
-                  if (value_t'(deskew[lane]) + position < 0 || value_t'(deskew[lane]) + position > 63)
-                    flags_next[lane] = flags_next[lane] | (8'd1 << FLAG_CODE_LIMIT);
-                  deskew_next[lane] = clamp_deskew(value_t'(deskew[lane]) + position);
-                  deskew_data_next[lane] = clamp_deskew(value_t'(deskew_data[lane]) + position);
-                  acc_deskew_next[lane] = 16'sd0;
-                end else begin
-                  acc_deskew_next[lane] = 16'(position);
-                end
-
-                phase_votes = value_t'(acc_phase[lane]) + votes_of(late_even[lane], early_even[lane])
-                            - votes_of(late_odd[lane], early_odd[lane]);
-                if (phase_votes >= threshold || phase_votes <= -threshold) begin
-                  if (phase_votes > 0) phase_votes = -1;
-                  else                 phase_votes = 1;
-                  trims = phase_trim[lane];
-                  if (value_t'(trims[2]) + phase_votes < 0 || value_t'(trims[2]) + phase_votes > 31
-                      || value_t'(trims[3]) - phase_votes < 0 || value_t'(trims[3]) - phase_votes > 31)
-                    flags_next[lane] = flags_next[lane] | (8'd1 << FLAG_CODE_LIMIT);
-                  trims[2] = clamp_trim(value_t'(trims[2]) + phase_votes);
-                  trims[3] = clamp_trim(value_t'(trims[3]) - phase_votes);
-                  phase_trim_next[lane] = trims;
-                  acc_phase_next[lane] = 16'sd0;
-                end else begin
-                  acc_phase_next[lane] = 16'(phase_votes);
-                end
-              end
-            end
-          end
-
-          // Hold the mean deskew of the lanes in the loop at mid code, because a common deskew move
-          // and an opposite move of E1 and E2 cancel and would otherwise let every lane drift to an end.
-          if (count > 0) begin
-            position = 0;
-            for (int lane = 0; lane < LANES; lane++)
-              if (!failed_next[lane] && (phase == TRAIN_LOCK || trained[lane]))
-                position = position + value_t'(deskew_next[lane]) - value_t'(DESKEW_MID);
-            if (position >= usable_count || position <= -usable_count) begin
-              for (int lane = 0; lane < LANES; lane++) begin
-                if (!failed_next[lane] && (phase == TRAIN_LOCK || trained[lane])) begin
-                  deskew_next[lane]      = clamp_deskew(value_t'(deskew_next[lane]) - ((position > 0) ? 1 : -1));
-                  deskew_data_next[lane] = clamp_deskew(value_t'(deskew_data_next[lane]) - ((position > 0) ? 1 : -1));
-                end
-              end
-            end
-          end
-
-          parity_next = !parity;
-
-          if (phase == TRAIN_LOCK) begin
-            lock_count_next = lock_count + 8'd1;
-            if (lock_count + 8'd1 >= lock_bursts) begin
-              phase_next       = TRAIN_EYE;
-              parity_next      = 1'b0;
-              eye_centre_next  = 10'(value_t'(e1_next) + value_t'(e2_next));
-              eye_k_next       = 8'd1;
-              // steps of one UI over 2^eye_shift, so the sweep takes as many bursts at every corner
-              edge_a = (2 * (value_t'(e2_next) - value_t'(e1_next))) >>> eye_shift;
-              if (edge_a < 1) edge_a = 1;
-              eye_step_next     = 8'(edge_a);
-              eye_low_next      = 10'(value_t'(e1_next) + value_t'(e2_next));
-              eye_high_next     = 10'(value_t'(e1_next) + value_t'(e2_next));
-              eye_on_left_next  = 1'b1;
-              eye_position_next = 10'(value_t'(e1_next) + value_t'(e2_next) - edge_a);
-              for (int lane = 0; lane < LANES; lane++) begin
-                left_done_next[lane]  = 2'b00;
-                right_done_next[lane] = 2'b00;
-                eye_left_next[lane]  = {2{10'(value_t'(e1_next) + value_t'(e2_next))}};
-                eye_right_next[lane] = {2{10'(value_t'(e1_next) + value_t'(e2_next))}};
-              end
-            end
-          end
-        end
-
-        // data tap sweep over the payload from the centre outward, even and odd bits apart
-        TRAIN_EYE: begin
-          for (int lane = 0; lane < LANES; lane++) begin
-            if (!failed_next[lane] && participated[lane]) begin
-              done_left   = left_done[lane];
-              done_right  = right_done[lane];
-              edges_left  = eye_left_next[lane];
-              edges_right = eye_right_next[lane];
-              for (int side = 0; side < 2; side++) begin
-                clean = synced[lane] && (payload_words[lane] >= 16'(eye_min_words))
-                      && ((side == 0) ? (errors_even[lane] == 16'd0) : (errors_odd[lane] == 16'd0));
-                if (eye_on_left && !done_left[side]) begin
-                  if (clean) edges_left[side] = eye_position;
-                  else       done_left[side]  = 1'b1;
-                end
-                if (!eye_on_left && !done_right[side]) begin
-                  if (clean) edges_right[side] = eye_position;
-                  else       done_right[side]  = 1'b1;
-                end
-              end
-              left_done_next[lane]  = done_left;
-              right_done_next[lane] = done_right;
-              eye_left_next[lane]   = edges_left;
-              eye_right_next[lane]  = edges_right;
-            end
-          end
-
-          // a side stays active while a usable lane is still clean there and the next position is on the line
-          if (eye_on_left) eye_low_next = eye_position;
-          else             eye_high_next = eye_position;
-          edge_a = 0;
-          edge_b = 0;
-          for (int lane = 0; lane < LANES; lane++) begin
-            if (!failed_next[lane] && left_done_next[lane] != 2'b11 && value_t'(eye_low_next) >= value_t'(eye_step))
-              edge_a = 1;
-            if (!failed_next[lane] && right_done_next[lane] != 2'b11 && value_t'(eye_high_next) + value_t'(eye_step) <= 1023)
-              edge_b = 1;
-          end
-          if (eye_on_left && edge_b == 1)       eye_on_left_next = 1'b0;
-          else if (!eye_on_left && edge_a == 1) eye_on_left_next = 1'b1;
-          position = eye_on_left_next ? value_t'(eye_low_next) - value_t'(eye_step) : value_t'(eye_high_next) + value_t'(eye_step);
-          eye_k_next = (eye_k == 8'hFF) ? eye_k : eye_k + 8'd1;
-
-          if ((edge_a == 0 && edge_b == 0) || eye_k == 8'hFF) begin
-            // offsets of the even and odd eye centres from the lock point, in half steps
-            offset_sum = 0;
-            count      = 0;
-            for (int lane = 0; lane < LANES; lane++) begin
-              if (!failed_next[lane]) begin
-                edges_left  = eye_left_next[lane];
-                edges_right = eye_right_next[lane];
-                offset_even = (value_t'(edges_left[0]) + value_t'(edges_right[0]) - 2 * value_t'(eye_centre)) >>> 1;
-                offset_odd  = (value_t'(edges_left[1]) + value_t'(edges_right[1]) - 2 * value_t'(eye_centre)) >>> 1;
-                offset_common[lane] = (offset_even + offset_odd) >>> 1;
-                offset_sum = offset_sum + offset_common[lane];
-                count++;
-                trims    = phase_trim_next[lane];
-                trims[0] = clamp_trim(value_t'(PHASE_TRIM_MID) + (scaled(14'(offset_even - offset_odd), phase_ratio) >>> 6));
-                trims[1] = clamp_trim(value_t'(PHASE_TRIM_MID) - (scaled(14'(offset_even - offset_odd), phase_ratio) >>> 6));
-                phase_trim_next[lane] = trims;
-                if ((edges_left[0] == eye_centre && edges_right[0] == eye_centre)
-                    || (edges_left[1] == eye_centre && edges_right[1] == eye_centre)) begin
-                  failed_next[lane] = 1'b1;
-                  flags_next[lane] = flags_next[lane] | (8'd1 << FLAG_NO_EYE);
-                end
-              end
-            end
-            if (count > 0) begin
-              offset_mean_next = 12'(mean_of(offset_sum, count));
-              for (int lane = 0; lane < LANES; lane++)
-                if (!failed_next[lane])
-                  deskew_data_next[lane] = clamp_deskew(value_t'(deskew[lane])
-                                         + (scaled(14'(offset_common[lane] - mean_of(offset_sum, count)), deskew_ratio) >>> 5));
-            end
-            for (int lane = 0; lane < LANES; lane++)
-              trained_next[lane] = !failed_next[lane];
-            phase_next = TRAIN_TRACK;
-          end else begin
-            eye_position_next = 10'(position);
-          end
-        end
-
-        default: ;
-      endcase
     end
 
-    if (!usable_any && phase != TRAIN_IDLE && phase != TRAIN_TRACK && !start_now) phase_next = TRAIN_TRACK;
-
     // the time-out restarts with every training phase
-    if (phase_next != phase) untrained_bursts_next = '0;
+    if (phase_next != phase) phase_bursts_next = '0;
   end
 
-  // outputs from state
+  // codes the shadows take, from the working state
   always_comb begin
-    value_t data_code;
-    data_code = value_t'(e1) + value_t'(e2) + value_t'(offset_mean);
-    if (phase == TRAIN_EYE)                 coded = eye_position;
+    small_t data_code;
+    data_code = small_t'({1'b0, e1}) + small_t'({1'b0, e2}) + small_t'(offset_mean);
+    if (phase == TRAIN_EYE)                 coded_next = eye_position;
     else if (phase == TRAIN_IDLE || phase == TRAIN_CAL
-             || phase == TRAIN_EDGE || phase == TRAIN_FINE) coded = sweep_data;
-    else if (data_code < 0)                 coded = 10'd0;
-    else if (data_code > 1023)              coded = 10'd1023;
-    else                                    coded = 10'(data_code);
+             || phase == TRAIN_EDGE || phase == TRAIN_FINE) coded_next = sweep_data;
+    else if (data_code[13])                 coded_next = 10'd0;
+    else if (|data_code[12:10])             coded_next = 10'd1023;
+    else                                    coded_next = data_code[9:0];
 
-    if (phase == TRAIN_EDGE || phase == TRAIN_FINE) codee = sweep_code;
-    else if (phase == TRAIN_LOCK || phase == TRAIN_TRACK) codee = parity ? e2 : e1;
-    else if (phase == TRAIN_EYE)                           codee = e1;
-    else                                                   codee = CODE_E_RESET;
-
-    check_e2  = parity && (phase == TRAIN_LOCK || phase == TRAIN_TRACK);
-    hold_sync = (phase == TRAIN_CAL) || (phase == TRAIN_EDGE) || (phase == TRAIN_FINE);
-    relaxed_sync = (phase == TRAIN_EYE);
-    for (int lane = 0; lane < LANES; lane++)
-      cal_request[lane] = (phase == TRAIN_CAL) && (!trim_done[lane] || !searches_restarted) && !failed[lane];
+    if (phase == TRAIN_EDGE || phase == TRAIN_FINE) codee_next = sweep_code;
+    else if (phase == TRAIN_LOCK || phase == TRAIN_TRACK) codee_next = parity ? e2 : e1;
+    else if (phase == TRAIN_EYE)                           codee_next = e1;
+    else                                                   codee_next = CODE_E_RESET;
   end
+
+  assign check_e2     = parity_out && (phase_out == TRAIN_LOCK || phase_out == TRAIN_TRACK);
+  assign hold_sync    = (phase_out == TRAIN_CAL) || (phase_out == TRAIN_EDGE) || (phase_out == TRAIN_FINE);
+  assign relaxed_sync = (phase_out == TRAIN_EYE);
+  always_comb
+    for (int each = 0; each < LANES; each++)
+      cal_request[each] = (phase_out == TRAIN_CAL) && (!trim_done[each] || !searches_restarted) && !failed[each];
 
   assign edge_first  = e1;
   assign edge_second = e2;
-  assign deskew_edge = deskew;
+
+  // shadows
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase_out  <= TRAIN_IDLE;
+      parity_out <= 1'b0;
+      coded      <= CODE_D_RESET;
+      codee      <= CODE_E_RESET;
+      for (int each = 0; each < LANES; each++) begin
+        deskew_edge[each] <= DESKEW_MID;
+        deskew_data[each] <= DESKEW_MID;
+        phase_trim[each]  <= {4{PHASE_TRIM_MID}};
+      end
+    end else if (start_now) begin
+      phase_out  <= TRAIN_CAL;
+      parity_out <= 1'b0;
+      coded      <= CODE_D_RESET;
+      codee      <= CODE_E_RESET;
+      for (int each = 0; each < LANES; each++) begin
+        deskew_edge[each] <= DESKEW_MID;
+        deskew_data[each] <= DESKEW_MID;
+        phase_trim[each]  <= {4{PHASE_TRIM_MID}};
+      end
+    end else if (gate_closed && (step == STEP_IDLE || step == STEP_COMMIT)) begin
+      phase_out   <= phase;
+      parity_out  <= parity;
+      coded       <= coded_next;
+      codee       <= codee_next;
+      deskew_edge <= deskew;
+      deskew_data <= deskew_work;
+      phase_trim  <= trims;
+    end
+  end
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
+      step             <= STEP_IDLE;
+      lane             <= '0;
+      second_cycle     <= 1'b0;
+      update_pending   <= 1'b0;
+      divide_count     <= '0;
+      divide_remainder <= '0;
+      divide_divisor   <= '0;
+      divide_quotient  <= '0;
+      usable           <= '0;
+      all_done         <= 1'b0;
+      any_missing      <= 1'b0;
+      any_trained      <= 1'b0;
+      any_left         <= 1'b0;
+      any_right        <= 1'b0;
+      sum_votes        <= '0;
+      vote_total       <= '0;
+      vote_count       <= '0;
+      share_net        <= '0;
+      share_total      <= '0;
+      tracking         <= 1'b0;
+      moves            <= '0;
+      hold_sum         <= '0;
+      widest           <= '0;
+      short_lanes      <= '0;
+      reference        <= '0;
+      reference_first  <= '0;
+      reference_span   <= '0;
+      sum_delta        <= '0;
+      sum_span         <= '0;
+      offset_sum       <= '0;
+      eye_count        <= '0;
+      mean_select      <= '0;
+      mean_delta       <= '0;
+      mean_span        <= '0;
+      work_a           <= '0;
+      work_b           <= '0;
+      work_span        <= '0;
+      guard            <= '0;
+      operand          <= '0;
       phase            <= TRAIN_IDLE;
       e1               <= CODE_E_RESET;
       e2               <= CODE_E_RESET;
       sweep_code       <= CODE_E_RESET;
       sweep_down       <= 1'b0;
       retried          <= 1'b0;
-      fine_lane        <= 8'd0;
+      fine_lane        <= '0;
       fine_side        <= 1'b0;
       search_low       <= 9'd0;
       search_high      <= 9'd0;
       sweep_data       <= CODE_D_RESET;
       sweep_shifted    <= 1'b0;
-      best_first       <= '0;
-      best_second      <= '0;
       eye_low          <= CODE_D_RESET;
       eye_high         <= CODE_D_RESET;
       eye_position     <= CODE_D_RESET;
@@ -1042,22 +1566,22 @@ module ermin_sequencer
       eye_on_left      <= 1'b1;
       lock_count       <= 8'd0;
       parity           <= 1'b0;
-      acc_common       <= 16'sd0;
-      rate             <= 18'sd0;
+      acc_common       <= '0;
+      rate             <= '0;
       rate_fraction    <= '0;
-      acc_difference   <= 16'sd0;
-      offset_mean      <= 12'sd0;
+      acc_difference   <= '0;
+      offset_mean      <= '0;
+      phase_bursts     <= '0;
       trim_start       <= 1'b0;
       failed           <= '0;
       trained          <= '0;
       flags            <= '0;
       first_found      <= '0;
       second_found     <= '0;
-      coarse_first     <= '0;
-      coarse_second    <= '0;
       lane_first       <= '0;
       lane_second      <= '0;
-      untrained_bursts <= '0;
+      best_first       <= '0;
+      best_second      <= '0;
       absent_bursts    <= '0;
       left_done        <= '0;
       right_done       <= '0;
@@ -1065,12 +1589,51 @@ module ermin_sequencer
       eye_right        <= '0;
       acc_deskew       <= '0;
       acc_phase        <= '0;
-      for (int lane = 0; lane < LANES; lane++) begin
-        deskew[lane]      <= DESKEW_MID;
-        deskew_data[lane] <= DESKEW_MID;
-        phase_trim[lane]  <= {4{PHASE_TRIM_MID}};
+      for (int each = 0; each < LANES; each++) begin
+        deskew[each]      <= DESKEW_MID;
+        deskew_work[each] <= DESKEW_MID;
+        trims[each]       <= {4{PHASE_TRIM_MID}};
       end
     end else begin
+      step             <= step_next;
+      lane             <= lane_next;
+      second_cycle     <= second_cycle_next;
+      update_pending   <= update_pending_next;
+      divide_count     <= divide_count_next;
+      divide_remainder <= divide_remainder_next;
+      divide_divisor   <= divide_divisor_next;
+      divide_quotient  <= divide_quotient_next;
+      usable           <= usable_next;
+      all_done         <= all_done_next;
+      any_missing      <= any_missing_next;
+      any_trained      <= any_trained_next;
+      any_left         <= any_left_next;
+      any_right        <= any_right_next;
+      sum_votes        <= sum_votes_next;
+      vote_total       <= vote_total_next;
+      vote_count       <= vote_count_next;
+      share_net        <= share_net_next;
+      share_total      <= share_total_next;
+      tracking         <= tracking_next;
+      moves            <= moves_next;
+      hold_sum         <= hold_sum_next;
+      widest           <= widest_next;
+      short_lanes      <= short_lanes_next;
+      reference        <= reference_next;
+      reference_first  <= reference_first_next;
+      reference_span   <= reference_span_next;
+      sum_delta        <= sum_delta_next;
+      sum_span         <= sum_span_next;
+      offset_sum       <= offset_sum_next;
+      eye_count        <= eye_count_next;
+      mean_select      <= mean_select_next;
+      mean_delta       <= mean_delta_next;
+      mean_span        <= mean_span_next;
+      work_a           <= work_a_next;
+      work_b           <= work_b_next;
+      work_span        <= work_span_next;
+      guard            <= guard_next;
+      operand          <= operand_next;
       phase            <= phase_next;
       e1               <= e1_next;
       e2               <= e2_next;
@@ -1083,8 +1646,6 @@ module ermin_sequencer
       search_high      <= search_high_next;
       sweep_data       <= sweep_data_next;
       sweep_shifted    <= sweep_shifted_next;
-      best_first       <= best_first_next;
-      best_second      <= best_second_next;
       eye_low          <= eye_low_next;
       eye_high         <= eye_high_next;
       eye_position     <= eye_position_next;
@@ -1099,17 +1660,17 @@ module ermin_sequencer
       rate_fraction    <= rate_fraction_next;
       acc_difference   <= acc_difference_next;
       offset_mean      <= offset_mean_next;
+      phase_bursts     <= phase_bursts_next;
       trim_start       <= trim_start_next;
       failed           <= failed_next;
       trained          <= trained_next;
       flags            <= flags_next;
       first_found      <= first_found_next;
       second_found     <= second_found_next;
-      coarse_first     <= coarse_first_next;
-      coarse_second    <= coarse_second_next;
       lane_first       <= lane_first_next;
       lane_second      <= lane_second_next;
-      untrained_bursts <= untrained_bursts_next;
+      best_first       <= best_first_next;
+      best_second      <= best_second_next;
       absent_bursts    <= absent_bursts_next;
       left_done        <= left_done_next;
       right_done       <= right_done_next;
@@ -1118,8 +1679,8 @@ module ermin_sequencer
       acc_deskew       <= acc_deskew_next;
       acc_phase        <= acc_phase_next;
       deskew           <= deskew_next;
-      deskew_data      <= deskew_data_next;
-      phase_trim       <= phase_trim_next;
+      deskew_work      <= deskew_work_next;
+      trims            <= trims_next;
     end
   end
 

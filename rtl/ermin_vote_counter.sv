@@ -45,31 +45,31 @@ module ermin_vote_counter (
   logic [15:0] staged_edge;
   logic        staged_prior;
   logic        staged_counts;
-  logic [16:0] data_ahead;
+  // bits before and after each edge sample, oldest first
+  logic [16:0] bit_sequence;
   logic [15:0] late_bits;
   logic [15:0] early_bits;
   logic [4:0]  mismatch_count;
+  // the sequencer compares the mismatches only with an 8-bit limit, so 511 stands for any more
+  logic [8:0]  mismatch_total;
+  logic [9:0]  mismatch_sum;
   logic [3:0]  add_late_even;
   logic [3:0]  add_early_even;
   logic [3:0]  add_late_odd;
   logic [3:0]  add_early_odd;
 
-  assign data_ahead = {data_word[0], staged_data};
+  assign mismatches   = {7'd0, mismatch_total};
+  assign mismatch_sum = {1'b0, mismatch_total} + {5'd0, mismatch_count};
 
   // votes on the staged word, with the next data word as look-ahead
+  assign bit_sequence = check_e2 ? {data_word[0], staged_data} : {staged_data, staged_prior};
+
   always_comb begin
     for (int bit_index = 0; bit_index < 16; bit_index++) begin
-      logic bit_before;
-      logic bit_after;
-      if (check_e2) begin
-        bit_before = staged_data[bit_index];
-        bit_after  = data_ahead[bit_index + 1];
-      end else begin
-        bit_before = (bit_index == 0) ? staged_prior : staged_data[bit_index - 1];
-        bit_after  = staged_data[bit_index];
-      end
-      late_bits[bit_index]  = (bit_before != bit_after) && (staged_edge[bit_index] == bit_after);
-      early_bits[bit_index] = (bit_before != bit_after) && (staged_edge[bit_index] != bit_after);
+      late_bits[bit_index]  = (bit_sequence[bit_index] != bit_sequence[bit_index + 1])
+                           && (staged_edge[bit_index] == bit_sequence[bit_index + 1]);
+      early_bits[bit_index] = (bit_sequence[bit_index] != bit_sequence[bit_index + 1])
+                           && (staged_edge[bit_index] != bit_sequence[bit_index + 1]);
     end
 
     add_late_even  = 4'd0;
@@ -110,7 +110,7 @@ module ermin_vote_counter (
       early_even    <= 8'd0;
       late_odd      <= 8'd0;
       early_odd     <= 8'd0;
-      mismatches    <= 16'd0;
+      mismatch_total <= 9'd0;
       agree_words   <= 8'd0;
     end else if (burst_clear) begin
       armed         <= 1'b0;
@@ -127,7 +127,7 @@ module ermin_vote_counter (
       early_even    <= 8'd0;
       late_odd      <= 8'd0;
       early_odd     <= 8'd0;
-      mismatches    <= 16'd0;
+      mismatch_total <= 9'd0;
       agree_words   <= 8'd0;
     end else begin
       if (sync_found) closed <= 1'b1;
@@ -167,10 +167,10 @@ module ermin_vote_counter (
         // agreement window, restarted by a zero word that comes before it has filled
         if (armed && in_sync && edge_valid && agree_words < window_words) begin
           if (data_word == 16'd0) begin
-            mismatches  <= 16'd0;
-            agree_words <= 8'd0;
+            mismatch_total <= 9'd0;
+            agree_words    <= 8'd0;
           end else begin
-            mismatches  <= mismatches + 16'(mismatch_count);
+            mismatch_total <= mismatch_sum[9] ? 9'h1FF : mismatch_sum[8:0];
             agree_words <= agree_words + 8'd1;
           end
         end

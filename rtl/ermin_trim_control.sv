@@ -1,0 +1,116 @@
+// Sampler offset trims of every lane, found by one search
+//
+// At a trim start every code returns to zero and the search visits the samplers in turn, data even,
+// data odd, edge even and edge odd of lane 0 first. The visited sampler takes the search's code
+// while the others keep theirs, and the search counts only that sampler's bits of the words that its
+// lane observes with cal settled. A failed lane is skipped, so a lane that never enters HS holds up
+// the others only until the sequencer fails it.
+module ermin_trim_control #(
+  parameter int LANES = 4
+) (
+  input  logic                       wclk,
+  input  logic                       rst_n,
+  input  logic                       start,
+  input  logic [LANES-1:0]           failed,
+  input  logic [LANES-1:0]           observe,
+  input  logic [LANES-1:0][15:0]     data_word,
+  input  logic [LANES-1:0][15:0]     edge_word,
+  output logic [LANES-1:0][3:0][4:0] sampler_trim,
+  output logic [LANES-1:0]           trim_done,
+  output logic [LANES-1:0]           trim_saturated
+);
+
+  localparam int LANE_BITS = (LANES > 1) ? $clog2(LANES) : 1;
+
+  logic [LANES-1:0][3:0][4:0] codes;
+  logic [LANE_BITS-1:0] lane;
+  logic [1:0]           sampler;
+  logic                 active;
+  logic                 launch;
+  logic [15:0]          word;
+  logic [7:0]           bits;
+  logic [4:0]           ones;
+  logic                 seen;
+  logic [4:0]           trim;
+  logic                 done;
+  logic                 saturated;
+  logic                 last_sampler;
+  logic                 last_lane;
+  // busy and the signed value are for a bench that drives the search alone
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic                 busy;
+  logic signed [5:0]    trim_value;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  // the visited sampler's bits, even samplers on the even raw bits
+  always_comb begin
+    word = '0;
+    seen = 1'b0;
+    for (int each = 0; each < LANES; each++) begin
+      if (LANE_BITS'(each) == lane) begin
+        word = sampler[1] ? edge_word[each] : data_word[each];
+        seen = observe[each];
+      end
+    end
+    for (int bit_index = 0; bit_index < 8; bit_index++) bits[bit_index] = word[2 * bit_index + int'(sampler[0])];
+    ones = 5'd0;
+    for (int bit_index = 0; bit_index < 8; bit_index++) ones = ones + 5'(bits[bit_index]);
+  end
+
+  ermin_trim_search search (
+    .wclk, .rst_n, .start(launch), .observe(active && !launch && seen), .ones, .samples(5'd8),
+    .trim, .trim_value, .busy, .done, .saturated
+  );
+
+  assign last_sampler = (sampler == 2'd3);
+  assign last_lane    = (int'(lane) == LANES - 1);
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      codes          <= '0;
+      lane           <= '0;
+      sampler        <= '0;
+      active         <= 1'b0;
+      launch         <= 1'b0;
+      trim_done      <= '0;
+      trim_saturated <= '0;
+    end else begin
+      launch <= 1'b0;
+      if (start) begin
+        codes          <= '0;
+        lane           <= '0;
+        sampler        <= '0;
+        active         <= 1'b1;
+        launch         <= 1'b1;
+        trim_done      <= '0;
+        trim_saturated <= '0;
+      end else if (active && !launch) begin
+        // The search's done still holds its last sampler's result in the word that launches the next.
+        if (failed[lane] || done) begin
+          if (!failed[lane]) begin
+            codes[lane][sampler] <= trim;
+            if (saturated) trim_saturated[lane] <= 1'b1;
+            if (last_sampler) trim_done[lane] <= 1'b1;
+          end
+          if (!failed[lane] && !last_sampler) begin
+            sampler <= sampler + 2'd1;
+            launch  <= 1'b1;
+          end else if (last_lane) begin
+            active <= 1'b0;
+          end else begin
+            lane    <= lane + 1'b1;
+            sampler <= 2'd0;
+            launch  <= 1'b1;
+          end
+        end
+      end
+    end
+  end
+
+  always_comb begin
+    sampler_trim = codes;
+    for (int each = 0; each < LANES; each++)
+      if (active && LANE_BITS'(each) == lane) sampler_trim[each][sampler] = trim;
+  end
+
+endmodule
