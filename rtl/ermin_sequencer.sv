@@ -137,7 +137,9 @@ module ermin_sequencer
   localparam logic [1:0] MEAN_OFFSET = 2'd2;
 
   // program
-  step_t               step, step_next;
+  // the logic bench reads the step to see an update finish
+  step_t               step /* verilator public_flat_rd */;
+  step_t               step_next;
   lane_t               lane, lane_next;
   logic                second_cycle, second_cycle_next;
   logic                update_pending, update_pending_next;
