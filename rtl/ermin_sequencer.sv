@@ -179,7 +179,7 @@ module ermin_sequencer
   small_t              work_b, work_b_next;
   small_t              work_span, work_span_next;
   small_t              guard, guard_next;
-  value_t              operand, operand_next;
+  logic signed [11:0]  operand, operand_next;
 
   // shared state
   train_phase_t        phase_next;
@@ -262,13 +262,14 @@ module ermin_sequencer
     return small_t'({1'b0, late}) - small_t'({1'b0, early});
   endfunction
 
-  // value times a five-bit ratio, as shifts and adds
-  function automatic value_t scaled(input logic signed [13:0] value, input logic [4:0] ratio);
-    value_t product;
+  // Value times a five-bit ratio, as shifts and adds. Every operand here is a difference of two codes
+  // or offsets within ±2,047, so twelve bits carry it.
+  function automatic value_t scaled(input logic signed [11:0] value, input logic [4:0] ratio);
+    logic signed [16:0] product;
     product = '0;
     for (int bit_index = 0; bit_index < 5; bit_index++)
-      if (ratio[bit_index]) product = product + (value_t'(value) <<< bit_index);
-    return product;
+      if (ratio[bit_index]) product = product + (17'(value) <<< bit_index);
+    return value_t'(product);
   endfunction
 
   // count times value for a count of at most four, by shifts and one add
@@ -387,6 +388,10 @@ module ermin_sequencer
     logic [4:0]  trim_odd_stepped;
     small_t      deskew_position;
     small_t      phase_position;
+    logic [LANE_BITS:0] pick;
+    logic [8:0]  pick_first;
+    logic [8:0]  pick_second;
+    logic [8:0]  pick_window;
     logic                w_failed;
     logic [7:0]          w_flags;
     logic [2:0]          w_absent_bursts;
@@ -425,7 +430,6 @@ module ermin_sequencer
     logic [1:0][9:0] edges_left;
     logic [1:0][9:0] edges_right;
     logic [3:0][4:0] lane_trims;
-    logic [LANE_BITS:0] next_lane;
     small_t      mean_input;
     small_t      mean_value;
 
@@ -519,7 +523,7 @@ module ermin_sequencer
     eye_left_next       = eye_left;
     eye_right_next      = eye_right;
 
-    index          = lane;
+    index          = (step == STEP_FINE) ? fine_lane[LANE_BITS-1:0] : lane;
     training_phase = (phase != TRAIN_IDLE) && (phase != TRAIN_TRACK);
     threshold      = small_t'({1'b0, vote_threshold});
     step_size      = (sweep_step == 8'd0) ? small_t'(1) : small_t'({1'b0, sweep_step});
@@ -547,6 +551,10 @@ module ermin_sequencer
     trim_odd_stepped    = '0;
     deskew_position     = '0;
     phase_position      = '0;
+    pick                = '0;
+    pick_first          = '0;
+    pick_second         = '0;
+    pick_window         = '0;
     position       = '0;
     limit          = '0;
     low            = '0;
@@ -563,7 +571,6 @@ module ermin_sequencer
     edges_left     = '0;
     edges_right    = '0;
     lane_trims     = '0;
-    next_lane      = '0;
     mean_input     = '0;
     mean_value     = '0;
 
@@ -602,18 +609,16 @@ module ermin_sequencer
     even        = eye_offset(edges_left[0], edges_right[0], eye_centre);
     odd         = eye_offset(edges_left[1], edges_right[1], eye_centre);
     common      = (even + odd) >>> 1;
-    product     = scaled(14'(operand), (step == STEP_EYE_OFFSETS) ? phase_ratio : deskew_ratio);
+    product     = scaled(operand, (step == STEP_EYE_OFFSETS) ? phase_ratio : deskew_ratio);
     guard_value = guard_of((step == STEP_FINE_GUARD) ? mean_span : work_b - work_a);
     // divider: a shift-and-add step, or the remainder less the divisor with the carry as its sign
     full_codes = (track_gain[3:0] == 4'd0) ? 4'd1 : track_gain[3:0];
-    if (step == STEP_DIVIDE_SCALE) begin
+    if (step == STEP_DIVIDE_SCALE)
       divide_operand = full_codes[divide_count[1:0]]
                      ? 21'(unsigned'((share_net < 0) ? -share_net : share_net)) << (divide_count[1:0] + 3'd4) : '0;
-      divide_sum     = {1'b0, divide_remainder} + {1'b0, divide_operand};
-    end else begin
+    else
       divide_operand = ~divide_divisor;
-      divide_sum     = {1'b0, divide_remainder} + {1'b0, divide_operand} + 22'd1;
-    end
+    divide_sum = {1'b0, divide_remainder} + {1'b0, divide_operand} + {21'd0, step != STEP_DIVIDE_SCALE};
 
     // one step of a lane's deskews and edge phase trims, up or down
     deskew_position = small_t'(acc_deskew[index]) + times_count(lane_votes, vote_count) - sum_votes;
@@ -629,6 +634,14 @@ module ermin_sequencer
     trim_odd_stepped    = trim_down ? ((trims[index][3] == 5'd31) ? 5'd31 : trims[index][3] + 5'd1)
                                     : ((trims[index][3] == 5'd0) ? 5'd0 : trims[index][3] - 5'd1);
 
+    // the lane that FINE's next window, its start or the reference comes from, and its codes
+    if (step == STEP_FINE) pick = fine_side ? first_usable(failed, int'(fine_lane) + 1) : fine_lane;
+    else                   pick = first_usable(failed, 0);
+    pick_first  = lane_first[pick[LANE_BITS-1:0]];
+    pick_second = lane_second[pick[LANE_BITS-1:0]];
+    // the coarse E1 window starts one step below E1, the E2 window one step below the coarse E2
+    pick_window = clamp_edge(small_t'({1'b0, (step == STEP_FINE && !fine_side) ? pick_second : pick_first}) - step_size);
+
     case (mean_select)
       MEAN_DELTA: mean_input = sum_delta;
       MEAN_SPAN:  mean_input = sum_span;
@@ -636,25 +649,25 @@ module ermin_sequencer
     endcase
 
     // the lane that a step writes, as it stands after this word's time-out and trim checks
-    write_lane = (step == STEP_FINE) ? fine_lane[LANE_BITS-1:0] : index;
+    write_lane = index;
     lane_write = 1'b0;
-    w_failed         = failed_next[write_lane];
-    w_flags          = flags_next[write_lane];
-    w_absent_bursts  = absent_bursts[write_lane];
-    w_second_found   = second_found[write_lane];
-    w_first_found    = first_found[write_lane];
-    w_lane_first     = lane_first[write_lane];
-    w_lane_second    = lane_second[write_lane];
-    w_left_done      = left_done[write_lane];
-    w_right_done     = right_done[write_lane];
-    w_eye_left       = eye_left[write_lane];
-    w_eye_right      = eye_right[write_lane];
-    w_short_lanes    = short_lanes[write_lane];
-    w_deskew         = deskew[write_lane];
-    w_deskew_work    = deskew_work[write_lane];
-    w_acc_deskew     = acc_deskew[write_lane];
-    w_acc_phase      = acc_phase[write_lane];
-    w_trims          = trims[write_lane];
+    w_failed = failed_next[index];
+    w_flags = flags_next[index];
+    w_absent_bursts = absent_bursts[index];
+    w_second_found = second_found[index];
+    w_first_found = first_found[index];
+    w_lane_first = lane_first[index];
+    w_lane_second = lane_second[index];
+    w_left_done = left_done[index];
+    w_right_done = right_done[index];
+    w_eye_left = eye_left[index];
+    w_eye_right = eye_right[index];
+    w_short_lanes = short_lanes[index];
+    w_deskew = deskew[index];
+    w_deskew_work = deskew_work[index];
+    w_acc_deskew = acc_deskew[index];
+    w_acc_phase = acc_phase[index];
+    w_trims = trims[index];
 
     case (step)
 
@@ -879,13 +892,10 @@ module ermin_sequencer
         phase_next     = TRAIN_FINE;
         fine_side_next = 1'b0;
         retried_next   = 1'b0;
-        next_lane      = first_usable(failed, 0);
-        fine_lane_next = next_lane;
-        for (int each = 0; each < LANES; each++) begin
-          if (int'(next_lane) == each) begin
-            search_low_next  = 9'(small_t'({1'b0, lane_first[each]}) - step_size);
-            search_high_next = lane_first[each];
-          end
+        fine_lane_next = pick;
+        if (int'(pick) < LANES) begin
+          search_low_next  = pick_window;
+          search_high_next = pick_first;
         end
         sweep_code_next = 9'((small_t'({1'b0, search_low_next}) + small_t'({1'b0, search_high_next})) >>> 1);
         step_next       = STEP_COMMIT;
@@ -896,28 +906,18 @@ module ermin_sequencer
         lane_write = 1'b1;
         all_done_next = (int'(fine_lane) >= LANES);
         if (int'(fine_lane) < LANES && code_span(search_low, search_high) <= 1) begin
-          next_lane = fine_lane;
           if (!fine_side) begin
-            w_lane_first = search_high;
+            w_lane_first   = search_high;
             fine_side_next = 1'b1;
           end else begin
-            w_lane_second = search_high;
+            w_lane_second  = search_high;
             fine_side_next = 1'b0;
-            next_lane      = first_usable(failed, int'(fine_lane) + 1);
           end
-          fine_lane_next = next_lane;
-          all_done_next  = (int'(next_lane) >= LANES);
-          for (int each = 0; each < LANES; each++) begin
-            if (int'(next_lane) == each) begin
-              if (!fine_side_next) begin
-                // the coarse E1 window starts one step below E1
-                search_low_next  = 9'(small_t'({1'b0, lane_first[each]}) - step_size);
-                search_high_next = lane_first[each];
-              end else begin
-                search_low_next  = clamp_edge(small_t'({1'b0, lane_second[each]}) - step_size);
-                search_high_next = lane_second[each];
-              end
-            end
+          fine_lane_next = pick;
+          all_done_next  = (int'(pick) >= LANES);
+          if (int'(pick) < LANES) begin
+            search_low_next  = pick_window;
+            search_high_next = fine_side_next ? pick_second : pick_first;
           end
         end
         if (!all_done_next) begin
@@ -995,16 +995,9 @@ module ermin_sequencer
         usable_next = '0;
         for (int each = 0; each < LANES; each++)
           if (!failed[each]) usable_next = usable_next + 3'd1;
-        next_lane      = first_usable(failed, 0);
-        reference_next = next_lane[LANE_BITS-1:0];
-        reference_first_next = '0;
-        reference_span_next  = '0;
-        for (int each = 0; each < LANES; each++) begin
-          if (int'(next_lane) == each) begin
-            reference_first_next = small_t'({1'b0, lane_first[each]});
-            reference_span_next  = code_span(lane_first[each], lane_second[each]);
-          end
-        end
+        reference_next       = pick[LANE_BITS-1:0];
+        reference_first_next = small_t'({1'b0, pick_first});
+        reference_span_next  = code_span(pick_first, pick_second);
         sum_delta_next = '0;
         sum_span_next  = '0;
         lane_next      = '0;
@@ -1033,7 +1026,7 @@ module ermin_sequencer
       STEP_FINE_DESKEW: begin
         lane_write = 1'b1;
         if (!second_cycle) begin
-          operand_next      = value_t'(lane_delta) - value_t'(mean_delta);
+          operand_next      = 12'(lane_delta - mean_delta);
           second_cycle_next = 1'b1;
         end else begin
           second_cycle_next = 1'b0;
@@ -1317,7 +1310,7 @@ module ermin_sequencer
       STEP_EYE_OFFSETS: begin
         lane_write = 1'b1;
         if (!second_cycle) begin
-          operand_next      = value_t'(even) - value_t'(odd);
+          operand_next      = 12'(even - odd);
           second_cycle_next = !failed[index];
           if (!failed[index]) begin
             offset_sum_next = offset_sum + common;
@@ -1354,7 +1347,7 @@ module ermin_sequencer
       STEP_EYE_DESKEW: begin
         lane_write = 1'b1;
         if (!second_cycle) begin
-          operand_next      = value_t'(common) - value_t'(mean_delta);
+          operand_next      = 12'(common - mean_delta);
           second_cycle_next = !failed[index];
         end else begin
           second_cycle_next = 1'b0;
