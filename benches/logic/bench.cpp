@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <type_traits>
+#include <utility>
 
 #include "Vermin_logic.h"
 #include "Vermin_logic___024root.h"
@@ -19,6 +21,19 @@ constexpr long long byte_grid_offset = 137 * femto_per_pico;
 long long femto(double picoseconds) { return (long long)(picoseconds * femto_per_pico + 0.5); }
 
 int field(uint32_t value, int lsb, int width) { return int((value >> lsb) & ((1u << width) - 1)); }
+
+template <typename Root, typename = void>
+struct has_sequencer : std::false_type {};
+template <typename Root>
+struct has_sequencer<Root, std::void_t<decltype(std::declval<Root&>().ermin_logic__DOT__sequencer__DOT__step)>>
+    : std::true_type {};
+
+// The fixture logic of the bench's tests has no sequencer.
+template <typename Root>
+int step_of(const Root& root) {
+  if constexpr (has_sequencer<Root>::value) return int(root.ermin_logic__DOT__sequencer__DOT__step);
+  else return -1;
+}
 
 template <std::size_t words>
 int field(const VlWide<words>& value, int lsb, int width) {
@@ -116,6 +131,8 @@ uint32_t Bench::read_register(int address) {
   top_->reg_read = 0;
   return top_->reg_rdata;
 }
+
+int Bench::sequencer_step() const { return step_of(*top_->rootp); }
 
 int Bench::lane_state(int lane) const { return field(top_->rootp->ermin_logic__DOT__lane_state, 3 * lane, 3); }
 
@@ -314,6 +331,7 @@ void Bench::run_until(long long time) {
       next_word_ += word_period_ / 2;
       if (word_rising) {
         check_codes();
+        if (on_word) on_word();
         if (log_enables) record_enables();
         bool gate = top_->gate_en;
         for (int index = 0; index < lanes; ++index) {
@@ -403,12 +421,14 @@ BurstResult Bench::burst(const BurstPlan& plan) {
   long long start = now_ + femto(double(jitter(random_)));
   long long lp = femto(plan.lp_ps);
   long long prepare = femto(plan.prepare_ps);
+  long long lead = std::isnan(plan.clock_lead_ps) ? 3 * lp : femto(plan.clock_lead_ps);
   result.start_ps = double(start) / femto_per_pico;
 
   clock_lp_ = {{start, false, true}, {start + lp, true, false}, {start + 2 * lp, false, false}};
   unsigned seed = 1 + burst_count_++ % 127;
   auto payload = prbs7(size_t(plan.payload_bytes) * 8, seed);
-  long long last_end = start + 5 * lp + prepare;
+  long long hs_from = start + lead + 2 * lp + prepare;
+  long long last_end = hs_from;
   for (int index = 0; index < lanes; ++index) {
     Lane& lane = lane_[index];
     lane.received.clear();
@@ -418,7 +438,7 @@ BurstResult Bench::burst(const BurstPlan& plan) {
     result.lane[index].expected = trained(index) && !failed(index) && setup_.lane[index].enters_hs && !plan.abort[index];
     if (!setup_.lane[index].enters_hs) continue;
     if (plan.abort[index]) {
-      lane.lp = {{start + 3 * lp, false, true}, {start + 4 * lp, true, true}};
+      lane.lp = {{start + lead, false, true}, {start + lead + lp, true, true}};
       continue;
     }
     std::vector<uint8_t> bits(size_t(plan.zero_bytes) * 8, 0);
@@ -426,10 +446,10 @@ BurstResult Bench::burst(const BurstPlan& plan) {
     bits.insert(bits.end(), payload.begin(), payload.end());
     bits.insert(bits.end(), size_t(plan.trail_bytes) * 8, uint8_t(!payload.back()));
     if (setup_.lane[index].stuck_hs >= 0) std::fill(bits.begin(), bits.end(), uint8_t(setup_.lane[index].stuck_hs));
-    lane.hs_start = start + 5 * lp + prepare;
+    lane.hs_start = hs_from;
     lane.hs_end = lane.hs_start + (long long)bits.size() * ui;
     lane.hs_bits = std::move(bits);
-    lane.lp = {{start + 3 * lp, false, true}, {start + 4 * lp, true, false}, {start + 5 * lp, false, false},
+    lane.lp = {{start + lead, false, true}, {start + lead + lp, true, false}, {start + lead + 2 * lp, false, false},
                {lane.hs_end, true, true}};
     last_end = std::max(last_end, lane.hs_end);
   }
@@ -437,7 +457,7 @@ BurstResult Bench::burst(const BurstPlan& plan) {
   clock_lp_.push_back({clock_stop, true, true});
 
   // sampling error at the start, middle and end of the payload, with the codes and conditions of that moment
-  long long payload_start = start + 5 * lp + prepare + ((long long)plan.zero_bytes * 8 + 8) * ui;
+  long long payload_start = hs_from + ((long long)plan.zero_bytes * 8 + 8) * ui;
   long long payload_length = (long long)plan.payload_bytes * 8 * ui;
   std::array<bool, lanes> data_seen{};
   long long quiet_from = clock_stop + femto(quiet_after_ps);

@@ -57,6 +57,7 @@ struct BurstPlan {
   double lp_ps = 40000;
   double prepare_ps = 0;                          // LP-00 without HS drive before the leader
   double gap_ps = 400000;
+  double clock_lead_ps = NAN;                     // clock lane's LP-01 before the data lanes', 3 lp if NaN
   std::array<bool, lanes> abort{};                // LP-01 then straight back to LP-11
 };
 
@@ -95,6 +96,7 @@ class Bench {
   bool trained(int lane) const;
   int lane_state(int lane) const;
   bool gate_open() const;
+  int sequencer_step() const;                     // 0 while idle, or -1 in a logic without the sequencer
   void step_word();
   bool failed(int lane) const;
   bool settled() const;                           // every lane trained or failed
@@ -102,6 +104,9 @@ class Bench {
   double now_ps() const { return double(now_) / femto_per_pico; }
   const ermin::Receiver& receiver() const { return *receiver_; }
   ermin::Conditions conditions() const { return conditions_; }
+
+  // called at every rising word edge, after the code check
+  std::function<void()> on_word;
 
   // counted over the whole run
   int code_changes_while_clocked = 0;
