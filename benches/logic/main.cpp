@@ -1,8 +1,10 @@
 // Logic bench cases and the model bench's drift run
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <iterator>
 #include <map>
 #include <regex>
 #include <sstream>
@@ -47,6 +49,7 @@ struct Options {
 
 constexpr double sampling_limit_ui = 0.1;
 constexpr int training_burst_limit = 300;
+constexpr int update_words_limit = 40;          // the plan's longest update, in words from its strobe
 bool verbose = false;
 
 // one line a burst for debugging: training phase, codes, and each lane's sync and payload errors
@@ -822,6 +825,302 @@ CaseRun case_long_trail(const Options& options) {
   return train_or_flag(base(options), plan, true);
 }
 
+// codes that the sequencer's shadows drive
+bool same_codes(const Codes& one, const Codes& other) {
+  if (one.coded != other.coded || one.codee != other.codee) return false;
+  for (int lane = 0; lane < lanes; ++lane) {
+    const auto& mine = one.lane[lane];
+    const auto& theirs = other.lane[lane];
+    if (mine.deskew_data != theirs.deskew_data || mine.deskew_edge != theirs.deskew_edge) return false;
+    for (int phase = 0; phase < 4; ++phase)
+      if (mine.phase_trim[phase] != theirs.phase_trim[phase]) return false;
+  }
+  return true;
+}
+
+std::string codes_text(const Codes& codes) {
+  std::string text = "coded " + std::to_string(codes.coded) + ", codee " + std::to_string(codes.codee) + ", deskews";
+  for (int lane = 0; lane < lanes; ++lane) text += " " + std::to_string(codes.lane[lane].deskew_data);
+  return text;
+}
+
+// Each opening of the clock gate and the sequencer's update after it, seen at every word. The
+// update strobe comes on the word after the gate's fall, and an update's length runs from the
+// strobe to the word on which the step is idle again. The shadows take a finished update's codes on
+// the word after the fall, or on the words after it while the step is idle.
+struct UpdateWatch {
+  struct Opening {
+    int step_at_rise = 0;
+    long long rise_word = 0, fall_word = 0;
+    double rise_ps = 0;
+    Codes at_rise, at_fall, loaded;
+    bool closed = false, loaded_idle = false;
+    int update_words = -1;
+  };
+  std::vector<Opening> openings;
+  long long word = 0, fall_word = -1;
+  bool gate = false, running = false;
+  size_t measured = 0;                            // the opening whose update is being timed, plus one
+
+  void watch(Bench& bench) {
+    ++word;
+    bool open = bench.gate_open();
+    int step = bench.sequencer_step();
+    if (open && !gate) {
+      Opening opening;
+      opening.step_at_rise = step;
+      opening.rise_word = word;
+      opening.rise_ps = bench.now_ps();
+      opening.at_rise = bench.codes();
+      openings.push_back(opening);
+    }
+    if (!open && gate && !openings.empty()) {
+      openings.back().closed = true;
+      openings.back().at_fall = bench.codes();
+      openings.back().fall_word = word;
+      fall_word = word;
+      measured = openings.size();
+      running = false;
+    }
+    gate = open;
+    if (!measured) return;
+    long long since = word - fall_word;
+    Opening& opening = openings[measured - 1];
+    if (since == 1) {
+      opening.loaded_idle = step == 0;
+      opening.loaded = bench.codes();
+    } else if (since > 1 && step != 0) {
+      running = true;
+    } else if (since > 1 && running) {
+      opening.update_words = int(since - 1);
+      measured = 0;
+    }
+  }
+
+  int busy_rises(std::string& first) const {
+    int count = 0;
+    for (const Opening& opening : openings) {
+      if (opening.step_at_rise == 0) continue;
+      if (count++ == 0)
+        first = "step " + std::to_string(opening.step_at_rise) + " at " + std::to_string(opening.rise_ps / 1e3) + " ns";
+    }
+    return count;
+  }
+  // the number of updates timed, and their shortest and longest
+  int lengths(int& shortest, int& longest) const {
+    int updates = 0;
+    for (const Opening& opening : openings) {
+      if (opening.update_words < 0) continue;
+      shortest = updates ? std::min(shortest, opening.update_words) : opening.update_words;
+      longest = updates ? std::max(longest, opening.update_words) : opening.update_words;
+      ++updates;
+    }
+    return updates;
+  }
+};
+
+// LP-11 of lane 0 from the end of its last trail to its next LP-01
+struct ExitMeter {
+  double trail_end_ps = NAN, shortest_ps = INFINITY, longest_ps = 0, last_ps = NAN;
+  void burst(const Bench& bench) {
+    auto changes = bench.lane0_lp_ps();
+    last_ps = NAN;
+    if (changes.size() != 4) {
+      trail_end_ps = NAN;
+      return;
+    }
+    if (!std::isnan(trail_end_ps)) {
+      last_ps = changes.front() - trail_end_ps;
+      shortest_ps = std::min(shortest_ps, last_ps);
+      longest_ps = std::max(longest_ps, last_ps);
+    }
+    trail_end_ps = changes.back();
+  }
+};
+
+// The data lanes' LP-11 lasts through the clock lane's trail after them (one LP period), the gap and
+// the clock lane's lead before their LP-01, here 100 ns with the start's jitter of up to 1 ns on top.
+// That is T_HS-EXIT, the shortest LP-11 that D-PHY allows after a burst, and it sets the shortest
+// time the clock gate stays closed. The clock lane's own LP-11 is the gap alone, 20 ns, which only
+// the training time-out counts.
+BurstPlan short_exit_of(BurstPlan plan) {
+  plan.gap_ps = 20000;
+  plan.clock_lead_ps = 100000 - plan.lp_ps - plan.gap_ps;
+  return plan;
+}
+
+// Training and tracking with the shortest LP-11. Every update must be over when the next gate
+// opens, and take at most 40 words.
+CaseRun case_short_exit(const Options& options) {
+  Setup setup = base(options);
+  CaseRun run;
+  Bench bench(setup);
+  UpdateWatch updates;
+  ExitMeter exits;
+  bench.on_word = [&] { updates.watch(bench); };
+  BurstPlan training = short_exit_of(training_plan());
+  bench.reset();
+  int used = -1;
+  for (int count = 1; count <= training_burst_limit && used < 0; ++count) {
+    trace(bench, bench.burst(training), count);
+    exits.burst(bench);
+    if (bench.settled()) used = count;
+  }
+  if (!training_done(bench, used, every_lane, run)) return run;
+  BurstPlan plan = short_exit_of(BurstPlan());
+  Tally tally;
+  for (int burst = 0; burst < 32; ++burst) {
+    tally.add(bench.burst(plan), burst);
+    exits.burst(bench);
+  }
+  // the last update finishes in a long gap
+  bench.idle(400000);
+  judge(run.verdict, bench, tally, every_lane);
+  std::string first_busy;
+  int shortest = 0, longest = 0;
+  int busy = updates.busy_rises(first_busy), count = updates.lengths(shortest, longest);
+  if (count != int(updates.openings.size()))
+    run.verdict.fail(std::to_string(count) + " updates timed after " + std::to_string(updates.openings.size()) + " bursts");
+  if (busy) run.verdict.fail(std::to_string(busy) + " gates opened before the update was over, first " + first_busy);
+  if (longest > update_words_limit)
+    run.verdict.fail("an update took " + std::to_string(longest) + " words, over " + std::to_string(update_words_limit));
+  char text[200];
+  std::snprintf(text, sizeof text,
+                "trained in %d bursts, LP-11 %.1f to %.1f ns, %d updates of %d to %d words from the strobe, "
+                "%d gates opened on a busy sequencer, ",
+                used, exits.shortest_ps * 1e-3, exits.longest_ps * 1e-3, count, shortest, longest, busy);
+  run.detail = text + figures(tally);
+  return run;
+}
+
+// After training, three bursts start so soon after the last burst's trail (LP-11 of 10, 15 and 20
+// ns) that their gate opens while the update of the burst before runs. Such a burst keeps the codes
+// that stood before that update, and the update's codes load on the word after its gate closes. A
+// second bench runs the same bursts up to the one before the early burst, then a long gap, and
+// gives the codes that the update must load.
+constexpr double early_lp11_ps[] = {10000, 15000, 20000};
+constexpr int early_events = int(std::size(early_lp11_ps));
+
+// Bursts around each early burst, or up to the burst before early burst number stop and then a
+// long gap. Every burst but the early ones is tallied.
+void early_sequence(Bench& bench, Tally& tally, ExitMeter& exits, int stop,
+                    const std::function<void(int, const BurstResult&)>& early = nullptr) {
+  BurstPlan plan;
+  // a gap of minus one LP period ends the burst as its lanes leave HS
+  BurstPlan cut = plan;
+  cut.gap_ps = -cut.lp_ps;
+  auto normal = [&](const BurstPlan& which) {
+    tally.add(bench.burst(which), int(tally.bursts));
+    exits.burst(bench);
+  };
+  for (int event = 0; event < early_events; ++event) {
+    normal(plan);
+    normal(plan);
+    normal(cut);
+    if (event == stop) {
+      bench.idle(400000);
+      return;
+    }
+    // the clock lane leaves LP-00 straight for LP-01 and so counts no burst, which only training reads
+    BurstPlan soon = plan;
+    soon.clock_lead_ps = early_lp11_ps[event];
+    BurstResult result = bench.burst(soon);
+    exits.burst(bench);
+    if (early) early(event, result);
+  }
+  normal(plan);
+  normal(plan);
+}
+
+CaseRun case_early_burst(const Options& options) {
+  CaseRun run;
+  std::vector<Codes> expected, reference_before;
+  for (int event = 0; event < early_events; ++event) {
+    Bench bench(base(options));
+    UpdateWatch updates;
+    bench.on_word = [&] { updates.watch(bench); };
+    CaseRun first;
+    if (!training_done(bench, train(bench, training_plan()), every_lane, first)) {
+      run.verdict.fail("second bench up to early burst " + std::to_string(event + 1) + ": " + first.verdict.why);
+      return run;
+    }
+    Tally tally;
+    ExitMeter exits;
+    early_sequence(bench, tally, exits, event);
+    expected.push_back(bench.codes());
+    reference_before.push_back(updates.openings.back().at_fall);
+  }
+
+  Bench bench(base(options));
+  UpdateWatch updates;
+  bench.on_word = [&] { updates.watch(bench); };
+  int used = train(bench, training_plan());
+  if (!training_done(bench, used, every_lane, run)) return run;
+  Tally tally;
+  ExitMeter exits;
+  std::vector<std::string> lp11, into, unaligned;
+  int moved = 0;
+  size_t openings = updates.openings.size();
+  auto early = [&](int event, const BurstResult& result) {
+    std::string where = "early burst " + std::to_string(event + 1) + ": ";
+    char text[96];
+    std::snprintf(text, sizeof text, "%.1f", exits.last_ps * 1e-3);
+    lp11.push_back(text);
+    if (updates.openings.size() < 2 || !updates.openings.back().closed) {
+      run.verdict.fail(where + "no gate opening seen");
+      return;
+    }
+    const auto& before = updates.openings[updates.openings.size() - 2];
+    const auto& mine = updates.openings.back();
+    into.push_back(std::to_string(mine.rise_word - before.fall_word - 1));
+    if (!same_codes(before.at_fall, reference_before[event]))
+      run.verdict.fail(where + "the second bench ran other codes before it");
+    if (mine.step_at_rise == 0) run.verdict.fail(where + "the update before it was over when its gate opened");
+    if (!same_codes(mine.at_rise, before.at_fall))
+      run.verdict.fail(where + "its gate opened with " + codes_text(mine.at_rise) + ", not the " + codes_text(before.at_fall) +
+                       " that stood before the update");
+    if (!mine.loaded_idle) run.verdict.fail(where + "the step was not idle on the word after its gate closed");
+    else if (!same_codes(mine.loaded, expected[event]))
+      run.verdict.fail(where + "the word after its gate closed loaded " + codes_text(mine.loaded) + ", not the update's " +
+                       codes_text(expected[event]) + ", from " + codes_text(before.at_fall));
+    if (!same_codes(mine.loaded, before.at_fall)) ++moved;
+    for (int lane = 0; lane < lanes; ++lane) {
+      const LaneResult& outcome = result.lane[lane];
+      std::string name = "lane " + std::to_string(lane);
+      if (bench.failed(lane) || !bench.trained(lane)) run.verdict.fail(where + name + " failed or untrained");
+      if (!outcome.expected) continue;
+      if (!outcome.payload.sync_found) {
+        // a lane whose leader is cut short cannot align, which is reported and not failed on its own
+        unaligned.push_back(name + " of early burst " + std::to_string(event + 1) + " compared " +
+                            std::to_string(outcome.payload.compared) + " bits");
+        continue;
+      }
+      tally.bits += outcome.payload.compared;
+      tally.errors += outcome.payload.errors;
+      tally.sampling.add_magnitude(outcome.sampling_error_ui, where + name);
+      if (outcome.payload.errors) tally.note(where + std::to_string(outcome.payload.errors) + " payload errors in " + name);
+    }
+    if (result.stop_violations) tally.note(where + "in STOP " + result.first_stop_violation);
+  };
+  early_sequence(bench, tally, exits, -1, early);
+  size_t bursts = size_t(tally.bursts) + early_events;
+  if (updates.openings.size() - openings != bursts)
+    run.verdict.fail(std::to_string(updates.openings.size() - openings) + " gate openings in " + std::to_string(bursts) +
+                     " bursts");
+  judge(run.verdict, bench, tally, every_lane);
+  auto joined = [](const std::vector<std::string>& parts) {
+    std::string text;
+    for (size_t index = 0; index < parts.size(); ++index)
+      text += (index == 0 ? "" : index + 1 == parts.size() ? " and " : ", ") + parts[index];
+    return text;
+  };
+  run.detail = std::to_string(early_events) + " early bursts after LP-11 of " + joined(lp11) + " ns, their gates opened " +
+               joined(into) + " words into the update before, old codes kept, the update's codes loaded after the gate closed (" +
+               std::to_string(moved) + " moved), " + (unaligned.empty() ? "every lane aligned" : joined(unaligned)) + ", " +
+               figures(tally);
+  return run;
+}
+
 struct Case {
   const char* name;
   CaseRun (*run)(const Options&);
@@ -853,6 +1152,8 @@ const Case cases[] = {
     {"short_leader", case_short_leader},
     {"lp00_reset_settle", case_lp00_reset_settle},
     {"long_trail", case_long_trail},
+    {"short_exit", case_short_exit},
+    {"early_burst", case_early_burst},
 };
 
 int run_cases(const Options& options) {
