@@ -507,13 +507,16 @@ CaseRun case_enable_timing(const Options& options) {
   return run;
 }
 
-// A START written k words after the clock gate closes, for k from 0 to 12, lands at every point of
-// the update's division. Retraining must run CAL for at least one burst and find the sampler trims
-// again, where a stale apply in CAL would end it at once with every trim at 0.
+// A START written k words after the clock gate closes, for k from 0 to 40, lands at every point of
+// the update, which takes at most 40 words from the strobe on the word after the gate closes.
+// Retraining must run CAL for at least one burst and find the sampler trims again, where a stale
+// apply in CAL would end it at once with every trim at 0.
+constexpr int start_race_words = update_words_limit;
+
 CaseRun case_start_race(const Options& options) {
   CaseRun total;
-  int worst_zeros = 0, fewest_cal = training_burst_limit;
-  for (int k = 0; k <= 12; ++k) {
+  int worst_zeros = 0, fewest_cal = training_burst_limit, inside = 0;
+  for (int k = 0; k <= start_race_words; ++k) {
     Setup setup = base(options);
     Bench bench(setup);
     CaseRun first;
@@ -538,8 +541,9 @@ CaseRun case_start_race(const Options& options) {
       continue;
     }
     for (int word = 0; word < k; ++word) bench.step_word();
+    inside += bench.sequencer_step() != 0;
     bench.write_register(register_control, 1);
-    // a stale apply would come within 12 words, long before the next burst opens the gate
+    // a stale apply would come within the update's 40 words, long before the next burst opens the gate
     for (int word = 0; word < 16; ++word) bench.step_word();
     int cal_bursts = 0, count = 0;
     while (count < training_burst_limit && !bench.settled()) {
@@ -565,7 +569,8 @@ CaseRun case_start_race(const Options& options) {
       total.verdict.fail(where + std::to_string(zeros_after) + " of 16 sampler trims at 0 after retraining, " +
                          std::to_string(zeros_before) + " before");
   }
-  total.detail = "START 0 to 12 words after the gate closes, fewest CAL bursts " + std::to_string(fewest_cal) +
+  total.detail = "START 0 to " + std::to_string(start_race_words) + " words after the gate closes, " + std::to_string(inside) +
+                 " of them while the update ran, fewest CAL bursts " + std::to_string(fewest_cal) +
                  ", at most " + std::to_string(worst_zeros) + " more zero trims than before";
   return total;
 }
