@@ -162,6 +162,8 @@ module ermin_sequencer
   logic [12:0]         share_total, share_total_next;
   logic                tracking, tracking_next;
   logic signed [4:0]   moves, moves_next;
+  // a lane's deskew move and its direction, then its phase trim move and direction
+  logic [3:0]          lane_moves, lane_moves_next;
   small_t              hold_sum, hold_sum_next;
   small_t              widest, widest_next;
   logic [LANES-1:0]    short_lanes, short_lanes_next;
@@ -179,6 +181,7 @@ module ermin_sequencer
   small_t              work_b, work_b_next;
   small_t              work_span, work_span_next;
   small_t              guard, guard_next;
+  small_t              guard_high, guard_high_next;
   logic signed [11:0]  operand, operand_next;
 
   // shared state
@@ -415,8 +418,6 @@ module ermin_sequencer
     small_t      threshold;
     small_t      limit;
     small_t      step_size;
-    small_t      low;
-    small_t      high;
     small_t      even;
     small_t      odd;
     small_t      common;
@@ -455,6 +456,7 @@ module ermin_sequencer
     share_total_next      = share_total;
     tracking_next         = tracking;
     moves_next            = moves;
+    lane_moves_next       = lane_moves;
     hold_sum_next         = hold_sum;
     widest_next           = widest;
     short_lanes_next      = short_lanes;
@@ -472,6 +474,7 @@ module ermin_sequencer
     work_b_next           = work_b;
     work_span_next        = work_span;
     guard_next            = guard;
+    guard_high_next       = guard_high;
     operand_next          = operand;
 
     phase_next          = phase;
@@ -557,8 +560,6 @@ module ermin_sequencer
     pick_window         = '0;
     position       = '0;
     limit          = '0;
-    low            = '0;
-    high           = '0;
     even           = '0;
     odd            = '0;
     common         = '0;
@@ -623,8 +624,10 @@ module ermin_sequencer
     // one step of a lane's deskews and edge phase trims, up or down
     deskew_position = small_t'(acc_deskew[index]) + times_count(lane_votes, vote_count) - sum_votes;
     phase_position  = small_t'(acc_phase[index]) + vote_even - vote_odd;
-    deskew_down     = (step == STEP_TRACK_HOLD) ? (hold_sum > 0) : (deskew_position > 0);
-    trim_down       = phase_position > 0;
+    if (step == STEP_TRACK_HOLD)  deskew_down = hold_sum > 0;
+    else if (second_cycle)        deskew_down = lane_moves[0];
+    else                          deskew_down = deskew_position > 0;
+    trim_down = second_cycle ? lane_moves[2] : (phase_position > 0);
     deskew_stepped      = deskew_down ? ((deskew[index] == 6'd0) ? 6'd0 : deskew[index] - 6'd1)
                                       : ((deskew[index] == 6'd63) ? 6'd63 : deskew[index] + 6'd1);
     deskew_work_stepped = deskew_down ? ((deskew_work[index] == 6'd0) ? 6'd0 : deskew_work[index] - 6'd1)
@@ -935,15 +938,13 @@ module ermin_sequencer
       STEP_FINE_BEST: begin
         lane_write = 1'b1;
         w_short_lanes = 1'b0;
-        low  = small_t'({1'b0, lane_first[index]});
-        high = small_t'({1'b0, lane_second[index]});
+        position = lane_span;
         if (sweep_shifted && code_span(best_first[index], best_second[index]) > lane_span) begin
           w_lane_first  = best_first[index];
           w_lane_second = best_second[index];
-          low  = small_t'({1'b0, best_first[index]});
-          high = small_t'({1'b0, best_second[index]});
+          position      = code_span(best_first[index], best_second[index]);
         end
-        if (!failed[index] && high - low > widest) widest_next = high - low;
+        if (!failed[index] && position > widest) widest_next = position;
         if (int'(index) == LANES - 1) begin
           lane_next = '0;
           step_next = STEP_FINE_SHORT;
@@ -1044,7 +1045,8 @@ module ermin_sequencer
       end
 
       STEP_FINE_GUARD: begin
-        guard_next  = guard_value;
+        guard_next      = guard_value;
+        guard_high_next = small_t'(CODE_E_MAX) - guard_value;
         work_a_next = reference_first + mean_delta;
         step_next   = STEP_FINE_FIRST;
       end
@@ -1057,7 +1059,7 @@ module ermin_sequencer
       // end guard, then the lock
       STEP_FINE_CODES: begin
         if (usable != 3'd0) begin
-          position = (work_a + mean_span > small_t'(CODE_E_MAX) - guard) ? work_a - mean_span : work_a;
+          position = (work_a + mean_span > guard_high) ? work_a - mean_span : work_a;
           e1_next  = clamp_edge(position);
           e2_next  = clamp_edge(position + mean_span);
         end
@@ -1193,52 +1195,72 @@ module ermin_sequencer
 
       STEP_TRACK_SPAN: begin
         work_span_next = work_b - work_a;
-        guard_next     = guard_value;
+        guard_next      = guard_value;
+        guard_high_next = small_t'(CODE_E_MAX) - guard_value;
         step_next      = STEP_TRACK_GUARD;
       end
 
       // end guard, both codes move by one UI
       STEP_TRACK_GUARD: begin
-        if (work_a < guard)                                position = work_span;
-        else if (work_b > small_t'(CODE_E_MAX) - guard)    position = -work_span;
-        else                                               position = '0;
-        e1_next = clamp_edge(work_a + position);
-        e2_next = clamp_edge(work_b + position);
+        // both moves worked out beside the comparisons, so that only a choice follows them
+        if (work_a < guard) begin
+          e1_next = clamp_edge(work_a + work_span);
+          e2_next = clamp_edge(work_b + work_span);
+        end else if (work_b > guard_high) begin
+          e1_next = clamp_edge(work_a - work_span);
+          e2_next = clamp_edge(work_b - work_span);
+        end else begin
+          e1_next = clamp_edge(work_a);
+          e2_next = clamp_edge(work_b);
+        end
         step_next = STEP_TRACK_LANES;
       end
 
       // each lane's deskew and edge phase trims
+      // each lane's deskew and edge phase trims, decided in one word clock and moved in the next
       STEP_TRACK_LANES: begin
         lane_write = 1'b1;
-        if (tracking && !failed[index] && synced[index] && (phase == TRAIN_LOCK || trained[index])) begin
-          limit = times_count(threshold, vote_count);
-          if (deskew_position >= limit || deskew_position <= -limit) begin
-            if (deskew[index] == (deskew_down ? 6'd0 : 6'd63))
-              w_flags = w_flags | (8'd1 << FLAG_CODE_LIMIT);
+        if (!second_cycle) begin
+          lane_moves_next   = '0;
+          second_cycle_next = 1'b1;
+          if (tracking && !failed[index] && synced[index] && (phase == TRAIN_LOCK || trained[index])) begin
+            limit = times_count(threshold, vote_count);
+            if (deskew_position >= limit || deskew_position <= -limit) begin
+              if (deskew[index] == (deskew_down ? 6'd0 : 6'd63))
+                w_flags = w_flags | (8'd1 << FLAG_CODE_LIMIT);
+              lane_moves_next[1:0] = {1'b1, deskew_down};
+              w_acc_deskew = '0;
+            end else begin
+              w_acc_deskew = 12'(deskew_position);
+            end
+
+            if (phase_position >= threshold || phase_position <= -threshold) begin
+              if (trims[index][2] == (trim_down ? 5'd0 : 5'd31) || trims[index][3] == (trim_down ? 5'd31 : 5'd0))
+                w_flags = w_flags | (8'd1 << FLAG_CODE_LIMIT);
+              lane_moves_next[3:2] = {1'b1, trim_down};
+              w_acc_phase = '0;
+            end else begin
+              w_acc_phase = 10'(phase_position);
+            end
+          end
+        end else begin
+          second_cycle_next = 1'b0;
+          if (lane_moves[1]) begin
             w_deskew      = deskew_stepped;
             w_deskew_work = deskew_work_stepped;
-            w_acc_deskew  = '0;
-          end else begin
-            w_acc_deskew = 12'(deskew_position);
           end
-
-          if (phase_position >= threshold || phase_position <= -threshold) begin
-            if (trims[index][2] == (trim_down ? 5'd0 : 5'd31) || trims[index][3] == (trim_down ? 5'd31 : 5'd0))
-              w_flags = w_flags | (8'd1 << FLAG_CODE_LIMIT);
-            w_trims[2]  = trim_even_stepped;
-            w_trims[3]  = trim_odd_stepped;
-            w_acc_phase = '0;
-          end else begin
-            w_acc_phase = 10'(phase_position);
+          if (lane_moves[3]) begin
+            w_trims[2] = trim_even_stepped;
+            w_trims[3] = trim_odd_stepped;
           end
-        end
-        if (!failed[index] && (phase == TRAIN_LOCK || trained[index]))
-          hold_sum_next = hold_sum + small_t'({1'b0, w_deskew}) - small_t'(DESKEW_MID);
-        if (int'(index) == LANES - 1) begin
-          lane_next = '0;
-          step_next = STEP_TRACK_HOLD;
-        end else begin
-          lane_next = index + 1'b1;
+          if (!failed[index] && (phase == TRAIN_LOCK || trained[index]))
+            hold_sum_next = hold_sum + small_t'({1'b0, w_deskew}) - small_t'(DESKEW_MID);
+          if (int'(index) == LANES - 1) begin
+            lane_next = '0;
+            step_next = STEP_TRACK_HOLD;
+          end else begin
+            lane_next = index + 1'b1;
+          end
         end
       end
 
@@ -1522,6 +1544,7 @@ module ermin_sequencer
       share_total      <= '0;
       tracking         <= 1'b0;
       moves            <= '0;
+      lane_moves       <= '0;
       hold_sum         <= '0;
       widest           <= '0;
       short_lanes      <= '0;
@@ -1539,6 +1562,7 @@ module ermin_sequencer
       work_b           <= '0;
       work_span        <= '0;
       guard            <= '0;
+      guard_high       <= '0;
       operand          <= '0;
       phase            <= TRAIN_IDLE;
       e1               <= CODE_E_RESET;
@@ -1611,6 +1635,7 @@ module ermin_sequencer
       share_total      <= share_total_next;
       tracking         <= tracking_next;
       moves            <= moves_next;
+      lane_moves       <= lane_moves_next;
       hold_sum         <= hold_sum_next;
       widest           <= widest_next;
       short_lanes      <= short_lanes_next;
@@ -1628,6 +1653,7 @@ module ermin_sequencer
       work_b           <= work_b_next;
       work_span        <= work_span_next;
       guard            <= guard_next;
+      guard_high       <= guard_high_next;
       operand          <= operand_next;
       phase            <= phase_next;
       e1               <= e1_next;

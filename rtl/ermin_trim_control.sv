@@ -31,6 +31,8 @@ module ermin_trim_control #(
   logic [7:0]           bits;
   logic [4:0]           ones;
   logic                 seen;
+  logic [4:0]           ones_held;
+  logic                 seen_held;
   logic [4:0]           trim;
   logic                 done;
   logic                 saturated;
@@ -58,9 +60,21 @@ module ermin_trim_control #(
   end
 
   ermin_trim_search search (
-    .wclk, .rst_n, .start(launch), .observe(active && !launch && seen), .ones, .samples(5'd8),
+    .wclk, .rst_n, .start(launch), .observe(active && !launch && seen_held), .ones(ones_held), .samples(5'd8),
     .trim, .trim_value, .busy, .done, .saturated
   );
+
+  // The count goes to the search one word later, so that the lane's word, its choice and the count
+  // are not on one path with the search's own arithmetic.
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      ones_held <= '0;
+      seen_held <= 1'b0;
+    end else begin
+      ones_held <= ones;
+      seen_held <= seen;
+    end
+  end
 
   assign last_sampler = (sampler == 2'd3);
   assign last_lane    = (int'(lane) == LANES - 1);
