@@ -526,7 +526,7 @@ module ermin_sequencer
     eye_left_next       = eye_left;
     eye_right_next      = eye_right;
 
-    index          = (step == STEP_FINE) ? fine_lane[LANE_BITS-1:0] : lane;
+    index          = lane;
     training_phase = (phase != TRAIN_IDLE) && (phase != TRAIN_TRACK);
     threshold      = small_t'({1'b0, vote_threshold});
     step_size      = (sweep_step == 8'd0) ? small_t'(1) : small_t'({1'b0, sweep_step});
@@ -829,7 +829,11 @@ module ermin_sequencer
           case (phase)
             TRAIN_CAL:               step_next = STEP_CAL;
             TRAIN_EDGE:              step_next = STEP_EDGE;
-            TRAIN_FINE:              step_next = STEP_FINE;
+            TRAIN_FINE: begin
+              // the search step writes the searched lane, so the lane counter points at it
+              lane_next = fine_lane[LANE_BITS-1:0];
+              step_next = STEP_FINE;
+            end
             TRAIN_LOCK, TRAIN_TRACK: step_next = STEP_DIVIDE_LOAD;
             TRAIN_EYE:               step_next = STEP_EYE;
             default:                 step_next = STEP_COMMIT;
@@ -907,6 +911,7 @@ module ermin_sequencer
       // the searched lane's window, then the next side or lane
       STEP_FINE: begin
         lane_write = 1'b1;
+        lane_next  = '0;
         all_done_next = (int'(fine_lane) >= LANES);
         if (int'(fine_lane) < LANES && code_span(search_low, search_high) <= 1) begin
           if (!fine_side) begin
