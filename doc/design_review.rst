@@ -601,3 +601,51 @@ A reviewer who had no part in the change read the first mended CTLE and sampler 
      - minor
      - None in this change.
      - Not covered.
+
+Review of the front end, the delay rows and the flow
+----------------------------------------------------
+
+The review that followed the CTLE's common-mode loop, the delay line bench and the first flow runs
+reported R34 to R38 against the plan. R34 and R38 bear on the logic and are worked in this change.
+R35 to R37 bear on the sampler trim, the CTLE's calibration and the clock gate's margin and are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - The sequencer worked out every lane's codes, sums, means and products in the one word clock after the division, 13.1 ns deep at the slow corner against the 2 ns word clock, with 856 of its 929 register inputs missing the period.
+     - serious
+     - The update is a short program over the burst gap. A pass reads each lane's burst results one lane a word clock, a serial division gives the vote share, and each phase's steps follow through a few adders, with passes over the lanes where a phase sets each lane's codes. The codes wait in shadow registers that load in one cycle while the gate is closed. One trim search visits the sixteen samplers. With the old trim searches the logic bench gave the same report to the last digit in all 25 cases and in a 10 ms drift run at tt. The stock flow routed the logic of commit 5966919 with no violation, and its update missed the 2 ns word clock by 733 ps at the slow corner with the 5% derate, so the steps still hold too many adders between registers (note "Logic too large for the flow's budget and too deep for the word clock").
+     - Logic cases ``short_exit`` (an LP-11 of 100 ns, every update over before the next gate opens, the longest 36 words from the strobe) and ``early_burst`` (a gate opened within the update keeps the old codes), and ``start_race`` over the whole update. The flow rows, which stay in ``signoff/pending``.
+   * - R35
+     - The trim is found once at power-up and held through the supply and temperature moves, but the offset bench trims and measures at one condition.
+     - serious
+     - Not built yet.
+     - Not covered.
+   * - R36
+     - With ``cal`` high the CTLE's second stage runs in triode, so the trim cancels a third of its offset and none of the first stage's.
+     - serious
+     - Not built yet.
+     - Not covered.
+   * - R37
+     - The common-mode loop slowed the CTLE's start, so ``GATE_DELAY`` of 6 words is 2.5 times the worst settling, not four.
+     - moderate
+     - Not built yet.
+     - Not covered.
+   * - R38
+     - The plan's first cap of 20,000 cells does not fit the flow's share of CI.
+     - budget
+     - The sequencer's update as a program, one trim search for sixteen samplers, gearboxes of six words and burst counters only as wide as their readers. The logic went from 42,869 to about 26,300 cells in our own count (Yosys with the slow RVT Liberty and hierarchy kept), against the plan's 12,000.
+     - Not met. The row ``bench-flow`` of ``signoff/pending`` holds the figures.
+
+A burst whose LP-01 and LP-10 last 20 ns or less, below the standard's 50 ns, can enter SYNC while
+the update still reads the lanes' votes for their deskews and phase trims. The lane then clears its
+results on entry into SYNC, and it loses that update's deskew and trim step (lane 3's deskew stayed
+at 50 where the undisturbed update gave 51, in a run of ``early_burst`` with those LP states). No
+case holds this, since the standard's LP states end the update first.

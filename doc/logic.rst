@@ -22,7 +22,7 @@ of the byte gearboxes. The top is ``ermin_logic`` with parameter ``LANES`` (4).
    * - ``ermin_clock_control``
      - enables of the shared clock path and the clock gate
    * - ``ermin_gearbox``
-     - eight-word asynchronous FIFO from a byte clock to ``wclk``
+     - six-word asynchronous FIFO from a byte clock to ``wclk``, Johnson-counter pointers
    * - ``ermin_aligner``
      - sync-byte search at any bit offset
    * - ``ermin_prbs_check``
@@ -31,8 +31,10 @@ of the byte gearboxes. The top is ``ermin_logic`` with parameter ``LANES`` (4).
      - early and late votes of the even and odd edge samplers, edge-to-data agreement
    * - ``ermin_trim_search``
      - offset trim search of one sampler
+   * - ``ermin_trim_control``
+     - one trim search visiting the sixteen samplers in turn, and their trim codes
    * - ``ermin_lane_logic``
-     - one data lane: the modules above and its four trim searches
+     - one data lane: the modules above but the trim search
    * - ``ermin_sequencer``
      - training and tracking of the shared and per-lane codes
    * - ``ermin_registers``
@@ -97,9 +99,19 @@ Bytes, words and bits
 ``ermin_deser`` delivers the oldest bit in ``d0``. Bits 0, 2, 4 and 6 come from the even sampler
 (rising edge of ``ckd`` or ``cke``) and bits 1, 3, 5 and 7 from the odd sampler (rising edge of
 ``ckdb`` or ``ckeb``). The bytes change just after ``bclk`` rises, so the gearbox takes them on the
-falling edge. It pairs them into a 16-bit word with the first byte in bits 7:0, so bit 0 of a word
-is the oldest and even word bits come from the even sampler. The gearbox's write side is reset
-while ``div_rstb`` is low, so each burst starts with an empty FIFO and a fresh pair.
+falling edge. It writes them straight into the low and then the high byte of a word slot, so bit 0
+of a word is the oldest and even word bits come from the even sampler. The gearbox's write side is
+reset while ``div_rstb`` is low, so each burst starts with an empty FIFO and a fresh pair.
+
+Both gearboxes of a lane hold six words and have no full flag. A word's slot stays taken until the
+read side has it, which is at most four words after its high byte is written (up to a word to the
+first ``wclk`` edge, one more for a synchroniser that resolves late, the second stage and the read
+register). Writing the low byte into its slot takes the slot half a word earlier. ±300 ppm between
+``wclk`` and half the byte rate moves 0.6 word over a 4 kB burst of 2,048 words, and we allow 1.2,
+so at most 5.7 of the six slots are taken. The edge gearbox runs only in SYNC and for the first
+``EDGE_VOTE_WORDS`` words of DATA, but calibration and the edge sweeps hold a training burst in SYNC
+to its end, so it gets the same depth. The pointers are Johnson counters, which change one bit a
+step for any depth, so the read side may sample them in the middle of a change.
 
 The data and edge deserialisers of a lane start on the same clock pulse, so data bit *i* and edge
 bit *i* come from the same pulse. While the edge tap checks E1 it runs half a UI ahead of the data
@@ -152,12 +164,53 @@ Training
 --------
 
 Training starts once after reset (``AUTO_TRAIN``) or on a write of ``START``. It advances at the end
-of each burst, ten words after the clock gate has closed (the update strobe follows the closing by
-a word and the division of the tracking votes takes nine more), and every code is loaded in that
-one cycle, so codes change only in STOP. Sampler trims are the exception, since they move no clock.
-A ``START`` that lands while a division is still running cancels it, and CAL counts a lane's trim
-searches as done only once they have restarted, so that a ``START`` in the words before the codes
-load cannot end CAL on the last training's trim results (``doc/notes/logic_start_race.rst``).
+of each burst, in an update that runs over the burst gap as a short program, so that no path from
+register to register is longer than one word clock. The update starts on the word after the clock
+gate closes. A pass over the lanes, one lane a word clock, reads each lane's burst results, applies
+the failure rules and sums the votes. The steps of the training phase follow, each a few adders and
+comparators, with further passes over the lanes where a phase sets each lane's codes. The phases
+take these word clocks, counted from the update strobe to the word in which the codes load.
+
+.. list-table:: Length of the update
+   :header-rows: 1
+
+   * - Phase
+     - Steps
+     - Word clocks
+   * - CAL
+     - pass, check, load
+     - 7
+   * - EDGE
+     - pass, sweep step, load; at the sweep's end a pass that sets the coarse windows and the start of FINE
+     - 7, and 12 at the end
+   * - FINE
+     - pass, search step, load; at the end passes for the wider of the two sweeps, the short lanes, the lanes' distance to the reference lane and their deskews (two words a lane), the means, the end guard and the codes
+     - 7, 16 when the sweep runs again, and 34 at the end
+   * - LOCK and TRACK
+     - pass, scaling and division of the vote share (13 words), the proportional and rate terms, the difference, the end guard, a pass for the deskews and phase trims (two words a lane), a pass holding the mean deskew, load
+     - 36
+   * - EYE
+     - pass, sweep step, load; at the end passes for the offsets and data phase trims and for the data deskews (two words a lane each), the mean, load
+     - 7, and 25 at the end
+
+The longest update, 36 word clocks (72 ns), fits in the shortest LP-11 that D-PHY allows after a
+burst (T_HS-EXIT, 100 ns). The codes that the analog and the lanes see (``coded``, ``codee``, the
+deskews, the phase trims and the phase's ``hold_sync``, ``relaxed_sync`` and ``check_e2``) are
+shadow registers. They load in one cycle when the update is done and only while the clock gate is
+closed and not about to open, so a burst never sees half an update, and a burst whose gate opens
+before the update is done keeps the old codes, which load once its gate has closed. While the update
+reads, a lane that enters REQUEST keeps its burst results and clears them when the read is over, or
+on its entry into SYNC at the latest. Sampler trims change during CAL bursts, since they move no
+clock. A ``START`` cancels an update in progress, and CAL counts a lane's trims as done only once
+the search has restarted, so that a ``START`` in the words before the codes load cannot end CAL on
+the last training's trim results (``doc/notes/logic_start_race.rst``).
+
+The update replaced a sequencer that worked out every lane's codes, sums, means and products in the
+one word clock after the division, 13.1 ns deep at the slow corner. The logic bench gave the same
+report to the last digit with the new sequencer and the old sixteen trim searches in all 25 cases
+and in a 10 ms drift run at tt (``benches/logic/build.py`` and ``ermin_logic_bench`` on the tt and
+ff_cold parameters of one characterisation run, model), so the program computes what the single
+cycle did.
 
 .. list-table:: Training phases
    :header-rows: 1
@@ -165,7 +218,7 @@ load cannot end CAL on the last training's trim results (``doc/notes/logic_start
    * - Phase
      - Operation
    * - CAL
-     - Lanes held in SYNC with ``cal`` high while the gate is open. Each of the four samplers of each lane runs its own ``ermin_trim_search``. A saturated trim fails the lane.
+     - Lanes held in SYNC with ``cal`` high while the gate is open. One ``ermin_trim_search`` visits the samplers in turn, data even, data odd, edge even and edge odd of lane 0 first, and counts only the visited sampler's bits. A lane's ``cal`` falls once its four trims are found. A saturated trim fails the lane, and the search skips a failed lane. CAL took 9 bursts in the logic bench's cases, where sixteen searches at once took 1 or 2.
    * - EDGE
      - Lanes held in SYNC, data tap at code 512. ``codee`` moves up from 256 in steps of ``SWEEP_STEP`` until every lane's edge bits disagree with its data bits (E2), then down from 256 until they disagree again (E1 lies one step above). A lane is inside while the mismatches over ``SWEEP_WORDS`` words stay at or below ``MISMATCH_LIMIT``. A lane fails at once, in EDGE or FINE, when a burst gives it at least 32 data words in SYNC after its ``HS_SETTLE`` words and fewer than 20 of them hold both levels. A burst that carries the sync byte and a training payload gives a healthy lane one such word for every two payload bytes, so that lane's HS data is stuck. The trail's length does not matter.
    * - FINE
@@ -198,11 +251,9 @@ eight transitions a word, so a write of ``EDGE_VOTE_WORDS`` above ``EDGE_VOTE_WO
 1,020 transitions, which would fill both of its counters so that the net vote read zero.
 
 The proportional term is ``TRACK_FULL_CODES`` times the trained lanes' net votes over all their
-votes, late votes moving the pair earlier. It is worked out in 1/16 codes by a serial restoring
-division of eight steps, one a word, since the quotient never exceeds 16 × ``TRACK_FULL_CODES``.
-The division starts on the update strobe and the codes load when it ends, so that no divider lies
-on the update's path. With a combinational divider there the synthesis check ran for more than 15
-minutes, against 76 seconds now. The term is added to an accumulator, and the pair moves by the
+votes, late votes moving the pair earlier. It is worked out in 1/16 codes on one adder, by four
+shift-and-add steps for the product and a restoring division of eight steps, one a word, since the
+quotient never exceeds 16 × ``TRACK_FULL_CODES``. The term is added to an accumulator, and the pair moves by the
 accumulator's whole codes, at most ``TRACK_STEPS_MAX`` a burst. The remainder stays in the
 accumulator for the next burst, limited to one burst's largest move, so that a run at the limit
 builds no backlog that would overshoot when the drift turns.
@@ -591,7 +642,7 @@ input delay or an endpoint unset, or a loop.
    * - ``bclk[i]``, ``bclke[i]``, one clock each
      - 1,000 ps
    * - gearbox pointers and words, byte clocks into ``wclk``
-     - at most one byte period of data path, no hold check, since the pointers are Gray-coded into two registers and a word is read only after its pointer has crossed
+     - at most one byte period of data path, no hold check, since the pointers are Johnson counters synchronised by two registers and a word is read only after its pointer has crossed
    * - ``wclk`` into the byte clocks
      - false path, since ``div_rstb`` is the only such signal, its fall stops the divider before the gearbox resets, and its release waits on the divider's own start delay
    * - the LP lines of every lane and of the clock lane
@@ -603,7 +654,7 @@ input delay or an endpoint unset, or a loop.
    * - register bus and every output
      - 20% of the word period on ``wclk``
 
-The flow bench is not in sign-off yet. The logic maps to 44,172 cells, and the sequencer's update,
-which works out every lane's codes in one word clock, is about 13 ns deep at the slow corner. The
-figures and the attempts are in the note "Logic too large for the flow's budget and too deep for the
-word clock".
+The flow bench is not in sign-off yet. The first logic mapped to 44,172 cells, with a sequencer
+update about 13 ns deep at the slow corner. The reworked logic maps to about 27,300 cells, against
+the 12,000 that the flow's share of CI allows. The figures and the attempts are in the note "Logic
+too large for the flow's budget and too deep for the word clock".

@@ -109,7 +109,7 @@ Cases
      - lane 0 alone, trained at 0.665 V, then the supply swept over its range in 1 ms and back for 2 ms
      - tracking holds lane 0 error-free and centred
    * - ``start_race``
-     - after training, one burst, then ``START`` written 0 to 12 words after ``gate_en`` falls (13 runs), so that it lands at every word of the division and code load
+     - after training, one burst, then ``START`` written 0 to 40 words after ``gate_en`` falls (41 runs), so that it lands at every word of the update and code load
      - every lane retrains, CAL still holds 16 words after the write and lasts at least one burst, and at most two more of the 16 sampler trims are 0 than after the first training
    * - ``edge_vote_cap``
      - ``EDGE_VOTE_WORDS`` written as 255, then bursts of 1 kB
@@ -135,6 +135,12 @@ Cases
    * - ``long_trail``
      - a trail of 140 bytes, longer than ``SYNC_TIMEOUT``, in every burst
      - every lane trains and passes the common checks
+   * - ``short_exit``
+     - training and tracking with the data lanes' LP-11 between bursts at 100 ns, the shortest that D-PHY allows after a burst
+     - every lane trains and carries its payload without error, the sequencer is idle at every rise of ``gate_en``, and no update is longer than 40 words from the update strobe
+   * - ``early_burst``
+     - after training, three bursts whose data lanes' LP-11 before them is 10.5, 15.5 and 20.9 ns, so that their gates open 10 to 15 words into the update of the burst before
+     - the early burst runs with the codes that stood before that update, the update's codes load after its gate closes and equal those of the same bursts replayed with a long gap, and every lane stays trained and carries its payload without error
 
 A stated phase skew is added to the lane's drawn one with ``Receiver::set_phase_skew``, so the
 logic's phase trims must correct it through the model's characterised trim steps. A clock path drift
@@ -228,11 +234,13 @@ burst, rate off), with the harness playing clock drift in the model's clock path
 are now 12 codes at full agreement and 12 a burst (note "Tracking too slow for the supply ramp, then
 too fast to sit still", section Loop gain for the present CTLE), and with them all 24 cases passed in
 the clean-clone run of commit ebbf6d0, which took 1,249 CPU seconds, 1,045 of them for the two
-characterisations and the build. The bench now has 25 cases, and all of them passed in the clean-clone run of
+characterisations and the build. The bench had 25 cases, and all of them passed in the clean-clone run of
 commit 869ced5, which took 642.7 CPU seconds, 513.9 of them for the two characterisations and the
-build.
+build. With the sequencer's update as a program and one trim search it has 27, and all 27 passed on
+the parameters of one characterisation run at tt and ff_cold (``ermin_logic_bench`` on the tree that
+became the merge of the cases, model), in 2 minutes 44 seconds on one core for the cases alone.
 
-.. list-table:: Last run of ``python3 benches/logic/run.py``, model, tt and ff_cold parameters
+.. list-table:: ``signoff sim signoff/ermin.toml logic`` on commit 7b1690a, model, tt and ff_cold parameters
    :header-rows: 1
 
    * - Case
@@ -240,49 +248,85 @@ build.
      - Worst sampling error (UI)
    * - ``bursts_in_stop``
      - pass
-     - 0.044
+     - 0.028
    * - ``lane_skews``
      - pass
-     - 0.055
+     - 0.033
    * - ``phase_sweep``
      - pass
      - 
    * - ``ctle_tail``
      - pass
-     - 0.053
+     - 0.058
    * - ``fast_drift``
      - pass
-     - 0.062
+     - 0.061
    * - ``failed_lanes``
      - pass
-     - 0.036
+     - 0.037
    * - ``lp_skew``
      - pass
-     - 0.040
+     - 0.041
    * - ``aborted_entry``
      - pass
-     - 0.055
+     - 0.022
    * - ``phase_skew``
      - pass
-     - 0.036
+     - 0.037
    * - ``ff_cold_failed_lane``
      - pass
-     - 0.028
+     - 0.025
    * - ``end_guard``
-     - pass, two moves, one of them back
-     - 0.051
+     - pass
+     - 0.065
    * - ``enable_timing``
      - pass
      - 
    * - ``single_lane_sweep``
-     - pass at 16 of 16 phases
+     - pass
      - 
    * - ``matched_sweep``
-     - pass at 16 of 16 phases
+     - pass
      - 
    * - ``single_drift``
      - pass
+     - 0.044
+   * - ``start_race``
+     - pass
+     - 
+   * - ``edge_vote_cap``
+     - pass
+     - 0.038
+   * - ``stuck_at_0``
+     - pass
+     - 0.034
+   * - ``stuck_at_1``
+     - pass
+     - 0.034
+   * - ``stuck_short_0``
+     - pass
      - 0.040
+   * - ``stuck_short_1``
+     - pass
+     - 0.040
+   * - ``stuck_opposite_offsets``
+     - pass
+     - 0.038
+   * - ``short_leader``
+     - pass
+     - 
+   * - ``lp00_reset_settle``
+     - pass
+     - 
+   * - ``long_trail``
+     - pass
+     - 0.057
+   * - ``short_exit``
+     - pass
+     - 0.042
+   * - ``early_burst``
+     - pass
+     - 0.044
 
 .. list-table:: ``python3 benches/model.py --corner CORNER --folder build/dev/J/model_CORNER``, model, 500 bursts of 4 kB in 10 ms
    :header-rows: 1

@@ -132,11 +132,90 @@ It came to 19,821 cells and 2,016 µm², and 856 of the 929 register inputs miss
 Even the lane failures arrive after 4.9 ns, so splitting the update into two or three stages would
 not meet the word clock. The update has to run as a sequence of short steps over the burst gap.
 
+The update as a program
+-----------------------
+
+The sequencer's update now runs over the burst gap, one lane a word clock, and one trim search
+visits the sixteen samplers (``doc/logic.rst``, section Training). The gearboxes hold six words with
+Johnson-counter pointers, and the burst counters are only as wide as the sequencer reads them. In
+our own count (Yosys with the slow RVT Liberty, ``synth -booth``, ``abc -D 2000``, hierarchy kept,
+before placement) the logic went from 42,869 cells to 26,344 on the working tree that became commit
+f44c534.
+
+.. list-table:: Cells by module, our own count
+   :header-rows: 1
+
+   * - Module
+     - Before
+     - After
+   * - sequencer
+     - 20,063
+     - 10,395
+   * - trim searches
+     - 4,656 (sixteen)
+     - 596 (one, with its scheduler)
+   * - gearboxes, four lanes
+     - 5,808
+     - 3,996
+   * - PRBS checkers, four lanes
+     - 2,872
+     - 1,900
+   * - vote counters, four lanes
+     - 3,228
+     - 3,132
+   * - registers
+     - 1,665
+     - 1,654
+
+Most of the sequencer's cells are its 1,279 flip-flops with their enables and about 150 adders and
+comparators of 10 to 20 bits that its steps do not share. The plan's 12,000 cells for the whole
+logic are not reached.
+
+The flow as it ships, with its timing repair after placement and the clock tree and its hold repair
+(``SETUP_SLACK_MARGIN`` 20 ps, ``HOLD_SLACK_MARGIN`` 30 ps), routed the logic of commit 5966919 on
+four threads outside CI. It left no routing violation, and the sequencer's update missed the word
+clock by 733 ps at the slow corner.
+
+.. list-table:: Routed logic of commit 5966919, extracted parasitics
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells after the flow's synthesis, and after repair
+     - 31,235 and 33,324, of which 3,860 are flip-flops
+   * - core area
+     - 8,098 µm²
+   * - router violations
+     - 0
+   * - worst setup and hold slack, slow corner
+     - −733.4 ps and +82.9 ps
+   * - worst setup and hold slack, fast corner
+     - +137.1 ps and +26.5 ps
+   * - CPU seconds: synthesis, floorplan, placement, clock tree, global route, detailed route, report
+     - 57, 84, 295, 960, 1,032, 4,731, 114
+   * - whole flow
+     - about 7,300 CPU seconds and 41.5 minutes of wall time
+
+The failing endpoints before the clock tree were all in the sequencer and the trim search: the hold
+sum and deskews of the tracking pass, the lanes' distances and sums of FINE's end, the eye offsets'
+sums, the widest span and the search's own state, 262 endpoints in the placed database of that
+commit (OpenSTA with placement parasitics). The synthesised adders of the flow chain full-adder
+cells, about 60 to 100 ps a bit at the slow corner, so a step with two adders in series already
+fills the word clock. We then split the tracking pass into a decision and a move word, took the end
+guard's bound and both moves beside its comparisons, gave the trim search its count a word later and
+let every pass read one lane index, all with the same logic bench report. A placement of the
+logic of commit a660434, which has all of these but the single lane index, still missed by 1,109 ps
+before repair (the flow's own placement with the same configuration, OpenSTA with placement
+parasitics), so the split alone does not close the update.
+
 What stays open
 ---------------
 
-The fix lies in the logic, not in the constraints. The sequencer's update has to become a short
-datapath that visits one lane a word clock over the burst gap, with its sums and means taken first,
-and the per-lane state that one copy could serve (sixteen trim searches, eight gearboxes of eight
-words) has to be counted again against the flow's budget. Until then ``bench-flow`` and the six flow
-rows stay in ``signoff/pending``.
+Two things keep the flow out of sign-off. The update does not meet the word clock at the slow
+corner: every step of the program has to hold at most one adder between registers, which means
+splitting the passes of FINE's end, the eye offsets and the tracking deskews further within the
+40 words of the update, or a faster adder map in the flow's synthesis. The flow's CPU time, about
+7,300 seconds of which 4,731 in detailed routing, is about four times the plan's share for it, 1.3 of the tt lane
+deck's 1,279 to 1,462 CPU seconds in clean-clone runs of commit 763412b, so the logic has to shrink towards the plan's 12,000 cells, most of all the
+sequencer, whose steps each carry their own adders. Until then ``bench-flow`` and the six flow rows
+stay in ``signoff/pending``.
