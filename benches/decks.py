@@ -168,9 +168,11 @@ def channel_lines():
 
 
 def control(stop, max_step, data_file, vectors):
-    # Keep only the written vectors, since saving every node took 690 MB in the tt lane deck.
+    # Keep only the written vectors, since saving every node took 690 MB in the tt lane deck. Time is
+    # written to a double's full 17 digits, because the steps that a breakpoint collapses lie closer
+    # than the default nine digits tell apart, and the reader refuses a time that does not increase.
     return [".save " + " ".join(vectors), f".tran 1p {stop:.6e} 0 {max_step} uic",
-            ".control", "run", COUNTS, "set wr_singlescale", "set wr_vecnames",
+            ".control", "run", COUNTS, "set numdgt=16", "set wr_singlescale", "set wr_vecnames",
             f"wrdata {data_file} " + " ".join(vectors), ".endc", ".end", ""]
 
 

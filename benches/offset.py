@@ -47,21 +47,21 @@ class BenchError(RuntimeError):
     pass
 
 
-def search_settings(lane_logic):
-    """Samples a search observation counts in the lane logic; an instance with its own parameters fails.
+def search_settings(trim_control):
+    """Samples a search observation counts in the logic's trim control; an instance with its own parameters fails.
 
-    The bench runs the search with its default parameters, so it cannot follow a lane that overrides them.
+    The bench runs the search with its default parameters, so it cannot follow logic that overrides them.
     """
-    text = Path(lane_logic).read_text()
+    text = Path(trim_control).read_text()
     instances = re.findall(r"(?ms)^\s*ermin_trim_search\b(.*?)\);", text)
     if len(instances) != 1:
-        raise BenchError(f"the lane logic holds {len(instances)} trim search instances, not one")
+        raise BenchError(f"the trim control holds {len(instances)} trim search instances, not one")
     ports = instances[0]
     if ports.lstrip().startswith("#"):
-        raise BenchError("the lane logic sets the trim search's parameters, which this bench does not pass")
+        raise BenchError("the trim control sets the trim search's parameters, which this bench does not pass")
     samples = re.search(r"\.samples\(\s*\d*'d(\d+)\s*\)", ports)
     if not samples:
-        raise BenchError("the lane logic's trim search has no constant samples")
+        raise BenchError("the trim control's search has no constant samples")
     return int(samples.group(1))
 
 
@@ -215,7 +215,7 @@ def main(argv=None):
     cost = Cost()
     failures = []
     try:
-        samples = search_settings(RTL / "ermin_lane_logic.sv")
+        samples = search_settings(RTL / "ermin_trim_control.sv")
         leak = None
         if arguments.common_mode is None:
             *modes, leak = ctle_common_modes(setup)

@@ -632,10 +632,12 @@ module ermin_sequencer
                                       : ((deskew[index] == 6'd63) ? 6'd63 : deskew[index] + 6'd1);
     deskew_work_stepped = deskew_down ? ((deskew_work[index] == 6'd0) ? 6'd0 : deskew_work[index] - 6'd1)
                                       : ((deskew_work[index] == 6'd63) ? 6'd63 : deskew_work[index] + 6'd1);
-    trim_even_stepped   = trim_down ? ((trims[index][2] == 5'd0) ? 5'd0 : trims[index][2] - 5'd1)
-                                    : ((trims[index][2] == 5'd31) ? 5'd31 : trims[index][2] + 5'd1);
-    trim_odd_stepped    = trim_down ? ((trims[index][3] == 5'd31) ? 5'd31 : trims[index][3] + 5'd1)
-                                    : ((trims[index][3] == 5'd0) ? 5'd0 : trims[index][3] - 5'd1);
+    // Icarus takes no constant select behind a variable one, so the lane's trims are read whole first.
+    lane_trims          = trims[index];
+    trim_even_stepped   = trim_down ? ((lane_trims[2] == 5'd0) ? 5'd0 : lane_trims[2] - 5'd1)
+                                    : ((lane_trims[2] == 5'd31) ? 5'd31 : lane_trims[2] + 5'd1);
+    trim_odd_stepped    = trim_down ? ((lane_trims[3] == 5'd31) ? 5'd31 : lane_trims[3] + 5'd1)
+                                    : ((lane_trims[3] == 5'd0) ? 5'd0 : lane_trims[3] - 5'd1);
 
     // the lane that FINE's next window, its start or the reference comes from, and its codes
     if (step == STEP_FINE) pick = fine_side ? first_usable(failed, int'(fine_lane) + 1) : fine_lane;
@@ -1240,7 +1242,7 @@ module ermin_sequencer
             end
 
             if (phase_position >= threshold || phase_position <= -threshold) begin
-              if (trims[index][2] == (trim_down ? 5'd0 : 5'd31) || trims[index][3] == (trim_down ? 5'd31 : 5'd0))
+              if (lane_trims[2] == (trim_down ? 5'd0 : 5'd31) || lane_trims[3] == (trim_down ? 5'd31 : 5'd0))
                 w_flags = w_flags | (8'd1 << FLAG_CODE_LIMIT);
               lane_moves_next[3:2] = {1'b1, trim_down};
               w_acc_phase = '0;

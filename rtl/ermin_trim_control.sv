@@ -22,7 +22,7 @@ module ermin_trim_control #(
 
   localparam int LANE_BITS = (LANES > 1) ? $clog2(LANES) : 1;
 
-  logic [LANES-1:0][3:0][4:0] codes;
+  logic [4:0]           codes [LANES * 4];
   logic [LANE_BITS-1:0] lane;
   logic [1:0]           sampler;
   logic                 active;
@@ -81,7 +81,7 @@ module ermin_trim_control #(
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      codes          <= '0;
+      for (int each = 0; each < LANES * 4; each++) codes[each] <= '0;
       lane           <= '0;
       sampler        <= '0;
       active         <= 1'b0;
@@ -91,7 +91,7 @@ module ermin_trim_control #(
     end else begin
       launch <= 1'b0;
       if (start) begin
-        codes          <= '0;
+        for (int each = 0; each < LANES * 4; each++) codes[each] <= '0;
         lane           <= '0;
         sampler        <= '0;
         active         <= 1'b1;
@@ -102,7 +102,7 @@ module ermin_trim_control #(
         // The search's done still holds its last sampler's result in the word that launches the next.
         if (failed[lane] || done) begin
           if (!failed[lane]) begin
-            codes[lane][sampler] <= trim;
+            codes[{lane, sampler}] <= trim;
             if (saturated) trim_saturated[lane] <= 1'b1;
             if (last_sampler) trim_done[lane] <= 1'b1;
           end
@@ -121,10 +121,11 @@ module ermin_trim_control #(
     end
   end
 
-  always_comb begin
-    sampler_trim = codes;
-    for (int each = 0; each < LANES; each++)
-      if (active && LANE_BITS'(each) == lane) sampler_trim[each][sampler] = trim;
+  for (genvar each = 0; each < LANES; each++) begin : lanes
+    for (genvar visited = 0; visited < 4; visited++) begin : samplers
+      assign sampler_trim[each][visited] = (active && lane == LANE_BITS'(each) && sampler == 2'(visited))
+                                         ? trim : codes[4 * each + visited];
+    end
   end
 
 endmodule

@@ -148,11 +148,11 @@ def test_search_results_that_are_missing_or_garbled_fail(output, message):
         offset.search_results(output, [1, 2])
 
 
-def test_search_settings_follow_the_lane_logic(tmp_path):
-    assert offset.search_settings(ROOT / "rtl" / "ermin_lane_logic.sv") == 8
-    text = (ROOT / "rtl" / "ermin_lane_logic.sv").read_text()
+def test_search_settings_follow_the_trim_control(tmp_path):
+    assert offset.search_settings(ROOT / "rtl" / "ermin_trim_control.sv") == 8
+    text = (ROOT / "rtl" / "ermin_trim_control.sv").read_text()
     overridden = tmp_path / "overridden.sv"
-    overridden.write_text(text.replace("ermin_trim_search trim_search (", "ermin_trim_search #(.FIRST_STEP(4)) trim_search ("))
+    overridden.write_text(text.replace("ermin_trim_search search (", "ermin_trim_search #(.FIRST_STEP(4)) search ("))
     with pytest.raises(offset.BenchError, match="parameters"):
         offset.search_settings(overridden)
     missing = tmp_path / "missing.sv"
