@@ -83,3 +83,18 @@ def derate_pct(sdc_text):
     if set(sides) != {"-early", "-late"}:
         raise ReportError("the constraints lack an early or a late derate")
     return round(min(100 * (sides["-late"] - 1), 100 * (1 - sides["-early"])), 6)
+
+
+# the line that the flow's time wrapper appends to each step's log
+STEP_TIME = (r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
+             r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) ")
+
+
+def step_time(log_text):
+    """Elapsed and CPU seconds of one flow step, from its log."""
+    found = re.findall(STEP_TIME, log_text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise ReportError(f"{len(found)} time lines in the step's log, not one")
+    hours, minutes, seconds, user, system = found[0]
+    elapsed = 3600 * int(hours or 0) + 60 * int(minutes) + float(seconds)
+    return {"elapsed_s": elapsed, "cpu_s": float(user) + float(system)}

@@ -16,7 +16,7 @@ set_clock_uncertainty 20 [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Gray pointers and FIFO words into wclk: bound the skew between the bits to one byte period
+# Johnson pointers and FIFO words into wclk: bound the skew between the bits to one byte period
 set byte_clocks [get_clocks {bclk_* bclke_*}]
 set_max_delay $byte_period -ignore_clock_latency -from $byte_clocks -to [get_clocks wclk]
 set_false_path -hold -from $byte_clocks -to [get_clocks wclk]

@@ -91,3 +91,18 @@ def test_derate_narrowed_missing_or_garbled_fails(text):
 def test_the_flow_constraints_derate_five_percent():
     sdc = Path(__file__).resolve().parents[1] / "flow" / "ermin_logic.sdc"
     assert flow_reports.derate_pct(sdc.read_text()) == pytest.approx(5)
+
+
+def test_step_time_in_minutes_and_in_hours():
+    line = "Elapsed time: 0:31.92[h:]min:sec. CPU time: user 34.00 sys 1.28 (110%). Peak memory: 294108KB.\n"
+    assert flow_reports.step_time("synthesis\n" + line) == {"elapsed_s": pytest.approx(31.92),
+                                                            "cpu_s": pytest.approx(35.28)}
+    line = "Elapsed time: 1:02:03.50[h:]min:sec. CPU time: user 10000.5 sys 20.5 (269%). Peak memory: 1KB.\n"
+    assert flow_reports.step_time(line) == {"elapsed_s": pytest.approx(3723.5), "cpu_s": pytest.approx(10021)}
+
+
+@pytest.mark.parametrize("text", ["", "Elapsed time: 0:31.92[h:]min:sec.\n",
+                                  "Elapsed time: 0:01.00[h:]min:sec. CPU time: user 1.00 sys 0.10 (99%).\n" * 2])
+def test_step_time_missing_cut_or_twice_fails(text):
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.step_time(text)
