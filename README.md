@@ -38,7 +38,7 @@ The five columns come from the clean-clone `.ci/run` of commit ebbf6d0 (empty HO
 
 The sampling point is the circular mean over the payload of each data sampler's clock edge plus its characterised aperture, against the middle of the transistor eye's open width. The ff_cold deck took 161,030 Newton iterations, past its budget of 135,272 (twice the 67,636 of the 5 ps deck in the run of commit 7d41c35), and stands in `signoff/pending`. The model's clock path comes from the lane subcircuit itself, tap gates included (`doc/notes/lane_codes.rst`). The stretch runs of the same run keep the 5 ps step, which places the clocks about 10 ps late, so their sampling points are not judged. They carried PRBS7 without error at 10 Gb/s at tt (eye 176.3 mV, 0.688 UI) and with every wire load doubled at ss_cold (195.2 mV, 0.719 UI) and ss_hot (151.1 mV, 0.719 UI). The transistor eye of an earlier single-corner ss_hot run is `doc/plots/eye_ss_hot.png`, whose dots are the 5 ps time points, and the channel's loss is `doc/plots/channel_loss.png`. The margin scan (`make margin-scan`), which checks the sampling rows without the aperture, found the tt lane error-free from −0.375 to +0.4375 UI around the trained data code, a range centred +0.031 UI from it (schematic, accurate decks, 13 runs on commit ed122d7, before the CTLE changed, `doc/datasheet.rst` and `doc/plots/margin_tt.png`).
 
-The logic runs each burst's training and tracking update as a short program over the burst gap, one lane a word clock, and loads the new codes from shadow registers while the clock gate is closed, and one trim search visits the sixteen samplers in turn (`doc/logic.rst`). The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/logic/run.py`) passed all 27 of its cases in `signoff sim signoff/ermin.toml logic` on the working tree that became commit f44c534, among them an LP-11 of 100 ns after every burst and a burst that opens its gate while the update before it still runs (`doc/verification.rst`), and the Icarus reset test finds no unknown output. The model bench (`python3 benches/model.py --corner C`) trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner with no error (an estimate with 1 ps rms jitter and 2 mV rms noise). In the clean-clone run of commit ebbf6d0 its worst sampling point lay 0.064 UI from the eye centre at tt, 0.084 at ss_cold, 0.062 at ss_hot, 0.065 at ff_cold and 0.067 at ff_hot, against the specification's 0.1 UI. With the serial trim search the training ends some bursts later, on other payload seeds and noise, and `signoff sim signoff/ermin.toml model --corner C` on commit 5966919 gave 0.080 at tt, 0.089 at ss_cold, 0.068 at ss_hot, 0.078 at ff_cold and 0.088 at ff_hot (model). With the present CTLE and the earlier 8 codes a burst the run of commit 8e36c8c had reached 0.106 UI at ss_hot, and 12 codes follow the supply ramp more closely (note "Tracking too slow for the supply ramp, then too fast to sit still"). The training trace of the tt drift run is `doc/plots/training_tt.png` (model, drawn by `make plots`' plot script from an earlier run's `training.csv`, before the logic repairs of the last review).
+The logic runs each burst's training and tracking update as a short program over the burst gap, one lane a word clock, and loads the new codes from shadow registers while the clock gate is closed, and one trim search visits the sixteen samplers in turn (`doc/logic.rst`). The logic bench (Verilator, `ermin_logic` around the model, `python3 benches/logic/run.py`) passed all 27 of its cases in `signoff sim signoff/ermin.toml logic` on the working tree that became commit f44c534, among them an LP-11 of 100 ns after every burst and a burst that opens its gate while the update before it still runs (`doc/verification.rst`), and the Icarus reset test finds no unknown output. The model bench (`python3 benches/model.py --corner C`) trained the logic on the model and tracked 65,536,000 bits of 4 kB bursts through the specification's supply ramp and temperature sweep at each corner with no error (an estimate with 1 ps rms jitter and 2 mV rms noise). In the clean-clone run of commit ebbf6d0 its worst sampling point lay 0.064 UI from the eye centre at tt, 0.084 at ss_cold, 0.062 at ss_hot, 0.065 at ff_cold and 0.067 at ff_hot, against the specification's 0.1 UI. With the serial trim search the training ends some bursts later, on other payload seeds and noise, and the clean-clone CI run of commit d70d17c gave 0.080 at tt, 0.089 at ss_cold, 0.068 at ss_hot, 0.078 at ff_cold and 0.088 at ff_hot (model). With the present CTLE and the earlier 8 codes a burst the run of commit 8e36c8c had reached 0.106 UI at ss_hot, and 12 codes follow the supply ramp more closely (note "Tracking too slow for the supply ramp, then too fast to sit still"). The training trace of the tt drift run is `doc/plots/training_tt.png` (model, drawn by `make plots`' plot script from an earlier run's `training.csv`, before the logic repairs of the last review).
 
 The block benches hold the CTLE, the sampler and the delay line on transistors. The ctle bench (`benches/ctle.py`) runs PRBS7 through the channel into the data CTLE loaded by its four samplers, clocked as in the lane, at every corner and at the crossings of slow transistors with fast passives and fast transistors with slow passives. In the clean-clone run of commit ebbf6d0 its eye was at least 140.9 mV and 0.734 UI and its output common mode lay between 0.234 and 0.264 V (schematic, `doc/datasheet.rst`, section CTLE). The sampler bench (`benches/sampler.sp`) clocks the even data sampler from the data deskew with the DESER and divider on ckd, as in the lane, and feeds it from the data CTLE of the corner with `cal` high and the test input in series. In the same run the sampler resolved 30 mV untrimmed within 39.5 ps at the slow corners against the specification's 60 ps, and within 50.7 ps with every wire load doubled. The offset bench (`benches/offset.py`) trims 20 mismatch seeds of the sampler with `rtl/ermin_trim_search.sv` itself, run in Icarus on the transistor sampler's decisions, with the inputs at the CTLE's own output common mode at the corner, and in the same run left at most 6.79 mV (ss_cold and ss_hot) against the specification's 10 mV. That bench found three faults of the sampler, mended since: its calibration short put about 43 mV between the input gates, its trim bank fell short of ±45 mV at ff, and its calibration devices left 10.7 mV at the CTLE's common mode at ss_cold, so calibration moved into the CTLE (design notes "Sampler offset with cal high differs from its offset on data", "Sampler trim range short at the fast corners" and "Sampler offset at the CTLE's common mode"). A unit slip in the sampler's wire-load annotation, 0.15 pF for 0.15 fF on the plate of the largest trim capacitor, is the planted layout fault, and the sampler bench catches it at both slow corners with 535.6 and 539.7 ps. Two planted circuit faults go with it. The CTLE's common-mode reference device on the rvt flavour raises the CTLE's output common mode past 0.3 V at every corner in the ctle bench, and the delay line's edge-tap varactors on the lvt flavour make the model bench's worst sampling error 0.109 to 0.210 UI (`doc/datasheet.rst`, sections CTLE and Logic and model). The delay line bench (`benches/delayline.py`) runs both taps of the line alone into the lane's tap gates through every carry of every bit, and on the working tree over commit 50a65e5 it found every carry forward at every corner, with steps of +0.124 to 1.90 ps and ranges of 346.5 to 388.5 ps (schematic, `doc/datasheet.rst`, section Delay line). Its three thinnest steps and largest step lie within 0.011 ps of a converged run at tt, ff_cold and ff_hot. In the clean-clone CI run of commit 45c95aa a run took 0.30 to 0.44 of the tt lane deck's CPU time against the 0.28 it may take. Each block's shortest deck also ran at six crossings of process, supply, temperature and passives that the locked corners do not reach (`make crossed-corners`, schematic). The first data CTLE's eye through the channel narrowed there to 42 mV and 0.36 UI at ss, 85 °C and fast passives (the run on the working tree over commit b163fe6), and the present CTLE keeps 129 mV and 0.70 UI into fixed loads (`benches/crossed_corners.py --locked --blocks bias ctle ctle_eye ctle_cal` on the cell of commit 83f3773, `doc/datasheet.rst`, section Crossed corners).
 
