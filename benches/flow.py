@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "ermin_logic.sdc"
 TIMING = ROOT / "flow" / "timing.tcl"
+PLOTTER = ROOT / "benches" / "plot_flow.py"
+PLOT = ROOT / "doc" / "plots" / "flow_routed.png"
 CORNER_LIBS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 # the flow's threads, half the machine
 CORES = 4
@@ -70,6 +72,33 @@ def timing(folder, results, corner):
     return text
 
 
+def step_times(folder):
+    """Each finished step's elapsed and CPU seconds, into steps.txt of the run folder."""
+    rows = ["step elapsed_s cpu_s"]
+    for log in sorted((folder / "logs" / "asap7" / "ermin_logic" / "base").glob("*.log")):
+        try:
+            time = flow_reports.step_time(log.read_text(errors="replace"))
+        except flow_reports.ReportError:
+            continue
+        rows.append(f"{log.stem} {time['elapsed_s']:.1f} {time['cpu_s']:.1f}")
+    (folder / "steps.txt").write_text("\n".join(rows) + "\n")
+
+
+def plot(results):
+    """Draw the routed logic when the flow got that far; the drawing's own failure is only reported."""
+    layout = results / "6_final.gds"
+    if not layout.exists():
+        return
+    # the flow's Python, which has the klayout module
+    python = os.environ.get("PYTHON_EXE", "python3")
+    layers = Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
+    try:
+        subprocess.run([python, str(PLOTTER), str(layout), str(layers), str(PLOT)], check=True, capture_output=True,
+                       timeout=600)
+    except (subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
+        print(f"* plot failed: {error}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/flow)")
@@ -77,10 +106,10 @@ def main():
     arguments = parser.parse_args()
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "results" / "asap7" / "ermin_logic" / "base"
 
     try:
         orfs(folder, cores=arguments.cores)
-        results = folder / "results" / "asap7" / "ermin_logic" / "base"
         metrics = folder / "logs" / "asap7" / "ermin_logic" / "base" / "5_2_route.json"
         if not metrics.exists():
             raise flow_reports.ReportError(f"no route metrics at {metrics}")
@@ -100,6 +129,9 @@ def main():
     except (flow_reports.ReportError, subprocess.TimeoutExpired) as error:
         print(f"* failed: {error}")
         return 1
+    finally:
+        step_times(folder)
+        plot(results)
 
     print(f"router_violations = {violations}")
     print(f"derate_pct = {derate:g}")
