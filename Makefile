@@ -90,6 +90,7 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 flow: venv
 	$(PYTHON) benches/flow.py --folder build/flow
+	cp build/flow/flow_routed.png doc/plots/flow_routed.png
 
 clean:
 	rm -rf build

@@ -15,7 +15,6 @@ CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "ermin_logic.sdc"
 TIMING = ROOT / "flow" / "timing.tcl"
 PLOTTER = ROOT / "benches" / "plot_flow.py"
-PLOT = ROOT / "doc" / "plots" / "flow_routed.png"
 CORNER_LIBS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 # the flow's threads, half the machine
 CORES = 4
@@ -84,8 +83,9 @@ def step_times(folder):
     (folder / "steps.txt").write_text("\n".join(rows) + "\n")
 
 
-def plot(results):
-    """Draw the routed logic when the flow got that far; the drawing's own failure is only reported."""
+def plot(folder, results):
+    """Draw the routed logic into the run folder when the flow got that far; the drawing's own failure is only
+    reported, since no row reads it."""
     layout = results / "6_final.gds"
     if not layout.exists():
         return
@@ -93,8 +93,8 @@ def plot(results):
     python = os.environ.get("PYTHON_EXE", "python3")
     layers = Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
     try:
-        subprocess.run([python, str(PLOTTER), str(layout), str(layers), str(PLOT)], check=True, capture_output=True,
-                       timeout=600)
+        subprocess.run([python, str(PLOTTER), str(layout), str(layers), str(folder / "flow_routed.png")], check=True,
+                       capture_output=True, timeout=600)
     except (subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
         print(f"* plot failed: {error}")
 
@@ -131,7 +131,7 @@ def main():
         return 1
     finally:
         step_times(folder)
-        plot(results)
+        plot(folder, results)
 
     print(f"router_violations = {violations}")
     print(f"derate_pct = {derate:g}")
