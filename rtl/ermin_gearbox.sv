@@ -9,6 +9,15 @@
 // takes DEPTH / 2 bits and DEPTH states, an odd depth DEPTH bits and twice DEPTH states, in which a
 // state and its complement name the same slot. There is no full flag, so the depth must cover the
 // most words that can be written and not yet read.
+//
+// A slot is taken from its low byte until the read register has its word. The pointer step of the
+// high byte reaches the first synchroniser stage at most a word and a setup time later, also when that
+// stage resolves late, and the second stage and the read register take a word each, so a word is read
+// at most three words and a setup time after its high byte. Paired reads can hold a gearbox back by
+// the start offset between the data and edge byte clocks, which is under a UI. We allow 1.2 words of
+// drift over a 4 kB burst, twice what ±300 ppm between the clocks moves. The low byte of the next
+// word for a slot arrives DEPTH - 0.5 words after the high byte of its last, so DEPTH must exceed
+// 3 + 1.2 + 0.5 words and the offset, and five words are the least that do.
 module ermin_gearbox #(
   parameter int DEPTH = 6
 ) (
@@ -77,7 +86,7 @@ module ermin_gearbox #(
 
   always_ff @(negedge byte_clock) begin
     for (int index = 0; index < DEPTH; index++) begin
-      if (write_rst_n && write_slot[index]) begin
+      if (write_slot[index]) begin
         if (have_low) memory_high[index] <= byte_in;
         else          memory_low[index]  <= byte_in;
       end

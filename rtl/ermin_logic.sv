@@ -88,6 +88,7 @@ module ermin_logic
   logic                 path_en;
   logic                 gate_en_next;
   logic                 gate_en_previous;
+  logic                 gate_closing;
   logic [7:0]           closed_words_next;
   logic                 update;
 
@@ -183,16 +184,19 @@ module ermin_logic
   assign clkctle_en = path_en;
   assign clkrx_en   = path_en;
 
-  // the sequencer updates on the word after the gate has closed
+  // The sequencer updates on the word after the gate has closed. The gate's next state arrives late,
+  // so we register the closing and check that the gate stayed closed after the register.
   always_ff @(posedge wclk or negedge rst_n_sync) begin
     if (!rst_n_sync) begin
       gate_en_previous <= 1'b0;
-      update           <= 1'b0;
+      gate_closing     <= 1'b0;
     end else begin
       gate_en_previous <= gate_en;
-      update           <= gate_en_previous && !gate_en && !gate_en_next;
+      gate_closing     <= gate_en_previous && !gate_en;
     end
   end
+
+  assign update = gate_closing && !gate_en;
 
   // the error counters restart when tracking begins, so they hold no errors of the eye sweep
   always_ff @(posedge wclk or negedge rst_n_sync) begin

@@ -96,20 +96,37 @@ module ermin_registers
   localparam logic [7:0] ADDR_HS_SETTLE            = 8'h16;
   localparam logic [7:0] ADDR_LANE_BASE      = 8'h20;
 
-  logic              auto_train;
-  logic              auto_pending;
+  logic                  auto_train;
+  logic                  auto_pending;
   logic [LANES-1:0][7:0] sticky;
-  logic [31:0]       clock_bursts;
-  logic [31:0]       read_value;
-  logic              lane_window;
-  int                lane_index;
-  logic [2:0]        lane_register;
-  logic [1:0][9:0]   lane_eye_left;
-  logic [1:0][9:0]   lane_eye_right;
+  logic [31:0]           clock_bursts;
+  logic                  clock_bursts_full;
+  logic [31:0]           clock_bursts_next;
+  logic                  global_window;
+  logic                  lane_window;
+  logic [31:0]           global_value;
+  logic [31:0]           lane_value;
+  logic [31:0]           read_value;
+  logic [31:0]           address_select;
+  logic [7:0]            lane_select;
+  logic [LANES-1:0]      lane_selected;
 
   function automatic logic [31:0] pack_trims(input logic [3:0][4:0] trims);
     return {3'd0, trims[3], 3'd0, trims[2], 3'd0, trims[1], 3'd0, trims[0]};
   endfunction
+
+  // address decode
+  assign global_window = reg_addr < ADDR_LANE_BASE;
+  assign lane_window   = (reg_addr >= ADDR_LANE_BASE) && (reg_addr < ADDR_LANE_BASE + 8'(8 * LANES));
+
+  always_comb begin
+    for (int index = 0; index < 32; index++) address_select[index] = global_window && reg_addr[4:0] == 5'(index);
+    for (int index = 0; index < 8; index++)  lane_select[index] = reg_addr[2:0] == 3'(index);
+    for (int lane = 0; lane < LANES; lane++)
+      lane_selected[lane] = lane_window && int'(reg_addr[7:3]) - int'(ADDR_LANE_BASE[7:3]) == lane;
+  end
+
+  assign {clock_bursts_full, clock_bursts_next} = {1'b0, clock_bursts} + 33'd1;
 
   // writes
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -132,10 +149,10 @@ module ermin_registers
       eye_min_words      <= 8'(EYE_MIN_WORDS_RESET);
       deskew_ratio       <= 5'(DESKEW_RATIO_RESET);
       phase_ratio        <= 5'(PHASE_RATIO_RESET);
-      track_gain <= {4'(TRACK_RATE_SHIFT_RESET), 4'(TRACK_FULL_CODES_RESET)};
-      track_steps_max      <= 4'(TRACK_STEPS_MAX_RESET);
-      edge_vote_words      <= 8'(EDGE_VOTE_WORDS_RESET);
-      settle_words         <= 8'(HS_SETTLE_WORDS_RESET);
+      track_gain         <= {4'(TRACK_RATE_SHIFT_RESET), 4'(TRACK_FULL_CODES_RESET)};
+      track_steps_max    <= 4'(TRACK_STEPS_MAX_RESET);
+      edge_vote_words    <= 8'(EDGE_VOTE_WORDS_RESET);
+      settle_words       <= 8'(HS_SETTLE_WORDS_RESET);
       sticky             <= '0;
       clock_bursts       <= 32'd0;
     end else begin
@@ -147,93 +164,80 @@ module ermin_registers
       for (int lane = 0; lane < LANES; lane++) begin
         sticky[lane] <= sticky[lane] | (8'(sync_timeout[lane]) << FLAG_SYNC_TIMEOUT)
                       | (8'(aborted[lane]) << FLAG_ABORT) | (8'(late_entry[lane]) << FLAG_LATE_ENTRY);
+        if (reg_write && lane_selected[lane] && lane_select[0]) sticky[lane] <= sticky[lane] & ~reg_wdata[7:0];
+        if (reg_write && lane_selected[lane] && lane_select[1]) error_clear[lane] <= 1'b1;
       end
-      if (clock_burst && clock_bursts != 32'hFFFF_FFFF) clock_bursts <= clock_bursts + 32'd1;
+      if (clock_burst && !clock_bursts_full) clock_bursts <= clock_bursts_next;
 
-      if (reg_write) begin
-        case (reg_addr)
-          ADDR_CONTROL: begin
-            if (reg_wdata[0]) train_start <= 1'b1;
-            tracking_en <= reg_wdata[1];
-            auto_train  <= reg_wdata[2];
-            if (reg_wdata[3]) error_clear <= '1;
-          end
-          ADDR_LP_FILTER:      filter_words       <= reg_wdata[7:0];
-          ADDR_GATE_DELAY:     gate_delay         <= reg_wdata[7:0];
-          ADDR_DIV_RESET:      div_reset_words    <= reg_wdata[7:0];
-          ADDR_SYNC_TIMEOUT:   sync_timeout_words <= reg_wdata[7:0];
-          ADDR_VOTE_THRESHOLD: vote_threshold     <= reg_wdata[7:0];
-          ADDR_SWEEP_STEP:     sweep_step         <= reg_wdata[7:0];
-          ADDR_SWEEP_WORDS:    window_words       <= reg_wdata[7:0];
-          ADDR_MISMATCH_LIMIT: mismatch_limit     <= reg_wdata[7:0];
-          ADDR_LOCK_BURSTS:    lock_bursts        <= reg_wdata[7:0];
-          ADDR_EYE_SHIFT:      eye_shift          <= reg_wdata[7:0];
-          ADDR_EYE_MIN_WORDS:  eye_min_words      <= reg_wdata[7:0];
-          ADDR_DESKEW_RATIO:   deskew_ratio       <= reg_wdata[4:0];
-          ADDR_PHASE_RATIO:    phase_ratio        <= reg_wdata[4:0];
-          ADDR_TRACK_GAIN:           track_gain <= reg_wdata[7:0];
-          ADDR_TRACK_STEPS_MAX:      track_steps_max      <= reg_wdata[3:0];
-          ADDR_EDGE_VOTE_WORDS:      edge_vote_words      <= (reg_wdata[7:0] > 8'(EDGE_VOTE_WORDS_MAX))
-                                                             ? 8'(EDGE_VOTE_WORDS_MAX) : reg_wdata[7:0];
-          ADDR_HS_SETTLE:            settle_words         <= reg_wdata[7:0];
-          default: begin
-            if (lane_window && lane_register == 3'd0) sticky[lane_index] <= sticky[lane_index] & ~reg_wdata[7:0];
-            if (lane_window && lane_register == 3'd1) error_clear[lane_index] <= 1'b1;
-          end
-        endcase
+      if (reg_write && address_select[ADDR_CONTROL[4:0]]) begin
+        if (reg_wdata[0]) train_start <= 1'b1;
+        tracking_en <= reg_wdata[1];
+        auto_train  <= reg_wdata[2];
+        if (reg_wdata[3]) error_clear <= '1;
       end
+      if (reg_write && address_select[ADDR_LP_FILTER[4:0]])      filter_words       <= reg_wdata[7:0];
+      if (reg_write && address_select[ADDR_GATE_DELAY[4:0]])     gate_delay         <= reg_wdata[7:0];
+      if (reg_write && address_select[ADDR_DIV_RESET[4:0]])      div_reset_words    <= reg_wdata[7:0];
+      if (reg_write && address_select[ADDR_SYNC_TIMEOUT[4:0]])   sync_timeout_words <= reg_wdata[7:0];
+      if (reg_write && address_select[ADDR_VOTE_THRESHOLD[4:0]]) vote_threshold     <= reg_wdata[7:0];
+      if (reg_write && address_select[ADDR_SWEEP_STEP[4:0]])     sweep_step         <= reg_wdata[7:0];
+      if (reg_write && address_select[ADDR_SWEEP_WORDS[4:0]])    window_words       <= reg_wdata[7:0];
+      if (reg_write && address_select[ADDR_MISMATCH_LIMIT[4:0]]) mismatch_limit     <= reg_wdata[7:0];
+      if (reg_write && address_select[ADDR_LOCK_BURSTS[4:0]])    lock_bursts        <= reg_wdata[7:0];
+      if (reg_write && address_select[ADDR_EYE_SHIFT[4:0]])      eye_shift          <= reg_wdata[7:0];
+      if (reg_write && address_select[ADDR_EYE_MIN_WORDS[4:0]])  eye_min_words      <= reg_wdata[7:0];
+      if (reg_write && address_select[ADDR_DESKEW_RATIO[4:0]])   deskew_ratio       <= reg_wdata[4:0];
+      if (reg_write && address_select[ADDR_PHASE_RATIO[4:0]])    phase_ratio        <= reg_wdata[4:0];
+      if (reg_write && address_select[ADDR_TRACK_GAIN[4:0]])     track_gain         <= reg_wdata[7:0];
+      if (reg_write && address_select[ADDR_TRACK_STEPS_MAX[4:0]]) track_steps_max   <= reg_wdata[3:0];
+      if (reg_write && address_select[ADDR_EDGE_VOTE_WORDS[4:0]])
+        edge_vote_words <= (reg_wdata[7:0] > 8'(EDGE_VOTE_WORDS_MAX)) ? 8'(EDGE_VOTE_WORDS_MAX) : reg_wdata[7:0];
+      if (reg_write && address_select[ADDR_HS_SETTLE[4:0]])      settle_words       <= reg_wdata[7:0];
     end
   end
 
-  // reads
-  assign lane_window   = (reg_addr >= ADDR_LANE_BASE) && (reg_addr < ADDR_LANE_BASE + 8'(8 * LANES));
-  assign lane_index    = int'(reg_addr[7:3]) - int'(ADDR_LANE_BASE[7:3]);
-  assign lane_register = reg_addr[2:0];
-
+  // reads, one-hot selections ORed together
   always_comb begin
-    lane_eye_left  = eye_left[lane_index];
-    lane_eye_right = eye_right[lane_index];
-    read_value = 32'd0;
-    case (reg_addr)
-      ADDR_CONTROL:        read_value = {29'd0, auto_train, tracking_en, 1'b0};
-      ADDR_STATUS:         read_value = {16'(failed), 8'(trained), 3'd0, clock_lp, phase};
-      ADDR_LP_FILTER:      read_value = {24'd0, filter_words};
-      ADDR_GATE_DELAY:     read_value = {24'd0, gate_delay};
-      ADDR_DIV_RESET:      read_value = {24'd0, div_reset_words};
-      ADDR_SYNC_TIMEOUT:   read_value = {24'd0, sync_timeout_words};
-      ADDR_VOTE_THRESHOLD: read_value = {24'd0, vote_threshold};
-      ADDR_SWEEP_STEP:     read_value = {24'd0, sweep_step};
-      ADDR_SWEEP_WORDS:    read_value = {24'd0, window_words};
-      ADDR_MISMATCH_LIMIT: read_value = {24'd0, mismatch_limit};
-      ADDR_LOCK_BURSTS:    read_value = {24'd0, lock_bursts};
-      ADDR_EYE_SHIFT:      read_value = {24'd0, eye_shift};
-      ADDR_EYE_MIN_WORDS:  read_value = {24'd0, eye_min_words};
-      ADDR_DESKEW_RATIO:   read_value = {27'd0, deskew_ratio};
-      ADDR_PHASE_RATIO:    read_value = {27'd0, phase_ratio};
-      ADDR_TRACK_GAIN:           read_value = {24'd0, track_gain};
-      ADDR_TRACK_STEPS_MAX:      read_value = {28'd0, track_steps_max};
-      ADDR_EDGE_VOTE_WORDS:      read_value = {24'd0, edge_vote_words};
-      ADDR_HS_SETTLE:            read_value = {24'd0, settle_words};
-      ADDR_CODES:          read_value = {7'd0, codee, 6'd0, coded};
-      ADDR_EDGES:          read_value = {7'd0, edge_second, 7'd0, edge_first};
-      ADDR_OFFSET_MEAN:    read_value = 32'(offset_mean);
-      ADDR_CLOCK_BURSTS:   read_value = clock_bursts;
-      default: begin
-        if (lane_window) begin
-          case (lane_register)
-            3'd0: read_value = {18'd0, trained[lane_index], failed[lane_index], 1'b0, lane_state[lane_index],
-                                flags[lane_index] | sticky[lane_index]};
-            3'd1: read_value = error_total[lane_index];
-            3'd2: read_value = {18'd0, deskew_edge[lane_index], 2'd0, deskew_data[lane_index]};
-            3'd3: read_value = pack_trims(phase_trim[lane_index]);
-            3'd4: read_value = pack_trims(sampler_trim[lane_index]);
-            3'd5: read_value = {7'd0, lane_second[lane_index], 7'd0, lane_first[lane_index]};
-            3'd6: read_value = {6'd0, lane_eye_right[0], 6'd0, lane_eye_left[0]};
-            default: read_value = {6'd0, lane_eye_right[1], 6'd0, lane_eye_left[1]};
-          endcase
-        end
-      end
-    endcase
+    global_value = 32'd0;
+    global_value |= {32{address_select[ADDR_CONTROL[4:0]]}}        & {29'd0, auto_train, tracking_en, 1'b0};
+    global_value |= {32{address_select[ADDR_STATUS[4:0]]}}         & {16'(failed), 8'(trained), 3'd0, clock_lp, phase};
+    global_value |= {32{address_select[ADDR_LP_FILTER[4:0]]}}      & {24'd0, filter_words};
+    global_value |= {32{address_select[ADDR_GATE_DELAY[4:0]]}}     & {24'd0, gate_delay};
+    global_value |= {32{address_select[ADDR_DIV_RESET[4:0]]}}      & {24'd0, div_reset_words};
+    global_value |= {32{address_select[ADDR_SYNC_TIMEOUT[4:0]]}}   & {24'd0, sync_timeout_words};
+    global_value |= {32{address_select[ADDR_VOTE_THRESHOLD[4:0]]}} & {24'd0, vote_threshold};
+    global_value |= {32{address_select[ADDR_SWEEP_STEP[4:0]]}}     & {24'd0, sweep_step};
+    global_value |= {32{address_select[ADDR_SWEEP_WORDS[4:0]]}}    & {24'd0, window_words};
+    global_value |= {32{address_select[ADDR_MISMATCH_LIMIT[4:0]]}} & {24'd0, mismatch_limit};
+    global_value |= {32{address_select[ADDR_LOCK_BURSTS[4:0]]}}    & {24'd0, lock_bursts};
+    global_value |= {32{address_select[ADDR_EYE_SHIFT[4:0]]}}      & {24'd0, eye_shift};
+    global_value |= {32{address_select[ADDR_EYE_MIN_WORDS[4:0]]}}  & {24'd0, eye_min_words};
+    global_value |= {32{address_select[ADDR_DESKEW_RATIO[4:0]]}}   & {27'd0, deskew_ratio};
+    global_value |= {32{address_select[ADDR_PHASE_RATIO[4:0]]}}    & {27'd0, phase_ratio};
+    global_value |= {32{address_select[ADDR_CODES[4:0]]}}          & {7'd0, codee, 6'd0, coded};
+    global_value |= {32{address_select[ADDR_EDGES[4:0]]}}          & {7'd0, edge_second, 7'd0, edge_first};
+    global_value |= {32{address_select[ADDR_OFFSET_MEAN[4:0]]}}    & 32'(offset_mean);
+    global_value |= {32{address_select[ADDR_CLOCK_BURSTS[4:0]]}}   & clock_bursts;
+    global_value |= {32{address_select[ADDR_TRACK_GAIN[4:0]]}}     & {24'd0, track_gain};
+    global_value |= {32{address_select[ADDR_TRACK_STEPS_MAX[4:0]]}} & {28'd0, track_steps_max};
+    global_value |= {32{address_select[ADDR_EDGE_VOTE_WORDS[4:0]]}} & {24'd0, edge_vote_words};
+    global_value |= {32{address_select[ADDR_HS_SETTLE[4:0]]}}      & {24'd0, settle_words};
+
+    lane_value = 32'd0;
+    for (int lane = 0; lane < LANES; lane++) begin
+      lane_value |= {32{lane_selected[lane] && lane_select[0]}}
+                  & {18'd0, trained[lane], failed[lane], 1'b0, lane_state[lane],
+                     flags[lane] | sticky[lane]};
+      lane_value |= {32{lane_selected[lane] && lane_select[1]}} & error_total[lane];
+      lane_value |= {32{lane_selected[lane] && lane_select[2]}} & {18'd0, deskew_edge[lane], 2'd0, deskew_data[lane]};
+      lane_value |= {32{lane_selected[lane] && lane_select[3]}} & pack_trims(phase_trim[lane]);
+      lane_value |= {32{lane_selected[lane] && lane_select[4]}} & pack_trims(sampler_trim[lane]);
+      lane_value |= {32{lane_selected[lane] && lane_select[5]}} & {7'd0, lane_second[lane], 7'd0, lane_first[lane]};
+      lane_value |= {32{lane_selected[lane] && lane_select[6]}} & {6'd0, eye_right[lane][0], 6'd0, eye_left[lane][0]};
+      lane_value |= {32{lane_selected[lane] && lane_select[7]}} & {6'd0, eye_right[lane][1], 6'd0, eye_left[lane][1]};
+    end
+
+    read_value = global_value | lane_value;
   end
 
   always_ff @(posedge wclk or negedge rst_n) begin

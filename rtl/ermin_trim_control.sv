@@ -22,24 +22,30 @@ module ermin_trim_control #(
 
   localparam int LANE_BITS = (LANES > 1) ? $clog2(LANES) : 1;
 
-  logic [4:0]           codes [LANES * 4];
   logic [LANE_BITS-1:0] lane;
   logic [1:0]           sampler;
   logic                 active;
   logic                 launch;
+  logic [LANE_BITS-1:0] lane_next;
+  logic [1:0]           sampler_next;
+  logic                 active_next;
+  logic                 launch_next;
+  logic                 advance;
+  logic                 skip;
   logic [15:0]          word;
   logic [7:0]           bits;
   logic [4:0]           ones;
   logic                 seen;
   logic [4:0]           ones_held;
   logic                 seen_held;
-  logic [4:0]           trim;
+  logic [4:0]           trim_next;
   logic                 done;
   logic                 saturated;
   logic                 last_sampler;
   logic                 last_lane;
-  // busy and the signed value are for a bench that drives the search alone
+  // trim, busy and the signed value are for a bench that drives the search alone
   /* verilator lint_off UNUSEDSIGNAL */
+  logic [4:0]           trim;
   logic                 busy;
   logic signed [5:0]    trim_value;
   /* verilator lint_on UNUSEDSIGNAL */
@@ -61,7 +67,7 @@ module ermin_trim_control #(
 
   ermin_trim_search search (
     .wclk, .rst_n, .start(launch), .observe(active && !launch && seen_held), .ones(ones_held), .samples(5'd8),
-    .trim, .trim_value, .busy, .done, .saturated
+    .trim, .trim_next, .trim_value, .busy, .done, .saturated
   );
 
   // The count goes to the search one word later, so that the lane's word, its choice and the count
@@ -78,10 +84,36 @@ module ermin_trim_control #(
 
   assign last_sampler = (sampler == 2'd3);
   assign last_lane    = (int'(lane) == LANES - 1);
+  // The search's done still holds its last sampler's result in the word that launches the next.
+  assign advance      = active && !launch && (failed[lane] || done);
+  assign skip         = advance && failed[lane];
+
+  always_comb begin
+    lane_next    = lane;
+    sampler_next = sampler;
+    active_next  = active;
+    launch_next  = 1'b0;
+    if (start) begin
+      lane_next    = '0;
+      sampler_next = '0;
+      active_next  = 1'b1;
+      launch_next  = 1'b1;
+    end else if (advance) begin
+      if (!failed[lane] && !last_sampler) begin
+        sampler_next = sampler + 2'd1;
+        launch_next  = 1'b1;
+      end else if (last_lane) begin
+        active_next = 1'b0;
+      end else begin
+        lane_next    = lane + 1'b1;
+        sampler_next = 2'd0;
+        launch_next  = 1'b1;
+      end
+    end
+  end
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      for (int each = 0; each < LANES * 4; each++) codes[each] <= '0;
       lane           <= '0;
       sampler        <= '0;
       active         <= 1'b0;
@@ -89,42 +121,34 @@ module ermin_trim_control #(
       trim_done      <= '0;
       trim_saturated <= '0;
     end else begin
-      launch <= 1'b0;
+      lane    <= lane_next;
+      sampler <= sampler_next;
+      active  <= active_next;
+      launch  <= launch_next;
       if (start) begin
-        for (int each = 0; each < LANES * 4; each++) codes[each] <= '0;
-        lane           <= '0;
-        sampler        <= '0;
-        active         <= 1'b1;
-        launch         <= 1'b1;
         trim_done      <= '0;
         trim_saturated <= '0;
-      end else if (active && !launch) begin
-        // The search's done still holds its last sampler's result in the word that launches the next.
-        if (failed[lane] || done) begin
-          if (!failed[lane]) begin
-            codes[{lane, sampler}] <= trim;
-            if (saturated) trim_saturated[lane] <= 1'b1;
-            if (last_sampler) trim_done[lane] <= 1'b1;
-          end
-          if (!failed[lane] && !last_sampler) begin
-            sampler <= sampler + 2'd1;
-            launch  <= 1'b1;
-          end else if (last_lane) begin
-            active <= 1'b0;
-          end else begin
-            lane    <= lane + 1'b1;
-            sampler <= 2'd0;
-            launch  <= 1'b1;
-          end
-        end
+      end else if (advance && !failed[lane]) begin
+        if (saturated)    trim_saturated[lane] <= 1'b1;
+        if (last_sampler) trim_done[lane] <= 1'b1;
       end
     end
   end
 
-  for (genvar each = 0; each < LANES; each++) begin : lanes
-    for (genvar visited = 0; visited < 4; visited++) begin : samplers
-      assign sampler_trim[each][visited] = (active && lane == LANE_BITS'(each) && sampler == 2'(visited))
-                                         ? trim : codes[4 * each + visited];
+  // The visited sampler follows the search's trim in the same word, so each code is a register that
+  // loads the search's next trim. A skipped sampler returns to the zero of the start.
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      sampler_trim <= '0;
+    end else begin
+      for (int each = 0; each < LANES; each++) begin
+        for (int visited = 0; visited < 4; visited++) begin
+          if (active_next && lane_next == LANE_BITS'(each) && sampler_next == 2'(visited))
+            sampler_trim[each][visited] <= trim_next;
+          else if (start || (skip && lane == LANE_BITS'(each) && sampler == 2'(visited)))
+            sampler_trim[each][visited] <= 5'd0;
+        end
+      end
     end
   end
 
