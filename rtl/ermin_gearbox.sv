@@ -104,12 +104,18 @@ module ermin_gearbox #(
       read_word = read_word | ({16{read_slot[index]}} & {memory_high[index], memory_low[index]});
   end
 
+  // The word register takes the next slot on every edge, also while the slot is being written, since
+  // every reader takes the word only with word_valid.
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) word <= 16'd0;
+    else        word <= read_word;
+  end
+
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
       write_pointer_sync[0] <= '0;
       write_pointer_sync[1] <= '0;
       read_pointer          <= '0;
-      word                  <= 16'd0;
       word_valid            <= 1'b0;
     end else if (flush) begin
       write_pointer_sync[0] <= '0;
@@ -120,10 +126,7 @@ module ermin_gearbox #(
       write_pointer_sync[0] <= write_pointer;
       write_pointer_sync[1] <= write_pointer_sync[0];
       word_valid            <= do_read;
-      if (do_read) begin
-        word         <= read_word;
-        read_pointer <= johnson_next(read_pointer);
-      end
+      if (do_read) read_pointer <= johnson_next(read_pointer);
     end
   end
 

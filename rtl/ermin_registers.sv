@@ -96,8 +96,16 @@ module ermin_registers
   localparam logic [7:0] ADDR_HS_SETTLE            = 8'h16;
   localparam logic [7:0] ADDR_LANE_BASE      = 8'h20;
 
+  // writes above the maximum load the maximum, so the bits above it stay zero
+  localparam int EDGE_VOTE_BITS = $clog2(EDGE_VOTE_WORDS_MAX + 1);
+
   logic                  auto_train;
+  logic [EDGE_VOTE_BITS-1:0] edge_vote_value;
   logic                  auto_pending;
+  // the three flags that a lane raises for one word, held until written with ones
+  logic [LANES-1:0]      sticky_sync_timeout;
+  logic [LANES-1:0]      sticky_abort;
+  logic [LANES-1:0]      sticky_late_entry;
   logic [LANES-1:0][7:0] sticky;
   logic [31:0]           clock_bursts;
   logic                  clock_bursts_full;
@@ -126,6 +134,17 @@ module ermin_registers
       lane_selected[lane] = lane_window && int'(reg_addr[7:3]) - int'(ADDR_LANE_BASE[7:3]) == lane;
   end
 
+  assign edge_vote_words = 8'(edge_vote_value);
+
+  always_comb begin
+    sticky = '0;
+    for (int lane = 0; lane < LANES; lane++) begin
+      sticky[lane][FLAG_SYNC_TIMEOUT] = sticky_sync_timeout[lane];
+      sticky[lane][FLAG_ABORT]        = sticky_abort[lane];
+      sticky[lane][FLAG_LATE_ENTRY]   = sticky_late_entry[lane];
+    end
+  end
+
   assign {clock_bursts_full, clock_bursts_next} = {1'b0, clock_bursts} + 33'd1;
 
   // writes
@@ -151,9 +170,11 @@ module ermin_registers
       phase_ratio        <= 5'(PHASE_RATIO_RESET);
       track_gain         <= {4'(TRACK_RATE_SHIFT_RESET), 4'(TRACK_FULL_CODES_RESET)};
       track_steps_max    <= 4'(TRACK_STEPS_MAX_RESET);
-      edge_vote_words    <= 8'(EDGE_VOTE_WORDS_RESET);
+      edge_vote_value    <= EDGE_VOTE_BITS'(EDGE_VOTE_WORDS_RESET);
       settle_words       <= 8'(HS_SETTLE_WORDS_RESET);
-      sticky             <= '0;
+      sticky_sync_timeout <= '0;
+      sticky_abort        <= '0;
+      sticky_late_entry   <= '0;
       clock_bursts       <= 32'd0;
     end else begin
       // training starts once after reset when auto_train is set
@@ -162,9 +183,15 @@ module ermin_registers
       error_clear  <= '0;
 
       for (int lane = 0; lane < LANES; lane++) begin
-        sticky[lane] <= sticky[lane] | (8'(sync_timeout[lane]) << FLAG_SYNC_TIMEOUT)
-                      | (8'(aborted[lane]) << FLAG_ABORT) | (8'(late_entry[lane]) << FLAG_LATE_ENTRY);
-        if (reg_write && lane_selected[lane] && lane_select[0]) sticky[lane] <= sticky[lane] & ~reg_wdata[7:0];
+        if (reg_write && lane_selected[lane] && lane_select[0]) begin
+          sticky_sync_timeout[lane] <= sticky_sync_timeout[lane] && !reg_wdata[FLAG_SYNC_TIMEOUT];
+          sticky_abort[lane]        <= sticky_abort[lane] && !reg_wdata[FLAG_ABORT];
+          sticky_late_entry[lane]   <= sticky_late_entry[lane] && !reg_wdata[FLAG_LATE_ENTRY];
+        end else begin
+          sticky_sync_timeout[lane] <= sticky_sync_timeout[lane] || sync_timeout[lane];
+          sticky_abort[lane]        <= sticky_abort[lane] || aborted[lane];
+          sticky_late_entry[lane]   <= sticky_late_entry[lane] || late_entry[lane];
+        end
         if (reg_write && lane_selected[lane] && lane_select[1]) error_clear[lane] <= 1'b1;
       end
       if (clock_burst && !clock_bursts_full) clock_bursts <= clock_bursts_next;
@@ -191,7 +218,8 @@ module ermin_registers
       if (reg_write && address_select[ADDR_TRACK_GAIN[4:0]])     track_gain         <= reg_wdata[7:0];
       if (reg_write && address_select[ADDR_TRACK_STEPS_MAX[4:0]]) track_steps_max   <= reg_wdata[3:0];
       if (reg_write && address_select[ADDR_EDGE_VOTE_WORDS[4:0]])
-        edge_vote_words <= (reg_wdata[7:0] > 8'(EDGE_VOTE_WORDS_MAX)) ? 8'(EDGE_VOTE_WORDS_MAX) : reg_wdata[7:0];
+        edge_vote_value <= (reg_wdata[7:0] > 8'(EDGE_VOTE_WORDS_MAX)) ? EDGE_VOTE_BITS'(EDGE_VOTE_WORDS_MAX)
+                                                                        : EDGE_VOTE_BITS'(reg_wdata[7:0]);
       if (reg_write && address_select[ADDR_HS_SETTLE[4:0]])      settle_words       <= reg_wdata[7:0];
     end
   end
