@@ -118,6 +118,9 @@ module ermin_registers
   logic [31:0]           address_select;
   logic [7:0]            lane_select;
   logic [LANES-1:0]      lane_selected;
+  // a lane's eyes are read whole, since Icarus takes no variable index ahead of a constant one
+  logic [1:0][9:0]       lane_eye_left;
+  logic [1:0][9:0]       lane_eye_right;
 
   function automatic logic [31:0] pack_trims(input logic [3:0][4:0] trims);
     return {3'd0, trims[3], 3'd0, trims[2], 3'd0, trims[1], 3'd0, trims[0]};
@@ -137,12 +140,9 @@ module ermin_registers
   assign edge_vote_words = 8'(edge_vote_value);
 
   always_comb begin
-    sticky = '0;
-    for (int lane = 0; lane < LANES; lane++) begin
-      sticky[lane][FLAG_SYNC_TIMEOUT] = sticky_sync_timeout[lane];
-      sticky[lane][FLAG_ABORT]        = sticky_abort[lane];
-      sticky[lane][FLAG_LATE_ENTRY]   = sticky_late_entry[lane];
-    end
+    for (int lane = 0; lane < LANES; lane++)
+      sticky[lane] = (8'(sticky_sync_timeout[lane]) << FLAG_SYNC_TIMEOUT) | (8'(sticky_abort[lane]) << FLAG_ABORT)
+                   | (8'(sticky_late_entry[lane]) << FLAG_LATE_ENTRY);
   end
 
   assign {clock_bursts_full, clock_bursts_next} = {1'b0, clock_bursts} + 33'd1;
@@ -261,8 +261,10 @@ module ermin_registers
       lane_value |= {32{lane_selected[lane] && lane_select[3]}} & pack_trims(phase_trim[lane]);
       lane_value |= {32{lane_selected[lane] && lane_select[4]}} & pack_trims(sampler_trim[lane]);
       lane_value |= {32{lane_selected[lane] && lane_select[5]}} & {7'd0, lane_second[lane], 7'd0, lane_first[lane]};
-      lane_value |= {32{lane_selected[lane] && lane_select[6]}} & {6'd0, eye_right[lane][0], 6'd0, eye_left[lane][0]};
-      lane_value |= {32{lane_selected[lane] && lane_select[7]}} & {6'd0, eye_right[lane][1], 6'd0, eye_left[lane][1]};
+      lane_eye_left  = eye_left[lane];
+      lane_eye_right = eye_right[lane];
+      lane_value |= {32{lane_selected[lane] && lane_select[6]}} & {6'd0, lane_eye_right[0], 6'd0, lane_eye_left[0]};
+      lane_value |= {32{lane_selected[lane] && lane_select[7]}} & {6'd0, lane_eye_right[1], 6'd0, lane_eye_left[1]};
     end
 
     read_value = global_value | lane_value;

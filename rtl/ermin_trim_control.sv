@@ -137,17 +137,15 @@ module ermin_trim_control #(
 
   // The visited sampler follows the search's trim in the same word, so each code is a register that
   // loads the search's next trim. A skipped sampler returns to the zero of the start.
-  always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n) begin
-      sampler_trim <= '0;
-    end else begin
-      for (int each = 0; each < LANES; each++) begin
-        for (int visited = 0; visited < 4; visited++) begin
-          if (active_next && lane_next == LANE_BITS'(each) && sampler_next == 2'(visited))
-            sampler_trim[each][visited] <= trim_next;
-          else if (start || (skip && lane == LANE_BITS'(each) && sampler == 2'(visited)))
-            sampler_trim[each][visited] <= 5'd0;
-        end
+  for (genvar each = 0; each < LANES; each++) begin : lanes
+    for (genvar visited = 0; visited < 4; visited++) begin : samplers
+      always_ff @(posedge wclk or negedge rst_n) begin
+        if (!rst_n)
+          sampler_trim[each][visited] <= 5'd0;
+        else if (active_next && lane_next == LANE_BITS'(each) && sampler_next == 2'(visited))
+          sampler_trim[each][visited] <= trim_next;
+        else if (start || (skip && lane == LANE_BITS'(each) && sampler == 2'(visited)))
+          sampler_trim[each][visited] <= 5'd0;
       end
     end
   end
