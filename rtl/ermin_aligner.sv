@@ -28,12 +28,33 @@ module ermin_aligner
   logic [15:0] previous;
   logic [15:0] older;
   logic [31:0] window;
-  logic [47:0] history;
+  logic [31:0] taken;
+  // leader zeros below each offset, within the previous word and above it in the older word
+  logic [15:0] previous_clear;
+  logic [15:0] older_clear;
   logic        match;
   logic [3:0]  match_offset;
 
-  assign window  = {word, previous};
-  assign history = {word, previous, older};
+  assign window = {word, previous};
+  assign taken  = {previous, older};
+
+  // The aligned word is cut from the two words taken last, with the offset that the lock loaded on
+  // the same edge, so one shifter serves both the first word and the rest.
+  assign aligned = taken[5'(offset) +: 16];
+
+  always_comb begin
+    logic run;
+    run = 1'b1;
+    for (int position = 0; position < 16; position++) begin
+      previous_clear[position] = run;
+      run = run && !previous[position];
+    end
+    run = 1'b1;
+    for (int position = 15; position >= 0; position--) begin
+      run = run && !older[position];
+      older_clear[position] = run;
+    end
+  end
 
   always_comb begin
     match        = 1'b0;
@@ -42,7 +63,7 @@ module ermin_aligner
       logic [7:0] same;
       same = ~(window[position +: 8] ^ SYNC_BYTE);
       if (((&same) || (relaxed && ((&(same | 8'hAA)) || (&(same | 8'h55)))))
-          && history[position +: 16] == 16'd0) begin
+          && previous_clear[position] && older_clear[position]) begin
         match        = 1'b1;
         match_offset = 4'(position);
       end
@@ -56,7 +77,6 @@ module ermin_aligner
       found         <= 1'b0;
       locked        <= 1'b0;
       offset        <= 4'd0;
-      aligned       <= 16'd0;
       aligned_valid <= 1'b0;
       aligned_first <= 1'b0;
     end else if (clear) begin
@@ -74,13 +94,11 @@ module ermin_aligner
         previous <= word;
         older    <= previous;
         if (locked) begin
-          aligned       <= window[5'(offset) +: 16];
           aligned_valid <= 1'b1;
         end else if (search && match) begin
           found         <= 1'b1;
           locked        <= 1'b1;
           offset        <= match_offset;
-          aligned       <= window[5'(match_offset) +: 16];
           aligned_valid <= 1'b1;
           aligned_first <= 1'b1;
         end

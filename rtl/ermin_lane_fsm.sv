@@ -35,20 +35,20 @@ module ermin_lane_fsm
   output logic        edes_en,
   output logic        div_rstb,
 
+  output logic        request_first,
   output logic        sync_timeout,
   output logic        aborted,
   output logic        late_entry
 );
 
   lane_state_t state_next;
-  logic [7:0]  sync_words;
-  logic        request_first;
+  // words since the entry into SYNC or DATA, read only in the state that it entered
+  logic [7:0]  state_words;
   logic        abort_next;
   logic        timeout_next;
   logic        ready;
   logic        hold_dividers;
   logic        open_taps;
-  logic [7:0]  data_words;
   logic        edge_closing;
 
   // next state
@@ -84,7 +84,7 @@ module ermin_lane_fsm
           abort_next = !hold_sync || (lp_accepted_next != LP_11);
         end else if (!hold_sync && sync_found) begin
           state_next = LANE_DATA;
-        end else if (!hold_sync && sync_words >= sync_timeout_words) begin
+        end else if (!hold_sync && state_words >= sync_timeout_words) begin
           state_next   = LANE_STOP;
           timeout_next = 1'b1;
         end
@@ -108,7 +108,7 @@ module ermin_lane_fsm
 
   // the edge tap closes edge_vote_words words after the entry into DATA
   assign edge_closing = (state_next == LANE_DATA)
-                     && ((state != LANE_DATA) ? (edge_vote_words == 8'd0) : (data_words + 8'd1 >= edge_vote_words));
+                     && ((state != LANE_DATA) ? (edge_vote_words == 8'd0) : (state_words + 8'd1 >= edge_vote_words));
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -120,11 +120,10 @@ module ermin_lane_fsm
       ddes_en       <= 1'b0;
       edes_en       <= 1'b0;
       div_rstb      <= 1'b0;
-      sync_words    <= 8'd0;
-      data_words    <= 8'd0;
+      state_words   <= 8'd0;
       request_first <= 1'b0;
       sync_timeout  <= 1'b0;
-      aborted         <= 1'b0;
+      aborted       <= 1'b0;
       late_entry    <= 1'b0;
     end else begin
       state         <= state_next;
@@ -135,13 +134,13 @@ module ermin_lane_fsm
       edes_en       <= (state_next == LANE_SYNC) || (state_next == LANE_DATA && etap_en && !edge_closing);
       request_first <= (state_next == LANE_REQUEST) && (state != LANE_REQUEST);
       sync_timeout  <= timeout_next;
-      aborted         <= abort_next;
+      aborted       <= abort_next;
       late_entry    <= 1'b0;
 
-      if (state_next == LANE_SYNC && state != LANE_SYNC) sync_words <= 8'd0;
-      else if (sync_words != 8'hFF)                      sync_words <= sync_words + 8'd1;
-      if (state_next == LANE_DATA && state != LANE_DATA) data_words <= 8'd0;
-      else if (data_words != 8'hFF)                      data_words <= data_words + 8'd1;
+      if (state_next != state && (state_next == LANE_SYNC || state_next == LANE_DATA))
+        state_words <= 8'd0;
+      else if (state_words != 8'hFF)
+        state_words <= state_words + 8'd1;
 
       // taps
       if (edge_closing) etap_en <= 1'b0;

@@ -92,7 +92,7 @@ module ermin_lane_logic
   logic        sync_found;
   logic        burst_clear;
   lane_state_t lane_state;
-  lane_state_t state_previous;
+  logic        request_first;
 
   logic        data_not_empty;
   logic        edge_not_empty;
@@ -102,9 +102,9 @@ module ermin_lane_logic
   logic        edge_valid;
   logic        paired;
 
+  logic        locked;
   // the checker needs only the parity of the bit offset, the rest is kept for debug reads
   /* verilator lint_off UNUSEDSIGNAL */
-  logic        locked;
   logic [3:0]  offset;
   /* verilator lint_on UNUSEDSIGNAL */
   logic [15:0] aligned;
@@ -112,6 +112,10 @@ module ermin_lane_logic
   logic        aligned_first;
 
   logic [3:0]  cal_words;
+  logic        data_zero;
+  logic        settled;
+  logic [7:0]  sync_index;
+  logic [7:0]  strict_index;
   logic        in_sync;
   logic        leader_seen;
   logic        early_for_relaxed;
@@ -131,7 +135,7 @@ module ermin_lane_logic
     .wclk, .rst_n, .lp_sampled, .lp_accepted_next, .lp_accept_event, .sync_found, .hold_sync,
     .sync_timeout_words, .div_reset_words, .edge_vote_words, .gate_en, .gate_en_next, .closed_words_next,
     .state(lane_state), .active_next, .term_en, .ctle_en, .dtap_en, .etap_en, .ddes_en, .edes_en, .div_rstb,
-    .sync_timeout, .aborted, .late_entry
+    .request_first, .sync_timeout, .aborted, .late_entry
   );
 
   // Compare with package constants here, not in port expressions, where Icarus takes them for implicit nets.
@@ -140,14 +144,9 @@ module ermin_lane_logic
   assign search  = in_sync && !hold_sync && leader_seen && (!relaxed_sync || !early_for_relaxed);
   assign payload_votes = (lane_state == LANE_DATA) && etap_en;
 
-  always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n) state_previous <= LANE_STOP;
-    else        state_previous <= lane_state;
-  end
-
   // The burst results are cleared on entry into REQUEST, or once the sequencer has read them if it
-  // is still reading then, and at the latest on entry into SYNC.
-  assign request_entry = (lane_state == LANE_REQUEST) && (state_previous == LANE_STOP);
+  // is still reading then, and at the latest on entry into SYNC. REQUEST is entered only from STOP.
+  assign request_entry = request_first;
   assign burst_clear   = (request_entry || clear_pending) && (!results_hold || in_sync);
 
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -189,32 +188,31 @@ module ermin_lane_logic
     .burst_errors_odd(errors_odd), .burst_words(payload_words)
   );
 
+  // One count of SYNC's data words serves the stuck check and the vote counter's leader, since
+  // every data word of SYNC is read with its edge word: the taps open and close together outside DATA.
+  assign data_zero = (data_word == 16'h0000);
+  assign settled   = (sync_index >= settle_words);
+
   ermin_vote_counter votes (
-    .wclk, .rst_n, .burst_clear, .in_sync, .check_e2, .sync_found, .payload_votes,
-    .window_words, .settle_words, .data_word, .data_valid, .edge_word, .edge_valid,
+    .wclk, .rst_n, .burst_clear, .in_sync, .check_e2, .locked, .settled, .payload_votes,
+    .window_words, .data_word, .data_zero, .data_valid, .edge_word, .edge_valid,
     .late_even, .early_even, .late_odd, .early_odd, .mismatches, .agree_words, .armed(leader_seen),
     .leader_spare
   );
 
+  // the aligner locks with its found pulse, so synced follows one word later
+  assign synced = locked && !sync_found;
+
   always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n) begin
-      participated <= 1'b0;
-      synced       <= 1'b0;
-    end else if (burst_clear) begin
-      participated <= 1'b0;
-      synced       <= 1'b0;
-    end else begin
-      if (lane_state == LANE_SYNC) participated <= 1'b1;
-      if (sync_found)         synced <= 1'b1;
-    end
+    if (!rst_n)                  participated <= 1'b0;
+    else if (burst_clear)        participated <= 1'b0;
+    else if (in_sync)            participated <= 1'b1;
   end
 
   // The relaxed sync of the eye sweep takes four bits of one phase, which the samplers' decisions on
   // LP-00 can mimic ahead of the leader. It is therefore searched only from a few words before the
   // latest word at which a strict sync of this training found the sync byte.
   localparam int RELAXED_EARLY_WORDS = 4;
-  logic [7:0] sync_index;
-  logic [7:0] strict_index;
 
   assign early_for_relaxed = int'(sync_index) + RELAXED_EARLY_WORDS < int'(strict_index);
 
@@ -237,27 +235,28 @@ module ermin_lane_logic
   // A sweep burst holds the lane in SYNC from the leader to LP-11, so a healthy lane's sync byte and
   // payload give many data words that hold both levels. Stuck HS data gives none, and the samplers'
   // decisions on LP-00 and LP-11 at the ends give a few at most. The settle words are not counted.
+  // both counts saturate at the value that they are compared with
   localparam int STUCK_VARIED_WORDS = 20;
   localparam int STUCK_SYNC_WORDS = 32;
-  logic [7:0] settled_words;
-  logic [7:0] varied_words;
+  logic [5:0] settled_words;
+  logic [4:0] varied_words;
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      settled_words <= 8'd0;
-      varied_words  <= 8'd0;
+      settled_words <= 6'd0;
+      varied_words  <= 5'd0;
     end else if (burst_clear) begin
-      settled_words <= 8'd0;
-      varied_words  <= 8'd0;
-    end else if (in_sync && data_valid && sync_index >= settle_words) begin
-      if (settled_words != 8'hFF) settled_words <= settled_words + 8'd1;
-      if (data_word != 16'h0000 && data_word != 16'hFFFF && varied_words != 8'hFF)
-        varied_words <= varied_words + 8'd1;
+      settled_words <= 6'd0;
+      varied_words  <= 5'd0;
+    end else if (in_sync && data_valid && settled) begin
+      if (settled_words != 6'(STUCK_SYNC_WORDS)) settled_words <= settled_words + 6'd1;
+      if (!data_zero && data_word != 16'hFFFF && varied_words != 5'(STUCK_VARIED_WORDS))
+        varied_words <= varied_words + 5'd1;
     end
   end
 
-  assign stuck_data = participated && int'(settled_words) >= STUCK_SYNC_WORDS
-                   && int'(varied_words) < STUCK_VARIED_WORDS;
+  assign stuck_data = participated && (settled_words == 6'(STUCK_SYNC_WORDS))
+                   && (varied_words != 5'(STUCK_VARIED_WORDS));
 
   // sampler trim, observed once cal has been on for CAL_SKIP_WORDS words of this burst
   always_ff @(posedge wclk or negedge rst_n) begin
