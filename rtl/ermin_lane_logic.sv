@@ -221,10 +221,8 @@ module ermin_lane_logic
       sync_index   <= 8'd0;
       strict_index <= 8'd0;
     end else begin
-      if (burst_clear)
-        sync_index <= 8'd0;
-      else if (in_sync && data_valid && sync_index != 8'hFF)
-        sync_index <= sync_index + 8'd1;
+      if (burst_clear) sync_index <= 8'd0;
+      else             sync_index <= sync_index + 8'(in_sync && data_valid && sync_index != 8'hFF);
       if (trim_start)
         strict_index <= 8'd0;
       else if (sync_found && !relaxed_sync && sync_index > strict_index)
@@ -240,6 +238,9 @@ module ermin_lane_logic
   localparam int STUCK_SYNC_WORDS = 32;
   logic [5:0] settled_words;
   logic [4:0] varied_words;
+  logic       counted;
+
+  assign counted = in_sync && data_valid && settled;
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -248,10 +249,10 @@ module ermin_lane_logic
     end else if (burst_clear) begin
       settled_words <= 6'd0;
       varied_words  <= 5'd0;
-    end else if (in_sync && data_valid && settled) begin
-      if (settled_words != 6'(STUCK_SYNC_WORDS)) settled_words <= settled_words + 6'd1;
-      if (!data_zero && data_word != 16'hFFFF && varied_words != 5'(STUCK_VARIED_WORDS))
-        varied_words <= varied_words + 5'd1;
+    end else begin
+      settled_words <= settled_words + 6'(counted && settled_words != 6'(STUCK_SYNC_WORDS));
+      varied_words  <= varied_words + 5'(counted && !data_zero && data_word != 16'hFFFF
+                                         && varied_words != 5'(STUCK_VARIED_WORDS));
     end
   end
 
@@ -265,8 +266,8 @@ module ermin_lane_logic
       cal_words <= 4'd0;
     end else begin
       cal <= cal_request && in_sync && gate_en && gate_en_next;
-      if (!cal)                                    cal_words <= 4'd0;
-      else if (cal_words != 4'(CAL_SKIP_WORDS))    cal_words <= cal_words + 4'd1;
+      if (!cal) cal_words <= 4'd0;
+      else      cal_words <= cal_words + 4'(cal_words != 4'(CAL_SKIP_WORDS));
     end
   end
 

@@ -82,60 +82,58 @@ module ermin_prbs_check (
   assign burst_errors_odd  = {15'd0, burst_odd};
   assign burst_words       = {8'd0, words};
 
+  // history of the last aligned word, the only register here that holds between words
+  always_ff @(posedge wclk) begin
+    if (aligned_valid) begin
+      history_low  <= bits_low[7:1];
+      history_high <= bits_high[7:1];
+    end
+  end
+
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      history_low       <= 7'd0;
-      history_high      <= 7'd0;
-      words_seen        <= 2'd0;
-      ended             <= 1'b0;
-      pending_valid     <= 2'b00;
-      pending_count     <= '0;
-      pending_even      <= 2'b00;
-      pending_odd       <= 2'b00;
-      error_total       <= 32'd0;
-      burst_even        <= 1'b0;
-      burst_odd         <= 1'b0;
-      words             <= 8'd0;
+      words_seen    <= 2'd0;
+      ended         <= 1'b0;
+      pending_valid <= 2'b00;
+      pending_count <= '0;
+      pending_even  <= 2'b00;
+      pending_odd   <= 2'b00;
+      burst_even    <= 1'b0;
+      burst_odd     <= 1'b0;
+      words         <= 8'd0;
+    end else if (burst_clear) begin
+      words_seen    <= 2'd0;
+      ended         <= 1'b0;
+      pending_valid <= 2'b00;
+      burst_even    <= 1'b0;
+      burst_odd     <= 1'b0;
+      words         <= 8'd0;
     end else begin
-      if (burst_clear) begin
-        words_seen        <= 2'd0;
-        ended             <= 1'b0;
-        pending_valid     <= 2'b00;
-        burst_even        <= 1'b0;
-        burst_odd         <= 1'b0;
-        words             <= 8'd0;
-      end else if (aligned_valid) begin
-        history_low  <= bits_low[7:1];
-        history_high <= bits_high[7:1];
-        if (aligned_first)            words_seen <= 2'd1;
-        else if (words_seen == 2'd1)  words_seen <= 2'd2;
+      if (aligned_valid && aligned_first)          words_seen <= 2'd1;
+      else if (aligned_valid && words_seen == 2'd1) words_seen <= 2'd2;
 
-        if (checking && constant_word) begin
-          ended         <= 1'b1;
-          pending_valid <= 2'b00;
-        end else if (checking) begin
-          pending_valid <= {pending_valid[0], 1'b1};
-          pending_count <= {pending_count[0], count};
-          pending_even  <= {pending_even[0], any_even};
-          pending_odd   <= {pending_odd[0], any_odd};
-        end
-
-        if (commit) begin
-          if (pending_even[1]) burst_even <= 1'b1;
-          if (pending_odd[1])  burst_odd  <= 1'b1;
-          if (words != 8'hFF)  words      <= words + 8'd1;
-        end
+      if (checking && constant_word) begin
+        ended         <= 1'b1;
+        pending_valid <= 2'b00;
+      end else if (checking) begin
+        pending_valid <= {pending_valid[0], 1'b1};
+        pending_count <= {pending_count[0], count};
+        pending_even  <= {pending_even[0], any_even};
+        pending_odd   <= {pending_odd[0], any_odd};
       end
 
-      if (total_clear) begin
-        error_total <= 32'd0;
-      end else if (commit) begin
-        if (!(&error_total[31:4]))
-          error_total <= error_total + 32'(pending_count[1]);
-        else
-          error_total <= 32'hFFFF_FFFF;
-      end
+      if (commit && pending_even[1]) burst_even <= 1'b1;
+      if (commit && pending_odd[1])  burst_odd  <= 1'b1;
+      words <= words + 8'(commit && words != 8'hFF);
     end
+  end
+
+  // Every error count is below 17, so the total saturates once its top 28 bits are all ones.
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n)                               error_total <= 32'd0;
+    else if (total_clear)                     error_total <= 32'd0;
+    else if (commit && (&error_total[31:4]))  error_total <= 32'hFFFF_FFFF;
+    else                                      error_total <= error_total + 32'(commit ? pending_count[1] : 5'd0);
   end
 
 endmodule

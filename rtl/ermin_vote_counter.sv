@@ -40,17 +40,16 @@ module ermin_vote_counter (
   // words in a row.
   logic [1:0]  zero_run;
   logic        before_sync;
-  // A word's votes are added at the next word, which may drop them or give the look-ahead bit
-  // that bit 15 needs in E2. The word's own fifteen E2 votes are counted on arrival, so this takes
-  // check_e2 to hold from one word to the next, as it does since the sequencer moves it only in the
-  // burst gap.
-  logic [3:0]  staged_late_even;
-  logic [3:0]  staged_early_even;
-  logic [3:0]  staged_late_odd;
-  logic [3:0]  staged_early_odd;
-  logic        staged_counts;
+  logic        counts;
+  logic        drop;
+  logic        window_open;
+  logic        window_restart;
+  // The gearboxes hold a word until the next one is read, so these give bit 15 of the word before
+  // the one on the inputs without an enable.
   logic        data_last;
   logic        edge_last;
+  logic        last_counts;
+  logic [15:0] mismatch_bits;
   // bits before and after each edge sample, oldest first
   logic [16:0] bit_sequence;
   logic [15:0] late_bits;
@@ -66,19 +65,25 @@ module ermin_vote_counter (
   logic [3:0]  add_late_odd;
   logic [3:0]  add_early_odd;
 
-  assign before_sync  = in_sync && !locked;
-  assign mismatches   = {7'd0, mismatch_total};
-  assign mismatch_sum = {1'b0, mismatch_total} + {5'd0, mismatch_count};
+  assign mismatches  = {7'd0, mismatch_total};
+  assign before_sync = in_sync && !locked;
+  assign counts      = data_valid && armed && edge_valid && (before_sync || payload_votes);
+  // a zero word before the sync byte drops the votes so far, which LP-00 may have cast
+  assign drop        = data_valid && before_sync && data_zero;
 
-  // votes of the arriving word, bit 15 of E2 left to the next word
-  assign bit_sequence = check_e2 ? {1'b0, data_word} : {data_word, data_last};
+  // A word votes on arrival. Its bit 15 in E2 waits for the next word's bit 0, which takes check_e2
+  // to hold from one word to the next, as it does since the sequencer moves it only in the burst gap.
+  assign bit_sequence  = check_e2 ? {1'b0, data_word} : {data_word, data_last};
+  assign mismatch_bits = data_word ^ edge_word;
 
   always_comb begin
     for (int bit_index = 0; bit_index < 16; bit_index++) begin
-      late_bits[bit_index]  = (bit_sequence[bit_index] != bit_sequence[bit_index + 1])
-                           && (edge_word[bit_index] == bit_sequence[bit_index + 1]);
-      early_bits[bit_index] = (bit_sequence[bit_index] != bit_sequence[bit_index + 1])
-                           && (edge_word[bit_index] != bit_sequence[bit_index + 1]);
+      logic change;
+      logic away;
+      change = bit_sequence[bit_index] != bit_sequence[bit_index + 1];
+      away   = mismatch_bits[bit_index] ^ check_e2;
+      late_bits[bit_index]  = counts && change && !away;
+      early_bits[bit_index] = counts && change && away;
     end
     if (check_e2) begin
       late_bits[15]  = 1'b0;
@@ -98,12 +103,14 @@ module ermin_vote_counter (
 
     mismatch_count = 5'd0;
     for (int bit_index = 0; bit_index < 16; bit_index++)
-      mismatch_count = mismatch_count + 5'(data_word[bit_index] ^ edge_word[bit_index]);
+      mismatch_count = mismatch_count + 5'(mismatch_bits[bit_index]);
   end
 
-  // E2 vote of the staged word's bit 15
-  assign late_last  = check_e2 && (data_last != data_word[0]) && (edge_last == data_word[0]);
-  assign early_last = check_e2 && (data_last != data_word[0]) && (edge_last != data_word[0]);
+  // E2 vote of the last word's bit 15, dropped with the rest
+  assign late_last  = data_valid && last_counts && check_e2 && !drop && (data_last != data_word[0])
+                   && (edge_last == data_word[0]);
+  assign early_last = data_valid && last_counts && check_e2 && !drop && (data_last != data_word[0])
+                   && (edge_last != data_word[0]);
 
   function automatic logic [7:0] add_saturate8(input logic [7:0] value, input logic [3:0] step,
                                                 input logic carry);
@@ -112,17 +119,14 @@ module ermin_vote_counter (
     return sum[8] ? 8'hFF : sum[7:0];
   endfunction
 
-  // The staged votes and the last bits need no clear, since no word votes before armed is set and
-  // the word that sets it is all zero.
+  // agreement window, restarted by a zero word that comes before it has filled
+  assign window_open    = data_valid && armed && in_sync && edge_valid && agree_words < window_words;
+  assign window_restart = window_open && data_zero;
+  assign mismatch_sum   = {1'b0, mismatch_total} + {5'd0, window_open ? mismatch_count : 5'd0};
+
   always_ff @(posedge wclk) begin
-    if (data_valid) begin
-      staged_late_even  <= add_late_even;
-      staged_early_even <= add_early_even;
-      staged_late_odd   <= add_late_odd;
-      staged_early_odd  <= add_early_odd;
-      data_last         <= data_word[15];
-      edge_last         <= edge_word[15];
-    end
+    data_last <= data_word[15];
+    edge_last <= edge_word[15];
   end
 
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -130,7 +134,7 @@ module ermin_vote_counter (
       armed          <= 1'b0;
       leader_spare   <= 1'b0;
       zero_run       <= 2'd0;
-      staged_counts  <= 1'b0;
+      last_counts    <= 1'b0;
       late_even      <= 8'd0;
       early_even     <= 8'd0;
       late_odd       <= 8'd0;
@@ -141,31 +145,23 @@ module ermin_vote_counter (
       armed          <= 1'b0;
       leader_spare   <= 1'b0;
       zero_run       <= 2'd0;
-      staged_counts  <= 1'b0;
+      last_counts    <= 1'b0;
       late_even      <= 8'd0;
       early_even     <= 8'd0;
       late_odd       <= 8'd0;
       early_odd      <= 8'd0;
       mismatch_total <= 9'd0;
       agree_words    <= 8'd0;
-    end else if (data_valid) begin
-      // a zero word before the sync byte drops the votes so far, which LP-00 may have cast
-      if (before_sync && data_zero) begin
-        late_even  <= 8'd0;
-        early_even <= 8'd0;
-        late_odd   <= 8'd0;
-        early_odd  <= 8'd0;
-      end else if (staged_counts) begin
-        late_even  <= add_saturate8(late_even, staged_late_even, 1'b0);
-        early_even <= add_saturate8(early_even, staged_early_even, 1'b0);
-        late_odd   <= add_saturate8(late_odd, staged_late_odd, late_last);
-        early_odd  <= add_saturate8(early_odd, staged_early_odd, early_last);
-      end
+    end else begin
+      late_even  <= add_saturate8(drop ? 8'd0 : late_even, add_late_even, 1'b0);
+      early_even <= add_saturate8(drop ? 8'd0 : early_even, add_early_even, 1'b0);
+      late_odd   <= add_saturate8(drop ? 8'd0 : late_odd, add_late_odd, late_last);
+      early_odd  <= add_saturate8(drop ? 8'd0 : early_odd, add_early_odd, early_last);
 
-      staged_counts <= armed && edge_valid && (before_sync || payload_votes);
+      if (data_valid) last_counts <= counts;
 
       // a third zero word before the sync byte shows the leader with a word to spare
-      if (in_sync && edge_valid) begin
+      if (data_valid && in_sync && edge_valid) begin
         if (settled && data_zero) begin
           if (zero_run != 2'd3) zero_run <= zero_run + 2'd1;
           if (zero_run != 2'd0) armed <= 1'b1;
@@ -175,16 +171,8 @@ module ermin_vote_counter (
         end
       end
 
-      // agreement window, restarted by a zero word that comes before it has filled
-      if (armed && in_sync && edge_valid && agree_words < window_words) begin
-        if (data_zero) begin
-          mismatch_total <= 9'd0;
-          agree_words    <= 8'd0;
-        end else begin
-          mismatch_total <= mismatch_sum[9] ? 9'h1FF : mismatch_sum[8:0];
-          agree_words    <= agree_words + 8'd1;
-        end
-      end
+      mismatch_total <= window_restart ? 9'd0 : (mismatch_sum[9] ? 9'h1FF : mismatch_sum[8:0]);
+      agree_words    <= window_restart ? 8'd0 : agree_words + 8'(window_open);
     end
   end
 
