@@ -83,11 +83,11 @@ module ermin_lane_logic
   localparam int CAL_SKIP_WORDS = 8;
 
   logic [1:0]  lp_sampled;
-  // the accepted state itself is only needed by the state machine, through its next value
+  // the state machine takes the sampled state with the accept event
   /* verilator lint_off UNUSEDSIGNAL */
   logic [1:0]  lp_accepted;
-  /* verilator lint_on UNUSEDSIGNAL */
   logic [1:0]  lp_accepted_next;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic        lp_accept_event;
   logic        sync_found;
   logic        burst_clear;
@@ -132,7 +132,7 @@ module ermin_lane_logic
   );
 
   ermin_lane_fsm fsm (
-    .wclk, .rst_n, .lp_sampled, .lp_accepted_next, .lp_accept_event, .sync_found, .hold_sync,
+    .wclk, .rst_n, .lp_sampled, .lp_accept_event, .sync_found, .hold_sync,
     .sync_timeout_words, .div_reset_words, .edge_vote_words, .gate_en, .gate_en_next, .closed_words_next,
     .state(lane_state), .active_next, .term_en, .ctle_en, .dtap_en, .etap_en, .ddes_en, .edes_en, .div_rstb,
     .request_first, .sync_timeout, .aborted, .late_entry
@@ -200,13 +200,18 @@ module ermin_lane_logic
     .leader_spare
   );
 
-  // the aligner locks with its found pulse, so synced follows one word later
-  assign synced = locked && !sync_found;
-
+  // synced is the aligner's lock a word later, registered since the sequencer's decisions start from it
   always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n)                  participated <= 1'b0;
-    else if (burst_clear)        participated <= 1'b0;
-    else if (in_sync)            participated <= 1'b1;
+    if (!rst_n) begin
+      participated <= 1'b0;
+      synced       <= 1'b0;
+    end else if (burst_clear) begin
+      participated <= 1'b0;
+      synced       <= 1'b0;
+    end else begin
+      if (in_sync) participated <= 1'b1;
+      if (locked)  synced       <= 1'b1;
+    end
   end
 
   // The relaxed sync of the eye sweep takes four bits of one phase, which the samplers' decisions on

@@ -22,6 +22,9 @@ module ermin_lp_filter
   logic [1:0] previous;
   logic [7:0] seen;
   logic [7:0] seen_next;
+  logic       changed;
+  logic       long_enough;
+  logic       seen_enough;
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -34,23 +37,27 @@ module ermin_lp_filter
 
   assign sampled = stages[LP_SYNC_STAGES-1];
 
+  // The count is tested a word ahead, so a write of filter_words takes effect one word later. The
+  // accept event starts the lane's longest path, through the shared clock gate into the sequencer.
   always_comb begin
-    if (sampled != previous)  seen_next = 8'd1;
-    else if (seen != 8'hFF)   seen_next = seen + 8'd1;
-    else                      seen_next = seen;
-    accept_event  = (seen_next >= filter_words) && (sampled != accepted);
+    changed       = (sampled != previous);
+    seen_next     = changed ? 8'd1 : seen + 8'(seen != 8'hFF);
+    long_enough   = changed ? (filter_words <= 8'd1) : seen_enough;
+    accept_event  = long_enough && (sampled != accepted);
     accepted_next = accept_event ? sampled : accepted;
   end
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      previous <= LP_11;
-      seen     <= 8'hFF;
-      accepted <= LP_11;
+      previous    <= LP_11;
+      seen        <= 8'hFF;
+      seen_enough <= 1'b1;
+      accepted    <= LP_11;
     end else begin
-      previous <= sampled;
-      seen     <= seen_next;
-      accepted <= accepted_next;
+      previous    <= sampled;
+      seen        <= seen_next;
+      seen_enough <= ({1'b0, seen_next} + 9'(seen_next != 8'hFF) >= {1'b0, filter_words});
+      accepted    <= accepted_next;
     end
   end
 

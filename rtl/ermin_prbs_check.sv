@@ -128,12 +128,13 @@ module ermin_prbs_check (
     end
   end
 
-  // Every error count is below 17, so the total saturates once its top 28 bits are all ones.
+  // Every error count is below 17, so the total saturates once its top 28 bits are all ones. The
+  // commit selects the sum only at the end, since it comes late from the constant-word test.
   always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n)                               error_total <= 32'd0;
-    else if (total_clear)                     error_total <= 32'd0;
-    else if (commit && (&error_total[31:4]))  error_total <= 32'hFFFF_FFFF;
-    else                                      error_total <= error_total + 32'(commit ? pending_count[1] : 5'd0);
+    if (!rst_n)                   error_total <= 32'd0;
+    else if (total_clear)         error_total <= 32'd0;
+    else if (commit)              error_total <= (&error_total[31:4]) ? 32'hFFFF_FFFF
+                                                                      : error_total + 32'(pending_count[1]);
   end
 
 endmodule
