@@ -15,11 +15,12 @@ module ermin_vote_counter (
   input  logic        burst_clear,
   input  logic        in_sync,
   input  logic        check_e2,
-  input  logic        sync_found,
+  input  logic        locked,
+  input  logic        settled,
   input  logic        payload_votes,
   input  logic [7:0]  window_words,
-  input  logic [7:0]  settle_words,
   input  logic [15:0] data_word,
+  input  logic        data_zero,
   input  logic        data_valid,
   input  logic [15:0] edge_word,
   input  logic        edge_valid,
@@ -37,18 +38,24 @@ module ermin_vote_counter (
   // which the samplers decide on their offsets. Arming on either would open the agreement window
   // on bits that carry no edge, so the leader is taken only after settle_words words, as two zero
   // words in a row.
-  logic [7:0]  sync_words;
-  logic        zero_before;
   logic [1:0]  zero_run;
-  logic        closed;
-  logic [15:0] staged_data;
-  logic [15:0] staged_edge;
-  logic        staged_prior;
-  logic        staged_counts;
+  logic        before_sync;
+  logic        counts;
+  logic        drop;
+  logic        window_open;
+  logic        window_restart;
+  // The gearboxes hold a word until the next one is read, so these give bit 15 of the word before
+  // the one on the inputs without an enable.
+  logic        data_last;
+  logic        edge_last;
+  logic        last_counts;
+  logic [15:0] mismatch_bits;
   // bits before and after each edge sample, oldest first
   logic [16:0] bit_sequence;
   logic [15:0] late_bits;
   logic [15:0] early_bits;
+  logic        late_last;
+  logic        early_last;
   logic [4:0]  mismatch_count;
   // the sequencer compares the mismatches only with an 8-bit limit, so 511 stands for any more
   logic [8:0]  mismatch_total;
@@ -58,18 +65,29 @@ module ermin_vote_counter (
   logic [3:0]  add_late_odd;
   logic [3:0]  add_early_odd;
 
-  assign mismatches   = {7'd0, mismatch_total};
-  assign mismatch_sum = {1'b0, mismatch_total} + {5'd0, mismatch_count};
+  assign mismatches  = {7'd0, mismatch_total};
+  assign before_sync = in_sync && !locked;
+  assign counts      = data_valid && armed && edge_valid && (before_sync || payload_votes);
+  // a zero word before the sync byte drops the votes so far, which LP-00 may have cast
+  assign drop        = data_valid && before_sync && data_zero;
 
-  // votes on the staged word, with the next data word as look-ahead
-  assign bit_sequence = check_e2 ? {data_word[0], staged_data} : {staged_data, staged_prior};
+  // A word votes on arrival. Its bit 15 in E2 waits for the next word's bit 0, which takes check_e2
+  // to hold from one word to the next, as it does since the sequencer moves it only in the burst gap.
+  assign bit_sequence  = check_e2 ? {1'b0, data_word} : {data_word, data_last};
+  assign mismatch_bits = data_word ^ edge_word;
 
   always_comb begin
     for (int bit_index = 0; bit_index < 16; bit_index++) begin
-      late_bits[bit_index]  = (bit_sequence[bit_index] != bit_sequence[bit_index + 1])
-                           && (staged_edge[bit_index] == bit_sequence[bit_index + 1]);
-      early_bits[bit_index] = (bit_sequence[bit_index] != bit_sequence[bit_index + 1])
-                           && (staged_edge[bit_index] != bit_sequence[bit_index + 1]);
+      logic change;
+      logic away;
+      change = bit_sequence[bit_index] != bit_sequence[bit_index + 1];
+      away   = mismatch_bits[bit_index] ^ check_e2;
+      late_bits[bit_index]  = counts && change && !away;
+      early_bits[bit_index] = counts && change && away;
+    end
+    if (check_e2) begin
+      late_bits[15]  = 1'b0;
+      early_bits[15] = 1'b0;
     end
 
     add_late_even  = 4'd0;
@@ -85,96 +103,76 @@ module ermin_vote_counter (
 
     mismatch_count = 5'd0;
     for (int bit_index = 0; bit_index < 16; bit_index++)
-      mismatch_count = mismatch_count + 5'(data_word[bit_index] ^ edge_word[bit_index]);
+      mismatch_count = mismatch_count + 5'(mismatch_bits[bit_index]);
   end
 
-  function automatic logic [7:0] add_saturate8(input logic [7:0] value, input logic [3:0] step);
+  // E2 vote of the last word's bit 15, dropped with the rest
+  assign late_last  = data_valid && last_counts && check_e2 && !drop && (data_last != data_word[0])
+                   && (edge_last == data_word[0]);
+  assign early_last = data_valid && last_counts && check_e2 && !drop && (data_last != data_word[0])
+                   && (edge_last != data_word[0]);
+
+  function automatic logic [7:0] add_saturate8(input logic [7:0] value, input logic [3:0] step,
+                                                input logic carry);
     logic [8:0] sum;
-    sum = {1'b0, value} + {5'd0, step};
+    sum = {1'b0, value} + {5'd0, step} + {8'd0, carry};
     return sum[8] ? 8'hFF : sum[7:0];
   endfunction
 
+  // agreement window, restarted by a zero word that comes before it has filled
+  assign window_open    = data_valid && armed && in_sync && edge_valid && agree_words < window_words;
+  assign window_restart = window_open && data_zero;
+  assign mismatch_sum   = {1'b0, mismatch_total} + {5'd0, window_open ? mismatch_count : 5'd0};
+
+  always_ff @(posedge wclk) begin
+    data_last <= data_word[15];
+    edge_last <= edge_word[15];
+  end
+
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      armed         <= 1'b0;
-      leader_spare  <= 1'b0;
-      sync_words    <= 8'd0;
-      zero_before   <= 1'b0;
-      zero_run      <= 2'd0;
-      closed        <= 1'b0;
-      staged_data   <= 16'd0;
-      staged_edge   <= 16'd0;
-      staged_prior  <= 1'b0;
-      staged_counts <= 1'b0;
-      late_even     <= 8'd0;
-      early_even    <= 8'd0;
-      late_odd      <= 8'd0;
-      early_odd     <= 8'd0;
+      armed          <= 1'b0;
+      leader_spare   <= 1'b0;
+      zero_run       <= 2'd0;
+      last_counts    <= 1'b0;
+      late_even      <= 8'd0;
+      early_even     <= 8'd0;
+      late_odd       <= 8'd0;
+      early_odd      <= 8'd0;
       mismatch_total <= 9'd0;
-      agree_words   <= 8'd0;
+      agree_words    <= 8'd0;
     end else if (burst_clear) begin
-      armed         <= 1'b0;
-      leader_spare  <= 1'b0;
-      sync_words    <= 8'd0;
-      zero_before   <= 1'b0;
-      zero_run      <= 2'd0;
-      closed        <= 1'b0;
-      staged_data   <= 16'd0;
-      staged_edge   <= 16'd0;
-      staged_prior  <= 1'b0;
-      staged_counts <= 1'b0;
-      late_even     <= 8'd0;
-      early_even    <= 8'd0;
-      late_odd      <= 8'd0;
-      early_odd     <= 8'd0;
+      armed          <= 1'b0;
+      leader_spare   <= 1'b0;
+      zero_run       <= 2'd0;
+      last_counts    <= 1'b0;
+      late_even      <= 8'd0;
+      early_even     <= 8'd0;
+      late_odd       <= 8'd0;
+      early_odd      <= 8'd0;
       mismatch_total <= 9'd0;
-      agree_words   <= 8'd0;
+      agree_words    <= 8'd0;
     end else begin
-      if (sync_found) closed <= 1'b1;
+      late_even  <= add_saturate8(drop ? 8'd0 : late_even, add_late_even, 1'b0);
+      early_even <= add_saturate8(drop ? 8'd0 : early_even, add_early_even, 1'b0);
+      late_odd   <= add_saturate8(drop ? 8'd0 : late_odd, add_late_odd, late_last);
+      early_odd  <= add_saturate8(drop ? 8'd0 : early_odd, add_early_odd, early_last);
 
-      if (data_valid) begin
-        // a zero word before the sync byte drops the votes so far, which LP-00 may have cast
-        if (in_sync && !closed && !sync_found && data_word == 16'd0) begin
-          late_even  <= 8'd0;
-          early_even <= 8'd0;
-          late_odd   <= 8'd0;
-          early_odd  <= 8'd0;
-        end else if (staged_counts) begin
-          late_even  <= add_saturate8(late_even, add_late_even);
-          early_even <= add_saturate8(early_even, add_early_even);
-          late_odd   <= add_saturate8(late_odd, add_late_odd);
-          early_odd  <= add_saturate8(early_odd, add_early_odd);
-        end
+      if (data_valid) last_counts <= counts;
 
-        staged_prior  <= staged_data[15];
-        staged_data   <= data_word;
-        staged_edge   <= edge_word;
-        staged_counts <= armed && edge_valid && ((in_sync && !closed && !sync_found) || payload_votes);
-
-        if (in_sync && edge_valid) begin
-          if (sync_words < settle_words) sync_words <= sync_words + 8'd1;
-          zero_before <= (sync_words >= settle_words) && (data_word == 16'd0);
-          if (zero_before && data_word == 16'd0) armed <= 1'b1;
-          // a third zero word before the sync byte shows the leader with a word to spare
-          if (sync_words >= settle_words && data_word == 16'd0) begin
-            if (zero_run != 2'd3) zero_run <= zero_run + 2'd1;
-            if (zero_run == 2'd2 && !closed && !sync_found) leader_spare <= 1'b1;
-          end else begin
-            zero_run <= 2'd0;
-          end
-        end
-
-        // agreement window, restarted by a zero word that comes before it has filled
-        if (armed && in_sync && edge_valid && agree_words < window_words) begin
-          if (data_word == 16'd0) begin
-            mismatch_total <= 9'd0;
-            agree_words    <= 8'd0;
-          end else begin
-            mismatch_total <= mismatch_sum[9] ? 9'h1FF : mismatch_sum[8:0];
-            agree_words <= agree_words + 8'd1;
-          end
+      // a third zero word before the sync byte shows the leader with a word to spare
+      if (data_valid && in_sync && edge_valid) begin
+        if (settled && data_zero) begin
+          if (zero_run != 2'd3) zero_run <= zero_run + 2'd1;
+          if (zero_run != 2'd0) armed <= 1'b1;
+          if (zero_run == 2'd2 && !locked) leader_spare <= 1'b1;
+        end else begin
+          zero_run <= 2'd0;
         end
       end
+
+      mismatch_total <= window_restart ? 9'd0 : (mismatch_sum[9] ? 9'h1FF : mismatch_sum[8:0]);
+      agree_words    <= window_restart ? 8'd0 : agree_words + 8'(window_open);
     end
   end
 
