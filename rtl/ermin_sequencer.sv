@@ -140,7 +140,7 @@ module ermin_sequencer
   // the logic bench reads the step to see an update finish
   step_t               step /* verilator public_flat_rd */;
   step_t               step_next;
-  lane_t               lane, lane_next;
+  lane_t               lane, lane_next, lane_step;
   logic                second_cycle, second_cycle_next;
   logic                update_pending, update_pending_next;
   logic [3:0]          divide_count, divide_count_next;
@@ -183,6 +183,25 @@ module ermin_sequencer
   small_t              guard, guard_next;
   small_t              guard_high, guard_high_next;
   logic signed [11:0]  operand, operand_next;
+
+  // the burst results of the lane the next word clock is at, read a word clock ahead
+  logic                read_participated, read_synced, read_stuck, read_spare, read_trim_done;
+  logic                read_short_window, read_mismatched;
+  logic [1:0]          read_clean;
+  logic signed [9:0]   read_votes;
+  logic [9:0]          read_total;
+  // the lane state of the lane the next word clock is at
+  logic [8:0]          read_first, read_first_next;
+  logic [8:0]          read_second_next;
+  small_t              read_span;
+  small_t              read_offset;
+  logic [8:0]          read_best_first, read_best_second;
+  small_t              read_best_span;
+  logic [5:0]          read_deskew, read_deskew_work;
+  logic [3:0][4:0]     read_trims;
+  small_t              read_deskew_position, read_phase_position;
+  logic [1:0][9:0]     read_left, read_right;
+  small_t              read_even, read_odd;
 
   // shared state
   train_phase_t        phase_next;
@@ -333,12 +352,12 @@ module ermin_sequencer
   endfunction
 
   // lane codes taken modulo the reference lane's span
-  function automatic small_t wrapped_delta(input logic [8:0] first, input small_t reference_code, input small_t span);
-    small_t delta;
-    delta = small_t'({1'b0, first}) - reference_code;
-    if ((delta <<< 1) > span)  delta = delta - span;
-    if ((delta <<< 1) < -span) delta = delta + span;
-    return delta;
+  // A lane's offset from the reference lane taken modulo the reference span. The offset is within
+  // one code range, so at most one of the two moves applies.
+  function automatic small_t wrapped_delta(input small_t offset, input small_t span);
+    if ((offset <<< 1) > span)  return offset - span;
+    if ((offset <<< 1) < -span) return offset + span;
+    return offset;
   endfunction
 
   // the first lane at or above a position that has not failed, or LANES
@@ -373,8 +392,6 @@ module ermin_sequencer
     logic        clean;
     logic        training_phase;
     small_t      lane_votes;
-    small_t      vote_even;
-    small_t      vote_odd;
     logic [12:0] lane_total;
     small_t      lane_span;
     small_t      lane_delta;
@@ -412,7 +429,6 @@ module ermin_sequencer
     logic signed [11:0]  w_acc_deskew;
     logic signed [9:0]   w_acc_phase;
     logic [3:0][4:0]     w_trims;
-    lane_t               write_lane;
     logic                lane_write;
     small_t      position;
     small_t      threshold;
@@ -433,10 +449,16 @@ module ermin_sequencer
     logic [3:0][4:0] lane_trims;
     small_t      mean_input;
     small_t      mean_value;
+    logic        fine_high;
+    small_t      first_move;
+    small_t      second_move;
+    small_t      first_sum;
+    small_t      second_sum;
 
     // hold by default
     step_next             = step;
     lane_next             = lane;
+    lane_step             = lane;
     second_cycle_next     = second_cycle;
     update_pending_next   = update_pending || (update && step != STEP_IDLE);
     divide_count_next     = divide_count;
@@ -536,8 +558,6 @@ module ermin_sequencer
     lane_flags     = '0;
     clean          = 1'b0;
     lane_votes     = '0;
-    vote_even      = '0;
-    vote_odd       = '0;
     lane_total     = '0;
     lane_span      = '0;
     lane_delta     = '0;
@@ -599,16 +619,14 @@ module ermin_sequencer
     end
 
     // operands that the steps share, for the lane that a pass is at
-    vote_even   = votes_of(late_even[index], early_even[index]);
-    vote_odd    = votes_of(late_odd[index], early_odd[index]);
-    lane_votes  = vote_even + vote_odd;
-    lane_total  = 13'(late_even[index]) + 13'(early_even[index]) + 13'(late_odd[index]) + 13'(early_odd[index]);
-    lane_span   = code_span(lane_first[index], lane_second[index]);
-    lane_delta  = wrapped_delta(lane_first[index], reference_first, reference_span);
-    edges_left  = eye_left[index];
-    edges_right = eye_right[index];
-    even        = eye_offset(edges_left[0], edges_right[0], eye_centre);
-    odd         = eye_offset(edges_left[1], edges_right[1], eye_centre);
+    lane_votes  = small_t'(read_votes);
+    lane_total  = 13'(read_total);
+    lane_span   = read_span;
+    lane_delta  = wrapped_delta(read_offset, reference_span);
+    edges_left  = read_left;
+    edges_right = read_right;
+    even        = read_even;
+    odd         = read_odd;
     common      = (even + odd) >>> 1;
     product     = scaled(operand, (step == STEP_EYE_OFFSETS) ? phase_ratio : deskew_ratio);
     guard_value = guard_of((step == STEP_FINE_GUARD) ? mean_span : work_b - work_a);
@@ -622,18 +640,18 @@ module ermin_sequencer
     divide_sum = {1'b0, divide_remainder} + {1'b0, divide_operand} + {21'd0, step != STEP_DIVIDE_SCALE};
 
     // one step of a lane's deskews and edge phase trims, up or down
-    deskew_position = small_t'(acc_deskew[index]) + times_count(lane_votes, vote_count) - sum_votes;
-    phase_position  = small_t'(acc_phase[index]) + vote_even - vote_odd;
+    deskew_position = read_deskew_position;
+    phase_position  = read_phase_position;
     if (step == STEP_TRACK_HOLD)  deskew_down = hold_sum > 0;
     else if (second_cycle)        deskew_down = lane_moves[0];
     else                          deskew_down = deskew_position > 0;
     trim_down = second_cycle ? lane_moves[2] : (phase_position > 0);
-    deskew_stepped      = deskew_down ? ((deskew[index] == 6'd0) ? 6'd0 : deskew[index] - 6'd1)
-                                      : ((deskew[index] == 6'd63) ? 6'd63 : deskew[index] + 6'd1);
-    deskew_work_stepped = deskew_down ? ((deskew_work[index] == 6'd0) ? 6'd0 : deskew_work[index] - 6'd1)
-                                      : ((deskew_work[index] == 6'd63) ? 6'd63 : deskew_work[index] + 6'd1);
+    deskew_stepped      = deskew_down ? ((read_deskew == 6'd0) ? 6'd0 : read_deskew - 6'd1)
+                                      : ((read_deskew == 6'd63) ? 6'd63 : read_deskew + 6'd1);
+    deskew_work_stepped = deskew_down ? ((read_deskew_work == 6'd0) ? 6'd0 : read_deskew_work - 6'd1)
+                                      : ((read_deskew_work == 6'd63) ? 6'd63 : read_deskew_work + 6'd1);
     // Icarus takes no constant select behind a variable one, so the lane's trims are read whole first.
-    lane_trims          = trims[index];
+    lane_trims          = read_trims;
     trim_even_stepped   = trim_down ? ((lane_trims[2] == 5'd0) ? 5'd0 : lane_trims[2] - 5'd1)
                                     : ((lane_trims[2] == 5'd31) ? 5'd31 : lane_trims[2] + 5'd1);
     trim_odd_stepped    = trim_down ? ((lane_trims[3] == 5'd31) ? 5'd31 : lane_trims[3] + 5'd1)
@@ -647,6 +665,20 @@ module ermin_sequencer
     // the coarse E1 window starts one step below E1, the E2 window one step below the coarse E2
     pick_window = clamp_edge(small_t'({1'b0, (step == STEP_FINE && !fine_side) ? pick_second : pick_first}) - step_size);
 
+    // E1 and E2 after the end guard, for the lock and for tracking
+    fine_high = work_a + mean_span > guard_high;
+    if (step == STEP_FINE_CODES) begin
+      first_move  = fine_high ? -mean_span : '0;
+      second_move = fine_high ? small_t'(0) : mean_span;
+    end else begin
+      if (work_a < guard)           first_move = work_span;
+      else if (work_b > guard_high) first_move = -work_span;
+      else                          first_move = '0;
+      second_move = first_move;
+    end
+    first_sum  = work_a + first_move;
+    second_sum = ((step == STEP_FINE_CODES) ? work_a : work_b) + second_move;
+
     case (mean_select)
       MEAN_DELTA: mean_input = sum_delta;
       MEAN_SPAN:  mean_input = sum_span;
@@ -654,7 +686,6 @@ module ermin_sequencer
     endcase
 
     // the lane that a step writes, as it stands after this word's time-out and trim checks
-    write_lane = index;
     lane_write = 1'b0;
     w_failed = failed_next[index];
     w_flags = flags_next[index];
@@ -679,7 +710,6 @@ module ermin_sequencer
       STEP_IDLE: begin
         if (update || update_pending) begin
           step_next           = STEP_PASS;
-          lane_next           = '0;
           update_pending_next = 1'b0;
           usable_next         = '0;
           all_done_next       = 1'b1;
@@ -704,7 +734,7 @@ module ermin_sequencer
         lane_flags  = w_flags;
 
         // the vote share counts the lanes as they were when the burst ended
-        if (!lane_failed && synced[index] && (phase == TRAIN_LOCK || trained[index])) begin
+        if (!lane_failed && read_synced && (phase == TRAIN_LOCK || trained[index])) begin
           share_net_next   = share_net + lane_votes;
           share_total_next = share_total + lane_total;
         end
@@ -712,7 +742,7 @@ module ermin_sequencer
         // A lane that sits out training bursts that other lanes run fails, so that the others need
         // not wait for the burst time-out.
         if (training_phase && |participated && !lane_failed) begin
-          if (participated[index]) begin
+          if (read_participated) begin
             w_absent_bursts = 3'd0;
           end else if (int'(absent_bursts[index]) >= ABSENT_BURSTS_LIMIT - 1) begin
             lane_failed = 1'b1;
@@ -724,7 +754,7 @@ module ermin_sequencer
 
         // A lane held in SYNC through a sweep burst without a change in its data bits has stuck HS
         // data, and fails at once so that its missing agreement cannot stretch the sweep.
-        if ((phase == TRAIN_EDGE || phase == TRAIN_FINE) && !lane_failed && participated[index] && stuck_data[index]) begin
+        if ((phase == TRAIN_EDGE || phase == TRAIN_FINE) && !lane_failed && read_participated && read_stuck) begin
           lane_failed = 1'b1;
           lane_flags  = lane_flags | (8'd1 << FLAG_NO_PAIR);
         end
@@ -732,8 +762,8 @@ module ermin_sequencer
         // A lane that missed its leader in the eye sweep would count the missing sync as an eye edge,
         // and one whose leader has no word to spare would miss it in some later burst. Such a lane
         // fails in the lock or the eye sweep, and so does a lane without a strict sync in the lock.
-        if ((phase == TRAIN_LOCK || phase == TRAIN_EYE) && !lane_failed && participated[index]
-            && (!leader_spare[index] || (phase == TRAIN_LOCK && !synced[index]))) begin
+        if ((phase == TRAIN_LOCK || phase == TRAIN_EYE) && !lane_failed && read_participated
+            && (!read_spare || (phase == TRAIN_LOCK && !read_synced))) begin
           lane_failed = 1'b1;
           lane_flags  = lane_flags | (8'd1 << FLAG_SYNC_TIMEOUT);
         end
@@ -744,15 +774,15 @@ module ermin_sequencer
 
         case (phase)
           TRAIN_CAL: begin
-            if (!lane_failed && (!trim_done[index] || !searches_restarted)) all_done_next = 1'b0;
+            if (!lane_failed && (!read_trim_done || !searches_restarted)) all_done_next = 1'b0;
           end
 
           // coarse edge sweep, the coarse codes kept in lane_first and lane_second until it ends
           TRAIN_EDGE: begin
             if (!lane_failed) begin
-              if (agree_words[index] < window_words) begin
+              if (read_short_window) begin
                 any_missing_next = 1'b1;
-              end else if (mismatches[index] > 16'(mismatch_limit)) begin
+              end else if (read_mismatched) begin
                 if (!sweep_down && !second_found[index]) begin
                   w_second_found = 1'b1;
                   w_lane_second  = sweep_code;
@@ -770,11 +800,11 @@ module ermin_sequencer
           // binary search of one lane's window at a time
           TRAIN_FINE: begin
             if (fine_lane == (LANE_BITS + 1)'(index)) begin
-              if (agree_words[index] < window_words && !retried) begin
+              if (read_short_window && !retried) begin
                 retried_next = 1'b1;
               end else begin
                 retried_next = 1'b0;
-                clean = (agree_words[index] >= window_words) && (mismatches[index] <= 16'(mismatch_limit));
+                clean = !read_short_window && !read_mismatched;
                 if (fine_side ? !clean : clean) search_high_next = sweep_code;
                 else                             search_low_next  = sweep_code;
               end
@@ -782,7 +812,7 @@ module ermin_sequencer
           end
 
           TRAIN_LOCK, TRAIN_TRACK: begin
-            if (!lane_failed && synced[index] && (phase == TRAIN_LOCK || trained[index])) begin
+            if (!lane_failed && read_synced && (phase == TRAIN_LOCK || trained[index])) begin
               sum_votes_next  = sum_votes + lane_votes;
               vote_total_next = vote_total + lane_total;
               vote_count_next = vote_count + 3'd1;
@@ -794,12 +824,11 @@ module ermin_sequencer
           TRAIN_EYE: begin
             done_left   = left_done[index];
             done_right  = right_done[index];
-            if (!lane_failed && participated[index]) begin
-              edges_left  = eye_left[index];
-              edges_right = eye_right[index];
+            if (!lane_failed && read_participated) begin
+              edges_left  = read_left;
+              edges_right = read_right;
               for (int side = 0; side < 2; side++) begin
-                clean = synced[index] && (payload_words[index] >= 16'(eye_min_words))
-                      && ((side == 0) ? (errors_even[index] == 16'd0) : (errors_odd[index] == 16'd0));
+                clean = read_clean[side];
                 if (eye_on_left && !done_left[side]) begin
                   if (clean) edges_left[side] = eye_position;
                   else       done_left[side]  = 1'b1;
@@ -827,21 +856,16 @@ module ermin_sequencer
         endcase
 
         if (int'(index) == LANES - 1) begin
-          lane_next = '0;
           case (phase)
             TRAIN_CAL:               step_next = STEP_CAL;
             TRAIN_EDGE:              step_next = STEP_EDGE;
             TRAIN_FINE: begin
-              // the search step writes the searched lane, so the lane counter points at it
-              lane_next = fine_lane[LANE_BITS-1:0];
               step_next = STEP_FINE;
             end
             TRAIN_LOCK, TRAIN_TRACK: step_next = STEP_DIVIDE_LOAD;
             TRAIN_EYE:               step_next = STEP_EYE;
             default:                 step_next = STEP_COMMIT;
           endcase
-        end else begin
-          lane_next = index + 1'b1;
         end
       end
 
@@ -883,16 +907,13 @@ module ermin_sequencer
       STEP_EDGE_END: begin
         lane_write = 1'b1;
         if (first_found[index] && second_found[index]) begin
-          w_lane_first = clamp_edge(small_t'({1'b0, lane_first[index]}) + step_size);
+          w_lane_first = clamp_edge(small_t'({1'b0, read_first}) + step_size);
         end else begin
           w_lane_first  = clamp_edge(step_size);
           w_lane_second = 9'd0;
         end
         if (int'(index) == LANES - 1) begin
-          lane_next = '0;
           step_next = STEP_FINE_START;
-        end else begin
-          lane_next = index + 1'b1;
         end
       end
 
@@ -906,14 +927,12 @@ module ermin_sequencer
           search_low_next  = pick_window;
           search_high_next = pick_first;
         end
-        sweep_code_next = 9'((small_t'({1'b0, search_low_next}) + small_t'({1'b0, search_high_next})) >>> 1);
         step_next       = STEP_COMMIT;
       end
 
       // the searched lane's window, then the next side or lane
       STEP_FINE: begin
         lane_write = 1'b1;
-        lane_next  = '0;
         all_done_next = (int'(fine_lane) >= LANES);
         if (int'(fine_lane) < LANES && code_span(search_low, search_high) <= 1) begin
           if (!fine_side) begin
@@ -931,7 +950,6 @@ module ermin_sequencer
           end
         end
         if (!all_done_next) begin
-          sweep_code_next = 9'((small_t'({1'b0, search_low_next}) + small_t'({1'b0, search_high_next})) >>> 1);
           step_next       = STEP_COMMIT;
         end else begin
           widest_next = '0;
@@ -946,17 +964,14 @@ module ermin_sequencer
         lane_write = 1'b1;
         w_short_lanes = 1'b0;
         position = lane_span;
-        if (sweep_shifted && code_span(best_first[index], best_second[index]) > lane_span) begin
-          w_lane_first  = best_first[index];
-          w_lane_second = best_second[index];
-          position      = code_span(best_first[index], best_second[index]);
+        if (sweep_shifted && read_best_span > lane_span) begin
+          w_lane_first  = read_best_first;
+          w_lane_second = read_best_second;
+          position      = read_best_span;
         end
         if (!failed[index] && position > widest) widest_next = position;
         if (int'(index) == LANES - 1) begin
-          lane_next = '0;
           step_next = STEP_FINE_SHORT;
-        end else begin
-          lane_next = index + 1'b1;
         end
       end
 
@@ -966,10 +981,7 @@ module ermin_sequencer
         if (!failed[index] && short_span(lane_span, widest))
           w_short_lanes = 1'b1;
         if (int'(index) == LANES - 1) begin
-          lane_next = '0;
           step_next = STEP_FINE_DECIDE;
-        end else begin
-          lane_next = index + 1'b1;
         end
       end
 
@@ -1008,7 +1020,6 @@ module ermin_sequencer
         reference_span_next  = code_span(pick_first, pick_second);
         sum_delta_next = '0;
         sum_span_next  = '0;
-        lane_next      = '0;
         if (usable_next == 3'd0) begin
           step_next = STEP_FINE_CODES;
         end else begin
@@ -1022,11 +1033,8 @@ module ermin_sequencer
           sum_span_next  = sum_span + lane_span;
         end
         if (int'(index) == LANES - 1) begin
-          lane_next        = '0;
           mean_select_next = MEAN_DELTA;
           step_next        = STEP_MEAN;
-        end else begin
-          lane_next = index + 1'b1;
         end
       end
 
@@ -1043,10 +1051,7 @@ module ermin_sequencer
             w_deskew      = w_deskew_work;
           end
           if (int'(index) == LANES - 1) begin
-            lane_next = '0;
             step_next = STEP_FINE_GUARD;
-          end else begin
-            lane_next = index + 1'b1;
           end
         end
       end
@@ -1066,9 +1071,8 @@ module ermin_sequencer
       // end guard, then the lock
       STEP_FINE_CODES: begin
         if (usable != 3'd0) begin
-          position = (work_a + mean_span > guard_high) ? work_a - mean_span : work_a;
-          e1_next  = clamp_edge(position);
-          e2_next  = clamp_edge(position + mean_span);
+          e1_next = clamp_edge(first_sum);
+          e2_next = clamp_edge(second_sum);
         end
         phase_next          = TRAIN_LOCK;
         lock_count_next     = 8'd0;
@@ -1138,7 +1142,6 @@ module ermin_sequencer
         tracking_next = (vote_count != 3'd0 || (phase == TRAIN_TRACK && any_trained))
                      && (tracking_en || phase == TRAIN_LOCK);
         moves_next    = '0;
-        lane_next     = '0;
         hold_sum_next = '0;
         if (tracking_next) begin
           // Proportional move of the full codes times the net share of the votes, in 1/16 codes, so
@@ -1209,17 +1212,8 @@ module ermin_sequencer
 
       // end guard, both codes move by one UI
       STEP_TRACK_GUARD: begin
-        // both moves worked out beside the comparisons, so that only a choice follows them
-        if (work_a < guard) begin
-          e1_next = clamp_edge(work_a + work_span);
-          e2_next = clamp_edge(work_b + work_span);
-        end else if (work_b > guard_high) begin
-          e1_next = clamp_edge(work_a - work_span);
-          e2_next = clamp_edge(work_b - work_span);
-        end else begin
-          e1_next = clamp_edge(work_a);
-          e2_next = clamp_edge(work_b);
-        end
+        e1_next = clamp_edge(first_sum);
+        e2_next = clamp_edge(second_sum);
         step_next = STEP_TRACK_LANES;
       end
 
@@ -1230,10 +1224,10 @@ module ermin_sequencer
         if (!second_cycle) begin
           lane_moves_next   = '0;
           second_cycle_next = 1'b1;
-          if (tracking && !failed[index] && synced[index] && (phase == TRAIN_LOCK || trained[index])) begin
+          if (tracking && !failed[index] && read_synced && (phase == TRAIN_LOCK || trained[index])) begin
             limit = times_count(threshold, vote_count);
             if (deskew_position >= limit || deskew_position <= -limit) begin
-              if (deskew[index] == (deskew_down ? 6'd0 : 6'd63))
+              if (read_deskew == (deskew_down ? 6'd0 : 6'd63))
                 w_flags = w_flags | (8'd1 << FLAG_CODE_LIMIT);
               lane_moves_next[1:0] = {1'b1, deskew_down};
               w_acc_deskew = '0;
@@ -1263,10 +1257,7 @@ module ermin_sequencer
           if (!failed[index] && (phase == TRAIN_LOCK || trained[index]))
             hold_sum_next = hold_sum + small_t'({1'b0, w_deskew}) - small_t'(DESKEW_MID);
           if (int'(index) == LANES - 1) begin
-            lane_next = '0;
             step_next = STEP_TRACK_HOLD;
-          end else begin
-            lane_next = index + 1'b1;
           end
         end
       end
@@ -1281,10 +1272,7 @@ module ermin_sequencer
           w_deskew_work = deskew_work_stepped;
         end
         if (int'(index) == LANES - 1) begin
-          lane_next = '0;
           step_next = STEP_TRACK_END;
-        end else begin
-          lane_next = index + 1'b1;
         end
       end
 
@@ -1327,7 +1315,6 @@ module ermin_sequencer
         if ((!any_left && !any_right) || eye_k == 8'hFF) begin
           offset_sum_next = '0;
           eye_count_next  = '0;
-          lane_next       = '0;
           step_next       = STEP_EYE_OFFSETS;
         end else begin
           eye_position_next = eye_on_left_next ? eye_low_next - 10'(eye_step) : eye_high_next + 10'(eye_step);
@@ -1347,7 +1334,7 @@ module ermin_sequencer
           end
         end else begin
           second_cycle_next = 1'b0;
-          lane_trims    = trims[index];
+          lane_trims    = read_trims;
           lane_trims[0] = clamp_trim(value_t'(PHASE_TRIM_MID) + (product >>> 6));
           lane_trims[1] = clamp_trim(value_t'(PHASE_TRIM_MID) - (product >>> 6));
           w_trims = lane_trims;
@@ -1360,15 +1347,12 @@ module ermin_sequencer
         if (second_cycle_next) begin
           // second word clock of this lane
         end else if (int'(index) == LANES - 1) begin
-          lane_next = '0;
           if (eye_count_next != 3'd0) begin
             mean_select_next = MEAN_OFFSET;
             step_next        = STEP_MEAN;
           end else begin
             step_next = STEP_EYE_END;
           end
-        end else begin
-          lane_next = index + 1'b1;
         end
       end
 
@@ -1380,15 +1364,12 @@ module ermin_sequencer
           second_cycle_next = !failed[index];
         end else begin
           second_cycle_next = 1'b0;
-          w_deskew_work = clamp_deskew(value_t'(deskew[index]) + (product >>> 5));
+          w_deskew_work = clamp_deskew(value_t'(read_deskew) + (product >>> 5));
         end
         if (second_cycle_next) begin
           // second word clock of this lane
         end else if (int'(index) == LANES - 1) begin
-          lane_next = '0;
           step_next = STEP_EYE_END;
-        end else begin
-          lane_next = index + 1'b1;
         end
       end
 
@@ -1406,8 +1387,27 @@ module ermin_sequencer
       default: step_next = STEP_IDLE;
     endcase
 
+    // The lane counter follows from the step alone, so that the read ahead can start early. It is zero
+    // outside the passes, and the search step writes the searched lane, so a pass in FINE ends on it.
+    // A start leaves the read ahead on this lane, as the idle step after it reads no lane.
+    lane_step = lane;
+    if (step == STEP_FINE)
+      lane_step = '0;
+    else if (step == STEP_PASS && int'(index) == LANES - 1 && phase == TRAIN_FINE)
+      lane_step = fine_lane[LANE_BITS-1:0];
+    else if (step == STEP_PASS || step == STEP_EDGE_END || step == STEP_FINE_BEST || step == STEP_FINE_SHORT
+             || step == STEP_FINE_DELTA || step == STEP_TRACK_HOLD
+             || ((step == STEP_FINE_DESKEW || step == STEP_TRACK_LANES) && second_cycle)
+             || ((step == STEP_EYE_OFFSETS || step == STEP_EYE_DESKEW) && (second_cycle || failed[index])))
+      lane_step = (int'(index) == LANES - 1) ? '0 : index + 1'b1;
+    lane_next = lane_step;
+
+    // the middle of the searched window
+    if (step == STEP_FINE_START || (step == STEP_FINE && !all_done_next))
+      sweep_code_next = 9'((small_t'({1'b0, search_low_next}) + small_t'({1'b0, search_high_next})) >>> 1);
+
     for (int each = 0; each < LANES; each++) begin
-      if (lane_write && write_lane == lane_t'(each)) begin
+      if (lane_write && index == lane_t'(each)) begin
         failed_next[each] = w_failed;
         flags_next[each] = w_flags;
         absent_bursts_next[each] = w_absent_bursts;
@@ -1466,6 +1466,77 @@ module ermin_sequencer
 
     // the time-out restarts with every training phase
     if (phase_next != phase) phase_bursts_next = '0;
+
+    // The search step can write the lane that the next step reads first, so its codes pass by.
+    read_first_next  = (step == STEP_FINE && index == lane_step) ? w_lane_first : lane_first[lane_step];
+    read_second_next = (step == STEP_FINE && index == lane_step) ? w_lane_second : lane_second[lane_step];
+  end
+
+  // Read the next lane's burst results a word clock ahead, so that a step starts from registers. The
+  // lanes hold their results from the update strobe on, so the early read sees the same values.
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      read_participated <= 1'b0;
+      read_synced       <= 1'b0;
+      read_stuck        <= 1'b0;
+      read_spare        <= 1'b0;
+      read_trim_done    <= 1'b0;
+      read_short_window <= 1'b0;
+      read_mismatched   <= 1'b0;
+      read_clean        <= '0;
+      read_votes        <= '0;
+      read_total        <= '0;
+      read_first        <= '0;
+      read_span         <= '0;
+      read_offset       <= '0;
+      read_best_first   <= '0;
+      read_best_second  <= '0;
+      read_best_span    <= '0;
+      read_deskew       <= '0;
+      read_deskew_work  <= '0;
+      read_trims        <= '0;
+      read_deskew_position <= '0;
+      read_phase_position  <= '0;
+      read_left         <= '0;
+      read_right        <= '0;
+      read_even         <= '0;
+      read_odd          <= '0;
+    end else begin
+      // Steps write a lane other than the one the next word clock reads, except for the search
+      // step, so the lane state is read as it stands.
+      read_first        <= read_first_next;
+      read_span         <= code_span(read_first_next, read_second_next);
+      read_offset       <= small_t'({1'b0, read_first_next}) - reference_first_next;
+      read_best_first   <= best_first[lane_step];
+      read_best_second  <= best_second[lane_step];
+      read_best_span    <= code_span(best_first[lane_step], best_second[lane_step]);
+      read_deskew       <= deskew[lane_step];
+      read_deskew_work  <= deskew_work[lane_step];
+      read_trims        <= trims[lane_step];
+      read_deskew_position <= small_t'(acc_deskew[lane_step]) + times_count(votes_of(late_even[lane_step], early_even[lane_step])
+                                       + votes_of(late_odd[lane_step], early_odd[lane_step]), vote_count) - sum_votes;
+      read_phase_position  <= small_t'(acc_phase[lane_step]) + votes_of(late_even[lane_step], early_even[lane_step])
+                              - votes_of(late_odd[lane_step], early_odd[lane_step]);
+      read_left         <= eye_left[lane_step];
+      read_right        <= eye_right[lane_step];
+      read_even         <= eye_offset(eye_left[lane_step][0], eye_right[lane_step][0], eye_centre);
+      read_odd          <= eye_offset(eye_left[lane_step][1], eye_right[lane_step][1], eye_centre);
+      read_participated <= participated[lane_step];
+      read_synced       <= synced[lane_step];
+      read_stuck        <= stuck_data[lane_step];
+      read_spare        <= leader_spare[lane_step];
+      read_trim_done    <= trim_done[lane_step];
+      read_short_window <= agree_words[lane_step] < window_words;
+      read_mismatched   <= mismatches[lane_step] > 16'(mismatch_limit);
+      read_clean[0]     <= synced[lane_step] && (payload_words[lane_step] >= 16'(eye_min_words))
+                           && (errors_even[lane_step] == 16'd0);
+      read_clean[1]     <= synced[lane_step] && (payload_words[lane_step] >= 16'(eye_min_words))
+                           && (errors_odd[lane_step] == 16'd0);
+      read_votes        <= 10'(votes_of(late_even[lane_step], early_even[lane_step])
+                           + votes_of(late_odd[lane_step], early_odd[lane_step]));
+      read_total        <= 10'(late_even[lane_step]) + 10'(early_even[lane_step])
+                           + 10'(late_odd[lane_step]) + 10'(early_odd[lane_step]);
+    end
   end
 
   // codes the shadows take, from the working state
