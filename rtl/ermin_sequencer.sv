@@ -147,6 +147,7 @@ module ermin_sequencer
   logic [20:0]         divide_remainder, divide_remainder_next;
   logic [20:0]         divide_divisor, divide_divisor_next;
   logic [7:0]          divide_quotient, divide_quotient_next;
+  logic [13:0]         share_magnitude;
 
   // sums of the pass
   logic [2:0]          usable, usable_next;
@@ -183,16 +184,24 @@ module ermin_sequencer
   small_t              guard, guard_next;
   small_t              guard_high, guard_high_next;
   logic signed [11:0]  operand, operand_next;
+  logic [4:0]          operand_ratio;
+  // a lane's scaled deskew or phase trim, written on the word clock after its product
+  logic                apply_deskew, apply_trims, apply_work;
+  lane_t               apply_lane;
+  logic signed [16:0]  apply_product;
+  logic [5:0]          apply_base;
 
   // the burst results of the lane the next word clock is at, read a word clock ahead
   logic                read_participated, read_synced, read_stuck, read_spare, read_trim_done;
   logic                read_short_window, read_mismatched;
   logic [1:0]          read_clean;
   logic signed [9:0]   read_votes;
+  // each lane's net votes from the pass, for the deskew moves that follow it
+  logic signed [LANES-1:0][9:0] pass_votes;
   logic [9:0]          read_total;
   // the lane state of the lane the next word clock is at
   logic [8:0]          read_first, read_first_next;
-  logic [8:0]          read_second_next;
+  logic [8:0]          read_second, read_second_next;
   small_t              read_span;
   small_t              read_offset;
   logic [8:0]          read_best_first, read_best_second;
@@ -395,7 +404,6 @@ module ermin_sequencer
     logic [12:0] lane_total;
     small_t      lane_span;
     small_t      lane_delta;
-    value_t      product;
     small_t      guard_value;
     logic [3:0]  full_codes;
     logic [20:0] divide_operand;
@@ -561,7 +569,6 @@ module ermin_sequencer
     lane_total     = '0;
     lane_span      = '0;
     lane_delta     = '0;
-    product        = '0;
     guard_value    = '0;
     full_codes     = '0;
     divide_operand = '0;
@@ -628,13 +635,12 @@ module ermin_sequencer
     even        = read_even;
     odd         = read_odd;
     common      = (even + odd) >>> 1;
-    product     = scaled(operand, (step == STEP_EYE_OFFSETS) ? phase_ratio : deskew_ratio);
     guard_value = guard_of((step == STEP_FINE_GUARD) ? mean_span : work_b - work_a);
     // divider: a shift-and-add step, or the remainder less the divisor with the carry as its sign
     full_codes = (track_gain[3:0] == 4'd0) ? 4'd1 : track_gain[3:0];
     if (step == STEP_DIVIDE_SCALE)
       divide_operand = full_codes[divide_count[1:0]]
-                     ? 21'(unsigned'((share_net < 0) ? -share_net : share_net)) << (divide_count[1:0] + 3'd4) : '0;
+                     ? 21'(share_magnitude) << (divide_count[1:0] + 3'd4) : '0;
     else
       divide_operand = ~divide_divisor;
     divide_sum = {1'b0, divide_remainder} + {1'b0, divide_operand} + {21'd0, step != STEP_DIVIDE_SCALE};
@@ -692,18 +698,18 @@ module ermin_sequencer
     w_absent_bursts = absent_bursts[index];
     w_second_found = second_found[index];
     w_first_found = first_found[index];
-    w_lane_first = lane_first[index];
-    w_lane_second = lane_second[index];
+    w_lane_first = read_first;
+    w_lane_second = read_second;
     w_left_done = left_done[index];
     w_right_done = right_done[index];
-    w_eye_left = eye_left[index];
-    w_eye_right = eye_right[index];
+    w_eye_left = read_left;
+    w_eye_right = read_right;
     w_short_lanes = short_lanes[index];
-    w_deskew = deskew[index];
-    w_deskew_work = deskew_work[index];
+    w_deskew = read_deskew;
+    w_deskew_work = read_deskew_work;
     w_acc_deskew = acc_deskew[index];
     w_acc_phase = acc_phase[index];
-    w_trims = trims[index];
+    w_trims = read_trims;
 
     case (step)
 
@@ -1038,7 +1044,8 @@ module ermin_sequencer
         end
       end
 
-      // each lane's deskew from its code's distance to the mean, two word clocks a lane
+      // each lane's deskew from its code's distance to the mean, two word clocks a lane and the codes
+      // on the next
       STEP_FINE_DESKEW: begin
         lane_write = 1'b1;
         if (!second_cycle) begin
@@ -1046,10 +1053,6 @@ module ermin_sequencer
           second_cycle_next = 1'b1;
         end else begin
           second_cycle_next = 1'b0;
-          if (!failed[index]) begin
-            w_deskew_work = clamp_deskew(value_t'(DESKEW_MID) + (product >>> 4));
-            w_deskew      = w_deskew_work;
-          end
           if (int'(index) == LANES - 1) begin
             step_next = STEP_FINE_GUARD;
           end
@@ -1334,10 +1337,6 @@ module ermin_sequencer
           end
         end else begin
           second_cycle_next = 1'b0;
-          lane_trims    = read_trims;
-          lane_trims[0] = clamp_trim(value_t'(PHASE_TRIM_MID) + (product >>> 6));
-          lane_trims[1] = clamp_trim(value_t'(PHASE_TRIM_MID) - (product >>> 6));
-          w_trims = lane_trims;
           if ((edges_left[0] == eye_centre && edges_right[0] == eye_centre)
               || (edges_left[1] == eye_centre && edges_right[1] == eye_centre)) begin
             w_failed = 1'b1;
@@ -1364,7 +1363,6 @@ module ermin_sequencer
           second_cycle_next = !failed[index];
         end else begin
           second_cycle_next = 1'b0;
-          w_deskew_work = clamp_deskew(value_t'(read_deskew) + (product >>> 5));
         end
         if (second_cycle_next) begin
           // second word clock of this lane
@@ -1428,6 +1426,24 @@ module ermin_sequencer
       end
     end
 
+    // Scaled codes land a word clock after their product, on a lane that no step reads then.
+    for (int each = 0; each < LANES; each++) begin
+      if (apply_lane == lane_t'(each)) begin
+        if (apply_deskew) begin
+          deskew_next[each]      = clamp_deskew(value_t'(DESKEW_MID) + (value_t'(apply_product) >>> 4));
+          deskew_work_next[each] = deskew_next[each];
+        end
+        if (apply_work)
+          deskew_work_next[each] = clamp_deskew(value_t'(apply_base) + (value_t'(apply_product) >>> 5));
+        if (apply_trims) begin
+          lane_trims    = trims_next[each];
+          lane_trims[0] = clamp_trim(value_t'(PHASE_TRIM_MID) + (value_t'(apply_product) >>> 6));
+          lane_trims[1] = clamp_trim(value_t'(PHASE_TRIM_MID) - (value_t'(apply_product) >>> 6));
+          trims_next[each] = lane_trims;
+        end
+      end
+    end
+
     if (start_now) begin
       step_next           = STEP_IDLE;
       lane_next           = '0;
@@ -1487,6 +1503,7 @@ module ermin_sequencer
       read_votes        <= '0;
       read_total        <= '0;
       read_first        <= '0;
+      read_second       <= '0;
       read_span         <= '0;
       read_offset       <= '0;
       read_best_first   <= '0;
@@ -1496,6 +1513,7 @@ module ermin_sequencer
       read_deskew_work  <= '0;
       read_trims        <= '0;
       read_deskew_position <= '0;
+      pass_votes           <= '0;
       read_phase_position  <= '0;
       read_left         <= '0;
       read_right        <= '0;
@@ -1505,6 +1523,7 @@ module ermin_sequencer
       // Steps write a lane other than the one the next word clock reads, except for the search
       // step, so the lane state is read as it stands.
       read_first        <= read_first_next;
+      read_second       <= read_second_next;
       read_span         <= code_span(read_first_next, read_second_next);
       read_offset       <= small_t'({1'b0, read_first_next}) - reference_first_next;
       read_best_first   <= best_first[lane_step];
@@ -1513,8 +1532,9 @@ module ermin_sequencer
       read_deskew       <= deskew[lane_step];
       read_deskew_work  <= deskew_work[lane_step];
       read_trims        <= trims[lane_step];
-      read_deskew_position <= small_t'(acc_deskew[lane_step]) + times_count(votes_of(late_even[lane_step], early_even[lane_step])
-                                       + votes_of(late_odd[lane_step], early_odd[lane_step]), vote_count) - sum_votes;
+      read_deskew_position <= small_t'(acc_deskew[lane_step]) + times_count(small_t'(signed'(pass_votes[lane_step])), vote_count)
+                              - sum_votes;
+      if (step == STEP_PASS) pass_votes[lane] <= read_votes;
       read_phase_position  <= small_t'(acc_phase[lane_step]) + votes_of(late_even[lane_step], early_even[lane_step])
                               - votes_of(late_odd[lane_step], early_odd[lane_step]);
       read_left         <= eye_left[lane_step];
@@ -1642,6 +1662,14 @@ module ermin_sequencer
       guard            <= '0;
       guard_high       <= '0;
       operand          <= '0;
+      operand_ratio    <= '0;
+      apply_deskew     <= 1'b0;
+      apply_trims      <= 1'b0;
+      apply_work       <= 1'b0;
+      apply_lane       <= '0;
+      apply_product    <= '0;
+      apply_base       <= '0;
+      share_magnitude  <= '0;
       phase            <= TRAIN_IDLE;
       e1               <= CODE_E_RESET;
       e2               <= CODE_E_RESET;
@@ -1733,6 +1761,15 @@ module ermin_sequencer
       guard            <= guard_next;
       guard_high       <= guard_high_next;
       operand          <= operand_next;
+      operand_ratio    <= (step == STEP_EYE_OFFSETS) ? phase_ratio : deskew_ratio;
+      apply_deskew     <= !start_now && step == STEP_FINE_DESKEW && second_cycle && !failed[lane];
+      apply_trims      <= !start_now && step == STEP_EYE_OFFSETS && second_cycle;
+      apply_work       <= !start_now && step == STEP_EYE_DESKEW && second_cycle;
+      apply_lane       <= lane;
+      apply_product    <= 17'(scaled(operand, operand_ratio));
+      apply_base       <= read_deskew;
+      // the net share is final a word clock before the division starts
+      share_magnitude  <= unsigned'((share_net < 0) ? -share_net : share_net);
       phase            <= phase_next;
       e1               <= e1_next;
       e2               <= e2_next;
