@@ -10,7 +10,8 @@
 // The update after a burst is a short program over the burst gap, not one cycle of logic: a pass
 // over the lanes, one lane a word clock, reads the burst results and sums the votes, a serial
 // division gives the tracking share, and the steps of the phase follow through one adder and
-// comparator chain. The codes wait in shadow registers, which load in one cycle once the update is
+// comparator chain. Each step reads its lane from registers that load a word clock ahead, and a
+// scaled deskew or trim lands on the word clock after its product. The codes wait in shadow registers, which load in one cycle once the update is
 // done and only while the clock gate is closed, so a burst never sees half an update and a burst
 // that starts early keeps the old codes. The lanes hold their burst results while the update reads.
 module ermin_sequencer
@@ -114,10 +115,10 @@ module ermin_sequencer
     STEP_FINE_CODES,
     STEP_MEAN,
     STEP_FINE_START,
-    STEP_DIVIDE_LOAD,
     STEP_DIVIDE_SCALE,
     STEP_DIVIDE,
     STEP_TRACK_SHARE,
+    STEP_TRACK_LIMIT,
     STEP_TRACK_EDGES,
     STEP_TRACK_SPAN,
     STEP_TRACK_GUARD,
@@ -148,6 +149,8 @@ module ermin_sequencer
   logic [20:0]         divide_divisor, divide_divisor_next;
   logic [7:0]          divide_quotient, divide_quotient_next;
   logic [13:0]         share_magnitude;
+  small_t              share_position, share_position_next;
+  logic                share_moves, share_moves_next;
 
   // sums of the pass
   logic [2:0]          usable, usable_next;
@@ -202,15 +205,13 @@ module ermin_sequencer
   // the lane state of the lane the next word clock is at
   logic [8:0]          read_first, read_first_next;
   logic [8:0]          read_second, read_second_next;
-  small_t              read_span;
-  small_t              read_offset;
-  logic [8:0]          read_best_first, read_best_second;
-  small_t              read_best_span;
+  logic signed [9:0]   read_span;
+  logic signed [9:0]   read_offset;
+  logic signed [9:0]   read_best_span;
   logic [5:0]          read_deskew, read_deskew_work;
   logic [3:0][4:0]     read_trims;
   small_t              read_deskew_position, read_phase_position;
-  logic [1:0][9:0]     read_left, read_right;
-  small_t              read_even, read_odd;
+  logic signed [10:0]  read_even, read_odd;
 
   // shared state
   train_phase_t        phase_next;
@@ -473,6 +474,8 @@ module ermin_sequencer
     divide_remainder_next = divide_remainder;
     divide_divisor_next   = divide_divisor;
     divide_quotient_next  = divide_quotient;
+    share_position_next   = share_position;
+    share_moves_next      = share_moves;
     usable_next           = usable;
     all_done_next         = all_done;
     any_missing_next      = any_missing;
@@ -628,12 +631,12 @@ module ermin_sequencer
     // operands that the steps share, for the lane that a pass is at
     lane_votes  = small_t'(read_votes);
     lane_total  = 13'(read_total);
-    lane_span   = read_span;
-    lane_delta  = wrapped_delta(read_offset, reference_span);
-    edges_left  = read_left;
-    edges_right = read_right;
-    even        = read_even;
-    odd         = read_odd;
+    lane_span   = small_t'(read_span);
+    lane_delta  = wrapped_delta(small_t'(read_offset), reference_span);
+    edges_left  = eye_left[index];
+    edges_right = eye_right[index];
+    even        = small_t'(read_even);
+    odd         = small_t'(read_odd);
     common      = (even + odd) >>> 1;
     guard_value = guard_of((step == STEP_FINE_GUARD) ? mean_span : work_b - work_a);
     // divider: a shift-and-add step, or the remainder less the divisor with the carry as its sign
@@ -702,8 +705,8 @@ module ermin_sequencer
     w_lane_second = read_second;
     w_left_done = left_done[index];
     w_right_done = right_done[index];
-    w_eye_left = read_left;
-    w_eye_right = read_right;
+    w_eye_left = eye_left[index];
+    w_eye_right = eye_right[index];
     w_short_lanes = short_lanes[index];
     w_deskew = read_deskew;
     w_deskew_work = read_deskew_work;
@@ -831,8 +834,8 @@ module ermin_sequencer
             done_left   = left_done[index];
             done_right  = right_done[index];
             if (!lane_failed && read_participated) begin
-              edges_left  = read_left;
-              edges_right = read_right;
+              edges_left  = eye_left[index];
+              edges_right = eye_right[index];
               for (int side = 0; side < 2; side++) begin
                 clean = read_clean[side];
                 if (eye_on_left && !done_left[side]) begin
@@ -868,7 +871,13 @@ module ermin_sequencer
             TRAIN_FINE: begin
               step_next = STEP_FINE;
             end
-            TRAIN_LOCK, TRAIN_TRACK: step_next = STEP_DIVIDE_LOAD;
+            TRAIN_LOCK, TRAIN_TRACK: begin
+              divide_remainder_next = '0;
+              divide_divisor_next   = 21'(share_total_next) << 7;
+              divide_quotient_next  = '0;
+              divide_count_next     = 4'd0;
+              step_next             = STEP_DIVIDE_SCALE;
+            end
             TRAIN_EYE:               step_next = STEP_EYE;
             default:                 step_next = STEP_COMMIT;
           endcase
@@ -970,10 +979,10 @@ module ermin_sequencer
         lane_write = 1'b1;
         w_short_lanes = 1'b0;
         position = lane_span;
-        if (sweep_shifted && read_best_span > lane_span) begin
-          w_lane_first  = read_best_first;
-          w_lane_second = read_best_second;
-          position      = read_best_span;
+        if (sweep_shifted && small_t'(read_best_span) > lane_span) begin
+          w_lane_first  = best_first[index];
+          w_lane_second = best_second[index];
+          position      = small_t'(read_best_span);
         end
         if (!failed[index] && position > widest) widest_next = position;
         if (int'(index) == LANES - 1) begin
@@ -1109,15 +1118,7 @@ module ermin_sequencer
       end
 
       // The net share of the votes, full codes x net / total in 1/16 codes, by four shift-and-add
-      // steps and eight steps of restoring division on one adder.
-      STEP_DIVIDE_LOAD: begin
-        divide_remainder_next = '0;
-        divide_divisor_next   = 21'(share_total) << 7;
-        divide_quotient_next  = '0;
-        divide_count_next     = 4'd0;
-        step_next             = STEP_DIVIDE_SCALE;
-      end
-
+      // steps and eight steps of restoring division on one adder, set up by the last word of the pass.
       STEP_DIVIDE_SCALE: begin
         divide_remainder_next = divide_sum[20:0];
         divide_count_next     = divide_count + 4'd1;
@@ -1146,28 +1147,15 @@ module ermin_sequencer
                      && (tracking_en || phase == TRAIN_LOCK);
         moves_next    = '0;
         hold_sum_next = '0;
+        share_moves_next = 1'b0;
         if (tracking_next) begin
           // Proportional move of the full codes times the net share of the votes, in 1/16 codes, so
           // the gain is the same whether the sync byte or the payload votes. Late votes move the pair
           // earlier.
           if (vote_count != 3'd0 && vote_total != 13'd0) begin
-            share    = (share_net < 0) ? -value_t'(divide_quotient) : value_t'(divide_quotient);
-            position = small_t'(acc_common) + small_t'(share);
-            limit    = ((position < 0) ? -position : position) >>> 4;
-            if (limit > small_t'({1'b0, track_steps_max})) limit = small_t'({1'b0, track_steps_max});
-            if (position < 0) begin
-              position   = position + (limit <<< 4);
-              moves_next = -5'(limit);
-            end else begin
-              position   = position - (limit <<< 4);
-              moves_next = 5'(limit);
-            end
-            // Carry at most one burst's steps, so that a run at the step limit cannot wind up a
-            // backlog that overshoots when the drift turns.
-            limit = small_t'({1'b0, track_steps_max}) <<< 4;
-            if (position > limit)  position = limit;
-            if (position < -limit) position = -limit;
-            acc_common_next = 10'(position);
+            share               = (share_net < 0) ? -value_t'(divide_quotient) : value_t'(divide_quotient);
+            share_position_next = small_t'(acc_common) + small_t'(share);
+            share_moves_next    = 1'b1;
           end
 
           // Drift rate in codes a burst with TRACK_RATE_FRACTION fraction bits, integrated only in
@@ -1178,10 +1166,31 @@ module ermin_sequencer
           if (rate_value > RATE_LIMIT)  rate_value = RATE_LIMIT;
           if (rate_value < -RATE_LIMIT) rate_value = -RATE_LIMIT;
           rate_next = 16'(rate_value);
-          step_next = STEP_TRACK_EDGES;
-        end else begin
-          step_next = STEP_TRACK_LANES;
         end
+        step_next = STEP_TRACK_LIMIT;
+      end
+
+      // the whole codes of the share and the carry, a word clock after the sum
+      STEP_TRACK_LIMIT: begin
+        if (share_moves) begin
+          position = share_position;
+          limit    = ((position < 0) ? -position : position) >>> 4;
+          if (limit > small_t'({1'b0, track_steps_max})) limit = small_t'({1'b0, track_steps_max});
+          if (position < 0) begin
+            position   = position + (limit <<< 4);
+            moves_next = -5'(limit);
+          end else begin
+            position   = position - (limit <<< 4);
+            moves_next = 5'(limit);
+          end
+          // Carry at most one burst's steps, so that a run at the step limit cannot wind up a
+          // backlog that overshoots when the drift turns.
+          limit = small_t'({1'b0, track_steps_max}) <<< 4;
+          if (position > limit)  position = limit;
+          if (position < -limit) position = -limit;
+          acc_common_next = 10'(position);
+        end
+        step_next = tracking ? STEP_TRACK_EDGES : STEP_TRACK_LANES;
       end
 
       STEP_TRACK_EDGES: begin
@@ -1488,8 +1497,9 @@ module ermin_sequencer
     read_second_next = (step == STEP_FINE && index == lane_step) ? w_lane_second : lane_second[lane_step];
   end
 
-  // Read the next lane's burst results a word clock ahead, so that a step starts from registers. The
-  // lanes hold their results from the update strobe on, so the early read sees the same values.
+  // Read the next lane's burst results and state a word clock ahead, so that a step starts from
+  // registers. The lanes hold their results from the update strobe on, so the early read sees the
+  // same values.
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
       read_participated <= 1'b0;
@@ -1506,8 +1516,6 @@ module ermin_sequencer
       read_second       <= '0;
       read_span         <= '0;
       read_offset       <= '0;
-      read_best_first   <= '0;
-      read_best_second  <= '0;
       read_best_span    <= '0;
       read_deskew       <= '0;
       read_deskew_work  <= '0;
@@ -1515,8 +1523,6 @@ module ermin_sequencer
       read_deskew_position <= '0;
       pass_votes           <= '0;
       read_phase_position  <= '0;
-      read_left         <= '0;
-      read_right        <= '0;
       read_even         <= '0;
       read_odd          <= '0;
     end else begin
@@ -1524,11 +1530,9 @@ module ermin_sequencer
       // step, so the lane state is read as it stands.
       read_first        <= read_first_next;
       read_second       <= read_second_next;
-      read_span         <= code_span(read_first_next, read_second_next);
-      read_offset       <= small_t'({1'b0, read_first_next}) - reference_first_next;
-      read_best_first   <= best_first[lane_step];
-      read_best_second  <= best_second[lane_step];
-      read_best_span    <= code_span(best_first[lane_step], best_second[lane_step]);
+      read_span         <= 10'(code_span(read_first_next, read_second_next));
+      read_offset       <= 10'(small_t'({1'b0, read_first_next}) - reference_first_next);
+      read_best_span    <= 10'(code_span(best_first[lane_step], best_second[lane_step]));
       read_deskew       <= deskew[lane_step];
       read_deskew_work  <= deskew_work[lane_step];
       read_trims        <= trims[lane_step];
@@ -1537,10 +1541,8 @@ module ermin_sequencer
       if (step == STEP_PASS) pass_votes[lane] <= read_votes;
       read_phase_position  <= small_t'(acc_phase[lane_step]) + votes_of(late_even[lane_step], early_even[lane_step])
                               - votes_of(late_odd[lane_step], early_odd[lane_step]);
-      read_left         <= eye_left[lane_step];
-      read_right        <= eye_right[lane_step];
-      read_even         <= eye_offset(eye_left[lane_step][0], eye_right[lane_step][0], eye_centre);
-      read_odd          <= eye_offset(eye_left[lane_step][1], eye_right[lane_step][1], eye_centre);
+      read_even         <= 11'(eye_offset(eye_left[lane_step][0], eye_right[lane_step][0], eye_centre));
+      read_odd          <= 11'(eye_offset(eye_left[lane_step][1], eye_right[lane_step][1], eye_centre));
       read_participated <= participated[lane_step];
       read_synced       <= synced[lane_step];
       read_stuck        <= stuck_data[lane_step];
@@ -1629,6 +1631,8 @@ module ermin_sequencer
       divide_remainder <= '0;
       divide_divisor   <= '0;
       divide_quotient  <= '0;
+      share_position   <= '0;
+      share_moves      <= 1'b0;
       usable           <= '0;
       all_done         <= 1'b0;
       any_missing      <= 1'b0;
@@ -1728,6 +1732,8 @@ module ermin_sequencer
       divide_remainder <= divide_remainder_next;
       divide_divisor   <= divide_divisor_next;
       divide_quotient  <= divide_quotient_next;
+      share_position   <= share_position_next;
+      share_moves      <= share_moves_next;
       usable           <= usable_next;
       all_done         <= all_done_next;
       any_missing      <= any_missing_next;
@@ -1768,8 +1774,7 @@ module ermin_sequencer
       apply_lane       <= lane;
       apply_product    <= 17'(scaled(operand, operand_ratio));
       apply_base       <= read_deskew;
-      // the net share is final a word clock before the division starts
-      share_magnitude  <= unsigned'((share_net < 0) ? -share_net : share_net);
+      share_magnitude  <= unsigned'((share_net_next < 0) ? -share_net_next : share_net_next);
       phase            <= phase_next;
       e1               <= e1_next;
       e2               <= e2_next;
