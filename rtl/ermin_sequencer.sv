@@ -1536,10 +1536,11 @@ module ermin_sequencer
       read_deskew       <= deskew[lane_step];
       read_deskew_work  <= deskew_work[lane_step];
       read_trims        <= trims[lane_step];
-      read_deskew_position <= small_t'(acc_deskew[lane_step]) + times_count(small_t'(signed'(pass_votes[lane_step])), vote_count)
-                              - sum_votes;
+      // An element of a signed packed array reads as unsigned, so each one is cast back to signed.
+      read_deskew_position <= small_t'(signed'(acc_deskew[lane_step]))
+                              + times_count(small_t'(signed'(pass_votes[lane_step])), vote_count) - sum_votes;
       if (step == STEP_PASS) pass_votes[lane] <= read_votes;
-      read_phase_position  <= small_t'(acc_phase[lane_step]) + votes_of(late_even[lane_step], early_even[lane_step])
+      read_phase_position  <= small_t'(signed'(acc_phase[lane_step])) + votes_of(late_even[lane_step], early_even[lane_step])
                               - votes_of(late_odd[lane_step], early_odd[lane_step]);
       read_even         <= 11'(eye_offset(eye_left[lane_step][0], eye_right[lane_step][0], eye_centre));
       read_odd          <= 11'(eye_offset(eye_left[lane_step][1], eye_right[lane_step][1], eye_centre));
