@@ -104,11 +104,14 @@ of a word is the oldest and even word bits come from the even sampler. The gearb
 reset while ``div_rstb`` is low, so each burst starts with an empty FIFO and a fresh pair.
 
 Both gearboxes of a lane hold six words and have no full flag. A word's slot stays taken until the
-read side has it, which is at most four words after its high byte is written (up to a word to the
-first ``wclk`` edge, one more for a synchroniser that resolves late, the second stage and the read
-register). Writing the low byte into its slot takes the slot half a word earlier. ±300 ppm between
-``wclk`` and half the byte rate moves 0.6 word over a 4 kB burst of 2,048 words, and we allow 1.2,
-so at most 5.7 of the six slots are taken. The edge gearbox runs only in SYNC and for the first
+read register has it, which is at most three words and a setup time after its high byte is written
+(up to a word and a setup time to the first synchroniser stage, also when it resolves late, then a
+word each for the second stage and the read register). Writing the low byte into its slot takes the
+slot half a word earlier, and paired reads can hold a gearbox back by the start offset between the
+data and edge byte clocks, under a UI. ±300 ppm between ``wclk`` and half the byte rate moves 0.6
+word over a 4 kB burst of 2,048 words, and we allow 1.2, so five words are the least and six leave
+more than a word to spare. The word register loads on every ``wclk`` edge, and only ``word_valid`` marks a
+new word. The edge gearbox runs only in SYNC and for the first
 ``EDGE_VOTE_WORDS`` words of DATA, but calibration and the edge sweeps hold a training burst in SYNC
 to its end, so it gets the same depth. The pointers are Johnson counters, which change one bit a
 step for any depth, so the read side may sample them in the middle of a change.

@@ -160,9 +160,10 @@ module ermin_lane_logic
   assign data_read = data_not_empty && (!paired || edge_not_empty);
   assign edge_read = edge_not_empty && (!paired || data_not_empty);
 
-  // Six words cover the crossing and read (4), the low byte's slot (0.5) and 1.2 words of drift over
-  // a 4 kB burst. The edge gearbox takes the same depth, since cal and the sweeps hold a training
-  // burst in SYNC from its leader to its end.
+  // Keep six words where five are the least (crossing and read 3, the low byte's slot 0.5, 1.2 words
+  // of drift over a 4 kB burst, under a UI of start offset), since five would leave under 0.3 word. The
+  // edge gearbox takes the same depth, since cal and the sweeps hold a training burst in SYNC from
+  // its leader to its end.
   ermin_gearbox #(.DEPTH(6)) data_gearbox (
     .byte_clock(bclk), .write_rst_n(div_rstb), .byte_in(data_byte),
     .wclk, .rst_n, .flush(!div_rstb), .read_enable(data_read),

@@ -97,7 +97,7 @@ module ermin_sequencer
   typedef logic [LANE_BITS-1:0] lane_t;
   localparam value_t RATE_LIMIT = value_t'(TRACK_RATE_MAX <<< TRACK_RATE_FRACTION);
 
-  typedef enum logic [4:0] {
+  typedef enum logic [5:0] {
     STEP_IDLE,
     STEP_PASS,
     STEP_CAL,
@@ -121,6 +121,7 @@ module ermin_sequencer
     STEP_TRACK_LIMIT,
     STEP_TRACK_EDGES,
     STEP_TRACK_SPAN,
+    STEP_GUARD_TEST,
     STEP_TRACK_GUARD,
     STEP_TRACK_LANES,
     STEP_TRACK_HOLD,
@@ -186,6 +187,8 @@ module ermin_sequencer
   small_t              work_span, work_span_next;
   small_t              guard, guard_next;
   small_t              guard_high, guard_high_next;
+  logic                guard_below, guard_below_next;
+  logic                guard_above, guard_above_next;
   logic signed [11:0]  operand, operand_next;
   logic [4:0]          operand_ratio;
   // a lane's scaled deskew or phase trim, written on the word clock after its product
@@ -458,7 +461,6 @@ module ermin_sequencer
     logic [3:0][4:0] lane_trims;
     small_t      mean_input;
     small_t      mean_value;
-    logic        fine_high;
     small_t      first_move;
     small_t      second_move;
     small_t      first_sum;
@@ -508,6 +510,8 @@ module ermin_sequencer
     work_span_next        = work_span;
     guard_next            = guard;
     guard_high_next       = guard_high;
+    guard_below_next      = guard_below;
+    guard_above_next      = guard_above;
     operand_next          = operand;
 
     phase_next          = phase;
@@ -675,14 +679,13 @@ module ermin_sequencer
     pick_window = clamp_edge(small_t'({1'b0, (step == STEP_FINE && !fine_side) ? pick_second : pick_first}) - step_size);
 
     // E1 and E2 after the end guard, for the lock and for tracking
-    fine_high = work_a + mean_span > guard_high;
     if (step == STEP_FINE_CODES) begin
-      first_move  = fine_high ? -mean_span : '0;
-      second_move = fine_high ? small_t'(0) : mean_span;
+      first_move  = guard_above ? -mean_span : '0;
+      second_move = guard_above ? small_t'(0) : mean_span;
     end else begin
-      if (work_a < guard)           first_move = work_span;
-      else if (work_b > guard_high) first_move = -work_span;
-      else                          first_move = '0;
+      if (guard_below)      first_move = work_span;
+      else if (guard_above) first_move = -work_span;
+      else                  first_move = '0;
       second_move = first_move;
     end
     first_sum  = work_a + first_move;
@@ -1077,7 +1080,7 @@ module ermin_sequencer
 
       STEP_FINE_FIRST: begin
         if (work_a < guard) work_a_next = work_a + mean_span;
-        step_next = STEP_FINE_CODES;
+        step_next = STEP_GUARD_TEST;
       end
 
       // end guard, then the lock
@@ -1219,7 +1222,15 @@ module ermin_sequencer
         work_span_next = work_b - work_a;
         guard_next      = guard_value;
         guard_high_next = small_t'(CODE_E_MAX) - guard_value;
-        step_next      = STEP_TRACK_GUARD;
+        step_next      = STEP_GUARD_TEST;
+      end
+
+      // The end guard's tests take a word of their own, since a test, a move and a clamp in one
+      // word missed the word clock after routing.
+      STEP_GUARD_TEST: begin
+        guard_below_next = work_a < guard;
+        guard_above_next = ((phase == TRAIN_FINE) ? work_a + mean_span : work_b) > guard_high;
+        step_next        = (phase == TRAIN_FINE) ? STEP_FINE_CODES : STEP_TRACK_GUARD;
       end
 
       // end guard, both codes move by one UI
@@ -1666,6 +1677,8 @@ module ermin_sequencer
       work_span        <= '0;
       guard            <= '0;
       guard_high       <= '0;
+      guard_below      <= 1'b0;
+      guard_above      <= 1'b0;
       operand          <= '0;
       operand_ratio    <= '0;
       apply_deskew     <= 1'b0;
@@ -1767,6 +1780,8 @@ module ermin_sequencer
       work_span        <= work_span_next;
       guard            <= guard_next;
       guard_high       <= guard_high_next;
+      guard_below      <= guard_below_next;
+      guard_above      <= guard_above_next;
       operand          <= operand_next;
       operand_ratio    <= (step == STEP_EYE_OFFSETS) ? phase_ratio : deskew_ratio;
       apply_deskew     <= !start_now && step == STEP_FINE_DESKEW && second_cycle && !failed[lane];
