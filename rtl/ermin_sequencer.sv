@@ -143,6 +143,10 @@ module ermin_sequencer
   step_t               step /* verilator public_flat_rd */;
   step_t               step_next;
   lane_t               lane, lane_next, lane_step;
+  // Icarus takes no constant select behind a variable one, so the lane's eye edges are read whole.
+  logic [1:0][9:0]     step_left, step_right;
+  assign step_left  = eye_left[lane_step];
+  assign step_right = eye_right[lane_step];
   logic                second_cycle, second_cycle_next;
   logic                update_pending, update_pending_next;
   logic [3:0]          divide_count, divide_count_next;
@@ -1193,7 +1197,8 @@ module ermin_sequencer
           if (position < -limit) position = -limit;
           acc_common_next = 10'(position);
         end
-        step_next = tracking ? STEP_TRACK_EDGES : STEP_TRACK_LANES;
+        if (tracking) step_next = STEP_TRACK_EDGES;
+        else          step_next = STEP_TRACK_LANES;
       end
 
       STEP_TRACK_EDGES: begin
@@ -1230,7 +1235,8 @@ module ermin_sequencer
       STEP_GUARD_TEST: begin
         guard_below_next = work_a < guard;
         guard_above_next = ((phase == TRAIN_FINE) ? work_a + mean_span : work_b) > guard_high;
-        step_next        = (phase == TRAIN_FINE) ? STEP_FINE_CODES : STEP_TRACK_GUARD;
+        if (phase == TRAIN_FINE) step_next = STEP_FINE_CODES;
+        else                     step_next = STEP_TRACK_GUARD;
       end
 
       // end guard, both codes move by one UI
@@ -1553,8 +1559,8 @@ module ermin_sequencer
       if (step == STEP_PASS) pass_votes[lane] <= read_votes;
       read_phase_position  <= small_t'(signed'(acc_phase[lane_step])) + votes_of(late_even[lane_step], early_even[lane_step])
                               - votes_of(late_odd[lane_step], early_odd[lane_step]);
-      read_even         <= 11'(eye_offset(eye_left[lane_step][0], eye_right[lane_step][0], eye_centre));
-      read_odd          <= 11'(eye_offset(eye_left[lane_step][1], eye_right[lane_step][1], eye_centre));
+      read_even         <= 11'(eye_offset(step_left[0], step_right[0], eye_centre));
+      read_odd          <= 11'(eye_offset(step_left[1], step_right[1], eye_centre));
       read_participated <= participated[lane_step];
       read_synced       <= synced[lane_step];
       read_stuck        <= stuck_data[lane_step];

@@ -49,7 +49,7 @@ class ResetBench(unittest.TestCase):
         self.assertEqual(self.run_bench(), (1, 2))
 
     def test_flop_without_reset_counts_every_lane(self):
-        self.edit("ermin_lane_fsm.sv", "      term_en       <= 1'b0;\n", "")
+        self.edit("ermin_lane_fsm.sv", "      term_en         <= 1'b0;\n", "")
         self.assertEqual(self.run_bench(), (1, 4))
 
     def test_missing_rtl_fails(self):
