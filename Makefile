@@ -85,7 +85,7 @@ delayline-sweep: venv osdi
 	    --workers $(WORKERS) || exit 1; \
 	done
 
-# The logic through the stock OpenROAD flow on asap7 (benches/flow.py), outside CI
+# The logic through the stock OpenROAD flow on asap7 (benches/flow.py), the flow bench of sign-off
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 flow: venv

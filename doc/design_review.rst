@@ -622,7 +622,7 @@ built yet.
      - The sequencer worked out every lane's codes, sums, means and products in the one word clock after the division, 13.1 ns deep at the slow corner against the 2 ns word clock, with 856 of its 929 register inputs missing the period.
      - serious
      - The update is a short program over the burst gap. A pass reads each lane's burst results one lane a word clock, a serial division gives the vote share, and each phase's steps follow through a few adders, with passes over the lanes where a phase sets each lane's codes. The codes wait in shadow registers that load in one cycle while the gate is closed. One trim search visits the sixteen samplers. With the old trim searches the logic bench gave the same report to the last digit in all 25 cases and in a 10 ms drift run at tt. The stock flow routed the logic of commit 5966919 with no violation, and its update missed the 2 ns word clock by 733 ps at the slow corner with the 5% derate, so the steps still hold too many adders between registers (note "Logic too large for the flow's budget and too deep for the word clock").
-     - Logic cases ``short_exit`` (an LP-11 of 100 ns, every update over before the next gate opens, the longest 36 words from the strobe) and ``early_burst`` (a gate opened within the update keeps the old codes), and ``start_race`` over the whole update. The flow rows, which stay in ``signoff/pending``.
+     - Logic cases ``short_exit`` (an LP-11 of 100 ns, every update over before the next gate opens, the longest 37 words from the strobe) and ``early_burst`` (a gate opened within the update keeps the old codes), and ``start_race`` over the whole update. The flow rows, which stay in ``signoff/pending``.
    * - R35
      - The trim is found once at power-up and held through the supply and temperature moves, but the offset bench trims and measures at one condition.
      - serious

@@ -49,7 +49,9 @@ lines change between edge *k* − 1 and edge *k*, the state machine changes stat
 *k* + ``LP_SYNC_STAGES`` + ``LP_FILTER_WORDS`` − 1. The exit from DATA takes the first
 synchronised LP-11 sample unfiltered, at edge *k* + ``LP_SYNC_STAGES``. All enables are registered
 from the next state and change on the same edge as the state. The timing constants are the
-localparams of ``rtl/ermin_pkg.sv`` and the reset values of the timing registers.
+localparams of ``rtl/ermin_pkg.sv`` and the reset values of the timing registers. A write to
+``LP_FILTER`` or ``SYNC_TIMEOUT`` takes effect one word after it lands, since the LP filter and the
+SYNC time-out test their counts a word ahead.
 
 .. list-table:: Lane states
    :header-rows: 1
@@ -126,7 +128,10 @@ cast none.
 
 The sync byte 0xB8 is sent least significant bit first, so the line carries 0, 0, 0, 1, 1, 1, 0,
 1. The aligner tries all 16 bit offsets of the last two words and locks to the lowest that matches
-behind at least 16 zero bits.
+behind at least 16 zero bits. It keeps the previous word and a record of the zeros at the top of the
+older one and shifts the aligned word out through four stages. ``synced`` follows its lock a word
+later. The vote counters count on the word as it arrives, and in E2 checks they hold only the
+word's last bit for the next word.
 The PRBS7 payload (x\ :sup:`7` + x\ :sup:`6` + 1) is checked per sampler phase, since every second
 bit of a PRBS7 stream is again a PRBS7 stream. A line error therefore counts up to three times, and
 always on its own phase. A 16-bit constant word ends the count for the burst, because the payload
@@ -188,15 +193,15 @@ take these word clocks, counted from the update strobe to the word in which the 
      - 7, and 12 at the end
    * - FINE
      - pass, search step, load; at the end passes for the wider of the two sweeps, the short lanes, the lanes' distance to the reference lane and their deskews (two words a lane), the means, the end guard and the codes
-     - 7, 16 when the sweep runs again, and 34 at the end
+     - 7, 16 when the sweep runs again, and 35 at the end
    * - LOCK and TRACK
-     - pass, scaling and division of the vote share (13 words), the proportional and rate terms, the difference, the end guard, a pass for the deskews and phase trims (two words a lane), a pass holding the mean deskew, load
-     - 36
+     - pass, scaling and division of the vote share (13 words), the proportional and rate terms, the difference, the end guard's bound, its tests and its move, a pass for the deskews and phase trims (two words a lane), a pass holding the mean deskew, load
+     - 37
    * - EYE
      - pass, sweep step, load; at the end passes for the offsets and data phase trims and for the data deskews (two words a lane each), the mean, load
      - 7, and 25 at the end
 
-The longest update, 36 word clocks (72 ns), fits in the shortest LP-11 that D-PHY allows after a
+The longest update, 37 word clocks (74 ns), fits in the shortest LP-11 that D-PHY allows after a
 burst (T_HS-EXIT, 100 ns). The codes that the analog and the lanes see (``coded``, ``codee``, the
 deskews, the phase trims and the phase's ``hold_sync``, ``relaxed_sync`` and ``check_e2``) are
 shadow registers. They load in one cycle when the update is done and only while the clock gate is
@@ -207,6 +212,12 @@ on its entry into SYNC at the latest. Sampler trims change during CAL bursts, si
 clock. A ``START`` cancels an update in progress, and CAL counts a lane's trims as done only once
 the search has restarted, so that a ``START`` in the words before the codes load cannot end CAL on
 the last training's trim results (``doc/notes/logic_start_race.rst``).
+
+Every step reads its lane from registers loaded one word clock earlier, through a lane counter
+worked out from the step alone, so no step starts from a four-way lane multiplexer. Lane 0 is read
+on the update strobe's word, which relies on the lanes holding their burst results from the strobe
+on. The scaled deskews and edge phase trims land one word clock after their product, on a lane that
+no step reads then, and the end guard's tests take a word of their own before its move and clamp.
 
 The update replaced a sequencer that worked out every lane's codes, sums, means and products in the
 one word clock after the division, 13.1 ns deep at the slow corner. The logic bench gave the same
@@ -657,7 +668,9 @@ input delay or an endpoint unset, or a loop.
    * - register bus and every output
      - 20% of the word period on ``wclk``
 
-The flow bench is not in sign-off yet. The first logic mapped to 44,172 cells, with a sequencer
-update about 13 ns deep at the slow corner. The reworked logic maps to about 27,300 cells, against
-the 12,000 that the flow's share of CI allows. The figures and the attempts are in the note "Logic
-too large for the flow's budget and too deep for the word clock".
+The flow bench is in sign-off. Its run on commit 2129c58 outside CI routed the logic with no
+violation, and the worst setup and hold slacks were +99.2 and +81.0 ps at the slow corner and +138.1
+and +27.1 ps at the fast corner, on extracted parasitics. The logic mapped to 27,662 cells in the
+flow's synthesis and 29,731 after repair, against the 12,000 that the flow's share of CI allows, and
+the run took 7,434 CPU seconds. The figures and the attempts are in the note "Logic too large for
+the flow's budget and too deep for the word clock".

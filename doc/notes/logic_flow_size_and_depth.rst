@@ -5,10 +5,11 @@ We took the logic through the stock OpenROAD flow scripts on asap7 (``flow/confi
 ``flow/ermin_logic.sdc``, ``benches/flow.py``), with synthesis at the slow corner and the slow and
 fast corners in every later step. The flow bench may take 0.92 of the tt lane deck's CPU time, which
 was 35 CPU minutes in the clean-clone CI run of commit 45c95aa and 17.7 in that of commit 869ced5, on
-a faster machine. The runs below were on the working tree that became commit 869ced5, on neither
-run's machine, so they meet the budget only roughly. The logic needs several times it, and its
-sequencer does not meet the 2 ns word clock by a wide margin. The flow bench is therefore not in ``signoff/ermin.toml`` yet, and its six
-rows stay in ``signoff/pending``.
+a faster machine. The first runs below were on the working tree that became commit 869ced5, on neither
+run's machine, so they meet the budget only roughly. The logic needed several times it, and its
+sequencer missed the 2 ns word clock by a wide margin. The sections below follow the attempts in
+order. The last routed run meets every flow row, and the flow bench is in ``signoff/ermin.toml``,
+but its cost is still about six times its share.
 
 Synthesis
 ---------
@@ -208,14 +209,97 @@ logic of commit a660434, which has all of these but the single lane index, still
 before repair (the flow's own placement with the same configuration, OpenSTA with placement
 parasitics), so the split alone does not close the update.
 
+Registered lane reads and smaller blocks
+----------------------------------------
+
+We then reworked the sequencer, the lane blocks and the gearboxes, registers and trim control
+apart, each change held against the logic bench of commit d79e77d (all 27 cases and the 10 ms tt
+drift run on the tt and ff_cold parameters of one characterisation, model), which gave the same
+report to the last digit and the same code trace. Every step of the sequencer now reads its lane
+from registers loaded a word clock earlier, the scaled deskews and trims land a word after their
+product, the tracking share is limited a word after its sum, and the end guard tests in a word of
+its own. The lanes count votes on the arriving word, the aligner shifts in four stages with fewer
+enables, and the register read-back and the trim control are one-hot. A signed read that the
+rework exposed (``logic_signed_lane_read.rst``) changed the report, as its note says.
+
+.. list-table:: Cells by module kind, our own count, before and after
+   :header-rows: 1
+
+   * - Module
+     - Commit d79e77d
+     - Commit 2129c58
+   * - sequencer
+     - 10,428 (1,273 flip-flops)
+     - 11,155 (1,526 flip-flops)
+   * - gearboxes, eight
+     - 4,034
+     - 3,678
+   * - vote counters, four
+     - 3,108
+     - 2,508
+   * - aligners, four
+     - 2,192
+     - 1,532
+   * - PRBS checkers, four
+     - 1,872
+     - 1,908
+   * - registers
+     - 1,627
+     - 1,456
+   * - lane state machines, lane glue and LP filters
+     - 2,147
+     - 2,272
+   * - trim control and its search
+     - 884
+     - 829
+   * - whole logic
+     - 26,405
+     - 25,466
+
+The sequencer grew, since its registered reads, kept votes and deferred writes added about 250
+flip-flops, and the shared arithmetic units we tried saved 40 to 250 cells each. Most of its cells
+are multiplexers spread over the steps' branches (about 6,600 bits before mapping) and about 1,700
+bits of adders, so a sequencer near the plan's share needs a datapath drawn anew around one adder,
+not a rework of the steps. In the lanes, counters, popcounts and the 32-bit error total hold about
+1,900 cells a lane before any waste. Five gearbox words are the least that the crossing and 1.2
+words of drift need, and we keep six since five leave under 0.3 word.
+
+The flow as it ships then routed the logic of commit 2129c58 on four threads outside CI
+(``python3 benches/flow.py``), and every flow row is met. The placement already met the word clock
+by 10.9 ps, so the repairs after the clock tree and global routing had little to do. The commit
+after it only rewrites two step choices and a lane read for Icarus, with the same logic bench
+report.
+
+.. list-table:: Routed logic of commit 2129c58, extracted parasitics
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells after the flow's synthesis, and after repair
+     - 27,662 and 29,731, of which 3,967 are flip-flops
+   * - core area
+     - 7,540 µm²
+   * - router violations
+     - 0
+   * - worst setup and hold slack, slow corner
+     - +99.2 ps and +81.0 ps
+   * - worst setup and hold slack, fast corner
+     - +138.1 ps and +27.1 ps
+   * - CPU seconds: synthesis, floorplan, placement, clock tree, global route, detailed route, report
+     - 72, 74, 420, 219, 964, 5,494, 132
+   * - whole flow
+     - 7,434 CPU seconds and 41 minutes of wall time
+
+Detailed routing sets the cost. Its first pass left 8,012 violations, most of them M2 end-of-line
+keep-outs and short spacings between cells, and took 31 CPU minutes. A run of the logic of commit
+d79e77d at 35% utilisation and a placement density of 0.45 in place of 50% and 0.60 left 7,543 after
+the same pass, so a larger core does not buy the time back.
+
 What stays open
 ---------------
 
-Two things keep the flow out of sign-off. The update does not meet the word clock at the slow
-corner: every step of the program has to hold at most one adder between registers, which means
-splitting the passes of FINE's end, the eye offsets and the tracking deskews further within the
-40 words of the update, or a faster adder map in the flow's synthesis. The flow's CPU time, about
-7,300 seconds of which 4,731 in detailed routing, is about four times the plan's share for it, 1.3 of the tt lane
-deck's 1,279 to 1,462 CPU seconds in clean-clone runs of commit 763412b, so the logic has to shrink towards the plan's 12,000 cells, most of all the
-sequencer, whose steps each carry their own adders. Until then ``bench-flow`` and the six flow rows
-stay in ``signoff/pending``.
+The flow bench is in sign-off from commit 2129c58 on, and its six rows are met. Its cost stays open
+in ``signoff/pending`` (row ``flow-budget``). The flow takes about six times its share of 1.3 of the
+tt lane deck, and the logic is about 2.5 times the plan's 12,000 cells. The cost follows the cell
+count through detailed routing, so the lever is a sequencer drawn anew around one shared adder with
+its operands in a small register file, and lane counters that the lanes share.

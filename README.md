@@ -42,11 +42,11 @@ The logic runs each burst's training and tracking update as a short program over
 
 The block benches hold the CTLE, the sampler and the delay line on transistors. The ctle bench (`benches/ctle.py`) runs PRBS7 through the channel into the data CTLE loaded by its four samplers, clocked as in the lane, at every corner and at the crossings of slow transistors with fast passives and fast transistors with slow passives. In the clean-clone run of commit ebbf6d0 its eye was at least 140.9 mV and 0.734 UI and its output common mode lay between 0.234 and 0.264 V (schematic, `doc/datasheet.rst`, section CTLE). The sampler bench (`benches/sampler.sp`) clocks the even data sampler from the data deskew with the DESER and divider on ckd, as in the lane, and feeds it from the data CTLE of the corner with `cal` high and the test input in series. In the same run the sampler resolved 30 mV untrimmed within 39.5 ps at the slow corners against the specification's 60 ps, and within 50.7 ps with every wire load doubled. The offset bench (`benches/offset.py`) trims 20 mismatch seeds of the sampler with `rtl/ermin_trim_search.sv` itself, run in Icarus on the transistor sampler's decisions, with the inputs at the CTLE's own output common mode at the corner, and in the same run left at most 6.79 mV (ss_cold and ss_hot) against the specification's 10 mV. That bench found three faults of the sampler, mended since: its calibration short put about 43 mV between the input gates, its trim bank fell short of ±45 mV at ff, and its calibration devices left 10.7 mV at the CTLE's common mode at ss_cold, so calibration moved into the CTLE (design notes "Sampler offset with cal high differs from its offset on data", "Sampler trim range short at the fast corners" and "Sampler offset at the CTLE's common mode"). A unit slip in the sampler's wire-load annotation, 0.15 pF for 0.15 fF on the plate of the largest trim capacitor, is the planted layout fault, and the sampler bench catches it at both slow corners with 535.6 and 539.7 ps. Two planted circuit faults go with it. The CTLE's common-mode reference device on the rvt flavour raises the CTLE's output common mode past 0.3 V at every corner in the ctle bench, and the delay line's edge-tap varactors on the lvt flavour make the model bench's worst sampling error 0.109 to 0.210 UI (`doc/datasheet.rst`, sections CTLE and Logic and model). The delay line bench (`benches/delayline.py`) runs both taps of the line alone into the lane's tap gates through every carry of every bit, and on the working tree over commit 50a65e5 it found every carry forward at every corner, with steps of +0.124 to 1.90 ps and ranges of 346.5 to 388.5 ps (schematic, `doc/datasheet.rst`, section Delay line). Its three thinnest steps and largest step lie within 0.011 ps of a converged run at tt, ff_cold and ff_hot. In the clean-clone CI run of commit 45c95aa a run took 0.30 to 0.44 of the tt lane deck's CPU time against the 0.28 it may take. Each block's shortest deck also ran at six crossings of process, supply, temperature and passives that the locked corners do not reach (`make crossed-corners`, schematic). The first data CTLE's eye through the channel narrowed there to 42 mV and 0.36 UI at ss, 85 °C and fast passives (the run on the working tree over commit b163fe6), and the present CTLE keeps 129 mV and 0.70 UI into fixed loads (`benches/crossed_corners.py --locked --blocks bias ctle ctle_eye ctle_cal` on the cell of commit 83f3773, `doc/datasheet.rst`, section Crossed corners).
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints: the IBIS-AMI library and its row, the delay line bench's cost and unrun sweeps, the leader that the lane deck shortens, the ff_cold lane deck's Newton iterations, the CPU time of the ctle bench and of the stretch runs, CI's wall time against the tt lane deck, the dither of the per-lane tracking loops, and the flow bench with its six rows. The flow bench runs outside CI (`make flow`). The flow as it ships routed the reworked logic of commit 5966919 without a routing violation, but its update still misses the 2 ns word clock by 733 ps at the slow corner, and the run took about 7,300 CPU seconds against its share of 1.3 of the tt lane deck, with the logic at about 26,300 cells against the plan's 12,000 (`doc/notes/logic_flow_size_and_depth.rst`).
+What is not met or not built yet is listed in `signoff/pending`, which CI prints: the IBIS-AMI library and its row, the delay line bench's cost and unrun sweeps, the leader that the lane deck shortens, the ff_cold lane deck's Newton iterations, the CPU time of the ctle bench and of the stretch runs, CI's wall time against the tt lane deck, the dither of the per-lane tracking loops, and the flow bench's CPU time and the logic's size. The flow bench is in sign-off. On commit 2129c58, outside CI, the flow as it ships routed the logic with no routing violation and met setup and hold at both corners (slow +99.2 and +81.0 ps, fast +138.1 and +27.1 ps), but the run took 7,434 CPU seconds against its share of 1.3 of the tt lane deck, with the logic at 29,731 cells after repair against the plan's 12,000 (`doc/notes/logic_flow_size_and_depth.rst`).
 
 ## Setting up and running
 
-The project needs ngspice 45 with OSDI, OpenVAF, the ASAP7 kit under `$PDK_ROOT`, GNU make, g++, Python 3.11, Verilator 5, Icarus Verilog 13, Yosys with `read_slang`, and `signoff`, the project's sign-off command, installed on the machine. `make flow` also needs OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`. Python packages are pinned in `requirements.txt` and installed into `build/venv` by the Makefile. Only a last line of SIGNOFF PASS from `signoff run signoff/ermin.toml` is signed off.
+The project needs ngspice 45 with OSDI, OpenVAF, the ASAP7 kit under `$PDK_ROOT`, GNU make, g++, Python 3.11, Verilator 5, Icarus Verilog 13, Yosys with `read_slang`, and `signoff`, the project's sign-off command, installed on the machine. The flow bench and `make flow` also need OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, and its drawing needs the klayout module of `$PYTHON_EXE`. Python packages are pinned in `requirements.txt` and installed into `build/venv` by the Makefile. Only a last line of SIGNOFF PASS from `signoff run signoff/ermin.toml` is signed off.
 
 | Command | What it does |
 |---|---|
@@ -64,7 +64,7 @@ The project needs ngspice 45 with OSDI, OpenVAF, the ASAP7 kit under `$PDK_ROOT`
 | `python3 benches/offset.py --corner C` | Runs the offset bench at one corner outside sign-off |
 | `python3 benches/ctle.py --corner C` | Runs the ctle bench at one corner outside sign-off, with `--rterm`, `--rscale` and `--cscale` for a crossing of the passives |
 | `python3 benches/clock_convergence.py RUN` | Runs a lane run's deck again at the converged tolerance and prints how far each clock edge of the run lies from it |
-| `make flow` | Takes the logic through the stock OpenROAD flow scripts on asap7 and times the routed logic at the slow and fast corners (`benches/flow.py`, needs `$FLOW_HOME`, outside CI) |
+| `make flow` | Takes the logic through the stock OpenROAD flow scripts on asap7 and times the routed logic at the slow and fast corners (`benches/flow.py`, needs `$FLOW_HOME`), and copies the drawing of the routed logic into `doc/plots/flow_routed.png` |
 | `make signoff` | Runs the whole sign-off, as CI does after the tests |
 
 `.ci/run` installs what it uses, builds the device model and the C++ model, runs the lint, runs `make test`, prints `signoff/pending` and then runs `signoff run signoff/ermin.toml`. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
