@@ -622,7 +622,7 @@ built yet.
      - The sequencer worked out every lane's codes, sums, means and products in the one word clock after the division, 13.1 ns deep at the slow corner against the 2 ns word clock, with 856 of its 929 register inputs missing the period.
      - serious
      - The update is a short program over the burst gap. A pass reads each lane's burst results one lane a word clock, a serial division gives the vote share, and each phase's steps follow through a few adders, with passes over the lanes where a phase sets each lane's codes. The codes wait in shadow registers that load in one cycle while the gate is closed. One trim search visits the sixteen samplers. With the old trim searches the logic bench gave the same report to the last digit in all 25 cases and in a 10 ms drift run at tt. The stock flow routed the logic of commit 5966919 with no violation, and its update missed the 2 ns word clock by 733 ps at the slow corner with the 5% derate, so the steps still hold too many adders between registers (note "Logic too large for the flow's budget and too deep for the word clock").
-     - Logic cases ``short_exit`` (an LP-11 of 100 ns, every update over before the next gate opens, the longest 37 words from the strobe) and ``early_burst`` (a gate opened within the update keeps the old codes), and ``start_race`` over the whole update. The flow rows, which stay in ``signoff/pending``.
+     - Logic cases ``short_exit`` (an LP-11 of 100 ns, every update over before the next gate opens, the longest 37 words from the strobe) and ``early_burst`` (a gate opened within the update keeps the old codes), and ``start_race`` over the whole update. The six flow rows of the flow bench, met by the routed logic of commit 2129c58 outside CI.
    * - R35
      - The trim is found once at power-up and held through the supply and temperature moves, but the offset bench trims and measures at one condition.
      - serious
@@ -641,8 +641,8 @@ built yet.
    * - R38
      - The plan's first cap of 20,000 cells does not fit the flow's share of CI.
      - budget
-     - The sequencer's update as a program, one trim search for sixteen samplers, gearboxes of six words and burst counters only as wide as their readers. The logic went from 42,869 to about 26,300 cells in our own count (Yosys with the slow RVT Liberty and hierarchy kept), against the plan's 12,000.
-     - Not met. The row ``bench-flow`` of ``signoff/pending`` holds the figures.
+     - The sequencer's update as a program, one trim search for sixteen samplers, gearboxes of six words and burst counters only as wide as their readers. The logic went from 42,869 to about 26,300 cells in our own count (Yosys with the slow RVT Liberty and hierarchy kept), against the plan's 12,000, and registered lane reads and smaller lane blocks took it to 25,466 (27,662 in the flow's synthesis).
+     - Not met. The row ``flow-budget`` of ``signoff/pending`` holds the figures.
 
 A burst whose LP-01 and LP-10 last 20 ns or less, below the standard's 50 ns, can enter SYNC while
 the update still reads the lanes' votes for their deskews and phase trims. The lane then clears its
